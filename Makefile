@@ -1,0 +1,51 @@
+# pontil-synth: the two commands a designer needs.
+#   make run    the whole transistor loop at tt (signoff's lock bench, one corner): prints the
+#               lock figures and writes docs/plots/lock_tt.png (vctrl and frequency against time)
+#   make test   what CI runs: the logic bench, the Python tests, then `signoff run` over every
+#               row and corner, and the pending list. Only SIGNOFF PASS is signed off.
+# Others: make deps (installs what the benches use), make behav (the loop on the behavioural
+# views), make vco (the oscillator bench at tt).
+
+PYTHON ?= python3
+CONFIG := signoff/pll.toml
+
+.PHONY: deps run test behav vco logic pytest signoff pending clean
+
+deps:
+	@for t in ngspice verilator iverilog signoff; do \
+	  command -v $$t >/dev/null || { echo "missing tool: $$t (see README, Tools)"; exit 1; }; done
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+run: deps
+	signoff sim $(CONFIG) lock --corner tt
+	@mkdir -p docs/plots
+	cp build/signoff/pll.sim.lock/spec/lock/tt/lock.png docs/plots/lock_tt.png
+	@echo "wrote docs/plots/lock_tt.png"
+
+behav: deps
+	$(PYTHON) benches/loop.py behav
+
+vco: deps
+	signoff sim $(CONFIG) vco --corner tt
+
+logic: deps
+	bash benches/logic.sh
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps
+	signoff run $(CONFIG)
+
+pending:
+	@echo "--- signoff/pending: what is not signed off yet"
+	@cat signoff/pending
+
+test: deps
+	$(MAKE) --no-print-directory logic
+	$(MAKE) --no-print-directory pytest
+	$(MAKE) --no-print-directory pending
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

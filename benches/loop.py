@@ -1,0 +1,284 @@
+"""The whole-loop benches: block measurements at this corner, loop set-up, whole transistor deck.
+
+    python3 benches/loop.py lock      bench `lock` (signoff): measure the blocks through
+                                      $SIGNOFF_HEADER / $SIGNOFF_NETLIST, pick band, pump code and
+                                      preset vctrl from those measurements, run the corner's whole
+                                      transistor deck (spice/pll.sp, mash111 in d_cosim) at
+                                      5.5625 GHz and print freq_error_ppm.
+    python3 benches/loop.py behav     the same loop on the behavioural views (spice/behav/) at tt,
+                                      outside signoff (make behav): a check of the deck and script.
+
+The deck starts acquired (design review R9): band, pump code and preset vctrl come from this
+call's block measurements, vctrl and C1 start at the preset, hold is released at 0, the reference
+phase steps at 0.4 us, and the run stops at 1.0 us. The output frequency is the mean over the
+output clock's rising edges from 0.6 to 1.0 us, against 22.25 x 250 MHz.
+"""
+import os
+import shutil
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import spicerun as sr  # noqa: E402
+
+F_REF = 250e6
+NINT, NFRAC, MODE = 22, 16, "mash3"
+SEEDS = (0, 0, 0)
+N_RATIO = NINT + NFRAC / 64
+F_TARGET = N_RATIO * F_REF             # 5.5625 GHz
+FC = 7.0e6                             # unity-gain frequency (architecture, loop budget)
+R1 = 12e3                              # loop-filter R1 at rfac = 1
+T_STEP, STEP_PS = 0.4e-6, 50.0         # reference phase step: time and size
+T_STOP = 1.0e-6
+T_REF0 = N_RATIO / F_TARGET + 0.3e-9   # first reference edge (s)
+T_START = 6e-9                         # mash111's start held until here (over the first fdiv edge)
+T_MEAS = (0.6e-6, 1.0e-6)              # window of the mean output frequency
+WINDOW = (0.20, 0.45)                  # control-voltage window in lock
+
+
+def bits(value, n):
+    """MSB-first list of n bits."""
+    return [(value >> (n - 1 - i)) & 1 for i in range(n)]
+
+
+# ---------------------------------------------------------------- block measurements and set-up
+def setup_loop(c, meas):
+    """Band, pump code and preset vctrl for F_TARGET from this corner's block measurements.
+
+    meas: an object with ring_freqs(c, points, name) and pump_currents(c, codes, vctrls, name)
+    (benches/vcolib.py and benches/pumplib.py, or the behavioural stand-ins below).
+    """
+    lo, hi = WINDOW
+    mid = 0.5 * (lo + hi)
+    # Bands at mid-window, in one run: the band whose mid-window frequency is nearest the target.
+    fmid = meas.ring_freqs(c, [(b, mid) for b in range(32)], name="lock_bands")
+    band = min(range(32), key=lambda b: abs(fmid[(b, mid)] - F_TARGET))
+    # That band over the window: Kvco and the preset vctrl by interpolation.
+    vs = [lo, 0.5 * (lo + mid), mid, 0.5 * (mid + hi), hi]
+    fb = meas.ring_freqs(c, [(band, v) for v in vs], name="lock_tune")
+    f = np.array([fb[(band, v)] for v in vs])
+    if not np.all(np.diff(f) > 0):
+        raise sr.SimError(f"band {band}: frequency not monotonic over the window: {f}")
+    if not f[0] <= F_TARGET <= f[-1]:
+        raise sr.SimError(f"band {band} does not reach {F_TARGET/1e9:.4f} GHz in the window "
+                          f"({f[0]/1e9:.4f}..{f[-1]/1e9:.4f} GHz)")
+    vpre = float(np.interp(F_TARGET, f, vs))
+    kvco = float(np.interp(vpre, vs[1:], np.diff(f) / np.diff(vs)))   # local slope, Hz/V
+    # Pump code: Icp R Kvco = 2 pi N fc, with R = R1 x rfac at this corner.
+    need = 2 * np.pi * N_RATIO * FC / (R1 * c["rfac"] * kvco)
+    icp = meas.pump_currents(c, list(range(16)), [vpre], name="lock_pump")
+    up = {k: abs(icp[(k, vpre)][0]) for k in range(16)}
+    code = min(range(16), key=lambda k: abs(np.log(up[k] / need)))
+    return {"band": band, "vpre": vpre, "kvco": kvco, "code": code, "icp": up[code],
+            "icp_need": need, "f_band": f, "v_band": vs}
+
+
+# ---------------------------------------------------------------- the whole deck
+def ref_source(vdd_expr="{vdd}"):
+    """PWL reference: 250 MHz, 10 ps edges, STEP_PS late after T_STEP.
+
+    The first rising edge is at T_REF0, about where the divider's first output edge falls when the
+    ring starts at 0 at the target frequency (N ring periods and a few gate delays), so that the
+    loop starts near phase as well as near frequency.
+    """
+    pts = ["0 0"]
+    t, per, tr = T_REF0, 1 / F_REF, 10e-12
+    while t < T_STOP:
+        d = STEP_PS * 1e-12 if t >= T_STEP else 0.0
+        a = t + d
+        pts += [f"{a - tr / 2:.6e} 0", f"{a + tr / 2:.6e} {vdd_expr}",
+                f"{a + per / 2 - tr / 2:.6e} {vdd_expr}", f"{a + per / 2 + tr / 2:.6e} 0"]
+        t += per
+    return "Vref ref vss PWL(" + " ".join(pts) + ")\n"
+
+
+def whole_deck(c, s, cosim_text, t_stop=T_STOP):
+    """The corner's whole transistor deck: pll.sp, mash111 in d_cosim, the load, the sources."""
+    lvl = lambda b: "{vdd}" if b else "0"   # noqa: E731
+    ctl = {}
+    for i, b in enumerate(bits(s["band"], 5)):
+        ctl[f"band{4 - i}"] = b
+    for i, b in enumerate(bits(s["code"], 4)):
+        ctl[f"icp{3 - i}"] = b
+    ctl.update(hold=0, vsel1=0, vsel0=1, pfd_en=1, osc_en=1, cnt_en=0, out_en=1)
+    src = "".join(f"V{k} {k} vss {lvl(v)}\n" for k, v in ctl.items())
+    body = f""".include {sr.ROOT}/spice/mmd.sp
+.include {sr.ROOT}/spice/pll.sp
+Vss vss 0 0
+Vdd vdd vss {{vdd}}
+{ref_source()}{src}Vstart mstart vss PWL(0 {{vdd}} {T_START:.3e} {{vdd}} {T_START + 10e-12:.3e} 0)
+{cosim_text}
+xpll vdd vss ref out band4 band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 p0
++ hold vsel1 vsel0 pfd_en osc_en cnt_en out_en fdiv c16 q3 q2 q1 q0 vctrl pll
+* the load: the next stage, a copy of the output buffer (held off)
+xload vdd vss out vss nload obuf
+.ic v(vctrl)={s['vpre']:.4f} v(xpll.xlf.n1)={s['vpre']:.4f}
+"""
+    tmax = 1 / F_TARGET / 50
+    control = f"""tran {tmax:.3e} {t_stop:.3e} 0 {tmax:.3e}
+wrdata {c['dir']}/lock_wave.txt v(out) v(fdiv) v(vctrl) v(p3) v(p2) v(p1) v(p0) v(ref)
+"""
+    return body, control
+
+
+def rising(t, v, th):
+    """Times of the rising crossings of th, linearly interpolated."""
+    b = v > th
+    i = np.where(~b[:-1] & b[1:])[0]
+    return t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def analyse(c, wave):
+    d = np.loadtxt(wave)
+    t = d[:, 0]
+    vdd = c["vdd"]
+    out, fdiv, vctrl = d[:, 1], d[:, 3], d[:, 5]
+    p = [d[:, 7 + 2 * k] for k in range(4)]
+    eo = rising(t, out, vdd / 2)
+    e = eo[(eo >= T_MEAS[0]) & (eo <= T_MEAS[1])]
+    if len(e) < 100:
+        raise sr.SimError(f"only {len(e)} output edges in the measuring window: no clock")
+    f_mean = (len(e) - 1) / (e[-1] - e[0])
+    ppm = (f_mean / F_TARGET - 1) * 1e6
+    # P at the mmd pins, read half a reference period after each fdiv edge, against the model.
+    ef = rising(t, fdiv, vdd / 2)
+    ts = ef + 0.5 / F_REF
+    ts = ts[ts < t[-1]]
+    pins = sum((np.interp(ts, t, p[k]) > vdd / 2).astype(int) << (3 - k) for k in range(4))
+    from mash111 import mash111
+    ref_seq, _ = mash111(NINT, NFRAC, len(pins) + 8, MODE, SEEDS)
+    # The first fdiv edge after start may precede the modulator's first step: align on the best
+    # of the first few offsets and report the count of cycles that differ.
+    best = min(range(4), key=lambda o: int(np.sum(pins[o:] != np.array(ref_seq[:len(pins) - o]))))
+    p_miss = int(np.sum(pins[best:] != np.array(ref_seq[:len(pins) - best])))
+    vc_win = vctrl[(t >= T_MEAS[0]) & (t <= T_MEAS[1])]
+    return {"ppm": ppm, "f_mean": f_mean, "p_miss": p_miss, "p_cycles": len(pins) - best,
+            "p_offset": best, "vc_min": float(vc_win.min()), "vc_max": float(vc_win.max()),
+            "vc_mean": float(vc_win.mean()), "t": t, "vctrl": vctrl, "out_edges": eo}
+
+
+def lock_bench(c, meas, cosim, tag="lock"):
+    t0 = time.time()
+    s = setup_loop(c, meas)
+    t1 = time.time()
+    sr.info(f"{tag} {c['name']}: band {s['band']}, pump code {s['code']} "
+            f"({s['icp']*1e6:.1f} uA, wanted {s['icp_need']*1e6:.1f} uA), "
+            f"Kvco {s['kvco']/1e9:.3f} GHz/V, preset vctrl {s['vpre']:.4f} V, "
+            f"block measurements {t1 - t0:.0f} s")
+    cos = cosim(c["dir"], NINT, NFRAC, MODE, SEEDS)
+    body, control = whole_deck(c, s, cos)
+    sr.run(c, tag + "_deck", body, control)
+    t2 = time.time()
+    a = analyse(c, os.path.join(c["dir"], "lock_wave.txt"))
+    sr.info(f"{tag} {c['name']}: mean output {a['f_mean']/1e9:.6f} GHz over "
+            f"{T_MEAS[0]*1e6:.1f}-{T_MEAS[1]*1e6:.1f} us; vctrl {a['vc_min']:.3f}..{a['vc_max']:.3f} V; "
+            f"P at the mmd pins differs from the model's sequence in {a['p_miss']} of "
+            f"{a['p_cycles']} cycles; whole deck {t2 - t1:.0f} s, bench {t2 - t0:.0f} s")
+    sr.figure("freq_error_ppm", abs(a["ppm"]), "{:.2f}")
+    sr.figure("p_pin_mismatches", a["p_miss"], "{:d}")
+    sr.figure("lock_wall_s", t2 - t0, "{:.0f}")
+    return s, a
+
+
+def cost_bench(c, meas, cosim, t_stop=50e-9):
+    """Design review R9: the whole deck's cost per simulated ns and its real time step, and the
+    projection to the lock bench's 1.0 us (bench `cost`, run at tt and ss_cold before the long run)."""
+    s = setup_loop(c, meas)
+    cos = cosim(c["dir"], NINT, NFRAC, MODE, SEEDS)
+    body, control = whole_deck(c, s, cos, t_stop)
+    t0 = time.time()
+    sr.run(c, "cost_deck", body, control)
+    wall = time.time() - t0
+    n = len(np.loadtxt(os.path.join(c["dir"], "lock_wave.txt"), usecols=0))
+    sr.info(f"cost {c['name']}: {t_stop*1e9:.0f} ns simulated in {wall:.1f} s, {n} time points; "
+            f"projected {wall / (t_stop * 1e9) * T_STOP * 1e9 / 60:.1f} min for {T_STOP*1e6:.1f} us")
+    sr.figure("wall_s_per_ns", wall / (t_stop * 1e9), "{:.3f}")
+    sr.figure("mean_step_ps", t_stop / n * 1e12, "{:.3f}")
+    sr.figure("projected_lock_min", wall / (t_stop * 1e9) * T_STOP * 1e9 / 60, "{:.2f}")
+
+
+# ---------------------------------------------------------------- behavioural run (make behav)
+def behav_corner(workdir):
+    """A tt corner for the behavioural views, outside signoff (make behav)."""
+    os.makedirs(workdir, exist_ok=True)
+    hdr = os.path.join(workdir, "header.spice")
+    with open(hdr, "w") as f:
+        f.write(f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/ngspice/7nm_TT.pm\n"
+                ".temp 25\n.param vdd=0.7 rfac=1.0 cfac=1.0 cwire=1.5e-16 svt1=0.02\n")
+    net = os.path.join(workdir, "cells.spice")
+    with open(net, "w") as f:
+        for cell in ("bias", "pfd", "cp", "lf", "vtoi", "ring", "obuf", "div23t", "div23",
+                     "retime", "precnt"):
+            f.write(f".include {sr.ROOT}/spice/behav/{cell}.sp\n")
+    return {"name": "tt-behavioural", "process": "tt", "vdd": 0.7, "temp": 25.0, "header": hdr,
+            "netlist": net, "dir": workdir, "rfac": 1.0, "cfac": 1.0, "cwire": 0.15e-15,
+            "svt1": 0.02}
+
+
+def main(argv):
+    what = argv[1] if len(argv) > 1 else "lock"
+    import cosim
+    if what == "cost":
+        import pumplib
+        import vcolib
+
+        class Meas:
+            ring_freqs = staticmethod(vcolib.ring_freqs)
+            pump_currents = staticmethod(pumplib.pump_currents)
+        cost_bench(sr.corner(), Meas, cosim.mash_cosim)
+    elif what == "lock":
+        import pumplib
+        import vcolib
+
+        class Meas:
+            ring_freqs = staticmethod(vcolib.ring_freqs)
+            pump_currents = staticmethod(pumplib.pump_currents)
+        c = sr.corner()
+        s, a = lock_bench(c, Meas, cosim.mash_cosim)
+        plot_lock(a, os.path.join(c["dir"], "lock.png"), f"whole transistor loop, {c['name']}, "
+                  f"band {s['band']}, code {s['code']}, N = {N_RATIO}")
+    elif what == "behav":
+        import vcolib
+        import pumplib
+        wd = os.path.join(sr.ROOT, "build", "behav")
+        shutil.rmtree(wd, ignore_errors=True)
+        c = behav_corner(wd)
+
+        class Meas:
+            ring_freqs = staticmethod(vcolib.ring_freqs)
+            pump_currents = staticmethod(pumplib.pump_currents)
+        s, a = lock_bench(c, Meas, cosim.mash_cosim, tag="behav")
+        plot_lock(a, os.path.join(wd, "lock_behav.png"), "behavioural views, tt")
+    else:
+        raise SystemExit(f"unknown run {what}")
+
+
+def plot_lock(a, png, title):
+    """Lock transient: vctrl and the output frequency (over each 16 output cycles) against time."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    ax[0].plot(a["t"] * 1e6, a["vctrl"], lw=0.8)
+    ax[0].set_ylabel("vctrl (V)")
+    e = a["out_edges"]
+    k = 16
+    fm = k / (e[k:] - e[:-k])
+    ax[1].plot(e[k:] * 1e6, fm / 1e9, lw=0.6)
+    ax[1].axhline(F_TARGET / 1e9, color="k", lw=0.5, ls="--")
+    ax[1].set_ylabel("f_out (GHz)")
+    ax[1].set_xlabel("time (us)")
+    ax[0].set_title(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(png, dpi=90)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except sr.SimError as e:
+        print(f"lock bench failed: {e}".replace("=", ":"), file=sys.stderr)
+        sys.exit(1)

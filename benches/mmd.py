@@ -1,0 +1,88 @@
+"""Bench mmd: the divider path (spice/mmd.sp + retime) in transistors at the corner signoff sets.
+
+ck from an ideal rail-to-rail pulse source; P from a recorded mash111 sequence (model/mash111.py),
+stepped by the simulated fdiv edges (an XSPICE state machine clocked by fdiv: P changes a few ps
+after each rising fdiv edge, as in the loop; the delay is checked against the simulated edges).
+
+Runs (40 fdiv periods counted in each, after 3 start-up periods):
+    5g56   5.5625 GHz, MASH3 NINT 22 NFRAC 16          -> mmd_err_5g56
+    6g5    6.5 GHz, integer NINT 26 (P = 10)           -> mmd_err_6g5
+    top    6.4961 GHz, MASH3 NINT 25 NFRAC 63          -> mmd_err_top
+    12g    12 GHz (1.25 x the ring's planned 9.6 GHz top at tt), MASH3 25 + 63/64 -> mmd_err_12g
+An error is an fdiv period whose length in ring cycles (rising fdiv to rising fdiv, over the ck
+period) is not within 0.1 of an integer or differs from 16 + P, P being the value at the p pins
+just before the period's first edge (mmd.sp's timing rule).
+
+Retime margins, worst over the run (raw times, nothing subtracted): the retime samples mout at
+the falling edge of its internal clock ckd (ck delayed by two inverters). Setup = from each mout
+transition (vdd/2) to the next sampling instant (ckd falling, vdd/2); hold = from each sampling
+instant to the next mout transition. setup_margin_ps and hold_margin_ps are the worst over all
+four runs; the per-run values are printed with the run's suffix.
+mout_spread_ps: spread over P of the delay from the rising ck edge to the rising mout edge
+(all periods of the MASH runs). p_setup_ps, p_hold_ps: time from a rising fdiv edge to the P
+register's load, and from the load to the next rising fdiv edge (the logic's window for P).
+"""
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                "model"))
+import spicerun as sr          # noqa: E402
+import mmdlib                  # noqa: E402
+from mash111 import mash111    # noqa: E402
+
+N_PER = 40
+RUNS = [  # suffix, f_ck, nint, nfrac, mode
+    ("5g56", 5.5625e9, 22, 16, "mash3"),
+    ("6g5", 6.5e9, 26, 0, "int"),
+    ("top", 250e6 * (25 + 63 / 64), 25, 63, "mash3"),
+    ("12g", 12e9, 25, 63, "mash3"),
+]
+
+
+def one(c, run):
+    suffix, f, nint, nfrac, mode = run
+    plist, sat = mash111(nint, nfrac, N_PER + 8, mode)
+    if any(sat):
+        raise sr.SimError(f"{suffix}: the MASH sequence saturates")
+    t0 = time.time()
+    r = mmdlib.run_sequence(c, f, plist, nint - 16, "mmd_" + suffix, N_PER)
+    r["wall_s"] = time.time() - t0
+    return suffix, r
+
+
+def main():
+    c = sr.corner()
+    t0 = time.time()
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        res = dict(ex.map(lambda r: one(c, r), RUNS))
+    for suffix, *_ in RUNS:
+        r = res[suffix]
+        sr.info(f"{suffix}: lengths {r['lengths'][:12]}... P {r['p_used'][:12]}..."
+                f" mout delay {r['mout_delay_ps'][0]:.2f}..{r['mout_delay_ps'][1]:.2f} ps,"
+                f" fdiv delay from ck fall {r['fdiv_delay_ps'][0]:.2f} ps,"
+                f" fdiv high {r['fdiv_high_cycles'][0]:.2f} cycles,"
+                f" P pins change {r['p_delay_ps'][0]:.1f}..{r['p_delay_ps'][1]:.1f} ps after fdiv,"
+                f" supply {r['power_uw']:.0f} uW, wall {r['wall_s']:.0f} s")
+        sr.figure(f"mmd_err_{suffix}", r["errors"], "{:d}")
+        sr.figure(f"setup_margin_{suffix}_ps", r["setup_ps"], "{:.2f}")
+        sr.figure(f"hold_margin_{suffix}_ps", r["hold_ps"], "{:.2f}")
+    sr.figure("setup_margin_ps", min(r["setup_ps"] for r in res.values()), "{:.2f}")
+    sr.figure("hold_margin_ps", min(r["hold_ps"] for r in res.values()), "{:.2f}")
+    sr.figure("mout_spread_ps", max(res[s]["mout_spread_ps"] for s in ("5g56", "top", "12g")),
+              "{:.3f}")
+    sr.figure("p_setup_ps", min(r["p_setup_ps"] for r in res.values()), "{:.1f}")
+    sr.figure("p_hold_ps", min(r["p_hold_ps"] for r in res.values()), "{:.1f}")
+    sr.figure("mmd_power_6g5_uw", res["6g5"]["power_uw"], "{:.1f}")
+    sr.info(f"wall time {time.time() - t0:.0f} s at {c['name']}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except sr.SimError as e:
+        print(f"mmd bench failed: {e}".replace("=", ":"), file=sys.stderr)
+        sys.exit(1)

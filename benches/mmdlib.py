@@ -1,0 +1,205 @@
+"""The divider path's deck builder and measurements, shared by benches/mmd.py and the vco bench.
+
+The divider under test is spice/mmd.sp (four 2/3 cells, P register) and the retime cell, as the
+loop wires them (spice/pll.sp): xmmd vdd vss ck p3 p2 p1 p0 mout mmd; xret vdd vss mout ck fdiv
+retime. The rising edge of fdiv is the fdiv edge. fdiv drives one inverter (stand-in for the PFD's
+input) and an XSPICE clock input (stand-in for the MASH's d_cosim bridge: no load).
+
+P is applied the way the loop applies it: an XSPICE d_state machine clocked by fdiv itself steps
+through the recorded sequence, so P changes a few ps after each rising fdiv edge as the simulated
+edges fall (adc_bridge at vdd/2, 1 ps clock delay, dac_bridge edges of 5 ps). Its timing is
+checked against the simulated fdiv edges in analyse().
+
+Timing rule of the divider (spice/mmd.sp): the period that starts at fdiv edge j lasts 16 + P ring
+cycles, P being the value at the p pins just before edge j (set by the logic after edge j-1).
+
+Public:
+    mmd_period_errors(c, f_ck, p, n_periods, name) -> int
+        for the vco bench: builds its own deck (this divider + retime, ck from an ideal
+        rail-to-rail pulse source at f_ck, static P = p), runs it at corner c and returns the
+        count of fdiv periods whose length differs from 16 + p ring cycles, over n_periods
+        periods after a start-up of 3 periods. Raises SimError when it cannot measure.
+    run_sequence(c, f_ck, plist, p_init, name) -> dict of measurements (used by benches/mmd.py)
+"""
+import os
+
+import numpy as np
+
+import spicerun as sr
+
+MMD_SP = os.path.join(sr.ROOT, "spice", "mmd.sp")
+SKIP = 3          # fdiv periods discarded at start-up (state from uic, P register not yet loaded)
+PDELAY_MAX = 40e-12   # a p pin must change within this time after its fdiv edge
+
+
+def _cross(t, v, th, rising):
+    """Times where v crosses th (linear interpolation), rising or falling."""
+    s = v > th
+    idx = np.where(s[1:] & ~s[:-1])[0] if rising else np.where(~s[1:] & s[:-1])[0]
+    return t[idx] + (th - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def _state_file(path, seq):
+    """d_state table: state k drives seq[k] on p3..p0; every clock edge steps to k+1 (last holds)."""
+    with open(path, "w") as f:
+        f.write("* P sequence for the mmd bench: state k drives P[k] on p3 p2 p1 p0\n")
+        for k, p in enumerate(seq):
+            bits = " ".join("1s" if (p >> b) & 1 else "0s" for b in (3, 2, 1, 0))
+            nxt = min(k + 1, len(seq) - 1)
+            f.write(f"{k} {bits} 0 -> {nxt}\n")
+            f.write(f"{k} {bits} 1 -> {nxt}\n")
+
+
+def _deck(c, f_ck, name, seq=None, p_static=None):
+    """Deck body: supply, ideal ck, P source, mmd + retime, fdiv load."""
+    tck = 1.0 / f_ck
+    tr = tck / 10
+    body = [f".include {MMD_SP}",
+            "Vdd vdd 0 {vdd}",
+            "* ck: ideal rail-to-rail pulse, 10 % edges, 50 % duty at the mid-level",
+            f"Vck ck 0 pulse(0 {{vdd}} {tck / 2:.6e} {tr:.6e} {tr:.6e} {tck / 2 - tr:.6e} {tck:.6e})",
+            "xmmd vdd 0 ck p3 p2 p1 p0 mout mmd",
+            "xret vdd 0 mout ck fdiv retime",
+            "* fdiv load: one inverter for the PFD's input (the MASH's bridge adds none)",
+            "Nlp fdivb fdiv vdd vdd pmos_lvt nfin=2",
+            "Nln fdivb fdiv 0 0 nmos_lvt nfin=2",
+            "Cw_fdivb fdivb 0 {cwire}"]
+    if seq is not None:
+        sf = os.path.join(c["dir"], name + "_p.txt")
+        _state_file(sf, seq)
+        body += ["* P: a state machine clocked by fdiv steps through the recorded sequence",
+                 "Vzero pz 0 0",
+                 "Aadc [fdiv pz] [dfdiv dz] adc_p",
+                 "Ast [dz] dfdiv dz [dp3 dp2 dp1 dp0] st_p",
+                 "Adac [dp3 dp2 dp1 dp0] [p3 p2 p1 p0] dac_p",
+                 ".model adc_p adc_bridge(in_low={vdd/2} in_high={vdd/2} "
+                 "rise_delay=1e-12 fall_delay=1e-12)",
+                 ".model dac_p dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} "
+                 "t_rise=5e-12 t_fall=5e-12)",
+                 f'.model st_p d_state(clk_delay=1e-12 reset_delay=1e-12 state_file="{sf}" '
+                 "reset_state=0)"]
+    else:
+        for b in (3, 2, 1, 0):
+            lvl = "{vdd}" if (p_static >> b) & 1 else "0"
+            body.append(f"Vp{b} p{b} 0 {lvl}")
+    return "\n".join(body) + "\n"
+
+
+def _simulate(c, f_ck, name, n_cycles, seq=None, p_static=None):
+    tck = 1.0 / f_ck
+    tstop = n_cycles * tck
+    wr = os.path.join(c["dir"], name + ".txt")
+    ctl = ["set wr_singlescale", "set wr_vecnames",
+           f"tran {tck / 50:.6e} {tstop:.6e} 0 {tck / 50:.6e} uic",
+           f"meas tran iavg avg i(vdd) from={tstop / 4:.6e} to={tstop:.6e}",
+           "print iavg",
+           f"wrdata {wr} v(ck) v(mout) v(fdiv) v(xret.ckd) v(xmmd.mo3) "
+           "v(p3) v(p2) v(p1) v(p0)"]
+    vals, _ = sr.run(c, name, _deck(c, f_ck, name, seq, p_static), "\n".join(ctl))
+    iavg = sr.need(vals, "iavg")
+    d = np.loadtxt(wr, skiprows=1)
+    os.remove(wr)          # waveforms are not kept
+    if d.ndim != 2 or d.shape[0] < 100 or d.shape[1] != 10:
+        raise sr.SimError(f"{name}: waveform file has shape {d.shape}")
+    if d[-1, 0] < 0.999 * tstop:
+        raise sr.SimError(f"{name}: transient stopped at {d[-1, 0]:.3e} s of {tstop:.3e} s")
+    w = {k: d[:, i + 1] for i, k in enumerate(
+        ["ck", "mout", "fdiv", "ckd", "mo3", "p3", "p2", "p1", "p0"])}
+    w["t"] = d[:, 0]
+    w["power_w"] = -iavg * c["vdd"]
+    return w
+
+
+def analyse(c, f_ck, w, n_periods, seq=None):
+    """Period errors, retime margins, delays; raises SimError when the run cannot be judged."""
+    t, vh = w["t"], c["vdd"] / 2
+    tck = 1.0 / f_ck
+    ckr = _cross(t, w["ck"], vh, True)
+    fr = _cross(t, w["fdiv"], vh, True)
+    ff = _cross(t, w["fdiv"], vh, False)
+    mr = _cross(t, w["mout"], vh, True)
+    mf = _cross(t, w["mout"], vh, False)
+    sdf = _cross(t, w["ckd"], vh, False)          # the retime's sampling instants
+    if len(fr) < SKIP + n_periods + 1:
+        raise sr.SimError(f"only {len(fr)} fdiv edges, {SKIP + n_periods + 1} needed")
+    # P at the pins: a bit per pin, read just before each fdiv edge
+    def p_at(tx):
+        return sum((1 << b) for b in (3, 2, 1, 0) if np.interp(tx, t, w[f"p{b}"]) > vh)
+    res = {}
+    edges = fr[SKIP:SKIP + n_periods + 1]
+    errs, lens, ps = 0, [], []
+    for j in range(n_periods):
+        n_cyc = (edges[j + 1] - edges[j]) / tck
+        p = p_at(edges[j] - 1e-12)
+        lens.append(n_cyc)
+        ps.append(p)
+        if abs(n_cyc - round(n_cyc)) > 0.1 or round(n_cyc) != 16 + p:
+            errs += 1
+    res["errors"] = errs
+    res["startup"] = [round((fr[k + 1] - fr[k]) / tck, 2) for k in range(SKIP)] + [fr[0] / tck]
+    res["lengths"] = [round(x) for x in lens]
+    res["p_used"] = ps
+    if seq is not None:
+        # the stimulus: P just before edge j is state j of the sequence, and each p pin changes
+        # within PDELAY_MAX after an fdiv edge (checked against the simulated edges)
+        for j in range(1, min(len(fr), len(seq))):
+            if p_at(fr[j] - 1e-12) != seq[j]:
+                raise sr.SimError(f"stimulus: P before fdiv edge {j} is {p_at(fr[j] - 1e-12)},"
+                                  f" the sequence says {seq[j]}")
+        dly = []
+        for b in (3, 2, 1, 0):
+            for tx in np.concatenate([_cross(t, w[f"p{b}"], vh, True),
+                                      _cross(t, w[f"p{b}"], vh, False)]):
+                prev = fr[fr < tx]
+                if len(prev) == 0 or tx - prev[-1] > PDELAY_MAX:
+                    raise sr.SimError(f"stimulus: p{b} changed at {tx:.4e} s, not just after an"
+                                      " fdiv edge")
+                dly.append(tx - prev[-1])
+        res["p_delay_ps"] = (1e12 * min(dly), 1e12 * max(dly)) if dly else (0.0, 0.0)
+        # the P register's load (rising mo3) against the fdiv edges: the time the logic has
+        # from a rising fdiv edge to the load (setup) and from the load to the next fdiv edge,
+        # after which it may change P again (hold)
+        lr = _cross(t, w["mo3"], vh, True)
+        lr = lr[(lr > edges[0]) & (lr < edges[-1])]
+        res["p_setup_ps"] = 1e12 * min(tl - fr[fr < tl][-1] for tl in lr)
+        res["p_hold_ps"] = 1e12 * min(fr[fr > tl][0] - tl for tl in lr)
+    # retime margins at the sampling instants (falling ckd at vdd/2), mout edges at vdd/2
+    t0, t1 = edges[0], edges[-1]
+    mt = np.sort(np.concatenate([mr, mf]))
+    mt = mt[(mt > t0) & (mt < t1)]
+    setup = [sdf[sdf > x][0] - x for x in mt]
+    hold = [x - sdf[sdf < x][-1] for x in mt]
+    res["setup_ps"] = 1e12 * min(setup)
+    res["hold_ps"] = 1e12 * min(hold)
+    # mout delay from the rising ck edge, per period (spread over P)
+    dm = []
+    for x in mr[(mr > t0) & (mr < t1)]:
+        dm.append(x - ckr[ckr < x][-1])
+    dm = np.array(dm)
+    res["mout_delay_ps"] = (1e12 * dm.min(), 1e12 * dm.max())
+    res["mout_spread_ps"] = 1e12 * (dm.max() - dm.min())
+    # fdiv: delay from the falling ck edge, and its high time in ring cycles
+    ckf = _cross(t, w["ck"], vh, False)
+    dq = [x - ckf[ckf < x][-1] for x in fr[(fr > t0) & (fr < t1)]]
+    res["fdiv_delay_ps"] = (1e12 * min(dq), 1e12 * max(dq))
+    hi = [ff[ff > x][0] - x for x in fr[(fr > t0) & (fr < t1)] if np.any(ff > x)]
+    res["fdiv_high_cycles"] = (min(hi) / tck, max(hi) / tck)
+    res["power_uw"] = 1e6 * w["power_w"]
+    return res
+
+
+def run_sequence(c, f_ck, plist, p_init, name, n_periods=40):
+    """mmd + retime at f_ck with P stepped by fdiv through [p_init] + plist."""
+    seq = [p_init] + list(plist)
+    if len(seq) < SKIP + n_periods + 2:
+        raise sr.SimError("P sequence shorter than the run")
+    n_cyc = sum(16 + p for p in seq[:SKIP + n_periods + 2]) + 40
+    w = _simulate(c, f_ck, name, n_cyc, seq=seq)
+    return analyse(c, f_ck, w, n_periods, seq)
+
+
+def mmd_period_errors(c, f_ck, p, n_periods, name):
+    """Count of wrong fdiv periods at a static P (ideal ck at f_ck). See the module's doc."""
+    n_cyc = (SKIP + n_periods + 2) * (16 + p) + 40
+    w = _simulate(c, f_ck, name, n_cyc, p_static=p)
+    return analyse(c, f_ck, w, n_periods)["errors"]

@@ -1,0 +1,95 @@
+"""Shared runner for the command benches: one ngspice run in the bench's own folder.
+
+Every bench imports this: it reads the corner from signoff's environment ($SIGNOFF_*), writes a
+deck that includes $SIGNOFF_HEADER (models, temperature, vdd, rfac, cfac, cwire, svt1) and
+$SIGNOFF_NETLIST (the cells), runs ngspice on one thread and returns the measured values. A run
+that fails in any way (exit code, an error or abort in the log, a measure that failed) raises
+SimError, so the bench exits non-zero: ngspice on ASAP7 can abort with exit code 0, so the log is
+read, not only the exit code.
+"""
+import os
+import re
+import subprocess
+import sys
+
+OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7/models/osdi/bsimcmg.osdi")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+BAD = re.compile(r"(^\s*error|fatal|aborted|timestep too small|singular matrix|"
+                 r"no such vector|failed|cannot|not found|unknown)", re.I | re.M)
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner signoff set for this call: name, process, vdd, temp and the params."""
+    env = os.environ
+    try:
+        c = {"name": env["SIGNOFF_CORNER"], "process": env["SIGNOFF_PROCESS"],
+             "vdd": float(env["SIGNOFF_VDD"]), "temp": float(env["SIGNOFF_TEMP"]),
+             "header": env["SIGNOFF_HEADER"], "netlist": env["SIGNOFF_NETLIST"],
+             "dir": env["SIGNOFF_DIR"]}
+        for p in ("rfac", "cfac", "cwire", "svt1"):
+            c[p] = float(env["SIGNOFF_" + p.upper()])
+    except KeyError as e:
+        raise SimError(f"not run by signoff: {e} is not set") from e
+    return c
+
+
+def run(c, name, body, control, timeout_steps=None):
+    """Run one deck: header + cells + extra includes + body + a .control block.
+
+    control: the lines of the .control section (tran, meas, print ...). Every `meas` result and
+    every `print name` of a scalar comes back in the dict. Returns (values, log text).
+    """
+    d = c["dir"]
+    deck = os.path.join(d, name + ".sp")
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write(f"osdi {OSDI}\nset num_threads=1\nset ngbehavior=hsa\n")
+    with open(deck, "w") as f:
+        f.write(f"* {name} at {c['name']}\n")
+        f.write(f".include {c['header']}\n.include {c['netlist']}\n")
+        f.write(body.rstrip() + "\n")
+        f.write(".control\n" + control.rstrip() + "\n.endc\n.end\n")
+    log = os.path.join(d, name + ".log")
+    p = subprocess.run(["ngspice", "-b", deck], cwd=d, capture_output=True, text=True)
+    text = p.stdout + p.stderr
+    with open(log, "w") as f:
+        f.write(text)
+    if p.returncode != 0:
+        raise SimError(f"{name}: ngspice exit {p.returncode}; see {log}")
+    bad = [ln for ln in text.splitlines() if BAD.search(ln) and "warning" not in ln.lower()
+           and "nfin" not in ln.lower()]
+    if bad:
+        raise SimError(f"{name}: {bad[0].strip()} (see {log})")
+    vals = {}
+    for m in re.finditer(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+        try:
+            vals[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            pass
+    return vals, text
+
+
+def need(vals, *names):
+    """The named measures, or SimError if any is missing (a failed meas is never a zero)."""
+    out = []
+    for n in names:
+        if n.lower() not in vals:
+            raise SimError(f"measure {n} missing")
+        out.append(vals[n.lower()])
+    return out if len(out) > 1 else out[0]
+
+
+def figure(name, value, fmt="{:.4g}"):
+    """Print a figure as signoff reads it: 'name = number'."""
+    print(f"{name} = " + fmt.format(value))
+    sys.stdout.flush()
+
+
+def info(text):
+    """Print a line that signoff does not read as a figure (no '=' in it)."""
+    print(text.replace("=", ":"))
+    sys.stdout.flush()

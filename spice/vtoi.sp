@@ -1,0 +1,79 @@
+* vtoi: the ring's supply current, into vring, as the sum of
+*   - a fine V-to-I (a flipped-voltage-follower loop): M1 carries a fixed Ib, so its source
+*     X = vctrl - Vgs1 follows vctrl at unity gain over the whole window 0.20-0.45 V (M1 is slvt at
+*     ~0.04 uA a fin, Vgs1 ~0.1-0.15 V, so X stays above ~0.05 V at the window's low end at every
+*     corner); Rf turns X into X/Rf, the PMOS Mp supplies X/Rf - Ib and Mo copies it x8 into vring:
+*     Ifine = 8 (vctrl - Vgs1)/Rf - 8 Ib, ~5-30 uA, linear in vctrl (light starving, ~7-12 % of the
+*     ring current), Kvco ~1.1-1.4 GHz/V;
+*   - a 5-bit band DAC of PMOS units (gate-switched, so no switch sits in series with the output)
+*     plus a fixed base, mirrored from a reference diode pd whose current is half V/R (ibn, which
+*     follows vdd/R) and half transistor (an NMOS on at Vgs = vdd). The mix is chosen from the
+*     measured corner factor: the ring alone runs ~10 % fast at ss and ~10 % slow at ff for a fixed
+*     current, the NMOS current moves the other way with process and falls when hot, and V/R falls
+*     when cold (R is high at the cold corners): together they keep k = f(corner)/f(tt) near 1.
+* Band step ~1 unit (~6.5 uA at tt); the fine range spans ~3.5 units, so adjacent bands overlap.
+.subckt vtoi vdd vss vctrl band4 band3 band2 band1 band0 ibn vring
+* --- local PMOS bias for Ib, from the V/R reference (ibn: 10 uA for nfin=4)
+Nbn pb ibn vss vss nmos_lvt nfin=1          $ 2.5 uA from ibn (contract: 10 uA x nfin/4)
+Npb pb pb vdd vdd pmos_lvt nfin=8 l=42n      $ PMOS diode for Ib, 8:1 down to ~0.3 uA
+Nib y pb vdd vdd pmos_lvt nfin=1 l=42n       $ Ib ~0.31 uA into M1 (small, so M1's Vgs stays low)
+* --- fine V-to-I loop
+NM1 y vctrl x vss nmos_slvt nfin=8           $ M1: follower at a fixed Ib; 8 fins keep it weakly inverted (low Vgs, X > 0 at vctrl = 0.2 V)
+Rf x vss {83k*rfac}                          $ degeneration: 0.25 V window / 83 kOhm = 3 uA, x8 = 24 uA of fine range
+NMp x y vdd vdd pmos_lvt nfin=2 l=42n        $ Mp: closes the loop, supplies X/Rf - Ib (up to ~4 uA)
+NMo vring y vdd vdd pmos_lvt nfin=16 l=42n   $ Mo: x8 copy of Mp into the ring, twice minimum length for output resistance
+Cc y vdd {60f*cfac}                          $ loop compensation: dominant pole at y (loop bandwidth well below the pole at x)
+* --- DAC reference: pd carries I(ibn x2) + I(NMOS on)
+Ndr1 pd ibn vss vss nmos_lvt nfin=8          $ V/R share: 20 uA (2 x ibn)
+Ndr2 pd vdd vss vss nmos_lvt nfin=1 l=42n    $ transistor share: ~25 uA at tt, NMOS at Vgs = vdd
+Npd pd pd vdd vdd pmos_lvt nfin=14 l=42n     $ reference diode: 14 fins for ~45 uA, ~6.5 uA a 2-fin unit
+* --- base current: 22 units always on (sets band 0 at the bottom of the tt coverage)
+Nbase vring pd vdd vdd pmos_lvt nfin=44 l=42n   $ 22 units of 2 fins
+* --- band DAC: bit k switches 2^k units; a transmission gate ties the unit gates to pd when on,
+* a PMOS pulls them to vdd when off (band bits are 0/vdd logic levels)
+Ni0p b0b band0 vdd vdd pmos_lvt nfin=1
+Ni0n b0b band0 vss vss nmos_lvt nfin=1
+Nt0n g0 band0 pd vss nmos_lvt nfin=1         $ TG: carries no DC current, minimum size
+Nt0p g0 b0b pd vdd pmos_lvt nfin=1
+Nu0 g0 band0 vdd vdd pmos_lvt nfin=1         $ off: gate to vdd
+Nd0 vring g0 vdd vdd pmos_lvt nfin=2 l=42n   $ bit 0: 1 unit
+Ni1p b1b band1 vdd vdd pmos_lvt nfin=1
+Ni1n b1b band1 vss vss nmos_lvt nfin=1
+Nt1n g1 band1 pd vss nmos_lvt nfin=1
+Nt1p g1 b1b pd vdd pmos_lvt nfin=1
+Nu1 g1 band1 vdd vdd pmos_lvt nfin=1
+Nd1 vring g1 vdd vdd pmos_lvt nfin=4 l=42n   $ bit 1: 2 units
+Ni2p b2b band2 vdd vdd pmos_lvt nfin=1
+Ni2n b2b band2 vss vss nmos_lvt nfin=1
+Nt2n g2 band2 pd vss nmos_lvt nfin=1
+Nt2p g2 b2b pd vdd pmos_lvt nfin=1
+Nu2 g2 band2 vdd vdd pmos_lvt nfin=1
+Nd2 vring g2 vdd vdd pmos_lvt nfin=8 l=42n   $ bit 2: 4 units
+Ni3p b3b band3 vdd vdd pmos_lvt nfin=1
+Ni3n b3b band3 vss vss nmos_lvt nfin=1
+Nt3n g3 band3 pd vss nmos_lvt nfin=2         $ larger gate load: TG doubled
+Nt3p g3 b3b pd vdd pmos_lvt nfin=2
+Nu3 g3 band3 vdd vdd pmos_lvt nfin=1
+Nd3 vring g3 vdd vdd pmos_lvt nfin=16 l=42n  $ bit 3: 8 units
+Ni4p b4b band4 vdd vdd pmos_lvt nfin=1
+Ni4n b4b band4 vss vss nmos_lvt nfin=1
+Nt4n g4 band4 pd vss nmos_lvt nfin=2
+Nt4p g4 b4b pd vdd pmos_lvt nfin=2
+Nu4 g4 band4 vdd vdd pmos_lvt nfin=1
+Nd4 vring g4 vdd vdd pmos_lvt nfin=32 l=42n  $ bit 4: 16 units
+Cw_pb pb vss {cwire}
+Cw_y y vss {cwire}
+Cw_x x vss {cwire}
+Cw_pd pd vss {cwire}
+Cw_b0b b0b vss {cwire}
+Cw_b1b b1b vss {cwire}
+Cw_b2b b2b vss {cwire}
+Cw_b3b b3b vss {cwire}
+Cw_b4b b4b vss {cwire}
+Cw_g0 g0 vss {cwire}
+Cw_g1 g1 vss {cwire}
+Cw_g2 g2 vss {cwire}
+Cw_g3 g3 vss {cwire}
+Cw_g4 g4 vss {cwire}
+Cw_vring vring vss {cwire}
+.ends vtoi

@@ -1,0 +1,55 @@
+"""Known answers for the bit-exact MASH port (model/mash111.py) and the lock bench's helpers."""
+import os
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+from mash111 import mash111  # noqa: E402
+
+
+def test_mean_ratio_exact_over_whole_periods():
+    # 6-bit accumulators: the sequence repeats within 2 x 64^3 cycles at most; over 64 x 128
+    # cycles (a multiple of every period it can have at seeds 0) the mean is exact.
+    for nfrac in (0, 1, 16, 32, 63):
+        p, _ = mash111(22, nfrac, 64 * 128)
+        assert sum(p) * 64 == (22 - 16) * 64 * len(p) + nfrac * len(p)
+
+
+def test_swing_and_integer_mode():
+    p, sat = mash111(22, 37, 5000)
+    y = [v - 6 for v in p]
+    assert min(y) >= -3 and max(y) <= 4 and not any(sat)
+    p, _ = mash111(22, 37, 100, mode="int")
+    assert set(p) == {6}
+
+
+def test_saturation_flagged_at_the_ends():
+    p, sat = mash111(17, 63, 500)          # NINT 17: y = -3 would give P = -2
+    assert min(p) >= 1 and any(sat)
+    p, sat = mash111(30, 63, 500)          # NINT 30: P = 14 + y exceeds 14
+    assert max(p) <= 14 and any(sat)
+
+
+def test_seeds_change_the_sequence():
+    a, _ = mash111(22, 16, 64)
+    b, _ = mash111(22, 16, 64, seeds=(1, 5, 9))
+    assert a != b
+
+
+def test_reference_edges_and_phase_step():
+    import loop
+    src = loop.ref_source("0.7")
+    vals = src[src.index("(") + 1:src.rindex(")")].split()
+    t = np.array([float(x) for x in vals[0::2]])
+    v = np.array([float(x) for x in vals[1::2]])
+    assert np.all(np.diff(t) > 0)
+    e = loop.rising(t, v, 0.35)
+    per = np.diff(e)
+    assert abs(e[0] - loop.T_REF0) < 1e-15
+    # every period is 4 ns but the one across the step, which is longer by STEP_PS
+    jump = per[np.argmax(per)]
+    assert abs(jump - 4e-9 - loop.STEP_PS * 1e-12) < 1e-15
+    assert np.allclose(np.delete(per, np.argmax(per)), 4e-9, atol=1e-15)
