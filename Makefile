@@ -23,7 +23,11 @@ run: deps
 	@echo "wrote docs/plots/lock_tt.png"
 
 behav: deps
-	$(PYTHON) benches/loop.py behav
+	@mkdir -p build/behav
+	@printf '.include $(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n.param vdd=0.7 rfac=1.0 cfac=1.0 cwire=1.5e-16 svt1=0.02\n' > build/behav/header.spice
+	@printf 'osdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi\nset ngbehavior=hsa\n' > build/behav/.spiceinit
+	cd build/behav && ngspice -b ../../benches/behav_loop.sp > behav_loop.log 2>&1
+	@grep -E '^(fout_ghz|vctrl_mean)' build/behav/behav_loop.log || { echo "behavioural loop failed: see build/behav/behav_loop.log"; exit 1; }
 
 vco: deps
 	signoff sim $(CONFIG) vco --corner tt

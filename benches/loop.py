@@ -5,8 +5,8 @@
                                       preset vctrl from those measurements, run the corner's whole
                                       transistor deck (spice/pll.sp, mash111 in d_cosim) at
                                       5.5625 GHz and print freq_error_ppm.
-    python3 benches/loop.py behav     the same loop on the behavioural views (spice/behav/) at tt,
-                                      outside signoff (make behav): a check of the deck and script.
+    python3 benches/loop.py cost      bench `cost` (design review R9): the same deck for 50 ns, its
+                                      wall time per simulated ns and its time step.
 
 The deck starts acquired (design review R9): band, pump code and preset vctrl come from this
 call's block measurements, vctrl and C1 start at the preset, hold is released at 0, the reference
@@ -14,7 +14,6 @@ phase steps at 0.4 us, and the run stops at 1.0 us. The output frequency is the 
 output clock's rising edges from 0.6 to 1.0 us, against 22.25 x 250 MHz.
 """
 import os
-import shutil
 import sys
 import time
 
@@ -34,6 +33,7 @@ R1 = 12e3                              # loop-filter R1 at rfac = 1
 T_STEP, STEP_PS = 0.4e-6, 50.0         # reference phase step: time and size
 T_STOP = 1.0e-6
 T_REF0 = N_RATIO / F_TARGET + 0.3e-9   # first reference edge (s)
+T_PFD_EN = 3e-9                        # PFD released from reset (s)
 T_START = 6e-9                         # mash111's start held until here (over the first fdiv edge)
 T_MEAS = (0.6e-6, 1.0e-6)              # window of the mean output frequency
 WINDOW = (0.20, 0.45)                  # control-voltage window in lock
@@ -49,13 +49,22 @@ def setup_loop(c, meas):
     """Band, pump code and preset vctrl for F_TARGET from this corner's block measurements.
 
     meas: an object with ring_freqs(c, points, name) and pump_currents(c, codes, vctrls, name)
-    (benches/vcolib.py and benches/pumplib.py, or the behavioural stand-ins below).
+    (benches/vcolib.py and benches/pumplib.py).
     """
     lo, hi = WINDOW
     mid = 0.5 * (lo + hi)
-    # Bands at mid-window, in one run: the band whose mid-window frequency is nearest the target.
-    fmid = meas.ring_freqs(c, [(b, mid) for b in range(32)], name="lock_bands")
-    band = min(range(32), key=lambda b: abs(fmid[(b, mid)] - F_TARGET))
+    # Bands at mid-window: five spread bands, then the three around the interpolated best; the
+    # band whose mid-window frequency is nearest the target is taken.
+    coarse = [0, 8, 16, 24, 31]
+    fmid = meas.ring_freqs(c, [(b, mid) for b in coarse], name="lock_bands")
+    fc_ = [fmid[(b, mid)] for b in coarse]
+    if not np.all(np.diff(fc_) > 0):
+        raise sr.SimError(f"band frequencies at {mid} V not monotonic: {fc_}")
+    guess = int(round(float(np.interp(F_TARGET, fc_, coarse))))
+    near = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 31 and b not in coarse]
+    if near:
+        fmid.update(meas.ring_freqs(c, [(b, mid) for b in near], name="lock_bands_near"))
+    band = min((b for (b, _) in fmid), key=lambda b: abs(fmid[(b, mid)] - F_TARGET))
     # That band over the window: Kvco and the preset vctrl by interpolation.
     vs = [lo, 0.5 * (lo + mid), mid, 0.5 * (mid + hi), hi]
     fb = meas.ring_freqs(c, [(band, v) for v in vs], name="lock_tune")
@@ -103,8 +112,12 @@ def whole_deck(c, s, cosim_text, t_stop=T_STOP):
         ctl[f"band{4 - i}"] = b
     for i, b in enumerate(bits(s["code"], 4)):
         ctl[f"icp{3 - i}"] = b
-    ctl.update(hold=0, vsel1=0, vsel0=1, pfd_en=1, osc_en=1, cnt_en=0, out_en=1)
+    ctl.update(hold=0, vsel1=0, vsel0=1, osc_en=1, cnt_en=0, out_en=1)
     src = "".join(f"V{k} {k} vss {lvl(v)}\n" for k, v in ctl.items())
+    # The PFD is held in reset while the deck starts from zero (uic: the divider's latches have no
+    # unique operating point), so no pump pulse moves the precharged vctrl before the ring and the
+    # divider run; it is enabled before the first reference edge.
+    src += f"Vpfd_en pfd_en vss PWL(0 0 {T_PFD_EN:.3e} 0 {T_PFD_EN + 10e-12:.3e} {{vdd}})\n"
     body = f""".include {sr.ROOT}/spice/mmd.sp
 .include {sr.ROOT}/spice/pll.sp
 Vss vss 0 0
@@ -115,10 +128,10 @@ xpll vdd vss ref out band4 band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 
 + hold vsel1 vsel0 pfd_en osc_en cnt_en out_en fdiv c16 q3 q2 q1 q0 vctrl pll
 * the load: the next stage, a copy of the output buffer (held off)
 xload vdd vss out vss nload obuf
-.ic v(vctrl)={s['vpre']:.4f} v(xpll.xlf.n1)={s['vpre']:.4f}
+.ic v(vctrl)={s['vpre']:.4f} v(xpll.xlf.c1n)={s['vpre']:.4f}
 """
     tmax = 1 / F_TARGET / 50
-    control = f"""tran {tmax:.3e} {t_stop:.3e} 0 {tmax:.3e}
+    control = f"""tran {tmax:.3e} {t_stop:.3e} 0 {tmax:.3e} uic
 wrdata {c['dir']}/lock_wave.txt v(out) v(fdiv) v(vctrl) v(p3) v(p2) v(p1) v(p0) v(ref)
 """
     return body, control
@@ -200,58 +213,22 @@ def cost_bench(c, meas, cosim, t_stop=50e-9):
     sr.figure("projected_lock_min", wall / (t_stop * 1e9) * T_STOP * 1e9 / 60, "{:.2f}")
 
 
-# ---------------------------------------------------------------- behavioural run (make behav)
-def behav_corner(workdir):
-    """A tt corner for the behavioural views, outside signoff (make behav)."""
-    os.makedirs(workdir, exist_ok=True)
-    hdr = os.path.join(workdir, "header.spice")
-    with open(hdr, "w") as f:
-        f.write(f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/ngspice/7nm_TT.pm\n"
-                ".temp 25\n.param vdd=0.7 rfac=1.0 cfac=1.0 cwire=1.5e-16 svt1=0.02\n")
-    net = os.path.join(workdir, "cells.spice")
-    with open(net, "w") as f:
-        for cell in ("bias", "pfd", "cp", "lf", "vtoi", "ring", "obuf", "div23t", "div23",
-                     "retime", "precnt"):
-            f.write(f".include {sr.ROOT}/spice/behav/{cell}.sp\n")
-    return {"name": "tt-behavioural", "process": "tt", "vdd": 0.7, "temp": 25.0, "header": hdr,
-            "netlist": net, "dir": workdir, "rfac": 1.0, "cfac": 1.0, "cwire": 0.15e-15,
-            "svt1": 0.02}
-
-
 def main(argv):
     what = argv[1] if len(argv) > 1 else "lock"
     import cosim
+    import pumplib
+    import vcolib
+
+    class Meas:
+        ring_freqs = staticmethod(vcolib.ring_freqs)
+        pump_currents = staticmethod(pumplib.pump_currents)
+    c = sr.corner()
     if what == "cost":
-        import pumplib
-        import vcolib
-
-        class Meas:
-            ring_freqs = staticmethod(vcolib.ring_freqs)
-            pump_currents = staticmethod(pumplib.pump_currents)
-        cost_bench(sr.corner(), Meas, cosim.mash_cosim)
+        cost_bench(c, Meas, cosim.mash_cosim)
     elif what == "lock":
-        import pumplib
-        import vcolib
-
-        class Meas:
-            ring_freqs = staticmethod(vcolib.ring_freqs)
-            pump_currents = staticmethod(pumplib.pump_currents)
-        c = sr.corner()
         s, a = lock_bench(c, Meas, cosim.mash_cosim)
         plot_lock(a, os.path.join(c["dir"], "lock.png"), f"whole transistor loop, {c['name']}, "
                   f"band {s['band']}, code {s['code']}, N = {N_RATIO}")
-    elif what == "behav":
-        import vcolib
-        import pumplib
-        wd = os.path.join(sr.ROOT, "build", "behav")
-        shutil.rmtree(wd, ignore_errors=True)
-        c = behav_corner(wd)
-
-        class Meas:
-            ring_freqs = staticmethod(vcolib.ring_freqs)
-            pump_currents = staticmethod(pumplib.pump_currents)
-        s, a = lock_bench(c, Meas, cosim.mash_cosim, tag="behav")
-        plot_lock(a, os.path.join(wd, "lock_behav.png"), "behavioural views, tt")
     else:
         raise SystemExit(f"unknown run {what}")
 

@@ -4,11 +4,13 @@ ck from an ideal rail-to-rail pulse source; P from a recorded mash111 sequence (
 stepped by the simulated fdiv edges (an XSPICE state machine clocked by fdiv: P changes a few ps
 after each rising fdiv edge, as in the loop; the delay is checked against the simulated edges).
 
-Runs (40 fdiv periods counted in each, after 3 start-up periods):
-    5g56   5.5625 GHz, MASH3 NINT 22 NFRAC 16          -> mmd_err_5g56
-    6g5    6.5 GHz, integer NINT 26 (P = 10)           -> mmd_err_6g5
-    top    6.4961 GHz, MASH3 NINT 25 NFRAC 63          -> mmd_err_top
-    12g    12 GHz (1.25 x the ring's planned 9.6 GHz top at tt), MASH3 25 + 63/64 -> mmd_err_12g
+Runs (periods counted from the first fdiv edge after the P register's first load):
+    5g56   5.5625 GHz, MASH3 NINT 22 NFRAC 16, 40 periods          -> mmd_err_5g56
+    6g5    6.5 GHz, integer NINT 26 (P = 10), 40 periods            -> mmd_err_6g5
+    top    6.4961 GHz, MASH3 NINT 25 NFRAC 63, 40 periods           -> mmd_err_top
+    12g    12 GHz (1.25 x the ring's planned 9.6 GHz top at tt), 24 periods of a stress sequence:
+           every P of 0..15 (ratios 16..31) with steps between the extremes -> mmd_err_12g
+MASH sequences: model/mash111.py, seeds 0, started at P = NINT - 16.
 An error is an fdiv period whose length in ring cycles (rising fdiv to rising fdiv, over the ck
 period) is not within 0.1 of an integer or differs from 16 + P, P being the value at the p pins
 just before the period's first edge (mmd.sp's timing rule).
@@ -35,21 +37,28 @@ import mmdlib                  # noqa: E402
 from mash111 import mash111    # noqa: E402
 
 N_PER = 40
-RUNS = [  # suffix, f_ck, nint, nfrac, mode
-    ("5g56", 5.5625e9, 22, 16, "mash3"),
-    ("6g5", 6.5e9, 26, 0, "int"),
-    ("top", 250e6 * (25 + 63 / 64), 25, 63, "mash3"),
-    ("12g", 12e9, 25, 63, "mash3"),
+STRESS = [0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8, 15, 0, 15, 0, 14, 1, 8, 7]
+RUNS = [  # suffix, f_ck, nint, nfrac, mode, periods; longest first (two ngspice at a time)
+    ("top", 250e6 * (25 + 63 / 64), 25, 63, "mash3", N_PER),
+    ("6g5", 6.5e9, 26, 0, "int", N_PER),
+    ("5g56", 5.5625e9, 22, 16, "mash3", N_PER),
+    ("12g", 12e9, None, None, "stress", len(STRESS)),
 ]
 
 
 def one(c, run):
-    suffix, f, nint, nfrac, mode = run
-    plist, sat = mash111(nint, nfrac, N_PER + 8, mode)
-    if any(sat):
-        raise sr.SimError(f"{suffix}: the MASH sequence saturates")
+    suffix, f, nint, nfrac, mode, n_per = run
+    if mode == "stress":
+        # the d_state starts at P[0]; P[1..] follow the fdiv edges (two start-up edges, then
+        # the counted periods use the sequence from its start)
+        p_init, plist = 8, [8] + STRESS * 2
+    else:
+        plist, sat = mash111(nint, nfrac, n_per + 8, mode)
+        if any(sat):
+            raise sr.SimError(f"{suffix}: the MASH sequence saturates")
+        p_init = nint - 16
     t0 = time.time()
-    r = mmdlib.run_sequence(c, f, plist, nint - 16, "mmd_" + suffix, N_PER)
+    r = mmdlib.run_sequence(c, f, plist, p_init, "mmd_" + suffix, n_per)
     r["wall_s"] = time.time() - t0
     return suffix, r
 
@@ -61,11 +70,14 @@ def main():
         res = dict(ex.map(lambda r: one(c, r), RUNS))
     for suffix, *_ in RUNS:
         r = res[suffix]
-        sr.info(f"{suffix}: lengths {r['lengths'][:12]}... P {r['p_used'][:12]}..."
+        pd = ("{:.1f}..{:.1f} ps after fdiv".format(*r["p_delay_ps"]) if r["p_delay_ps"]
+              else "never (P constant)")
+        sr.info(f"{suffix}: {len(r['lengths'])} periods, lengths {r['lengths'][:12]}..."
+                f" P {r['p_used'][:12]}..."
                 f" mout delay {r['mout_delay_ps'][0]:.2f}..{r['mout_delay_ps'][1]:.2f} ps,"
                 f" fdiv delay from ck fall {r['fdiv_delay_ps'][0]:.2f} ps,"
                 f" fdiv high {r['fdiv_high_cycles'][0]:.2f} cycles,"
-                f" P pins change {r['p_delay_ps'][0]:.1f}..{r['p_delay_ps'][1]:.1f} ps after fdiv,"
+                f" P pins change {pd},"
                 f" supply {r['power_uw']:.0f} uW, wall {r['wall_s']:.0f} s")
         sr.figure(f"mmd_err_{suffix}", r["errors"], "{:d}")
         sr.figure(f"setup_margin_{suffix}_ps", r["setup_ps"], "{:.2f}")
@@ -80,8 +92,26 @@ def main():
     sr.info(f"wall time {time.time() - t0:.0f} s at {c['name']}")
 
 
+def sweep(freqs_ghz):
+    """By hand, not a signoff bench: `python3 benches/mmd.py --sweep 14 16 ...` under signoff's
+    environment (or the same SIGNOFF_* variables). MASH3 25 + 63/64, 6 periods a frequency,
+    prints errors and retime margins as info lines only (no figures)."""
+    c = sr.corner()
+    plist, _ = mash111(25, 63, 20, "mash3")
+    for fg in freqs_ghz:
+        try:
+            r = mmdlib.run_sequence(c, fg * 1e9, plist, 9, f"sweep_{fg:g}", 6)
+            sr.info(f"{c['name']} {fg:g} GHz: errors {r['errors']}, setup {r['setup_ps']:.1f} ps,"
+                    f" hold {r['hold_ps']:.1f} ps, lengths {r['lengths']}")
+        except sr.SimError as e:
+            sr.info(f"{c['name']} {fg:g} GHz: FAIL {e}")
+
+
 if __name__ == "__main__":
     try:
+        if len(sys.argv) > 2 and sys.argv[1] == "--sweep":
+            sweep([float(x) for x in sys.argv[2:]])
+            sys.exit(0)
         main()
     except sr.SimError as e:
         print(f"mmd bench failed: {e}".replace("=", ":"), file=sys.stderr)

@@ -18,7 +18,9 @@ Public:
         for the vco bench: builds its own deck (this divider + retime, ck from an ideal
         rail-to-rail pulse source at f_ck, static P = p), runs it at corner c and returns the
         count of fdiv periods whose length differs from 16 + p ring cycles, over n_periods
-        periods after a start-up of 3 periods. Raises SimError when it cannot measure.
+        periods after the P register's first load. Raises SimError when it cannot measure.
+    mmd_hook(ck, p, tag) -> (netlist text, vectors); hook_errors(c, t, cols, n_periods) -> int
+        the same count with the divider clocked by a node of a larger deck (the ring's ck).
     run_sequence(c, f_ck, plist, p_init, name) -> dict of measurements (used by benches/mmd.py)
 """
 import os
@@ -28,7 +30,7 @@ import numpy as np
 import spicerun as sr
 
 MMD_SP = os.path.join(sr.ROOT, "spice", "mmd.sp")
-SKIP = 3          # fdiv periods discarded at start-up (state from uic, P register not yet loaded)
+T_SKIP = 2        # ring cycles of power-up glitches (uic start) ignored
 PDELAY_MAX = 40e-12   # a p pin must change within this time after its fdiv edge
 
 
@@ -98,7 +100,8 @@ def _simulate(c, f_ck, name, n_cycles, seq=None, p_static=None):
     vals, _ = sr.run(c, name, _deck(c, f_ck, name, seq, p_static), "\n".join(ctl))
     iavg = sr.need(vals, "iavg")
     d = np.loadtxt(wr, skiprows=1)
-    os.remove(wr)          # waveforms are not kept
+    if not os.environ.get("MMDLIB_KEEP"):
+        os.remove(wr)      # waveforms are not kept
     if d.ndim != 2 or d.shape[0] < 100 or d.shape[1] != 10:
         raise sr.SimError(f"{name}: waveform file has shape {d.shape}")
     if d[-1, 0] < 0.999 * tstop:
@@ -113,31 +116,43 @@ def _simulate(c, f_ck, name, n_cycles, seq=None, p_static=None):
 def analyse(c, f_ck, w, n_periods, seq=None):
     """Period errors, retime margins, delays; raises SimError when the run cannot be judged."""
     t, vh = w["t"], c["vdd"] / 2
-    tck = 1.0 / f_ck
     ckr = _cross(t, w["ck"], vh, True)
+    tck = 1.0 / f_ck if f_ck else float(np.median(np.diff(ckr)))
     fr = _cross(t, w["fdiv"], vh, True)
     ff = _cross(t, w["fdiv"], vh, False)
     mr = _cross(t, w["mout"], vh, True)
     mf = _cross(t, w["mout"], vh, False)
     sdf = _cross(t, w["ckd"], vh, False)          # the retime's sampling instants
-    if len(fr) < SKIP + n_periods + 1:
-        raise sr.SimError(f"only {len(fr)} fdiv edges, {SKIP + n_periods + 1} needed")
+    # periods are counted from the first fdiv edge after the P register's first load (the
+    # first rising mo3 after the power-up glitches): from there on, each period's P is defined
+    lr = _cross(t, w["mo3"], vh, True)
+    lr = lr[lr > T_SKIP * tck]
+    if len(lr) == 0:
+        raise sr.SimError("the P register was never loaded (no rising mo3)")
+    first = np.where(fr > lr[0])[0]
+    if len(first) == 0 or len(fr) < first[0] + n_periods + 1:
+        raise sr.SimError(f"only {len(fr)} fdiv edges, {n_periods + 1} needed after the first"
+                          " load of the P register")
+    k0 = first[0]
     # P at the pins: a bit per pin, read just before each fdiv edge
     def p_at(tx):
         return sum((1 << b) for b in (3, 2, 1, 0) if np.interp(tx, t, w[f"p{b}"]) > vh)
     res = {}
-    edges = fr[SKIP:SKIP + n_periods + 1]
+    edges = fr[k0:k0 + n_periods + 1]
     errs, lens, ps = 0, [], []
     for j in range(n_periods):
-        n_cyc = (edges[j + 1] - edges[j]) / tck
+        # ring cycles in the period: rising ck edges between the two fdiv edges (the retime
+        # samples on the falling edge, so no ck edge is near an fdiv edge); the time over the
+        # ck period must agree within 0.1 (no runt or double fdiv edge)
+        n_cyc = int(np.sum((ckr > edges[j]) & (ckr <= edges[j + 1])))
         p = p_at(edges[j] - 1e-12)
         lens.append(n_cyc)
         ps.append(p)
-        if abs(n_cyc - round(n_cyc)) > 0.1 or round(n_cyc) != 16 + p:
+        if abs((edges[j + 1] - edges[j]) / tck - n_cyc) > 0.1 or n_cyc != 16 + p:
             errs += 1
     res["errors"] = errs
-    res["startup"] = [round((fr[k + 1] - fr[k]) / tck, 2) for k in range(SKIP)] + [fr[0] / tck]
-    res["lengths"] = [round(x) for x in lens]
+    res["startup"] = [round(x / tck, 2) for x in fr[:k0 + 1]]
+    res["lengths"] = lens
     res["p_used"] = ps
     if seq is not None:
         # the stimulus: P just before edge j is state j of the sequence, and each p pin changes
@@ -155,14 +170,13 @@ def analyse(c, f_ck, w, n_periods, seq=None):
                     raise sr.SimError(f"stimulus: p{b} changed at {tx:.4e} s, not just after an"
                                       " fdiv edge")
                 dly.append(tx - prev[-1])
-        res["p_delay_ps"] = (1e12 * min(dly), 1e12 * max(dly)) if dly else (0.0, 0.0)
+        res["p_delay_ps"] = (1e12 * min(dly), 1e12 * max(dly)) if dly else None
         # the P register's load (rising mo3) against the fdiv edges: the time the logic has
         # from a rising fdiv edge to the load (setup) and from the load to the next fdiv edge,
         # after which it may change P again (hold)
-        lr = _cross(t, w["mo3"], vh, True)
-        lr = lr[(lr > edges[0]) & (lr < edges[-1])]
-        res["p_setup_ps"] = 1e12 * min(tl - fr[fr < tl][-1] for tl in lr)
-        res["p_hold_ps"] = 1e12 * min(fr[fr > tl][0] - tl for tl in lr)
+        ld = lr[(lr > edges[0]) & (lr < edges[-1])]
+        res["p_setup_ps"] = 1e12 * min(tl - fr[fr < tl][-1] for tl in ld)
+        res["p_hold_ps"] = 1e12 * min(fr[fr > tl][0] - tl for tl in ld)
     # retime margins at the sampling instants (falling ckd at vdd/2), mout edges at vdd/2
     t0, t1 = edges[0], edges[-1]
     mt = np.sort(np.concatenate([mr, mf]))
@@ -188,18 +202,52 @@ def analyse(c, f_ck, w, n_periods, seq=None):
     return res
 
 
+def _cycles(seq, n_periods):
+    """Ring cycles to simulate: start-up (power-up glitches, then one period of the P register's
+    power-up value, at most 31 + 2 + 3), the counted periods and one more, 4 cycles of margin."""
+    return 36 + sum(16 + p for p in seq[1:n_periods + 2]) + 4
+
+
 def run_sequence(c, f_ck, plist, p_init, name, n_periods=40):
     """mmd + retime at f_ck with P stepped by fdiv through [p_init] + plist."""
     seq = [p_init] + list(plist)
-    if len(seq) < SKIP + n_periods + 2:
+    if len(seq) < n_periods + 2:
         raise sr.SimError("P sequence shorter than the run")
-    n_cyc = sum(16 + p for p in seq[:SKIP + n_periods + 2]) + 40
+    n_cyc = _cycles(seq, n_periods)
     w = _simulate(c, f_ck, name, n_cyc, seq=seq)
     return analyse(c, f_ck, w, n_periods, seq)
 
 
+def mmd_hook(ck, p, tag):
+    """For a larger deck whose own node ck clocks the divider (a ring's restored output): the
+    netlist lines of this divider + retime + fdiv load at a static P, and the vectors that
+    hook_errors() needs, in order, for the deck's wrdata (with set wr_singlescale). The deck
+    must run its transient with uic (the divider's latches have no unique operating point)."""
+    n = [f".include {MMD_SP}",
+         f"xmmd_{tag} vdd 0 {ck} p3_{tag} p2_{tag} p1_{tag} p0_{tag} mout_{tag} mmd",
+         f"xret_{tag} vdd 0 mout_{tag} {ck} fdiv_{tag} retime",
+         f"Nlp_{tag} fdivb_{tag} fdiv_{tag} vdd vdd pmos_lvt nfin=2",
+         f"Nln_{tag} fdivb_{tag} fdiv_{tag} 0 0 nmos_lvt nfin=2",
+         f"Cw_fdivb_{tag} fdivb_{tag} 0 {{cwire}}"]
+    for b in (3, 2, 1, 0):
+        n.append(f"Vp{b}_{tag} p{b}_{tag} 0 " + ("{vdd}" if (p >> b) & 1 else "0"))
+    vecs = [f"v({ck})", f"v(mout_{tag})", f"v(fdiv_{tag})", f"v(xret_{tag}.ckd)",
+            f"v(xmmd_{tag}.mo3)"] + [f"v(p{b}_{tag})" for b in (3, 2, 1, 0)]
+    return "\n".join(n) + "\n", vecs
+
+
+def hook_errors(c, t, cols, n_periods):
+    """Wrong fdiv periods from a larger deck's waveforms: t the time vector, cols the vectors
+    named by mmd_hook() in its order (numpy arrays). ck's period is measured from cols[0]."""
+    w = {k: v for k, v in zip(["ck", "mout", "fdiv", "ckd", "mo3", "p3", "p2", "p1", "p0"],
+                              cols)}
+    w["t"] = t
+    w["power_w"] = float("nan")
+    return analyse(c, None, w, n_periods)["errors"]
+
+
 def mmd_period_errors(c, f_ck, p, n_periods, name):
     """Count of wrong fdiv periods at a static P (ideal ck at f_ck). See the module's doc."""
-    n_cyc = (SKIP + n_periods + 2) * (16 + p) + 40
+    n_cyc = _cycles([p] * (n_periods + 2), n_periods)
     w = _simulate(c, f_ck, name, n_cyc, p_static=p)
     return analyse(c, f_ck, w, n_periods)["errors"]

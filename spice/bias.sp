@@ -8,10 +8,9 @@
 *    the ibn diode (nmos_lvt nfin=4 at vss); Mo2 copies ibn into the ibp diode (pmos_lvt nfin=4 at vdd).
 *  - Headroom at 0.665 V: va ~0.33 V leaves ~0.33 V for the pass PMOS; the amplifier's NMOS pair sits at
 *    ~0.33 V common mode with ~0.1 V for its tail. Nothing stacks more than one Vgs and one Vds.
-*  - en=0 turns it off: vbp and g to vdd, vbn, s, ibn to vss, ibp to vdd, divider open.
+*  - en=0 turns it off: vbp and g to vdd (no current left in the mirrors: vbn and ibn fall to 0
+*    through their own diodes), start-up injection cut, ibp to vdd, divider open.
 .subckt bias vdd vss en ibp ibn
-Nie1 enb en vdd vdd pmos_lvt nfin=1          $ en inverter, logic only
-Nie2 enb en vss vss nmos_lvt nfin=1
 * --- beta multiplier
 Nma vbn vbn vss vss nmos_lvt nfin=1 l=42n    $ Ma: diode, 1 fin (weak inversion at ~2 uA)
 Nmb vbp vbn sb vss nmos_lvt nfin=8 l=42n     $ Mb: 8x Ma, ln(8) sets the Vgs difference across Rs
@@ -19,14 +18,13 @@ Rs sb vss {50k*rfac}                         $ ~75 mV / 50 kOhm: ~1.5-2 uA
 Npa vbn vbp vdd vdd pmos_lvt nfin=2 l=42n    $ PMOS mirror 1:1, twice minimum length for matching
 Npb vbp vbp vdd vdd pmos_lvt nfin=2 l=42n    $ PMOS diode on Mb's branch
 * --- start-up
-Nsu1 s vss su1 vdd pmos_rvt nfin=1 l=42n     $ weak pull-up of s: three rvt in series (~2 uA); the top one off at en=0
+Nsu1 s vss su1 vdd pmos_rvt nfin=1 l=42n     $ weak pull-up of s: three rvt in series (~2 uA, drawn only while Mk is on)
 Nsu2 su1 vss su2 vdd pmos_rvt nfin=1 l=42n
-Nsu3 su2 enb vdd vdd pmos_rvt nfin=1 l=42n
+Nsu3 su2 vss vdd vdd pmos_rvt nfin=1 l=42n
 Nk s vbn vss vss nmos_slvt nfin=4            $ Mk: pulls s low once vbn carries the bias (>> the pull-up)
-Nms vbp s vbn vss nmos_lvt nfin=1            $ Ms: start-up injection, off (Vgs < 0) in operation
-Nso s enb vss vss nmos_lvt nfin=1            $ en=0: start-up held off
+Nms vbp s sm vss nmos_lvt nfin=1             $ Ms: start-up injection, off (Vgs < 0) in operation
+Nme sm en vbn vss nmos_lvt nfin=1            $ en=0: no injection (s then rests high, no current)
 Npo vbp en vdd vdd pmos_lvt nfin=1           $ en=0: PMOS gates to vdd
-Nno vbn enb vss vss nmos_lvt nfin=1          $ en=0: NMOS gates to vss
 * --- V/R loop: vr = vdd/2, va forced to vr across Rref
 Rd1 vdd vr {200k*rfac}                       $ divider: a ratio, so R's spread cancels; 1.75 uA
 Rd2 vr vsw {200k*rfac}
@@ -44,9 +42,8 @@ Nmo1 ibn g vdd vdd pmos_lvt nfin=8 l=42n     $ Mo1: twin of the pass device, Ire
 Nibn ibn ibn vss vss nmos_lvt nfin=4         $ contract: ibn diode, nmos_lvt nfin=4 at vss
 Nmo2 ibp ibn vss vss nmos_lvt nfin=4         $ Mo2: ibn copied 1:1 into the ibp diode
 Nibp ibp ibp vdd vdd pmos_lvt nfin=4         $ contract: ibp diode, pmos_lvt nfin=4 at vdd
-Nof1 ibn enb vss vss nmos_lvt nfin=1         $ en=0: ibn to vss
 Nof2 ibp en vdd vdd pmos_lvt nfin=1          $ en=0: ibp to vdd
-Cw_enb enb vss {cwire}
+Cw_sm sm vss {cwire}
 Cw_vbn vbn vss {cwire}
 Cw_vbp vbp vss {cwire}
 Cw_sb sb vss {cwire}
@@ -54,6 +51,7 @@ Cw_s s vss {cwire}
 Cw_su1 su1 vss {cwire}
 Cw_su2 su2 vss {cwire}
 Cw_vr vr vss {cwire}
+Cvr vr vss {20f*cfac}                        $ filters the divider (2 ns with 100 kOhm), keeps supply noise off the reference; ngspice needs it too
 Cw_vsw vsw vss {cwire}
 Cw_tl tl vss {cwire}
 Cw_d1 d1 vss {cwire}

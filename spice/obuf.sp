@@ -1,13 +1,38 @@
 * obuf: glitch-free output gate and tapered inverter chain.
-*   A latch, transparent while in is low, takes en; out = in AND (latched en). en can only change
-*   the gate while in is low, so out never carries a runt pulse: it starts and stops with whole
-*   high phases of in. en=0 holds out low.
+*   A latch, transparent while in is low, takes en; out = in AND (latched en). en can change the
+*   gate only while in is low, so out starts and stops with whole high phases of in (no runt
+*   pulse); an en edge that lands within ~5 ps of a rising in edge may be taken a cycle late.
+*   en=0 holds out low.
 *   Chain: NAND (2 fins) -> 4 -> 12 -> 36 fins, a taper of ~3 a stage, so out swings rail to rail
-*   into a copy of its own last stage (36+36 fins, ~8 fF with wiring) at up to ~10 GHz.
+*   into a copy of its own last stage (36+36 fins) at up to ~10 GHz.
 .subckt obuf vdd vss in en out
 Nib1 inb in vdd vdd pmos_lvt nfin=1          $ local in-bar for the latch's transmission gates
 Nib2 inb in vss vss nmos_lvt nfin=1
-* latch: TG passes en while in=0; the keeper TG closes the loop while in=1
-Ntg1n l en inb vss nmos_lvt nfin=1           $ minimum: en is a slow logic input
-Ntg1p l ... 
+Nt1n l inb en vss nmos_lvt nfin=1            $ TG1, open while in=0: en into the latch (slow logic input, minimum)
+Nt1p l in en vdd pmos_lvt nfin=1
+Nl1p lb l vdd vdd pmos_lvt nfin=1            $ latch inverter
+Nl1n lb l vss vss nmos_lvt nfin=1
+Nl2p lf lb vdd vdd pmos_lvt nfin=1           $ feedback inverter (keeper)
+Nl2n lf lb vss vss nmos_lvt nfin=1
+Nt2n l in lf vss nmos_lvt nfin=1             $ TG2, closed while in=1: holds l
+Nt2p l inb lf vdd pmos_lvt nfin=1
+Nn1p nb in vdd vdd pmos_lvt nfin=2           $ NAND(in, l): the gate itself
+Nn2p nb l vdd vdd pmos_lvt nfin=2
+Nn1n nb in xn vss nmos_lvt nfin=3            $ series pair, 1.5x for the stack
+Nn2n xn l vss vss nmos_lvt nfin=3
+Na1p a1 nb vdd vdd pmos_lvt nfin=4           $ taper x3
+Na1n a1 nb vss vss nmos_lvt nfin=4
+Na2p a2 a1 vdd vdd pmos_lvt nfin=12          $ taper x3
+Na2n a2 a1 vss vss nmos_lvt nfin=12
+Na3p out a2 vdd vdd pmos_lvt nfin=36         $ last stage: drives the next stage (a copy of itself)
+Na3n out a2 vss vss nmos_lvt nfin=36
+Cw_inb inb vss {cwire}
+Cw_l l vss {cwire}
+Cw_lb lb vss {cwire}
+Cw_lf lf vss {cwire}
+Cw_nb nb vss {cwire}
+Cw_xn xn vss {cwire}
+Cw_a1 a1 vss {cwire}
+Cw_a2 a2 vss {cwire}
+Cw_out out vss {cwire}
 .ends obuf

@@ -1,16 +1,21 @@
 * retime: the divider's retiming flop. d = mmd output (mout, a one-ring-cycle high pulse launched by
 * the rising edge of ck in div23t), ck = the ring clock, q = fdiv (the PFD's feedback clock and the
 * MASH's clock; the rising edge of q is the fdiv edge).
-* Samples on the falling edge of ck, delayed by two inverters (ckd): mout changes a TSPC clock-to-q
-* (~12 ps at tt) after the rising edge, so the falling edge plus two inverter delays sits near the
-* middle of the mout pulse, and the inverters track the TSPC delay over PVT.
+* Samples on the falling edge of ck, delayed by four inverters (ckd): mout changes a TSPC
+* clock-to-q plus a two-inverter buffer (~20 ps at tt) after the rising edge, so the falling edge
+* plus four inverter delays sits near the middle of the mout pulse, and the inverters track the
+* divider's delay over PVT.
 * Static master-slave flop (fdiv must hold while the ring is stopped): master clocked inverter,
 * transparent while ckd is high, closes at the falling edge of ckd; slave transmission gate,
 * passes while ckd is low. Clocked keepers on both latches. Devices lvt.
 .subckt retime vdd vss d ck q
-* --- clock: ck -> ckn -> ckd (sampling clock) -> ckdb (its complement, lags)
-Nc1p ckn ck vdd vdd pmos_lvt nfin=2      $ first delay inverter, small ck load for the ring
-Nc1n ckn ck vss vss nmos_lvt nfin=2      $ same
+* --- clock: ck -> ck1 -> ck2 -> ckn -> ckd (sampling clock) -> ckdb (its complement, lags)
+Nc1p ck1 ck vdd vdd pmos_lvt nfin=1      $ first delay inverter, minimum ck load for the ring
+Nc1n ck1 ck vss vss nmos_lvt nfin=1      $ same
+Nc5p ck2 ck1 vdd vdd pmos_lvt nfin=1     $ delay inverter (centring), minimum
+Nc5n ck2 ck1 vss vss nmos_lvt nfin=1     $ same
+Nc4p ckn ck2 vdd vdd pmos_lvt nfin=2     $ delay inverter, drives the ckd inverter
+Nc4n ckn ck2 vss vss nmos_lvt nfin=2     $ same
 Nc2p ckd ckn vdd vdd pmos_lvt nfin=3     $ ckd drives 4 clocked devices and the third inverter
 Nc2n ckd ckn vss vss nmos_lvt nfin=3     $ same
 Nc3p ckdb ckd vdd vdd pmos_lvt nfin=2    $ complement for the PMOS sides of the clocked devices
@@ -38,6 +43,8 @@ Nsk1n r6 s2 vss vss nmos_lvt nfin=1      $ same
 Nqp q s2 vdd vdd pmos_lvt nfin=4         $ output driver: fdiv into the PFD and the MASH's bridge
 Nqn q s2 vss vss nmos_lvt nfin=4         $ same
 * --- wire load on every local net
+Cw_ck1 ck1 vss {cwire}
+Cw_ck2 ck2 vss {cwire}
 Cw_ckn ckn vss {cwire}
 Cw_ckd ckd vss {cwire}
 Cw_ckdb ckdb vss {cwire}

@@ -2,8 +2,9 @@
 * The three inverters take their supply from vring, a node fed only by current (vtoi's PMOS
 * sources), so the ring runs at f ~ I / (3 C V): the current sets the frequency and the swing
 * (0..vring, about 0.35-0.50 V) follows from it. Stage 3 is a NAND with en: en=0 holds n1 high,
-* n2 low, n3 high, so the ring stops and ck rests low (vring then floats up towards vdd; the first
-* cycles after en rises run fast until the vring capacitor discharges, within ~1 ns).
+* n2 low, n3 high, so the ring stops and ck rests low (the first
+* cycles after en rises run close to the running frequency: while stopped, a PMOS bleeder (on at
+* en=0) carries the supply current at about the running vring, so vring does not float to vdd).
 * A restoring chain on vdd (skewed first inverter for the 0..vring input, then two CMOS inverters)
 * gives ck rail to rail; only ck leaves the cell.
 .subckt ring vdd vss vring en ck
@@ -17,6 +18,7 @@ Np3a n1 n3 vring vdd pmos_lvt nfin=96 l=42n  $ stage 3 (NAND with en), as stage 
 Np3b n1 en vring vdd pmos_lvt nfin=2 l=42n   $ en=0 holds n1 high; small: only a static hold
 Nn3a n1 n3 x3 vss nmos_lvt nfin=96 l=42n     $ stage 3 pull-down, as stage 1
 Nn3b x3 en vss vss nmos_lvt nfin=192         $ series enable switch, gate at vdd: twice the fins, minimum length, so it adds little delay
+Nbl vss en vring vdd pmos_lvt nfin=32 l=42n  $ bleeder: on at en=0 (gate 0, a diode-like load from vring, ~300 uA at 0.45 V), off at en=1 (Vgs = +0.25 V)
 * load capacitance: MOS gates (no cfac spread), an NMOS to vss and a PMOS to vdd a node so the
 * load stays about even over the swing; sets f at a given current (~16 fF a node with the stage)
 Nc1n vss n1 vss vss nmos_lvt nfin=130 l=42n  $ n1 load, inverted when n1 is high

@@ -1,34 +1,35 @@
 * vtoi: the ring's supply current, into vring, as the sum of
 *   - a fine V-to-I (a flipped-voltage-follower loop): M1 carries a fixed Ib, so its source
 *     X = vctrl - Vgs1 follows vctrl at unity gain over the whole window 0.20-0.45 V (M1 is slvt at
-*     ~0.04 uA a fin, Vgs1 ~0.1-0.15 V, so X stays above ~0.05 V at the window's low end at every
-*     corner); Rf turns X into X/Rf, the PMOS Mp supplies X/Rf - Ib and Mo copies it x8 into vring:
-*     Ifine = 8 (vctrl - Vgs1)/Rf - 8 Ib, ~5-30 uA, linear in vctrl (light starving, ~7-12 % of the
-*     ring current), Kvco ~1.1-1.4 GHz/V;
+*     ~0.04 uA a fin, Vgs1 ~0.1-0.15 V, so X stays above ~0.04 V at the window's low end at every
+*     corner); Rf turns X into X/Rf, the PMOS Mp supplies X/Rf - Ib and Mo copies it x2.5 into
+*     vring: Ifine = 2.5 ((vctrl - Vgs1)/Rf - Ib), ~2-23 uA, linear in vctrl (light starving,
+*     ~5-15 % of the ring current);
 *   - a 5-bit band DAC of PMOS units (gate-switched, so no switch sits in series with the output)
 *     plus a fixed base, mirrored from a reference diode pd whose current is half V/R (ibn, which
 *     follows vdd/R) and half transistor (an NMOS on at Vgs = vdd). The mix is chosen from the
 *     measured corner factor: the ring alone runs ~10 % fast at ss and ~10 % slow at ff for a fixed
 *     current, the NMOS current moves the other way with process and falls when hot, and V/R falls
 *     when cold (R is high at the cold corners): together they keep k = f(corner)/f(tt) near 1.
-* Band step ~1 unit (~6.5 uA at tt); the fine range spans ~3.5 units, so adjacent bands overlap.
+* Band step 1 unit (~6.8 uA at tt); the fine range spans ~3 units, so adjacent bands overlap.
 .subckt vtoi vdd vss vctrl band4 band3 band2 band1 band0 ibn vring
 * --- local PMOS bias for Ib, from the V/R reference (ibn: 10 uA for nfin=4)
 Nbn pb ibn vss vss nmos_lvt nfin=1          $ 2.5 uA from ibn (contract: 10 uA x nfin/4)
-Npb pb pb vdd vdd pmos_lvt nfin=8 l=42n      $ PMOS diode for Ib, 8:1 down to ~0.3 uA
-Nib y pb vdd vdd pmos_lvt nfin=1 l=42n       $ Ib ~0.31 uA into M1 (small, so M1's Vgs stays low)
+Npb pb pb vdd vdd pmos_lvt nfin=5 l=42n      $ PMOS diode for Ib, 5:2 down to 1 uA
+Nib y pb vdd vdd pmos_lvt nfin=2 l=42n       $ Ib = 1 uA into M1: sets the loop's slew (~40 mV/ns into y) and M1's Vgs
 * --- fine V-to-I loop
-NM1 y vctrl x vss nmos_slvt nfin=8           $ M1: follower at a fixed Ib; 8 fins keep it weakly inverted (low Vgs, X > 0 at vctrl = 0.2 V)
-Rf x vss {83k*rfac}                          $ degeneration: 0.25 V window / 83 kOhm = 3 uA, x8 = 24 uA of fine range
-NMp x y vdd vdd pmos_lvt nfin=2 l=42n        $ Mp: closes the loop, supplies X/Rf - Ib (up to ~4 uA)
-NMo vring y vdd vdd pmos_lvt nfin=16 l=42n   $ Mo: x8 copy of Mp into the ring, twice minimum length for output resistance
-Cc y vdd {60f*cfac}                          $ loop compensation: dominant pole at y (loop bandwidth well below the pole at x)
+NM1 y vctrl x vss nmos_slvt nfin=24          $ M1: follower at Ib; 24 fins (~0.04 uA a fin) keep Vgs ~0.1-0.15 V, so X > 0.04 V at vctrl = 0.2 V at every corner
+Rf x vss {30k*rfac}                          $ degeneration: X/Rf >= 1.5 uA > Ib at the window's low end; 0.25 V / 30 kOhm = 8.3 uA, x2.5 = ~21 uA of fine range
+NMp x y vdd vdd pmos_lvt nfin=16 l=42n       $ Mp: closes the loop, supplies X/Rf - Ib (~0.5-10 uA); wide, so its Vsg stays low and y high enough for M1 (Vds >= 0.1 V at the top)
+NMo vring y vdd vdd pmos_lvt nfin=40 l=42n   $ Mo: x2.5 copy of Mp into the ring (~21 uA of fine range), twice minimum length for output resistance
+Cc y vdd {10f*cfac}                          $ loop compensation: dominant pole at y, loop bandwidth ~0.3 GHz (pole at x ~7 GHz)
 * --- DAC reference: pd carries I(ibn x2) + I(NMOS on)
 Ndr1 pd ibn vss vss nmos_lvt nfin=8          $ V/R share: 20 uA (2 x ibn)
 Ndr2 pd vdd vss vss nmos_lvt nfin=1 l=42n    $ transistor share: ~25 uA at tt, NMOS at Vgs = vdd
 Npd pd pd vdd vdd pmos_lvt nfin=14 l=42n     $ reference diode: 14 fins for ~45 uA, ~6.5 uA a 2-fin unit
-* --- base current: 22 units always on (sets band 0 at the bottom of the tt coverage)
-Nbase vring pd vdd vdd pmos_lvt nfin=44 l=42n   $ 22 units of 2 fins
+* --- base current: 18.5 units always on (sets band 0 at the bottom of the tt coverage: ~4.0 GHz at
+* tt so that ff_hot, k ~1.13, still reaches 5.0 GHz with ~5 % margin)
+Nbase vring pd vdd vdd pmos_lvt nfin=37 l=42n   $ 18.5 units of 2 fins
 * --- band DAC: bit k switches 2^k units; a transmission gate ties the unit gates to pd when on,
 * a PMOS pulls them to vdd when off (band bits are 0/vdd logic levels)
 Ni0p b0b band0 vdd vdd pmos_lvt nfin=1

@@ -1,0 +1,408 @@
+"""The oscillator path's deck builder and measurements, shared by benches/vco.py and the loop script.
+
+The deck holds the path as the loop wires it: bias (en=1) -> vtoi (vctrl from an ideal source, band
+bits as 0/vdd sources) -> ring (en rises at 0.1 ns from a stopped state) -> ck, which drives
+obuf (en=1, its load a copy of its own last stage), precnt (en=0, a load) and the mmd
+(spice/mmd.sp, P static, with the retime flop as in spice/pll.sp). If spice/mmd.sp is missing, a
+fixed 8 fF capacitor stands in for it and the run says so (info line).
+
+Supplies: Vdda feeds bias, vtoi and ring (the oscillator's own power), Vddd feeds obuf, precnt, mmd
+and retime; both at {vdd}.
+
+One transient visits the points in order, a segment each: band and vctrl step (20 ps edges), the
+ring settles for SETTLE, then the frequency is taken from the rising vdd/2 crossings of ck over
+NCYC >= 10 whole cycles. TMAX is period/50 of the fastest point (the run is repeated once with a
+smaller step if a point turns out faster than the step assumed). Points are split over at most two
+ngspice runs in parallel.
+
+Public:
+    sweep(c, points, name)      -> {(band, vctrl): {"f": Hz, "ck_high": V, "ck_low": V,
+                                    "p_osc": W (Vdda), "p_dig": W (Vddd)}}
+    ring_freqs(c, points, name) -> {(band, vctrl): f_Hz}
+    ck_high(c, points, name)    -> {(band, vctrl): highest ck level over the measured cycles, V}
+    mmd_errors(c, band, vctrl, p, f_ring, n_periods, name) -> (errors, details): the ring at (band, vctrl)
+        clocks the mmd and retime at static P; counts the fdiv periods that are not 16 + P ring
+        periods (ring periods counted as ck rising edges between fdiv rising edges).
+    gate_checks(c, f_ck, name)  -> dict: precnt and obuf clocked by an ideal rail-to-rail ck at f_ck
+        (1.2 x the ring's top frequency in the bench), each gated by an en that rises and falls at
+        odd phases of ck: the counter's q step against the gated clock's edges, runt pulses on the
+        gated clock and on obuf's out, out's levels, and q held 20 ns after the stop.
+    tt_corner(c)                -> a corner dict for the typical corner (header written in c's
+        folder from the limits file's tt row), so a bench at any corner can simulate tt in the
+        same call (the corner factor k).
+All raise spicerun.SimError when a run fails or a measure cannot be made.
+"""
+import concurrent.futures
+import os
+import re
+import tomllib
+
+import numpy as np
+
+import spicerun as sr
+
+MMD_SP = os.path.join(sr.ROOT, "spice", "mmd.sp")
+LIMITS = os.path.join(sr.ROOT, "signoff", "pll.limits.toml")
+SETTLE = 1.0e-9       # after a band/vctrl step: vring (~0.1 ns) and the V-to-I loop (~0.8 ns) settle
+NCYC = 10             # whole cycles measured a point
+F_FLOOR = 3.0e9       # segment length assumes no point is slower than this (checked)
+F_CAP = 11e9          # first guess of the fastest point, for TMAX (checked, rerun if exceeded)
+EDGE = 20e-12         # edge of the band and vctrl steps
+TMAX_MAX = 2e-12     # ASAP7 decks need steps of ~2 ps or less to converge (3-4 ps abort at tt)
+P_LOAD = 6            # the mmd's static P while it serves as a load (ratio 22)
+WORKERS = 2           # parallel ngspice runs
+
+
+def bits(band):
+    """band4..band0 of a band code, MSB first."""
+    return [(band >> b) & 1 for b in (4, 3, 2, 1, 0)]
+
+
+def tt_corner(c):
+    """The typical corner as a corner dict: its header (model, temperature, vdd and params from the
+    limits file's tt row) written into c's folder; the cells are c's own netlist."""
+    with open(LIMITS, "rb") as f:
+        lim = tomllib.load(f)
+    row = next(k for k in lim["corner"] if k["name"] == "tt")
+    with open(c["header"]) as f:
+        hdr = f.read()
+    model = re.search(r"^\.include\s+(\S*7nm_)(\w+)(\.pm)\s*$", hdr, re.M)
+    if model is None:
+        raise sr.SimError("tt_corner: no ASAP7 model include in the corner's header")
+    lines = [f"* tt (from {LIMITS}), written by vcolib.tt_corner",
+             f".include {model.group(1)}{row['process'].upper()}{model.group(3)}",
+             ".option seed=1", f".temp {row['temp']}", f".param vdd={row['vdd']}"]
+    lines += [f".param {k}={v}" for k, v in row["params"].items()]
+    path = os.path.join(c["dir"], "header_tt.spice")
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    t = dict(c)
+    t.update({"name": "tt", "process": row["process"], "vdd": float(row["vdd"]),
+              "temp": float(row["temp"]), "header": path})
+    for k, v in row["params"].items():
+        t[k] = float(v)
+    return t
+
+
+def _cross(t, v, th, rising=True):
+    """Times where v crosses th (linear interpolation)."""
+    s = v > th
+    idx = np.where(s[1:] & ~s[:-1])[0] if rising else np.where(~s[1:] & s[:-1])[0]
+    return t[idx] + (th - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def _integ(y, x):
+    """Trapezoidal integral (numpy 2 dropped trapz)."""
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)))
+
+
+def _pwl(steps, t_end):
+    """PWL text for a list of (t_start, level) steps with EDGE ramps."""
+    pts = [(0.0, steps[0][1])]
+    for ts, lv in steps[1:]:
+        if lv != pts[-1][1]:
+            pts.append((ts, pts[-1][1]))
+            pts.append((ts + EDGE, lv))
+    pts.append((t_end, pts[-1][1]))
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")"
+
+
+def _path(c, band_steps, vctrl_steps, t_end, p_static=P_LOAD, loads=True, ic=None, en_osc=True):
+    """Deck body for the oscillator path with stepped band and vctrl. loads=False leaves out
+    obuf, precnt and the mmd (the pilot and the operating point); ic: node voltages for .ic."""
+    vdd = c["vdd"]
+    b = ["Vdda vdda 0 {vdd}", "Vddd vddd 0 {vdd}",
+         "Ven_bias enb 0 {vdd}",
+         ("Ven_osc eno 0 pwl(0 0 0.1n 0 0.12n {vdd})" if en_osc else "Ven_osc eno 0 0"),
+         "Ven_out eno2 0 {vdd}",
+         "Ven_cnt enc 0 0",
+         f"Vctrl vctrl 0 {_pwl(vctrl_steps, t_end)}"]
+    for k, name in enumerate(("band4", "band3", "band2", "band1", "band0")):
+        st = [(ts, vdd * bits(bd)[k]) for ts, bd in band_steps]
+        b.append(f"Vb{k} {name} 0 {_pwl(st, t_end)}")
+    b += ["xbias vdda 0 enb ibp ibn bias",
+          "xvtoi vdda 0 vctrl band4 band3 band2 band1 band0 ibn vring vtoi",
+          "xring vdda 0 vring eno ck ring"]
+    if ic:
+        b += [".ic " + " ".join(f"v({n})={v:.6g}" for n, v in sorted(ic.items()))]
+    if not loads:
+        # without its loads, ck alone (0.15 fF of wire) makes the solver unstable at ~2 ps steps
+        b += ["Cck_stand_in ck 0 4f"]
+        return "\n".join(b) + "\n"
+    b += ["xobuf vddd 0 ck eno2 out obuf",
+          "* obuf's test load: a copy of its own last stage (36+36 fins)",
+          "Nldp outl out vddd vddd pmos_lvt nfin=36",
+          "Nldn outl out 0 0 nmos_lvt nfin=36",
+          "Cw_outl outl 0 {cwire}",
+          "* the copy's own output needs some load: a 36-fin driver into 0.15 fF alone is so stiff",
+          "* that ngspice's trapezoidal steps of ~2 ps go unstable (timestep too small)",
+          "Cl_outl outl 0 4f",
+          "xpre vddd 0 ck enc q3 q2 q1 q0 c16 precnt"]
+    if os.path.exists(MMD_SP):
+        b += [f".include {MMD_SP}",
+              "xmmd vddd 0 ck p3 p2 p1 p0 mout mmd",
+              "xret vddd 0 mout ck fdiv retime",
+              "Nfp fdivb fdiv vddd vddd pmos_lvt nfin=2",
+              "Nfn fdivb fdiv 0 0 nmos_lvt nfin=2",
+              "Cw_fdivb fdivb 0 {cwire}"]
+        for k in (3, 2, 1, 0):
+            b.append(f"Vp{k} p{k} 0 " + ("{vdd}" if (p_static >> k) & 1 else "0"))
+    else:
+        b += ["* stand-in for the mmd (spice/mmd.sp not there yet): a fixed capacitor",
+              "Cmmd ck 0 8f"]
+    return "\n".join(b) + "\n"
+
+
+def _core_ic(c, band, vctrl, name):
+    """Operating point of bias + vtoi + ring (ring stopped, en=0) at (band, vctrl): the node
+    voltages that start the transient (uic). The loads (TSPC stages) have no well-posed operating
+    point and start from 0 V; the ring then starts from a defined state when its en rises."""
+    body = _path(c, [(0.0, band)], [(0.0, vctrl)], 1e-9, loads=False, en_osc=False)
+    _, text = sr.run(c, name, body, "op\nprint all")
+    ic = {}
+    for m in re.finditer(r"^\s*((?:x(?:bias|vtoi|ring)\.\w+)|vring|ibn|ibp)\s*=\s*([-+0-9.eE]+)\s*$",
+                         text, re.M):
+        ic[m.group(1)] = float(m.group(2))
+    for n in ("vring", "ibn", "xbias.g", "xvtoi.y", "xvtoi.pd"):
+        if n not in ic:
+            raise sr.SimError(f"{name}: operating point has no {n}")
+    # the supplies too: under uic a capacitor to vdd otherwise starts as if vdd were 0 V
+    ic["vdda"] = ic["vddd"] = c["vdd"]
+    return ic
+
+
+def pilot(c, bands, name="vcopilot"):
+    """Quick estimate of the frequency at the top of the window for some bands: bias + vtoi +
+    ring only, 5 cycles each; sets the step and segment lengths of the full sweep (not a result)."""
+    pts = [(int(b), 0.45) for b in bands]
+    ic = _core_ic(c, pts[0][0], pts[0][1], name + "_op")
+    tseg = 0.6e-9 + 6 / F_FLOOR
+    starts = [0.5e-9 + i * tseg for i in range(len(pts))]
+    t_end = starts[-1] + tseg
+    band_steps = [(0.0, pts[0][0])] + [(s0, p[0]) for s0, p in zip(starts, pts)]
+    vc_steps = [(0.0, 0.45)]
+    tmax = min(TMAX_MAX, 1.0 / (50 * F_CAP))
+    wr = os.path.join(c["dir"], name + ".txt")
+    ctl = ["set wr_singlescale", "set wr_vecnames",
+           f"tran {tmax:.4e} {t_end:.6e} 0 {tmax:.4e} uic", f"wrdata {wr} v(ck)"]
+    sr.run(c, name, _path(c, band_steps, vc_steps, t_end, loads=False, ic=ic), "\n".join(ctl))
+    d = _load(wr, 2)
+    rise = _cross(d[:, 0], d[:, 1], c["vdd"] / 2)
+    out = {}
+    for s0, p in zip(starts, pts):
+        r = rise[(rise >= s0 + 0.6e-9) & (rise < s0 + tseg)]
+        if len(r) < 3:
+            raise sr.SimError(f"{name}: band {p[0]}: ring not running")
+        out[p[0]] = (len(r) - 1) / (r[-1] - r[0])
+    return out
+
+
+def _load(path, ncol):
+    d = np.loadtxt(path, skiprows=1)
+    os.remove(path)           # waveforms are not kept
+    if d.ndim != 2 or d.shape[1] != ncol or d.shape[0] < 100:
+        raise sr.SimError(f"{path}: waveform file has shape {d.shape}")
+    return d
+
+
+def _sweep_one(c, points, name, f_cap, f_est, loads=True):
+    """One ngspice run over `points`; f_est(point) a low estimate of each point's frequency."""
+    segs = [SETTLE + (NCYC + 2) / (0.85 * f_est(p)) for p in points]
+    t0 = 1.0e-9                            # first start-up (vring from vdd, the V-to-I loop) first
+    starts = list(t0 + np.concatenate([[0.0], np.cumsum(segs)[:-1]]))
+    t_end = starts[-1] + segs[-1]
+    ic = _core_ic(c, points[0][0], points[0][1], name + "_op")
+    band_steps = [(0.0, points[0][0])] + [(s, p[0]) for s, p in zip(starts, points)]
+    vc_steps = [(0.0, points[0][1])] + [(s, p[1]) for s, p in zip(starts, points)]
+    tmax = min(TMAX_MAX, 1.0 / (50 * f_cap))
+    wr = os.path.join(c["dir"], name + ".txt")
+    ctl = ["set wr_singlescale", "set wr_vecnames",
+           f"tran {tmax:.4e} {t_end:.6e} 0 {tmax:.4e} uic",
+           f"wrdata {wr} v(ck) i(vdda) i(vddd)"]
+    sr.run(c, name, _path(c, band_steps, vc_steps, t_end, ic=ic, loads=loads), "\n".join(ctl))
+    d = _load(wr, 4)
+    t, ck, ia, idg = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
+    if t[-1] < 0.999 * t_end:
+        raise sr.SimError(f"{name}: transient stopped at {t[-1]:.3e} s of {t_end:.3e} s")
+    vh = c["vdd"] / 2
+    rise = _cross(t, ck, vh)
+    out = {}
+    for s, g, p in zip(starts, segs, points):
+        a, e = s + SETTLE, s + g
+        r = rise[(rise >= a) & (rise < e)]
+        if len(r) < NCYC + 1:
+            raise sr.SimError(f"{name}: band {p[0]} vctrl {p[1]}: {len(r)} ck edges in the "
+                              f"window, {NCYC + 1} needed")
+        r = r[:NCYC + 1]
+        f = NCYC / (r[-1] - r[0])
+        m = (t >= r[0]) & (t <= r[-1])
+        tw = t[m]
+        out[p] = {"f": f, "ck_high": float(ck[m].max()), "ck_low": float(ck[m].min()),
+                  "p_osc": -c["vdd"] * _integ(ia[m], tw) / (tw[-1] - tw[0]),
+                  "p_dig": -c["vdd"] * _integ(idg[m], tw) / (tw[-1] - tw[0])}
+    return out, tmax
+
+
+def sweep(c, points, name="vcof", loads=True, ndeck=None):
+    """Frequency, ck levels and power at each (band, vctrl) point; see the module's doc.
+    loads=False leaves out obuf, precnt and the mmd (ck then carries a 4 fF stand-in); ndeck: how
+    many ngspice runs the points are split into (default 2 x WORKERS, by band)."""
+    points = [(int(b), float(v)) for b, v in points]
+    if len(set(points)) != len(points):
+        raise sr.SimError("sweep: repeated points")
+    bands = sorted({p[0] for p in points})
+    probe = sorted({bands[0], bands[len(bands) // 2], bands[-1]})
+    fp = pilot(c, probe, name + "_pilot")
+    pb = np.array(probe, float)
+    pf = np.array([fp[b] for b in probe])
+
+    def f_top(band):                # estimate at the window's top (the pilot's points)
+        return float(np.interp(band, pb, pf))
+
+    def f_est(p):                   # estimate anywhere in the window (fine range <= ~20 %)
+        return f_top(p[0]) * (1.0 - 0.2 * (0.45 - p[1]) / 0.25)
+    # decks: points grouped by band (similar speed, so each deck's step fits its own points)
+    ndeck = min(len(bands), ndeck or 2 * WORKERS)
+    groups = [bands[i * len(bands) // ndeck:(i + 1) * len(bands) // ndeck] for i in range(ndeck)]
+    decks = []
+    for g in groups:            # snake order: vctrl up in one band, down in the next, so a step
+        d = []                  # is a band change or a 0.125 V vctrl step, never 0.45 -> 0.20 V
+        for i, b in enumerate(g):
+            d += sorted((p for p in points if p[0] == b), key=lambda p: p[1], reverse=bool(i % 2))
+        decks.append(d)
+    caps = [1.15 * max(f_top(p[0]) for p in d) for d in decks]
+    out = {}
+    todo = list(range(len(decks)))
+    for _attempt in range(2):
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as ex:
+            futs = {i: ex.submit(_sweep_one, c, decks[i], f"{name}{i}", caps[i], f_est, loads)
+                    for i in todo}
+            res = {i: fu.result()[0] for i, fu in futs.items()}
+        redo = []
+        for i, r in res.items():
+            fmax = max(v["f"] for v in r.values())
+            if fmax > caps[i]:      # a point faster than the step assumed: rerun finer
+                caps[i] = 1.1 * fmax
+                redo.append(i)
+            else:
+                out.update(r)
+        if not redo:
+            return out
+        todo = redo
+    raise sr.SimError(f"sweep: a point stayed faster than its deck's step")
+
+
+def ring_freqs(c, points, name="vcof"):
+    """{(band, vctrl): f_Hz} for the given points (one or two ngspice runs)."""
+    return {k: v["f"] for k, v in sweep(c, points, name).items()}
+
+
+def ck_high(c, points, name="vcock"):
+    """{(band, vctrl): the highest level of ck over the measured cycles, V}."""
+    return {k: v["ck_high"] for k, v in sweep(c, points, name).items()}
+
+
+def mmd_errors(c, band, vctrl, p, f_ring, n_periods=8, name="vcommd", skip=2):
+    """The ring at (band, vctrl) clocks the mmd (and retime) at static P = p: the number of fdiv
+    periods, of n_periods after `skip` start-up periods, that are not 16 + p ring periods.
+    f_ring: the ring's frequency at that point (from sweep), sets the run's length and step."""
+    if not os.path.exists(MMD_SP):
+        raise sr.SimError("mmd_errors: spice/mmd.sp is not there")
+    ratio = 16 + p
+    t_end = 0.5e-9 + SETTLE + (skip + n_periods + 1.5) * ratio / (0.95 * f_ring)
+    tmax = min(TMAX_MAX, 1.0 / (50 * 1.1 * f_ring))
+    wr = os.path.join(c["dir"], name + ".txt")
+    ic = _core_ic(c, band, vctrl, name + "_op")
+    body = _path(c, [(0.0, band)], [(0.0, vctrl)], t_end, p_static=p, ic=ic)
+    ctl = ["set wr_singlescale", "set wr_vecnames",
+           f"tran {tmax:.4e} {t_end:.6e} 0 {tmax:.4e} uic",
+           f"wrdata {wr} v(ck) v(mout) v(fdiv)"]
+    sr.run(c, name, body, "\n".join(ctl))
+    d = _load(wr, 4)
+    t, ck, mout, fdiv = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
+    vh = c["vdd"] / 2
+    ckr = _cross(t, ck, vh)
+    if len(ckr) < 10 or 1.0 / np.min(np.diff(ckr[len(ckr) // 2:])) > 1.1 * f_ring:
+        raise sr.SimError(f"{name}: ring faster than the step's {1.1 * f_ring:.3e} Hz")
+    fr = _cross(t, fdiv, vh)
+    fr = fr[fr > 0.5e-9 + SETTLE]
+    mr = _cross(t, mout, vh)
+    mr = mr[mr > 0.5e-9 + SETTLE]
+    if len(fr) < skip + n_periods + 1:
+        raise sr.SimError(f"{name}: only {len(fr)} fdiv edges, {skip + n_periods + 1} needed")
+    e = fr[skip:skip + n_periods + 1]
+    counts = [int(np.sum((ckr > e[j]) & (ckr <= e[j + 1]))) for j in range(n_periods)]
+    errs = sum(1 for n in counts if n != ratio)
+    me = mr[skip:skip + n_periods + 1]
+    mcounts = [int(np.sum((ckr > me[j]) & (ckr <= me[j + 1]))) for j in range(len(me) - 1)]
+    f = (len(ckr[ckr > e[0]]) - 1) / (ckr[-1] - ckr[ckr > e[0]][0])
+    return errs, {"fdiv_counts": counts, "mout_counts": mcounts, "f_ring": f}
+
+
+def gate_checks(c, f_ck, name="vcogates", n_on=37, hold=20e-9):
+    """precnt and obuf at an ideal ck of f_ck, en on for ~n_on cycles at odd phases; see the doc."""
+    tck = 1.0 / f_ck
+    tr = tck / 10
+    t_on = 3.37 * tck + 0.2e-9              # en edges land at odd phases of ck
+    t_off = t_on + (n_on + 0.29) * tck
+    t_read = t_off + 3 * tck
+    t_end = t_read + hold + tck
+    body = ["Vdd vddd 0 {vdd}",
+            f"Vck ck 0 pulse(0 {{vdd}} {tck / 2:.6e} {tr:.6e} {tr:.6e} {tck / 2 - tr:.6e} {tck:.6e})",
+            f"Ven en 0 pwl(0 0 {t_on:.6e} 0 {t_on + 10e-12:.6e} {{vdd}} {t_off:.6e} {{vdd}}"
+            f" {t_off + 10e-12:.6e} 0)",
+            f"Ven2 en2 0 pwl(0 0 {t_on + 0.31 * tck:.6e} 0 {t_on + 0.31 * tck + 10e-12:.6e} {{vdd}}"
+            f" {t_off + 0.45 * tck:.6e} {{vdd}} {t_off + 0.45 * tck + 10e-12:.6e} 0)",
+            "xpre vddd 0 ck en q3 q2 q1 q0 c16 precnt",
+            "xobuf vddd 0 ck en2 out obuf",
+            "Nldp outl out vddd vddd pmos_lvt nfin=36",
+            "Nldn outl out 0 0 nmos_lvt nfin=36",
+            "Cw_outl outl 0 {cwire}",
+            "Cl_outl outl 0 4f",
+            "* the logic's inputs on q and c16: one small gate each",
+            ] + [f"Cq{k} q{k} 0 0.5f" for k in range(4)] + ["Cc16 c16 0 0.5f",
+            f".ic v(vddd)={c['vdd']}"]
+    tmax = min(TMAX_MAX, tck / 50)
+    wr = os.path.join(c["dir"], name + ".txt")
+    ctl = ["set wr_singlescale", "set wr_vecnames",
+           f"tran {tmax:.4e} {t_end:.6e} 0 {tmax:.4e} uic",
+           f"wrdata {wr} v(ck) v(xpre.gck) v(out) v(q3) v(q2) v(q1) v(q0) v(c16)"]
+    sr.run(c, name, "\n".join(body) + "\n", "\n".join(ctl))
+    d = _load(wr, 9)
+    t = d[:, 0]
+    w = {k: d[:, i + 1] for i, k in enumerate(["ck", "gck", "out", "q3", "q2", "q1", "q0", "c16"])}
+    vh = c["vdd"] / 2
+
+    def q_at(tx):
+        return sum((1 << b) for b in (3, 2, 1, 0) if np.interp(tx, t, w[f"q{b}"]) > vh)
+
+    def pulses(v):
+        r, f_ = _cross(t, v, vh), _cross(t, v, vh, False)
+        hi = [f_[f_ > x][0] - x for x in r if np.any(f_ > x)]
+        return r, (min(hi) if hi else None)
+    res = {}
+    ckr = _cross(t, w["ck"], vh)
+    gr, gmin = pulses(w["gck"])
+    gr = gr[(gr > t_on) & (gr < t_read)]
+    q_a, q_b, q_c = q_at(t_on - 0.1e-9), q_at(t_read), q_at(t_end - 0.1e-9)
+    n_ck = int(np.sum((ckr > t_on) & (ckr < t_off)))
+    res["precnt_edges"] = len(gr)
+    res["precnt_ck_edges"] = n_ck
+    res["precnt_q"] = (q_a, q_b, q_c)
+    res["precnt_err"] = int((q_b - q_a) % 16 != len(gr) % 16) + int(abs(len(gr) - n_ck) > 1) + \
+        int(q_c != q_b) + int(gmin is None or gmin < 0.3 * tck)
+    res["precnt_min_high"] = gmin / tck if gmin else 0.0
+    c16r = _cross(t, w["c16"], vh)
+    res["precnt_c16_edges"] = len(c16r)
+    orr, omin = pulses(w["out"])
+    orr = orr[(orr > t_on) & (orr < t_read)]
+    n_ck2 = int(np.sum((ckr > t_on + 0.31 * tck) & (ckr < t_off + 0.45 * tck)))
+    res["obuf_edges"] = len(orr)
+    res["obuf_ck_edges"] = n_ck2
+    res["obuf_min_high"] = omin / tck if omin else 0.0
+    m = (t > t_on + 3 * tck) & (t < t_off - tck)
+    res["obuf_high_v"] = float(w["out"][m].max())
+    res["obuf_low_v"] = float(w["out"][m].min())
+    res["obuf_err"] = int(abs(len(orr) - n_ck2) > 1) + int(omin is None or omin < 0.3 * tck) + \
+        int(res["obuf_high_v"] < 0.9 * c["vdd"]) + int(res["obuf_low_v"] > 0.1 * c["vdd"])
+    return res

@@ -1,0 +1,35 @@
+# Design failures: oscillator path (ring, vtoi, obuf, precnt, bias)
+
+Short entries, cause and fix; merged by the lead into docs/failures.md.
+
+1. **Ring four times too fast.** First ring (4-fin stages, l=42n, no load) ran at 18-32 GHz for
+   100-200 uA: an ASAP7 inverter's delay is a few ps. Cause: sized by habit, not by f = I/(3CV).
+   Fix: stages of 96 fins (so the ring draws ~150-400 uA at vring 0.37-0.47 V) and MOS-gate loads
+   of 126-130 fins a side a node (no cfac spread), putting 4-8 GHz at those currents.
+2. **V-to-I too slow to measure.** The first flipped-voltage-follower V-to-I ran M1 at 0.3 uA into
+   60 fF: it slewed at ~5 mV/ns and a vctrl step took > 4 ns to settle, so the 0.325 V points read
+   low (Kvco looked non-linear, 0.11 then 0.24 GHz per half window). Fix: Ib 1 uA, M1 24 fins
+   (Vgs stays ~0.1-0.15 V), Rf 30 kOhm, Cc 10 fF: settles in ~0.8 ns (vco bench SETTLE 1.0 ns).
+3. **V-to-I compressing at the top of the window.** With Mp at 4 fins its Vsg left M1 only ~40 mV of
+   Vds at vctrl 0.45 V (tt), so the upper half gave 20 % less current. Fix: Mp 16 fins, Mo 40 fins
+   (same 2.5 ratio): the two halves now differ by < 4 % (DC sweep at tt, ss_cold, ff_hot).
+4. **Bias off-state had no operating point at the cold corners.** Nodes left floating between off
+   devices (start-up stack, tail) stopped ngspice's DC solution at ss_cold and ff_cold with en=0.
+   Fix: start-up pull-up always on but drawing current only while Mk is on; injection cut by an
+   en-gated series device; no node of the off state floats. OP now converges at every corner,
+   en=0 and en=1.
+5. **Transient aborts ("timestep too small") on bias nodes.** Cause, found by elimination: nodes
+   with a large driver and almost no load (ck bare: 8-fin driver into 0.15 fF; the obuf test
+   load's own output: 36 fins into 0.15 fF) make the trapezoidal steps of ~2 ps unstable; the
+   abort is then reported at a quiet bias node (enb, vbn, ibn, g). Also the bias's internal enable
+   inverter (enb, a node carrying only pA) failed on its own. Fix: the bench decks load every such
+   node (4 fF stand-in on ck when the real loads are left out, 4 fF after the obuf load copy), the
+   bias has no internal inverter any more, decks step at <= 2 ps (TMAX_MAX in vcolib; 3-4 ps
+   aborted even so). The lead's whole-loop deck needs the same care.
+6. **uic start with capacitors to vdd.** Starting the transient from the core's operating point
+   (uic, .ic) left the supply nodes out: under uic a capacitor to vdd then starts as if vdd were
+   0 V, so y (vtoi) and g (bias) began ~0.7 V off and the bias took ~25 ns to recover (band 31 read
+   5.6 GHz instead of 8.0). Fix: the supplies are in the .ic list too.
+7. **Stopped ring let vring float to vdd.** With en=0 the DAC current had nowhere to go; vring rose
+   to vdd and the OP at ff_cold had no solution. Fix: a PMOS bleeder (gate en) from vring to vss,
+   on only while stopped, holds vring near its running value (~0.41 V); restarts are clean.
