@@ -5,24 +5,32 @@ stepped by the simulated fdiv edges (an XSPICE state machine clocked by fdiv: P 
 after each rising fdiv edge, as in the loop; the delay is checked against the simulated edges).
 
 Runs (periods counted from the first fdiv edge after the P register's first load):
-    5g56   5.5625 GHz, MASH3 NINT 22 NFRAC 16, 40 periods          -> mmd_err_5g56
-    6g5    6.5 GHz, integer NINT 26 (P = 10), 40 periods            -> mmd_err_6g5
-    top    6.4961 GHz, MASH3 NINT 25 NFRAC 63, 40 periods           -> mmd_err_top
+    5g56   5.5625 GHz, MASH3 NINT 22 NFRAC 16, 16 periods (its sequence repeats every 8
+           periods: two whole repeats, P 4..9)                      -> mmd_err_5g56
+    6g5    6.5 GHz, integer NINT 26 (P = 10), 8 periods (P constant) -> mmd_err_6g5
+    top    6.4961 GHz, MASH3 NINT 25 NFRAC 63, 24 periods (P 8..12) -> mmd_err_top
     12g    12 GHz (1.25 x the ring's planned 9.6 GHz top at tt), 24 periods of a stress sequence:
            every P of 0..15 (ratios 16..31) with steps between the extremes -> mmd_err_12g
+    5g0    5.0 GHz, the loop's lowest ring frequency, the same stress sequence: the longest holds
+           of the dynamic nodes (ratio 31: 6.2 ns periods)          -> mmd_err_5g0
 MASH sequences: model/mash111.py, seeds 0, started at P = NINT - 16.
 An error is an fdiv period whose length in ring cycles (rising fdiv to rising fdiv, over the ck
 period) is not within 0.1 of an integer or differs from 16 + P, P being the value at the p pins
 just before the period's first edge (mmd.sp's timing rule).
 
 Retime margins, worst over the run (raw times, nothing subtracted): the retime samples mout at
-the falling edge of its internal clock ckd (ck delayed by two inverters). Setup = from each mout
+the falling edge of its internal clock ckd (ck delayed by four inverters). Setup = from each mout
 transition (vdd/2) to the next sampling instant (ckd falling, vdd/2); hold = from each sampling
 instant to the next mout transition. setup_margin_ps and hold_margin_ps are the worst over all
-four runs; the per-run values are printed with the run's suffix.
+runs; the per-run values are printed with the run's suffix.
 mout_spread_ps: spread over P of the delay from the rising ck edge to the rising mout edge
-(all periods of the MASH runs). p_setup_ps, p_hold_ps: time from a rising fdiv edge to the P
+(all periods of the MASH and stress runs). p_setup_ps, p_hold_ps: time from a rising fdiv edge to the P
 register's load, and from the load to the next rising fdiv edge (the logic's window for P).
+Floating nodes (mmdlib.node_levels, every run, worst printed): co0_noise_mv, cell 0's co (TSPC
+stage 3, floats while ck is low, clocks cell 1) from its rail over the ck-low halves;
+dyn_hold_mv, cell 3's dynamic C2MOS nodes from their rail over their hold phases; dyn_droop_mv,
+the largest change of one of them over one hold (leakage).
+Each run's info line gives its time points and wall time a point (one ngspice thread).
 """
 import os
 import sys
@@ -36,13 +44,13 @@ import spicerun as sr          # noqa: E402
 import mmdlib                  # noqa: E402
 from mash111 import mash111    # noqa: E402
 
-N_PER = 40
 STRESS = [0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8, 15, 0, 15, 0, 14, 1, 8, 7]
 RUNS = [  # suffix, f_ck, nint, nfrac, mode, periods; longest first (two ngspice at a time)
-    ("top", 250e6 * (25 + 63 / 64), 25, 63, "mash3", N_PER),
-    ("6g5", 6.5e9, 26, 0, "int", N_PER),
-    ("5g56", 5.5625e9, 22, 16, "mash3", N_PER),
+    ("top", 250e6 * (25 + 63 / 64), 25, 63, "mash3", 24),
     ("12g", 12e9, None, None, "stress", len(STRESS)),
+    ("5g0", 5.0e9, None, None, "stress", len(STRESS)),
+    ("5g56", 5.5625e9, 22, 16, "mash3", 16),
+    ("6g5", 6.5e9, 26, 0, "int", 8),
 ]
 
 
@@ -58,7 +66,7 @@ def one(c, run):
             raise sr.SimError(f"{suffix}: the MASH sequence saturates")
         p_init = nint - 16
     t0 = time.time()
-    r = mmdlib.run_sequence(c, f, plist, p_init, "mmd_" + suffix, n_per)
+    r = mmdlib.run_sequence(c, f, plist, p_init, "mmd_" + suffix, n_per, probes=True)
     r["wall_s"] = time.time() - t0
     return suffix, r
 
@@ -78,14 +86,20 @@ def main():
                 f" fdiv delay from ck fall {r['fdiv_delay_ps'][0]:.2f} ps,"
                 f" fdiv high {r['fdiv_high_cycles'][0]:.2f} cycles,"
                 f" P pins change {pd},"
-                f" supply {r['power_uw']:.0f} uW, wall {r['wall_s']:.0f} s")
+                f" co0 noise {r['co0_mv']:.0f} mV, cell 3 dynamic nodes {r['hold_mv']:.0f} mV"
+                f" from the rail (droop {r['droop_mv']:.1f} mV),"
+                f" supply {r['power_uw']:.0f} uW, {r['points']} points, wall {r['wall_s']:.0f} s"
+                f" ({1e3 * r['wall_s'] / r['points']:.2f} ms a point)")
         sr.figure(f"mmd_err_{suffix}", r["errors"], "{:d}")
         sr.figure(f"setup_margin_{suffix}_ps", r["setup_ps"], "{:.2f}")
         sr.figure(f"hold_margin_{suffix}_ps", r["hold_ps"], "{:.2f}")
     sr.figure("setup_margin_ps", min(r["setup_ps"] for r in res.values()), "{:.2f}")
     sr.figure("hold_margin_ps", min(r["hold_ps"] for r in res.values()), "{:.2f}")
-    sr.figure("mout_spread_ps", max(res[s]["mout_spread_ps"] for s in ("5g56", "top", "12g")),
-              "{:.3f}")
+    sr.figure("mout_spread_ps", max(res[s]["mout_spread_ps"]
+                                    for s in ("5g56", "top", "12g", "5g0")), "{:.3f}")
+    sr.figure("co0_noise_mv", max(r["co0_mv"] for r in res.values()), "{:.1f}")
+    sr.figure("dyn_hold_mv", max(r["hold_mv"] for r in res.values()), "{:.1f}")
+    sr.figure("dyn_droop_mv", max(r["droop_mv"] for r in res.values()), "{:.1f}")
     sr.figure("p_setup_ps", min(r["p_setup_ps"] for r in res.values()), "{:.1f}")
     sr.figure("p_hold_ps", min(r["p_hold_ps"] for r in res.values()), "{:.1f}")
     sr.figure("mmd_power_6g5_uw", res["6g5"]["power_uw"], "{:.1f}")

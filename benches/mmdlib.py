@@ -31,6 +31,8 @@ import spicerun as sr
 
 MMD_SP = os.path.join(sr.ROOT, "spice", "mmd.sp")
 T_SKIP = 2        # ring cycles of power-up glitches (uic start) ignored
+T_LEVELS = 40     # ring cycles of start-up (uic, one period of the P register's power-up value)
+                  # left out of node_levels()
 PDELAY_MAX = 40e-12   # a p pin must change within this time after its fdiv edge
 
 
@@ -87,7 +89,13 @@ def _deck(c, f_ck, name, seq=None, p_static=None):
     return "\n".join(body) + "\n"
 
 
-def _simulate(c, f_ck, name, n_cycles, seq=None, p_static=None):
+# internal nodes probed by run_sequence(probes=True): cell 0's co (a TSPC stage-3 node that floats
+# while ck is low and clocks cell 1), cell 3's clock co2 and its four dynamic C2MOS nodes (the
+# divider's longest holds: ~11 ring cycles)
+PROBES = ["xmmd.co0", "xmmd.co2", "xmmd.x3.ma", "xmmd.x3.mb", "xmmd.x3.sa", "xmmd.x3.sb"]
+
+
+def _simulate(c, f_ck, name, n_cycles, seq=None, p_static=None, extra=()):
     tck = 1.0 / f_ck
     tstop = n_cycles * tck
     wr = os.path.join(c["dir"], name + ".txt")
@@ -96,20 +104,23 @@ def _simulate(c, f_ck, name, n_cycles, seq=None, p_static=None):
            f"meas tran iavg avg i(vdd) from={tstop / 4:.6e} to={tstop:.6e}",
            "print iavg",
            f"wrdata {wr} v(ck) v(mout) v(fdiv) v(xret.ckd) v(xmmd.mo3) "
-           "v(p3) v(p2) v(p1) v(p0)"]
+           "v(p3) v(p2) v(p1) v(p0)" + "".join(f" v({x})" for x in extra)]
     vals, _ = sr.run(c, name, _deck(c, f_ck, name, seq, p_static), "\n".join(ctl))
     iavg = sr.need(vals, "iavg")
     d = np.loadtxt(wr, skiprows=1)
     if not os.environ.get("MMDLIB_KEEP"):
         os.remove(wr)      # waveforms are not kept
-    if d.ndim != 2 or d.shape[0] < 100 or d.shape[1] != 10:
+    if d.ndim != 2 or d.shape[0] < 100 or d.shape[1] != 10 + len(extra):
         raise sr.SimError(f"{name}: waveform file has shape {d.shape}")
     if d[-1, 0] < 0.999 * tstop:
         raise sr.SimError(f"{name}: transient stopped at {d[-1, 0]:.3e} s of {tstop:.3e} s")
     w = {k: d[:, i + 1] for i, k in enumerate(
         ["ck", "mout", "fdiv", "ckd", "mo3", "p3", "p2", "p1", "p0"])}
+    for i, x in enumerate(extra):
+        w[x] = d[:, 10 + i]
     w["t"] = d[:, 0]
     w["power_w"] = -iavg * c["vdd"]
+    w["points"] = d.shape[0]
     return w
 
 
@@ -208,14 +219,65 @@ def _cycles(seq, n_periods):
     return 36 + sum(16 + p for p in seq[1:n_periods + 2]) + 4
 
 
-def run_sequence(c, f_ck, plist, p_init, name, n_periods=40):
-    """mmd + retime at f_ck with P stepped by fdiv through [p_init] + plist."""
+def node_levels(c, f_ck, w):
+    """Noise on the nodes that float (from run_sequence(probes=True)'s waveforms), in mV from the
+    rail each should hold:
+      co0_mv: cell 0's co during ck low (its TSPC stage 3 floats; it clocks cell 1): in each ring
+              cycle, the larger of max(v) on a low cycle and vdd - min(v) on a high one over the
+              ck-low half; a cycle that crosses vdd/2 there counts as vdd.
+      hold_mv: cell 3's dynamic nodes over their hold phases (ma, mb while co2 is high, sa, sb
+              while co2 is low), from 0.3 ring periods after the co2 edge to 0.05 before the
+              next: the largest distance from the rail the node held at the start.
+      droop_mv: the largest change over one such hold (leakage)."""
+    t, vdd = w["t"], c["vdd"]
+    vh = vdd / 2
+    tck = 1.0 / f_ck
+    ckr = _cross(t, w["ck"], vh, True)
+    co0 = 0.0
+    for a in ckr[(ckr > T_LEVELS * tck)][:-1]:
+        i = (t >= a + 0.5 * tck) & (t <= a + 0.98 * tck)
+        if not np.any(i):
+            raise sr.SimError("node_levels: no time points in a ck-low half")
+        lo, hi = w["xmmd.co0"][i].min(), w["xmmd.co0"][i].max()
+        co0 = max(co0, vdd if lo < vh < hi else (hi if hi < vh else vdd - lo))
+    r2 = _cross(t, w["xmmd.co2"], vh, True)
+    f2 = _cross(t, w["xmmd.co2"], vh, False)
+    r2, f2 = r2[r2 > T_LEVELS * tck], f2[f2 > T_LEVELS * tck]
+    hold, droop, n = 0.0, 0.0, 0
+    for nodes, starts, ends in ((("xmmd.x3.ma", "xmmd.x3.mb"), r2, f2),
+                                (("xmmd.x3.sa", "xmmd.x3.sb"), f2, r2)):
+        for a in starts:
+            nxt = ends[ends > a]
+            if len(nxt) == 0:
+                continue
+            t0, t1 = a + 0.3 * tck, nxt[0] - 0.05 * tck
+            if t1 <= t0:
+                raise sr.SimError("node_levels: a co2 phase shorter than 0.35 ring periods")
+            i = (t >= t0) & (t <= t1)
+            for x in nodes:
+                v = w[x][i]
+                v0, v1 = np.interp(t0, t, w[x]), np.interp(t1, t, w[x])
+                hold = max(hold, vdd - v.min() if v0 > vh else v.max())
+                droop = max(droop, abs(v1 - v0))
+                n += 1
+    if n == 0:
+        raise sr.SimError("node_levels: no hold phase of cell 3 found")
+    return {"co0_mv": 1e3 * co0, "hold_mv": 1e3 * hold, "droop_mv": 1e3 * droop}
+
+
+def run_sequence(c, f_ck, plist, p_init, name, n_periods=40, probes=False):
+    """mmd + retime at f_ck with P stepped by fdiv through [p_init] + plist. probes=True adds
+    node_levels()' figures to the result."""
     seq = [p_init] + list(plist)
     if len(seq) < n_periods + 2:
         raise sr.SimError("P sequence shorter than the run")
     n_cyc = _cycles(seq, n_periods)
-    w = _simulate(c, f_ck, name, n_cyc, seq=seq)
-    return analyse(c, f_ck, w, n_periods, seq)
+    w = _simulate(c, f_ck, name, n_cyc, seq=seq, extra=PROBES if probes else ())
+    res = analyse(c, f_ck, w, n_periods, seq)
+    res["points"] = w["points"]
+    if probes:
+        res.update(node_levels(c, f_ck, w))
+    return res
 
 
 def mmd_hook(ck, p, tag):

@@ -6,7 +6,9 @@ Runs, at the corner signoff sets (cells pfd, cp, lf, bias from $SIGNOFF_NETLIST)
   2. the PFD reset pulse seen in the pump's UP and DN current, ref and fb in phase
      (pumplib.overlap), and the net charge one pump delivers per cycle in that state
      (pumplib.inphase_charge);
-  3. the loop filter's presets, their settling and the preset path's leakage.
+  3. the loop filter's presets, their settling and the preset path's leakage;
+  4. the start of the lock deck (pumplib.startup): every node at 0 V, vdd on at t = 0, pfd in
+     reset for 3 ns, vctrl and C1 preset; code 0, where the pump's own loops are slowest.
 Figures (all from this call's simulations):
   icp_c00_ua .. icp_c15_ua   UP current per code at 0.325 V (uA)
   icp_span                   largest over smallest of those
@@ -23,6 +25,11 @@ Figures (all from this call's simulations):
                              checked)
   preset_settle_ns           C1 from 0 V to within 1 % of vmid after hold rises
   lf_leak_na                 largest current the filter draws from vctrl with hold = 0
+  start_ns                   from that start, the time after which the pump stays at its steady
+                             UP current (1 %), its net charge per in-phase cycle at its steady
+                             value (Icp x 1 ps) and its dump at its steady offset from vctrl
+                             (2 mV); the bias cell's start included
+  start_bias_ns              the same for the bias cell's ibn current alone (1 %)
 """
 import os
 import sys
@@ -88,6 +95,14 @@ def main():
     info(f"presets over vdd: {pv[0] / c['vdd']:.4f} {pv[1] / c['vdd']:.4f} {pv[2] / c['vdd']:.4f}")
     sr.figure("preset_settle_ns", pl.preset_settle_ns(c, "lf_settle"))
     sr.figure("lf_leak_na", pl.lf_leak(c, "lf_leak") * 1e9)
+
+    st = pl.startup(c, "pump_start", code=0)
+    sr.figure("start_ns", st["t_pump"] * 1e9, "{:.1f}")
+    sr.figure("start_bias_ns", st["t_bias"] * 1e9, "{:.1f}")
+    info(f"start, code 0: UP current {st['t_up'] * 1e9:.1f} ns, net charge a cycle "
+         f"{st['t_q'] * 1e9:.1f} ns, dump {st['t_dump'] * 1e9:.1f} ns; then UP {st['i_up'] * 1e6:.2f} uA, "
+         f"net {st['q_last'] * 1e15:+.4f} fC a cycle, dump - vctrl {st['dump_off'] * 1e3:+.2f} mV, "
+         f"vctrl moved {st['vctrl_move'] * 1e3:+.2f} mV over the start")
     info(f"wall time {time.time() - t0:.0f} s")
 
 

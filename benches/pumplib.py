@@ -6,15 +6,15 @@ The bias is the cell `bias` with en = 1.
 
 pump_currents(c, codes, vctrls, name) -> {(code, vctrl): (i_up, i_dn)}
     Amperes, both positive, for every code in `codes` and every control voltage in `vctrls`
-    (volts); the pump output is held at vctrl by an ideal source. One ngspice start; for each point
-    the operating point is the idle state (up = dn = 0), where the pump's servo has set the dump to
-    vctrl. The transient then turns up and dn on together (the output takes i_up - i_dn, and the
-    dump, which then carries neither current, holds), then turns up off with dn still on (the
-    output takes -i_dn); each is averaged 0.4..0.9 ns after its switch. The servo's integrator
-    moves far less than 0.1 % in that time (slew ~0.1 V/us). Raises SimError if a point's idle dump
-    is more than 60 mV from vctrl (servo out of range) or a current is not positive.
-    Cost: ~1.5 s a point. Keep tmax at 10 ps or less for any deck that switches the code: the
-    kit's models need it through the decoder's transitions.
+    (volts); the pump output is held at vctrl by an ideal source. Two ngspice starts, DC only:
+    first the idle state (up = dn = 0) of every point, where the dump loop sets the DN bias nb so
+    that the dump sits at vctrl; then, with nb and the dump held at those values by sources on
+    xcp.nb and xcp.dump (the state a pulse of the PFD sees: the loop does not move within a pulse,
+    and the dump stays near vctrl, so the off switches do not leak), up alone and dn alone into
+    vctrl. A transient with both switched on would let the loop answer the dump switches' charge
+    (the dump floats then) and would report that as mismatch. Raises SimError if a point's idle
+    dump is more than 60 mV from vctrl (loop out of range) or a current is not positive.
+    Cost: ~0.1 s a point.
 
 presets(c, name) -> {vsel: volts}
     vsel = 0, 1, 2, 3 (vsel1 vsel0 = 00 vlo, 01 vmid, 10 vhi, 11 vmid): the loop filter's vctrl
@@ -43,6 +43,19 @@ inphase_charge(c, name, code=8, vctrl=0.325, ncyc=2) -> C
     One pump driven by the pfd with ref and fb in phase: the net charge into vctrl (held by an
     ideal source) over the last of `ncyc` reference cycles. Divided by Icp it is the pump's share
     of the static phase error at zero phase offset, before device mismatch.
+
+startup(c, name, code=8, vpre=None, t_stop=120e-9) -> dict
+    The lock deck's start: every node at 0 V (uic), vdd on at t = 0, pfd held in reset (en = 0)
+    for 3 ns, vctrl and the C1 node (c1n) set by .ic to vpre (default: vmid = 0.4634 vdd), ref and
+    fb one 250 MHz clock in phase from 4.3 ns. The bias (cell bias, en = 1) drives the pfd-driven
+    pump into its filter and a static copy (up alone) into an ideal source at vpre. Times (s)
+    after which each stays settled: t_bias (a 4-fin contract mirror of ibn within 1 % of its final
+    current), t_up (the copy's UP current within 1 %), t_q (the driven pump's net charge per
+    reference cycle within Icp x 1 ps of the last cycle's: UP and DN matched as in steady state),
+    t_dump (its dump minus vctrl within 2 mV of the final offset, sampled 0.3 ns before each
+    reference edge), t_pump = max(t_up, t_q, t_dump); also i_up, q_last (C, last cycle),
+    dump_off (V), vctrl_move (V: vctrl at t_stop minus vpre). Raises SimError if anything settles
+    later than t_stop - 20 ns.
 """
 import os
 
@@ -58,61 +71,63 @@ def _bits(code, vdd):
 
 
 def pump_currents(c, codes, vctrls, name="pump_currents", tmax=10e-12):
+    """tmax is kept for callers of the earlier transient form; the measurement is DC now."""
     vdd = c["vdd"]
     pts = [(int(k), float(v)) for v in vctrls for k in codes]
     if not pts:
         raise sr.SimError("pump_currents: no points asked")
-    e = 10e-12                      # edge of the up and dn steps
-    # Both on from t0 (no current left for the dump, which holds: su, sd and the servo stay
-    # where the idle state left them), then up off at t1 with dn still on.
-    t0, t1, t_end = 0.3e-9, 1.3e-9, 2.3e-9
 
-    def pwl(on, off, hi):
-        lo = vdd - hi
-        return f"pwl(0 {lo} {on} {lo} {on + e} {hi} {off} {hi} {off + e} {lo})"
-
-    body = f"""
+    def deck(up, dn, force_nb):
+        return f"""
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Xb vdd vss vdd ibp ibn bias
-Vup up 0 {pwl(t0, t1, vdd)}
-Vupb upb 0 {pwl(t0, t1, 0.0)}
-Vdn dn 0 {pwl(t0, t_end + 1e-9, vdd)}
-Vdnb dnb 0 {pwl(t0, t_end + 1e-9, 0.0)}
+Vup up 0 {vdd * up}
+Vupb upb 0 {vdd * (1 - up)}
+Vdn dn 0 {vdd * dn}
+Vdnb dnb 0 {vdd * (1 - dn)}
 Vb3 icp3 0 0
 Vb2 icp2 0 0
 Vb1 icp1 0 0
 Vb0 icp0 0 0
 Vout vctrl 0 0.325
 Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp
-"""
-    # Each point: the operating point is the idle state with the servo settled (dump at vctrl);
-    # the transient turns up and dn on together (the output takes i_up - i_dn), then up off
-    # (the output takes -i_dn), averaging the output current 0.4..0.9 ns after each switch.
+""" + ("Vfn xcp.nb 0 0.2\nVfd xcp.dump 0 0.3\n" if force_nb else "")
+
+    def setpoint(k, v):
+        return [f"alter vb{b} dc = {lvl}" for b, lvl in zip((3, 2, 1, 0), _bits(k, vdd))] + \
+               [f"alter vout dc = {v}"]
+
+    # 1. the idle state: the dump loop sets nb (DN matched to UP with the dump at vctrl)
     ctl = []
     for i, (k, v) in enumerate(pts):
-        for b, lvl in zip((3, 2, 1, 0), _bits(k, vdd)):
-            ctl.append(f"alter vb{b} dc = {lvl}")
-        ctl.append(f"alter vout dc = {v}")
-        ctl.append(f"tran 5p {t_end:.4e} 0 {tmax:.4e}")
-        ctl.append(f"meas tran im{i} avg i(vout) from={t0 + 0.4e-9:.4e} to={t0 + 0.9e-9:.4e}")
-        ctl.append(f"meas tran id{i} avg i(vout) from={t1 + 0.4e-9:.4e} to={t1 + 0.9e-9:.4e}")
-        ctl.append(f"meas tran dd{i} avg v(xcp.dump) from=0 to={t0:.4e}")
-        ctl.append(f"print im{i} id{i} dd{i}")
-        ctl.append("destroy all")
-    vals, _ = sr.run(c, name, body, "\n".join(ctl))
+        ctl += setpoint(k, v) + ["op", f"let nb{i} = v(xcp.nb)", f"let dd{i} = v(xcp.dump)",
+                                 f"print nb{i} dd{i}", "destroy all"]
+    idle, _ = sr.run(c, name + "_idle", deck(0, 0, False), "\n".join(ctl))
+    # 2. nb and the dump held at their idle values: up alone, then dn alone, each into vctrl
+    ctl = []
+    for i, (k, v) in enumerate(pts):
+        nb = sr.need(idle, f"nb{i}")
+        dd = sr.need(idle, f"dd{i}")
+        base = setpoint(k, v) + [f"alter vfn dc = {nb:.7f}", f"alter vfd dc = {dd:.7f}"]
+        ctl += base + ["alter vup dc = {0}".format(vdd), "alter vupb dc = 0", "alter vdn dc = 0",
+                       "alter vdnb dc = {0}".format(vdd), "op", f"let iu{i} = i(vout)",
+                       f"print iu{i}", "destroy all"]
+        ctl += ["alter vup dc = 0", "alter vupb dc = {0}".format(vdd), "alter vdn dc = {0}".format(vdd),
+                "alter vdnb dc = 0", "op", f"let id{i} = -i(vout)", f"print id{i}", "destroy all"]
+    vals, _ = sr.run(c, name, deck(1, 0, True), "\n".join(ctl))
     out = {}
     for i, p in enumerate(pts):
-        im, idn, dd = sr.need(vals, f"im{i}", f"id{i}", f"dd{i}")
-        iu = im - idn
+        dd = sr.need(idle, f"dd{i}")
+        iu, idn = sr.need(vals, f"iu{i}", f"id{i}")
         if abs(dd - p[1]) > 60e-3:
             raise sr.SimError(f"pump_currents: {p}: the idle dump sits {1e3 * (dd - p[1]):.1f} mV "
-                              "from vctrl (servo out of range)")
+                              "from vctrl (dump loop out of range)")
         # i(vout) is the current into vout's + node from the circuit: positive when the pump
         # pushes charge into vctrl.
-        out[p] = (iu, -idn)
-        if not (iu > 0 and -idn > 0):
-            raise sr.SimError(f"pump_currents: {p} gave up {iu:.3g} A, dn {-idn:.3g} A")
+        out[p] = (iu, idn)
+        if not (iu > 0 and idn > 0):
+            raise sr.SimError(f"pump_currents: {p} gave up {iu:.3g} A, dn {idn:.3g} A")
     return out
 
 
@@ -307,3 +322,83 @@ Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp
            "print qnet"]
     vals, _ = sr.run(c, name, body, "\n".join(ctl))
     return sr.need(vals, "qnet")
+
+
+def startup(c, name="startup", code=8, vpre=None, t_stop=120e-9):
+    vdd = c["vdd"]
+    vpre = 0.4634 * vdd if vpre is None else vpre
+    b = _bits(code, vdd)
+    per, tr, t_ref0, t_en = 4e-9, 10e-12, 4.3e-9, 3e-9
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Xb vdd vss vdd ibp ibn bias
+Vm mref 0 0.3
+Nm mref ibn vss vss nmos_lvt nfin=4
+Ven en 0 pwl(0 0 {t_en:.4e} 0 {t_en + 10e-12:.4e} {{vdd}})
+Vref ref 0 pulse(0 {{vdd}} {t_ref0:.4e} {tr} {tr} {per / 2 - tr} {per})
+Vfb fb 0 pulse(0 {{vdd}} {t_ref0:.4e} {tr} {tr} {per / 2 - tr} {per})
+Vb3 icp3 0 {b[0]}
+Vb2 icp2 0 {b[1]}
+Vb1 icp1 0 {b[2]}
+Vb0 icp0 0 {b[3]}
+Xpfd vdd vss ref fb en up upb dn dnb pfd
+Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vcp cp
+Vq vcp vctrl 0
+Vh hold 0 0
+Vs1 vsel1 0 0
+Vs0 vsel0 0 {{vdd}}
+Xlf vdd vss vctrl hold vsel1 vsel0 lf
+.ic v(vctrl)={vpre:.5f} v(xlf.c1n)={vpre:.5f}
+* a static copy with up alone into an ideal source at vpre: the UP current over time
+Vhi hi 0 {{vdd}}
+Vlo lo 0 0
+Vou ou 0 {vpre:.5f}
+Xu vdd vss hi lo lo hi icp3 icp2 icp1 icp0 ibp ibn ou cp
+"""
+    out = os.path.join(c["dir"], name + ".dat")
+    vecs = "i(vm) i(vou) v(vctrl) v(xcp.dump)"
+    edges = np.arange(t_ref0, t_stop - per, per)
+    ctl = [f"tran 5p {t_stop:.4e} 0 5p uic"]
+    # net charge into vctrl over each reference cycle (from 0.5 ns before an edge to 0.5 ns
+    # before the next), integrated on the simulator's own time points
+    for k, e in enumerate(edges):
+        ctl.append(f"meas tran q{k} integ i(vq) from={e - 0.5e-9:.4e} to={e + per - 0.5e-9:.4e}")
+        ctl.append(f"print q{k}")
+    ctl += [f"linearize {vecs}", f"wrdata {out} {vecs}"]
+    vals, _ = sr.run(c, name, body, "\n".join(ctl))
+    try:
+        a = np.loadtxt(out)
+    except (OSError, ValueError) as e:
+        raise sr.SimError(f"startup: no waveform ({e})") from e
+    t = a[:, 0]
+    ib, iu, vc, dump = -a[:, 1], a[:, 3], a[:, 5], a[:, 7]
+    tail = t > t_stop - 5e-9
+
+    def fin(v):
+        return float(np.mean(v[tail]))
+
+    def settled(t_s, ok):
+        bad = np.where(~ok)[0]
+        return float(t_s[bad[-1]]) if len(bad) else 0.0
+
+    iuf = fin(iu)
+    if not iuf > 0:
+        raise sr.SimError(f"startup: no UP current at the end ({iuf:.3g} A)")
+    q = np.array(sr.need(vals, *[f"q{k}" for k in range(len(edges))]), dtype=float)
+    r = {"t_bias": settled(t, np.abs(ib / fin(ib) - 1) < 0.01),
+         "t_up": settled(t, np.abs(iu / iuf - 1) < 0.01),
+         # a cycle's net charge within Icp x 1 ps of the last cycle's (counted from its edge)
+         "t_q": settled(edges + per, np.abs(q - q[-1]) < iuf * 1e-12)}
+    # the dump between pulses: 0.3 ns before each reference edge (before the first, every 0.25 ns)
+    ts = np.concatenate([np.arange(0.25e-9, t_ref0 - 0.3e-9, 0.25e-9),
+                         np.arange(t_ref0 + per - 0.3e-9, t_stop, per)])
+    d = np.interp(ts, t, dump - vc)
+    off = float(d[-1])
+    r["t_dump"] = settled(ts, np.abs(d - off) < 2e-3)
+    r["t_pump"] = max(r["t_up"], r["t_q"], r["t_dump"])
+    r.update(i_up=iuf, q_last=float(q[-1]), dump_off=off, vctrl_move=float(vc[-1] - vpre))
+    late = [k for k in ("t_bias", "t_up", "t_q", "t_dump") if r[k] > t_stop - 20e-9]
+    if late:
+        raise sr.SimError(f"startup: {', '.join(late)} not settled by {t_stop * 1e9:.0f} ns")
+    return r

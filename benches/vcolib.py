@@ -48,7 +48,7 @@ NCYC = 10             # whole cycles measured a point
 F_FLOOR = 3.0e9       # segment length assumes no point is slower than this (checked)
 F_CAP = 11e9          # first guess of the fastest point, for TMAX (checked, rerun if exceeded)
 EDGE = 20e-12         # edge of the band and vctrl steps
-TMAX_MAX = 2e-12     # ASAP7 decks need steps of ~2 ps or less to converge (3-4 ps abort at tt)
+TMAX_MAX = 2e-12     # ASAP7 decks need steps of ~2 ps or less (3-4 ps abort); an abort reruns at 1 ps
 P_LOAD = 6            # the mmd's static P while it serves as a load (ratio 22)
 WORKERS = 2           # parallel ngspice runs
 
@@ -89,6 +89,21 @@ def _cross(t, v, th, rising=True):
     s = v > th
     idx = np.where(s[1:] & ~s[:-1])[0] if rising else np.where(~s[1:] & s[:-1])[0]
     return t[idx] + (th - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def _run(c, name, body, ctl, tmax):
+    """sr.run with the transient's step: ctl(tmax) gives the control lines. ASAP7 decks at ~2 ps
+    now and then abort ("timestep too small", see docs/dev/failures-vco.md); such a deck is run
+    once more at half the step (1 ps always passed in the tests)."""
+    try:
+        return sr.run(c, name, body, ctl(tmax))
+    except sr.SimError as e:
+        if "timestep too small" not in str(e).lower() and "exit" not in str(e).lower():
+            raise
+        with open(os.path.join(c["dir"], name + ".log")) as f:
+            if "timestep too small" not in f.read().lower():
+                raise
+        return sr.run(c, name, body, ctl(tmax / 2))
 
 
 def _integ(y, x):
@@ -183,9 +198,11 @@ def pilot(c, bands, name="vcopilot"):
     vc_steps = [(0.0, 0.45)]
     tmax = min(TMAX_MAX, 1.0 / (50 * F_CAP))
     wr = os.path.join(c["dir"], name + ".txt")
-    ctl = ["set wr_singlescale", "set wr_vecnames",
-           f"tran {tmax:.4e} {t_end:.6e} 0 {tmax:.4e} uic", f"wrdata {wr} v(ck)"]
-    sr.run(c, name, _path(c, band_steps, vc_steps, t_end, loads=False, ic=ic), "\n".join(ctl))
+
+    def ctl(tm):
+        return "\n".join(["set wr_singlescale", "set wr_vecnames",
+                          f"tran {tm:.4e} {t_end:.6e} 0 {tm:.4e} uic", f"wrdata {wr} v(ck)"])
+    _run(c, name, _path(c, band_steps, vc_steps, t_end, loads=False, ic=ic), ctl, tmax)
     d = _load(wr, 2)
     rise = _cross(d[:, 0], d[:, 1], c["vdd"] / 2)
     out = {}
@@ -216,10 +233,11 @@ def _sweep_one(c, points, name, f_cap, f_est, loads=True):
     vc_steps = [(0.0, points[0][1])] + [(s, p[1]) for s, p in zip(starts, points)]
     tmax = min(TMAX_MAX, 1.0 / (50 * f_cap))
     wr = os.path.join(c["dir"], name + ".txt")
-    ctl = ["set wr_singlescale", "set wr_vecnames",
-           f"tran {tmax:.4e} {t_end:.6e} 0 {tmax:.4e} uic",
-           f"wrdata {wr} v(ck) i(vdda) i(vddd)"]
-    sr.run(c, name, _path(c, band_steps, vc_steps, t_end, ic=ic, loads=loads), "\n".join(ctl))
+    def ctl(tm):
+        return "\n".join(["set wr_singlescale", "set wr_vecnames",
+                          f"tran {tm:.4e} {t_end:.6e} 0 {tm:.4e} uic",
+                          f"wrdata {wr} v(ck) i(vdda) i(vddd)"])
+    _run(c, name, _path(c, band_steps, vc_steps, t_end, ic=ic, loads=loads), ctl, tmax)
     d = _load(wr, 4)
     t, ck, ia, idg = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
     if t[-1] < 0.999 * t_end:
@@ -314,10 +332,11 @@ def mmd_errors(c, band, vctrl, p, f_ring, n_periods=8, name="vcommd", skip=2):
     wr = os.path.join(c["dir"], name + ".txt")
     ic = _core_ic(c, band, vctrl, name + "_op")
     body = _path(c, [(0.0, band)], [(0.0, vctrl)], t_end, p_static=p, ic=ic)
-    ctl = ["set wr_singlescale", "set wr_vecnames",
-           f"tran {tmax:.4e} {t_end:.6e} 0 {tmax:.4e} uic",
-           f"wrdata {wr} v(ck) v(mout) v(fdiv)"]
-    sr.run(c, name, body, "\n".join(ctl))
+    def ctl(tm):
+        return "\n".join(["set wr_singlescale", "set wr_vecnames",
+                          f"tran {tm:.4e} {t_end:.6e} 0 {tm:.4e} uic",
+                          f"wrdata {wr} v(ck) v(mout) v(fdiv)"])
+    _run(c, name, body, ctl, tmax)
     d = _load(wr, 4)
     t, ck, mout, fdiv = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
     vh = c["vdd"] / 2
@@ -364,14 +383,23 @@ def gate_checks(c, f_ck, name="vcogates", n_on=37, hold=20e-9):
             f".ic v(vddd)={c['vdd']}"]
     tmax = min(TMAX_MAX, tck / 50)
     wr = os.path.join(c["dir"], name + ".txt")
-    ctl = ["set wr_singlescale", "set wr_vecnames",
-           f"tran {tmax:.4e} {t_end:.6e} 0 {tmax:.4e} uic",
-           f"wrdata {wr} v(ck) v(xpre.gck) v(out) v(q3) v(q2) v(q1) v(q0) v(c16)"]
-    sr.run(c, name, "\n".join(body) + "\n", "\n".join(ctl))
+    def ctl(tm):
+        return "\n".join(["set wr_singlescale", "set wr_vecnames",
+                          f"tran {tm:.4e} {t_end:.6e} 0 {tm:.4e} uic",
+                          f"wrdata {wr} v(ck) v(xpre.l) v(out) v(q3) v(q2) v(q1) v(q0) v(c16)"])
+    _run(c, name, "\n".join(body) + "\n", ctl, tmax)
     d = _load(wr, 9)
     t = d[:, 0]
-    w = {k: d[:, i + 1] for i, k in enumerate(["ck", "gck", "out", "q3", "q2", "q1", "q0", "c16"])}
+    w = {k: d[:, i + 1] for i, k in enumerate(["ck", "l", "out", "q3", "q2", "q1", "q0", "c16"])}
     vh = c["vdd"] / 2
+    # precnt's gated clock is not a node: stage 0 evaluates while ck AND l (l: en through a pass
+    # open while ck is low). Its pulses are the stretches where both are above half their high
+    # level; a change of l within a high phase of ck would show as a short pulse (a runt).
+    on = (t > t_on + 2 * tck) & (t < t_off - tck)
+    l_hi = float(np.median(w["l"][on]))
+    w["gck"] = np.where((w["ck"] > vh) & (w["l"] > 0.5 * l_hi), c["vdd"], 0.0)
+    res_l = {"precnt_l_high_v": l_hi,
+             "precnt_l_low_v": float(np.max(w["l"][(t > t_read) & (w["ck"] > vh)]))}
 
     def q_at(tx):
         return sum((1 << b) for b in (3, 2, 1, 0) if np.interp(tx, t, w[f"q{b}"]) > vh)
@@ -380,7 +408,7 @@ def gate_checks(c, f_ck, name="vcogates", n_on=37, hold=20e-9):
         r, f_ = _cross(t, v, vh), _cross(t, v, vh, False)
         hi = [f_[f_ > x][0] - x for x in r if np.any(f_ > x)]
         return r, (min(hi) if hi else None)
-    res = {}
+    res = dict(res_l)
     ckr = _cross(t, w["ck"], vh)
     gr, gmin = pulses(w["gck"])
     gr = gr[(gr > t_on) & (gr < t_read)]

@@ -24,8 +24,8 @@ Na1p2 a2 mot a1 vdd pmos_lvt nfin=3      $ mot || p branch of the OAI pull-up
 Na1p3 a2 p a1 vdd pmos_lvt nfin=3        $ same
 Na1pc xa ci a2 vdd pmos_lvt nfin=3       $ clock PMOS: stage 1 transparent while ci is low
 Na1n1 xa co vss vss nmos_lvt nfin=2      $ pull-down co: xa falls right after co rises
-Na1n2 xa mot a3 vss nmos_lvt nfin=2      $ mot & p series branch
-Na1n3 a3 p vss vss nmos_lvt nfin=2       $ same
+Na1n3 xa p a3 vss nmos_lvt nfin=2       $ mot & p series branch, p next to xa: a3 is emptied by
+Na1n2 a3 mot vss vss nmos_lvt nfin=2     $ mot each period, so no charge reaches xa (failures-div)
 Na2p ya ci vdd vdd pmos_lvt nfin=2       $ stage 2 precharge while ci low
 Na2n1 ya xa a4 vss nmos_lvt nfin=2       $ stage 2 evaluate: ya = !xa while ci high
 Na2n2 a4 ci vss vss nmos_lvt nfin=2      $ clocked foot

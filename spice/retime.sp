@@ -5,9 +5,10 @@
 * clock-to-q plus a two-inverter buffer (~20 ps at tt) after the rising edge, so the falling edge
 * plus four inverter delays sits near the middle of the mout pulse, and the inverters track the
 * divider's delay over PVT.
-* Static master-slave flop (fdiv must hold while the ring is stopped): master clocked inverter,
+* Static master-slave flop (fdiv must hold while the ring is stopped): master transmission gate,
 * transparent while ckd is high, closes at the falling edge of ckd; slave transmission gate,
-* passes while ckd is low. Clocked keepers on both latches. Devices lvt.
+* passes while ckd is low; the slave's inverter is the output driver (q = d). Clocked keepers on
+* both latches. Devices lvt.
 .subckt retime vdd vss d ck q
 * --- clock: ck -> ck1 -> ck2 -> ckn -> ckd (sampling clock) -> ckdb (its complement, lags)
 Nc1p ck1 ck vdd vdd pmos_lvt nfin=1      $ first delay inverter, minimum ck load for the ring
@@ -18,30 +19,26 @@ Nc4p ckn ck2 vdd vdd pmos_lvt nfin=2     $ delay inverter, drives the ckd invert
 Nc4n ckn ck2 vss vss nmos_lvt nfin=2     $ same
 Nc2p ckd ckn vdd vdd pmos_lvt nfin=3     $ ckd drives 4 clocked devices and the third inverter
 Nc2n ckd ckn vss vss nmos_lvt nfin=3     $ same
-Nc3p ckdb ckd vdd vdd pmos_lvt nfin=2    $ complement for the PMOS sides of the clocked devices
+Nc3p ckdb ckd vdd vdd pmos_lvt nfin=2    $ complement for the other sides of the clocked devices
 Nc3n ckdb ckd vss vss nmos_lvt nfin=2    $ same
-* --- master: m1 = !d while ckd high
-Nm1p r1 d vdd vdd pmos_lvt nfin=2        $ clocked input inverter (one d load for div23t's mo)
-Nm2p m1 ckdb r1 vdd pmos_lvt nfin=2      $ clock PMOS on while ckd high
-Nm2n m1 ckd r2 vss nmos_lvt nfin=2       $ clock NMOS on while ckd high
-Nm1n r2 d vss vss nmos_lvt nfin=2        $ same
-Nmip m2 m1 vdd vdd pmos_lvt nfin=2       $ master inverter: m2 = d, drives the slave TG
+* --- master: m1 = d while ckd high; m2 = !d
+Nmtn m1 ckd d vss nmos_lvt nfin=2        $ input TG, on while ckd high (one TG load for mout)
+Nmtp m1 ckdb d vdd pmos_lvt nfin=2       $ same
+Nmip m2 m1 vdd vdd pmos_lvt nfin=2       $ master inverter: drives the slave TG into q's driver
 Nmin m2 m1 vss vss nmos_lvt nfin=2       $ same
 Nmk1p r3 m2 vdd vdd pmos_lvt nfin=1      $ master keeper, on while ckd low: weak
 Nmk2p m1 ckd r3 vdd pmos_lvt nfin=1      $ same
 Nmk2n m1 ckdb r4 vss nmos_lvt nfin=1     $ same
 Nmk1n r4 m2 vss vss nmos_lvt nfin=1      $ same
-* --- slave: s1 = m2 while ckd low; s2 = !s1; q = !s2
+* --- slave: s1 = m2 while ckd low; q = !s1 = d
 Nstn s1 ckdb m2 vss nmos_lvt nfin=2      $ transmission gate on while ckd low
 Nstp s1 ckd m2 vdd pmos_lvt nfin=2       $ same
-Nsip s2 s1 vdd vdd pmos_lvt nfin=2       $ slave inverter
-Nsin s2 s1 vss vss nmos_lvt nfin=2       $ same
-Nsk1p r5 s2 vdd vdd pmos_lvt nfin=1      $ slave keeper, on while ckd high: weak
+Nqp q s1 vdd vdd pmos_lvt nfin=4         $ slave inverter and output driver: fdiv into the PFD
+Nqn q s1 vss vss nmos_lvt nfin=4         $ and the MASH's bridge
+Nsk1p r5 q vdd vdd pmos_lvt nfin=1       $ slave keeper, on while ckd high: weak
 Nsk2p s1 ckdb r5 vdd pmos_lvt nfin=1     $ same
 Nsk2n s1 ckd r6 vss nmos_lvt nfin=1      $ same
-Nsk1n r6 s2 vss vss nmos_lvt nfin=1      $ same
-Nqp q s2 vdd vdd pmos_lvt nfin=4         $ output driver: fdiv into the PFD and the MASH's bridge
-Nqn q s2 vss vss nmos_lvt nfin=4         $ same
+Nsk1n r6 q vss vss nmos_lvt nfin=1       $ same
 * --- wire load on every local net
 Cw_ck1 ck1 vss {cwire}
 Cw_ck2 ck2 vss {cwire}
@@ -51,9 +48,6 @@ Cw_ckdb ckdb vss {cwire}
 Cw_m1 m1 vss {cwire}
 Cw_m2 m2 vss {cwire}
 Cw_s1 s1 vss {cwire}
-Cw_s2 s2 vss {cwire}
-Cw_r1 r1 vss {cwire}
-Cw_r2 r2 vss {cwire}
 Cw_r3 r3 vss {cwire}
 Cw_r4 r4 vss {cwire}
 Cw_r5 r5 vss {cwire}

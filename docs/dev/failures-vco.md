@@ -33,3 +33,12 @@ Short entries, cause and fix; merged by the lead into docs/failures.md.
 7. **Stopped ring let vring float to vdd.** With en=0 the DAC current had nowhere to go; vring rose
    to vdd and the OP at ff_cold had no solution. Fix: a PMOS bleeder (gate en) from vring to vss,
    on only while stopped, holds vring near its running value (~0.41 V); restarts are clean.
+8. **precnt lost its count when stopped.** Gate check at 1.2 x f_high, ff_hot: q read 20 ns after
+   the stop had changed (q3 flipped): the TSPC stages are dynamic, and at 125 C the floating qb
+   (clock resting low) or n2 (clock resting high) leak within nanoseconds. Fix: weak keepers (rvt,
+   l=42n, 1 fin) on qb (inverter from q) and on n2 (PMOS gate qb; NMOS gate qb in series with the
+   clock): q holds at every corner (bench vco, gate check), the count stays right at 1.2 x f_high.
+9. **Settling error after a 0.45 -> 0.20 V step.** The table visited 0.20/0.325/0.45 V in each band
+   in turn, so each band began with a -0.25 V vctrl step: at ss_cold the loaded and unloaded runs
+   then differed by 0.33 % at 0.20 V (1 ns settle). Fix: snake order (vctrl up in one band, down in
+   the next): every step is a band change or 0.125 V; agreement is now <= 0.013 % (ff_hot).

@@ -59,8 +59,19 @@ Power at band 20, 0.325 V (6.48 GHz): bias + vtoi + ring 0.281 mW (budget 2 mW),
 load + precnt (off) + mmd + retime 0.095 mW. The ring was kept at ~0.3 mW for speed of first cut;
 phase noise scales as 1/P: there is room to widen every device if the jitter budget needs it.
 
-Corner results: see the report table (bench vco at each corner) in the final report of this block;
-the lead records them in docs/review.md.
+Corner results (bench vco, 2026-12-20, one corner a call):
+
+| corner | f_low GHz | f_high GHz | overlap min % | fine steps min | Kvco GHz/V | k | ck high V | mmd err P1/P14 | gates at 1.2 f_high | osc mW @ ~6.5 GHz | wall s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.904 | 7.687 | 192 | 2.93 | 1.08-1.63 | 1 | 0.720 (1.03 vdd) | 0/0 | 9.22 GHz: 0/0 | 0.281 (6.48 GHz) | 671 |
+| ss_cold | 3.260 | 6.944 | 204 | 3.04 | 1.11-1.67 | 0.879 | 0.686 (1.03 vdd) | 0/0 | 8.33 GHz: 0/0 | 0.226 | 541 |
+| ss_hot | 4.145 | 7.413 | 308 | 4.14 | 1.20-2.00 | 1.002 | 0.681 (1.02 vdd) | 0/0 | 8.90 GHz: 0/0 | 0.249 | 495 |
+| ff_cold | 3.879 | 7.976 | 92 | 1.93 | 0.80-1.18 | 1.021 | 0.756 (1.03 vdd) | 0/0 | 9.57 GHz: 0/0 | 0.349 | 599 |
+| ff_hot | 4.734 | 8.449 | 173 | 2.76 | 0.96-1.57 | 1.137 | 0.748 (1.02 vdd) | 0/0 | 10.14 GHz: 0/0 | 0.357 | 497 |
+
+Margins: range_low worst ff_hot 4.734 GHz (5.3 % under 5.0), range_high worst ss_cold 6.944 GHz
+(6.8 % over 6.5), overlap worst ff_cold 92 % (R high and cold: the V/R fine current is smallest).
+The divider sees at most 8.45 GHz (ff_hot, band 31 top): 1.2 x = 10.1 GHz.
 
 ## Benches and decks (for the lead's scripts)
 
