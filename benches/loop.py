@@ -11,10 +11,11 @@
 The deck starts acquired (design review R9): band, pump code and preset vctrl come from this
 call's block measurements, vctrl and C1 start at the preset, hold is released at 0. The deck
 starts from zero (uic: the divider's latches have no operating point) with the PFD held in reset
-for T_PFD_EN while bias, V-to-I and ring settle; the reference phase steps at 0.4 us and the run
-stops at 0.6 us. The output frequency is the slope of a straight-line fit of the output clock's
-rising-edge times against their count, over 0.2 to 0.4 us (before the step), against
-22.25 x 250 MHz.
+for T_PFD_EN while bias, V-to-I and ring settle, and stops at 0.4 us. The output frequency is the
+slope of a straight-line fit of the output clock's rising-edge times against their count, over
+0.25 to 0.4 us, against 22.25 x 250 MHz. The reference phase step of the model comparison
+(model_match, pending with the model) is in ref_source but not applied: it would add the step
+response's 0.2 us or more to every corner's run.
 """
 import os
 import sys
@@ -33,12 +34,12 @@ N_RATIO = NINT + NFRAC / 64
 F_TARGET = N_RATIO * F_REF             # 5.5625 GHz
 FC = 7.0e6                             # unity-gain frequency (architecture, loop budget)
 R1 = 12e3                              # loop-filter R1 at rfac = 1
-T_STEP, STEP_PS = 0.4e-6, 50.0         # reference phase step: time and size
-T_STOP = 0.6e-6                        # the design review's "stop by ~1.0 us", cut for run time
+T_STOP = 0.4e-6                        # end of the run (the design review's "stop by ~1.0 us")
+STEP_PS = 50.0                         # size of the reference phase step of the model comparison
 T_PFD_EN = 25e-9                       # PFD released from reset once bias, V-to-I and ring settle
 T_REF0 = 26e-9                         # first reference edge (s), just after the PFD's release
 T_START = 6e-9                         # mash111's start held until here (over the first fdiv edge)
-T_MEAS = (0.2e-6, 0.4e-6)              # window of the mean output frequency, before the step
+T_MEAS = (0.25e-6, 0.4e-6)             # window of the mean output frequency
 WINDOW = (0.20, 0.45)                  # control-voltage window in lock
 
 
@@ -89,8 +90,9 @@ def setup_loop(c, meas):
 
 
 # ---------------------------------------------------------------- the whole deck
-def ref_source(vdd_expr="{vdd}"):
-    """PWL reference: 250 MHz, 10 ps edges, STEP_PS late after T_STEP.
+def ref_source(vdd_expr="{vdd}", t_step=None, step_ps=STEP_PS):
+    """PWL reference: 250 MHz, 10 ps edges; edges from t_step on come step_ps late (a reference
+    phase step, for the model comparison; none when t_step is None).
 
     The first rising edge is at T_REF0, about where the divider's first output edge falls when the
     ring starts at 0 at the target frequency (N ring periods and a few gate delays), so that the
@@ -99,7 +101,7 @@ def ref_source(vdd_expr="{vdd}"):
     pts = ["0 0"]
     t, per, tr = T_REF0, 1 / F_REF, 10e-12
     while t < T_STOP:
-        d = STEP_PS * 1e-12 if t >= T_STEP else 0.0
+        d = step_ps * 1e-12 if t_step is not None and t >= t_step else 0.0
         a = t + d
         pts += [f"{a - tr / 2:.6e} 0", f"{a + tr / 2:.6e} {vdd_expr}",
                 f"{a + per / 2 - tr / 2:.6e} {vdd_expr}", f"{a + per / 2 + tr / 2:.6e} 0"]
@@ -138,7 +140,11 @@ Cl_outl outl vss 4f
 .ic v(vdd)={c['vdd']} v(vctrl)={s['vpre']:.4f} v(xpll.xlf.c1n)={s['vpre']:.4f}
 """
     tmax = 1 / F_TARGET / 50
-    control = f"""tran {tmax:.3e} {t_stop:.3e} 0 {tmax:.3e} uic
+    # xtrtol: ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices (here the
+    # modulator's bridges) are present; the steps are bounded by TMAX (period/50) anyway, and
+    # trtol 7 cuts the rejected points (5 ns at tt: 1900 points with 277 rejected -> 1412 with 1).
+    control = f"""set xtrtol=7
+tran {tmax:.3e} {t_stop:.3e} 0 {tmax:.3e} uic
 wrdata {c['dir']}/lock_wave.txt v(out) v(fdiv) v(vctrl) v(p3) v(p2) v(p1) v(p0) v(ref)
 """
     return body, control

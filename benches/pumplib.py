@@ -8,13 +8,15 @@ pump_currents(c, codes, vctrls, name) -> {(code, vctrl): (i_up, i_dn)}
     Amperes, both positive, for every code in `codes` and every control voltage in `vctrls`
     (volts); the pump output is held at vctrl by an ideal source. Two ngspice starts, DC only:
     first the idle state (up = dn = 0) of every point, where the dump loop sets the DN bias nb so
-    that the dump sits at vctrl; then, with nb and the dump held at those values by sources on
-    xcp.nb and xcp.dump (the state a pulse of the PFD sees: the loop does not move within a pulse,
-    and the dump stays near vctrl, so the off switches do not leak), up alone and dn alone into
-    vctrl. A transient with both switched on would let the loop answer the dump switches' charge
-    (the dump floats then) and would report that as mismatch. Raises SimError if a point's idle
-    dump is more than 60 mV from vctrl (loop out of range) or a current is not positive.
-    Cost: ~0.1 s a point.
+    that the dump sits at vctrl; then, with nb held at that value by a source on xcp.nb (the state
+    a pulse of the PFD sees: the loop does not move within a pulse), up alone and dn alone into
+    vctrl, in a short transient from the idle operating point, each averaged 0.15..0.4 ns after its
+    switch, before the dump (left with the other current) has moved far enough for the off
+    switches to leak (at DC it runs to a rail and they do: 2.6 % at ff_hot). A transient with both
+    switched on and the loop free would let the loop answer the dump switches' charge (the dump
+    floats then) and report that as mismatch. Raises SimError if a
+    point's idle dump is more than 60 mV from vctrl (loop out of range) or a current is not
+    positive. Cost: ~0.3 s a point.
 
 presets(c, name) -> {vsel: volts}
     vsel = 0, 1, 2, 3 (vsel1 vsel0 = 00 vlo, 01 vmid, 10 vhi, 11 vmid): the loop filter's vctrl
@@ -71,7 +73,7 @@ def _bits(code, vdd):
 
 
 def pump_currents(c, codes, vctrls, name="pump_currents", tmax=10e-12):
-    """tmax is kept for callers of the earlier transient form; the measurement is DC now."""
+    """See the module text. tmax: the time-step ceiling of the measuring transient."""
     vdd = c["vdd"]
     pts = [(int(k), float(v)) for v in vctrls for k in codes]
     if not pts:
@@ -92,7 +94,7 @@ Vb1 icp1 0 0
 Vb0 icp0 0 0
 Vout vctrl 0 0.325
 Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp
-""" + ("Vfn xcp.nb 0 0.2\nVfd xcp.dump 0 0.3\n" if force_nb else "")
+""" + ("Vfn xcp.nb 0 0.2\n" if force_nb else "")
 
     def setpoint(k, v):
         return [f"alter vb{b} dc = {lvl}" for b, lvl in zip((3, 2, 1, 0), _bits(k, vdd))] + \
@@ -104,18 +106,31 @@ Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp
         ctl += setpoint(k, v) + ["op", f"let nb{i} = v(xcp.nb)", f"let dd{i} = v(xcp.dump)",
                                  f"print nb{i} dd{i}", "destroy all"]
     idle, _ = sr.run(c, name + "_idle", deck(0, 0, False), "\n".join(ctl))
-    # 2. nb and the dump held at their idle values: up alone, then dn alone, each into vctrl
+    # 2. nb held at its idle value (the operating point is then the idle state again): up alone
+    # from t0, dn alone from t1, each into vctrl, averaged 0.15..0.4 ns after its switch, while the
+    # dump (left with one current and 0.33 pF) has moved by less than 0.2 V
+    t0, t1, t_end, e = 0.2e-9, 0.7e-9, 1.2e-9, 10e-12
+
+    def pwl(on, off, hi):
+        lo = vdd - hi
+        return f"pwl(0 {lo} {on} {lo} {on + e} {hi} {off} {hi} {off + e} {lo})"
+
+    body = deck(0, 0, True)
+    for src, (on, off, hi) in {"Vup up": (t0, t1, vdd), "Vupb upb": (t0, t1, 0.0),
+                               "Vdn dn": (t1, t_end + 1e-9, vdd),
+                               "Vdnb dnb": (t1, t_end + 1e-9, 0.0)}.items():
+        body = body.replace(src + " 0 ", src + f" 0 {pwl(on, off, hi)} $ ", 1)
     ctl = []
     for i, (k, v) in enumerate(pts):
         nb = sr.need(idle, f"nb{i}")
-        dd = sr.need(idle, f"dd{i}")
-        base = setpoint(k, v) + [f"alter vfn dc = {nb:.7f}", f"alter vfd dc = {dd:.7f}"]
-        ctl += base + ["alter vup dc = {0}".format(vdd), "alter vupb dc = 0", "alter vdn dc = 0",
-                       "alter vdnb dc = {0}".format(vdd), "op", f"let iu{i} = i(vout)",
-                       f"print iu{i}", "destroy all"]
-        ctl += ["alter vup dc = 0", "alter vupb dc = {0}".format(vdd), "alter vdn dc = {0}".format(vdd),
-                "alter vdnb dc = 0", "op", f"let id{i} = -i(vout)", f"print id{i}", "destroy all"]
-    vals, _ = sr.run(c, name, deck(1, 0, True), "\n".join(ctl))
+        ctl += setpoint(k, v) + [f"alter vfn dc = {nb:.7f}",
+                                 f"tran 5p {t_end:.4e} 0 {tmax:.4e}",
+                                 f"meas tran iu{i} avg i(vout) from={t0 + 0.15e-9:.4e} to={t0 + 0.4e-9:.4e}",
+                                 f"meas tran id{i} avg i(vout) from={t1 + 0.15e-9:.4e} to={t1 + 0.4e-9:.4e}",
+                                 f"print iu{i} id{i}", "destroy all"]
+    vals, _ = sr.run(c, name, body, "\n".join(ctl))
+    for i in range(len(pts)):
+        vals[f"id{i}"] = -sr.need(vals, f"id{i}")
     out = {}
     for i, p in enumerate(pts):
         dd = sr.need(idle, f"dd{i}")

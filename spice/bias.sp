@@ -18,9 +18,7 @@ Rs sb vss {50k*rfac}                         $ ~75 mV / 50 kOhm: ~1.5-2 uA
 Npa vbn vbp vdd vdd pmos_lvt nfin=2 l=42n    $ PMOS mirror 1:1, twice minimum length for matching
 Npb vbp vbp vdd vdd pmos_lvt nfin=2 l=42n    $ PMOS diode on Mb's branch
 * --- start-up
-Nsu1 s vss su1 vdd pmos_rvt nfin=1 l=42n     $ weak pull-up of s: three rvt in series (~2 uA, drawn only while Mk is on)
-Nsu2 su1 vss su2 vdd pmos_rvt nfin=1 l=42n
-Nsu3 su2 vss vdd vdd pmos_rvt nfin=1 l=42n
+Nsu s vss vdd vdd pmos_rvt nfin=1 l=600n      $ weak pull-up of s: one long rvt (~2 uA, drawn only while Mk is on; was three in series)
 Nk s vbn vss vss nmos_slvt nfin=4            $ Mk: pulls s low once vbn carries the bias (>> the pull-up)
 Nms vbp s sm vss nmos_lvt nfin=1             $ Ms: start-up injection, off (Vgs < 0) in operation
 Nme sm en vbn vss nmos_lvt nfin=1            $ en=0: no injection (s then rests high, no current)
@@ -48,8 +46,6 @@ Cw_vbn vbn vss {cwire}
 Cw_vbp vbp vss {cwire}
 Cw_sb sb vss {cwire}
 Cw_s s vss {cwire}
-Cw_su1 su1 vss {cwire}
-Cw_su2 su2 vss {cwire}
 Cw_vr vr vss {cwire}
 Cvr vr vss {20f*cfac}                        $ filters the divider (2 ns with 100 kOhm), keeps supply noise off the reference; ngspice needs it too
 Cw_vsw vsw vss {cwire}

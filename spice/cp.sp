@@ -41,11 +41,11 @@ Nk0s k0d icp0 pd1 vss nmos_rvt nfin=4         $ b0 switch into pd1; rvt: off at 
 Nk1a pd1 pd1 vdd vdd pmos_lvt nfin=10 l=42n   $ pd1 diode, 10 fins always in
 Nk1b k1d pd1 vdd vdd pmos_lvt nfin=3 l=42n    $ b1 segment: in while b1 = 0, 13/10 (x1.27 measured)
 Nk1s k1d icp1 pd1 vdd pmos_rvt nfin=8         $ b1 switch, on at icp1 = 0; rvt: off at Vgs ~0
-Nk2a nd pd1 vdd vdd pmos_lvt nfin=9 l=42n     $ pd1 mirror output: 9/13 or 9/10 of I(pd1)
-Nk2b k2d pd1 vdd vdd pmos_lvt nfin=6 l=42n    $ b2 segment: 15/9 (x1.63 measured)
+Nk2a nd pd1 vdd vdd pmos_lvt nfin=11 l=42n    $ pd1 mirror output: 11/13 or 11/10 of I(pd1)
+Nk2b k2d pd1 vdd vdd pmos_lvt nfin=8 l=42n    $ b2 segment: 19/11 (x1.66-1.69 measured)
 Nk2s k2d icp2 nd vss nmos_slvt nfin=4         $ b2 switch into nd (~0.3 V): 0.35 V of drive
-Nk3d nd nd vss vss nmos_lvt nfin=29 l=42n     $ nd diode: 11-27 uA, 0.4-1 uA/fin
-Nk3a pb nd vss vss nmos_lvt nfin=8 l=42n      $ nd mirror output into pb: 8/29
+Nk3d nd nd vss vss nmos_lvt nfin=35 l=42n     $ nd diode: 13-33 uA, 0.4-1 uA/fin
+Nk3a pb nd vss vss nmos_lvt nfin=8 l=42n      $ nd mirror output into pb: 8/35
 Nk3b k3d nd vss vss nmos_lvt nfin=15 l=42n    $ b3 segment: 23/8 (x2.66-2.78 measured)
 Nk3s k3d icp3 pb vss nmos_rvt nfin=16         $ b3 switch into pb; rvt: off at Vgs ~0, no leak
 Npb pb pb vdd vdd pmos_lvt nfin=40 l=42n      $ pb diode: Icp x 40/192 (4.2-27 uA at tt)

@@ -6,10 +6,12 @@
 * is transparent while ci is low and closes at the rising edge; the slave passes while ci is high.
 *   flop A: master clocked OAI21 -> ma = co+; inverter -> mab; slave TG -> sa = !co+; inverter -> co
 *   flop B: master clocked NAND2 -> mb = !mo+; inverter -> mbb; slave clocked inverter -> sb; -> mo
-* No keepers: ma, mb hold dynamically while ci is high, sa, sb while ci is low. The longest hold is
-* in cell 3 (ci = co2): ~11 ring cycles, 2.2 ns at the loop's lowest ring frequency (5 GHz); the
-* measured droop of such a node at ff_hot is ~15 mV/ns (docs/dev/div-notes.md). The outputs co and
-* mo are static inverters, so the dynamic nodes see no load's kick-back.
+* No keepers (16 devices fewer than a static flop pair, for simulation time): ma, mb hold
+* dynamically while ci is high, sa, sb while ci is low. The longest hold is in cell 3 (ci = co2):
+* ~11 ring cycles, 2.2 ns at the loop's lowest ring frequency (5 GHz); there, at ff_hot, the held
+* nodes stay within 75 mV of their rail (bench mmd, run 5g0: sb held low, leakage of the off clock
+* PMOS). The outputs co and mo are static inverters, so no load kicks back into a held node. While
+* the ring is stopped the held nodes drift; each is driven again at its cell's next clock edge.
 * Devices lvt; nfin=2 on the gates in the loop (one ci cycle of margin at half the ring rate is
 * large), nfin=3 on the 3-high stacks.
 .subckt div23 vdd vss ci p mi co mo

@@ -24,12 +24,12 @@ Na1p2 a2 mot a1 vdd pmos_lvt nfin=3      $ mot || p branch of the OAI pull-up
 Na1p3 a2 p a1 vdd pmos_lvt nfin=3        $ same
 Na1pc xa ci a2 vdd pmos_lvt nfin=3       $ clock PMOS: stage 1 transparent while ci is low
 Na1n1 xa co vss vss nmos_lvt nfin=2      $ pull-down co: xa falls right after co rises
-Na1n3 xa p a3 vss nmos_lvt nfin=2       $ mot & p series branch, p next to xa: a3 is emptied by
+Na1n3 xa p a3 vss nmos_lvt nfin=2        $ mot & p series branch, p next to xa: a3 is emptied by
 Na1n2 a3 mot vss vss nmos_lvt nfin=2     $ mot each period, so no charge reaches xa (failures-div)
 Na2p ya ci vdd vdd pmos_lvt nfin=2       $ stage 2 precharge while ci low
 Na2n1 ya xa a4 vss nmos_lvt nfin=2       $ stage 2 evaluate: ya = !xa while ci high
 Na2n2 a4 ci vss vss nmos_lvt nfin=2      $ clocked foot
-Na3p co ya vdd vdd pmos_lvt nfin=3       $ stage 3 pull-up: co drives cell 2's clock, flop B, cob
+Na3p co ya vdd vdd pmos_lvt nfin=3       $ stage 3 pull-up: co drives cell 1's clock, flop B, cob
 Na3n1 co ci a5 vss nmos_lvt nfin=3       $ clocked; holds co while ci low
 Na3n2 a5 ya vss vss nmos_lvt nfin=3      $ pull-down
 * --- flop B: mo+ = co & mi = !(cob | mib); stage 1 NOR into xb

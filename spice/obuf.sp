@@ -1,21 +1,17 @@
 * obuf: glitch-free output gate and tapered inverter chain.
-*   A latch, transparent while in is low, takes en; out = in AND (latched en). en can change the
-*   gate only while in is low, so out starts and stops with whole high phases of in (no runt
-*   pulse); an en edge that lands within ~5 ps of a rising in edge may be taken a cycle late.
-*   en=0 holds out low.
+*   l = en through a transmission gate that is open only while in is low, so l changes only while
+*   in is low and holds (dynamically, refreshed every cycle) through each high phase; out = in AND l.
+*   out therefore starts and stops with whole high phases of in (no runt pulse); an en edge that
+*   lands within ~5 ps of a rising in edge may be taken a cycle late. en=0 holds out low. While
+*   the ring is stopped in rests low, so the gate is open and l follows en statically.
+*   (The first cut used a static latch, 10 devices; the dynamic one is 4 with the same timing.)
 *   Chain: NAND (2 fins) -> 4 -> 12 -> 36 fins, a taper of ~3 a stage, so out swings rail to rail
 *   into a copy of its own last stage (36+36 fins) at up to ~10 GHz.
 .subckt obuf vdd vss in en out
 Nib1 inb in vdd vdd pmos_lvt nfin=1          $ local in-bar for the latch's transmission gates
 Nib2 inb in vss vss nmos_lvt nfin=1
-Nt1n l inb en vss nmos_lvt nfin=1            $ TG1, open while in=0: en into the latch (slow logic input, minimum)
+Nt1n l inb en vss nmos_lvt nfin=1            $ TG, open while in=0: en onto l (slow logic input, minimum); l holds on its own gate load while in=1
 Nt1p l in en vdd pmos_lvt nfin=1
-Nl1p lb l vdd vdd pmos_lvt nfin=1            $ latch inverter
-Nl1n lb l vss vss nmos_lvt nfin=1
-Nl2p lf lb vdd vdd pmos_lvt nfin=1           $ feedback inverter (keeper)
-Nl2n lf lb vss vss nmos_lvt nfin=1
-Nt2n l in lf vss nmos_lvt nfin=1             $ TG2, closed while in=1: holds l
-Nt2p l inb lf vdd pmos_lvt nfin=1
 Nn1p nb in vdd vdd pmos_lvt nfin=2           $ NAND(in, l): the gate itself
 Nn2p nb l vdd vdd pmos_lvt nfin=2
 Nn1n nb in xn vss nmos_lvt nfin=3            $ series pair, 1.5x for the stack
@@ -28,8 +24,6 @@ Na3p out a2 vdd vdd pmos_lvt nfin=36         $ last stage: drives the next stage
 Na3n out a2 vss vss nmos_lvt nfin=36
 Cw_inb inb vss {cwire}
 Cw_l l vss {cwire}
-Cw_lb lb vss {cwire}
-Cw_lf lf vss {cwire}
 Cw_nb nb vss {cwire}
 Cw_xn xn vss {cwire}
 Cw_a1 a1 vss {cwire}

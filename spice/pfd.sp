@@ -1,43 +1,44 @@
-* pfd: tri-state phase-frequency detector of two dynamic (TSPC-style) D = 1 flip-flops and a
-* reset gate, rising edges active.
+* pfd: tri-state phase-frequency detector of two dynamic D = 1 flip-flops (set on the rising
+* input edge, cleared by the reset) and a reset gate; rising edges active.
 *
-* Each side (ref -> up shown; fb -> dn is the same):
-*   a : arming node. Pulled high by a PMOS gated by ref (while ref is low), pulled low by the reset.
-*   b : output node, active low. Precharged high while ref is low; when ref rises with a high, it
-*       is pulled low through two NMOS in series (gates a and ref): up starts. The reset pulls a low
-*       and b high: up ends. b cannot fall again until ref has gone low (re-arming a), so a held-
-*       high input gives one pulse.
-*   ref -> up then needs ref to go low and rise again.
+* Each side (ref -> up shown; fb -> dn is the same), two nodes:
+*   a : arming node. Pulled high through a PMOS gated by ref (while ref is low), pulled low by the
+*       reset (which wins the ratio while ref is low).
+*   b : output node, active low, with no clocked pull-up: the reset alone pulls it high. When ref
+*       rises with a high, two NMOS in series (ref, a) pull b low: up starts, and b stays low
+*       (statically while ref is high, dynamically after) until the reset; a missing fb edge
+*       leaves up on, and each ref edge sets b low again. After the reset a is low until ref has
+*       gone low, so a held-high input gives one pulse and a side re-arms for the next full edge.
 * Reset: rr = NAND(u1, d1) (u1, d1 = the sides' active-high outputs), rst = NAND(rr, en): active
 * high, also forced by en = 0, so en = 0 holds up = dn = 0 and both sides leave reset armed for the
 * next full edge. rst pulls a low; rstb = !rst pulls b high one gate later, so a is low before b is
-* released (no second evaluation). The UP-DN overlap is the loop u1 -> rr -> rst -> rstb -> b -> u1
-* (five gate delays, the rstb inverter at twice minimum length).
+* released. The UP-DN overlap is the loop u1 -> rr -> rst -> rstb -> b -> u1 (four gates and the
+* b pull-up; the rst pull-up and the rstb inverter are the slow ones).
 *
 * Outputs: up/upb and dn/dnb are complementary pairs, each member two stages from b: upb through
 * u1 and an inverter; up through an always-on pass gate and an inverter (no inversion in the pass
 * gate). Its size aligns the pair at the pump's switch gates.
 *
-* Dynamic nodes: a (while its input is high) and b (between the reset and the input falling) hold
-* for at most half a reference period (2 ns); their leakage moves them by a few mV at ff_hot.
+* Dynamic nodes: a (high, while its input is high), b (high after the reset until the next set;
+* low while a set waits for the reset) hold for at most a reference period between refreshes;
+* leakage moves them by a few mV at ff_hot.
 *
-* Devices: lvt; logic gates 1-2 fins, the output inverters 4 fins for the pump's 64-fin switch
+* Devices: lvt; logic gates 1-2 fins, the output inverters 4 fins for the pump's 32-fin switch
 * gates.
 .subckt pfd vdd vss ref fb en up upb dn dnb
 
 * --- UP flip-flop (ref)
 Nuap ua ref vdd vdd pmos_lvt nfin=1           $ arms a while ref is low; weaker than the reset
 Nuan ua rst vss vss nmos_lvt nfin=2           $ reset pulls a low; wins against the arm (2:1)
-Nubp ub ref vdd vdd pmos_lvt nfin=2           $ precharges b while ref is low
-Nubn1 ub ua um vss nmos_lvt nfin=2            $ evaluate: a high and ref rising pull b low
-Nubn2 um ref vss vss nmos_lvt nfin=2          $ series partner, clocked by ref
+Nubn1 ub ref um vss nmos_lvt nfin=2           $ set: ref rising with a high pulls b low; ref on
+*                                               top, so um never shares charge with a high b
+Nubn2 um ua vss vss nmos_lvt nfin=2           $ series partner, gated by the arming node
 Nubr ub rstb vdd vdd pmos_lvt nfin=2          $ reset pulls b high (ends the pulse)
 * --- DN flip-flop (fb), the same
 Ndap da fb vdd vdd pmos_lvt nfin=1            $ arms a while fb is low
 Ndan da rst vss vss nmos_lvt nfin=2           $ reset pulls a low
-Ndbp db fb vdd vdd pmos_lvt nfin=2            $ precharges b while fb is low
-Ndbn1 db da dm vss nmos_lvt nfin=2            $ evaluate
-Ndbn2 dm fb vss vss nmos_lvt nfin=2           $ series partner, clocked by fb
+Ndbn1 db fb dm vss nmos_lvt nfin=2            $ set: fb rising with a high pulls b low
+Ndbn2 dm da vss vss nmos_lvt nfin=2           $ series partner, gated by the arming node
 Ndbr db rstb vdd vdd pmos_lvt nfin=2          $ reset pulls b high
 
 * --- reset: rr = NAND(u1, d1); rst = NAND(rr, en); rstb = !rst

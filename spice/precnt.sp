@@ -47,7 +47,7 @@ Nb3_1 b_1 n2_0 vdd vdd pmos_lvt nfin=3
 Nc1_1 q1 n2_1 vss vss nmos_lvt nfin=2     $ stage 3': qb = NOT n2 while the clock is low; q1 is the port q1
 Nc2_1 q1 n2_1 d_1 vdd pmos_lvt nfin=3
 Nc3_1 d_1 n2_0 vdd vdd pmos_lvt nfin=3
-Nkp_1 q1 n1_1 vdd vdd pmos_rvt nfin=1 l=42n   $ keeper, as stage 0
+Nkp_1 q1 n1_1 vdd vdd pmos_rvt nfin=1 l=200n  $ keeper, as stage 0 but ~5-8 uA: the dual's 3-fin stacks overpower it within the clock pulse
 Nkn_1 q1 n1_1 vss vss nmos_rvt nfin=1 l=200n
 * --- stage 2: positive-edge TSPC toggle, clock n2_1 (a pulse at most once every 2 ck cycles)
 Na1_2 a_2 qb_2 vdd vdd pmos_lvt nfin=2

@@ -30,47 +30,29 @@ Npd pd pd vdd vdd pmos_lvt nfin=14 l=42n     $ reference diode: 14 fins for ~45 
 * --- base current: 18.5 units always on (sets band 0 at the bottom of the tt coverage: ~4.0 GHz at
 * tt so that ff_hot, k ~1.13, still reaches 5.0 GHz with ~5 % margin)
 Nbase vring pd vdd vdd pmos_lvt nfin=37 l=42n   $ 18.5 units of 2 fins
-* --- band DAC: bit k switches 2^k units; a transmission gate ties the unit gates to pd when on,
-* a PMOS pulls them to vdd when off (band bits are 0/vdd logic levels)
-Ni0p b0b band0 vdd vdd pmos_lvt nfin=1
-Ni0n b0b band0 vss vss nmos_lvt nfin=1
-Nt0n g0 band0 pd vss nmos_lvt nfin=1         $ TG: carries no DC current, minimum size
-Nt0p g0 b0b pd vdd pmos_lvt nfin=1
-Nu0 g0 band0 vdd vdd pmos_lvt nfin=1         $ off: gate to vdd
+* --- band DAC: bit k switches 2^k units by their gates. On (band = vdd): an NMOS pass ties the unit
+* gates to pd (~0.3-0.4 V, well inside an NMOS pass's range with its gate at vdd; it carries no DC
+* current, only the gate charge at a band change). Off (band = 0): the pass is off and a PMOS pulls
+* the gates to vdd. 3 devices a bit, no local inverter (the first cut had an inverter and a TG: 6).
+Nt0 g0 band0 pd vss nmos_slvt nfin=1         $ slvt: Vgs = vdd - pd ~0.3 V at the gate; settles a unit's gates in < 0.1 ns
+Nu0 g0 band0 vdd vdd pmos_lvt nfin=1          $ off: gate to vdd
 Nd0 vring g0 vdd vdd pmos_lvt nfin=2 l=42n   $ bit 0: 1 unit
-Ni1p b1b band1 vdd vdd pmos_lvt nfin=1
-Ni1n b1b band1 vss vss nmos_lvt nfin=1
-Nt1n g1 band1 pd vss nmos_lvt nfin=1
-Nt1p g1 b1b pd vdd pmos_lvt nfin=1
+Nt1 g1 band1 pd vss nmos_slvt nfin=1
 Nu1 g1 band1 vdd vdd pmos_lvt nfin=1
 Nd1 vring g1 vdd vdd pmos_lvt nfin=4 l=42n   $ bit 1: 2 units
-Ni2p b2b band2 vdd vdd pmos_lvt nfin=1
-Ni2n b2b band2 vss vss nmos_lvt nfin=1
-Nt2n g2 band2 pd vss nmos_lvt nfin=1
-Nt2p g2 b2b pd vdd pmos_lvt nfin=1
+Nt2 g2 band2 pd vss nmos_slvt nfin=1
 Nu2 g2 band2 vdd vdd pmos_lvt nfin=1
 Nd2 vring g2 vdd vdd pmos_lvt nfin=8 l=42n   $ bit 2: 4 units
-Ni3p b3b band3 vdd vdd pmos_lvt nfin=1
-Ni3n b3b band3 vss vss nmos_lvt nfin=1
-Nt3n g3 band3 pd vss nmos_lvt nfin=2         $ larger gate load: TG doubled
-Nt3p g3 b3b pd vdd pmos_lvt nfin=2
+Nt3 g3 band3 pd vss nmos_slvt nfin=2         $ twice the fins: larger gate load
 Nu3 g3 band3 vdd vdd pmos_lvt nfin=1
-Nd3 vring g3 vdd vdd pmos_lvt nfin=16 l=42n  $ bit 3: 8 units
-Ni4p b4b band4 vdd vdd pmos_lvt nfin=1
-Ni4n b4b band4 vss vss nmos_lvt nfin=1
-Nt4n g4 band4 pd vss nmos_lvt nfin=2
-Nt4p g4 b4b pd vdd pmos_lvt nfin=2
+Nd3 vring g3 vdd vdd pmos_lvt nfin=16 l=42n   $ bit 3: 8 units
+Nt4 g4 band4 pd vss nmos_slvt nfin=2
 Nu4 g4 band4 vdd vdd pmos_lvt nfin=1
-Nd4 vring g4 vdd vdd pmos_lvt nfin=32 l=42n  $ bit 4: 16 units
+Nd4 vring g4 vdd vdd pmos_lvt nfin=32 l=42n   $ bit 4: 16 units
 Cw_pb pb vss {cwire}
 Cw_y y vss {cwire}
 Cw_x x vss {cwire}
 Cw_pd pd vss {cwire}
-Cw_b0b b0b vss {cwire}
-Cw_b1b b1b vss {cwire}
-Cw_b2b b2b vss {cwire}
-Cw_b3b b3b vss {cwire}
-Cw_b4b b4b vss {cwire}
 Cw_g0 g0 vss {cwire}
 Cw_g1 g1 vss {cwire}
 Cw_g2 g2 vss {cwire}

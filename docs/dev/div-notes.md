@@ -13,13 +13,33 @@ the rising edge of ci:
 - A cell reads p once a chain period, at the rising ci edge that ends its mo pulse.
 - div23t (cell 0, on ck) uses two TSPC flops, with the logic in the static stage 1 of each.
   flop B's stage-1 NOR needs cob and mib. mo leaves through a two-inverter static buffer: the
-  TSPC node floats while ck is low (see failures-div.md). It has 32 lvt devices, and ck sees
-  19 fins.
-- div23 (cells 1..3) is static CMOS: a master-slave flop per state bit. The logic sits in the
-  clocked master gate (a clocked OAI21 or NAND2), with clocked keepers on both latches. It has
-  46 lvt devices.
-- retime (`d ck q`) is a static master-slave flop. It samples d at the falling edge of ckd, which
-  is ck delayed by four inverters (~16 ps at tt). ck sees 2 fins. q drives a 4-fin inverter.
+  TSPC node floats while ck is low (see failures-div.md). In flop A's stage 1 the series pair is
+  p next to xa, mot next to vss (failures-div.md: charge sharing at 5 GHz). It has 32 lvt
+  devices, and ck sees 19 fins.
+- div23 (cells 1..3) is clocked CMOS (C2MOS) without keepers: a master-slave flop per state bit,
+  the logic in the clocked master gate (a clocked OAI21 or NAND2). The latch nodes are dynamic
+  (see "Dynamic nodes"); co and mo are static inverters. It has 30 lvt devices (46 with keepers).
+- retime (`d ck q`) is a static master-slave flop: master TG, slave TG, clocked keepers on both
+  latches, the slave's inverter is the 4-fin output driver. It samples d at the falling edge of
+  ckd, which is ck delayed by four inverters (~16 ps at tt). ck sees 2 fins. 26 lvt devices.
+
+## Device count (simulation time)
+
+The whole-loop lock deck pays every BSIM-CMG device at every time step, so the divider path was
+cut from 274 to 182 devices (2026-12-20):
+
+| block | before | after | how |
+|---|---|---|---|
+| div23t | 32 | 32 | unchanged (two series devices swapped, see failures) |
+| div23 x 3 | 138 | 90 | keepers dropped: C2MOS with dynamic latch nodes |
+| P register (mmd.sp) | 74 | 34 | a static TG latch a bit (8) instead of a static flop (18) |
+| retime | 30 | 26 | master input TG instead of a clocked inverter; q from the slave inverter |
+| total | 274 | 182 | |
+
+The same 16-period deck (5g56, 25,980 time points, tt), both versions run at the same time on
+this machine: 5.49 ms a point before, 3.65 after (-34 %, as the device count). A variant with
+one delay inverter fewer in retime (24 devices, ckn as the early complement) moved the hold
+margin by -0.7 ps at 12 GHz and made ckd a poorer proxy for the sampling instant: not taken.
 
 ## mmd (spice/mmd.sp, level above, .include'd)
 
@@ -30,10 +50,16 @@ the rising edge of ci:
   a rising ck edge through one TSPC flop and the buffer, so its delay does not depend on P (R6).
   The measured spread over P is 0.2-0.3 ps. **The rising edge of mout is the output edge**, and
   the rising edge of fdiv (retime q) is the fdiv edge. fdiv is high for one ring cycle.
-- **Load point.** The P register is four static flops, loaded on the rising edge of mo3. mo3
-  rises at ck edge N-7 of an N-cycle period: 9 + P ring cycles after the output edge and 7
-  before the next, plus the chain's ripple (~4 clock-to-q). Between a load and any read of the
-  cells there are at least 8 ring cycles, both ways.
+- **Load point.** The P register is four static latches, transparent while mo3 is low, closed at
+  its rising edge. mo3 rises at ck edge N-7 of an N-cycle period: 9 + P ring cycles after the
+  output edge and 7 before the next, plus the chain's ripple (~4 clock-to-q). It falls when cell 3
+  reads p3 (ck edge 1 + (P mod 8) of the next period), which is the last read of all: each cell
+  reads p only while its own mo is high, and every mo_i is high inside mo3's high window (mo_i
+  rises only after mo_(i+1), falls at a read no later than cell 3's). Cell 3's own read is at the
+  edge that makes mo3 fall, so p3 holds for mo3's clock-to-q plus the latch delay, and after it
+  p enters no gate that matters (mo & p with mo low). While mo3 is low the latch follows the
+  pins and nothing reads them. The cells thus see the pins' value at the rising mo3, exactly as
+  with the former flop; the bench checks it period by period (timing rule below).
 - **The logic's window.** P may change at any time after a rising fdiv edge. It must settle by
   the load: at least ~8.5 ring cycles after the fdiv edge (p_setup_ps, 0.74 ns worst at 12 GHz,
   P = 0). It is then held at least ~7 ring cycles until the next fdiv edge (p_hold_ps, 0.59 ns
@@ -50,38 +76,52 @@ mout rises ~22.5 ps after the rising ck edge and falls ~17 ps after the next one
 The sampling instant is the falling ck edge plus four inverters, so it sits near the middle of
 the mout pulse over PVT: the inverters track the TSPC and buffer delay. The raw margins, with
 nothing subtracted, are setup (mout edge to the falling ckd at vdd/2) and hold (falling ckd to
-the next mout edge). Each is about T/2 - 3 ps: 89/86 ps at 5.5625 GHz, 76/73 at 6.5 GHz and
-40/37 at 12 GHz, with the same values within 1 ps at tt, ss_cold and ff_hot. The sampling
+the next mout edge). Each is about T/2 - 3 ps: 99/96 ps at 5.0 GHz, 89/86 at 5.5625 GHz, 76/73
+at 6.5 GHz and 40/37 at 12 GHz, with the same values within 1 ps at tt, ss_cold and ff_hot. The sampling
 edge's position depends on ck's duty cycle. The bench uses an ideal 50 % source, so a ring duty
 of 50 +- d % moves setup and hold by -+ d % of T.
 
-## Measured (bench mmd, signoff sim, 2026-12-20)
+## Dynamic nodes
 
-| corner | err 5g56 / 6g5 / top / 12g | setup / hold ps (worst) | mout spread ps | p_setup / p_hold ps | P at 6.5 GHz uW | wall |
-|---|---|---|---|---|---|---|
-| tt | 0 / 0 / 0 / 0 | 40.4 / 37.8 | 0.27 | 740 / 593 | 24 | 11.5 min |
-| ss_cold | 0 / 0 / 0 / 0 | 40.3 / 37.2 | 0.30 | 743 / 590 | 19 | 12.6 min |
-| ff_hot | 0 / 0 / 0 / 0 | 40.5 / 38.4 | 0.22 | 737 / 596 | 32 | 12.4 min |
+div23's latch nodes (ma, mb held while ci is high, sa, sb while ci is low) have no keeper. The
+longest holds are in cell 3 (ci = co2): up to ~11 ring cycles, 2.2 ns at 5 GHz, the lowest ring
+frequency in lock. Leakage only (no load on them: co and mo are inverters) moves them, worst at
+ff_hot: the bench prints dyn_hold_mv (cell 3's four nodes, distance from the rail they hold over
+each hold phase) and dyn_droop_mv (change over one hold). At ff_hot, 5g0 (5 GHz, ratios up to
+31): 75 mV from the rail (sb held low, the off clock PMOS leaking ~38 mV/ns), 10 % of vdd against
+a ~370 mV switching threshold; at ss_hot 50 mV; at tt and ss_cold <= 12 mV. A node would need a
+hold ~4 x longer (a ring below ~1.3 GHz at ff_hot) to reach mid-rail. While the ring is stopped
+the nodes drift; each is driven again at its cell's next edge (as from the benches' uic start).
+co0_noise_mv watches cell 0's co (TSPC stage 3, floats while ck is low, clocks cell 1): <= 8 mV
+at tt, ss_cold, ff_hot; 18 mV at ss_hot (12g).
 
-In the 12g run, P is a stress sequence: 24 periods covering P = 0..15 (ratios 16..31), with
-steps between the extremes. The wall times are for 2 ngspice processes. Each run
-costs ~5.5 ms per time point (about 280 BSIM-CMG devices, 3.3 Newton iterations per point, 63
-points per ring cycle). The three 40-period runs at 5.5-6.5 GHz are ~350-410 s each.
+## Measured (bench mmd, signoff sim, 2026-12-20, after the device cut)
 
-**Highest passing ck frequency of the whole mmd + retime.** This was run by hand on 2026-12-20
-with `mmd.py --sweep`'s method: MASH3 25 + 63/64, 6 periods per frequency, ideal ck with 10 %
-edges.
+| corner | err 5g56 / 6g5 / top / 12g / 5g0 | setup / hold ps (worst, 12g) | mout spread ps | p_setup / p_hold ps | dyn_hold mV | P at 6.5 GHz uW | wall |
+|---|---|---|---|---|---|---|---|
+| tt | 0 / 0 / 0 / 0 / 0 | 40.3 / 37.8 | 0.16 | 737 / 596 | 7 | 22 | 6.5 min |
+| ss_cold | 0 / 0 / 0 / 0 / 0 | 40.2 / 37.1 | 0.19 | 741 / 593 | 12 | 17 | 6.1 min |
+| ff_hot | 0 / 0 / 0 / 0 / 0 | 40.5 / 38.3 | 0.04 | 734 / 600 | 75 | 29 | 6.0 min |
+| ss_hot (same script, by hand) | 0 / 0 / 0 / 0 / 0 | 40.1 / 35.9 | 0.16 | 746 / 588 | 50 | 19 | 5.3 min |
 
-| corner | passes | first failure |
-|---|---|---|
-| tt | 12, 24, 28, 32 GHz | none up to 32 GHz |
-| ss_cold | 12, 14, 16, 18, 20, 24, 28 GHz | 32 GHz |
-| ff_hot | 12, 16, 18, 20, 22, 24 GHz, also 32, 36 | 28 GHz (retime, see failures-div.md) |
+Before the cut (same bench with 40-period runs, 2026-12-20): setup/hold 40.4/37.8 (tt), 40.3/37.2
+(ss_cold), 40.5/38.4 (ff_hot); the margins moved by <= 0.1 ps. The wall times are for 2 ngspice
+processes on a shared machine (4-4.7 ms a point under that load, 3.3-3.7 alone).
+Runs: 5g56 (MASH3 22 + 16/64, 16 periods: the sequence repeats every 8), 6g5 (N = 26, 8
+periods), top (MASH3 25 + 63/64 at 6.496 GHz, 24 periods), 12g and 5g0 (a stress sequence, 24
+periods covering P = 0..15 with steps between the extremes, at 12 GHz and at 5.0 GHz). 12 GHz is
+above 1.2 x the ring's top at every corner (7.69 GHz at tt, k <= 1.13: 10.4 GHz at ff_hot).
+Before: 11.5-12.6 min a corner (four runs of 40, 40, 40 and 24 periods, no 5.0 GHz run).
 
-div23t itself counted correctly at every frequency tried, 28 GHz at ff_hot included. The rating
-is 1.2 x the ring's top at each corner, about 11.5 GHz at tt if the ring reaches 9.6 GHz. That
-leaves more than 2 x margin with ideal edges. The vco bench's run with the ring's own ck is the
-real check.
+**Highest ck frequency (by hand, `mmd.py --sweep`: MASH3 25 + 63/64, 6 periods, ideal ck).**
+After the cut: tt passes 24 and 32 GHz, fails 28; ss_cold passes 20 and 28, fails 24; ff_hot
+passes 20, 24, 28, fails 32. The limit is the mi path (ck -> co0 -> cell 1 -> mo1 -> div23t's
+flop B in one ck cycle). Above it the chain can still count right by a race (mo1 caught one co0
+cycle late, before it falls), which is why passes and failures alternate; the former cells also
+failed in the race band (ss_cold 32 GHz) and "passed" tt 28 GHz that way (checked: mo1 caught at
+the later edge). The path itself got faster: at ss_cold, 12 GHz, mo1 settles 50.8 ps before its
+capturing ck edge (49.6 ps before the cut; co0 0.6 ps and mo1 0.6 ps earlier, less load). The
+rating, 12 GHz, keeps a ~2 x margin at every corner.
 
 ## For the loop deck (spice/pll.sp) and the vco bench
 
@@ -92,3 +132,5 @@ real check.
   4 periods took ~1 min each.
 - Wire loads: mmd.sp puts {cwire} on its own nets, which are also the cells' output ports, so
   those nets carry 2 x cwire. This is conservative.
+- mmdlib.run_sequence(..., probes=True) adds node_levels(): co0 and cell 3's dynamic nodes
+  (internal names xmmd.co0, xmmd.co2, xmmd.x3.ma/mb/sa/sb).

@@ -21,5 +21,16 @@
   mout rose only ~9 ps before the sampling instant (ckd falling), and at 125 C the master's
   clocked input inverter did not pull its node past mid-rail in that time. The latch closed
   half-written, the keeper restored the old state, and fdiv stopped. The same corner passes at
-  24, 32 and 36 GHz, where mout and ckd line up differently. Not fixed: 28 GHz is 2.3 x the
-  12 GHz rating. A faster retime would need a stronger master input stage.
+  24, 32 and 36 GHz, where mout and ckd line up differently. Not fixed then: 28 GHz is 2.3 x
+  the 12 GHz rating. Since the device cut the master's input is a transmission gate (mout's
+  static buffer drives the node directly): ff_hot passes 28 GHz (setup 15.2 / hold 14.6 ps).
+- **co0 glitch at 5 GHz (div23t stage-1 charge sharing; latent since the first cut).** In flop A's
+  stage 1 the series pair was mot next to xa, p next to vss. With p = 0, the mo pulse charged the
+  node between them (a3) from xa; at the next output edge mot rose while ck was high and xa
+  floated low, a3 shared its charge (xa to 0.28 V), stage 2 (evaluating) half discharged ya, and
+  stage 3 pulled co0 up while ck was high: 0.30 V at tt, 5 GHz with the former cells, 0.40 V (an
+  extra cell-1 clock, one period 3 cycles short) once cell 1's keepers were gone and co0 was
+  lighter. The bench had no 5.0 GHz run (ck high 100 ps: time for ya to droop that far).
+  Fix: p next to xa, mot next to vss (a3 is emptied by mot every period while p = 0, and joined
+  to xa while p = 1); ya now stays >= 0.66 V at tt, 5 GHz. The bench gained a 5.0 GHz run (5g0,
+  the R6 frequency it lacked) and co0_noise_mv (cell 0's co against its rail while ck is low).
