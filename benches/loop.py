@@ -11,9 +11,10 @@
 The deck starts acquired (design review R9): band, pump code and preset vctrl come from this
 call's block measurements, vctrl and C1 start at the preset, hold is released at 0. The deck
 starts from zero (uic: the divider's latches have no operating point) with the PFD held in reset
-for T_PFD_EN while bias, V-to-I and ring settle, and stops at 0.4 us. The output frequency is the
-slope of a straight-line fit of the output clock's rising-edge times against their count, over
-0.25 to 0.4 us, against 22.25 x 250 MHz. The reference phase step of the model comparison
+while bias, V-to-I and ring settle (a pre-run of the same deck sets the preset and the
+reference phase, see pre_run), and stops at 0.4 us. The output frequency is the count of output
+cycles between two fdiv edges a whole number of the modulator's patterns apart, within 0.25 to
+0.4 us, over the time between them, against 22.25 x 250 MHz. The reference phase step of the model comparison
 (model_match, pending with the model) is in ref_source but not applied: it would add the step
 response's 0.2 us or more to every corner's run.
 """
@@ -36,8 +37,10 @@ FC = 7.0e6                             # unity-gain frequency (architecture, loo
 R1 = 12e3                              # loop-filter R1 at rfac = 1
 T_STOP = 0.4e-6                        # end of the run (the design review's "stop by ~1.0 us")
 STEP_PS = 50.0                         # size of the reference phase step of the model comparison
-T_PFD_EN = 25e-9                       # PFD released from reset once bias, V-to-I and ring settle
-T_REF0 = 26e-9                         # first reference edge (s), just after the PFD's release
+T_PFD_EN = 30e-9                       # earliest release of the PFD: bias, V-to-I and ring settled
+T_PRE = 36e-9                          # length of the pre-run (PFD held in reset throughout)
+T_SETTLED = 24e-9                      # from here on the ring runs at its preset (tt: within 0.03 %
+                                       # from 24 ns; it starts near 11 GHz while the bias comes up)
 T_START = 6e-9                         # mash111's start held until here (over the first fdiv edge)
 T_MEAS = (0.25e-6, 0.4e-6)             # window of the mean output frequency
 WINDOW = (0.20, 0.45)                  # control-voltage window in lock
@@ -90,16 +93,15 @@ def setup_loop(c, meas):
 
 
 # ---------------------------------------------------------------- the whole deck
-def ref_source(vdd_expr="{vdd}", t_step=None, step_ps=STEP_PS):
+def ref_source(vdd_expr="{vdd}", t_step=None, step_ps=STEP_PS, t_ref0=T_PFD_EN + 1e-9):
     """PWL reference: 250 MHz, 10 ps edges; edges from t_step on come step_ps late (a reference
     phase step, for the model comparison; none when t_step is None).
 
-    The first rising edge is at T_REF0, about where the divider's first output edge falls when the
-    ring starts at 0 at the target frequency (N ring periods and a few gate delays), so that the
-    loop starts near phase as well as near frequency.
+    The first rising edge is at t_ref0: the lock bench puts it on the divider's first output edge
+    after the PFD's release (pre_run), so the loop starts near phase as well as near frequency.
     """
     pts = ["0 0"]
-    t, per, tr = T_REF0, 1 / F_REF, 10e-12
+    t, per, tr = t_ref0, 1 / F_REF, 10e-12
     while t < T_STOP:
         d = step_ps * 1e-12 if t_step is not None and t >= t_step else 0.0
         a = t + d
@@ -109,7 +111,9 @@ def ref_source(vdd_expr="{vdd}", t_step=None, step_ps=STEP_PS):
     return "Vref ref vss PWL(" + " ".join(pts) + ")\n"
 
 
-def whole_deck(c, s, cosim_text, t_stop=T_STOP):
+def whole_deck(c, s, cosim_text, t_stop=T_STOP, tmax=None):
+    """s: the set-up (band, code, vpre, and t_ref0, the first reference edge, or None to hold the
+    PFD in reset for the whole run)."""
     """The corner's whole transistor deck: pll.sp, mash111 in d_cosim, the load, the sources."""
     lvl = lambda b: "{vdd}" if b else "0"   # noqa: E731
     ctl = {}
@@ -122,12 +126,17 @@ def whole_deck(c, s, cosim_text, t_stop=T_STOP):
     # The PFD is held in reset while the deck starts from zero (uic: the divider's latches have no
     # unique operating point), so no pump pulse moves the precharged vctrl before the ring and the
     # divider run; it is enabled before the first reference edge.
-    src += f"Vpfd_en pfd_en vss PWL(0 0 {T_PFD_EN:.3e} 0 {T_PFD_EN + 10e-12:.3e} {{vdd}})\n"
+    t_ref0 = s.get("t_ref0")
+    if t_ref0 is None:
+        src += "Vpfd_en pfd_en vss 0\n"
+    else:
+        t_en = t_ref0 - 1e-9
+        src += f"Vpfd_en pfd_en vss PWL(0 0 {t_en:.4e} 0 {t_en + 10e-12:.4e} {{vdd}})\n"
     body = f""".include {sr.ROOT}/spice/mmd.sp
 .include {sr.ROOT}/spice/pll.sp
 Vss vss 0 0
 Vdd vdd vss {{vdd}}
-{ref_source()}{src}Vstart mstart vss PWL(0 {{vdd}} {T_START:.3e} {{vdd}} {T_START + 10e-12:.3e} 0)
+{ref_source(t_ref0=t_ref0 if t_ref0 is not None else T_PFD_EN + 1e-9)}{src}Vstart mstart vss PWL(0 {{vdd}} {T_START:.3e} {{vdd}} {T_START + 10e-12:.3e} 0)
 {cosim_text}
 xpll vdd vss ref out band4 band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 p0
 + hold vsel1 vsel0 pfd_en osc_en cnt_en out_en fdiv c16 q3 q2 q1 q0 vctrl pll
@@ -139,7 +148,7 @@ Cw_outl outl vss {{cwire}}
 Cl_outl outl vss 4f
 .ic v(vdd)={c['vdd']} v(vctrl)={s['vpre']:.4f} v(xpll.xlf.c1n)={s['vpre']:.4f}
 """
-    tmax = 1 / F_TARGET / 50
+    tmax = tmax or 1 / F_TARGET / 50
     # xtrtol: ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices (here the
     # modulator's bridges) are present; the steps are bounded by TMAX (period/50) anyway, and
     # trtol 7 cuts the rejected points (5 ns at tt: 1900 points with 277 rejected -> 1412 with 1).
@@ -157,6 +166,17 @@ def rising(t, v, th):
     return t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
+def sequence_period():
+    """The period, in fdiv cycles, of the modulator's P sequence after its first 64 steps."""
+    from mash111 import mash111
+    seq, _ = mash111(NINT, NFRAC, 64 + 4096, MODE, SEEDS)
+    seq = seq[64:]
+    for per in range(1, 2049):
+        if seq[per:] == seq[:-per]:
+            return per
+    raise sr.SimError("the modulator's sequence does not repeat within 2048 cycles")
+
+
 def analyse(c, wave):
     d = np.loadtxt(wave)
     t = d[:, 0]
@@ -164,29 +184,84 @@ def analyse(c, wave):
     out, fdiv, vctrl = d[:, 1], d[:, 3], d[:, 5]
     p = [d[:, 7 + 2 * k] for k in range(4)]
     eo = rising(t, out, vdd / 2)
-    e = eo[(eo >= T_MEAS[0]) & (eo <= T_MEAS[1])]
-    if len(e) < 100:
-        raise sr.SimError(f"only {len(e)} output edges in the measuring window: no clock")
-    # Least-squares slope of edge time against edge count: the mean period, far less sensitive to
-    # the modulator's phase noise at the window's ends than (n - 1) / (t_last - t_first).
-    k = np.arange(len(e))
-    f_mean = 1.0 / np.polyfit(k, e, 1)[0]
+    # Mean output frequency: output cycles between two fdiv edges that lie a whole number of the
+    # modulator's periods apart (same point of its sequence, so its periodic phase pattern cancels),
+    # over the measuring window, divided by the time between those edges.
+    ef_all = rising(t, fdiv, vdd / 2)
+    ew = ef_all[(ef_all >= T_MEAS[0]) & (ef_all <= T_MEAS[1])]
+    per = sequence_period()
+    m = (len(ew) - 1) // per * per
+    if m < per:
+        raise sr.SimError(f"{len(ew)} fdiv edges in the window: fewer than one modulator period ({per})")
+    ta, tb = ew[0], ew[m]
+    cycles = int(np.sum((eo > ta) & (eo <= tb)))
+    f_mean = cycles / (tb - ta)
     ppm = (f_mean / F_TARGET - 1) * 1e6
-    # P at the mmd pins, read half a reference period after each fdiv edge, against the model.
+    # P at the mmd pins, read half a reference period after each fdiv edge from the modulator's
+    # release on, against the model: P after the k-th rising edge after the release is the
+    # model's P[k-1] (benches/cosim.py), so the comparison needs no alignment search.
+    from mash111 import mash111
     ef = rising(t, fdiv, vdd / 2)
+    ef = ef[ef > T_START]
     ts = ef + 0.5 / F_REF
     ts = ts[ts < t[-1]]
     pins = sum((np.interp(ts, t, p[k]) > vdd / 2).astype(int) << (3 - k) for k in range(4))
-    from mash111 import mash111
-    ref_seq, _ = mash111(NINT, NFRAC, len(pins) + 8, MODE, SEEDS)
-    # The first fdiv edge after start may precede the modulator's first step: align on the best
-    # of the first few offsets and report the count of cycles that differ.
-    best = min(range(4), key=lambda o: int(np.sum(pins[o:] != np.array(ref_seq[:len(pins) - o]))))
-    p_miss = int(np.sum(pins[best:] != np.array(ref_seq[:len(pins) - best])))
+    model, _ = mash111(NINT, NFRAC, len(pins), MODE, SEEDS)
+    p_miss = int(np.sum(pins != np.array(model)))
     vc_win = vctrl[(t >= T_MEAS[0]) & (t <= T_MEAS[1])]
-    return {"ppm": ppm, "f_mean": f_mean, "p_miss": p_miss, "p_cycles": len(pins) - best,
-            "p_offset": best, "vc_min": float(vc_win.min()), "vc_max": float(vc_win.max()),
+    return {"ppm": ppm, "f_mean": f_mean, "p_miss": p_miss, "p_cycles": len(pins),
+            "cycles": cycles, "fdiv_periods": m, "vc_min": float(vc_win.min()), "vc_max": float(vc_win.max()),
             "vc_mean": float(vc_win.mean()), "t": t, "vctrl": vctrl, "out_edges": eo}
+
+
+def run_deck(c, s, cos, name, t_stop=T_STOP):
+    """Run the whole deck with TMAX = period/50; if ngspice stops with "timestep too small", run it
+    again from the start at half the step, twice at most (at ff_cold the start from zero stopped at
+    0.65 ns with 3.6 ps and ran with 2 ps). Returns the TMAX that ran."""
+    tmax = 1 / F_TARGET / 50
+    for attempt in range(3):
+        body, control = whole_deck(c, s, cos, t_stop, tmax)
+        try:
+            sr.run(c, name, body, control)
+            return tmax
+        except sr.SimError as e:
+            if "timestep too small" not in str(e).lower() or attempt == 2:
+                raise
+            sr.info(f"{name} {c['name']}: stopped at TMAX {tmax*1e12:.2f} ps ({e}); again at half")
+            tmax /= 2
+    raise sr.SimError(f"{name}: no run")
+
+
+def pre_run(c, s, cos, tag):
+    """A short run of the same deck with the PFD held in reset: the ring's frequency in the deck
+    itself (T_SETTLED to T_PFD_EN) corrects the preset vctrl by the measured Kvco, and the divider's first
+    output edge after T_PFD_EN sets the first reference edge, so the loop starts near frequency and
+    near phase (design review R9: start acquired). Sets s['vpre'] and s['t_ref0']."""
+    s["t_ref0"] = None
+    run_deck(c, s, cos, tag + "_pre", T_PRE)
+    d = np.loadtxt(os.path.join(c["dir"], "lock_wave.txt"))
+    t = d[:, 0]
+    eo = rising(t, d[:, 1], c["vdd"] / 2)
+    e = eo[(eo > T_SETTLED) & (eo < T_PFD_EN)]
+    if len(e) < 20:
+        raise sr.SimError(f"pre-run: {len(e)} output edges between {T_SETTLED*1e9:.0f} and "
+                          f"{T_PFD_EN*1e9:.0f} ns: the ring did not run")
+    e_early = eo[(eo > T_SETTLED - 6e-9) & (eo < T_SETTLED)]
+    f_early = (len(e_early) - 1) / (e_early[-1] - e_early[0]) if len(e_early) > 2 else 0.0
+    f_pre = (len(e) - 1) / (e[-1] - e[0])
+    v_old = s["vpre"]
+    s["vpre"] = v_old + (F_TARGET - f_pre) / s["kvco"]
+    ef = rising(t, d[:, 3], c["vdd"] / 2)
+    ef = ef[ef > T_PFD_EN + 0.5e-9]
+    if len(ef) == 0:
+        raise sr.SimError("pre-run: no divider edge after the PFD's earliest release")
+    # the corrected preset moves the ring's frequency from t = 0: that edge moves with it
+    s["t_ref0"] = float(ef[0]) * f_pre / F_TARGET
+    if abs(f_early / f_pre - 1) > 0.01:
+        raise sr.SimError(f"pre-run: the ring is still settling at {T_SETTLED*1e9:.0f} ns "
+                          f"({f_early/1e9:.4f} GHz before, {f_pre/1e9:.4f} GHz after)")
+    sr.info(f"{tag} {c['name']}: pre-run: ring {f_pre/1e9:.5f} GHz at vctrl {v_old:.4f} V, "
+            f"preset now {s['vpre']:.4f} V; first reference edge at {s['t_ref0']*1e9:.3f} ns")
 
 
 def lock_bench(c, meas, cosim, tag="lock"):
@@ -198,14 +273,15 @@ def lock_bench(c, meas, cosim, tag="lock"):
             f"Kvco {s['kvco']/1e9:.3f} GHz/V, preset vctrl {s['vpre']:.4f} V, "
             f"block measurements {t1 - t0:.0f} s")
     cos = cosim(c["dir"], NINT, NFRAC, MODE, SEEDS)
-    body, control = whole_deck(c, s, cos)
-    sr.run(c, tag + "_deck", body, control)
+    pre_run(c, s, cos, tag)
+    tmax = run_deck(c, s, cos, tag + "_deck")
     t2 = time.time()
     a = analyse(c, os.path.join(c["dir"], "lock_wave.txt"))
-    sr.info(f"{tag} {c['name']}: mean output {a['f_mean']/1e9:.6f} GHz over "
-            f"{T_MEAS[0]*1e6:.1f}-{T_MEAS[1]*1e6:.1f} us; vctrl {a['vc_min']:.3f}..{a['vc_max']:.3f} V; "
+    sr.info(f"{tag} {c['name']}: mean output {a['f_mean']/1e9:.6f} GHz ({a['cycles']} cycles in "
+            f"{a['fdiv_periods']} fdiv periods within {T_MEAS[0]*1e6:.2f}-{T_MEAS[1]*1e6:.2f} us); vctrl {a['vc_min']:.3f}..{a['vc_max']:.3f} V; "
             f"P at the mmd pins differs from the model's sequence in {a['p_miss']} of "
-            f"{a['p_cycles']} cycles; whole deck {t2 - t1:.0f} s, bench {t2 - t0:.0f} s")
+            f"{a['p_cycles']} cycles; whole deck {t2 - t1:.0f} s at TMAX {tmax*1e12:.2f} ps, "
+            f"bench {t2 - t0:.0f} s")
     sr.figure("freq_error_ppm", abs(a["ppm"]), "{:.2f}")
     sr.figure("p_pin_mismatches", a["p_miss"], "{:d}")
     sr.figure("lock_wall_s", t2 - t0, "{:.0f}")
@@ -216,10 +292,10 @@ def cost_bench(c, meas, cosim, t_stop=50e-9):
     """Design review R9: the whole deck's cost per simulated ns and its real time step, and the
     projection to the lock bench's 1.0 us (bench `cost`, run at tt and ss_cold before the long run)."""
     s = setup_loop(c, meas)
+    s["t_ref0"] = T_PFD_EN + 1e-9
     cos = cosim(c["dir"], NINT, NFRAC, MODE, SEEDS)
-    body, control = whole_deck(c, s, cos, t_stop)
     t0 = time.time()
-    sr.run(c, "cost_deck", body, control)
+    tmax = run_deck(c, s, cos, "cost_deck", t_stop)
     wall = time.time() - t0
     n = len(np.loadtxt(os.path.join(c["dir"], "lock_wave.txt"), usecols=0))
     sr.info(f"cost {c['name']}: {t_stop*1e9:.0f} ns simulated in {wall:.1f} s, {n} time points; "

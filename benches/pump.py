@@ -2,7 +2,8 @@
 
 Runs, at the corner signoff sets (cells pfd, cp, lf, bias from $SIGNOFF_NETLIST):
   1. the pump current of every code at vctrl = 0.325 V and of codes 0, 8, 15 at 0.20 and 0.45 V
-     (pumplib.pump_currents: static up, then static dn, the output held by an ideal source);
+     (pumplib.pump_currents: up alone, then dn alone, the DN bias held at its idle value, the
+     output held by an ideal source);
   2. the PFD reset pulse seen in the pump's UP and DN current, ref and fb in phase
      (pumplib.overlap), and the net charge one pump delivers per cycle in that state
      (pumplib.inphase_charge);

@@ -11,6 +11,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 
 OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7/models/osdi/bsimcmg.osdi")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -46,8 +47,20 @@ def run(c, name, body, control, timeout_steps=None):
     """
     d = c["dir"]
     deck = os.path.join(d, name + ".sp")
-    with open(os.path.join(d, ".spiceinit"), "w") as f:
-        f.write(f"osdi {OSDI}\nset num_threads=1\nset ngbehavior=hsa\n")
+    # .spiceinit is shared by every run in the folder, and some benches start two runs at once:
+    # it is written only when missing or different, and atomically (a reader never sees it empty).
+    init = f"osdi {OSDI}\nset num_threads=1\nset ngbehavior=hsa\n"
+    path = os.path.join(d, ".spiceinit")
+    try:
+        with open(path) as f:
+            same = f.read() == init
+    except OSError:
+        same = False
+    if not same:
+        tmp = f"{path}.{os.getpid()}.{threading.get_ident()}"
+        with open(tmp, "w") as f:
+            f.write(init)
+        os.replace(tmp, path)
     with open(deck, "w") as f:
         f.write(f"* {name} at {c['name']}\n")
         f.write(f".include {c['header']}\n.include {c['netlist']}\n")
@@ -58,12 +71,13 @@ def run(c, name, body, control, timeout_steps=None):
     text = p.stdout + p.stderr
     with open(log, "w") as f:
         f.write(text)
-    if p.returncode != 0:
-        raise SimError(f"{name}: ngspice exit {p.returncode}; see {log}")
     bad = [ln for ln in text.splitlines() if BAD.search(ln) and "warning" not in ln.lower()
            and "nfin" not in ln.lower()]
+    if p.returncode != 0:
+        first = f": {bad[0].strip()[-160:]}" if bad else ""
+        raise SimError(f"{name}: ngspice exit {p.returncode}{first}; see {log}")
     if bad:
-        raise SimError(f"{name}: {bad[0].strip()} (see {log})")
+        raise SimError(f"{name}: {bad[0].strip()[-160:]} (see {log})")
     vals = {}
     for m in re.finditer(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
         try:

@@ -32,7 +32,10 @@ Nd1 d1 va tl vss nmos_lvt nfin=2             $ input pair, NMOS: common mode ~0.
 Nd2 g vr tl vss nmos_lvt nfin=2
 Nl1 d1 d1 vdd vdd pmos_lvt nfin=2 l=42n      $ mirror load; output g drives the pass gate
 Nl2 g d1 vdd vdd pmos_lvt nfin=2 l=42n
-Cg g vdd {200f*cfac}                         $ dominant pole at g (the pole at va is at ~GHz)
+Cm g va {30f*cfac}                           $ Miller compensation across the pass device: GBW ~ gm(pair)/Cm ~0.3 GHz, the pole at va split far out;
+*                                              it needs only g - va (~0.04 V) to change, so from a uic start at 0 V the loop settles in ~3 ns
+*                                              (a 200 fF cap g-vdd slewed at ~20 mV/ns and held the ring 16-72 % fast until 23-39 ns)
+Cg g vdd {20f*cfac}                          $ keeps g on vdd at high frequency (supply steps reach Iref as before)
 Npg g en vdd vdd pmos_lvt nfin=1             $ en=0: pass devices off
 Nps va g vdd vdd pmos_lvt nfin=8 l=42n       $ pass device: 10 uA at ~0.33 V Vsd
 Rref va vss {35k*rfac}                       $ the reference resistor: vdd/2 / 35 kOhm = 10 uA at tt

@@ -13,7 +13,7 @@
 * a segment off a PMOS diode, b2 adds a segment to a PMOS mirror output, b3 adds a segment to the
 * NMOS mirror output that feeds the pb diode. One series switch per segment, in its drain, of the
 * type that has gate drive there: no decoder, no inverters. Icp = 20 uA x 1.13^code x
-* (vdd/0.7)/rfac nominal: 20 .. 128 uA at tt, code 8 ~56 uA (benches/pump.py prints the table).
+* (vdd/0.7)/rfac nominal: 20 .. 131 uA at tt, code 8 ~54 uA (benches/pump.py prints the table).
 * The reference is the bias contract's V/R current, so Icp x R1 follows 1/R (see pump-notes.md
 * for what the mirrors add over corners).
 *
@@ -22,8 +22,9 @@
 * with a cross-coupled pair (gain x2.7), sets the trim Ntr takes from the nb diode's feed, so a dump
 * above vctrl makes DN stronger until the dump sits at vctrl: DN = UP at the drain voltage vctrl,
 * device mismatch of the output pair included. Every node in the loop but the dump is a diode node,
-* so it is a one-pole loop set by Cdump, and every current in it follows the code (unity gain
-* ~60-150 MHz; settled within ~10 ns of the bias). No integrator: the loop is proportional, so the
+* so it is a one-pole loop set by Cdump, and every current in it follows the code (a 50 mV vctrl
+* step settles to 2 % in 2.3 ns at code 0, 0.5 ns at code 15, ~10 % overshoot; from power-up it
+* settles within ~12 ns of the bias). No integrator: the loop is proportional, so the
 * dump sits a few mV from vctrl (more with copy mismatch), and the charge of su/sd (~11 fF) over
 * that difference is the pump's main static-phase term. One-sided pulses move the dump; the loop
 * restores it while both currents flow in the dump, so the restoring current does not reach vctrl.

@@ -6,7 +6,7 @@
 *   the ring is stopped in rests low, so the gate is open and l follows en statically.
 *   (The first cut used a static latch, 10 devices; the dynamic one is 4 with the same timing.)
 *   Chain: NAND (2 fins) -> 4 -> 12 -> 36 fins, a taper of ~3 a stage, so out swings rail to rail
-*   into a copy of its own last stage (36+36 fins) at up to ~10 GHz.
+*   into a copy of its own last stage (36+36 fins) and its route (5 fF) at up to ~10 GHz.
 .subckt obuf vdd vss in en out
 Nib1 inb in vdd vdd pmos_lvt nfin=1          $ local in-bar for the latch's transmission gates
 Nib2 inb in vss vss nmos_lvt nfin=1
@@ -29,4 +29,6 @@ Cw_xn xn vss {cwire}
 Cw_a1 a1 vss {cwire}
 Cw_a2 a2 vss {cwire}
 Cw_out out vss {cwire}
+Cl_out out vss {5f*cfac}                     $ the route to the next stage (~25 um of clock wire): the 36-fin driver into gates alone
+*                                              (tau ~0.7 ps) rang point to point at trapezoidal steps of 3.6 ps (26 mV at tt)
 .ends obuf

@@ -13,7 +13,8 @@
 * high, also forced by en = 0, so en = 0 holds up = dn = 0 and both sides leave reset armed for the
 * next full edge. rst pulls a low; rstb = !rst pulls b high one gate later, so a is low before b is
 * released. The UP-DN overlap is the loop u1 -> rr -> rst -> rstb -> b -> u1 (four gates and the
-* b pull-up; the rst pull-up and the rstb inverter are the slow ones).
+* b pull-up), sized for 24 ps at ff_cold .. 40 ps at ss_hot (30 tt, 35 ss_cold): within the 45 ps
+* limit at ss_hot with room for the doubled wire load, and still ~10x the pump's turn-on.
 *
 * Outputs: up/upb and dn/dnb are complementary pairs, each member two stages from b: upb through
 * u1 and an inverter; up through an always-on pass gate and an inverter (no inversion in the pass
@@ -46,12 +47,13 @@ Nrrp1 rr u1 vdd vdd pmos_lvt nfin=1           $ NAND2, one gate load: 1 fin
 Nrrp2 rr d1 vdd vdd pmos_lvt nfin=1           $ pull-up of the same gate, 1 fin
 Nrrn1 rr u1 rrn vss nmos_lvt nfin=2           $ two-high stack: 2 fins
 Nrrn2 rrn d1 vss vss nmos_lvt nfin=2          $ stack partner, 2 fins
-Nrsp1 rst rr vdd vdd pmos_lvt nfin=1          $ NAND2 with en; its rising edge is the reset delay
+Nrsp1 rst rr vdd vdd pmos_lvt nfin=2          $ NAND2 with en; drives the two a pull-downs
 Nrsp2 rst en vdd vdd pmos_lvt nfin=2          $ en = 0 forces the reset
 Nrsn1 rst rr rsn vss nmos_lvt nfin=2          $ stack device, 2 fins like its partner
 Nrsn2 rsn en vss vss nmos_lvt nfin=2          $ stack partner, 2 fins
-Nrbp rstb rst vdd vdd pmos_lvt nfin=1 l=42n   $ rstb inverter, twice minimum length: reset delay
-Nrbn rstb rst vss vss nmos_lvt nfin=1 l=42n   $ pull-down of the same gate
+Nrbp rstb rst vdd vdd pmos_lvt nfin=1         $ rstb inverter, 1 fin into two 2-fin gates: the
+*                                               slow stage that sets the reset delay
+Nrbn rstb rst vss vss nmos_lvt nfin=1         $ pull-down of the same gate
 
 * --- UP outputs: upb = !u1, u1 = !ub; up = !(ub through a pass gate)
 Nu1p u1 ub vdd vdd pmos_lvt nfin=2            $ u1: active-high up, drives upb and rr

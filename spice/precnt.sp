@@ -1,22 +1,24 @@
 * precnt: calibration prescaler, q3..q0 = ring cycles mod 16 while en=1 (read only when stopped).
-* Gate: l = en through an NMOS pass that is open only while ck is low (gate ckb), so l changes only
-*   while ck is low and holds through each high phase; stage 0 evaluates only while ck AND l (an
-*   l-gated NMOS at the top of both of its evaluating stacks). ck itself is never gated: with en=0
-*   stage 0 still precharges every cycle but nothing evaluates, so no node moves.
+* Gate: l = en through a transmission gate open only while ck is low, so l changes only while ck is
+*   low and holds (dynamically, refreshed every cycle) through each high phase; stage 0 evaluates
+*   only while ck AND l (an l-gated NMOS at the top of both of its evaluating stacks). ck itself is
+*   not gated: with en=0 stage 0 still precharges every cycle but nothing evaluates, so no count
+*   node moves.
 * Count: four TSPC toggle stages in ripple. Each stage's precharged node n2 is the next stage's
 *   clock: n2 of a positive-edge stage (0, 2) rests high and dips for one clock-high phase exactly
-*   when that stage's bit falls; the next stage is the dual (negative-edge, stages 1, 3: all device
-*   types swapped), whose pre-discharged n2 rests low and pulses high when its bit falls. Every
-*   clock therefore RESTS at its stage's quiet level when the count stops (positive-edge stages low,
-*   dual stages high): only qb floats, and a weak inverter from n1 holds it (n1 = NOT qb, driven,
-*   while the clock rests), so q holds when stopped at any count, with no n2 keepers and no clock
-*   inverters. (At the other level n1 or n2 would float too: that cost the old design 5 keepers and
-*   2 inverters a stage.)
-* Ports (valid when stopped): q0 = n1_0 and q2 = n1_2 (= NOT qb of a positive-edge stage), q1 = qb_1
-*   and q3 = qb_3 (the dual's bit is qb: its n2 pulses when qb falls). c16 = n1_3 = NOT q3: one
-*   rising edge every 16 cycles (at the wrap 15 -> 0), clean while counting (n1 of a pulse-clocked
-*   stage changes once a pulse).
-* 49 devices (was 90).
+*   when that stage's bit falls; the next stage is the dual (negative-edge, stages 1 and 3: device
+*   types swapped), whose pre-discharged n2 rests low and pulses high exactly when its bit falls.
+*   So every clock RESTS at its stage's quiet level when the count stops, whatever the count: only
+*   qb floats there, and a weak inverter from n1 holds it (n1 = NOT qb is driven while the clock
+*   rests). q holds when stopped with 2 keeper devices a stage, no n2 keepers, no clock inverters.
+*   (The first cut clocked each stage by NOT q: half the counts left a clock resting at the level
+*   where n1 and n2 float too; 5 keepers and 2 inverters a stage, 90 devices in all.)
+* Ports (valid when stopped; the nets are the stage nodes): q0 = n1 of stage 0 and q2 = n1 of
+*   stage 2 (= NOT qb of a positive-edge stage), q1 and q3 = qb of the dual stages (the dual's bit is
+*   qb: its n2 pulses when qb falls). c16 = n1 of stage 3 = NOT q3: one rising edge every 16 cycles
+*   (at the wrap 15 -> 0), clean while counting (n1 of a pulse-clocked stage changes once a pulse).
+* Measured (dev gate checks, ideal ck, en at odd phases, q held 20 ns): counts right at 1.2 x
+*   f_high at all five corners and up to 16 GHz at ff_hot, 13 GHz at ss_cold; 50 devices.
 .subckt precnt vdd vss ck en q3 q2 q1 q0 c16
 * --- gate
 Nib1 ckb ck vdd vdd pmos_lvt nfin=1          $ ckb: only the pass gate's clock, minimum
@@ -24,10 +26,10 @@ Nib2 ckb ck vss vss nmos_lvt nfin=1
 Ntn l ckb en vss nmos_lvt nfin=1             $ TG open while ck=0: l holds through ck high (dynamic, refreshed every cycle)
 Ntp l ck en vdd pmos_lvt nfin=1              $ (an NMOS alone left l at vdd - Vt and let ck's edges kick it above vdd)
 * --- stage 0: positive-edge TSPC toggle on ck, evaluation gated by l
-Na1_0 a_0 qb_0 vdd vdd pmos_lvt nfin=3      $ stage 1: n1 = NOT qb while ck=0; 3 fins: n1 is also the port q0
+Na1_0 a_0 qb_0 vdd vdd pmos_lvt nfin=3      $ stage 1: n1 (= q0) = NOT qb while ck=0; 3 fins: n1 is also the port
 Na2_0 q0 ck a_0 vdd pmos_lvt nfin=3
 Na3_0 q0 qb_0 vss vss nmos_lvt nfin=2
-Nb1_0 n2_0 ck vdd vdd pmos_lvt nfin=4       $ stage 2 precharge; n2_0 also clocks stage 1 (8 fins of gates)
+Nb1_0 n2_0 ck vdd vdd pmos_lvt nfin=4       $ stage 2 precharge; n2_0 also clocks stage 1 (10 fins of gates)
 Nbl_0 n2_0 l e_0 vss nmos_lvt nfin=4        $ gate device at the top: with l=0 n2 shares no charge (no dip on the next clock)
 Nb2_0 e_0 q0 b_0 vss nmos_lvt nfin=4      $ three in series: 4 fins each
 Nb3_0 b_0 ck vss vss nmos_lvt nfin=4
@@ -38,19 +40,19 @@ Nc3_0 d_0 ck vss vss nmos_lvt nfin=3
 Nkp_0 qb_0 q0 vdd vdd pmos_rvt nfin=1 l=100n  $ keeper: weak inverter n1 -> qb, ~9 uA (rvt, long); it fights stage 3 for a clock phase
 Nkn_0 qb_0 q0 vss vss nmos_rvt nfin=1 l=100n  $ when qb falls (n1 stays low until the clock falls); 100n, not longer: n1 is q0 and must settle at 10 GHz
 * --- stage 1: dual (negative-edge) TSPC toggle, clock n2_0
-Na1_1 a_1 q1 vss vss nmos_lvt nfin=2      $ stage 1': n1 = NOT qb while the clock is high
+Na1_1 a_1 q1 vss vss nmos_lvt nfin=2      $ stage 1': n1 = NOT qb while the clock (n2_0) is high
 Na2_1 n1_1 n2_0 a_1 vss nmos_lvt nfin=2
 Na3_1 n1_1 q1 vdd vdd pmos_lvt nfin=2
 Nb1_1 n2_1 n2_0 vss vss nmos_lvt nfin=2     $ stage 2': pre-discharge while the clock is high; n2_1 clocks stage 2
 Nb2_1 n2_1 n1_1 b_1 vdd pmos_lvt nfin=3
 Nb3_1 b_1 n2_0 vdd vdd pmos_lvt nfin=3
-Nc1_1 q1 n2_1 vss vss nmos_lvt nfin=2     $ stage 3': qb = NOT n2 while the clock is low; q1 is the port q1
+Nc1_1 q1 n2_1 vss vss nmos_lvt nfin=2     $ stage 3': qb (= q1) = NOT n2 while the clock is low
 Nc2_1 q1 n2_1 d_1 vdd pmos_lvt nfin=3
 Nc3_1 d_1 n2_0 vdd vdd pmos_lvt nfin=3
 Nkp_1 q1 n1_1 vdd vdd pmos_rvt nfin=1 l=200n  $ keeper, as stage 0 but ~5-8 uA: the dual's 3-fin stacks overpower it within the clock pulse
 Nkn_1 q1 n1_1 vss vss nmos_rvt nfin=1 l=200n
 * --- stage 2: positive-edge TSPC toggle, clock n2_1 (a pulse at most once every 2 ck cycles)
-Na1_2 a_2 qb_2 vdd vdd pmos_lvt nfin=2
+Na1_2 a_2 qb_2 vdd vdd pmos_lvt nfin=2      $ as stage 0, 2 fins: at most half the rate; n1 of stage 2 is q2
 Na2_2 q2 n2_1 a_2 vdd pmos_lvt nfin=2
 Na3_2 q2 qb_2 vss vss nmos_lvt nfin=1
 Nb1_2 n2_2 n2_1 vdd vdd pmos_lvt nfin=2
@@ -62,9 +64,9 @@ Nc3_2 d_2 n2_1 vss vss nmos_lvt nfin=3
 Nkp_2 qb_2 q2 vdd vdd pmos_rvt nfin=1 l=200n
 Nkn_2 qb_2 q2 vss vss nmos_rvt nfin=1 l=200n
 * --- stage 3: dual TSPC toggle, clock n2_2
-Na1_3 a_3 q3 vss vss nmos_lvt nfin=2
+Na1_3 a_3 q3 vss vss nmos_lvt nfin=2        $ as stage 1; qb of stage 3 is q3
 Na2_3 c16 n2_2 a_3 vss nmos_lvt nfin=2
-Na3_3 c16 q3 vdd vdd pmos_lvt nfin=2     $ c16 is c16 as well
+Na3_3 c16 q3 vdd vdd pmos_lvt nfin=2     $ n1 of stage 3 is c16
 Nb1_3 n2_3 n2_2 vss vss nmos_lvt nfin=1     $ n2_3 clocks nothing: stage 2' at 1-2 fins
 Nb2_3 n2_3 c16 b_3 vdd pmos_lvt nfin=3
 Nb3_3 b_3 n2_2 vdd vdd pmos_lvt nfin=3

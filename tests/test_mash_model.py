@@ -48,7 +48,7 @@ def test_reference_edges_and_phase_step():
     assert np.all(np.diff(t) > 0)
     e = loop.rising(t, v, 0.35)
     per = np.diff(e)
-    assert abs(e[0] - loop.T_REF0) < 1e-15
+    assert abs(e[0] - (loop.T_PFD_EN + 1e-9)) < 1e-15
     # every period is 4 ns but the one across the step, which is longer by STEP_PS
     jump = per[np.argmax(per)]
     assert abs(jump - 4e-9 - loop.STEP_PS * 1e-12) < 1e-15

@@ -63,3 +63,59 @@ Each entry: what failed, why, what fixed it. Found while designing (dev decks an
 - Pulse widths from `meas ... when` with rise=last picked a crossing of trap ringing (4 ps pulse
   widths reported). Fixed: the current is written out, smoothed over 4 ps and thresholded in
   Python; charge widths are also printed.
+
+## Second cut (few devices, fast start): what failed on the way
+
+### PFD held UP only while ref was high
+- Seen: with fb stopped, UP fell when ref fell (dev deck); with fb's short pulses from the divider
+  a DN pulse would have ended when fb fell.
+- Cause: the first dynamic flip-flop precharged its output node b through a PMOS clocked by the
+  input, so b returned high (output off) whenever the input went low.
+- Fix: no clocked pull-up on b; only the reset pulls it high, and each input edge sets it again.
+  The set stack has the input device on top, so its inner node never shares charge with a high b.
+
+### Code DAC ratios low by 5-15 % (switches in the segments' sources)
+- Seen: per-bit factors 1.10 / 1.20 / 1.58 / 2.26 against 1.125 / 1.27 / 1.63 / 2.67 by fins.
+- Cause: a series switch in a weak-inversion segment's source: a few mV of drop cut its current
+  by ~3 %/mV. Also, slvt switches that are off at Vgs ~ 0 leaked into the chain at ff_hot
+  (span 5.46 at ff_hot).
+- Fix: switches in the segments' drains (the drop only moves Vds); rvt where the off switch sits
+  at Vgs ~ 0; fins retuned from the measured factors.
+
+### Separate replica: UP/DN mismatch 6-13 % and -13 ps in phase under mismatch
+- Seen: with a replica branch (256-512 fins) setting DN and a separate OTA holding the dump,
+  seeded dev decks gave up to 12.6 % mismatch and -13.4 ps of in-phase net charge / Icp.
+- Cause: the replica's devices do not match the output devices (weak inversion: ~30 %/V of
+  threshold difference), and the idle UP-DN difference through the buffer's 1/gm put the dump
+  ~15 mV off vctrl; the output drains (su, sd, ~11 fF with the switches) then share that charge
+  at every switch turn.
+- Fix: no separate replica: the loop that holds the dump at vctrl trims the DN sink itself, so the
+  output pair is its own replica (the first cut's idea, without its integrator).
+
+### Proportional dump loop: tens of mV of dump offset under copy mismatch
+- Seen: one seed needed DN trimmed by ~30 % (copy devices' mismatch); the pair then sat 61 mV off
+  balance, the dump 61 mV off vctrl, +16 ps in phase.
+- Cause: a diode-loaded pair maps its whole trim range onto ~4 nVt of input: the offset is the
+  needed trim over the pair's transconductance, whatever the loop gain.
+- Fix: a cross-coupled pair at 5/8 of the load diodes (x2.7 gain, no latch), the trim range
+  widened upward (DN +60 %), Cdump 0.33 pF for ~10 % overshoot. Worst seed +7.4 ps (12 seeds tt,
+  6 ss_cold). An integrator would remove the offset but needs 0.2-1 us from power-up.
+
+### Reset overlap 50 ps at ss_hot
+- Seen: pfd_overlap 50 ps at ss_hot (row max 45), 29 ps at ff_cold.
+- Cause: gate delay spreads 1.7x over the corners; the delay was tuned at tt and ss_cold.
+- Fix: the rstb inverter at default length, the rst pull-up at 2 fins: 40 ps ss_hot, 24 ps ff_cold.
+
+### Bench artefacts of the new loop (not the circuit)
+- Both switched on with the loop free: the dump floats, the loop answers the dump switches' turn-off
+  charge and the measured DN moved by 2-3 % at the window ends. DC with one side alone: the dump
+  runs to a rail and the off vctrl switch leaks (2.6 % at ff_hot); DC with the dump also forced
+  did not converge at ss_cold (NaN at the bias). Fixed: nb held at its idle value, up alone and dn
+  alone each for 0.5 ns in a transient from the idle operating point.
+- A start-up copy with up and dn both held on never has an idle state, so its loop never sets nb
+  (56 % "mismatch"); the start-up test uses the pfd-driven pump's net charge per cycle instead.
+
+### Open: Icp x R1 over corners
+- Code 8 against tt scaled by vdd: ss_cold -10 %, ff_hot +17 % (first cut -5.6 / +8.8 %). Four
+  weak-inversion mirror stages, each output at a larger |Vds| than its diode by
+  vdd - Vgs(n) - Vsg(p), which grows at ff, shrinks at ss; twice the length did not help. Not fixed.

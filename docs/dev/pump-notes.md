@@ -1,89 +1,114 @@
-# Phase detector, charge pump, loop filter: design notes (first cut)
+# Phase detector, charge pump, loop filter: design notes (second cut: few devices, fast start)
 
 Cells: `spice/pfd.sp`, `spice/cp.sp`, `spice/lf.sp`. Bench: `benches/pump.py` (bench `pump`,
 cells pfd cp lf bias), helpers for other scripts in `benches/pumplib.py`. Figures below are from
-`signoff sim signoff/pll.toml pump --corner <c>` runs of this revision (tt, ss_cold, ff_hot), with
-spice/bias.sp as the bias; the other notes are from dev decks, as marked.
+`signoff sim signoff/pll.toml pump --corner <c>` runs of this revision (2026-12-20; tt, ss_cold,
+ff_hot, and ss_hot, ff_cold for the rows icp_span, icp_step, pfd_overlap), with spice/bias.sp as
+the bias; the other notes are from dev decks (not benches), as marked. Device counts: pfd 78 -> 36,
+cp 266 -> 30 (the whole lock deck is now ~415 devices, pfd and cp 16 % of it).
 
-## pfd
-- Nine-NAND tri-state PFD (two arming SR latches, two output NAND3s, a NAND4 reset), rising edges
-  active. The reset is gated with en (NAND) and delayed by four more inverters (five stages in all,
-  default length). en = 0 holds the reset: up = dn = 0; both sides leave it armed for the next full
-  edge (checked: no output above 0.4 mV with en = 0 while ref and fb toggle; 100 ps ref lead gives
-  a 142 ps UP pulse and a 40 ps DN pulse at tt, dev deck).
-- Outputs: complementary pairs, each member two stages from the internal node; an always-on 1-fin
-  pass gate stands in for the missing inversion. Its size sets the up/upb skew at the pump's
-  switches; 1 fin aligns them (see failures-pump.md).
-- Overlap at the pump (half-height of both currents, code 8, 0.325 V): 34 ps tt, 39 ps ss_cold,
-  31 ps ff_hot (dev deck: ss_hot 50 ps, ff_cold 28 ps; plain gate delay spreads 1.8x over the
-  corners). UP current 10-90 % rise: 2-3 ps (switch charge spikes help it; the pulse reaches
-  1.5x the static current, so no dead zone).
+Why this revision: the whole-loop lock deck's cost is proportional to its device count, and the
+first cut's pfd and cp were 344 of its devices; now 66. The first cut's slow servo (0.2-1 us to
+settle from power-up) is gone. Bench cost (signoff sim ... cost --corner tt, 2026-12-20, machine
+shared with four lock runs): 3.0 s per simulated ns, 3.55 ps mean step.
 
-## cp
-- Current steering, UP (pmos_lvt l=42n) and DN (nmos_lvt l=42n) arrays always on, slvt
-  transmission gates steer each into vctrl or into the dump. Gates of 32+32 fins: ~70 Ohm at tt,
-  ~210-290 Ohm at ss_cold over the window.
-- Matching: the dump is the replica. In the idle state both arrays meet there; an OTA compares the
-  dump with vctrl and integrates onto vi; vi sets a trim current (Ntr) taken from the DN bias diode.
-  So DN equals UP at the drain voltage vctrl, whatever the device mismatch of the arrays and their
-  mirrors (trim range about +-50 % of DN). Figure: updn_mismatch_max_pct (codes 0/8/15 x
-  0.20/0.325/0.45 V) 0.036 % tt, 0.030 % ss_cold, 0.24 % ff_hot.
-- Current reference: UP is two contract units from ibn (nmos_lvt nfin=8, 20 uA) into the pb diode
-  (35 fins); DN follows through the servo. ibp is not used.
-- Code: transmission-gate decoder to a thermometer t1..t15; segment fins F = 33 37 42 47 53 60 68
-  77 87 98 111 126 143 162 184 208. Table (uA at 0.325 V, UP):
+## pfd (36 devices)
+- Two dynamic D = 1 flip-flops and a reset gate. Each side: an arming node a (pulled high by a
+  PMOS gated by its input while the input is low, pulled low by the reset) and an active-low
+  output node b with no clocked pull-up: the input's rising edge with a high pulls b low through
+  two NMOS (input on top, a below); only the reset pulls b high. So UP stays on until the reset,
+  however long fb is missing, and is set again at each ref edge; a side re-arms only after its
+  input has gone low (a held-high input gives one pulse).
+- Reset: rr = NAND(u1, d1), rst = NAND(rr, en) (active high; en = 0 forces it), rstb = !rst. rst
+  pulls a low first, rstb pulls b high one gate later. en = 0 holds up = dn = 0; both sides leave it
+  armed (dev deck: < 0.3 mV on up/dn with en = 0 while ref and fb toggle, at tt, ss_cold, ff_hot).
+- Outputs: complementary pairs, each member two stages from b (u1 and an inverter for upb; an
+  always-on 1-fin pass gate and an inverter for up), as in the first cut.
+- Checked in dev decks (final cell, outputs into 5 fF): 100 ps ref lead gives a 128-136 ps UP and
+  a 21-23 ps DN pulse (tt, ss_cold, ff_hot); fb stopped: UP stays on (same); at tt, fb at 235 / 265
+  MHz with 0.3 ns pulses against a 250 MHz ref gives UP duty 0.52 / DN duty 0.30, what an ideal
+  PFD gives from the same edges (0.51 / 0.27) plus the reset pulses.
+- Overlap at the pump (bench): 30 ps tt, 35 ss_cold, 27 ff_hot, 40 ss_hot, 24 ff_cold (row max 45;
+  the architecture's 30-45 ps window is narrower than the 1.7x spread of gate delay over corners;
+  ff_cold is below 30 ps, still ~10x the pump's 2-5 ps turn-on).
 
-| code | tt | ss_cold | ff_hot | | code | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|---|---|---|
-| 0 | 20.65 | 15.38 | 29.91 | | 8 | 54.29 | 40.48 | 77.45 |
-| 1 | 23.15 | 17.25 | 33.44 | | 9 | 61.10 | 45.58 | 87.00 |
-| 2 | 26.28 | 19.58 | 37.87 | | 10 | 69.13 | 51.59 | 98.20 |
-| 3 | 29.40 | 21.90 | 42.28 | | 11 | 78.36 | 58.51 | 111.0 |
-| 4 | 33.14 | 24.70 | 47.58 | | 12 | 88.77 | 66.33 | 125.4 |
-| 5 | 37.50 | 27.95 | 53.75 | | 13 | 100.4 | 75.05 | 141.6 |
-| 6 | 42.49 | 31.67 | 60.80 | | 14 | 113.7 | 85.11 | 160.2 |
-| 7 | 48.08 | 35.85 | 68.70 | | 15 | 128.2 | 96.04 | 180.5 |
+## cp (30 devices)
+- Output: one UP source (pmos_lvt l=42n, 192 fins, gate pb) and one DN sink (nmos_lvt l=42n, 192
+  fins, gate nb), always on; four single slvt switches (32 fins): PMOS for UP (vctrl at upb, dump
+  at up), NMOS for DN (vctrl at dn, dump at dnb). A single switch is weak only at the window end
+  where its source has the most headroom, so no transmission gates are needed.
+- Code in the reference path: ibn -> NMOS mirror (b0 segment) -> pd1 diode (b1 segment off) ->
+  PMOS mirror (b2 segment) -> nd diode -> NMOS mirror (b3 segment) -> pb diode. Each bit is one
+  segment and one drain switch (no decoder, no inverters), so Icp = Iref x f0^b0 f1^b1 f2^b2 f3^b3,
+  near-geometric by fins: tt factors 1.13 / 1.27 / 1.66 / 2.77. Switches in the drain (a drop in a
+  weak-inversion source cut the segment by ~3 %/mV); the b0, b1, b3 switches rvt (off at Vgs ~ 0).
+- Dump loop (the replica servo of R3): the output devices meet at the dump when idle; a PMOS pair
+  (dump against vctrl, tail Icp/8 from pb) feeds a diode load with a cross-coupled pair (5/8 of
+  the diodes: x2.7 differential gain), whose dump-side diode is mirrored 4:1 into Ntr, which takes
+  current from the nb diode's feed (a 76-fin copy of pb). DN = UP at the dump, the output devices
+  being their own replica. One pole (Cdump 0.33 pF); all loop currents follow the code.
+- Table (uA at 0.325 V, UP; bench pump):
 
-  Span 6.21 / 6.24 / 6.04, largest step 13.5 / 13.5 / 13.2 % (tt / ss_cold / ff_hot).
-- Over the window 0.20-0.45 V a code's current moves by at most 3.7 % (tt), 4.0 % (ss_cold),
-  4.2 % (ff_hot) from its 0.325 V value (higher at 0.20 V).
-- Icp x R1 against tt scaled by vdd (the V/R reference's promise), code 8: ss_cold -5.6 %, ff_hot
-  +8.8 % (contract mirrors and the bias cell at their own drain voltages; the architecture's budget
-  for this is +-4 %).
-- Servo: unity gain ~5 MHz, PMOS-pair OTA at 0.5 uA, integrator 6 pF (45 % of it to pb so vi
-  powers up near its working point). Dev decks: a 50 mV vctrl step settles in < 0.3 us with 10 %
-  overshoot at code 0 (less at code 15) at tt, ss_cold, ff_hot; from a 50 ns vdd ramp the dump is
-  within 2 mV of vctrl after 0.22 us (tt), 1.0 us (ss_cold), 0.93 us (ff_hot).
-- OTA offset (pair 16 fins, load 4 fins: ~16 mV sigma, estimated) moves the dump off vctrl. Dev
-  deck with a 30 mV offset source: in-phase net charge +0.28 / -0.41 fC (vs -0.06 fC at 0 mV),
-  i.e. about 0.2 ps of static phase error per mV. This, not UP/DN mismatch, is the pump's main
-  static-phase-error term under mismatch.
-- In-phase net charge per cycle / Icp (inphase_spe_ps, code 8): -1.13 ps tt, -1.23 ps ss_cold,
-  -0.89 ps ff_hot.
+| code | tt | ss_cold | ff_hot | ss_hot | ff_cold | | code | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 19.8 | 14.1 | 30.7 | 23.9 | 18.1 | | 8 | 54.4 | 38.6 | 83.3 | 64.8 | 49.8 |
+| 1 | 22.4 | 15.9 | 34.5 | 26.8 | 20.4 | | 9 | 61.5 | 43.7 | 93.9 | 72.9 | 56.3 |
+| 2 | 25.1 | 17.9 | 38.7 | 29.9 | 23.0 | | 10 | 69.2 | 49.2 | 105.3 | 81.5 | 63.6 |
+| 3 | 28.3 | 20.2 | 43.5 | 33.5 | 25.9 | | 11 | 78.2 | 55.7 | 118.6 | 91.4 | 72.0 |
+| 4 | 33.1 | 23.6 | 50.7 | 39.4 | 30.2 | | 12 | 91.6 | 65.3 | 138.7 | 107.3 | 84.3 |
+| 5 | 37.3 | 26.7 | 57.1 | 44.2 | 34.1 | | 13 | 103.5 | 73.9 | 156.0 | 120.1 | 95.4 |
+| 6 | 41.9 | 30.0 | 63.9 | 49.3 | 38.4 | | 14 | 116.4 | 83.2 | 174.8 | 133.5 | 107.5 |
+| 7 | 47.2 | 33.8 | 71.9 | 55.1 | 43.4 | | 15 | 131.2 | 94.0 | 196.3 | 148.7 | 121.4 |
+
+- Figures (bench pump; tt / ss_cold / ff_hot / ss_hot / ff_cold):
+
+| figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| icp_span | 6.62 | 6.68 | 6.39 | 6.23 | 6.70 |
+| icp_step_max_pct | 17.1 | 17.3 | 17.0 | 17.7 | 17.2 |
+| icp_window_pct | 4.3 | 4.8 | 3.8 | 7.3 | 5.4 |
+| updn_mismatch_max_pct | 0.72 | 0.95 | 0.53 | 0.94 | 1.14 |
+| pfd_overlap_ps | 30 | 35 | 27 | 40 | 24 |
+| pump_ton_ps | 3 | 2 | 4 | 5 | 2 |
+| inphase_spe_ps | +0.89 | +0.89 | +0.06 | +1.77 | -0.44 |
+| start_ns (uic, bias.sp included) * | 12.3 | 16.3 | 8.6 | - | - |
+| start_bias_ns (bias.sp alone) * | 9.1 | 12.6 | 8.6 | - | - |
+| bench wall time (s) | 51 | 58 | 58 | 73 | 60 |
+
+  \* rerun at tt, ss_cold, ff_hot with spice/bias.sp as changed by its owner during this work
+  (Miller-compensated V/R loop). With the earlier bias.sp: start_ns 32.3 / 64.3 / 20.3 / 20.3 /
+  36.3, start_bias_ns 29.0 / 63.1 / 18.3 / 18.6 / 32.5; its V/R loop slewed g from vdd.
+
+- Start from uic (lock-deck conditions; pumplib.startup, code 0, the slowest): the pump settles
+  0-4 ns after its bias (the net-charge test is quantised to one 4 ns reference cycle): 12.3 ns
+  tt, 16.3 ns ss_cold, 8.6 ns ff_hot from t = 0 with the current bias.sp. Dev deck with the behavioural bias (spice/behav/bias.sp, instant): settled at 8.3 ns tt,
+  12.3 ns ss_cold (code 0), 3.8 ns ss_cold code 8, 0.8 ns tt code 15. vctrl moves 1-2 mV over
+  the start.
+- Icp x R1 against tt scaled by vdd, code 8: ss_cold -10 %, ff_hot +17 %, ss_hot +0.5 %,
+  ff_cold +5 %. Four weak-inversion mirror stages each add 2-4 %: every mirror output sits at a
+  larger |Vds| than its diode, by vdd - Vgs(n) - Vsg(p), which grows at ff and shrinks at ss.
+  Twice the length did not help (checked). Over the architecture's +-4 % (first cut: -5.6/+8.8 %).
+- Mismatch (dev decks, not a bench; delvtrand = 20 mV/sqrt(nfin) x normal on every device of pfd
+  and cp, numpy seeds 1001-1012): tt, UP/DN mismatch over 0.20-0.45 V within 2.1 %, in-phase net
+  charge / Icp at code 8 from -1.9 to +5.9 ps over the window; ss_cold (seeds 1001, 1003, 1005,
+  1007, 1010, 1011): mismatch within 2.3 %, +1.8 to +7.4 ps. The spread leans positive (nominal:
+  +0.9 ps at tt and ss_cold). The term is the dump offset times the su/sd charge
+  (~11 fF, measured with a 20 mV offset source: 0.23 fC); the offset is the trim the copy's
+  mismatch needs over the loop's proportional gain.
 
 ## lf
-- R1 {12k*rfac}, C1 {15p*cfac}, C2 {0.47p*cfac}. Preset: 4 kOhm x rfac ladder switched at the top by
-  hold (175 uA while hold = 1 at tt, none otherwise), a two-level transmission-gate multiplexer, and
-  two preset gates driving both vctrl and the C1 node (C1 is charged directly, not through R1).
-- Presets (V): tt 0.2096 / 0.3244 / 0.4391 (0.2994 / 0.4634 / 0.6273 of vdd); ss_cold 0.1995 /
-  0.3087 / 0.4179; ff_hot 0.2193 / 0.3394 / 0.4595. vsel 11 = vmid (checked by the bench).
-- Settling of C1 from 0 V to 1 % of vmid: 125 ns tt, 219 ns ss_cold, 108 ns ff_hot.
-- Leakage from vctrl with hold = 0: 0.05 nA tt, 0.016 nA ss_cold, 2.5 nA ff_hot.
-
-## Bench cost
-- `pump` bench: 91-103 s at tt (two runs), 80 s at ss_cold, 86 s at ff_hot (one ngspice at a time; 22 pump
-  points at ~1.5 s each, the two-pump overlap deck ~40 s, the in-phase deck ~30 s).
+- Unchanged: R1 {12k*rfac}, C1 {15p*cfac}, C2 {0.47p*cfac}; preset ladder and gates as before.
+  Presets (V): tt 0.2096 / 0.3244 / 0.4391; ss_cold 0.1995 / 0.3087 / 0.4179; ff_hot 0.2193 /
+  0.3394 / 0.4595. Settling 125 / 219 / 108 ns; leakage 0.05 / 0.016 / 2.5 nA.
 
 ## For the lead's benches
-- pfdcp: the pump's static phase error under mismatch is dominated by the servo OTA's offset
-  (0.2 ps/mV, see above); the overlap x mismatch term is small because the servo removes UP/DN
-  mismatch. Seeded dev run (not a bench; tt, delvtrand = 20 mV/sqrt(nfin) x normal on every device
-  of pfd, cp, lf and bias, numpy seeds 1001-1008): UP/DN mismatch over 0.20-0.45 V within 1.64 %,
-  in-phase net charge / Icp from -8.6 to +0.5 ps, code-8 current 34-89 uA.
-- Decks that switch icp<3:0> inside a transient need tmax <= 10 ps (failures-pump.md).
-- The servo needs ~1 us after the bias is up (ss_cold) before the dump is at vctrl; in the lock
-  deck, which starts from the operating point, it is settled from t = 0.
-- Icp's random spread is large (code 8: 34-89 uA over 8 seeds, nominal 54 uA): the bias contract's
-  4-fin diode and the cp's 8-fin contract mirror give ~12 mV of threshold difference at ~20 /V,
-  plus the bias cell's own mismatch. Larger contract diodes (bias.sp) would cut it; the pump trim
-  assumes Icp x R known.
+- pumplib API unchanged (pump_currents, presets, preset_settle_ns, lf_leak, overlap,
+  inphase_charge), plus startup(). pump_currents now holds nb at its idle value through a source
+  on xcp.nb and measures up alone and dn alone in a 0.5 ns transient: measuring with both on and
+  the loop free (the dump floats) reports the loop's answer to the dump switches' charge as 2-3 %
+  of mismatch; measuring at DC lets the dump run to a rail and the off switches leak (2.6 % at
+  ff_hot). pfdcp should measure the same way (or with PFD pulses), not with static up/dn held on.
+- The dump loop is proportional: no slow node, nothing to settle in the lock deck beyond the bias.
+- cp uses ibn only (ibp not connected inside).
+- In fractional mode, one-sided pulses move the dump (Cdump 0.33 pF: 55 uA x 0.5 ns = 83 mV); the
+  loop restores it within ~1-2 ns while both currents flow in the dump, before the next edge.

@@ -1,0 +1,250 @@
+# Design failures
+
+Each design failure met while building the first loop: what was seen, its cause, and the fix
+(or why it stands). Block notes with the full tables are in docs/dev/.
+
+## Whole loop, behavioural views and benches (loop.py, spice/behav, pll.sp)
+
+- **XSPICE flops moved 1 ns late.** The behavioural 2/3 cells divided by 12 instead of 2: the
+  d_dff's output delays (rise_delay, fall_delay) default to 1 ns, longer than the 180 ps clock.
+  Fix: every behavioural flop and gate sets its delays in ps.
+- **Behavioural ring never started in a short run.** The quadrature oscillator sat at its
+  operating point (x = y = 0) for ~3 ns. Fix: a 50 ps current kick on x at t = 0 and a faster
+  amplitude loop.
+- **Fractional loop on behavioural cells with the transistor P register: timestep too small.**
+  The behavioural cells (XSPICE bridges) with spice/mmd.sp's transistor P register and the
+  d_cosim modulator stopped at 52 ns on a bridge node after 11 min. Not fixed: the behavioural
+  loop deck (benches/behav_loop.sp) runs integer mode with static P and no P register; the
+  fractional loop runs on transistors only.
+- **No operating point for the whole deck.** gmin and source stepping failed (also with
+  rshunt = 1e12): the divider's latches have no unique DC state. Fix: the lock deck starts from
+  zero (`uic`), with vdd, vctrl and C1's node in `.ic`.
+- **vctrl collapsed at the start.** From zero, the PFD's latches came up with DN on and pulled
+  the precharged vctrl to 7 mV in 0.4 ns; the ring then stalled. Fix: the PFD is held in reset
+  (pfd_en low) while bias, V-to-I and ring settle (25 ns), and the first reference edge follows.
+- **Whole deck stopped at 45 ns (timestep too small, cause unrecorded).** The first deck loaded
+  the output with a whole obuf whose own output carried only cwire: a 36-fin driver into 0.15 fF
+  is too stiff for trapezoidal steps of 3.6 ps. Fix: the load is a copy of obuf's last stage with
+  4 fF on its output, as in the vco bench; 50 ns then ran at TMAX 3.6 ps (bench cost, tt).
+- **Block measurements took 7 min.** The first lock script measured all 32 bands. Fix: five
+  spread bands, then the three around the interpolated one.
+
+## Oscillator path (ring, vtoi, obuf, precnt, bias)
+Short entries, cause and fix; kept here.
+
+1. **Ring four times too fast.** First ring (4-fin stages, l=42n, no load) ran at 18-32 GHz for
+   100-200 uA: an ASAP7 inverter's delay is a few ps. Cause: sized by habit, not by f = I/(3CV).
+   Fix: stages of 96 fins (so the ring draws ~150-400 uA at vring 0.37-0.47 V) and MOS-gate loads
+   of 126-130 fins a side a node (no cfac spread), putting 4-8 GHz at those currents.
+2. **V-to-I too slow to measure.** The first flipped-voltage-follower V-to-I ran M1 at 0.3 uA into
+   60 fF: it slewed at ~5 mV/ns and a vctrl step took > 4 ns to settle, so the 0.325 V points read
+   low (Kvco looked non-linear, 0.11 then 0.24 GHz per half window). Fix: Ib 1 uA, M1 24 fins
+   (Vgs stays ~0.1-0.15 V), Rf 30 kOhm, Cc 10 fF: settles in ~0.8 ns (vco bench SETTLE 1.0 ns).
+3. **V-to-I compressing at the top of the window.** With Mp at 4 fins its Vsg left M1 only ~40 mV of
+   Vds at vctrl 0.45 V (tt), so the upper half gave 20 % less current. Fix: Mp 16 fins, Mo 40 fins
+   (same 2.5 ratio): the two halves now differ by < 4 % (DC sweep at tt, ss_cold, ff_hot).
+4. **Bias off-state had no operating point at the cold corners.** Nodes left floating between off
+   devices (start-up stack, tail) stopped ngspice's DC solution at ss_cold and ff_cold with en=0.
+   Fix: start-up pull-up always on but drawing current only while Mk is on; injection cut by an
+   en-gated series device; no node of the off state floats. OP now converges at every corner,
+   en=0 and en=1.
+5. **Transient aborts ("timestep too small") on bias nodes.** Cause, found by elimination: nodes
+   with a large driver and almost no load (ck bare: 8-fin driver into 0.15 fF; the obuf test
+   load's own output: 36 fins into 0.15 fF) make the trapezoidal steps of ~2 ps unstable; the
+   abort is then reported at a quiet bias node (enb, vbn, ibn, g). Also the bias's internal enable
+   inverter (enb, a node carrying only pA) failed on its own. Fix: the bench decks load every such
+   node (4 fF stand-in on ck when the real loads are left out, 4 fF after the obuf load copy), the
+   bias has no internal inverter any more, decks step at <= 2 ps (TMAX_MAX in vcolib; 3-4 ps
+   aborted even so). The lead's whole-loop deck needs the same care.
+6. **uic start with capacitors to vdd.** Starting the transient from the core's operating point
+   (uic, .ic) left the supply nodes out: under uic a capacitor to vdd then starts as if vdd were
+   0 V, so y (vtoi) and g (bias) began ~0.7 V off and the bias took ~25 ns to recover (band 31 read
+   5.6 GHz instead of 8.0). Fix: the supplies are in the .ic list too.
+7. **Stopped ring let vring float to vdd.** With en=0 the DAC current had nowhere to go; vring rose
+   to vdd and the OP at ff_cold had no solution. Fix: a PMOS bleeder (gate en) from vring to vss,
+   on only while stopped, holds vring near its running value (~0.41 V); restarts are clean.
+8. **precnt lost its count when stopped.** Gate check at 1.2 x f_high, ff_hot: q read 20 ns after
+   the stop had changed (q3 flipped): the TSPC stages are dynamic, and at 125 C the floating qb
+   (clock resting low) or n2 (clock resting high) leak within nanoseconds. Fix: weak keepers (rvt,
+   l=42n, 1 fin) on qb (inverter from q) and on n2 (PMOS gate qb; NMOS gate qb in series with the
+   clock): q holds at every corner (bench vco, gate check), the count stays right at 1.2 x f_high.
+9. **Settling error after a 0.45 -> 0.20 V step.** The table visited 0.20/0.325/0.45 V in each band
+   in turn, so each band began with a -0.25 V vctrl step: at ss_cold the loaded and unloaded runs
+   then differed by 0.33 % at 0.20 V (1 ns settle). Fix: snake order (vctrl up in one band, down in
+   the next): every step is a band change or 0.125 V; agreement is now <= 0.013 % (ff_hot).
+
+## Divider path (div23t, div23, mmd, retime)
+- **mout at -0.17 V between pulses (TSPC output kick-back).** The first div23t drove mout straight
+  from the TSPC flop's third stage. That node floats while ck is low. The falling ck coupled
+  through the clocked NMOS, and the retime flop's clocked input and flop A's gates kicked back
+  into it. mout sat at -0.17 V between pulses, and a high level would have sagged by as much
+  while the retime sampled it. Fix: the TSPC node (mot) stays local, and mo leaves through a
+  two-inverter static buffer. mout now stays within -0.02..0.72 V at tt.
+- **No operating point.** The divider's latches and TSPC nodes have no unique DC solution: gmin
+  and source stepping failed ("Transient op failed, timestep too small"). Fix: every deck that
+  holds the divider runs its transient with `uic`. mmdlib.mmd_hook says so for the vco bench.
+- **Start-up count depended on the corner.** The bench first dropped a fixed three fdiv edges.
+  From uic, tt shows a glitch edge, then a 3-cycle runt, then one period of the P register's
+  power-up value (15). ff_hot has no runt, so the ff_hot run ran out of edges. Fix: periods are
+  counted from the first fdiv edge after the first rising mo3 (the P register's first load)
+  later than 2 ring cycles. From there on every period's P is defined.
+- **Supply-current measure not read.** `meas ... avg ... from= to=` prints trailing text, which
+  spicerun's `name = number` parser does not take, so the bench raised "measure iavg missing".
+  Fix: `print iavg` after the meas.
+- **Retime miss at 28 GHz, ff_hot (outside the rating, found in the fmax sweep).** At 28 GHz
+  mout rose only ~9 ps before the sampling instant (ckd falling), and at 125 C the master's
+  clocked input inverter did not pull its node past mid-rail in that time. The latch closed
+  half-written, the keeper restored the old state, and fdiv stopped. The same corner passes at
+  24, 32 and 36 GHz, where mout and ckd line up differently. Not fixed then: 28 GHz is 2.3 x
+  the 12 GHz rating. Since the device cut the master's input is a transmission gate (mout's
+  static buffer drives the node directly): ff_hot passes 28 GHz (setup 15.2 / hold 14.6 ps).
+- **co0 glitch at 5 GHz (div23t stage-1 charge sharing; latent since the first cut).** In flop A's
+  stage 1 the series pair was mot next to xa, p next to vss. With p = 0, the mo pulse charged the
+  node between them (a3) from xa; at the next output edge mot rose while ck was high and xa
+  floated low, a3 shared its charge (xa to 0.28 V), stage 2 (evaluating) half discharged ya, and
+  stage 3 pulled co0 up while ck was high: 0.30 V at tt, 5 GHz with the former cells, 0.40 V (an
+  extra cell-1 clock, one period 3 cycles short) once cell 1's keepers were gone and co0 was
+  lighter. The bench had no 5.0 GHz run (ck high 100 ps: time for ya to droop that far).
+  Fix: p next to xa, mot next to vss (a3 is emptied by mot every period while p = 0, and joined
+  to xa while p = 1); ya now stays >= 0.66 V at tt, 5 GHz. The bench gained a 5.0 GHz run (5g0,
+  the R6 frequency it lacked) and co0_noise_mv (cell 0's co against its rail while ck is low).
+
+## Phase detector, charge pump, loop filter
+Each entry: what failed, why, what fixed it. Found while designing (dev decks and
+`signoff sim signoff/pll.toml pump`).
+
+### Operating point stalls on the code decoder (ss_cold, ff_cold)
+- Seen: "Timestep too small" / "DC solution failed" at the operating point of every pump deck at
+  ss_cold (and at some points at ff_cold), with the trouble reported at unrelated nodes (ibp,
+  xb.enb).
+- Cause: the first decoder was static CMOS NOR/NAND/AOI gates. With static inputs, the inner node
+  of an off series stack floats; at ss_cold its only conductance is leakage of ~1e-15 S, and Newton
+  iteration on the BSIM-CMG models does not converge with such nodes next to a high-gain loop
+  (found by adding 1 GOhm from only those nodes to vss: the operating point then converged).
+- Fix: decoder rebuilt of transmission-gate multiplexers and inverters only (no series stacks;
+  every node is driven through an on switch). No simulator options needed.
+
+### Transient stalls when the code switches with large time steps
+- Seen: "Timestep too small" a few tens of ps after an icp bit changed, in a long transient with a
+  time-step ceiling of 0.1-0.5 ns; with a 10 ps ceiling the same run passes.
+- Cause: numerical, not the circuit: the models take large Newton steps (no voltage limiting) when
+  the gate of a 35-fin l=42n diode is pulled through the segment-select gates; a small deck (diode,
+  one select gate, one pull-down) reproduces it and also runs with 10 ps steps.
+- Fix: pump_currents sets each code at an operating point (no code step in a transient). Decks that
+  step the code must keep tmax at 10 ps or less (noted in benches/pumplib.py).
+
+### Servo offset at hot corners (first OTA load)
+- Seen: idle dump 6-11 mV away from vctrl at ff_hot and ss_hot, UP/DN mismatch up to 1.3 %.
+- Cause: the OTA's NMOS mirror load and the trim device had different current densities, so the
+  mirror's output side (vi, set by the trim device) and its diode side sat at different drain
+  voltages; at 125 C both are below 3 Vt and in weak inversion the mirror ratio then moves by 25 %.
+- Fix: the load (Na3/Na4) and the trim device (Ntr) at the same density (0.0625 uA/fin, lvt), so
+  vi sits at the diode's level at every corner. Residual at the window edges: < 0.3 %.
+
+### Unity-gain servo took 1.7-3.4 us to settle from power-up
+- Seen: after a vdd ramp the dump reached vctrl only after 1.65 us (tt), 3.4 us (ss_cold).
+- Cause: the integrator node starts at 0 V and the OTA's tail (0.25-0.5 uA) slews it at
+  ~0.1 V/us to its working point (~0.2 V).
+- Fix: 45 % of the integrator capacitance goes to pb (a low-impedance bias node outside the servo
+  loop, up within ns of the bias) instead of vss, so vi comes up near its working point: 0.2 us at
+  tt, 1.0 us at ss_cold, 0.9 us at ff_hot. (Returning it to nb, inside the loop, added a pole and
+  made the servo ring once the OTA current was raised.)
+
+### In-phase net charge of -0.44 fC a cycle (8 ps of static phase error)
+- Seen: with ref and fb in phase, one pump delivered -0.44 fC net per cycle at tt; stronger output
+  drivers in the pfd made it worse (-1.2 fC).
+- Cause: skew between up and upb (and dn and dnb) at the switch gates: the steering transmission
+  gates' charge and turn-over conduction do not cancel unless the pair crosses together.
+- Fix: the pfd's always-on pass gate in the up/dn output paths cut to one fin, which aligns the
+  pair under the pump's load: -0.06 fC (-1.1 ps) at tt, similar at ss_cold and ff_hot.
+
+### Pump output leakage and preset leakage
+- Preset path, first cut: rvt transmission gates, 8+8 fins: 38 nA from vctrl at ff_hot once
+  enlarged for settling (about 2 ps of static phase error). Cause: with hold = 0 the ladder sits at
+  vss, so the NMOS half has Vgs = 0 and leaks; the PMOS half is reverse-biased and does not. Fix:
+  NMOS half rvt at l=84n and 8 fins, the PMOS half (lvt, 96 fins) carries the upper presets:
+  2.5 nA at ff_hot.
+
+### Measurement failures in the bench (not the circuit)
+- The first static measurement (up alone, then dn alone) left the dump with one array's current
+  and nowhere to go; the dump swung by 0.3 V in 1 ns and coupled into nb and pb, moving the
+  measured current by 5 %. Fixed: up and dn on together (output = i_up - i_dn, dump idle), then
+  dn alone.
+- Pulse widths from `meas ... when` with rise=last picked a crossing of trap ringing (4 ps pulse
+  widths reported). Fixed: the current is written out, smoothed over 4 ps and thresholded in
+  Python; charge widths are also printed.
+
+### Second cut (few devices, fast start): what failed on the way
+
+### PFD held UP only while ref was high
+- Seen: with fb stopped, UP fell when ref fell (dev deck); with fb's short pulses from the divider
+  a DN pulse would have ended when fb fell.
+- Cause: the first dynamic flip-flop precharged its output node b through a PMOS clocked by the
+  input, so b returned high (output off) whenever the input went low.
+- Fix: no clocked pull-up on b; only the reset pulls it high, and each input edge sets it again.
+  The set stack has the input device on top, so its inner node never shares charge with a high b.
+
+### Code DAC ratios low by 5-15 % (switches in the segments' sources)
+- Seen: per-bit factors 1.10 / 1.20 / 1.58 / 2.26 against 1.125 / 1.27 / 1.63 / 2.67 by fins.
+- Cause: a series switch in a weak-inversion segment's source: a few mV of drop cut its current
+  by ~3 %/mV. Also, slvt switches that are off at Vgs ~ 0 leaked into the chain at ff_hot
+  (span 5.46 at ff_hot).
+- Fix: switches in the segments' drains (the drop only moves Vds); rvt where the off switch sits
+  at Vgs ~ 0; fins retuned from the measured factors.
+
+### Separate replica: UP/DN mismatch 6-13 % and -13 ps in phase under mismatch
+- Seen: with a replica branch (256-512 fins) setting DN and a separate OTA holding the dump,
+  seeded dev decks gave up to 12.6 % mismatch and -13.4 ps of in-phase net charge / Icp.
+- Cause: the replica's devices do not match the output devices (weak inversion: ~30 %/V of
+  threshold difference), and the idle UP-DN difference through the buffer's 1/gm put the dump
+  ~15 mV off vctrl; the output drains (su, sd, ~11 fF with the switches) then share that charge
+  at every switch turn.
+- Fix: no separate replica: the loop that holds the dump at vctrl trims the DN sink itself, so the
+  output pair is its own replica (the first cut's idea, without its integrator).
+
+### Proportional dump loop: tens of mV of dump offset under copy mismatch
+- Seen: one seed needed DN trimmed by ~30 % (copy devices' mismatch); the pair then sat 61 mV off
+  balance, the dump 61 mV off vctrl, +16 ps in phase.
+- Cause: a diode-loaded pair maps its whole trim range onto ~4 nVt of input: the offset is the
+  needed trim over the pair's transconductance, whatever the loop gain.
+- Fix: a cross-coupled pair at 5/8 of the load diodes (x2.7 gain, no latch), the trim range
+  widened upward (DN +60 %), Cdump 0.33 pF for ~10 % overshoot. Worst seed +7.4 ps (12 seeds tt,
+  6 ss_cold). An integrator would remove the offset but needs 0.2-1 us from power-up.
+
+### Reset overlap 50 ps at ss_hot
+- Seen: pfd_overlap 50 ps at ss_hot (row max 45), 29 ps at ff_cold.
+- Cause: gate delay spreads 1.7x over the corners; the delay was tuned at tt and ss_cold.
+- Fix: the rstb inverter at default length, the rst pull-up at 2 fins: 40 ps ss_hot, 24 ps ff_cold.
+
+### Bench artefacts of the new loop (not the circuit)
+- Both switched on with the loop free: the dump floats, the loop answers the dump switches' turn-off
+  charge and the measured DN moved by 2-3 % at the window ends. DC with one side alone: the dump
+  runs to a rail and the off vctrl switch leaks (2.6 % at ff_hot); DC with the dump also forced
+  did not converge at ss_cold (NaN at the bias). Fixed: nb held at its idle value, up alone and dn
+  alone each for 0.5 ns in a transient from the idle operating point.
+- A start-up copy with up and dn both held on never has an idle state, so its loop never sets nb
+  (56 % "mismatch"); the start-up test uses the pfd-driven pump's net charge per cycle instead.
+
+### Open: Icp x R1 over corners
+- Code 8 against tt scaled by vdd: ss_cold -10 %, ff_hot +17 % (first cut -5.6 / +8.8 %). Four
+  weak-inversion mirror stages, each output at a larger |Vds| than its diode by
+  vdd - Vgs(n) - Vsg(p), which grows at ff, shrinks at ss; twice the length did not help. Not fixed.
+
+## Modulator, its bench and co-simulation
+- **logic.sh deleted signoff's command log.** The first bench cleared `*.log` in `$SIGNOFF_DIR`,
+  the folder that signoff shares with the command and writes `command.log` into. signoff then
+  stopped with FileNotFoundError. Fix: the bench works only in its own subfolder
+  (`$SIGNOFF_DIR/mash111`) and empties only that.
+- **Verilator TIMESCALEMOD.** The testbench had a `timescale`, and the RTL (rightly) had none.
+  Verilator warned, and without -Wno-fatal the build would stop. Fix: no `timescale` in any
+  source; Verilator gets `--timescale 1ns/1ps`.
+- **d_cosim test found no P transitions.** The dac_bridge ramp (0.7 V in 5 ps at 1 ps steps) puts
+  a sample exactly on vdd/2, and the strict sign-change test skipped it. Fix: an inclusive test
+  on one side (y0 < vdd/2 <= y1).
+- **d_cosim test refused integer mode.** With P constant there is no delay to measure, and the
+  test stopped as if it could not run. Fix: no transition is right when the model's P is constant
+  and equals the start value; the delay is then reported as n/a (nan).
+- **Seed check too weak at W 18 (found before it went in).** Small seeds in the low bits (0 0 1,
+  0 1 0) give the same first 128 values of P as seeds 0 at W 18. Fix: the seed sets are 0, an odd
+  first seed, and 6-bit seeds shifted to the top bits.
+
