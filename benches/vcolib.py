@@ -25,8 +25,9 @@ Public:
         periods (ring periods counted as ck rising edges between fdiv rising edges).
     gate_checks(c, f_ck, name)  -> dict: precnt and obuf clocked by an ideal rail-to-rail ck at f_ck
         (1.2 x the ring's top frequency in the bench), each gated by an en that rises and falls at
-        odd phases of ck: the counter's q step against the gated clock's edges, runt pulses on the
-        gated clock and on obuf's out, out's levels, and q held 20 ns after the stop.
+        odd phases of ck: the counter's q step against the gated clock's edges (precnt gates no
+        clock node: its gated clock is ck AND l, l being en as latched inside it), runt pulses on
+        that gated clock and on obuf's out, out's levels, and q held 20 ns after the stop.
     tt_corner(c)                -> a corner dict for the typical corner (header written in c's
         folder from the limits file's tt row), so a bench at any corner can simulate tt in the
         same call (the corner factor k).

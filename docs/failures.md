@@ -28,9 +28,30 @@ Each design failure met while building the first loop: what was seen, its cause,
   4 fF on its output, as in the vco bench; 50 ns then ran at TMAX 3.6 ps (bench cost, tt).
 - **Block measurements took 7 min.** The first lock script measured all 32 bands. Fix: five
   spread bands, then the three around the interpolated one.
+- **Lock figures of 250 to 570 ppm at ss_cold and ss_hot, 55 ppm at tt (first lock runs).** Two
+  causes. (1) The first estimator took the slope of the output edges over 0.25-0.4 us, a span that
+  is not a whole number of the modulator's 8-cycle pattern, so the pattern's periodic phase
+  biased it. (2) The reference's first edge fell at a random phase of the divider: at ss_cold the
+  PFD then slipped, vctrl fell to 0 V and recovered only by 0.12 us, and the R1 C1 tail (180 ns)
+  was still settling in the window. Fix: the frequency is now output cycles between two fdiv edges
+  a whole number of patterns apart, over their time (the count is exact: 712 cycles in 32 fdiv
+  periods); and a 32 ns pre-run of the same deck (PFD in reset) measures the ring in the deck,
+  corrects the preset by the measured Kvco, and puts the first reference edge on a divider edge.
+- **P-pin log showed 76 mismatches at tt, 0 at ss_hot.** The first comparison searched only
+  four alignments from the run's first fdiv edge; the start-up (ring at ~10 GHz for a few ns)
+  makes more edges at some corners. Fix: the comparison starts at the first fdiv edge after the
+  modulator's release, where the cosim's convention fixes the alignment (P after edge k is the
+  model's P[k-1]): 0 mismatches at tt, ss_cold, ss_hot and ff_hot on the same waveforms.
+- **ff_cold: the whole deck stopped at 0.65 ns (timestep too small) with TMAX 3.6 ps.** A ramp
+  of vdd, gear and xmu 0.4 did not help; TMAX 2 ps ran. Fix: the lock bench reruns a deck that
+  stops this way at half the step (twice at most); the runner now names the cause even when
+  ngspice exits non-zero (the first retry did not trigger because only the exit code was seen).
+- **Two runs in one folder read an empty .spiceinit.** vcolib starts two ngspice runs at once and
+  each rewrote .spiceinit; one read it half-written and found no BSIM-CMG model (ff_cold lock
+  bench). Fix: .spiceinit is written only when it differs, through a temporary file and a rename.
 
 ## Oscillator path (ring, vtoi, obuf, precnt, bias)
-Short entries, cause and fix; kept here.
+Short entries, cause and fix.
 
 1. **Ring four times too fast.** First ring (4-fin stages, l=42n, no load) ran at 18-32 GHz for
    100-200 uA: an ASAP7 inverter's delay is a few ps. Cause: sized by habit, not by f = I/(3CV).
@@ -55,7 +76,7 @@ Short entries, cause and fix; kept here.
    inverter (enb, a node carrying only pA) failed on its own. Fix: the bench decks load every such
    node (4 fF stand-in on ck when the real loads are left out, 4 fF after the obuf load copy), the
    bias has no internal inverter any more, decks step at <= 2 ps (TMAX_MAX in vcolib; 3-4 ps
-   aborted even so). The lead's whole-loop deck needs the same care.
+   aborted even so). The whole-loop deck needs the same care (it now loads the output copy with 4 fF).
 6. **uic start with capacitors to vdd.** Starting the transient from the core's operating point
    (uic, .ic) left the supply nodes out: under uic a capacitor to vdd then starts as if vdd were
    0 V, so y (vtoi) and g (bias) began ~0.7 V off and the bias took ~25 ns to recover (band 31 read
@@ -72,6 +93,28 @@ Short entries, cause and fix; kept here.
    in turn, so each band began with a -0.25 V vctrl step: at ss_cold the loaded and unloaded runs
    then differed by 0.33 % at 0.20 V (1 ns settle). Fix: snake order (vctrl up in one band, down in
    the next): every step is a band change or 0.125 V; agreement is now <= 0.013 % (ff_hot).
+10. **Bias held the ring 16-72 % fast for 20-40 ns after a start from zero.** The lock deck starts
+    every node at 0 V (uic). The V/R loop's 200 fF compensation cap from g to vdd then starts
+    0.7 V away from its working point; the amplifier (~4 uA) slewed it at ~20 mV/ns, so the pass
+    devices ran fully on and the ring reached 0.5 % of its final frequency only at 23 ns (tt) and
+    39 ns (ss_cold). Fix: Miller compensation across the pass device (30 fF g-va, which needs only
+    g - va to change) and 20 fF g-vdd; within 0.5 % by 7.8 ns (tt) and 12.2 ns (ss_cold), and the
+    small-signal step no longer overshoots.
+11. **obuf's output rang at 3.6 ps steps.** Its 36-fin driver into the next stage's gates and
+    0.15 fF has a ~0.7 ps time constant; the trapezoidal rule rang point to point (26 mV at tt, and
+    the load copy's output with it). Fix: {5f*cfac} on out, the route to the next stage.
+12. **precnt second cut, first try: the dual stages did not flip.** The keepers (weak inverter from
+    n1 to qb) fight the stage-3 drivers for the whole clock pulse when qb must change against n1
+    (n1 cannot follow until the clock turns), and an rvt 1-fin keeper at l=42n is not weak in
+    ASAP7 (24 uA, 2/3 of an lvt fin); q1 reached 0.39 V in the pulse and fell back. Also the NMOS-
+    only pass for en left l at vdd - Vt, kicked above vdd by ck's edges. Fix: keepers at l=100n
+    (stage 0, ~9 uA) and 200n (~5-8 uA), 3-fin evaluating stacks in the dual stages, and a full
+    transmission gate for en.
+13. **precnt's first cut cost 90 devices.** Each stage was clocked by NOT q of the previous, so for
+    half the counts a stage's clock rested at the level where its n1 and n2 float as well as qb: 5
+    keepers and 2 inverters a stage. Fix: clock each stage with the previous stage's precharged
+    node n2, alternating positive-edge and dual stages, so every clock rests at its stage's quiet
+    level and only qb needs a keeper; gate stage 0's evaluation instead of the clock. 50 devices.
 
 ## Divider path (div23t, div23, mmd, retime)
 - **mout at -0.17 V between pulses (TSPC output kick-back).** The first div23t drove mout straight

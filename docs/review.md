@@ -18,13 +18,66 @@ result is stated; "planned" means nothing has been run for it yet.
 | R8 | Ratio or mode change while locked | logic bench of seq/regs; model event run; obuf no-runt bench | planned (seq, regs, model); obuf's gate is synchronised to ck (see the vco bench's gate checks) |
 | R9 | Simulation time of the whole deck | 50 ns whole-deck run at tt and ss_cold: wall time per simulated ns, time step, projection; lock bench prints its wall time | done: see RESULTS_COST below |
 
-RESULTS_PLACEHOLDER
+### RESULTS_VCO (R4, R5): bench vco, CI ec255cd (signoff run, clean clone, 2026-12-20)
+
+| corner | f_low GHz | f_high GHz | overlap min % | fine range min (steps) | k | ck high (V, / vdd) | mmd err P=1 / 14 | wall s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.904 | 7.685 | 192.4 | 2.95 | 1 | 0.718 / 1.026 | 0 / 0 | 887 |
+| ss_cold | 3.260 | 6.944 | 213.4 | 3.18 | 0.879 | 0.686 / 1.032 | 0 / 0 | 1062 |
+| ss_hot | 4.146 | 7.412 | 308.6 | 4.13 | 1.002 | 0.680 / 1.023 | 0 / 0 | 894 |
+| ff_cold | 3.879 | 7.976 | 92.2 | 1.93 | 1.021 | 0.754 / 1.026 | 0 / 0 | 930 |
+| ff_hot | 4.736 | 8.449 | 172.0 | 2.74 | 1.137 | 0.747 / 1.016 | 0 / 0 | 858 |
+
+k is the frequency at band 16, 0.325 V over the tt value simulated in the same call. The plan's
+tt coverage 5.0/k_max x 0.95 = 4.18 GHz to 6.5/k_min x 1.05 = 7.77 GHz: the tt range (3.90 to
+7.69 GHz) covers the low end and misses the 5 % margin at the top by 1 %; every corner still
+reaches 6.5 GHz with 6.8 % to spare (ss_cold). The R4 run with cwire doubled is pending
+(wireload). Wall times are under the load of the whole CI run (about 14 ngspice runs on 8 cores).
+
+### RESULTS_MMD (R6): bench mmd at tt, CI ec255cd
+
+0 wrong periods at 5.5625 GHz (MASH3 22 + 16/64), 6.5 GHz (integer 26), 6.496 GHz (MASH3
+25 + 63/64), 5.0 GHz and 12 GHz (stress sequences over every P). Retime setup / hold margins,
+worst over all runs: 40.3 / 37.8 ps (at 12 GHz; about 89 / 85 ps at 5.5625 GHz). The same bench
+was also run at ss_cold, ss_hot and ff_hot by hand (signoff sim, 2026-12-20): 0 wrong periods,
+margins within 2 ps of tt (docs/dev/div-notes.md). The P register loads on the rising edge of mo3,
+9 + P ring cycles after the output edge.
+
+### RESULTS_COST (R9): bench cost, 50 ns of the whole deck
+
+| run | cells | wall s per simulated ns | mean step | projection |
+|---|---|---|---|---|
+| cost, tt, signoff sim, 2026-12-20 10:07 (first cut, ~423 devices, machine shared with other block runs) | first cut | 6.98 | 3.23 ps | 70 min for 0.6 us |
+| profile of the same deck, 5 ns, rusage | first cut | 5.2 (start-up heavy) | 2.6 ps; 4.2 Newton iterations a point, 6.9 us a device evaluation | - |
+| cost, ss_cold, signoff sim on commit ec255cd, 2026-12-20 11:55 (~400 devices, shared with the CI run) | second cut | 2.93 | 3.56 ps | 19.5 min for 0.4 us |
+
+What was done on the projection: the run was cut from 1.0 to 0.4 us (the phase step of the model
+comparison waits for the model), the devices from ~850 (first pump 266, first PFD 78, first
+precnt 90, first divider 274) to ~400, and ngspice's XSPICE trtol override (1) was set back to 7
+(xtrtol), which removed the rejected points. The deck's step is bounded by TMAX = period/50
+(3.6 ps); ff_cold needs 1.8 ps from the start (the bench halves the step when ngspice stops).
+
+### RESULTS_LOCK (R6, R9): bench lock, CI ec255cd
+
+| corner | band / code / preset | freq_error_ppm | P pins vs model | bench wall s (deck) | TMAX |
+|---|---|---|---|---|---|
+| tt | 12 / 9 / 0.287 V | 39.7 | 0 of 98 | 2315 (1866) | 3.6 ps |
+| ss_cold | 18 / 10 / 0.347 V | 35.8 | 0 of 98 | 2372 (1903) | 3.6 ps |
+| ss_hot | 11 / 8 / 0.302 V | 48.1 | 0 of 98 | 2317 (1876) | 3.6 ps |
+| ff_hot | 5 / 7 / 0.294 V | not in when this was written | | | 3.6 ps |
+| ff_cold | 11 / 11 / 0.326 V | not in when this was written (deck at 1.8 ps) | | | 1.8 ps |
+
+R9 status: open. The lock bench takes 31 to 40 min a corner on one thread while the whole CI run
+shares the machine (about 20 min projected at ss_cold from the 50 ns cost run), against the
+budget of 15 min. The remaining figure is set by ~400 devices x ~111,000 points x ~3.5 Newton
+iterations at ~5-7 us per BSIM-CMG evaluation; the next cuts are fewer devices in the divider's
+static cells and a shorter acquisition.
 
 ## Second review (issue 4): cases C1..C5
 
 | Case | What it says | Shortest run | Status |
 |---|---|---|---|
-| C1 | With the band chosen once at start-up, about 1 % of tuning is left for drift; temperature or supply drift then loses lock and seq restarts with the clock gated | a vco run: band chosen at ss_cold (-40 C), then the same band at 125 C at the same vctrl | CASE1_PLACEHOLDER |
+| C1 | With the band chosen once at start-up, about 1 % of tuning is left for drift; temperature or supply drift then loses lock and seq restarts with the clock gated | a vco run: band chosen at ss_cold (-40 C), then the same band at 125 C at the same vctrl | held, still open (listed: seq): run by hand with the vco decks (tt models, rfac = cfac = 1, 2026-12-20, docs/dev/vco-notes.md): the band for 5.5625 GHz picked at -40 C / 0.665 V is band 14 at vctrl 0.3228 V, with -3.1 % / +3.4 % of tuning left (1.5 / 1.6 band steps); at the same band and vctrl the ring runs +3.65 % fast at 125 C / 0.665 V (2.1 band steps), +10.4 % at -40 C / 0.735 V and +13.0 % at 125 C / 0.735 V: all need vctrl outside 0.20-0.45 V, so lock is lost near 100 C or after ~3 % of supply drift. The cure (band recentring in lock without gating, or a band reference that does not follow vdd) belongs to seq/bandsearch and the bias, not built yet |
 | C2 | precnt is never cleared: each count includes the previous window's remainder | an RTL bench of the counter path with a precnt model that does not start at zero; a transistor count of two successive windows | not built yet (bandsearch): the rule is written into the pending list and here: the logic reads q before and after each window and counts 16 c16 + q_end - q_start (no clear port needed; precnt's q is read only when stopped) |
 | C3 | Band overlap checked without mismatch | vco bench with the fixed mismatch seeds | still open, listed (vco-mismatch in signoff/pending) |
 | C4 | The time the divider samples p<3:0> is undefined; no bench includes the real logic delay | mmd bench | fixed in the mmd: the P register loads on the rising edge of mo3, 9 + P ring cycles after the output edge and 7 before the next; P may change up to ~8.5 ring cycles after a rising fdiv edge and is held ~7 cycles before the next (docs/dev/div-notes.md); the mmd bench checks every period. The flow constraint on p<3:0> to that point is not built yet (listed: flow-p-timing) |

@@ -1,6 +1,6 @@
 # Design failures: oscillator path (ring, vtoi, obuf, precnt, bias)
 
-Short entries, cause and fix; merged by the lead into docs/failures.md.
+Short entries, cause and fix; also in docs/failures.md.
 
 1. **Ring four times too fast.** First ring (4-fin stages, l=42n, no load) ran at 18-32 GHz for
    100-200 uA: an ASAP7 inverter's delay is a few ps. Cause: sized by habit, not by f = I/(3CV).
@@ -25,7 +25,7 @@ Short entries, cause and fix; merged by the lead into docs/failures.md.
    inverter (enb, a node carrying only pA) failed on its own. Fix: the bench decks load every such
    node (4 fF stand-in on ck when the real loads are left out, 4 fF after the obuf load copy), the
    bias has no internal inverter any more, decks step at <= 2 ps (TMAX_MAX in vcolib; 3-4 ps
-   aborted even so). The lead's whole-loop deck needs the same care.
+   aborted even so). The whole-loop deck needs the same care.
 6. **uic start with capacitors to vdd.** Starting the transient from the core's operating point
    (uic, .ic) left the supply nodes out: under uic a capacitor to vdd then starts as if vdd were
    0 V, so y (vtoi) and g (bias) began ~0.7 V off and the bias took ~25 ns to recover (band 31 read
@@ -42,3 +42,25 @@ Short entries, cause and fix; merged by the lead into docs/failures.md.
    in turn, so each band began with a -0.25 V vctrl step: at ss_cold the loaded and unloaded runs
    then differed by 0.33 % at 0.20 V (1 ns settle). Fix: snake order (vctrl up in one band, down in
    the next): every step is a band change or 0.125 V; agreement is now <= 0.013 % (ff_hot).
+10. **Bias held the ring 16-72 % fast for 20-40 ns after a start from zero.** The lock deck starts
+    every node at 0 V (uic). The V/R loop's 200 fF compensation cap from g to vdd then starts
+    0.7 V away from its working point; the amplifier (~4 uA) slewed it at ~20 mV/ns, so the pass
+    devices ran fully on and the ring reached 0.5 % of its final frequency only at 23 ns (tt) and
+    39 ns (ss_cold). Fix: Miller compensation across the pass device (30 fF g-va, which needs only
+    g - va to change) and 20 fF g-vdd; within 0.5 % by 7.8 ns (tt) and 12.2 ns (ss_cold), and the
+    small-signal step no longer overshoots.
+11. **obuf's output rang at 3.6 ps steps.** Its 36-fin driver into the next stage's gates and
+    0.15 fF has a ~0.7 ps time constant; the trapezoidal rule rang point to point (26 mV at tt, and
+    the load copy's output with it). Fix: {5f*cfac} on out, the route to the next stage.
+12. **precnt second cut, first try: the dual stages did not flip.** The keepers (weak inverter from
+    n1 to qb) fight the stage-3 drivers for the whole clock pulse when qb must change against n1
+    (n1 cannot follow until the clock turns), and an rvt 1-fin keeper at l=42n is not weak in
+    ASAP7 (24 uA, 2/3 of an lvt fin); q1 reached 0.39 V in the pulse and fell back. Also the NMOS-
+    only pass for en left l at vdd - Vt, kicked above vdd by ck's edges. Fix: keepers at l=100n
+    (stage 0, ~9 uA) and 200n (~5-8 uA), 3-fin evaluating stacks in the dual stages, and a full
+    transmission gate for en.
+13. **precnt's first cut cost 90 devices.** Each stage was clocked by NOT q of the previous, so for
+    half the counts a stage's clock rested at the level where its n1 and n2 float as well as qb: 5
+    keepers and 2 inverters a stage. Fix: clock each stage with the previous stage's precharged
+    node n2, alternating positive-edge and dual stages, so every clock rests at its stage's quiet
+    level and only qb needs a keeper; gate stage 0's evaluation instead of the clock. 50 devices.

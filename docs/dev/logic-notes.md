@@ -112,5 +112,5 @@ Sampled over all 64 NFRAC, all 64 first seeds, second seeds 0, 7 and 33 and thir
 state period exceeds 128. The bench's mean
 checks pass at both widths over 2^(W+1) edges. So W = 18 with an odd SEED1 gives a 2^19-cycle
 period (2.1 ms at 250 MHz), where W = 6 repeats within 128 cycles (512 ns). This affects the
-fractional-spur row. The choice of W and SEED1 belongs to the lead and the regs owner. The
+fractional-spur row. The choice of W and SEED1 is open (regs and the model). The
 register block's SEED fields must be W bits wide.

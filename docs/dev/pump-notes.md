@@ -101,7 +101,7 @@ shared with four lock runs): 3.0 s per simulated ns, 3.55 ps mean step.
   Presets (V): tt 0.2096 / 0.3244 / 0.4391; ss_cold 0.1995 / 0.3087 / 0.4179; ff_hot 0.2193 /
   0.3394 / 0.4595. Settling 125 / 219 / 108 ns; leakage 0.05 / 0.016 / 2.5 nA.
 
-## For the lead's benches
+## For the benches that use the pump
 - pumplib API unchanged (pump_currents, presets, preset_settle_ns, lf_leak, overlap,
   inphase_charge), plus startup(). pump_currents now holds nb at its idle value through a source
   on xcp.nb and measures up alone and dn alone in a 0.5 ns transient: measuring with both on and

@@ -1,9 +1,28 @@
 # Oscillator path: design notes (ring, vtoi, obuf, precnt, bias)
 
-First cut in ASAP7 transistors. Files: spice/{bias,vtoi,ring,obuf,precnt}.sp, benches/vcolib.py
-(deck builder and measurements, imported by the lead's scripts), benches/vco.py (bench `vco`).
-Figures below name their run: bench vco, `signoff sim signoff/pll.toml vco --corner C`, 2026-12-20,
-unless marked "dev" (a design-time run of vcolib outside signoff, same decks).
+ASAP7 transistors, second cut (device counts cut for the whole-loop deck, start from zero and
+3.6 ps steps checked). Files: spice/{bias,vtoi,ring,obuf,precnt}.sp, benches/vcolib.py (deck builder
+and measurements, imported by benches/loop.py), benches/vco.py (bench `vco`). Figures below name
+their run: bench vco, `signoff sim signoff/pll.toml vco --corner C`, 2026-12-20, unless marked "dev"
+(a design-time run of the same vcolib decks outside signoff, 2026-12-20).
+
+## Device counts (MOS devices, what the whole-loop deck pays for at every step)
+
+| cell | first cut | now | what went |
+|---|---|---|---|
+| precnt | 90 | 50 | new stage chaining (see precnt below): no n2 keepers, no clock inverters, no q inverters, a dynamic gate latch |
+| obuf | 20 | 14 | the static en latch (10) became a transmission gate and l's own gate load (4) |
+| vtoi | 40 | 25 | band switch: NMOS pass + PMOS pull-up a bit (3), no local inverter and TG (6) |
+| bias | 24 | 22 | start-up pull-up: one long rvt instead of three in series |
+| ring | 21 | 21 | unchanged (see the ring's MOS loads below) |
+| total | 195 | 132 | |
+
+The ring's six MOS loads (130 fins a side a node, an NMOS to vss and a PMOS to vdd) are not
+replaceable by three larger devices of one type: the pair is what keeps the node capacitance about
+even over the 0..vring swing. Dev run (tt, core deck, one device of 260 fins a node): PMOS only
+gives f(band 0, 0.20 V) / f(band 16, 0.325 V) = 0.621, NMOS only 0.681, the pair 0.644, so the
+band plan would move by 3.5-5.8 % and need a new DAC base and all five corners again, to save 3 of
+~500 devices. Kept.
 
 ## Path and port semantics
 
@@ -13,15 +32,20 @@ unless marked "dev" (a design-time run of vcolib outside signoff, same decks).
   Measured (dev, DC, a 4-fin lvt consumer at Vds 0.3 V): 10.1 uA tt (target 10.0), 7.88 ss_cold
   (7.92), 11.99 ss_hot (11.88), 8.93 ff_cold (8.75), 13.6 ff_hot (13.1); the ibp side reads 1-11 %
   high (ff_hot worst: its copy Mo2 sits at a different Vds). Own current 19-37 uA. en=0: off, DC
-  solution converges at every corner; en must be high from the start in the decks (the beta
-  multiplier's start-up from zero was not timed in a bench).
+  solution converges at every corner. The loop is Miller-compensated across the pass device
+  (Cm {30f*cfac} g-va, plus {20f*cfac} g-vdd): a 1 uA step into va (dev, tt) peaks 7.4 mV and
+  settles without overshoot (the first cut's 200 fF g-vdd: 31 mV); a 10 mV vdd step moves Iref by
+  +1.5 % as before (V/R). Start from all nodes at 0 V (uic): see "Start from zero" below.
 - **vtoi** `vdd vss vctrl band4..band0 ibn vring`: current into vring =
   - fine: a flipped-voltage-follower V-to-I (M1 slvt at Ib = 1 uA, X = vctrl - Vgs1, Rf {30k*rfac})
     copied x2.5: ~2-23 uA over 0.20-0.45 V, halves within 4 % of each other (DC, tt/ss_cold/
     ff_hot); settles in ~0.8 ns after a 0.125 V step. Kvco therefore goes as 1/rfac (V/R), like the
     pump: the trim sees Kvco alone.
   - band DAC: base 18.5 units + 5 binary bits (1..16 units), a unit ~6.8 uA at tt, gate-switched
-    PMOS mirrors (no switch in series with vring: headroom at 0.665 V). Reference diode pd carries
+    PMOS mirrors (no switch in series with vring: headroom at 0.665 V). A bit's unit gates go to pd
+    through an NMOS pass gated by the band bit itself (pd is 0.27-0.37 V over the corners, so an
+    slvt pass with its gate at vdd conducts; it carries no DC current: the gates sit within 0.1 mV
+    of pd at every corner, dev OP) and to vdd through a PMOS when the bit is 0. Reference diode pd carries
     2 x ibn (V/R, 20 uA) + one NMOS on at Vgs = vdd (~25 uA). ibn is used twice: the V/R half of the
     DAC reference and Ib of the fine loop.
   Why half V/R, half transistor: for a fixed current the ring itself runs ~+12 % fast at ss and
@@ -37,15 +61,34 @@ unless marked "dev" (a design-time run of vcolib outside signoff, same decks).
   running value (~0.41 V), so a restart is clean. Restoring chain from n3 (skewed slvt/rvt
   inverter on vdd, then 4- and 8-fin inverters): ck is rail to rail, -0.02 .. 0.72 V at tt.
   Duty cycle was not measured (TSPC loads at 1.2 x f_high count correctly).
-- **obuf** `vdd vss in en out`: latch (transparent while in is low) on en, NAND with in, taper
-  2 -> 4 -> 12 -> 36 fins. out starts/stops with whole high phases; an en edge within a few ps of a
-  rising in edge may be taken a cycle late (en is asynchronous: no synchroniser flop). en=0: out low.
-- **precnt** `vdd vss ck en q3 q2 q1 q0 c16`: the same latch gate, gck = ck AND latched en; four
-  TSPC /2 stages in ripple (rising edge; next stage clocked by NOT q), q3..q0 = gck edges mod 16,
-  c16 = q3 through its own driver (one rising edge every 16 ring cycles). Weak keepers (rvt, l=42n)
-  hold qb and n2 of every stage while its clock rests, so q holds when stopped (without them q3
-  flipped within 20 ns at ff_hot). en=0: gck low, nothing toggles.
-  **Issue 4, case 2 (for the lead):** precnt has no clear, so a new count window starts from the q
+- **obuf** `vdd vss in en out`: en reaches l through a transmission gate open only while in is
+  low; l holds on its own gate load through each high phase (refreshed every cycle; static while
+  the ring is stopped, ck resting low). out = NAND(in, l) and a taper 2 -> 4 -> 12 -> 36 fins. out
+  starts/stops with whole high phases; an en edge within a few ps of a rising in edge may be taken a
+  cycle late (en is asynchronous: no synchroniser flop). en=0: out low. out carries {5f*cfac}, its
+  route to the next stage (see "3.6 ps steps"). Dev sweep of the en edge over -0.15..+0.15 of a
+  period around the rising ck edge (ff_hot, 10.14 GHz): shortest out pulse 0.42 of a period, no runt.
+- **precnt** `vdd vss ck en q3 q2 q1 q0 c16` (50 devices):
+  - gate: l = en through a transmission gate open while ck is low (as obuf); ck itself is not gated.
+    Stage 0 has an l-gated NMOS at the top of both evaluating stacks, so it evaluates only while
+    ck AND l; with en=0 it still precharges every cycle but no count node moves.
+  - count: four TSPC toggle stages in ripple, each clocked by the previous stage's precharged node
+    n2: a positive-edge stage's n2 (stages 0, 2) rests high and dips for one clock-high phase exactly
+    when its bit falls, and clocks a dual stage (1, 3: negative edge, device types swapped) whose
+    pre-discharged n2 rests low and pulses high exactly when its bit falls. Every clock therefore
+    rests at its stage's quiet level when the count stops, whatever the count, and only qb floats:
+    a weak inverter from n1 (rvt, 1 fin, l=100n in stage 0, 200n after, 5-9 uA) holds it.
+  - ports, valid when stopped: q0, q2 = n1 of stages 0, 2; q1, q3 = qb of the dual stages 1, 3 (held
+    by their keeper: a weak static drive, fine for a gate input); c16 = n1 of stage 3 = NOT q3, one
+    rising edge every 16 ring cycles, at the wrap 15 -> 0, so a window's count is exactly
+    16 x (c16 rising edges) + q_end - q_start. (The first cut's c16 = q3 rose at 7 -> 8.)
+    While counting, q0 shows 0 during every high phase of ck: read q only when stopped, as before.
+  - measured (dev gate checks: ideal ck, en at odd phases, q read 20 ns after the stop): 0 errors at
+    1.2 x f_high at all five corners, at 1.6 x that (16.2 GHz ff_hot, 13.3 GHz ss_cold), all 16 final
+    counts held 20 ns at ff_hot (n_on 37..52), and an en edge swept over +-0.2 of a period around
+    the ck edge (ff_hot, 2.5 ps steps) gives exactly the ck edges counted, no corrupted upper bits.
+    Bench vco: precnt_err 0 at tt (9.22 GHz) and ff_hot (10.14 GHz).
+  **Issue 4, case 2:** precnt has no clear, so a new count window starts from the q
   the last one left. The logic must read q at the start of the window as well as at the end (or
   count from the difference mod 16); no port was added.
 
@@ -55,11 +98,12 @@ tt coverage 3.90 (band 0, 0.20 V) to 7.69 GHz (band 31, 0.45 V); with k 0.88..1.
 5.0/1.133 x 0.95 = 4.19 to 6.5/0.881 x 1.05 = 7.75 GHz (the bench checks the corners directly).
 Band step 91-138 MHz (larger at the low bands, f is concave in I), fine range >= 2.9 band steps,
 least overlap 190 % of a step, Kvco 1.07 (band 31) .. 1.59 (band 0) GHz/V. Bands are monotonic.
-Power at band 20, 0.325 V (6.48 GHz): bias + vtoi + ring 0.281 mW (budget 2 mW), obuf into its
-load + precnt (off) + mmd + retime 0.095 mW. The ring was kept at ~0.3 mW for speed of first cut;
+Power at band 20, 0.325 V (6.48 GHz): bias + vtoi + ring 0.279 mW (budget 2 mW), obuf into its
+load and route + precnt (off) + mmd + retime 0.103 mW (second cut; 0.095 mW before: obuf's 5 fF
+route and precnt's stage 0, whose clock is now ck itself, while off). The ring was kept at ~0.3 mW for speed of first cut;
 phase noise scales as 1/P: there is room to widen every device if the jitter budget needs it.
 
-Corner results (bench vco, 2026-12-20, one corner a call):
+Corner results, first cut (bench vco, 2026-12-20, one corner a call):
 
 | corner | f_low GHz | f_high GHz | overlap min % | fine steps min | Kvco GHz/V | k | ck high V | mmd err P1/P14 | gates at 1.2 f_high | osc mW @ ~6.5 GHz | wall s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -69,11 +113,22 @@ Corner results (bench vco, 2026-12-20, one corner a call):
 | ff_cold | 3.879 | 7.976 | 92 | 1.93 | 0.80-1.18 | 1.021 | 0.756 (1.03 vdd) | 0/0 | 9.57 GHz: 0/0 | 0.349 | 599 |
 | ff_hot | 4.734 | 8.449 | 173 | 2.76 | 0.96-1.57 | 1.137 | 0.748 (1.02 vdd) | 0/0 | 10.14 GHz: 0/0 | 0.357 | 497 |
 
+Second cut (bench vco, 2026-12-20, after the device cuts; tt and ff_hot re-run, the other three
+corners not re-run: the ring and the DAC's DC currents are unchanged, dev OP):
+
+| corner | f_low GHz | f_high GHz | overlap min % | fine steps min | Kvco GHz/V | k | ck high V | mmd err P1/P14 | gates at 1.2 f_high | osc / dig mW @ ~6.5 GHz | wall s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.904 | 7.685 | 192.4 | 2.95 | (not kept) | 1 | 0.718 (1.026 vdd) | 0/0 | 9.22 GHz: 0/0 | 0.279 / 0.103 (6.485 GHz) | 427 |
+| ff_hot | 4.736 | 8.449 | 172 | 2.74 | 0.96-1.57 | 1.137 | 0.747 (1.016 vdd) | 0/0 | 10.14 GHz: 0/0 | 0.354 / 0.135 (6.455 GHz) | 362 |
+
+Loaded and unloaded decks agree within 0.048 % (tt) and 0.012 % (ff_hot) with the new precnt
+(twice the first cut's ck load: its stage 0 is clocked by ck directly).
+
 Margins: range_low worst ff_hot 4.734 GHz (5.3 % under 5.0), range_high worst ss_cold 6.944 GHz
 (6.8 % over 6.5), overlap worst ff_cold 92 % (R high and cold: the V/R fine current is smallest).
 The divider sees at most 8.45 GHz (ff_hot, band 31 top): 1.2 x = 10.1 GHz.
 
-## Benches and decks (for the lead's scripts)
+## Benches and decks (for the other scripts)
 
 - `vcolib.sweep(c, points, name, loads=True)` / `ring_freqs(c, points)`: one transient visits the
   points (segment per point: 1 ns settle, then 10 whole cycles; TMAX = min(period/50, 2 ps)).
@@ -85,7 +140,68 @@ The divider sees at most 8.45 GHz (ff_hot, band 31 top): 1.2 x = 10.1 GHz.
   bench uses it for the 96-point table (x3-5 faster a step) and checks the loaded points.
 - Cost: a loaded deck takes ~7-14 ms a step (2 runs in parallel), a core deck ~2-4 ms. Bench vco:
   ~8 min at tt (two ngspice runs at a time), most of it the mmd runs (P = 14: ~330 ring cycles).
-- Numerics that the whole-loop deck will meet: a node with a big driver and only cwire on it
-  (bare ck, the obuf load copy's output) makes trapezoidal steps of ~2 ps unstable and the run
-  aborts "timestep too small" at some quiet bias node; steps of 3-4 ps abort even with loads.
-  Load such nodes and keep TMAX <= 2 ps (1 ps always passed in the tests).
+- Numerics: see "3.6 ps steps" below. vcolib keeps TMAX = min(period/50, 2 ps) for its
+  frequency table (a point up to 11 GHz) and reruns a deck at half the step if it aborts.
+
+## Start from zero (uic), as the lock deck starts
+
+Dev deck (build-only script, same cells): bias, vtoi, ring, obuf (en=1, its load copy with 4 fF),
+precnt (en=0), mmd + retime at P = 6, one vdd source, vctrl from a source at the preset, every
+other node at 0 V, `.ic v(vdd) v(vctrl)`, osc_en high from t=0, `tran 3.6p 100n 0 3.6p uic`
+(trapezoidal, ngspice's default). Band and preset for 5.5625 GHz from vcolib.ring_freqs: tt band 12
+at 0.2857 V, ss_cold band 18 at 0.3460 V.
+
+| corner | first ck edge | f error at 5 / 10 / 20 ns | within 0.5 % from | f final (80-100 ns) | steps | wall |
+|---|---|---|---|---|---|---|
+| tt | 0.08 ns | -3.19 / -0.22 / +0.003 % | 7.8 ns | 5.5610 GHz | 27 793 (no step cut) | 277 s |
+| ss_cold | 0.32 ns | -2.28 / -1.05 / -0.037 % | 12.2 ns | 5.5614 GHz | 27 793 (no step cut) | 276 s |
+
+The bias starts by itself from 0 V (all its PMOS gates start at 0 V, fully on): vbn 0.17 V at
+5 ps, at its final 0.302 V (tt) by 0.5 ns; no zero-current state. What remains after ~2 ns is the
+divider node vr (vdd/2 behind 100 kOhm and 20 fF, 2 ns; 2.9 ns at ss_cold): va follows it and
+undershoots ~6 % at 5-10 ns. The first cut failed here (see failures-vco.md 10): +16 % at 20 ns
+(tt), +72 % (ss_cold), settled only at 23 / 39 ns.
+
+## 3.6 ps steps (the architecture's TMAX at 5.5625 GHz)
+
+The uic deck above runs 100 ns at TMAX 3.6 ps at tt and ss_cold with no abort and no rejected
+step. To find the stiff nodes, the same deck (tt, 10 ns) was written whole and every node's
+point-to-point alternation (the trapezoidal rule's ringing when a node's time constant is below
+half a step) was measured after 5 ns:
+
+- out (obuf's 36-fin driver into the next stage's gates and 0.15 fF: tau ~0.7 ps) rang 26 mV, and
+  drove its load copy's output ringing too. Fix: {5f*cfac} on out, the route to the next stage
+  (~25 um of clock wire), stated in the cell. After: out 1.0 mV; a2 (9.6 mV before) below 1 mV.
+- left, all below 5 mV: precnt's stack node b_0 (4.6 mV), obuf's NAND stack node xn (2.5 mV).
+  Bias, vtoi and ring nodes: below 1.8 mV. (Outside these cells: the mmd's x0.a5 rings 21 mV,
+  outl, the deck's load copy output, 7.3 mV with its 4 fF.)
+- ck is loaded in the whole deck (obuf, precnt, mmd); a deck that leaves those out must put a
+  stand-in on ck (vcolib puts 4 fF).
+- Margin: tt runs at 4.5 ps (20 ns) and ss_cold at 5 ps (20 ns); at 5.5 ps tt aborts in the start
+  transient (0.28 ns, "trouble with node xvtoi.y"); at 8 ps (a run before the out fix) at 25 ps
+  (xbias.vbn).
+
+## Issue 4 case 1: drift at a fixed band
+
+Dev run, 2026-12-20, vcolib.ring_freqs (core deck with the 4 fF ck stand-in, TMAX <= 2 ps,
+10 cycles a point), tt models with rfac = cfac = 1 and only temperature and vdd changed. The band
+is picked at -40 C / 0.665 V: band 14 (5.5658 GHz at 0.325 V), locked at vctrl = 0.3228 V
+(5.5627 GHz). Its window there: 5.388-5.750 GHz over 0.20-0.45 V (Kvco 1.45 GHz/V, band step
+116.6 MHz), so the tuning left from the lock point is -3.14 % (1.50 steps) and +3.37 % (1.61
+steps). Then the same band at the same vctrl:
+
+| condition | f at 0.3228 V | drift | band steps (local step) | window 0.20-0.45 V | vctrl for 5.5625 GHz |
+|---|---|---|---|---|---|
+| -40 C, 0.665 V | 5.5627 GHz | 0 | 0 (116.6 MHz) | 5.388-5.750 GHz | 0.3228 V |
+| 125 C, 0.665 V | 5.7653 GHz | +3.65 % | +2.13 (95.2 MHz) | 5.612-5.916 GHz | ~0.160 V: 0.04 V below the window, lock lost |
+| -40 C, 0.735 V | 6.1393 GHz | +10.37 % | +4.56 (126.5 MHz) | 5.983-6.310 GHz | ~-0.12 V: far outside |
+| 125 C, 0.735 V | 6.2848 GHz | +12.99 % | +6.91 (104.6 MHz) | 6.145-6.435 GHz | ~-0.30 V: far outside |
+
+(vctrl outside the window by linear extrapolation with that condition's Kvco.) Sensitivities at a
+fixed band and vctrl: +0.022 %/K, and +0.99 % per % of vdd (the band current is Iref = vdd/R by the
+bias contract plus the DAC's on-NMOS share at Vgs = vdd). So the case holds in substance, though
+the tuning left is about +-3 % rather than ~1 %: a band chosen at -40 C loses lock near 100 C
+(+3.14 % of drift), and a supply drift of more than about 3 % after band selection loses lock.
+Cures lie outside the oscillator cells' contract (a band re-selection on loss of lock, which seq
+already does with the clock gated; or a DAC reference that does not follow vdd, which changes the
+bias contract); not done here.
