@@ -42,7 +42,7 @@ with R and C at +-20 %). Pending rows are in signoff/pending with their reasons.
 | range_low (vco.f_low_ghz) | <= 5.0 GHz | 3.26 (ss_cold) .. 4.736 (ff_hot) | all five | met |
 | range_high (vco.f_high_ghz) | >= 6.5 GHz | 6.944 (ss_cold) .. 8.449 (ff_hot) | all five | met |
 | band_overlap (vco.overlap_min_pct) | >= 30 % | 92.2 (ff_cold) .. 308.6 (ss_hot) | all five | met (matched devices; mismatch run pending) |
-| lock_freq (lock.freq_error_ppm) | <= 100 ppm | tt 39.7, ss_cold 35.8, ss_hot 48.1; ff_hot, ff_cold: see below | all five | met at tt, ss_cold, ss_hot; ff_hot and ff_cold were still running when this README was written |
+| lock_freq (lock.freq_error_ppm) | <= 100 ppm | tt 39.7, ss_cold 35.8, ss_hot 48.1, ff_hot 53.2; ff_cold: see below | all five | met at tt, ss_cold, ss_hot, ff_hot; ff_cold (at half the time step) was still running when this README was written |
 | lock_tt (project row, same figure) | <= 100 ppm | 39.7 | tt | met |
 | logic_failures (logic.failures) | 0 | 0 (145 checks x Verilator, Icarus at W 6 and 18; d_cosim 49/49) | - | met |
 | bw_low, bw_high, peaking | 7..16 MHz, <= 2 dB | - | all | pending: no model yet |
@@ -58,7 +58,7 @@ with R and C at +-20 %). Pending rows are in signoff/pending with their reasons.
 | mmd_static_p1, mmd_static_p14 (project, R5) | 0 wrong periods | 0 | all five | met |
 | mmd_mash_5g56, mmd_int_6g5 (project, R6) | 0 wrong periods | 0 (also 0 at 5.0 GHz, 6.496 GHz MASH3, 12 GHz) | tt | met |
 | retime_setup, retime_hold (project, R6) | >= 0 ps | 40.3 / 37.8 ps (worst, at 12 GHz) | tt | met |
-| lock_p_sequence (project, R6) | 0 cycles differ | 0 of 98 (also 0 at ss_cold, ss_hot) | tt | met |
+| lock_p_sequence (project, R6) | 0 cycles differ | 0 of 98 (also 0 at ss_cold, ss_hot, ff_hot) | tt | met |
 | icp_span (project) | >= 6 | 6.23 (ss_hot) worst | all five | met |
 | icp_step (project) | <= 20 % | 17.7 % (ss_hot) worst | all five | met |
 | pfd_overlap (project) | <= 45 ps | 24 (ff_cold) .. 40 (ss_hot) ps | all five | met |
@@ -69,7 +69,8 @@ on signoff/pending. Only SIGNOFF PASS is signed off.
 
 Lock bench (whole transistor deck, about 400 BSIM-CMG devices, mash111 in d_cosim, 0.4 us from
 zero at 5.5625 GHz, CI ec255cd): band / pump code / preset chosen from the call's own block
-measurements: tt 12 / 9 / 0.287 V, ss_cold 18 / 10 / 0.347 V, ss_hot 11 / 8 / 0.302 V. Mean output
+measurements: tt 12 / 9 / 0.287 V, ss_cold 18 / 10 / 0.347 V, ss_hot 11 / 8 / 0.302 V, ff_hot
+5 / 7 / 0.294 V. Mean output
 5.562279 GHz at tt (712 output cycles in 32 fdiv periods, 0.25-0.40 us), P at the mmd pins equal
 to the model's sequence in all 98 cycles. Wall time of the bench 2315 s at tt (1866 s of it the
 whole deck) while the whole CI run shared the 8 cores; the 15-minute budget of design review R9 is

@@ -64,10 +64,10 @@ precnt 90, first divider 274) to ~400, and ngspice's XSPICE trtol override (1) w
 | tt | 12 / 9 / 0.287 V | 39.7 | 0 of 98 | 2315 (1866) | 3.6 ps |
 | ss_cold | 18 / 10 / 0.347 V | 35.8 | 0 of 98 | 2372 (1903) | 3.6 ps |
 | ss_hot | 11 / 8 / 0.302 V | 48.1 | 0 of 98 | 2317 (1876) | 3.6 ps |
-| ff_hot | 5 / 7 / 0.294 V | not in when this was written | | | 3.6 ps |
+| ff_hot | 5 / 7 / 0.294 V | 53.2 | 0 of 98 | 1819 (1546) | 3.6 ps |
 | ff_cold | 11 / 11 / 0.326 V | not in when this was written (deck at 1.8 ps) | | | 1.8 ps |
 
-R9 status: open. The lock bench takes 31 to 40 min a corner on one thread while the whole CI run
+R9 status: open. The lock bench takes 30 to 40 min a corner on one thread while the whole CI run
 shares the machine (about 20 min projected at ss_cold from the 50 ns cost run), against the
 budget of 15 min. The remaining figure is set by ~400 devices x ~111,000 points x ~3.5 Newton
 iterations at ~5-7 us per BSIM-CMG evaluation; the next cuts are fewer devices in the divider's
