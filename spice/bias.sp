@@ -29,9 +29,9 @@ Rd2 vr vsw {200k*rfac}
 Nsw vsw en vss vss nmos_lvt nfin=4           $ divider switch, ~1 mV at 1.75 uA (0.3 % ratio error)
 Ntl tl vbn vss vss nmos_lvt nfin=2 l=42n     $ amplifier tail: 2x the beta-multiplier current
 Nd1 d1 va tl vss nmos_lvt nfin=2             $ input pair, NMOS: common mode ~0.33-0.37 V
-Nd2 g vr tl vss nmos_lvt nfin=2
+Nd2 g vr tl vss nmos_lvt nfin=2  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Nl1 d1 d1 vdd vdd pmos_lvt nfin=2 l=42n      $ mirror load; output g drives the pass gate
-Nl2 g d1 vdd vdd pmos_lvt nfin=2 l=42n
+Nl2 g d1 vdd vdd pmos_lvt nfin=2 l=42n  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Cm g va {30f*cfac}                           $ Miller compensation across the pass device: GBW ~ gm(pair)/Cm ~0.3 GHz, the pole at va split far out;
 *                                              it needs only g - va (~0.04 V) to change, so from a uic start at 0 V the loop settles in ~3 ns
 *                                              (a 200 fF cap g-vdd slewed at ~20 mV/ns and held the ring 16-72 % fast until 23-39 ns)

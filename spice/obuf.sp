@@ -9,19 +9,19 @@
 *   into a copy of its own last stage (36+36 fins) and its route (5 fF) at up to ~10 GHz.
 .subckt obuf vdd vss in en out
 Nib1 inb in vdd vdd pmos_lvt nfin=1          $ local in-bar for the latch's transmission gates
-Nib2 inb in vss vss nmos_lvt nfin=1
+Nib2 inb in vss vss nmos_lvt nfin=1  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Nt1n l inb en vss nmos_lvt nfin=1            $ TG, open while in=0: en onto l (slow logic input, minimum); l holds on its own gate load while in=1
-Nt1p l in en vdd pmos_lvt nfin=1
+Nt1p l in en vdd pmos_lvt nfin=1  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Nn1p nb in vdd vdd pmos_lvt nfin=2           $ NAND(in, l): the gate itself
-Nn2p nb l vdd vdd pmos_lvt nfin=2
+Nn2p nb l vdd vdd pmos_lvt nfin=2  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Nn1n nb in xn vss nmos_lvt nfin=3            $ series pair, 1.5x for the stack
-Nn2n xn l vss vss nmos_lvt nfin=3
+Nn2n xn l vss vss nmos_lvt nfin=3  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Na1p a1 nb vdd vdd pmos_lvt nfin=4           $ taper x3
-Na1n a1 nb vss vss nmos_lvt nfin=4
+Na1n a1 nb vss vss nmos_lvt nfin=4  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Na2p a2 a1 vdd vdd pmos_lvt nfin=12          $ taper x3
-Na2n a2 a1 vss vss nmos_lvt nfin=12
+Na2n a2 a1 vss vss nmos_lvt nfin=12  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Na3p out a2 vdd vdd pmos_lvt nfin=36         $ last stage: drives the next stage (a copy of itself)
-Na3n out a2 vss vss nmos_lvt nfin=36
+Na3n out a2 vss vss nmos_lvt nfin=36  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Cw_inb inb vss {cwire}
 Cw_l l vss {cwire}
 Cw_nb nb vss {cwire}

@@ -22,59 +22,59 @@
 .subckt precnt vdd vss ck en q3 q2 q1 q0 c16
 * --- gate
 Nib1 ckb ck vdd vdd pmos_lvt nfin=1          $ ckb: only the pass gate's clock, minimum
-Nib2 ckb ck vss vss nmos_lvt nfin=1
+Nib2 ckb ck vss vss nmos_lvt nfin=1  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Ntn l ckb en vss nmos_lvt nfin=1             $ TG open while ck=0: l holds through ck high (dynamic, refreshed every cycle)
 Ntp l ck en vdd pmos_lvt nfin=1              $ (an NMOS alone left l at vdd - Vt and let ck's edges kick it above vdd)
 * --- stage 0: positive-edge TSPC toggle on ck, evaluation gated by l
 Na1_0 a_0 qb_0 vdd vdd pmos_lvt nfin=3      $ stage 1: n1 (= q0) = NOT qb while ck=0; 3 fins: n1 is also the port
-Na2_0 q0 ck a_0 vdd pmos_lvt nfin=3
-Na3_0 q0 qb_0 vss vss nmos_lvt nfin=2
+Na2_0 q0 ck a_0 vdd pmos_lvt nfin=3  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Na3_0 q0 qb_0 vss vss nmos_lvt nfin=2  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Nb1_0 n2_0 ck vdd vdd pmos_lvt nfin=4       $ stage 2 precharge; n2_0 also clocks stage 1 (10 fins of gates)
 Nbl_0 n2_0 l e_0 vss nmos_lvt nfin=4        $ gate device at the top: with l=0 n2 shares no charge (no dip on the next clock)
 Nb2_0 e_0 q0 b_0 vss nmos_lvt nfin=4      $ three in series: 4 fins each
-Nb3_0 b_0 ck vss vss nmos_lvt nfin=4
+Nb3_0 b_0 ck vss vss nmos_lvt nfin=4  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Nc1_0 qb_0 n2_0 vdd vdd pmos_lvt nfin=2     $ stage 3: qb = NOT n2 while ck AND l
 Ncl_0 qb_0 l f_0 vss nmos_lvt nfin=3        $ gate device at the top, as above
-Nc2_0 f_0 n2_0 d_0 vss nmos_lvt nfin=3
-Nc3_0 d_0 ck vss vss nmos_lvt nfin=3
+Nc2_0 f_0 n2_0 d_0 vss nmos_lvt nfin=3  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Nc3_0 d_0 ck vss vss nmos_lvt nfin=3  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Nkp_0 qb_0 q0 vdd vdd pmos_rvt nfin=1 l=100n  $ keeper: weak inverter n1 -> qb, ~9 uA (rvt, long); it fights stage 3 for a clock phase
 Nkn_0 qb_0 q0 vss vss nmos_rvt nfin=1 l=100n  $ when qb falls (n1 stays low until the clock falls); 100n, not longer: n1 is q0 and must settle at 10 GHz
 * --- stage 1: dual (negative-edge) TSPC toggle, clock n2_0
 Na1_1 a_1 q1 vss vss nmos_lvt nfin=2      $ stage 1': n1 = NOT qb while the clock (n2_0) is high
-Na2_1 n1_1 n2_0 a_1 vss nmos_lvt nfin=2
-Na3_1 n1_1 q1 vdd vdd pmos_lvt nfin=2
+Na2_1 n1_1 n2_0 a_1 vss nmos_lvt nfin=2  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Na3_1 n1_1 q1 vdd vdd pmos_lvt nfin=2  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Nb1_1 n2_1 n2_0 vss vss nmos_lvt nfin=2     $ stage 2': pre-discharge while the clock is high; n2_1 clocks stage 2
-Nb2_1 n2_1 n1_1 b_1 vdd pmos_lvt nfin=3
-Nb3_1 b_1 n2_0 vdd vdd pmos_lvt nfin=3
+Nb2_1 n2_1 n1_1 b_1 vdd pmos_lvt nfin=3  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Nb3_1 b_1 n2_0 vdd vdd pmos_lvt nfin=3  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Nc1_1 q1 n2_1 vss vss nmos_lvt nfin=2     $ stage 3': qb (= q1) = NOT n2 while the clock is low
-Nc2_1 q1 n2_1 d_1 vdd pmos_lvt nfin=3
-Nc3_1 d_1 n2_0 vdd vdd pmos_lvt nfin=3
+Nc2_1 q1 n2_1 d_1 vdd pmos_lvt nfin=3  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Nc3_1 d_1 n2_0 vdd vdd pmos_lvt nfin=3  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Nkp_1 q1 n1_1 vdd vdd pmos_rvt nfin=1 l=200n  $ keeper, as stage 0 but ~5-8 uA: the dual's 3-fin stacks overpower it within the clock pulse
-Nkn_1 q1 n1_1 vss vss nmos_rvt nfin=1 l=200n
+Nkn_1 q1 n1_1 vss vss nmos_rvt nfin=1 l=200n  $ same size and reason as the device above (the other half of its gate, stack or pair)
 * --- stage 2: positive-edge TSPC toggle, clock n2_1 (a pulse at most once every 2 ck cycles)
 Na1_2 a_2 qb_2 vdd vdd pmos_lvt nfin=2      $ as stage 0, 2 fins: at most half the rate; n1 of stage 2 is q2
-Na2_2 q2 n2_1 a_2 vdd pmos_lvt nfin=2
-Na3_2 q2 qb_2 vss vss nmos_lvt nfin=1
-Nb1_2 n2_2 n2_1 vdd vdd pmos_lvt nfin=2
-Nb2_2 n2_2 q2 b_2 vss nmos_lvt nfin=3
-Nb3_2 b_2 n2_1 vss vss nmos_lvt nfin=3
-Nc1_2 qb_2 n2_2 vdd vdd pmos_lvt nfin=2
-Nc2_2 qb_2 n2_2 d_2 vss nmos_lvt nfin=3
-Nc3_2 d_2 n2_1 vss vss nmos_lvt nfin=3
-Nkp_2 qb_2 q2 vdd vdd pmos_rvt nfin=1 l=200n
-Nkn_2 qb_2 q2 vss vss nmos_rvt nfin=1 l=200n
+Na2_2 q2 n2_1 a_2 vdd pmos_lvt nfin=2  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Na3_2 q2 qb_2 vss vss nmos_lvt nfin=1  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Nb1_2 n2_2 n2_1 vdd vdd pmos_lvt nfin=2  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Nb2_2 n2_2 q2 b_2 vss nmos_lvt nfin=3  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Nb3_2 b_2 n2_1 vss vss nmos_lvt nfin=3  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Nc1_2 qb_2 n2_2 vdd vdd pmos_lvt nfin=2  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Nc2_2 qb_2 n2_2 d_2 vss nmos_lvt nfin=3  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Nc3_2 d_2 n2_1 vss vss nmos_lvt nfin=3  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Nkp_2 qb_2 q2 vdd vdd pmos_rvt nfin=1 l=200n  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Nkn_2 qb_2 q2 vss vss nmos_rvt nfin=1 l=200n  $ same size and reason as the device above (the other half of its gate, stack or pair)
 * --- stage 3: dual TSPC toggle, clock n2_2
 Na1_3 a_3 q3 vss vss nmos_lvt nfin=2        $ as stage 1; qb of stage 3 is q3
-Na2_3 c16 n2_2 a_3 vss nmos_lvt nfin=2
+Na2_3 c16 n2_2 a_3 vss nmos_lvt nfin=2  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Na3_3 c16 q3 vdd vdd pmos_lvt nfin=2     $ n1 of stage 3 is c16
 Nb1_3 n2_3 n2_2 vss vss nmos_lvt nfin=1     $ n2_3 clocks nothing: stage 2' at 1-2 fins
-Nb2_3 n2_3 c16 b_3 vdd pmos_lvt nfin=3
-Nb3_3 b_3 n2_2 vdd vdd pmos_lvt nfin=3
-Nc1_3 q3 n2_3 vss vss nmos_lvt nfin=2
-Nc2_3 q3 n2_3 d_3 vdd pmos_lvt nfin=3
-Nc3_3 d_3 n2_2 vdd vdd pmos_lvt nfin=3
-Nkp_3 q3 c16 vdd vdd pmos_rvt nfin=1 l=200n
-Nkn_3 q3 c16 vss vss nmos_rvt nfin=1 l=200n
+Nb2_3 n2_3 c16 b_3 vdd pmos_lvt nfin=3  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Nb3_3 b_3 n2_2 vdd vdd pmos_lvt nfin=3  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Nc1_3 q3 n2_3 vss vss nmos_lvt nfin=2  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Nc2_3 q3 n2_3 d_3 vdd pmos_lvt nfin=3  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Nc3_3 d_3 n2_2 vdd vdd pmos_lvt nfin=3  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Nkp_3 q3 c16 vdd vdd pmos_rvt nfin=1 l=200n  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Nkn_3 q3 c16 vss vss nmos_rvt nfin=1 l=200n  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Cw_ckb ckb vss {cwire}
 Cw_l l vss {cwire}
 Cw_a_0 a_0 vss {cwire}

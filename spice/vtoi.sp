@@ -37,17 +37,17 @@ Nbase vring pd vdd vdd pmos_lvt nfin=37 l=42n   $ 18.5 units of 2 fins
 Nt0 g0 band0 pd vss nmos_slvt nfin=1         $ slvt: Vgs = vdd - pd ~0.3 V at the gate; settles a unit's gates in < 0.1 ns
 Nu0 g0 band0 vdd vdd pmos_lvt nfin=1          $ off: gate to vdd
 Nd0 vring g0 vdd vdd pmos_lvt nfin=2 l=42n   $ bit 0: 1 unit
-Nt1 g1 band1 pd vss nmos_slvt nfin=1
-Nu1 g1 band1 vdd vdd pmos_lvt nfin=1
+Nt1 g1 band1 pd vss nmos_slvt nfin=1  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Nu1 g1 band1 vdd vdd pmos_lvt nfin=1  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Nd1 vring g1 vdd vdd pmos_lvt nfin=4 l=42n   $ bit 1: 2 units
-Nt2 g2 band2 pd vss nmos_slvt nfin=1
-Nu2 g2 band2 vdd vdd pmos_lvt nfin=1
+Nt2 g2 band2 pd vss nmos_slvt nfin=1  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Nu2 g2 band2 vdd vdd pmos_lvt nfin=1  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Nd2 vring g2 vdd vdd pmos_lvt nfin=8 l=42n   $ bit 2: 4 units
 Nt3 g3 band3 pd vss nmos_slvt nfin=2         $ twice the fins: larger gate load
-Nu3 g3 band3 vdd vdd pmos_lvt nfin=1
+Nu3 g3 band3 vdd vdd pmos_lvt nfin=1  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Nd3 vring g3 vdd vdd pmos_lvt nfin=16 l=42n   $ bit 3: 8 units
-Nt4 g4 band4 pd vss nmos_slvt nfin=2
-Nu4 g4 band4 vdd vdd pmos_lvt nfin=1
+Nt4 g4 band4 pd vss nmos_slvt nfin=2  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Nu4 g4 band4 vdd vdd pmos_lvt nfin=1  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Nd4 vring g4 vdd vdd pmos_lvt nfin=32 l=42n   $ bit 4: 16 units
 Cw_pb pb vss {cwire}
 Cw_y y vss {cwire}
