@@ -12,9 +12,9 @@ The deck starts acquired (design review R9): band, pump code and preset vctrl co
 call's block measurements, vctrl and C1 start at the preset, hold is released at 0. The deck
 starts from zero (uic: the divider's latches have no operating point) with the PFD held in reset
 while bias, V-to-I and ring settle (a pre-run of the same deck sets the preset and the
-reference phase, see pre_run), and stops at 0.4 us. The output frequency is the count of output
-cycles between two fdiv edges a whole number of the modulator's patterns apart, within 0.25 to
-0.4 us, over the time between them, against 22.25 x 250 MHz. The reference phase step of the model comparison
+reference phase, see pre_run), and stops at 0.17 us. The output frequency is the count of output
+cycles between two fdiv edges a whole number of the modulator's patterns apart, within 0.10 to
+0.17 us, over the time between them, against 22.25 x 250 MHz. The reference phase step of the model comparison
 (model_match, pending with the model) is in ref_source but not applied: it would add the step
 response's 0.2 us or more to every corner's run.
 """
@@ -35,14 +35,15 @@ N_RATIO = NINT + NFRAC / 64
 F_TARGET = N_RATIO * F_REF             # 5.5625 GHz
 FC = 7.0e6                             # unity-gain frequency (architecture, loop budget)
 R1 = 12e3                              # loop-filter R1 at rfac = 1
-T_STOP = 0.4e-6                        # end of the run (the design review's "stop by ~1.0 us")
+T_STOP = 0.17e-6                       # end of the run: the loop starts at its mean phase (pre_run)
+                                       # and is within 10 ppm a pattern from 0.1 us (tt, 2026-12-20)
 STEP_PS = 50.0                         # size of the reference phase step of the model comparison
 T_PFD_EN = 30e-9                       # earliest release of the PFD: bias, V-to-I and ring settled
 T_PRE = 36e-9                          # length of the pre-run (PFD held in reset throughout)
 T_SETTLED = 24e-9                      # from here on the ring runs at its preset (tt: within 0.03 %
                                        # from 24 ns; it starts near 11 GHz while the bias comes up)
 T_START = 6e-9                         # mash111's start held until here (over the first fdiv edge)
-T_MEAS = (0.25e-6, 0.4e-6)             # window of the mean output frequency
+T_MEAS = (0.10e-6, 0.17e-6)            # window of the mean output frequency (two whole patterns)
 WINDOW = (0.20, 0.45)                  # control-voltage window in lock
 
 
@@ -177,6 +178,20 @@ def sequence_period():
     raise sr.SimError("the modulator's sequence does not repeat within 2048 cycles")
 
 
+def phase_offsets(k):
+    """x[j] for j < k: where the divider's j-th edge after the modulator's release lies, in ring
+    periods, against a reference at the mean ratio, less the mean of x over the modulator's
+    repeating pattern. Interval j lasts 16 + P[j-1] ring periods (NINT for j = 0, P held at
+    its reset value until the first edge after the release; benches/cosim.py)."""
+    from mash111 import mash111
+    per = sequence_period()
+    m = max(k, 64 + per)
+    p, _ = mash111(NINT, NFRAC, m, MODE, SEEDS)
+    n = np.array([NINT] + [16 + v for v in p[:m - 1]], dtype=float)
+    x = np.concatenate([[0.0], np.cumsum(n)]) - N_RATIO * np.arange(m + 1)
+    return x[:k] - x[64:64 + per].mean()
+
+
 def analyse(c, wave):
     d = np.loadtxt(wave)
     t = d[:, 0]
@@ -209,26 +224,41 @@ def analyse(c, wave):
     model, _ = mash111(NINT, NFRAC, len(pins), MODE, SEEDS)
     p_miss = int(np.sum(pins != np.array(model)))
     vc_win = vctrl[(t >= T_MEAS[0]) & (t <= T_MEAS[1])]
-    return {"ppm": ppm, "f_mean": f_mean, "p_miss": p_miss, "p_cycles": len(pins),
+    # The same count over successive stretches of whole patterns: how the error settles.
+    trend = []
+    ea = ef_all[ef_all >= T_PFD_EN + 10e-9]
+    step = max(per, int(round(50e-9 * F_REF / per)) * per)
+    for i in range(0, len(ea) - step, step):
+        n = int(np.sum((eo > ea[i]) & (eo <= ea[i + step])))
+        trend.append((ea[i], ea[i + step], (n / (ea[i + step] - ea[i]) / F_TARGET - 1) * 1e6))
+    return {"trend": trend, "ppm": ppm, "f_mean": f_mean, "p_miss": p_miss, "p_cycles": len(pins),
             "cycles": cycles, "fdiv_periods": m, "vc_min": float(vc_win.min()), "vc_max": float(vc_win.max()),
             "vc_mean": float(vc_win.mean()), "t": t, "vctrl": vctrl, "out_edges": eo}
 
 
+# TMAX as fractions of the output period, tried in turn when ngspice stops with "timestep too
+# small": 50 steps a ring cycle first (the architecture's rule for frequency), then finer grids.
+# At ff_cold the start from zero stops at 72 ps with 3.6 ps, and again at 1.56 ns without the
+# modulator's bridges: Newton fails to converge at one time point even as the step falls by 8^13
+# (itl4, gmin, rshunt, vntol and abstol change nothing; reltol 1e-4 or another grid passes), so a
+# different grid, not a smaller tolerance, is the way round. Every grid keeps >= 50 steps a cycle.
+STEPS_PER_CYCLE = (50, 60, 75, 100, 140)
+
+
 def run_deck(c, s, cos, name, t_stop=T_STOP):
     """Run the whole deck with TMAX = period/50; if ngspice stops with "timestep too small", run it
-    again from the start at half the step, twice at most (at ff_cold the start from zero stopped at
-    0.65 ns with 3.6 ps and ran with 2 ps). Returns the TMAX that ran."""
-    tmax = 1 / F_TARGET / 50
-    for attempt in range(3):
+    again from the start on the next grid of STEPS_PER_CYCLE. Returns the TMAX that ran."""
+    for k, n in enumerate(STEPS_PER_CYCLE):
+        tmax = 1 / F_TARGET / n
         body, control = whole_deck(c, s, cos, t_stop, tmax)
         try:
             sr.run(c, name, body, control)
             return tmax
         except sr.SimError as e:
-            if "timestep too small" not in str(e).lower() or attempt == 2:
+            if "timestep too small" not in str(e).lower() or k == len(STEPS_PER_CYCLE) - 1:
                 raise
-            sr.info(f"{name} {c['name']}: stopped at TMAX {tmax*1e12:.2f} ps ({e}); again at half")
-            tmax /= 2
+            sr.info(f"{name} {c['name']}: stopped at TMAX {tmax*1e12:.2f} ps ({e}); "
+                    f"again at {STEPS_PER_CYCLE[k + 1]} steps a cycle")
     raise sr.SimError(f"{name}: no run")
 
 
@@ -252,16 +282,25 @@ def pre_run(c, s, cos, tag):
     v_old = s["vpre"]
     s["vpre"] = v_old + (F_TARGET - f_pre) / s["kvco"]
     ef = rising(t, d[:, 3], c["vdd"] / 2)
-    ef = ef[ef > T_PFD_EN + 0.5e-9]
-    if len(ef) == 0:
+    ef = ef[ef > T_START]
+    k0 = int(np.sum(ef <= T_PFD_EN + 0.5e-9))
+    if k0 >= len(ef):
         raise sr.SimError("pre-run: no divider edge after the PFD's earliest release")
-    # the corrected preset moves the ring's frequency from t = 0: that edge moves with it
-    s["t_ref0"] = float(ef[0]) * f_pre / F_TARGET
+    # The corrected preset moves the ring's frequency from t = 0: that edge moves with it. The
+    # reference edge goes where the locked loop will have it: edge k0 of the modulator's pattern
+    # sits (x[k0] - mean x) ring periods off the pattern's mean phase (phase_offsets), and the
+    # locked loop holds the mean phase error at zero, so the loop starts at its mean phase (a start
+    # on the edge itself costs the loop a 1.25-cycle phase step at tt, which its integral path
+    # takes 0.3 us and more to absorb).
+    x = phase_offsets(k0 + 1)
+    s["k0"] = k0
+    s["t_ref0"] = float(ef[k0]) * f_pre / F_TARGET - x[k0] / F_TARGET
     if abs(f_early / f_pre - 1) > 0.01:
         raise sr.SimError(f"pre-run: the ring is still settling at {T_SETTLED*1e9:.0f} ns "
                           f"({f_early/1e9:.4f} GHz before, {f_pre/1e9:.4f} GHz after)")
     sr.info(f"{tag} {c['name']}: pre-run: ring {f_pre/1e9:.5f} GHz at vctrl {v_old:.4f} V, "
-            f"preset now {s['vpre']:.4f} V; first reference edge at {s['t_ref0']*1e9:.3f} ns")
+            f"preset now {s['vpre']:.4f} V; first reference edge at {s['t_ref0']*1e9:.3f} ns "
+            f"(divider edge {s['k0']} after the modulator's release, {-x[s['k0']]:+.2f} ring periods)")
 
 
 def lock_bench(c, meas, cosim, tag="lock"):
@@ -282,6 +321,8 @@ def lock_bench(c, meas, cosim, tag="lock"):
             f"P at the mmd pins differs from the model's sequence in {a['p_miss']} of "
             f"{a['p_cycles']} cycles; whole deck {t2 - t1:.0f} s at TMAX {tmax*1e12:.2f} ps, "
             f"bench {t2 - t0:.0f} s")
+    sr.info(f"{tag} {c['name']}: output frequency error by stretch of whole patterns: " + ", ".join(
+        f"{ta*1e6:.3f}-{tb*1e6:.3f} us {e:+.1f} ppm" for ta, tb, e in a["trend"]))
     sr.figure("freq_error_ppm", abs(a["ppm"]), "{:.2f}")
     sr.figure("p_pin_mismatches", a["p_miss"], "{:d}")
     sr.figure("lock_wall_s", t2 - t0, "{:.0f}")

@@ -222,20 +222,16 @@ def lf_leak(c, name="lf_leak"):
     return max(sr.need(vals, *[f"lk{j}" for j in range(i)]))
 
 
-def overlap(c, name="overlap", code=8, vctrl=0.325, istat=None):
-    vdd = c["vdd"]
-    if istat is None:
-        istat = pump_currents(c, [code], [vctrl], name + "_static")[(code, vctrl)][0]
+def _inphase_pfd(code, vdd, t_ck, per, tr):
+    """Deck lines shared by overlap and inphase_charge: bias, the pfd enabled at 1 ns, ref and fb
+    from one 250 MHz clock in phase, each through its own inverter pair (real edges), and the
+    pump code's sources."""
     b = _bits(code, vdd)
-    per, tr = 4e-9, 15e-12
-    t_ck = 1.5e-9                   # first rising edge; en rises at 1 ns (pfd armed)
-    t_meas = t_ck + per             # the second edge is measured
-    body = f"""
+    return f"""
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Xb vdd vss vdd ibp ibn bias
 Ven en 0 pwl(0 0 1n 0 1.02n {{vdd}})
-* ref and fb: one 250 MHz clock, in phase, each through its own inverter pair (real edges)
 Vck ck 0 pulse(0 {{vdd}} {t_ck} {tr} {tr} {per / 2 - tr} {per})
 Nr1p r1 ck vdd vdd pmos_lvt nfin=2
 Nr1n r1 ck vss vss nmos_lvt nfin=2
@@ -250,7 +246,17 @@ Vb3 icp3 0 {b[0]}
 Vb2 icp2 0 {b[1]}
 Vb1 icp1 0 {b[2]}
 Vb0 icp0 0 {b[3]}
-* pump U takes the up pair (its dn pair idle), pump D the dn pair (its up pair idle)
+"""
+
+
+def overlap(c, name="overlap", code=8, vctrl=0.325, istat=None):
+    vdd = c["vdd"]
+    if istat is None:
+        istat = pump_currents(c, [code], [vctrl], name + "_static")[(code, vctrl)][0]
+    per, tr = 4e-9, 15e-12
+    t_ck = 1.5e-9                   # first rising edge; en rises at 1 ns (pfd armed)
+    t_meas = t_ck + per             # the second edge is measured
+    body = _inphase_pfd(code, vdd, t_ck, per, tr) + f"""* pump U takes the up pair (its dn pair idle), pump D the dn pair (its up pair idle)
 Vi0 lo 0 0
 Vi1 hi 0 {{vdd}}
 Vou ou 0 {vctrl}
@@ -305,29 +311,9 @@ def inphase_charge(c, name="inphase", code=8, vctrl=0.325, ncyc=2):
     the pfd with ref and fb in phase, over the last of `ncyc` cycles: the pump's share of the static
     phase error at zero phase offset (net charge / Icp), before mismatch. Returns coulombs."""
     vdd = c["vdd"]
-    b = _bits(code, vdd)
     per, tr = 4e-9, 15e-12
     t_ck = 1.5e-9
-    body = f"""
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-Xb vdd vss vdd ibp ibn bias
-Ven en 0 pwl(0 0 1n 0 1.02n {{vdd}})
-Vck ck 0 pulse(0 {{vdd}} {t_ck} {tr} {tr} {per / 2 - tr} {per})
-Nr1p r1 ck vdd vdd pmos_lvt nfin=2
-Nr1n r1 ck vss vss nmos_lvt nfin=2
-Nr2p ref r1 vdd vdd pmos_lvt nfin=2
-Nr2n ref r1 vss vss nmos_lvt nfin=2
-Nf1p f1 ck vdd vdd pmos_lvt nfin=2
-Nf1n f1 ck vss vss nmos_lvt nfin=2
-Nf2p fb f1 vdd vdd pmos_lvt nfin=2
-Nf2n fb f1 vss vss nmos_lvt nfin=2
-Xpfd vdd vss ref fb en up upb dn dnb pfd
-Vb3 icp3 0 {b[0]}
-Vb2 icp2 0 {b[1]}
-Vb1 icp1 0 {b[2]}
-Vb0 icp0 0 {b[3]}
-Vout vctrl 0 {vctrl}
+    body = _inphase_pfd(code, vdd, t_ck, per, tr) + f"""Vout vctrl 0 {vctrl}
 Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp
 """
     t1 = t_ck + (ncyc - 1) * per - 0.5e-9

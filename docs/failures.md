@@ -46,6 +46,25 @@ Each design failure met while building the first loop: what was seen, its cause,
   of vdd, gear and xmu 0.4 did not help; TMAX 2 ps ran. Fix: the lock bench reruns a deck that
   stops this way at half the step (twice at most); the runner now names the cause even when
   ngspice exits non-zero (the first retry did not trigger because only the exit code was seen).
+- **ff_cold, again: the CI run of ec255cd failed its spec check (exit 2 after 3677 s).** The
+  lock bench at ff_cold stops at 72 ps with TMAX 3.6 ps and ran only at 1.8 ps, which doubles the
+  longest corner; where the official run ended is not in the part of CI's output that was kept.
+  Cause, narrowed on the pre-run deck (2026-12-20): Newton fails at one time point even as the
+  step falls by 8^13, with itl4 100 or 500, gmin 1e-10, rshunt 1e8-1e12, vntol 1e-5, abstol 1e-11
+  (all stop at the same 72.37 ps); without the modulator's bridges the deck stops at 1.56 ns on a
+  falling ck edge, with a supply ramp at 1.3-1.5 ns; gear passes 72 ps and stops at 5.4 ns (and
+  the architecture asks for trap). A grid of 3.0, 2.4 or 1.8 ps passes the first 4 ns. Fix: the
+  bench tries 50, 60, 75, 100 and 140 steps a ring cycle in turn (all at least the 50 the
+  architecture asks for), so ff_cold runs at 3.0 ps rather than 1.8 ps.
+- **The loop spent 0.3 us absorbing its own start (39.7 ppm at tt over 0.25-0.4 us, CI of
+  ec255cd).** The first reference edge was put on a divider edge, but that edge lies 1.25 ring
+  periods early in the modulator's pattern (its cumulative phase against the mean ratio, from
+  model/mash111.py), and the locked loop holds the pattern's mean phase error at zero: the loop
+  had to move its phase by 225 ps, which its R1 C1 path (180 ns) took more than 0.3 us to settle
+  (per-pattern error -80 ppm at 0.1 us, -30 ppm at 0.4 us). Fix: pre_run places the first
+  reference edge at the pattern's mean phase (phase_offsets in benches/loop.py); the error per
+  pattern is then within 6 ppm from 0.1 us, 2.2 ppm over 0.25-0.4 us (signoff sim lock, tt,
+  2026-12-20), and the run was cut from 0.4 to 0.17 us.
 - **Two runs in one folder read an empty .spiceinit.** vcolib starts two ngspice runs at once and
   each rewrote .spiceinit; one read it half-written and found no BSIM-CMG model (ff_cold lock
   bench). Fix: .spiceinit is written only when it differs, through a temporary file and a rename.

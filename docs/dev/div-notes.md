@@ -134,3 +134,53 @@ rating, 12 GHz, keeps a ~2 x margin at every corner.
   those nets carry 2 x cwire. This is conservative.
 - mmdlib.run_sequence(..., probes=True) adds node_levels(): co0 and cell 3's dynamic nodes
   (internal names xmmd.co0, xmmd.co2, xmmd.x3.ma/mb/sa/sb).
+
+## precnt: successive windows without a clear (bench precnt, issue 4 case 2)
+
+precnt keeps its ports (no clear). The logic reads q once at each stop and counts a window as
+16 x (c16 rising edges since the previous read) + q_end - q_start, q_start being the q read at the
+previous stop; c16 = NOT q3 rises at the wrap 15 -> 0. Bench `precnt` (benches/precnt.py, cell
+precnt, row precnt_two_window at all five corners) checks this on transistors:
+- precnt alone, ideal rail-to-rail ck (edges 0.1 period), {cwire} route on every output, a 2+2-fin
+  inverter with its own {cwire} on c16 standing in for the logic's c16 counter input. uic from
+  0 V (vdd at vdd), en low 3 ns, then no reset anywhere: power-up leaves q = 4 at every corner.
+- Run hi, 12 GHz at every corner (not 1.2 x each corner's f_high): it is >= 1.2 x f_high at all
+  five (f_high 6.94 ss_cold .. 8.45 GHz ff_hot, docs/dev/vco-notes.md; 12 GHz = 1.42 x the top),
+  does not go stale when the band table moves, and is the mmd's rating. Windows 333, 17, 1, 16,
+  63 cycles, then a 5 ns stop alone (0 cycles). Run lo, 3 GHz (below the lowest band, 3.26 GHz
+  ss_cold: the longest half periods): 50, 17, 1, 16, 33, then the stop. 2 ns of en low between
+  windows; q read 1 ns after each stop.
+- en's edges 0.13-0.74 period after a rising ck edge (edges in both ck phases, none within 0.25
+  period before a rising edge). The gate (l = en through the pass gate open while ck is low)
+  then passes exactly the ck rising edges between en's edges: stated offset 0 (vco's rule: +-1),
+  checked per window (gate_offset_errors: gated - n_ck != 0, or a runt pulse of ck AND l under
+  0.3 period). Gated edges are the pulses of ck AND l (xpre.l probed), at least 0.3 period long.
+- The lo sequence passes 7 -> 8 in its 1-cycle window (q 7 -> 8, no wrap), so a c16 that rose at
+  7 -> 8 (the first cut's c16 = q3) would fail the row; hi and lo both end windows below q_start
+  (4 -> 1, 3 -> 2) and on q_start (16 cycles).
+- First cut of the bench had an en fall at 0.88 period (10 ps before a rising edge at 12 GHz): at
+  ss_cold l was still above half its high level when ck crossed vdd/2, a ck AND l sliver that
+  the old measure (l sampled at each ck edge) took as a second gated edge (window n = 1: gated 2,
+  count 1 from q 2 -> 3, so the counter itself did not take it). Not a precnt fault: the bench
+  now keeps en's edges out of that aperture and counts only pulses >= 0.3 period.
+- q at the reads: q0 (n1 of stage 0) floats high while ck is high with en low and is kicked
+  ~58 mV above vdd by ck's rising edge (q0 = 0.723 V at vdd 0.665 V, probed in a dev rerun of the
+  ss_cold hi deck; 57-59 mV in the tt, ss_cold, ff_cold and ff_hot logs, reads that fall in a
+  ck-high phase); the other reads in those logs are within 30 mV of their rail, none near
+  mid-rail. The ss_hot per-window lines were not kept (only its figures and wall time).
+
+Measured (bench precnt, signoff sim --corner C, 2026-12-20, one ngspice at a time):
+
+| corner | count_errors | window_err_max | gate_offset_errors | power-up q | hi / lo points | wall |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 0 | 4 | 39 836 / 31 261 | 69 s |
+| ss_cold | 0 | 0 | 0 | 4 | 39 836 / 31 261 | 61 s |
+| ss_hot | 0 | 0 | 0 | 4 | 39 844 / 31 261 | 71 s |
+| ff_cold | 0 | 0 | 0 | 4 | 39 836 / 31 261 | 64 s |
+| ff_hot | 0 | 0 | 0 | 4 | 39 836 / 31 261 | 58 s |
+
+Every window at every corner: formula count = gated edges = the planned n (333, 17, 1, 16, 63,
+0 at 12 GHz; 50, 17, 1, 16, 33, 0 at 3 GHz), no runts, shortest gated pulse 0.49-0.50 period.
+tt and ff_hot (61 s) were re-run with the final bench; ss_cold, ss_hot and ff_cold ran the same
+deck and measures before its last edit (line splits and text only). precnt.sp: circuit unchanged; one header
+comment line (this result) added after the runs.
