@@ -47,6 +47,14 @@ T_MEAS = (0.10e-6, 0.17e-6)            # window of the mean output frequency (tw
 WINDOW = (0.20, 0.45)                  # control-voltage window in lock
 
 
+def set_ratio(nint, nfrac, mode):
+    """The ratio the deck locks to (lock: 22 + 16/64, mash3; power: 26, integer)."""
+    global NINT, NFRAC, MODE, N_RATIO, F_TARGET
+    NINT, NFRAC, MODE = nint, nfrac, mode
+    N_RATIO = NINT + NFRAC / 64
+    F_TARGET = N_RATIO * F_REF
+
+
 def bits(value, n):
     """MSB-first list of n bits."""
     return [(value >> (n - 1 - i)) & 1 for i in range(n)]
@@ -143,7 +151,9 @@ xpll vdd vss ref out band4 band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 
 + hold vsel1 vsel0 pfd_en osc_en cnt_en out_en fdiv c16 q3 q2 q1 q0 vctrl pll
 * the load: the next stage, a copy of obuf's last stage (36+36 fins); its own output carries 4 fF
 * (a 36-fin driver into 0.15 fF alone is too stiff for the trapezoidal steps)
-Nldp outl out vdd vdd pmos_lvt nfin=36
+* (on its own supply vddl: i(vdd) is the IP's current alone)
+Vddl vddl vss {{vdd}}
+Nldp outl out vddl vddl pmos_lvt nfin=36
 Nldn outl out vss vss nmos_lvt nfin=36
 Cw_outl outl vss {{cwire}}
 Cl_outl outl vss 4f
@@ -155,7 +165,7 @@ Cl_outl outl vss 4f
     # trtol 7 cuts the rejected points (5 ns at tt: 1900 points with 277 rejected -> 1412 with 1).
     control = f"""set xtrtol=7
 tran {tmax:.3e} {t_stop:.3e} 0 {tmax:.3e} uic
-wrdata {c['dir']}/lock_wave.txt v(out) v(fdiv) v(vctrl) v(p3) v(p2) v(p1) v(p0) v(ref)
+wrdata {c['dir']}/lock_wave.txt v(out) v(fdiv) v(vctrl) v(p3) v(p2) v(p1) v(p0) v(ref) i(vdd)
 """
     return body, control
 
@@ -224,6 +234,11 @@ def analyse(c, wave):
     model, _ = mash111(NINT, NFRAC, len(pins), MODE, SEEDS)
     p_miss = int(np.sum(pins != np.array(model)))
     vc_win = vctrl[(t >= T_MEAS[0]) & (t <= T_MEAS[1])]
+    # Supply power over the same whole patterns (the IP's own vdd; the load has its own supply):
+    # the mean of i(vdd) by the trapezoidal rule, times vdd.
+    w = (t >= ta) & (t <= tb)
+    i_vdd = d[:, 17]
+    p_mean = abs(float(np.sum(0.5 * (i_vdd[w][1:] + i_vdd[w][:-1]) * np.diff(t[w])) / (tb - ta))) * vdd
     # The same count over successive stretches of whole patterns: how the error settles.
     trend = []
     ea = ef_all[ef_all >= T_PFD_EN + 10e-9]
@@ -231,7 +246,7 @@ def analyse(c, wave):
     for i in range(0, len(ea) - step, step):
         n = int(np.sum((eo > ea[i]) & (eo <= ea[i + step])))
         trend.append((ea[i], ea[i + step], (n / (ea[i + step] - ea[i]) / F_TARGET - 1) * 1e6))
-    return {"trend": trend, "ppm": ppm, "f_mean": f_mean, "p_miss": p_miss, "p_cycles": len(pins),
+    return {"trend": trend, "p_w": p_mean, "ppm": ppm, "f_mean": f_mean, "p_miss": p_miss, "p_cycles": len(pins),
             "cycles": cycles, "fdiv_periods": m, "vc_min": float(vc_win.min()), "vc_max": float(vc_win.max()),
             "vc_mean": float(vc_win.mean()), "t": t, "vctrl": vctrl, "out_edges": eo}
 
@@ -329,6 +344,21 @@ def lock_bench(c, meas, cosim, tag="lock"):
     return s, a
 
 
+def power_bench(c, meas, cosim):
+    """Bench `power` (row power, tt): the same whole deck locked at 6.5 GHz (N = 26, integer mode,
+    the highest ratio), the IP's supply power over the lock window. The reference source, the
+    modulator (d_cosim: its power is the logic's, from the flow when it is built) and the output's
+    next stage (on its own supply) are outside the figure."""
+    set_ratio(26, 0, "int")
+    s, a = lock_bench(c, meas, cosim, tag="power")
+    if abs(a["ppm"]) > 100:
+        raise sr.SimError(f"power: the loop is not locked at {F_TARGET/1e9:.3f} GHz "
+                          f"({a['ppm']:+.1f} ppm over {T_MEAS[0]*1e6:.2f}-{T_MEAS[1]*1e6:.2f} us)")
+    sr.info(f"power {c['name']}: {a['p_w']*1e3:.3f} mW from vdd {c['vdd']} V at "
+            f"{a['f_mean']/1e9:.4f} GHz, mean over {a['fdiv_periods']} locked fdiv periods")
+    sr.figure("total_mw", a["p_w"] * 1e3, "{:.3f}")
+
+
 def cost_bench(c, meas, cosim, t_stop=50e-9):
     """Design review R9: the whole deck's cost per simulated ns and its real time step, and the
     projection to the lock bench's 1.0 us (bench `cost`, run at tt and ss_cold before the long run)."""
@@ -362,6 +392,8 @@ def main(argv):
         s, a = lock_bench(c, Meas, cosim.mash_cosim)
         plot_lock(a, os.path.join(c["dir"], "lock.png"), f"whole transistor loop, {c['name']}, "
                   f"band {s['band']}, code {s['code']}, N = {N_RATIO}")
+    elif what == "power":
+        power_bench(c, Meas, cosim.mash_cosim)
     else:
         raise SystemExit(f"unknown run {what}")
 
