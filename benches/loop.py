@@ -5,6 +5,11 @@
                                       preset vctrl from those measurements, run the corner's whole
                                       transistor deck (spice/pll.sp, mash111 in d_cosim) at
                                       5.5625 GHz and print freq_error_ppm.
+    python3 benches/loop.py loop      bench `loop`: the same block measurements over N = 20..26, the
+                                      pump trim and the phase-domain model (benches/loopbench.py,
+                                      model/loopmodel.py): bandwidth and peaking.
+    python3 benches/loop.py power     bench `power`: the whole deck locked at 6.5 GHz (N = 26,
+                                      integer), the IP's supply power.
     python3 benches/loop.py cost      bench `cost` (design review R9): the same deck for 50 ns, its
                                       wall time per simulated ns and its time step.
 
@@ -392,6 +397,12 @@ def main(argv):
         s, a = lock_bench(c, Meas, cosim.mash_cosim)
         plot_lock(a, os.path.join(c["dir"], "lock.png"), f"whole transistor loop, {c['name']}, "
                   f"band {s['band']}, code {s['code']}, N = {N_RATIO}")
+    elif what == "loop":
+        import loopbench
+        try:
+            loopbench.loop_bench(c)
+        except ValueError as e:
+            raise sr.SimError(str(e)) from e
     elif what == "power":
         power_bench(c, Meas, cosim.mash_cosim)
     else:

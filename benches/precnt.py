@@ -240,8 +240,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except sr.SimError as e:
-        print(f"precnt bench failed: {e}".replace("=", ":"), file=sys.stderr)
-        sys.exit(1)
+    sr.bench_main(main, "precnt")

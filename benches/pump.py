@@ -112,8 +112,4 @@ def info(text):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except sr.SimError as e:
-        print(f"pump bench failed: {e}".replace("=", ":"), file=sys.stderr)
-        sys.exit(1)
+    sr.bench_main(main, "pump")

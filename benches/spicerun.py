@@ -107,3 +107,12 @@ def info(text):
     """Print a line that signoff does not read as a figure (no '=' in it)."""
     print(text.replace("=", ":"))
     sys.stdout.flush()
+
+
+def bench_main(main, name):
+    """Run a bench's main(); a SimError ends it with its cause on stderr and exit code 1."""
+    try:
+        main()
+    except SimError as e:
+        print(f"{name} bench failed: {e}".replace("=", ":"), file=sys.stderr)
+        sys.exit(1)

@@ -138,8 +138,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except sr.SimError as e:
-        print(f"vco bench failed: {e}".replace("=", ":"), file=sys.stderr)
-        sys.exit(1)
+    sr.bench_main(main, "vco")

@@ -123,11 +123,16 @@ def _pwl(steps, t_end):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")"
 
 
-def _path(c, band_steps, vctrl_steps, t_end, p_static=P_LOAD, loads=True, ic=None, en_osc=True):
+def _path(c, band_steps, vctrl_steps, t_end, p_static=P_LOAD, loads=True, ic=None, en_osc=True,
+          cells=None, extra=""):
     """Deck body for the oscillator path with stepped band and vctrl. loads=False leaves out
-    obuf, precnt and the mmd (the pilot and the operating point); ic: node voltages for .ic."""
+    obuf, precnt and the mmd (the pilot and the operating point); ic: node voltages for .ic.
+    cells: other subcircuit names for bias, vtoi or ring (e.g. {"vtoi": "vtoi_s1001"}), defined
+    in extra (text put first in the body); instance names stay xbias, xvtoi, xring."""
     vdd = c["vdd"]
-    b = ["Vdda vdda 0 {vdd}", "Vddd vddd 0 {vdd}",
+    sub = {"bias": "bias", "vtoi": "vtoi", "ring": "ring"}
+    sub.update(cells or {})
+    b = ([extra.rstrip()] if extra else []) + ["Vdda vdda 0 {vdd}", "Vddd vddd 0 {vdd}",
          "Ven_bias enb 0 {vdd}",
          ("Ven_osc eno 0 pwl(0 0 0.1n 0 0.12n {vdd})" if en_osc else "Ven_osc eno 0 0"),
          "Ven_out eno2 0 {vdd}",
@@ -136,9 +141,9 @@ def _path(c, band_steps, vctrl_steps, t_end, p_static=P_LOAD, loads=True, ic=Non
     for k, name in enumerate(("band4", "band3", "band2", "band1", "band0")):
         st = [(ts, vdd * bits(bd)[k]) for ts, bd in band_steps]
         b.append(f"Vb{k} {name} 0 {_pwl(st, t_end)}")
-    b += ["xbias vdda 0 enb ibp ibn bias",
-          "xvtoi vdda 0 vctrl band4 band3 band2 band1 band0 ibn vring vtoi",
-          "xring vdda 0 vring eno ck ring"]
+    b += [f"xbias vdda 0 enb ibp ibn {sub['bias']}",
+          f"xvtoi vdda 0 vctrl band4 band3 band2 band1 band0 ibn vring {sub['vtoi']}",
+          f"xring vdda 0 vring eno ck {sub['ring']}"]
     if ic:
         b += [".ic " + " ".join(f"v({n})={v:.6g}" for n, v in sorted(ic.items()))]
     if not loads:
@@ -169,11 +174,12 @@ def _path(c, band_steps, vctrl_steps, t_end, p_static=P_LOAD, loads=True, ic=Non
     return "\n".join(b) + "\n"
 
 
-def _core_ic(c, band, vctrl, name):
+def _core_ic(c, band, vctrl, name, cells=None, extra=""):
     """Operating point of bias + vtoi + ring (ring stopped, en=0) at (band, vctrl): the node
     voltages that start the transient (uic). The loads (TSPC stages) have no well-posed operating
     point and start from 0 V; the ring then starts from a defined state when its en rises."""
-    body = _path(c, [(0.0, band)], [(0.0, vctrl)], 1e-9, loads=False, en_osc=False)
+    body = _path(c, [(0.0, band)], [(0.0, vctrl)], 1e-9, loads=False, en_osc=False, cells=cells,
+                 extra=extra)
     _, text = sr.run(c, name, body, "op\nprint all")
     ic = {}
     for m in re.finditer(r"^\s*((?:x(?:bias|vtoi|ring)\.\w+)|vring|ibn|ibp)\s*=\s*([-+0-9.eE]+)\s*$",
@@ -187,11 +193,11 @@ def _core_ic(c, band, vctrl, name):
     return ic
 
 
-def pilot(c, bands, name="vcopilot"):
+def pilot(c, bands, name="vcopilot", cells=None, extra=""):
     """Quick estimate of the frequency at the top of the window for some bands: bias + vtoi +
     ring only, 5 cycles each; sets the step and segment lengths of the full sweep (not a result)."""
     pts = [(int(b), 0.45) for b in bands]
-    ic = _core_ic(c, pts[0][0], pts[0][1], name + "_op")
+    ic = _core_ic(c, pts[0][0], pts[0][1], name + "_op", cells, extra)
     tseg = 0.6e-9 + 6 / F_FLOOR
     starts = [0.5e-9 + i * tseg for i in range(len(pts))]
     t_end = starts[-1] + tseg
@@ -203,7 +209,8 @@ def pilot(c, bands, name="vcopilot"):
     def ctl(tm):
         return "\n".join(["set wr_singlescale", "set wr_vecnames",
                           f"tran {tm:.4e} {t_end:.6e} 0 {tm:.4e} uic", f"wrdata {wr} v(ck)"])
-    _run(c, name, _path(c, band_steps, vc_steps, t_end, loads=False, ic=ic), ctl, tmax)
+    _run(c, name, _path(c, band_steps, vc_steps, t_end, loads=False, ic=ic, cells=cells,
+                        extra=extra), ctl, tmax)
     d = _load(wr, 2)
     rise = _cross(d[:, 0], d[:, 1], c["vdd"] / 2)
     out = {}
@@ -223,13 +230,13 @@ def _load(path, ncol):
     return d
 
 
-def _sweep_one(c, points, name, f_cap, f_est, loads=True):
+def _sweep_one(c, points, name, f_cap, f_est, loads=True, cells=None, extra=""):
     """One ngspice run over `points`; f_est(point) a low estimate of each point's frequency."""
     segs = [SETTLE + (NCYC + 2) / (0.85 * f_est(p)) for p in points]
     t0 = 1.0e-9                            # first start-up (vring from vdd, the V-to-I loop) first
     starts = list(t0 + np.concatenate([[0.0], np.cumsum(segs)[:-1]]))
     t_end = starts[-1] + segs[-1]
-    ic = _core_ic(c, points[0][0], points[0][1], name + "_op")
+    ic = _core_ic(c, points[0][0], points[0][1], name + "_op", cells, extra)
     band_steps = [(0.0, points[0][0])] + [(s, p[0]) for s, p in zip(starts, points)]
     vc_steps = [(0.0, points[0][1])] + [(s, p[1]) for s, p in zip(starts, points)]
     tmax = min(TMAX_MAX, 1.0 / (50 * f_cap))
@@ -238,7 +245,8 @@ def _sweep_one(c, points, name, f_cap, f_est, loads=True):
         return "\n".join(["set wr_singlescale", "set wr_vecnames",
                           f"tran {tm:.4e} {t_end:.6e} 0 {tm:.4e} uic",
                           f"wrdata {wr} v(ck) i(vdda) i(vddd)"])
-    _run(c, name, _path(c, band_steps, vc_steps, t_end, ic=ic, loads=loads), ctl, tmax)
+    _run(c, name, _path(c, band_steps, vc_steps, t_end, ic=ic, loads=loads, cells=cells,
+                        extra=extra), ctl, tmax)
     d = _load(wr, 4)
     t, ck, ia, idg = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
     if t[-1] < 0.999 * t_end:
@@ -262,16 +270,17 @@ def _sweep_one(c, points, name, f_cap, f_est, loads=True):
     return out, tmax
 
 
-def sweep(c, points, name="vcof", loads=True, ndeck=None):
+def sweep(c, points, name="vcof", loads=True, ndeck=None, cells=None, extra=""):
     """Frequency, ck levels and power at each (band, vctrl) point; see the module's doc.
     loads=False leaves out obuf, precnt and the mmd (ck then carries a 4 fF stand-in); ndeck: how
-    many ngspice runs the points are split into (default 2 x WORKERS, by band)."""
+    many ngspice runs the points are split into (default 2 x WORKERS, by band). cells, extra: other
+    subcircuits for bias, vtoi, ring (see _path; bench vcomm passes mismatched copies)."""
     points = [(int(b), float(v)) for b, v in points]
     if len(set(points)) != len(points):
         raise sr.SimError("sweep: repeated points")
     bands = sorted({p[0] for p in points})
     probe = sorted({bands[0], bands[len(bands) // 2], bands[-1]})
-    fp = pilot(c, probe, name + "_pilot")
+    fp = pilot(c, probe, name + "_pilot", cells, extra)
     pb = np.array(probe, float)
     pf = np.array([fp[b] for b in probe])
 
@@ -294,7 +303,8 @@ def sweep(c, points, name="vcof", loads=True, ndeck=None):
     todo = list(range(len(decks)))
     for _attempt in range(2):
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as ex:
-            futs = {i: ex.submit(_sweep_one, c, decks[i], f"{name}{i}", caps[i], f_est, loads)
+            futs = {i: ex.submit(_sweep_one, c, decks[i], f"{name}{i}", caps[i], f_est, loads,
+                                 cells, extra)
                     for i in todo}
             res = {i: fu.result()[0] for i, fu in futs.items()}
         redo = []

@@ -41,7 +41,7 @@ def test_seeds_change_the_sequence():
 
 def test_reference_edges_and_phase_step():
     import loop
-    src = loop.ref_source("0.7", t_step=0.2e-6)
+    src = loop.ref_source("0.7", t_step=loop.T_STOP / 2)
     vals = src[src.index("(") + 1:src.rindex(")")].split()
     t = np.array([float(x) for x in vals[0::2]])
     v = np.array([float(x) for x in vals[1::2]])

@@ -1,0 +1,138 @@
+"""Known answers for the phase-domain loop model and the pump trim rule (model/loopmodel.py)."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import loopmodel as L  # noqa: E402
+
+N_TT = 22
+KVCO_TT = 1.5e9
+
+
+def arch_loop(**kw):
+    """The architecture's tt loop: Icp R Kvco = 2 pi N fc at fc = 7 MHz, R1 12 k, C1 15 p, C2 0.47 p
+    (zero at fc/7.9, pole at 4.2 fc), N = 22, Kvco 1.5 GHz/V."""
+    icp = 2 * math.pi * N_TT * L.FC / (L.R1_NOM * KVCO_TT)
+    return L.Loop(icp=icp, kvco=KVCO_TT, n=N_TT, **kw)
+
+
+def fc_cubic(p):
+    """Unity gain from |G|^2 = 1 as a cubic in x = w^2 (no root finding on G):
+    tp^2 x^3 + x^2 - A^2 tz^2 x - A^2 = 0,  A = Icp Kvco / (N (C1 + C2))."""
+    ct = p.c1 + p.c2
+    tz, tp = p.r1 * p.c1, p.r1 * p.c1 * p.c2 / ct
+    a = p.gain * p.icp * p.kvco / (p.n * ct)
+    r = np.roots([tp ** 2, 1.0, -(a * tz) ** 2, -a ** 2])
+    x = [z.real for z in r if abs(z.imag) < 1e-9 * abs(z) and z.real > 0]
+    assert len(x) == 1
+    return math.sqrt(x[0]) / (2 * math.pi)
+
+
+# ---------------------------------------------------------------- the architecture's tt loop
+def test_arch_unity_gain_is_the_cubic_root():
+    # The rule Icp R Kvco = 2 pi N fc is the asymptote |Z| -> R C1/(C1+C2); the pole and C2 make
+    # |Z(fc)| = 0.950 R, so the unity gain lands at 6.67 MHz, 0.953 of the 7.0 MHz of the rule.
+    p = arch_loop()
+    fc = L.unity_gain(p)
+    assert fc == pytest.approx(fc_cubic(p), rel=1e-6)
+    assert fc == pytest.approx(6.673e6, rel=2e-3)
+    assert abs(L.open_loop(p, fc)) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_fc_7mhz_when_gain_set_by_the_filter_magnitude():
+    # Icp R Kvco = 2 pi N fc R / |Z(j 2 pi fc)|: the model's unity gain is 7.0 MHz within 1 %.
+    p0 = arch_loop()
+    zr = abs(L.filter_z(p0, L.FC)) / L.R1_NOM
+    p = L.with_gain(p0, 1 / zr)
+    assert zr == pytest.approx(0.950, abs=1e-3)
+    assert L.unity_gain(p) == pytest.approx(7.0e6, rel=0.01)
+
+
+def test_arch_phase_margin_closed_form():
+    p = arch_loop()
+    fc = L.unity_gain(p)
+    w = 2 * math.pi * fc
+    tz = p.r1 * p.c1
+    tp = tz * p.c2 / (p.c1 + p.c2)
+    pm = math.degrees(math.atan(w * tz) - math.atan(w * tp) - w * p.t_ref / 2)
+    assert L.phase_margin(p) == pytest.approx(pm, abs=1e-3)
+    assert 59.0 <= L.phase_margin(p) <= 65.0          # 64.7 deg
+
+
+def test_arch_bandwidth_and_peaking():
+    p = arch_loop()
+    assert L.bandwidth_3db(p) == pytest.approx(1.5 * L.FC, rel=0.05)   # 10.7 MHz
+    assert 0.0 < L.peaking_db(p) < 1.5                                # 0.92 dB
+    assert abs(L.closed_loop(p, 1.0)) == pytest.approx(N_TT, rel=1e-6)  # type 2: H(0) = N
+
+
+def test_delay_costs_5_degrees_at_7mhz():
+    p0 = arch_loop()
+    k = 1 / (abs(L.filter_z(p0, L.FC)) / L.R1_NOM)       # fc exactly 7 MHz
+    pd = L.with_gain(p0, k)
+    pn = L.with_gain(arch_loop(delay=False), k)
+    cost = L.phase_margin(pn) - L.phase_margin(pd)
+    assert cost == pytest.approx(360 * L.FC * L.T_REF / 2, abs=0.01)  # 5.04 deg
+    assert 4.5 < cost < 5.5
+    assert L.unity_gain(pd) == pytest.approx(L.unity_gain(pn), rel=1e-9)   # the delay moves no |G|
+
+
+# ---------------------------------------------------------------- the textbook second-order loop
+@pytest.mark.parametrize("r1", [3e3, 12e3, 30e3])
+def test_second_order_closed_forms(r1):
+    # C2 = 0, no delay: H/N = (2 z wn s + wn^2) / (s^2 + 2 z wn s + wn^2),
+    # wn^2 = Icp Kvco / (N C1), zeta = R1 C1 wn / 2.
+    icp, kv, n, c1 = 50e-6, 1.5e9, 22, 15e-12
+    p = L.Loop(icp=icp, kvco=kv, n=n, r1=r1, c1=c1, c2=0.0, delay=False)
+    wn = math.sqrt(icp * kv / (n * c1))
+    z = r1 * c1 * wn / 2
+    b = 1 + 2 * z * z
+    w3 = wn * math.sqrt(b + math.sqrt(b * b + 1))
+    wc = wn * math.sqrt(2 * z * z + math.sqrt(4 * z ** 4 + 1))
+    u = (-1 + math.sqrt(1 + 8 * z * z)) / (4 * z * z)      # |H| peaks at w^2 = u wn^2
+    peak = math.sqrt((1 + 4 * z * z * u) / ((1 - u) ** 2 + 4 * z * z * u))
+    assert L.bandwidth_3db(p) == pytest.approx(w3 / (2 * math.pi), rel=1e-6)
+    assert L.unity_gain(p) == pytest.approx(wc / (2 * math.pi), rel=1e-6)
+    assert L.phase_margin(p) == pytest.approx(math.degrees(math.atan(2 * z * wc / wn)), abs=1e-3)
+    assert L.peaking_db(p) == pytest.approx(20 * math.log10(peak), abs=1e-4)
+
+
+def test_no_peaking_reported_as_zero():
+    # a loop with |H| / N <= 1 everywhere is impossible for type 2 with a zero, so check the floor
+    # on a nearly-first-order case instead: huge zeta, peaking tends to 0 from above
+    p = L.Loop(icp=50e-6, kvco=1.5e9, n=22, r1=1e6, c1=15e-12, c2=0.0, delay=False)
+    assert 0.0 <= L.peaking_db(p) < 1e-3
+
+
+# ---------------------------------------------------------------- pump trim
+def test_trim_thresholds_equal_the_log_nearest_rule():
+    assert all(a > b for a, b in zip(L.X_TRIM, L.X_TRIM[1:]))
+    for n in range(L.N_MIN, L.N_MAX + 1):
+        for dn in range(20, 400):
+            kv = L.kvco_counted(1000, 1000 + dn)
+            assert L.trim_code(1000, 1000 + dn, n) == L.trim_code_direct(kv, n), (n, dn)
+
+
+def test_trim_architecture_example():
+    # Kvco 1.5 GHz/V over the tt presets and 0.3 us: 103 cycles; N = 22 needs 53.8 uA: code 8.
+    dn = round(KVCO_TT * (L.V_HI - L.V_LO) * L.T_KVCO)
+    assert dn == 103
+    code = L.trim_code(0, dn, N_TT)
+    assert code == 8 and L.ICP_NOM[code] == pytest.approx(54.4e-6)
+
+
+def test_trim_holds_over_vdd_and_r():
+    # Presets are ratios of vdd and the pump is V/R: the counts grow as vdd/0.7 (Kvco is also
+    # V/R-like, ~1/rfac); the trimmed code's real Icp R1 Kvco is then the same as at tt.
+    for vdd, rfac in ((0.665, 1.2), (0.735, 0.8), (0.7, 1.0)):
+        kv_real = KVCO_TT / rfac
+        dn = kv_real * (L.V_HI - L.V_LO) * (vdd / 0.7) * L.T_KVCO
+        code = L.trim_code(0, round(dn), N_TT)
+        icp_real = L.ICP_NOM[code] * (vdd / 0.7) / rfac
+        g = icp_real * L.R1_NOM * rfac * kv_real / (2 * math.pi * N_TT * L.FC)
+        assert 0.9 < g < 1.1, (vdd, rfac, code, g)

@@ -2,8 +2,9 @@
 
 pontil-synth is a fractional-N clock synthesizer IP for an SoC on ASAP7 (predictive 7 nm FinFET,
 pre-layout): a 250 MHz reference in, one rail-to-rail 5.0 to 6.5 GHz clock out. It is a
-charge-pump PLL with an SR-latch tri-state PFD, a current-steering pump with a 4-bit trim, a
-passive second-order filter, a V-to-I converter with a 5-bit band DAC feeding a three-stage
+charge-pump PLL with a tri-state PFD of two dynamic flip-flops, a current-steering pump with a 4-bit
+trim, a passive second-order filter, a V-to-I converter with a 5-bit band DAC (upper three bits
+thermometer-coded) feeding a three-stage
 current-starved ring, a four-cell 2/3 multimodulus divider (16..31) with a ring-clocked retiming
 flop, and a third-order MASH 1-1-1 modulator with preloaded seeds (SystemVerilog, co-simulated in
 ngspice through d_cosim and Verilator). Every analog block is hand-written SPICE on the kit's
@@ -103,10 +104,13 @@ integer mode), `make logic`, `make pytest`, `make deps`.
     spice/            one block a file (pfd cp lf vtoi ring div23t div23 retime precnt obuf bias),
                       mmd.sp and pll.sp (levels above); spice/behav/ the behavioural views
     logic/rtl/        SystemVerilog (mash111.sv); logic/tb/ its bench; logic/cosim/ the d_cosim wrapper
-    benches/          signoff's benches: vco.py, mmd.py, pump.py, loop.py (lock, cost), logic.sh,
-                      their shared libraries (spicerun, vcolib, mmdlib, pumplib, cosim) and
-                      behav_loop.sp
-    model/            mash111.py, the bit-exact port of the modulator (the phase-domain model is pending)
+    benches/          signoff's benches: vco.py, vcomm.py (band DAC under mismatch), mmd.py,
+                      precnt.py, pump.py, loop.py (lock, loop, power, cost), logic.sh,
+                      their shared libraries (spicerun, vcolib, mmdlib, pumplib, cosim,
+                      loopbench) and behav_loop.sp
+    model/            mash111.py (the bit-exact port of the modulator), loopmodel.py (the linear
+                      phase-domain loop with the PFD's sampling delay and the pump trim rule);
+                      noise, spurs and the start-up event model are pending
     signoff/          pll.toml (configuration), pll.limits.toml (locked copy), pending
     docs/             review.md (design-review table), failures.md (design failures met), plots/,
                       dev/ (block notes)

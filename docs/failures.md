@@ -134,6 +134,34 @@ Short entries, cause and fix.
     keepers and 2 inverters a stage. Fix: clock each stage with the previous stage's precharged
     node n2, alternating positive-edge and dual stages, so every clock rests at its stage's quiet
     level and only qb needs a keeper; gate stage 0's evaluation instead of the clock. 50 devices.
+14. **Band DAC not monotonic under mismatch (issue 4, case 3).** Bench vcomm (seeds 1001..1032,
+    tt): with the binary DAC of 2-fin units (threshold sigma 14 mV, gm/I ~11/V: ~16 % a unit)
+    7 of 32 seeds had band 16 below band 15 and the least overlap of the others was -3.9 %
+    (fine range 0.98 steps); the matched bench read 192 %. Cause: at the binary major carry
+    15 -> 16 fifteen units switch off and sixteen on, sigma sqrt(31) units' worth (~0.9 of a
+    step), and the checks ran on matched devices only. Fix: band4..2 thermometer-coded into seven
+    4-unit segments (worst step 3 off, 4 on: sqrt(7)), the decoder folded into the gate switches
+    (NMOS passes to pd, PMOS pull-ups to vdd, chained through other segments' gate nodes; vtoi
+    25 -> 49 devices), units of 8 fins at l=168n (same W/L: same current and headroom, half the
+    sigma), the pd diode and base scaled alike; Mp/Mo 16/40 -> 40/100 fins for the fine range.
+    vcomm at tt: least overlap 54.9 %, all bands monotonic. A first fix, 2-bit thermometer (3
+    segments of 8 units, +7 devices), still left one seed non-monotonic at 23 -> 24 (7 off, 8 on).
+15. **vcomm's DC sweep did not converge.** Sweeping the band code in a DC analysis (whole-code
+    jumps, then a code ramped in 1/8 and 1/16 steps) failed at some seeds ("timestep too small"
+    after gmin and source stepping): the OSDI models have no Newton voltage limiting, and a
+    ramped code passes through states with a pull-up and a pass both half on. Fix: the points
+    are solved as a slow transient (3 ns a point, ibn held at the bias cell's own operating
+    point); a transient check of the two worst pairs agrees within 0.1 % in f (ring matched) and
+    0.3 % (ring mismatched too).
+16. **Segmented DAC, first form: no operating point at ss_cold.** The segment decoder was built
+    as stacked passes and pull-ups (s7's pass three NMOS in series, s1's pull-up three PMOS); at a
+    code where both devices of a stack are off, the stack's middle node is tied to nothing but
+    leakage, and at -40 C bench vco's first DC solution failed ("trouble with node xbias.vbn")
+    for every band (the second cut's binary switches converged). Cause: nodes floating between
+    off devices, as in entry 4. Fix: AND/OR terms chained through other segments' gate nodes
+    (an NMOS pass only to a node that is at pd whenever it decides the state, a PMOS pull-up only
+    to one at vdd), one stack left with its middle node held by an NMOS; 57 -> 49 devices. OP of
+    all 32 codes converges at all five corners, every gate within 0.5 mV of pd or vdd.
 
 ## Divider path (div23t, div23, mmd, retime)
 - **mout at -0.17 V between pulses (TSPC output kick-back).** The first div23t drove mout straight
@@ -310,3 +338,26 @@ Each entry: what failed, why, what fixed it. Found while designing (dev decks an
   0 1 0) give the same first 128 values of P as seeds 0 at W 18. Fix: the seed sets are 0, an odd
   first seed, and 6-bit seeds shifted to the top bits.
 
+## Loop model and bench loop (model/loopmodel.py, benches/loopbench.py)
+
+### Loop gain +22.6 % at ff_hot after trim; forced x1.2 gives 16.76 MHz (2026-12-20)
+- Seen: bench loop at ff_hot: Icp R1 Kvco / (2 pi N 7 MHz) - 1 from +10.8 % to +22.6 % over
+  N = 20..26 (budget +-20 %); bw_max 13.59 MHz (row met), but with the review's forced x1.2 on top
+  (design review R1) bw_max_g12 16.76 MHz, over the 16 MHz of bw_high.
+- Cause: the pump's current at ff_hot is 17 % above its V/R scaling (83.6 uA at code 8 against
+  54.4 x (0.735/0.7)/0.8 = 71.4 uA; pump-notes.md: Icp x R1 +17 % at ff_hot, four weak-inversion
+  mirror stages each 2-4 % high). The trim sees Kvco only, so it cannot correct it; code
+  quantisation (+-6 %) adds to it at N = 22.
+- Fix: not made (outside the loop's files). Either bring the pump's Icp x R within +-4 % of V/R at
+  ff_hot (cp.sp / bias.sp: the architecture's mirror budget), or lower the trim's target so the
+  ff_hot error centres (every corner's bandwidth falls with it), or have the trim measure the pump
+  (a count-based Icp/C measurement): none done.
+
+### Loop gain -18.2 % at ss_cold after trim; forced x0.8 gives 6.71 MHz (2026-12-20)
+- Seen: bench loop at ss_cold: gain error -8.5 to -18.2 % over N = 20..26; bw_min 8.67 MHz (row
+  met), but with the forced x0.8 of design review R1 bw_min_g08 6.71 MHz, under the 7 MHz of bw_low.
+- Cause: the pump's current at ss_cold is 10.7 % under its V/R scaling (38.5 uA at code 8 against
+  43.1 uA), the mirror error of the entry above with the other sign; quantisation adds up to -6 %.
+- Fix: not made; the same as above (pump within +-4 % of V/R over corners). The two entries
+  together: the pump's corner spread (-11 .. +17 %) takes the whole +-20 % gain budget, which
+  allotted it +-4 %.

@@ -8,8 +8,8 @@ result is stated; "planned" means nothing has been run for it yet.
 
 | ID | Finding | Test or run | Status |
 |---|---|---|---|
-| R1 | Loop geometry: zero at fc/4 gave peaking and bandwidth misses | loop bench over five corners, N = 20..26, gain x0.8 / x1.2; lock bench phase step at ss_hot | planned: needs the model (loop bench); the lock deck already steps the reference phase at 0.4 us |
-| R2 | Count resolution of band search and Kvco count | start-up event model; RTL bench of the counter path; precnt transistor bench at 1.2 x top | partly: precnt counts at the ring's top frequency in the vco bench's gate checks (see below); the event model and the counter RTL are planned |
+| R1 | Loop geometry: zero at fc/4 gave peaking and bandwidth misses | loop bench over five corners, N = 20..26, gain x0.8 / x1.2; lock bench phase step at ss_hot | done in the loop bench (model/loopmodel.py with the pump trim rule, the blocks measured at the corner; signoff sim loop, 2026-12-20): bw 8.67-13.59 MHz, peaking <= 1.31 dB, PM >= 62.7 deg over the five corners and N = 20..26 (rows bw_low, bw_high, peaking met). The gain after trim is off its target by -18.2 % (ss_cold) .. +22.6 % (ff_hot), over the +-20 % budget at ff_hot (row loop_gain_budget, pending): the pump's Icp x R spread; with x1.2 on top bw_max is 16.76 MHz at ff_hot, with x0.8 bw_min 6.71 MHz at ss_cold. The lock deck's phase step waits for model_match |
+| R2 | Count resolution of band search and Kvco count | start-up event model; RTL bench of the counter path; precnt transistor bench at 1.2 x top | partly: bench precnt (12 GHz and 3 GHz, successive windows from the power-up state, all five corners: 0 count errors, rows precnt_two_window, precnt_gate_offset); the loop bench rounds the Kvco counts to whole ring cycles over 0.3 us as precnt would; the event model and the counter RTL are planned |
 | R3 | Static phase error: overlap x mismatch | pfdcp at all corners, 32 seeds, vctrl 0.20/0.325/0.45 V | planned (pfdcp bench); the pump bench prints overlap and UP/DN mismatch without mismatch seeds (see below) |
 | R4 | Band coverage over corners | vco bench at all five corners: k, f_low, f_high, overlap | done at tt and the other corners: see RESULTS_VCO below |
 | R5 | Ring swing: ck restored to vdd | vco bench: ck high level, mmd period errors at P = 1 and 14 | done: see RESULTS_VCO below |
@@ -65,20 +65,30 @@ precnt 90, first divider 274) to ~400, and ngspice's XSPICE trtol override (1) w
 | ss_cold | 18 / 10 / 0.347 V | 35.8 | 0 of 98 | 2372 (1903) | 3.6 ps |
 | ss_hot | 11 / 8 / 0.302 V | 48.1 | 0 of 98 | 2317 (1876) | 3.6 ps |
 | ff_hot | 5 / 7 / 0.294 V | 53.2 | 0 of 98 | 1819 (1546) | 3.6 ps |
-| ff_cold | 11 / 11 / 0.326 V | not in when this was written (deck at 1.8 ps) | | | 1.8 ps |
+| ff_cold | 11 / 11 / 0.326 V | 33.8 (the same bench rerun alone with `signoff sim`, 2026-12-20: CI's own ff_cold figure is not in the part of its output that was kept) | 0 of 98 | 2774 (2557) | 1.8 ps |
 
-R9 status: open. The lock bench takes 30 to 40 min a corner on one thread while the whole CI run
-shares the machine (about 20 min projected at ss_cold from the 50 ns cost run), against the
-budget of 15 min. The remaining figure is set by ~400 devices x ~111,000 points x ~3.5 Newton
-iterations at ~5-7 us per BSIM-CMG evaluation; the next cuts are fewer devices in the divider's
-static cells and a shorter acquisition.
+R9 status, second attempt (2026-12-20, `signoff sim signoff/pll.toml lock --corner C` on the
+bench of commit a04cba6, machine shared with four other runs): the loop now starts at the
+modulator pattern's mean phase (the first reference edge 1.25 ring periods after the divider edge
+at tt, from model/mash111.py), so it settles within 10 ppm a pattern by 0.1 us instead of taking
+0.3 us and more (tt, 0.4 us run: 2.2 ppm over 0.25-0.4 us, per pattern -5 to +2 ppm from 0.1 us),
+and the run stops at 0.17 us (window 0.10-0.17 us, two whole patterns):
+
+| corner | freq_error_ppm | bench wall s (deck) | TMAX |
+|---|---|---|---|
+| ss_cold | 0.71 | 834 (671) | 3.6 ps |
+| ff_cold | 5.17 | 907 (749) | 3.0 ps (3.6 ps stops at 72 ps; the bench tries finer grids in turn) |
+
+The deck runs on one thread; the block measurements (about 160 s) run two ngspice runs at once
+(vcolib). ss_cold is within the 15 min budget, ff_cold 7 s over it on the shared machine; the CI
+figures of every corner are in RESULTS_LOCK once CI has run this bench.
 
 ## Second review (issue 4): cases C1..C5
 
 | Case | What it says | Shortest run | Status |
 |---|---|---|---|
 | C1 | With the band chosen once at start-up, about 1 % of tuning is left for drift; temperature or supply drift then loses lock and seq restarts with the clock gated | a vco run: band chosen at ss_cold (-40 C), then the same band at 125 C at the same vctrl | held, still open (listed: seq): run by hand with the vco decks (tt models, rfac = cfac = 1, 2026-12-20, docs/dev/vco-notes.md): the band for 5.5625 GHz picked at -40 C / 0.665 V is band 14 at vctrl 0.3228 V, with -3.1 % / +3.4 % of tuning left (1.5 / 1.6 band steps); at the same band and vctrl the ring runs +3.65 % fast at 125 C / 0.665 V (2.1 band steps), +10.4 % at -40 C / 0.735 V and +13.0 % at 125 C / 0.735 V: all need vctrl outside 0.20-0.45 V, so lock is lost near 100 C or after ~3 % of supply drift. The cure (band recentring in lock without gating, or a band reference that does not follow vdd) belongs to seq/bandsearch and the bias, not built yet |
-| C2 | precnt is never cleared: each count includes the previous window's remainder | an RTL bench of the counter path with a precnt model that does not start at zero; a transistor count of two successive windows | not built yet (bandsearch): the rule is written into the pending list and here: the logic reads q before and after each window and counts 16 c16 + q_end - q_start (no clear port needed; precnt's q is read only when stopped) |
-| C3 | Band overlap checked without mismatch | vco bench with the fixed mismatch seeds | still open, listed (vco-mismatch in signoff/pending) |
+| C2 | precnt is never cleared: each count includes the previous window's remainder | a transistor count of two successive windows; an RTL bench of the counter path | already handled by the count rule, now shown on transistors: the logic reads q at each stop and counts 16 c16 + q_end - q_start (no clear port). Bench precnt (new): six successive windows with no reset, from the power-up state (q = 4), at 12 and 3 GHz: 0 count errors and 0 gate offset errors at all five corners (signoff sim precnt, 2026-12-20; rows precnt_two_window, precnt_gate_offset). The RTL counter (bandsearch) is not built yet |
+| C3 | Band overlap checked without mismatch | vco bench with the fixed mismatch seeds | held, fixed at tt, still open at ff_cold (listed): bench vcomm (seeds 1001..1032, vtoi, bias and ring mismatched) found 7 of 32 seeds non-monotonic at 15 -> 16 with the binary DAC at tt; vtoi's band DAC is now thermometer-coded in its upper three bits (seven 4-unit segments) with 8-fin units: least overlap 54.9 % at tt, but -13.8 % at ff_cold (18 seeds under 30 %: the fine range's own mismatch, Mp/Mo). Row band_overlap_mm at all corners, pending for ff_cold; ss_cold, ss_hot, ff_hot first run in CI |
 | C4 | The time the divider samples p<3:0> is undefined; no bench includes the real logic delay | mmd bench | fixed in the mmd: the P register loads on the rising edge of mo3, 9 + P ring cycles after the output edge and 7 before the next; P may change up to ~8.5 ring cycles after a rising fdiv edge and is held ~7 cycles before the next (docs/dev/div-notes.md); the mmd bench checks every period. The flow constraint on p<3:0> to that point is not built yet (listed: flow-p-timing) |
 | C5 | Six-bit accumulators repeat within 128 cycles whatever the seeds, so the -40 dBc fractional spur row can't be met | period of P from model/mash111.py at W = 6 and 18 | held: at W = 6 the period is 128 (NFRAC 1, 63) or 64/128 (NFRAC 2) for seeds 0 and for an odd first seed; at W = 18 with seeds 0 it is the same sequence, with an odd first seed 2^19. mash111 has the width as a parameter (W, NFRAC in the top 6 bits); the product keeps W = 6 as the architecture states until the model measures the spur (frac_spur is pending, stretch) |

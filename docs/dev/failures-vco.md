@@ -64,3 +64,31 @@ Short entries, cause and fix; also in docs/failures.md.
     keepers and 2 inverters a stage. Fix: clock each stage with the previous stage's precharged
     node n2, alternating positive-edge and dual stages, so every clock rests at its stage's quiet
     level and only qb needs a keeper; gate stage 0's evaluation instead of the clock. 50 devices.
+14. **Band DAC not monotonic under mismatch (issue 4, case 3).** Bench vcomm (seeds 1001..1032,
+    tt): with the binary DAC of 2-fin units (threshold sigma 14 mV, gm/I ~11/V: ~16 % a unit)
+    7 of 32 seeds had band 16 below band 15 and the least overlap of the others was -3.9 %
+    (fine range 0.98 steps); the matched bench read 192 %. Cause: at the binary major carry
+    15 -> 16 fifteen units switch off and sixteen on, sigma sqrt(31) units' worth (~0.9 of a
+    step), and the checks ran on matched devices only. Fix: band4..2 thermometer-coded into seven
+    4-unit segments (worst step 3 off, 4 on: sqrt(7)), the decoder folded into the gate switches
+    (NMOS passes to pd, PMOS pull-ups to vdd, chained through other segments' gate nodes; vtoi
+    25 -> 49 devices), units of 8 fins at l=168n (same W/L: same current and headroom, half the
+    sigma), the pd diode and base scaled alike; Mp/Mo 16/40 -> 40/100 fins for the fine range.
+    vcomm at tt: least overlap 54.9 %, all bands monotonic. A first fix, 2-bit thermometer (3
+    segments of 8 units, +7 devices), still left one seed non-monotonic at 23 -> 24 (7 off, 8 on).
+15. **vcomm's DC sweep did not converge.** Sweeping the band code in a DC analysis (whole-code
+    jumps, then a code ramped in 1/8 and 1/16 steps) failed at some seeds ("timestep too small"
+    after gmin and source stepping): the OSDI models have no Newton voltage limiting, and a
+    ramped code passes through states with a pull-up and a pass both half on. Fix: the points
+    are solved as a slow transient (3 ns a point, ibn held at the bias cell's own operating
+    point); a transient check of the two worst pairs agrees within 0.1 % in f (ring matched) and
+    0.3 % (ring mismatched too).
+16. **Segmented DAC, first form: no operating point at ss_cold.** The segment decoder was built
+    as stacked passes and pull-ups (s7's pass three NMOS in series, s1's pull-up three PMOS); at a
+    code where both devices of a stack are off, the stack's middle node is tied to nothing but
+    leakage, and at -40 C bench vco's first DC solution failed ("trouble with node xbias.vbn")
+    for every band (the second cut's binary switches converged). Cause: nodes floating between
+    off devices, as in entry 4. Fix: AND/OR terms chained through other segments' gate nodes
+    (an NMOS pass only to a node that is at pd whenever it decides the state, a PMOS pull-up only
+    to one at vdd), one stack left with its middle node held by an NMOS; 57 -> 49 devices. OP of
+    all 32 codes converges at all five corners, every gate within 0.5 mV of pd or vdd.

@@ -12,10 +12,10 @@ their run: bench vco, `signoff sim signoff/pll.toml vco --corner C`, 2026-12-20,
 |---|---|---|---|
 | precnt | 90 | 50 | new stage chaining (see precnt below): no n2 keepers, no clock inverters, no q inverters, a dynamic gate latch |
 | obuf | 20 | 14 | the static en latch (10) became a transmission gate and l's own gate load (4) |
-| vtoi | 40 | 25 | band switch: NMOS pass + PMOS pull-up a bit (3), no local inverter and TG (6) |
+| vtoi | 40 | 57 | second cut 25 (band switch: NMOS pass + PMOS pull-up a bit, 3, no local inverter and TG, 6); third cut +32 for the segmented DAC (issue 4 case 3, below) |
 | bias | 24 | 22 | start-up pull-up: one long rvt instead of three in series |
 | ring | 21 | 21 | unchanged (see the ring's MOS loads below) |
-| total | 195 | 132 | |
+| total | 195 | 164 | |
 
 The ring's six MOS loads (130 fins a side a node, an NMOS to vss and a PMOS to vdd) are not
 replaceable by three larger devices of one type: the pair is what keeps the node capacitance about
@@ -38,14 +38,18 @@ band plan would move by 3.5-5.8 % and need a new DAC base and all five corners a
   +1.5 % as before (V/R). Start from all nodes at 0 V (uic): see "Start from zero" below.
 - **vtoi** `vdd vss vctrl band4..band0 ibn vring`: current into vring =
   - fine: a flipped-voltage-follower V-to-I (M1 slvt at Ib = 1 uA, X = vctrl - Vgs1, Rf {30k*rfac})
-    copied x2.5: ~2-23 uA over 0.20-0.45 V, halves within 4 % of each other (DC, tt/ss_cold/
-    ff_hot); settles in ~0.8 ns after a 0.125 V step. Kvco therefore goes as 1/rfac (V/R), like the
+    copied x2.5 (Mp 40 fins, Mo 100 since the third cut): ~2-23 uA over 0.20-0.45 V, halves
+    within 4 % of each other (DC, tt/ss_cold/ff_hot, second cut); a 0.125 V step settles to 0.1 %
+    in 0.3-0.8 ns (dev, tt, third cut). Kvco therefore goes as 1/rfac (V/R), like the
     pump: the trim sees Kvco alone.
-  - band DAC: base 18.5 units + 5 binary bits (1..16 units), a unit ~6.8 uA at tt, gate-switched
-    PMOS mirrors (no switch in series with vring: headroom at 0.665 V). A bit's unit gates go to pd
-    through an NMOS pass gated by the band bit itself (pd is 0.27-0.37 V over the corners, so an
-    slvt pass with its gate at vdd conducts; it carries no DC current: the gates sit within 0.1 mV
-    of pd at every corner, dev OP) and to vdd through a PMOS when the bit is 0. Reference diode pd carries
+  - band DAC (third cut, see "Issue 4 case 3"): base 18.5 units, band1..0 binary (1, 2 units),
+    band4..2 thermometer-coded into seven segments of 4 units (s_j on when band<4:2> >= j); a unit
+    ~6.8 uA at tt, 8 fins at l=168n; gate-switched PMOS mirrors (no switch in series with vring:
+    headroom at 0.665 V). A segment's gates go to pd through NMOS passes gated by the band bits
+    (series and parallel as s_j's logic) and to vdd through the dual PMOS network: the decoder is
+    the switch, no inverter (pd is 0.27-0.37 V over the corners, so an slvt pass with its gate at
+    vdd conducts; it carries no DC current: the gates sit within 0.1 mV of pd at every corner, dev
+    OP of the second cut). Reference diode pd carries
     2 x ibn (V/R, 20 uA) + one NMOS on at Vgs = vdd (~25 uA). ibn is used twice: the V/R half of the
     DAC reference and Ib of the fine loop.
   Why half V/R, half transistor: for a fixed current the ring itself runs ~+12 % fast at ss and
@@ -205,3 +209,87 @@ the tuning left is about +-3 % rather than ~1 %: a band chosen at -40 C loses lo
 Cures lie outside the oscillator cells' contract (a band re-selection on loss of lock, which seq
 already does with the clock gated; or a DAC reference that does not follow vdd, which changes the
 bias contract); not done here.
+
+## Issue 4 case 3: the band DAC under mismatch (bench vcomm)
+
+Bench vcomm (benches/vcomm.py, row band_overlap_mm, tt): seeds 1001..1032, numpy
+default_rng(seed).standard_normal, one draw a MOS device in the order vtoi, bias, ring (netlist
+order), delvtrand={svt1/sqrt(nfin)*draw}. What it simulates and what it maps:
+- the ring alone (matched) fed by an ideal current stepped over 16 values: its load line (mean
+  vring against I) and f(I), 10 whole cycles a value;
+- per seed, vtoi and bias mismatched, vtoi driving that load line (a B-source, the ring's
+  {200f*cfac} on vring), ibn held at the mismatched bias cell's own operating point, band 0..31 x
+  vctrl 0.20/0.325/0.45 V, each point settled 3 ns in one slow transient (a DC sweep did not
+  converge: failures-vco.md 15); the currents go to frequency through the matched f(I);
+- the two worst (seed, band) pairs again as a ring transient (vcolib.sweep, core deck) with
+  vtoi, bias AND ring mismatched: the row takes the lower of the mapped and measured overlap.
+Figures use bench vco's definitions (a non-monotonic step counts -999). Cost: ~250 s at tt on two
+ngspice runs. Mapping check (matched seed, tt): 3.944 / 7.823 GHz and 188.4 % against bench vco's
+transient 3.949 / 7.823 GHz and 189.7 % (same vtoi, same day); mapped f within 0.18 % of the
+transient with the ring mismatched too, 0.02 % where the ring's draw is small.
+
+Results at tt (bench vcomm, tt, 2026-12-20; "second cut" is spice/vtoi.sp of 2901663, run with
+the final bench in a dev folder, same seeds and decks):
+
+| figure | second cut (binary, 2-fin units) | third cut (segmented, 8-fin l=168n units) |
+|---|---|---|
+| overlap_min_pct (row >= 30) | -999: 7 seeds non-monotonic at 15/16 (e.g. seed 1007); least of the others -3.9 (seed 1020, 15/16) | 54.9 (seed 1030, bands 15/16; transient 54.9, mapped 55.3) |
+| bands_not_monotonic (worst seed) | 1 (in 7 of 32 seeds, all at 15/16) | 0 |
+| fine_steps_min | 0.98 (seed 1020, band 15) | 1.57 (seed 1030, band 15) |
+| step_ratio min .. max (seed step / matched step) | -0.93 .. 3.15 (both at 15/16) | 0.34 .. 1.68 |
+| f_low_max / f_high_min GHz (worst seed) | 4.73 / 6.70 | 4.49 / 6.94 |
+| matched, mapped: f_low / f_high GHz, overlap % | 3.899 / 7.685, 191.9 | 3.944 / 7.823, 188.4 |
+| device count of vtoi | 25 | 49 |
+
+Where the spread comes from (third cut, tt, sigma over the 32 seeds): a 1-unit step 0.11-0.13 of
+a step, a 4k+3 -> 4k+4 step 0.20-0.26 (3 units off, 4 on, plus the common terms), the fine range
+0.110 (first cut 0.143: Mp/Mo 16/40 -> 40/100 fins), the mean step 0.063 (pd diode, the ibn
+mirror Ndr1 against the bias's 4-fin contract diode, Ndr2's single fin). Dev sensitivity (tt,
+DC, band 16, +-2 sigma a device): Mp moves the fine range -15/+18 %, Mo -10/+11 %, the Ib chain
+(Nbn, Npb, Nib: Ib 0.4-1.9 uA) only -3/+2 %, M1 and Ndr1 < 0.5 %.
+
+The fix, at the cause (the binary major carry and the unit size):
+- band4..band2 thermometer-coded into seven segments of 4 units, band1..band0 binary: the worst
+  step switches 3 units off and 4 on (sqrt(7) units' sigma) instead of 15 and 16 at 15 -> 16
+  (sqrt(31)). The decoder is the switch: each segment's gate has NMOS passes to pd and PMOS
+  pull-ups to vdd gated by the band bits, the AND/OR terms chained through another segment's
+  gate node (an NMOS only to a node that is at pd whenever it decides, a PMOS only to one at vdd).
+  The first try stacked the devices (57 in vtoi): the middle node of a stack with both devices
+  off floats, and bench vco's operating point at ss_cold did not converge (failures-vco.md 16);
+  the chained form has one stack, whose middle node is held by an extra NMOS. Every code decodes
+  at every corner (dev OP, all 32 codes x 5 corners: gates within 0.5 mV of pd or vdd).
+  A 2-bit thermometer (3 segments of 8 units, +7 devices) was tried first: 1 seed non-monotonic
+  at 23 -> 24 (dev run of an earlier vcomm, tt).
+- units of 8 fins at l=168n: the second cut's 2 fins at l=42n scaled in fins and length alike,
+  so W/L, Vov (~0.12 V), gm/I (~11/V) and the headroom stay; the threshold sigma halves. The pd
+  diode (56 fins) and the base (148 fins) scale alike, so pd and the band plan barely move:
+  matched f_low 3.904 -> 3.949 GHz, f_high 7.685 -> 7.823 GHz at tt (bench vco). Gate load on pd
+  ~80 fF (cgg 0.17 fF a fin at l=168n, dev OP); a 15 -> 16 band step settles to 0.01 % of the
+  current within 1 ns, the vco bench's SETTLE (dev, tt, vring held).
+- Kvco is unchanged (the fine path's gain is: bench vco tt 1.10-1.65 GHz/V, first cut
+  1.08-1.63); Mp/Mo wider with Cc 10 -> 5 fF keeps the fine loop's step response (0.1 % in
+  0.3-0.8 ns, no overshoot, dev tt).
+Device count: vtoi 25 -> 49 (+24: 26 switch devices and 7 segments replace 9 + 3).
+
+Bench vco with the third cut (`signoff sim signoff/pll.toml vco --corner C`, 2026-12-20):
+
+| corner | f_low GHz | f_high GHz | overlap min % | fine steps min | Kvco GHz/V | k | ck high | mmd err P1/P14 | gates at 1.2 f_high | osc mW (GHz) | wall s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.949 | 7.823 | 189.9 | 2.92 | 1.10-1.65 | 1 | 1.026 vdd | 0/0 | 9.39 GHz: 0/0 | 0.279 (6.479) | 491 |
+| ss_cold | 3.303 | 7.089 | 211.2 | 3.14 | 1.18-1.71 | 0.881 | 1.031 vdd | 0/0 | 8.51 GHz: 0/0 | 0.222 (6.455) | 460 |
+| ff_hot | 4.770 | 8.559 | 167.9 | 2.71 | 0.98-1.59 | 1.133 | 1.016 vdd | 0/0 | 10.27 GHz: 0/0 | 0.358 (6.516) | 440 |
+
+ss_hot and ff_cold were not re-run with the third cut. Margins: range_low at ff_hot 4.6 % under
+5.0 GHz (second cut 5.3 %), range_high at ss_cold 9.1 % over 6.5 GHz (second cut 6.8 %).
+
+Not done / open: vcomm was run at tt and ff_cold only. ff_cold (bench vcomm, ff_cold,
+2026-12-20, third cut) misses: least overlap -13.8 % (seed 1030, bands 15/16: a frequency hole,
+transient-checked), 18 of 32 seeds under 30 %, fine_steps_min 0.88; matched (mapped) 88.8 %,
+all bands monotonic; fine range sigma 0.163 and mean step sigma 0.070 over the seeds (gm/I of
+the weak-inversion mirrors is highest when cold), a 4k+3 -> 4k+4 step 0.25-0.33. The row is at
+tt only for that reason. The range under mismatch also moves: at tt the worst seed's f_low is
+4.49 GHz and f_high 6.94 GHz (matched 3.94 / 7.82), i.e. the base and steps move by ~6 % sigma
+(pd, the ibn mirror, Ndr2); with k 0.88..1.13 that uses most of the 5 % coverage margin at
+ss_cold and ff_hot (not run with mismatch). Next levers:
+Mp/Mo wider again (Cc down to 0 and the y node's own gate load), Ndr2 with more fins at a longer
+length, and a fine range that tracks the DAC reference.

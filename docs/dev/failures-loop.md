@@ -1,0 +1,26 @@
+# Design failures: loop model and bench `loop`
+
+Each entry: what failed, why, what fixed it (or what would). Found with
+`signoff sim signoff/pll.toml loop --corner C`.
+
+## Loop gain +22.6 % at ff_hot after trim; forced x1.2 gives 16.76 MHz (2026-12-20)
+- Seen: bench loop at ff_hot: Icp R1 Kvco / (2 pi N 7 MHz) - 1 from +10.8 % to +22.6 % over
+  N = 20..26 (budget +-20 %); bw_max 13.59 MHz (row met), but with the review's forced x1.2 on top
+  (design review R1) bw_max_g12 16.76 MHz, over the 16 MHz of bw_high.
+- Cause: the pump's current at ff_hot is 17 % above its V/R scaling (83.6 uA at code 8 against
+  54.4 x (0.735/0.7)/0.8 = 71.4 uA; pump-notes.md: Icp x R1 +17 % at ff_hot, four weak-inversion
+  mirror stages each 2-4 % high). The trim sees Kvco only, so it cannot correct it; code
+  quantisation (+-6 %) adds to it at N = 22.
+- Fix: not made (outside the loop's files). Either bring the pump's Icp x R within +-4 % of V/R at
+  ff_hot (cp.sp / bias.sp: the architecture's mirror budget), or lower the trim's target so the
+  ff_hot error centres (every corner's bandwidth falls with it), or have the trim measure the pump
+  (a count-based Icp/C measurement): none done.
+
+## Loop gain -18.2 % at ss_cold after trim; forced x0.8 gives 6.71 MHz (2026-12-20)
+- Seen: bench loop at ss_cold: gain error -8.5 to -18.2 % over N = 20..26; bw_min 8.67 MHz (row
+  met), but with the forced x0.8 of design review R1 bw_min_g08 6.71 MHz, under the 7 MHz of bw_low.
+- Cause: the pump's current at ss_cold is 10.7 % under its V/R scaling (38.5 uA at code 8 against
+  43.1 uA), the mirror error of the entry above with the other sign; quantisation adds up to -6 %.
+- Fix: not made; the same as above (pump within +-4 % of V/R over corners). The two entries
+  together: the pump's corner spread (-11 .. +17 %) takes the whole +-20 % gain budget, which
+  allotted it +-4 %.
