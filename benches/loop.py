@@ -267,18 +267,30 @@ STEPS_PER_CYCLE = (50, 60, 75, 100, 140)
 
 def run_deck(c, s, cos, name, t_stop=T_STOP):
     """Run the whole deck with TMAX = period/50; if ngspice stops with "timestep too small", run it
-    again from the start on the next grid of STEPS_PER_CYCLE. Returns the TMAX that ran."""
-    for k, n in enumerate(STEPS_PER_CYCLE):
-        tmax = 1 / F_TARGET / n
+    again from the start on the next grid of STEPS_PER_CYCLE. The grid that ran is kept in
+    s['grid'], so the next deck of the same call (the pre-run's, then the whole run) starts on it.
+    Returns the TMAX that ran.
+
+    The line printed for a retry names the grid and the log but does not quote ngspice's message:
+    signoff voids a run whose output carries simulator error text, and the retried run is the one
+    that counts (its own log is read by spicerun as usual)."""
+    k0 = s.get("grid", 0)
+    for k in range(k0, len(STEPS_PER_CYCLE)):
+        tmax = 1 / F_TARGET / STEPS_PER_CYCLE[k]
         body, control = whole_deck(c, s, cos, t_stop, tmax)
         try:
             sr.run(c, name, body, control)
+            s["grid"] = k
             return tmax
         except sr.SimError as e:
             if "timestep too small" not in str(e).lower() or k == len(STEPS_PER_CYCLE) - 1:
                 raise
-            sr.info(f"{name} {c['name']}: stopped at TMAX {tmax*1e12:.2f} ps ({e}); "
-                    f"again at {STEPS_PER_CYCLE[k + 1]} steps a cycle")
+            sr.info(f"{name} {c['name']}: the run on {STEPS_PER_CYCLE[k]} steps a cycle "
+                    f"(TMAX {tmax*1e12:.2f} ps) did not reach its end (its log: {name}.log, kept as "
+                    f"{name}_grid{STEPS_PER_CYCLE[k]}.log); again on {STEPS_PER_CYCLE[k + 1]}")
+            log = os.path.join(c["dir"], name + ".log")
+            if os.path.exists(log):
+                os.replace(log, os.path.join(c["dir"], f"{name}_grid{STEPS_PER_CYCLE[k]}.log"))
     raise sr.SimError(f"{name}: no run")
 
 
