@@ -4,7 +4,7 @@
 #   make test   what CI runs: the logic bench, the Python tests, then `signoff run` over every
 #               row and corner, and the pending list. Only SIGNOFF PASS is signed off.
 # Others: make deps (installs what the benches use), make behav (the loop on the behavioural
-# views), make vco (the oscillator bench at tt).
+# views), make vco (the oscillator bench at tt, then docs/plots/tuning_tt.png from its log).
 
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
@@ -31,6 +31,9 @@ behav: deps
 
 vco: deps
 	signoff sim $(CONFIG) vco --corner tt
+	@mkdir -p docs/plots
+	$(PYTHON) benches/plot_tuning.py build/signoff/pll.sim.vco/spec/vco/tt/command.log docs/plots/tuning_tt.png "tuning curves at tt, 32 bands (bench vco)"
+	@echo "wrote docs/plots/tuning_tt.png"
 
 logic: deps
 	bash benches/logic.sh

@@ -46,9 +46,13 @@ Each design failure met while building the first loop: what was seen, its cause,
   of vdd, gear and xmu 0.4 did not help; TMAX 2 ps ran. Fix: the lock bench reruns a deck that
   stops this way at half the step (twice at most); the runner now names the cause even when
   ngspice exits non-zero (the first retry did not trigger because only the exit code was seen).
-- **ff_cold, again: the CI run of ec255cd failed its spec check (exit 2 after 3677 s).** The
-  lock bench at ff_cold stops at 72 ps with TMAX 3.6 ps and ran only at 1.8 ps, which doubles the
-  longest corner; where the official run ended is not in the part of CI's output that was kept.
+- **ff_cold, again: the CI runs of ec255cd and 5c4af3e failed their spec check.** The lock bench
+  at ff_cold stops at 72 ps with TMAX 3.6 ps and ran on a finer grid (its figure: 33.8 ppm at
+  1.8 ps for ec255cd rerun alone, 10.17 ppm at 3.0 ps in CI 5c4af3e), but signoff gave lock_freq
+  no value there: the bench's retry line quoted ngspice's "timestep too small" message, and
+  signoff voids a run whose output carries simulator error text. Fix: the retry line names the
+  grid and the kept log without quoting ngspice (the retried run's own log is still read), and
+  the whole run starts on the grid the pre-run needed.
   Cause, narrowed on the pre-run deck (2026-12-20): Newton fails at one time point even as the
   step falls by 8^13, with itl4 100 or 500, gmin 1e-10, rshunt 1e8-1e12, vntol 1e-5, abstol 1e-11
   (all stop at the same 72.37 ps); without the modulator's bridges the deck stops at 1.56 ns on a

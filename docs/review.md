@@ -10,7 +10,7 @@ result is stated; "planned" means nothing has been run for it yet.
 |---|---|---|---|
 | R1 | Loop geometry: zero at fc/4 gave peaking and bandwidth misses | loop bench over five corners, N = 20..26, gain x0.8 / x1.2; lock bench phase step at ss_hot | done in the loop bench (model/loopmodel.py with the pump trim rule, the blocks measured at the corner; signoff sim loop, 2026-12-20): bw 8.67-13.59 MHz, peaking <= 1.31 dB, PM >= 62.7 deg over the five corners and N = 20..26 (rows bw_low, bw_high, peaking met). The gain after trim is off its target by -18.2 % (ss_cold) .. +22.6 % (ff_hot), over the +-20 % budget at ff_hot (row loop_gain_budget, pending): the pump's Icp x R spread; with x1.2 on top bw_max is 16.76 MHz at ff_hot, with x0.8 bw_min 6.71 MHz at ss_cold. The lock deck's phase step waits for model_match |
 | R2 | Count resolution of band search and Kvco count | start-up event model; RTL bench of the counter path; precnt transistor bench at 1.2 x top | partly: bench precnt (12 GHz and 3 GHz, successive windows from the power-up state, all five corners: 0 count errors, rows precnt_two_window, precnt_gate_offset); the loop bench rounds the Kvco counts to whole ring cycles over 0.3 us as precnt would; the event model and the counter RTL are planned |
-| R3 | Static phase error: overlap x mismatch | pfdcp at all corners, 32 seeds, vctrl 0.20/0.325/0.45 V | planned (pfdcp bench); the pump bench prints overlap and UP/DN mismatch without mismatch seeds (see below) |
+| R3 | Static phase error: overlap x mismatch | pfdcp at all corners, 32 seeds, vctrl 0.20/0.325/0.45 V | partly: bench pfdcp (seeds 1001..1032, pfd, cp, bias, lf mismatched, code 8, zero-charge offset found at -10/0/+10 ps) is on branch wip/pfdcp, not in CI: spe 7.29 ps at tt, 8.52 ps at ff_hot (signoff sim, 2026-12-20; limit 20 ps), UP/DN mismatch <= 2.6 %; at ss_cold the operating point of some seeds fails (NaN from the first iteration), so that corner has no figure; ss_hot and ff_cold not run. The pump bench prints overlap and UP/DN mismatch without mismatch seeds (see below) |
 | R4 | Band coverage over corners | vco bench at all five corners: k, f_low, f_high, overlap | done at tt and the other corners: see RESULTS_VCO below |
 | R5 | Ring swing: ck restored to vdd | vco bench: ck high level, mmd period errors at P = 1 and 14 | done: see RESULTS_VCO below |
 | R6 | Retime window and P timing | mmd + retime bench with a recorded MASH3 sequence at 5.5625 and 6.5 GHz and 1.2 x top; the lock bench compares P at the mmd pins with the model | done at tt (also run at ss_cold and ff_hot by hand): see RESULTS_MMD below; lock bench P log: see RESULTS_LOCK |
@@ -57,15 +57,20 @@ precnt 90, first divider 274) to ~400, and ngspice's XSPICE trtol override (1) w
 (xtrtol), which removed the rejected points. The deck's step is bounded by TMAX = period/50
 (3.6 ps); ff_cold needs 1.8 ps from the start (the bench halves the step when ngspice stops).
 
-### RESULTS_LOCK (R6, R9): bench lock, CI ec255cd
+### RESULTS_LOCK (R6, R9): bench lock, CI 15b3d64
 
 | corner | band / code / preset | freq_error_ppm | P pins vs model | bench wall s (deck) | TMAX |
 |---|---|---|---|---|---|
-| tt | 12 / 9 / 0.287 V | 39.7 | 0 of 98 | 2315 (1866) | 3.6 ps |
-| ss_cold | 18 / 10 / 0.347 V | 35.8 | 0 of 98 | 2372 (1903) | 3.6 ps |
-| ss_hot | 11 / 8 / 0.302 V | 48.1 | 0 of 98 | 2317 (1876) | 3.6 ps |
-| ff_hot | 5 / 7 / 0.294 V | 53.2 | 0 of 98 | 1819 (1546) | 3.6 ps |
-| ff_cold | 11 / 11 / 0.326 V | 33.8 (the same bench rerun alone with `signoff sim`, 2026-12-20: CI's own ff_cold figure is not in the part of its output that was kept) | 0 of 98 | 2774 (2557) | 1.8 ps |
+| tt | 11 / 9 / 0.316 V | 3.27 | 0 of 41 | 1108 | 3.6 ps |
+| ss_cold | 17 / 10 / 0.350 V | 7.61 | 0 of 41 | 1098 | 3.6 ps |
+| ss_hot | 9 / 7 / 0.355 V | 6.23 | 0 of 41 | 1073 | 3.6 ps |
+| ff_cold | 11 / 11 / 0.263 V | 10.17 | 0 of 41 | 1301 (1002) | 3.0 ps (3.6 ps stops at 72 ps) |
+| ff_hot | 4 / 7 / 0.351 V | 5.65 | 0 of 41 | 1079 | 3.6 ps |
+
+The earlier CI run of ec255cd (0.4 us run, first edge on a divider edge) read 39.7 / 35.8 / 48.1 /
+- / 53.2 ppm (tt / ss_cold / ss_hot / ff_cold / ff_hot; ff_cold 33.8 ppm when rerun alone at 1.8 ps)
+with 1819-2372 s a corner. In CI 15b3d64 the whole signoff run (46 min) shared the 8 cores with
+every other bench, so the lock bench's wall time there is 18-22 min a corner against R9's 15.
 
 R9 status, second attempt (2026-12-20, `signoff sim signoff/pll.toml lock --corner C` on the
 bench of commit a04cba6, machine shared with four other runs): the loop now starts at the
