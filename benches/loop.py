@@ -126,9 +126,9 @@ def ref_source(vdd_expr="{vdd}", t_step=None, step_ps=STEP_PS, t_ref0=T_PFD_EN +
 
 
 def whole_deck(c, s, cosim_text, t_stop=T_STOP, tmax=None):
-    """s: the set-up (band, code, vpre, and t_ref0, the first reference edge, or None to hold the
+    """The corner's whole transistor deck: pll.sp, mash111 in d_cosim, the load, the sources.
+    s: the set-up (band, code, vpre, and t_ref0, the first reference edge, or None to hold the
     PFD in reset for the whole run)."""
-    """The corner's whole transistor deck: pll.sp, mash111 in d_cosim, the load, the sources."""
     lvl = lambda b: "{vdd}" if b else "0"   # noqa: E731
     ctl = {}
     for i, b in enumerate(bits(s["band"], 5)):

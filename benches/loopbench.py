@@ -2,7 +2,7 @@
 N = 20 to 26, at this call's corner, from this call's block measurements and model/loopmodel.py.
 
     loop_bench(c)                 c = spicerun.corner(); prints the figures (see below)
-    python3 benches/loopbench.py  the same, run by signoff
+    python3 benches/loop.py loop  the same, as signoff runs it (python3 benches/loopbench.py too)
 
 At this corner, all in this call:
  1. the filter's presets vlo, vmid, vhi (pumplib.presets: hold = 1, vsel 00, 01, 10);
@@ -20,7 +20,9 @@ At this corner, all in this call:
     sampling as a 2 ns delay.
 Figures: bw_min_mhz, bw_max_mhz, peaking_db (worst over N), pm_min_deg; the same three with the
 loop gain forced to x0.8 and x1.2 (design review R1): bw_min_g08_mhz, bw_max_g08_mhz,
-peaking_g08_db, bw_min_g12_mhz, bw_max_g12_mhz, peaking_g12_db. Per N as info lines.
+peaking_g08_db, bw_min_g12_mhz, bw_max_g12_mhz, peaking_g12_db; gain_err_max_pct, the worst
+|Icp R1 Kvco / (2 pi N 7 MHz) - 1| of the real loop over N (row loop_gain_budget). Per N as
+info lines.
 """
 import math
 import os
