@@ -18,23 +18,25 @@ result is stated; "planned" means nothing has been run for it yet.
 | R8 | Ratio or mode change while locked | logic bench of seq/regs; model event run; obuf no-runt bench | planned (seq, regs, model); obuf's gate is synchronised to ck (see the vco bench's gate checks) |
 | R9 | Simulation time of the whole deck | 50 ns whole-deck run at tt and ss_cold: wall time per simulated ns, time step, projection; lock bench prints its wall time | done: see RESULTS_COST below |
 
-### RESULTS_VCO (R4, R5): bench vco, CI ec255cd (signoff run, clean clone, 2026-12-20)
+### RESULTS_VCO (R4, R5): bench vco, CI 15b3d64 (signoff run, clean clone, 2026-12-20)
+
+Band DAC of this run: upper three bits thermometer-coded, 8-fin units (issue 4, C3).
 
 | corner | f_low GHz | f_high GHz | overlap min % | fine range min (steps) | k | ck high (V, / vdd) | mmd err P=1 / 14 | wall s |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.904 | 7.685 | 192.4 | 2.95 | 1 | 0.718 / 1.026 | 0 / 0 | 887 |
-| ss_cold | 3.260 | 6.944 | 213.4 | 3.18 | 0.879 | 0.686 / 1.032 | 0 / 0 | 1062 |
-| ss_hot | 4.146 | 7.412 | 308.6 | 4.13 | 1.002 | 0.680 / 1.023 | 0 / 0 | 894 |
-| ff_cold | 3.879 | 7.976 | 92.2 | 1.93 | 1.021 | 0.754 / 1.026 | 0 / 0 | 930 |
-| ff_hot | 4.736 | 8.449 | 172.0 | 2.74 | 1.137 | 0.747 / 1.016 | 0 / 0 | 858 |
+| tt | 3.949 | 7.823 | 189.9 | 2.92 | 1 | 0.718 / 1.026 | 0 / 0 | 1133 |
+| ss_cold | 3.303 | 7.089 | 211.2 | 3.14 | 0.881 | 0.686 / 1.031 | 0 / 0 | 1211 |
+| ss_hot | 4.215 | 7.612 | 314.6 | 4.19 | 1.009 | 0.680 / 1.023 | 0 / 0 | 1141 |
+| ff_cold | 3.918 | 8.084 | 88.8 | 1.89 | 1.018 | 0.754 / 1.026 | 0 / 0 | 1138 |
+| ff_hot | 4.770 | 8.559 | 167.9 | 2.71 | 1.133 | 0.747 / 1.016 | 0 / 0 | 1087 |
 
 k is the frequency at band 16, 0.325 V over the tt value simulated in the same call. The plan's
-tt coverage 5.0/k_max x 0.95 = 4.18 GHz to 6.5/k_min x 1.05 = 7.77 GHz: the tt range (3.90 to
-7.69 GHz) covers the low end and misses the 5 % margin at the top by 1 %; every corner still
-reaches 6.5 GHz with 6.8 % to spare (ss_cold). The R4 run with cwire doubled is pending
-(wireload). Wall times are under the load of the whole CI run (about 14 ngspice runs on 8 cores).
+tt coverage 5.0/k_max x 0.95 = 4.19 GHz to 6.5/k_min x 1.05 = 7.75 GHz: the tt range (3.95 to
+7.82 GHz) covers both, with the 5 % margin (CI ec255cd, binary DAC: 3.90-7.69 GHz, 1 % short at
+the top). The R4 run with cwire doubled is pending (wireload). Wall times are under the load of
+the whole CI run.
 
-### RESULTS_MMD (R6): bench mmd at tt, CI ec255cd
+### RESULTS_MMD (R6): bench mmd at tt, CI ec255cd (the same figures in CI 15b3d64)
 
 0 wrong periods at 5.5625 GHz (MASH3 22 + 16/64), 6.5 GHz (integer 26), 6.496 GHz (MASH3
 25 + 63/64), 5.0 GHz and 12 GHz (stress sequences over every P). Retime setup / hold margins,

@@ -2,7 +2,8 @@
 
 Files: `model/loopmodel.py` (linear phase-domain loop, pump trim rule and its constants),
 `tests/test_loop_model.py` (known answers, pytest), `benches/loopbench.py` (`loop_bench(c)`; bench
-`loop` in signoff/pll.toml, rows bw_low, bw_high, peaking).
+`loop` in signoff/pll.toml runs it as `python3 benches/loop.py loop`; rows bw_low, bw_high,
+peaking, and the project row loop_gain_budget on gain_err_max_pct).
 
 ## Equations (model/loopmodel.py)
 
@@ -67,7 +68,10 @@ within 0.04 %):
 | ss_cold | 8.67 | 9.86 | 0.806 | 63.3 | **6.71** / 7.63 / 0.94 | 10.67 / 12.06 / 0.72 | -18.2 .. -8.5 % | 534 |
 | ff_cold | 10.40 | 11.96 | 0.962 | 64.0 | 8.03 / 9.20 / 1.12 | 12.90 / 14.82 / 0.86 | -2.3 .. +10.0 % | 577 |
 
-(MHz unless marked; gain error = Icp R1 Kvco / (2 pi N 7 MHz) - 1 of the real loop.) Rows bw_low,
+(MHz unless marked; gain error = Icp R1 Kvco / (2 pi N 7 MHz) - 1 of the real loop.) The CI
+run of 15b3d64 (all corners on the final vtoi) gave the tt, ss_cold and ff_cold figures above
+again, and ss_hot 10.20 / 11.64 MHz, 1.306 dB; ff_hot 12.05 / 13.59 MHz, 0.887 dB; its
+gain_err_max_pct: 4.3 tt, 18.2 ss_cold, 9.4 ss_hot, 10.0 ff_cold, 22.6 ff_hot. Rows bw_low,
 bw_high, peaking met at all five corners. The review's forced gain (R1) fails at two: x1.2 at
 ff_hot (16.76 MHz) and x0.8 at ss_cold (6.71 MHz), both applied on top of the real gain errors.
 Wall time on a machine shared with other runs (load 3-5 of 8 cores): 6.3 to 9.6 minutes (over the 8-minute budget at ss_cold and ff_cold); ff_cold's
