@@ -1,10 +1,10 @@
 # pontil-synth: the two commands a designer needs.
 #   make run    the whole transistor loop at tt (signoff's lock bench, one corner): prints the
-#               lock figures and writes docs/plots/lock_tt.png (vctrl and frequency against time)
+#               lock figures and writes doc/plots/lock_tt.png (vctrl and frequency against time)
 #   make test   what CI runs: the logic bench, the Python tests, then `signoff run` over every
 #               row and corner, and the pending list. Only SIGNOFF PASS is signed off.
 # Others: make deps (installs what the benches use), make behav (the loop on the behavioural
-# views), make vco (the oscillator bench at tt, then docs/plots/tuning_tt.png from its log).
+# views), make vco (the oscillator bench at tt, then doc/plots/tuning_tt.png from its log).
 
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
@@ -18,9 +18,9 @@ deps:
 
 run: deps
 	signoff sim $(CONFIG) lock --corner tt
-	@mkdir -p docs/plots
-	cp build/signoff/pll.sim.lock/spec/lock/tt/lock.png docs/plots/lock_tt.png
-	@echo "wrote docs/plots/lock_tt.png"
+	@mkdir -p doc/plots
+	cp build/signoff/pll.sim.lock/spec/lock/tt/lock.png doc/plots/lock_tt.png
+	@echo "wrote doc/plots/lock_tt.png"
 
 behav: deps
 	@mkdir -p build/behav
@@ -31,9 +31,9 @@ behav: deps
 
 vco: deps
 	signoff sim $(CONFIG) vco --corner tt
-	@mkdir -p docs/plots
-	$(PYTHON) benches/plot_tuning.py build/signoff/pll.sim.vco/spec/vco/tt/command.log docs/plots/tuning_tt.png "tuning curves at tt, 32 bands (bench vco)"
-	@echo "wrote docs/plots/tuning_tt.png"
+	@mkdir -p doc/plots
+	$(PYTHON) benches/plot_tuning.py build/signoff/pll.sim.vco/spec/vco/tt/command.log doc/plots/tuning_tt.png "tuning curves at tt, 32 bands (bench vco)"
+	@echo "wrote doc/plots/tuning_tt.png"
 
 logic: deps
 	bash benches/logic.sh

@@ -17,7 +17,7 @@ q and c16 must not move.
 
 Two runs, one ngspice each, one after the other:
   hi  windows 333, 17, 1, 16, 63, 0 at 12 GHz at every corner: at least 1.2 x the ring's
-      highest frequency at every corner (f_high, bench vco, docs/dev/vco-notes.md: 6.94 GHz ss_cold
+      highest frequency at every corner (f_high, bench vco, doc/dev/vco-notes.md: 6.94 GHz ss_cold
       .. 8.45 GHz ff_hot; 12 GHz is 1.42 x the highest). A fixed value does not go stale when the
       ring's band table moves, and is the mmd bench's rating.
   lo  windows 50, 17, 1, 16, 33, 0 at 3 GHz: below the ring's lowest band (3.26 GHz ss_cold):
@@ -60,7 +60,7 @@ import spicerun as sr  # noqa: E402
 WINDOWS = {"hi": [333, 17, 1, 16, 63, 0], "lo": [50, 17, 1, 16, 33, 0]}
 # en's edges, as a fraction of a period after a rising ck edge: < 0.5 while ck is high (latch
 # closed), none within 0.25 period before a rising edge (l's own delay through the pass gate: at
-# 0.88, 10 ps before the edge at 12 GHz, ss_cold gave a runt, docs/dev/div-notes.md)
+# 0.88, 10 ps before the edge at 12 GHz, ss_cold gave a runt, doc/dev/div-notes.md)
 RISE = [0.37, 0.71, 0.13, 0.62, 0.29, 0.55]
 FALL = [0.23, 0.66, 0.41, 0.74, 0.17, 0.54]
 RUNS = [("hi", 12e9), ("lo", 3e9)]

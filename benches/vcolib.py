@@ -94,7 +94,7 @@ def _cross(t, v, th, rising=True):
 
 def _run(c, name, body, ctl, tmax):
     """sr.run with the transient's step: ctl(tmax) gives the control lines. ASAP7 decks at ~2 ps
-    now and then abort ("timestep too small", see docs/dev/failures-vco.md); such a deck is run
+    now and then abort ("timestep too small", see doc/dev/failures-vco.md); such a deck is run
     once more at half the step (1 ps always passed in the tests)."""
     try:
         return sr.run(c, name, body, ctl(tmax))

@@ -21,7 +21,7 @@ What is simulated (all at this call's corner, in this call):
      0.325 / 0.45 V, one slow transient with T_POINT a point (the band bits and vctrl stepped,
      vctrl up in one band and down in the next), each value the mean over the point's last T_AVG:
      the current into vring. (A DC sweep over the band codes did not converge; see
-     docs/dev/failures-vco.md.)
+     doc/dev/failures-vco.md.)
   4. Transient check, the two worst (seed, band) pairs by overlap: bias, vtoi AND ring mismatched
      (that seed's draws), the ring oscillating (vcolib.sweep, core deck), at both bands of the pair
      and all three vctrl levels: measured frequencies, the overlap and fine range from them, and

@@ -45,12 +45,12 @@ R1_NOM = 12e3              # spice/lf.sp at rfac = 1: zero R1 C1 = 180 ns (fc/8)
 C1_NOM = 15e-12            # spice/lf.sp at cfac = 1
 C2_NOM = 0.47e-12          # spice/lf.sp at cfac = 1: pole ~4 fc
 T_KVCO = 0.3e-6            # Kvco count window (architecture, lock-time budget; design review R2)
-V_LO = 0.2096              # lf preset vsel 00 at tt, V (0.2994 vdd; docs/dev/pump-notes.md, lf)
+V_LO = 0.2096              # lf preset vsel 00 at tt, V (0.2994 vdd; doc/dev/pump-notes.md, lf)
 V_HI = 0.4391              # lf preset vsel 10 at tt, V (0.6273 vdd; same source)
 N_MIN, N_MAX = 20, 26      # integer part of the ratio (regs)
 
 # Nominal pump current per code, A: UP current at vctrl 0.325 V, tt, spice/cp.sp with spice/bias.sp,
-# bench pump (signoff sim signoff/pll.toml pump --corner tt, 2026-12-20), docs/dev/pump-notes.md.
+# bench pump (signoff sim signoff/pll.toml pump --corner tt, 2026-12-20), doc/dev/pump-notes.md.
 ICP_NOM = tuple(x * 1e-6 for x in (
     19.8, 22.4, 25.1, 28.3, 33.1, 37.3, 41.9, 47.2,
     54.4, 61.5, 69.2, 78.2, 91.6, 103.5, 116.4, 131.2))

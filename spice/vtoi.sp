@@ -28,7 +28,7 @@ Cc y vdd {5f*cfac}                           $ loop compensation: dominant pole 
 Ndr1 pd ibn vss vss nmos_lvt nfin=8          $ V/R share: 20 uA (2 x ibn)
 Ndr2 pd vdd vss vss nmos_lvt nfin=1 l=42n    $ transistor share: ~25 uA at tt, NMOS at Vgs = vdd
 Npd pd pd vdd vdd pmos_lvt nfin=56 l=168n    $ reference diode, the units' W/L x 7: ~45 uA; 4x the fins of the first cut so its offset moves every step by ~3 % (1 sigma), not ~6 %
-* --- mismatch budget of the units (docs/dev/vco-notes.md, bench vcomm): a unit is 8 fins at
+* --- mismatch budget of the units (doc/dev/vco-notes.md, bench vcomm): a unit is 8 fins at
 * l=168n, the first cut's 2 fins at l=42n scaled in fins and length alike (same W/L, so the same
 * Vov ~0.12 V, gm/I ~11/V and headroom): the threshold sigma falls from 14 to 7 mV, a unit's
 * current sigma from ~16 % to ~8 %. Only the fin count enters the mismatch; the length keeps the

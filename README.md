@@ -52,7 +52,7 @@ signoff/pending with their reasons. Verdict of that run: SIGNOFF OPEN (exit 0; 2
 | logic_failures (logic.failures) | 0 | 0 (145 checks x Verilator, Icarus at W 6 and 18; d_cosim 49/49) | - | met |
 | rj_integer, rj_fractional | <= 4 ps, <= 20 ps | - | tt | pending: the model has no noise yet |
 | lock_time | <= 5 us | - | all | pending: no start-up event model, no start-up logic yet |
-| frac_spur (stretch) | <= -40 dBc | - | all | not measured; 6-bit accumulators repeat within 128 cycles (docs/review.md, C5) |
+| frac_spur (stretch) | <= -40 dBc | - | all | not measured; 6-bit accumulators repeat within 128 cycles (doc/review.md, C5) |
 | ref_spur | <= -35 dBc | - | all | pending: no refspur bench yet |
 | static_phase_error | <= 20 ps | - | all | pending: the pfdcp bench (branch wip/pfdcp) reads 7.29 ps at tt and 8.52 ps at ff_hot (signoff sim, 2026-12-20) but stops at the operating point at ss_cold |
 | model_match | <= 20 % | - | all | pending: no phase-step comparison yet |
@@ -78,16 +78,16 @@ ff_hot 4 / 7 / 0.351 V. The first reference edge is put at the modulator pattern
 the loop settles within 10 ppm a pattern by 0.1 us (tt, a 0.4 us run of the same bench); the run stops at 0.17 us and counts 356 output
 cycles in 16 fdiv periods (0.10-0.17 us). P at the mmd pins equals the model's sequence in all 41
 cycles at every corner. Bench wall time 1073-1301 s a corner (tt 1108 s, ff_cold 1301 s at TMAX 3.0 ps) while the whole CI run shared the 8 cores (R9's
-budget is 15 min a corner: docs/review.md). The lock transient at tt is docs/plots/lock_tt.png (from that run); the tuning curves at tt,
-docs/plots/tuning_tt.png, are drawn by benches/plot_tuning.py from the vco bench's log of the same run (`make vco`
+budget is 15 min a corner: doc/review.md). The lock transient at tt is doc/plots/lock_tt.png (from that run); the tuning curves at tt,
+doc/plots/tuning_tt.png, are drawn by benches/plot_tuning.py from the vco bench's log of the same run (`make vco`
 redraws them).
 
-![lock at tt](docs/plots/lock_tt.png) ![tuning at tt](docs/plots/tuning_tt.png)
+![lock at tt](doc/plots/lock_tt.png) ![tuning at tt](doc/plots/tuning_tt.png)
 
 ## Commands
 
     make run     the whole transistor loop at tt (signoff's lock bench at one corner): prints the
-                 lock figures and writes docs/plots/lock_tt.png (vctrl and output frequency)
+                 lock figures and writes doc/plots/lock_tt.png (vctrl and output frequency)
     make test    what CI runs (.ci/run): the logic bench, the Python tests, the pending list, then
                  `signoff run signoff/pll.toml` over every row and corner
 
@@ -117,6 +117,6 @@ integer mode), `make logic`, `make pytest`, `make deps`.
                       phase-domain loop with the PFD's sampling delay and the pump trim rule);
                       noise, spurs and the start-up event model are pending
     signoff/          pll.toml (configuration), pll.limits.toml (locked copy), pending
-    docs/             review.md (design-review table), failures.md (design failures met), plots/,
+    doc/              review.md (design-review table), failures.md (design failures met), plots/,
                       dev/ (block notes)
     tests/            Python tests (pytest)

@@ -1,7 +1,7 @@
 # Design failures
 
 Each design failure met while building the first loop: what was seen, its cause, and the fix
-(or why it stands). Block notes with the full tables are in docs/dev/.
+(or why it stands). Block notes with the full tables are in doc/dev/.
 
 ## Whole loop, behavioural views and benches (loop.py, spice/behav, pll.sp)
 

@@ -1,6 +1,6 @@
 # Design failures: oscillator path (ring, vtoi, obuf, precnt, bias)
 
-Short entries, cause and fix; also in docs/failures.md.
+Short entries, cause and fix; also in doc/failures.md.
 
 1. **Ring four times too fast.** First ring (4-fin stages, l=42n, no load) ran at 18-32 GHz for
    100-200 uA: an ASAP7 inverter's delay is a few ps. Cause: sized by habit, not by f = I/(3CV).

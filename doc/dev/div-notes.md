@@ -145,7 +145,7 @@ precnt, row precnt_two_window at all five corners) checks this on transistors:
   inverter with its own {cwire} on c16 standing in for the logic's c16 counter input. uic from
   0 V (vdd at vdd), en low 3 ns, then no reset anywhere: power-up leaves q = 4 at every corner.
 - Run hi, 12 GHz at every corner (not 1.2 x each corner's f_high): it is >= 1.2 x f_high at all
-  five (f_high 6.94 ss_cold .. 8.45 GHz ff_hot, docs/dev/vco-notes.md; 12 GHz = 1.42 x the top),
+  five (f_high 6.94 ss_cold .. 8.45 GHz ff_hot, doc/dev/vco-notes.md; 12 GHz = 1.42 x the top),
   does not go stale when the band table moves, and is the mmd's rating. Windows 333, 17, 1, 16,
   63 cycles, then a 5 ns stop alone (0 cycles). Run lo, 3 GHz (below the lowest band, 3.26 GHz
   ss_cold: the longest half periods): 50, 17, 1, 16, 33, then the stop. 2 ns of en low between

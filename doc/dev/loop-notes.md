@@ -39,7 +39,7 @@ Known answers (tests/test_loop_model.py, 12 tests, all pass, 2026-12-20):
     code       = k with ICP_NOM[k] nearest in log to 2 pi N FC / (R1_NOM Kvco_meas)
                = number of thresholds X_TRIM[k] that (n_hi - n_lo)/N does not exceed
 
-ICP_NOM: tt UP currents per code at 0.325 V (bench pump, tt, 2026-12-20, docs/dev/pump-notes.md).
+ICP_NOM: tt UP currents per code at 0.325 V (bench pump, tt, 2026-12-20, doc/dev/pump-notes.md).
 K_TRIM = 2 pi FC T_KVCO (V_HI - V_LO) / R1_NOM = 2.523e-4 A x count; X_TRIM[k] = K_TRIM /
 sqrt(ICP_NOM[k] ICP_NOM[k+1]) = 11.98, 10.64, 9.47, 8.25, 7.18, 6.38, 5.67, 4.98, 4.36, 3.87,
 3.43, 2.98, 2.59, 2.30, 2.04 counts per unit N. The RTL compares (n_hi - n_lo) with N x X_TRIM[k]

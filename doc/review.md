@@ -42,7 +42,7 @@ the whole CI run.
 25 + 63/64), 5.0 GHz and 12 GHz (stress sequences over every P). Retime setup / hold margins,
 worst over all runs: 40.3 / 37.8 ps (at 12 GHz; about 89 / 85 ps at 5.5625 GHz). The same bench
 was also run at ss_cold, ss_hot and ff_hot by hand (signoff sim, 2026-12-20): 0 wrong periods,
-margins within 2 ps of tt (docs/dev/div-notes.md). The P register loads on the rising edge of mo3,
+margins within 2 ps of tt (doc/dev/div-notes.md). The P register loads on the rising edge of mo3,
 9 + P ring cycles after the output edge.
 
 ### RESULTS_COST (R9): bench cost, 50 ns of the whole deck
@@ -94,8 +94,8 @@ figures of every corner are in RESULTS_LOCK once CI has run this bench.
 
 | Case | What it says | Shortest run | Status |
 |---|---|---|---|
-| C1 | With the band chosen once at start-up, about 1 % of tuning is left for drift; temperature or supply drift then loses lock and seq restarts with the clock gated | a vco run: band chosen at ss_cold (-40 C), then the same band at 125 C at the same vctrl | held, still open (listed: seq): run by hand with the vco decks (tt models, rfac = cfac = 1, 2026-12-20, docs/dev/vco-notes.md): the band for 5.5625 GHz picked at -40 C / 0.665 V is band 14 at vctrl 0.3228 V, with -3.1 % / +3.4 % of tuning left (1.5 / 1.6 band steps); at the same band and vctrl the ring runs +3.65 % fast at 125 C / 0.665 V (2.1 band steps), +10.4 % at -40 C / 0.735 V and +13.0 % at 125 C / 0.735 V: all need vctrl outside 0.20-0.45 V, so lock is lost near 100 C or after ~3 % of supply drift. The cure (band recentring in lock without gating, or a band reference that does not follow vdd) belongs to seq/bandsearch and the bias, not built yet |
+| C1 | With the band chosen once at start-up, about 1 % of tuning is left for drift; temperature or supply drift then loses lock and seq restarts with the clock gated | a vco run: band chosen at ss_cold (-40 C), then the same band at 125 C at the same vctrl | held, still open (listed: seq): run by hand with the vco decks (tt models, rfac = cfac = 1, 2026-12-20, doc/dev/vco-notes.md): the band for 5.5625 GHz picked at -40 C / 0.665 V is band 14 at vctrl 0.3228 V, with -3.1 % / +3.4 % of tuning left (1.5 / 1.6 band steps); at the same band and vctrl the ring runs +3.65 % fast at 125 C / 0.665 V (2.1 band steps), +10.4 % at -40 C / 0.735 V and +13.0 % at 125 C / 0.735 V: all need vctrl outside 0.20-0.45 V, so lock is lost near 100 C or after ~3 % of supply drift. The cure (band recentring in lock without gating, or a band reference that does not follow vdd) belongs to seq/bandsearch and the bias, not built yet |
 | C2 | precnt is never cleared: each count includes the previous window's remainder | a transistor count of two successive windows; an RTL bench of the counter path | already handled by the count rule, now shown on transistors: the logic reads q at each stop and counts 16 c16 + q_end - q_start (no clear port). Bench precnt (new): six successive windows with no reset, from the power-up state (q = 4), at 12 and 3 GHz: 0 count errors and 0 gate offset errors at all five corners (signoff sim precnt, 2026-12-20; rows precnt_two_window, precnt_gate_offset). The RTL counter (bandsearch) is not built yet |
 | C3 | Band overlap checked without mismatch | vco bench with the fixed mismatch seeds | held, fixed at tt, still open at ff_cold (listed): bench vcomm (seeds 1001..1032, vtoi, bias and ring mismatched) found 7 of 32 seeds non-monotonic at 15 -> 16 with the binary DAC at tt; vtoi's band DAC is now thermometer-coded in its upper three bits (seven 4-unit segments) with 8-fin units: least overlap 54.9 % at tt, but -13.8 % at ff_cold (18 seeds under 30 %: the fine range's own mismatch, Mp/Mo). Row band_overlap_mm at all corners, pending for ff_cold; ss_cold, ss_hot, ff_hot first run in CI |
-| C4 | The time the divider samples p<3:0> is undefined; no bench includes the real logic delay | mmd bench | fixed in the mmd: the P register loads on the rising edge of mo3, 9 + P ring cycles after the output edge and 7 before the next; P may change up to ~8.5 ring cycles after a rising fdiv edge and is held ~7 cycles before the next (docs/dev/div-notes.md); the mmd bench checks every period. The flow constraint on p<3:0> to that point is not built yet (listed: flow-p-timing) |
+| C4 | The time the divider samples p<3:0> is undefined; no bench includes the real logic delay | mmd bench | fixed in the mmd: the P register loads on the rising edge of mo3, 9 + P ring cycles after the output edge and 7 before the next; P may change up to ~8.5 ring cycles after a rising fdiv edge and is held ~7 cycles before the next (doc/dev/div-notes.md); the mmd bench checks every period. The flow constraint on p<3:0> to that point is not built yet (listed: flow-p-timing) |
 | C5 | Six-bit accumulators repeat within 128 cycles whatever the seeds, so the -40 dBc fractional spur row can't be met | period of P from model/mash111.py at W = 6 and 18 | held: at W = 6 the period is 128 (NFRAC 1, 63) or 64/128 (NFRAC 2) for seeds 0 and for an odd first seed; at W = 18 with seeds 0 it is the same sequence, with an odd first seed 2^19. mash111 has the width as a parameter (W, NFRAC in the top 6 bits); the product keeps W = 6 as the architecture states until the model measures the spur (frac_spur is pending, stretch) |
