@@ -11,9 +11,12 @@ accumulators, the carries of the later ones differentiated and summed):
 
 Start (reset released): acc_k = SEED_k, the carry delays 0, P = NINT - 16. Each rising fdiv edge
 then computes one step and registers P; the list returned holds P after edge 1, 2, ...
+
+The accumulators are 18 bits wide. With an odd SEED1 the sequence repeats every 2^19 cycles at
+any NFRAC, and the mean over a period is exactly NINT + NFRAC/64.
 """
 
-W_DEFAULT = 6
+W_DEFAULT = 18
 
 
 def mash111(nint, nfrac, n, mode="mash3", seeds=(0, 0, 0), width=W_DEFAULT):

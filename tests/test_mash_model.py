@@ -7,15 +7,35 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
-from mash111 import mash111  # noqa: E402
+from mash111 import W_DEFAULT, mash111  # noqa: E402
 
 
 def test_mean_ratio_exact_over_whole_periods():
     # 6-bit accumulators: the sequence repeats within 2 x 64^3 cycles at most; over 64 x 128
     # cycles (a multiple of every period it can have at seeds 0) the mean is exact.
     for nfrac in (0, 1, 16, 32, 63):
-        p, _ = mash111(22, nfrac, 64 * 128)
+        p, _ = mash111(22, nfrac, 64 * 128, width=6)
         assert sum(p) * 64 == (22 - 16) * 64 * len(p) + nfrac * len(p)
+
+
+def test_odd_seed_period_and_mean_at_18_bits():
+    # Repeating after 2^19 steps bounds the period to a divisor of 2^19; failing to repeat after
+    # 2^18 then leaves exactly 2^19. The first 8 steps are skipped because the carry delays
+    # start off the orbit.
+    assert W_DEFAULT == 18
+    period = 1 << 19
+    for nfrac in (1, 2, 16, 63):
+        p, sat = mash111(22, nfrac, 8 + 2 * period, seeds=(1, 0, 0))
+        assert not any(sat)
+        assert p[8:8 + period] == p[8 + period:]
+        assert p[8:8 + period // 2] != p[8 + period // 2:8 + period]
+        assert sum(p[8:8 + period]) * 64 == (22 - 16) * 64 * period + nfrac * period
+
+
+def test_even_seed_repeats_early():
+    # Seeds 0 leave the 12 low bits at zero, so 18 bits repeat like 6 bits.
+    p, _ = mash111(22, 1, 8 + 256, seeds=(0, 0, 0))
+    assert p[8:8 + 128] == p[8 + 128:]
 
 
 def test_swing_and_integer_mode():
@@ -34,8 +54,9 @@ def test_saturation_flagged_at_the_ends():
 
 
 def test_seeds_change_the_sequence():
+    # Small seeds sit in the 12 low bits and take many cycles to reach P, so these are shifted up.
     a, _ = mash111(22, 16, 64)
-    b, _ = mash111(22, 16, 64, seeds=(1, 5, 9))
+    b, _ = mash111(22, 16, 64, seeds=(1 << 12, 5 << 12, 9 << 12))
     assert a != b
 
 

@@ -14,8 +14,8 @@ module mash111_cosim #(
     parameter int NINT  = 22,            // 20..26 expected
     parameter int NFRAC = 16,            // 0..63, in 1/64
     parameter int MODE  = 1,             // 0 integer, 1 MASH 1-1-1
-    parameter int W     = 6,             // accumulator width
-    parameter int SEED1 = 0,
+    parameter int W     = 18,            // accumulator width
+    parameter int SEED1 = 1,             // odd: the longest sequence
     parameter int SEED2 = 0,
     parameter int SEED3 = 0
 ) (

@@ -25,6 +25,7 @@ VDD = 0.7
 T_REF = 4e-9          # 250 MHz
 T_FIRST = 1e-9        # first rising edge (mid-ramp)
 T_STOP = 200e-9
+WIDTH = 18            # accumulator bits, as in the product
 
 
 def main():
@@ -37,7 +38,7 @@ def main():
     seeds = tuple(int(s) for s in a[4:7]) if len(a) >= 7 else (1, 0, 0)
     os.makedirs(run_dir, exist_ok=True)
 
-    block = mash_cosim(run_dir, nint, nfrac, mode, seeds, name="mash")
+    block = mash_cosim(run_dir, nint, nfrac, mode, seeds, name="mash", width=WIDTH)
     build_s = mash_cosim.last_build_s
 
     # Pulse: 20 ps ramps, rising edge centred on T_FIRST + k T_REF.
@@ -98,7 +99,7 @@ wrdata {data} v(fdiv) v(p3) v(p2) v(p1) v(p0) v(msat)
     # The first edge (1 ns) lies in the start pulse: P shows the start value; steps follow.
     p0, s0 = sample(edges[0] + 0.5e-9)
     steps = edges[1:]
-    ps, sats = mash111(nint, nfrac, len(steps), mode, seeds)
+    ps, sats = mash111(nint, nfrac, len(steps), mode, seeds, WIDTH)
     match = 0
     for k, te in enumerate(steps):
         pv, sv = sample(te + T_REF / 2)

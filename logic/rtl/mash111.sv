@@ -12,7 +12,7 @@
 // Inputs are read at the rising edge (the fdiv-domain register that feeds them is the caller's).
 // In integer mode the accumulators hold their state and y = 0.
 module mash111 #(
-    parameter int W = 6                  // accumulator width (>= 6); NFRAC sits in the top 6 bits
+    parameter int W = 18                 // accumulator width (>= 6); NFRAC sits in the top 6 bits
 ) (
     input  logic         fdiv,           // divider output, rising edge
     input  logic         start,          // synchronous start: load seeds, clear the delays
