@@ -1,0 +1,251 @@
+"""Calibration and control of the synthesizer as the logic makes them (logic/rtl), replayed in Python.
+
+Times are in reference cycles (250 MHz). The ratio is carried in 1/64 units, R = 64 NINT + NFRAC
+(NFRAC counts only in mash3 mode). A window of W reference cycles should hold W R / 64 ring cycles,
+so a ring count n is compared as 64 n against W R, in integers as the RTL does.
+
+A ring count over a window is 16 (c16 rising edges) + q_end - q_start, taken from the prescaler
+while counting is stopped. Given a ring frequency f, it is floor(f W T_ref + phase) for a counter
+phase in [0, 1) that depends on where the window falls on the ring's cycle.
+
+The sequence after reset is BIAS, BAND, KVCO, TRIM, CLOSE, LOCK, LOCKED. The band search keeps a
+bit when its count is at most the target, then compares the pick with its upper neighbour. The
+Kvco count takes the ring at the presets vlo and vhi, and the trim picks the pump code from the
+count difference divided by N once. The lock detector counts fdiv edges over 32-cycle windows.
+"""
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loopmodel as lm  # noqa: E402
+
+T_REF = lm.T_REF
+
+# ---------------------------------------------------------------- timing of the sequence, ref cycles
+BIAS_WAIT = 50             # ring and bias on, before the first band window
+BAND_SETTLE = 4            # after each band change
+BAND_WINDOW = 16           # 64 ns, one count = 0.3 % at 5.5 GHz
+STOP_WAIT = 3              # counting stopped, q and the c16 count cross into ref before the read
+KVCO_SETTLE = 25           # after a preset change
+KVCO_WINDOW = 75           # 0.3 us
+CLOSE_WAIT = 25            # vmid restored before the loop closes
+LOCK_WINDOW = 32           # fdiv edges counted per window
+LOCK_WINDOWS = 4           # consecutive exact windows to declare lock
+LOCK_TIMEOUT = 64          # windows after CLOSE before the attempt fails
+ATTEMPTS = 3               # failed attempts in a row before the error stop
+STEP_MAX = 4               # largest closed-loop ratio step, 1/64 units
+REACH = 32                 # an end band misses the target by more than 1/REACH of it: out of reach
+
+# ---------------------------------------------------------------- registers
+NINT_MIN, NINT_MAX = 20, 26
+DEFAULTS = {"nint": 22, "nfrac": 16, "mode": "mash3", "seeds": (1, 0, 0)}
+
+# Preset ratios of vdd (spice/lf.sp): vsel 00 vlo, 01 vmid, 10 vhi.
+PRESET_RATIO = {"vlo": lm.V_LO / 0.7, "vmid": 0.464, "vhi": lm.V_HI / 0.7}
+
+# ---------------------------------------------------------------- pump trim thresholds
+TRIM_D_MAX = 4095          # largest count difference the RTL carries (12 bits)
+
+
+def refused(nint, nfrac):
+    """True when the register block refuses a ratio write (old value kept, error flag set)."""
+    return not (NINT_MIN <= nint <= NINT_MAX) or (nint == NINT_MAX and nfrac > 0)
+
+
+def ratio64(nint, nfrac, mode):
+    """The ratio in 1/64 units; integer mode ignores NFRAC."""
+    return 64 * nint + (nfrac if mode == "mash3" else 0)
+
+
+def window_count(f, window, phase=0.5):
+    """Ring cycles counted in a window of `window` reference cycles at frequency f."""
+    return math.floor(f * window * T_REF + phase)
+
+
+def trim_thresholds():
+    """(Q, XQ): the thresholds X_TRIM as integers XQ[k] = round(X_TRIM[k] 2^Q), with the
+    smallest Q at which every count difference up to TRIM_D_MAX at every ratio picks the same code
+    as the real thresholds. Only the two differences either side of each threshold can differ."""
+    ratios = [64 * n + f for n in range(NINT_MIN, NINT_MAX + 1) for f in range(64)
+              if not refused(n, f)]
+    near = [(r, d) for r in ratios for x in lm.X_TRIM
+            for d in (math.floor(x * r / 64), math.floor(x * r / 64) + 1) if 1 <= d <= TRIM_D_MAX]
+    for q in range(8, 31):
+        xq = [round(x * 2 ** q) for x in lm.X_TRIM]
+        if all(_code_int(d, r, q, xq) == lm.trim_code(0, d, r / 64) for r, d in near):
+            return q, xq
+    raise ValueError("trim: no Q up to 30 keeps every code")
+
+
+def _code_int(d, r64, q, xq):
+    return sum(1 for x in xq if 64 * d * 2 ** q <= x * r64)
+
+
+_TRIM = None
+
+
+def trim_code(n_lo, n_hi, r64):
+    """Pump code from the two Kvco counts, as the RTL compares them: 64 (n_hi - n_lo) 2^Q against
+    XQ[k] R. Returns None when n_hi <= n_lo (a calibration failure)."""
+    global _TRIM
+    if n_hi <= n_lo:
+        return None
+    if _TRIM is None:
+        _TRIM = trim_thresholds()
+    q, xq = _TRIM
+    return _code_int(min(n_hi - n_lo, TRIM_D_MAX), r64, q, xq)
+
+
+# ---------------------------------------------------------------- band search
+def band_search(count, r64):
+    """The band search over count(band), the ring count of a BAND_WINDOW window at vmid.
+
+    Returns (band, ok, windows): windows lists (band, count) in the order measured. Five binary
+    steps keep a bit when 64 count <= W R. The sixth window measures whichever of the pick and its
+    upper neighbour the steps did not, and the nearer of the two in count wins (a tie keeps the
+    lower). The pick fails when it is band 31 short of the target by more than 1/REACH, or band 0
+    over it by more than that."""
+    target = BAND_WINDOW * r64
+    seen = {}
+    windows = []
+
+    def measure(b):
+        n = count(b)
+        seen[b] = n
+        windows.append((b, n))
+        return n
+
+    band = 0
+    for bit in (16, 8, 4, 2, 1):
+        trial = band | bit
+        if 64 * measure(trial) <= target:
+            band = trial
+    if band < 31:
+        for b in (band, band + 1):
+            if b not in seen:
+                measure(b)
+        below = abs(target - 64 * seen[band])
+        above = abs(64 * seen[band + 1] - target)
+        if above < below:
+            band += 1
+    n = seen[band]
+    ok = not ((band == 31 and 64 * n * REACH < target * (REACH - 1))
+              or (band == 0 and 64 * n * REACH > target * (REACH + 1)))
+    return band, ok, windows
+
+
+# ---------------------------------------------------------------- ring tables
+class RingTable:
+    """f(band, vctrl) from a tests/cases/ring_*.csv table, linear in vctrl between its points and
+    extended linearly past the end points."""
+
+    def __init__(self, vdd, freqs):
+        self.vdd = vdd
+        self.freqs = freqs                     # {band: [(vctrl, f), ...] sorted by vctrl}
+
+    @classmethod
+    def read(cls, path):
+        with open(path) as f:
+            head = f.readline()
+            if not head.startswith("# generated"):
+                raise ValueError(f"{path}: first line does not say the table is generated")
+            vdd = float(head.split(" vdd ")[1].split()[0])
+            if f.readline().strip() != "band,vctrl_v,f_hz":
+                raise ValueError(f"{path}: column line missing")
+            freqs = {}
+            for line in f:
+                b, v, fr = line.strip().split(",")
+                freqs.setdefault(int(b), []).append((float(v), float(fr)))
+        if sorted(freqs) != list(range(32)) or any(len(p) < 2 for p in freqs.values()):
+            raise ValueError(f"{path}: needs 32 bands of at least two points")
+        return cls(vdd, {b: sorted(p) for b, p in freqs.items()})
+
+    def f(self, band, vctrl):
+        pts = self.freqs[band]
+        i = 1
+        while i < len(pts) - 1 and vctrl > pts[i][0]:
+            i += 1
+        (v0, f0), (v1, f1) = pts[i - 1], pts[i]
+        return f0 + (f1 - f0) * (vctrl - v0) / (v1 - v0)
+
+    def preset(self, name):
+        return PRESET_RATIO[name] * self.vdd
+
+
+def calibrate(table, nint, nfrac, mode="mash3", phase=0.5, scale=1.0, band=None, code=None):
+    """The calibration the logic runs on a ring table. scale multiplies every frequency (a ring
+    that no band can bring to the target); band and code are the override registers.
+
+    Returns a dict: band, code, ok, reason, windows (band search), n_lo, n_hi, r64."""
+    r64 = ratio64(nint, nfrac, mode)
+    out = {"r64": r64, "windows": [], "n_lo": None, "n_hi": None, "code": code, "ok": True,
+           "reason": ""}
+    if band is None:
+        vmid = table.preset("vmid")
+        band, ok, out["windows"] = band_search(
+            lambda b: window_count(scale * table.f(b, vmid), BAND_WINDOW, phase), r64)
+        if not ok:
+            out.update(band=band, ok=False, reason="target out of the bands' reach")
+            return out
+    out["band"] = band
+    if code is None:
+        n_lo = window_count(scale * table.f(band, table.preset("vlo")), KVCO_WINDOW, phase)
+        n_hi = window_count(scale * table.f(band, table.preset("vhi")), KVCO_WINDOW, phase)
+        out.update(n_lo=n_lo, n_hi=n_hi, code=trim_code(n_lo, n_hi, r64))
+        if out["code"] is None:
+            out.update(ok=False, reason="count at vhi not above count at vlo")
+    return out
+
+
+# ---------------------------------------------------------------- lock detector and ratio steps
+def lock_events(counts):
+    """Replays the lock detector over the fdiv counts of successive windows after CLOSE.
+
+    Returns a list of (window index, 'lock' | 'loss' | 'timeout'). Lock needs LOCK_WINDOWS
+    consecutive counts of exactly LOCK_WINDOW. Once locked, a count off by 2 or more, or two
+    consecutive counts off by 1, is a loss. LOCK_TIMEOUT windows without lock fail the attempt.
+    The detector stops at the first loss or timeout, as the sequencer restarts there."""
+    events = []
+    locked = False
+    run = 0
+    off_by_one = False
+    for i, n in enumerate(counts):
+        err = abs(n - LOCK_WINDOW)
+        if not locked:
+            run = run + 1 if err == 0 else 0
+            if run == LOCK_WINDOWS:
+                locked = True
+                off_by_one = False
+                events.append((i, "lock"))
+            elif i + 1 == LOCK_TIMEOUT:
+                events.append((i, "timeout"))
+                break
+        else:
+            if err >= 2 or (err == 1 and off_by_one):
+                events.append((i, "loss"))
+                break
+            off_by_one = err == 1
+    return events
+
+
+def step_action(old, new):
+    """What a register write does while locked: 'load' (closed loop, seeds reloaded, output kept)
+    or 'restart' (band search again, output gated). old and new are (nint, nfrac, mode)."""
+    if old[2] != new[2]:
+        return "restart"
+    if abs(ratio64(*new) - ratio64(*old)) <= STEP_MAX:
+        return "load"
+    return "restart"
+
+
+def cycles_to_close(band_windows, band_override=False, code_override=False):
+    """Reference cycles from reset release to the CLOSE request, for the event model: BIAS, the
+    band windows, two Kvco windows and the vmid wait (the fdiv edge that closes the loop follows
+    within one fdiv period)."""
+    n = BIAS_WAIT
+    if not band_override:
+        n += band_windows * (BAND_SETTLE + BAND_WINDOW + STOP_WAIT)
+    if not code_override:
+        n += 2 * (KVCO_SETTLE + KVCO_WINDOW + STOP_WAIT)
+    return n + CLOSE_WAIT
