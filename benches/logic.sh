@@ -1,16 +1,12 @@
 #!/usr/bin/env bash
-# logic bench (signoff/pll.toml, no_corners): the SystemVerilog logic under Verilator and Icarus.
+# logic bench: lint, tb_mash111, tb_pll_ctrl closed around its core model under Verilator and
+# Icarus, the calibration replay of model/calib.py, and mash111 in d_cosim.
 #
-#   lint       verilator --lint-only -Wall: mash111 at W 6 and 18, the d_cosim wrapper
-#   tb_mash111 known answers and cycle-by-cycle agreement with model/mash111.py, W 6 and 18,
-#              built and run under Verilator (--binary --timing) and Icarus (-g2012)
-#   assertion  the saturation warning must fire in the saturating cases, the range error never
-#   cosim      mash111 built by `ngspice vlnggen` and run in d_cosim (logic/cosim/test_cosim.py)
-#
-# Runs in a fresh folder: mash111/ under $SIGNOFF_DIR when set, else under build/logic. Each failed check counts one;
-# a simulator that fails to build or run counts one and is named. The only line with '=' is the
-# last: failures = N. Exit status is non-zero only when the bench itself cannot run.
+# Runs in a fresh folder, mash111/ under $SIGNOFF_DIR or build/logic. Each failed check counts
+# one, and so does a simulator that fails to build or run. The only line with '=' is the last,
+# failures = N. Exit status is non-zero only when the bench itself cannot run.
 set -u
+START=$(date +%s)
 
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 BASE=${SIGNOFF_DIR:-$ROOT/build/logic}
@@ -18,6 +14,11 @@ RUN=$BASE/mash111           # this bench's own subfolder, emptied at each call
 RTL=$ROOT/logic/rtl/mash111.sv
 TB=$ROOT/logic/tb/tb_mash111.sv
 WRAP=$ROOT/logic/cosim/mash111_cosim.sv
+R=$ROOT/logic/rtl
+CTRL="$R/trim_pkg.sv $R/mash111.sv $R/regs.sv $R/seq.sv $R/ringcount.sv $R/bandsearch.sv
+      $R/pumptrim.sv $R/lockdet.sv $R/fdivload.sv $R/pll_ctrl.sv"
+CTRL_TB="$ROOT/logic/tb/core_model.sv $ROOT/logic/tb/tb_pll_ctrl.sv"
+TABLES="tt ss_cold ff_hot"
 
 info() { printf '%s\n' "$*" | tr '=' ':'; }
 die() { info "logic bench cannot run: $*"; exit 2; }
@@ -30,10 +31,19 @@ cd "$RUN" || die "cannot enter $RUN"
 fail=0
 bad() { fail=$((fail + 1)); info "FAIL $*"; }
 
-# Expected vectors from the model, made now (nothing committed).
+# Expected vectors from the model and the core model's tables, made now (nothing committed).
 for w in 6 18; do
     python3 "$ROOT/logic/tb/gen_vectors.py" "$RUN" "$w" || die "model vectors for W $w"
 done
+if ! python3 "$ROOT/logic/tb/core_tables.py" "$RUN" $TABLES > tables.log 2>&1; then
+    bad "ring tables unreadable: $(tail -1 tables.log)"
+fi
+
+# The committed trim package must be the one its generator writes from model/loopmodel.py now.
+if ! python3 "$ROOT/logic/gen/trim_pkg.py" "$RUN/trim_pkg.sv" > trim.log 2>&1 \
+        || ! cmp -s "$RUN/trim_pkg.sv" "$R/trim_pkg.sv"; then
+    bad "logic/rtl/trim_pkg.sv is not what logic/gen/trim_pkg.py writes from model/loopmodel.py"
+fi
 
 # Icarus in the background (one process), Verilator and the co-simulation in the foreground.
 (
@@ -46,11 +56,17 @@ done
             echo build > "iv/rc_w$w"
         fi
     done
+    if iverilog -g2012 -Wall -o iv/tb_ctrl.vvp -s tb_pll_ctrl $CTRL $CTRL_TB > iv_build_ctrl.log 2>&1; then
+        vvp -n iv/tb_ctrl.vvp > iv_run_ctrl.log 2>&1
+        echo $? > iv/rc_ctrl
+    else
+        echo build > iv/rc_ctrl
+    fi
 ) &
 ivpid=$!
 
 if command -v verilator >/dev/null; then
-    for spec in "6 $RTL" "18 $RTL" "6 $WRAP $RTL"; do
+    for spec in "6 $RTL" "18 $RTL" "6 $WRAP $RTL" "18 $R/pll_ctrl.sv $CTRL"; do
         set -- $spec
         w=$1; shift
         top=$(basename "$1" .sv)
@@ -69,8 +85,18 @@ if command -v verilator >/dev/null; then
             mkdir -p "vl_w$w"; echo build > "vl_w$w/rc"
         fi
     done
+    # The testbench's run is short, so its C++ is compiled without optimisation to save time.
+    if verilator --binary --timing --assert --timescale 1ps/1ps -j 1 --top-module tb_pll_ctrl \
+            --Mdir vl_ctrl -o tb -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
+            $CTRL $CTRL_TB > vl_build_ctrl.log 2>&1; then
+        ./vl_ctrl/tb > vl_run_ctrl.log 2>&1
+        echo $? > vl_ctrl/rc
+    else
+        mkdir -p vl_ctrl; echo build > vl_ctrl/rc
+    fi
 else
     for w in 6 18; do mkdir -p "vl_w$w"; echo build > "vl_w$w/rc"; done
+    mkdir -p vl_ctrl; echo build > vl_ctrl/rc
     bad "verilator not found"
 fi
 
@@ -107,6 +133,37 @@ for sim in vl iv; do
     done
 done
 
+# tb_pll_ctrl: its own checks, then the calibrations against model/calib.py.
+for sim in vl iv; do
+    if [ "$sim" = vl ]; then rcf=vl_ctrl/rc; name=Verilator; else rcf=iv/rc_ctrl; name=Icarus; fi
+    log=${sim}_run_ctrl.log
+    rc=$(cat "$rcf" 2>/dev/null || echo build)
+    if [ "$rc" = build ]; then
+        bad "$name tb_pll_ctrl: build failed (see ${sim}_build_ctrl.log)"
+        continue
+    fi
+    [ "$rc" = 0 ] || bad "$name tb_pll_ctrl: simulation exit $rc (see $log)"
+    done_line=$(grep -E '^tb_done checks [0-9]+ failures [0-9]+$' "$log" | tail -1)
+    if [ -z "$done_line" ]; then
+        bad "$name tb_pll_ctrl: bench did not finish (see $log)"
+        continue
+    fi
+    set -- $done_line
+    fail=$((fail + $5))
+    grep -E '^(FAIL|INFO)' "$log" | head -40 | while read -r ln; do info "$name tb_pll_ctrl: $ln"; done
+    info "$name tb_pll_ctrl: $3 checks, $5 failed"
+    python3 "$ROOT/logic/tb/check_calib.py" "$log" "$RUN" > "calib_$sim.log" 2>&1
+    calib_line=$(grep -E '^calib_done attempts [0-9]+ failures [0-9]+$' "calib_$sim.log" | tail -1)
+    if [ -z "$calib_line" ]; then
+        bad "$name calibration check could not run (see calib_$sim.log)"
+        continue
+    fi
+    set -- $calib_line
+    fail=$((fail + $5))
+    grep -E '^(FAIL|calib:)' "calib_$sim.log" | head -20 | while read -r ln; do info "$name $ln"; done
+    info "$name calibrations against model/calib.py: $3 compared, $5 failed"
+done
+
 cosim_line=$(grep -E '^cosim_result ' cosim.log | tail -1)
 if [ "$cosim_rc" != 0 ] || [ -z "$cosim_line" ]; then
     bad "d_cosim test could not run (see cosim.log): $(tail -1 cosim.log)"
@@ -116,5 +173,6 @@ else
     grep -E '^(mismatch|P after|fdiv crossing|vlnggen)' cosim.log | while read -r ln; do info "d_cosim: $ln"; done
 fi
 
+info "wall time: $(( $(date +%s) - START )) s"
 echo "failures = $fail"
 exit 0

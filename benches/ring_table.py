@@ -3,7 +3,8 @@
 The testbench's model of the analog core (logic/tb/core_model.sv) interpolates these tables, so the
 logic's band search, Kvco count and pump trim see the ring of the present netlists. The table is
 32 bands by 5 control voltages over the lock window (0.20 to 0.45 V), measured with
-benches/vcolib.py's sweep (the vco bench's own deck, loads included), one ngspice run at a time.
+benches/vcolib.py's sweep (the vco bench's own deck, loads included) over 3 cycles a point in
+place of its 10, one ngspice run at a time.
 
 It is not a CI bench. Run it from the project's root as
 
@@ -27,6 +28,7 @@ BANDS = range(32)
 VCTRL = (0.20, 0.2625, 0.325, 0.3875, 0.45)
 CASES = os.path.join(sr.ROOT, "tests", "cases")
 CELLS = ["ring", "vtoi", "obuf", "precnt", "bias", "div23t", "div23", "retime"]
+CYCLES = 3             # whole ring cycles a point; the run has no noise, so three are enough
 
 
 def commit():
@@ -40,6 +42,7 @@ def commit():
 def measure():
     import vcolib
     vcolib.WORKERS = 1
+    vcolib.NCYC = CYCLES
     c = sr.corner()
     t0 = time.time()
     points = [(b, v) for b in BANDS for v in VCTRL]

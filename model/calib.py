@@ -198,6 +198,34 @@ def calibrate(table, nint, nfrac, mode="mash3", phase=0.5, scale=1.0, band=None,
     return out
 
 
+def outcomes(table, nint, nfrac, mode="mash3", scale=1.0):
+    """Every (band, code, ok) the logic can reach on a ring table over all counter phases.
+
+    A window at frequency f counts floor(f W T_ref) or one more, depending on where it falls on
+    the ring's cycle, and each window falls independently. The search and the trim are run for
+    every choice of the two in every window (at most 2^6 searches and 2^2 trims each)."""
+    r64 = ratio64(nint, nfrac, mode)
+    vmid, vlo, vhi = (table.preset(n) for n in ("vmid", "vlo", "vhi"))
+    found = set()
+    for choice in range(64):
+        calls = iter(range(6))
+
+        def count(b):
+            up = (choice >> next(calls)) & 1
+            return math.floor(scale * table.f(b, vmid) * BAND_WINDOW * T_REF) + up
+        band, ok, _ = band_search(count, r64)
+        if not ok:
+            found.add((band, None, False))
+            continue
+        x_lo = math.floor(scale * table.f(band, vlo) * KVCO_WINDOW * T_REF)
+        x_hi = math.floor(scale * table.f(band, vhi) * KVCO_WINDOW * T_REF)
+        for a in (0, 1):
+            for b in (0, 1):
+                code = trim_code(x_lo + a, x_hi + b, r64)
+                found.add((band, code, code is not None))
+    return found
+
+
 # ---------------------------------------------------------------- lock detector and ratio steps
 def lock_events(counts):
     """Replays the lock detector over the fdiv counts of successive windows after CLOSE.

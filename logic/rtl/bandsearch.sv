@@ -76,18 +76,18 @@ module bandsearch (
         end else begin
             done     <= 1'b0;
             count_go <= 1'b0;
-            if (clear) begin
+            if (go) begin
+                pick     <= '0;
+                trial    <= 5'b10000;
+                band     <= 5'b10000;
+                step     <= '0;
+                kept_any <= 1'b0;
+                timer    <= 2'(SETTLE - 1);
+                state    <= SETTLING;
+            end else if (clear) begin
                 state <= IDLE;
             end else case (state)
-                IDLE: if (go) begin
-                    pick     <= '0;
-                    trial    <= 5'b10000;
-                    band     <= 5'b10000;
-                    step     <= '0;
-                    kept_any <= 1'b0;
-                    timer    <= 2'(SETTLE - 1);
-                    state    <= SETTLING;
-                end
+                IDLE: ;
 
                 SETTLING: if (timer == 0) begin
                     count_go <= 1'b1;

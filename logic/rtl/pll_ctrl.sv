@@ -122,9 +122,22 @@ module pll_ctrl #(
         .nint(mash_nint), .nfrac(mash_nfrac), .mode(mash_mode),
         .seed1(mash_seed1), .seed2(mash_seed2), .seed3(mash_seed3));
 
+    logic [3:0] mash_p;
+    logic       mash_valid;
+
     mash111 #(.W(W)) u_mash (
         .fdiv, .start(mash_start), .mode(mash_mode), .nint(mash_nint), .nfrac(mash_nfrac),
-        .seed1(mash_seed1), .seed2(mash_seed2), .seed3(mash_seed3), .p, .sat(unused_sat));
+        .seed1(mash_seed1), .seed2(mash_seed2), .seed3(mash_seed3), .p(mash_p), .sat(unused_sat));
+
+    // mash111 has no reset, so P shows the start value of 22 until its first fdiv edge.
+    always_ff @(posedge fdiv or negedge presetn) begin
+        if (!presetn)
+            mash_valid <= 1'b0;
+        else
+            mash_valid <= 1'b1;
+    end
+
+    assign p = mash_valid ? mash_p : 4'd6;
 
     // loop gates
     assign pfd_en = close && running;

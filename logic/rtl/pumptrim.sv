@@ -69,18 +69,16 @@ module pumptrim
         end else begin
             done     <= 1'b0;
             count_go <= 1'b0;
-            if (clear) begin
+            if (go) begin
+                vsel    <= VLO;
+                at_high <= 1'b0;
+                timer   <= 5'(SETTLE - 1);
+                state   <= SETTLING;
+            end else if (clear) begin
+                vsel  <= VMID;
                 state <= IDLE;
             end else case (state)
-                IDLE: begin
-                    vsel <= VMID;
-                    if (go) begin
-                        vsel    <= VLO;
-                        at_high <= 1'b0;
-                        timer   <= 5'(SETTLE - 1);
-                        state   <= SETTLING;
-                    end
-                end
+                IDLE: vsel <= VMID;
 
                 SETTLING: if (timer == 0) begin
                     count_go <= 1'b1;

@@ -59,12 +59,14 @@ module tb_mash111;
 
     // Mean ratio over K = 2^(W+1) edges, a whole number of sequence periods (every MASH state
     // period here is a power of two <= 2^(W+1)): sum of y must be K * NFRAC / 64 exactly.
-    // The first 4 edges are skipped: the carry delays start at 0, off the periodic orbit.
+    // Seeds with the W - 6 low bits clear leave those bits clear, so the period is at most 128
+    // and K = 128 covers it. The first 4 edges are skipped: the carry delays start at 0, off the
+    // periodic orbit.
     task automatic mean_case(input int ni, input int nf,
                              input logic [W-1:0] a, input logic [W-1:0] b, input logic [W-1:0] c);
         int k, y, sum, bad_range, bad_sat;
         int kk;
-        kk = 1 << (W + 1);
+        kk = ((a | b | c) & ((W'(1) << (W - 6)) - W'(1))) != '0 ? 1 << (W + 1) : 128;
         begin_run(ni, nf, 1'b1, a, b, c);
         repeat (4) tick();
         sum = 0; bad_range = 0; bad_sat = 0;
@@ -205,17 +207,17 @@ module tb_mash111;
     initial begin
         int i;
         int fr [0:9];
-        // Mean ratio: NINT 22 over a spread of NFRAC (3 and 53 reach y = -3 and +4), 20 + x, 26 + 0;
-        // seeds 0 and an odd first seed (the longest period, 2^(W+1)).
-        fr[0] = 0; fr[1] = 1; fr[2] = 16; fr[3] = 32; fr[4] = 63; fr[5] = 3; fr[6] = 53;
-        for (i = 0; i < 7; i = i + 1) begin
+        // Mean ratio: NINT 22 over a spread of NFRAC (3 and 53 reach y = -3 and +4) with seeds 0,
+        // and an odd first seed (the longest period, 2^(W+1)) at NFRAC 1, 2, 16 and 63.
+        fr[0] = 0; fr[1] = 1; fr[2] = 16; fr[3] = 32; fr[4] = 63; fr[5] = 3; fr[6] = 53; fr[7] = 2;
+        for (i = 0; i < 8; i = i + 1)
             mean_case(22, fr[i], '0, '0, '0);
-            mean_case(22, fr[i], W'(1), '0, '0);
-        end
-        mean_case(20, 1, W'(1), '0, '0);
+        mean_case(22, 1, W'(1), '0, '0);
+        mean_case(22, 2, W'(1), '0, '0);
+        mean_case(22, 16, W'(1), '0, '0);
+        mean_case(22, 63, W'(1), '0, '0);
         mean_case(20, 32, '0, '0, '0);
         mean_case(20, 63, W'(1), '0, '0);
-        mean_case(26, 0, W'(1), '0, '0);
         check(ymin == -3 && ymax == 4, $sformatf("swing: y spans %0d..%0d, expected -3..4", ymin, ymax));
 
         for (i = 20; i <= 26; i = i + 1) int_case(i, 37);

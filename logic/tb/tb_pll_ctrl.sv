@@ -1,0 +1,343 @@
+// tb_pll_ctrl: pll_ctrl closed around core_model, self-checking. Prints FAIL lines, CAL and COUNT
+// lines for logic/tb/check_calib.py, and last "tb_done checks <n> failures <m>".
+module tb_pll_ctrl;
+    logic        ref_clk;
+    logic        presetn;
+    logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+    logic [7:0]  paddr = '0;
+    logic [31:0] pwdata = '0;
+    logic [31:0] prdata;
+    logic        pready, pslverr;
+    logic [4:0]  band;
+    logic [3:0]  icp, p, q;
+    logic        hold, pfd_en, osc_en, cnt_en, out_en, fdiv, c16, error;
+    logic [1:0]  vsel;
+
+    localparam logic [7:0] A_RATIO = 8'h00, A_MODE = 8'h04, A_SEED1 = 8'h08, A_OVERRIDE = 8'h14,
+                           A_STATUS = 8'h18, A_ERROR = 8'h1C;
+    localparam logic [3:0] BAND = 4'd1, TRIM = 4'd2, LOCKED = 4'd5, FAIL = 4'd7;
+
+    core_model core (.ref_clk, .band, .icp, .p, .hold, .vsel, .pfd_en, .osc_en, .cnt_en,
+                     .fdiv, .c16, .q);
+
+    pll_ctrl dut (.ref_clk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
+                  .pslverr, .band, .icp, .p, .hold, .vsel, .pfd_en, .osc_en, .cnt_en, .out_en,
+                  .fdiv, .c16, .q, .error);
+
+    int    checks = 0, failures = 0;
+    string table_name = "none";
+    int    attempt = 0;
+    string tables [0:2] = '{"tt", "ss_cold", "ff_hot"};
+
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL %s", what);
+        end
+    endtask
+
+    // monitors
+    int gate_errors = 0, p_errors = 0, searches = 0, windows_on = 0;
+
+    always @(posedge ref_clk) begin
+        if (out_en && hold) gate_errors++;
+        if (presetn && (p < 4'd1 || p > 4'd14)) p_errors++;
+    end
+
+    always @(posedge dut.u_seq.clear) attempt++;
+    always @(posedge cnt_en) windows_on++;
+
+    always @(posedge ref_clk) begin
+        if (dut.count_done)
+            $display("COUNT %0d %0d %0d %0d", attempt, dut.state, band, dut.count);
+        if (dut.u_seq.search_go)
+            searches++;
+        if (dut.search_done)
+            $display("BANDPICK %0d %s %0d %0d %0d %0d %0d %0d", attempt, table_name, dut.u_seq.run_nint,
+                     dut.u_seq.run_nfrac, dut.u_seq.run_mode, $rtoi(core.scale * 1000.0 + 0.5),
+                     dut.search_band, dut.search_ok);
+        if (dut.trim_done)
+            $display("TRIMPICK %0d %0d %0d", attempt, dut.trim_code, dut.trim_ok);
+    end
+
+    // APB3, driven on the falling edge
+    task automatic apb_write(input logic [7:0] a, input logic [31:0] d, output logic err);
+        @(negedge ref_clk);
+        psel = 1'b1; pwrite = 1'b1; paddr = a; pwdata = d;
+        @(negedge ref_clk);
+        penable = 1'b1;
+        @(posedge ref_clk);
+        err = pslverr;
+        @(negedge ref_clk);
+        psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+    endtask
+
+    task automatic apb_read(input logic [7:0] a, output logic [31:0] d);
+        @(negedge ref_clk);
+        psel = 1'b1; pwrite = 1'b0; paddr = a;
+        @(negedge ref_clk);
+        penable = 1'b1;
+        @(posedge ref_clk);
+        d = prdata;
+        @(negedge ref_clk);
+        psel = 1'b0; penable = 1'b0;
+    endtask
+
+    task automatic write(input logic [7:0] a, input logic [31:0] d);
+        logic err;
+        apb_write(a, d, err);
+        check(!err, $sformatf("write %h to %h refused", d, a));
+    endtask
+
+    task automatic ratio(input int ni, input int nf);
+        write(A_RATIO, (ni << 8) | nf);
+    endtask
+
+    task automatic cycles(input int n);
+        repeat (n) @(posedge ref_clk);
+    endtask
+
+    // Waits for lock; returns the reference cycles it took, or -1.
+    task automatic wait_lock(input int limit, output int took);
+        took = -1;
+        cycles(4);
+        for (int k = 0; k < limit; k++) begin
+            @(posedge ref_clk);
+            if (dut.state == LOCKED && out_en) begin
+                took = k;
+                return;
+            end
+        end
+    endtask
+
+    task automatic cold_start(input string t, input int ni, input int nf, input int md);
+        table_name = t;
+        core.load($sformatf("core_%s.txt", t));
+        core.scale = 1.0;
+        presetn = 1'b0;
+        cycles(4);
+        presetn = 1'b1;
+        cycles(2);
+        ratio(ni, nf);
+        write(A_MODE, md);
+    endtask
+
+    // Ring cycles over 1024 reference cycles against N: the modulator's pattern stays within a
+    // few ring cycles of the mean, so a lock at the wrong ratio misses by hundreds.
+    task automatic check_ratio(input int ni, input int nf, input int md, input string what);
+        real start_theta, ring, expected;
+        cycles(1);
+        start_theta = core.theta;
+        cycles(1024);
+        ring = core.theta - start_theta;
+        expected = 1024.0 * (ni + (md != 0 ? nf : 0) / 64.0);
+        check(ring > expected - 8.0 && ring < expected + 8.0,
+              $sformatf("%s: %0.1f ring cycles in 1024 reference cycles, expected %0.1f", what, ring, expected));
+    endtask
+
+    task automatic lock_case(input string t, input int ni, input int nf, input int md);
+        int took;
+        cold_start(t, ni, nf, md);
+        wait_lock(20000, took);
+        check(took > 0, $sformatf("%s %0d+%0d/64 mode %0d: no lock", t, ni, nf, md));
+        if (took > 0) begin
+            $display("INFO lock %s %0d+%0d/64 mode %0d: %0d reference cycles, band %0d, code %0d",
+                     t, ni, nf, md, took, band, icp);
+            check_ratio(ni, nf, md, $sformatf("%s %0d+%0d/64", t, ni, nf));
+            check(out_en && dut.state == LOCKED, $sformatf("%s %0d+%0d/64: lock not held", t, ni, nf));
+        end
+    endtask
+
+    // cases
+    // presetn starts unknown and falls, as at power-up.
+    task automatic reset_case();
+        logic [31:0] d;
+        bit known;
+        #1 presetn = 1'b0;
+        cycles(3);
+        known = !$isunknown({band, icp, p, hold, vsel, pfd_en, osc_en, cnt_en, out_en, prdata,
+                             pready, pslverr, error});
+        check(known, "reset: an output is X or Z during reset");
+        check(hold && !out_en && !osc_en && !cnt_en && !pfd_en, "reset: outputs not at their reset values");
+        presetn = 1'b1;
+        cycles(3);
+        known = !$isunknown({band, icp, p, hold, vsel, pfd_en, osc_en, cnt_en, out_en, prdata,
+                             pready, pslverr, error});
+        check(known, $sformatf("reset: an output is X or Z after reset: band %b icp %b p %b hold %b vsel %b pfd_en %b osc_en %b cnt_en %b out_en %b prdata %h pready %b pslverr %b error %b",
+                               band, icp, p, hold, vsel, pfd_en, osc_en, cnt_en, out_en, prdata, pready, pslverr, error));
+        apb_read(A_RATIO, d);
+        check(d == 32'h1610, $sformatf("reset: RATIO reads %h, expected 00001610", d));
+        apb_read(A_MODE, d);
+        check(d == 32'h1, "reset: MODE not mash3");
+        apb_read(A_SEED1, d);
+        check(d == 32'h1, "reset: SEED1 not 1");
+    endtask
+
+    task automatic unreachable_case();
+        logic [31:0] d;
+        int took, earlier, after, first;
+        cold_start("tt", 26, 0, 1);
+        core.scale = 0.5;
+        first = searches;
+        for (int k = 0; k < 40000 && dut.state != FAIL; k++)
+            @(posedge ref_clk);
+        check(dut.state == FAIL, "unreachable: calibration did not stop");
+        check(searches - first == 3, $sformatf("unreachable: %0d band searches before the stop, expected 3",
+                                               searches - first));
+        apb_read(A_ERROR, d);
+        check(d[1] && !d[2], $sformatf("unreachable: error flags %b, expected calibration", d[2:0]));
+        check(error, "unreachable: error output low");
+        earlier = windows_on;
+        cycles(5000);
+        after = windows_on;
+        check(dut.state == FAIL && after == earlier && !out_en && hold,
+              "unreachable: the sequencer did not wait for a register write");
+
+        // a write starts it again
+        core.scale = 1.0;
+        write(A_ERROR, 32'h7);
+        ratio(22, 16);
+        wait_lock(20000, took);
+        check(took > 0, "unreachable: no lock after the new write");
+        apb_read(A_ERROR, d);
+        check(d[2:0] == 0, "unreachable: error flags not cleared by writing 1");
+    endtask
+
+    task automatic refused_case(input int md);
+        int refused_writes [0:5][0:1];
+        logic err;
+        logic [31:0] d;
+        int n;
+        refused_writes = '{'{0, 0}, '{19, 63}, '{27, 0}, '{31, 63}, '{26, 63}, '{26, 1}};
+        n = md != 0 ? 6 : 5;
+        for (int k = 0; k < n; k++) begin
+            apb_write(A_RATIO, (refused_writes[k][0] << 8) | refused_writes[k][1], err);
+            check(err, $sformatf("refused: %0d+%0d/64 mode %0d accepted", refused_writes[k][0],
+                                 refused_writes[k][1], md));
+            apb_read(A_RATIO, d);
+            check(d == 32'h1610, $sformatf("refused: RATIO reads %h after %0d+%0d/64", d,
+                                           refused_writes[k][0], refused_writes[k][1]));
+            apb_read(A_ERROR, d);
+            check(d[0], "refused: error flag not set");
+            write(A_ERROR, 32'h1);
+            apb_read(A_ERROR, d);
+            check(!d[0], "refused: error flag not cleared");
+        end
+        check(out_en && dut.state == LOCKED, $sformatf("refused: lock lost in mode %0d", md));
+    endtask
+
+    task automatic step_case();
+        int took, earlier;
+        bit kept;
+        cold_start("tt", 22, 16, 1);
+        wait_lock(20000, took);
+        check(took > 0, "steps: no lock at 22+16/64");
+
+        // 1/64, then 4/64: closed loop, no search, out_en kept
+        earlier = windows_on;
+        kept = 1'b1;
+        ratio(22, 17);
+        for (int k = 0; k < 1000; k++) begin
+            @(posedge ref_clk);
+            kept &= out_en;
+        end
+        ratio(22, 21);
+        for (int k = 0; k < 1000; k++) begin
+            @(posedge ref_clk);
+            kept &= out_en;
+        end
+        check(kept, "steps: out_en fell on a step of 4/64 or less");
+        check(windows_on == earlier, "steps: a step of 4/64 or less started a search");
+        check_ratio(22, 21, 1, "steps: after 1/64 and 4/64");
+
+        // 5/64: restart with the output gated
+        earlier = searches;
+        ratio(22, 26);
+        cycles(2);
+        check(!out_en && hold, "steps: out_en not gated at once on a step of 5/64");
+        wait_lock(20000, took);
+        check(took > 0 && searches == earlier + 1, "steps: 5/64 did not restart and lock");
+        check_ratio(22, 26, 1, "steps: after 5/64");
+
+        // to 26: restart
+        ratio(26, 0);
+        wait_lock(20000, took);
+        check(took > 0 && searches == earlier + 2, "steps: 26 did not restart and lock");
+        check_ratio(26, 0, 1, "steps: at 26");
+    endtask
+
+    task automatic mode_case();
+        int took, earlier;
+        cold_start("tt", 22, 16, 1);
+        wait_lock(20000, took);
+        refused_case(1);
+        earlier = searches;
+        write(A_MODE, 0);
+        cycles(2);
+        check(!out_en && hold, "mode: out_en not gated at once on a mode write");
+        wait_lock(20000, took);
+        check(took > 0 && searches == earlier + 1, "mode: integer mode did not restart and lock");
+        check_ratio(22, 16, 0, "mode: integer");
+        refused_case(0);
+        write(A_MODE, 1);
+        wait_lock(20000, took);
+        check(took > 0 && searches == earlier + 2, "mode: back to mash3 did not lock");
+        check_ratio(22, 16, 1, "mode: mash3 again");
+    endtask
+
+    task automatic loss_case();
+        int took, first_band, k;
+        cold_start("tt", 22, 16, 1);
+        wait_lock(20000, took);
+        first_band = int'(band);
+
+        // The ring slows by 15 %, beyond its fine range, so the loop must lose lock and search.
+        core.scale = 0.85;
+        for (k = 0; k < 2000 && out_en; k++)
+            @(posedge ref_clk);
+        check(!out_en, "loss: lock not lost with the ring 15 % slow");
+        wait_lock(20000, took);
+        check(took > 0 && int'(band) > first_band, $sformatf("loss: relock at band %0d from %0d", band, first_band));
+        check_ratio(22, 16, 1, "loss: relocked");
+        core.scale = 1.0;
+        for (k = 0; k < 2000 && out_en; k++)
+            @(posedge ref_clk);
+        check(!out_en, "loss: lock not lost with the ring back at speed");
+        wait_lock(20000, took);
+        check(took > 0 && int'(band) == first_band, $sformatf("loss: relock at band %0d, expected %0d", band, first_band));
+    endtask
+
+    task automatic override_case();
+        int took, earlier, chosen_band, chosen_code;
+        cold_start("tt", 22, 16, 1);
+        wait_lock(20000, took);
+        chosen_band = int'(band);
+        chosen_code = int'(icp);
+        cold_start("tt", 22, 16, 1);
+        write(A_OVERRIDE, (1 << 24) | (chosen_code << 16) | (1 << 8) | chosen_band);
+        earlier = windows_on;
+        wait_lock(20000, took);
+        check(took > 0 && windows_on == earlier && int'(band) == chosen_band && int'(icp) == chosen_code,
+              "override: did not lock on the given band and code without counting");
+    endtask
+
+    initial begin
+        reset_case();
+        foreach (tables[i]) begin
+            lock_case(tables[i], 20, 0, 1);
+            lock_case(tables[i], 22, 16, 1);
+            lock_case(tables[i], 26, 0, 1);
+        end
+        step_case();
+        mode_case();
+        loss_case();
+        override_case();
+        unreachable_case();
+        check(gate_errors == 0, $sformatf("out_en high while hold high on %0d cycles", gate_errors));
+        check(p_errors == 0, $sformatf("P outside 1..14 on %0d cycles", p_errors));
+        $display("tb_done checks %0d failures %0d", checks, failures);
+        $finish;
+    end
+
+endmodule
