@@ -20,6 +20,9 @@ CTRL="$R/trim_pkg.sv $R/mash111.sv $R/regs.sv $R/seq.sv $R/ringcount.sv $R/bands
 CTRL_TB="$ROOT/logic/tb/core_model.sv $ROOT/logic/tb/tb_pll_ctrl.sv"
 TABLES="tt ss_cold ff_hot"
 
+# tb_pll_ctrl runs for seconds, so its C++ is compiled without optimisation to save time.
+NO_OPT='-MAKEFLAGS OPT_FAST=-O0 -MAKEFLAGS OPT_SLOW=-O0 -MAKEFLAGS OPT_GLOBAL=-O0'
+
 info() { printf '%s\n' "$*" | tr '=' ':'; }
 die() { info "logic bench cannot run: $*"; exit 2; }
 
@@ -47,8 +50,10 @@ fi
 
 # Icarus in the background (one process), Verilator and the co-simulation in the foreground.
 (
+    # Icarus takes about 35 us an edge, so the 2^19-edge means at W 18 run under Verilator alone.
     for w in 6 18; do
-        if iverilog -g2012 -Wall -o "iv/tb_w$w.vvp" -P "tb_mash111.W=$w" "$RTL" "$TB" \
+        long=1; [ "$w" = 18 ] && long=0
+        if iverilog -g2012 -Wall -o "iv/tb_w$w.vvp" -P "tb_mash111.W=$w" -P "tb_mash111.LONG=$long" "$RTL" "$TB" \
                 > "iv_build_w$w.log" 2>&1; then
             vvp -n "iv/tb_w$w.vvp" > "iv_run_w$w.log" 2>&1
             echo $? > "iv/rc_w$w"
@@ -66,7 +71,7 @@ fi
 ivpid=$!
 
 if command -v verilator >/dev/null; then
-    for spec in "6 $RTL" "18 $RTL" "6 $WRAP $RTL" "18 $R/pll_ctrl.sv $CTRL"; do
+    for spec in "6 $RTL" "18 $RTL" "6 $WRAP $RTL"; do
         set -- $spec
         w=$1; shift
         top=$(basename "$1" .sv)
@@ -85,9 +90,11 @@ if command -v verilator >/dev/null; then
             mkdir -p "vl_w$w"; echo build > "vl_w$w/rc"
         fi
     done
-    # The testbench's run is short, so its C++ is compiled without optimisation to save time.
+    if ! verilator --lint-only -Wall --top-module pll_ctrl $CTRL > lint/pll_ctrl.log 2>&1; then
+        bad "lint: pll_ctrl (see lint/pll_ctrl.log)"
+    fi
     if verilator --binary --timing --assert --timescale 1ps/1ps -j 1 --top-module tb_pll_ctrl \
-            --Mdir vl_ctrl -o tb -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
+            --Mdir vl_ctrl -o tb $NO_OPT \
             $CTRL $CTRL_TB > vl_build_ctrl.log 2>&1; then
         ./vl_ctrl/tb > vl_run_ctrl.log 2>&1
         echo $? > vl_ctrl/rc

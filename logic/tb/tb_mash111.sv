@@ -6,6 +6,7 @@
 // bench's only figure line is printed by benches/logic.sh).
 module tb_mash111;
     parameter int W = 6;
+    parameter bit LONG = 1'b1;           // run the 2^(W+1)-edge means of the odd seeds
     localparam int NMAX = 4096;          // longest vector case
 
     logic         fdiv = 1'b0;
@@ -212,12 +213,14 @@ module tb_mash111;
         fr[0] = 0; fr[1] = 1; fr[2] = 16; fr[3] = 32; fr[4] = 63; fr[5] = 3; fr[6] = 53; fr[7] = 2;
         for (i = 0; i < 8; i = i + 1)
             mean_case(22, fr[i], '0, '0, '0);
-        mean_case(22, 1, W'(1), '0, '0);
-        mean_case(22, 2, W'(1), '0, '0);
-        mean_case(22, 16, W'(1), '0, '0);
-        mean_case(22, 63, W'(1), '0, '0);
+        if (LONG) begin
+            mean_case(22, 1, W'(1), '0, '0);
+            mean_case(22, 2, W'(1), '0, '0);
+            mean_case(22, 16, W'(1), '0, '0);
+            mean_case(22, 63, W'(1), '0, '0);
+            mean_case(20, 63, W'(1), '0, '0);
+        end
         mean_case(20, 32, '0, '0, '0);
-        mean_case(20, 63, W'(1), '0, '0);
         check(ymin == -3 && ymax == 4, $sformatf("swing: y spans %0d..%0d, expected -3..4", ymin, ymax));
 
         for (i = 20; i <= 26; i = i + 1) int_case(i, 37);

@@ -16,3 +16,26 @@
 - **Seed check too weak at W 18 (found before it went in).** Small seeds in the low bits (0 0 1,
   0 1 0) give the same first 128 values of P as seeds 0 at W 18. Fix: the seed sets are 0, an odd
   first seed, and 6-bit seeds shifted to the top bits.
+- **The band search never started after a restart.** seq pulsed the search's go in the same cycle
+  as the clear that drops a calibration in progress, and clear won, so the first cold start sat
+  in BAND with cnt_en low. Fix: go takes priority over clear in bandsearch and pumptrim.
+- **P unknown after reset.** mash111 has no reset, so p stayed X until the first fdiv edge and the
+  Icarus reset test failed. Fix: pll_ctrl shows P = 6 until a flag set by the first fdiv edge.
+  The same test first missed every async reset, because presetn started at 0 and never fell.
+  The testbench now starts presetn unknown and drives it low.
+- **Icarus refused the first testbench and trim package.** `table` (a UDP keyword) and `before`
+  (an SV keyword) were used as names, and Icarus 13 has no unpacked array parameters. Fix: other
+  names, and the thresholds as a function with a case in trim_pkg.
+- **Lock reported at once after a write.** The testbench's wait for lock returned on the first
+  cycle, before the sequencer had seen the write, which reacts two cycles later. Fix: the wait
+  starts 4 cycles after the write.
+- **Bench over its 3 minutes.** tb_pll_ctrl's Verilator build took 53 s, and Icarus took 91 s for
+  the 2^19-edge means at W 18. Fix: tb_pll_ctrl's C++ at -O0 (30 s build, 3 s run), seeds with
+  clear low bits measured over 128 edges, and the long odd-seed means under Verilator only.
+- **Calibration check failed one tie.** At 20 + 0/64 on a test table, bands 11 and 12 both measured
+  5 counts from the target and the lower was kept, while calib.py at mid phase saw 6 and 5. The
+  count of a window depends on the ring's phase. Fix: check_calib.py replays the logic's own counts
+  exactly and accepts from the table any result calib.py reaches over every counter phase.
+- **Ring tables too slow.** The first generator run measured 10 cycles a point with the clock loads,
+  about an hour a corner on a shared machine. Fix: 3 cycles a point, which is enough in a run
+  without noise.

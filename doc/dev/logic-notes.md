@@ -1,116 +1,215 @@
-# Logic notes: mash111, its bench and its co-simulation
+# Logic notes
 
-## mash111 (logic/rtl/mash111.sv)
+The control logic of the synthesizer is `pll_ctrl` (logic/rtl). It drives the analog core's
+digital interface of spice/pll.sp and takes its settings over APB3. Most of it runs on the
+250 MHz reference: the registers (`regs`), the sequencer (`seq`), the ring counter shared by the
+band search and the trim (`ringcount`, `bandsearch`, `pumptrim`) and the lock detector
+(`lockdet`). The modulator (`mash111`) runs on fdiv and takes its settings through `fdivload`.
+model/calib.py replays every decision of this logic in Python, with the same numbers, and the
+event model of start-up reads it from there.
 
-- Ports: `fdiv` (rising edge), `start`, `mode` (0 integer, 1 MASH 1-1-1), `nint[4:0]`,
-  `nfrac[5:0]`, `seed1..3[W-1:0]`, out `p[3:0]`, `sat`. Parameter `W` (default 6), NFRAC in
-  the top 6 bits of the first accumulator's input, as in model/mash111.py.
-- **Start is synchronous, active high.** At each rising fdiv edge with start = 1 the
-  accumulators load SEED1..3, the three carry delays clear, and P loads sat(NINT - 16). The first
-  rising edge with start = 0 computes step 1.
-- **Convention: P after rising edge k (counted from the release) is the model's P[k-1]**
-  (`mash111(...)[0][k-1]`), sat likewise. P and sat are registered together. While start is
-  high, P = sat(NINT - 16) (= NINT - 16 for NINT 17..30).
-- Saturation: P = NINT + y - 16 clamped to 1..14, sat = 1 on a clamped cycle (also during start
-  when NINT - 16 is out of range). In integer mode y = 0 and the accumulators hold.
-- Assertions (simulation only, inside `` `ifndef SYNTHESIS `` and translate_off/on): an error if
-  the clamped P leaves 1..14, a warning on each clamped cycle. Verilator needs `--assert`;
-  Icarus -g2012 runs them by default. Yosys drops them: `read_verilog -sv` and `read_slang` both
-  synthesise mash111 to 190 generic cells with 26 flops (18 accumulator bits, 3 carry delays,
-  p, sat) and no check cells. That was run by hand with yosys 0.69 on 2026-12-20. It is not a bench.
-- Lint: `verilator --lint-only -Wall` is clean at W 6 and W 18, and for the d_cosim wrapper.
-- The inputs are sampled at the rising fdiv edge. The register block must hand them over in
-  the fdiv domain (the architecture's synchronised load), and must release start away from the
-  rising edge.
+## Ports of pll_ctrl
 
-## Bench (benches/logic.sh, the `logic` row)
+| Port | Dir | Width | Use |
+|---|---|---|---|
+| ref_clk | in | 1 | 250 MHz reference, clocks the logic and the APB bus |
+| presetn | in | 1 | APB reset, active low, resets every domain |
+| psel, penable, pwrite, paddr, pwdata | in | 1, 1, 1, 8, 32 | APB3 slave |
+| prdata, pready, pslverr | out | 32, 1, 1 | APB3 slave, no wait states; pslverr on a refused write |
+| band | out | 5 | band DAC code |
+| icp | out | 4 | pump code |
+| p | out | 4 | divider word, ratio - 16 |
+| hold, vsel | out | 1, 2 | filter preset (vsel 00 vlo, 01 vmid, 10 vhi) |
+| pfd_en, osc_en, cnt_en, out_en | out | 1 each | PFD, ring and bias, prescaler, output gate |
+| fdiv, c16, q | in | 1, 1, 4 | divider output, prescaler wrap and count |
+| error | out | 1 | any error flag set |
 
-One call runs, in a new folder (`$SIGNOFF_DIR/mash111`, or `build/logic/mash111`):
-lint, `tb_mash111` at W 6 and W 18 under Verilator 5.046 (`--binary --timing --assert`) and
-Icarus 13 (`-g2012`), and the d_cosim test. Expected vectors come from model/mash111.py at bench
-time (logic/tb/gen_vectors.py). The bench commits no golden files. Checks in each of the
-4 builds (145 in all):
+## Register map
 
-- mean ratio exact: the sum of y over K = 2^(W+1) edges, after 4 edges of start-up, is
-  exactly K·NFRAC/64. The cases are NINT 22 with NFRAC 0, 1, 3, 16, 32, 53, 63, each with seeds
-  0 and with an odd first seed, plus 20+1, 20+32, 20+63 and 26+0. The model's state periods are
-  powers of two up to 2^(W+1), so K covers whole periods.
-- y in -3..+4 on every cycle of those runs, and both ends reached (NFRAC 3 and 53).
-- integer mode: P = NINT - 16 every cycle (NINT 20..26, 0, 16, 17, 19, 27, 30, 31, with
-  clamps and flags where NINT - 16 leaves 1..14).
-- seeds: three seed sets give three different sequences.
-- saturation: 27 + 53/64 (y = +4 clamps to 14) and 17 + 3/64 (y = -3 clamps to 1): P is bounded,
-  each flag sits at a rail, and at least one flag is seen. R7's register values (0, 19, 26+63/64,
-  27, 31) in MASH mode: P stays inside its clamped span.
-- start value after each start, and a restart in the middle of a run.
-- model agreement: 10 settings × 4000 edges (one with a restart at edge 1000), P and sat on every
-  edge. The settings are 22+16/64 (seeds 0 and odd), 22+1, 22+63, 20+37, 26+0 and all-ones seeds,
-  27+53 and 17+3 (saturating), and integer mode.
-- logic.sh also checks that the saturation warning fires and that the range error never does
-  (this shows the assertions are compiled in).
+Byte addresses, 32-bit registers. A field not listed reads 0.
 
-Sensitivity check, run by hand on 2026-12-20 (Icarus, W 6 unless noted). Nine single-line
-mutations of the RTL were run through the bench. Eight were caught: wrong c3 second delay (11
-failed checks), stage 2 fed the old acc1 (8), clamp at 15 (4), c2d not cleared at start (1),
-y = 1 in integer mode (11), no start value (5), NFRAC not shifted (0 at W 6, 25 at W 18) and
-low clamp at 0 (4). The one not caught was accumulators that run in integer mode. That change
-does not show on P, and the model does not define that state.
+| Address | Name | Access | Fields | Reset |
+|---|---|---|---|---|
+| 0x00 | RATIO | rw | NINT [12:8], NFRAC [5:0] | 22, 16 |
+| 0x04 | MODE | rw | MODE [0]: 0 integer, 1 mash3 | 1 |
+| 0x08 | SEED1 | rw | [17:0] | 1 |
+| 0x0C | SEED2 | rw | [17:0] | 0 |
+| 0x10 | SEED3 | rw | [17:0] | 0 |
+| 0x14 | OVERRIDE | rw | BAND [4:0], BAND_EN [8], CODE [19:16], CODE_EN [24] | 0 |
+| 0x18 | STATUS | ro | STATE [3:0], LOCKED [4], BAND [12:8], CODE [19:16] | |
+| 0x1C | ERROR | rw1c | REFUSED [0], CALIBRATION [1], LOCK [2] | 0 |
 
-`signoff sim signoff/pll.toml logic --corner tt` on 2026-12-20: `failures = 0` (145 checks ×
-4 builds, and 49 of 49 d_cosim cycles). The bench takes 1.5 to 1.8 min, mostly Icarus at
-W 18 (about 80 s, 18 × 2^19 edges in the mean checks). One Icarus process runs in the background
-and one Verilator or ngspice process in the foreground.
+NINT and NFRAC share one register, so a ratio changes in a single write. A RATIO write with NINT
+outside 20..26, or NINT 26 with NFRAC above 0, is refused in either mode. The old value stays,
+pslverr is asserted for that access and REFUSED is set. In integer mode NFRAC is kept but not
+used. The error flags stay set until a 1 is written to them. The seeds take effect at the next
+load of the modulator, and the overrides at the next restart. With BAND_EN the band search is
+skipped, and with CODE_EN the Kvco count and the trim are skipped.
 
-## Co-simulation (benches/cosim.py, logic/cosim/)
+STATE values: 0 BIAS, 1 BAND, 2 TRIM, 3 CLOSE, 4 LOCK, 5 LOCKED, 6 STEP, 7 FAIL.
 
-- `mash_cosim(run_dir, nint, nfrac, mode, seeds, name="mash", width=6, jobs=1)` writes
-  `run_dir/<name>.v`, a top with the settings as localparams around logic/cosim/mash111_cosim.sv.
-  It builds `run_dir/<name>.so` with `ngspice vlnggen` (old library and obj_dir removed first) and
-  returns the SPICE block. A failed build raises `CosimError`.
-- Wrapper ports: `in[1:0] = {start, fdiv}` and `out[4:0] = {sat, p}`. The first node in a d_cosim
-  port list is the vector's MSB: `[start fdiv]` → `[sat p3 p2 p1 p0]`.
-- Bridges: adc_bridge `in_low = in_high = {vdd/2}` (ngspice takes the expression), 1 ps delays.
-  d_cosim `delay=1p`. dac_bridge 0/{vdd}, 5 ps ramps. The deck needs `.param vdd`.
-- While mstart is high the wrapper outputs the start value at once. Verilator's registers start
-  at 0, which would mean divide by 16 before the first fdiv edge. The core's start stays
-  synchronous, so **mstart must stay high over at least one rising fdiv edge**.
-- Only one instance per library. The vlnggen shim keeps the previous output values in a static
-  table, so a second instance of the same .so would share it. Use another `name` for a second
-  instance.
-- **Build time:** 9.7 to 12.6 s per call with `-j 1` (6 calls on 2026-12-20; nearly all of it is
-  Verilator's C++ compile).
-- Test (logic/cosim/test_cosim.py, run by logic.sh): fdiv is a 250 MHz pulse with 20 ps ramps
-  and rising edges at 1, 5, … ns; mstart falls at 2 ns (so the 1 ns edge loads and the 5 ns edge
-  is step 1); the run is 200 ns of `tran 1p`. With 22 + 16/64 and seeds 1 0 0, **49 of 49
-  cycles match** the model, and the start value is right. **Delay from the fdiv vdd/2 crossing
-  to the p-bit vdd/2 crossing: 5.00 ps** on all 66 transitions (1 ps adc + 1 ps d_cosim + half
-  the 5 ps ramp, rounded up by the 1 ps step). Also run by hand: 27 + 53/64 (saturating), 49 of
-  49, and integer 22 + 5/64, 49 of 49 with no P transition. Transient cost: about 2 s of ngspice for
-  the 200 ns.
-- With benches/spicerun.py's `.spiceinit` in the run folder (osdi loaded, `ngbehavior=hsa`), the
-  library builds the same and the test deck's waveforms are byte-identical (run by hand, 2026-12-20).
-- With the lock deck's larger step, adc_bridge adds up to one time step of jitter to that delay.
-  The mmd loads P at a fixed point of its own cycle, so the sequence it uses is still the model's.
+## Sequence
 
-## Issue 4, case 5: accumulator width and sequence period
+Times are reference cycles (4 ns). out_en stays low until lock.
 
-These are sequence periods of P from model/mash111.py (width argument), NINT 22, computed on
-2026-12-20. The state period is the same in every case.
+| Step | State | What happens | Cycles |
+|---|---|---|---|
+| 1 | BIAS | osc_en = 1, hold = 1, vsel = vmid | 50 |
+| 2 | BAND | five binary steps and at most one neighbour window, each 4 settle + 16 counted + 3 read | 115 or 138 |
+| 3 | TRIM | vsel = vlo, 25 settle, 75 counted, 3 read, then vhi likewise | 206 |
+| 4 | TRIM | pump code, one threshold a cycle | up to 16 |
+| 5 | CLOSE | vsel = vmid for 25, then the close request; hold falls and the modulator starts at an fdiv edge | 25 + 3 to 4 fdiv edges |
+| 6 | LOCK | 32-cycle windows until four in a row hold exactly 32 fdiv edges | 128 or more |
+| 7 | LOCKED | out_en = 1 | |
+
+In the testbench's core model the whole sequence takes 543 to 605 cycles (2.2 to 2.4 us) from
+reset to out_en, with the tables of the present ring.
+
+A restart goes back to BAND with the output gated and takes the registers again. It follows a
+loss of lock, a failed attempt (the band out of reach, a count at vhi not above the count at vlo,
+or no lock within 64 windows), a RATIO write that is not a small step, and a MODE write that
+changes the mode. Three failed attempts in a row stop the sequencer in FAIL with CALIBRATION or
+LOCK set, hold high and out_en low. It stays there until the next register write. A RATIO write
+while LOCKED that moves the ratio by at most 4/64 in the same mode is a small step. The new
+ratio and the seeds are loaded at an fdiv edge with the loop closed, and out_en stays high.
+
+## Windows and counts
+
+The ring count of a window is 16 (c16 rising edges) + q_end - q_start. precnt is never cleared,
+so `ringcount` reads q and its own wrap counter at the end of the previous window and again
+3 cycles after cnt_en falls. cnt_en is high for exactly 16 or 75 cycles. Everything is compared
+in integers in 1/64 units, with R = 64 NINT + NFRAC (NFRAC taken as 0 in integer mode).
+
+- Band search keeps a bit when 4 n <= R (64 n against 16 R). The pick is compared with its upper
+  neighbour by |4 n - R|, and a tie keeps the lower band.
+- The search fails when it ends on band 31 with 128 n < 31 R, or on band 0 with 128 n > 33 R,
+  which is more than 1/32 of the target (about one band step) away.
+- The trim's code is the number of thresholds k with 64 d 2^Q <= XQ[k] R, where d = n_hi - n_lo.
+  XQ[k] = round(X_TRIM[k] 2^Q) with Q = 15, in logic/rtl/trim_pkg.sv. That package is written by
+  logic/gen/trim_pkg.py from model/loopmodel.py, and the bench fails when the committed copy
+  differs from what the generator writes. Q = 15 is the smallest Q at which every count
+  difference up to 4095 at every allowed ratio picks the same code as the real thresholds.
+- Lock needs four windows in a row with exactly 32 fdiv edges. Once locked, a window off by 2 or
+  more, or two windows in a row off by 1, is a loss.
+
+## Clock domain crossings
+
+| Signal | From | To | How |
+|---|---|---|---|
+| c16 wrap count (8 bits) | c16 | ref | two flops, read only while counting is stopped |
+| q (4 bits) | ring (precnt) | ref | two flops, read only while counting is stopped |
+| fdiv edge count (8-bit Gray) | fdiv | ref | first flop on the falling ref edge, second on the rising edge |
+| close request | ref | fdiv | two flops, sets running at an fdiv edge |
+| running | fdiv | ref | two flops |
+| load toggle and settings | ref | fdiv | toggle through two flops, settings held still until acknowledged |
+| load acknowledge | fdiv | ref | two flops |
+
+The lock detector's first synchroniser flop runs on the falling reference edge. In lock the fdiv
+edges sit on the rising reference edge, within the modulator's pattern of about 0.3 ns, so
+sampling half a period away keeps the count exact. The c16 and fdiv domains release reset
+without a synchroniser, which is safe because neither clock runs until the ring is on, 50 cycles
+after reset. hold, pfd_en and out_en are gates of the close request (ref) and running (fdiv).
+Only one of the two moves at a time, so they do not glitch, and out_en is low whenever hold is
+high. mash111 has no reset, so pll_ctrl shows P = 6 until the first fdiv edge.
+
+## Changes to the first cut of the calibration
+
+model/calib.py carries these, and the event model reads them there.
+
+- The neighbour window measures whichever of the pick and its upper neighbour the five steps did
+  not already count. After the steps one of the two is always known, and both are known when the
+  last bit was refused and an earlier one kept. The search is 5 or 6 windows, never more than the
+  first cut's six, and the decision is the same.
+- A search that ends on band 31 fails only when it is more than 1/32 below the target, and on
+  band 0 only when more than 1/32 above it. The first cut failed band 31 on any shortfall, which
+  would refuse targets just above the top band's middle that the fine range still reaches.
+- Each count is read 3 cycles after cnt_en falls, for the two-flop synchronisers. A band window
+  costs 23 cycles and a Kvco window 103.
+- The lock detector's first window starts when the detector is enabled after the loop closes.
+- A loss of lock after lock restarts with the failed-attempt count cleared, so only failures
+  without a lock in between lead to FAIL.
+- RATIO holds NINT and NFRAC together. A MODE write of the mode already set does nothing.
+
+## Testbench (logic/tb/tb_pll_ctrl.sv)
+
+tb_pll_ctrl closes pll_ctrl around logic/tb/core_model.sv, a behavioural core stepped every
+250 ps with exact event times inside each step. The ring frequency is f(band, vctrl) interpolated
+from tests/cases/ring_<corner>.csv. A tri-state PFD on ref and the divider drives a pump of
+ICP_NOM[code] into R1 12 kOhm, C1 15 pF and C2 0.47 pF. The divider counts 16 + p ring cycles,
+precnt counts while cnt_en is high, and hold forces the presets (0.2994, 0.464 and 0.6273 of vdd).
+
+The ring tables are written by benches/ring_table.py (see its docstring for the command). It runs
+the vco bench's own deck through benches/vcolib.py at 32 bands and 5 control voltages from 0.20 to
+0.45 V, over 3 ring cycles a point. The drift track is redesigning the ring, so the tables name
+the commit they came from in their first line and will be regenerated.
+
+The cases below run in this order in one simulation, under Verilator and under Icarus.
+
+| Case | Checks |
+|---|---|
+| reset | no X or Z at any output during and after reset, reset values, register defaults |
+| cold start | 20, 22 + 16/64 and 26 on each of the three tables: lock, out_en, 1024 reference cycles hold N x 1024 ring cycles within 8 |
+| steps | 1/64 and 4/64 closed-loop with no window counted and out_en high throughout; 5/64 and then 26 restart with out_en low at once, then lock |
+| refused writes | 0, 19 + 63, 27, 31 + 63, 26 + 63, 26 + 1 in mash3 and the first five in integer mode, while locked: pslverr, old value kept, REFUSED set and cleared by writing 1, lock kept |
+| mode change | mash3 to integer and back: restart with out_en low, lock at the right ratio |
+| loss of lock | ring 15 % slow: loss, relock on a higher band; ring back at speed: loss, relock on the first band |
+| overrides | band and code from the registers: lock with no window counted |
+| out of reach | ring at half speed and N = 26: three searches, FAIL, CALIBRATION set, error high, then 5000 cycles with no window counted; a RATIO write restarts and locks |
+| throughout | out_en never high while hold is high, P always in 1..14 |
+
+logic/tb/check_calib.py then reads the testbench's log. For every calibration it replays the
+band search and the trim from the counts the logic measured and must get the same band, code and
+pass or fail. It also checks that the logic's result is one that calib.py reaches from the same
+ring table over every counter phase. A window counts floor(f W T) or one more, so a decision one
+count from a tie can go either way, and such cases are printed as info lines.
+
+## Bench (benches/logic.sh, row logic_failures)
+
+The bench runs in a fresh folder (`$SIGNOFF_DIR/mash111` or `build/logic/mash111`). It lints
+mash111 at W 6 and 18, the d_cosim wrapper and pll_ctrl with `verilator --lint-only -Wall`, and
+checks the trim package against its generator. It then runs tb_mash111 at W 6 and 18 and
+tb_pll_ctrl under Verilator 5.046 (`--binary --timing`) and Icarus (`-g2012`), the calibration
+check on both logs, and the d_cosim test. Icarus runs one process in the background. At W 18 the
+2^19-edge means of the odd seed run under Verilator only, because Icarus takes about 35 us an
+edge. tb_pll_ctrl's C++ is compiled at -O0, which halves its build time for a 3 s run.
+
+## mash111
+
+mash111 is the MASH 1-1-1 with 18-bit accumulators (parameter W, default 18) and NFRAC in the
+top six bits. model/mash111.py is its bit-exact port, W_DEFAULT = 18. Start is synchronous: at
+each rising fdiv edge with start high the accumulators load SEED1..3, the carry delays clear and
+P loads sat(NINT - 16). P after edge k from the release is the model's P[k-1]. P is
+NINT + y - 16 saturated to 1..14, with y in -3..+4, and an assertion (simulation only) warns on
+each clamp. In integer mode y = 0 and the accumulators hold.
+
+With an odd SEED1 the sequence repeats every 2^19 cycles (2.1 ms) at NFRAC 1, 2, 16 and 63, and
+the mean over that period is exactly NINT + NFRAC/64 (tests/test_mash_model.py). With seeds
+whose 12 low bits are clear, 18 bits repeat like 6 bits, within 128 cycles. The sequence periods
+of P at NINT 22 from model/mash111.py are these.
 
 | W | seeds | NFRAC 1 | NFRAC 2 | NFRAC 63 |
 |---|---|---|---|---|
 | 6 | 0 0 0 | 128 | 64 | 128 |
-| 6 | 1 0 0 (odd first seed) | 128 | 128 | 128 |
+| 6 | 1 0 0 | 128 | 128 | 128 |
 | 18 | 0 0 0 | 128 | 64 | 128 |
-| 18 | 1 0 0 (odd first seed) | 524288 (2^19) | 524288 | 524288 |
+| 18 | 1 0 0 | 524288 | 524288 | 524288 |
 
-With seeds 0, W 18 gives the same sequence as W 6: NFRAC sits in the top 6 bits, so the 12 low
-bits stay zero. The width helps only with an odd first seed. The odd seed sets bit 0, and the
-period grows to 2^(W+1). At W 6 the odd seed only lifts NFRAC 2 (and 16, 32) to the 128-cycle
-maximum.
-Sampled over all 64 NFRAC, all 64 first seeds, second seeds 0, 7 and 33 and third seed 5, no W 6
-state period exceeds 128. The bench's mean
-checks pass at both widths over 2^(W+1) edges. So W = 18 with an odd SEED1 gives a 2^19-cycle
-period (2.1 ms at 250 MHz), where W = 6 repeats within 128 cycles (512 ns). This affects the
-fractional-spur row. The choice of W and SEED1 is open (regs and the model). The
-register block's SEED fields must be W bits wide.
+tb_mash111 checks the RTL at W 6 and 18: exact means over whole periods, the swing, integer mode,
+seeds, saturation, R7's register values in MASH mode, the start value and a restart, and
+cycle-by-cycle agreement with the model over 10 settings of 4000 edges. Yosys drops the
+assertions, and mash111 synthesises without check cells (yosys 0.69, run by hand, not a bench).
+
+## Co-simulation (benches/cosim.py, logic/cosim/)
+
+benches/cosim.py (lock track) builds mash111 for ngspice's d_cosim with `ngspice vlnggen` around
+logic/cosim/mash111_cosim.sv. The wrapper has one input vector `{start, fdiv}` and one output
+vector `{sat, p}` because vlnggen reorders ports. Its parameters default to W 18 and SEED1 1.
+While mstart is high the wrapper shows the start value at once, so mstart must stay high over at
+least one rising fdiv edge. Only one instance per library can run, since the vlnggen shim keeps
+its outputs in a static table. The bridges are an adc_bridge at vdd/2 with 1 ps delays, d_cosim
+with 1 ps and a dac_bridge with 5 ps ramps, so P crosses vdd/2 5.0 ps after fdiv does.
+
+logic/cosim/test_cosim.py runs the library in a 200 ns deck at 22 + 16/64 with seeds 1 0 0 and
+W 18, and compares P on 49 fdiv cycles with the model. mash_cosim's own `width` still defaults
+to 6, which gives the same sequence as 18 only with seeds whose 12 low bits are clear (the lock
+bench uses seeds 0).
