@@ -102,7 +102,9 @@ module seq #(
     assign small_step    = !mode_changed && step_size <= 12'(STEP_MAX);
 
     // events
-    logic failed, error_stop, restart, run_override_band, run_override_code;
+    logic       failed, error_stop, restart, run_override_band, run_override_code;
+    logic [4:0] run_band_value;
+    logic [3:0] run_code_value;
     logic [1:0] attempts;
     logic [5:0] timer;
 
@@ -142,6 +144,8 @@ module seq #(
             ratio                 <= {5'd22, 6'd16};
             run_override_band     <= 1'b0;
             run_override_code     <= 1'b0;
+            run_band_value        <= '0;
+            run_code_value        <= '0;
         end else begin
             osc_en                <= 1'b1;
             clear                 <= 1'b0;
@@ -166,6 +170,8 @@ module seq #(
                 load              <= !load;
                 run_override_band <= band_override;
                 run_override_code <= code_override;
+                run_band_value    <= band_value;
+                run_code_value    <= code_value;
                 timer             <= '0;
                 if (!failed)
                     attempts <= '0;
@@ -247,7 +253,7 @@ module seq #(
 
     // outputs to the core
     assign vsel = now == TRIM ? trim_vsel : 2'b01;
-    assign band = run_override_band ? band_value : search_band;
-    assign icp  = run_override_code ? code_value : trim_code;
+    assign band = run_override_band ? run_band_value : search_band;
+    assign icp  = run_override_code ? run_code_value : trim_code;
 
 endmodule

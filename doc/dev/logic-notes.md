@@ -112,6 +112,9 @@ after reset. hold, pfd_en and out_en are gates of the close request (ref) and ru
 Only one of the two moves at a time, so they do not glitch, and out_en is low whenever hold is
 high. mash111 has no reset, so pll_ctrl shows P = 6 until the first fdiv edge.
 
+Yosys 0.69 (`read_slang`, `synth -top pll_ctrl`, run by hand, not a bench) maps pll_ctrl to
+3870 generic cells with 548 flops. Most of the logic is the trim's one 19 x 11-bit multiplier.
+
 ## Changes to the first cut of the calibration
 
 model/calib.py carries these, and the event model reads them there.
