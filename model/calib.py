@@ -267,13 +267,12 @@ def step_action(old, new):
     return "restart"
 
 
-def cycles_to_close(band_windows, band_override=False, code_override=False):
-    """Reference cycles from reset release to the CLOSE request, for the event model: BIAS, the
-    band windows, two Kvco windows and the vmid wait (the fdiv edge that closes the loop follows
-    within one fdiv period)."""
-    n = BIAS_WAIT
-    if not band_override:
-        n += band_windows * (BAND_SETTLE + BAND_WINDOW + STOP_WAIT)
-    if not code_override:
-        n += 2 * (KVCO_SETTLE + KVCO_WINDOW + STOP_WAIT)
-    return n + CLOSE_WAIT
+def cycles_to_close(band_windows, code):
+    """Reference cycles from a restart (the end of BIAS after reset) to the close request, as the
+    RTL takes them with no override: each band window with its settling, read and the search's
+    own decision cycles, both Kvco windows likewise, the trim's one threshold a cycle, the hand-offs
+    between the blocks and the vmid wait. With both overrides set it is CLOSE_WAIT alone. The fdiv
+    edge that closes the loop follows within a few fdiv periods."""
+    band = band_windows * (BAND_SETTLE + BAND_WINDOW + STOP_WAIT + 3)
+    kvco = 2 * (KVCO_SETTLE + KVCO_WINDOW + STOP_WAIT + 2)
+    return band + kvco + (code + 1) + 4 + CLOSE_WAIT

@@ -1,14 +1,15 @@
-#!/usr/bin/env python3
 """Compares the calibrations in a tb_pll_ctrl log with model/calib.py.
 
     check_calib.py LOG TABLE_DIR
 
-For every calibration attempt the log shows (COUNT, BANDPICK and TRIMPICK lines) two checks are
-made. The decisions replayed by calib.py from the counts the logic measured must equal the
-logic's band, pump code and pass or fail. And the logic's result must be one that calib.py
+For every calibration attempt the log shows (COUNT, BANDPICK, TRIMPICK and CLOSE lines) three
+checks are made. The decisions replayed by calib.py from the counts the logic measured must
+equal the logic's band, pump code and pass or fail. The close request must come as many cycles
+after the restart as calib.cycles_to_close says. And the logic's result must be one that calib.py
 reaches from the same ring table (core_<corner>.txt in TABLE_DIR) over every counter phase: a
 window's count is floor(f W T_ref) or one more, so a decision within one count of a tie can go
-either way. Such a case is named in an info line. Prints one line per miss and, last, "calib_done attempts <n> failures <m>".
+either way. Such a case is named in an info line. Prints one line per miss and, last,
+"calib_done attempts <n> failures <m>".
 """
 import os
 import sys
@@ -37,7 +38,7 @@ def table(folder, corner, cache={}):
 
 def main(log, folder):
     counts = defaultdict(list)
-    picks, trims = {}, {}
+    picks, trims, closes = {}, {}, {}
     with open(log) as f:
         for line in f:
             w = line.split()
@@ -49,6 +50,8 @@ def main(log, folder):
                 picks[int(w[1])] = (w[2], *map(int, w[3:]))
             elif w[0] == "TRIMPICK" and len(w) == 4:
                 trims[int(w[1])] = (int(w[2]), int(w[3]))
+            elif w[0] == "CLOSE" and len(w) == 3:
+                closes[int(w[1])] = int(w[2])
     failures = 0
 
     def miss(text):
@@ -82,6 +85,13 @@ def main(log, folder):
             rcode = calib.trim_code(*kvco, r64) if len(kvco) == 2 else "no counts"
             if rcode != (code if tok else None):
                 miss(f"{what}: logic code {code} ok {tok}, replay {rcode} from counts {kvco}")
+
+        # the sequence's timing
+        if ok and attempt in trims and trims[attempt][1] and attempt in closes:
+            cycles = calib.cycles_to_close(len(windows), trims[attempt][0])
+            if cycles != closes[attempt]:
+                miss(f"{what}: close request {closes[attempt]} cycles after the restart, "
+                     f"calib.py says {cycles}")
 
         # prediction from the table, over every counter phase
         tok = trims.get(attempt, (None, 0))[1]

@@ -48,6 +48,20 @@ module tb_pll_ctrl;
     always @(posedge dut.u_seq.clear) attempt++;
     always @(posedge cnt_en) windows_on++;
 
+    // reference cycles from each restart to the close request and to lock
+    int since_restart = 0;
+    logic close_seen = 1'b0, lock_seen = 1'b0;
+
+    always @(posedge ref_clk) begin
+        since_restart = dut.u_seq.clear ? 0 : since_restart + 1;
+        if (dut.u_seq.close && !close_seen)
+            $display("CLOSE %0d %0d", attempt, since_restart);
+        if (dut.u_seq.locked && !lock_seen)
+            $display("LOCKED %0d %0d", attempt, since_restart);
+        close_seen = dut.u_seq.close;
+        lock_seen  = dut.u_seq.locked;
+    end
+
     always @(posedge ref_clk) begin
         if (dut.count_done)
             $display("COUNT %0d %0d %0d %0d", attempt, dut.state, band, dut.count);

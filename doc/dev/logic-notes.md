@@ -55,15 +55,16 @@ Times are reference cycles (4 ns). out_en stays low until lock.
 | Step | State | What happens | Cycles |
 |---|---|---|---|
 | 1 | BIAS | osc_en = 1, hold = 1, vsel = vmid | 50 |
-| 2 | BAND | five binary steps and at most one neighbour window, each 4 settle + 16 counted + 3 read | 115 or 138 |
-| 3 | TRIM | vsel = vlo, 25 settle, 75 counted, 3 read, then vhi likewise | 206 |
-| 4 | TRIM | pump code, one threshold a cycle | up to 16 |
+| 2 | BAND | five binary steps and at most one neighbour window, each 4 settling, 16 counted, 3 to read and 3 of hand-off | 130 or 156 |
+| 3 | TRIM | vsel = vlo, 25 settling, 75 counted, 3 to read, then vhi likewise, with 2 of hand-off each | 210 |
+| 4 | TRIM | pump code, one threshold a cycle, and the hand-offs to CLOSE | code + 5 |
 | 5 | CLOSE | vsel = vmid for 25, then the close request; hold falls and the modulator starts at an fdiv edge | 25 + 3 to 4 fdiv edges |
 | 6 | LOCK | 32-cycle windows until four in a row hold exactly 32 fdiv edges | 128 or more |
 | 7 | LOCKED | out_en = 1 | |
 
-In the testbench's core model the whole sequence takes 543 to 605 cycles (2.2 to 2.4 us) from
-reset to out_en, with the tables of the present ring.
+From a restart to the close request the logic takes 26 cycles a band window, 210 for the Kvco
+counts, code + 5 for the trim and its hand-offs, and 25 at vmid (calib.cycles_to_close, checked
+against the RTL on every calibration of the testbench). With both overrides it is 25 cycles.
 
 A restart goes back to BAND with the output gated and takes the registers again. It follows a
 loss of lock, a failed attempt (the band out of reach, a count at vhi not above the count at vlo,
@@ -126,8 +127,8 @@ model/calib.py carries these, and the event model reads them there.
 - A search that ends on band 31 fails only when it is more than 1/32 below the target, and on
   band 0 only when more than 1/32 above it. The first cut failed band 31 on any shortfall, which
   would refuse targets just above the top band's middle that the fine range still reaches.
-- Each count is read 3 cycles after cnt_en falls, for the two-flop synchronisers. A band window
-  costs 23 cycles and a Kvco window 103.
+- Each count is read 3 cycles after cnt_en falls, for the two-flop synchronisers. With the
+  hand-offs between the blocks a band window costs 26 cycles and a Kvco window 105.
 - The lock detector's first window starts when the detector is enabled after the loop closes.
 - A loss of lock after lock restarts with the failed-attempt count cleared, so only failures
   without a lock in between lead to FAIL.
