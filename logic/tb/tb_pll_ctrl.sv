@@ -1,5 +1,5 @@
-// tb_pll_ctrl: pll_ctrl closed around core_model, self-checking. Prints FAIL lines, CAL and COUNT
-// lines for logic/tb/check_calib.py, and last "tb_done checks <n> failures <m>".
+// tb_pll_ctrl: pll_ctrl closed around core_model, self-checking. It prints FAIL lines, the
+// calibration record for logic/tb/check_calib.py and, last, "tb_done checks <n> failures <m>".
 module tb_pll_ctrl;
     logic        ref_clk;
     logic        presetn;
