@@ -102,36 +102,37 @@ def band_search(count, r64):
     """The band search over count(band), the ring count of a BAND_WINDOW window at vmid.
 
     Returns (band, ok, windows): windows lists (band, count) in the order measured. Five binary
-    steps keep a bit when 64 count <= W R. The sixth window measures whichever of the pick and its
-    upper neighbour the steps did not, and the nearer of the two in count wins (a tie keeps the
-    lower). The pick fails when it is band 31 short of the target by more than 1/REACH, or band 0
-    over it by more than that."""
+    steps keep a bit when 64 count <= W R. The last step tries pick | 1. If it kept its bit, a
+    sixth window counts the upper neighbour (below band 31). If it refused it, that trial was the
+    upper neighbour, and a sixth window is needed only for band 0 when no bit was ever kept. The
+    nearer of the pick and its neighbour in count wins (a tie keeps the lower). The pick fails
+    when it is band 31 short of the target by more than 1/REACH, or band 0 over it by more."""
     target = BAND_WINDOW * r64
-    seen = {}
     windows = []
 
     def measure(b):
         n = count(b)
-        seen[b] = n
         windows.append((b, n))
         return n
 
     band = 0
+    band_count = upper_count = None
     for bit in (16, 8, 4, 2, 1):
         trial = band | bit
-        if 64 * measure(trial) <= target:
-            band = trial
+        n = measure(trial)
+        if 64 * n <= target:
+            band, band_count = trial, n
+        elif bit == 1:
+            upper_count = n
     if band < 31:
-        for b in (band, band + 1):
-            if b not in seen:
-                measure(b)
-        below = abs(target - 64 * seen[band])
-        above = abs(64 * seen[band + 1] - target)
-        if above < below:
-            band += 1
-    n = seen[band]
-    ok = not ((band == 31 and 64 * n * REACH < target * (REACH - 1))
-              or (band == 0 and 64 * n * REACH > target * (REACH + 1)))
+        if upper_count is None:
+            upper_count = measure(band + 1)
+        elif band_count is None:
+            band_count = measure(band)
+        if abs(64 * upper_count - target) < abs(target - 64 * band_count):
+            return band + 1, True, windows
+    ok = not ((band == 31 and 64 * band_count * REACH < target * (REACH - 1))
+              or (band == 0 and 64 * band_count * REACH > target * (REACH + 1)))
     return band, ok, windows
 
 

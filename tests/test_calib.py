@@ -116,3 +116,16 @@ def test_outcomes_hold_the_nominal_calibration(tmp_path):
     assert all(abs(b - nominal["band"]) <= 1 for b, _, _ in reach)
     slow = calib.calibrate(t, 26, 0, scale=0.5)
     assert not slow["ok"] and slow["band"] == 31
+
+
+def test_neighbour_counted_afresh_after_a_kept_last_step():
+    # the counts of ss_cold at 22 + 16/64 in the testbench: band 18 counted 359 at step 3 and
+    # 360 in the sixth window; 352 and 360 are both 4 from 356, so the lower band stays
+    seen = {16: [345], 24: [399], 20: [372], 18: [359, 360], 17: [352]}
+    band, ok, windows = calib.band_search(lambda b: seen[b].pop(0), calib.ratio64(22, 16, "mash3"))
+    assert (band, ok) == (17, True)
+    assert windows == [(16, 345), (24, 399), (20, 372), (18, 359), (17, 352), (18, 360)]
+    # no bit kept: band 0 is counted in the sixth window
+    band, ok, windows = calib.band_search(lambda b: 400 + b, calib.ratio64(22, 16, "mash3"))
+    assert [b for b, _ in windows] == [16, 8, 4, 2, 1, 0]
+    assert band == 0 and not ok

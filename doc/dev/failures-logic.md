@@ -39,3 +39,8 @@
 - **Ring tables too slow.** The first generator run measured 10 cycles a point with the clock loads,
   about an hour a corner on a shared machine. Fix: 3 cycles a point, which is enough in a run
   without noise.
+- **calib.py and the RTL disagreed on the neighbour window.** At ss_cold, 22 + 16/64, the search
+  kept band 17 at its last step, and band 18 had been counted (359) two steps before. calib.py
+  reused that count and picked 18, while the RTL counted 18 again (360), found a tie and kept 17.
+  The bench's replay caught it (2 failures). Fix: calib.py now does as the RTL does and counts the
+  neighbour afresh whenever the last step kept its bit.

@@ -82,7 +82,8 @@ so `ringcount` reads q and its own wrap counter at the end of the previous windo
 in integers in 1/64 units, with R = 64 NINT + NFRAC (NFRAC taken as 0 in integer mode).
 
 - Band search keeps a bit when 4 n <= R (64 n against 16 R). The pick is compared with its upper
-  neighbour by |4 n - R|, and a tie keeps the lower band.
+  neighbour by |4 n - R|, and a tie keeps the lower band. The neighbour's count is the last
+  step's when that step refused its bit, and a fresh sixth window otherwise.
 - The search fails when it ends on band 31 with 128 n < 31 R, or on band 0 with 128 n > 33 R,
   which is more than 1/32 of the target (about one band step) away.
 - The trim's code is the number of thresholds k with 64 d 2^Q <= XQ[k] R, where d = n_hi - n_lo.
@@ -120,10 +121,9 @@ Yosys 0.69 (`read_slang`, `synth -top pll_ctrl`, run by hand, not a bench) maps 
 
 model/calib.py carries these, and the event model reads them there.
 
-- The neighbour window measures whichever of the pick and its upper neighbour the five steps did
-  not already count. After the steps one of the two is always known, and both are known when the
-  last bit was refused and an earlier one kept. The search is 5 or 6 windows, never more than the
-  first cut's six, and the decision is the same.
+- The sixth window counts the upper neighbour when the last binary step kept its bit. When that
+  step refused its bit, its trial was the upper neighbour, so only band 0 (no bit ever kept) needs
+  a sixth window. The search is 5 or 6 windows, never more than the first cut's six.
 - A search that ends on band 31 fails only when it is more than 1/32 below the target, and on
   band 0 only when more than 1/32 above it. The first cut failed band 31 on any shortfall, which
   would refuse targets just above the top band's middle that the fine range still reaches.
