@@ -112,7 +112,8 @@ module tb_pll_ctrl;
         repeat (n) @(posedge ref_clk);
     endtask
 
-    // Waits for lock; returns the reference cycles it took, or -1.
+    // Waits for lock; returns the reference cycles it took, or -1. Three failed attempts take
+    // about 7500 cycles, and a lock about 600.
     task automatic wait_lock(input int limit, output int took);
         took = -1;
         cycles(4);
@@ -153,7 +154,7 @@ module tb_pll_ctrl;
     task automatic lock_case(input string t, input int ni, input int nf, input int md);
         int took;
         cold_start(t, ni, nf, md);
-        wait_lock(20000, took);
+        wait_lock(8000, took);
         check(took > 0, $sformatf("%s %0d+%0d/64 mode %0d: no lock", t, ni, nf, md));
         if (took > 0) begin
             $display("INFO lock %s %0d+%0d/64 mode %0d: %0d reference cycles, band %0d, code %0d",
@@ -212,7 +213,7 @@ module tb_pll_ctrl;
         core.scale = 1.0;
         write(A_ERROR, 32'h7);
         ratio(22, 16);
-        wait_lock(20000, took);
+        wait_lock(8000, took);
         check(took > 0, "unreachable: no lock after the new write");
         apb_read(A_ERROR, d);
         check(d[2:0] == 0, "unreachable: error flags not cleared by writing 1");
@@ -245,7 +246,7 @@ module tb_pll_ctrl;
         int took, earlier;
         bit kept;
         cold_start("tt", 22, 16, 1);
-        wait_lock(20000, took);
+        wait_lock(8000, took);
         check(took > 0, "steps: no lock at 22+16/64");
 
         // 1/64, then 4/64: closed loop, no search, out_en kept
@@ -270,13 +271,13 @@ module tb_pll_ctrl;
         ratio(22, 26);
         cycles(2);
         check(!out_en && hold, "steps: out_en not gated at once on a step of 5/64");
-        wait_lock(20000, took);
+        wait_lock(8000, took);
         check(took > 0 && searches == earlier + 1, "steps: 5/64 did not restart and lock");
         check_ratio(22, 26, 1, "steps: after 5/64");
 
         // to 26: restart
         ratio(26, 0);
-        wait_lock(20000, took);
+        wait_lock(8000, took);
         check(took > 0 && searches == earlier + 2, "steps: 26 did not restart and lock");
         check_ratio(26, 0, 1, "steps: at 26");
     endtask
@@ -284,18 +285,18 @@ module tb_pll_ctrl;
     task automatic mode_case();
         int took, earlier;
         cold_start("tt", 22, 16, 1);
-        wait_lock(20000, took);
+        wait_lock(8000, took);
         refused_case(1);
         earlier = searches;
         write(A_MODE, 0);
         cycles(2);
         check(!out_en && hold, "mode: out_en not gated at once on a mode write");
-        wait_lock(20000, took);
+        wait_lock(8000, took);
         check(took > 0 && searches == earlier + 1, "mode: integer mode did not restart and lock");
         check_ratio(22, 16, 0, "mode: integer");
         refused_case(0);
         write(A_MODE, 1);
-        wait_lock(20000, took);
+        wait_lock(8000, took);
         check(took > 0 && searches == earlier + 2, "mode: back to mash3 did not lock");
         check_ratio(22, 16, 1, "mode: mash3 again");
     endtask
@@ -303,7 +304,7 @@ module tb_pll_ctrl;
     task automatic loss_case();
         int took, first_band, k;
         cold_start("tt", 22, 16, 1);
-        wait_lock(20000, took);
+        wait_lock(8000, took);
         first_band = int'(band);
 
         // The ring slows by 15 %, beyond its fine range, so the loop must lose lock and search.
@@ -311,27 +312,27 @@ module tb_pll_ctrl;
         for (k = 0; k < 2000 && out_en; k++)
             @(posedge ref_clk);
         check(!out_en, "loss: lock not lost with the ring 15 % slow");
-        wait_lock(20000, took);
+        wait_lock(8000, took);
         check(took > 0 && int'(band) > first_band, $sformatf("loss: relock at band %0d from %0d", band, first_band));
         check_ratio(22, 16, 1, "loss: relocked");
         core.scale = 1.0;
         for (k = 0; k < 2000 && out_en; k++)
             @(posedge ref_clk);
         check(!out_en, "loss: lock not lost with the ring back at speed");
-        wait_lock(20000, took);
+        wait_lock(8000, took);
         check(took > 0 && int'(band) == first_band, $sformatf("loss: relock at band %0d, expected %0d", band, first_band));
     endtask
 
     task automatic override_case();
         int took, earlier, chosen_band, chosen_code;
         cold_start("tt", 22, 16, 1);
-        wait_lock(20000, took);
+        wait_lock(8000, took);
         chosen_band = int'(band);
         chosen_code = int'(icp);
         cold_start("tt", 22, 16, 1);
         write(A_OVERRIDE, (1 << 24) | (chosen_code << 16) | (1 << 8) | chosen_band);
         earlier = windows_on;
-        wait_lock(20000, took);
+        wait_lock(8000, took);
         check(took > 0 && windows_on == earlier && int'(band) == chosen_band && int'(icp) == chosen_code,
               "override: did not lock on the given band and code without counting");
     endtask
