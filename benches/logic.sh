@@ -20,7 +20,8 @@ CTRL="$R/trim_pkg.sv $R/mash111.sv $R/regs.sv $R/seq.sv $R/ringcount.sv $R/bands
 CTRL_TB="$ROOT/logic/tb/core_model.sv $ROOT/logic/tb/tb_pll_ctrl.sv"
 TABLES="tt ss_cold ff_hot"
 
-# tb_pll_ctrl runs for seconds, so its C++ is compiled without optimisation to save time.
+# tb_pll_ctrl and tb_mash111 at W 6 run for seconds, so their C++ is compiled without
+# optimisation to save build time.
 NO_OPT='-MAKEFLAGS OPT_FAST=-O0 -MAKEFLAGS OPT_SLOW=-O0 -MAKEFLAGS OPT_GLOBAL=-O0'
 
 info() { printf '%s\n' "$*" | tr '=' ':'; }
@@ -81,8 +82,9 @@ if command -v verilator >/dev/null; then
         fi
     done
     for w in 6 18; do
+        opt=""; [ "$w" = 6 ] && opt=$NO_OPT
         if verilator --binary --timing --assert --timescale 1ns/1ps -j 1 -GW="$w" \
-                --top-module tb_mash111 --Mdir "vl_w$w" -o tb "$RTL" "$TB" \
+                --top-module tb_mash111 --Mdir "vl_w$w" -o tb "$RTL" "$TB" $opt \
                 > "vl_build_w$w.log" 2>&1; then
             "./vl_w$w/tb" > "vl_run_w$w.log" 2>&1
             echo $? > "vl_w$w/rc"
