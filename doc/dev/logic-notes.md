@@ -167,6 +167,42 @@ pass or fail. It also checks that the logic's result is one that calib.py reache
 ring table over every counter phase. A window counts floor(f W T) or one more, so a decision one
 count from a tie can go either way, and such cases are printed as info lines.
 
+## Results
+
+`signoff sim signoff/pll.toml logic --corner tt` on 2026-12-20 at commit 5cfa5da:
+`failures = 0` in 152 s of wall time and 160 s of CPU time, on a machine shared with other runs.
+
+| Part | Verilator | Icarus |
+|---|---|---|
+| tb_mash111 W 6 | 129 checks, 0 failed | 129 checks, 0 failed |
+| tb_mash111 W 18 | 129 checks, 0 failed | 109 checks, 0 failed (no 2^19-edge means) |
+| tb_pll_ctrl | 158 checks, 0 failed | 158 checks, 0 failed |
+| calibrations against calib.py | 23 compared, 0 failed | 23 compared, 0 failed |
+| d_cosim (ngspice) | 49 of 49 cycles match, 5.00 ps from fdiv to P | |
+
+The cold starts lock as follows under both simulators, with the band and code that calib.py
+reaches from the same table.
+
+| Table | N | Band | Code | Cycles to out_en |
+|---|---|---|---|---|
+| tt | 20 | 6 | 7 | 581 |
+| tt | 22 + 16/64 | 11 | 9 | 550 |
+| tt | 26 | 19 | 11 | 611 |
+| ss_cold | 20 | 12 | 8 | 582 |
+| ss_cold | 22 + 16/64 | 17 | 10 | 578 |
+| ss_cold | 26 | 27 | 11 | 553 |
+| ff_hot | 20 | 0 | 6 | 606 |
+| ff_hot | 22 + 16/64 | 4 | 8 | 550 |
+| ff_hot | 26 | 12 | 10 | 578 |
+
+At ss_cold, 22 + 16/64, bands 17 and 18 measured 4 counts either side of the target and the lower
+was kept, where calib.py at mid phase picks 18. Both are among the results calib.py reaches.
+
+The planted fault tests/faults/band_compare_flipped.patch (the band search keeps a bit on the
+wrong compare) was applied to a copy of commit f35bb69 in /tmp and the bench run there with
+`bash benches/logic.sh`: every cold start ended on a wrong band and failed to lock, and the replay
+and the table check failed on every calibration, failures = 296 in 188 s.
+
 ## Bench (benches/logic.sh, row logic_failures)
 
 The bench runs in a fresh folder (`$SIGNOFF_DIR/mash111` or `build/logic/mash111`). It lints
