@@ -131,7 +131,7 @@ model/calib.py carries these, and the event model reads them there.
   hand-offs between the blocks a band window costs 26 cycles and a Kvco window 105.
 - The lock detector's first window starts when the detector is enabled after the loop closes.
 - A loss of lock after lock restarts with the failed-attempt count cleared, so only failures
-  without a lock in between lead to FAIL.
+  without a lock in between end in FAIL.
 - RATIO holds NINT and NFRAC together. A MODE write of the mode already set does nothing.
 
 ## Testbench (logic/tb/tb_pll_ctrl.sv)
