@@ -3,17 +3,17 @@
 From reset the ring runs under hold at the presets while the sequencer counts ring cycles over
 reference windows (band search, then Kvco at vlo and vhi), picks the band and the pump code, and
 closes the loop at a divider edge with the modulator started. We replay those windows on the
-measured ring, f(band, vctrl), with the counter's phase drawn at random: a window counts the
-ring's rising edges between its two reference edges, floor(phi(t_end)) - floor(phi(t_start)).
-The decisions themselves (search, nearer band, trim, failures) are the logic's own, from
-model/calib.py when it is present.
+measured ring, f(band, vctrl), from a random counter phase: a window counts the ring's rising
+edges between its two reference edges, floor(phi(t_end)) - floor(phi(t_start)), with the ring's
+phase phi carried across every band and preset change. The decisions (search, nearer band, trim,
+lock detector, ratio steps) and the window lengths are the logic's own, from model/calib.py.
 
 Acquisition is the event loop of model/stepresp.py on the chosen band's tuning curve, with the
 pump's measured currents at the trimmed code, the measured filter and the PFD's overlap, and the
 divider running the MASH3 sequence of model/mash111.py. The output frequency is the ring's cycle
-count over a window of WINDOW reference cycles. The lock time is the end of the first window
-from which every later window stays within 100 ppm of N x 250 MHz for HOLD more reference cycles,
-counted from the release of reset, so it holds the calibration too.
+count over WINDOW reference cycles. The lock time is the end of the first window from which every
+later window stays within 100 ppm of N x 250 MHz for HOLD more reference cycles, counted from the
+release of reset, so it holds the calibration too.
 """
 import math
 import os
@@ -24,32 +24,23 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
+import calib  # noqa: E402
 import loopmodel as L  # noqa: E402
 import mash111  # noqa: E402
 import stepresp as S  # noqa: E402
 
 T_REF = L.T_REF
 PPM = 100.0
-WINDOW = 32                # reference cycles a frequency window (128 ns)
-HOLD = 128                 # reference cycles the error must stay within PPM after the lock point
-ACQ_MAX = 1000             # reference cycles after CLOSE before an attempt counts as not locked
+WINDOW = 64                # reference cycles a frequency window (256 ns)
+HOLD = 128                 # reference cycles the error must stay within PPM past the lock point
+ACQ_MAX = 1000             # reference cycles after CLOSE before an attempt counts as not settled
 PHASES = 64                # counter phases a ratio
 SEED = 20261220
-SEEDS = (1, 0, 0)          # register defaults SEED1..3
-
-# sequencer windows, reference cycles
-BIAS_WAIT = 50
-BAND_WAIT, BAND_COUNT = 4, 16
-KVCO_WAIT, KVCO_COUNT = 25, 75
-TRIM_CYCLES = 1
-CLOSE_WAIT = 25
-LOCK_WINDOW, LOCK_GOOD = 32, 4
-
-VSEL = {"lo": "vlo", "mid": "vmid", "hi": "vhi"}
+PRESETS = ("vlo", "vmid", "vhi")
 
 
 class CalibrationFailed(RuntimeError):
-    """The sequencer's calibration gives up: no band reaches the target, or Kvco is not positive."""
+    """The sequencer gives up: no band reaches the target, or the Kvco count is not positive."""
 
 
 class NotLocked(RuntimeError):
@@ -59,12 +50,13 @@ class NotLocked(RuntimeError):
 # ---------------------------------------------------------------- the corner's blocks
 @dataclass
 class Corner:
-    """What acquisition needs of one corner, in SI units.
+    """What the start-up needs of one corner, in SI units.
 
-    curves: {band: (vctrl points, f points)}, measured tuning curves (at least vlo, vmid, vhi for
-    the bands a search can pick). fmid: {band: f at vmid} for every measured band. presets: vlo,
-    vmid, vhi. pump: {code: (i_up, i_dn)} at the lock point. r1, c1, c2: the filter. t_pfd: the
-    time UP and DN are on together. tau_preset: the preset's settling time constant (0: at once).
+    curves: {band: (vctrl points, f points)}, measured tuning curves (at least vlo, vmid, vhi).
+    fmid: {band: f at vmid} for every band measured there. presets: {vlo, vmid, vhi}.
+    pump: {ratio: {code: (i_up, i_dn)}}, measured at each ratio's lock point. r1, c1, c2: the
+    filter. t_pfd: the time UP and DN stay on together. tau_preset: the preset's settling time
+    constant (0: at once).
     """
     curves: dict
     fmid: dict
@@ -76,7 +68,7 @@ class Corner:
     t_pfd: float
     tau_preset: float = 0.0
     name: str = ""
-    notes: list = field(default_factory=list)
+    rings: dict = field(default_factory=dict)
 
     def band_fmid(self, b):
         if b in self.fmid:
@@ -84,32 +76,35 @@ class Corner:
         known = sorted(self.fmid)
         if len(known) < 2:
             raise ValueError("band table: fewer than two bands measured at vmid")
-        return float(np.interp(b, known, [self.fmid[k] for k in known],
-                               left=self._extra(known[0], known[1], b),
-                               right=self._extra(known[-2], known[-1], b)))
-
-    def _extra(self, b0, b1, b):
+        if b < known[0]:
+            b0, b1 = known[0], known[1]
+        elif b > known[-1]:
+            b0, b1 = known[-2], known[-1]
+        else:
+            b0 = max(k for k in known if k < b)
+            b1 = min(k for k in known if k > b)
         f0, f1 = self.fmid[b0], self.fmid[b1]
         return f0 + (f1 - f0) * (b - b0) / (b1 - b0)
 
-    def curve(self, b):
-        """The band's tuning curve. A band without its own is the nearest measured band's curve
-        scaled by the ratio of their frequencies at vmid: the fine range is a fixed share of f."""
-        if b in self.curves:
-            v, f = self.curves[b]
-            return S.CurveRing(v, f)
-        near = min(self.curves, key=lambda k: (abs(k - b), k))
-        v, f = self.curves[near]
-        scale = self.band_fmid(b) / self.curves_fmid(near)
-        return S.CurveRing(v, [x * scale for x in f])
+    def ring(self, b):
+        """The band's tuning curve. A band without its own takes the nearest measured band's
+        curve scaled by the ratio of their frequencies at vmid (the fine range is a fixed share
+        of f)."""
+        if b not in self.rings:
+            if b in self.curves:
+                self.rings[b] = S.CurveRing(*self.curves[b])
+            else:
+                near = min(self.curves, key=lambda k: (abs(k - b), k))
+                v, f = self.curves[near]
+                scale = self.band_fmid(b) / S.CurveRing(v, f).freq(self.presets["vmid"])
+                self.rings[b] = S.CurveRing(v, [x * scale for x in f])
+        return self.rings[b]
 
-    def curves_fmid(self, b):
-        return S.CurveRing(*self.curves[b]).freq(self.presets["vmid"])
-
-    def currents(self, code):
-        if code not in self.pump:
+    def currents(self, code, n):
+        key = min(self.pump, key=lambda r: abs(r - n))
+        if code not in self.pump[key]:
             raise ValueError(f"pump: no currents for code {code}")
-        return self.pump[code]
+        return self.pump[key][code]
 
 
 def _positive(x, what):
@@ -118,73 +113,74 @@ def _positive(x, what):
     return float(x)
 
 
-def corner_from_blocks(blocks, n):
-    """Corner from benches/blocklib.py's dictionary (parts presets, filter, pfd, lock with
-    pump_codes) for ratio n, taking every lock entry's band curve and the optional 'bands' part
-    ({band: f at vmid}) when present."""
+def corner_from_blocks(blocks):
+    """Corner from benches/blocklib.py's dictionary: parts presets, filter, pfd and lock (with
+    pump_codes where measured), and the optional part bands ({band: f at vmid})."""
     if not isinstance(blocks, dict):
         raise ValueError("blocks: not a dictionary")
     for key in ("presets", "filter", "pfd", "lock"):
-        if key not in blocks:
+        if not isinstance(blocks.get(key), dict):
             raise ValueError(f"blocks: no '{key}' part")
-    pre = {k: _positive(blocks["presets"].get(k), f"presets {k}") for k in ("vlo", "vmid", "vhi")}
+    pre = {k: _positive(blocks["presets"].get(k), f"presets {k}") for k in PRESETS}
     if not pre["vlo"] < pre["vmid"] < pre["vhi"]:
         raise ValueError(f"blocks: presets out of order {pre}")
     flt = blocks["filter"]
     r1, c1 = _positive(flt.get("r1"), "filter r1"), _positive(flt.get("c1"), "filter c1")
     c2 = flt.get("c2")
-    if not isinstance(c2, (int, float)) or not math.isfinite(c2) or c2 < 0:
+    if isinstance(c2, bool) or not isinstance(c2, (int, float)) or not math.isfinite(c2) or c2 < 0:
         raise ValueError(f"blocks: filter c2 must be a number >= 0, got {c2!r}")
     t_pfd = _positive(blocks["pfd"].get("overlap"), "pfd overlap")
-    lock = blocks["lock"]
-    if not lock:
+    if not blocks["lock"]:
         raise ValueError("blocks: no lock entries")
 
-    curves, fmid = {}, {}
-    for entry in lock.values():
+    curves, fmid, pump = {}, {}, {}
+    for n, entry in blocks["lock"].items():
         b = int(entry["band"])
-        f = [_positive(entry[k], f"lock {k}") for k in ("f_lo", "f_mid", "f_hi")]
-        curves[b] = ((pre["vlo"], pre["vmid"], pre["vhi"]), tuple(f))
+        f = tuple(_positive(entry.get(k), f"lock {k}") for k in ("f_lo", "f_mid", "f_hi"))
+        curves[b] = ((pre["vlo"], pre["vmid"], pre["vhi"]), f)
         fmid[b] = f[1]
+        pump[float(n)] = _pump_codes(entry)
     for b, f in (blocks.get("bands") or {}).items():
         fmid[int(b)] = _positive(f, f"band {b} at vmid")
-
-    entry = _nearest_entry(lock, n)
-    pump = {}
-    if "i_up_codes" in entry and "i_dn_codes" in entry:
-        for k, (u, d) in enumerate(zip(entry["i_up_codes"], entry["i_dn_codes"])):
-            pump[k] = (_positive(abs(u), f"pump up {k}"), _positive(abs(d), f"pump dn {k}"))
-    else:
-        # one code measured: the others scaled by the trim's nominal ratios
-        k0 = int(entry["code"])
-        u0, d0 = _positive(abs(entry["i_up"]), "pump up"), _positive(abs(entry["i_dn"]), "pump dn")
-        for k in range(len(L.ICP_NOM)):
-            r = L.ICP_NOM[k] / L.ICP_NOM[k0]
-            pump[k] = (u0 * r, d0 * r)
     return Corner(curves=curves, fmid=fmid, presets=pre, pump=pump, r1=r1, c1=c1, c2=c2,
                   t_pfd=t_pfd, tau_preset=float(blocks.get("preset_tau", 0.0) or 0.0),
                   name=str(blocks.get("corner", "")))
 
 
-def _nearest_entry(lock, n):
-    key = min(lock, key=lambda k: abs(float(k) - n))
-    return lock[key]
+def _pump_codes(entry):
+    if "i_up_codes" in entry and "i_dn_codes" in entry:
+        return {k: (_positive(abs(u), f"pump up {k}"), _positive(abs(d), f"pump dn {k}"))
+                for k, (u, d) in enumerate(zip(entry["i_up_codes"], entry["i_dn_codes"]))}
+    # one code measured: the others scaled by the trim's nominal ratios
+    k0 = int(entry["code"])
+    u0 = _positive(abs(entry.get("i_up", 0.0)), "pump up")
+    d0 = _positive(abs(entry.get("i_dn", 0.0)), "pump dn")
+    return {k: (u0 * x / L.ICP_NOM[k0], d0 * x / L.ICP_NOM[k0]) for k, x in enumerate(L.ICP_NOM)}
+
+
+def corner_from_table(table, pump, r1, c1, c2, t_pfd, name=""):
+    """Corner from a calib.RingTable (tests/cases/ring_*.csv), with the presets as the logic's
+    model takes them and pump currents {code: (i_up, i_dn)} used at every ratio."""
+    curves = {b: tuple(zip(*pts)) for b, pts in table.freqs.items()}
+    pre = {k: table.preset(k) for k in PRESETS}
+    fmid = {b: S.CurveRing(*curves[b]).freq(pre["vmid"]) for b in curves}
+    return Corner(curves=curves, fmid=fmid, presets=pre, pump={0.0: dict(pump)}, r1=r1, c1=c1,
+                  c2=c2, t_pfd=t_pfd, name=name)
 
 
 # ---------------------------------------------------------------- the ring under hold
 class HeldRing:
     """The ring's phase while hold is set: vctrl follows the selected preset (first order, time
-    constant tau_preset), the band changes at once, and the phase is integrated across."""
+    constant tau_preset), a band change acts at once, and the phase runs on across both."""
 
-    def __init__(self, corner, phase, band=0, vctrl=None):
+    def __init__(self, corner, t, phase, band, vctrl):
         self.corner = corner
-        self.t = 0.0
+        self.t = float(t)
         self.phase = float(phase)
-        self.band = band
-        self.ring = corner.curve(band)
-        self.v_from = corner.presets["vmid"] if vctrl is None else float(vctrl)
+        self.set_band(band)
+        self.v_from = float(vctrl)
         self.v_to = corner.presets["vmid"]
-        self.t_sel = 0.0
+        self.t_sel = self.t
 
     def vctrl(self, t=None):
         t = self.t if t is None else t
@@ -195,192 +191,245 @@ class HeldRing:
 
     def select(self, preset):
         self.v_from = self.vctrl()
-        self.v_to = self.corner.presets[VSEL[preset]]
+        self.v_to = self.corner.presets[preset]
         self.t_sel = self.t
 
     def set_band(self, band):
         self.band = band
-        self.ring = self.corner.curve(band)
+        self.ring = self.corner.ring(band)
 
-    def run_to(self, t_end):
-        """Advance to t_end in steps of at most a reference period (three-point Gauss each)."""
-        while self.t < t_end:
-            h = min(T_REF, t_end - self.t)
+    def wait(self, cycles):
+        """Run `cycles` reference cycles, a three-point Gauss sum over each."""
+        for _ in range(int(cycles)):
             total = 0.0
             for x, w in S.CurveRing.GAUSS:
-                total += w * self.ring.freq(self.vctrl(self.t + x * h))
-            self.phase += total * h
-            self.t += h
+                total += w * self.ring.freq(self.vctrl(self.t + x * T_REF))
+            self.phase += total * T_REF
+            self.t += T_REF
 
     def count(self, cycles):
         """Ring cycles counted over the next `cycles` reference cycles."""
         start = math.floor(self.phase)
-        self.run_to(self.t + cycles * T_REF)
+        self.wait(cycles)
         return math.floor(self.phase) - start
 
-    def wait(self, cycles):
-        self.run_to(self.t + cycles * T_REF)
 
+# ---------------------------------------------------------------- one chip from reset
+class Synth:
+    """The sequencer around the analog core: hold and calibration on a HeldRing, then the closed
+    loop on stepresp.EventLoop. Times in s from the release of reset."""
 
-# ---------------------------------------------------------------- calibration
-def calibrate(ring, nint, nfrac):
-    """The sequencer from BAND to the end of TRIM on a HeldRing (vsel at vmid, bias settled).
-    Returns {band, code, counts, n_lo, n_hi}; raises CalibrationFailed."""
-    target64 = 64 * nint + nfrac
-    counts = {}
+    def __init__(self, corner, ring_phase, div_phase):
+        self.corner = corner
+        self.held = HeldRing(corner, 0.0, ring_phase, 0, corner.presets["vmid"])
+        self.loop = None
+        self.div_phase = div_phase         # ring cycles to the first divider edge, in [0, 1) x NINT
+        self.log = []
 
-    def window(band):
+    # calibration, hold set
+    def calibrate(self, nint, nfrac):
+        ring = self.held
+        r64 = calib.ratio64(nint, nfrac, "mash3")
+
+        def count(band):
+            ring.set_band(band)
+            ring.wait(calib.BAND_SETTLE)
+            n = ring.count(calib.BAND_WINDOW)
+            ring.wait(calib.STOP_WAIT)
+            return n
+
+        band, ok, windows = calib.band_search(count, r64)
+        if not ok:
+            raise CalibrationFailed(f"N {nint}+{nfrac}/64: target out of the bands' reach "
+                                    f"(band {band}, windows {windows})")
         ring.set_band(band)
-        ring.wait(BAND_WAIT)
-        counts[band] = ring.count(BAND_COUNT)
-        return 64 * counts[band]
+        counts = []
+        for preset in ("vlo", "vhi"):
+            ring.select(preset)
+            ring.wait(calib.KVCO_SETTLE)
+            counts.append(ring.count(calib.KVCO_WINDOW))
+            ring.wait(calib.STOP_WAIT)
+        code = calib.trim_code(counts[0], counts[1], r64)
+        if code is None:
+            raise CalibrationFailed(f"N {nint}+{nfrac}/64: Kvco count not positive {counts}")
+        ring.select("vmid")
+        ring.wait(calib.CLOSE_WAIT)
+        return {"band": band, "code": code, "n_lo": counts[0], "n_hi": counts[1],
+                "windows": windows, "t_cal": ring.t}
 
-    band = 0
-    for bit in (16, 8, 4, 2, 1):
-        if window(band | bit) <= BAND_COUNT * target64:
-            band |= bit
-    pick = band
-    if band < 31:
-        below = abs(64 * counts[band] - BAND_COUNT * target64)
-        above = abs(window(band + 1) - BAND_COUNT * target64)
-        pick = band + 1 if above < below else band
-    if band not in counts:
-        window(band)
-    if pick == 31 and 64 * counts[31] < BAND_COUNT * target64:
-        raise CalibrationFailed(f"band 31 counts {counts[31]} in {BAND_COUNT} cycles, below the "
-                                f"target {BAND_COUNT * target64 / 64:.2f}")
-    if pick == 0 and 64 * counts[0] > BAND_COUNT * target64:
-        raise CalibrationFailed(f"band 0 counts {counts[0]} in {BAND_COUNT} cycles, above the "
-                                f"target {BAND_COUNT * target64 / 64:.2f}")
-    ring.set_band(pick)
+    def close(self, nint, nfrac, band, code):
+        """hold = 0, pfd_en = 1 and the modulator started at the next divider edge."""
+        ring = self.held
+        to_edge = self.div_phase - ring.phase
+        to_edge -= math.floor(to_edge / nint) * nint
+        t_close = ring.t + to_edge / ring.ring.freq(ring.vctrl())
+        k0 = math.floor(t_close / T_REF) + 1
+        iup, idn = self.corner.currents(code, nint + nfrac / 64)
+        self.loop = S.EventLoop(self.corner.ring(band), iup, idn, self.corner.r1, self.corner.c1,
+                                self.corner.c2, self.corner.t_pfd, ring.vctrl(t_close),
+                                self._ratios(nint, nfrac), 0.0, t_close, k0 * T_REF, L.F_REF)
+        self.loop.phase_base = ring.phase + to_edge
+        self.held = None
+        self.t_close = t_close
+        self.lock_origin = k0 * T_REF + 0.5 * T_REF
+        self.lock_counts = []
+        self.lock_count = 0
+        self.ref_phase = []
+        self.ref_time = []
+        return t_close
 
-    ring.select("lo")
-    ring.wait(KVCO_WAIT)
-    n_lo = ring.count(KVCO_COUNT)
-    ring.select("hi")
-    ring.wait(KVCO_WAIT)
-    n_hi = ring.count(KVCO_COUNT)
-    if n_hi <= n_lo:
-        raise CalibrationFailed(f"Kvco count not positive: {n_lo} at vlo, {n_hi} at vhi")
-    code = L.trim_code(n_lo, n_hi, nint + nfrac / 64)
-    ring.wait(TRIM_CYCLES)
-    return {"band": pick, "code": code, "counts": counts, "n_lo": n_lo, "n_hi": n_hi}
+    @staticmethod
+    def _ratios(nint, nfrac):
+        """Divider intervals after a start of the modulator, without end."""
+        yield nint
+        state, chunk = 0, 1024
+        while True:
+            p, _ = mash111.mash111(nint, nfrac, state + chunk, "mash3", calib.DEFAULTS["seeds"])
+            for x in p[state:]:
+                yield 16 + x
+            state += chunk
 
+    def load(self, nint, nfrac):
+        """A closed-loop ratio write: the modulator restarts on the new ratio, seeds reloaded, at
+        the next divider edge (the interval running now ends as it began)."""
+        self.loop.ratios = self._ratios(nint, nfrac)
 
-# ---------------------------------------------------------------- acquisition
-def close_loop(corner, ring, band, code, nint, nfrac, div_offset, record=ACQ_MAX):
-    """CLOSE and acquisition from a HeldRing at the end of TRIM. div_offset: the ring cycles at
-    which the divider's edges fall, modulo NINT (the divider runs at NINT under hold).
+    def hold(self):
+        """Back to hold (a restart): vctrl goes to vmid from where it is, the PFD is off, and the
+        divider runs at NINT from its next edge."""
+        run = self.loop
+        phase = run.phase_base + run.cycles + run.phase
+        self.div_phase = phase + (run.target - run.phase)
+        self.held = HeldRing(self.corner, run.t, phase, 0, run.vctrl())
+        self.held.v_to = self.corner.presets["vmid"]
+        self.loop = None
 
-    Returns {t_close, lock (s, or None), out_en (s, or None), error_ppm (array by window end),
-    t_ref (array), vctrl (array)}."""
-    ring.select("mid")
-    ring.wait(CLOSE_WAIT)
-
-    # the next divider edge, the ring still at vmid
-    phase_edge = div_offset + math.ceil((ring.phase - div_offset) / nint) * nint
-    t_close = ring.t + (phase_edge - ring.phase) / ring.ring.freq(ring.vctrl())
-    v_close = ring.vctrl(t_close)
-
-    n = nint + nfrac / 64
-    p, _ = mash111.mash111(nint, nfrac, 2 * record + 8, "mash3", SEEDS)
-    iup, idn = corner.currents(code)
-    k0 = math.floor(t_close / T_REF) + 1
-    run = S.EventLoop(corner.curve(band), iup, idn, corner.r1, corner.c1, corner.c2, corner.t_pfd,
-                      v_close, S.interval_ratios(p, nint), 0.0, t_close, k0 * T_REF, L.F_REF)
-
-    # The lock detector's windows start half a period after a reference edge: its enable crosses
-    # into the fdiv domain there, away from the divider edges that sit near the reference edges.
-    t_win0 = k0 * T_REF + 0.5 * T_REF
-    span = LOCK_WINDOW * T_REF
-    phase_ref, t_ref, vctrl = [], [], []
-    div_count, window, windows = 0, 0, []
-    good_run, lock_k, out_en = 0, None, None
-    lock_good = 0
-    for _ in range(8 * record + 64):
-        kind, k, t = run.step()
-        if kind == "div":
-            w = math.floor((t - t_win0) / span)
-            while w > window:
-                windows.append(div_count)
-                lock_good = lock_good + 1 if div_count == LOCK_WINDOW else 0
-                if lock_good >= LOCK_GOOD and out_en is None:
-                    out_en = t_win0 + (window + 1) * span
-                div_count, window = 0, window + 1
-            if w >= 0:
-                div_count += 1
-            continue
-        if kind != "ref":
-            continue
-        phase_ref.append(run.cycles + run.phase)
-        t_ref.append(t)
-        vctrl.append(run.vctrl())
-        j = len(t_ref) - 1
-
-        # output frequency over the last WINDOW cycles
-        if j >= WINDOW:
-            f = (phase_ref[j] - phase_ref[j - WINDOW]) / (WINDOW * T_REF)
-            ok = abs(f / (n * L.F_REF) - 1) * 1e6 <= PPM
-            good_run = good_run + 1 if ok else 0
-            if good_run == 1:
-                lock_k = j
-            if (good_run > HOLD and out_en is not None) or j + 1 >= record:
+    # closed loop
+    def settle(self, n, t_from, record=ACQ_MAX, need_lock=True):
+        """Run the closed loop until the output has stayed within PPM of n x f_ref for HOLD
+        reference cycles in windows that start at or after t_from (and, with need_lock, the lock
+        detector has declared lock). Returns (t_lock, events of the lock detector)."""
+        run = self.loop
+        span = calib.LOCK_WINDOW * T_REF
+        f_target = n * L.F_REF
+        good, t_lock = 0, None
+        first = len(self.ref_time)
+        events = calib.lock_events(self.lock_counts)
+        for _ in range(8 * record + 64):
+            kind, _, t = run.step()
+            if kind == "div":
+                w = math.floor((t - self.lock_origin) / span)
+                while w > len(self.lock_counts):
+                    self.lock_counts.append(self.lock_count)
+                    self.lock_count = 0
+                    events = calib.lock_events(self.lock_counts)
+                if w >= 0:
+                    self.lock_count += 1
+                continue
+            if kind != "ref":
+                continue
+            self.ref_phase.append(run.cycles + run.phase)
+            self.ref_time.append(t)
+            j = len(self.ref_time) - 1
+            if j - WINDOW >= first and self.ref_time[j - WINDOW] >= t_from - 1e-15:
+                f = (self.ref_phase[j] - self.ref_phase[j - WINDOW]) / (WINDOW * T_REF)
+                if abs(f / f_target - 1) * 1e6 <= PPM:
+                    good += 1
+                    if good == 1:
+                        t_lock = t
+                else:
+                    good = 0
+                locked = any(e[1] == "lock" for e in events)
+                if good > HOLD and (locked or not need_lock):
+                    return t_lock, events
+            if j - first >= record:
                 break
-    else:
-        raise ArithmeticError("acquisition: event count beyond its bound")
-    ph = np.array(phase_ref)
-    tr = np.array(t_ref)
-    err = np.full(len(ph), np.nan)
-    err[WINDOW:] = ((ph[WINDOW:] - ph[:-WINDOW]) / (WINDOW * T_REF) / (n * L.F_REF) - 1) * 1e6
-    locked = good_run > HOLD
-    return {"t_close": t_close, "lock": tr[lock_k] if locked else None, "out_en": out_en,
-            "error_ppm": err, "t_ref": tr, "vctrl": np.array(vctrl), "slips": run.slips,
-            "lock_windows": windows}
+        else:
+            raise ArithmeticError("settle: event count beyond its bound")
+        raise NotLocked(f"not within {PPM:.0f} ppm of {f_target / 1e9:.6f} GHz for {HOLD} cycles "
+                        f"within {record} cycles (lock detector: {events})")
+
+    def lock_time(self):
+        """The time the lock detector declared lock (out_en), s."""
+        events = calib.lock_events(self.lock_counts)
+        for i, kind in events:
+            if kind == "lock":
+                return self.lock_origin + (i + 1) * calib.LOCK_WINDOW * T_REF
+        return None
 
 
-def start_up(corner, nint, nfrac, ring_phase, div_offset, record=ACQ_MAX):
-    """One cold start: bias wait, calibration, CLOSE and acquisition. Times from reset, s."""
-    ring = HeldRing(corner, ring_phase, band=0, vctrl=0.0 if corner.tau_preset > 0 else None)
-    ring.wait(BIAS_WAIT)
-    cal = calibrate(ring, nint, nfrac)
-    t_cal = ring.t
-    acq = close_loop(corner, ring, cal["band"], cal["code"], nint, nfrac, div_offset, record)
-    acq.update(cal)
-    acq["t_calibrated"] = t_cal
-    return acq
+def cold_start(corner, nint, nfrac, ring_phase, div_phase, record=ACQ_MAX):
+    """Reset to lock at NINT + NFRAC/64. Returns a dict of the times (s) and the choices."""
+    chip = Synth(corner, ring_phase, div_phase * nint)
+    chip.held.wait(calib.BIAS_WAIT)
+    cal = chip.calibrate(nint, nfrac)
+    t_close = chip.close(nint, nfrac, cal["band"], cal["code"])
+    t_lock, events = chip.settle(nint + nfrac / 64, t_close, record)
+    return dict(cal, t_close=t_close, t_lock=t_lock, out_en=chip.lock_time(), events=events,
+                chip=chip)
 
 
 def draws(count=PHASES, seed=SEED):
-    """The counter phases: (ring phase in cycles at reset, divider offset in [0, 1)) pairs."""
+    """Counter phases: (ring phase at reset in cycles, divider phase in [0, 1)) pairs."""
     rng = np.random.default_rng(seed)
     return [(float(a), float(b)) for a, b in rng.random((count, 2))]
 
 
+def split_ratio(n):
+    nint = int(math.floor(n))
+    nfrac = round((n - nint) * 64)
+    if abs(nint + nfrac / 64 - n) > 1e-9 or calib.refused(nint, nfrac):
+        raise ValueError(f"ratio {n}: not a register value (20..26 in steps of 1/64, 26 at most)")
+    return nint, nfrac
+
+
 def lock_time_us(blocks, ns=range(20, 27), phases=PHASES, seed=SEED):
-    """Worst lock time over the ratios ns and `phases` counter phases, us, and the details:
-    {ratio: {"worst_us", "mean_us", "bands", "codes", "out_en_us", "cal_us"}}.
-    A ratio is NINT + NFRAC/64. Raises CalibrationFailed or NotLocked when a start fails."""
+    """Worst lock time over the ratios ns and `phases` counter phases, us, and the details by
+    ratio: worst_us, mean_us, close_us (latest CLOSE), out_en_us (latest lock detector), bands,
+    codes. `blocks` is benches/blocklib.py's dictionary (or a Corner). Raises CalibrationFailed
+    or NotLocked when a start fails."""
+    corner = blocks if isinstance(blocks, Corner) else corner_from_blocks(blocks)
     details = {}
-    worst = 0.0
     for n in ns:
-        nint = int(math.floor(n))
-        nfrac = round((n - nint) * 64)
-        if abs(nint + nfrac / 64 - n) > 1e-12:
-            raise ValueError(f"ratio {n} is not a multiple of 1/64")
-        corner = corner_from_blocks(blocks, n) if not isinstance(blocks, Corner) else blocks
-        times, bands, codes, outs, cals = [], set(), set(), [], []
-        for ring_phase, div in draws(phases, seed):
-            r = start_up(corner, nint, nfrac, ring_phase, int(div * nint))
-            if r["lock"] is None:
-                raise NotLocked(f"N {n}: not within {PPM:.0f} ppm for {HOLD} cycles within "
-                                f"{ACQ_MAX} cycles of CLOSE (band {r['band']}, code {r['code']})")
-            times.append(r["lock"])
-            bands.add(r["band"])
-            codes.add(r["code"])
-            outs.append(r["out_en"] if r["out_en"] is not None else math.nan)
-            cals.append(r["t_close"])
-        details[n] = {"worst_us": max(times) * 1e6, "mean_us": float(np.mean(times)) * 1e6,
-                      "bands": sorted(bands), "codes": sorted(codes),
-                      "out_en_us": float(np.nanmax(outs)) * 1e6, "close_us": max(cals) * 1e6}
-        worst = max(worst, max(times) * 1e6)
+        nint, nfrac = split_ratio(n)
+        rows = [cold_start(corner, nint, nfrac, a, b) for a, b in draws(phases, seed)]
+        lock = [r["t_lock"] for r in rows]
+        out_en = [r["out_en"] for r in rows if r["out_en"] is not None]
+        details[n] = {"worst_us": max(lock) * 1e6, "mean_us": float(np.mean(lock)) * 1e6,
+                      "close_us": max(r["t_close"] for r in rows) * 1e6,
+                      "out_en_us": max(out_en) * 1e6 if len(out_en) == len(rows) else None,
+                      "bands": sorted({r["band"] for r in rows}),
+                      "codes": sorted({r["code"] for r in rows})}
+    worst = max(d["worst_us"] for d in details.values())
     return worst, details
+
+
+def r8_sequence(blocks, ring_phase=0.25, div_phase=0.5):
+    """The design review's R8 sequence: cold start at 22 + 16/64, then a write of 22 + 17/64 (a
+    closed-loop load), then 26 (a restart from the band search). Each write follows the lock
+    detector's lock and the 100 ppm point of the step before. Returns {segment: (start, end)} in
+    s and the total."""
+    corner = blocks if isinstance(blocks, Corner) else corner_from_blocks(blocks)
+    segments = {}
+    first = cold_start(corner, 22, 16, ring_phase, div_phase)
+    chip = first["chip"]
+    t0 = max(first["t_lock"], first["out_en"])
+    segments["22+16/64 from reset"] = (0.0, first["t_lock"])
+
+    if calib.step_action((22, 16, "mash3"), (22, 17, "mash3")) != "load":
+        raise ValueError("calib: a 1/64 step is not a closed-loop load")
+    chip.load(22, 17)
+    t_lock, events = chip.settle(22 + 17 / 64, t0, need_lock=False)
+    if any(kind != "lock" for _, kind in events):
+        raise NotLocked(f"R8: the 1/64 step lost lock ({events})")
+    segments["22+17/64 closed loop"] = (t0, t_lock)
+
+    if calib.step_action((22, 17, "mash3"), (26, 0, "mash3")) != "restart":
+        raise ValueError("calib: a step to 26 is not a restart")
+    t1 = t_lock
+    chip.hold()
+    cal = chip.calibrate(26, 0)
+    t_close = chip.close(26, 0, cal["band"], cal["code"])
+    t_end, _ = chip.settle(26.0, t_close)
+    segments["26 restart"] = (t1, t_end)
+    return {"segments": segments, "total": t_end, "band_26": cal["band"], "code_26": cal["code"]}

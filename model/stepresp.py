@@ -159,6 +159,7 @@ class EventLoop:
         self.target = next(self.ratios)
         self.phase = float(phase0)
         self.cycles = 0                     # ring cycles of the finished intervals
+        self.phase_base = 0.0               # ring cycles before t0, for a caller's own count
         self.t = float(t0)
         self.t_ref0 = float(t_ref0)
         self.k_ref = 0

@@ -1,0 +1,201 @@
+"""Known answers for the start-up event model (model/acquire.py)."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import acquire as A  # noqa: E402
+import calib  # noqa: E402
+import loopmodel as L  # noqa: E402
+
+PRESETS = {"vlo": 0.2096, "vmid": 0.3244, "vhi": 0.4391}
+VS = (0.20, 0.2625, 0.325, 0.3875, 0.45)
+T = L.T_REF
+
+
+def band_mid(b):
+    """A band plan like the tt ring's: 4.45 GHz at band 0, steps shrinking from 138 to 91 MHz."""
+    return 4.45e9 + 138e6 * b - (47e6 / 62) * b * b
+
+
+def tuning(b, v, share=0.14, bend=-0.02):
+    x = (v - PRESETS["vmid"]) / 0.23
+    return band_mid(b) * (1 + share * x + bend * x * x)
+
+
+def corner(scale=1.0, pump=None, **kw):
+    curves = {b: (VS, tuple(scale * tuning(b, v) for v in VS)) for b in range(32)}
+    fmid = {b: scale * tuning(b, PRESETS["vmid"]) for b in range(32)}
+    pump = pump or {k: (1.03 * x, x) for k, x in enumerate(L.ICP_NOM)}
+    args = dict(curves=curves, fmid=fmid, presets=dict(PRESETS), pump={0.0: pump}, r1=12e3,
+                c1=15e-12, c2=0.47e-12, t_pfd=35e-12)
+    args.update(kw)
+    return A.Corner(**args)
+
+
+def flat_corner(f):
+    """Every band runs at f at vmid, with a straight 14 % tuning share over 0.23 V."""
+    c = corner()
+    for b in range(32):
+        c.curves[b] = (VS, tuple(f * (1 + 0.14 * (v - PRESETS["vmid"]) / 0.23) for v in VS))
+        c.fmid[b] = f
+    return c
+
+
+def blocks(**over):
+    """A dictionary shaped as benches/blocklib.py returns it, from the synthetic corner."""
+    lock = {}
+    for n in (20.0, 22.0, 22.25, 24.0, 26.0):
+        b = min(range(32), key=lambda k: abs(tuning(k, PRESETS["vmid"]) - n * L.F_REF))
+        lock[n] = {"band": b, "f_lo": tuning(b, PRESETS["vlo"]), "f_mid": tuning(b, PRESETS["vmid"]),
+                   "f_hi": tuning(b, PRESETS["vhi"]), "code": 2, "i_up": 26e-6, "i_dn": 25e-6,
+                   "i_up_codes": tuple(1.03 * x for x in L.ICP_NOM), "i_dn_codes": L.ICP_NOM}
+    d = {"corner": "synthetic", "presets": dict(PRESETS),
+         "filter": {"r1": 12e3, "c1": 15e-12, "c2": 0.47e-12},
+         "pfd": {"delay": 20e-12, "overlap": 35e-12, "reset": 60e-12}, "lock": lock}
+    d.update(over)
+    return d
+
+
+# ---------------------------------------------------------------- counting
+def test_count_is_whole_ring_cycles_between_reference_edges():
+    c = flat_corner(22.25 * L.F_REF)             # 356 ring cycles in 16 reference cycles
+    counts = set()
+    for phase in np.linspace(0.0, 0.999, 7):
+        ring = A.HeldRing(c, 0.0, phase, 5, PRESETS["vmid"])
+        counts.add(ring.count(16))
+    assert counts == {356}
+    c = flat_corner(22.26 * L.F_REF)             # 356.16 cycles: 356 or 357 by phase
+    got = [A.HeldRing(c, 0.0, ph, 5, PRESETS["vmid"]).count(16) for ph in (0.1, 0.9)]
+    assert got == [356, 357]
+
+
+def test_count_follows_the_preset_settling():
+    # a linear ring: the count is f0 W T + K (v_from - v_to) tau (1 - exp(-W T / tau)) cycles
+    f0, k, tau = 5.5e9, 3.0e9, 30e-9
+    c = flat_corner(f0)
+    c.curves[3] = (VS, tuple(f0 + k * (v - PRESETS["vlo"]) for v in VS))
+    c.tau_preset = tau
+    ring = A.HeldRing(c, 0.0, 0.5, 3, PRESETS["vmid"])
+    ring.select("vlo")
+    got = ring.count(75)
+    exact = f0 * 75 * T + k * (PRESETS["vmid"] - PRESETS["vlo"]) * tau * (1 - math.exp(-75 * T / tau))
+    assert got == math.floor(0.5 + exact)
+    assert abs(got - f0 * 75 * T) > 5              # the settling adds about ten cycles
+
+
+# ---------------------------------------------------------------- calibration
+@pytest.mark.parametrize("n", [20.0, 22.25, 23 + 37 / 64, 26.0])
+def test_band_pick_is_the_band_nearest_in_count(n):
+    c = corner()
+    chip = A.Synth(c, 0.4, 0.3)
+    chip.held.wait(calib.BIAS_WAIT)
+    nint, nfrac = A.split_ratio(n)
+    cal = chip.calibrate(nint, nfrac)
+    target = n * L.F_REF * calib.BAND_WINDOW * T
+    near = min(range(32), key=lambda b: abs(tuning(b, PRESETS["vmid"]) * calib.BAND_WINDOW * T - target))
+    assert abs(cal["band"] - near) <= 1
+    assert abs(tuning(cal["band"], PRESETS["vmid"]) - n * L.F_REF) < 0.75 * 138e6
+    # the counts at the presets, and the code from them as the logic takes it
+    assert abs(cal["n_lo"] - tuning(cal["band"], PRESETS["vlo"]) * calib.KVCO_WINDOW * T) < 2
+    assert abs(cal["n_hi"] - tuning(cal["band"], PRESETS["vhi"]) * calib.KVCO_WINDOW * T) < 2
+    assert cal["code"] == calib.trim_code(cal["n_lo"], cal["n_hi"], calib.ratio64(nint, nfrac, "mash3"))
+    assert cal["t_cal"] == pytest.approx(calib.cycles_to_close(len(cal["windows"])) * T, abs=1e-15)
+
+
+def test_target_out_of_reach_is_a_failure_not_a_number():
+    slow = corner(scale=0.6)                     # band 31 tops out near 4.4 GHz
+    with pytest.raises(A.CalibrationFailed):
+        A.lock_time_us(slow, ns=(26,), phases=2)
+    fast = corner(scale=1.6)                     # band 0 starts near 7.1 GHz
+    with pytest.raises(A.CalibrationFailed):
+        A.lock_time_us(fast, ns=(20,), phases=2)
+
+
+def test_flat_kvco_is_a_calibration_failure():
+    c = corner()
+    for b in range(32):
+        c.curves[b] = (VS, tuple(band_mid(b) * (1 + 1e-9 * i) for i in range(len(VS))))
+    c.rings.clear()
+    with pytest.raises(A.CalibrationFailed):
+        A.lock_time_us(c, ns=(22,), phases=1)
+
+
+# ---------------------------------------------------------------- acquisition and lock time
+def test_loop_closed_on_frequency_and_phase_locks_at_the_first_window():
+    n = 22
+    c = flat_corner(n * L.F_REF)
+    chip = A.Synth(c, 0.0, 0.0)
+    chip.held.set_band(7)
+    chip.held.wait(10)
+    # the divider's edge a thousandth of a period after reference edge 10
+    chip.div_phase = chip.held.phase + 0.001 * n
+    t_close = chip.close(n, 0, 7, 2)
+    assert t_close == pytest.approx(10.001 * T, abs=1e-15)
+    t_lock, _ = chip.settle(n, t_close)
+    assert t_lock == pytest.approx((11 + A.WINDOW) * T, abs=1e-15)
+
+
+def test_frequency_error_at_close_delays_the_lock():
+    n = 22
+    times = []
+    for offset in (0.0, 0.003, -0.003):
+        c = flat_corner(n * L.F_REF * (1 + offset))
+        chip = A.Synth(c, 0.0, 0.0)
+        chip.held.set_band(7)
+        chip.held.wait(10)
+        chip.div_phase = chip.held.phase + 0.001 * n
+        t_close = chip.close(n, 0, 7, 2)
+        times.append(chip.settle(n, t_close)[0] - t_close)
+    assert times[0] < 0.3e-6
+    assert times[1] > times[0] + 25 * T and times[2] > times[0] + 25 * T
+
+
+def test_lock_time_is_the_worst_in_either_order():
+    c = corner()
+    w1, d1 = A.lock_time_us(c, ns=(20, 26), phases=3)
+    w2, d2 = A.lock_time_us(c, ns=(26, 20), phases=3)
+    assert w1 == w2 == max(d1[20]["worst_us"], d1[26]["worst_us"])
+    assert d1[20]["worst_us"] != d1[26]["worst_us"]
+    assert d1 == d2
+    # calibration plus acquisition: the close follows the sequencer's five or six band windows
+    for d in d1.values():
+        assert calib.cycles_to_close(5) * T * 1e6 <= d["close_us"] <= calib.cycles_to_close(6) * T * 1e6 + 0.01
+        assert d["close_us"] < d["worst_us"] < 5.0
+
+
+def test_lock_time_from_blocks():
+    w, d = A.lock_time_us(blocks(), ns=(22.25,), phases=2)
+    assert 1.8 < w < 5.0
+    assert d[22.25]["codes"] and d[22.25]["bands"]
+
+
+# ---------------------------------------------------------------- missing or garbled input
+@pytest.mark.parametrize("part,value", [("presets", {"vlo": 0.3, "vmid": 0.2, "vhi": 0.4}),
+                                        ("filter", {"r1": 12e3, "c1": float("nan"), "c2": 0.5e-12}),
+                                        ("filter", {"r1": 12e3, "c1": 15e-12}),
+                                        ("pfd", {"delay": 20e-12}),
+                                        ("lock", {}),
+                                        ("presets", None)])
+def test_garbled_blocks_fail(part, value):
+    b = blocks()
+    b[part] = value
+    with pytest.raises(ValueError):
+        A.lock_time_us(b, ns=(22,), phases=1)
+
+
+def test_missing_part_and_bad_ratio_fail():
+    b = blocks()
+    del b["filter"]
+    with pytest.raises(ValueError):
+        A.lock_time_us(b, ns=(22,), phases=1)
+    with pytest.raises(ValueError):
+        A.lock_time_us(blocks(), ns=(26.5,), phases=1)
+    with pytest.raises(ValueError):
+        A.lock_time_us(blocks(), ns=(22.01,), phases=1)
+    with pytest.raises(ValueError):
+        A.lock_time_us("blocks", ns=(22,), phases=1)
