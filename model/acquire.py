@@ -31,7 +31,7 @@ import stepresp as S  # noqa: E402
 
 T_REF = L.T_REF
 PPM = 100.0
-WINDOW = 64                # reference cycles a frequency window (256 ns)
+WINDOW = 128               # reference cycles a frequency window (512 ns)
 HOLD = 128                 # reference cycles the error must stay within PPM past the lock point
 ACQ_MAX = 1000             # reference cycles after CLOSE before an attempt counts as not settled
 PHASES = 64                # counter phases a ratio
@@ -366,7 +366,23 @@ def cold_start(corner, nint, nfrac, ring_phase, div_phase, record=ACQ_MAX):
     t_close = chip.close(nint, nfrac, cal["band"], cal["code"])
     t_lock, events = chip.settle(nint + nfrac / 64, t_close, record)
     return dict(cal, t_close=t_close, t_lock=t_lock, out_en=chip.lock_time(), events=events,
-                chip=chip)
+                chip=chip, **calibration_errors(corner, nint + nfrac / 64, cal))
+
+
+def calibration_errors(corner, n, cal):
+    """How far the calibration's picks sit from the ring's own values (design review R2): the
+    band's frequency at vmid from the target in band steps, and the Kvco count against the ring's
+    frequency difference over the presets, in %."""
+    b = cal["band"]
+    vmid = corner.presets["vmid"]
+    f = corner.ring(b).freq(vmid)
+    other = b + 1 if b < 31 else b - 1
+    step = abs(corner.ring(other).freq(vmid) - f)
+    ring = corner.ring(b)
+    span = ring.freq(corner.presets["vhi"]) - ring.freq(corner.presets["vlo"])
+    counted = (cal["n_hi"] - cal["n_lo"]) / (calib.KVCO_WINDOW * T_REF)
+    return {"band_residual_steps": (f - n * L.F_REF) / step,
+            "kvco_count_err_pct": (counted / span - 1) * 100}
 
 
 def draws(count=PHASES, seed=SEED):
@@ -386,7 +402,7 @@ def split_ratio(n):
 def lock_time_us(blocks, ns=range(20, 27), phases=PHASES, seed=SEED):
     """Worst lock time over the ratios ns and `phases` counter phases, us, and the details by
     ratio: worst_us, mean_us, close_us (latest CLOSE), out_en_us (latest lock detector), bands,
-    codes. `blocks` is benches/blocklib.py's dictionary (or a Corner). Raises CalibrationFailed
+    codes, and the calibration's worst band_residual_steps and kvco_count_err_pct. `blocks` is benches/blocklib.py's dictionary (or a Corner). Raises CalibrationFailed
     or NotLocked when a start fails."""
     corner = blocks if isinstance(blocks, Corner) else corner_from_blocks(blocks)
     details = {}
@@ -399,7 +415,9 @@ def lock_time_us(blocks, ns=range(20, 27), phases=PHASES, seed=SEED):
                       "close_us": max(r["t_close"] for r in rows) * 1e6,
                       "out_en_us": max(out_en) * 1e6 if len(out_en) == len(rows) else None,
                       "bands": sorted({r["band"] for r in rows}),
-                      "codes": sorted({r["code"] for r in rows})}
+                      "codes": sorted({r["code"] for r in rows}),
+                      "band_residual_steps": max((r["band_residual_steps"] for r in rows), key=abs),
+                      "kvco_count_err_pct": max((r["kvco_count_err_pct"] for r in rows), key=abs)}
     worst = max(d["worst_us"] for d in details.values())
     return worst, details
 

@@ -143,7 +143,7 @@ def test_loop_closed_on_frequency_and_phase_locks_at_the_first_window():
 def test_frequency_error_at_close_delays_the_lock():
     n = 22
     times = []
-    for offset in (0.0, 0.003, -0.003):
+    for offset in (0.0, 0.01, -0.01):
         c = flat_corner(n * L.F_REF * (1 + offset))
         chip = A.Synth(c, 0.0, 0.0)
         chip.held.set_band(7)
@@ -151,7 +151,7 @@ def test_frequency_error_at_close_delays_the_lock():
         chip.div_phase = chip.held.phase + 0.001 * n
         t_close = chip.close(n, 0, 7, 2)
         times.append(chip.settle(n, t_close)[0] - t_close)
-    assert times[0] < 0.3e-6
+    assert times[0] == pytest.approx((A.WINDOW + 1) * T, abs=0.01 * T)
     assert times[1] > times[0] + 25 * T and times[2] > times[0] + 25 * T
 
 
