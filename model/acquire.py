@@ -1,20 +1,4 @@
-"""Start-up in time: the calibration's windows on the corner's band table, then acquisition.
-
-From reset the ring runs under hold at the presets while the sequencer counts ring cycles over
-reference windows (band search, then Kvco at vlo and vhi), picks the band and the pump code, and
-closes the loop at a divider edge with the modulator started. We replay those windows on the
-measured ring, f(band, vctrl), from a random counter phase: a window counts the ring's rising
-edges between its two reference edges, floor(phi(t_end)) - floor(phi(t_start)), with the ring's
-phase phi carried across every band and preset change. The decisions (search, nearer band, trim,
-lock detector, ratio steps) and the window lengths are the logic's own, from model/calib.py.
-
-Acquisition is the event loop of model/stepresp.py on the chosen band's tuning curve, with the
-pump's measured currents at the trimmed code, the measured filter and the PFD's overlap, and the
-divider running the MASH3 sequence of model/mash111.py. The output frequency is the ring's cycle
-count over WINDOW reference cycles. The lock time is the end of the first window from which every
-later window stays within 100 ppm of N x 250 MHz for HOLD more reference cycles, counted from the
-release of reset, so it holds the calibration too.
-"""
+"""Start-up in time: calibration windows on the measured ring, acquisition and lock time."""
 import math
 import os
 import sys
@@ -401,7 +385,8 @@ def split_ratio(n):
 
 def lock_time_us(blocks, ns=range(20, 27), phases=PHASES, seed=SEED):
     """Worst lock time over the ratios ns and `phases` counter phases, us, and the details by
-    ratio: worst_us, mean_us, close_us (latest CLOSE), out_en_us (latest lock detector), bands,
+    ratio. A lock time runs from the release of reset to the end of the first WINDOW-cycle window
+    from which every window stays within PPM of the target for HOLD more cycles. Details: worst_us, mean_us, close_us (latest CLOSE), out_en_us (latest lock detector), bands,
     codes, and the calibration's worst band_residual_steps and kvco_count_err_pct. `blocks` is benches/blocklib.py's dictionary (or a Corner). Raises CalibrationFailed
     or NotLocked when a start fails."""
     corner = blocks if isinstance(blocks, Corner) else corner_from_blocks(blocks)

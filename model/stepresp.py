@@ -1,23 +1,4 @@
-"""The loop in time, edge by edge: tri-state PFD, pump, passive filter, ring and divider.
-
-Between two events (a reference edge, a divider edge, the end of the PFD's reset) the pump current
-I is constant, and the filter (R1 in series with C1, C2 across) is solved exactly. With the charge
-Q = C1 v1 + C2 v2 and the difference d = v2 - v1 (v2 is vctrl, v1 the node of C1):
-
-    Q(t) = Q0 + I t
-    d(t) = d_inf + (d0 - d_inf) exp(-t / tau),   tau = R1 C1 C2 / (C1 + C2),  d_inf = I R1 C1 / (C1 + C2)
-    v2(t) = a + b t + c exp(-t / tau),           a = (Q0 + C1 d_inf) / Ct,  b = I / Ct,  c = C1 (d0 - d_inf) / Ct
-
-The ring's phase, in cycles, is the integral of f(v2(t)). A divider edge falls where that phase
-reaches the ratio of the running interval, found by Newton's method on the integral. The PFD is
-the tri-state type: a reference edge sets UP, a divider edge sets DN, and once both are set they
-stay on together for the reset delay t_pfd before both clear. An edge that meets its own output
-already set is lost (a cycle slip), and so is an edge that arrives during the reset.
-
-phase_error() is the record the lock bench compares with the transistors: the divider edge minus
-the reference edge, at each reference edge, from a start at the preset vctrl with the first
-reference edge a stated offset from the loop's mean phase.
-"""
+"""The loop in time, edge by edge: tri-state PFD, pump, passive filter, ring and divider."""
 import math
 from dataclasses import dataclass
 
@@ -139,6 +120,11 @@ class MeasuredLoop:
 class EventLoop:
     """The loop's state and its event loop. Times in s, ring phase in cycles.
 
+    The pump current is constant between events, so the filter is solved exactly and the ring's
+    phase is the integral of f(vctrl(t)). A reference edge sets UP and a divider edge sets DN;
+    once both are set they stay on together for t_pfd, then clear. An edge that finds its own
+    output set, or arrives during the reset, is lost (counted in `slips`).
+
     ring: LinearRing or CurveRing. ratios: an iterator over the divider's interval lengths in ring
     cycles, the first being the interval that runs at t0. phase0: ring cycles already run in that
     interval at t0. t_ref0: the first reference edge; later ones follow every 1 / f_ref.
@@ -174,6 +160,9 @@ class EventLoop:
         return (self.iup if self.up else 0.0) - (self.idn if self.dn else 0.0)
 
     def _coef(self, i):
+        # With Q = C1 v1 + C2 v2 and d = v2 - v1 under a constant current i:
+        #   Q(t) = Q0 + i t,  d(t) = d_inf + (d0 - d_inf) exp(-t / tau),  d_inf = i R1 C1 / Ct
+        #   v2(t) = a + b t + c exp(-t / tau)
         d_inf = i * self.r1 * self.c1 / self.ct
         return (self.q + self.c1 * d_inf) / self.ct, i / self.ct, self.c1 * (self.d - d_inf) / self.ct, d_inf
 
