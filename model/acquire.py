@@ -386,9 +386,12 @@ def split_ratio(n):
 def lock_time_us(blocks, ns=range(20, 27), phases=PHASES, seed=SEED):
     """Worst lock time over the ratios ns and `phases` counter phases, us, and the details by
     ratio. A lock time runs from the release of reset to the end of the first WINDOW-cycle window
-    from which every window stays within PPM of the target for HOLD more cycles. Details: worst_us, mean_us, close_us (latest CLOSE), out_en_us (latest lock detector), bands,
-    codes, and the calibration's worst band_residual_steps and kvco_count_err_pct. `blocks` is benches/blocklib.py's dictionary (or a Corner). Raises CalibrationFailed
-    or NotLocked when a start fails."""
+    from which every window stays within PPM of the target for HOLD more cycles.
+
+    blocks: benches/blocklib.py's dictionary, or a Corner. Details by ratio: worst_us, mean_us,
+    close_us (latest CLOSE), out_en_us (latest lock detector), bands, codes, and the calibration's
+    worst band_residual_steps and kvco_count_err_pct. Raises CalibrationFailed or NotLocked when a
+    start fails."""
     corner = blocks if isinstance(blocks, Corner) else corner_from_blocks(blocks)
     details = {}
     for n in ns:

@@ -30,7 +30,8 @@ class CurveRing:
     (intervals are at most a reference period, shorter than tau, so its error is below 1e-7 of
     the exponential term)."""
 
-    GAUSS = ((0.5 - 0.5 * math.sqrt(0.6), 5 / 18), (0.5, 8 / 18), (0.5 + 0.5 * math.sqrt(0.6), 5 / 18))
+    GAUSS = ((0.5 - 0.5 * math.sqrt(0.6), 5 / 18), (0.5, 8 / 18),
+             (0.5 + 0.5 * math.sqrt(0.6), 5 / 18))
 
     def __init__(self, v, f):
         from scipy.interpolate import CubicSpline
@@ -164,7 +165,8 @@ class EventLoop:
         #   Q(t) = Q0 + i t,  d(t) = d_inf + (d0 - d_inf) exp(-t / tau),  d_inf = i R1 C1 / Ct
         #   v2(t) = a + b t + c exp(-t / tau)
         d_inf = i * self.r1 * self.c1 / self.ct
-        return (self.q + self.c1 * d_inf) / self.ct, i / self.ct, self.c1 * (self.d - d_inf) / self.ct, d_inf
+        a = (self.q + self.c1 * d_inf) / self.ct
+        return a, i / self.ct, self.c1 * (self.d - d_inf) / self.ct, d_inf
 
     def _move(self, i, h, d_inf):
         self.q += i * h
@@ -242,7 +244,7 @@ def mean_phase_offsets(p, nint, n, skip=64):
 
 
 def phase_error(loop, p, nint, cycles, offset=0.0, start_edge=64, vpre=None):
-    """Phase error at each of `cycles` reference edges, s: the divider edge minus its reference edge.
+    """Phase error at each of `cycles` reference edges, s: divider edge minus reference edge.
 
     loop: MeasuredLoop. p: the P sequence the deck ran (model/mash111.py), long enough for the mean
     phase (a few thousand values for 18-bit accumulators). nint: NINT (the first interval).

@@ -51,8 +51,9 @@ def blocks(**over):
     lock = {}
     for n in (20.0, 22.0, 22.25, 24.0, 26.0):
         b = min(range(32), key=lambda k: abs(tuning(k, PRESETS["vmid"]) - n * L.F_REF))
-        lock[n] = {"band": b, "f_lo": tuning(b, PRESETS["vlo"]), "f_mid": tuning(b, PRESETS["vmid"]),
-                   "f_hi": tuning(b, PRESETS["vhi"]), "code": 2, "i_up": 26e-6, "i_dn": 25e-6,
+        lock[n] = {"band": b, "f_lo": tuning(b, PRESETS["vlo"]),
+                   "f_mid": tuning(b, PRESETS["vmid"]), "f_hi": tuning(b, PRESETS["vhi"]),
+                   "code": 2, "i_up": 26e-6, "i_dn": 25e-6,
                    "i_up_codes": tuple(1.03 * x for x in L.ICP_NOM), "i_dn_codes": L.ICP_NOM}
     d = {"corner": "synthetic", "presets": dict(PRESETS),
          "filter": {"r1": 12e3, "c1": 15e-12, "c2": 0.47e-12},
@@ -83,7 +84,8 @@ def test_count_follows_the_preset_settling():
     ring = A.HeldRing(c, 0.0, 0.5, 3, PRESETS["vmid"])
     ring.select("vlo")
     got = ring.count(75)
-    exact = f0 * 75 * T + k * (PRESETS["vmid"] - PRESETS["vlo"]) * tau * (1 - math.exp(-75 * T / tau))
+    settling = k * (PRESETS["vmid"] - PRESETS["vlo"]) * tau * (1 - math.exp(-75 * T / tau))
+    exact = f0 * 75 * T + settling
     assert got == math.floor(0.5 + exact)
     assert abs(got - f0 * 75 * T) > 5              # the settling adds about ten cycles
 
@@ -97,13 +99,15 @@ def test_band_pick_is_the_band_nearest_in_count(n):
     nint, nfrac = A.split_ratio(n)
     cal = chip.calibrate(nint, nfrac)
     target = n * L.F_REF * calib.BAND_WINDOW * T
-    near = min(range(32), key=lambda b: abs(tuning(b, PRESETS["vmid"]) * calib.BAND_WINDOW * T - target))
+    near = min(range(32),
+               key=lambda b: abs(tuning(b, PRESETS["vmid"]) * calib.BAND_WINDOW * T - target))
     assert abs(cal["band"] - near) <= 1
     assert abs(tuning(cal["band"], PRESETS["vmid"]) - n * L.F_REF) < 0.75 * 138e6
     # the counts at the presets, and the code from them as the logic takes it
     assert abs(cal["n_lo"] - tuning(cal["band"], PRESETS["vlo"]) * calib.KVCO_WINDOW * T) < 2
     assert abs(cal["n_hi"] - tuning(cal["band"], PRESETS["vhi"]) * calib.KVCO_WINDOW * T) < 2
-    assert cal["code"] == calib.trim_code(cal["n_lo"], cal["n_hi"], calib.ratio64(nint, nfrac, "mash3"))
+    r64 = calib.ratio64(nint, nfrac, "mash3")
+    assert cal["code"] == calib.trim_code(cal["n_lo"], cal["n_hi"], r64)
     assert cal["t_cal"] == pytest.approx(calib.cycles_to_close(len(cal["windows"])) * T, abs=1e-15)
 
 
@@ -164,7 +168,8 @@ def test_lock_time_is_the_worst_in_either_order():
     assert d1 == d2
     # calibration plus acquisition: the close follows the sequencer's five or six band windows
     for d in d1.values():
-        assert calib.cycles_to_close(5) * T * 1e6 <= d["close_us"] <= calib.cycles_to_close(6) * T * 1e6 + 0.01
+        earliest = calib.cycles_to_close(5) * T * 1e6
+        assert earliest <= d["close_us"] <= calib.cycles_to_close(6) * T * 1e6 + 0.01
         assert d["close_us"] < d["worst_us"] < 5.0
 
 
