@@ -25,8 +25,8 @@ class LinearRing:
 
 
 class CurveRing:
-    """f(v) from a measured tuning curve: a natural cubic spline through the points, extended
-    linearly beyond the ends. The phase over an interval is a three-point Gauss-Legendre sum
+    """f(v) from a measured tuning curve: the parabola through three points (as the loop bench
+    takes its lock point), a natural cubic spline through more, extended linearly beyond the ends. The phase over an interval is a three-point Gauss-Legendre sum
     (intervals are at most a reference period, shorter than tau, so its error is below 1e-7 of
     the exponential term)."""
 
@@ -47,6 +47,12 @@ class CurveRing:
         if len(v) == 2:
             slope = (f[1] - f[0]) / (v[1] - v[0])
             self.coef = [(0.0, 0.0, float(slope), float(f[0]))]
+        elif len(v) == 3:
+            a, b, c = np.polyfit(v - v[0], f, 2)
+            self.knots = [self.knots[0], self.knots[-1]]
+            self.coef = [(0.0, float(a), float(b), float(c))]
+            if min(b, 2 * a * (v[-1] - v[0]) + b) <= 0:
+                raise ValueError(f"tuning curve: the parabola through {f} turns inside the points")
         else:
             s = CubicSpline(v, f, bc_type="natural")
             self.coef = [tuple(float(s.c[k, i]) for k in range(4)) for i in range(len(v) - 1)]

@@ -108,13 +108,29 @@ def test_static_error_from_pump_mismatch_and_overlap():
     assert e2[-1] == pytest.approx(0.2 * t_pfd, abs=0.05e-12)
 
 
-def test_curve_ring_equals_linear_ring_on_a_straight_curve():
+@pytest.mark.parametrize("points", [2, 3, 5])
+def test_curve_ring_equals_linear_ring_on_a_straight_curve(points):
     loop = second_order(1e6, 0.7)
     lin = loop.ring()
-    v = np.linspace(0.2, 0.45, 5)
+    v = np.linspace(0.2, 0.45, points)
     curve = S.CurveRing(v, [lin.freq(x) for x in v])
-    for a, b, c, h in ((0.3, 1e3, 0.01, 4e-9), (0.33, -2e4, -0.02, 1e-9)):
-        assert curve.gain(a, b, c, 5e-9, h) == pytest.approx(lin.gain(a, b, c, 5e-9, h), rel=1e-9)
+    # a full-period pump pulse: c ~ -0.56 V, h / tau ~ 0.8; the Gauss sum stays within 1e-6 cycle
+    for a, b, c, h in ((0.3, 1e3, 0.01, 4e-9), (0.33, -2e4, -0.02, 1e-9), (0.9, 3e6, -0.56, 4e-9)):
+        assert curve.gain(a, b, c, 5e-9, h) == pytest.approx(lin.gain(a, b, c, 5e-9, h), abs=1e-6)
+
+
+def test_curve_ring_holds_the_curvature():
+    v = [0.2, 0.325, 0.45]
+    f = [5.0e9, 5.4e9, 5.7e9]
+    ring = S.CurveRing(v, f)
+    assert [ring.freq(x) for x in v] == pytest.approx(f, rel=1e-12)
+    # the parabola's slope at the middle is the secant of the ends, not the straight line's
+    h = 1e-4
+    assert (ring.freq(0.325 + h) - ring.freq(0.325 - h)) / (2 * h) == pytest.approx(0.7e9 / 0.25,
+                                                                                  rel=1e-6)
+    assert ring.freq(0.26) > 5.0e9 + (0.06 / 0.125) * 0.4e9
+    with pytest.raises(ValueError):
+        S.CurveRing(v, [5.0e9, 5.6e9, 5.62e9])
 
 
 # ---------------------------------------------------------------- missing or garbled input
