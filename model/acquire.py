@@ -99,7 +99,8 @@ def _positive(x, what):
 
 def corner_from_blocks(blocks):
     """Corner from benches/blocklib.py's dictionary: parts presets, filter, pfd and lock (with
-    pump_codes where measured), and the optional part bands ({band: f at vmid})."""
+    pump_codes where measured), and two optional parts: bands ({band: f at vmid} for every band
+    measured there) and the preset's settling time (presets["settle_ns"] or preset_settle_ns)."""
     if not isinstance(blocks, dict):
         raise ValueError("blocks: not a dictionary")
     for key in ("presets", "filter", "pfd", "lock"):
@@ -127,8 +128,16 @@ def corner_from_blocks(blocks):
     for b, f in (blocks.get("bands") or {}).items():
         fmid[int(b)] = _positive(f, f"band {b} at vmid")
     return Corner(curves=curves, fmid=fmid, presets=pre, pump=pump, r1=r1, c1=c1, c2=c2,
-                  t_pfd=t_pfd, tau_preset=float(blocks.get("preset_tau", 0.0) or 0.0),
-                  name=str(blocks.get("corner", "")))
+                  t_pfd=t_pfd, tau_preset=_preset_tau(blocks), name=str(blocks.get("corner", "")))
+
+
+def _preset_tau(blocks):
+    """The preset's time constant from the 1 % settling time that pumplib.preset_settle_ns
+    measures (0 V to vmid), taken as first order; 0 (at once) when the blocks do not carry it."""
+    settle = blocks["presets"].get("settle_ns", blocks.get("preset_settle_ns"))
+    if settle is None:
+        return 0.0
+    return _positive(settle, "preset settling time") * 1e-9 / math.log(100)
 
 
 def _pump_codes(entry):
@@ -404,6 +413,7 @@ def lock_time_us(blocks, ns=range(20, 27), phases=PHASES, seed=SEED):
                       "out_en_us": max(out_en) * 1e6 if len(out_en) == len(rows) else None,
                       "bands": sorted({r["band"] for r in rows}),
                       "codes": sorted({r["code"] for r in rows}),
+                      "preset_tau_ns": corner.tau_preset * 1e9,
                       "band_residual_steps": max((r["band_residual_steps"] for r in rows), key=abs),
                       "kvco_count_err_pct": max((r["kvco_count_err_pct"] for r in rows), key=abs)}
     worst = max(d["worst_us"] for d in details.values())

@@ -1,4 +1,5 @@
 """The loop in time, edge by edge: tri-state PFD, pump, passive filter, ring and divider."""
+import bisect
 import math
 from dataclasses import dataclass
 
@@ -26,9 +27,9 @@ class LinearRing:
 
 class CurveRing:
     """f(v) from a measured tuning curve: the parabola through three points (as the loop bench
-    takes its lock point), a natural cubic spline through more, extended linearly beyond the ends. The phase over an interval is a three-point Gauss-Legendre sum
-    (intervals are at most a reference period, shorter than tau, so its error is below 1e-7 of
-    the exponential term)."""
+    takes its lock point), a natural cubic spline through more, extended linearly beyond the ends.
+    The phase over an interval is a three-point Gauss-Legendre sum. Intervals are at most a
+    reference period, shorter than tau, so its error is below 1e-7 of the exponential term."""
 
     GAUSS = ((0.5 - 0.5 * math.sqrt(0.6), 5 / 18), (0.5, 8 / 18),
              (0.5 + 0.5 * math.sqrt(0.6), 5 / 18))
@@ -71,20 +72,19 @@ class CurveRing:
             return self.f_lo + self.lo_slope * (v - k[0])
         if v >= k[-1]:
             return self.f_hi + self.hi_slope * (v - k[-1])
-        i = 0
-        while v > k[i + 1]:
-            i += 1
+        i = bisect.bisect_right(k, v, 1, len(k) - 1) - 1
         c3, c2, c1, c0 = self.coef[i]
         x = v - k[i]
         return ((c3 * x + c2) * x + c1) * x + c0
 
     def gain(self, a, b, c, tau, h):
-        total = 0.0
-        for x, w in self.GAUSS:
-            t = x * h
-            v = a + b * t + (c * math.exp(-t / tau) if tau > 0 else 0.0)
-            total += w * self.freq(v)
-        return total * h
+        (x0, w0), (x1, w1), (x2, w2) = self.GAUSS
+        f = self.freq
+        if tau > 0:
+            return h * (w0 * f(a + b * x0 * h + c * math.exp(-x0 * h / tau))
+                        + w1 * f(a + b * x1 * h + c * math.exp(-x1 * h / tau))
+                        + w2 * f(a + b * x2 * h + c * math.exp(-x2 * h / tau)))
+        return h * (w0 * f(a + b * x0 * h) + w1 * f(a + b * x1 * h) + w2 * f(a + b * x2 * h))
 
 
 # ---------------------------------------------------------------- the loop

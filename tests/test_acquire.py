@@ -177,6 +177,18 @@ def test_lock_time_from_blocks():
     w, d = A.lock_time_us(blocks(), ns=(22.25,), phases=2)
     assert 1.8 < w < 5.0
     assert d[22.25]["codes"] and d[22.25]["bands"]
+    assert d[22.25]["preset_tau_ns"] == 0.0
+
+
+def test_slow_preset_moves_the_kvco_count():
+    # 219 ns to 1 % (the ss_cold filter): the Kvco windows start 25 cycles after each preset
+    # change, so n_lo counts high and n_hi low
+    b = blocks()
+    b["presets"]["settle_ns"] = 219.0
+    w, d = A.lock_time_us(b, ns=(22.25,), phases=2)
+    assert d[22.25]["preset_tau_ns"] == pytest.approx(219.0 / math.log(100))
+    w0, d0 = A.lock_time_us(blocks(), ns=(22.25,), phases=2)
+    assert d[22.25]["kvco_count_err_pct"] < d0[22.25]["kvco_count_err_pct"] - 1.0
 
 
 # ---------------------------------------------------------------- missing or garbled input
@@ -185,7 +197,8 @@ def test_lock_time_from_blocks():
                                         ("filter", {"r1": 12e3, "c1": 15e-12}),
                                         ("pfd", {"delay": 20e-12}),
                                         ("lock", {}),
-                                        ("presets", None)])
+                                        ("presets", None),
+                                        ("presets", {**PRESETS, "settle_ns": -5.0})])
 def test_garbled_blocks_fail(part, value):
     b = blocks()
     b[part] = value
