@@ -409,6 +409,7 @@ def lock_time_us(blocks, ns=range(20, 27), phases=PHASES, seed=SEED):
         lock = [r["t_lock"] for r in rows]
         out_en = [r["out_en"] for r in rows if r["out_en"] is not None]
         details[n] = {"worst_us": max(lock) * 1e6, "mean_us": float(np.mean(lock)) * 1e6,
+                      "phases": phases,
                       "close_us": max(r["t_close"] for r in rows) * 1e6,
                       "out_en_us": max(out_en) * 1e6 if len(out_en) == len(rows) else None,
                       "bands": sorted({r["band"] for r in rows}),
@@ -449,3 +450,29 @@ def r8_sequence(blocks, ring_phase=0.25, div_phase=0.5):
     t_end, _ = chip.settle(26.0, t_close)
     segments["26 restart"] = (t1, t_end)
     return {"segments": segments, "total": t_end, "band_26": cal["band"], "code_26": cal["code"]}
+
+
+def r8_longest(r8):
+    """The longest of the R8 sequence's segments, s: each write's time to 100 ppm."""
+    return max(b - a for a, b in r8["segments"].values())
+
+
+def describe(worst, details, r8=None):
+    """Info lines for a bench: one a ratio, and the R8 sequence when given."""
+    lines = []
+    for n, d in details.items():
+        lines.append(f"lock time N {n}: worst {d['worst_us']:.3f} us, mean {d['mean_us']:.3f} us "
+                     f"over {d['phases']} counter phases; CLOSE by {d['close_us']:.3f} us, lock "
+                     f"detector by {d['out_en_us']:.3f} us; bands {d['bands']}, codes "
+                     f"{d['codes']}; band residual {d['band_residual_steps']:+.2f} steps, Kvco "
+                     f"count {d['kvco_count_err_pct']:+.2f} % (preset tau "
+                     f"{d['preset_tau_ns']:.1f} ns)")
+    lines.append(f"lock time worst {worst:.3f} us (event model, 100 ppm over {WINDOW}-cycle "
+                 f"windows held {HOLD} cycles)")
+    if r8:
+        lines.append("R8 sequence: " + ", ".join(
+            f"{name} {a * 1e6:.3f} to {b * 1e6:.3f} us ({(b - a) * 1e6:.3f} us)"
+            for name, (a, b) in r8["segments"].items())
+            + f"; the longest {r8_longest(r8) * 1e6:.3f} us, all "
+            f"{r8['total'] * 1e6:.3f} us from reset")
+    return lines
