@@ -217,3 +217,17 @@ def test_missing_part_and_bad_ratio_fail():
         A.lock_time_us(blocks(), ns=(22.01,), phases=1)
     with pytest.raises(ValueError):
         A.lock_time_us("blocks", ns=(22,), phases=1)
+
+
+# ---------------------------------------------------------------- ratio steps (design review R8)
+def test_r8_sequence_loads_the_small_step_and_restarts_for_26():
+    b = blocks()
+    r = A.r8_sequence(b)
+    (a0, b0), (a1, b1), (a2, b2) = r["segments"].values()
+    assert a0 == 0.0 and b0 <= a1 < b1 <= a2 < b2 == r["total"]
+    # the closed-loop load needs no calibration: well under the sequencer's windows
+    assert b1 - a1 < (calib.cycles_to_close(5) - calib.BIAS_WAIT) * T
+    # the restart runs the band search and both Kvco windows again, without the bias wait
+    assert b2 - a2 > (calib.cycles_to_close(5) - calib.BIAS_WAIT + A.WINDOW) * T
+    assert r["band_26"] > min(e["band"] for e in b["lock"].values())
+    assert A.r8_longest(r) == max(b0 - a0, b1 - a1, b2 - a2)
