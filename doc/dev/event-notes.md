@@ -113,6 +113,14 @@ curve is extended linearly beyond its end points, and the pump is taken as ideal
 excursions outside the window during the first pump pulses are not limited as the transistors
 would limit them.
 
+The preset's settling enters through its 1 % time (pumplib.preset_settle_ns, 0 V to vmid), taken
+as a first-order time constant. It matters for the Kvco counts, whose windows open 25 cycles
+(100 ns) after each preset change. On the synthetic blocks of tests/test_acquire.py the Kvco count
+error was -0.3 to +0.4 % with an instant preset, -0.8 to -0.3 % at tt's 125 ns and -2.9 % at
+ss_cold's 219 ns (pump-notes.md), because n_lo still counts above vlo and n_hi below vhi. That is
+nearly the whole +-3 % the architecture gives the Kvco count. The blocks from benches/blocklib.py
+do not carry the settling time yet, and without it the model takes the preset as instant.
+
 ## Ratio steps (design review R8)
 
 `acquire.r8_sequence(blocks)` runs a cold start at 22 + 16/64, then writes 22 + 17/64 and then
