@@ -275,14 +275,14 @@ def phase_error(loop, p, nint, cycles, offset=0.0, start_edge=64, vpre=None):
         raise ValueError(f"phase_error: offset {offset!r} s is not within half a reference period")
     v0 = loop.vlock if vpre is None else float(vpre)
     ring = loop.ring()
-    f_out = loop.n * loop.f_ref
+    f_start = ring.freq(v0)
     x = mean_phase_offsets(p, nint, loop.n)
     ratios = interval_ratios(p, nint)
 
     # reference edges where the locked loop would hold them, plus the offset
     # The run starts a quarter period before the earlier of the two first edges, with the ring at
     # the preset, so the PFD sees divider edge start_edge as an event of its own.
-    t_ref0 = -x[start_edge] / f_out + offset
+    t_ref0 = -x[start_edge] / f_start + offset
     t0 = min(0.0, t_ref0) - 0.25 / loop.f_ref
     k = start_edge - 1
     run = EventLoop(ring, loop.icp_up, loop.icp_dn, loop.r1, loop.c1, loop.c2, loop.t_pfd, v0,

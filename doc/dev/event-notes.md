@@ -55,8 +55,9 @@ with vctrl at each reference edge, the first reference edge's time and the count
 The loop's mean phase is taken from `stepresp.mean_phase_offsets(p, nint, n)`. Its x[j] is where
 divider edge j lies against a reference at the mean ratio, in ring periods, less the mean of x over
 the edges from 64 to the end of p. The record starts with divider edge start_edge at t = 0 and the
-first reference edge at -x[start_edge] / (n f_ref) + offset. The lock bench should place its own
-first reference edge with the same function, so that both records start from the same error.
+first reference edge at -x[start_edge] / f(vpre) + offset, f(vpre) being the ring's frequency at
+the preset. The lock bench places its own first reference edge by the same x, so that both
+records start from the same error.
 
 `stepresp.step_response(...)` takes the same arguments and returns the record at the offset less
 the record at zero offset (the modulator's deterministic pattern), together with that pattern.
