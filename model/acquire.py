@@ -476,3 +476,40 @@ def describe(worst, details, r8=None):
             + f"; the longest {r8_longest(r8) * 1e6:.3f} us, all "
             f"{r8['total'] * 1e6:.3f} us from reset")
     return lines
+
+
+def with_table(corner, table):
+    """The corner with its ring replaced by a full band table (calib.RingTable, from
+    tests/cases/ring_*.csv): every band's tuning curve through the table's points."""
+    curves = {b: tuple(zip(*pts)) for b, pts in table.freqs.items()}
+    vmid = corner.presets["vmid"]
+    fmid = {b: S.CurveRing(*curves[b]).freq(vmid) for b in curves}
+    return Corner(curves=curves, fmid=fmid, presets=corner.presets, pump=corner.pump, r1=corner.r1,
+                  c1=corner.c1, c2=corner.c2, t_pfd=corner.t_pfd, tau_preset=corner.tau_preset,
+                  name=corner.name)
+
+
+def main(argv):
+    """python3 model/acquire.py BLOCKS.json [RING_TABLE.csv] [N ...]: the lock time and the R8
+    sequence from blocklib's dictionary saved as JSON, the ring from a band table if given. A
+    ratio without its own lock entry takes the pump currents of the nearest one."""
+    import json
+    if len(argv) < 2:
+        raise SystemExit(main.__doc__)
+    with open(argv[1]) as f:
+        blocks = json.load(f)
+    blocks["lock"] = {float(k): v for k, v in blocks["lock"].items()}
+    corner = corner_from_blocks(blocks)
+    rest = argv[2:]
+    if rest and rest[0].endswith(".csv"):
+        corner = with_table(corner, calib.RingTable.read(rest[0]))
+        rest = rest[1:]
+    ns = [float(x) for x in rest] or list(range(20, 27))
+    worst, details = lock_time_us(corner, ns)
+    r8 = r8_sequence(corner)
+    for line in describe(worst, details, r8):
+        print(line)
+
+
+if __name__ == "__main__":
+    main(sys.argv)
