@@ -72,7 +72,7 @@ class CurveRing:
             return self.f_lo + self.lo_slope * (v - k[0])
         if v >= k[-1]:
             return self.f_hi + self.hi_slope * (v - k[-1])
-        i = bisect.bisect_right(k, v, 1, len(k) - 1) - 1
+        i = bisect.bisect_right(k, v, 1, len(k) - 1) - 1 if len(k) > 2 else 0
         c3, c2, c1, c0 = self.coef[i]
         x = v - k[i]
         return ((c3 * x + c2) * x + c1) * x + c0
@@ -179,16 +179,19 @@ class EventLoop:
         self.d = d_inf + (self.d - d_inf) * (math.exp(-h / self.tau) if self.tau > 0 else 0.0)
         self.t += h
 
-    def _crossing(self, a, b, c, h_max, need):
-        """The time into the interval at which the ring's phase has gained `need` cycles."""
+    def _crossing(self, a, b, c, h_max, need, g_max):
+        """The time into the interval at which the ring's phase has gained `need` cycles, and
+        the phase gained there. The phase is nearly linear in time, so the secant through the
+        whole interval starts Newton's method within a part in 1e4."""
         ring, tau = self.ring, self.tau
-        x = min(h_max, need / max(ring.freq(a + c), 1.0))
+        x = h_max * need / g_max if g_max > 0 else 0.0
         for _ in range(NEWTON_STEPS):
+            g = ring.gain(a, b, c, tau, x)
             v = a + b * x + (c * math.exp(-x / tau) if tau > 0 else 0.0)
-            step = (ring.gain(a, b, c, tau, x) - need) / ring.freq(v)
+            step = (g - need) / ring.freq(v)
+            if abs(step) < 1e-16:
+                return x, g
             x = min(max(x - step, 0.0), h_max)
-            if abs(step) < 1e-18:
-                return x
         raise ArithmeticError("divider edge: Newton's method did not converge")
 
     def step(self):
@@ -201,10 +204,10 @@ class EventLoop:
         a, b, c, d_inf = self._coef(i)
         g = self.ring.gain(a, b, c, self.tau, h) if h > 0 else 0.0
         if self.phase + g >= self.target:
-            x = self._crossing(a, b, c, h, self.target - self.phase)
+            x, gx = self._crossing(a, b, c, h, self.target - self.phase, g)
             self._move(i, x, d_inf)
             self.cycles += self.target
-            self.phase = 0.0
+            self.phase += gx - self.target
             self.target = next(self.ratios)
             if self.t_reset == math.inf and not self.dn:
                 self.dn = True
