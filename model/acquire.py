@@ -1,4 +1,5 @@
 """Start-up in time: calibration windows on the measured ring, acquisition and lock time."""
+import itertools
 import math
 import os
 import sys
@@ -21,6 +22,14 @@ ACQ_MAX = 1000             # reference cycles after CLOSE before an attempt coun
 PHASES = 64                # counter phases a ratio
 SEED = 20261220
 PRESETS = ("vlo", "vmid", "vhi")
+
+# The sequencer's own cycles beside calib's windows: decisions after each band window and each
+# Kvco window, and the divider edges that a close request or a ratio load waits in the fdiv
+# domain's two flops.
+BAND_DECIDE = 3
+KVCO_DECIDE = 2
+CLOSE_EDGE = 2
+LOAD_EDGE = 2
 
 
 class CalibrationFailed(RuntimeError):
@@ -200,6 +209,19 @@ class HeldRing:
             self.phase += total * T_REF
             self.t += T_REF
 
+    def time_at(self, phase):
+        """The time at which the ring's phase reaches `phase`, running on at the present vctrl
+        within the last reference cycle."""
+        t, p = self.t, self.phase
+        for _ in range(10000):
+            t_next = t + T_REF
+            v = self.vctrl(t + 0.5 * T_REF)
+            f = self.ring.freq(v)
+            if p + f * T_REF >= phase:
+                return t + (phase - p) / f
+            t, p = t_next, p + f * T_REF
+        raise ArithmeticError("held ring: phase not reached within its bound")
+
     def count(self, cycles):
         """Ring cycles counted over the next `cycles` reference cycles."""
         start = math.floor(self.phase)
@@ -221,41 +243,53 @@ class Synth:
 
     # calibration, hold set
     def calibrate(self, nint, nfrac):
+        """BAND and TRIM from the end of BIAS to the close request, cycle by cycle as the RTL
+        spends them (calib.cycles_to_close)."""
         ring = self.held
         r64 = calib.ratio64(nint, nfrac, "mash3")
+        t_start = ring.t
 
         def count(band):
             ring.set_band(band)
             ring.wait(calib.BAND_SETTLE)
             n = ring.count(calib.BAND_WINDOW)
-            ring.wait(calib.STOP_WAIT)
+            ring.wait(calib.STOP_WAIT + BAND_DECIDE)
             return n
 
+        ring.wait(1)
         band, ok, windows = calib.band_search(count, r64)
         if not ok:
             raise CalibrationFailed(f"N {nint}+{nfrac}/64: target out of the bands' reach "
                                     f"(band {band}, windows {windows})")
         ring.set_band(band)
+        ring.wait(1)
+
         counts = []
         for preset in ("vlo", "vhi"):
             ring.select(preset)
             ring.wait(calib.KVCO_SETTLE)
             counts.append(ring.count(calib.KVCO_WINDOW))
-            ring.wait(calib.STOP_WAIT)
+            ring.wait(calib.STOP_WAIT + KVCO_DECIDE)
         code = calib.trim_code(counts[0], counts[1], r64)
         if code is None:
             raise CalibrationFailed(f"N {nint}+{nfrac}/64: Kvco count not positive {counts}")
+        ring.wait(code + 1)
+
+        # vmid is restored when TRIM hands over to CLOSE
+        ring.wait(1)
         ring.select("vmid")
-        ring.wait(calib.CLOSE_WAIT)
+        ring.wait(calib.CLOSE_WAIT + 1)
         return {"band": band, "code": code, "n_lo": counts[0], "n_hi": counts[1],
-                "windows": windows, "t_cal": ring.t}
+                "windows": windows, "t_cal": ring.t, "cycles": round((ring.t - t_start) / T_REF)}
 
     def close(self, nint, nfrac, band, code):
-        """hold = 0, pfd_en = 1 and the modulator started at the next divider edge."""
+        """hold = 0, pfd_en = 1 and the modulator started at a divider edge: the close request
+        passes two flops in the fdiv domain, so the third divider edge after it closes the loop."""
         ring = self.held
         to_edge = self.div_phase - ring.phase
         to_edge -= math.floor(to_edge / nint) * nint
-        t_close = ring.t + to_edge / ring.ring.freq(ring.vctrl())
+        to_edge += CLOSE_EDGE * nint
+        t_close = ring.time_at(ring.phase + to_edge)
         k0 = math.floor(t_close / T_REF) + 1
         iup, idn = self.corner.currents(code, nint + nfrac / 64)
         self.loop = S.EventLoop(self.corner.ring(band), iup, idn, self.corner.r1, self.corner.c1,
@@ -283,9 +317,12 @@ class Synth:
             state += chunk
 
     def load(self, nint, nfrac):
-        """A closed-loop ratio write: the modulator restarts on the new ratio, seeds reloaded, at
-        the next divider edge (the interval running now ends as it began)."""
-        self.loop.ratios = self._ratios(nint, nfrac)
+        """A closed-loop ratio write: the load toggle passes two flops in the fdiv domain, so two
+        more intervals run on the old sequence before the modulator restarts with its seeds on
+        the new ratio."""
+        old = self.loop.ratios
+        self.loop.ratios = itertools.chain([next(old) for _ in range(LOAD_EDGE)],
+                                           self._ratios(nint, nfrac))
 
     def hold(self):
         """Back to hold (a restart): vctrl goes to vmid from where it is, the PFD is off, and the

@@ -108,7 +108,9 @@ def test_band_pick_is_the_band_nearest_in_count(n):
     assert abs(cal["n_hi"] - tuning(cal["band"], PRESETS["vhi"]) * calib.KVCO_WINDOW * T) < 2
     r64 = calib.ratio64(nint, nfrac, "mash3")
     assert cal["code"] == calib.trim_code(cal["n_lo"], cal["n_hi"], r64)
-    assert cal["t_cal"] == pytest.approx(calib.cycles_to_close(len(cal["windows"])) * T, abs=1e-15)
+    # the sequencer's time from reset to the close request, as the RTL spends it
+    cycles = calib.BIAS_WAIT + calib.cycles_to_close(len(cal["windows"]), cal["code"])
+    assert cal["t_cal"] == pytest.approx(cycles * T, abs=1e-15)
 
 
 def test_target_out_of_reach_is_a_failure_not_a_number():
@@ -136,12 +138,13 @@ def test_loop_closed_on_frequency_and_phase_locks_at_the_first_window():
     chip = A.Synth(c, 0.0, 0.0)
     chip.held.set_band(7)
     chip.held.wait(10)
-    # the divider's edge a thousandth of a period after reference edge 10
+    # the divider's edges a thousandth of a period after reference edges 10, 11, 12, ...; the
+    # close request waits for the third of them
     chip.div_phase = chip.held.phase + 0.001 * n
     t_close = chip.close(n, 0, 7, 2)
-    assert t_close == pytest.approx(10.001 * T, abs=1e-15)
+    assert t_close == pytest.approx((10.001 + A.CLOSE_EDGE) * T, abs=1e-15)
     t_lock, _ = chip.settle(n, t_close)
-    assert t_lock == pytest.approx((11 + A.WINDOW) * T, abs=1e-15)
+    assert t_lock == pytest.approx((11 + A.CLOSE_EDGE + A.WINDOW) * T, abs=1e-15)
 
 
 def test_frequency_error_at_close_delays_the_lock():
@@ -167,9 +170,11 @@ def test_lock_time_is_the_worst_in_either_order():
     assert d1[20]["worst_us"] != d1[26]["worst_us"]
     assert d1 == d2
     # calibration plus acquisition: the close follows the sequencer's five or six band windows
+    # and three divider edges
     for d in d1.values():
-        earliest = calib.cycles_to_close(5) * T * 1e6
-        assert earliest <= d["close_us"] <= calib.cycles_to_close(6) * T * 1e6 + 0.01
+        earliest = (calib.BIAS_WAIT + calib.cycles_to_close(5, 0)) * T * 1e6
+        latest = (calib.BIAS_WAIT + calib.cycles_to_close(6, 15)) * T * 1e6 + 0.02
+        assert earliest <= d["close_us"] <= latest
         assert d["close_us"] < d["worst_us"] < 5.0
 
 
@@ -226,8 +231,8 @@ def test_r8_sequence_loads_the_small_step_and_restarts_for_26():
     (a0, b0), (a1, b1), (a2, b2) = r["segments"].values()
     assert a0 == 0.0 and b0 <= a1 < b1 <= a2 < b2 == r["total"]
     # the closed-loop load needs no calibration: well under the sequencer's windows
-    assert b1 - a1 < (calib.cycles_to_close(5) - calib.BIAS_WAIT) * T
+    assert b1 - a1 < calib.cycles_to_close(5, 0) * T
     # the restart runs the band search and both Kvco windows again, without the bias wait
-    assert b2 - a2 > (calib.cycles_to_close(5) - calib.BIAS_WAIT + A.WINDOW) * T
+    assert b2 - a2 > (calib.cycles_to_close(5, 0) + A.WINDOW) * T
     assert r["band_26"] > min(e["band"] for e in b["lock"].values())
     assert A.r8_longest(r) == max(b0 - a0, b1 - a1, b2 - a2)
