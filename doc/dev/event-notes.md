@@ -81,16 +81,21 @@ decisions come from `model/calib.py`:
 | Step | Reference cycles | What is counted or decided |
 |---|---|---|
 | BIAS | 50 | nothing, vctrl held at vmid |
-| BAND | 5 or 6 windows of 4 + 16 + 3 | ring cycles at vmid, `calib.band_search` |
-| KVCO | 2 x (25 + 75 + 3) | ring cycles at vlo and vhi |
-| TRIM | 0 | `calib.trim_code` on the two counts |
-| CLOSE | 25, then the next divider edge | hold released, PFD enabled, modulator started |
+| BAND | 1, then 5 or 6 windows of 4 + 16 + 3 + 3 | ring cycles at vmid, `calib.band_search` |
+| TRIM | 1, then 2 x (25 + 75 + 3 + 2), then code + 1 | ring cycles at vlo and vhi, `calib.trim_code` |
+| CLOSE | 1 + 25 + 1, then the third divider edge | vmid restored, then hold released, PFD enabled, modulator started |
 
-CLOSE therefore falls 396 or 419 reference cycles (1.58 or 1.68 us) after reset, plus up to one
-divider period. The loop then starts from vctrl at vmid on both capacitors, with the PFD idle, so
-the first reference edge after the closing divider edge sets UP. The lock detector counts divider
-edges in 32-cycle windows that begin half a reference period after a reference edge, and
-`calib.lock_events` judges them.
+These are the cycles `calib.cycles_to_close` counts, and the test holds the two together. The
+close request and a ratio load each pass two flops in the fdiv domain (logic/rtl/fdivload.sv), so
+the loop closes at the third divider edge after the request, and a closed-loop load lets two more
+intervals run on the old sequence. CLOSE therefore falls about 1.72 to 1.74 us after reset. The
+loop then starts from vctrl where the preset left it, on both capacitors, with the PFD idle, so
+the first reference edge after the closing divider edge sets UP. That first pulse can last up to
+a reference period and is the main disturbance of the acquisition: the output overshoots by a few
+% for a few tens of ns, and the integral path then takes about 0.5 us to bring the error under
+100 ppm. The lock detector counts divider edges in 32-cycle windows that begin half a reference
+period after a reference edge, as logic/rtl/lockdet.sv samples them, and `calib.lock_events`
+judges them.
 
 The output frequency is the ring's cycle count over a window of 128 reference cycles (512 ns).
 The lock point is the end of the first window from which every later window stays within 100 ppm
@@ -116,20 +121,53 @@ would limit them.
 
 The preset's settling enters through its 1 % time (pumplib.preset_settle_ns, 0 V to vmid), taken
 as a first-order time constant. It matters for the Kvco counts, whose windows open 25 cycles
-(100 ns) after each preset change. On the synthetic blocks of tests/test_acquire.py the Kvco count
-error was -0.3 to +0.4 % with an instant preset, -0.8 to -0.3 % at tt's 125 ns and -2.9 % at
-ss_cold's 219 ns (pump-notes.md), because n_lo still counts above vlo and n_hi below vhi. That is
-nearly the whole +-3 % the architecture gives the Kvco count. The blocks from benches/blocklib.py
-do not carry the settling time yet, and without it the model takes the preset as instant.
+(100 ns) after each preset change, because n_lo then still counts above vlo and n_hi below vhi.
+The blocks from benches/blocklib.py do not carry the settling time yet, and without it the model
+takes the preset as instant.
 
 ## Ratio steps (design review R8)
 
 `acquire.r8_sequence(blocks)` runs a cold start at 22 + 16/64, then writes 22 + 17/64 and then
 26. Each write is issued at the later of the lock detector's lock and the 100 ppm point of the
-step before. The 1/64 step is a closed-loop load (`calib.step_action`): the modulator restarts on
-the new ratio at the next divider edge, and the lock detector must not report a loss. The step
+step before. The 1/64 step is a closed-loop load (`calib.step_action`). The modulator restarts
+on the new ratio with its seeds after the load has passed the fdiv domain's flops, and the lock
+detector must not report a loss. The step
 to 26 is a restart. Hold is set, vctrl returns to vmid from where it was, the band search and the
 Kvco counts run again without the bias wait, and the loop closes on the new band.
+
+## Results
+
+Lock time is the worst over N = 20 to 26 and 64 counter phases. The R8 figures are the longest
+time from one write to the next 100 ppm point, and the whole sequence from reset.
+
+| Corner | Lock time (worst N) | Mean over phases | CLOSE | Kvco count error | R8 longest step | R8 from reset |
+|---|---|---|---|---|---|---|
+| tt | 2.708 us (23) | 2.43 to 2.61 us | 1.720 to 1.736 us | -1.4 to +0.6 % | 2.808 us (to 26) | 6.432 us |
+| ss_cold | 2.848 us (21, 26) | 2.44 to 2.74 us | 1.724 to 1.740 us | -4.0 to -3.3 % | 3.096 us (to 26) | 6.472 us |
+
+Every lock time is within the specification's 5 us. The 1/64 step settles to 100 ppm of its new
+target 1.06 us after the write, and a restart to 26 takes 2.8 to 3.1 us, of which 1.5 us is the
+band search and the Kvco counts. Every R8 step is therefore within 5 us, while the sequence as a
+whole, with each write waiting for the step before, takes 6.4 to 6.5 us from reset.
+
+At ss_cold the Kvco count reads 3.3 to 4.0 % low at every ratio, beyond the architecture's +-3 %
+for it. The preset there needs 219 ns to reach 1 %, and the 25-cycle settling before each Kvco
+window leaves n_lo above vlo and n_hi below vhi. With the settling raised to 50 cycles the same
+run reads -1.44 to -1.05 % and the lock time grows to 3.04 us (`calib.KVCO_SETTLE` changed for the
+run only, 16 phases a ratio). At tt, where the preset takes 125 ns, the error stays within
+-1.4 to +0.6 %.
+
+The runs and their inputs:
+
+| Corner | Blocks | Ring | Preset settling |
+|---|---|---|---|
+| tt | benches/blocklib.py `measure(c, [22.25, 22.0])` at tt (blocklib of 0aac7b9, cells of da50643), saved as JSON | tests/cases/ring_tt.csv (benches/ring_table.py, commit 289bb99, ring without its clock loads) | 125 ns (doc/dev/pump-notes.md) |
+| ss_cold | no blocklib run here: the pump bench's ss_cold UP currents per code with DN taken equal, the PFD overlap 35 ps and the presets, all from doc/dev/pump-notes.md, and lf.sp's R1, C1, C2 at rfac = cfac = 1.2 | tests/cases/ring_ss_cold.csv (same generator and commit) | 219 ns (doc/dev/pump-notes.md) |
+
+Each was run as `python3 model/acquire.py BLOCKS.json RING.csv` on commit e174d83 on 2026-12-20,
+in 9 to 10 s of one core for the seven ratios, the 448 starts and the R8 sequence. Without the
+preset settling the worst lock time is the same at tt and 20 ns lower at ss_cold (2.828 us), and
+the Kvco count error at ss_cold is -1.4 to +2.1 %.
 
 ## Known-answer tests
 
