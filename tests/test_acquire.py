@@ -122,6 +122,13 @@ def test_target_out_of_reach_is_a_failure_not_a_number():
         A.lock_time_us(fast, ns=(20,), phases=2)
 
 
+def test_loop_that_cannot_settle_is_a_failure_not_a_number():
+    # a pump a thousand times too weak: the first pulse's error is never worked off
+    weak = corner(pump={k: (1e-3 * x, 1e-3 * x) for k, x in enumerate(L.ICP_NOM)})
+    with pytest.raises(A.NotLocked):
+        A.lock_time_us(weak, ns=(22,), phases=1)
+
+
 def test_flat_kvco_is_a_calibration_failure():
     c = corner()
     for b in range(32):

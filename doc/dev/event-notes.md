@@ -185,4 +185,5 @@ when DN is. A fractional record with its pattern removed matches the integer clo
 preset's settling against its integral, the band pick against the band nearest in count, the trim
 against `calib.trim_code`, the close time against `calib.cycles_to_close`, a loop closed on
 frequency and phase that locks at its first window, the worst taken over ratios in both orders,
-and that targets out of reach, a flat Kvco and garbled or missing blocks all fail.
+and that targets out of reach, a flat Kvco, a pump too weak to settle and garbled or missing
+blocks all fail.
