@@ -144,11 +144,14 @@ time from one write to the next 100 ppm point, and the whole sequence from reset
 |---|---|---|---|---|---|---|
 | tt | 2.708 us (23) | 2.43 to 2.61 us | 1.720 to 1.736 us | -1.4 to +0.6 % | 2.808 us (to 26) | 6.432 us |
 | ss_cold | 2.848 us (21, 26) | 2.44 to 2.74 us | 1.724 to 1.740 us | -4.0 to -3.3 % | 3.096 us (to 26) | 6.472 us |
+| ff_hot | 2.704 us (20) | 2.49 to 2.58 us | 1.720 to 1.820 us | -1.3 to -0.9 % | 2.848 us (to 26) | 6.416 us |
 
-Every lock time is within the specification's 5 us. The 1/64 step settles to 100 ppm of its new
-target 1.06 us after the write, and a restart to 26 takes 2.8 to 3.1 us, of which 1.5 us is the
-band search and the Kvco counts. Every R8 step is therefore within 5 us, while the sequence as a
-whole, with each write waiting for the step before, takes 6.4 to 6.5 us from reset.
+Every lock time is within the specification's 5 us. CLOSE comes 100 ns later where the search
+needs its sixth window (ff_hot at N = 20, where band 0 is the pick). The 1/64 step settles to
+100 ppm of its new target 1.06 us after the write at all three corners, and a restart to 26 takes 2.8 to
+3.1 us, of which 1.5 us is the band search and the Kvco counts. Every R8 step is therefore within
+5 us, while the sequence as a whole, with each write waiting for the step before, takes 6.4 to
+6.5 us from reset.
 
 At ss_cold the Kvco count reads 3.3 to 4.0 % low at every ratio, beyond the architecture's +-3 %
 for it. The preset there needs 219 ns to reach 1 %, and the 25-cycle settling before each Kvco
@@ -163,11 +166,13 @@ The runs and their inputs:
 |---|---|---|---|
 | tt | benches/blocklib.py `measure(c, [22.25, 22.0])` at tt (blocklib of 0aac7b9, cells of da50643), saved as JSON | tests/cases/ring_tt.csv (benches/ring_table.py, commit 289bb99, ring without its clock loads) | 125 ns (doc/dev/pump-notes.md) |
 | ss_cold | no blocklib run here: the pump bench's ss_cold UP currents per code with DN taken equal, the PFD overlap 35 ps and the presets, all from doc/dev/pump-notes.md, and lf.sp's R1, C1, C2 at rfac = cfac = 1.2 | tests/cases/ring_ss_cold.csv (same generator and commit) | 219 ns (doc/dev/pump-notes.md) |
+| ff_hot | as for ss_cold, with the ff_hot column (PFD overlap 27 ps) and R1 at rfac = 0.8, C1 and C2 at cfac = 1.2 | tests/cases/ring_ff_hot.csv (same generator and commit) | 108 ns (doc/dev/pump-notes.md) |
 
-Each was run as `python3 model/acquire.py BLOCKS.json RING.csv` on commit e174d83 on 2026-12-20,
-in 9 to 10 s of one core for the seven ratios, the 448 starts and the R8 sequence. Without the
-preset settling the worst lock time is the same at tt and 20 ns lower at ss_cold (2.828 us), and
-the Kvco count error at ss_cold is -1.4 to +2.1 %.
+Each was run as `python3 model/acquire.py BLOCKS.json RING.csv` on 2026-12-20, tt and ss_cold on
+commit e174d83 and ff_hot on 8846ed1 (the same model), in 9 to 10 s of one core for the seven
+ratios, the 448 starts and the R8 sequence. Without the preset settling the worst lock time is
+the same at tt and 20 ns lower at ss_cold (2.828 us), and the Kvco count error at ss_cold is
+-1.4 to +2.1 %.
 
 ## Known-answer tests
 
