@@ -15,6 +15,7 @@ c's corner; nothing is cached. A part that cannot be measured raises spicerun.Si
 | filter | "filter" | | {"r1" Ohm, "c1" F, "c2" F, "fit_err_pct", "f" Hz, "z" Ohm}: R1, C1, C2 fitted to Z(f) of an AC run of lf (hold = 0, vctrl at 0.464 vdd), with the measured f and complex Z arrays |
 | pfd | "pfd" | s | {"delay", "overlap", "reset"}: ref at the pfd's input to up rising (fb 200 ps late), the time up and dn are both high with ref and fb in phase, and dn's pulse width with fb 200 ps late |
 | lock | "lock" | | {N: entry} for every N in ns, the entry below |
+| bands | "lock" | Hz | {band: f at vmid} for every band the search measured |
 | pump_codes | "pump_codes" | A | adds "i_up_codes", "i_dn_codes" (16-tuples, codes 0..15) to each lock entry |
 | gain_curve | "gain_curve" | | {"n", "vctrl" V, "code", "offset" s (array), "charge" C (array)} at the lock point and trimmed code of gain_n |
 | wall | always | s | {part: wall time} |
@@ -36,7 +37,6 @@ and charge the net charge into vctrl over one reference cycle (positive raises v
 driving the filter itself with hold = 0.
 """
 import concurrent.futures
-import math
 import os
 import sys
 import time
@@ -58,7 +58,7 @@ COARSE = (0, 16, 31)
 
 # Gain-curve offsets, ps: dense near zero where the dead zone and the overlap act, out to the
 # MASH3 pattern's ~270 ps peak at the PFD. Run in alternating sign so vctrl stays near its start.
-OFFSETS_PS = (0, 20, -20, 60, -60, 150, -150, 300, -300)
+OFFSETS_PS = (0, 20, -20, 60, -60, 150, -150, 250, -250, 400, -400)
 CYCLES_PER_OFFSET = 1
 T_REF = 1.0 / L.F_REF
 EDGE = 15e-12
@@ -149,14 +149,33 @@ def _clock(name, edges, vdd):
     return f"{name} pwl(" + " ".join(pts) + ")"
 
 
-def _pfd_front(ref_edges, fb_edges, code, vdd):
+def _bias(c):
+    """The bias cell's instance as its ports stand in the netlist. With an iref port, iref sinks
+    the band DAC's reference in the loop, so a diode like vtoi's takes it here."""
+    with open(c["netlist"]) as f:
+        for line in f:
+            w = line.split()
+            if len(w) > 2 and w[0].lower() == ".subckt" and w[1] == "bias":
+                ports = w[2:]
+                break
+        else:
+            raise sr.SimError("no subcircuit bias in the netlist")
+    if ports == ["vdd", "vss", "en", "ibp", "ibn"]:
+        return "Xb vdd vss vdd ibp ibn bias\n"
+    if ports == ["vdd", "vss", "en", "ibp", "ibn", "iref"]:
+        return ("Xb vdd vss vdd ibp ibn iref bias\n"
+                "Nird iref iref vdd vdd pmos_lvt nfin=8 l=84n    $ iref's load, as vtoi's diode\n")
+    raise sr.SimError(f"bias has ports {ports}, which this bench does not know")
+
+
+def _pfd_front(c, ref_edges, fb_edges, code):
     """bias, pfd (en at 1 ns), ref and fb from PWL sources each through an inverter pair, pump
     code sources."""
+    vdd = c["vdd"]
     b = [vdd if (code >> k) & 1 else 0.0 for k in (3, 2, 1, 0)]
     return f"""Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-Xb vdd vss vdd ibp ibn bias
-Ven en 0 pwl(0 0 1n 0 1.02n {{vdd}})
+{_bias(c)}Ven en 0 pwl(0 0 1n 0 1.02n {{vdd}})
 {_clock("Vrs rs 0", ref_edges, vdd)}
 {_clock("Vfs fs 0", fb_edges, vdd)}
 Nr1p r1 rs vdd vdd pmos_lvt nfin=2
@@ -192,7 +211,7 @@ def pfd_timing(c, vctrl, code=8, name="bl_pfd"):
     t0 = 2e-9
     ref = [t0 + k * T_REF for k in range(3)]
     fb = [ref[0], ref[1] + 200e-12, ref[2]]
-    body = _pfd_front(ref, fb, code, vdd) + f"""Vout vctrl 0 {vctrl:.5f}
+    body = _pfd_front(c, ref, fb, code) + f"""Vout vctrl 0 {vctrl:.5f}
 Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp
 """
     t_end = ref[2] + 1.5e-9
@@ -309,7 +328,7 @@ def lock_points(c, ns, pre, name="bl_lock"):
         out[n] = {"band": b, "f_lo": fb[0], "f_mid": fb[1], "f_hi": fb[2], "count_lo": n_lo,
                   "count_hi": n_hi, "vlock": vlock, "kvco": kv,
                   "code": L.trim_code(n_lo, n_hi, n)}
-    return out
+    return out, {b: f[(b, v)] for (b, v) in f if v == vmid}
 
 
 # ---------------------------------------------------------------- pump gain curve
@@ -322,7 +341,7 @@ def gain_curve(c, vctrl, code, name="bl_gain", offsets_ps=OFFSETS_PS):
     k_all = len(offsets_ps) * CYCLES_PER_OFFSET
     ref = [t0 + k * T_REF for k in range(k_all)]
     fb = [ref[k] + 1e-12 * offsets_ps[k // CYCLES_PER_OFFSET] for k in range(k_all)]
-    body = _pfd_front(ref, fb, code, vdd) + f"""Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vcp cp
+    body = _pfd_front(c, ref, fb, code) + f"""Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vcp cp
 Vq vcp vctrl 0
 Vh hold 0 0
 Vs1 vsel1 0 0
@@ -381,7 +400,7 @@ def measure(c, ns, want=ALL, gain_n=None):
 
     # oscillator: bands at vmid, then the picked ones at vlo and vhi
     t = time.time()
-    lock = lock_points(c, ns, out["presets"])
+    lock, out["bands"] = lock_points(c, ns, out["presets"])
     wall["oscillator"] = time.time() - t
 
     # pump at each lock point, and the gain curve at the first N's

@@ -6,13 +6,18 @@ Phase in radians, frequency f in Hz, s = j 2 pi f.
     filter            Z(s)  = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))
     oscillator        Kv(s) = 2 pi Kvco / s                                  rad/V  (Kvco in Hz/V)
     divider           1 / N
-    PFD sampling      D(s)  = exp(-s T / 2),  T = 1 / f_ref = 4 ns
+    PFD sampling      D(s)  = exp(-s (T / 2 + t_pfd)),  T = 1 / f_ref = 4 ns, t_pfd the PFD's delay
 
-    open loop         G(s) = Kpd Z(s) Kv(s) D(s) / N = Icp Kvco Z(s) exp(-s T/2) / (N s)
+    open loop         G(s) = Kpd Z(s) Kv(s) D(s) / N = Icp Kvco Z(s) D(s) / (N s)
     closed loop       H(s) = N G(s) / (1 + G(s))        output phase over reference phase
 
 The PFD's sampling is taken as the half-period delay of a zero-order hold (the continuous-time
 approximation, good to fc << f_ref / 2: here fc / f_ref = 0.028), not the exact sampled-data form.
+
+Every parameter of a Loop is a measurement: measured_loop(m, n) takes them from the dictionary of
+benches/blocklib.py (the pump's UP and DN at the trimmed code and the lock point, the local Kvco,
+R1, C1 and C2 fitted to the filter's AC impedance, the PFD's delay). The constants below are the
+trim's, the values the logic is built with.
 
 Figures of a loop (functions below, each of a Loop):
     unity_gain(p)     fc: |G(j 2 pi fc)| = 1 (|G| falls monotonically with f)
@@ -66,11 +71,12 @@ class Loop:
     icp: float                 # pump current, A (mean of UP and DN)
     kvco: float                # oscillator gain at the lock point, Hz/V
     n: float                   # divide ratio
-    r1: float = R1_NOM         # Ohm
-    c1: float = C1_NOM         # F
-    c2: float = C2_NOM         # F
+    r1: float                  # Ohm
+    c1: float                  # F
+    c2: float                  # F
     t_ref: float = T_REF       # s; the sampling delay is t_ref / 2
-    delay: bool = True         # include the PFD's sampling delay
+    t_pfd: float = 0.0         # s; the PFD's own delay, added to the sampling delay
+    delay: bool = True         # include the delays
     gain: float = 1.0          # extra factor on the loop gain (design review R1: x0.8, x1.2)
 
 
@@ -83,9 +89,9 @@ def filter_z(p, f):
 
 
 def open_loop(p, f):
-    """G(j 2 pi f) = Icp Kvco Z exp(-s T/2) / (N s), times the forced gain factor."""
+    """G(j 2 pi f) = Icp Kvco Z exp(-s (T/2 + t_pfd)) / (N s), times the forced gain factor."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
-    d = np.exp(-s * p.t_ref / 2) if p.delay else 1.0
+    d = np.exp(-s * (p.t_ref / 2 + p.t_pfd)) if p.delay else 1.0
     return p.gain * p.icp * p.kvco * filter_z(p, f) * d / (p.n * s)
 
 
@@ -155,6 +161,22 @@ def figures(p):
     """{fc, pm, bw, peaking}: Hz, degrees, Hz, dB."""
     return {"fc": unity_gain(p), "pm": phase_margin(p), "bw": bandwidth_3db(p),
             "peaking": peaking_db(p)}
+
+
+def measured_loop(m, n):
+    """The loop at ratio n from benches/blocklib.py's dictionary m (parts filter, pfd, lock)."""
+    try:
+        e = m["lock"][float(n)]
+        flt = m["filter"]
+        return Loop(icp=0.5 * (e["i_up"] + e["i_dn"]), kvco=e["kvco"], n=float(n),
+                    r1=flt["r1"], c1=flt["c1"], c2=flt["c2"], t_pfd=m["pfd"]["delay"])
+    except KeyError as err:
+        raise ValueError(f"block measurements: no {err} for the loop at N = {n}") from err
+
+
+def gain_error(p):
+    """Icp R1 Kvco / (2 pi N FC) - 1: the loop gain after trim against the trim's target."""
+    return p.icp * p.r1 * p.kvco / (2 * math.pi * p.n * FC) - 1
 
 
 def with_gain(p, k):

@@ -12,13 +12,14 @@ import loopmodel as L  # noqa: E402
 
 N_TT = 22
 KVCO_TT = 1.5e9
+R1_ARCH, C1_ARCH, C2_ARCH = 12e3, 15e-12, 0.47e-12
 
 
 def arch_loop(**kw):
     """The architecture's tt loop: Icp R Kvco = 2 pi N fc at fc = 7 MHz, R1 12 k, C1 15 p, C2 0.47 p
     (zero at fc/7.9, pole at 4.2 fc), N = 22, Kvco 1.5 GHz/V."""
-    icp = 2 * math.pi * N_TT * L.FC / (L.R1_NOM * KVCO_TT)
-    return L.Loop(icp=icp, kvco=KVCO_TT, n=N_TT, **kw)
+    icp = 2 * math.pi * N_TT * L.FC / (R1_ARCH * KVCO_TT)
+    return L.Loop(icp=icp, kvco=KVCO_TT, n=N_TT, r1=R1_ARCH, c1=C1_ARCH, c2=C2_ARCH, **kw)
 
 
 def fc_cubic(p):
@@ -47,7 +48,7 @@ def test_arch_unity_gain_is_the_cubic_root():
 def test_fc_7mhz_when_gain_set_by_the_filter_magnitude():
     # Icp R Kvco = 2 pi N fc R / |Z(j 2 pi fc)|: the model's unity gain is 7.0 MHz within 1 %.
     p0 = arch_loop()
-    zr = abs(L.filter_z(p0, L.FC)) / L.R1_NOM
+    zr = abs(L.filter_z(p0, L.FC)) / R1_ARCH
     p = L.with_gain(p0, 1 / zr)
     assert zr == pytest.approx(0.950, abs=1e-3)
     assert L.unity_gain(p) == pytest.approx(7.0e6, rel=0.01)
@@ -73,7 +74,7 @@ def test_arch_bandwidth_and_peaking():
 
 def test_delay_costs_5_degrees_at_7mhz():
     p0 = arch_loop()
-    k = 1 / (abs(L.filter_z(p0, L.FC)) / L.R1_NOM)       # fc exactly 7 MHz
+    k = 1 / (abs(L.filter_z(p0, L.FC)) / R1_ARCH)       # fc exactly 7 MHz
     pd = L.with_gain(p0, k)
     pn = L.with_gain(arch_loop(delay=False), k)
     cost = L.phase_margin(pn) - L.phase_margin(pd)
