@@ -288,7 +288,9 @@ def lock_points(c, ns, pre, name="bl_lock"):
     def run(points, tag):
         new = sorted({p for p in points if 0 <= p[0] <= 31} - set(f))
         if new:
-            f.update(vcolib.ring_freqs(c, new, f"{name}_{tag}"))
+            # one deck a worker: each deck pays its own start-up and operating point
+            r = vcolib.sweep(c, new, f"{name}_{tag}", ndeck=min(WORKERS, len(new)))
+            f.update({p: v["f"] for p, v in r.items()})
 
     def table():
         bs = sorted(b for (b, v) in f if v == vmid)

@@ -25,8 +25,8 @@ import loopmodel as L
 import mash111 as MASH
 import measure as M
 
-SEEDS = (1, 0, 0)               # SEED1 odd: the 2^19-cycle period at every NFRAC
-WIDTH = 18
+SEEDS = (1, 0, 0)               # the registers' reset values: SEED1 odd, period 2^19
+WIDTH = MASH.W_DEFAULT
 PERIOD = 1 << 19
 
 
