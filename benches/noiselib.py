@@ -1,0 +1,470 @@
+"""Noise runs for the jitter estimate, and the loop bench's entry point jitter(c, blocks).
+
+Every run is made at the corner c in this call. The equations are in model/noise.py.
+"""
+import concurrent.futures
+import math
+import os
+import re
+import sys
+import time
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
+import loopmodel as L  # noqa: E402
+import mash111 as M  # noqa: E402
+import noise  # noqa: E402
+import spicerun as sr  # noqa: E402
+import vcolib  # noqa: E402
+
+WORKERS = 2
+STEP = 1.5e-12               # 120 steps a ring cycle at 5.5 GHz
+PILOT = 3.0e-9               # ring start and a settled cycle for the bias points
+LEAD = 2.5e-9                # settling before the first kick
+SETTLED = 1.2e-9             # the ring's start-up is over (period within 0.5 %)
+
+# ring kicks
+KICK_WIDTH = 3e-12
+NODE_CHARGE = 0.15e-15       # about 2 % of the node's charge swing
+NODE_KICKS, NODE_SPACING, NODE_SKIP = 24, 5, 2
+SUPPLY_CHARGE = 0.3e-15      # vring carries 200 fF
+SUPPLY_KICKS, SUPPLY_SPACING, SUPPLY_SKIP = 12, 9, 5
+BASE_KNOT = 12               # edges between the baseline's spline knots
+
+# .noise
+STATES = 24                  # bias points over one cycle
+F_EVAL = 10e6                # where the ring's device amplitudes are read
+F_SWEEP = "dec 5 1e3 1e9"
+RING_NODES = ("n1", "n2", "n3")
+
+# estimates that no run here makes
+C_EDGE = 2e-15               # a gate's output node in the PFD, divider and retime
+PFD_STAGES = 12              # ref and fb paths: input pair, latch, output to the pump
+DIVIDER_STAGES = 8           # ring's restoring chain, retime flop, fdiv buffer
+REF_FLOOR_DBC = -150.0       # info only: a reference floor at 250 MHz
+
+# MASH3 sequence
+MASH_WIDTH = 18
+MASH_SEEDS = (1, 0, 0)       # SEED1 odd, as the registers load it by default
+MASH_LENGTH = 1 << 18
+INT_N, FRAC_N = 22.0, 22.25
+
+
+def _pool(jobs):
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as ex:
+        futs = {k: ex.submit(fn, *args) for k, (fn, args) in jobs.items()}
+        return {k: f.result() for k, f in futs.items()}
+
+
+def _load(path, ncol):
+    if not os.path.exists(path):
+        raise sr.SimError(f"{os.path.basename(path)}: no waveform written")
+    d = np.loadtxt(path, skiprows=1)
+    os.remove(path)
+    if d.ndim != 2 or d.shape[1] != ncol or d.shape[0] < 100:
+        raise sr.SimError(f"{os.path.basename(path)}: waveform has shape {d.shape}")
+    return d
+
+
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file, {name: array}; a repeated name keeps its sum of
+    squares (ngspice names some noise generators twice)."""
+    if not os.path.exists(path):
+        raise sr.SimError(f"{os.path.basename(path)}: no noise result written")
+    with open(path) as f:
+        text = f.read()
+    os.remove(path)
+    m = re.search(r"No\. Variables:\s*(\d+)\s*\nNo\. Points:\s*(\d+)", text)
+    if not m or "Values:" not in text:
+        raise sr.SimError(f"{os.path.basename(path)}: not an ASCII raw file")
+    nv, npt = int(m.group(1)), int(m.group(2))
+    head, vals = text.split("Values:", 1)
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+", head.split("\nVariables:", 1)[-1], re.M)[:nv]
+    try:
+        nums = np.array([float(x) for x in vals.split()])
+    except ValueError as e:
+        raise sr.SimError(f"{os.path.basename(path)}: unreadable value ({e})") from e
+    if len(names) != nv or nums.size != npt * (nv + 1):
+        raise sr.SimError(f"{os.path.basename(path)}: {nums.size} numbers for {npt} points of "
+                          f"{nv} vectors")
+    table = nums.reshape(npt, nv + 1)[:, 1:]
+    out = {}
+    for k, name in enumerate(names):
+        name = name.lower()
+        out[name] = np.sqrt(out[name] ** 2 + table[:, k] ** 2) if name in out else table[:, k]
+    return out
+
+
+# ---------------------------------------------------------------- ring: pilot and kicks
+def _core(c, band, vctrl, t_end, name, extra=""):
+    ic = vcolib._core_ic(c, band, vctrl, name + "_op")
+    return vcolib._path(c, [(0.0, band)], [(0.0, vctrl)], t_end, loads=False, ic=ic) + extra
+
+
+def pilot(c, band, vctrl, name="nz_pilot"):
+    """The ring on its own supply at (band, vctrl): period, the last cycle's node voltages at
+    STATES phases after a ck rising edge, each node's lag behind n1, vring's mean, ck's slew."""
+    body = _core(c, band, vctrl, PILOT, name)
+    wr = os.path.join(c["dir"], name + ".txt")
+    ctl = ["set wr_singlescale", "set wr_vecnames",
+           f"tran {STEP:.3e} {PILOT:.4e} 0 {STEP:.3e} uic",
+           f"wrdata {wr} v(ck) v(xring.n1) v(xring.n2) v(xring.n3) v(vring) v(xring.r1) "
+           "v(xring.r2)"]
+    sr.run(c, name, body, "\n".join(ctl))
+    d = _load(wr, 8)
+    t, ck, vr = d[:, 0], d[:, 1], d[:, 5]
+    rise = vcolib._cross(t, ck, c["vdd"] / 2)
+    if len(rise) < 8:
+        raise sr.SimError(f"{name}: ring not running ({len(rise)} ck edges)")
+    period = float(np.mean(np.diff(rise[-4:])))
+    a, b = rise[-2], rise[-1]
+    m = (t >= a) & (t <= b)
+    vmean = float(np.mean(vr[m]))
+    phases = (np.arange(STATES) + 0.5) / STATES
+    states = []
+    for x in phases:
+        ts = a + x * (b - a)
+        states.append({n: float(np.interp(ts, t, d[:, k]))
+                       for k, n in ((1, "ck"), (2, "n1"), (3, "n2"), (4, "n3"), (5, "vring"),
+                                    (6, "r1"), (7, "r2"))})
+    lags = {}
+    r1 = vcolib._cross(t, d[:, 2], vmean / 2)
+    for k, n in ((2, "n1"), (3, "n2"), (4, "n3")):
+        rn = vcolib._cross(t, d[:, k], vmean / 2)
+        rn = rn[rn > r1[-2]]
+        lags[n] = float(((rn[0] - r1[-2]) / period) % 1.0)
+    lo = vcolib._cross(t, ck, 0.2 * c["vdd"])[-4:-1]
+    hi = vcolib._cross(t, ck, 0.8 * c["vdd"])
+    rise_time = np.mean([hi[hi > x][0] - x for x in lo])
+    slew = 0.6 * c["vdd"] / float(rise_time)
+    return {"period": period, "phases": phases, "states": states, "lags": lags,
+            "vring": vmean, "ck_slew": slew, "ck_rise": float(rise[-1])}
+
+
+def kick_times(t_first, period, count, spacing):
+    """Kick starts: `spacing` cycles apart plus 1/count of a cycle each, so the kicks step
+    through the cycle."""
+    return [t_first + k * (spacing + 1.0 / count) * period for k in range(count)]
+
+
+def kick_run(c, band, vctrl, node, times, charge, name):
+    """One transient with a short current pulse of `charge` into `node` at each time; ck's
+    rising edges."""
+    amp = charge / KICK_WIDTH
+    r = KICK_WIDTH / 10
+    pts = ["0 0"]
+    for t in times:
+        pts += [f"{t:.6e} 0", f"{t + r:.6e} {amp:.6e}", f"{t + KICK_WIDTH:.6e} {amp:.6e}",
+                f"{t + KICK_WIDTH + r:.6e} 0"]
+    t_end = times[-1] + (times[1] - times[0])
+    body = _core(c, band, vctrl, t_end, name,
+                 f"Ikick 0 {node} pwl({' '.join(pts)})\n")
+    wr = os.path.join(c["dir"], name + ".txt")
+    ctl = ["set wr_singlescale", "set wr_vecnames",
+           f"tran {STEP:.3e} {t_end:.4e} 0 {STEP:.3e} uic", f"wrdata {wr} v(ck)"]
+    sr.run(c, name, body, "\n".join(ctl))
+    d = _load(wr, 2)
+    if d[-1, 0] < 0.999 * t_end:
+        raise sr.SimError(f"{name}: transient stopped at {d[-1, 0]:.3e} s")
+    return vcolib._cross(d[:, 0], d[:, 1], c["vdd"] / 2)
+
+
+def edge_shifts(edges, times, skip, start=0.0, width=KICK_WIDTH):
+    """Each kick's shift of the ck edges (s, positive: later) and its phase in the cycle.
+
+    The edges are fitted at once as a smooth baseline (a cubic spline in the edge index, knots
+    every BASE_KNOT edges) plus one step at each kick; the `skip` edges after a kick, still
+    settling, and the edges before `start` are left out. Returns (shifts, phases, rms
+    residual)."""
+    from scipy.interpolate import BSpline
+    edges = np.asarray(edges, float)
+    n = len(edges)
+    first = [int(np.searchsorted(edges, t + width / 2)) for t in times]
+    if first[0] < 6 or first[-1] + skip + 3 > n:
+        raise sr.SimError("kick run: too few edges around the kicks")
+    keep = np.ones(n, bool)
+    for i in first:
+        keep[i:i + skip] = False
+    keep[edges < start] = False
+    if np.count_nonzero(keep[:first[0]]) < 4:
+        raise sr.SimError("kick run: fewer than four settled edges before the first kick")
+    idx = np.arange(n, dtype=float)
+    a, b = idx[keep][0], idx[keep][-1]
+    inner = np.arange(a + BASE_KNOT, b - BASE_KNOT / 2, BASE_KNOT)
+    knots = np.concatenate([[a] * 4, inner, [b] * 4])
+    base = BSpline.design_matrix(idx[keep], knots, 3).toarray()
+    steps = np.array([[1.0 if j >= i else 0.0 for i in first] for j in np.nonzero(keep)[0]])
+    mat = np.hstack([base, steps])
+    sol, *_ = np.linalg.lstsq(mat, edges[keep], rcond=None)
+    resid = float(np.sqrt(np.mean((mat @ sol - edges[keep]) ** 2)))
+    shifts = sol[base.shape[1]:]
+    phases = []
+    for t, i in zip(times, first):
+        j = int(np.searchsorted(edges, t + width / 2)) - 1
+        per = edges[j] - edges[j - 1]
+        phases.append(((t + width / 2 - edges[j]) / per) % 1.0)
+    return shifts, np.array(phases), resid
+
+
+def kick_plan(pil):
+    """Kick starts of the node run and the supply run, from the pilot's period and edges."""
+    per = pil["period"]
+    t0 = LEAD + ((pil["ck_rise"] - LEAD) % per)
+    return {"node": kick_times(t0, per, NODE_KICKS, NODE_SPACING),
+            "supply": kick_times(t0, per, SUPPLY_KICKS, SUPPLY_SPACING)}
+
+
+def isf(pil, plan, node_edges, supply_edges):
+    """h (rad/C) of n1 and of vring, each at its kicks' phases; the other ring nodes are n1's,
+    shifted by their lags. A kick that moves the edges earlier has a positive h."""
+    per = pil["period"]
+    out = {}
+    for key, edges, q, skip in (("node", node_edges, NODE_CHARGE, NODE_SKIP),
+                                ("supply", supply_edges, SUPPLY_CHARGE, SUPPLY_SKIP)):
+        shifts, phases, resid = edge_shifts(edges, plan[key], skip, SETTLED)
+        out[key] = {"phase": phases, "h": -2 * np.pi * shifts / per / q, "resid": resid,
+                    "shift": shifts, "edges": edges}
+    return out
+
+
+# ---------------------------------------------------------------- ring: sources
+def ring_sources(c, pil, name="nz_ring"):
+    """.noise of the ring at each bias point, its nodes held through its own devices by sources
+    at the sampled voltages. For every device and every sensed node (n1, n2, n3, vring), the
+    noise current amplitude into that node at F_EVAL: total and its flicker part, A/rtHz over the
+    states.
+
+    The restoring chain's nodes are held too: left free at a mid-swing n3 they sit at a high-gain
+    operating point whose noise would reach n3 through the gate capacitance, a path the running
+    ring does not have."""
+    sense = RING_NODES + ("vring",)
+    held = sense + ("r1", "r2", "ck")
+    body = ["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vin in 0 dc 0 ac 1", "Rin in 0 1k",
+            "xring vdd 0 vring en ck ring"]
+    for s in held:
+        node = s if s in ("vring", "ck") else f"xring.{s}"
+        body.append(f"Vf_{s} {node} 0 {pil['states'][0][s]:.6f}")
+    body += [f"H_{s} o_{s} 0 Vf_{s} 1" for s in sense]
+    ctl = ["set filetype=ascii"]
+    files = []
+    for k, st in enumerate(pil["states"]):
+        ctl += [f"alter vf_{s} dc = {st[s]:.6f}" for s in held]
+        for s in sense:
+            f = os.path.join(c["dir"], f"{name}_{k}_{s}.raw")
+            files.append((k, s, f))
+            ctl += [f"noise v(o_{s}) vin lin 1 {F_EVAL:.4e} {F_EVAL:.4e} 1", "setplot noise1", f"write {f}",
+                    "destroy all"]
+    sr.run(c, name, "\n".join(body) + "\n", "\n".join(ctl))
+    total, flick = {}, {}
+    for k, s, f in files:
+        v = read_raw(f)
+        for vec, arr in v.items():
+            m = re.fullmatch(r"onoise_(.+?)(_1overf)?", vec)
+            if not m or vec.startswith("onoise_spectrum") or "_" in m.group(1).split(".")[-1]:
+                continue
+            dev = m.group(1)
+            tab = flick if m.group(2) else total
+            tab.setdefault(dev, {}).setdefault(s, np.zeros(len(pil["states"])))[k] = arr[0]
+    if not total:
+        raise sr.SimError(f"{name}: no device noise in the results")
+    return total, flick
+
+
+# ---------------------------------------------------------------- V-to-I, bias and pump
+def vtoi_noise(c, band, vctrl, vring, name="nz_vtoi"):
+    """.noise of the current vtoi (with bias) drives into vring, held at its running mean:
+    (f, S_i A^2/Hz, the bias cell's share of S_i) and gm = dI/dvctrl (A/V) from two operating
+    points 5 mV apart."""
+    vdd = c["vdd"]
+    b = ["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vin in 0 dc 0 ac 1", "Rin in 0 1k",
+         f"Vctrl vctrl 0 {vctrl:.5f}", "xbias vdd 0 en ibp ibn bias",
+         "xvtoi vdd 0 vctrl band4 band3 band2 band1 band0 ibn vring vtoi",
+         f"Vf vring 0 {vring:.5f}", "H_o o 0 Vf 1"]
+    for k, bit in enumerate(vcolib.bits(band)):
+        b.append(f"Vb{k} band{4 - k} 0 {vdd * bit}")
+    raw = os.path.join(c["dir"], name + ".raw")
+    dv = 5e-3
+    ctl = ["set filetype=ascii",
+           f"alter vctrl dc = {vctrl - dv:.5f}", "op", "let ilo = -i(vf)", "print ilo",
+           f"alter vctrl dc = {vctrl + dv:.5f}", "op", "let ihi = -i(vf)", "print ihi",
+           f"alter vctrl dc = {vctrl:.5f}", "destroy all", f"noise v(o) vin {F_SWEEP} 1",
+           "setplot noise1",
+           f"write {raw}"]
+    vals, _ = sr.run(c, name, "\n".join(b) + "\n", "\n".join(ctl))
+    ilo, ihi = sr.need(vals, "ilo", "ihi")
+    gm = (ilo - ihi) / (2 * dv)
+    v = read_raw(raw)
+    f, s = v["frequency"], v["onoise_spectrum"] ** 2
+    bias = sum(a ** 2 for k, a in v.items() if re.fullmatch(r"onoise_(\w\.)?xbias\.[^_]+", k))
+    if np.ndim(bias) == 0:
+        raise sr.SimError(f"{name}: no bias cell device in the noise results")
+    return f, s, bias / s, abs(gm)
+
+
+def pump_noise(c, code, vctrl, name="nz_pump"):
+    """.noise of the pump's output current into vctrl with UP and DN both on (the overlap),
+    the dump held at vctrl: (f, S_i A^2/Hz, the mean current)."""
+    vdd = c["vdd"]
+    b = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vin in 0 dc 0 ac 1", "Rin in 0 1k",
+         "xb vdd vss vdd ibp ibn bias",
+         f"Vup up 0 {vdd}", "Vupb upb 0 0", f"Vdn dn 0 {vdd}", "Vdnb dnb 0 0",
+         f"Vout vctrl 0 {vctrl:.5f}", "H_o o 0 Vout 1",
+         f"Vdump xcp.dump 0 {vctrl:.5f}",
+         "xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp"]
+    for k, bit in zip((3, 2, 1, 0), ((code >> 3) & 1, (code >> 2) & 1, (code >> 1) & 1, code & 1)):
+        b.append(f"Vb{k} icp{k} 0 {vdd * bit}")
+    raw = os.path.join(c["dir"], name + ".raw")
+    ctl = ["set filetype=ascii", "op", "let iout = i(vout)", "print iout", "destroy all",
+           f"noise v(o) vin {F_SWEEP}", "setplot noise1", f"write {raw}"]
+    sr.run(c, name, "\n".join(b) + "\n", "\n".join(ctl))
+    v = read_raw(raw)
+    return v["frequency"], v["onoise_spectrum"] ** 2
+
+
+# ---------------------------------------------------------------- the loop's jitter
+def _loop(blocks, n):
+    e = blocks["lock"].get(n)
+    if e is None:
+        raise sr.SimError(f"jitter: the block measurements hold no lock point for N = {n}")
+    fl = blocks["filter"]
+    return L.Loop(icp=0.5 * (e["i_up"] + e["i_dn"]), kvco=e["kvco"], n=n, r1=fl["r1"],
+                  c1=fl["c1"], c2=fl["c2"]), e
+
+
+def mash_pattern(n=FRAC_N, length=MASH_LENGTH):
+    """tau[n] of the modulator at ratio n, from the bit-exact port."""
+    nint, nfrac = int(n), int(round((n - int(n)) * 64))
+    p, sat = M.mash111(nint, nfrac, length, "mash3", MASH_SEEDS, MASH_WIDTH)
+    if any(sat):
+        raise sr.SimError(f"MASH3 at {n}: P saturated")
+    return noise.mash_time_error(p, nint, nfrac, n * L.F_REF)
+
+
+def measure_sources(c, band, vctrl, code):
+    """Every noise run at one lock point: pilot, then kicks, ring bias points, V-to-I and pump on
+    two ngspice runs at a time."""
+    t = time.time()
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as ex:
+        f_pil = ex.submit(pilot, c, band, vctrl)
+        f_pump = ex.submit(pump_noise, c, code, vctrl)
+        pil = f_pil.result()
+        plan = kick_plan(pil)
+        f_node = ex.submit(kick_run, c, band, vctrl, "xring.n1", plan["node"], NODE_CHARGE,
+                           "nz_kick_node")
+        f_supply = ex.submit(kick_run, c, band, vctrl, "vring", plan["supply"], SUPPLY_CHARGE,
+                             "nz_kick_supply")
+        f_ring = ex.submit(ring_sources, c, pil)
+        f_vtoi = ex.submit(vtoi_noise, c, band, vctrl, pil["vring"])
+        out = {"pilot": pil, "isf": isf(pil, plan, f_node.result(), f_supply.result()),
+               "ring": f_ring.result(), "vtoi": f_vtoi.result(), "pump": f_pump.result()}
+    out["wall"] = time.time() - t
+    return out
+
+
+def ring_isf_map(src):
+    """{node: (phase, h)} for n1..n3 (n1's kicks shifted by each node's lag) and vring."""
+    k = src["isf"]
+    lags = src["pilot"]["lags"]
+    m = {n: ((k["node"]["phase"] + lags[n]) % 1.0, k["node"]["h"]) for n in RING_NODES}
+    m["vring"] = (k["supply"]["phase"], k["supply"]["h"])
+    return m
+
+
+def ring_coefficients(src, floor=0.05):
+    """(W, K, per device) of the ring from its kicks and bias points. A device counts at a sensed
+    node where it reaches `floor` of its largest amplitude there (gate noise elsewhere is left
+    out)."""
+    total, flick = src["ring"]
+    white, flk = {}, {}
+    for dev, at in total.items():
+        top = max(float(np.max(a)) for a in at.values())
+        if top <= 0:
+            continue
+        nodes = {s: a for s, a in at.items() if float(np.max(a)) >= floor * top}
+        ring_nodes = [s for s in nodes if s != "vring"]
+        keep = sorted(ring_nodes)[:1] + (["vring"] if "vring" in nodes else [])
+        if len(ring_nodes) > 1:
+            raise sr.SimError(f"ring device {dev} reaches {ring_nodes}: the weights assume one")
+        fa = {s: flick.get(dev, {}).get(s, np.zeros_like(at[s])) for s in keep}
+        white[dev] = {s: np.sqrt(np.maximum(at[s] ** 2 - fa[s] ** 2, 0.0)) for s in keep}
+        flk[dev] = fa
+    states = src["pilot"]["phases"]
+    return noise.ring_terms(ring_isf_map(src), states, white, flk, F_EVAL)
+
+
+def spectra(c, blocks, src):
+    """Output time PSDs by source at N = 22 (integer) and N = 22.25 (MASH3) on the grid."""
+    f = noise.grid()
+    out = {"f": f}
+    temp = c["temp"]
+    for mode, n in (("int", INT_N), ("frac", FRAC_N)):
+        loop, e = _loop(blocks, n)
+        f0 = n * L.F_REF
+        w_tot, k_tot, _ = ring_coefficients(src)
+        s = {"ring": noise.ring_to_time(loop, f0, noise.free_ring_sphi(w_tot, k_tot, f), f)}
+
+        fv, sv, _, gm = src["vtoi"]
+        s_i = np.exp(np.interp(np.log(f), np.log(fv), np.log(sv)))
+        s["vtoi_bias"] = noise.vctrl_to_time(loop, f0, s_i / gm ** 2, f)
+
+        s["r1"] = noise.vctrl_to_time(loop, f0, noise.r1_at_vctrl(loop, temp, f), f)
+
+        fp, sp = src["pump"]
+        s_p = np.exp(np.interp(np.log(f), np.log(fp), np.log(sp)))
+        duty = blocks["pfd"]["overlap"] * L.F_REF
+        if mode == "frac":
+            duty += float(np.mean(np.abs(src["tau_eff"]))) * L.F_REF
+        slew = src["pilot"]["ck_slew"]
+        kv = noise.kt_over_c(temp, C_EDGE)
+        s["pump_pfd"] = (noise.pump_to_time(loop, s_p, duty, loop.icp, f)
+                         + noise.edge_to_time(loop, noise.edge_jitter(kv, slew, PFD_STAGES), f))
+        s["divider_retime"] = noise.edge_to_time(
+            loop, noise.edge_jitter(kv, slew, DIVIDER_STAGES), f)
+        if mode == "frac":
+            fm, sm = noise.sequence_psd(src["tau"])
+            s["mash_quantisation"] = np.interp(f, fm, sm) * noise.input_shaping(loop, f)
+            fe, se = noise.sequence_psd(src["tau_eff"] - src["tau"])
+            s["mash_folding"] = np.interp(f, fe, se) * noise.input_shaping(loop, f)
+        s["reference_floor"] = noise.reference_to_time(loop, REF_FLOOR_DBC, f)
+        out[mode] = {"loop": loop, "duty": duty, "psd": s}
+    return out
+
+
+def jitter(c, blocks):
+    """rj_int_ps and rj_frac_ps with their sources, from runs made here at the lock points in
+    blocks (benches/blocklib.py's dictionary). The reference is ideal; "rj_int_ref_floor_ps" is
+    the same figure with a -150 dBc/Hz reference floor added (info)."""
+    t = time.time()
+    _, e = _loop(blocks, INT_N)
+    _loop(blocks, FRAC_N)
+    src = measure_sources(c, e["band"], e["vlock"], e["code"])
+    tau = mash_pattern()
+    gc = blocks["gain_curve"]
+    tau_eff, t0, slope = noise.fold(tau, gc["offset"], gc["charge"])
+    src.update(tau=tau, tau_eff=tau_eff)
+    sp = spectra(c, blocks, src)
+    f = sp["f"]
+    res = {}
+    for mode, key in (("int", "rj_int_ps"), ("frac", "rj_frac_ps")):
+        s = sp[mode]["psd"]
+        by = {name: noise.jitter(f, v) * 1e12 for name, v in s.items()}
+        random = [name for name in by if name not in ("reference_floor", "mash_quantisation",
+                                                     "mash_folding")]
+        mash = ["mash_quantisation", "mash_folding"] if mode == "frac" else []
+        total = sum(s[name] for name in random + mash)
+        res[key] = noise.jitter(f, total) * 1e12
+        res["by_source" if mode == "int" else "by_source_frac"] = by
+        res[f"{key[:-3]}_ref_floor_ps"] = noise.jitter(f, total + s["reference_floor"]) * 1e12
+    w_tot, k_tot, per = ring_coefficients(src)
+    kick = src["isf"]
+    res.update({
+        "flicker_corner_hz": noise.flicker_corner(w_tot, k_tot),
+        "ring_l_1mhz_dbc": float(10 * np.log10(noise.free_ring_sphi(w_tot, k_tot, 1e6) / 2)),
+        "isf_resid_ps": max(kick["node"]["resid"], kick["supply"]["resid"]) * 1e12,
+        "pump_duty_int": sp["int"]["duty"], "pump_duty_frac": sp["frac"]["duty"],
+        "fold_offset_ps": t0 * 1e12, "fold_slope": slope,
+        "vtoi_gm": src["vtoi"][3], "wall_s": time.time() - t, "spectra": sp, "sources": src})
+    return res
