@@ -29,9 +29,9 @@ SETTLED = 1.2e-9             # the ring's start-up is over (period within 0.5 %)
 # ring kicks
 KICK_WIDTH = 3e-12
 NODE_CHARGE = 0.15e-15       # about 2 % of the node's charge swing
-NODE_KICKS, NODE_SPACING, NODE_SKIP = 24, 5, 2
+NODE_KICKS, NODE_SPACING, NODE_SKIP = 24, 6, 3
 SUPPLY_CHARGE = 0.3e-15      # vring carries 200 fF
-SUPPLY_KICKS, SUPPLY_SPACING, SUPPLY_SKIP = 12, 9, 5
+SUPPLY_KICKS, SUPPLY_SPACING, SUPPLY_SKIP = 12, 7, 4
 BASE_KNOT = 12               # edges between the baseline's spline knots
 
 # .noise
@@ -435,14 +435,17 @@ def spectra(c, blocks, src):
 
 def jitter(c, blocks):
     """rj_int_ps and rj_frac_ps with their sources, from runs made here at the lock points in
-    blocks (benches/blocklib.py's dictionary). The reference is ideal; "rj_int_ref_floor_ps" is
-    the same figure with a -150 dBc/Hz reference floor added (info)."""
+    blocks (benches/blocklib.py's dictionary, measured for N = 22.25 and 22, the gain curve at
+    22.25). The reference is ideal; "rj_int_ref_floor_ps" is the same figure with a -150 dBc/Hz
+    reference floor added (info)."""
     t = time.time()
     _, e = _loop(blocks, INT_N)
     _loop(blocks, FRAC_N)
     src = measure_sources(c, e["band"], e["vlock"], e["code"])
     tau = mash_pattern()
     gc = blocks["gain_curve"]
+    if abs(gc.get("n", 0) - FRAC_N) > 1e-9:
+        raise sr.SimError(f"jitter: the pump's gain curve is at N = {gc.get('n')}, not {FRAC_N}")
     tau_eff, t0, slope = noise.fold(tau, gc["offset"], gc["charge"])
     src.update(tau=tau, tau_eff=tau_eff)
     sp = spectra(c, blocks, src)
@@ -466,5 +469,78 @@ def jitter(c, blocks):
         "isf_resid_ps": max(kick["node"]["resid"], kick["supply"]["resid"]) * 1e12,
         "pump_duty_int": sp["int"]["duty"], "pump_duty_frac": sp["frac"]["duty"],
         "fold_offset_ps": t0 * 1e12, "fold_slope": slope,
-        "vtoi_gm": src["vtoi"][3], "wall_s": time.time() - t, "spectra": sp, "sources": src})
+        "vtoi_gm": src["vtoi"][3],
+        "h_supply_mean": float(np.mean(kick["supply"]["h"])) * 1e-15,
+        "h_supply_kvco": 2 * np.pi * e["kvco"] / src["vtoi"][3] * 1e-15,
+        "wall_s": time.time() - t, "spectra": sp, "sources": src})
     return res
+
+
+# ---------------------------------------------------------------- plot
+def plot(res, path, title):
+    """Phase noise at the output by source (integer mode), the free ring dashed."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    sp = res["spectra"]
+    f, s = sp["f"], sp["int"]["psd"]
+    f0 = INT_N * L.F_REF
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    total = sum(v for k, v in s.items() if k != "reference_floor")
+    ax.semilogx(f, noise.time_to_l(total, f0), "k", lw=2,
+                label=f"total, {res['rj_int_ps']:.2f} ps rms")
+    for name, v in s.items():
+        style = ":" if name == "reference_floor" else "-"
+        ax.semilogx(f, noise.time_to_l(v, f0), style, lw=1,
+                    label=f"{name.replace('_', ' ')}, {res['by_source'][name]:.2f} ps")
+    w_tot, k_tot, _ = ring_coefficients(res["sources"])
+    ax.semilogx(f, 10 * np.log10(noise.free_ring_sphi(w_tot, k_tot, f) / 2), "--", color="gray",
+                lw=1, label="ring alone, free-running")
+    ax.set_xlim(noise.BAND)
+    ax.set_ylim(-170, -60)
+    ax.set_xlabel("offset from 5.5 GHz (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.set_title(title, fontsize=9)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7, loc="upper right")
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def report(res):
+    """The figures and each source's share as bench lines."""
+    for key in ("rj_int_ps", "rj_frac_ps"):
+        sr.figure(key, res[key])
+    for mode, key, total in (("integer", "by_source", res["rj_int_ps"]),
+                             ("MASH3", "by_source_frac", res["rj_frac_ps"])):
+        for name, ps in res[key].items():
+            if name == "reference_floor":
+                continue
+            sr.info(f"jitter {mode}: {name} {ps:.3f} ps rms, {100 * (ps / total) ** 2:.1f} % "
+                    "of the variance")
+    sr.info(f"jitter with a {REF_FLOOR_DBC:.0f} dBc/Hz reference floor (info): integer "
+            f"{res['rj_int_ref_floor_ps']:.3f} ps, MASH3 {res['rj_frac_ref_floor_ps']:.3f} ps")
+    sr.info(f"ring alone: L(1 MHz) {res['ring_l_1mhz_dbc']:.1f} dBc/Hz, flicker corner "
+            f"{res['flicker_corner_hz'] / 1e3:.1f} kHz; kick fit residual "
+            f"{res['isf_resid_ps']:.4f} ps; vring sensitivity {res['h_supply_mean']:.4g} rad/fC "
+            f"from kicks, {res['h_supply_kvco']:.4g} from Kvco / gm")
+    sr.info(f"pump on-time {100 * res['pump_duty_int']:.2f} % integer, "
+            f"{100 * res['pump_duty_frac']:.2f} % MASH3; folding: mean charge zero at "
+            f"{res['fold_offset_ps']:.1f} ps")
+    sr.info(f"noise runs: wall time {res['wall_s']:.0f} s")
+
+
+if __name__ == "__main__":
+    def _main():
+        import blocklib
+        c = sr.corner()
+        t = time.time()
+        blocks = blocklib.measure(c, [FRAC_N, INT_N], {"filter", "pfd", "lock", "gain_curve"})
+        sr.info(f"block measurements: wall time {time.time() - t:.0f} s")
+        res = jitter(c, blocks)
+        report(res)
+        if len(sys.argv) > 1:
+            plot(res, sys.argv[1], f"phase noise by source, 5.5 GHz integer, {c['name']} "
+                 f"(estimate: .noise and kicks, benches/noiselib.py, {time.strftime('%Y-%m-%d')})")
+    sr.bench_main(_main, "noise")
