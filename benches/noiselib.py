@@ -69,6 +69,34 @@ def _load(path, ncol):
     return d
 
 
+def ports(c, cell):
+    """The port names of a cell in this call's netlist."""
+    with open(c["netlist"]) as f:
+        m = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", f.read(), re.M | re.I)
+    if not m:
+        raise sr.SimError(f"no subcircuit {cell} in the netlist")
+    return m.group(1).split()
+
+
+def instance(c, cell, name, nets):
+    """An instance line wired by port name; a port the deck does not name is an error."""
+    p = ports(c, cell)
+    missing = [x for x in p if x not in nets]
+    if missing:
+        raise sr.SimError(f"{cell} has ports {missing} that the noise deck does not drive")
+    return f"{name} " + " ".join(nets[x] for x in p) + f" {cell}"
+
+
+def bias_lines(c):
+    """The bias cell on, and a diode to take its iref where the cell has one (the V-to-I's
+    own diode is not in the deck)."""
+    nets = {"vdd": "vdd", "vss": "0", "en": "vdd", "ibp": "ibp", "ibn": "ibn", "iref": "iref"}
+    out = [instance(c, "bias", "xb", nets)]
+    if "iref" in ports(c, "bias"):
+        out.append("Nird iref iref vdd vdd pmos_lvt nfin=8 l=84n")
+    return out
+
+
 def read_raw(path):
     """Vectors of an ngspice ASCII raw file, {name: array}; a repeated name keeps its sum of
     squares (ngspice names some noise generators twice)."""
@@ -243,7 +271,8 @@ def ring_sources(c, pil, name="nz_ring"):
     sense = RING_NODES + ("vring",)
     held = sense + ("r1", "r2", "ck")
     body = ["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vin in 0 dc 0 ac 1", "Rin in 0 1k",
-            "xring vdd 0 vring en ck ring"]
+            instance(c, "ring", "xring", {"vdd": "vdd", "vss": "0", "vring": "vring", "en": "en",
+                                          "ck": "ck"})]
     for s in held:
         node = s if s in ("vring", "ck") else f"xring.{s}"
         body.append(f"Vf_{s} {node} 0 {pil['states'][0][s]:.6f}")
@@ -278,13 +307,14 @@ def vtoi_noise(c, band, vctrl, vring, name="nz_vtoi"):
     """.noise of the current vtoi (with bias) drives into vring, held at its running mean:
     (f, S_i A^2/Hz, the bias cell's share of S_i) and gm = dI/dvctrl (A/V) from two operating
     points 5 mV apart."""
-    vdd = c["vdd"]
-    b = ["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vin in 0 dc 0 ac 1", "Rin in 0 1k",
-         f"Vctrl vctrl 0 {vctrl:.5f}", "xbias vdd 0 en ibp ibn bias",
-         "xvtoi vdd 0 vctrl band4 band3 band2 band1 band0 ibn vring vtoi",
-         f"Vf vring 0 {vring:.5f}", "H_o o 0 Vf 1"]
-    for k, bit in enumerate(vcolib.bits(band)):
-        b.append(f"Vb{k} band{4 - k} 0 {vdd * bit}")
+    # the oscillator path as the vco bench wires it, with the ring taken out and vring held
+    path = vcolib._path(c, [(0.0, band)], [(0.0, vctrl)], 1e-9, loads=False, en_osc=False)
+    b = [ln for ln in path.splitlines()
+         if not ln.lower().startswith(("xring", "cck_stand_in", "vctrl "))]
+    if not any(ln.lower().startswith("xvtoi") for ln in b):
+        raise sr.SimError(f"{name}: the oscillator path has no vtoi instance")
+    b += ["Vin in 0 dc 0 ac 1", "Rin in 0 1k", f"Vctrl vctrl 0 {vctrl:.5f}",
+          f"Vf vring 0 {vring:.5f}", "H_o o 0 Vf 1"]
     raw = os.path.join(c["dir"], name + ".raw")
     dv = 5e-3
     ctl = ["set filetype=ascii",
@@ -306,19 +336,19 @@ def vtoi_noise(c, band, vctrl, vring, name="nz_vtoi"):
 
 def pump_noise(c, code, vctrl, name="nz_pump"):
     """.noise of the pump's output current into vctrl with UP and DN both on (the overlap),
-    the dump held at vctrl: (f, S_i A^2/Hz, the mean current)."""
+    the dump held at vctrl: (f, S_i A^2/Hz)."""
     vdd = c["vdd"]
-    b = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vin in 0 dc 0 ac 1", "Rin in 0 1k",
-         "xb vdd vss vdd ibp ibn bias",
+    b = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vin in 0 dc 0 ac 1", "Rin in 0 1k"] + bias_lines(c) + [
          f"Vup up 0 {vdd}", "Vupb upb 0 0", f"Vdn dn 0 {vdd}", "Vdnb dnb 0 0",
          f"Vout vctrl 0 {vctrl:.5f}", "H_o o 0 Vout 1",
          f"Vdump xcp.dump 0 {vctrl:.5f}",
-         "xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp"]
+         instance(c, "cp", "xcp", {x: x for x in ("vdd", "vss", "up", "upb", "dn", "dnb", "icp3",
+                                                  "icp2", "icp1", "icp0", "ibp", "ibn",
+                                                  "vctrl")})]
     for k, bit in zip((3, 2, 1, 0), ((code >> 3) & 1, (code >> 2) & 1, (code >> 1) & 1, code & 1)):
         b.append(f"Vb{k} icp{k} 0 {vdd * bit}")
     raw = os.path.join(c["dir"], name + ".raw")
-    ctl = ["set filetype=ascii", "op", "let iout = i(vout)", "print iout", "destroy all",
-           f"noise v(o) vin {F_SWEEP}", "setplot noise1", f"write {raw}"]
+    ctl = ["set filetype=ascii", f"noise v(o) vin {F_SWEEP}", "setplot noise1", f"write {raw}"]
     sr.run(c, name, "\n".join(b) + "\n", "\n".join(ctl))
     v = read_raw(raw)
     return v["frequency"], v["onoise_spectrum"] ** 2

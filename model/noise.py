@@ -37,6 +37,7 @@ import math
 
 import numpy as np
 
+import measure
 from loopmodel import F_REF, closed_loop, open_loop
 
 K_BOLTZMANN = 1.380649e-23
@@ -221,16 +222,13 @@ def fold(tau, offset, charge):
 
 # ---------------------------------------------------------------- jitter
 def jitter(f, s_t, band=BAND):
-    """sqrt of the integral of s_t over band, s rms: trapezoids in log f, s_t interpolated in log
-    from the given points (which must cover the band)."""
-    f, s_t = np.asarray(f, float), np.asarray(s_t, float)
-    if f.size < 2 or np.any(np.diff(f) <= 0) or f[0] > band[0] or f[-1] < band[1]:
-        raise ValueError("jitter: the spectrum's frequencies must rise and cover the band")
-    if np.any(~np.isfinite(s_t)) or np.any(s_t < 0):
-        raise ValueError("jitter: spectrum not finite and non-negative")
-    x = np.geomspace(band[0], band[1], 20001)
-    y = np.exp(np.interp(np.log(x), np.log(f), np.log(np.maximum(s_t, 1e-300))))
-    return math.sqrt(float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x))))
+    """rms time jitter over band (s) of an output time PSD: model/measure.py's integral of L(f),
+    which takes L as a power law between points."""
+    s_t = np.asarray(s_t, float)
+    if np.any(s_t < 0):
+        raise ValueError("jitter: negative spectral density")
+    f0 = 1e9
+    return measure.integrated_jitter_ps(f, time_to_l(s_t, f0), f0, *band) * 1e-12
 
 
 def grid(n=4001, band=BAND):
