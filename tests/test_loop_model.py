@@ -1,4 +1,5 @@
 """Known answers for the phase-domain loop model and the pump trim rule (model/loopmodel.py)."""
+import dataclasses
 import math
 import os
 import sys
@@ -137,3 +138,43 @@ def test_trim_holds_over_vdd_and_r():
         icp_real = L.ICP_NOM[code] * (vdd / 0.7) / rfac
         g = icp_real * L.R1_NOM * rfac * kv_real / (2 * math.pi * N_TT * L.FC)
         assert 0.9 < g < 1.1, (vdd, rfac, code, g)
+
+
+# ---------------------------------------------------------------- the loop from block measurements
+def blocks(n=22.0):
+    return {"filter": {"r1": 6e3, "c1": 30e-12, "c2": 0.94e-12},
+            "pfd": {"delay": 20e-12, "overlap": 31e-12, "reset": 34e-12},
+            "lock": {n: {"i_up": 50e-6, "i_dn": 54e-6, "kvco": 3.0e9, "code": 8}}}
+
+
+def test_measured_loop_takes_every_parameter_from_the_blocks():
+    p = L.measured_loop(blocks(), 22)
+    assert p.icp == pytest.approx(52e-6, rel=1e-12)
+    assert (p.kvco, p.n, p.r1, p.c1, p.c2, p.t_pfd) == (3.0e9, 22.0, 6e3, 30e-12, 0.94e-12, 20e-12)
+
+
+@pytest.mark.parametrize("part", ["filter", "pfd", "lock"])
+def test_measured_loop_refuses_a_missing_part(part):
+    m = blocks()
+    del m[part]
+    with pytest.raises(ValueError):
+        L.measured_loop(m, 22)
+    with pytest.raises(ValueError):
+        L.measured_loop(blocks(), 23)
+
+
+def test_pfd_delay_costs_phase():
+    # 100 ps more delay at the unity gain costs 360 fc 100 ps degrees, |G| unchanged
+    p = arch_loop()
+    q = arch_loop(t_pfd=100e-12)
+    fc = L.unity_gain(p)
+    assert L.unity_gain(q) == pytest.approx(fc, rel=1e-9)
+    assert L.phase_margin(p) - L.phase_margin(q) == pytest.approx(360 * fc * 100e-12, abs=1e-3)
+
+
+def test_gain_error_sign():
+    # a pump 10 % over the trim's target is +10 %, one 10 % under is -10 %
+    p = arch_loop()
+    assert L.gain_error(p) == pytest.approx(0.0, abs=1e-12)
+    assert L.gain_error(dataclasses.replace(p, icp=1.1 * p.icp)) == pytest.approx(0.1)
+    assert L.gain_error(dataclasses.replace(p, icp=0.9 * p.icp)) == pytest.approx(-0.1)

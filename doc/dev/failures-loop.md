@@ -24,3 +24,23 @@ Each entry: what failed, why, what fixed it (or what would). Found with
 - Fix: not made; the same as above (pump within +-4 % of V/R over corners). The two entries
   together: the pump's corner spread (-11 .. +17 %) takes the whole +-20 % gain budget, which
   allotted it +-4 %.
+
+## PFD and gain-curve decks stop at 1 ps and 2 ps steps (2026-12-20)
+- Seen: blocklib's PFD deck (bias, pfd, pump into a held vctrl) stopped at tt with a time step too
+  small, at 5.99 ns with TMAX 2 ps and at 11.5 ns with 1 ps; 0.8, 1.5 and 3 ps ran to the end.
+- Cause: Newton fails at one time point on the inverter pairs' fast edges, and which grid meets
+  it is a matter of where the points fall, not of the step's size.
+- Fix: the decks try a list of grids in turn (blocklib GRIDS, GRIDS_GAIN), as the lock deck does.
+
+## Fractional spur -32.9 dBc at tt against the stretch row's -40 dBc (2026-12-20)
+- Seen: bench loop at tt: the largest line is -32.93 dBc at 3.906 MHz at 22 + 1/64 (-34.05 at
+  2/64, -33.31 at 63/64). Without the pump's bend the same sequence gives -62 to -63 dBc.
+- Cause: the pump's gain curve is bent at zero. Near zero UP and DN both give about 62 uA, but a
+  400 ps DN pulse delivers 35.1 fC (88 uA) against 26.0 fC (65 uA) for a 400 ps UP pulse. During a
+  DN pulse the UP current runs into the dump alone, the dump rises, and the replica servo, whose
+  output device is the DN sink, raises DN. The modulator's phase pattern spans about +-360 ps at the
+  PFD, so the bend folds its shaped error down to NFRAC x 250 MHz / 64.
+- Fix: not made (spice/cp.sp is not the loop's file). Two ways would do it: hold nb during a DN
+  pulse (sample the servo's correction while both currents flow in the dump), or shift the loop's
+  operating point off zero with a small constant bleed so every pulse is an UP pulse of the same
+  sign. A DAC into the pump that cancels the quantisation error is the specification's later option.
