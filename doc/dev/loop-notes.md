@@ -111,6 +111,11 @@ cells as on main (commit 5d49457 for tt). Bandwidths in MHz.
 | Corner | bw_min | bw_max | peaking dB | PM min | x0.8 bw_min / peaking | x1.2 bw_max / peaking | gain error | frac_spur dBc | wall s |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 10.10 | 11.13 | 0.952 | 64.4 | 7.81 / 1.11 | 13.79 / 0.85 | 4.9 % | -32.93 (22+1/64) | 866 |
+| ss_hot | 10.24 | 11.64 | 1.306 | 64.7 | 8.06 / 1.52 | 14.45 / 1.16 | 9.2 % | -35.34 (22+2/64) | 861 |
+
+At ss_hot (commit a70be6d with track/noise and track/event merged during the run) the start-up
+model gave lock_time_us 2.424. The tt run above took the gain curve at N = 22.25 (code 9), the
+ss_hot run at N = 22 (code 7).
 
 The wall times were taken with the machine's eight cores shared by seven other runs (load 9 to
 10), so they are not the bench's cost on a quiet machine.
