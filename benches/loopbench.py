@@ -13,8 +13,7 @@ import spicerun as sr  # noqa: E402
 import spurs  # noqa: E402
 
 NS = tuple(float(n) for n in range(L.N_MIN, L.N_MAX + 1))
-N_INT = 22.0                              # 5.5 GHz: the integer-mode jitter and the gain curve
-N_FRAC = 22.25                            # 5.5625 GHz: the fractional-mode jitter, tt only
+N_FRAC = 22.25                            # 5.5625 GHz: fractional-mode lock point, the gain curve
 GAINS = (("g08", 0.8), ("g12", 1.2))      # forced loop-gain errors (design review R1)
 WANT = {"filter", "pfd", "lock", "gain_curve"}
 
@@ -109,8 +108,8 @@ def lock_time_figure(c, m):
 
 def loop_bench(c):
     t_start = time.time()
-    ns = list(NS) + [n for _, _, n in spur_ratios()] + ([N_FRAC] if c["name"] == "tt" else [])
-    m = blocklib.measure(c, ns, WANT, gain_n=N_INT)
+    ns = list(NS) + [N_FRAC] + [n for _, _, n in spur_ratios()]
+    m = blocklib.measure(c, ns, WANT, gain_n=N_FRAC)
     sr.info(f"loop {c['name']}: block measurements {time.time() - t_start:.0f} s ("
             + ", ".join(f"{k} {v:.0f} s" for k, v in m["wall"].items()) + ")")
     report_blocks(c, m)
