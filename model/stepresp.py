@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 F_REF = 250e6
-NEWTON_STEPS = 30          # a divider edge converges in three or four
+NEWTON_STEPS = 30          # a divider edge takes two or three evaluations
 PAIR_SPAN = 4              # extra divider edges simulated past the last reference edge
 
 

@@ -22,8 +22,9 @@ cycles is the integral of f(v2(t)). For a straight tuning line (the step respons
 is exact. For a measured tuning curve (start-up) it is a three-point Gauss-Legendre sum over the
 interval, which is at most a reference period long and shorter than tau, so its error is far
 below a ppm of the cycle count. A divider edge falls where the phase reaches the running
-interval's ratio, found by Newton's method on the same integral (at most 30 steps, three or four
-in practice).
+interval's ratio, found by Newton's method on the same integral. It starts from the secant over
+the whole interval and takes two or three evaluations (at most 30). The phase left over at the
+edge is carried into the next interval, so the edge's tolerance does not accumulate.
 
 The events are a reference edge, a divider edge and the end of the PFD's reset. The PFD is the
 tri-state type. A reference edge sets UP and a divider edge sets DN. Once both are set, both stay
