@@ -143,23 +143,22 @@ time from one write to the next 100 ppm point, and the whole sequence from reset
 
 | Corner | Lock time (worst N) | Mean over phases | CLOSE | Kvco count error | R8 longest step | R8 from reset |
 |---|---|---|---|---|---|---|
-| tt | 2.708 us (23) | 2.43 to 2.61 us | 1.720 to 1.736 us | -1.4 to +0.6 % | 2.808 us (to 26) | 6.432 us |
-| ss_cold | 2.848 us (21, 26) | 2.44 to 2.74 us | 1.724 to 1.740 us | -4.0 to -3.3 % | 3.096 us (to 26) | 6.472 us |
-| ff_hot | 2.704 us (20) | 2.49 to 2.58 us | 1.720 to 1.820 us | -1.3 to -0.9 % | 2.848 us (to 26) | 6.416 us |
+| tt | 2.764 us (25) | 2.43 to 2.61 us | 1.720 to 1.840 us | -1.4 to +0.6 % | 2.712 us (to 26) | 6.336 us |
+| ss_cold | 2.924 us (24) | 2.44 to 2.82 us | 1.724 to 1.840 us | -4.0 to -3.3 % | 3.096 us (to 26) | 6.732 us |
+| ff_hot | 2.776 us (23) | 2.55 to 2.70 us | 1.820 to 1.836 us | -1.3 to -0.9 % | 2.904 us (to 26) | 6.472 us |
 
-Every lock time is within the specification's 5 us. CLOSE comes 100 ns later where the search
-needs its sixth window (ff_hot at N = 20, where band 0 is the pick). The 1/64 step settles to
-100 ppm of its new target 1.06 us after the write at all three corners, and a restart to 26 takes 2.8 to
-3.1 us, of which 1.5 us is the band search and the Kvco counts. Every R8 step is therefore within
-5 us, while the sequence as a whole, with each write waiting for the step before, takes 6.4 to
-6.5 us from reset.
+Every lock time is within the specification's 5 us. CLOSE comes about 100 ns later where the
+search needs its sixth window, which it does whenever the last binary step keeps its bit. The 1/64
+step settles to 100 ppm of its new target 1.06 us after the write at all three corners, and a
+restart to 26 takes 2.7 to 3.1 us, of which 1.5 us is the band search and the Kvco counts. Every
+R8 step is therefore within 5 us, while the sequence as a whole, with each write waiting for the
+step before, takes 6.3 to 6.7 us from reset.
 
 At ss_cold the Kvco count reads 3.3 to 4.0 % low at every ratio, beyond the architecture's +-3 %
 for it. The preset there needs 219 ns to reach 1 %, and the 25-cycle settling before each Kvco
 window leaves n_lo above vlo and n_hi below vhi. With the settling raised to 50 cycles the same
-run reads -1.44 to -1.05 % and the lock time grows to 3.04 us (`calib.KVCO_SETTLE` changed for the
-run only, 16 phases a ratio). At tt, where the preset takes 125 ns, the error stays within
--1.4 to +0.6 %.
+run reads -2.4 to +1.2 % and the lock time grows to 3.152 us (`calib.KVCO_SETTLE` changed for
+the run only). At tt, where the preset takes 125 ns, the error stays within -1.4 to +0.6 %.
 
 The runs and their inputs:
 
@@ -169,11 +168,15 @@ The runs and their inputs:
 | ss_cold | no blocklib run here: the pump bench's ss_cold UP currents per code with DN taken equal, the PFD overlap 35 ps and the presets, all from doc/dev/pump-notes.md, and lf.sp's R1, C1, C2 at rfac = cfac = 1.2 | tests/cases/ring_ss_cold.csv (same generator and commit) | 219 ns (doc/dev/pump-notes.md) |
 | ff_hot | as for ss_cold, with the ff_hot column (PFD overlap 27 ps) and R1 at rfac = 0.8, C1 and C2 at cfac = 1.2 | tests/cases/ring_ff_hot.csv (same generator and commit) | 108 ns (doc/dev/pump-notes.md) |
 
-Each was run as `python3 model/acquire.py BLOCKS.json RING.csv` on 2026-12-20, tt and ss_cold on
-commit e174d83 and ff_hot on 8846ed1 (the same model), in 9 to 10 s of one core for the seven
-ratios, the 448 starts and the R8 sequence. Without the preset settling the worst lock time is
-the same at tt and 20 ns lower at ss_cold (2.828 us), and the Kvco count error at ss_cold is
--1.4 to +2.1 %.
+Each was run as `python3 model/acquire.py BLOCKS.json RING.csv` on commit d5978e8 on 2026-12-20,
+in 10 s of one core for the seven ratios, the 448 starts and the R8 sequence. Without the preset
+settling the worst lock time is 2.780 us at tt and 2.932 us at ss_cold, and the Kvco count error
+at ss_cold is -1.4 to +2.1 %.
+
+The loop bench prints the same figure from the corner's own blocks (lock_time_us). Its runs at tt
+(2.564 us) and ss_hot (2.424 us), in doc/dev/loop-notes.md of the model's branch, used this model
+before the sequencer's timing was added (commit 1989044), so they leave out the sequencer's own
+decision and hand-off cycles, about 0.15 us.
 
 ## Known-answer tests
 
