@@ -36,14 +36,11 @@ Note that the rule Icp R Kvco = 2 pi N fc is the asymptote |Z| = R. With C2 and 
 `measure(c, ns, want, gain_n)` returns one dictionary; its docstring is the reference for keys
 and units. We keep every run short and at most two ngspice runs at a time.
 
-| Part | Deck | Cost at tt (loaded machine) |
+| Part | Deck | Wall time at tt (shared machine) |
 |---|---|---|
-| presets | lf alone, hold = 1, operating points | 1 s |
-| filter | lf alone, AC on vctrl at 0.464 vdd | 1 s |
-| pfd | bias, pfd loaded by the pump, three reference cycles | 15-20 s |
-| lock | vcolib's oscillator path with its loads, band by band | 10-12 min |
-| pump | pumplib.pump_currents at each lock point and trimmed code | 20 s |
-| gain curve | bias, pfd, cp and lf, eleven offsets of one cycle each | 60-120 s |
+| presets, filter, pfd | lf alone (operating points, AC on vctrl at 0.464 vdd); bias and pfd loaded by the pump, three reference cycles | 19 s |
+| lock | vcolib's oscillator path with its loads, band by band | 849 s |
+| pump, gain curve | pumplib.pump_currents at each lock point and trimmed code; bias, pfd, cp and lf, eleven offsets of one cycle each | 180 s |
 
 The band for a ratio is the one whose frequency at vmid is nearest N x 250 MHz, as the band search
 picks it. Three bands (0, 16, 31) give a first table; each round then asks, for every ratio, the
@@ -61,8 +58,8 @@ no simulator message.
 ## Pump gain curve
 
 The charge the pump puts into the filter in one reference cycle, against the offset of fb from
-ref, is measured on the real pfd, cp and lf at the lock point and trimmed code of N = 22. At tt
-(code 9, vctrl 0.316 V, signoff sim, 2026-12-20):
+ref, is measured on the real pfd, cp and lf at the lock point and trimmed code of N = 22.25. At tt
+(code 9, vctrl 0.316 V, the tt run of the table below):
 
 | Offset (ps) | -400 | -250 | -150 | -60 | -20 | 0 | +20 | +60 | +150 | +250 | +400 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -105,20 +102,23 @@ garbled input:
 
 ## Results
 
-`signoff sim signoff/pll.toml loop --corner C`, 2026-12-20, working tree of track/model with the
-cells as on main (commit 5d49457 for tt). Bandwidths in MHz.
+`signoff sim signoff/pll.toml loop --corner C`, 2026-12-20, on track/model with main's cells
+(tt at commit 2819c18, ss_hot at a70be6d, where the gain curve was taken at N = 22). Bandwidths in
+MHz, wall times in seconds.
 
-| Corner | bw_min | bw_max | peaking dB | PM min | x0.8 bw_min / peaking | x1.2 bw_max / peaking | gain error | frac_spur dBc | wall s |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 10.10 | 11.13 | 0.952 | 64.4 | 7.81 / 1.11 | 13.79 / 0.85 | 4.9 % | -32.93 (22+1/64) | 866 |
-| ss_hot | 10.24 | 11.64 | 1.306 | 64.7 | 8.06 / 1.52 | 14.45 / 1.16 | 9.2 % | -35.34 (22+2/64) | 861 |
+| Corner | bw_min | bw_max | peaking dB | PM min | x0.8 bw_min / peaking | x1.2 bw_max / peaking | gain error | frac_spur dBc | lock_time us | wall |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10.11 | 11.11 | 0.952 | 64.4 | 7.81 / 1.11 | 13.77 / 0.85 | 4.9 % | -32.93 (22+1/64) | 2.564 | 1159 |
+| ss_hot | 10.24 | 11.64 | 1.306 | 64.7 | 8.06 / 1.52 | 14.45 / 1.16 | 9.2 % | -35.34 (22+2/64) | 2.424 | 861 |
 
-At ss_hot (commit a70be6d with track/noise and track/event merged during the run) the start-up
-model gave lock_time_us 2.424. The tt run above took the gain curve at N = 22.25 (code 9), the
-ss_hot run at N = 22 (code 7).
+At tt the noise model gave rj_int_ps 7.693 and rj_frac_ps 9.434 from the same dictionary. With
+the gain curve taken at N = 22 (code 8, vctrl 0.357 V) in place of 22.25, the tt spur was
+-34.29 dBc, so the figure moves by about 1.4 dB with the curve's lock point.
 
-The wall times were taken with the machine's eight cores shared by seven other runs (load 9 to
-10), so they are not the bench's cost on a quiet machine.
+The machine's eight cores were shared with the other runs of the day (load 9 to 10), so the wall
+times are not the bench's cost on a quiet machine. Of the 1159 s at tt, the oscillator took
+849 s (about 36 points of the loaded ring path, 2 ps steps), the pump currents and gain curve
+180 s, and the noise model's own runs about 110 s.
 
 ## What the model leaves out
 
