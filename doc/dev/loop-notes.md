@@ -120,6 +120,14 @@ times are not the bench's cost on a quiet machine. Of the 1159 s at tt, the osci
 849 s (about 36 points of the loaded ring path, 2 ps steps), the pump currents and gain curve
 180 s, and the noise model's own runs about 110 s.
 
+## Planted fault
+
+tests/faults/lf_c1_tenth.patch types C1 in spice/lf.sp at a tenth of its value. Because the
+filter's R1, C1 and C2 come from lf's own AC run, the slip reaches the model: on a scratch copy
+with the patch applied, `signoff sim signoff/pll.toml loop --corner ss_hot` (2026-12-20) gave a
+fitted C1 of 1.20 pF, PM 18.0 degrees, peaking_db 10.41 and bw_max_mhz 16.63, so the rows peaking
+and bw_high failed. signoff/pll.toml lists it with fails = "spec:peaking".
+
 ## What the model leaves out
 
 Noise (the noise model computes rj_int_ps and rj_frac_ps from the same dictionary), start-up and
