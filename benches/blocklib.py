@@ -178,14 +178,14 @@ Vss vss 0 0
 {_bias(c)}Ven en 0 pwl(0 0 1n 0 1.02n {{vdd}})
 {_clock("Vrs rs 0", ref_edges, vdd)}
 {_clock("Vfs fs 0", fb_edges, vdd)}
-Nr1p r1 rs vdd vdd pmos_lvt nfin=2
-Nr1n r1 rs vss vss nmos_lvt nfin=2
-Nr2p ref r1 vdd vdd pmos_lvt nfin=2
-Nr2n ref r1 vss vss nmos_lvt nfin=2
-Nf1p f1 fs vdd vdd pmos_lvt nfin=2
-Nf1n f1 fs vss vss nmos_lvt nfin=2
-Nf2p fb f1 vdd vdd pmos_lvt nfin=2
-Nf2n fb f1 vss vss nmos_lvt nfin=2
+Nr1p r1 rs vdd vdd pmos_lvt nfin=2      $ 2 fins: a logic driver's edge into the pfd
+Nr1n r1 rs vss vss nmos_lvt nfin=2      $ as above
+Nr2p ref r1 vdd vdd pmos_lvt nfin=2     $ as above
+Nr2n ref r1 vss vss nmos_lvt nfin=2     $ as above
+Nf1p f1 fs vdd vdd pmos_lvt nfin=2      $ fb's pair, equal to ref's
+Nf1n f1 fs vss vss nmos_lvt nfin=2      $ as above
+Nf2p fb f1 vdd vdd pmos_lvt nfin=2      $ as above
+Nf2n fb f1 vss vss nmos_lvt nfin=2      $ as above
 Cw_r1 r1 0 {{cwire}}
 Cw_f1 f1 0 {{cwire}}
 Cw_ref ref 0 {{cwire}}
@@ -274,8 +274,8 @@ def _parabola(v, f, target):
 
 
 def lock_points(c, ns, pre, name="bl_lock"):
-    """The lock entries (without currents) for every N: band, frequencies at the presets, counts,
-    vlock, local Kvco and the trimmed code.
+    """The lock entries for every N (band, frequencies at the presets, counts, vlock, local Kvco,
+    trimmed code) and every band frequency measured at vmid.
 
     The band is the one nearest N x 250 MHz at vmid, as the band search picks it. Three spread
     bands at vmid come first; then each round asks, for every N, the likeliest band at vmid, vlo
