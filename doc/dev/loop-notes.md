@@ -103,8 +103,8 @@ garbled input:
 ## Results
 
 `signoff sim signoff/pll.toml loop --corner C`, 2026-12-20, on track/model with main's cells
-(tt at commit 2819c18, ff_hot at 06e1e22, ss_hot at a70be6d, where the gain curve was taken at
-N = 22). Bandwidths in
+(tt at commit 2819c18, ff_hot at 06e1e22, ss_cold at 0f002db, ss_hot at a70be6d, where the gain
+curve was taken at N = 22). ff_cold was not run. Bandwidths in
 MHz, wall times in seconds.
 
 | Corner | bw_min | bw_max | peaking dB | PM min | x0.8 bw_min / peaking | x1.2 bw_max / peaking | gain error | frac_spur dBc | lock_time us | wall |
@@ -112,11 +112,13 @@ MHz, wall times in seconds.
 | tt | 10.11 | 11.11 | 0.952 | 64.4 | 7.81 / 1.11 | 13.77 / 0.85 | 4.9 % | -32.93 (22+1/64) | 2.564 | 1159 |
 | ss_hot | 10.24 | 11.64 | 1.306 | 64.7 | 8.06 / 1.52 | 14.45 / 1.16 | 9.2 % | -35.34 (22+2/64) | 2.424 | 861 |
 | ff_hot | 12.09 | 13.44 | 0.887 | 62.8 | 9.30 / 1.03 | **16.58** / 0.80 | **21.3 %** | -33.04 (22+2/64) | 2.572 | 670 |
+| ss_cold | 8.98 | 10.16 | 0.793 | 62.9 | **6.94** / 0.92 | 12.40 / 0.71 | 15.8 % | -34.26 (22+1/64) | 2.684 | 897 |
 
 At ff_hot the loop gain after trim is 21.3 % over its target at worst (row loop_gain_budget, 20 %),
 and with the review's forced x1.2 on top the bandwidth reaches 16.58 MHz. The pump's current at
 ff_hot is still above its V/R scaling, which the trim cannot see (it reads Kvco alone); the
-earlier entry in failures-loop.md holds.
+earlier entry in failures-loop.md holds. ss_cold shows the same spread with the other sign: the
+gain is up to 15.8 % under target, and the forced x0.8 gives 6.94 MHz.
 
 At tt the noise model gave rj_int_ps 7.693 and rj_frac_ps 9.434 from the same dictionary. With
 the gain curve taken at N = 22 (code 8, vctrl 0.357 V) in place of 22.25, the tt spur was
