@@ -561,16 +561,31 @@ def report(res):
     sr.info(f"noise runs: wall time {res['wall_s']:.0f} s")
 
 
-if __name__ == "__main__":
-    def _main():
-        import blocklib
-        c = sr.corner()
-        t = time.time()
-        blocks = blocklib.measure(c, [FRAC_N, INT_N], {"filter", "pfd", "lock", "gain_curve"})
-        sr.info(f"block measurements: wall time {time.time() - t:.0f} s")
+def standalone(c, plot_path=None):
+    """The block measurements and the jitter at this corner without the loop bench: the gain
+    curve reaches past the MASH3 pattern's own peak."""
+    import blocklib
+    t = time.time()
+    blocks = blocklib.measure(c, [FRAC_N, INT_N], {"filter", "pfd", "lock"})
+    peak = float(np.max(np.abs(mash_pattern()))) * 1e12
+    reach = 50 * math.ceil((peak + 40) / 50)
+    offsets = sorted(set(blocklib.OFFSETS_PS) | {reach, -reach}, key=abs)
+    e = blocks["lock"][FRAC_N]
+    blocks["gain_curve"] = dict(blocklib.gain_curve(c, e["vlock"], e["code"], offsets_ps=offsets),
+                                n=FRAC_N)
+    sr.info(f"block measurements: wall time {time.time() - t:.0f} s; gain curve to +-{reach} ps "
+            f"(pattern peak {peak:.0f} ps)")
+    try:
         res = jitter(c, blocks)
-        report(res)
-        if len(sys.argv) > 1:
-            plot(res, sys.argv[1], f"phase noise by source, 5.5 GHz integer, {c['name']} "
-                 f"(estimate: .noise and kicks, benches/noiselib.py, {time.strftime('%Y-%m-%d')})")
-    sr.bench_main(_main, "noise")
+    except ValueError as err:
+        raise sr.SimError(str(err)) from err
+    report(res)
+    if plot_path:
+        plot(res, plot_path, f"phase noise by source, 5.5 GHz integer, {c['name']} (estimate: "
+             f".noise and kicks, benches/noiselib.py, {time.strftime('%Y-%m-%d')})")
+    return res
+
+
+if __name__ == "__main__":
+    sr.bench_main(lambda: standalone(sr.corner(), sys.argv[1] if len(sys.argv) > 1 else None),
+                  "noise")
