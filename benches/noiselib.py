@@ -507,6 +507,11 @@ def jitter(c, blocks):
 
 
 # ---------------------------------------------------------------- plot
+LABELS = {"ring": "ring", "vtoi_bias": "V-to-I and bias", "r1": "R1",
+          "pump_pfd": "pump and PFD", "divider_retime": "divider and retime",
+          "reference_floor": "reference at -150 dBc/Hz (info)"}
+
+
 def plot(res, path, title):
     """Phase noise at the output by source (integer mode), the free ring dashed."""
     import matplotlib
@@ -515,24 +520,24 @@ def plot(res, path, title):
     sp = res["spectra"]
     f, s = sp["f"], sp["int"]["psd"]
     f0 = INT_N * L.F_REF
-    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    fig, ax = plt.subplots(figsize=(6.4, 4.4), dpi=100)
     total = sum(v for k, v in s.items() if k != "reference_floor")
     ax.semilogx(f, noise.time_to_l(total, f0), "k", lw=2,
                 label=f"total, {res['rj_int_ps']:.2f} ps rms")
     for name, v in s.items():
         style = ":" if name == "reference_floor" else "-"
         ax.semilogx(f, noise.time_to_l(v, f0), style, lw=1,
-                    label=f"{name.replace('_', ' ')}, {res['by_source'][name]:.2f} ps")
+                    label=f"{LABELS[name]}, {res['by_source'][name]:.2f} ps")
     w_tot, k_tot, _ = ring_coefficients(res["sources"])
     ax.semilogx(f, 10 * np.log10(noise.free_ring_sphi(w_tot, k_tot, f) / 2), "--", color="gray",
-                lw=1, label="ring alone, free-running")
+                lw=1, label="ring devices, free-running")
     ax.set_xlim(noise.BAND)
     ax.set_ylim(-170, -60)
     ax.set_xlabel("offset from 5.5 GHz (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz)")
     ax.set_title(title, fontsize=9)
     ax.grid(True, which="both", lw=0.3)
-    ax.legend(fontsize=7, loc="upper right")
+    ax.legend(fontsize=7, loc="lower left")
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
@@ -581,8 +586,9 @@ def standalone(c, plot_path=None):
         raise sr.SimError(str(err)) from err
     report(res)
     if plot_path:
-        plot(res, plot_path, f"phase noise by source, 5.5 GHz integer, {c['name']} (estimate: "
-             f".noise and kicks, benches/noiselib.py, {time.strftime('%Y-%m-%d')})")
+        plot(res, plot_path, f"phase noise by source, 5.5 GHz, N = 22 integer, {c['name']}\n"
+             f"estimate from .noise and ISF kicks, benches/noiselib.py, "
+             f"{time.strftime('%Y-%m-%d')}")
     return res
 
 
