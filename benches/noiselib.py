@@ -48,15 +48,9 @@ REF_FLOOR_DBC = -150.0       # info only: a reference floor at 250 MHz
 
 # MASH3 sequence
 MASH_WIDTH = 18
-MASH_SEEDS = (1, 0, 0)       # SEED1 odd, as the registers load it by default
+MASH_SEEDS = (1, 0, 0)       # the registers' reset values
 MASH_LENGTH = 1 << 18
 INT_N, FRAC_N = 22.0, 22.25
-
-
-def _pool(jobs):
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as ex:
-        futs = {k: ex.submit(fn, *args) for k, (fn, args) in jobs.items()}
-        return {k: f.result() for k, f in futs.items()}
 
 
 def _load(path, ncol):
@@ -93,7 +87,7 @@ def bias_lines(c):
     nets = {"vdd": "vdd", "vss": "0", "en": "vdd", "ibp": "ibp", "ibn": "ibn", "iref": "iref"}
     out = [instance(c, "bias", "xb", nets)]
     if "iref" in ports(c, "bias"):
-        out.append("Nird iref iref vdd vdd pmos_lvt nfin=8 l=84n")
+        out.append("Nird iref iref vdd vdd pmos_lvt nfin=8 l=84n  $ iref's load, as vtoi's diode")
     return out
 
 
@@ -284,8 +278,8 @@ def ring_sources(c, pil, name="nz_ring"):
         for s in sense:
             f = os.path.join(c["dir"], f"{name}_{k}_{s}.raw")
             files.append((k, s, f))
-            ctl += [f"noise v(o_{s}) vin lin 1 {F_EVAL:.4e} {F_EVAL:.4e} 1", "setplot noise1", f"write {f}",
-                    "destroy all"]
+            ctl += [f"noise v(o_{s}) vin lin 1 {F_EVAL:.4e} {F_EVAL:.4e} 1", "setplot noise1",
+                    f"write {f}", "destroy all"]
     sr.run(c, name, "\n".join(body) + "\n", "\n".join(ctl))
     total, flick = {}, {}
     for k, s, f in files:
@@ -321,8 +315,7 @@ def vtoi_noise(c, band, vctrl, vring, name="nz_vtoi"):
            f"alter vctrl dc = {vctrl - dv:.5f}", "op", "let ilo = -i(vf)", "print ilo",
            f"alter vctrl dc = {vctrl + dv:.5f}", "op", "let ihi = -i(vf)", "print ihi",
            f"alter vctrl dc = {vctrl:.5f}", "destroy all", f"noise v(o) vin {F_SWEEP} 1",
-           "setplot noise1",
-           f"write {raw}"]
+           "setplot noise1", f"write {raw}"]
     vals, _ = sr.run(c, name, "\n".join(b) + "\n", "\n".join(ctl))
     ilo, ihi = sr.need(vals, "ilo", "ihi")
     gm = (ilo - ihi) / (2 * dv)
@@ -338,6 +331,7 @@ def pump_noise(c, code, vctrl, name="nz_pump"):
     """.noise of the pump's output current into vctrl with UP and DN both on (the overlap),
     the dump held at vctrl: (f, S_i A^2/Hz)."""
     vdd = c["vdd"]
+    # with both currents in vctrl the dump floats at DC: hold it where its loop keeps it
     b = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vin in 0 dc 0 ac 1", "Rin in 0 1k"] + bias_lines(c) + [
          f"Vup up 0 {vdd}", "Vupb upb 0 0", f"Vdn dn 0 {vdd}", "Vdnb dnb 0 0",
          f"Vout vctrl 0 {vctrl:.5f}", "H_o o 0 Vout 1",
@@ -563,6 +557,12 @@ def report(res):
     sr.info(f"pump on-time {100 * res['pump_duty_int']:.2f} % integer, "
             f"{100 * res['pump_duty_frac']:.2f} % MASH3; folding: mean charge zero at "
             f"{res['fold_offset_ps']:.1f} ps")
+    for mode in ("int", "frac"):
+        p = res["spectra"][mode]["loop"]
+        fg = L.figures(p)
+        sr.info(f"loop at N {p.n}: Icp {p.icp * 1e6:.2f} uA, Kvco {p.kvco / 1e9:.4f} GHz/V, "
+                f"R1 {p.r1 / 1e3:.3f} kOhm, C1 {p.c1 * 1e12:.3f} pF, C2 {p.c2 * 1e12:.4f} pF; "
+                f"fc {fg['fc'] / 1e6:.3f} MHz, bandwidth {fg['bw'] / 1e6:.3f} MHz")
     sr.info(f"noise runs: wall time {res['wall_s']:.0f} s")
 
 

@@ -30,8 +30,8 @@ fraction. A white edge jitter of sigma a reference cycle gives S_t,in = 2 sigma^
 
 MASH 1-1-1: the divider's edges move by tau[n] = T_vco sum_k (y[k] - NFRAC/64), whose analytic
 spectrum is 2 T_vco^2 / (12 f_ref) |2 sin(pi f / f_ref)|^4. The pump's non-linear charge Q(t)
-folds the shaped error into the band: the loop sees tau_eff = (Q(tau + t0) - Q(t0)) / K, with t0
-where the mean charge is zero and K the least-squares slope of Q over the pattern.
+folds the shaped error into the band: the loop sees tau_eff = Q(tau + t0) / K, with t0 where the
+mean charge is zero (the loop settles there) and K the least-squares slope of Q over the pattern.
 """
 import math
 
