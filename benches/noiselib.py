@@ -350,12 +350,10 @@ def pump_noise(c, code, vctrl, name="nz_pump"):
 
 # ---------------------------------------------------------------- the loop's jitter
 def _loop(blocks, n):
-    e = blocks["lock"].get(n)
-    if e is None:
-        raise sr.SimError(f"jitter: the block measurements hold no lock point for N = {n}")
-    fl = blocks["filter"]
-    return L.Loop(icp=0.5 * (e["i_up"] + e["i_dn"]), kvco=e["kvco"], n=n, r1=fl["r1"],
-                  c1=fl["c1"], c2=fl["c2"]), e
+    try:
+        return L.measured_loop(blocks, n), blocks["lock"][n]
+    except (KeyError, ValueError) as err:
+        raise sr.SimError(f"jitter: {err}") from err
 
 
 def mash_pattern(n=FRAC_N, length=MASH_LENGTH):
@@ -459,17 +457,19 @@ def spectra(c, blocks, src):
 
 def jitter(c, blocks):
     """rj_int_ps and rj_frac_ps with their sources, from runs made here at the lock points in
-    blocks (benches/blocklib.py's dictionary, measured for N = 22.25 and 22, the gain curve at
-    22.25). The reference is ideal; "rj_int_ref_floor_ps" is the same figure with a -150 dBc/Hz
-    reference floor added (info)."""
+    blocks (benches/blocklib.py's dictionary with filter, pfd, gain_curve and the lock points
+    N = 22 and 22.25). The reference is ideal; "rj_int_ref_floor_ps" is the same figure with a
+    -150 dBc/Hz reference floor added (info). Prints the sources as info lines; the caller
+    prints the two figures.
+
+    The folding takes the gain curve where blocklib measured it (its own N, code and vctrl),
+    divided by its own slope, so only its shape enters."""
     t = time.time()
     _, e = _loop(blocks, INT_N)
     _loop(blocks, FRAC_N)
     src = measure_sources(c, e["band"], e["vlock"], e["code"])
     tau = mash_pattern()
     gc = blocks["gain_curve"]
-    if abs(gc.get("n", 0) - FRAC_N) > 1e-9:
-        raise sr.SimError(f"jitter: the pump's gain curve is at N = {gc.get('n')}, not {FRAC_N}")
     tau_eff, t0, slope = noise.fold(tau, gc["offset"], gc["charge"])
     src.update(tau=tau, tau_eff=tau_eff)
     sp = spectra(c, blocks, src)
@@ -496,7 +496,8 @@ def jitter(c, blocks):
         "vtoi_gm": src["vtoi"][3],
         "h_supply_mean": float(np.mean(kick["supply"]["h"])) * 1e-15,
         "h_supply_kvco": 2 * np.pi * e["kvco"] / src["vtoi"][3] * 1e-15,
-        "wall_s": time.time() - t, "spectra": sp, "sources": src})
+        "gain_curve_n": gc["n"], "wall_s": time.time() - t, "spectra": sp, "sources": src})
+    report(res)
     return res
 
 
@@ -538,9 +539,7 @@ def plot(res, path, title):
 
 
 def report(res):
-    """The figures and each source's share as bench lines."""
-    for key in ("rj_int_ps", "rj_frac_ps"):
-        sr.figure(key, res[key])
+    """Each source's share and the checks behind them, as info lines."""
     for mode, key, total in (("integer", "by_source", res["rj_int_ps"]),
                              ("MASH3", "by_source_frac", res["rj_frac_ps"])):
         for name, ps in res[key].items():
@@ -556,7 +555,7 @@ def report(res):
             f"from kicks, {res['h_supply_kvco']:.4g} from Kvco / gm")
     sr.info(f"pump on-time {100 * res['pump_duty_int']:.2f} % integer, "
             f"{100 * res['pump_duty_frac']:.2f} % MASH3; folding: mean charge zero at "
-            f"{res['fold_offset_ps']:.1f} ps")
+            f"{res['fold_offset_ps']:.1f} ps on the gain curve measured at N {res['gain_curve_n']}")
     for mode in ("int", "frac"):
         p = res["spectra"][mode]["loop"]
         fg = L.figures(p)
@@ -584,7 +583,8 @@ def standalone(c, plot_path=None):
         res = jitter(c, blocks)
     except ValueError as err:
         raise sr.SimError(str(err)) from err
-    report(res)
+    for key in ("rj_int_ps", "rj_frac_ps"):
+        sr.figure(key, res[key])
     if plot_path:
         plot(res, plot_path, f"phase noise by source, 5.5 GHz, N = 22 integer, {c['name']}\n"
              f"estimate from .noise and ISF kicks, benches/noiselib.py, "
