@@ -73,40 +73,46 @@ The pump's measured charge curve folds this pattern into the band. We read the c
 through a PCHIP interpolation of blocklib's gain curve, with t0 set so that the mean charge is zero
 (the loop settles there), and divide by the least-squares slope. The folded part is the spectrum of
 the difference from the linear pattern. The gain curve must cover the pattern, so a shorter curve
-is refused. The standalone run measures it to +-400 ps.
+is refused. The loop bench measures it at the integer lock point (N = 22) out to +-400 ps, and
+only its shape enters, since it is divided by its own slope. The standalone run measures it at the
+22.25 lock point.
 
 ## Results at tt
 
-From `signoff sim signoff/pll.toml noise --corner tt` on commit 0f613b9 (2026-12-20), with a bench
-entry added for this run only (not committed) that calls `python3 benches/noiselib.py
-doc/plots/phase_noise.png`. That command measures filter, PFD and lock points at N = 22.25 and 22
-through blocklib, then the gain curve at 22.25 out to +-400 ps, and then runs `jitter`. That run
-does not print the loop it used. A design-time run of the same blocklib code at tt on the same
-cells gave, at N = 22, band 10, vctrl 0.356 V, pump code 8, Icp 54.1 uA, Kvco 1.41 GHz/V and fc
-6.3 MHz (bandwidth 10.1 MHz), and at 22.25 band 11, 0.315 V, code 9, Icp 61.7 uA, Kvco 1.38 GHz/V.
+From the loop bench, `signoff sim signoff/pll.toml loop --corner tt` on commit 6a0d1e2
+(2026-12-20). Its block measurements gave, at N = 22, band 10, vctrl 0.356 V, pump code 8,
+Icp 54.1 uA, Kvco 1.418 GHz/V and R1 12.0 kOhm, C1 15.0 pF, C2 0.471 pF (fc 6.37 MHz, bandwidth
+10.1 MHz). At 22.25 they gave band 11, 0.315 V, code 9, Icp 61.7 uA and Kvco 1.381 GHz/V.
 
 | Source | Budget (ps) | Integer, 5.5 GHz (ps) | Share | MASH3, 5.5625 GHz (ps) | Share |
 |---|---|---|---|---|---|
-| ring | 1.5 | 1.46 | 3.6 % | 1.40 | 2.2 % |
-| V-to-I and bias | 1.0 | 7.47 | 94.8 % | 6.92 | 53.9 % |
+| ring | 1.5 | 1.47 | 3.6 % | 1.40 | 2.2 % |
+| V-to-I and bias | 1.0 | 7.50 | 94.9 % | 6.95 | 54.0 % |
 | R1 | 1.2 | 0.29 | 0.1 % | 0.27 | 0.1 % |
 | pump and PFD | 1.5 | 0.90 | 1.4 % | 1.71 | 3.3 % |
 | divider and retime | 0.5 | 0.04 | 0.0 % | 0.04 | 0.0 % |
-| MASH3 quantisation | 8 | | | 4.41 | 21.9 % |
-| folding by the pump | 5 | | | 4.04 | 18.4 % |
-| total (rj_int_ps, rj_frac_ps) | 4 / 20 | 7.67 | | 9.42 | |
-| with a -150 dBc/Hz reference floor (info) | | 7.67 | | 9.42 | |
+| MASH3 quantisation | 8 | | | 4.43 | 21.9 % |
+| folding by the pump | 5 | | | 4.04 | 18.3 % |
+| total (rj_int_ps, rj_frac_ps) | 4 / 20 | 7.70 | | 9.45 | |
+| with a -150 dBc/Hz reference floor (info) | | 7.70 | | 9.46 | |
 
 The reference is ideal in both rows. rj_fractional is met. rj_integer is not, and the V-to-I is
 why (see failures-noise.md for the breakdown and the fix it needs). The ring devices alone give
-L(1 MHz) = -84.1 dBc/Hz free-running. The MASH3 row reuses the ring and V-to-I sources of the
-integer lock point with the 22.25 loop (the band differs by one), which is well inside its margin.
+L(1 MHz) = -84.1 dBc/Hz free-running, with a flicker corner of 10 kHz. The MASH3 row reuses the
+ring and V-to-I sources of the integer lock point with the 22.25 loop (the band differs by one),
+which is well inside its margin.
+
+The plot below comes from the standalone path, `signoff sim signoff/pll.toml noise --corner tt`
+on commit 0f613b9 with a bench entry added for that run only (not committed) that calls
+`python3 benches/noiselib.py doc/plots/phase_noise.png`. It measures its own blocks and the gain
+curve at 22.25 and gave 7.67 ps and 9.42 ps.
 
 ![phase noise by source](../plots/phase_noise.png)
 
 ## Cost
 
-The noise runs took 70 s and 82 s of wall time at tt in two runs, on two ngspice runs at a time. The pilot (3 ns) and
+The noise runs took 70 to 86 s of wall time at tt (86 s inside the loop bench above), on two
+ngspice runs at a time. The pilot (3 ns) and
 the node kick run (29 ns) run in turn on one, and the pump .noise, the supply kick run (18 ns),
 the ring's 96 bias-point .noise analyses and the V-to-I .noise share the other. Transients use
 1.5 ps steps (120 a cycle). A design-time run at 1 ps and 2 ps gave the node function's rms within
