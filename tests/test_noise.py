@@ -248,3 +248,19 @@ def test_jitter_needs_both_lock_points():
     blocks = {"lock": {22.0: {}}, "filter": {}}
     with pytest.raises(sr.SimError):
         noiselib._loop(blocks, 22.25)
+
+
+def test_instance_wires_by_port_name_and_refuses_unknown_ports(tmp_path):
+    net = tmp_path / "cells.sp"
+    net.write_text(".subckt bias vdd vss en ibp ibn iref\n.ends bias\n"
+                   ".subckt cp vdd vss up vctrl\n.ends cp\n")
+    c = {"netlist": str(net)}
+    assert noiselib.instance(c, "cp", "xcp", {"vdd": "a", "vss": "0", "up": "u", "vctrl": "v"}) \
+        == "xcp a 0 u v cp"
+    lines = noiselib.bias_lines(c)
+    assert lines[0] == "xb vdd 0 vdd ibp ibn iref bias"
+    assert lines[1].startswith("Nird iref iref vdd vdd")
+    with pytest.raises(sr.SimError):
+        noiselib.instance(c, "cp", "xcp", {"vdd": "a", "vss": "0", "up": "u"})
+    with pytest.raises(sr.SimError):
+        noiselib.ports(c, "ring")
