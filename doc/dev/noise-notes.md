@@ -34,9 +34,10 @@ the sampled voltages, and .noise gives every device's noise current into n1, n2,
 10 MHz, with its flicker part. The restoring chain has to be held too (see failures-noise.md).
 A stage NMOS is seen at its drain node only, so its weight is that node's h. A stage PMOS is seen at
 its drain node and at vring, so its weight is the difference. The vring kicks show why that
-matters. vring's sensitivity is nearly flat over the cycle (0.104 to 0.113 rad/fC) and close to
-n1's own while n1's PMOS conducts, so most of the PMOS flicker cancels. The stage devices' flicker
-corner is therefore low (10.5 kHz), and the supply current's flicker is counted with the V-to-I.
+matters. vring's sensitivity is nearly flat over the cycle (about 0.10 to 0.11 rad/fC) and
+comparable to n1's own while n1's PMOS conducts, so most of the PMOS flicker cancels. The stage
+devices' flicker corner is therefore low (10 kHz), and the supply current's flicker is counted with
+the V-to-I.
 
 ## V-to-I and bias
 
@@ -44,8 +45,9 @@ corner is therefore low (10.5 kHz), and the supply current's flicker is counted 
 voltage from the pilot (band and vctrl of the lock point, the ring taken out of the vco bench's
 oscillator path). Two operating points 5 mV apart give gm = dI/dvctrl, and the frequency noise is
 Kvco / gm times the current noise. This path and the vring kicks measure the same sensitivity
-two ways. A DC current into vring moves the phase at h_vring per coulomb, and the run gives
-0.1074 rad/fC from the kicks against 0.1064 rad/fC from 2 pi Kvco / gm.
+two ways. A DC current into vring moves the phase at h_vring per coulomb. The loop bench's run
+below gives 0.107 rad/fC from the kicks and 0.107 rad/fC from 2 pi Kvco / gm (the standalone run
+0.1074 and 0.1064).
 
 ## Loop filter, pump, PFD and divider
 
