@@ -465,6 +465,9 @@ def jitter(c, blocks):
     The folding takes the gain curve where blocklib measured it (its own N, code and vctrl),
     divided by its own slope, so only its shape enters."""
     t = time.time()
+    missing = [k for k in ("filter", "pfd", "lock", "gain_curve") if k not in blocks]
+    if missing:
+        raise sr.SimError(f"jitter: the block measurements lack {', '.join(missing)}")
     _, e = _loop(blocks, INT_N)
     _loop(blocks, FRAC_N)
     src = measure_sources(c, e["band"], e["vlock"], e["code"])

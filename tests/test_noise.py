@@ -264,3 +264,8 @@ def test_instance_wires_by_port_name_and_refuses_unknown_ports(tmp_path):
         noiselib.instance(c, "cp", "xcp", {"vdd": "a", "vss": "0", "up": "u"})
     with pytest.raises(sr.SimError):
         noiselib.ports(c, "ring")
+
+
+def test_jitter_refuses_blocks_without_a_part():
+    with pytest.raises(sr.SimError, match="gain_curve"):
+        noiselib.jitter({}, {"filter": {}, "pfd": {}, "lock": {}})
