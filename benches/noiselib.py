@@ -48,15 +48,9 @@ REF_FLOOR_DBC = -150.0       # info only: a reference floor at 250 MHz
 
 # MASH3 sequence
 MASH_WIDTH = 18
-MASH_SEEDS = (1, 0, 0)       # SEED1 odd, as the registers load it by default
+MASH_SEEDS = (1, 0, 0)       # the registers' reset values
 MASH_LENGTH = 1 << 18
 INT_N, FRAC_N = 22.0, 22.25
-
-
-def _pool(jobs):
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as ex:
-        futs = {k: ex.submit(fn, *args) for k, (fn, args) in jobs.items()}
-        return {k: f.result() for k, f in futs.items()}
 
 
 def _load(path, ncol):
@@ -93,7 +87,7 @@ def bias_lines(c):
     nets = {"vdd": "vdd", "vss": "0", "en": "vdd", "ibp": "ibp", "ibn": "ibn", "iref": "iref"}
     out = [instance(c, "bias", "xb", nets)]
     if "iref" in ports(c, "bias"):
-        out.append("Nird iref iref vdd vdd pmos_lvt nfin=8 l=84n")
+        out.append("Nird iref iref vdd vdd pmos_lvt nfin=8 l=84n  $ iref's load, as vtoi's diode")
     return out
 
 
@@ -284,8 +278,8 @@ def ring_sources(c, pil, name="nz_ring"):
         for s in sense:
             f = os.path.join(c["dir"], f"{name}_{k}_{s}.raw")
             files.append((k, s, f))
-            ctl += [f"noise v(o_{s}) vin lin 1 {F_EVAL:.4e} {F_EVAL:.4e} 1", "setplot noise1", f"write {f}",
-                    "destroy all"]
+            ctl += [f"noise v(o_{s}) vin lin 1 {F_EVAL:.4e} {F_EVAL:.4e} 1", "setplot noise1",
+                    f"write {f}", "destroy all"]
     sr.run(c, name, "\n".join(body) + "\n", "\n".join(ctl))
     total, flick = {}, {}
     for k, s, f in files:
@@ -321,8 +315,7 @@ def vtoi_noise(c, band, vctrl, vring, name="nz_vtoi"):
            f"alter vctrl dc = {vctrl - dv:.5f}", "op", "let ilo = -i(vf)", "print ilo",
            f"alter vctrl dc = {vctrl + dv:.5f}", "op", "let ihi = -i(vf)", "print ihi",
            f"alter vctrl dc = {vctrl:.5f}", "destroy all", f"noise v(o) vin {F_SWEEP} 1",
-           "setplot noise1",
-           f"write {raw}"]
+           "setplot noise1", f"write {raw}"]
     vals, _ = sr.run(c, name, "\n".join(b) + "\n", "\n".join(ctl))
     ilo, ihi = sr.need(vals, "ilo", "ihi")
     gm = (ilo - ihi) / (2 * dv)
@@ -338,6 +331,7 @@ def pump_noise(c, code, vctrl, name="nz_pump"):
     """.noise of the pump's output current into vctrl with UP and DN both on (the overlap),
     the dump held at vctrl: (f, S_i A^2/Hz)."""
     vdd = c["vdd"]
+    # with both currents in vctrl the dump floats at DC: hold it where its loop keeps it
     b = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vin in 0 dc 0 ac 1", "Rin in 0 1k"] + bias_lines(c) + [
          f"Vup up 0 {vdd}", "Vupb upb 0 0", f"Vdn dn 0 {vdd}", "Vdnb dnb 0 0",
          f"Vout vctrl 0 {vctrl:.5f}", "H_o o 0 Vout 1",
@@ -356,12 +350,10 @@ def pump_noise(c, code, vctrl, name="nz_pump"):
 
 # ---------------------------------------------------------------- the loop's jitter
 def _loop(blocks, n):
-    e = blocks["lock"].get(n)
-    if e is None:
-        raise sr.SimError(f"jitter: the block measurements hold no lock point for N = {n}")
-    fl = blocks["filter"]
-    return L.Loop(icp=0.5 * (e["i_up"] + e["i_dn"]), kvco=e["kvco"], n=n, r1=fl["r1"],
-                  c1=fl["c1"], c2=fl["c2"]), e
+    try:
+        return L.measured_loop(blocks, n), blocks["lock"][n]
+    except (KeyError, ValueError) as err:
+        raise sr.SimError(f"jitter: {err}") from err
 
 
 def mash_pattern(n=FRAC_N, length=MASH_LENGTH):
@@ -465,17 +457,22 @@ def spectra(c, blocks, src):
 
 def jitter(c, blocks):
     """rj_int_ps and rj_frac_ps with their sources, from runs made here at the lock points in
-    blocks (benches/blocklib.py's dictionary, measured for N = 22.25 and 22, the gain curve at
-    22.25). The reference is ideal; "rj_int_ref_floor_ps" is the same figure with a -150 dBc/Hz
-    reference floor added (info)."""
+    blocks (benches/blocklib.py's dictionary with filter, pfd, gain_curve and the lock points
+    N = 22 and 22.25). The reference is ideal; "rj_int_ref_floor_ps" is the same figure with a
+    -150 dBc/Hz reference floor added (info). Prints the sources as info lines; the caller
+    prints the two figures.
+
+    The folding takes the gain curve where blocklib measured it (its own N, code and vctrl),
+    divided by its own slope, so only its shape enters."""
     t = time.time()
+    missing = [k for k in ("filter", "pfd", "lock", "gain_curve") if k not in blocks]
+    if missing:
+        raise sr.SimError(f"jitter: the block measurements lack {', '.join(missing)}")
     _, e = _loop(blocks, INT_N)
     _loop(blocks, FRAC_N)
     src = measure_sources(c, e["band"], e["vlock"], e["code"])
     tau = mash_pattern()
     gc = blocks["gain_curve"]
-    if abs(gc.get("n", 0) - FRAC_N) > 1e-9:
-        raise sr.SimError(f"jitter: the pump's gain curve is at N = {gc.get('n')}, not {FRAC_N}")
     tau_eff, t0, slope = noise.fold(tau, gc["offset"], gc["charge"])
     src.update(tau=tau, tau_eff=tau_eff)
     sp = spectra(c, blocks, src)
@@ -502,11 +499,17 @@ def jitter(c, blocks):
         "vtoi_gm": src["vtoi"][3],
         "h_supply_mean": float(np.mean(kick["supply"]["h"])) * 1e-15,
         "h_supply_kvco": 2 * np.pi * e["kvco"] / src["vtoi"][3] * 1e-15,
-        "wall_s": time.time() - t, "spectra": sp, "sources": src})
+        "gain_curve_n": gc["n"], "wall_s": time.time() - t, "spectra": sp, "sources": src})
+    report(res)
     return res
 
 
 # ---------------------------------------------------------------- plot
+LABELS = {"ring": "ring", "vtoi_bias": "V-to-I and bias", "r1": "R1",
+          "pump_pfd": "pump and PFD", "divider_retime": "divider and retime",
+          "reference_floor": "reference at -150 dBc/Hz (info)"}
+
+
 def plot(res, path, title):
     """Phase noise at the output by source (integer mode), the free ring dashed."""
     import matplotlib
@@ -515,33 +518,31 @@ def plot(res, path, title):
     sp = res["spectra"]
     f, s = sp["f"], sp["int"]["psd"]
     f0 = INT_N * L.F_REF
-    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    fig, ax = plt.subplots(figsize=(6.4, 4.4), dpi=100)
     total = sum(v for k, v in s.items() if k != "reference_floor")
     ax.semilogx(f, noise.time_to_l(total, f0), "k", lw=2,
                 label=f"total, {res['rj_int_ps']:.2f} ps rms")
     for name, v in s.items():
         style = ":" if name == "reference_floor" else "-"
         ax.semilogx(f, noise.time_to_l(v, f0), style, lw=1,
-                    label=f"{name.replace('_', ' ')}, {res['by_source'][name]:.2f} ps")
+                    label=f"{LABELS[name]}, {res['by_source'][name]:.2f} ps")
     w_tot, k_tot, _ = ring_coefficients(res["sources"])
     ax.semilogx(f, 10 * np.log10(noise.free_ring_sphi(w_tot, k_tot, f) / 2), "--", color="gray",
-                lw=1, label="ring alone, free-running")
+                lw=1, label="ring devices, free-running")
     ax.set_xlim(noise.BAND)
     ax.set_ylim(-170, -60)
     ax.set_xlabel("offset from 5.5 GHz (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz)")
     ax.set_title(title, fontsize=9)
     ax.grid(True, which="both", lw=0.3)
-    ax.legend(fontsize=7, loc="upper right")
+    ax.legend(fontsize=7, loc="lower left")
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
 
 
 def report(res):
-    """The figures and each source's share as bench lines."""
-    for key in ("rj_int_ps", "rj_frac_ps"):
-        sr.figure(key, res[key])
+    """Each source's share and the checks behind them, as info lines."""
     for mode, key, total in (("integer", "by_source", res["rj_int_ps"]),
                              ("MASH3", "by_source_frac", res["rj_frac_ps"])):
         for name, ps in res[key].items():
@@ -557,20 +558,43 @@ def report(res):
             f"from kicks, {res['h_supply_kvco']:.4g} from Kvco / gm")
     sr.info(f"pump on-time {100 * res['pump_duty_int']:.2f} % integer, "
             f"{100 * res['pump_duty_frac']:.2f} % MASH3; folding: mean charge zero at "
-            f"{res['fold_offset_ps']:.1f} ps")
+            f"{res['fold_offset_ps']:.1f} ps on the gain curve measured at N {res['gain_curve_n']}")
+    for mode in ("int", "frac"):
+        p = res["spectra"][mode]["loop"]
+        fg = L.figures(p)
+        sr.info(f"loop at N {p.n}: Icp {p.icp * 1e6:.2f} uA, Kvco {p.kvco / 1e9:.4f} GHz/V, "
+                f"R1 {p.r1 / 1e3:.3f} kOhm, C1 {p.c1 * 1e12:.3f} pF, C2 {p.c2 * 1e12:.4f} pF; "
+                f"fc {fg['fc'] / 1e6:.3f} MHz, bandwidth {fg['bw'] / 1e6:.3f} MHz")
     sr.info(f"noise runs: wall time {res['wall_s']:.0f} s")
 
 
-if __name__ == "__main__":
-    def _main():
-        import blocklib
-        c = sr.corner()
-        t = time.time()
-        blocks = blocklib.measure(c, [FRAC_N, INT_N], {"filter", "pfd", "lock", "gain_curve"})
-        sr.info(f"block measurements: wall time {time.time() - t:.0f} s")
+def standalone(c, plot_path=None):
+    """The block measurements and the jitter at this corner without the loop bench: the gain
+    curve reaches past the MASH3 pattern's own peak."""
+    import blocklib
+    t = time.time()
+    blocks = blocklib.measure(c, [FRAC_N, INT_N], {"filter", "pfd", "lock"})
+    peak = float(np.max(np.abs(mash_pattern()))) * 1e12
+    reach = 50 * math.ceil((peak + 40) / 50)
+    offsets = sorted(set(blocklib.OFFSETS_PS) | {reach, -reach}, key=abs)
+    e = blocks["lock"][FRAC_N]
+    blocks["gain_curve"] = dict(blocklib.gain_curve(c, e["vlock"], e["code"], offsets_ps=offsets),
+                                n=FRAC_N)
+    sr.info(f"block measurements: wall time {time.time() - t:.0f} s; gain curve to +-{reach} ps "
+            f"(pattern peak {peak:.0f} ps)")
+    try:
         res = jitter(c, blocks)
-        report(res)
-        if len(sys.argv) > 1:
-            plot(res, sys.argv[1], f"phase noise by source, 5.5 GHz integer, {c['name']} "
-                 f"(estimate: .noise and kicks, benches/noiselib.py, {time.strftime('%Y-%m-%d')})")
-    sr.bench_main(_main, "noise")
+    except ValueError as err:
+        raise sr.SimError(str(err)) from err
+    for key in ("rj_int_ps", "rj_frac_ps"):
+        sr.figure(key, res[key])
+    if plot_path:
+        plot(res, plot_path, f"phase noise by source, 5.5 GHz, N = 22 integer, {c['name']}\n"
+             f"estimate from .noise and ISF kicks, benches/noiselib.py, "
+             f"{time.strftime('%Y-%m-%d')}")
+    return res
+
+
+if __name__ == "__main__":
+    sr.bench_main(lambda: standalone(sr.corner(), sys.argv[1] if len(sys.argv) > 1 else None),
+                  "noise")
