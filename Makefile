@@ -1,15 +1,16 @@
 # pontil-synth: the two commands a designer needs.
 #   make run    the whole transistor loop at tt (signoff's lock bench, one corner): prints the
-#               lock figures and writes doc/plots/lock_tt.png (vctrl and frequency against time)
-#   make test   what CI runs: the logic bench, the Python tests, then `signoff run` over every
-#               row and corner, and the pending list. Only SIGNOFF PASS is signed off.
+#               lock figures and writes doc/plots/lock_tt.png (vctrl, frequency and phase error)
+#   make test   what CI runs: the logic bench, the Python tests, the pending list, `signoff run`
+#               over every row and corner, then each bench's CPU time. Only SIGNOFF PASS is
+#               signed off.
 # Others: make deps (installs what the benches use), make behav (the loop on the behavioural
 # views), make vco (the oscillator bench at tt, then doc/plots/tuning_tt.png from its log).
 
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 
-.PHONY: deps run test behav vco logic pytest signoff pending clean
+.PHONY: deps run test behav vco logic pytest signoff pending cputime clean
 
 deps:
 	@for t in ngspice verilator iverilog signoff; do \
@@ -44,6 +45,9 @@ pytest: deps
 signoff: deps
 	signoff run $(CONFIG)
 
+cputime:
+	$(PYTHON) benches/cpu_time.py $(CONFIG) build/signoff/pll
+
 pending:
 	@echo "--- signoff/pending: what is not signed off yet"
 	@cat signoff/pending
@@ -52,7 +56,8 @@ test: deps
 	$(MAKE) --no-print-directory logic
 	$(MAKE) --no-print-directory pytest
 	$(MAKE) --no-print-directory pending
-	signoff run $(CONFIG)
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	  $(PYTHON) benches/cpu_time.py $(CONFIG) build/signoff/pll || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -1,27 +1,9 @@
-"""The whole-loop benches: block measurements at this corner, loop set-up, whole transistor deck.
+"""Whole-loop benches: the lock deck on transistors and its comparison with the model.
 
-    python3 benches/loop.py lock      bench `lock` (signoff): measure the blocks through
-                                      $SIGNOFF_HEADER / $SIGNOFF_NETLIST, pick band, pump code and
-                                      preset vctrl from those measurements, run the corner's whole
-                                      transistor deck (spice/pll.sp, mash111 in d_cosim) at
-                                      5.5625 GHz and print freq_error_ppm.
-    python3 benches/loop.py loop      bench `loop`: the same block measurements over N = 20..26, the
-                                      pump trim and the phase-domain model (benches/loopbench.py,
-                                      model/loopmodel.py): bandwidth and peaking.
-    python3 benches/loop.py power     bench `power`: the whole deck locked at 6.5 GHz (N = 26,
-                                      integer), the IP's supply power.
-    python3 benches/loop.py cost      bench `cost` (design review R9): the same deck for 50 ns, its
-                                      wall time per simulated ns and its time step.
-
-The deck starts acquired (design review R9): band, pump code and preset vctrl come from this
-call's block measurements, vctrl and C1 start at the preset, hold is released at 0. The deck
-starts from zero (uic: the divider's latches have no operating point) with the PFD held in reset
-while bias, V-to-I and ring settle (a pre-run of the same deck sets the preset and the
-reference phase, see pre_run), and stops at 0.17 us. The output frequency is the count of output
-cycles between two fdiv edges a whole number of the modulator's patterns apart, within 0.10 to
-0.17 us, over the time between them, against 22.25 x 250 MHz. The reference phase step of the model comparison
-(model_match, pending with the model) is in ref_source but not applied: it would add the step
-response's 0.2 us or more to every corner's run.
+    python3 benches/loop.py lock      bench lock: the corner's whole transistor deck at 5.5625 GHz
+                                      from a stated phase error, freq_error_ppm, model_error_pct
+    python3 benches/loop.py power     bench power: the same deck locked at 6.5 GHz, total_mw
+    python3 benches/loop.py loop      bench loop: benches/loopbench.py
 """
 import os
 import sys
@@ -34,145 +16,63 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import spicerun as sr  # noqa: E402
 
 F_REF = 250e6
-NINT, NFRAC, MODE = 22, 16, "mash3"
+T_REF = 1 / F_REF
+FC = 7.0e6                     # unity-gain target of the trim
+R1_NOM, C1_NOM, C2_NOM = 12e3, 15e-12, 0.47e-12
+WINDOW = (0.20, 0.45)          # control-voltage window in lock
+
+# The modulator runs at W = 6 until the logic's 18-bit mash111 lands in both the RTL and
+# model/mash111.py; the bench then takes the defaults of both.
+MASH_WIDTH = 6
 SEEDS = (0, 0, 0)
-N_RATIO = NINT + NFRAC / 64
-F_TARGET = N_RATIO * F_REF             # 5.5625 GHz
-FC = 7.0e6                             # unity-gain frequency (architecture, loop budget)
-R1 = 12e3                              # loop-filter R1 at rfac = 1
-T_STOP = 0.17e-6                       # end of the run: the loop starts at its mean phase (pre_run)
-                                       # and is within 10 ppm a pattern from 0.1 us (tt, 2026-12-20)
-STEP_PS = 50.0                         # size of the reference phase step of the model comparison
-T_PFD_EN = 30e-9                       # earliest release of the PFD: bias, V-to-I and ring settled
-T_PRE = 36e-9                          # length of the pre-run (PFD held in reset throughout)
-T_SETTLED = 24e-9                      # from here on the ring runs at its preset (tt: within 0.03 %
-                                       # from 24 ns; it starts near 11 GHz while the bias comes up)
-T_START = 6e-9                         # mash111's start held until here (over the first fdiv edge)
-T_MEAS = (0.10e-6, 0.17e-6)            # window of the mean output frequency (two whole patterns)
-WINDOW = (0.20, 0.45)                  # control-voltage window in lock
+
+T_START = 6e-9                 # mash111's start held over the first fdiv edge
+T_SETTLED = 24e-9              # the ring runs at its preset from here (bias start-up before it)
+T_PLACE = 31e-9                # the run pauses here while the reference is placed
+T_STOP = 0.2e-6
+START_ERROR = 0.4e-9           # stated reference phase error against the loop's mean phase
+SETTLE_SHARE = 0.1             # settled: within a tenth of the start error from here on
+N_TRIM = 16                    # pump codes
+P_LEN = 64 + 4096 + 256        # P values behind the pattern's mean phase (edges 64 on)
+MID_SHARE = 0.90               # first guess of f(vmid) with loads over f(0.45 V) of the bare ring
 
 
-def set_ratio(nint, nfrac, mode):
-    """The ratio the deck locks to (lock: 22 + 16/64, mash3; power: 26, integer)."""
-    global NINT, NFRAC, MODE, N_RATIO, F_TARGET
-    NINT, NFRAC, MODE = nint, nfrac, mode
-    N_RATIO = NINT + NFRAC / 64
-    F_TARGET = N_RATIO * F_REF
+class Setting:
+    """The ratio a bench locks to: lock 22 + 16/64 in MASH3, power 26 integer."""
+
+    def __init__(self, nint, nfrac, mode):
+        self.nint, self.nfrac, self.mode = nint, nfrac, mode
+        self.n = nint + nfrac / 64
+        self.f_target = self.n * F_REF
+
+    def sequence(self, count):
+        from mash111 import mash111
+        p, _ = mash111(self.nint, self.nfrac, count, self.mode, SEEDS, MASH_WIDTH)
+        return p
+
+    def ring_cycles(self, count):
+        """Ring cycles in each of the first `count` fdiv intervals after the modulator's release:
+        NINT for the first (P still holds its start value), then 16 + P[j - 1]."""
+        p = self.sequence(max(count - 1, 1))
+        return np.array([self.nint] + [16 + v for v in p[:count - 1]], dtype=float)
+
+    def pattern(self, count):
+        """x[j], j < count: fdiv edge j after the release in ring periods against a reference at the
+        mean ratio, less the mean of x from edge 64 over a long stretch (the loop locks to that
+        mean; the same stretch as model/stepresp.py takes for the same P sequence)."""
+        if count > P_LEN:
+            raise sr.SimError(f"pattern: {count} edges asked, {P_LEN} held")
+        x = np.concatenate([[0.0], np.cumsum(self.ring_cycles(P_LEN + 1))]) - self.n * np.arange(P_LEN + 2)
+        return x[:count] - x[64:].mean()
+
+
+LOCK = Setting(22, 16, "mash3")
+POWER = Setting(26, 0, "int")
 
 
 def bits(value, n):
     """MSB-first list of n bits."""
     return [(value >> (n - 1 - i)) & 1 for i in range(n)]
-
-
-# ---------------------------------------------------------------- block measurements and set-up
-def setup_loop(c, meas):
-    """Band, pump code and preset vctrl for F_TARGET from this corner's block measurements.
-
-    meas: an object with ring_freqs(c, points, name) and pump_currents(c, codes, vctrls, name)
-    (benches/vcolib.py and benches/pumplib.py).
-    """
-    lo, hi = WINDOW
-    mid = 0.5 * (lo + hi)
-    # Bands at mid-window: five spread bands, then the three around the interpolated best; the
-    # band whose mid-window frequency is nearest the target is taken.
-    coarse = [0, 8, 16, 24, 31]
-    fmid = meas.ring_freqs(c, [(b, mid) for b in coarse], name="lock_bands")
-    fc_ = [fmid[(b, mid)] for b in coarse]
-    if not np.all(np.diff(fc_) > 0):
-        raise sr.SimError(f"band frequencies at {mid} V not monotonic: {fc_}")
-    guess = int(round(float(np.interp(F_TARGET, fc_, coarse))))
-    near = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 31 and b not in coarse]
-    if near:
-        fmid.update(meas.ring_freqs(c, [(b, mid) for b in near], name="lock_bands_near"))
-    band = min((b for (b, _) in fmid), key=lambda b: abs(fmid[(b, mid)] - F_TARGET))
-    # That band over the window: Kvco and the preset vctrl by interpolation.
-    vs = [lo, 0.5 * (lo + mid), mid, 0.5 * (mid + hi), hi]
-    fb = meas.ring_freqs(c, [(band, v) for v in vs], name="lock_tune")
-    f = np.array([fb[(band, v)] for v in vs])
-    if not np.all(np.diff(f) > 0):
-        raise sr.SimError(f"band {band}: frequency not monotonic over the window: {f}")
-    if not f[0] <= F_TARGET <= f[-1]:
-        raise sr.SimError(f"band {band} does not reach {F_TARGET/1e9:.4f} GHz in the window "
-                          f"({f[0]/1e9:.4f}..{f[-1]/1e9:.4f} GHz)")
-    vpre = float(np.interp(F_TARGET, f, vs))
-    kvco = float(np.interp(vpre, vs[1:], np.diff(f) / np.diff(vs)))   # local slope, Hz/V
-    # Pump code: Icp R Kvco = 2 pi N fc, with R = R1 x rfac at this corner.
-    need = 2 * np.pi * N_RATIO * FC / (R1 * c["rfac"] * kvco)
-    icp = meas.pump_currents(c, list(range(16)), [vpre], name="lock_pump")
-    up = {k: abs(icp[(k, vpre)][0]) for k in range(16)}
-    code = min(range(16), key=lambda k: abs(np.log(up[k] / need)))
-    return {"band": band, "vpre": vpre, "kvco": kvco, "code": code, "icp": up[code],
-            "icp_need": need, "f_band": f, "v_band": vs}
-
-
-# ---------------------------------------------------------------- the whole deck
-def ref_source(vdd_expr="{vdd}", t_step=None, step_ps=STEP_PS, t_ref0=T_PFD_EN + 1e-9):
-    """PWL reference: 250 MHz, 10 ps edges; edges from t_step on come step_ps late (a reference
-    phase step, for the model comparison; none when t_step is None).
-
-    The first rising edge is at t_ref0: the lock bench puts it on the divider's first output edge
-    after the PFD's release (pre_run), so the loop starts near phase as well as near frequency.
-    """
-    pts = ["0 0"]
-    t, per, tr = t_ref0, 1 / F_REF, 10e-12
-    while t < T_STOP:
-        d = step_ps * 1e-12 if t_step is not None and t >= t_step else 0.0
-        a = t + d
-        pts += [f"{a - tr / 2:.6e} 0", f"{a + tr / 2:.6e} {vdd_expr}",
-                f"{a + per / 2 - tr / 2:.6e} {vdd_expr}", f"{a + per / 2 + tr / 2:.6e} 0"]
-        t += per
-    return "Vref ref vss PWL(" + " ".join(pts) + ")\n"
-
-
-def whole_deck(c, s, cosim_text, t_stop=T_STOP, tmax=None):
-    """The corner's whole transistor deck: pll.sp, mash111 in d_cosim, the load, the sources.
-    s: the set-up (band, code, vpre, and t_ref0, the first reference edge, or None to hold the
-    PFD in reset for the whole run)."""
-    lvl = lambda b: "{vdd}" if b else "0"   # noqa: E731
-    ctl = {}
-    for i, b in enumerate(bits(s["band"], 5)):
-        ctl[f"band{4 - i}"] = b
-    for i, b in enumerate(bits(s["code"], 4)):
-        ctl[f"icp{3 - i}"] = b
-    ctl.update(hold=0, vsel1=0, vsel0=1, osc_en=1, cnt_en=0, out_en=1)
-    src = "".join(f"V{k} {k} vss {lvl(v)}\n" for k, v in ctl.items())
-    # The PFD is held in reset while the deck starts from zero (uic: the divider's latches have no
-    # unique operating point), so no pump pulse moves the precharged vctrl before the ring and the
-    # divider run; it is enabled before the first reference edge.
-    t_ref0 = s.get("t_ref0")
-    if t_ref0 is None:
-        src += "Vpfd_en pfd_en vss 0\n"
-    else:
-        t_en = t_ref0 - 1e-9
-        src += f"Vpfd_en pfd_en vss PWL(0 0 {t_en:.4e} 0 {t_en + 10e-12:.4e} {{vdd}})\n"
-    body = f""".include {sr.ROOT}/spice/mmd.sp
-.include {sr.ROOT}/spice/pll.sp
-Vss vss 0 0
-Vdd vdd vss {{vdd}}
-{ref_source(t_ref0=t_ref0 if t_ref0 is not None else T_PFD_EN + 1e-9)}{src}Vstart mstart vss PWL(0 {{vdd}} {T_START:.3e} {{vdd}} {T_START + 10e-12:.3e} 0)
-{cosim_text}
-xpll vdd vss ref out band4 band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 p0
-+ hold vsel1 vsel0 pfd_en osc_en cnt_en out_en fdiv c16 q3 q2 q1 q0 vctrl pll
-* the load: the next stage, a copy of obuf's last stage (36+36 fins); its own output carries 4 fF
-* (a 36-fin driver into 0.15 fF alone is too stiff for the trapezoidal steps)
-* (on its own supply vddl: i(vdd) is the IP's current alone)
-Vddl vddl vss {{vdd}}
-Nldp outl out vddl vddl pmos_lvt nfin=36
-Nldn outl out vss vss nmos_lvt nfin=36
-Cw_outl outl vss {{cwire}}
-Cl_outl outl vss 4f
-.ic v(vdd)={c['vdd']} v(vctrl)={s['vpre']:.4f} v(xpll.xlf.c1n)={s['vpre']:.4f}
-"""
-    tmax = tmax or 1 / F_TARGET / 50
-    # xtrtol: ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices (here the
-    # modulator's bridges) are present; the steps are bounded by TMAX (period/50) anyway, and
-    # trtol 7 cuts the rejected points (5 ns at tt: 1900 points with 277 rejected -> 1412 with 1).
-    control = f"""set xtrtol=7
-tran {tmax:.3e} {t_stop:.3e} 0 {tmax:.3e} uic
-wrdata {c['dir']}/lock_wave.txt v(out) v(fdiv) v(vctrl) v(p3) v(p2) v(p1) v(p0) v(ref) i(vdd)
-"""
-    return body, control
 
 
 def rising(t, v, th):
@@ -182,111 +82,208 @@ def rising(t, v, th):
     return t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-def sequence_period():
-    """The period, in fdiv cycles, of the modulator's P sequence after its first 64 steps."""
-    from mash111 import mash111
-    seq, _ = mash111(NINT, NFRAC, 64 + 4096, MODE, SEEDS)
-    seq = seq[64:]
-    for per in range(1, 2049):
-        if seq[per:] == seq[:-per]:
-            return per
-    raise sr.SimError("the modulator's sequence does not repeat within 2048 cycles")
+# ---------------------------------------------------------------- block measurements
+def _parabola_point(v, f, target):
+    """vctrl where a parabola through the three points reaches target, and its slope there."""
+    a, b, c0 = np.polyfit(v, f, 2)
+    roots = [r.real for r in np.roots([a, b, c0 - target]) if abs(r.imag) < 1e-12]
+    v_lin = float(np.interp(target, f, v))
+    if not roots:
+        raise sr.SimError(f"no lock point for {target / 1e9:.4f} GHz")
+    vl = min(roots, key=lambda r: abs(r - v_lin))
+    return float(vl), float(2 * a * vl + b)
 
 
-def phase_offsets(k):
-    """x[j] for j < k: where the divider's j-th edge after the modulator's release lies, in ring
-    periods, against a reference at the mean ratio, less the mean of x over the modulator's
-    repeating pattern. Interval j lasts 16 + P[j-1] ring periods (NINT for j = 0, P held at
-    its reset value until the first edge after the release; benches/cosim.py)."""
-    from mash111 import mash111
-    per = sequence_period()
-    m = max(k, 64 + per)
-    p, _ = mash111(NINT, NFRAC, m, MODE, SEEDS)
-    n = np.array([NINT] + [16 + v for v in p[:m - 1]], dtype=float)
-    x = np.concatenate([[0.0], np.cumsum(n)]) - N_RATIO * np.arange(m + 1)
-    return x[:k] - x[64:64 + per].mean()
+def measure_blocks(c, st, full=True):
+    """Band, preset vctrl, Kvco and pump code for st.f_target from this corner's blocks.
+
+    Only what the deck needs. A pilot run of the bare ring at five spread bands guesses the band;
+    then, in two decks run side by side with the ring's loads, the guessed band at the window's
+    middle and +-40 mV (preset and local Kvco by a parabola) and its two neighbours at the middle
+    (the band nearest the target there is the pick, as the band search makes it; a neighbour that
+    turns out nearer is measured the same way in turn). The pump code is the one whose nominal
+    current, scaled as V/R by vdd and rfac, is nearest in log to 2 pi N FC / (R1 Kvco), as the trim
+    chooses it, and its UP and DN current and UP-DN overlap are measured at the preset. With
+    full False (bench power) the band is taken at the middle and +40 mV alone, the preset is a
+    straight line between them, and the pump is not measured.
+    """
+    import concurrent.futures
+    import vcolib
+    import pumplib
+    from loopmodel import ICP_NOM
+    lo, hi = WINDOW
+    mid = 0.5 * (lo + hi)
+    dv = 0.04
+
+    coarse = [0, 8, 16, 24, 31]
+    f_top = vcolib.pilot(c, coarse, "lock_pilot")
+    ft = np.array([f_top[b] for b in coarse])
+    if not np.all(np.diff(ft) > 0):
+        raise sr.SimError(f"band frequencies at the window's top not monotonic: {ft}")
+
+    def f_est(p):
+        return float(np.interp(p[0], coarse, ft)) * (1.0 - 0.2 * (hi - p[1]) / (hi - lo))
+
+    def decks(groups, tag):
+        cap = 1.15 * max(float(np.interp(b, coarse, ft)) for g in groups for b, _ in g)
+        with concurrent.futures.ThreadPoolExecutor(2) as ex:
+            futs = [ex.submit(vcolib._sweep_one, c, g, f"{tag}{i}", cap, f_est)
+                    for i, g in enumerate(groups) if g]
+            out = {}
+            for fu in futs:
+                out.update({k: v["f"] for k, v in fu.result()[0].items()})
+        return out
+
+    guess = int(round(float(np.interp(st.f_target / MID_SHARE, ft, coarse))))
+    tune = {}
+    for attempt in range(4):
+        vs = [mid - dv, mid, mid + dv] if full else [mid, mid + dv]
+        own = [(guess, v) for v in vs if (guess, v) not in tune]
+        near = [(b, mid) for b in (guess - 1, guess + 1) if 0 <= b <= 31 and (b, mid) not in tune]
+        tune.update(decks([own, near], f"lock_tune{attempt}"))
+        fmid = {b: f for (b, v), f in tune.items() if v == mid}
+        band = min(fmid, key=lambda b: abs(fmid[b] - st.f_target))
+        if band == guess:
+            break
+        guess = band
+    else:
+        raise sr.SimError("the lock set-up's band pick did not settle")
+    sr.info(f"{c['name']}: bands at the top, bare ring (GHz): "
+            + ", ".join(f"{b} {f/1e9:.3f}" for b, f in zip(coarse, ft)) + "; with loads (GHz): "
+            + ", ".join(f"{b} at {v:.3f} V {f/1e9:.4f}" for (b, v), f in sorted(tune.items())))
+    f = [tune[(band, v)] for v in vs]
+    if not np.all(np.diff(f) > 0):
+        raise sr.SimError(f"band {band}: frequency not monotonic about {mid} V: {f}")
+    if full:
+        vpre, kvco = _parabola_point(vs, f, st.f_target)
+    else:
+        kvco = (f[1] - f[0]) / (vs[1] - vs[0])
+        vpre = vs[0] + (st.f_target - f[0]) / kvco
+    if not lo <= vpre <= hi:
+        raise sr.SimError(f"band {band}: preset {vpre:.4f} V outside the window")
+
+    r1 = R1_NOM * c["rfac"]
+    need = 2 * np.pi * st.n * FC / (r1 * kvco)
+    scale = (c["vdd"] / 0.7) / c["rfac"]
+    code = min(range(N_TRIM), key=lambda k: abs(np.log(ICP_NOM[k] * scale / need)))
+    if full:
+        up, dn = pumplib.pump_currents(c, [code], [vpre], name="lock_pump")[(code, vpre)]
+        t_pfd = pumplib.overlap(c, "lock_overlap", code, vpre, istat=up)["overlap_s"]
+    else:
+        up = dn = t_pfd = float("nan")
+    return {"band": band, "vpre": vpre, "kvco": kvco, "code": code, "i_up": up, "i_dn": dn,
+            "t_pfd": t_pfd,
+            "icp_need": need, "r1": r1, "c1": C1_NOM * c["cfac"], "c2": C2_NOM * c["cfac"],
+            "f_band": f, "v_band": vs}
 
 
-def analyse(c, wave):
-    d = np.loadtxt(wave)
-    t = d[:, 0]
+# ---------------------------------------------------------------- the whole deck
+def whole_deck(c, st, s, cosim_text, t_stop, tmax, start_error):
+    """The corner's whole transistor deck and its control block.
+
+    The deck starts from zero (uic: the divider's latches have no operating point) with vctrl and
+    C1 precharged to the preset and the PFD held in reset. The run pauses at T_PLACE, where the
+    control block finds the last divider edge, the ring's frequency and that edge's place in the
+    modulator's pattern, and sets the first reference edge start_error ahead of the loop's mean
+    phase; the PFD is released 1 ns before it.
+    """
     vdd = c["vdd"]
-    out, fdiv, vctrl = d[:, 1], d[:, 3], d[:, 5]
-    p = [d[:, 7 + 2 * k] for k in range(4)]
-    eo = rising(t, out, vdd / 2)
-    # Mean output frequency: output cycles between two fdiv edges that lie a whole number of the
-    # modulator's periods apart (same point of its sequence, so its periodic phase pattern cancels),
-    # over the measuring window, divided by the time between those edges.
-    ef_all = rising(t, fdiv, vdd / 2)
-    ew = ef_all[(ef_all >= T_MEAS[0]) & (ef_all <= T_MEAS[1])]
-    per = sequence_period()
-    m = (len(ew) - 1) // per * per
-    if m < per:
-        raise sr.SimError(f"{len(ew)} fdiv edges in the window: fewer than one modulator period ({per})")
-    ta, tb = ew[0], ew[m]
-    cycles = int(np.sum((eo > ta) & (eo <= tb)))
-    f_mean = cycles / (tb - ta)
-    ppm = (f_mean / F_TARGET - 1) * 1e6
-    # P at the mmd pins, read half a reference period after each fdiv edge from the modulator's
-    # release on, against the model: P after the k-th rising edge after the release is the
-    # model's P[k-1] (benches/cosim.py), so the comparison needs no alignment search.
-    from mash111 import mash111
-    ef = rising(t, fdiv, vdd / 2)
-    ef = ef[ef > T_START]
-    ts = ef + 0.5 / F_REF
-    ts = ts[ts < t[-1]]
-    pins = sum((np.interp(ts, t, p[k]) > vdd / 2).astype(int) << (3 - k) for k in range(4))
-    model, _ = mash111(NINT, NFRAC, len(pins), MODE, SEEDS)
-    p_miss = int(np.sum(pins != np.array(model)))
-    vc_win = vctrl[(t >= T_MEAS[0]) & (t <= T_MEAS[1])]
-    # Supply power over the same whole patterns (the IP's own vdd; the load has its own supply):
-    # the mean of i(vdd) by the trapezoidal rule, times vdd.
-    w = (t >= ta) & (t <= tb)
-    i_vdd = d[:, 17]
-    p_mean = abs(float(np.sum(0.5 * (i_vdd[w][1:] + i_vdd[w][:-1]) * np.diff(t[w])) / (tb - ta))) * vdd
-    # The same count over successive stretches of whole patterns: how the error settles.
-    trend = []
-    ea = ef_all[ef_all >= T_PFD_EN + 10e-9]
-    step = max(per, int(round(50e-9 * F_REF / per)) * per)
-    for i in range(0, len(ea) - step, step):
-        n = int(np.sum((eo > ea[i]) & (eo <= ea[i + step])))
-        trend.append((ea[i], ea[i + step], (n / (ea[i + step] - ea[i]) / F_TARGET - 1) * 1e6))
-    return {"trend": trend, "p_w": p_mean, "ppm": ppm, "f_mean": f_mean, "p_miss": p_miss, "p_cycles": len(pins),
-            "cycles": cycles, "fdiv_periods": m, "vc_min": float(vc_win.min()), "vc_max": float(vc_win.max()),
-            "vc_mean": float(vc_win.mean()), "t": t, "vctrl": vctrl, "out_edges": eo}
+    lvl = lambda b: "{vdd}" if b else "0"   # noqa: E731
+    ctl = {}
+    for i, b in enumerate(bits(s["band"], 5)):
+        ctl[f"band{4 - i}"] = b
+    for i, b in enumerate(bits(s["code"], 4)):
+        ctl[f"icp{3 - i}"] = b
+    ctl.update(hold=0, vsel1=0, vsel0=1, osc_en=1, cnt_en=0, out_en=1)
+    src = "".join(f"V{k} {k} vss {lvl(v)}\n" for k, v in ctl.items())
+    pw = T_REF / 2 - 10e-12
+    body = f""".include {sr.ROOT}/spice/mmd.sp
+.include {sr.ROOT}/spice/pll.sp
+Vss vss 0 0
+Vdd vdd vss {{vdd}}
+* reference and PFD release: both moved by the control block at T_PLACE
+Vref ref vss PULSE(0 {vdd} 1 10p 10p {pw:.4e} {T_REF:.4e})
+Vpfd_en pfd_en vss PULSE(0 {vdd} 1 10p 10p 1 2)
+{src}Vstart mstart vss PWL(0 {{vdd}} {T_START:.3e} {{vdd}} {T_START + 10e-12:.3e} 0)
+{cosim_text}
+xpll vdd vss ref out band4 band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 p0
++ hold vsel1 vsel0 pfd_en osc_en cnt_en out_en fdiv c16 q3 q2 q1 q0 vctrl pll
+* next stage: a copy of obuf's last stage on its own supply, so i(vdd) is the IP's alone
+Vddl vddl vss {{vdd}}
+Nldp outl out vddl vddl pmos_lvt nfin=36   $ copy of obuf's last stage
+Nldn outl out vss vss nmos_lvt nfin=36     $ copy of obuf's last stage
+Cw_outl outl vss {{cwire}}
+* a 36-fin driver into 0.15 fF alone is too stiff for the trapezoidal steps
+Cl_outl outl vss 4f
+.ic v(vdd)={vdd} v(vctrl)={s['vpre']:.4f} v(xpll.xlf.c1n)={s['vpre']:.4f}
+"""
+    x = st.pattern(64)
+    vh = vdd / 2
+    # xtrtol: ngspice drops trtol to 1 when XSPICE devices are present; the steps are bounded by
+    # TMAX anyway, and trtol 7 cuts the rejected points about 270-fold.
+    control = f"""set xtrtol=7
+stop when time > {T_PLACE:.4e}
+tran {tmax:.3e} {t_stop:.3e} 0 {tmax:.3e} uic
+
+* ring frequency before the release
+meas tran ring_a when v(out)={vh} rise=1 from={T_SETTLED:.4e}
+meas tran ring_b when v(out)={vh} rise=31 from={T_SETTLED:.4e}
+let f_ring = 30 / (ring_b - ring_a)
+
+* last divider edge and its index after the modulator's release
+meas tran edge_last when v(fdiv)={vh} rise=last from={T_START:.4e}
+let k = 0
+let edge = 0
+while edge < edge_last
+  let k = k + 1
+  meas tran edge when v(fdiv)={vh} rise=$&k from={T_START:.4e}
+  if k > 60
+    break
+  end
+end
+let k = k - 1
+
+* first reference edge, start_error ahead of the loop's mean phase
+compose pattern values {" ".join(f"{v:.6f}" for v in x)}
+let t_ref0 = edge + ({st.n} - pattern[k]) / f_ring - {start_error:.4e}
+while t_ref0 < {T_PLACE + 1.3e-9:.4e}
+  let t_ref0 = t_ref0 + {st.n} / f_ring
+end
+let t_en = t_ref0 - 1e-9
+let td_ref = t_ref0 - 5e-12
+let td_en = t_en - 5e-12
+print k edge f_ring t_ref0
+alter @vref[pulse] = [ 0 {vdd} $&td_ref 10p 10p {pw:.4e} {T_REF:.4e} ]
+alter @vpfd_en[pulse] = [ 0 {vdd} $&td_en 10p 10p 1 2 ]
+delete all
+resume
+wrdata {c['dir']}/lock_wave.txt v(out) v(fdiv) v(vctrl) v(p3) v(p2) v(p1) v(p0) v(ref) i(vdd)
+"""
+    return body, control
 
 
 # TMAX as fractions of the output period, tried in turn when ngspice stops with "timestep too
-# small": 50 steps a ring cycle first (the architecture's rule for frequency), then finer grids.
-# At ff_cold the start from zero stops at 72 ps with 3.6 ps, and again at 1.56 ns without the
-# modulator's bridges: Newton fails to converge at one time point even as the step falls by 8^13
-# (itl4, gmin, rshunt, vntol and abstol change nothing; reltol 1e-4 or another grid passes), so a
-# different grid, not a smaller tolerance, is the way round. Every grid keeps >= 50 steps a cycle.
+# small". At ff_cold the start from zero stopped at 72 ps with 3.6 ps steps: Newton fails at one
+# time point whatever the tolerances, and another grid passes. Every grid keeps >= 50 steps a cycle.
 STEPS_PER_CYCLE = (50, 60, 75, 100, 140)
 
 
-def run_deck(c, s, cos, name, t_stop=T_STOP):
-    """Run the whole deck with TMAX = period/50; if ngspice stops with "timestep too small", run it
-    again from the start on the next grid of STEPS_PER_CYCLE. The grid that ran is kept in
-    s['grid'], so the next deck of the same call (the pre-run's, then the whole run) starts on it.
-    Returns the TMAX that ran.
+def run_deck(c, st, s, cos, name, t_stop, start_error):
+    """Run the whole deck on the first grid that reaches its end; returns TMAX.
 
-    The line printed for a retry names the grid and the log but does not quote ngspice's message:
-    signoff voids a run whose output carries simulator error text, and the retried run is the one
-    that counts (its own log is read by spicerun as usual)."""
-    k0 = s.get("grid", 0)
-    for k in range(k0, len(STEPS_PER_CYCLE)):
-        tmax = 1 / F_TARGET / STEPS_PER_CYCLE[k]
-        body, control = whole_deck(c, s, cos, t_stop, tmax)
+    A retry line names the grid and the kept log but never quotes ngspice, because signoff voids
+    a run whose output carries simulator error text."""
+    for k in range(len(STEPS_PER_CYCLE)):
+        tmax = 1 / st.f_target / STEPS_PER_CYCLE[k]
+        body, control = whole_deck(c, st, s, cos, t_stop, tmax, start_error)
         try:
             sr.run(c, name, body, control)
-            s["grid"] = k
             return tmax
         except sr.SimError as e:
             if "timestep too small" not in str(e).lower() or k == len(STEPS_PER_CYCLE) - 1:
                 raise
             sr.info(f"{name} {c['name']}: the run on {STEPS_PER_CYCLE[k]} steps a cycle "
-                    f"(TMAX {tmax*1e12:.2f} ps) did not reach its end (its log: {name}.log, kept as "
+                    f"(TMAX {tmax*1e12:.2f} ps) did not reach its end (its log kept as "
                     f"{name}_grid{STEPS_PER_CYCLE[k]}.log); again on {STEPS_PER_CYCLE[k + 1]}")
             log = os.path.join(c["dir"], name + ".log")
             if os.path.exists(log):
@@ -294,121 +291,267 @@ def run_deck(c, s, cos, name, t_stop=T_STOP):
     raise sr.SimError(f"{name}: no run")
 
 
-def pre_run(c, s, cos, tag):
-    """A short run of the same deck with the PFD held in reset: the ring's frequency in the deck
-    itself (T_SETTLED to T_PFD_EN) corrects the preset vctrl by the measured Kvco, and the divider's first
-    output edge after T_PFD_EN sets the first reference edge, so the loop starts near frequency and
-    near phase (design review R9: start acquired). Sets s['vpre'] and s['t_ref0']."""
-    s["t_ref0"] = None
-    run_deck(c, s, cos, tag + "_pre", T_PRE)
-    d = np.loadtxt(os.path.join(c["dir"], "lock_wave.txt"))
+# ---------------------------------------------------------------- records of the run
+def read_run(c, st, wave):
+    """Edges and records of a deck's waveform: reference and divider edges, the phase error at each
+    reference edge, P at the mmd pins against the model's sequence, output edges, supply current."""
+    d = np.loadtxt(wave)
     t = d[:, 0]
-    eo = rising(t, d[:, 1], c["vdd"] / 2)
-    e = eo[(eo > T_SETTLED) & (eo < T_PFD_EN)]
-    if len(e) < 20:
-        raise sr.SimError(f"pre-run: {len(e)} output edges between {T_SETTLED*1e9:.0f} and "
-                          f"{T_PFD_EN*1e9:.0f} ns: the ring did not run")
-    e_early = eo[(eo > T_SETTLED - 6e-9) & (eo < T_SETTLED)]
-    f_early = (len(e_early) - 1) / (e_early[-1] - e_early[0]) if len(e_early) > 2 else 0.0
-    f_pre = (len(e) - 1) / (e[-1] - e[0])
-    v_old = s["vpre"]
-    s["vpre"] = v_old + (F_TARGET - f_pre) / s["kvco"]
-    ef = rising(t, d[:, 3], c["vdd"] / 2)
+    vh = c["vdd"] / 2
+    out, fdiv, vctrl, ref = d[:, 1], d[:, 3], d[:, 5], d[:, 15]
+    p = [d[:, 7 + 2 * k] for k in range(4)]
+    eo = rising(t, out, vh)
+    ef = rising(t, fdiv, vh)
     ef = ef[ef > T_START]
-    k0 = int(np.sum(ef <= T_PFD_EN + 0.5e-9))
-    if k0 >= len(ef):
-        raise sr.SimError("pre-run: no divider edge after the PFD's earliest release")
-    # The corrected preset moves the ring's frequency from t = 0: that edge moves with it. The
-    # reference edge goes where the locked loop will have it: edge k0 of the modulator's pattern
-    # sits (x[k0] - mean x) ring periods off the pattern's mean phase (phase_offsets), and the
-    # locked loop holds the mean phase error at zero, so the loop starts at its mean phase (a start
-    # on the edge itself costs the loop a 1.25-cycle phase step at tt, which its integral path
-    # takes 0.3 us and more to absorb).
-    x = phase_offsets(k0 + 1)
-    s["k0"] = k0
-    s["t_ref0"] = float(ef[k0]) * f_pre / F_TARGET - x[k0] / F_TARGET
-    if abs(f_early / f_pre - 1) > 0.01:
-        raise sr.SimError(f"pre-run: the ring is still settling at {T_SETTLED*1e9:.0f} ns "
-                          f"({f_early/1e9:.4f} GHz before, {f_pre/1e9:.4f} GHz after)")
-    sr.info(f"{tag} {c['name']}: pre-run: ring {f_pre/1e9:.5f} GHz at vctrl {v_old:.4f} V, "
-            f"preset now {s['vpre']:.4f} V; first reference edge at {s['t_ref0']*1e9:.3f} ns "
-            f"(divider edge {s['k0']} after the modulator's release, {-x[s['k0']]:+.2f} ring periods)")
+    er = rising(t, ref, vh)
+    if len(er) < 10 or len(ef) < 10:
+        raise sr.SimError(f"{len(er)} reference and {len(ef)} divider edges: the deck did not run")
+
+    # ring before the release
+    e = eo[(eo > T_SETTLED) & (eo < er[0] - 1e-9)]
+    if len(e) < 20:
+        raise sr.SimError(f"{len(e)} output edges before the PFD's release: the ring did not run")
+    f_pre = (len(e) - 1) / (e[-1] - e[0])
+    e_early = eo[(eo > T_SETTLED - 6e-9) & (eo < T_SETTLED)]
+    if len(e_early) > 2:
+        f_early = (len(e_early) - 1) / (e_early[-1] - e_early[0])
+        if abs(f_early / f_pre - 1) > 0.01:
+            raise sr.SimError(f"the ring is still settling at {T_SETTLED*1e9:.0f} ns "
+                              f"({f_early/1e9:.4f} GHz before, {f_pre/1e9:.4f} GHz after)")
+
+    # divider edge k0 is the one the first reference edge is paired with
+    k0 = int(np.argmin(np.abs(ef - er[0])))
+    n_pairs = min(len(er), len(ef) - k0)
+    phase = ef[k0:k0 + n_pairs] - er[:n_pairs]
+    if np.any(np.abs(phase) > T_REF / 2):
+        j = int(np.argmax(np.abs(phase) > T_REF / 2))
+        raise sr.SimError(f"divider and reference edges part by more than half a period at "
+                          f"{er[j]*1e9:.1f} ns: a cycle slip")
+
+    # P at the mmd pins, half a reference period after each divider edge
+    ts = ef + 0.5 * T_REF
+    ts = ts[ts < t[-1]]
+    pins = sum((np.interp(ts, t, p[k]) > vh).astype(int) << (3 - k) for k in range(4))
+    p_miss = int(np.sum(pins != np.array(st.sequence(len(pins)))))
+    return {"t": t, "vctrl": vctrl, "i_vdd": d[:, 17], "out_edges": eo, "fdiv_edges": ef,
+            "ref_edges": er, "k0": k0, "phase": phase, "f_pre": f_pre, "p_miss": p_miss,
+            "p_cycles": len(pins)}
 
 
-def lock_bench(c, meas, cosim, tag="lock"):
+def mean_frequency(out_edges, fdiv_edges, k_a, k_b, x, psi, f_target):
+    """Mean output frequency between divider edges k_a and k_b (indices after the modulator's
+    release), corrected for the modulator's deterministic phase at both ends.
+
+    The output cycles C counted between the two edges include the pattern x (ring periods off the
+    mean ratio at each edge), and the ring's own phase moves with the pattern as the loop filters it.
+    With psi[k] the model's ring phase at edge k (periods) in its run without start error, the ring
+    has turned C - (psi[k_b] - psi[k_a]) periods of its mean frequency in t[k_b] - t[k_a]; over
+    whole repeating patterns the correction is zero and this is the plain count. x is not used
+    beyond checking that C is the count the divider must have made.
+    """
+    ta, tb = fdiv_edges[k_a], fdiv_edges[k_b]
+    cycles = int(np.sum((out_edges > ta) & (out_edges <= tb)))
+    return (cycles - (psi[k_b] - psi[k_a])) / (tb - ta), cycles
+
+
+# ---------------------------------------------------------------- comparison with the model
+def compare_step(transistor, model, model_pattern, settle_share=SETTLE_SHARE):
+    """Largest |transistor - model| over the settling record, as a share of the step's peak.
+
+    All three are phase errors at successive reference edges (divider edge minus reference edge,
+    s), index 0 at the first reference edge. model_pattern is the model's run with no start error:
+    the modulator's deterministic part, taken out of both records before they are compared. The
+    step's peak is the largest |model - model_pattern|. The settling record runs from edge 0 to the
+    edge after which the model's step stays within settle_share of that peak; a transistor record
+    shorter than that fails. Returns (share, settled_index, peak).
+    """
+    tr = np.asarray(transistor, dtype=float)
+    mo = np.asarray(model, dtype=float)
+    pa = np.asarray(model_pattern, dtype=float)
+    for name, r in (("transistor", tr), ("model", mo), ("pattern", pa)):
+        if r.ndim != 1 or len(r) < 2:
+            raise ValueError(f"{name} record: {r.shape}, a list of phase errors is needed")
+        if not np.all(np.isfinite(r)):
+            raise ValueError(f"{name} record holds a value that is not a number")
+    if len(pa) < len(mo):
+        raise ValueError(f"pattern record ({len(pa)}) shorter than the model's ({len(mo)})")
+    step_m = mo - pa[:len(mo)]
+    peak = float(np.max(np.abs(step_m)))
+    if peak <= 0:
+        raise ValueError("the model's record has no step")
+    outside = np.nonzero(np.abs(step_m) > settle_share * peak)[0]
+    settled = int(outside[-1]) + 1
+    if settled >= len(step_m):
+        raise ValueError(f"the model has not settled to {settle_share} of its peak in {len(mo)} edges")
+    if len(tr) <= settled:
+        raise ValueError(f"transistor record ({len(tr)} edges) ends before the step settles "
+                         f"(edge {settled})")
+    if len(pa) <= settled:
+        raise ValueError("pattern record ends before the step settles")
+    step_t = tr[:settled + 1] - pa[:settled + 1]
+    share = float(np.max(np.abs(step_t - step_m[:settled + 1]))) / peak
+    return share, settled, peak
+
+
+# ---------------------------------------------------------------- benches
+def lock_bench(c, cosim, st=LOCK, tag="lock", t_stop=T_STOP, start_error=START_ERROR, full=True):
     t0 = time.time()
-    s = setup_loop(c, meas)
+    s = measure_blocks(c, st, full)
     t1 = time.time()
-    sr.info(f"{tag} {c['name']}: band {s['band']}, pump code {s['code']} "
-            f"({s['icp']*1e6:.1f} uA, wanted {s['icp_need']*1e6:.1f} uA), "
-            f"Kvco {s['kvco']/1e9:.3f} GHz/V, preset vctrl {s['vpre']:.4f} V, "
-            f"block measurements {t1 - t0:.0f} s")
-    cos = cosim(c["dir"], NINT, NFRAC, MODE, SEEDS)
-    pre_run(c, s, cos, tag)
-    tmax = run_deck(c, s, cos, tag + "_deck")
+    sr.info(f"{tag} {c['name']}: band {s['band']}, pump code {s['code']} (UP {s['i_up']*1e6:.1f} uA, "
+            f"DN {s['i_dn']*1e6:.1f} uA, wanted {s['icp_need']*1e6:.1f} uA), Kvco "
+            f"{s['kvco']/1e9:.3f} GHz/V, preset vctrl {s['vpre']:.4f} V, UP-DN overlap "
+            f"{s['t_pfd']*1e12:.1f} ps, block measurements "
+            f"{t1 - t0:.0f} s")
+    cos = cosim(c["dir"], st.nint, st.nfrac, st.mode, SEEDS, width=MASH_WIDTH)
+    tmax = run_deck(c, st, s, cos, tag + "_deck", t_stop, start_error)
     t2 = time.time()
-    a = analyse(c, os.path.join(c["dir"], "lock_wave.txt"))
-    sr.info(f"{tag} {c['name']}: mean output {a['f_mean']/1e9:.6f} GHz ({a['cycles']} cycles in "
-            f"{a['fdiv_periods']} fdiv periods within {T_MEAS[0]*1e6:.2f}-{T_MEAS[1]*1e6:.2f} us); vctrl {a['vc_min']:.3f}..{a['vc_max']:.3f} V; "
-            f"P at the mmd pins differs from the model's sequence in {a['p_miss']} of "
-            f"{a['p_cycles']} cycles; whole deck {t2 - t1:.0f} s at TMAX {tmax*1e12:.2f} ps, "
-            f"bench {t2 - t0:.0f} s")
-    sr.info(f"{tag} {c['name']}: output frequency error by stretch of whole patterns: " + ", ".join(
-        f"{ta*1e6:.3f}-{tb*1e6:.3f} us {e:+.1f} ppm" for ta, tb, e in a["trend"]))
-    sr.figure("freq_error_ppm", abs(a["ppm"]), "{:.2f}")
-    sr.figure("p_pin_mismatches", a["p_miss"], "{:d}")
-    sr.figure("lock_wall_s", t2 - t0, "{:.0f}")
-    return s, a
+    r = read_run(c, st, os.path.join(c["dir"], "lock_wave.txt"))
+    n_points = len(r["t"])
+    sr.info(f"{tag} {c['name']}: whole deck {t2 - t1:.0f} s for {t_stop*1e9:.0f} ns at TMAX "
+            f"{tmax*1e12:.2f} ps, {n_points} time points (mean step {t_stop / n_points * 1e12:.2f} ps), "
+            f"{(t2 - t1) / (t_stop * 1e9):.2f} s a simulated ns")
+    sr.info(f"{tag} {c['name']}: ring {r['f_pre']/1e9:.5f} GHz before the release "
+            f"({(r['f_pre'] / st.f_target - 1) * 1e6:+.0f} ppm), first reference edge "
+            f"{r['ref_edges'][0]*1e9:.3f} ns, divider edge {r['k0']}, phase error there "
+            f"{r['phase'][0]*1e12:+.1f} ps")
+    return s, r, (t0, t1, t2, tmax)
 
 
-def power_bench(c, meas, cosim):
-    """Bench `power` (row power, tt): the same whole deck locked at 6.5 GHz (N = 26, integer mode,
-    the highest ratio), the IP's supply power over the lock window. The reference source, the
-    modulator (d_cosim: its power is the logic's, from the flow when it is built) and the output's
-    next stage (on its own supply) are outside the figure."""
-    set_ratio(26, 0, "int")
-    s, a = lock_bench(c, meas, cosim, tag="power")
-    if abs(a["ppm"]) > 100:
-        raise sr.SimError(f"power: the loop is not locked at {F_TARGET/1e9:.3f} GHz "
-                          f"({a['ppm']:+.1f} ppm over {T_MEAS[0]*1e6:.2f}-{T_MEAS[1]*1e6:.2f} us)")
-    sr.info(f"power {c['name']}: {a['p_w']*1e3:.3f} mW from vdd {c['vdd']} V at "
-            f"{a['f_mean']/1e9:.4f} GHz, mean over {a['fdiv_periods']} locked fdiv periods")
-    sr.figure("total_mw", a["p_w"] * 1e3, "{:.3f}")
+def start_offset(r, st):
+    """The first reference edge against the loop's mean phase, s (positive: reference late), from
+    the deck's own divider edge before the release and the ring's frequency before it."""
+    k0 = r["k0"]
+    if k0 < 1:
+        raise sr.SimError("no divider edge before the first reference edge")
+    x = st.pattern(k0 + 1)
+    mean_phase = r["fdiv_edges"][k0 - 1] + (st.n - x[k0 - 1]) / r["f_pre"]
+    return float(r["ref_edges"][0] - mean_phase)
 
 
-def cost_bench(c, meas, cosim, t_stop=50e-9):
-    """Design review R9: the whole deck's cost per simulated ns and its real time step, and the
-    projection to the lock bench's 1.0 us (bench `cost`, run at tt and ss_cold before the long run)."""
-    s = setup_loop(c, meas)
-    s["t_ref0"] = T_PFD_EN + 1e-9
-    cos = cosim(c["dir"], NINT, NFRAC, MODE, SEEDS)
-    t0 = time.time()
-    tmax = run_deck(c, s, cos, "cost_deck", t_stop)
-    wall = time.time() - t0
-    n = len(np.loadtxt(os.path.join(c["dir"], "lock_wave.txt"), usecols=0))
-    sr.info(f"cost {c['name']}: {t_stop*1e9:.0f} ns simulated in {wall:.1f} s, {n} time points; "
-            f"projected {wall / (t_stop * 1e9) * T_STOP * 1e9 / 60:.1f} min for {T_STOP*1e6:.1f} us")
-    sr.figure("wall_s_per_ns", wall / (t_stop * 1e9), "{:.3f}")
-    sr.figure("mean_step_ps", t_stop / n * 1e12, "{:.3f}")
-    sr.figure("projected_lock_min", wall / (t_stop * 1e9) * T_STOP * 1e9 / 60, "{:.2f}")
+def model_records(s, st, r, count, offset):
+    """The model's phase error at `count` reference edges from the deck's start (stated offset,
+    and the ring's frequency before the release as a preset away from the lock point), and the
+    same with no start error: the modulator's deterministic pattern."""
+    import stepresp
+    loop = stepresp.MeasuredLoop(icp_up=s["i_up"], icp_dn=s["i_dn"], kvco=s["kvco"], r1=s["r1"],
+                                 c1=s["c1"], c2=s["c2"], n=st.n, t_pfd=s["t_pfd"], vlock=s["vpre"])
+    p = st.sequence(P_LEN)
+    v_start = s["vpre"] + (r["f_pre"] - st.f_target) / s["kvco"]
+    try:
+        step, _ = stepresp.phase_error(loop, p, st.nint, count, offset, r["k0"], v_start)
+        pattern, _ = stepresp.phase_error(loop, p, st.nint, count, 0.0, r["k0"], s["vpre"])
+    except (ValueError, ArithmeticError) as e:
+        raise sr.SimError(f"model: {e}") from e
+    return step, pattern
+
+
+def lock_figures(c, st, s, r, times):
+    ph = r["phase"]
+    count = len(ph)
+    offset = start_offset(r, st)
+    model, pattern = model_records(s, st, r, count, offset)
+    try:
+        share, settled, peak = compare_step(ph, model, pattern)
+    except ValueError as e:
+        raise sr.SimError(f"comparison: {e}") from e
+    step_t, step_m = ph - pattern, model - pattern
+    late = np.nonzero(np.abs(step_t) > SETTLE_SHARE * abs(offset))[0]
+    settled_t = int(late[-1]) + 1 if len(late) else 0
+    sr.info(f"{c['name']}: start {offset*1e12:+.1f} ps from the mean phase, ring "
+            f"{(r['f_pre'] / st.f_target - 1) * 1e6:+.0f} ppm; step peak {peak*1e12:.1f} ps (model); "
+            f"within a tenth of the start from reference edge {settled} (model), {settled_t} "
+            f"(transistors, {(r['ref_edges'][min(settled_t, count - 1)] - r['ref_edges'][0])*1e9:.0f} ns)")
+    sr.info(f"{c['name']}: phase error less the pattern, every 4th reference edge (ps), transistors: "
+            + " ".join(f"{v*1e12:.0f}" for v in step_t[::4]) + "; model: "
+            + " ".join(f"{v*1e12:.0f}" for v in step_m[::4]))
+    if settled_t >= count - 8:
+        raise sr.SimError("the phase error has not settled to a tenth of the start 8 reference "
+                          "edges before the end of the run")
+
+    # mean frequency from the settled edge on: the ring's phase at each divider edge from the
+    # model's run without start error, psi = x - f_target e0 (periods, up to a constant)
+    k0 = r["k0"]
+    x = st.pattern(k0 + count)
+    psi = np.full(len(r["fdiv_edges"]), np.nan)
+    psi[k0:k0 + count] = x[k0:k0 + count] - st.f_target * pattern
+    k_a, k_b = k0 + max(settled, settled_t), k0 + count - 1
+    f_mean, cycles = mean_frequency(r["out_edges"], r["fdiv_edges"], k_a, k_b, x, psi, st.f_target)
+    want = int(round(np.sum(st.ring_cycles(k_b)[k_a:k_b])))
+    if cycles != want:
+        raise sr.SimError(f"{cycles} output cycles between divider edges {k_a} and {k_b}, "
+                          f"the divider's sequence makes {want}")
+    ppm = (f_mean / st.f_target - 1) * 1e6
+    sr.info(f"{c['name']}: mean output {f_mean/1e9:.6f} GHz, {cycles} cycles in {k_b - k_a} divider "
+            f"periods from {r['fdiv_edges'][k_a]*1e6:.4f} us; P at the mmd pins differs from the "
+            f"model's sequence in {r['p_miss']} of {r['p_cycles']} cycles")
+    sr.figure("freq_error_ppm", abs(ppm), "{:.2f}")
+    sr.figure("model_error_pct", 100 * share, "{:.2f}")
+    sr.figure("p_pin_mismatches", r["p_miss"], "{:d}")
+    return step_t, step_m
+
+
+def power_bench(c, cosim):
+    """Supply power of the IP locked at 6.5 GHz (N = 26, integer): the mean of i(vdd) over whole
+    reference cycles at the end of a short run from the preset. The reference source, the
+    modulator and the output's next stage (on its own supply) are outside the figure."""
+    t_stop = 46e-9
+    s, r, times = lock_bench(c, cosim, POWER, "power", t_stop, 0.0, full=False)
+    t, i_vdd = r["t"], r["i_vdd"]
+    er = r["ref_edges"]
+    if len(er) < 4:
+        raise sr.SimError(f"power: {len(er)} reference edges in the run, 4 needed")
+    ta, tb = er[-4], er[-1]
+    w = (t >= ta) & (t <= tb)
+    p_w = abs(float(np.sum(0.5 * (i_vdd[w][1:] + i_vdd[w][:-1]) * np.diff(t[w])) / (tb - ta))) * c["vdd"]
+    ph = r["phase"]
+    sr.info(f"power {c['name']}: {p_w*1e3:.3f} mW from vdd {c['vdd']} V over 3 reference cycles "
+            f"from {ta*1e9:.1f} ns; phase error at the last reference edges "
+            + " ".join(f"{v*1e12:.0f}" for v in ph[-4:]) + " ps")
+    if np.max(np.abs(ph[-4:])) > 0.1 * T_REF:
+        raise sr.SimError("power: the loop is not locked at the end of the run")
+    sr.figure("total_mw", p_w * 1e3, "{:.3f}")
+    sr.info(f"wall time: {time.time() - times[0]:.0f} s")
+
+
+def plot_lock(png, title, r, st, step_t, step_m=None):
+    """Lock transient: vctrl, the ring's frequency over each divider period, and the phase error
+    with the modulator's pattern taken out (transistors, and the model where it ran)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(3, 1, figsize=(6, 5.6), sharex=True)
+    ax[0].plot(r["t"] * 1e6, r["vctrl"], lw=0.8)
+    ax[0].set_ylabel("vctrl (V)")
+    ef = r["fdiv_edges"]
+    cyc = st.ring_cycles(len(ef))[:-1]
+    ax[1].plot(ef[1:] * 1e6, cyc / np.diff(ef) / 1e9, lw=0.8)
+    ax[1].axhline(st.f_target / 1e9, color="k", lw=0.5, ls="--")
+    ax[1].set_ylabel("f_out (GHz)")
+    tr = r["ref_edges"][:len(step_t)] * 1e6
+    ax[2].plot(tr, step_t * 1e12, "o-", ms=2, lw=0.8, label="transistors")
+    if step_m is not None:
+        n = min(len(step_m), len(tr))
+        ax[2].plot(tr[:n], step_m[:n] * 1e12, lw=0.8, label="model")
+    ax[2].axhline(0, color="k", lw=0.5)
+    ax[2].set_ylabel("phase error (ps)")
+    ax[2].set_xlabel("time (us)")
+    ax[2].legend(fontsize=7)
+    ax[0].set_title(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(png, dpi=90)
 
 
 def main(argv):
     what = argv[1] if len(argv) > 1 else "lock"
     import cosim
-    import pumplib
-    import vcolib
-
-    class Meas:
-        ring_freqs = staticmethod(vcolib.ring_freqs)
-        pump_currents = staticmethod(pumplib.pump_currents)
     c = sr.corner()
-    if what == "cost":
-        cost_bench(c, Meas, cosim.mash_cosim)
-    elif what == "lock":
-        s, a = lock_bench(c, Meas, cosim.mash_cosim)
-        plot_lock(a, os.path.join(c["dir"], "lock.png"), f"whole transistor loop, {c['name']}, "
-                  f"band {s['band']}, code {s['code']}, N = {N_RATIO}")
+    if what == "lock":
+        s, r, times = lock_bench(c, cosim.mash_cosim)
+        step_t, step_m = lock_figures(c, LOCK, s, r, times)
+        plot_lock(os.path.join(c["dir"], "lock.png"), f"whole transistor loop, {c['name']}, band "
+                  f"{s['band']}, code {s['code']}, N = {LOCK.n}", r, LOCK, step_t, step_m)
+        sr.info(f"wall time: {time.time() - times[0]:.0f} s")
     elif what == "loop":
         import loopbench
         try:
@@ -416,29 +559,9 @@ def main(argv):
         except ValueError as e:
             raise sr.SimError(str(e)) from e
     elif what == "power":
-        power_bench(c, Meas, cosim.mash_cosim)
+        power_bench(c, cosim.mash_cosim)
     else:
         raise SystemExit(f"unknown run {what}")
-
-
-def plot_lock(a, png, title):
-    """Lock transient: vctrl and the output frequency (over each 16 output cycles) against time."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    ax[0].plot(a["t"] * 1e6, a["vctrl"], lw=0.8)
-    ax[0].set_ylabel("vctrl (V)")
-    e = a["out_edges"]
-    k = 16
-    fm = k / (e[k:] - e[:-k])
-    ax[1].plot(e[k:] * 1e6, fm / 1e9, lw=0.6)
-    ax[1].axhline(F_TARGET / 1e9, color="k", lw=0.5, ls="--")
-    ax[1].set_ylabel("f_out (GHz)")
-    ax[1].set_xlabel("time (us)")
-    ax[0].set_title(title, fontsize=9)
-    fig.tight_layout()
-    fig.savefig(png, dpi=90)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,145 @@
+"""Known answers for the lock bench's comparison of transistor and model phase records."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+from loop import compare_step, mean_frequency  # noqa: E402
+
+EDGES = 60
+T_REF = 4e-9
+
+
+def step_record(n=EDGES, start=0.4e-9):
+    """A damped phase step: 0.4 ns at edge 0, decaying with a 6-edge time constant and ringing."""
+    k = np.arange(n)
+    return start * np.exp(-k / 6.0) * np.cos(2 * np.pi * k / 30)
+
+
+def pattern_record(n=EDGES + 20):
+    rng = np.random.default_rng(7)
+    return rng.uniform(-270e-12, 270e-12, n)
+
+
+def test_equal_records_agree():
+    pat = pattern_record()
+    step = step_record()
+    share, settled, peak = compare_step(pat[:EDGES] + step, pat[:EDGES] + step, pat)
+    assert share == 0.0
+    assert peak == pytest.approx(0.4e-9)
+    # the step stays within a tenth of its peak from the edge after its last excursion
+    assert np.all(np.abs(step[settled:]) <= 0.1 * peak)
+    assert np.abs(step[settled - 1]) > 0.1 * peak
+
+
+def test_known_difference():
+    pat = pattern_record()
+    step = step_record()
+    trans = pat[:EDGES] + step
+    trans[3] += 0.05 * 0.4e-9
+    share, _, _ = compare_step(trans, pat[:EDGES] + step, pat)
+    assert share == pytest.approx(0.05, rel=1e-9)
+
+
+def test_factor_of_two_caught():
+    pat = pattern_record()
+    step = step_record()
+    share, _, _ = compare_step(pat[:EDGES] + 2 * step, pat[:EDGES] + step, pat)
+    assert share == pytest.approx(1.0)
+    share, _, _ = compare_step(pat[:EDGES] + step, pat[:EDGES] + 2 * step, pat)
+    assert share == pytest.approx(0.5)
+
+
+def test_swapped_sign_caught():
+    pat = pattern_record()
+    step = step_record()
+    share, _, _ = compare_step(pat[:EDGES] - step, pat[:EDGES] + step, pat)
+    assert share == pytest.approx(2.0)
+
+
+def test_time_shift_caught():
+    """The transistor record one edge early: the share is the step's largest change in one edge."""
+    pat = pattern_record()
+    step = step_record(EDGES + 1)
+    share, settled, peak = compare_step(pat[:EDGES] + step[1:], pat[:EDGES] + step[:EDGES], pat)
+    assert share == pytest.approx(np.max(np.abs(step[1:settled + 2] - step[:settled + 1])) / peak)
+    assert share > 0.15
+    step3 = step_record(EDGES + 3)
+    share3, _, _ = compare_step(pat[:EDGES] + step3[3:], pat[:EDGES] + step3[:EDGES], pat)
+    assert share3 > 0.4
+
+
+def test_pattern_left_in_caught():
+    pat = pattern_record()
+    step = step_record()
+    share, _, _ = compare_step(step, pat[:EDGES] + step, pat)
+    assert share > 0.5
+
+
+def test_unequal_lengths_both_orders():
+    pat = pattern_record()
+    step = step_record()
+    long_t, short_m = pat[:EDGES] + step, pat[:40] + step[:40]
+    a = compare_step(long_t, short_m, pat)
+    b = compare_step(short_m, long_t, pat)
+    assert a[0] == 0.0 and b[0] == 0.0
+    assert a[1] == b[1]
+
+
+def test_transistor_record_too_short():
+    pat = pattern_record()
+    step = step_record()
+    _, settled, _ = compare_step(pat[:EDGES] + step, pat[:EDGES] + step, pat)
+    with pytest.raises(ValueError, match="ends before"):
+        compare_step(pat[:settled] + step[:settled], pat[:EDGES] + step, pat)
+
+
+def test_model_not_settled():
+    pat = pattern_record()
+    slow = 0.4e-9 * np.exp(-np.arange(EDGES) / 100.0)
+    with pytest.raises(ValueError, match="not settled"):
+        compare_step(pat[:EDGES] + slow, pat[:EDGES] + slow, pat)
+
+
+@pytest.mark.parametrize("bad", [None, [], [1e-9], "0.4e-9 0.3e-9", [0.4e-9, float("nan"), 0.0],
+                                 [[0.4e-9, 0.1e-9], [0.0, 0.0]]])
+def test_missing_or_garbled_input_fails(bad):
+    pat = pattern_record()
+    good = pat[:EDGES] + step_record()
+    with pytest.raises((ValueError, TypeError)):
+        compare_step(bad, good, pat)
+    with pytest.raises((ValueError, TypeError)):
+        compare_step(good, bad, pat)
+    with pytest.raises((ValueError, TypeError)):
+        compare_step(good, good, bad)
+
+
+def test_no_step_fails():
+    pat = pattern_record()
+    with pytest.raises(ValueError, match="no step"):
+        compare_step(pat[:EDGES], pat[:EDGES], pat)
+
+
+def test_mean_frequency_plain_count():
+    """A ring at exactly 5.5625 GHz: the count between edges 22.25 periods apart on average."""
+    f = 5.5625e9
+    out = np.arange(1, 4000) / f
+    fdiv = out[21::22][:100]          # every 22nd output edge stands in for the divider
+    got, cycles = mean_frequency(out, fdiv, 10, 90, None, np.zeros(100), f)
+    assert cycles == 80 * 22
+    assert got == pytest.approx(f, rel=1e-12)
+
+
+def test_mean_frequency_pattern_correction_sign():
+    """A ring phase psi (periods) that grows by one period between the two edges: the correction
+    removes it, and a swapped sign would double it."""
+    f = 5.5e9
+    out = np.arange(1, 4000) / f
+    fdiv = out[21::22][:100]
+    psi = np.zeros(100)
+    psi[90] = 1.0
+    got, cycles = mean_frequency(out, fdiv, 10, 90, None, psi, f)
+    assert got == pytest.approx((cycles - 1) / (fdiv[90] - fdiv[10]), rel=1e-12)
+    assert got < f
