@@ -20,11 +20,15 @@ Any build failure raises CosimError.
 import os
 import shutil
 import subprocess
+import sys
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "logic", "rtl", "mash111.sv")
 WRAPPER = os.path.join(ROOT, "logic", "cosim", "mash111_cosim.sv")
+
+sys.path.insert(0, os.path.join(ROOT, "model"))
+from mash111 import W_DEFAULT  # noqa: E402
 
 ADC_DELAY = "1p"      # adc_bridge rise/fall delay (XSPICE default 1 ns)
 COSIM_DELAY = "1p"    # d_cosim output delay (default 1 ns)
@@ -43,7 +47,7 @@ def _mode_bit(mode):
     raise CosimError(f"mode {mode!r}: use 'int' (0) or 'mash3' (1)")
 
 
-def mash_cosim(run_dir, nint, nfrac, mode, seeds, name="mash", width=6, jobs=1):
+def mash_cosim(run_dir, nint, nfrac, mode, seeds, name="mash", width=W_DEFAULT, jobs=1):
     """Build run_dir/<name>.so now and return the SPICE block that instantiates it.
 
     nint 0..31 (20..26 in use), nfrac 0..63, mode 'int'|'mash3' (or 0|1), seeds: three ints

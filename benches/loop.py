@@ -21,10 +21,7 @@ FC = 7.0e6                     # unity-gain target of the trim
 R1_NOM, C1_NOM, C2_NOM = 12e3, 15e-12, 0.47e-12
 WINDOW = (0.20, 0.45)          # control-voltage window in lock
 
-# The modulator runs at W = 6 until the logic's 18-bit mash111 lands in both the RTL and
-# model/mash111.py; the bench then takes the defaults of both.
-MASH_WIDTH = 6
-SEEDS = (0, 0, 0)
+SEEDS = (1, 0, 0)              # the registers' reset seeds
 
 T_START = 6e-9                 # mash111's start held over the first fdiv edge
 T_SETTLED = 24e-9              # the ring runs at its preset from here (bias start-up before it)
@@ -47,7 +44,7 @@ class Setting:
 
     def sequence(self, count):
         from mash111 import mash111
-        p, _ = mash111(self.nint, self.nfrac, count, self.mode, SEEDS, MASH_WIDTH)
+        p, _ = mash111(self.nint, self.nfrac, count, self.mode, SEEDS)
         return p
 
     def ring_cycles(self, count):
@@ -403,7 +400,7 @@ def lock_bench(c, cosim, st=LOCK, tag="lock", t_stop=T_STOP, start_error=START_E
             f"{s['kvco']/1e9:.3f} GHz/V, preset vctrl {s['vpre']:.4f} V, UP-DN overlap "
             f"{s['t_pfd']*1e12:.1f} ps, block measurements "
             f"{t1 - t0:.0f} s")
-    cos = cosim(c["dir"], st.nint, st.nfrac, st.mode, SEEDS, width=MASH_WIDTH)
+    cos = cosim(c["dir"], st.nint, st.nfrac, st.mode, SEEDS)
     tmax = run_deck(c, st, s, cos, tag + "_deck", t_stop, start_error)
     t2 = time.time()
     r = read_run(c, st, os.path.join(c["dir"], "lock_wave.txt"))
