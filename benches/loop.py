@@ -24,10 +24,11 @@ WINDOW = (0.20, 0.45)          # control-voltage window in lock
 SEEDS = (1, 0, 0)              # the registers' reset seeds
 
 T_START = 6e-9                 # mash111's start held over the first fdiv edge
-T_SETTLED = 24e-9              # the ring runs at its preset from here (bias start-up before it)
-T_PLACE = 31e-9                # the run pauses here while the reference is placed
-T_STOP = 0.2e-6
+T_SETTLED = 14e-9              # the ring runs at its preset from here (bias start-up before it)
+T_PLACE = 22e-9                # the run pauses here while the reference is placed
+T_STOP = 0.16e-6
 START_ERROR = 0.4e-9           # stated reference phase error against the loop's mean phase
+START_RANGE = (0.3e-9, 0.5e-9)
 SETTLE_SHARE = 0.1             # settled: within a tenth of the start error from here on
 N_TRIM = 16                    # pump codes
 P_LEN = 64 + 4096 + 256        # P values behind the pattern's mean phase (edges 64 on)
@@ -168,21 +169,23 @@ def measure_blocks(c, st, full=True):
         t_pfd = pumplib.overlap(c, "lock_overlap", code, vpre, istat=up)["overlap_s"]
     else:
         up = dn = t_pfd = float("nan")
-    return {"band": band, "vpre": vpre, "kvco": kvco, "code": code, "i_up": up, "i_dn": dn,
+    return {"band": band, "vpre": vpre, "vlock": vpre, "kvco": kvco, "code": code, "i_up": up, "i_dn": dn,
             "t_pfd": t_pfd,
             "icp_need": need, "r1": r1, "c1": C1_NOM * c["cfac"], "c2": C2_NOM * c["cfac"],
             "f_band": f, "v_band": vs}
 
 
 # ---------------------------------------------------------------- the whole deck
-def whole_deck(c, st, s, cosim_text, t_stop, tmax, start_error):
+def whole_deck(c, st, s, cosim_text, t_stop, tmax, start_error, slow=None):
     """The corner's whole transistor deck and its control block.
 
     The deck starts from zero (uic: the divider's latches have no operating point) with vctrl and
     C1 precharged to the preset and the PFD held in reset. The run pauses at T_PLACE, where the
     control block finds the last divider edge, the ring's frequency and that edge's place in the
-    modulator's pattern, and sets the first reference edge start_error ahead of the loop's mean
-    phase; the PFD is released 1 ns before it.
+    modulator's pattern, and sets the first reference edge ahead of the loop's mean phase by the
+    start error; the PFD is released 1 ns before it. With slow (|lambda2|, slow_rate) the start
+    error is the one that leaves no slow tail for the ring's measured frequency offset, (1 -
+    f_ring / f_target) / slow, held within START_RANGE; else it is start_error.
     """
     vdd = c["vdd"]
     lvl = lambda b: "{vdd}" if b else "0"   # noqa: E731
@@ -216,6 +219,14 @@ Cl_outl outl vss 4f
 """
     x = st.pattern(64)
     vh = vdd / 2
+    # compose reads "a -b" as one difference, so the pattern goes in shifted to positive values
+    if slow is None:
+        start_lines = f"let start_error = {start_error:.4e}\n"
+    else:
+        lo, hi = START_RANGE
+        start_lines = (f"let start_error = (1 - f_ring / {st.f_target:.6e}) / {slow:.6e}\n"
+                       f"if start_error < {lo:.3e}\n  let start_error = {lo:.3e}\nend\n"
+                       f"if start_error > {hi:.3e}\n  let start_error = {hi:.3e}\nend\n")
     # xtrtol: ngspice drops trtol to 1 when XSPICE devices are present; the steps are bounded by
     # TMAX anyway, and trtol 7 cuts the rejected points about 270-fold.
     control = f"""set xtrtol=7
@@ -240,16 +251,16 @@ while edge < edge_last
 end
 let k = k - 1
 
-* first reference edge, start_error ahead of the loop's mean phase
-compose pattern values {" ".join(f"{v:.6f}" for v in x)}
-let t_ref0 = edge + ({st.n} - pattern[k]) / f_ring - {start_error:.4e}
+* first reference edge ahead of the loop's mean phase by the start error
+compose pattern values {" ".join(f"{v + 10:.6f}" for v in x)}
+{start_lines}let t_ref0 = edge + ({st.n} - (pattern[k] - 10)) / f_ring - start_error
 while t_ref0 < {T_PLACE + 1.3e-9:.4e}
   let t_ref0 = t_ref0 + {st.n} / f_ring
 end
 let t_en = t_ref0 - 1e-9
 let td_ref = t_ref0 - 5e-12
 let td_en = t_en - 5e-12
-print k edge f_ring t_ref0
+print k edge f_ring start_error t_ref0
 alter @vref[pulse] = [ 0 {vdd} $&td_ref 10p 10p {pw:.4e} {T_REF:.4e} ]
 alter @vpfd_en[pulse] = [ 0 {vdd} $&td_en 10p 10p 1 2 ]
 delete all
@@ -265,14 +276,14 @@ wrdata {c['dir']}/lock_wave.txt v(out) v(fdiv) v(vctrl) v(p3) v(p2) v(p1) v(p0) 
 STEPS_PER_CYCLE = (50, 60, 75, 100, 140)
 
 
-def run_deck(c, st, s, cos, name, t_stop, start_error):
+def run_deck(c, st, s, cos, name, t_stop, start_error, slow=None):
     """Run the whole deck on the first grid that reaches its end; returns TMAX.
 
     A retry line names the grid and the kept log but never quotes ngspice, because signoff voids
     a run whose output carries simulator error text."""
     for k in range(len(STEPS_PER_CYCLE)):
         tmax = 1 / st.f_target / STEPS_PER_CYCLE[k]
-        body, control = whole_deck(c, st, s, cos, t_stop, tmax, start_error)
+        body, control = whole_deck(c, st, s, cos, t_stop, tmax, start_error, slow)
         try:
             sr.run(c, name, body, control)
             return tmax
@@ -335,7 +346,7 @@ def read_run(c, st, wave):
             "p_cycles": len(pins)}
 
 
-def mean_frequency(out_edges, fdiv_edges, k_a, k_b, x, psi, f_target):
+def mean_frequency(out_edges, fdiv_edges, k_a, k_b, psi):
     """Mean output frequency between divider edges k_a and k_b (indices after the modulator's
     release), corrected for the modulator's deterministic phase at both ends.
 
@@ -343,8 +354,8 @@ def mean_frequency(out_edges, fdiv_edges, k_a, k_b, x, psi, f_target):
     mean ratio at each edge), and the ring's own phase moves with the pattern as the loop filters it.
     With psi[k] the model's ring phase at edge k (periods) in its run without start error, the ring
     has turned C - (psi[k_b] - psi[k_a]) periods of its mean frequency in t[k_b] - t[k_a]; over
-    whole repeating patterns the correction is zero and this is the plain count. x is not used
-    beyond checking that C is the count the divider must have made.
+    whole repeating patterns the correction is zero and this is the plain count. Returns the
+    frequency and C.
     """
     ta, tb = fdiv_edges[k_a], fdiv_edges[k_b]
     cycles = int(np.sum((out_edges > ta) & (out_edges <= tb)))
@@ -391,17 +402,50 @@ def compare_step(transistor, model, model_pattern, settle_share=SETTLE_SHARE):
 
 
 # ---------------------------------------------------------------- benches
+def slow_rate(s, st):
+    """|lambda2|, 1/s: the slow root of the loop's two-state linear form (C2 and the sampling left
+    out). With e the phase error (s) and u the C1 voltage against the lock point,
+        de/dt = -(Kvco/f) (u + R1 Icp e / T),   du/dt = Icp e / (C1 T),
+    the roots solve l^2 + a l + a wz = 0 with a = Kvco Icp R1 / (f T) and wz = 1 / (R1 C1)."""
+    icp = 0.5 * (s["i_up"] + s["i_dn"])
+    a = s["kvco"] * icp * s["r1"] / (st.f_target * T_REF)
+    wz = 1 / (s["r1"] * s["c1"])
+    if a <= 4 * wz:
+        raise sr.SimError(f"loop too slow for its zero: a {a:.3g}/s, wz {wz:.3g}/s")
+    return 0.5 * (a - np.sqrt(a * a - 4 * a * wz))
+
+
+def lock_blocks(c, st):
+    """The lock deck's set-up from benches/blocklib.py: the band search's band, the trim's code,
+    the lock point and local Kvco, the pump's UP and DN current there, the filter fitted to its AC
+    run and the PFD's UP-DN overlap.
+
+    The deck starts with the ring slower than the lock point by |lambda2| times the stated phase
+    error (slow_rate): the charge the step's UP pulses put on C1 then lands the loop on frequency,
+    and the step leaves no slow tail on the zero's time constant to outlast the run."""
+    import blocklib
+    m = blocklib.measure(c, [st.n], {"lock", "filter", "pfd"})
+    e = m["lock"][st.n]
+    s = {"band": e["band"], "vlock": e["vlock"], "kvco": e["kvco"], "code": e["code"],
+         "i_up": e["i_up"], "i_dn": e["i_dn"], "r1": m["filter"]["r1"], "c1": m["filter"]["c1"],
+         "c2": m["filter"]["c2"], "t_pfd": max(m["pfd"]["overlap"], 0.0),
+         "icp_need": 2 * np.pi * st.n * FC / (R1_NOM * c["rfac"] * e["kvco"])}
+    s["slow"] = slow_rate(s, st)
+    s["vpre"] = s["vlock"] - START_ERROR * s["slow"] * st.f_target / s["kvco"]
+    return s
+
+
 def lock_bench(c, cosim, st=LOCK, tag="lock", t_stop=T_STOP, start_error=START_ERROR, full=True):
     t0 = time.time()
-    s = measure_blocks(c, st, full)
+    s = lock_blocks(c, st) if full else measure_blocks(c, st, full=False)
     t1 = time.time()
     sr.info(f"{tag} {c['name']}: band {s['band']}, pump code {s['code']} (UP {s['i_up']*1e6:.1f} uA, "
             f"DN {s['i_dn']*1e6:.1f} uA, wanted {s['icp_need']*1e6:.1f} uA), Kvco "
-            f"{s['kvco']/1e9:.3f} GHz/V, preset vctrl {s['vpre']:.4f} V, UP-DN overlap "
-            f"{s['t_pfd']*1e12:.1f} ps, block measurements "
-            f"{t1 - t0:.0f} s")
+            f"{s['kvco']/1e9:.3f} GHz/V, lock point {s['vlock']:.4f} V, preset vctrl "
+            f"{s['vpre']:.4f} V, UP-DN overlap {s['t_pfd']*1e12:.1f} ps, filter {s['r1']/1e3:.2f} k "
+            f"{s['c1']*1e12:.2f} p {s['c2']*1e12:.3f} p, block measurements {t1 - t0:.0f} s")
     cos = cosim(c["dir"], st.nint, st.nfrac, st.mode, SEEDS)
-    tmax = run_deck(c, st, s, cos, tag + "_deck", t_stop, start_error)
+    tmax = run_deck(c, st, s, cos, tag + "_deck", t_stop, start_error, s.get("slow"))
     t2 = time.time()
     r = read_run(c, st, os.path.join(c["dir"], "lock_wave.txt"))
     n_points = len(r["t"])
@@ -432,12 +476,12 @@ def model_records(s, st, r, count, offset):
     same with no start error: the modulator's deterministic pattern."""
     import stepresp
     loop = stepresp.MeasuredLoop(icp_up=s["i_up"], icp_dn=s["i_dn"], kvco=s["kvco"], r1=s["r1"],
-                                 c1=s["c1"], c2=s["c2"], n=st.n, t_pfd=s["t_pfd"], vlock=s["vpre"])
+                                 c1=s["c1"], c2=s["c2"], n=st.n, t_pfd=s["t_pfd"], vlock=s["vlock"])
     p = st.sequence(P_LEN)
-    v_start = s["vpre"] + (r["f_pre"] - st.f_target) / s["kvco"]
+    v_start = s["vlock"] + (r["f_pre"] - st.f_target) / s["kvco"]
     try:
         step, _ = stepresp.phase_error(loop, p, st.nint, count, offset, r["k0"], v_start)
-        pattern, _ = stepresp.phase_error(loop, p, st.nint, count, 0.0, r["k0"], s["vpre"])
+        pattern, _ = stepresp.phase_error(loop, p, st.nint, count, 0.0, r["k0"], s["vlock"])
     except (ValueError, ArithmeticError) as e:
         raise sr.SimError(f"model: {e}") from e
     return step, pattern
@@ -447,6 +491,9 @@ def lock_figures(c, st, s, r, times):
     ph = r["phase"]
     count = len(ph)
     offset = start_offset(r, st)
+    if not START_RANGE[0] - 0.01e-9 <= -offset <= START_RANGE[1] + 0.01e-9:
+        raise sr.SimError(f"the start is {offset*1e12:+.1f} ps from the mean phase, outside "
+                          f"{START_RANGE[0]*1e9}..{START_RANGE[1]*1e9} ns")
     model, pattern = model_records(s, st, r, count, offset)
     try:
         share, settled, peak = compare_step(ph, model, pattern)
@@ -473,14 +520,24 @@ def lock_figures(c, st, s, r, times):
     psi = np.full(len(r["fdiv_edges"]), np.nan)
     psi[k0:k0 + count] = x[k0:k0 + count] - st.f_target * pattern
     k_a, k_b = k0 + max(settled, settled_t), k0 + count - 1
-    f_mean, cycles = mean_frequency(r["out_edges"], r["fdiv_edges"], k_a, k_b, x, psi, st.f_target)
-    want = int(round(np.sum(st.ring_cycles(k_b)[k_a:k_b])))
-    if cycles != want:
-        raise sr.SimError(f"{cycles} output cycles between divider edges {k_a} and {k_b}, "
-                          f"the divider's sequence makes {want}")
+    # pairs of divider edges half the window apart, averaged: a lone pair reads the few ps of
+    # phase that the model's pattern leaves at its ends
+    span = (k_b - k_a + 1) // 2
+    if span < 8:
+        raise sr.SimError(f"{k_b - k_a} divider periods after settling: too few for the frequency")
+    freqs = []
+    for i in range(k_b - k_a - span + 1):
+        f_i, cycles = mean_frequency(r["out_edges"], r["fdiv_edges"], k_a + i, k_a + i + span, psi)
+        want = int(round(np.sum(st.ring_cycles(k_a + i + span)[k_a + i:k_a + i + span])))
+        if cycles != want:
+            raise sr.SimError(f"{cycles} output cycles between divider edges {k_a + i} and "
+                              f"{k_a + i + span}, the divider's sequence makes {want}")
+        freqs.append(f_i)
+    f_mean = float(np.mean(freqs))
     ppm = (f_mean / st.f_target - 1) * 1e6
-    sr.info(f"{c['name']}: mean output {f_mean/1e9:.6f} GHz, {cycles} cycles in {k_b - k_a} divider "
-            f"periods from {r['fdiv_edges'][k_a]*1e6:.4f} us; P at the mmd pins differs from the "
+    sr.info(f"{c['name']}: mean output {f_mean/1e9:.6f} GHz over {len(freqs)} spans of {span} divider "
+            f"periods from {r['fdiv_edges'][k_a]*1e6:.4f} us (spread {np.ptp(freqs) / st.f_target * 1e6:.1f} "
+            f"ppm); P at the mmd pins differs from the "
             f"model's sequence in {r['p_miss']} of {r['p_cycles']} cycles")
     sr.figure("freq_error_ppm", abs(ppm), "{:.2f}")
     sr.figure("model_error_pct", 100 * share, "{:.2f}")

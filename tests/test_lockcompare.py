@@ -127,7 +127,7 @@ def test_mean_frequency_plain_count():
     f = 5.5625e9
     out = np.arange(1, 4000) / f
     fdiv = out[21::22][:100]          # every 22nd output edge stands in for the divider
-    got, cycles = mean_frequency(out, fdiv, 10, 90, None, np.zeros(100), f)
+    got, cycles = mean_frequency(out, fdiv, 10, 90, np.zeros(100))
     assert cycles == 80 * 22
     assert got == pytest.approx(f, rel=1e-12)
 
@@ -140,6 +140,6 @@ def test_mean_frequency_pattern_correction_sign():
     fdiv = out[21::22][:100]
     psi = np.zeros(100)
     psi[90] = 1.0
-    got, cycles = mean_frequency(out, fdiv, 10, 90, None, psi, f)
+    got, cycles = mean_frequency(out, fdiv, 10, 90, psi)
     assert got == pytest.approx((cycles - 1) / (fdiv[90] - fdiv[10]), rel=1e-12)
     assert got < f
