@@ -26,10 +26,11 @@ SEEDS = (1, 0, 0)              # the registers' reset seeds
 T_START = 6e-9                 # mash111's start held over the first fdiv edge
 T_SETTLED = 14e-9              # the ring runs at its preset from here (bias start-up before it)
 T_PLACE = 22e-9                # the run pauses here while the reference is placed
-T_STOP = 0.16e-6
+T_STOP = 0.2e-6
 START_ERROR = 0.4e-9           # stated reference phase error against the loop's mean phase
 START_RANGE = (0.3e-9, 0.5e-9)
 SETTLE_SHARE = 0.1             # settled: within a tenth of the start error from here on
+FREQ_SETTLE = 3e-12            # the frequency is taken once the model's step is within this
 N_TRIM = 16                    # pump codes
 P_LEN = 64 + 4096 + 256        # P values behind the pattern's mean phase (edges 64 on)
 MID_SHARE = 0.90               # first guess of f(vmid) with loads over f(0.45 V) of the bare ring
@@ -38,7 +39,8 @@ MID_SHARE = 0.90               # first guess of f(vmid) with loads over f(0.45 V
 class Setting:
     """The ratio a bench locks to: lock 22 + 16/64 in MASH3, power 26 integer."""
 
-    def __init__(self, nint, nfrac, mode):
+    def __init__(self, tag, nint, nfrac, mode):
+        self.tag = tag
         self.nint, self.nfrac, self.mode = nint, nfrac, mode
         self.n = nint + nfrac / 64
         self.f_target = self.n * F_REF
@@ -64,8 +66,8 @@ class Setting:
         return x[:count] - x[64:].mean()
 
 
-LOCK = Setting(22, 16, "mash3")
-POWER = Setting(26, 0, "int")
+LOCK = Setting("lock", 22, 16, "mash3")
+POWER = Setting("power", 26, 0, "int")
 
 
 def bits(value, n):
@@ -103,7 +105,7 @@ def measure_blocks(c, st, full=True):
     current, scaled as V/R by vdd and rfac, is nearest in log to 2 pi N FC / (R1 Kvco), as the trim
     chooses it, and its UP and DN current and UP-DN overlap are measured at the preset. With
     full False (bench power) the band is taken at the middle and +40 mV alone, the preset is a
-    straight line between them, and the pump is not measured.
+    straight line between them, all points go in one deck, and the pump is not measured.
     """
     import concurrent.futures
     import vcolib
@@ -114,7 +116,7 @@ def measure_blocks(c, st, full=True):
     dv = 0.04
 
     coarse = [0, 8, 16, 24, 31]
-    f_top = vcolib.pilot(c, coarse, "lock_pilot")
+    f_top = vcolib.pilot(c, coarse, f"{st.tag}_pilot")
     ft = np.array([f_top[b] for b in coarse])
     if not np.all(np.diff(ft) > 0):
         raise sr.SimError(f"band frequencies at the window's top not monotonic: {ft}")
@@ -138,7 +140,7 @@ def measure_blocks(c, st, full=True):
         vs = [mid - dv, mid, mid + dv] if full else [mid, mid + dv]
         own = [(guess, v) for v in vs if (guess, v) not in tune]
         near = [(b, mid) for b in (guess - 1, guess + 1) if 0 <= b <= 31 and (b, mid) not in tune]
-        tune.update(decks([own, near], f"lock_tune{attempt}"))
+        tune.update(decks([own, near] if full else [own + near], f"{st.tag}_tune{attempt}"))
         fmid = {b: f for (b, v), f in tune.items() if v == mid}
         band = min(fmid, key=lambda b: abs(fmid[b] - st.f_target))
         if band == guess:
@@ -519,11 +521,15 @@ def lock_figures(c, st, s, r, times):
     x = st.pattern(k0 + count)
     psi = np.full(len(r["fdiv_edges"]), np.nan)
     psi[k0:k0 + count] = x[k0:k0 + count] - st.f_target * pattern
-    k_a, k_b = k0 + max(settled, settled_t), k0 + count - 1
+    # The step's fast mode still moves the phase by its size over tau1 (about 25 ns at tt), so the
+    # frequency waits until the model's step is within FREQ_SETTLE, not a tenth.
+    quiet = np.nonzero(np.abs(step_m) > FREQ_SETTLE)[0]
+    k_a = k0 + max(settled_t, int(quiet[-1]) + 1 if len(quiet) else 0)
+    k_b = k0 + count - 1
     # pairs of divider edges half the window apart, averaged: a lone pair reads the few ps of
     # phase that the model's pattern leaves at its ends
     span = (k_b - k_a + 1) // 2
-    if span < 8:
+    if span < 6:
         raise sr.SimError(f"{k_b - k_a} divider periods after settling: too few for the frequency")
     freqs = []
     for i in range(k_b - k_a - span + 1):
@@ -549,7 +555,7 @@ def power_bench(c, cosim):
     """Supply power of the IP locked at 6.5 GHz (N = 26, integer): the mean of i(vdd) over whole
     reference cycles at the end of a short run from the preset. The reference source, the
     modulator and the output's next stage (on its own supply) are outside the figure."""
-    t_stop = 46e-9
+    t_stop = 40e-9
     s, r, times = lock_bench(c, cosim, POWER, "power", t_stop, 0.0, full=False)
     t, i_vdd = r["t"], r["i_vdd"]
     er = r["ref_edges"]

@@ -1,0 +1,28 @@
+# Design failures: lock bench
+
+Each entry says what failed, why, and what fixed it. Found with
+`signoff sim signoff/pll.toml lock --corner tt`.
+
+## Start placed one ring period off its stated phase error
+- Seen: the first run with the reference placed inside the deck (stop at 31 ns, then resume) started
+  580 ps from the loop's mean phase instead of the 400 ps asked, exactly one ring period (180 ps)
+  more.
+- Cause: ngspice's `compose NAME values ...` reads its list as expressions, so "0.25 -0.25" became
+  one value (0.0) and every later entry moved down a place. The control block then took the
+  pattern of the wrong divider edge.
+- Fix: the pattern goes into `compose` shifted by +10, so no value carries a minus sign, and the
+  shift is taken off where the value is used. Checked on a toy deck with known edges.
+
+## Frequency still slewing at the end of a 0.2 us run
+- Seen: same run, freq_error_ppm 204 (W = 6, whole patterns over the last 64 ns) with the loop
+  otherwise settled. The phase error less the pattern crept from -42 ps to -7 ps over the last
+  100 ns.
+- Cause: a phase step into a type-II loop whose zero sits at fc/8 leaves a slow tail on the zero's
+  time constant (R1 C1 = 180 ns). The UP charge of the step moves C1, and the ring is off frequency
+  until the tail has decayed. The ring also started 296 ppm slow, because the block bench's preset
+  is not the whole deck's.
+- Fix: the deck now starts with the ring slower than the lock point by |lambda2| times the start
+  error (lambda2 the slow root of the loop's two-state form), so the step's charge lands C1 on the
+  lock point. At the pause the control block measures the ring and sets the start error to
+  (1 - f_ring / f_target) / |lambda2|, held within 0.3 to 0.5 ns, which takes the block bench's
+  preset error out as well.
