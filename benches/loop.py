@@ -33,7 +33,8 @@ SETTLE_SHARE = 0.1             # settled: within a tenth of the start error from
 FREQ_SETTLE = 3e-12            # the frequency is taken once the model's step is within this
 N_TRIM = 16                    # pump codes
 P_LEN = 64 + 4096 + 256        # P values behind the pattern's mean phase (edges 64 on)
-MID_SHARE = 0.90               # first guess of f(vmid) with loads over f(0.45 V) of the bare ring
+BAND_STEP = 0.016              # a band's step as a share of f, for the next guess
+MID_SHARE = 0.975              # first guess of f(vmid) with loads over f(0.45 V) of the bare ring
 
 
 class Setting:
@@ -104,8 +105,9 @@ def measure_blocks(c, st, full=True):
     turns out nearer is measured the same way in turn). The pump code is the one whose nominal
     current, scaled as V/R by vdd and rfac, is nearest in log to 2 pi N FC / (R1 Kvco), as the trim
     chooses it, and its UP and DN current and UP-DN overlap are measured at the preset. With
-    full False (bench power) the band is taken at the middle and +40 mV alone, the preset is a
-    straight line between them, all points go in one deck, and the pump is not measured.
+    full False (bench power) the guessed band is taken at the middle and +40 mV alone in one deck,
+    and serves if a straight line through them reaches the target inside the window (the power
+    run needs a band that locks, not the nearest); the pump is not measured.
     """
     import concurrent.futures
     import vcolib
@@ -140,14 +142,31 @@ def measure_blocks(c, st, full=True):
         vs = [mid - dv, mid, mid + dv] if full else [mid, mid + dv]
         own = [(guess, v) for v in vs if (guess, v) not in tune]
         near = [(b, mid) for b in (guess - 1, guess + 1) if 0 <= b <= 31 and (b, mid) not in tune]
-        tune.update(decks([own, near] if full else [own + near], f"{st.tag}_tune{attempt}"))
+        tune.update(decks([own, near] if full else [own], f"{st.tag}_tune{attempt}"))
         fmid = {b: f for (b, v), f in tune.items() if v == mid}
         band = min(fmid, key=lambda b: abs(fmid[b] - st.f_target))
+        if not full:
+            # any band that reaches the target inside the window serves the power run
+            f0, f1 = tune[(guess, mid)], tune[(guess, mid + dv)]
+            v_lin = mid + (st.f_target - f0) * dv / (f1 - f0) if f1 > f0 else -1.0
+            if lo <= v_lin <= hi:
+                band = guess
+                break
+            moves = max(1, int(round(abs(st.f_target / f0 - 1) / BAND_STEP)))
+            guess = min(31, max(0, guess + int(np.sign(st.f_target - f0)) * moves))
+            continue
         if band == guess:
             break
-        guess = band
+        # the measured band step at the middle says how far the pick still is
+        bs = sorted(fmid)
+        step = (fmid[bs[-1]] - fmid[bs[0]]) / max(bs[-1] - bs[0], 1)
+        jump = int(round((st.f_target - fmid[band]) / step)) if step > 0 else 0
+        guess = min(31, max(0, band + max(-8, min(8, jump))))
+        if guess != band and (guess, mid) in tune:
+            guess = band
     else:
-        raise sr.SimError("the lock set-up's band pick did not settle")
+        raise sr.SimError("the band pick did not settle; at the middle (GHz): " + ", ".join(
+            f"{b} {f/1e9:.4f}" for b, f in sorted(fmid.items())))
     sr.info(f"{c['name']}: bands at the top, bare ring (GHz): "
             + ", ".join(f"{b} {f/1e9:.3f}" for b, f in zip(coarse, ft)) + "; with loads (GHz): "
             + ", ".join(f"{b} at {v:.3f} V {f/1e9:.4f}" for (b, v), f in sorted(tune.items())))
@@ -314,7 +333,7 @@ def read_run(c, st, wave):
     ef = rising(t, fdiv, vh)
     ef = ef[ef > T_START]
     er = rising(t, ref, vh)
-    if len(er) < 10 or len(ef) < 10:
+    if len(er) < 3 or len(ef) < 3:
         raise sr.SimError(f"{len(er)} reference and {len(ef)} divider edges: the deck did not run")
 
     # ring before the release
@@ -555,21 +574,21 @@ def power_bench(c, cosim):
     """Supply power of the IP locked at 6.5 GHz (N = 26, integer): the mean of i(vdd) over whole
     reference cycles at the end of a short run from the preset. The reference source, the
     modulator and the output's next stage (on its own supply) are outside the figure."""
-    t_stop = 40e-9
+    t_stop = 36e-9
     s, r, times = lock_bench(c, cosim, POWER, "power", t_stop, 0.0, full=False)
     t, i_vdd = r["t"], r["i_vdd"]
     er = r["ref_edges"]
-    if len(er) < 4:
-        raise sr.SimError(f"power: {len(er)} reference edges in the run, 4 needed")
-    ta, tb = er[-4], er[-1]
+    ph = r["phase"]
+    if len(er) < 3 or len(ph) < 2:
+        raise sr.SimError(f"power: {len(er)} reference edges in the run, 3 needed")
+    ta, tb = er[0], er[-1]
     w = (t >= ta) & (t <= tb)
     p_w = abs(float(np.sum(0.5 * (i_vdd[w][1:] + i_vdd[w][:-1]) * np.diff(t[w])) / (tb - ta))) * c["vdd"]
-    ph = r["phase"]
-    sr.info(f"power {c['name']}: {p_w*1e3:.3f} mW from vdd {c['vdd']} V over 3 reference cycles "
-            f"from {ta*1e9:.1f} ns; phase error at the last reference edges "
-            + " ".join(f"{v*1e12:.0f}" for v in ph[-4:]) + " ps")
-    if np.max(np.abs(ph[-4:])) > 0.1 * T_REF:
-        raise sr.SimError("power: the loop is not locked at the end of the run")
+    sr.info(f"power {c['name']}: {p_w*1e3:.3f} mW from vdd {c['vdd']} V over {len(er) - 1} reference "
+            f"cycles from {ta*1e9:.1f} ns; phase error at the reference edges "
+            + " ".join(f"{v*1e12:.0f}" for v in ph) + " ps")
+    if np.max(np.abs(ph)) > 0.1 * T_REF:
+        raise sr.SimError("power: the loop is not in lock during the run")
     sr.figure("total_mw", p_w * 1e3, "{:.3f}")
     sr.info(f"wall time: {time.time() - times[0]:.0f} s")
 

@@ -1,0 +1,80 @@
+# Lock bench, power bench and CI time: notes
+
+The lock bench runs the corner's whole transistor deck (spice/pll.sp with every block in
+transistors, mash111 in d_cosim through Verilator) at 22 + 16/64 from a stated reference phase
+error, and compares the loop's phase error with the event model (model/stepresp.py) on the same
+start and the same P sequence. It is `python3 benches/loop.py lock`, bench `lock` in
+signoff/pll.toml. The power bench is the same deck at 26, integer, for a short locked run.
+
+## Set-up from the blocks
+
+Everything the deck needs comes from `blocklib.measure(c, [22.25], {"lock", "filter", "pfd"})` in
+the same call: the band search's band, the trim's code, the lock point and the local Kvco, the UP
+and DN current at that code, R1, C1 and C2 fitted to the filter's AC run, and the UP-DN overlap.
+The bench runs no other block deck.
+
+## Start
+
+The deck starts from zero with vctrl and C1 precharged and the PFD held in reset. The ring is on
+frequency within 0.03 % from about 12 ns. At 22 ns the run pauses (`stop when`, then `resume`), and
+the control block finds the last divider edge, its index after the modulator's release and the
+ring's frequency over 30 output cycles. It puts the first reference edge ahead of the loop's mean
+phase for that edge (the modulator's pattern x, as model/stepresp.py defines it) by the start
+error, and releases the PFD 1 ns before it. Both sources are PULSE sources whose delay is altered at
+the pause, so the deck runs once and needs no pre-run.
+
+A phase step into this loop leaves a slow tail on the zero's time constant (R1 C1 = 180 ns): the UP
+charge of the step moves C1, and the ring stays off frequency until the tail has gone. We start the
+ring slow by just the amount that charge corrects. In the loop's two-state form
+
+    de/dt = -(Kvco / f) (u + R1 Icp e / T)        e: phase error (s), u: C1 against the lock point
+    du/dt = Icp e / (C1 T)
+
+the roots solve l^2 + a l + a wz = 0 with a = Kvco Icp R1 / (f T) and wz = 1 / (R1 C1). A start with
+e0 = -(df / f) / |l2| excites the fast root alone. The preset is the lock point less
+0.4 ns x |l2| x f / Kvco (about 10 mV at tt), and at the pause the control block sets the start
+error from the ring it measures, (1 - f_ring / f_target) / |l2|, held within 0.3 to 0.5 ns. That
+also takes out the block bench's own preset error (the ring ran 296 ppm slow at the block bench's
+lock point at tt).
+
+## Comparison with the model
+
+`compare_step(transistor, model, pattern)` in benches/loop.py. Each record is the phase error at
+successive reference edges, divider edge minus reference edge. The model's run with no start error
+is the modulator's deterministic pattern, and it is taken out of both. The error is the largest
+|transistor - model| from the first edge to the edge after which the model's step stays within a
+tenth of its peak, as a share of that peak. The model starts from the transistors' own start: the
+measured offset from the mean phase and the ring's measured frequency before the release as its
+preset. tests/test_lockcompare.py checks known answers (a factor of 2, a one- and a three-edge time
+shift, a swapped sign, the pattern left in, unequal records in both orders, records too short,
+missing and garbled input).
+
+## Frequency
+
+With 18-bit accumulators the P sequence does not repeat within the run, so whole patterns cannot
+be counted. We count output cycles C between two divider edges and correct both ends by the ring's
+phase in the model's run without start error, psi = x - f e0 (periods):
+
+    f = (C - (psi_b - psi_a)) / (t_b - t_a)
+
+The count itself is checked against the divider's sequence. The window starts once the model's step
+is within 3 ps (the fast root still moves the phase by its own size over about 25 ns at tt, which a
+tenth of the start does not cover), and ends at the run's last reference edge. The figure is the
+mean over every pair of edges half the window apart.
+
+## P at the mmd pins
+
+P is read half a reference period after each divider edge and compared with model/mash111.py's
+sequence for the same registers (row lock_p_sequence).
+
+## Cost
+
+The bench prints the deck's wall time, its time points, its mean step and its seconds a simulated
+ns, and its own wall time. These lines are the record design review R9 asks for, so the separate
+cost bench was dropped. KLU is no help on this deck (known-here.md).
+
+`python3 benches/cpu_time.py` reads the "wall time: N s" line of every bench's log in
+build/signoff/pll/spec/BENCH/POINT/command.log after `signoff run` and prints each with their sum
+in core-minutes beside the budget. A bench with no run folder, a folder with no log, or a log
+without the line makes it exit 1. `make test` runs it after signoff, and .ci/run prints the total
+CI wall time.
