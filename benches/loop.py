@@ -460,11 +460,17 @@ def lock_bench(c, cosim, st=LOCK, tag="lock", t_stop=T_STOP, start_error=START_E
     t0 = time.time()
     s = lock_blocks(c, st) if full else measure_blocks(c, st, full=False)
     t1 = time.time()
-    sr.info(f"{tag} {c['name']}: band {s['band']}, pump code {s['code']} (UP {s['i_up']*1e6:.1f} uA, "
-            f"DN {s['i_dn']*1e6:.1f} uA, wanted {s['icp_need']*1e6:.1f} uA), Kvco "
-            f"{s['kvco']/1e9:.3f} GHz/V, lock point {s['vlock']:.4f} V, preset vctrl "
-            f"{s['vpre']:.4f} V, UP-DN overlap {s['t_pfd']*1e12:.1f} ps, filter {s['r1']/1e3:.2f} k "
-            f"{s['c1']*1e12:.2f} p {s['c2']*1e12:.3f} p, block measurements {t1 - t0:.0f} s")
+    if full:
+        sr.info(f"{tag} {c['name']}: band {s['band']}, pump code {s['code']} (UP {s['i_up']*1e6:.1f} "
+                f"uA, DN {s['i_dn']*1e6:.1f} uA, wanted {s['icp_need']*1e6:.1f} uA), Kvco "
+                f"{s['kvco']/1e9:.3f} GHz/V, lock point {s['vlock']:.4f} V, preset vctrl "
+                f"{s['vpre']:.4f} V, UP-DN overlap {s['t_pfd']*1e12:.1f} ps, filter "
+                f"{s['r1']/1e3:.2f} k {s['c1']*1e12:.2f} p {s['c2']*1e12:.3f} p, block measurements "
+                f"{t1 - t0:.0f} s")
+    else:
+        sr.info(f"{tag} {c['name']}: band {s['band']}, pump code {s['code']}, Kvco "
+                f"{s['kvco']/1e9:.3f} GHz/V, preset vctrl {s['vpre']:.4f} V, block measurements "
+                f"{t1 - t0:.0f} s")
     cos = cosim(c["dir"], st.nint, st.nfrac, st.mode, SEEDS)
     tmax = run_deck(c, st, s, cos, tag + "_deck", t_stop, start_error, s.get("slow"))
     t2 = time.time()

@@ -78,3 +78,27 @@ build/signoff/pll/spec/BENCH/POINT/command.log after `signoff run` and prints ea
 in core-minutes beside the budget. A bench with no run folder, a folder with no log, or a log
 without the line makes it exit 1. `make test` runs it after signoff, and .ci/run prints the total
 CI wall time.
+
+## Results
+
+Runs of `signoff sim signoff/pll.toml lock --corner tt` and `... power --corner tt` on
+2026-12-20, with the machine shared by other runs (load 7 to 11 on 8 cores), so the wall times are
+about twice what an idle core gives.
+
+| Figure | tt |
+|---|---|
+| freq_error_ppm | 12.01 |
+| model_error_pct | 3.99 |
+| p_pin_mismatches | 0 of 49 cycles |
+| start against the mean phase | reference 448.9 ps early, ring 2910 ppm slow |
+| band, code, lock point, preset | 11, 9, 0.3161 V, 0.3056 V |
+| settled to a tenth | 48 ns after the start (transistors), edge 13 (model) |
+| block measurements (blocklib) | 275 s |
+| whole deck, 0.2 us | 1537 s, 55854 points, mean step 3.58 ps, 7.68 s a simulated ns |
+| bench wall time | 1814 s |
+| power: total_mw | 0.492 (band 19, 6.4978 GHz before the release) |
+| power: wall time | 428 s (block measurements 79 s, deck 349 s for 36 ns at 9.68 s a ns) |
+
+The transistors settle to a static offset of about 10 ps, which the model (an ideal pump with equal
+overlap) does not have. It sets the largest difference after the first 20 ns, and it is constant, so
+it does not move the frequency. doc/plots/lock_tt.png is the tt run's plot.
