@@ -81,9 +81,10 @@ CI wall time.
 
 ## Results
 
-Runs of `signoff sim signoff/pll.toml lock --corner tt` and `... power --corner tt` on
-2026-12-20, with the machine shared by other runs (load 7 to 11 on 8 cores), so the wall times are
-about twice what an idle core gives.
+Runs of `signoff sim signoff/pll.toml lock --corner tt` (commit 1a00d96) and
+`signoff sim signoff/pll.toml power --corner tt` (commit b8f78b5) on 2026-12-20, with the machine
+shared by other runs (load 7 to 11 on 8 cores), so the wall times are about twice what an idle
+core gives.
 
 | Figure | tt |
 |---|---|
