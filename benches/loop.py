@@ -639,10 +639,12 @@ def main(argv):
         sr.info(f"wall time: {time.time() - times[0]:.0f} s")
     elif what == "loop":
         import loopbench
+        t0 = time.time()
         try:
             loopbench.loop_bench(c)
         except ValueError as e:
             raise sr.SimError(str(e)) from e
+        sr.info(f"wall time: {time.time() - t0:.0f} s")
     elif what == "power":
         power_bench(c, cosim.mash_cosim)
     else:
