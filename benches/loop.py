@@ -18,7 +18,7 @@ import spicerun as sr  # noqa: E402
 F_REF = 250e6
 T_REF = 1 / F_REF
 FC = 7.0e6                     # unity-gain target of the trim
-R1_NOM, C1_NOM, C2_NOM = 12e3, 15e-12, 0.47e-12
+R1_NOM = 12e3                  # loop-filter R1 at rfac = 1, for the trim rule
 WINDOW = (0.20, 0.45)          # control-voltage window in lock
 
 SEEDS = (1, 0, 0)              # the registers' reset seeds
@@ -84,34 +84,17 @@ def rising(t, v, th):
 
 
 # ---------------------------------------------------------------- block measurements
-def _parabola_point(v, f, target):
-    """vctrl where a parabola through the three points reaches target, and its slope there."""
-    a, b, c0 = np.polyfit(v, f, 2)
-    roots = [r.real for r in np.roots([a, b, c0 - target]) if abs(r.imag) < 1e-12]
-    v_lin = float(np.interp(target, f, v))
-    if not roots:
-        raise sr.SimError(f"no lock point for {target / 1e9:.4f} GHz")
-    vl = min(roots, key=lambda r: abs(r - v_lin))
-    return float(vl), float(2 * a * vl + b)
+def power_blocks(c, st):
+    """Band, preset vctrl and pump code for the power run, from this corner's oscillator path.
 
-
-def measure_blocks(c, st, full=True):
-    """Band, preset vctrl, Kvco and pump code for st.f_target from this corner's blocks.
-
-    Only what the deck needs. A pilot run of the bare ring at five spread bands guesses the band;
-    then, in two decks run side by side with the ring's loads, the guessed band at the window's
-    middle and +-40 mV (preset and local Kvco by a parabola) and its two neighbours at the middle
-    (the band nearest the target there is the pick, as the band search makes it; a neighbour that
-    turns out nearer is measured the same way in turn). The pump code is the one whose nominal
-    current, scaled as V/R by vdd and rfac, is nearest in log to 2 pi N FC / (R1 Kvco), as the trim
-    chooses it, and its UP and DN current and UP-DN overlap are measured at the preset. With
-    full False (bench power) the guessed band is taken at the middle and +40 mV alone in one deck,
-    and serves if a straight line through them reaches the target inside the window (the power
-    run needs a band that locks, not the nearest); the pump is not measured.
+    A pilot run of the bare ring at five spread bands guesses the band. The guess is then measured
+    with the ring's loads at the window's middle and +40 mV in one deck, and serves if a straight
+    line through the two reaches the target inside the window: the power run needs a band that
+    locks, not the band search's pick. Otherwise the next guess moves by the band steps the miss
+    amounts to. The pump code is the one whose nominal current, scaled as V/R by vdd and rfac, is
+    nearest in log to 2 pi N FC / (R1 Kvco), as the trim chooses it.
     """
-    import concurrent.futures
     import vcolib
-    import pumplib
     from loopmodel import ICP_NOM
     lo, hi = WINDOW
     mid = 0.5 * (lo + hi)
@@ -126,74 +109,33 @@ def measure_blocks(c, st, full=True):
     def f_est(p):
         return float(np.interp(p[0], coarse, ft)) * (1.0 - 0.2 * (hi - p[1]) / (hi - lo))
 
-    def decks(groups, tag):
-        cap = 1.15 * max(float(np.interp(b, coarse, ft)) for g in groups for b, _ in g)
-        with concurrent.futures.ThreadPoolExecutor(2) as ex:
-            futs = [ex.submit(vcolib._sweep_one, c, g, f"{tag}{i}", cap, f_est)
-                    for i, g in enumerate(groups) if g]
-            out = {}
-            for fu in futs:
-                out.update({k: v["f"] for k, v in fu.result()[0].items()})
-        return out
-
-    guess = int(round(float(np.interp(st.f_target / MID_SHARE, ft, coarse))))
+    band = int(round(float(np.interp(st.f_target / MID_SHARE, ft, coarse))))
     tune = {}
     for attempt in range(4):
-        vs = [mid - dv, mid, mid + dv] if full else [mid, mid + dv]
-        own = [(guess, v) for v in vs if (guess, v) not in tune]
-        near = [(b, mid) for b in (guess - 1, guess + 1) if 0 <= b <= 31 and (b, mid) not in tune]
-        tune.update(decks([own, near] if full else [own], f"{st.tag}_tune{attempt}"))
-        fmid = {b: f for (b, v), f in tune.items() if v == mid}
-        band = min(fmid, key=lambda b: abs(fmid[b] - st.f_target))
-        if not full:
-            # any band that reaches the target inside the window serves the power run
-            f0, f1 = tune[(guess, mid)], tune[(guess, mid + dv)]
-            v_lin = mid + (st.f_target - f0) * dv / (f1 - f0) if f1 > f0 else -1.0
-            if lo <= v_lin <= hi:
-                band = guess
-                break
-            moves = max(1, int(round(abs(st.f_target / f0 - 1) / BAND_STEP)))
-            guess = min(31, max(0, guess + int(np.sign(st.f_target - f0)) * moves))
-            continue
-        if band == guess:
+        pts = [(band, mid), (band, mid + dv)]
+        cap = 1.15 * float(np.interp(band, coarse, ft))
+        got, _ = vcolib._sweep_one(c, pts, f"{st.tag}_tune{attempt}", cap, f_est)
+        tune.update({k: v["f"] for k, v in got.items()})
+        f0, f1 = tune[pts[0]], tune[pts[1]]
+        if f1 <= f0:
+            raise sr.SimError(f"band {band}: frequency not rising with vctrl: {f0:.4e}, {f1:.4e} Hz")
+        kvco = (f1 - f0) / dv
+        vpre = mid + (st.f_target - f0) / kvco
+        if lo <= vpre <= hi:
             break
-        # the measured band step at the middle says how far the pick still is
-        bs = sorted(fmid)
-        step = (fmid[bs[-1]] - fmid[bs[0]]) / max(bs[-1] - bs[0], 1)
-        jump = int(round((st.f_target - fmid[band]) / step)) if step > 0 else 0
-        guess = min(31, max(0, band + max(-8, min(8, jump))))
-        if guess != band and (guess, mid) in tune:
-            guess = band
+        moves = max(1, int(round(abs(st.f_target / f0 - 1) / BAND_STEP)))
+        band = min(31, max(0, band + int(np.sign(st.f_target - f0)) * moves))
     else:
-        raise sr.SimError("the band pick did not settle; at the middle (GHz): " + ", ".join(
-            f"{b} {f/1e9:.4f}" for b, f in sorted(fmid.items())))
+        raise sr.SimError("no band reached the target in the window; measured (GHz): " + ", ".join(
+            f"{b} at {v:.3f} V {f/1e9:.4f}" for (b, v), f in sorted(tune.items())))
     sr.info(f"{c['name']}: bands at the top, bare ring (GHz): "
             + ", ".join(f"{b} {f/1e9:.3f}" for b, f in zip(coarse, ft)) + "; with loads (GHz): "
             + ", ".join(f"{b} at {v:.3f} V {f/1e9:.4f}" for (b, v), f in sorted(tune.items())))
-    f = [tune[(band, v)] for v in vs]
-    if not np.all(np.diff(f) > 0):
-        raise sr.SimError(f"band {band}: frequency not monotonic about {mid} V: {f}")
-    if full:
-        vpre, kvco = _parabola_point(vs, f, st.f_target)
-    else:
-        kvco = (f[1] - f[0]) / (vs[1] - vs[0])
-        vpre = vs[0] + (st.f_target - f[0]) / kvco
-    if not lo <= vpre <= hi:
-        raise sr.SimError(f"band {band}: preset {vpre:.4f} V outside the window")
 
-    r1 = R1_NOM * c["rfac"]
-    need = 2 * np.pi * st.n * FC / (r1 * kvco)
+    need = 2 * np.pi * st.n * FC / (R1_NOM * c["rfac"] * kvco)
     scale = (c["vdd"] / 0.7) / c["rfac"]
     code = min(range(N_TRIM), key=lambda k: abs(np.log(ICP_NOM[k] * scale / need)))
-    if full:
-        up, dn = pumplib.pump_currents(c, [code], [vpre], name="lock_pump")[(code, vpre)]
-        t_pfd = pumplib.overlap(c, "lock_overlap", code, vpre, istat=up)["overlap_s"]
-    else:
-        up = dn = t_pfd = float("nan")
-    return {"band": band, "vpre": vpre, "vlock": vpre, "kvco": kvco, "code": code, "i_up": up, "i_dn": dn,
-            "t_pfd": t_pfd,
-            "icp_need": need, "r1": r1, "c1": C1_NOM * c["cfac"], "c2": C2_NOM * c["cfac"],
-            "f_band": f, "v_band": vs}
+    return {"band": band, "vpre": vpre, "vlock": vpre, "kvco": kvco, "code": code}
 
 
 # ---------------------------------------------------------------- the whole deck
@@ -458,7 +400,7 @@ def lock_blocks(c, st):
 
 def lock_bench(c, cosim, st=LOCK, tag="lock", t_stop=T_STOP, start_error=START_ERROR, full=True):
     t0 = time.time()
-    s = lock_blocks(c, st) if full else measure_blocks(c, st, full=False)
+    s = lock_blocks(c, st) if full else power_blocks(c, st)
     t1 = time.time()
     if full:
         sr.info(f"{tag} {c['name']}: band {s['band']}, pump code {s['code']} (UP {s['i_up']*1e6:.1f} "
