@@ -82,7 +82,7 @@ CI wall time.
 ## Results
 
 Runs of `signoff sim signoff/pll.toml lock --corner tt` (commit 1a00d96) and
-`signoff sim signoff/pll.toml power --corner tt` (commit b8f78b5) on 2026-12-20, with the machine
+`signoff sim signoff/pll.toml power --corner tt` (commit 484dced) on 2026-12-20, with the machine
 shared by other runs (load 7 to 11 on 8 cores), so the wall times are about twice what an idle
 core gives.
 
@@ -98,7 +98,7 @@ core gives.
 | whole deck, 0.2 us | 1537 s, 55854 points, mean step 3.58 ps, 7.68 s a simulated ns |
 | bench wall time | 1814 s |
 | power: total_mw | 0.492 (band 19, 6.4978 GHz before the release) |
-| power: wall time | 428 s (block measurements 79 s, deck 349 s for 36 ns at 9.68 s a ns) |
+| power: wall time | 429 s (block measurements 99 s, deck 330 s for 36 ns at 9.17 s a ns) |
 
 The transistors settle to a static offset of about 10 ps, which the model (an ideal pump with equal
 overlap) does not have. It sets the largest difference after the first 20 ns, and it is constant, so
