@@ -81,25 +81,32 @@ CI wall time.
 
 ## Results
 
-Runs of `signoff sim signoff/pll.toml lock --corner tt` (commit 1a00d96) and
-`signoff sim signoff/pll.toml power --corner tt` (commit 484dced) on 2026-12-20, with the machine
-shared by other runs (load 7 to 11 on 8 cores), so the wall times are about twice what an idle
-core gives.
+Runs of `signoff sim signoff/pll.toml lock --corner C` (tt at commit 1a00d96, ss_cold at
+6edf961, the same lock bench) and `signoff sim signoff/pll.toml power --corner tt` (commit
+484dced) on 2026-12-20, with the machine shared by other runs (load 7 to 11 on 8 cores), so the
+wall times are about twice what an idle core gives.
 
-| Figure | tt |
-|---|---|
-| freq_error_ppm | 12.01 |
-| model_error_pct | 3.99 |
-| p_pin_mismatches | 0 of 49 cycles |
-| start against the mean phase | reference 448.9 ps early, ring 2910 ppm slow |
-| band, code, lock point, preset | 11, 9, 0.3161 V, 0.3056 V |
-| settled to a tenth | 48 ns after the start (transistors), edge 13 (model) |
-| block measurements (blocklib) | 275 s |
-| whole deck, 0.2 us | 1537 s, 55854 points, mean step 3.58 ps, 7.68 s a simulated ns |
-| bench wall time | 1814 s |
-| power: total_mw | 0.492 (band 19, 6.4978 GHz before the release) |
-| power: wall time | 429 s (block measurements 99 s, deck 330 s for 36 ns at 9.17 s a ns) |
+| Figure | tt | ss_cold |
+|---|---|---|
+| freq_error_ppm | 12.01 | 57.82 |
+| model_error_pct | 3.99 | 3.82 |
+| p_pin_mismatches | 0 of 49 cycles | 0 of 49 cycles |
+| start: reference early by, ring slow by | 448.9 ps, 2910 ppm | 495.1 ps, 1986 ppm |
+| band, code, lock point, preset | 11, 9, 0.3161 V, 0.3056 V | 18, 9, 0.2728 V, 0.2659 V |
+| settled to a tenth (transistors) | 48 ns after the start | 48 ns after the start |
+| frequency window | 0.126 to 0.2 us | 0.106 to 0.2 us |
+| block measurements (blocklib) | 275 s | 281 s |
+| whole deck, 0.2 us at TMAX 3.6 ps | 1537 s, 7.68 s a simulated ns | 1430 s, 7.15 s a simulated ns |
+| bench wall time | 1814 s | 1713 s |
 
-The transistors settle to a static offset of about 10 ps, which the model (an ideal pump with equal
-overlap) does not have. It sets the largest difference after the first 20 ns, and it is constant, so
-it does not move the frequency. doc/plots/lock_tt.png is the tt run's plot.
+Power at tt: total_mw = 0.492 (band 19, code 11, the ring 340 ppm slow before the release),
+wall time 429 s (block measurements 99 s, deck 330 s for 36 ns at 9.17 s a simulated ns).
+
+The transistors settle to a static offset of about 10 ps at tt and -5 ps at ss_cold, which the
+model (an ideal pump with equal overlap) does not have. It sets the largest difference after the
+first 20 ns and does not move the frequency. The start error at ss_cold is near the top of its
+range: the block bench's lock point put the ring 900 ppm fast in the deck there, and the control
+block added that to the 0.4 ns. doc/plots/lock_tt.png is the tt run's plot.
+
+`python3 benches/cpu_time.py` on the three logs above (lock tt 30.2, lock ss_cold 28.6, power tt
+7.2 minutes) gives 65.9 core-minutes.
