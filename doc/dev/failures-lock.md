@@ -26,3 +26,15 @@ Each entry says what failed, why, and what fixed it. Found with
   lock point. At the pause the control block measures the ring and sets the start error to
   (1 - f_ring / f_target) / |lambda2|, held within 0.3 to 0.5 ns, which takes the block bench's
   preset error out as well.
+
+## No frequency window left at ss_hot in 0.2 us
+- Seen: `signoff sim signoff/pll.toml lock --corner ss_hot` (commit c0902ae's bench, 2026-12-20)
+  stopped with "1 divider periods after settling: too few for the frequency". The step itself
+  settled to a tenth in 68 ns and the phase records agree (4.57 % from the same waveform, read
+  afterwards with the bench's own functions; not a signoff figure).
+- Cause: at ss_hot R C is x0.64, so the zero comes up towards the fast root (a / wz = 4.8 at ss_hot,
+  8.2 at tt) and the fast root slows to about 34 ns. The model's step reaches 3 ps, where the
+  frequency window starts, only at the run's last edges. Read from the last 12 edges, the
+  transistors' phase still drifts by about 59 ppm and the model's by 116 ppm.
+- Fix, not yet run: count the run's length from the measured loop, ln(start error / 3 ps) times
+  1 / |lambda1| plus 16 reference cycles for the window (about 0.26 us at ss_hot, 0.22 us at tt).
