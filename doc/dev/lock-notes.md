@@ -111,7 +111,7 @@ block added that to the 0.4 ns. doc/plots/lock_tt.png is the tt run's plot.
 At ss_hot the same bench (run at commit c0902ae) stopped before its figures: the model's step came
 within 3 ps only at the end of the run, so no frequency window was left (failures-lock.md). Its
 waveform, read afterwards with the bench's functions, gives a model error of 4.57 % and P equal to
-the model's sequence; its wall time was 253 s of block measurements and 1225 s of deck.
+the model's sequence in all 48 cycles; its wall time was 253 s of block measurements and 1225 s of deck.
 
 `python3 benches/cpu_time.py` on the three logs above (lock tt 30.2, lock ss_cold 28.6, power tt
 7.2 minutes) gives 65.9 core-minutes.
