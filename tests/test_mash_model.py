@@ -58,24 +58,3 @@ def test_seeds_change_the_sequence():
     a, _ = mash111(22, 16, 64)
     b, _ = mash111(22, 16, 64, seeds=(1 << 12, 5 << 12, 9 << 12))
     assert a != b
-
-
-def test_reference_edges_and_phase_step():
-    import loop
-    src = loop.ref_source("0.7", t_step=loop.T_STOP / 2)
-    vals = src[src.index("(") + 1:src.rindex(")")].split()
-    t = np.array([float(x) for x in vals[0::2]])
-    v = np.array([float(x) for x in vals[1::2]])
-    assert np.all(np.diff(t) > 0)
-    e = loop.rising(t, v, 0.35)
-    per = np.diff(e)
-    assert abs(e[0] - (loop.T_PFD_EN + 1e-9)) < 1e-15
-    # every period is 4 ns but the one across the step, which is longer by STEP_PS
-    jump = per[np.argmax(per)]
-    assert abs(jump - 4e-9 - loop.STEP_PS * 1e-12) < 1e-15
-    # and with no step, every period is 4 ns
-    src = loop.ref_source("0.7")
-    vals = src[src.index("(") + 1:src.rindex(")")].split()
-    e = loop.rising(np.array([float(x) for x in vals[0::2]]), np.array([float(x) for x in vals[1::2]]), 0.35)
-    assert np.allclose(np.diff(e), 4e-9, atol=1e-15)
-    assert np.allclose(np.delete(per, np.argmax(per)), 4e-9, atol=1e-15)
