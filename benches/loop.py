@@ -26,11 +26,13 @@ SEEDS = (1, 0, 0)              # the registers' reset seeds
 T_START = 6e-9                 # mash111's start held over the first fdiv edge
 T_SETTLED = 14e-9              # the ring runs at its preset from here (bias start-up before it)
 T_PLACE = 22e-9                # the run pauses here while the reference is placed
-T_STOP = 0.2e-6
+T_STOP = 0.2e-6                # shortest run; longer where the model's step settles later
+T_STOP_MAX = 0.3e-6
 START_ERROR = 0.4e-9           # stated reference phase error against the loop's mean phase
 START_RANGE = (0.3e-9, 0.5e-9)
 SETTLE_SHARE = 0.1             # settled: within a tenth of the start error from here on
-FREQ_SETTLE = 3e-12            # the frequency is taken once the model's step is within this
+FREQ_BIAS = 25e-6              # the model's step may move the frequency window by this share
+MIN_SPAN = 6                   # divider periods in each averaged span
 N_TRIM = 16                    # pump codes
 P_LEN = 64 + 4096 + 256        # P values behind the pattern's mean phase (edges 64 on)
 BAND_STEP = 0.016              # a band's step as a share of f, for the next guess
@@ -413,6 +415,10 @@ def lock_bench(c, cosim, st=LOCK, tag="lock", t_stop=T_STOP, start_error=START_E
         sr.info(f"{tag} {c['name']}: band {s['band']}, pump code {s['code']}, Kvco "
                 f"{s['kvco']/1e9:.3f} GHz/V, preset vctrl {s['vpre']:.4f} V, block measurements "
                 f"{t1 - t0:.0f} s")
+    if full:
+        t_stop, quiet = run_length(s, st)
+        sr.info(f"{tag} {c['name']}: the model's step leaves a frequency window from reference "
+                f"edge {quiet}: the deck runs to {t_stop*1e9:.0f} ns")
     cos = cosim(c["dir"], st.nint, st.nfrac, st.mode, SEEDS)
     tmax = run_deck(c, st, s, cos, tag + "_deck", t_stop, start_error, s.get("slow"))
     t2 = time.time()
@@ -426,6 +432,50 @@ def lock_bench(c, cosim, st=LOCK, tag="lock", t_stop=T_STOP, start_error=START_E
             f"{r['ref_edges'][0]*1e9:.3f} ns, divider edge {r['k0']}, phase error there "
             f"{r['phase'][0]*1e12:+.1f} ps")
     return s, r, (t0, t1, t2, tmax)
+
+
+def spans_bias(m, k_a, k_b):
+    """The share by which the model's step m (s at each reference edge) moves the mean frequency
+    of the averaged spans between edges k_a and k_b (as mean_frequency's spans are taken)."""
+    span = (k_b - k_a + 1) // 2
+    d = [m[k + span] - m[k] for k in range(k_a, k_b - span + 1)]
+    return abs(float(np.mean(d))) / (span * T_REF)
+
+
+def freq_start(m, settled, k_b):
+    """The first edge from `settled` on from which the spans up to k_b move the frequency by at
+    most FREQ_BIAS through the model's step m; None if there is none."""
+    for k_a in range(settled, k_b - 2 * MIN_SPAN + 2):
+        if spans_bias(m, k_a, k_b) <= FREQ_BIAS:
+            return k_a
+    return None
+
+
+def run_length(s, st):
+    """End of the deck, s: from the start the deck will make (reference early by START_ERROR,
+    vctrl at the preset), the model's step must leave a frequency window after it has settled to
+    a tenth that its own residue moves by at most FREQ_BIAS. At ss_hot a fixed 0.2 us left no such
+    window."""
+    import stepresp
+    loop = stepresp.MeasuredLoop(icp_up=s["i_up"], icp_dn=s["i_dn"], kvco=s["kvco"], r1=s["r1"],
+                                 c1=s["c1"], c2=s["c2"], n=st.n, t_pfd=s["t_pfd"], vlock=s["vlock"])
+    p = st.sequence(P_LEN)
+    count = int(round((T_STOP_MAX - T_PLACE) * F_REF))
+    try:
+        step, _ = stepresp.phase_error(loop, p, st.nint, count, -START_ERROR, 64, s["vpre"])
+        pattern, _ = stepresp.phase_error(loop, p, st.nint, count, 0.0, 64, s["vlock"])
+    except (ValueError, ArithmeticError) as e:
+        raise sr.SimError(f"model: {e}") from e
+    m = step - pattern
+    late = np.nonzero(np.abs(m) > SETTLE_SHARE * START_ERROR)[0]
+    settled = int(late[-1]) + 1 if len(late) else 0
+    first = int(round((T_STOP - T_PLACE) * F_REF)) - 2
+    for k_b in range(max(first, settled + 2 * MIN_SPAN), count):
+        k_a = freq_start(m, settled, k_b)
+        if k_a is not None:
+            return max(T_STOP, T_PLACE + (k_b + 2) / F_REF), k_a
+    raise sr.SimError(f"the model's step leaves no frequency window within {FREQ_BIAS*1e6:.0f} "
+                      f"ppm by {T_STOP_MAX*1e6:.2f} us")
 
 
 def start_offset(r, st):
@@ -489,14 +539,19 @@ def lock_figures(c, st, s, r, times):
     psi = np.full(len(r["fdiv_edges"]), np.nan)
     psi[k0:k0 + count] = x[k0:k0 + count] - st.f_target * pattern
     # The step's fast mode still moves the phase by its size over tau1 (about 25 ns at tt), so the
-    # frequency waits until the model's step is within FREQ_SETTLE, not a tenth.
-    quiet = np.nonzero(np.abs(step_m) > FREQ_SETTLE)[0]
-    k_a = k0 + max(settled_t, int(quiet[-1]) + 1 if len(quiet) else 0)
+    # frequency waits until the model's step moves the spans by at most FREQ_BIAS, not a tenth.
+    j_a = freq_start(step_m, settled_t, count - 1)
+    if j_a is None:
+        raise sr.SimError(f"the model's step leaves no frequency window within {FREQ_BIAS*1e6:.0f} "
+                          "ppm in this run")
+    k_a = k0 + j_a
+    sr.info(f"{c['name']}: frequency window from reference edge {j_a}; the model's own step moves "
+            f"its spans by {spans_bias(step_m, j_a, count - 1) * 1e6:.1f} ppm")
     k_b = k0 + count - 1
     # pairs of divider edges half the window apart, averaged: a lone pair reads the few ps of
     # phase that the model's pattern leaves at its ends
     span = (k_b - k_a + 1) // 2
-    if span < 6:
+    if span < MIN_SPAN:
         raise sr.SimError(f"{k_b - k_a} divider periods after settling: too few for the frequency")
     freqs = []
     for i in range(k_b - k_a - span + 1):
