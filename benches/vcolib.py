@@ -141,8 +141,8 @@ def _path(c, band_steps, vctrl_steps, t_end, p_static=P_LOAD, loads=True, ic=Non
     for k, name in enumerate(("band4", "band3", "band2", "band1", "band0")):
         st = [(ts, vdd * bits(bd)[k]) for ts, bd in band_steps]
         b.append(f"Vb{k} {name} 0 {_pwl(st, t_end)}")
-    b += [f"xbias vdda 0 enb ibp ibn {sub['bias']}",
-          f"xvtoi vdda 0 vctrl band4 band3 band2 band1 band0 ibn vring {sub['vtoi']}",
+    b += [f"xbias vdda 0 enb ibp ibn iref {sub['bias']}",
+          f"xvtoi vdda 0 vctrl band4 band3 band2 band1 band0 ibn iref vring {sub['vtoi']}",
           f"xring vdda 0 vring eno ck {sub['ring']}"]
     if ic:
         b += [".ic " + " ".join(f"v({n})={v:.6g}" for n, v in sorted(ic.items()))]
@@ -180,9 +180,15 @@ def _core_ic(c, band, vctrl, name, cells=None, extra=""):
     point and start from 0 V; the ring then starts from a defined state when its en rises."""
     body = _path(c, [(0.0, band)], [(0.0, vctrl)], 1e-9, loads=False, en_osc=False, cells=cells,
                  extra=extra)
-    _, text = sr.run(c, name, body, "op\nprint all")
+    try:
+        _, text = sr.run(c, name, body, "op\nprint all")
+    except sr.SimError:
+        # The whole core's operating point misses now and then at ss_cold (gmin and source
+        # stepping both fail); the bias cell alone converges, and its nodes as .nodeset settle it.
+        _, text = sr.run(c, name, body + _bias_nodeset(c, name + "_bias", cells, extra),
+                         "op\nprint all")
     ic = {}
-    for m in re.finditer(r"^\s*((?:x(?:bias|vtoi|ring)\.\w+)|vring|ibn|ibp)\s*=\s*([-+0-9.eE]+)\s*$",
+    for m in re.finditer(r"^\s*((?:x(?:bias|vtoi|ring)\.\w+)|vring|ibn|ibp|iref)\s*=\s*([-+0-9.eE]+)\s*$",
                          text, re.M):
         ic[m.group(1)] = float(m.group(2))
     for n in ("vring", "ibn", "xbias.g", "xvtoi.y", "xvtoi.pd"):
@@ -191,6 +197,19 @@ def _core_ic(c, band, vctrl, name, cells=None, extra=""):
     # the supplies too: under uic a capacitor to vdd otherwise starts as if vdd were 0 V
     ic["vdda"] = ic["vddd"] = c["vdd"]
     return ic
+
+
+def _bias_nodeset(c, name, cells=None, extra=""):
+    """.nodeset line with the node voltages of the bias cell alone (en = 1, iref into a diode)."""
+    sub = (cells or {}).get("bias", "bias")
+    body = "\n".join(([extra.rstrip()] if extra else []) + [
+        "Vdda vdda 0 {vdd}", "Ven_bias enb 0 {vdd}", f"xbias vdda 0 enb ibp ibn iref {sub}",
+        "Nird iref iref vdda vdda pmos_lvt nfin=8 l=84n"]) + "\n"
+    _, text = sr.run(c, name, body, "op\nprint all")
+    vals = re.findall(r"^\s*(xbias\.\w+|ibn|ibp|iref)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+    if not vals:
+        raise sr.SimError(f"{name}: no node voltages from the bias cell")
+    return ".nodeset " + " ".join(f"v({n})={float(v):.6g}" for n, v in vals) + "\n"
 
 
 def pilot(c, bands, name="vcopilot", cells=None, extra=""):

@@ -58,6 +58,7 @@ NCYC = 10             # whole cycles a current
 V_HOLD = 0.40         # vring for run 1
 T_POINT = 3.0e-9      # settling of a point in the DC transient (0.1 % after 1 ns at the worst
 T_AVG = 0.2e-9        # step, dev tt); the value is the mean over the segment's last T_AVG
+T_START = 15e-9       # the bias from 0 V (settled in ~3 ns at tt, ~5 ns at ss_cold)
 T_STEP = 20e-12       # its largest time step (no oscillator in that deck)
 WORKERS = 2
 N_CHECK = 2           # (seed, band) pairs checked by transient
@@ -107,38 +108,29 @@ def mm_text(cells, seed):
     return "\n".join(text) + "\n", names
 
 
-def bias_ibn(c, name, extra="", names=None):
-    """ibn's voltage from the bias cell alone (en = 1): vtoi's only tie to the bias is gates on
-    ibn (no DC current), so the DC sweep holds ibn at this voltage."""
-    names = names or {"bias": "bias"}
-    body = "\n".join([extra.rstrip(), "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
-                      f"xbias vdd 0 en ibp ibn {names['bias']}"]) + "\n"
-    vals, _ = sr.run(c, name, body, "op\nlet vibn = v(ibn)\nprint vibn")
-    return sr.need(vals, "vibn")
-
-
 def dc_currents(c, name, extra="", names=None, v_hold=None, table=None):
-    """The settled current into vring at band 0..31 x WINDOW: vtoi, ibn held at the bias cell's own
-    voltage (bias_ibn, same copies); v_hold: vring held by a source; table: (V, I) of the ring's
-    load line instead (with the ring's own {200f*cfac} on vring). Solved as a slow transient, one
-    point a T_POINT segment (bands in order, vctrl up in one band and down in the next), the value
-    taken as the mean over the segment's last T_AVG: a DC sweep through the band codes failed to
-    converge (no Newton voltage limiting in the OSDI models; a ramped code passes through states
-    with pull-ups and passes half on). Returns {(band, vctrl): (I into vring, vring)}."""
+    """The settled current into vring at band 0..31 x WINDOW: bias (en = 1) and vtoi, same copies;
+    v_hold: vring held by a source; table: (V, I) of the ring's load line instead (with the ring's
+    own {200f*cfac} on vring). Solved as a slow transient from every node at 0 V (the bias starts
+    by itself in T_START), then one point a T_POINT segment (bands in order, vctrl up in one band
+    and down in the next), the value taken as the mean over the segment's last T_AVG. A DC sweep
+    through the band codes failed to converge (no Newton voltage limiting in the OSDI models; a
+    ramped code passes through states with pull-ups and passes half on), and so did the operating
+    point of some mismatched bias cells at ss_cold. Returns {(band, vctrl): (I into vring, vring)}."""
     names = names or {"bias": "bias", "vtoi": "vtoi"}
-    vibn = bias_ibn(c, name + "_bias", extra, names)
     vdd = c["vdd"]
     pts = []
     for b in range(32):
         pts += [(b, v) for v in (WINDOW if b % 2 == 0 else WINDOW[::-1])]
-    starts = [i * T_POINT for i in range(len(pts))]
-    t_end = len(pts) * T_POINT
-    b = [extra.rstrip(), "Vdd vdd 0 {vdd}", f"Vibn ibn 0 {vibn:.8g}",
+    starts = [T_START + i * T_POINT for i in range(len(pts))]
+    t_end = T_START + len(pts) * T_POINT
+    b = [extra.rstrip(), "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
+         f"xbias vdd 0 en ibp ibn iref {names['bias']}",
          "Vc vctrl 0 " + vcolib._pwl([(s, p[1]) for s, p in zip(starts, pts)], t_end)]
     for k in range(5):
         lv = [(s, vdd * ((p[0] >> k) & 1)) for s, p in zip(starts, pts)]
         b.append(f"Vb{k} band{k} 0 " + vcolib._pwl(lv, t_end))
-    b += [f"xvtoi vdd 0 vctrl band4 band3 band2 band1 band0 ibn vring {names['vtoi']}",
+    b += [f"xvtoi vdd 0 vctrl band4 band3 band2 band1 band0 ibn iref vring {names['vtoi']}",
           "Vm vring vrl 0"]
     if v_hold is not None:
         b.append(f"Vhold vrl 0 {v_hold}")
@@ -154,11 +146,13 @@ def dc_currents(c, name, extra="", names=None, v_hold=None, table=None):
                  + ", ".join(f"{v:.6g}, {i:.6g}" for v, i in lt)
                  + ")")
         b.append("Cv vrl 0 {200f*cfac}")
+    # under uic a capacitor to vdd would otherwise start as if vdd were 0 V
+    b.append(f".ic v(vdd)={vdd:.6g} v(en)={vdd:.6g}")
     wr = os.path.join(c["dir"], name + ".txt")
 
     def ctl(tm):
         return "\n".join(["set wr_singlescale", "set wr_vecnames",
-                          f"tran {tm / 4:.4e} {t_end:.6e} 0 {tm:.4e}",
+                          f"tran {tm / 4:.4e} {t_end:.6e} 0 {tm:.4e} uic",
                           f"wrdata {wr} v(vrl) i(vm)"])
     vcolib._run(c, name, "\n".join(b) + "\n", ctl, T_STEP)
     d = np.loadtxt(wr, skiprows=1)

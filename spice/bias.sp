@@ -1,4 +1,4 @@
-* bias: beta multiplier with start-up, and the V/R reference current.
+* bias: beta multiplier with start-up, the V/R reference current, and iref.
 *  - Beta multiplier (weak inversion): Ma (1 fin) and Mb (8 fins, Rs in its source) at equal
 *    current give I = n Vt ln(8) / Rs ~ 2 uA; it biases the reference loop's amplifier. Its
 *    zero-current state is left by the start-up: while vbn is low, s is high and Ms pulls vbp down
@@ -8,9 +8,12 @@
 *    the ibn diode (nmos_lvt nfin=4 at vss); Mo2 copies ibn into the ibp diode (pmos_lvt nfin=4 at vdd).
 *  - Headroom at 0.665 V: va ~0.33 V leaves ~0.33 V for the pass PMOS; the amplifier's NMOS pair sits at
 *    ~0.33 V common mode with ~0.1 V for its tail. Nothing stacks more than one Vgs and one Vds.
+*  - iref: a Vgs/R loop (M1's Vgs held across Rc by the follower M2) gives a CTAT current that does
+*    not follow vdd; the beta multiplier's PTAT current starts the loop and adds its own share. The
+*    sum is sunk at iref from the DAC's reference diode in vtoi.
 *  - en=0 turns it off: vbp and g to vdd (no current left in the mirrors: vbn and ibn fall to 0
 *    through their own diodes), start-up injection cut, ibp to vdd, divider open.
-.subckt bias vdd vss en ibp ibn
+.subckt bias vdd vss en ibp ibn iref
 * --- beta multiplier
 Nma vbn vbn vss vss nmos_lvt nfin=1 l=42n    $ Ma: diode, 1 fin (weak inversion at ~2 uA)
 Nmb vbp vbn sb vss nmos_lvt nfin=8 l=42n     $ Mb: 8x Ma, ln(8) sets the Vgs difference across Rs
@@ -44,6 +47,18 @@ Nibn ibn ibn vss vss nmos_lvt nfin=4         $ contract: ibn diode, nmos_lvt nfi
 Nmo2 ibp ibn vss vss nmos_lvt nfin=4         $ Mo2: ibn copied 1:1 into the ibp diode
 Nibp ibp ibp vdd vdd pmos_lvt nfin=4         $ contract: ibp diode, pmos_lvt nfin=4 at vdd
 Nof2 ibp en vdd vdd pmos_lvt nfin=1          $ en=0: ibp to vdd
+* --- iref: CTAT loop, PTAT share, output sink
+Nc1 cy cx vss vss nmos_lvt nfin=4 l=42n      $ M1: its Vgs (~0.29 V at tt) sits across Rc
+Rc cx vss {60k*rfac}                         $ Ictat = Vgs1 / Rc, ~4.9 uA at tt
+Nc2 cz cy cx vss nmos_slvt nfin=8            $ M2: follower into Rc; slvt so cy stays ~0.2 V under vdd at 0.665 V
+Ncz cz cz vdd vdd pmos_slvt nfin=4 l=84n     $ CTAT diode; slvt leaves M2 ~0.1 V of Vds at 0.665 V
+Ncy cy cz vdd vdd pmos_slvt nfin=4 l=84n     $ copy into M1, 1:1 with the diode
+Nci cy vbp vdd vdd pmos_lvt nfin=1 l=42n     $ start: ~2 uA PTAT into M1's drain, so the loop has no zero-current state
+Nco ir cz vdd vdd pmos_slvt nfin=16 l=84n    $ CTAT share of iref, x4
+Npq ir vbp vdd vdd pmos_lvt nfin=4 l=42n     $ PTAT share of iref, x2 of the beta multiplier
+Nir ir ir vss vss nmos_lvt nfin=8 l=84n      $ sum diode, twice minimum length against the output's Vds swing
+Niro iref ir vss vss nmos_lvt nfin=8 l=84n   $ output sink, 1:1 with the sum diode
+Noc cz en vdd vdd pmos_lvt nfin=1            $ en=0: CTAT loop off
 Cw_sm sm vss {cwire}
 Cw_vbn vbn vss {cwire}
 Cw_vbp vbp vss {cwire}
@@ -58,4 +73,8 @@ Cw_g g vss {cwire}
 Cw_va va vss {cwire}
 Cw_ibn ibn vss {cwire}
 Cw_ibp ibp vss {cwire}
+Cw_cx cx vss {cwire}
+Cw_cy cy vss {cwire}
+Cw_cz cz vss {cwire}
+Cw_ir ir vss {cwire}
 .ends bias

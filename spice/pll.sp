@@ -7,11 +7,11 @@
 *   vctrl is brought out for observation and for the bench's initial condition.
 .subckt pll vdd vss ref out band4 band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 p0
 + hold vsel1 vsel0 pfd_en osc_en cnt_en out_en fdiv c16 q3 q2 q1 q0 vctrl
-xbias vdd vss osc_en ibp ibn bias
+xbias vdd vss osc_en ibp ibn iref bias
 xpfd  vdd vss ref fdiv pfd_en up upb dn dnb pfd
 xcp   vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp
 xlf   vdd vss vctrl hold vsel1 vsel0 lf
-xvtoi vdd vss vctrl band4 band3 band2 band1 band0 ibn vring vtoi
+xvtoi vdd vss vctrl band4 band3 band2 band1 band0 ibn iref vring vtoi
 xring vdd vss vring osc_en ck ring
 xobuf vdd vss ck out_en out obuf
 xmmd  vdd vss ck p3 p2 p1 p0 mout mmd
@@ -23,6 +23,7 @@ Cw_dn dn vss {cwire}
 Cw_dnb dnb vss {cwire}
 Cw_ibp ibp vss {cwire}
 Cw_ibn ibn vss {cwire}
+Cw_iref iref vss {cwire}
 Cw_vctrl vctrl vss {cwire}
 Cw_vring vring vss {cwire}
 Cw_ck ck vss {cwire}

@@ -13,7 +13,9 @@
 *     current, the NMOS current moves the other way with process and falls when hot, and V/R falls
 *     when cold (R is high at the cold corners): together they keep k = f(corner)/f(tt) near 1.
 * Band step 1 unit (~6.8 uA at tt); the fine range spans ~3 units, so adjacent bands overlap.
-.subckt vtoi vdd vss vctrl band4 band3 band2 band1 band0 ibn vring
+.subckt vtoi vdd vss vctrl band4 band3 band2 band1 band0 ibn iref vring
+* --- iref's diode: the supply-independent reference from bias (the DAC still mirrors pd here)
+Nird iref iref vdd vdd pmos_lvt nfin=8 l=84n  $ takes bias's ~22 uA at the Vsg the DAC's pd diode will have
 * --- local PMOS bias for Ib, from the V/R reference (ibn: 10 uA for nfin=4)
 Nbn pb ibn vss vss nmos_lvt nfin=1          $ 2.5 uA from ibn (contract: 10 uA x nfin/4)
 Npb pb pb vdd vdd pmos_lvt nfin=5 l=42n      $ PMOS diode for Ib, 5:2 down to 1 uA
@@ -96,6 +98,7 @@ Nu7b gs7 band3 vdd vdd pmos_lvt nfin=1        $ s7 off when band3 = 0
 Nu7c gs7 band2 vdd vdd pmos_lvt nfin=1        $ s7 off when band2 = 0
 Ns7 vring gs7 vdd vdd pmos_lvt nfin=32 l=168n $ s7: 4 units
 Cw_pb pb vss {cwire}
+Cw_iref iref vss {cwire}
 Cw_y y vss {cwire}
 Cw_x x vss {cwire}
 Cw_pd pd vss {cwire}
