@@ -1,23 +1,32 @@
 """Bench vco: the oscillator path over 32 bands x the control window, at this call's corner.
 
 Runs (all at this corner, in this call; benches/vcolib.py builds the decks):
-  1. bias + vtoi + ring, 32 bands x vctrl 0.20 / 0.325 / 0.45 V: the tuning table. ck carries a
-     4 fF stand-in here; the restoring stage isolates the ring from ck's load, which run 2 checks.
+  1. bias + vtoi + ring, 32 bands at vctrl 0.20 and 0.45 V, and band 16 at 0.325 V: the tuning
+     table. ck carries a 4 fF stand-in here; the restoring stage isolates the ring from ck's load,
+     which run 2 checks. A deck visits its bands at 0.45 V, then at 0.20 V; a point settles
+     SETTLE after a band step (SETTLE_V after the vctrl step) and is counted over NCYC cycles.
   2. the same path with its real loads on ck (obuf en=1 into a copy of its last stage, precnt en=0,
-     the mmd with the retime flop), bands 0/16/31 at both window ends and the band nearest
-     6.5 GHz mid-window: ck's high level, the power, and the check that the loads do not move
-     the frequency (within LOAD_TOL of run 1, else the bench fails).
+     the mmd with the retime flop), bands 0/16/31 at both window ends and the table point nearest
+     6.5 GHz: ck's high level, the power, and the check that the loads do not move the frequency
+     (within LOAD_TOL of run 1, else the bench fails).
   3. the corner factor k = f(band 16, 0.325 V) / the same at tt, the tt value simulated now
      (at tt, run 1's own point).
   4. the mmd clocked by the ring at band 31, top of the window, P = 1 and P = 14: fdiv periods
-     that are not 16 + P ring periods, over 8 periods.
+     that are not 16 + P ring periods, over MMD_PERIODS periods after two start-up periods.
   5. precnt and obuf at an ideal ck of 1.2 x f_high, en toggled at odd phases: precnt_err counts
      failed checks (q step = gated edges mod 16, gated edges = ck edges +-1, q held 20 ns after the
      stop, no gated pulse shorter than 0.3 period); obuf_err likewise (pulses, runts, levels 0.1/0.9 vdd).
+  6. supply pushing: the band and vctrl that give 5.5 GHz at this corner's vdd (the band whose
+     window holds 5.5 GHz nearest its middle, vctrl interpolated between the window's ends), then
+     the frequency there with the oscillator's supply at vdd -10 mV, vdd and vdd +10 mV.
+Runs 2 to 6 share WORKERS parallel ngspice runs.
 Figures: f_low_ghz (band 0 at 0.20 V), f_high_ghz (band 31 at 0.45 V), overlap_min_pct (least
-f_hi(b) - f_lo(b+1) as % of the band step f_mid(b+1) - f_mid(b)), fine_steps_min (least fine range
-f_hi(b) - f_lo(b) in band steps), kvco_bNN_ghz_per_v, k_corner, ck_high_min_v, ck_low_max_v,
-p_osc_mw and p_dig_mw (at f_p_ghz), mmd_err_p1, mmd_err_p14, precnt_err, obuf_err (at gate_f_ghz).
+f_hi(b) - f_lo(b+1) as % of the band step, the mean of f(b+1) - f(b) at the window's two ends),
+bands_not_monotonic (pairs where either end's step is not positive), fine_steps_min (least fine
+range f_hi(b) - f_lo(b) in band steps), fine_min_pct / fine_max_pct (f_hi(b) / f_lo(b) - 1),
+kvco_bNN_ghz_per_v, kvco_over_n_min/max_mhz_per_v (Kvco at the frequency over N = f / 250 MHz),
+k_corner, ck_high_min_v, ck_low_max_v, p_osc_mw and p_dig_mw (at f_p_ghz), mmd_err_p1,
+mmd_err_p14, precnt_err, obuf_err (at gate_f_ghz), push_mhz_per_mv (at push_f_ghz).
 """
 import concurrent.futures
 import os
@@ -32,29 +41,59 @@ WINDOW = (0.20, 0.325, 0.45)
 BANDS = range(32)
 LOAD_TOL = 0.005          # loaded and unloaded ring frequency agree within 0.5 %
 F_POWER = 6.5e9
+F_PUSH = 5.5e9
+SETTLE = 1.0e-9           # a one-band step at fixed vctrl settles to 0.02 % in 0.6 ns (dev, tt)
+SETTLE_V = 2.5e-9         # a 0.25 V vctrl step: the fine diode at ~2 uA settles to 0.02 % in ~2 ns
+NCYC = 6                  # whole cycles a point: a 6-cycle count resolves 0.01 % at 2 ps steps
+MMD_PERIODS = 3
+WORKERS = 3
+F_REF = 250e6
 
 
 def main():
     t_start = time.time()
     c = sr.corner()
+    lo, mid, hi = WINDOW
+
     # 1. tuning table (core + ck stand-in)
-    pts = [(b, v) for b in BANDS for v in WINDOW]
-    core = vcolib.sweep(c, pts, "vco_table", loads=False)
+    pts = [(b, v) for b in BANDS for v in (lo, hi)] + [(16, mid)]
+    core = vcolib.sweep(c, pts, "vco_table", loads=False, ndeck=WORKERS, settle=SETTLE, ncyc=NCYC,
+                        workers=WORKERS, settle_v=SETTLE_V, by_vctrl=True)
     f = {p: core[p]["f"] for p in pts}
-    sr.info(f"tuning table at {c['name']} (band: f at vctrl 0.20 / 0.325 / 0.45 V, GHz)")
+    sr.info(f"tuning table at {c['name']} (band: f at vctrl {lo} / {hi} V, GHz)")
     for b in BANDS:
-        sr.info(f"  band {b:2d}: " + " / ".join(f"{f[(b, v)] / 1e9:.4f}" for v in WINDOW))
-    # 2. loaded points
-    mid = WINDOW[1]
-    b_p = min(BANDS, key=lambda b: abs(f[(b, mid)] - F_POWER))
-    lpts = [(b, v) for b in (0, 16, 31) for v in (WINDOW[0], WINDOW[-1])] + [(b_p, mid)]
-    lpts = list(dict.fromkeys(lpts))
-    loaded = vcolib.sweep(c, lpts, "vco_loaded", loads=True, ndeck=2)
-    # 3. the tt reference, simulated now (at tt, run 1 holds it)
-    if c["name"] == "tt":
-        ftt = f[(16, mid)]
-    else:
-        ftt = vcolib.sweep(vcolib.tt_corner(c), [(16, mid)], "vco_ttref", loads=False)[(16, mid)]["f"]
+        sr.info(f"  band {b:2d}: {f[(b, lo)] / 1e9:.4f} / {f[(b, hi)] / 1e9:.4f}")
+    top = (31, hi)
+
+    # 2-6. loaded points, tt reference, mmd, gates and pushing, in parallel
+    ends = [(b, v) for b in BANDS for v in (lo, hi)]
+    p_pow = min(ends, key=lambda p: abs(f[p] - F_POWER))
+    lpts = list(dict.fromkeys([(b, v) for b in (0, 16, 31) for v in (lo, hi)] + [p_pow]))
+    b_push = min((b for b in BANDS if f[(b, lo)] <= F_PUSH <= f[(b, hi)]),
+                 key=lambda b: abs(0.5 * (f[(b, lo)] + f[(b, hi)]) - F_PUSH), default=None)
+    if b_push is None:
+        raise sr.SimError(f"no band holds {F_PUSH / 1e9} GHz in the window")
+    v_push = lo + (hi - lo) * (F_PUSH - f[(b_push, lo)]) / (f[(b_push, hi)] - f[(b_push, lo)])
+    f_gate = 1.2 * f[top]
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as ex:
+        if os.path.exists(vcolib.MMD_SP):
+            for p in (14, 1):
+                jobs[f"mmd{p}"] = ex.submit(vcolib.mmd_errors, c, top[0], top[1], p, f[top],
+                                            MMD_PERIODS, f"vco_mmd_p{p}")
+        # the loaded points are far apart in band: every one settles as after a vctrl step
+        jobs["loaded"] = ex.submit(vcolib.sweep, c, lpts, "vco_loaded", True, 1, None, "",
+                                   SETTLE_V, NCYC, 1, SETTLE_V, True)
+        jobs["gates"] = ex.submit(vcolib.gate_checks, c, f_gate, "vco_gates")
+        jobs["push"] = ex.submit(vcolib.pushing, c, b_push, round(v_push, 4), 0.010, "vco_push",
+                                 3.0e-9, NCYC, F_PUSH)
+        if c["name"] != "tt":
+            jobs["ttref"] = ex.submit(vcolib.sweep, vcolib.tt_corner(c), [(16, mid)], "vco_ttref",
+                                      False, 1, None, "", SETTLE, NCYC, 1, SETTLE_V)
+        res = {k: fu.result() for k, fu in jobs.items()}
+
+    loaded = res["loaded"]
+    ftt = f[(16, mid)] if c["name"] == "tt" else res["ttref"][(16, mid)]["f"]
     for p in lpts:
         d = abs(loaded[p]["f"] / f[p] - 1)
         sr.info(f"loaded check band {p[0]} vctrl {p[1]}: {loaded[p]['f'] / 1e9:.4f} GHz with the"
@@ -63,57 +102,62 @@ def main():
         if d > LOAD_TOL:
             raise sr.SimError(f"band {p[0]} vctrl {p[1]}: the loads move f by {100 * d:.2f} %"
                               f" (> {100 * LOAD_TOL} %): the table without them is not valid")
-    # 4. mmd period errors at band 31, top of the window
-    top = (31, WINDOW[-1])
     errs = {}
-    if os.path.exists(vcolib.MMD_SP):
-        with concurrent.futures.ThreadPoolExecutor(2) as ex:
-            futs = {p: ex.submit(vcolib.mmd_errors, c, top[0], top[1], p, f[top], 8,
-                                 f"vco_mmd_p{p}") for p in (1, 14)}
-            for p, fu in futs.items():
-                errs[p], det = fu.result()
-                sr.info(f"mmd at P={p}, ring {det['f_ring'] / 1e9:.4f} GHz: fdiv periods in ring"
-                        f" cycles {det['fdiv_counts']} (mout {det['mout_counts']})")
-    else:
+    for p in (1, 14):
+        if f"mmd{p}" in res:
+            errs[p], det = res[f"mmd{p}"]
+            sr.info(f"mmd at P={p}, ring {det['f_ring'] / 1e9:.4f} GHz: fdiv periods in ring"
+                    f" cycles {det['fdiv_counts']} (mout {det['mout_counts']})")
+    if not errs:
         sr.info("spice/mmd.sp not there: no mmd period errors measured")
-
-    # 5. precnt and obuf gates at 1.2 x this corner's top frequency (ideal ck)
-    f_gate = 1.2 * f[top]
-    g = vcolib.gate_checks(c, f_gate, "vco_gates")
+    g = res["gates"]
     sr.info(f"gates at {f_gate / 1e9:.3f} GHz: precnt q {g['precnt_q'][0]} -> {g['precnt_q'][1]}"
             f" (20 ns later {g['precnt_q'][2]}) for {g['precnt_edges']} gated edges"
             f" ({g['precnt_ck_edges']} ck edges while en was high), shortest gated pulse"
             f" {g['precnt_min_high']:.2f} of a period; obuf {g['obuf_edges']} pulses"
             f" ({g['obuf_ck_edges']} ck edges), shortest {g['obuf_min_high']:.2f},"
             f" out {g['obuf_low_v']:.3f}..{g['obuf_high_v']:.3f} V")
+    fp = res["push"]
+    push = (fp[0.010] - fp[-0.010]) / 20.0 / 1e6
+    sr.info(f"pushing at band {b_push}, vctrl {v_push:.4f} V: {fp[-0.010] / 1e9:.4f} /"
+            f" {fp[0.0] / 1e9:.4f} / {fp[0.010] / 1e9:.4f} GHz at vdd -10 mV / vdd / +10 mV")
 
     # figures
-    step, overlap, fine = [], [], []
+    step, overlap, fine, share = [], [], [], []
     bad = 0
     for b in range(31):
-        st = f[(b + 1, mid)] - f[(b, mid)]
-        ov = f[(b, WINDOW[-1])] - f[(b + 1, WINDOW[0])]
+        s_lo, s_hi = f[(b + 1, lo)] - f[(b, lo)], f[(b + 1, hi)] - f[(b, hi)]
+        st = 0.5 * (s_lo + s_hi)
         step.append(st)
-        if st <= 0:
+        if s_lo <= 0 or s_hi <= 0:
             bad += 1
             overlap.append(-999.0)
-            sr.info(f"bands {b} and {b + 1} not monotonic at {mid} V")
+            sr.info(f"bands {b} and {b + 1} not monotonic: steps {s_lo / 1e6:.1f} MHz at {lo} V,"
+                    f" {s_hi / 1e6:.1f} MHz at {hi} V")
         else:
-            overlap.append(100.0 * ov / st)
-            fine.append((f[(b, WINDOW[-1])] - f[(b, WINDOW[0])]) / st)
+            overlap.append(100.0 * (f[(b, hi)] - f[(b + 1, lo)]) / st)
+            fine.append((f[(b, hi)] - f[(b, lo)]) / st)
+    for b in BANDS:
+        share.append(f[(b, hi)] / f[(b, lo)] - 1)
     i_ov = min(range(31), key=lambda i: overlap[i])
     sr.info(f"band steps {min(step) / 1e6:.1f}..{max(step) / 1e6:.1f} MHz; least overlap between"
             f" bands {i_ov} and {i_ov + 1}")
-    sr.figure("f_low_ghz", f[(0, WINDOW[0])] / 1e9)
-    sr.figure("f_high_ghz", f[(31, WINDOW[-1])] / 1e9)
+    sr.figure("f_low_ghz", f[(0, lo)] / 1e9)
+    sr.figure("f_high_ghz", f[top] / 1e9)
     sr.figure("overlap_min_pct", min(overlap))
     sr.figure("bands_not_monotonic", bad)
     if fine:
         sr.figure("fine_steps_min", min(fine))
+    sr.figure("fine_min_pct", 100 * min(share))
+    sr.figure("fine_max_pct", 100 * max(share))
     sr.figure("band_step_max_mhz", max(step) / 1e6)
+    kvn = []
     for b in BANDS:
-        sr.figure(f"kvco_b{b:02d}_ghz_per_v",
-                  (f[(b, WINDOW[-1])] - f[(b, WINDOW[0])]) / (WINDOW[-1] - WINDOW[0]) / 1e9)
+        kv = (f[(b, hi)] - f[(b, lo)]) / (hi - lo)
+        sr.figure(f"kvco_b{b:02d}_ghz_per_v", kv / 1e9)
+        kvn.append(kv / (0.5 * (f[(b, hi)] + f[(b, lo)]) / F_REF))
+    sr.figure("kvco_over_n_min_mhz_per_v", min(kvn) / 1e6)
+    sr.figure("kvco_over_n_max_mhz_per_v", max(kvn) / 1e6)
     sr.figure("k_corner", f[(16, mid)] / ftt)
     sr.info(f"k reference: band 16 at {mid} V: {f[(16, mid)] / 1e9:.4f} GHz here,"
             f" {ftt / 1e9:.4f} GHz at tt (simulated in this call)")
@@ -121,11 +165,11 @@ def main():
     sr.figure("ck_high_min_v", min(loaded[p]["ck_high"] for p in chk))
     sr.figure("ck_high_min_frac", min(loaded[p]["ck_high"] for p in chk) / c["vdd"])
     sr.figure("ck_low_max_v", max(loaded[p]["ck_low"] for p in chk))
-    pp = loaded[(b_p, mid)]
+    pp = loaded[p_pow]
     sr.figure("f_p_ghz", pp["f"] / 1e9)
     sr.figure("p_osc_mw", pp["p_osc"] * 1e3)
     sr.figure("p_dig_mw", pp["p_dig"] * 1e3)
-    sr.info(f"power at band {b_p}, {mid} V ({pp['f'] / 1e9:.3f} GHz): bias + vtoi + ring"
+    sr.info(f"power at band {p_pow[0]}, {p_pow[1]} V ({pp['f'] / 1e9:.3f} GHz): bias + vtoi + ring"
             f" {pp['p_osc'] * 1e3:.3f} mW; obuf (into its load) + precnt (off) + mmd + retime"
             f" {pp['p_dig'] * 1e3:.3f} mW")
     for p in (1, 14):
@@ -134,6 +178,8 @@ def main():
     sr.figure("gate_f_ghz", f_gate / 1e9)
     sr.figure("precnt_err", g["precnt_err"])
     sr.figure("obuf_err", g["obuf_err"])
+    sr.figure("push_f_ghz", fp[0.0] / 1e9)
+    sr.figure("push_mhz_per_mv", push)
     sr.info(f"wall time {time.time() - t_start:.0f} s at {c['name']}")
 
 

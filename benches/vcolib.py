@@ -19,6 +19,7 @@ Public:
     sweep(c, points, name)      -> {(band, vctrl): {"f": Hz, "ck_high": V, "ck_low": V,
                                     "p_osc": W (Vdda), "p_dig": W (Vddd)}}
     ring_freqs(c, points, name) -> {(band, vctrl): f_Hz}
+    pushing(c, band, vctrl)     -> {-0.01: f, 0: f, +0.01: f}: the core at vdd -10 mV, vdd, +10 mV
     ck_high(c, points, name)    -> {(band, vctrl): highest ck level over the measured cycles, V}
     mmd_errors(c, band, vctrl, p, f_ring, n_periods, name) -> (errors, details): the ring at (band, vctrl)
         clocks the mmd and retime at static P; counts the fdiv periods that are not 16 + P ring
@@ -191,7 +192,7 @@ def _core_ic(c, band, vctrl, name, cells=None, extra=""):
     for m in re.finditer(r"^\s*((?:x(?:bias|vtoi|ring)\.\w+)|vring|ibn|ibp|iref)\s*=\s*([-+0-9.eE]+)\s*$",
                          text, re.M):
         ic[m.group(1)] = float(m.group(2))
-    for n in ("vring", "ibn", "xbias.g", "xvtoi.y", "xvtoi.pd"):
+    for n in ("vring", "ibn", "iref", "xbias.g", "xvtoi.y"):
         if n not in ic:
             raise sr.SimError(f"{name}: operating point has no {n}")
     # the supplies too: under uic a capacitor to vdd otherwise starts as if vdd were 0 V
@@ -204,7 +205,7 @@ def _bias_nodeset(c, name, cells=None, extra=""):
     sub = (cells or {}).get("bias", "bias")
     body = "\n".join(([extra.rstrip()] if extra else []) + [
         "Vdda vdda 0 {vdd}", "Ven_bias enb 0 {vdd}", f"xbias vdda 0 enb ibp ibn iref {sub}",
-        "Nird iref iref vdda vdda pmos_lvt nfin=8 l=84n"]) + "\n"
+        "Npd iref iref vdda vdda pmos_slvt nfin=56 l=168n"]) + "\n"
     _, text = sr.run(c, name, body, "op\nprint all")
     vals = re.findall(r"^\s*(xbias\.\w+|ibn|ibp|iref)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
     if not vals:
@@ -249,9 +250,15 @@ def _load(path, ncol):
     return d
 
 
-def _sweep_one(c, points, name, f_cap, f_est, loads=True, cells=None, extra=""):
-    """One ngspice run over `points`; f_est(point) a low estimate of each point's frequency."""
-    segs = [SETTLE + (NCYC + 2) / (0.85 * f_est(p)) for p in points]
+def _sweep_one(c, points, name, f_cap, f_est, loads=True, cells=None, extra="", settle=SETTLE,
+               ncyc=NCYC, settle_v=None):
+    """One ngspice run over `points`; f_est(point) a low estimate of each point's frequency.
+    A point reached by a vctrl step (and the first) settles settle_v, one reached by a band step
+    settle."""
+    settle_v = settle_v or settle
+    waits = [settle_v if i == 0 or abs(p[1] - points[i - 1][1]) > 1e-6 else settle
+             for i, p in enumerate(points)]
+    segs = [w + (ncyc + 2) / (0.85 * f_est(p)) for w, p in zip(waits, points)]
     t0 = 1.0e-9                            # first start-up (vring from vdd, the V-to-I loop) first
     starts = list(t0 + np.concatenate([[0.0], np.cumsum(segs)[:-1]]))
     t_end = starts[-1] + segs[-1]
@@ -273,14 +280,14 @@ def _sweep_one(c, points, name, f_cap, f_est, loads=True, cells=None, extra=""):
     vh = c["vdd"] / 2
     rise = _cross(t, ck, vh)
     out = {}
-    for s, g, p in zip(starts, segs, points):
-        a, e = s + SETTLE, s + g
+    for s, g, w, p in zip(starts, segs, waits, points):
+        a, e = s + w, s + g
         r = rise[(rise >= a) & (rise < e)]
-        if len(r) < NCYC + 1:
+        if len(r) < ncyc + 1:
             raise sr.SimError(f"{name}: band {p[0]} vctrl {p[1]}: {len(r)} ck edges in the "
-                              f"window, {NCYC + 1} needed")
-        r = r[:NCYC + 1]
-        f = NCYC / (r[-1] - r[0])
+                              f"window, {ncyc + 1} needed")
+        r = r[:ncyc + 1]
+        f = ncyc / (r[-1] - r[0])
         m = (t >= r[0]) & (t <= r[-1])
         tw = t[m]
         out[p] = {"f": f, "ck_high": float(ck[m].max()), "ck_low": float(ck[m].min()),
@@ -289,11 +296,16 @@ def _sweep_one(c, points, name, f_cap, f_est, loads=True, cells=None, extra=""):
     return out, tmax
 
 
-def sweep(c, points, name="vcof", loads=True, ndeck=None, cells=None, extra=""):
+def sweep(c, points, name="vcof", loads=True, ndeck=None, cells=None, extra="", settle=SETTLE,
+          ncyc=NCYC, workers=None, settle_v=None, by_vctrl=False):
     """Frequency, ck levels and power at each (band, vctrl) point; see the module's doc.
     loads=False leaves out obuf, precnt and the mmd (ck then carries a 4 fF stand-in); ndeck: how
     many ngspice runs the points are split into (default 2 x WORKERS, by band). cells, extra: other
-    subcircuits for bias, vtoi, ring (see _path; bench vcomm passes mismatched copies)."""
+    subcircuits for bias, vtoi, ring (see _path; bench vcomm passes mismatched copies). settle and
+    ncyc: a point's settling time after a band step and its count of measured cycles; settle_v:
+    the settling after a vctrl step (default settle); by_vctrl: a deck visits its bands at one
+    vctrl level, then the next (one vctrl step a level), not band by band; workers: parallel runs."""
+    workers = workers or WORKERS
     points = [(int(b), float(v)) for b, v in points]
     if len(set(points)) != len(points):
         raise sr.SimError("sweep: repeated points")
@@ -309,21 +321,28 @@ def sweep(c, points, name="vcof", loads=True, ndeck=None, cells=None, extra=""):
     def f_est(p):                   # estimate anywhere in the window (fine range <= ~20 %)
         return f_top(p[0]) * (1.0 - 0.2 * (0.45 - p[1]) / 0.25)
     # decks: points grouped by band (similar speed, so each deck's step fits its own points)
-    ndeck = min(len(bands), ndeck or 2 * WORKERS)
+    ndeck = min(len(bands), ndeck or 2 * workers)
     groups = [bands[i * len(bands) // ndeck:(i + 1) * len(bands) // ndeck] for i in range(ndeck)]
     decks = []
     for g in groups:            # snake order: vctrl up in one band, down in the next, so a step
         d = []                  # is a band change or a 0.125 V vctrl step, never 0.45 -> 0.20 V
-        for i, b in enumerate(g):
-            d += sorted((p for p in points if p[0] == b), key=lambda p: p[1], reverse=bool(i % 2))
+        if by_vctrl:
+            levels = sorted({p[1] for p in points if p[0] in g}, reverse=True)
+            for i, v in enumerate(levels):
+                d += sorted((p for p in points if p[0] in g and p[1] == v), key=lambda p: p[0],
+                            reverse=bool(i % 2))
+        else:
+            for i, b in enumerate(g):
+                d += sorted((p for p in points if p[0] == b), key=lambda p: p[1],
+                            reverse=bool(i % 2))
         decks.append(d)
     caps = [1.15 * max(f_top(p[0]) for p in d) for d in decks]
     out = {}
     todo = list(range(len(decks)))
     for _attempt in range(2):
-        with concurrent.futures.ThreadPoolExecutor(WORKERS) as ex:
+        with concurrent.futures.ThreadPoolExecutor(workers) as ex:
             futs = {i: ex.submit(_sweep_one, c, decks[i], f"{name}{i}", caps[i], f_est, loads,
-                                 cells, extra)
+                                 cells, extra, settle, ncyc, settle_v)
                     for i in todo}
             res = {i: fu.result()[0] for i, fu in futs.items()}
         redo = []
@@ -343,6 +362,40 @@ def sweep(c, points, name="vcof", loads=True, ndeck=None, cells=None, extra=""):
 def ring_freqs(c, points, name="vcof"):
     """{(band, vctrl): f_Hz} for the given points (one or two ngspice runs)."""
     return {k: v["f"] for k, v in sweep(c, points, name).items()}
+
+
+def pushing(c, band, vctrl, dv=0.010, name="vcopush", settle=3.0e-9, ncyc=NCYC, f_guess=None):
+    """Frequency at (band, vctrl) with the oscillator's supply at vdd - dv, vdd and vdd + dv, band
+    and vctrl held (core deck, one transient: the supply steps in 20 ps, then settle and ncyc
+    whole cycles a level; f_guess: the frequency there, else a pilot run finds it). Returns
+    {dv_level: f_Hz} with keys -dv, 0, +dv."""
+    ic = _core_ic(c, band, vctrl, name + "_op")
+    levels = (0.0, -dv, dv)
+    f0 = f_guess or pilot(c, [band], name + "_pilot")[band]
+    seg = settle + (ncyc + 2) / (0.8 * f0)
+    starts = [1.0e-9 + i * seg for i in range(len(levels))]
+    t_end = starts[-1] + seg
+    body = _path(c, [(0.0, band)], [(0.0, vctrl)], t_end, loads=False, ic=ic)
+    vdd = c["vdd"]
+    steps = [(0.0, vdd)] + [(s0, vdd + lv) for s0, lv in zip(starts, levels)]
+    body = body.replace("Vdda vdda 0 {vdd}", "Vdda vdda 0 " + _pwl(steps, t_end))
+    tmax = min(TMAX_MAX, 1.0 / (50 * 1.2 * f0))
+    wr = os.path.join(c["dir"], name + ".txt")
+
+    def ctl(tm):
+        return "\n".join(["set wr_singlescale", "set wr_vecnames",
+                          f"tran {tm:.4e} {t_end:.6e} 0 {tm:.4e} uic", f"wrdata {wr} v(ck)"])
+    _run(c, name, body, ctl, tmax)
+    d = _load(wr, 2)
+    rise = _cross(d[:, 0], d[:, 1], vdd / 2)
+    out = {}
+    for s0, lv in zip(starts, levels):
+        r = rise[(rise >= s0 + settle) & (rise < s0 + seg)]
+        if len(r) < ncyc + 1:
+            raise sr.SimError(f"{name}: supply {vdd + lv:.3f} V: {len(r)} ck edges, {ncyc + 1} needed")
+        r = r[:ncyc + 1]
+        out[lv] = ncyc / (r[-1] - r[0])
+    return out
 
 
 def ck_high(c, points, name="vcock"):

@@ -14,23 +14,24 @@ What is simulated (all at this call's corner, in this call):
      1.25 x its largest: per current, after SETTLE, the frequency from ck's rising vdd/2 crossings
      over NCYC whole cycles and the mean of vring over those cycles. This is the ring's load line
      I(V) and its curve f(I).
-  3. Settled points, per seed and once matched: the bias cell's operating point (en = 1) gives
-     ibn's voltage, which then holds ibn (vtoi's only tie to the bias is gates on ibn); vtoi drives
-     the ring's load line from run 2 (a B-source I = pwl(v(vring)) with the ring's {200f*cfac},
-     linear beyond the table's ends, which no point may use) over band 0..31 x vctrl 0.20 /
-     0.325 / 0.45 V, one slow transient with T_POINT a point (the band bits and vctrl stepped,
-     vctrl up in one band and down in the next), each value the mean over the point's last T_AVG:
-     the current into vring. (A DC sweep over the band codes did not converge; see
+  3. Settled points, per seed and once matched: bias (en = 1) and vtoi, both of that seed, start
+     from 0 V (uic) and settle for T_START; vtoi drives the ring's load line from run 2 (a B-source
+     I = pwl(v(vring)) with the ring's {200f*cfac}, linear beyond the table's ends, which no point
+     may use) over band 0..31 x vctrl 0.20 / 0.45 V, one slow transient with T_POINT a point (the
+     bands up at 0.20 V, then down at 0.45 V, T_POINT_V after the vctrl step), each value the mean
+     over the point's last T_AVG: the current into vring. (A DC sweep over the band codes did not
+     converge, and neither did some mismatched bias cells' operating points at ss_cold; see
      doc/dev/failures-vco.md.)
-  4. Transient check, the two worst (seed, band) pairs by overlap: bias, vtoi AND ring mismatched
-     (that seed's draws), the ring oscillating (vcolib.sweep, core deck), at both bands of the pair
-     and all three vctrl levels: measured frequencies, the overlap and fine range from them, and
-     the mapped frequencies' error against them.
+  4. Transient check, the two worst (seed, band) pairs by overlap, side by side: bias, vtoi AND ring
+     mismatched (that seed's draws), the ring oscillating (vcolib.sweep, core deck), at both bands
+     of the pair and both window ends: measured frequencies, the overlap and fine range from them,
+     and the mapped frequencies' error against them.
 What is mapped: run 3's currents go to frequency through run 2's matched f(I). So in runs 1-3 the
 ring is matched; its mismatch enters only in run 4.
 
 Figures (worst over seeds and bands, the definitions of bench vco): overlap_min_pct (least
-f_hi(b) - f_lo(b+1) as % of the step f_mid(b+1) - f_mid(b); a non-monotonic step counts -999;
+f_hi(b) - f_lo(b+1) as % of the step, the mean of f(b+1) - f(b) at both window ends; a pair
+with either end's step not positive counts -999;
 the least of the mapped worst and run 4's measured overlaps), overlap_mapped_min_pct,
 overlap_tran_min_pct, fine_steps_min (least f_hi(b) - f_lo(b) in local steps), step_ratio_max /
 step_ratio_min (a seed's step over the matched step at the same band, both mapped),
@@ -50,17 +51,18 @@ import spicerun as sr  # noqa: E402
 import vcolib  # noqa: E402
 
 SEEDS = range(1001, 1033)
-WINDOW = (0.20, 0.325, 0.45)
+WINDOW = (0.20, 0.45)
 MM_CELLS = ("vtoi", "bias", "ring")   # draw order
-NI = 16               # currents in the ring's table
-SETTLE = 1.5e-9       # after a current step (vring: ~0.3 ns)
-NCYC = 10             # whole cycles a current
+NI = 12               # currents in the ring's table
+SETTLE = 0.8e-9       # after a current step (vring: ~0.3 ns)
+NCYC = 6              # whole cycles a current
 V_HOLD = 0.40         # vring for run 1
-T_POINT = 3.0e-9      # settling of a point in the DC transient (0.1 % after 1 ns at the worst
-T_AVG = 0.2e-9        # step, dev tt); the value is the mean over the segment's last T_AVG
-T_START = 15e-9       # the bias from 0 V (settled in ~3 ns at tt, ~5 ns at ss_cold)
+T_POINT = 1.0e-9      # settling of a point after a band step in the DC transient (0.02 % in
+T_POINT_V = 3.0e-9    # 0.6 ns, dev tt), and after a vctrl step (~2 ns)
+T_AVG = 0.2e-9        # the value is the mean over the segment's last T_AVG
+T_START = 10e-9       # the bias from 0 V (settled in ~3 ns at tt, ~5 ns at ss_cold)
 T_STEP = 20e-12       # its largest time step (no oscillator in that deck)
-WORKERS = 2
+WORKERS = 3
 N_CHECK = 2           # (seed, band) pairs checked by transient
 
 
@@ -108,22 +110,25 @@ def mm_text(cells, seed):
     return "\n".join(text) + "\n", names
 
 
-def dc_currents(c, name, extra="", names=None, v_hold=None, table=None):
+def dc_currents(c, name, extra="", names=None, v_hold=None, table=None, points=None):
     """The settled current into vring at band 0..31 x WINDOW: bias (en = 1) and vtoi, same copies;
     v_hold: vring held by a source; table: (V, I) of the ring's load line instead (with the ring's
     own {200f*cfac} on vring). Solved as a slow transient from every node at 0 V (the bias starts
-    by itself in T_START), then one point a T_POINT segment (bands in order, vctrl up in one band
-    and down in the next), the value taken as the mean over the segment's last T_AVG. A DC sweep
+    by itself in T_START), then one point a T_POINT segment (bands up at 0.20 V, then down at
+    0.45 V, T_POINT_V after the vctrl step), the value taken as the mean over the segment's last T_AVG. A DC sweep
     through the band codes failed to converge (no Newton voltage limiting in the OSDI models; a
     ramped code passes through states with pull-ups and passes half on), and so did the operating
-    point of some mismatched bias cells at ss_cold. Returns {(band, vctrl): (I into vring, vring)}."""
+    point of some mismatched bias cells at ss_cold. points: (band, vctrl) pairs in that order
+    instead. Returns {(band, vctrl): (I into vring, vring)}."""
     names = names or {"bias": "bias", "vtoi": "vtoi"}
     vdd = c["vdd"]
-    pts = []
-    for b in range(32):
-        pts += [(b, v) for v in (WINDOW if b % 2 == 0 else WINDOW[::-1])]
-    starts = [T_START + i * T_POINT for i in range(len(pts))]
-    t_end = T_START + len(pts) * T_POINT
+    pts = list(points or [])
+    if not pts:
+        pts = [(b, WINDOW[0]) for b in range(32)] + [(b, WINDOW[1]) for b in range(31, -1, -1)]
+    # a vctrl step (the fine diode at ~2 uA) settles far slower than a band step
+    segs = [T_POINT_V if i and p[1] != pts[i - 1][1] else T_POINT for i, p in enumerate(pts)]
+    starts = list(T_START + np.concatenate([[0.0], np.cumsum(segs)[:-1]]))
+    t_end = T_START + float(np.sum(segs))
     b = [extra.rstrip(), "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
          f"xbias vdd 0 en ibp ibn iref {names['bias']}",
          "Vc vctrl 0 " + vcolib._pwl([(s, p[1]) for s, p in zip(starts, pts)], t_end)]
@@ -161,8 +166,8 @@ def dc_currents(c, name, extra="", names=None, v_hold=None, table=None):
     if t[-1] < 0.999 * t_end:
         raise sr.SimError(f"{name}: transient stopped at {t[-1]:.3e} s")
     out = {}
-    for s0, p in zip(starts, pts):
-        m = (t >= s0 + T_POINT - T_AVG) & (t <= s0 + T_POINT)
+    for s0, g, p in zip(starts, segs, pts):
+        m = (t >= s0 + g - T_AVG) & (t <= s0 + g)
         if np.sum(m) < 3:
             raise sr.SimError(f"{name}: too few samples at band {p[0]} vctrl {p[1]}")
         tw = t[m]
@@ -222,12 +227,16 @@ def ring_table(c, i_lo, i_hi, name="vcomm_ring"):
 
 
 def metrics(f):
-    """Per band pair: step, overlap %, fine range in steps (the vco bench's definitions)."""
-    lo, mid, hi = WINDOW
-    st = np.array([f[(b + 1, mid)] - f[(b, mid)] for b in range(31)])
+    """Per band pair: step, overlap %, fine range in steps (the vco bench's definitions: the step
+    is the mean of f(b+1) - f(b) at the window's two ends, and a pair is non-monotonic if either
+    end's step is not positive)."""
+    lo, hi = WINDOW
+    s_lo = np.array([f[(b + 1, lo)] - f[(b, lo)] for b in range(31)])
+    s_hi = np.array([f[(b + 1, hi)] - f[(b, hi)] for b in range(31)])
+    st = 0.5 * (s_lo + s_hi)
     ov = np.array([f[(b, hi)] - f[(b + 1, lo)] for b in range(31)])
     fine = np.array([f[(b, hi)] - f[(b, lo)] for b in range(31)])
-    good = st > 0
+    good = (s_lo > 0) & (s_hi > 0)
     ovp = np.where(good, 100.0 * ov / np.where(good, st, 1.0), -999.0)
     fst = np.where(good, fine / np.where(good, st, 1.0), np.inf)
     return st, ovp, fst, int(np.sum(~good))
@@ -241,7 +250,7 @@ def main():
     sr.info(f"vcomm at {c['name']}: seeds {SEEDS[0]}..{SEEDS[-1]}, draws a seed: "
             + ", ".join(f"{k} {v}" for k, v in nmos.items()))
     # 1. current span, matched, vring held
-    held = dc_currents(c, "vcomm_span", v_hold=V_HOLD)
+    held = dc_currents(c, "vcomm_span", v_hold=V_HOLD, points=[(0, WINDOW[0]), (31, WINDOW[-1])])
     i0, i1 = held[(0, WINDOW[0])][0], held[(31, WINDOW[-1])][0]
     sr.info(f"span at vring {V_HOLD} V: {i0 * 1e6:.1f} .. {i1 * 1e6:.1f} uA")
     # 2. the ring's load line and f(I), matched
@@ -270,7 +279,7 @@ def main():
             f" GHz, least overlap {ov0.min():.1f} % (bands {int(ov0.argmin())}/{int(ov0.argmin()) + 1}),"
             f" least fine range {fs0.min():.2f} steps")
     fine16_0 = f[0][(16, WINDOW[-1])] - f[0][(16, WINDOW[0])]
-    span_0 = f[0][(31, WINDOW[1])] - f[0][(0, WINDOW[1])]
+    span_0 = f[0][(31, WINDOW[0])] - f[0][(0, WINDOW[0])]
     res = {}
     for s in SEEDS:
         st, ov, fs, nb = metrics(f[s])
@@ -279,7 +288,7 @@ def main():
                   "flo": f[s][(0, WINDOW[0])], "fhi": f[s][(31, WINDOW[-1])],
                   # the common factors: fine range (Hz) at band 16 and mean step, over matched
                   "fine16": (f[s][(16, WINDOW[-1])] - f[s][(16, WINDOW[0])]) / fine16_0,
-                  "span": (f[s][(31, WINDOW[1])] - f[s][(0, WINDOW[1])]) / span_0}
+                  "span": (f[s][(31, WINDOW[0])] - f[s][(0, WINDOW[0])]) / span_0}
         b = int(ov.argmin())
         sr.info(f"seed {s}: f {res[s]['flo'] / 1e9:.4f} .. {res[s]['fhi'] / 1e9:.4f} GHz, least"
                 f" overlap {ov[b]:.1f} % at bands {b}/{b + 1}, least fine range {fs.min():.2f}"
@@ -305,14 +314,22 @@ def main():
         if len(checks) == N_CHECK:
             break
     ov_tran, map_err = [], []
-    for ovm, s, b in checks:
+
+    def check(item):
+        _ovm, s, b = item
         text, names = jobs[s]
         pts = [(bb, v) for bb in (b, b + 1) for v in WINDOW]
-        tr = vcolib.sweep(c, pts, f"vcomm_tr{s}", loads=False, ndeck=2, cells=names, extra=text)
+        return vcolib.sweep(c, pts, f"vcomm_tr{s}", loads=False, ndeck=1, cells=names, extra=text,
+                            settle=0.6e-9, ncyc=NCYC, workers=1, settle_v=2.5e-9, by_vctrl=True)
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as ex:
+        trs = list(ex.map(check, checks))
+    for (ovm, s, b), tr in zip(checks, trs):
+        pts = [(bb, v) for bb in (b, b + 1) for v in WINDOW]
         ft = {p: tr[p]["f"] for p in pts}
-        lo, mid, hi = WINDOW
-        stp = ft[(b + 1, mid)] - ft[(b, mid)]
-        ovt = 100.0 * (ft[(b, hi)] - ft[(b + 1, lo)]) / stp if stp > 0 else -999.0
+        lo, hi = WINDOW
+        s_lo, s_hi = ft[(b + 1, lo)] - ft[(b, lo)], ft[(b + 1, hi)] - ft[(b, hi)]
+        stp = 0.5 * (s_lo + s_hi)
+        ovt = 100.0 * (ft[(b, hi)] - ft[(b + 1, lo)]) / stp if min(s_lo, s_hi) > 0 else -999.0
         err = max(abs(f[s][p] / ft[p] - 1) for p in pts) * 100
         ov_tran.append(ovt)
         map_err.append(err)
