@@ -41,9 +41,9 @@ import numpy as np
 F_REF = 250e6              # reference, Hz
 T_REF = 1.0 / F_REF        # PFD sampling period, 4 ns
 FC = 7.0e6                 # unity-gain target of the trim (architecture, loop budget), Hz
-R1_NOM = 12e3              # spice/lf.sp at rfac = 1: zero R1 C1 = 180 ns (fc/8)
-C1_NOM = 15e-12            # spice/lf.sp at cfac = 1
-C2_NOM = 0.47e-12          # spice/lf.sp at cfac = 1: pole ~4 fc
+R1_NOM = 4e3               # spice/lf.sp at rfac = 1: zero R1 C1 = 180 ns (fc/8); Icp R1 ~0.22 V for
+C1_NOM = 45e-12            # Kvco/N ~200 MHz/V (bench vco, tt, track/drift, 2026-12-20)
+C2_NOM = 1.41e-12          # spice/lf.sp at cfac = 1: pole ~4 fc
 T_KVCO = 0.3e-6            # Kvco count window (architecture, lock-time budget; design review R2)
 V_LO = 0.2096              # lf preset vsel 00 at tt, V (0.2994 vdd; doc/dev/pump-notes.md, lf)
 V_HI = 0.4391              # lf preset vsel 10 at tt, V (0.6273 vdd; same source)

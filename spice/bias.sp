@@ -8,9 +8,11 @@
 *    the ibn diode (nmos_lvt nfin=4 at vss); Mo2 copies ibn into the ibp diode (pmos_lvt nfin=4 at vdd).
 *  - Headroom at 0.665 V: va ~0.33 V leaves ~0.33 V for the pass PMOS; the amplifier's NMOS pair sits at
 *    ~0.33 V common mode with ~0.1 V for its tail. Nothing stacks more than one Vgs and one Vds.
-*  - iref: a Vgs/R loop (M1's Vgs held across Rc by the follower M2) gives a CTAT current that does
-*    not follow vdd; the beta multiplier's PTAT current starts the loop and adds its own share. The
-*    sum is sunk at iref from the DAC's reference diode in vtoi.
+*  - iref: a Vgs/R loop (M1's Vgs held across Rc by the follower M2, started by the beta
+*    multiplier's current) and a second, degenerated follower from M1's drain sink a current set by
+*    an slvt Vgs over R from vtoi's reference diode. It does not follow vdd (within 0.3 % over
+*    0.665-0.735 V into a fixed 0.38 V, 1.3 % at ss and -40 C) and falls ~27 % from -40 to 125 C
+*    (tt), against the rise of vtoi's fine share, whose offset is also an slvt Vgs.
 *  - en=0 turns it off: vbp and g to vdd (no current left in the mirrors: vbn and ibn fall to 0
 *    through their own diodes), start-up injection cut, ibp to vdd, divider open.
 .subckt bias vdd vss en ibp ibn iref
@@ -47,17 +49,15 @@ Nibn ibn ibn vss vss nmos_lvt nfin=4         $ contract: ibn diode, nmos_lvt nfi
 Nmo2 ibp ibn vss vss nmos_lvt nfin=4         $ Mo2: ibn copied 1:1 into the ibp diode
 Nibp ibp ibp vdd vdd pmos_lvt nfin=4         $ contract: ibp diode, pmos_lvt nfin=4 at vdd
 Nof2 ibp en vdd vdd pmos_lvt nfin=1          $ en=0: ibp to vdd
-* --- iref: CTAT loop, PTAT share, output sink
-Nc1 cy cx vss vss nmos_lvt nfin=4 l=42n      $ M1: its Vgs (~0.29 V at tt) sits across Rc
-Rc cx vss {60k*rfac}                         $ Ictat = Vgs1 / Rc, ~4.9 uA at tt
-Nc2 cz cy cx vss nmos_slvt nfin=8            $ M2: follower into Rc; slvt so cy stays ~0.2 V under vdd at 0.665 V
+* --- iref: Vgs/R loop and its output follower
+Nc1 cy cx vss vss nmos_slvt nfin=4 l=42n     $ M1: its Vgs (~0.24 V at tt, CTAT) sits across Rc
+Rc cx vss {37k*rfac}                         $ Ictat = Vgs1 / Rc, ~6.6 uA at tt
+Nc2 cz cy cx vss nmos_slvt nfin=8            $ M2: follower into Rc; slvt, so cy = Vgs1 + Vgs2 stays ~0.2 V under vdd at 0.665 V
 Ncz cz cz vdd vdd pmos_slvt nfin=4 l=84n     $ CTAT diode; slvt leaves M2 ~0.1 V of Vds at 0.665 V
 Ncy cy cz vdd vdd pmos_slvt nfin=4 l=84n     $ copy into M1, 1:1 with the diode
 Nci cy vbp vdd vdd pmos_lvt nfin=1 l=42n     $ start: ~2 uA PTAT into M1's drain, so the loop has no zero-current state
-Nco ir cz vdd vdd pmos_slvt nfin=16 l=84n    $ CTAT share of iref, x4
-Npq ir vbp vdd vdd pmos_lvt nfin=4 l=42n     $ PTAT share of iref, x2 of the beta multiplier
-Nir ir ir vss vss nmos_lvt nfin=8 l=84n      $ sum diode, twice minimum length against the output's Vds swing
-Niro iref ir vss vss nmos_lvt nfin=8 l=84n   $ output sink, 1:1 with the sum diode
+Nf2 iref cy cxo vss nmos_slvt nfin=12        $ output follower: at 7x M2's density its Vgs exceeds M2's, so cxo sits ~0.07 V under cx and leaves it Vds at 0.665 V
+Rco cxo vss {2.6k*rfac}                      $ iref = cxo / Rco, ~62 uA at tt; degenerated, so the drain (vtoi's diode, moving with vdd) barely moves it
 Noc cz en vdd vdd pmos_lvt nfin=1            $ en=0: CTAT loop off
 Cw_sm sm vss {cwire}
 Cw_vbn vbn vss {cwire}
@@ -76,5 +76,5 @@ Cw_ibp ibp vss {cwire}
 Cw_cx cx vss {cwire}
 Cw_cy cy vss {cwire}
 Cw_cz cz vss {cwire}
-Cw_ir ir vss {cwire}
+Cw_cxo cxo vss {cwire}
 .ends bias

@@ -1,7 +1,9 @@
 * lf: second-order passive loop filter with a preset.
 *
-* Filter: R1 12 kOhm in series with C1 15 pF from vctrl to vss, C2 0.47 pF from vctrl to vss
-* (architecture, tt: zero at fc/8, pole at 4 fc for fc = 7 MHz), each scaled by rfac / cfac.
+* Filter: R1 4 kOhm in series with C1 45 pF from vctrl to vss, C2 1.41 pF from vctrl to vss
+* (zero at fc/8, pole at 4 fc for fc = 7 MHz), each scaled by rfac / cfac. With the fine range a
+* share of f, Kvco/N is ~200 MHz/V at tt (140-250 over the corners), so Icp R1 ~0.22 V puts the
+* pump trim's code near the middle of its range (~54 uA).
 *
 * Preset: hold = 1 connects a vdd-to-vss resistor ladder through PMOS Mlt and drives both vctrl and
 * the C1 node (c1n) from the tap that vsel selects, so C1 is charged directly and not through R1:
@@ -16,9 +18,9 @@
 .subckt lf vdd vss vctrl hold vsel1 vsel0
 
 * --- filter
-R1 vctrl c1n {12k*rfac}                     $ zero: R1 C1 = 180 ns (fc/8 at fc = 7 MHz)
-C1 c1n vss {15p*cfac}                         $ the loop's integrating capacitor, 15 pF
-C2 vctrl vss {0.47p*cfac}                   $ pole at ~4 fc
+R1 vctrl c1n {4k*rfac}                      $ zero: R1 C1 = 180 ns (fc/8 at fc = 7 MHz)
+C1 c1n vss {45p*cfac}                         $ the loop's integrating capacitor, 45 pF
+C2 vctrl vss {1.41p*cfac}                   $ pole at ~4 fc (C1/C2 = 32)
 
 * --- control inverters (logic only: one fin)
 Nhbp holdb hold vdd vdd pmos_lvt nfin=1       $ logic only: one fin

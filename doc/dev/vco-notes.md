@@ -1,10 +1,68 @@
 # Oscillator path: design notes (ring, vtoi, obuf, precnt, bias)
 
-ASAP7 transistors, second cut (device counts cut for the whole-loop deck, start from zero and
-3.6 ps steps checked). Files: spice/{bias,vtoi,ring,obuf,precnt}.sp, benches/vcolib.py (deck builder
+ASAP7 transistors, fourth cut (first section); the sections after it describe the third cut and
+keep its figures. Files: spice/{bias,vtoi,ring,obuf,precnt}.sp, benches/vcolib.py (deck builder
 and measurements, imported by benches/loop.py), benches/vco.py (bench `vco`). Figures below name
 their run: bench vco, `signoff sim signoff/pll.toml vco --corner C`, 2026-12-20, unless marked "dev"
 (a design-time run of the same vcolib decks outside signoff, 2026-12-20).
+
+## Fourth cut: a reference that does not follow vdd, and a fine share
+
+The third cut's band DAC took its reference from V/R (ibn) and from an NMOS at Vgs = vdd, so the
+ring at a fixed band moved +10.4 % over the supply span and +3.65 % over temperature (issue 4,
+case 1 below), against a fine range of about 3.3 % each way. The fourth cut changes the reference,
+the fine path and the ring's loads; ports, the band code and the ring's stages are as before,
+except that bias has a new output iref and vtoi takes it.
+
+- **bias.iref.** A Vgs/R loop (M1, slvt, held across Rc by the follower M2, started by the beta
+  multiplier's current) and a second follower Nf2 from M1's drain into its own resistor Rco sink a
+  current of about an slvt Vgs over R from vtoi's reference diode (~62 uA at tt). It is CTAT
+  (-27 % from -40 to 125 C at tt), it scales as 1/rfac like the fine path, and as a degenerated
+  follower it barely moves with its drain: within 0.3 % over 0.665-0.735 V into a fixed voltage
+  (1.3 % at ss, -40 C). ibn and ibp are unchanged and still serve the pump and vtoi's Ib.
+- **vtoi.** The reference diode (96 fins at l=168n, slvt) sits on the iref port and carries
+  bias's iref plus the fine current: the V-to-I's Mo now feeds an NMOS diode whose twin sinks
+  from iref. Every unit and the base mirror that diode, so the fine range is a share of the whole
+  ring current in every band. The units (8 fins, l=168n, slvt) share one cascode Ncas whose gate
+  is iref, so their Vsd no longer follows vdd through vring's headroom. Base 18 units, band step
+  1 unit (1/12 of the diode's current).
+- **ring.** The PMOS load capacitors sit on vring instead of vdd. On vdd their inversion followed
+  the supply, and the ring at a fixed current moved -2.5 to -4 % over the supply span; on vring
+  the move is under 0.05 %. The ring runs ~30 % faster for a given current, so the currents for
+  5.0-6.5 GHz fell from ~190-280 uA to ~120-200 uA (tt).
+
+Temperature is compensated, not removed. At a fixed band and vctrl the V-to-I's offset (an slvt
+Vgs in weak inversion) makes the fine current rise with temperature, while iref falls; the sum
+moves -2 to -6 % in current over -40..125 C depending on corner. The ring's own move at a fixed
+current changes sign with current (at tt +3.7 % at 120 uA, -1.8 % at 200 uA), so the residual
+differs by band. We set the balance for the middle of the output range.
+
+Bench vco with the fourth cut (`signoff sim signoff/pll.toml vco --corner C`, 2026-12-20, track/drift
+working tree of commit 305c120 plus the fourth-cut cells; the machine ran seven tracks at a load
+of 9-11 on 8 cores, so wall times are about twice those of an idle machine):
+
+| corner | f_low GHz | f_high GHz | overlap min % | F min-max % | Kvco/N MHz/V | k | ck high | mmd P1/P14 | pushing MHz/mV | gates | wall s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.861 | 7.918 | 509.3 | 19.0-21.6 | 174-195 | 1 | 1.023 vdd | 0/0 | 0.53 | 9.50 GHz: 0/0 | 411 |
+| ss_cold | 3.516 | 7.536 | 455.1 | 18.7-21.3 | 171-193 | 0.937 | 1.032 vdd | 0/0 | 0.56 | 9.04 GHz: precnt 2, obuf 0 | 509 |
+| ss_hot | 4.720 | 8.469 | 449.4 | not kept | not kept | not kept | 1.023 vdd | 0/0 | not kept | not kept | 457 |
+| ff_cold | 3.210 | 7.043 | 515.5 | 21.2-24.0 | 192-214 | 0.866 | 1.023 vdd | 0/0 | 0.28 | 8.45 GHz: 0/0 | 480 |
+| ff_hot | 4.451 | 8.343 | 579.7 | not kept | not kept | not kept | 1.009 vdd | 0/0 | not kept | not kept | 476 |
+
+At ss_hot and ff_hot only the rows were kept (the run folder was replaced by the next corner's
+before its log was copied). Dev runs of the same cells (core deck, 2026-12-20) give the fine range
+at ss_hot as 16.4 % (band 0), 14.5 % (band 16) and 13.6 % (band 31), and k about 1.14. The
+third cut's pushing was ~8 MHz/mV (design review R11).
+
+precnt_err = 2 at ss_cold: the gate check now runs at 9.04 GHz (1.2 x this corner's f_high, 8.51
+GHz with the third cut), and one en edge produced a gated pulse of 0.02 period. It is not a row
+(precnt's own bench checks its windows at 12 GHz), but the higher top frequency is the cause.
+
+Bench cost. The tuning table is 65 points (32 bands at both window ends and band 16 at 0.325 V),
+visited a vctrl level at a time with 1 ns after a one-band step and 2.5 ns after the vctrl step,
+6 cycles a point; the mmd counts 3 periods after 2 start-up periods; runs 2 to 6 share three
+ngspice runs. The band step is the mean of f(b+1) - f(b) at the two window ends, so the mid-window
+row of the old table is gone.
 
 ## Device counts (MOS devices, what the whole-loop deck pays for at every step)
 
