@@ -58,7 +58,8 @@ SETTLE = 0.8e-9       # after a current step (vring: ~0.3 ns)
 NCYC = 6              # whole cycles a current
 V_HOLD = 0.40         # vring for run 1
 T_POINT = 1.0e-9      # settling of a point after a band step in the DC transient (0.02 % in
-T_POINT_V = 3.0e-9    # 0.6 ns, dev tt), and after a vctrl step (~2 ns)
+T_POINT_V = 3.0e-9    # 0.6 ns, dev tt), after a vctrl step (~2 ns), and after a step that
+T_POINT_SEG = 2.5e-9  # switches DAC segments (4k+3 <-> 4k+4: mapped 1 % off at 1 ns, tt)
 T_AVG = 0.2e-9        # the value is the mean over the segment's last T_AVG
 T_START = 10e-9       # the bias from 0 V (settled in ~3 ns at tt, ~5 ns at ss_cold)
 T_STEP = 20e-12       # its largest time step (no oscillator in that deck)
@@ -126,7 +127,9 @@ def dc_currents(c, name, extra="", names=None, v_hold=None, table=None, points=N
     if not pts:
         pts = [(b, WINDOW[0]) for b in range(32)] + [(b, WINDOW[1]) for b in range(31, -1, -1)]
     # a vctrl step (the fine diode at ~2 uA) settles far slower than a band step
-    segs = [T_POINT_V if i and p[1] != pts[i - 1][1] else T_POINT for i, p in enumerate(pts)]
+    segs = [T_POINT_V if i and p[1] != pts[i - 1][1]
+            else T_POINT_SEG if i and p[0] >> 2 != pts[i - 1][0] >> 2 else T_POINT
+            for i, p in enumerate(pts)]
     starts = list(T_START + np.concatenate([[0.0], np.cumsum(segs)[:-1]]))
     t_end = T_START + float(np.sum(segs))
     b = [extra.rstrip(), "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",

@@ -58,6 +58,25 @@ precnt_err = 2 at ss_cold: the gate check now runs at 9.04 GHz (1.2 x this corne
 GHz with the third cut), and one en edge produced a gated pulse of 0.02 period. It is not a row
 (precnt's own bench checks its windows at 12 GHz), but the higher top frequency is the cause.
 
+Drift in lock (bench drift, `signoff sim signoff/pll.toml drift --corner C`, 2026-12-20, commit
+b6c739c). The band is chosen at the corner's own temperature and supply as bandsearch chooses it,
+then the vctrl for each target and the target +-4/64 of 250 MHz is found at the other combinations
+of -40/125 C and 0.665/0.735 V. The window is taken as the absolute 0.20-0.45 V.
+
+| corner | bands for 5.0 / 5.5625 / 6.5 GHz | largest move at a fixed band and vmid | least margin | where | wall s |
+|---|---|---|---|---|---|
+| tt | 5 / 11 / 21 | +2.87 % (-40 C, 0.735 V, band 21) | 74.7 mV | -40 C, 0.735 V, 6.5 GHz - 4/64, vctrl 0.275 V | 255 |
+| ss_cold | 9 / 15 / 26 | -5.73 % (125 C, 0.665 V, band 26) | 25.0 mV | 125 C, 0.665 V, 6.5 GHz + 4/64, vctrl 0.425 V | 346 |
+| ff_hot | 0 / 5 / 14 | +3.41 % (-40 C, 0.735 V, band 14) | 54.0 mV | -40 C, 0.665 V, 5.0 GHz + 4/64, vctrl 0.396 V | 174 |
+
+ss_hot and ff_cold were not run with bench drift. The supply alone moves the chosen bands by at
+most 0.76 % (ss_cold) and 0.56 % (ff_hot) over 0.665-0.735 V.
+The move at a fixed band changes with the band, as expected from the ring's own move at a fixed
+current: at tt band 5 moves +0.3 to +1.2 % over the four conditions and band 21 -2.6 to +2.9 %;
+from ss_cold to 125 C, bands 9, 15 and 26 move -1.4, -3.2 and -5.7 % (supply alone: +0.6 to
++0.8 %). The temperature budget D_T of 2.5 % is therefore exceeded at the top targets on the slow
+corner; the fine share (18-21 % there) still leaves 25 mV.
+
 Bench cost. The tuning table is 65 points (32 bands at both window ends and band 16 at 0.325 V),
 visited a vctrl level at a time with 1 ns after a one-band step and 2.5 ns after the vctrl step,
 6 cycles a point; the mmd counts 3 periods after 2 start-up periods; runs 2 to 6 share three
