@@ -10,10 +10,10 @@ What is simulated (all at this call's corner, in this call):
   1. Settled points (see 3), matched cells, vring held at 0.40 V: vtoi's output current at band 0 /
      0.20 V and band 31 / 0.45 V, which sets the current span of run 2.
   2. Transient, matched ring alone (its own vring decoupling, ck with a 4 fF stand-in as in vcolib),
-     fed by an ideal current into vring, stepped over NI currents spanning 0.75 x run 1's least to
-     1.25 x its largest: per current, after SETTLE, the frequency from ck's rising vdd/2 crossings
-     over NCYC whole cycles and the mean of vring over those cycles. This is the ring's load line
-     I(V) and its curve f(I).
+     fed by an ideal current into vring, stepped over NI currents spanning 0.6 x run 1's least to
+     1.5 x its largest (a seed's iref scales every unit): per current, after SETTLE, the frequency
+     from ck's rising vdd/2 crossings over NCYC whole cycles and the mean of vring over those
+     cycles. This is the ring's load line I(V) and its curve f(I).
   3. Settled points, per seed and once matched: bias (en = 1) and vtoi, both of that seed, start
      from 0 V (uic) and settle for T_START; vtoi drives the ring's load line from run 2 (a B-source
      I = pwl(v(vring)) with the ring's {200f*cfac}, linear beyond the table's ends, which no point
@@ -53,7 +53,7 @@ import vcolib  # noqa: E402
 SEEDS = range(1001, 1033)
 WINDOW = (0.20, 0.45)
 MM_CELLS = ("vtoi", "bias", "ring")   # draw order
-NI = 12               # currents in the ring's table
+NI = 15               # currents in the ring's table
 SETTLE = 0.8e-9       # after a current step (vring: ~0.3 ns)
 NCYC = 6              # whole cycles a current
 V_HOLD = 0.40         # vring for run 1
@@ -182,7 +182,7 @@ def dc_currents(c, name, extra="", names=None, v_hold=None, table=None, points=N
 def ring_table(c, i_lo, i_hi, name="vcomm_ring"):
     """Matched ring fed by an ideal current stepped over NI values: (I, mean vring, f) arrays."""
     cur = np.linspace(i_lo, i_hi, NI)
-    f_lo_est = 2.2e9      # below the least current's frequency at every corner (checked: edges)
+    f_lo_est = 1.8e9      # below the least current's frequency at every corner (checked: edges)
     seg = SETTLE + (NCYC + 2) / (f_lo_est * (cur / i_lo) ** 0.7)  # f grows faster than I^0.7
     starts = 0.5e-9 + np.concatenate([[0.0], np.cumsum(seg)[:-1]]) + 1.0e-9
     t_end = float(starts[-1] + seg[-1])
@@ -257,7 +257,7 @@ def main():
     i0, i1 = held[(0, WINDOW[0])][0], held[(31, WINDOW[-1])][0]
     sr.info(f"span at vring {V_HOLD} V: {i0 * 1e6:.1f} .. {i1 * 1e6:.1f} uA")
     # 2. the ring's load line and f(I), matched
-    cur, vm, fr = ring_table(c, 0.75 * i0, 1.25 * i1)
+    cur, vm, fr = ring_table(c, 0.6 * i0, 1.5 * i1)
     sr.info("ring table (I uA: vring V, f GHz): " + "; ".join(
         f"{i * 1e6:.0f}: {v:.4f}, {x / 1e9:.3f}" for i, v, x in zip(cur, vm, fr)))
 
