@@ -77,11 +77,38 @@ from ss_cold to 125 C, bands 9, 15 and 26 move -1.4, -3.2 and -5.7 % (supply alo
 +0.8 %). The temperature budget D_T of 2.5 % is therefore exceeded at the top targets on the slow
 corner; the fine share (18-21 % there) still leaves 25 mV.
 
+Band overlap under mismatch (bench vcomm, `signoff sim signoff/pll.toml vcomm --corner C`,
+2026-12-20). With the fine range a share of the reference, a fine-path mismatch moves every band's
+fine range alike, and the band step stays ~1/8 of it, so the overlap holds with room:
+
+| corner | overlap_min_pct (mapped / transient) | fine_steps_min | worst seed | f_low_max / f_high_min GHz (matched) | map error | wall s |
+|---|---|---|---|---|---|---|
+| tt | 329.4 / 340.1 | 4.24 | 1031, bands 1/2 | 4.534 / 7.213 (3.856 / 7.917) | 0.24 % | 165 |
+| ff_cold | 271.3 / 275.6 | 3.66 | 1030, bands 1/2 | 3.861 / 6.215 (3.202 / 7.041) | 0.64 % | 194 |
+| ss_cold | 256.9 / 256.9 | 3.55 | 1024, bands 0/1 | 4.288 / 6.818 (3.511 / 7.534) | 0.54 % | 182 |
+
+ss_hot and ff_hot were not run with bench vcomm.
+
+The third cut read -13.8 % at ff_cold and gave no figure at ss_cold (its mismatched bias had no
+operating point). Three runs led here. At tt with 1 ns after every band step the mapped overlap
+was -999 (seeds 1001 and 1006 read bands 27/28 non-monotonic, the transient check of the same
+pairs 3422 %): a segment switch needs ~2.5 ns in the DC deck. At ff_cold and ss_cold the bench
+then stopped because a seed's band-31 current (287.0 and 294.2 uA) left the ring's table (up to
+1.25 x the matched current), and the table now spans 0.6-1.5 x. The range moves more under
+mismatch than before: iref is one slvt Vgs over R, so a seed's iref scales every unit (fine range
+at band 16 within 0.68-1.53 of matched at ff_cold, mean step 0.87-1.20), and at ff_cold the worst
+seed's top band reaches only 6.215 GHz. No row checks the range under mismatch.
+
 Bench cost. The tuning table is 65 points (32 bands at both window ends and band 16 at 0.325 V),
 visited a vctrl level at a time with 1 ns after a one-band step and 2.5 ns after the vctrl step,
 6 cycles a point; the mmd counts 3 periods after 2 start-up periods; runs 2 to 6 share three
 ngspice runs. The band step is the mean of f(b+1) - f(b) at the two window ends, so the mid-window
-row of the old table is gone.
+row of the old table is gone. vcolib.sweep gained settle, ncyc, settle_v, by_vctrl and workers
+(the defaults keep the old behaviour for the other benches), and vcolib.pushing runs the supply
+steps. Bench vcomm solves its points a vctrl level at a time (1 ns after a band step, 2.5 ns after a
+segment switch, 3 ns after the vctrl step) on three runs. The wall times above were taken with
+seven tracks sharing the machine and miss the 4-minute (vco) and 3-minute (drift) targets; vcomm
+is within its 3 minutes at tt.
 
 ## Device counts (MOS devices, what the whole-loop deck pays for at every step)
 
