@@ -85,7 +85,7 @@ fine range alike, and the band step stays ~1/8 of it, so the overlap holds with 
 |---|---|---|---|---|---|---|
 | tt | 329.4 / 340.1 | 4.24 | 1031, bands 1/2 | 4.534 / 7.213 (3.856 / 7.917) | 0.24 % | 165 |
 | ff_cold | 271.3 / 275.6 | 3.66 | 1030, bands 1/2 | 3.861 / 6.215 (3.202 / 7.041) | 0.64 % | 194 |
-| ss_cold | 256.9 / 256.9 | 3.55 | 1024, bands 0/1 | 4.288 / 6.818 (3.511 / 7.534) | 0.54 % | 182 |
+| ss_cold | 259.3 / 256.9 | 3.55 | 1024, bands 0/1 | 4.288 / 6.818 (3.511 / 7.534) | 0.54 % | 182 |
 
 ss_hot and ff_hot were not run with bench vcomm.
 
