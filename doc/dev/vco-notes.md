@@ -1,10 +1,114 @@
 # Oscillator path: design notes (ring, vtoi, obuf, precnt, bias)
 
-ASAP7 transistors, second cut (device counts cut for the whole-loop deck, start from zero and
-3.6 ps steps checked). Files: spice/{bias,vtoi,ring,obuf,precnt}.sp, benches/vcolib.py (deck builder
+ASAP7 transistors, fourth cut (first section); the sections after it describe the third cut and
+keep its figures. Files: spice/{bias,vtoi,ring,obuf,precnt}.sp, benches/vcolib.py (deck builder
 and measurements, imported by benches/loop.py), benches/vco.py (bench `vco`). Figures below name
 their run: bench vco, `signoff sim signoff/pll.toml vco --corner C`, 2026-12-20, unless marked "dev"
 (a design-time run of the same vcolib decks outside signoff, 2026-12-20).
+
+## Fourth cut: a reference that does not follow vdd, and a fine share
+
+The third cut's band DAC took its reference from V/R (ibn) and from an NMOS at Vgs = vdd, so the
+ring at a fixed band moved +10.4 % over the supply span and +3.65 % over temperature (issue 4,
+case 1 below), against a fine range of about 3.3 % each way. The fourth cut changes the reference,
+the fine path and the ring's loads; ports, the band code and the ring's stages are as before,
+except that bias has a new output iref and vtoi takes it.
+
+- **bias.iref.** A Vgs/R loop (M1, slvt, held across Rc by the follower M2, started by the beta
+  multiplier's current) and a second follower Nf2 from M1's drain into its own resistor Rco sink a
+  current of about an slvt Vgs over R from vtoi's reference diode (~62 uA at tt). It is CTAT
+  (-27 % from -40 to 125 C at tt), it scales as 1/rfac like the fine path, and as a degenerated
+  follower it barely moves with its drain: within 0.3 % over 0.665-0.735 V into a fixed voltage
+  (1.3 % at ss, -40 C). ibn and ibp are unchanged and still serve the pump and vtoi's Ib.
+- **vtoi.** The reference diode (96 fins at l=168n, slvt) sits on the iref port and carries
+  bias's iref plus the fine current: the V-to-I's Mo now feeds an NMOS diode whose twin sinks
+  from iref. Every unit and the base mirror that diode, so the fine range is a share of the whole
+  ring current in every band. The units (8 fins, l=168n, slvt) share one cascode Ncas whose gate
+  is iref, so their Vsd no longer follows vdd through vring's headroom. Base 18 units, band step
+  1 unit (1/12 of the diode's current).
+- **ring.** The PMOS load capacitors sit on vring instead of vdd. On vdd their inversion followed
+  the supply, and the ring at a fixed current moved -2.5 to -4 % over the supply span; on vring
+  the move is under 0.05 %. The ring runs ~30 % faster for a given current, so the currents for
+  5.0-6.5 GHz fell from ~190-280 uA to ~120-200 uA (tt).
+
+Temperature is compensated, not removed. At a fixed band and vctrl the V-to-I's offset (an slvt
+Vgs in weak inversion) makes the fine current rise with temperature, while iref falls; the sum
+moves -2 to -6 % in current over -40..125 C depending on corner. The ring's own move at a fixed
+current changes sign with current (at tt +3.7 % at 120 uA, -1.8 % at 200 uA), so the residual
+differs by band. We set the balance for the middle of the output range.
+
+Bench vco with the fourth cut (`signoff sim signoff/pll.toml vco --corner C`, 2026-12-20, track/drift
+working tree of commit 305c120 plus the fourth-cut cells; the machine ran seven tracks at a load
+of 9-11 on 8 cores, so wall times are about twice those of an idle machine):
+
+| corner | f_low GHz | f_high GHz | overlap min % | F min-max % | Kvco/N MHz/V | k | ck high | mmd P1/P14 | pushing MHz/mV | gates | wall s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.861 | 7.918 | 509.3 | 19.0-21.6 | 174-195 | 1 | 1.023 vdd | 0/0 | 0.53 | 9.50 GHz: 0/0 | 411 |
+| ss_cold | 3.516 | 7.536 | 455.1 | 18.7-21.3 | 171-193 | 0.937 | 1.032 vdd | 0/0 | 0.56 | 9.04 GHz: precnt 2, obuf 0 | 509 |
+| ss_hot | 4.720 | 8.469 | 449.4 | not kept | not kept | not kept | 1.023 vdd | 0/0 | not kept | not kept | 457 |
+| ff_cold | 3.210 | 7.043 | 515.5 | 21.2-24.0 | 192-214 | 0.866 | 1.023 vdd | 0/0 | 0.28 | 8.45 GHz: 0/0 | 480 |
+| ff_hot | 4.451 | 8.343 | 579.7 | not kept | not kept | not kept | 1.009 vdd | 0/0 | not kept | not kept | 476 |
+
+At ss_hot and ff_hot only the rows were kept (the run folder was replaced by the next corner's
+before its log was copied). Dev runs of the same cells (core deck, 2026-12-20) give the fine range
+at ss_hot as 16.4 % (band 0), 14.5 % (band 16) and 13.6 % (band 31), and k about 1.14. The
+third cut's pushing was ~8 MHz/mV (design review R11).
+
+precnt_err = 2 at ss_cold: the gate check now runs at 9.04 GHz (1.2 x this corner's f_high, 8.51
+GHz with the third cut), and one en edge produced a gated pulse of 0.02 period. It is not a row
+(precnt's own bench checks its windows at 12 GHz), but the higher top frequency is the cause.
+
+Drift in lock (bench drift, `signoff sim signoff/pll.toml drift --corner C`, 2026-12-20, commit
+b6c739c). The band is chosen at the corner's own temperature and supply as bandsearch chooses it,
+then the vctrl for each target and the target +-4/64 of 250 MHz is found at the other combinations
+of -40/125 C and 0.665/0.735 V. The window is taken as the absolute 0.20-0.45 V.
+
+| corner | bands for 5.0 / 5.5625 / 6.5 GHz | largest move at a fixed band and vmid | least margin | where | wall s |
+|---|---|---|---|---|---|
+| tt | 5 / 11 / 21 | +2.87 % (-40 C, 0.735 V, band 21) | 74.7 mV | -40 C, 0.735 V, 6.5 GHz - 4/64, vctrl 0.275 V | 255 |
+| ss_cold | 9 / 15 / 26 | -5.73 % (125 C, 0.665 V, band 26) | 25.0 mV | 125 C, 0.665 V, 6.5 GHz + 4/64, vctrl 0.425 V | 346 |
+| ff_hot | 0 / 5 / 14 | +3.41 % (-40 C, 0.735 V, band 14) | 54.0 mV | -40 C, 0.665 V, 5.0 GHz + 4/64, vctrl 0.396 V | 174 |
+
+ss_hot and ff_cold were not run with bench drift. The supply alone moves the chosen bands by at
+most 0.76 % (ss_cold) and 0.56 % (ff_hot) over 0.665-0.735 V.
+The move at a fixed band changes with the band, as expected from the ring's own move at a fixed
+current: at tt band 5 moves +0.3 to +1.2 % over the four conditions and band 21 -2.6 to +2.9 %;
+from ss_cold to 125 C, bands 9, 15 and 26 move -1.4, -3.2 and -5.7 % (supply alone: +0.6 to
++0.8 %). The temperature budget D_T of 2.5 % is therefore exceeded at the top targets on the slow
+corner; the fine share (18-21 % there) still leaves 25 mV.
+
+Band overlap under mismatch (bench vcomm, `signoff sim signoff/pll.toml vcomm --corner C`,
+2026-12-20). With the fine range a share of the reference, a fine-path mismatch moves every band's
+fine range alike, and the band step stays ~1/8 of it, so the overlap holds with room:
+
+| corner | overlap_min_pct (mapped / transient) | fine_steps_min | worst seed | f_low_max / f_high_min GHz (matched) | map error | wall s |
+|---|---|---|---|---|---|---|
+| tt | 329.4 / 340.1 | 4.24 | 1031, bands 1/2 | 4.534 / 7.213 (3.856 / 7.917) | 0.24 % | 165 |
+| ff_cold | 271.3 / 275.6 | 3.66 | 1030, bands 1/2 | 3.861 / 6.215 (3.202 / 7.041) | 0.64 % | 194 |
+| ss_cold | 259.3 / 256.9 | 3.55 | 1024, bands 0/1 | 4.288 / 6.818 (3.511 / 7.534) | 0.54 % | 182 |
+
+ss_hot and ff_hot were not run with bench vcomm.
+
+The third cut read -13.8 % at ff_cold and gave no figure at ss_cold (its mismatched bias had no
+operating point). Three runs led here. At tt with 1 ns after every band step the mapped overlap
+was -999 (seeds 1001 and 1006 read bands 27/28 non-monotonic, the transient check of the same
+pairs 3422 %): a segment switch needs ~2.5 ns in the DC deck. At ff_cold and ss_cold the bench
+then stopped because a seed's band-31 current (287.0 and 294.2 uA) left the ring's table (up to
+1.25 x the matched current), and the table now spans 0.6-1.5 x. The range moves more under
+mismatch than before: iref is one slvt Vgs over R, so a seed's iref scales every unit (fine range
+at band 16 within 0.68-1.53 of matched at ff_cold, mean step 0.87-1.20), and at ff_cold the worst
+seed's top band reaches only 6.215 GHz. No row checks the range under mismatch.
+
+Bench cost. The tuning table is 65 points (32 bands at both window ends and band 16 at 0.325 V),
+visited a vctrl level at a time with 1 ns after a one-band step and 2.5 ns after the vctrl step,
+6 cycles a point; the mmd counts 3 periods after 2 start-up periods; runs 2 to 6 share three
+ngspice runs. The band step is the mean of f(b+1) - f(b) at the two window ends, so the mid-window
+row of the old table is gone. vcolib.sweep gained settle, ncyc, settle_v, by_vctrl and workers
+(the defaults keep the old behaviour for the other benches), and vcolib.pushing runs the supply
+steps. Bench vcomm solves its points a vctrl level at a time (1 ns after a band step, 2.5 ns after a
+segment switch, 3 ns after the vctrl step) on three runs. The wall times above were taken with
+seven tracks sharing the machine and miss the 4-minute (vco) and 3-minute (drift) targets; vcomm
+is within its 3 minutes at tt.
 
 ## Device counts (MOS devices, what the whole-loop deck pays for at every step)
 
