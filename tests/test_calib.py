@@ -62,8 +62,8 @@ def test_trim_matches_the_loop_model_and_divides_once():
         for d in range(20, 400, 7):
             assert calib.trim_code(1000, 1000 + d, r64) == lm.trim_code(1000, 1000 + d, r64 / 64)
     # the same gain at twice N needs twice the count difference for the same code
-    assert calib.trim_code(0, 100, 20 * 64) == calib.trim_code(0, 200, 40 * 64)
-    assert calib.trim_code(0, 100, 20 * 64) != calib.trim_code(0, 100, 40 * 64)
+    assert calib.trim_code(0, 300, 20 * 64) == calib.trim_code(0, 600, 40 * 64)
+    assert calib.trim_code(0, 300, 20 * 64) != calib.trim_code(0, 300, 40 * 64)
     assert calib.trim_code(500, 500, 22 * 64) is None
     assert calib.trim_code(501, 500, 22 * 64) is None
 

@@ -120,19 +120,25 @@ def test_trim_thresholds_equal_the_log_nearest_rule():
             assert L.trim_code(1000, 1000 + dn, n) == L.trim_code_direct(kv, n), (n, dn)
 
 
-def test_trim_architecture_example():
-    # Kvco 1.5 GHz/V over the tt presets and 0.3 us: 103 cycles; N = 22 needs 53.8 uA: code 8.
-    dn = round(KVCO_TT * (L.V_HI - L.V_LO) * L.T_KVCO)
-    assert dn == 103
+KVCO_TRIM = 4.0e9      # fine range a share of f: Kvco/N ~180 MHz/V at N = 22, tt
+
+
+def test_trim_design_example():
+    # Kvco 4.0 GHz/V over the tt presets and 0.3 us: 275 cycles; N = 22 with R1 4 kOhm needs
+    # 60.5 uA: code 9, mid-range.
+    dn = round(KVCO_TRIM * (L.V_HI - L.V_LO) * L.T_KVCO)
+    assert dn == 275
     code = L.trim_code(0, dn, N_TT)
-    assert code == 8 and L.ICP_NOM[code] == pytest.approx(54.4e-6)
+    need = 2 * math.pi * N_TT * L.FC / (L.R1_NOM * KVCO_TRIM)
+    assert code == 9 and need == pytest.approx(60.5e-6, rel=0.01)
+    assert code == L.trim_code_direct(KVCO_TRIM, N_TT)
 
 
 def test_trim_holds_over_vdd_and_r():
     # Presets are ratios of vdd and the pump is V/R: the counts grow as vdd/0.7 (Kvco is also
     # V/R-like, ~1/rfac); the trimmed code's real Icp R1 Kvco is then the same as at tt.
     for vdd, rfac in ((0.665, 1.2), (0.735, 0.8), (0.7, 1.0)):
-        kv_real = KVCO_TT / rfac
+        kv_real = KVCO_TRIM / rfac
         dn = kv_real * (L.V_HI - L.V_LO) * (vdd / 0.7) * L.T_KVCO
         code = L.trim_code(0, round(dn), N_TT)
         icp_real = L.ICP_NOM[code] * (vdd / 0.7) / rfac
