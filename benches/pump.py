@@ -8,7 +8,9 @@ Runs, at the corner signoff sets (cells pfd, cp, lf, bias from $SIGNOFF_NETLIST)
      (pumplib.overlap), and the net charge one pump delivers per cycle in that state
      (pumplib.inphase_charge);
   3. the loop filter's presets, their settling and the preset path's leakage;
-  4. the start of the lock deck (pumplib.startup): every node at 0 V, vdd on at t = 0, pfd in
+  4. the pfd alone with fb stopped for 1 us while ref runs (pumplib.missing_edge), run beside
+     the others as a second ngspice process;
+  5. the start of the lock deck (pumplib.startup): every node at 0 V, vdd on at t = 0, pfd in
      reset for 3 ns, vctrl and C1 preset; code 0, where the pump's own loops are slowest.
 Figures (all from this call's simulations):
   icp_c00_ua .. icp_c15_ua   UP current per code at 0.325 V (uA)
@@ -31,9 +33,13 @@ Figures (all from this call's simulations):
                              value (Icp x 1 ps) and its dump at its steady offset from vctrl
                              (2 mV); the bias cell's start included
   start_bias_ns              the same for the bias cell's ibn current alone (1 %)
+  missing_edge_errors        reference cycles of the 1 us fb gap in which UP was not held on or
+                             DN not held off, plus a missed set or release
+  missing_edge_drift_mv      largest move of up, upb, dn, dnb through the gap (mV)
 """
 import os
 import sys
+import threading
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -49,6 +55,17 @@ def main():
     t0 = time.time()
     info(f"pump bench at {c['name']}: vdd {c['vdd']} V, {c['temp']} C, rfac {c['rfac']}, "
          f"cfac {c['cfac']}")
+
+    held = {}
+
+    def hold_run():
+        try:
+            held.update(pl.missing_edge(c, "pfd_missing_edge"))
+        except sr.SimError as e:
+            held["error"] = e
+
+    side = threading.Thread(target=hold_run)
+    side.start()
 
     mid = pl.pump_currents(c, range(16), [0.325], "pump_codes")
     edge = pl.pump_currents(c, EDGE_CODES, [0.20, 0.45], "pump_window")
@@ -104,7 +121,14 @@ def main():
          f"{st['t_q'] * 1e9:.1f} ns, dump {st['t_dump'] * 1e9:.1f} ns; then UP {st['i_up'] * 1e6:.2f} uA, "
          f"net {st['q_last'] * 1e15:+.4f} fC a cycle, dump - vctrl {st['dump_off'] * 1e3:+.2f} mV, "
          f"vctrl moved {st['vctrl_move'] * 1e3:+.2f} mV over the start")
-    info(f"wall time {time.time() - t0:.0f} s")
+
+    side.join()
+    if "error" in held:
+        raise held["error"]
+    sr.figure("missing_edge_errors", held["errors"], "{:d}")
+    sr.figure("missing_edge_drift_mv", held["drift_v"] * 1e3)
+    info(f"fb stopped for {held['cycles']} reference cycles")
+    info(f"wall time: {time.time() - t0:.0f} s")
 
 
 def info(text):

@@ -46,6 +46,17 @@ inphase_charge(c, name, code=8, vctrl=0.325, ncyc=2) -> C
     ideal source) over the last of `ncyc` reference cycles. Divided by Icp it is the pump's share
     of the static phase error at zero phase offset, before device mismatch.
 
+missing_edge(c, name, vctrl=0.325, gap=1e-6) -> dict
+    The pfd alone, loaded by copies of the pump's four steering switches, from ref and fb, one
+    250 MHz clock in phase, each through an inverter pair. fb's rising edges stop for `gap`
+    seconds after its second edge and then run again in phase with ref. Through the gap UP must
+    stay on and DN off: the outputs are checked in every reference cycle of the gap against their
+    rails (10 % of vdd). Keys: errors (reference cycles of the gap in which an output leaves its
+    rail, plus one if UP is not on 0.5-1.5 ns after the first unanswered ref edge, plus one if UP
+    is still on 1 ns after the fb edge that ends the gap), cycles (reference cycles checked),
+    drift_v (largest move of the cycle-mean levels of up, upb, dn, dnb over the gap). The switch
+    loads' source and drain sit at vctrl.
+
 startup(c, name, code=8, vpre=None, t_stop=120e-9) -> dict
     The lock deck's start: every node at 0 V (uic), vdd on at t = 0, pfd held in reset (en = 0)
     for 3 ns, vctrl and the C1 node (c1n) set by .ic to vpre (default: vmid = 0.4634 vdd), ref and
@@ -403,3 +414,99 @@ Xu vdd vss hi lo lo hi icp3 icp2 icp1 icp0 ibp ibn ou cp
     if late:
         raise sr.SimError(f"startup: {', '.join(late)} not settled by {t_stop * 1e9:.0f} ns")
     return r
+
+
+
+def _clock_pwl(edges, tr, per, busy):
+    """A clock with real edges as a PWL source, levels {vdd} and 0, rising at `edges` (s), each
+    with its own `busy` time (s).
+
+    BSIM-CMG transients here abort when a long time step runs into a switching event, and a time
+    step ceiling of a few ps makes a 1 us run cost ten minutes. So each edge carries its own
+    breakpoints: 5 ps apart over the `busy` seconds after it (while the gates switch), then
+    spreading out, which lets the steps grow between edges.
+    """
+    pts = [(0.0, 0)]
+    for e, b in zip(edges, busy):
+        if b:
+            after = list(np.arange(5e-12, b, 5e-12)) + [b * 2, b * 4, b * 8]
+        else:
+            after = [20e-12, 60e-12, 200e-12]
+        for te, lo, hi in ((e, 0, 1), (e + per / 2, 1, 0)):
+            pts += [(te - 40e-12, lo), (te - 10e-12, lo), (te, lo), (te + tr, hi)]
+            pts += [(te + tr + d, hi) for d in after]
+    return "pwl(" + " ".join(f"{t:.6e} {{{v}*vdd}}" for t, v in pts) + ")"
+
+
+def missing_edge(c, name="missing_edge", vctrl=0.325, gap=1e-6):
+    vdd = c["vdd"]
+    per, tr, t_ck, t_en = 4e-9, 15e-12, 1.5e-9, 1e-9
+    first_missing = 2
+    resume = first_missing + int(round(gap / per))
+    t_set = t_ck + first_missing * per
+    t_resume = t_ck + resume * per
+    t_end = t_resume + 2 * per
+    ref_edges = [t_ck + k * per for k in range(resume + 2)]
+    fb_edges = [e for k, e in enumerate(ref_edges) if not first_missing <= k < resume]
+    # in the gap a ref edge moves only the input gates
+    ref_busy = [0 if first_missing < k < resume else 100e-12 for k in range(len(ref_edges))]
+    # en's own breakpoints, for the same reason as the clocks'
+    en_pts = [(0.0, 0.0), (t_en - 40e-12, 0.0), (t_en, 0.0)]
+    en_pts += [(t_en + d, min(1.0, d / 20e-12)) for d in np.arange(5e-12, 150e-12, 5e-12)]
+    en_pwl = " ".join(f"{t:.6e} {{{v:.3f}*vdd}}" for t, v in en_pts)
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Ven en 0 pwl({en_pwl})
+Vck ck 0 {_clock_pwl(ref_edges, tr, per, ref_busy)}
+Vckf ckf 0 {_clock_pwl(fb_edges, tr, per, [100e-12] * len(fb_edges))}
+Nr1p r1 ck vdd vdd pmos_lvt nfin=2
+Nr1n r1 ck vss vss nmos_lvt nfin=2
+Nr2p ref r1 vdd vdd pmos_lvt nfin=2
+Nr2n ref r1 vss vss nmos_lvt nfin=2
+Nf1p f1 ckf vdd vdd pmos_lvt nfin=2
+Nf1n f1 ckf vss vss nmos_lvt nfin=2
+Nf2p fb f1 vdd vdd pmos_lvt nfin=2
+Nf2n fb f1 vss vss nmos_lvt nfin=2
+Cr1 r1 vss {{cwire}}
+Cref ref vss {{cwire}}
+Cf1 f1 vss {{cwire}}
+Cfb fb vss {{cwire}}
+Xpfd vdd vss ref fb en up upb dn dnb pfd
+* the pump's four steering switches as the load
+Vlv lv 0 {vctrl}
+Nuv lv upb lv vdd pmos_slvt nfin=32
+Nud lv up lv vdd pmos_slvt nfin=32
+Ndv lv dn lv vss nmos_slvt nfin=32
+Ndd lv dnb lv vss nmos_slvt nfin=32
+"""
+    out = os.path.join(c["dir"], name + ".dat")
+    ctl = [f"tran 5p {t_end:.4e} 0 200p",
+           f"wrdata {out} v(up) v(upb) v(dn) v(dnb)"]
+    sr.run(c, name, body, "\n".join(ctl))
+    try:
+        a = np.loadtxt(out)
+    except (OSError, ValueError) as e:
+        raise sr.SimError(f"missing_edge: no waveform ({e})") from e
+    t = a[:, 0]
+    up, upb, dn, dnb = a[:, 1], a[:, 3], a[:, 5], a[:, 7]
+    lim = 0.1 * vdd
+    errors, cycles = 0, 0
+    levels = []
+    for k in range(first_missing + 1, resume + 1):
+        m = (t >= t_ck + (k - 1) * per + 0.5e-9) & (t < t_ck + k * per - 0.1e-9)
+        if not np.any(m):
+            raise sr.SimError(f"missing_edge: no time points in reference cycle {k}")
+        cycles += 1
+        errors += int(up[m].min() < vdd - lim or upb[m].max() > lim or dn[m].max() > lim
+                      or dnb[m].min() < vdd - lim)
+        levels.append([up[m].mean(), upb[m].mean(), dn[m].mean(), dnb[m].mean()])
+    levels = np.array(levels)
+    drift = float(np.abs(levels - levels[0]).max())
+    on = up[(t > t_set + 0.5e-9) & (t < t_set + 1.5e-9)]
+    if len(on) == 0 or on.min() < vdd - lim:
+        errors += 1
+    after = up[(t > t_resume + 1e-9) & (t < t_resume + 1.5e-9)]
+    if len(after) == 0 or after.max() > lim:
+        errors += 1
+    return {"errors": errors, "cycles": cycles, "drift_v": drift}

@@ -1,95 +1,134 @@
-* pfd: tri-state phase-frequency detector of two dynamic D = 1 flip-flops (set on the rising
-* input edge, cleared by the reset) and a reset gate; rising edges active.
-*
-* Each side (ref -> up shown; fb -> dn is the same), two nodes:
-*   a : arming node. Pulled high through a PMOS gated by ref (while ref is low), pulled low by the
-*       reset (which wins the ratio while ref is low).
-*   b : output node, active low, with no clocked pull-up: the reset alone pulls it high. When ref
-*       rises with a high, two NMOS in series (ref, a) pull b low: up starts, and b stays low
-*       (statically while ref is high, dynamically after) until the reset; a missing fb edge
-*       leaves up on, and each ref edge sets b low again. After the reset a is low until ref has
-*       gone low, so a held-high input gives one pulse and a side re-arms for the next full edge.
-* Reset: rr = NAND(u1, d1) (u1, d1 = the sides' active-high outputs), rst = NAND(rr, en): active
-* high, also forced by en = 0, so en = 0 holds up = dn = 0 and both sides leave reset armed for the
-* next full edge. rst pulls a low; rstb = !rst pulls b high one gate later, so a is low before b is
-* released. The UP-DN overlap is the loop u1 -> rr -> rst -> rstb -> b -> u1 (four gates and the
-* b pull-up), sized for 24 ps at ff_cold .. 40 ps at ss_hot (30 tt, 35 ss_cold): within the 45 ps
-* limit at ss_hot with room for the doubled wire load, and still ~10x the pump's turn-on.
-*
-* Outputs: up/upb and dn/dnb are complementary pairs, each member two stages from b: upb through
-* u1 and an inverter; up through an always-on pass gate and an inverter (no inversion in the pass
-* gate). Its size aligns the pair at the pump's switch gates.
-*
-* Dynamic nodes: a (high, while its input is high), b (high after the reset until the next set;
-* low while a set waits for the reset) hold for at most a reference period between refreshes;
-* leakage moves them by a few mV at ff_hot.
-*
-* Devices: lvt; logic gates 1-2 fins, the output inverters 4 fins for the pump's 32-fin switch
-* gates.
+* pfd: static tri-state phase-frequency detector, nine-NAND form with a delayed reset
 .subckt pfd vdd vss ref fb en up upb dn dnb
 
-* --- UP flip-flop (ref)
-Nuap ua ref vdd vdd pmos_lvt nfin=1           $ arms a while ref is low; weaker than the reset
-Nuan ua rst vss vss nmos_lvt nfin=2           $ reset pulls a low; wins against the arm (2:1)
-Nubn1 ub ref um vss nmos_lvt nfin=2           $ set: ref rising with a high pulls b low; ref on
-*                                               top, so um never shares charge with a high b
-Nubn2 um ua vss vss nmos_lvt nfin=2           $ series partner, gated by the arming node
-Nubr ub rstb vdd vdd pmos_lvt nfin=2          $ reset pulls b high (ends the pulse)
-* --- DN flip-flop (fb), the same
-Ndap da fb vdd vdd pmos_lvt nfin=1            $ arms a while fb is low
-Ndan da rst vss vss nmos_lvt nfin=2           $ reset pulls a low
-Ndbn1 db fb dm vss nmos_lvt nfin=2            $ set: fb rising with a high pulls b low
-Ndbn2 dm da vss vss nmos_lvt nfin=2           $ series partner, gated by the arming node
-Ndbr db rstb vdd vdd pmos_lvt nfin=2          $ reset pulls b high
+* input inverters (the latches act on falling edges)
+Nrip refn ref vdd vdd pmos_lvt nfin=1         $ one gate pair of load
+Nrin refn ref vss vss nmos_lvt nfin=1         $ same
+Nfip fbn fb vdd vdd pmos_lvt nfin=1           $ same as the ref side
+Nfin fbn fb vss vss nmos_lvt nfin=1           $ same
 
-* --- reset: rr = NAND(u1, d1); rst = NAND(rr, en); rstb = !rst
-Nrrp1 rr u1 vdd vdd pmos_lvt nfin=1           $ NAND2, one gate load: 1 fin
-Nrrp2 rr d1 vdd vdd pmos_lvt nfin=1           $ pull-up of the same gate, 1 fin
-Nrrn1 rr u1 rrn vss nmos_lvt nfin=2           $ two-high stack: 2 fins
-Nrrn2 rrn d1 vss vss nmos_lvt nfin=2          $ stack partner, 2 fins
-Nrsp1 rst rr vdd vdd pmos_lvt nfin=2          $ NAND2 with en; drives the two a pull-downs
-Nrsp2 rst en vdd vdd pmos_lvt nfin=2          $ en = 0 forces the reset
-Nrsn1 rst rr rsn vss nmos_lvt nfin=2          $ stack device, 2 fins like its partner
-Nrsn2 rsn en vss vss nmos_lvt nfin=2          $ stack partner, 2 fins
-Nrbp rstb rst vdd vdd pmos_lvt nfin=1         $ rstb inverter, 1 fin into two 2-fin gates: the
-*                                               slow stage that sets the reset delay
-Nrbn rstb rst vss vss nmos_lvt nfin=1         $ pull-down of the same gate
+* UP side: upset = NAND(refn, upn)
+Nus1p upset refn vdd vdd pmos_lvt nfin=1      $ minimum: loads are three gates
+Nus2p upset upn vdd vdd pmos_lvt nfin=1       $ same
+Nus1n upset refn usm vss nmos_lvt nfin=2      $ two-high stack at twice the fins
+Nus2n usm upn vss vss nmos_lvt nfin=2         $ same
 
-* --- UP outputs: upb = !u1, u1 = !ub; up = !(ub through a pass gate)
-Nu1p u1 ub vdd vdd pmos_lvt nfin=2            $ u1: active-high up, drives upb and rr
-Nu1n u1 ub vss vss nmos_lvt nfin=2            $ pull-down of the same gate, 2 fins
-Nupbp upb u1 vdd vdd pmos_lvt nfin=4          $ drives the pump's vctrl switch (PMOS, 64 fins)
-Nupbn upb u1 vss vss nmos_lvt nfin=4          $ pull-down of the same gate, 4 fins
-Nutn ut vdd ub vss nmos_lvt nfin=1            $ always-on pass gate: a stage of delay, no inversion
-Nutp ut vss ub vdd pmos_lvt nfin=1            $ PMOS half of the pass gate
-Nupp up ut vdd vdd pmos_lvt nfin=4            $ drives the pump's dump switch (PMOS, 64 fins)
-Nupn up ut vss vss nmos_lvt nfin=4            $ pull-down of the same gate, 4 fins
-* --- DN outputs, the same
-Nd1p d1 db vdd vdd pmos_lvt nfin=2            $ d1: active-high dn, drives dnb and rr
-Nd1n d1 db vss vss nmos_lvt nfin=2            $ pull-down of the same gate, 2 fins
-Ndnbp dnb d1 vdd vdd pmos_lvt nfin=4          $ drives the pump's dump switch (NMOS, 64 fins)
-Ndnbn dnb d1 vss vss nmos_lvt nfin=4          $ pull-down of the same gate, 4 fins
-Ndtn dt vdd db vss nmos_lvt nfin=1            $ always-on pass gate, as on the UP side
-Ndtp dt vss db vdd pmos_lvt nfin=1            $ PMOS half of the pass gate
-Ndnp dn dt vdd vdd pmos_lvt nfin=4            $ drives the pump's vctrl switch (NMOS, 64 fins)
-Ndnn dn dt vss vss nmos_lvt nfin=4            $ pull-down of the same gate, 4 fins
+* UP latch: uparm = NAND(upset, upclear), upclear = NAND(uparm, resetn)
+Nua1p uparm upset vdd vdd pmos_lvt nfin=1     $ latch gate, minimum
+Nua2p uparm upclear vdd vdd pmos_lvt nfin=1   $ same
+Nua1n uparm upset uam vss nmos_lvt nfin=2     $ two-high stack
+Nua2n uam upclear vss vss nmos_lvt nfin=2     $ same
+Nuc1p upclear uparm vdd vdd pmos_lvt nfin=1   $ latch gate, minimum
+Nuc2p upclear resetn vdd vdd pmos_lvt nfin=1  $ same
+Nuc1n upclear uparm ucm vss nmos_lvt nfin=2   $ two-high stack
+Nuc2n ucm resetn vss vss nmos_lvt nfin=2      $ same
 
-* --- wire load on every local net
-Cw_ua ua vss {cwire}
-Cw_ub ub vss {cwire}
-Cw_um um vss {cwire}
-Cw_da da vss {cwire}
-Cw_db db vss {cwire}
-Cw_dm dm vss {cwire}
-Cw_rr rr vss {cwire}
-Cw_rrn rrn vss {cwire}
-Cw_rst rst vss {cwire}
-Cw_rsn rsn vss {cwire}
-Cw_rstb rstb vss {cwire}
-Cw_u1 u1 vss {cwire}
-Cw_ut ut vss {cwire}
-Cw_d1 d1 vss {cwire}
-Cw_dt dt vss {cwire}
+* UP output: upn = NAND(upset, resetn, uparm), active low
+Nuo1p upn upset vdd vdd pmos_lvt nfin=2       $ drives three gates and the pass gate
+Nuo2p upn resetn vdd vdd pmos_lvt nfin=2      $ the pull-up that ends the pulse
+Nuo3p upn uparm vdd vdd pmos_lvt nfin=1       $ only re-arms, off the timing path
+Nuo1n upn upset uom1 vss nmos_lvt nfin=3      $ three-high stack, the late input on top
+Nuo2n uom1 resetn uom2 vss nmos_lvt nfin=3    $ same
+Nuo3n uom2 uparm vss vss nmos_lvt nfin=3      $ same
+
+* DN side, the same on fb
+Nds1p dnset fbn vdd vdd pmos_lvt nfin=1       $ as on the UP side
+Nds2p dnset dnn vdd vdd pmos_lvt nfin=1       $ as on the UP side
+Nds1n dnset fbn dsm vss nmos_lvt nfin=2       $ as on the UP side
+Nds2n dsm dnn vss vss nmos_lvt nfin=2         $ as on the UP side
+Nda1p dnarm dnset vdd vdd pmos_lvt nfin=1     $ as on the UP side
+Nda2p dnarm dnclear vdd vdd pmos_lvt nfin=1   $ as on the UP side
+Nda1n dnarm dnset dam vss nmos_lvt nfin=2     $ as on the UP side
+Nda2n dam dnclear vss vss nmos_lvt nfin=2     $ as on the UP side
+Ndc1p dnclear dnarm vdd vdd pmos_lvt nfin=1   $ as on the UP side
+Ndc2p dnclear resetn vdd vdd pmos_lvt nfin=1  $ as on the UP side
+Ndc1n dnclear dnarm dcm vss nmos_lvt nfin=2   $ as on the UP side
+Ndc2n dcm resetn vss vss nmos_lvt nfin=2      $ as on the UP side
+Ndo1p dnn dnset vdd vdd pmos_lvt nfin=2       $ as on the UP side
+Ndo2p dnn resetn vdd vdd pmos_lvt nfin=2      $ as on the UP side
+Ndo3p dnn dnarm vdd vdd pmos_lvt nfin=1       $ as on the UP side
+Ndo1n dnn dnset dom1 vss nmos_lvt nfin=3      $ as on the UP side
+Ndo2n dom1 resetn dom2 vss nmos_lvt nfin=3    $ as on the UP side
+Ndo3n dom2 dnarm vss vss nmos_lvt nfin=3      $ as on the UP side
+
+* reset request: both sides set and armed
+Nrq1p request upset vdd vdd pmos_lvt nfin=1   $ one gate of load
+Nrq2p request dnset vdd vdd pmos_lvt nfin=1   $ same
+Nrq3p request uparm vdd vdd pmos_lvt nfin=1   $ same
+Nrq4p request dnarm vdd vdd pmos_lvt nfin=1   $ same
+Nrq1n request upset rqm1 vss nmos_lvt nfin=2  $ four-high stack, the set inputs on top
+Nrq2n rqm1 dnset rqm2 vss nmos_lvt nfin=2     $ same
+Nrq3n rqm2 uparm rqm3 vss nmos_lvt nfin=2     $ same
+Nrq4n rqm3 dnarm vss vss nmos_lvt nfin=2      $ same
+
+* reset = NAND(request, en): en = 0 holds the reset
+Nrs1p reset request vdd vdd pmos_lvt nfin=2   $ first delay stage
+Nrs2p reset en vdd vdd pmos_lvt nfin=2        $ same
+Nrs1n reset request rsm vss nmos_lvt nfin=2   $ same
+Nrs2n rsm en vss vss nmos_lvt nfin=2          $ same
+
+* reset delay
+Nd1p delay1 reset vdd vdd pmos_lvt nfin=2     $ delay stage, fan-out one
+Nd1n delay1 reset vss vss nmos_lvt nfin=2     $ same
+Nd2p delay2 delay1 vdd vdd pmos_lvt nfin=2    $ delay stage, fan-out one
+Nd2n delay2 delay1 vss vss nmos_lvt nfin=2    $ same
+Nd3p resetn delay2 vdd vdd pmos_lvt nfin=2    $ drives four gates
+Nd3n resetn delay2 vss vss nmos_lvt nfin=2    $ same
+
+* UP outputs: upb two inverters from upn, up a pass gate and an inverter
+Nu1p upi upn vdd vdd pmos_lvt nfin=2          $ drives the 4-fin upb inverter
+Nu1n upi upn vss vss nmos_lvt nfin=2          $ same
+Nubp upb upi vdd vdd pmos_lvt nfin=4          $ the pump's 32-fin vctrl switch
+Nubn upb upi vss vss nmos_lvt nfin=4          $ same
+Nupn uppass vdd upn vss nmos_lvt nfin=1       $ always-on pass gate: aligns up with upb
+Nupp uppass vss upn vdd pmos_lvt nfin=1       $ same
+Nuqp up uppass vdd vdd pmos_lvt nfin=4        $ the pump's 32-fin dump switch
+Nuqn up uppass vss vss nmos_lvt nfin=4        $ same
+
+* DN outputs, the same
+Nn1p dni dnn vdd vdd pmos_lvt nfin=2          $ as on the UP side
+Nn1n dni dnn vss vss nmos_lvt nfin=2          $ as on the UP side
+Nnbp dnb dni vdd vdd pmos_lvt nfin=4          $ the pump's 32-fin dump switch
+Nnbn dnb dni vss vss nmos_lvt nfin=4          $ same
+Ndpn dnpass vdd dnn vss nmos_lvt nfin=1       $ as on the UP side
+Ndpp dnpass vss dnn vdd pmos_lvt nfin=1       $ as on the UP side
+Nnqp dn dnpass vdd vdd pmos_lvt nfin=4        $ the pump's 32-fin vctrl switch
+Nnqn dn dnpass vss vss nmos_lvt nfin=4        $ same
+
+* wire load on every local net
+Cw_refn refn vss {cwire}
+Cw_fbn fbn vss {cwire}
+Cw_upset upset vss {cwire}
+Cw_usm usm vss {cwire}
+Cw_uparm uparm vss {cwire}
+Cw_uam uam vss {cwire}
+Cw_upclear upclear vss {cwire}
+Cw_ucm ucm vss {cwire}
+Cw_upn upn vss {cwire}
+Cw_uom1 uom1 vss {cwire}
+Cw_uom2 uom2 vss {cwire}
+Cw_dnset dnset vss {cwire}
+Cw_dsm dsm vss {cwire}
+Cw_dnarm dnarm vss {cwire}
+Cw_dam dam vss {cwire}
+Cw_dnclear dnclear vss {cwire}
+Cw_dcm dcm vss {cwire}
+Cw_dnn dnn vss {cwire}
+Cw_dom1 dom1 vss {cwire}
+Cw_dom2 dom2 vss {cwire}
+Cw_request request vss {cwire}
+Cw_rqm1 rqm1 vss {cwire}
+Cw_rqm2 rqm2 vss {cwire}
+Cw_rqm3 rqm3 vss {cwire}
+Cw_reset reset vss {cwire}
+Cw_rsm rsm vss {cwire}
+Cw_delay1 delay1 vss {cwire}
+Cw_delay2 delay2 vss {cwire}
+Cw_resetn resetn vss {cwire}
+Cw_upi upi vss {cwire}
+Cw_uppass uppass vss {cwire}
+Cw_dni dni vss {cwire}
+Cw_dnpass dnpass vss {cwire}
 Cw_up up vss {cwire}
 Cw_upb upb vss {cwire}
 Cw_dn dn vss {cwire}
