@@ -417,25 +417,27 @@ Xu vdd vss hi lo lo hi icp3 icp2 icp1 icp0 ibp ibn ou cp
 
 
 
-def _clock_pwl(edges, tr, per, busy):
-    """A clock with real edges as a PWL source, levels {vdd} and 0, rising at `edges` (s), each
-    with its own `busy` time (s).
-
-    BSIM-CMG transients here abort when a long time step runs into a switching event, and a time
-    step ceiling of a few ps makes a 1 us run cost ten minutes. So each edge carries its own
-    breakpoints: 5 ps apart over the `busy` seconds after it (while the gates switch), then
-    spreading out, which lets the steps grow between edges.
-    """
+def clock_pwl(edges, per, tr):
+    """A clock with real edges as a PWL source, levels {vdd} and 0, rising at `edges` (s)."""
     pts = [(0.0, 0)]
-    for e, b in zip(edges, busy):
-        if b:
-            after = list(np.arange(5e-12, b, 5e-12)) + [b * 2, b * 4, b * 8]
-        else:
-            after = [20e-12, 60e-12, 200e-12]
-        for te, lo, hi in ((e, 0, 1), (e + per / 2, 1, 0)):
-            pts += [(te - 40e-12, lo), (te - 10e-12, lo), (te, lo), (te + tr, hi)]
-            pts += [(te + tr + d, hi) for d in after]
+    for e in edges:
+        pts += [(e, 0), (e + tr, 1), (e + per / 2, 1), (e + per / 2 + tr, 0)]
     return "pwl(" + " ".join(f"{t:.6e} {{{v}*vdd}}" for t, v in pts) + ")"
+
+
+def step_points(windows, spacing=10e-12):
+    """A PWL source for a node of its own, with a corner every `spacing` seconds inside each
+    (start, stop) or (start, stop, spacing) window.
+
+    BSIM-CMG transients here abort when a long time step runs into a switching event, and a
+    ceiling of a few ps on the step costs ten times the points of a 1 us run. A source's corners
+    are breakpoints, so these keep the step short where gates switch and let it grow between.
+    """
+    ts = set()
+    for w in windows:
+        ts.update(round(t, 14) for t in np.arange(w[0], w[1], w[2] if len(w) > 2 else spacing))
+    ts = sorted(t for t in ts if t >= 0)
+    return "pwl(" + " ".join(f"{t:.6e} {i % 2}" for i, t in enumerate(ts)) + ")"
 
 
 def missing_edge(c, name="missing_edge", vctrl=0.325, gap=1e-6):
@@ -448,18 +450,20 @@ def missing_edge(c, name="missing_edge", vctrl=0.325, gap=1e-6):
     t_end = t_resume + 2 * per
     ref_edges = [t_ck + k * per for k in range(resume + 2)]
     fb_edges = [e for k, e in enumerate(ref_edges) if not first_missing <= k < resume]
-    # in the gap a ref edge moves only the input gates
-    ref_busy = [0 if first_missing < k < resume else 100e-12 for k in range(len(ref_edges))]
-    # en's own breakpoints, for the same reason as the clocks'
-    en_pts = [(0.0, 0.0), (t_en - 40e-12, 0.0), (t_en, 0.0)]
-    en_pts += [(t_en + d, min(1.0, d / 20e-12)) for d in np.arange(5e-12, 150e-12, 5e-12)]
-    en_pwl = " ".join(f"{t:.6e} {{{v:.3f}*vdd}}" for t, v in en_pts)
+    windows = [(t_en - 20e-12, t_en + 150e-12)]
+    for k, e in enumerate(ref_edges):
+        if first_missing < k < resume:
+            # in the gap a ref edge moves only the input gates
+            windows += [(e - 20e-12, e + 60e-12), (e + per / 2 - 20e-12, e + per / 2 + 60e-12)]
+        else:
+            windows += [(e - 160e-12, e + 260e-12), (e + per / 2 - 20e-12, e + per / 2 + 80e-12)]
     body = f"""
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-Ven en 0 pwl({en_pwl})
-Vck ck 0 {_clock_pwl(ref_edges, tr, per, ref_busy)}
-Vckf ckf 0 {_clock_pwl(fb_edges, tr, per, [100e-12] * len(fb_edges))}
+Ven en 0 pwl(0 0 {t_en:.4e} 0 {t_en + 20e-12:.4e} {{vdd}})
+Vck ck 0 {clock_pwl(ref_edges, per, tr)}
+Vckf ckf 0 {clock_pwl(fb_edges, per, tr)}
+Vsteps steps 0 {step_points(windows)}
 Nr1p r1 ck vdd vdd pmos_lvt nfin=2
 Nr1n r1 ck vss vss nmos_lvt nfin=2
 Nr2p ref r1 vdd vdd pmos_lvt nfin=2

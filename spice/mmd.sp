@@ -36,49 +36,8 @@ X0 vdd vss ck  pr0 mo1 co0 mout div23t   $ cell 0, TSPC, on the ring clock
 X1 vdd vss co0 pr1 mo2 co1 mo1  div23    $ cell 1, C2MOS, <= half the ring rate
 X2 vdd vss co1 pr2 mo3 co2 mo2  div23    $ cell 2
 X3 vdd vss co2 pr3 vdd co3 mo3  div23    $ cell 3, mi tied high (end of the chain)
-* --- P register clock: mo3 and its complement (mo3 rises once a divider period)
-Nlkp mo3b mo3 vdd vdd pmos_lvt nfin=1    $ drives 8 TG gates; a slow edge is harmless here
-Nlkn mo3b mo3 vss vss nmos_lvt nfin=1    $ same
-* --- P register bit 3: input TG (on while mo3 low) l3a = p3; l3b = !p3; pr3 = p3;
-*     feedback TG pr3 -> l3a (on while mo3 high) closes the loop: static while closed
-Nr3in l3a mo3b p3 vss nmos_lvt nfin=1    $ input TG, on while mo3 low: slow path, minimum
-Nr3ip l3a mo3 p3 vdd pmos_lvt nfin=1     $ same
-Nr3ap l3b l3a vdd vdd pmos_lvt nfin=1   $ first inverter: loads l3a with one gate pair
-Nr3an l3b l3a vss vss nmos_lvt nfin=1   $ same
-Nr3op pr3 l3b vdd vdd pmos_lvt nfin=2    $ output inverter: one gate pair in cell 3 and the feedback TG
-Nr3on pr3 l3b vss vss nmos_lvt nfin=2    $ same
-Nr3fn l3a mo3 pr3 vss nmos_lvt nfin=1    $ feedback TG, on while mo3 high: holds l3a
-Nr3fp l3a mo3b pr3 vdd pmos_lvt nfin=1   $ same
-* --- P register bit 2: input TG (on while mo3 low) l2a = p2; l2b = !p2; pr2 = p2;
-*     feedback TG pr2 -> l2a (on while mo3 high) closes the loop: static while closed
-Nr2in l2a mo3b p2 vss nmos_lvt nfin=1    $ input TG, on while mo3 low: slow path, minimum
-Nr2ip l2a mo3 p2 vdd pmos_lvt nfin=1     $ same
-Nr2ap l2b l2a vdd vdd pmos_lvt nfin=1   $ first inverter: loads l2a with one gate pair
-Nr2an l2b l2a vss vss nmos_lvt nfin=1   $ same
-Nr2op pr2 l2b vdd vdd pmos_lvt nfin=2    $ output inverter: one gate pair in cell 2 and the feedback TG
-Nr2on pr2 l2b vss vss nmos_lvt nfin=2    $ same
-Nr2fn l2a mo3 pr2 vss nmos_lvt nfin=1    $ feedback TG, on while mo3 high: holds l2a
-Nr2fp l2a mo3b pr2 vdd pmos_lvt nfin=1   $ same
-* --- P register bit 1: input TG (on while mo3 low) l1a = p1; l1b = !p1; pr1 = p1;
-*     feedback TG pr1 -> l1a (on while mo3 high) closes the loop: static while closed
-Nr1in l1a mo3b p1 vss nmos_lvt nfin=1    $ input TG, on while mo3 low: slow path, minimum
-Nr1ip l1a mo3 p1 vdd pmos_lvt nfin=1     $ same
-Nr1ap l1b l1a vdd vdd pmos_lvt nfin=1   $ first inverter: loads l1a with one gate pair
-Nr1an l1b l1a vss vss nmos_lvt nfin=1   $ same
-Nr1op pr1 l1b vdd vdd pmos_lvt nfin=2    $ output inverter: one gate pair in cell 1 and the feedback TG
-Nr1on pr1 l1b vss vss nmos_lvt nfin=2    $ same
-Nr1fn l1a mo3 pr1 vss nmos_lvt nfin=1    $ feedback TG, on while mo3 high: holds l1a
-Nr1fp l1a mo3b pr1 vdd pmos_lvt nfin=1   $ same
-* --- P register bit 0: input TG (on while mo3 low) l0a = p0; l0b = !p0; pr0 = p0;
-*     feedback TG pr0 -> l0a (on while mo3 high) closes the loop: static while closed
-Nr0in l0a mo3b p0 vss nmos_lvt nfin=1    $ input TG, on while mo3 low: slow path, minimum
-Nr0ip l0a mo3 p0 vdd pmos_lvt nfin=1     $ same
-Nr0ap l0b l0a vdd vdd pmos_lvt nfin=1   $ first inverter: loads l0a with one gate pair
-Nr0an l0b l0a vss vss nmos_lvt nfin=1   $ same
-Nr0op pr0 l0b vdd vdd pmos_lvt nfin=2    $ output inverter: one gate pair in cell 0 and the feedback TG
-Nr0on pr0 l0b vss vss nmos_lvt nfin=2    $ same
-Nr0fn l0a mo3 pr0 vss nmos_lvt nfin=1    $ feedback TG, on while mo3 high: holds l0a
-Nr0fp l0a mo3b pr0 vdd pmos_lvt nfin=1   $ same
+* --- P register, loaded at the rising edge of mo3
+Xpreg vdd vss mo3 p3 p2 p1 p0 pr3 pr2 pr1 pr0 preg
 * --- wire load on every local net and the output port
 Cw_co0 co0 vss {cwire}
 Cw_co1 co1 vss {cwire}
@@ -87,18 +46,9 @@ Cw_co3 co3 vss {cwire}
 Cw_mo1 mo1 vss {cwire}
 Cw_mo2 mo2 vss {cwire}
 Cw_mo3 mo3 vss {cwire}
-Cw_mo3b mo3b vss {cwire}
 Cw_pr3 pr3 vss {cwire}
-Cw_l3a l3a vss {cwire}
-Cw_l3b l3b vss {cwire}
 Cw_pr2 pr2 vss {cwire}
-Cw_l2a l2a vss {cwire}
-Cw_l2b l2b vss {cwire}
 Cw_pr1 pr1 vss {cwire}
-Cw_l1a l1a vss {cwire}
-Cw_l1b l1b vss {cwire}
 Cw_pr0 pr0 vss {cwire}
-Cw_l0a l0a vss {cwire}
-Cw_l0b l0b vss {cwire}
 Cw_mout mout vss {cwire}
 .ends mmd
