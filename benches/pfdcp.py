@@ -3,10 +3,10 @@
 Every seed (1001..1032) gets its own copy of the pfd and cp cells, each device with
 delvtrand = svt1 / sqrt(nfin) x a normal draw (numpy default_rng(seed), pfd devices first, then
 cp, in file order). The copies run in two decks of one transient each, the pump output of every
-copy held by its own source at vctrl. A deck starts from zero with vdd ramped (no operating
-point is asked for), holds the pfd in reset while the bias starts, and runs one cycle to settle
-and then, at code 8 and each of vctrl 0.20, 0.325 and 0.45 V, three reference cycles at a
-ref-to-fb offset of -20, 0 and +20 ps. The net charge of each cycle gives the offset at which it
+copy held by its own source at vctrl, all fed by one nominal bias cell (a deck with a bias cell
+for each copy gave the same nominal charges). A deck starts from zero with vdd ramped (no operating point is asked
+for), holds the pfd in reset while the bias starts, and then runs, at code 8 and each of vctrl
+0.20, 0.325 and 0.45 V, three reference cycles at a ref-to-fb offset of -20, 0 and +20 ps. The net charge of each cycle gives the offset at which it
 is zero (the static phase error of that seed and vctrl) and the charge slopes below and above
 zero offset (the DN and UP currents as the pulses see them, turn-on included).
 
@@ -32,7 +32,7 @@ import spicerun as sr  # noqa: E402
 SEEDS = list(range(1001, 1033))
 VCTRL = (0.20, 0.325, 0.45)
 OFFSETS = (-20e-12, 0.0, 20e-12)
-SWEEP = (0.0, -100e-12, -50e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 50e-12, 100e-12)
+SWEEP = (-100e-12, -50e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 50e-12, 100e-12)
 CODE = 8
 PERIOD = 4e-9
 RISE = 15e-12
@@ -68,10 +68,10 @@ def mismatched(text, name, rng, svt1):
 
 
 def cycle_edges():
-    """Reference edges, fb offsets and vctrl of the deck's cycles: one to start, then three
-    offsets at each vctrl, with a pause for each vctrl step."""
-    refs, offs, vcs = [T_FIRST], [0.0], [VCTRL[0]]
-    t = T_FIRST + PERIOD
+    """Reference edges, fb offsets and vctrl of the deck's cycles: three offsets at each vctrl,
+    with a pause for each vctrl step."""
+    refs, offs, vcs = [], [], []
+    t = T_FIRST
     for v in VCTRL:
         for off in OFFSETS:
             refs.append(t)
@@ -91,13 +91,13 @@ def vctrl_pwl(refs, vcs):
     return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in pts) + ")"
 
 
-def step_windows(*clocks):
+def step_windows(spacing, *clocks):
     """Short time steps over every rising edge of the clocks until the reset has ended, and over
     every falling edge's re-arm (pumplib.step_points)."""
     windows = [(0.0, 1.2e-9, 25e-12), (T_EN - 20e-12, T_EN + 150e-12)]
     for edges in clocks:
         for e in edges:
-            windows += [(e - 20e-12, e + 160e-12), (e + PERIOD / 2 - 20e-12, e + PERIOD / 2 + 60e-12)]
+            windows += [(e - 20e-12, e + 160e-12, spacing), (e + PERIOD / 2 - 20e-12, e + PERIOD / 2 + 100e-12, spacing)]
     return windows
 
 
@@ -112,14 +112,14 @@ C{name}o {out} vss {{cwire}}
 """
 
 
-def deck_body(c, seeds, cells, extra):
+def deck_body(c, seeds, cells, extra, spacing):
     vdd = c["vdd"]
     refs, offs, vcs = cycle_edges()
     bits = [vdd if (CODE >> b) & 1 else 0.0 for b in (3, 2, 1, 0)]
     fbs = [r + o for r, o in zip(refs, offs)]
-    sweep = [r + o for r, o in zip(refs, SWEEP)]
+    sweep = [r + o for r, o in zip(refs, SWEEP)] if "Vqn" in extra else []
     lines = [f"""Vdd vdd 0 pwl(0 0 1n {{vdd}})
-Vsteps steps 0 {pl.step_points(step_windows(refs, fbs, sweep))}
+Vsteps steps 0 {pl.step_points(step_windows(spacing, refs, fbs, sweep))}
 Vss vss 0 0
 Xb vdd vss vdd ibp ibn bias
 Ven en 0 pwl(0 0 {T_EN:.4e} 0 {T_EN + 20e-12:.4e} {{vdd}})
@@ -163,14 +163,14 @@ Vod od 0 0.325
 """
 
 
-def run_deck(c, name, seeds, text, extra, charges, waves):
+def run_deck(c, name, seeds, text, extra, charges, waves, spacing):
     cells = [subckt(text, "pfd"), subckt(text, "cp")]
     copies = []
     for s in seeds:
         rng = np.random.default_rng(s)
         copies.append(mismatched(cells[0], f"pfd_{s}", rng, c["svt1"]))
         copies.append(mismatched(cells[1], f"cp_{s}", rng, c["svt1"]))
-    body, refs, _, _ = deck_body(c, seeds, "\n".join(copies) + "\n", extra)
+    body, refs, _, _ = deck_body(c, seeds, "\n".join(copies) + "\n", extra, spacing)
     t_stop = refs[-1] + PERIOD - 0.4e-9
     ctl = [f"tran 5p {t_stop:.4e} 0 200p uic"]
     sources = [f"vq{s}" for s in seeds] + (["vqn"] if "Vqn" in extra else [])
@@ -210,7 +210,7 @@ def overlap_from(path, refs, istat):
     except (OSError, ValueError) as e:
         raise sr.SimError(f"overlap: no waveform ({e})") from e
     t, iu, idn = a[:, 0], a[:, 1], -a[:, 3]
-    edge = refs[5]
+    edge = refs[4]
     m = (t > edge - 0.1e-9) & (t < edge + 0.5e-9)
     grid = np.arange(edge - 0.1e-9, edge + 0.5e-9, 0.5e-12)
     widths = []
@@ -235,10 +235,15 @@ def main():
     charges, waves, errors = {}, {}, []
 
     def job(name, seeds, extra):
-        try:
-            run_deck(c, name, seeds, text, extra, charges, waves)
-        except sr.SimError as e:
-            errors.append(e)
+        # A transient that aborts is run once more with steps half as long.
+        for spacing in (10e-12, 5e-12):
+            try:
+                run_deck(c, name, seeds, text, extra, charges, waves, spacing)
+                return
+            except sr.SimError as e:
+                failure = e
+                sr.info(f"{name}: the transient stopped with {spacing * 1e12:.0f} ps steps")
+        errors.append(failure)
 
     jobs = [threading.Thread(target=job, args=("pfdcp_a", SEEDS[:half], nominal_sweep(c))),
             threading.Thread(target=job, args=("pfdcp_b", SEEDS[half:], nominal_overlap()))]
@@ -254,7 +259,7 @@ def main():
     for s in SEEDS:
         q = charges[f"vq{s}"]
         for p, v in enumerate(VCTRL):
-            qs = q[3 * p + 1: 3 * p + 4]
+            qs = q[3 * p: 3 * p + 3]
             off = zero_offset(qs, OFFSETS)
             # charge slopes below and above zero offset: the DN and UP currents as the pulses see them
             i_dn = (qs[1] - qs[0]) / (OFFSETS[1] - OFFSETS[0])
@@ -273,8 +278,8 @@ def main():
                 f"{slopes[p::3].max():+.2f} %")
 
     # nominal gain curve at 0.325 V
-    qn = charges["vqn"][1:]
-    sweep = np.array(SWEEP[1:])
+    qn = charges["vqn"]
+    sweep = np.array(SWEEP)
     order = np.argsort(sweep, kind="stable")
     sw, qs = sweep[order], qn[order]
     sr.info("gain curve, 0.325 V (offset ps: net charge fC): " + ", ".join(
