@@ -32,7 +32,7 @@ cut from 274 to 182 devices (2026-12-20):
 |---|---|---|---|
 | div23t | 32 | 32 | unchanged (two series devices swapped, see failures) |
 | div23 x 3 | 138 | 90 | keepers dropped: C2MOS with dynamic latch nodes |
-| P register (mmd.sp) | 74 | 34 | a static TG latch a bit (8) instead of a static flop (18) |
+| P register (preg.sp) | 74 | 34 | a static TG latch a bit (8) instead of a static flop (18) |
 | retime | 30 | 26 | master input TG instead of a clocked inverter; q from the slave inverter |
 | total | 274 | 182 | |
 
@@ -50,8 +50,9 @@ margin by -0.7 ps at 12 GHz and made ckd a poorer proxy for the sampling instant
   a rising ck edge through one TSPC flop and the buffer, so its delay does not depend on P (R6).
   The measured spread over P is 0.2-0.3 ps. **The rising edge of mout is the output edge**, and
   the rising edge of fdiv (retime q) is the fdiv edge. fdiv is high for one ring cycle.
-- **Load point.** The P register is four static latches, transparent while mo3 is low, closed at
-  its rising edge. mo3 rises at ck edge N-7 of an N-cycle period: 9 + P ring cycles after the
+- **Load point.** The P register is the leaf cell preg (spice/preg.sp, port ld on mo3), four
+  static latches, transparent while ld is low, closed at its rising edge. mmd.sp holds only
+  instances, so the listed cells describe every device that the decks simulate (R13). mo3 rises at ck edge N-7 of an N-cycle period: 9 + P ring cycles after the
   output edge and 7 before the next, plus the chain's ripple (~4 clock-to-q). It falls when cell 3
   reads p3 (ck edge 1 + (P mod 8) of the next period), which is the last read of all: each cell
   reads p only while its own mo is high, and every mo_i is high inside mo3's high window (mo_i

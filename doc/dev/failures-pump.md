@@ -119,3 +119,35 @@ Each entry: what failed, why, what fixed it. Found while designing (dev decks an
 - Code 8 against tt scaled by vdd: ss_cold -10 %, ff_hot +17 % (first cut -5.6 / +8.8 %). Four
   weak-inversion mirror stages, each output at a larger |Vds| than its diode by
   vdd - Vgs(n) - Vsg(p), which grows at ff, shrinks at ss; twice the length did not help. Not fixed.
+
+## Static PFD (nine-NAND form)
+
+### No operating point at ss_cold
+- Seen: with the output gate as NAND3(upset, uparm, resetn) in that order and the reset request
+  ordered set, arm, set, arm, the pfd alone had no DC solution at ss_cold with en = 0 (every
+  node NaN). Any one 1 GOhm resistor from a stack node to vss made it converge.
+- Cause: in the reset state three pairs of stack nodes sat between two off devices, joined by an
+  on device, with only leakage to hold them.
+- Fix: each stack ordered so that at most one single node floats in the reset state (upset,
+  resetn, uparm in the output gate; the two set inputs on top of the request stack). The pfd
+  alone then converges at all five corners with ref and fb either high or low.
+
+### Reset through the latch path too slow
+- Seen: with resetn clearing only the latch (upn = NAND(upset, uparm)), the overlap was 56 ps at
+  tt with three delay inverters and 46 ps with one.
+- Cause: the clear then runs through upclear and uparm before upn rises, two gates more.
+- Fix: resetn also goes to the output gate as a third input, and the delay chain keeps three
+  inverters (2 fins, fan-out one): 28 ps at tt, 36 ps at ss_hot in dev decks.
+
+### Long transients abort when a long time step meets switching
+- Seen: "timestep too small" in decks with the pfd whenever the time-step ceiling was 10 ps or
+  more (also with the first cut's pfd, and with two bare inverters and no wire load), at an edge or
+  during the reset. A 1 us run with a 5 ps ceiling cost 586 s.
+- Cause: numerical, in the BSIM-CMG devices: a step grown over a quiet stretch runs into a
+  switching event and Newton does not recover at any smaller step. ngspice's gear and trap
+  methods, itl4, reltol and rshunt made no difference.
+- Fix: a separate PWL source on a node of its own whose corners fall every 10 ps over each edge's
+  switching (pumplib.step_points) keeps the step short there and lets it grow to 200 ps between
+  edges. The windows must cover the whole reset and re-arm: a window ending 50 ps after a falling
+  edge aborted at 48 ps, and 15 ps spacing aborted inside a reset at tt. The missing-edge run
+  takes 66-112 s and pfdcp retries a deck once with 5 ps spacing if it aborts.

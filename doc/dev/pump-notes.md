@@ -1,36 +1,60 @@
-# Phase detector, charge pump, loop filter: design notes (second cut: few devices, fast start)
+# Phase detector, charge pump, loop filter: design notes
 
 Cells: `spice/pfd.sp`, `spice/cp.sp`, `spice/lf.sp`. Bench: `benches/pump.py` (bench `pump`,
 cells pfd cp lf bias), helpers for other scripts in `benches/pumplib.py`. Figures below are from
-`signoff sim signoff/pll.toml pump --corner <c>` runs of this revision (2026-12-20; tt, ss_cold,
-ff_hot, and ss_hot, ff_cold for the rows icp_span, icp_step, pfd_overlap), with spice/bias.sp as
-the bias; the other notes are from dev decks (not benches), as marked. Device counts: pfd 78 -> 36,
-cp 266 -> 30 (the whole lock deck is now ~415 devices, pfd and cp 16 % of it).
+`signoff sim signoff/pll.toml pump --corner <c>` runs (2026-12-20), with spice/bias.sp as the
+bias; the other notes are from dev decks (not benches), as marked. The pump tables below are from
+the second cut's runs and still hold, because the cp is unchanged. Device counts: pfd 74 (static,
+third cut; the second cut's dynamic pfd had 36), cp 30. The static pfd adds 38 devices to the
+whole lock deck (about 9 %).
 
 Why this revision: the whole-loop lock deck's cost is proportional to its device count, and the
 first cut's pfd and cp were 344 of its devices; now 66. The first cut's slow servo (0.2-1 us to
 settle from power-up) is gone. Bench cost (signoff sim ... cost --corner tt, 2026-12-20, machine
 shared with four lock runs): 3.0 s per simulated ns, 3.55 ps mean step.
 
-## pfd (36 devices)
-- Two dynamic D = 1 flip-flops and a reset gate. Each side: an arming node a (pulled high by a
-  PMOS gated by its input while the input is low, pulled low by the reset) and an active-low
-  output node b with no clocked pull-up: the input's rising edge with a high pulls b low through
-  two NMOS (input on top, a below); only the reset pulls b high. So UP stays on until the reset,
-  however long fb is missing, and is set again at each ref edge; a side re-arms only after its
-  input has gone low (a held-high input gives one pulse).
-- Reset: rr = NAND(u1, d1), rst = NAND(rr, en) (active high; en = 0 forces it), rstb = !rst. rst
-  pulls a low first, rstb pulls b high one gate later. en = 0 holds up = dn = 0; both sides leave it
-  armed (dev deck: < 0.3 mV on up/dn with en = 0 while ref and fb toggle, at tt, ss_cold, ff_hot).
-- Outputs: complementary pairs, each member two stages from b (u1 and an inverter for upb; an
-  always-on 1-fin pass gate and an inverter for up), as in the first cut.
-- Checked in dev decks (final cell, outputs into 5 fF): 100 ps ref lead gives a 128-136 ps UP and
-  a 21-23 ps DN pulse (tt, ss_cold, ff_hot); fb stopped: UP stays on (same); at tt, fb at 235 / 265
-  MHz with 0.3 ns pulses against a 250 MHz ref gives UP duty 0.52 / DN duty 0.30, what an ideal
-  PFD gives from the same edges (0.51 / 0.27) plus the reset pulses.
-- Overlap at the pump (bench): 30 ps tt, 35 ss_cold, 27 ff_hot, 40 ss_hot, 24 ff_cold (row max 45;
-  the architecture's 30-45 ps window is narrower than the 1.7x spread of gate delay over corners;
-  ff_cold is below 30 ps, still ~10x the pump's 2-5 ps turn-on).
+## pfd (74 devices)
+
+The phase detector is a static tri-state PFD in the nine-NAND form, with an inverter chain in the
+reset path. Nothing in it holds state on a floating node, so a missing fb edge or a stopped
+reference holds UP (or DN) for as long as it lasts.
+
+Each side has an input inverter (the latches act on the falling edge of the inverted input), a
+set gate (upset = NAND(refn, upn)), a NAND latch (uparm, upclear) that is armed while the input is
+low, and the output gate upn = NAND(upset, resetn, uparm), active low. The rising ref edge drives
+upset high, which pulls upn low: UP is on. The reset request is a NAND4 of both sides' set and arm
+nodes. It goes through reset = NAND(request, en) and three inverters to resetn, which clears both
+output gates and both latches. A side re-arms when its input goes low again, so an input held
+high gives one pulse. en = 0 holds resetn low, and UP and DN stay off.
+
+The outputs keep the first cut's arrangement: upb is upn through two inverters and up is upn
+through an always-on pass gate and one inverter, so the pair crosses together at the pump's
+steering switches. DN is the same.
+
+Stack order matters for the operating point. Each stack has its late input next to the output and
+is ordered so that in the reset state (ref and fb low) at most one single node floats between two
+off devices, and no pair of nodes floats together. A first version with pairs of such nodes had no
+DC solution at ss_cold (see failures-pump.md).
+
+| Figure (bench pump) | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| pfd_overlap_ps | 28 | PENDING_SSC | PENDING_SSH | PENDING_FFC | PENDING_FFH | 45 |
+| pump_ton_ps | 2 | | | | | |
+| inphase_spe_ps | +0.06 | | | | | |
+| missing_edge_errors | 0 | PENDING_ME_SSC | PENDING_ME_SSH | PENDING_ME_FFC | PENDING_ME_FFH | 0 |
+
+Dev decks at the same corners before the bench runs gave overlaps of 28 ps (tt), 36 ps (ss_hot)
+and about 20 ps (ff_cold), against a pump turn-on of 2 to 5 ps. A delay chain of one inverter with
+the latch path clearing the output (no resetn on upn) gave 46 ps at tt, because the clear then runs
+through two more latch gates.
+
+### Missing fb edge
+
+The pump bench runs the pfd alone, loaded by copies of the pump's four steering switches, with fb
+stopped for 1 us (250 reference cycles) while ref keeps running. UP must stay at vdd and DN at 0
+(within 10 % of vdd) in every cycle, UP must come on at the first unanswered ref edge and go off
+after the first fb edge that ends the gap. The run is a second ngspice process beside the rest of
+the bench.
 
 ## cp (30 devices)
 - Output: one UP source (pmos_lvt l=42n, 192 fins, gate pb) and one DN sink (nmos_lvt l=42n, 192
