@@ -8,8 +8,9 @@ Three runs in this call:
      vctrl, ref and fb from 250 MHz sources through inverter pairs, fb at the offset of run 1;
      vctrl over the last four reference cycles, its slow drift removed, gives the amplitude of the
      fundamental at 250 MHz (A1) and of the second and third harmonics;
-  3. the ring's gain at each vctrl from its frequencies 12.5 mV either side (vcolib.ring_freqs),
-     at band 31, where the gain is largest (the fine range is a fixed share of the frequency).
+  3. the ring's frequency at 0.20, 0.325 and 0.45 V (vcolib.ring_freqs) at band 31, where the
+     gain is largest (the fine range is a fixed share of the frequency); the gain at a window end
+     is the chord to the middle, and in the middle the larger of the two chords.
 Narrow-band FM: spur = 20 log10(Kvco A1 / (2 f_ref)) dBc, worst over the window: ref_spur_dbc.
 """
 import os
@@ -30,7 +31,6 @@ PERIOD = 1 / F_REF
 RISE = 15e-12
 CODE = 8
 BAND = 31
-DV = 0.0125
 T_EN = 20e-9
 T_FIRST = 21e-9
 LOCK_CYCLES = 8
@@ -138,14 +138,16 @@ def main():
     t0 = time.time()
     sr.info(f"refspur bench at {c['name']}: vdd {c['vdd']} V, {c['temp']} C, code {CODE}, "
             f"ring band {BAND}")
-    ring = vcolib.ring_freqs(c, [(BAND, v + s * DV) for v in VCTRL for s in (-1, 1)],
-                             "refspur_ring")
+    ring = vcolib.ring_freqs(c, [(BAND, v) for v in VCTRL], "refspur_ring")
+    chords = [(ring[(BAND, VCTRL[k + 1])] - ring[(BAND, VCTRL[k])]) / (VCTRL[k + 1] - VCTRL[k])
+              for k in range(len(VCTRL) - 1)]
+    gains = {VCTRL[0]: chords[0], VCTRL[1]: max(chords), VCTRL[2]: chords[1]}
     offsets = static_offsets(c)
     lock = lock_ripple(c, offsets)
 
     spurs = []
     for v in VCTRL:
-        kvco = (ring[(BAND, v + DV)] - ring[(BAND, v - DV)]) / (2 * DV)
+        kvco = gains[v]
         if not kvco > 0:
             raise sr.SimError(f"the ring's gain at {v} V is not positive")
         a1, a2, a3 = lock[v]["harm"]
