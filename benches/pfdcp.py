@@ -2,20 +2,20 @@
 
 Every seed (1001..1032) gets its own copy of the pfd and cp cells, each device with
 delvtrand = svt1 / sqrt(nfin) x a normal draw (numpy default_rng(seed), pfd devices first, then
-cp, in file order). The copies run in two decks of one transient each, the pump output of every
-copy held by its own source at vctrl, all fed by one nominal bias cell (a deck with a bias cell
-for each copy gave the same nominal charges). A deck starts from zero with vdd ramped (no operating point is asked
-for), holds the pfd in reset while the bias starts, and then runs, at code 8 and each of vctrl
-0.20, 0.325 and 0.45 V, three reference cycles at a ref-to-fb offset of -20, 0 and +20 ps. The net charge of each cycle gives the offset at which it
-is zero (the static phase error of that seed and vctrl) and the charge slopes below and above
-zero offset (the DN and UP currents as the pulses see them, turn-on included).
+cp, in file order). The copies run in two decks of one transient each. Each copy's pump output is
+held by its own source at vctrl, and one nominal bias cell feeds them all (a deck with a bias cell
+for each copy gave the same nominal charges). A deck starts from zero with vdd ramped, so no
+operating point is asked for. It holds the pfd in reset while the bias starts and runs one cycle
+to settle. Then, at code 8 and each of vctrl 0.20, 0.325 and 0.45 V, it runs three reference
+cycles at a ref-to-fb offset of -20, 0 and +20 ps. The offset at which a cycle's net charge would
+be zero is the static phase error of that seed and vctrl.
 
 A nominal copy with fb swept from -100 to +100 ps at 0.325 V gives the gain curve and the dead
 zone, and a nominal pair of pumps (one taking UP, one DN) the overlap of the pulses.
 
-Figures: spe_ps (worst |offset| over seeds and vctrl), spe_mean_ps, slope_mismatch_pct (worst
-|UP - DN| / mean of the charge slopes), overlap_ps, dead_zone_ps (offsets around zero where the
-nominal slope is under half the outer slopes), gain_ua (nominal slope at zero offset).
+Figures: spe_ps (worst |offset| over seeds and vctrl), spe_mean_ps, overlap_ps, dead_zone_ps
+(offsets around zero where the nominal slope is under half the outer slopes), gain_ua (nominal
+slope at zero offset).
 """
 import os
 import re
@@ -32,7 +32,7 @@ import spicerun as sr  # noqa: E402
 SEEDS = list(range(1001, 1033))
 VCTRL = (0.20, 0.325, 0.45)
 OFFSETS = (-20e-12, 0.0, 20e-12)
-SWEEP = (-100e-12, -50e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 50e-12, 100e-12)
+SWEEP = (0.0, -100e-12, -50e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 50e-12, 100e-12)
 CODE = 8
 PERIOD = 4e-9
 RISE = 15e-12
@@ -68,10 +68,10 @@ def mismatched(text, name, rng, svt1):
 
 
 def cycle_edges():
-    """Reference edges, fb offsets and vctrl of the deck's cycles: three offsets at each vctrl,
-    with a pause for each vctrl step."""
-    refs, offs, vcs = [], [], []
-    t = T_FIRST
+    """Reference edges, fb offsets and vctrl of the deck's cycles: one to settle after the start,
+    then three offsets at each vctrl, with a pause for each vctrl step."""
+    refs, offs, vcs = [T_FIRST], [0.0], [VCTRL[0]]
+    t = T_FIRST + PERIOD
     for v in VCTRL:
         for off in OFFSETS:
             refs.append(t)
@@ -210,7 +210,7 @@ def overlap_from(path, refs, istat):
     except (OSError, ValueError) as e:
         raise sr.SimError(f"overlap: no waveform ({e})") from e
     t, iu, idn = a[:, 0], a[:, 1], -a[:, 3]
-    edge = refs[4]
+    edge = refs[5]
     m = (t > edge - 0.1e-9) & (t < edge + 0.5e-9)
     grid = np.arange(edge - 0.1e-9, edge + 0.5e-9, 0.5e-12)
     widths = []
@@ -259,7 +259,7 @@ def main():
     for s in SEEDS:
         q = charges[f"vq{s}"]
         for p, v in enumerate(VCTRL):
-            qs = q[3 * p: 3 * p + 3]
+            qs = q[3 * p + 1: 3 * p + 4]
             off = zero_offset(qs, OFFSETS)
             # charge slopes below and above zero offset: the DN and UP currents as the pulses see them
             i_dn = (qs[1] - qs[0]) / (OFFSETS[1] - OFFSETS[0])
@@ -278,8 +278,8 @@ def main():
                 f"{slopes[p::3].max():+.2f} %")
 
     # nominal gain curve at 0.325 V
-    qn = charges["vqn"]
-    sweep = np.array(SWEEP)
+    qn = charges["vqn"][1:]
+    sweep = np.array(SWEEP[1:])
     order = np.argsort(sweep, kind="stable")
     sw, qs = sweep[order], qn[order]
     sr.info("gain curve, 0.325 V (offset ps: net charge fC): " + ", ".join(
@@ -297,7 +297,9 @@ def main():
 
     sr.figure("spe_ps", float(np.abs(spe).max()) * 1e12)
     sr.figure("spe_mean_ps", float(spe.mean()) * 1e12)
-    sr.figure("slope_mismatch_pct", float(np.abs(slopes).max()))
+    sr.info(f"charge-slope mismatch, worst over seeds and vctrl: {np.abs(slopes).max():.1f} % "
+            "(slopes over 20 ps at the pulses' start, turn-on included: not the steady UP/DN "
+            "mismatch, which the pump bench prints for the nominal pump)")
     sr.figure("overlap_ps", overlap_from(waves["file"], refs, i_nom) * 1e12, "{:.1f}")
     sr.figure("dead_zone_ps", dead * 1e12, "{:.0f}")
     sr.figure("gain_ua", gain * 1e6)
