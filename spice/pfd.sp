@@ -24,6 +24,8 @@ Nuc1n upclear uparm ucm vss nmos_lvt nfin=2   $ two-high stack
 Nuc2n ucm resetn vss vss nmos_lvt nfin=2      $ same
 
 * UP output: upn = NAND(upset, resetn, uparm), active low
+* Keep the stack orders here and in the request gate. In reset they leave at most one node
+* floating between two off devices, and floating pairs left ss_cold without an operating point.
 Nuo1p upn upset vdd vdd pmos_lvt nfin=2       $ drives three gates and the pass gate
 Nuo2p upn resetn vdd vdd pmos_lvt nfin=2      $ the pull-up that ends the pulse
 Nuo3p upn uparm vdd vdd pmos_lvt nfin=1       $ only re-arms, off the timing path

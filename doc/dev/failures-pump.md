@@ -151,3 +151,15 @@ Each entry: what failed, why, what fixed it. Found while designing (dev decks an
   edges. The windows must cover the whole reset and re-arm: a window ending 50 ps after a falling
   edge aborted at 48 ps, and 15 ps spacing aborted inside a reset at tt. The missing-edge run
   takes 66-112 s and pfdcp retries a deck once with 5 ps spacing if it aborts.
+
+### pfdcp: first cycle after the start not settled
+- Seen: at ss_cold, seed 1018 at 0.20 V gave a net charge of +1.24 fC at -20 ps and -0.45 fC at
+  0 ps (the charge falling with the offset), and a worst offset of 15.3 ps, when the first cycle
+  after en was already a measured one.
+- Cause: the deck starts from zero, and at ss_cold the bias and the dump loop of some mismatched
+  copies had not settled 1 ns after the pfd left reset.
+- Fix: one unmeasured cycle at zero offset after en, before the first measured cycle.
+
+### pfdcp: reference kicked by sixteen pumps (checked, not a failure)
+- All copies of a deck mirror one bias cell's ibn. With a bias cell for every copy the nominal
+  copy's charges at tt moved by at most 0.01 fC, so the copies share one and save 21 % of the devices.

@@ -120,6 +120,46 @@ the bench.
   (~11 fF, measured with a 20 mV offset source: 0.23 fC); the offset is the trim the copy's
   mismatch needs over the loop's proportional gain.
 
+## Static phase error (bench pfdcp)
+
+Every seed gets its own copy of the pfd and cp with delvtrand on every device, and 16 copies share
+one transient, so two decks serve the 32 seeds. A deck starts from zero with vdd ramped in 1 ns
+and no operating point, which sidesteps the DC solutions that some mismatched seeds lacked at
+ss_cold. The pfd is held in reset for 20 ns while the bias starts. After one settling cycle, each
+vctrl (0.20, 0.325, 0.45 V, set by the source on each copy's output) gets three cycles with fb
+at -20, 0 and +20 ps from ref. The static phase error is the offset where the cycle's net charge
+crosses zero, taken on the segment on the side of the crossing. The gain curve of a nominal copy
+is linear through zero (no dead zone), with a slope of 66-70 uA at tt against 54 uA of static
+current, because the pulses' turn-on peak (1.3-1.5 times the static current) counts in a short
+pulse.
+
+| Corner | spe_ps | spe_mean_ps | overlap_ps | gain_ua | wall time (s) |
+|---|---|---|---|---|---|
+PFDCP_ROWS
+
+The charge slopes over the first 20 ps of a pulse differ between UP and DN by far more than the
+steady currents (the pump bench prints 0.7-1.1 % for the nominal pump), so the bench prints
+them only as an info line. A steady UP/DN mismatch per seed would need longer one-sided pulses
+and was left out for time.
+
+## Reference spur (bench refspur)
+
+The bench finds the static offset of a nominal pfd and pump at each vctrl, then runs pfd, pump
+and loop filter at that offset for eight reference cycles with C1 and vctrl started at the
+vctrl. The ripple on vctrl over the last four cycles, with its drift removed, gives A1 at 250 MHz.
+The ring's gain comes from its frequencies at 0.20, 0.325 and 0.45 V at band 31 (vcolib.ring_freqs),
+where the gain is largest. The spur is 20 log10(Kvco A1 / (2 f_ref)).
+
+| Corner | ref_spur_dbc | A1 at the worst vctrl (uV) | Kvco there (GHz/V) | wall time (s) |
+|---|---|---|---|---|
+REFSPUR_ROWS
+
+## Gain tracking of the pump (loop_gain_budget)
+
+The pump's V/R tracking was not changed in this revision. Code 8 against tt scaled by vdd and R
+stays at -10 % (ss_cold) and +17 % (ff_hot), against the +-4 % allotted, so ICP_NOM in
+model/loopmodel.py is unchanged and no attempt is recorded here yet.
+
 ## lf
 - Unchanged: R1 {12k*rfac}, C1 {15p*cfac}, C2 {0.47p*cfac}; preset ladder and gates as before.
   Presets (V): tt 0.2096 / 0.3244 / 0.4391; ss_cold 0.1995 / 0.3087 / 0.4179; ff_hot 0.2193 /
