@@ -163,7 +163,7 @@ Vod od 0 0.325
 """
 
 
-def run_deck(c, name, seeds, text, extra, charges, waves, spacing):
+def run_deck(c, name, seeds, text, extra, charges, waves, spacing, tmax):
     cells = [subckt(text, "pfd"), subckt(text, "cp")]
     copies = []
     for s in seeds:
@@ -172,7 +172,7 @@ def run_deck(c, name, seeds, text, extra, charges, waves, spacing):
         copies.append(mismatched(cells[1], f"cp_{s}", rng, c["svt1"]))
     body, refs, _, _ = deck_body(c, seeds, "\n".join(copies) + "\n", extra, spacing)
     t_stop = refs[-1] + PERIOD - 0.4e-9
-    ctl = [f"tran 5p {t_stop:.4e} 0 200p uic"]
+    ctl = [f"tran 5p {t_stop:.4e} 0 {tmax:.3e} uic"]
     sources = [f"vq{s}" for s in seeds] + (["vqn"] if "Vqn" in extra else [])
     for src in sources:
         for k, r in enumerate(refs):
@@ -235,10 +235,10 @@ def main():
     charges, waves, errors = {}, {}, []
 
     def job(name, seeds, extra):
-        # A transient that aborts is run once more with steps half as long.
-        for spacing in (10e-12, 5e-12):
+        # A transient that aborts is run once more with shorter steps everywhere.
+        for spacing, tmax in ((10e-12, 200e-12), (5e-12, 20e-12)):
             try:
-                run_deck(c, name, seeds, text, extra, charges, waves, spacing)
+                run_deck(c, name, seeds, text, extra, charges, waves, spacing, tmax)
                 return
             except sr.SimError as e:
                 failure = e
@@ -255,12 +255,14 @@ def main():
         raise errors[0]
 
     refs, offs, vcs = cycle_edges()
-    spe, slopes = [], []
+    spe, slopes, bent = [], [], []
     for s in SEEDS:
         q = charges[f"vq{s}"]
         for p, v in enumerate(VCTRL):
             qs = q[3 * p + 1: 3 * p + 4]
             off = zero_offset(qs, OFFSETS)
+            if not qs[0] < qs[1] < qs[2]:
+                bent.append(f"seed {s} at {v:.3f} V")
             # charge slopes below and above zero offset: the DN and UP currents as the pulses see them
             i_dn = (qs[1] - qs[0]) / (OFFSETS[1] - OFFSETS[0])
             i_up = (qs[2] - qs[1]) / (OFFSETS[2] - OFFSETS[1])
@@ -270,6 +272,9 @@ def main():
                 sr.info(f"seed {s} vctrl {v:.3f} V: offset {off * 1e12:+.2f} ps, UP "
                         f"{i_up * 1e6:.2f} uA, DN {i_dn * 1e6:.2f} uA")
     spe, slopes = np.array(spe), np.array(slopes)
+    if bent:
+        sr.info("net charge not rising with the offset (crossing taken on the rising segment): "
+                + ", ".join(bent))
     worst = int(np.argmax(np.abs(spe)))
     sr.info(f"worst offset at seed {SEEDS[worst // 3]}, vctrl {VCTRL[worst % 3]:.3f} V")
     for p, v in enumerate(VCTRL):

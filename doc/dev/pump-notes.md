@@ -38,10 +38,19 @@ DC solution at ss_cold (see failures-pump.md).
 
 | Figure (bench pump) | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| pfd_overlap_ps | 28 | PENDING_SSC | PENDING_SSH | PENDING_FFC | PENDING_FFH | 45 |
-| pump_ton_ps | 2 | | | | | |
-| inphase_spe_ps | +0.06 | | | | | |
-| missing_edge_errors | 0 | PENDING_ME_SSC | PENDING_ME_SSH | PENDING_ME_FFC | PENDING_ME_FFH | 0 |
+| pfd_overlap_ps | 28 | 32 | 36 | FFC_OV | 24 | 45 |
+| pump_ton_ps | 2 | 2 | 5 | FFC_TON | 4 | |
+| inphase_spe_ps | +0.06 | +0.51 | +0.92 | FFC_SPE | -0.10 | |
+| icp_span | 6.62 | 6.68 | 6.23 | FFC_SPAN | 6.39 | >= 6 |
+| icp_step_max_pct | 17.1 | 17.3 | 17.7 | FFC_STEP | 17.0 | <= 20 |
+| missing_edge_errors | 0 | 0 | 0 | FFC_ME | 0 | 0 |
+| missing_edge_drift_mv | | 0.0013 | 0.0017 | FFC_DRIFT | 0.0087 | |
+| bench wall time (s) | 142 | 197 | 175 | FFC_WALL | 195 | |
+
+The runs are `signoff sim signoff/pll.toml pump --corner <c>` on 2026-12-20 (commit ad hoc on
+branch track/pfd, the machine shared with six other tracks' runs, load about 9 on 8 cores). The
+fault patch tests/faults/pfd_reset_delay_long.patch (two more delay inverters) gives 48 ps at
+ss_hot.
 
 Dev decks at the same corners before the bench runs gave overlaps of 28 ps (tt), 36 ps (ss_hot)
 and about 20 ps (ff_cold), against a pump turn-on of 2 to 5 ps. A delay chain of one inverter with
