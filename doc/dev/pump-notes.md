@@ -38,17 +38,19 @@ DC solution at ss_cold (see failures-pump.md).
 
 | Figure (bench pump) | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| pfd_overlap_ps | 28 | 32 | 36 | FFC_OV | 24 | 45 |
-| pump_ton_ps | 2 | 2 | 5 | FFC_TON | 4 | |
-| inphase_spe_ps | +0.06 | +0.51 | +0.92 | FFC_SPE | -0.10 | |
-| icp_span | 6.62 | 6.68 | 6.23 | FFC_SPAN | 6.39 | >= 6 |
-| icp_step_max_pct | 17.1 | 17.3 | 17.7 | FFC_STEP | 17.0 | <= 20 |
-| missing_edge_errors | 0 | 0 | 0 | FFC_ME | 0 | 0 |
-| missing_edge_drift_mv | | 0.0013 | 0.0017 | FFC_DRIFT | 0.0087 | |
-| bench wall time (s) | 142 | 197 | 175 | FFC_WALL | 195 | |
+| pfd_overlap_ps | 28 | 32 | 36 | 21 | 24 | 45 |
+| pump_ton_ps | 2 | 2 | 5 | 2 | 4 | |
+| inphase_spe_ps | +0.06 | +0.51 | +0.92 | +0.07 | -0.10 | |
+| icp_span | 6.62 | 6.68 | 6.23 | 6.70 | 6.39 | >= 6 |
+| icp_step_max_pct | 17.1 | 17.3 | 17.7 | 17.2 | 17.0 | <= 20 |
+| missing_edge_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| missing_edge_drift_mv | | 0.0013 | 0.0017 | 0.0010 | 0.0087 | |
+| bench wall time (s) | 142 | 197 | 175 | 162 | 195 | |
 
-The runs are `signoff sim signoff/pll.toml pump --corner <c>` on 2026-12-20 (commit ad hoc on
-branch track/pfd, the machine shared with six other tracks' runs, load about 9 on 8 cores). The
+The runs are `signoff sim signoff/pll.toml pump --corner <c>` on 2026-12-20, on branch track/pfd
+between commits 6cf86cd and 1cb419e (same pfd, cp and pump decks), with the machine shared by
+other runs at a load of about 9 on 8 cores. ff_cold is from commit fa6cb0d, whose start-up deck
+has short steps over the pfd's switching (the earlier deck aborted there at 4.4 ns). The
 fault patch tests/faults/pfd_reset_delay_long.patch (two more delay inverters) gives 48 ps at
 ss_hot.
 
@@ -142,9 +144,23 @@ is linear through zero (no dead zone), with a slope of 66-70 uA at tt against 54
 current, because the pulses' turn-on peak (1.3-1.5 times the static current) counts in a short
 pulse.
 
+Runs: `signoff sim signoff/pll.toml pfdcp --corner <c>`, 2026-12-20, commit 0bf2433 (ff_cold
+from fa6cb0d).
+
 | Corner | spe_ps | spe_mean_ps | overlap_ps | gain_ua | wall time (s) |
 |---|---|---|---|---|---|
-PFDCP_ROWS
+| tt | 13.04 | -0.23 | 27.5 | 70.2 | 237 |
+| ss_cold | 10.16 | -1.80 | 33.5 | 48.1 | 230 |
+| ss_hot | 8.14 | -1.65 | 34.5 | 79.7 | 247 |
+| ff_hot | 5.60 | -0.40 | 23.0 | 93.1 | 238 |
+| ff_cold | no figure | | | | 448 |
+
+At ff_cold both decks aborted ("timestep too small" at the bias node), deck b during the bias
+start at 7.3 ns even with 5 ps windows, so the bench gave no figure there. The retry now also caps
+the step at 20 ps. The worst offsets come from seed 1018 (0.325 V) and seed 1032 (0.20 and
+0.45 V). Seed 1032 at ss_cold has a net charge that does not rise with the offset at 0.20 V
+(+0.30, -0.08, +0.61 fC at -20, 0, +20 ps); the bench takes the crossing on the rising segment,
+where a loop would settle, and says so in an info line.
 
 The charge slopes over the first 20 ps of a pulse differ between UP and DN by far more than the
 steady currents (the pump bench prints 0.7-1.1 % for the nominal pump), so the bench prints
@@ -159,9 +175,18 @@ vctrl. The ripple on vctrl over the last four cycles, with its drift removed, gi
 The ring's gain comes from its frequencies at 0.20, 0.325 and 0.45 V at band 31 (vcolib.ring_freqs),
 where the gain is largest. The spur is 20 log10(Kvco A1 / (2 f_ref)).
 
+Runs: `signoff sim signoff/pll.toml refspur --corner <c>`, 2026-12-20, commit 22dd313 (tt) and
+23d2e11 (ss_cold, ff_hot).
+
 | Corner | ref_spur_dbc | A1 at the worst vctrl (uV) | Kvco there (GHz/V) | wall time (s) |
 |---|---|---|---|---|
-REFSPUR_ROWS
+| tt | -78.5 | 60.1 (0.20 V) | 0.985 | 346 |
+| ss_cold | -89.9 | 13.0 (0.45 V) | 1.23 | 179 |
+| ff_hot | -77.0 | 72.1 (0.20 V) | 0.978 | 178 |
+
+The tt row is from the bench's first form, which took the gain from points 12.5 mV either side
+of each vctrl (six ring points); ss_cold and ff_hot use the three-point chords. The spur stays
+40 dB inside the specification's -35 dBc. ss_hot and ff_cold were not run.
 
 ## Gain tracking of the pump (loop_gain_budget)
 
