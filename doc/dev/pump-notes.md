@@ -153,11 +153,12 @@ from fa6cb0d).
 | ss_cold | 10.16 | -1.80 | 33.5 | 48.1 | 230 |
 | ss_hot | 8.14 | -1.65 | 34.5 | 79.7 | 247 |
 | ff_hot | 5.60 | -0.40 | 23.0 | 93.1 | 238 |
-| ff_cold | no figure | | | | 448 |
+| ff_cold | 7.80 | +0.11 | 21.5 | 59.4 | 661 |
 
-At ff_cold both decks aborted ("timestep too small" at the bias node), deck b during the bias
-start at 7.3 ns even with 5 ps windows, so the bench gave no figure there. The retry now also caps
-the step at 20 ps. The worst offsets come from seed 1018 (0.325 V) and seed 1032 (0.20 and
+At ff_cold both decks abort with 10 ps windows and a 200 ps ceiling ("timestep too small" at the
+bias node, deck b during the bias start at 7.3 ns). They pass on the retry with 5 ps windows and
+a 20 ps ceiling, which costs 661 s, far over the bench budget of 3 minutes. At the other corners
+the bench takes 230-250 s on this shared machine, also over budget. The worst offsets come from seed 1018 (0.325 V) and seed 1032 (0.20 and
 0.45 V). Seed 1032 at ss_cold has a net charge that does not rise with the offset at 0.20 V
 (+0.30, -0.08, +0.61 fC at -20, 0, +20 ps); the bench takes the crossing on the rising segment,
 where a loop would settle, and says so in an info line.
