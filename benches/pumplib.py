@@ -46,6 +46,17 @@ inphase_charge(c, name, code=8, vctrl=0.325, ncyc=2) -> C
     ideal source) over the last of `ncyc` reference cycles. Divided by Icp it is the pump's share
     of the static phase error at zero phase offset, before device mismatch.
 
+missing_edge(c, name, vctrl=0.325, gap=1e-6) -> dict
+    The pfd alone, loaded by copies of the pump's four steering switches, from ref and fb, one
+    250 MHz clock in phase, each through an inverter pair. fb's rising edges stop for `gap`
+    seconds after its second edge and then run again in phase with ref. Through the gap UP must
+    stay on and DN off: the outputs are checked in every reference cycle of the gap against their
+    rails (10 % of vdd). Keys: errors (reference cycles of the gap in which an output leaves its
+    rail, plus one if UP is not on 0.5-1.5 ns after the first unanswered ref edge, plus one if UP
+    is still on 1 ns after the fb edge that ends the gap), cycles (reference cycles checked),
+    drift_v (largest move of the cycle-mean levels of up, upb, dn, dnb over the gap). The switch
+    loads' source and drain sit at vctrl.
+
 startup(c, name, code=8, vpre=None, t_stop=120e-9) -> dict
     The lock deck's start: every node at 0 V (uic), vdd on at t = 0, pfd held in reset (en = 0)
     for 3 ns, vctrl and the C1 node (c1n) set by .ic to vpre (default: vmid = 0.4634 vdd), ref and
@@ -360,6 +371,11 @@ Xu vdd vss hi lo lo hi icp3 icp2 icp1 icp0 ibp ibn ou cp
     out = os.path.join(c["dir"], name + ".dat")
     vecs = "i(vm) i(vou) v(vctrl) v(xcp.dump)"
     edges = np.arange(t_ref0, t_stop - per, per)
+    # shorter steps over the pfd's switching (step_points): a 5 ps ceiling alone aborted at ff_cold
+    windows = [(t_en - 20e-12, t_en + 150e-12)]
+    for e in np.arange(t_ref0, t_stop, per):
+        windows += [(e - 20e-12, e + 160e-12), (e + per / 2 - 20e-12, e + per / 2 + 100e-12)]
+    body += f"Vsteps steps 0 {step_points(windows)}\n"
     ctl = [f"tran 5p {t_stop:.4e} 0 5p uic"]
     # net charge into vctrl over each reference cycle (from 0.5 ns before an edge to 0.5 ns
     # before the next), integrated on the simulator's own time points
@@ -403,3 +419,103 @@ Xu vdd vss hi lo lo hi icp3 icp2 icp1 icp0 ibp ibn ou cp
     if late:
         raise sr.SimError(f"startup: {', '.join(late)} not settled by {t_stop * 1e9:.0f} ns")
     return r
+
+
+
+def clock_pwl(edges, per, tr):
+    """A clock with real edges as a PWL source, levels {vdd} and 0, rising at `edges` (s)."""
+    pts = [(0.0, 0)]
+    for e in edges:
+        pts += [(e, 0), (e + tr, 1), (e + per / 2, 1), (e + per / 2 + tr, 0)]
+    return "pwl(" + " ".join(f"{t:.6e} {{{v}*vdd}}" for t, v in pts) + ")"
+
+
+def step_points(windows, spacing=10e-12):
+    """A PWL source for a node of its own, with a corner every `spacing` seconds inside each
+    (start, stop) or (start, stop, spacing) window.
+
+    BSIM-CMG transients here abort when a long time step runs into a switching event, and a
+    ceiling of a few ps on the step costs ten times the points of a 1 us run. A source's corners
+    are breakpoints, so these keep the step short where gates switch and let it grow between.
+    """
+    ts = set()
+    for w in windows:
+        ts.update(round(t, 14) for t in np.arange(w[0], w[1], w[2] if len(w) > 2 else spacing))
+    ts = sorted(t for t in ts if t >= 0)
+    return "pwl(" + " ".join(f"{t:.6e} {i % 2}" for i, t in enumerate(ts)) + ")"
+
+
+def missing_edge(c, name="missing_edge", vctrl=0.325, gap=1e-6):
+    vdd = c["vdd"]
+    per, tr, t_ck, t_en = 4e-9, 15e-12, 1.5e-9, 1e-9
+    first_missing = 2
+    resume = first_missing + int(round(gap / per))
+    t_set = t_ck + first_missing * per
+    t_resume = t_ck + resume * per
+    t_end = t_resume + 2 * per
+    ref_edges = [t_ck + k * per for k in range(resume + 2)]
+    fb_edges = [e for k, e in enumerate(ref_edges) if not first_missing <= k < resume]
+    windows = [(t_en - 20e-12, t_en + 150e-12)]
+    for k, e in enumerate(ref_edges):
+        if first_missing < k < resume:
+            # in the gap a ref edge moves only the input gates
+            windows += [(e - 20e-12, e + 60e-12), (e + per / 2 - 20e-12, e + per / 2 + 60e-12)]
+        else:
+            windows += [(e - 160e-12, e + 260e-12), (e + per / 2 - 20e-12, e + per / 2 + 80e-12)]
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Ven en 0 pwl(0 0 {t_en:.4e} 0 {t_en + 20e-12:.4e} {{vdd}})
+Vck ck 0 {clock_pwl(ref_edges, per, tr)}
+Vckf ckf 0 {clock_pwl(fb_edges, per, tr)}
+Vsteps steps 0 {step_points(windows)}
+Nr1p r1 ck vdd vdd pmos_lvt nfin=2
+Nr1n r1 ck vss vss nmos_lvt nfin=2
+Nr2p ref r1 vdd vdd pmos_lvt nfin=2
+Nr2n ref r1 vss vss nmos_lvt nfin=2
+Nf1p f1 ckf vdd vdd pmos_lvt nfin=2
+Nf1n f1 ckf vss vss nmos_lvt nfin=2
+Nf2p fb f1 vdd vdd pmos_lvt nfin=2
+Nf2n fb f1 vss vss nmos_lvt nfin=2
+Cr1 r1 vss {{cwire}}
+Cref ref vss {{cwire}}
+Cf1 f1 vss {{cwire}}
+Cfb fb vss {{cwire}}
+Xpfd vdd vss ref fb en up upb dn dnb pfd
+* the pump's four steering switches as the load
+Vlv lv 0 {vctrl}
+Nuv lv upb lv vdd pmos_slvt nfin=32
+Nud lv up lv vdd pmos_slvt nfin=32
+Ndv lv dn lv vss nmos_slvt nfin=32
+Ndd lv dnb lv vss nmos_slvt nfin=32
+"""
+    out = os.path.join(c["dir"], name + ".dat")
+    ctl = [f"tran 5p {t_end:.4e} 0 200p",
+           f"wrdata {out} v(up) v(upb) v(dn) v(dnb)"]
+    sr.run(c, name, body, "\n".join(ctl))
+    try:
+        a = np.loadtxt(out)
+    except (OSError, ValueError) as e:
+        raise sr.SimError(f"missing_edge: no waveform ({e})") from e
+    t = a[:, 0]
+    up, upb, dn, dnb = a[:, 1], a[:, 3], a[:, 5], a[:, 7]
+    lim = 0.1 * vdd
+    errors, cycles = 0, 0
+    levels = []
+    for k in range(first_missing + 1, resume + 1):
+        m = (t >= t_ck + (k - 1) * per + 0.5e-9) & (t < t_ck + k * per - 0.1e-9)
+        if not np.any(m):
+            raise sr.SimError(f"missing_edge: no time points in reference cycle {k}")
+        cycles += 1
+        errors += int(up[m].min() < vdd - lim or upb[m].max() > lim or dn[m].max() > lim
+                      or dnb[m].min() < vdd - lim)
+        levels.append([up[m].mean(), upb[m].mean(), dn[m].mean(), dnb[m].mean()])
+    levels = np.array(levels)
+    drift = float(np.abs(levels - levels[0]).max())
+    on = up[(t > t_set + 0.5e-9) & (t < t_set + 1.5e-9)]
+    if len(on) == 0 or on.min() < vdd - lim:
+        errors += 1
+    after = up[(t > t_resume + 1e-9) & (t < t_resume + 1.5e-9)]
+    if len(after) == 0 or after.max() > lim:
+        errors += 1
+    return {"errors": errors, "cycles": cycles, "drift_v": drift}

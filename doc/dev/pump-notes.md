@@ -1,36 +1,71 @@
-# Phase detector, charge pump, loop filter: design notes (second cut: few devices, fast start)
+# Phase detector, charge pump, loop filter: design notes
 
 Cells: `spice/pfd.sp`, `spice/cp.sp`, `spice/lf.sp`. Bench: `benches/pump.py` (bench `pump`,
 cells pfd cp lf bias), helpers for other scripts in `benches/pumplib.py`. Figures below are from
-`signoff sim signoff/pll.toml pump --corner <c>` runs of this revision (2026-12-20; tt, ss_cold,
-ff_hot, and ss_hot, ff_cold for the rows icp_span, icp_step, pfd_overlap), with spice/bias.sp as
-the bias; the other notes are from dev decks (not benches), as marked. Device counts: pfd 78 -> 36,
-cp 266 -> 30 (the whole lock deck is now ~415 devices, pfd and cp 16 % of it).
+`signoff sim signoff/pll.toml pump --corner <c>` runs (2026-12-20), with spice/bias.sp as the
+bias; the other notes are from dev decks (not benches), as marked. The pump tables below are from
+the second cut's runs and still hold, because the cp is unchanged. Device counts: pfd 74 (static,
+third cut; the second cut's dynamic pfd had 36), cp 30. The static pfd adds 38 devices to the
+whole lock deck (about 9 %).
 
 Why this revision: the whole-loop lock deck's cost is proportional to its device count, and the
 first cut's pfd and cp were 344 of its devices; now 66. The first cut's slow servo (0.2-1 us to
 settle from power-up) is gone. Bench cost (signoff sim ... cost --corner tt, 2026-12-20, machine
 shared with four lock runs): 3.0 s per simulated ns, 3.55 ps mean step.
 
-## pfd (36 devices)
-- Two dynamic D = 1 flip-flops and a reset gate. Each side: an arming node a (pulled high by a
-  PMOS gated by its input while the input is low, pulled low by the reset) and an active-low
-  output node b with no clocked pull-up: the input's rising edge with a high pulls b low through
-  two NMOS (input on top, a below); only the reset pulls b high. So UP stays on until the reset,
-  however long fb is missing, and is set again at each ref edge; a side re-arms only after its
-  input has gone low (a held-high input gives one pulse).
-- Reset: rr = NAND(u1, d1), rst = NAND(rr, en) (active high; en = 0 forces it), rstb = !rst. rst
-  pulls a low first, rstb pulls b high one gate later. en = 0 holds up = dn = 0; both sides leave it
-  armed (dev deck: < 0.3 mV on up/dn with en = 0 while ref and fb toggle, at tt, ss_cold, ff_hot).
-- Outputs: complementary pairs, each member two stages from b (u1 and an inverter for upb; an
-  always-on 1-fin pass gate and an inverter for up), as in the first cut.
-- Checked in dev decks (final cell, outputs into 5 fF): 100 ps ref lead gives a 128-136 ps UP and
-  a 21-23 ps DN pulse (tt, ss_cold, ff_hot); fb stopped: UP stays on (same); at tt, fb at 235 / 265
-  MHz with 0.3 ns pulses against a 250 MHz ref gives UP duty 0.52 / DN duty 0.30, what an ideal
-  PFD gives from the same edges (0.51 / 0.27) plus the reset pulses.
-- Overlap at the pump (bench): 30 ps tt, 35 ss_cold, 27 ff_hot, 40 ss_hot, 24 ff_cold (row max 45;
-  the architecture's 30-45 ps window is narrower than the 1.7x spread of gate delay over corners;
-  ff_cold is below 30 ps, still ~10x the pump's 2-5 ps turn-on).
+## pfd (74 devices)
+
+The phase detector is a static tri-state PFD in the nine-NAND form, with an inverter chain in the
+reset path. Nothing in it holds state on a floating node, so a missing fb edge or a stopped
+reference holds UP (or DN) for as long as it lasts.
+
+Each side has an input inverter (the latches act on the falling edge of the inverted input), a
+set gate (upset = NAND(refn, upn)), a NAND latch (uparm, upclear) that is armed while the input is
+low, and the output gate upn = NAND(upset, resetn, uparm), active low. The rising ref edge drives
+upset high, which pulls upn low: UP is on. The reset request is a NAND4 of both sides' set and arm
+nodes. It goes through reset = NAND(request, en) and three inverters to resetn, which clears both
+output gates and both latches. A side re-arms when its input goes low again, so an input held
+high gives one pulse. en = 0 holds resetn low, and UP and DN stay off.
+
+The outputs keep the first cut's arrangement: upb is upn through two inverters and up is upn
+through an always-on pass gate and one inverter, so the pair crosses together at the pump's
+steering switches. DN is the same.
+
+Stack order matters for the operating point. Each stack has its late input next to the output and
+is ordered so that in the reset state (ref and fb low) at most one single node floats between two
+off devices, and no pair of nodes floats together. A first version with pairs of such nodes had no
+DC solution at ss_cold (see failures-pump.md).
+
+| Figure (bench pump) | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| pfd_overlap_ps | 28 | 32 | 36 | 21 | 24 | 45 |
+| pump_ton_ps | 2 | 2 | 5 | 2 | 4 | |
+| inphase_spe_ps | +0.06 | +0.51 | +0.92 | +0.07 | -0.10 | |
+| icp_span | 6.62 | 6.68 | 6.23 | 6.70 | 6.39 | >= 6 |
+| icp_step_max_pct | 17.1 | 17.3 | 17.7 | 17.2 | 17.0 | <= 20 |
+| missing_edge_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| missing_edge_drift_mv | | 0.0013 | 0.0017 | 0.0010 | 0.0087 | |
+| bench wall time (s) | 142 | 197 | 175 | 162 | 195 | |
+
+The runs are `signoff sim signoff/pll.toml pump --corner <c>` on 2026-12-20, on branch track/pfd
+between commits 6cf86cd and 1cb419e (same pfd, cp and pump decks), with the machine shared by
+other runs at a load of about 9 on 8 cores. ff_cold is from commit fa6cb0d, whose start-up deck
+has short steps over the pfd's switching (the earlier deck aborted there at 4.4 ns). The
+fault patch tests/faults/pfd_reset_delay_long.patch (two more delay inverters) gives 48 ps at
+ss_hot.
+
+Dev decks at the same corners before the bench runs gave overlaps of 28 ps (tt), 36 ps (ss_hot)
+and about 20 ps (ff_cold), against a pump turn-on of 2 to 5 ps. A delay chain of one inverter with
+the latch path clearing the output (no resetn on upn) gave 46 ps at tt, because the clear then runs
+through two more latch gates.
+
+### Missing fb edge
+
+The pump bench runs the pfd alone, loaded by copies of the pump's four steering switches, with fb
+stopped for 1 us (250 reference cycles) while ref keeps running. UP must stay at vdd and DN at 0
+(within 10 % of vdd) in every cycle, UP must come on at the first unanswered ref edge and go off
+after the first fb edge that ends the gap. The run is a second ngspice process beside the rest of
+the bench.
 
 ## cp (30 devices)
 - Output: one UP source (pmos_lvt l=42n, 192 fins, gate pb) and one DN sink (nmos_lvt l=42n, 192
@@ -95,6 +130,70 @@ shared with four lock runs): 3.0 s per simulated ns, 3.55 ps mean step.
   +0.9 ps at tt and ss_cold). The term is the dump offset times the su/sd charge
   (~11 fF, measured with a 20 mV offset source: 0.23 fC); the offset is the trim the copy's
   mismatch needs over the loop's proportional gain.
+
+## Static phase error (bench pfdcp)
+
+Every seed gets its own copy of the pfd and cp with delvtrand on every device, and 16 copies share
+one transient, so two decks serve the 32 seeds. A deck starts from zero with vdd ramped in 1 ns
+and no operating point, which sidesteps the DC solutions that some mismatched seeds lacked at
+ss_cold. The pfd is held in reset for 20 ns while the bias starts. After one settling cycle, each
+vctrl (0.20, 0.325, 0.45 V, set by the source on each copy's output) gets three cycles with fb
+at -20, 0 and +20 ps from ref. The static phase error is the offset where the cycle's net charge
+crosses zero, taken on the segment on the side of the crossing. The gain curve of a nominal copy
+is linear through zero (no dead zone), with a slope of 66-70 uA at tt against 54 uA of static
+current, because the pulses' turn-on peak (1.3-1.5 times the static current) counts in a short
+pulse.
+
+Runs: `signoff sim signoff/pll.toml pfdcp --corner <c>`, 2026-12-20, commit 0bf2433 (ff_cold
+from fa6cb0d).
+
+| Corner | spe_ps | spe_mean_ps | overlap_ps | gain_ua | wall time (s) |
+|---|---|---|---|---|---|
+| tt | 13.04 | -0.23 | 27.5 | 70.2 | 237 |
+| ss_cold | 10.16 | -1.80 | 33.5 | 48.1 | 230 |
+| ss_hot | 8.14 | -1.65 | 34.5 | 79.7 | 247 |
+| ff_hot | 5.60 | -0.40 | 23.0 | 93.1 | 238 |
+| ff_cold | 7.80 | +0.11 | 21.5 | 59.4 | 661 |
+
+At ff_cold both decks abort with 10 ps windows and a 200 ps ceiling ("timestep too small" at the
+bias node, deck b during the bias start at 7.3 ns). They pass on the retry with 5 ps windows and
+a 20 ps ceiling, which costs 661 s, far over the bench budget of 3 minutes. At the other corners
+the bench takes 230-250 s on this shared machine, also over budget. The worst offsets come from seed 1018 (0.325 V) and seed 1032 (0.20 and
+0.45 V). Seed 1032 at ss_cold has a net charge that does not rise with the offset at 0.20 V
+(+0.30, -0.08, +0.61 fC at -20, 0, +20 ps); the bench takes the crossing on the rising segment,
+where a loop would settle, and says so in an info line.
+
+The charge slopes over the first 20 ps of a pulse differ between UP and DN by far more than the
+steady currents (the pump bench prints 0.7-1.1 % for the nominal pump), so the bench prints
+them only as an info line. A steady UP/DN mismatch per seed would need longer one-sided pulses
+and was left out for time.
+
+## Reference spur (bench refspur)
+
+The bench finds the static offset of a nominal pfd and pump at each vctrl, then runs pfd, pump
+and loop filter at that offset for eight reference cycles with C1 and vctrl started at the
+vctrl. The ripple on vctrl over the last four cycles, with its drift removed, gives A1 at 250 MHz.
+The ring's gain comes from its frequencies at 0.20, 0.325 and 0.45 V at band 31 (vcolib.ring_freqs),
+where the gain is largest. The spur is 20 log10(Kvco A1 / (2 f_ref)).
+
+Runs: `signoff sim signoff/pll.toml refspur --corner <c>`, 2026-12-20, commit 22dd313 (tt) and
+23d2e11 (ss_cold, ff_hot).
+
+| Corner | ref_spur_dbc | A1 at the worst vctrl (uV) | Kvco there (GHz/V) | wall time (s) |
+|---|---|---|---|---|
+| tt | -78.5 | 60.1 (0.20 V) | 0.985 | 346 |
+| ss_cold | -89.9 | 13.0 (0.45 V) | 1.23 | 179 |
+| ff_hot | -77.0 | 72.1 (0.20 V) | 0.978 | 178 |
+
+The tt row is from the bench's first form, which took the gain from points 12.5 mV either side
+of each vctrl (six ring points); ss_cold and ff_hot use the three-point chords. The spur stays
+40 dB inside the specification's -35 dBc. ss_hot and ff_cold were not run.
+
+## Gain tracking of the pump (loop_gain_budget)
+
+The pump's V/R tracking was not changed in this revision. Code 8 against tt scaled by vdd and R
+stays at -10 % (ss_cold) and +17 % (ff_hot), against the +-4 % allotted, so ICP_NOM in
+model/loopmodel.py is unchanged and no attempt is recorded here yet.
 
 ## lf
 - Unchanged: R1 {12k*rfac}, C1 {15p*cfac}, C2 {0.47p*cfac}; preset ladder and gates as before.
