@@ -187,7 +187,7 @@ def main():
     sr.figure("fine_min_pct", 100 * fine)
     for tg, b in chosen.items():
         sr.figure(f"band_{tg / 1e6:.0f}mhz", b, "{:d}")
-    sr.info(f"wall time {time.time() - t_start:.0f} s at {c['name']}")
+    sr.info(f"wall time: {time.time() - t_start:.0f} s")
 
 
 if __name__ == "__main__":

@@ -103,7 +103,7 @@ def main():
     sr.figure("p_setup_ps", min(r["p_setup_ps"] for r in res.values()), "{:.1f}")
     sr.figure("p_hold_ps", min(r["p_hold_ps"] for r in res.values()), "{:.1f}")
     sr.figure("mmd_power_6g5_uw", res["6g5"]["power_uw"], "{:.1f}")
-    sr.info(f"wall time {time.time() - t0:.0f} s at {c['name']}")
+    sr.info(f"wall time: {time.time() - t0:.0f} s")
 
 
 def sweep(freqs_ghz):

@@ -180,7 +180,7 @@ def main():
     sr.figure("obuf_err", g["obuf_err"])
     sr.figure("push_f_ghz", fp[0.0] / 1e9)
     sr.figure("push_mhz_per_mv", push)
-    sr.info(f"wall time {time.time() - t_start:.0f} s at {c['name']}")
+    sr.info(f"wall time: {time.time() - t_start:.0f} s")
 
 
 if __name__ == "__main__":

@@ -368,7 +368,7 @@ def main():
     sr.figure("f_high_matched_ghz", f[0][(31, WINDOW[-1])] / 1e9)
     sr.figure("overlap_matched_min_pct", float(ov0.min()))
     sr.figure("map_err_max_pct", max(map_err))
-    sr.info(f"wall time {time.time() - t_start:.0f} s at {c['name']}")
+    sr.info(f"wall time: {time.time() - t_start:.0f} s")
 
 
 if __name__ == "__main__":
