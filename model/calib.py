@@ -27,9 +27,9 @@ BIAS_WAIT = 50             # ring and bias on, before the first band window
 BAND_SETTLE = 4            # after each band change
 BAND_WINDOW = 16           # 64 ns, one count = 0.3 % at 5.5 GHz
 STOP_WAIT = 3              # counting stopped, q and the c16 count cross into ref before the read
-KVCO_SETTLE = 25           # after a preset change
+KVCO_SETTLE = 100          # after a preset change: C1 (45 pF) settles to 1 % in 365 ns at tt
 KVCO_WINDOW = 75           # 0.3 us
-CLOSE_WAIT = 25            # vmid restored before the loop closes
+CLOSE_WAIT = 100           # vmid restored before the loop closes
 LOCK_WINDOW = 32           # fdiv edges counted per window
 LOCK_WINDOWS = 4           # consecutive exact windows to declare lock
 LOCK_TIMEOUT = 64          # windows after CLOSE before the attempt fails

@@ -193,12 +193,12 @@ def test_lock_time_from_blocks():
 
 
 def test_slow_preset_moves_the_kvco_count():
-    # 219 ns to 1 % (the ss_cold filter): the Kvco windows start 25 cycles after each preset
-    # change, so n_lo counts high and n_hi low
+    # 900 ns to 1 %, over twice the 400 ns that the Kvco windows wait after each preset change,
+    # so n_lo counts high and n_hi low
     b = blocks()
-    b["presets"]["settle_ns"] = 219.0
+    b["presets"]["settle_ns"] = 900.0
     w, d = A.lock_time_us(b, ns=(22.25,), phases=2)
-    assert d[22.25]["preset_tau_ns"] == pytest.approx(219.0 / math.log(100))
+    assert d[22.25]["preset_tau_ns"] == pytest.approx(900.0 / math.log(100))
     w0, d0 = A.lock_time_us(blocks(), ns=(22.25,), phases=2)
     assert d[22.25]["kvco_count_err_pct"] < d0[22.25]["kvco_count_err_pct"] - 1.0
 

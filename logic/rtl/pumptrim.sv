@@ -25,7 +25,7 @@ module pumptrim
     input  logic [11:0] count
 );
 
-    localparam int SETTLE = 25;
+    localparam int SETTLE = 100;
     localparam int WINDOW = 75;
 
     localparam logic [1:0] VLO  = 2'b00;
@@ -36,7 +36,7 @@ module pumptrim
     state_t state;
 
     logic        at_high;
-    logic [4:0]  timer;
+    logic [6:0]  timer;
     logic [11:0] n_lo;
     logic [11:0] difference;
     logic [3:0]  k;
@@ -72,7 +72,7 @@ module pumptrim
             if (go) begin
                 vsel    <= VLO;
                 at_high <= 1'b0;
-                timer   <= 5'(SETTLE - 1);
+                timer   <= 7'(SETTLE - 1);
                 state   <= SETTLING;
             end else if (clear) begin
                 vsel  <= VMID;
@@ -84,7 +84,7 @@ module pumptrim
                     count_go <= 1'b1;
                     state    <= COUNTING;
                 end else begin
-                    timer <= timer - 5'd1;
+                    timer <= timer - 7'd1;
                 end
 
                 COUNTING: if (count_done) begin
@@ -92,7 +92,7 @@ module pumptrim
                         n_lo    <= count;
                         vsel    <= VHI;
                         at_high <= 1'b1;
-                        timer   <= 5'(SETTLE - 1);
+                        timer   <= 7'(SETTLE - 1);
                         state   <= SETTLING;
                     end else if (count > n_lo) begin
                         vsel       <= VMID;

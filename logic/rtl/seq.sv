@@ -67,7 +67,7 @@ module seq #(
 );
 
     localparam int BIAS_WAIT  = 50;
-    localparam int CLOSE_WAIT = 25;
+    localparam int CLOSE_WAIT = 100;
     localparam int ATTEMPTS   = 3;
     localparam int STEP_MAX   = 4;
 
@@ -106,7 +106,7 @@ module seq #(
     logic [4:0] run_band_value;
     logic [3:0] run_code_value;
     logic [1:0] attempts;
-    logic [5:0] timer;
+    logic [6:0] timer;
 
     always_comb begin
         failed  = (now == BAND && search_done && !search_ok)
@@ -154,7 +154,7 @@ module seq #(
             set_calibration_error <= 1'b0;
             set_lock_error        <= 1'b0;
 
-            if (restart || (now == BIAS && timer == 6'(BIAS_WAIT - 1))) begin
+            if (restart || (now == BIAS && timer == 7'(BIAS_WAIT - 1))) begin
                 // Take the registers and start over at the band search, loop held, output gated.
                 close             <= 1'b0;
                 locked            <= 1'b0;
@@ -196,7 +196,7 @@ module seq #(
                 now                   <= FAIL;
             end else begin
                 case (now)
-                    BIAS: timer <= timer + 6'd1;
+                    BIAS: timer <= timer + 7'd1;
 
                     BAND: if (search_done) begin
                         if (!run_override_code) begin
@@ -215,8 +215,8 @@ module seq #(
 
                     // The fdiv domain releases hold and starts the modulator at its next edge.
                     CLOSE: begin
-                        if (timer != 6'(CLOSE_WAIT - 1))
-                            timer <= timer + 6'd1;
+                        if (timer != 7'(CLOSE_WAIT - 1))
+                            timer <= timer + 7'd1;
                         else
                             close <= 1'b1;
                         if (close && running_sync[1]) begin

@@ -56,15 +56,15 @@ Times are reference cycles (4 ns). out_en stays low until lock.
 |---|---|---|---|
 | 1 | BIAS | osc_en = 1, hold = 1, vsel = vmid | 50 |
 | 2 | BAND | five binary steps and at most one neighbour window, each 4 settling, 16 counted, 3 to read and 3 of hand-off | 130 or 156 |
-| 3 | TRIM | vsel = vlo, 25 settling, 75 counted, 3 to read, then vhi likewise, with 2 of hand-off each | 210 |
+| 3 | TRIM | vsel = vlo, 100 settling, 75 counted, 3 to read, then vhi likewise, with 2 of hand-off each | 360 |
 | 4 | TRIM | pump code, one threshold a cycle, and the hand-offs to CLOSE | code + 5 |
-| 5 | CLOSE | vsel = vmid for 25, then the close request; hold falls and the modulator starts at an fdiv edge | 25 + 3 to 4 fdiv edges |
+| 5 | CLOSE | vsel = vmid for 100, then the close request; hold falls and the modulator starts at an fdiv edge | 100 + 3 to 4 fdiv edges |
 | 6 | LOCK | 32-cycle windows until four in a row hold exactly 32 fdiv edges | 128 or more |
 | 7 | LOCKED | out_en = 1 | |
 
-From a restart to the close request the logic takes 26 cycles a band window, 210 for the Kvco
-counts, code + 5 for the trim and its hand-offs, and 25 at vmid (calib.cycles_to_close, checked
-against the RTL on every calibration of the testbench). With both overrides it is 25 cycles.
+From a restart to the close request the logic takes 26 cycles a band window, 360 for the Kvco
+counts, code + 5 for the trim and its hand-offs, and 100 at vmid (calib.cycles_to_close, checked
+against the RTL on every calibration of the testbench). With both overrides it is 100 cycles.
 
 A restart goes back to BAND with the output gated and takes the registers again. It follows a
 loss of lock, a failed attempt (the band out of reach, a count at vhi not above the count at vlo,
