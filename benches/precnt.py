@@ -1,6 +1,6 @@
 """Bench precnt: the calibration prescaler's count over successive windows, no clear between them.
 
-precnt has no clear port (issue 4, case 2). The logic reads q once at each stop and counts a
+precnt has no clear port (second review, case 2). The logic reads q once at each stop and counts a
 window as
     count = 16 x (c16 rising edges since the previous read) + q_end - q_start
 where q_start is the q read at the previous stop and c16 rises once a wrap (15 -> 0). This bench

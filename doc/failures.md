@@ -138,7 +138,7 @@ Short entries, cause and fix.
     keepers and 2 inverters a stage. Fix: clock each stage with the previous stage's precharged
     node n2, alternating positive-edge and dual stages, so every clock rests at its stage's quiet
     level and only qb needs a keeper; gate stage 0's evaluation instead of the clock. 50 devices.
-14. **Band DAC not monotonic under mismatch (issue 4, case 3).** Bench vcomm (seeds 1001..1032,
+14. **Band DAC not monotonic under mismatch (second review, case 3).** Bench vcomm (seeds 1001..1032,
     tt): with the binary DAC of 2-fin units (threshold sigma 14 mV, gm/I ~11/V: ~16 % a unit)
     7 of 32 seeds had band 16 below band 15 and the least overlap of the others was -3.9 %
     (fine range 0.98 steps); the matched bench read 192 %. Cause: at the binary major carry

@@ -136,7 +136,7 @@ rating, 12 GHz, keeps a ~2 x margin at every corner.
 - mmdlib.run_sequence(..., probes=True) adds node_levels(): co0 and cell 3's dynamic nodes
   (internal names xmmd.co0, xmmd.co2, xmmd.x3.ma/mb/sa/sb).
 
-## precnt: successive windows without a clear (bench precnt, issue 4 case 2)
+## precnt: successive windows without a clear (bench precnt, second review case 2)
 
 precnt keeps its ports (no clear). The logic reads q once at each stop and counts a window as
 16 x (c16 rising edges since the previous read) + q_end - q_start, q_start being the q read at the

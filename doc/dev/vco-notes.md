@@ -9,7 +9,7 @@ their run: bench vco, `signoff sim signoff/pll.toml vco --corner C`, 2026-12-20,
 ## Fourth cut: a reference that does not follow vdd, and a fine share
 
 The third cut's band DAC took its reference from V/R (ibn) and from an NMOS at Vgs = vdd, so the
-ring at a fixed band moved +10.4 % over the supply span and +3.65 % over temperature (issue 4,
+ring at a fixed band moved +10.4 % over the supply span and +3.65 % over temperature (second review,
 case 1 below), against a fine range of about 3.3 % each way. The fourth cut changes the reference,
 the fine path and the ring's loads; ports, the band code and the ring's stages are as before,
 except that bias has a new output iref and vtoi takes it.
@@ -116,7 +116,7 @@ is within its 3 minutes at tt.
 |---|---|---|---|
 | precnt | 90 | 50 | new stage chaining (see precnt below): no n2 keepers, no clock inverters, no q inverters, a dynamic gate latch |
 | obuf | 20 | 14 | the static en latch (10) became a transmission gate and l's own gate load (4) |
-| vtoi | 40 | 57 | second cut 25 (band switch: NMOS pass + PMOS pull-up a bit, 3, no local inverter and TG, 6); third cut +32 for the segmented DAC (issue 4 case 3, below) |
+| vtoi | 40 | 57 | second cut 25 (band switch: NMOS pass + PMOS pull-up a bit, 3, no local inverter and TG, 6); third cut +32 for the segmented DAC (second review case 3, below) |
 | bias | 24 | 22 | start-up pull-up: one long rvt instead of three in series |
 | ring | 21 | 21 | unchanged (see the ring's MOS loads below) |
 | total | 195 | 164 | |
@@ -146,7 +146,7 @@ band plan would move by 3.5-5.8 % and need a new DAC base and all five corners a
     within 4 % of each other (DC, tt/ss_cold/ff_hot, second cut); a 0.125 V step settles to 0.1 %
     in 0.3-0.8 ns (dev, tt, third cut). Kvco therefore goes as 1/rfac (V/R), like the
     pump: the trim sees Kvco alone.
-  - band DAC (third cut, see "Issue 4 case 3"): base 18.5 units, band1..0 binary (1, 2 units),
+  - band DAC (third cut, see "Second review, case 3"): base 18.5 units, band1..0 binary (1, 2 units),
     band4..2 thermometer-coded into seven segments of 4 units (s_j on when band<4:2> >= j); a unit
     ~6.8 uA at tt, 8 fins at l=168n; gate-switched PMOS mirrors (no switch in series with vring:
     headroom at 0.665 V). A segment's gates go to pd through NMOS passes gated by the band bits
@@ -196,7 +196,7 @@ band plan would move by 3.5-5.8 % and need a new DAC base and all five corners a
     counts held 20 ns at ff_hot (n_on 37..52), and an en edge swept over +-0.2 of a period around
     the ck edge (ff_hot, 2.5 ps steps) gives exactly the ck edges counted, no corrupted upper bits.
     Bench vco: precnt_err 0 at tt (9.22 GHz) and ff_hot (10.14 GHz).
-  **Issue 4, case 2:** precnt has no clear, so a new count window starts from the q
+  **Second review, case 2:** precnt has no clear, so a new count window starts from the q
   the last one left. The logic must read q at the start of the window as well as at the end (or
   count from the difference mod 16); no port was added.
 
@@ -289,7 +289,7 @@ half a step) was measured after 5 ns:
   transient (0.28 ns, "trouble with node xvtoi.y"); at 8 ps (a run before the out fix) at 25 ps
   (xbias.vbn).
 
-## Issue 4 case 1: drift at a fixed band
+## Second review, case 1: drift at a fixed band
 
 Dev run, 2026-12-20, vcolib.ring_freqs (core deck with the 4 fF ck stand-in, TMAX <= 2 ps,
 10 cycles a point), tt models with rfac = cfac = 1 and only temperature and vdd changed. The band
@@ -314,7 +314,7 @@ Cures lie outside the oscillator cells' contract (a band re-selection on loss of
 already does with the clock gated; or a DAC reference that does not follow vdd, which changes the
 bias contract); not done here.
 
-## Issue 4 case 3: the band DAC under mismatch (bench vcomm)
+## Second review, case 3: the band DAC under mismatch (bench vcomm)
 
 Bench vcomm (benches/vcomm.py, row band_overlap_mm, tt): seeds 1001..1032, numpy
 default_rng(seed).standard_normal, one draw a MOS device in the order vtoi, bias, ring (netlist
