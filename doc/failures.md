@@ -365,3 +365,56 @@ Each entry: what failed, why, what fixed it. Found while designing (dev decks an
 - Fix: not made; the same as above (pump within +-4 % of V/R over corners). The two entries
   together: the pump's corner spread (-11 .. +17 %) takes the whole +-20 % gain budget, which
   allotted it +-4 %.
+
+## iref rework, static PFD, control logic and model (second transistor cut)
+
+The full notes, with the runs that found each one, are in doc/dev/failures-drift.md,
+failures-pump.md, failures-logic.md, failures-loop.md, failures-noise.md, failures-event.md and
+failures-lock.md.
+
+- **iref followed vdd through its mirrors.** Every copy's drain sat at the other rail's diode and
+  saw the whole supply change (+4.7 % over the span). Fix: a degenerated follower into its own
+  resistor sets iref by its source voltage (under 0.3 %).
+- **The Vgs/R loop ran out of headroom at 0.665 V**, and later its output follower at ss_hot
+  (the fine share compressed to 9 %). Fix: slvt diodes, reference diode and units, and the
+  follower at seven times the loop's current density.
+- **The DAC units followed vdd through vring's headroom** (+1.9 % with an ideal iref). Fix: one
+  cascode for all units, gated by iref.
+- **The ring followed vdd at a fixed current** (-2.5 to -4 %): its PMOS load capacitors had vdd
+  on source and drain. Fix: those loads on vring (under 0.05 %).
+- **The fine V-to-I's offset drifts with temperature** (+12 % current from -40 to 125 C). Fix:
+  iref itself is an slvt Vgs over R, set against it.
+- **Tuning table 2 % off after a 0.6 ns settle.** The fine diode settles in ~2 ns at ~2 uA. Fix:
+  the vco decks visit their bands at one vctrl level at a time, 2.5 ns after a vctrl step.
+- **Static PFD with no operating point at ss_cold.** Three pairs of stack nodes floated between
+  off devices in the reset state. Fix: each stack ordered so that at most one node floats.
+- **Reset through the latch path too slow** (56 ps at tt). Fix: resetn also drives the output
+  gate, three delay inverters (28 ps at tt, 36 ps at ss_hot).
+- **Long PFD transients abort when a long step meets switching.** Fix: a PWL source of its own
+  puts breakpoints every 10 ps over each clock edge (pumplib.step_points).
+- **pfdcp's first cycle unsettled at ss_cold** (seed 1018 gave a falling charge). Fix: one
+  unmeasured cycle after en.
+- **Band search never started after a restart** (clear won over go in the same cycle). Fix: go
+  takes priority over clear in bandsearch and pumptrim.
+- **P unknown after reset** (mash111 has no reset, the Icarus reset test failed). Fix: pll_ctrl
+  shows P = 6 until the first fdiv edge.
+- **calib.py and the RTL disagreed on the neighbour window** at ss_cold (a reused count against a
+  fresh one). Fix: calib.py counts the neighbour afresh, as the RTL does.
+- **Kvco counts taken before the preset settled.** With C1 at 45 pF the preset settles to 1 % in
+  365 ns at tt (bench pump), and the Kvco windows waited 100 ns. Fix: 100 reference cycles
+  (400 ns) before each Kvco window and before the loop closes.
+- **Fractional spur -32.9 dBc** against the stretch row's -40. The pump's gain curve is bent at
+  zero: during a long DN pulse the dump loop raises DN. Not fixed (listed as frac-spur).
+- **The V-to-I's noise takes the jitter budget** (7.5 of 7.7 ps at tt). The band DAC copies its
+  reference chain's noise. Not fixed (listed under rj_integer).
+- **Ring noise sources blown up by the restoring chain.** With n1..n3 held and the chain free,
+  its first inverter sat at a high-gain point and its noise reached n3 (the ring read 3e5 ps).
+  Fix: r1, r2 and ck held at their sampled voltages too.
+- **Start one ring period off its stated phase error** in the lock deck (580 ps, not 400). ngspice's
+  `compose` read "0.25 -0.25" as one expression, so the pattern of the wrong divider edge was
+  taken. Fix: the pattern goes in shifted by +10, with no minus signs.
+- **No frequency window at ss_hot in 0.2 us.** The step's fast mode still moved the phase at the
+  end. Fix: the deck's length comes from the model's step, and the window starts where the
+  model's own step moves it by at most 25 ppm.
+- **Lock criterion fooled by the modulator's pattern** in the event model (a 32-cycle window moved
+  by up to 195 ppm long after settling). Fix: 128-cycle windows, within 38 ppm once locked.
