@@ -121,9 +121,7 @@ def deck_body(c, seeds, cells, extra, spacing):
     lines = [f"""Vdd vdd 0 pwl(0 0 1n {{vdd}})
 Vsteps steps 0 {pl.step_points(step_windows(spacing, refs, fbs, sweep))}
 Vss vss 0 0
-Xb vdd vss vdd ibp ibn iref bias
-Nird iref iref vdd vdd pmos_slvt nfin=96 l=168n   $ iref's load: vtoi's reference diode
-Ven en 0 pwl(0 0 {T_EN:.4e} 0 {T_EN + 20e-12:.4e} {{vdd}})
+{pl.BIAS}Ven en 0 pwl(0 0 {T_EN:.4e} 0 {T_EN + 20e-12:.4e} {{vdd}})
 Vb3 icp3 0 {bits[0]}
 Vb2 icp2 0 {bits[1]}
 Vb1 icp1 0 {bits[2]}

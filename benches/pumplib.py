@@ -79,6 +79,11 @@ import spicerun as sr
 PRESET_SEL = (0, 1, 2, 3)
 
 
+# bias as the pump sees it; iref goes into a copy of vtoi's reference diode
+BIAS = ("Xb vdd vss vdd ibp ibn iref bias\n"
+        "Nird iref iref vdd vdd pmos_slvt nfin=96 l=168n   $ iref's load: vtoi's reference diode\n")
+
+
 def _bits(code, vdd):
     return [vdd if (code >> b) & 1 else 0.0 for b in (3, 2, 1, 0)]
 
@@ -94,9 +99,7 @@ def pump_currents(c, codes, vctrls, name="pump_currents", tmax=10e-12):
         return f"""
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-Xb vdd vss vdd ibp ibn iref bias
-Nird iref iref vdd vdd pmos_slvt nfin=96 l=168n   $ iref's load: vtoi's reference diode
-Vup up 0 {vdd * up}
+{BIAS}Vup up 0 {vdd * up}
 Vupb upb 0 {vdd * (1 - up)}
 Vdn dn 0 {vdd * dn}
 Vdnb dnb 0 {vdd * (1 - dn)}
@@ -242,9 +245,7 @@ def _inphase_pfd(code, vdd, t_ck, per, tr):
     return f"""
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-Xb vdd vss vdd ibp ibn iref bias
-Nird iref iref vdd vdd pmos_slvt nfin=96 l=168n   $ iref's load: vtoi's reference diode
-Ven en 0 pwl(0 0 1n 0 1.02n {{vdd}})
+{BIAS}Ven en 0 pwl(0 0 1n 0 1.02n {{vdd}})
 Vck ck 0 pulse(0 {{vdd}} {t_ck} {tr} {tr} {per / 2 - tr} {per})
 Nr1p r1 ck vdd vdd pmos_lvt nfin=2
 Nr1n r1 ck vss vss nmos_lvt nfin=2
@@ -346,9 +347,7 @@ def startup(c, name="startup", code=8, vpre=None, t_stop=120e-9):
     body = f"""
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-Xb vdd vss vdd ibp ibn iref bias
-Nird iref iref vdd vdd pmos_slvt nfin=96 l=168n   $ iref's load: vtoi's reference diode
-Vm mref 0 0.3
+{BIAS}Vm mref 0 0.3
 Nm mref ibn vss vss nmos_lvt nfin=4
 Ven en 0 pwl(0 0 {t_en:.4e} 0 {t_en + 10e-12:.4e} {{vdd}})
 Vref ref 0 pulse(0 {{vdd}} {t_ref0:.4e} {tr} {tr} {per / 2 - tr} {per})
