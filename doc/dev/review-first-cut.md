@@ -1,4 +1,4 @@
-# Design review: the project's table
+# Design review: the records of the first cut (superseded by doc/design_review.rst)
 
 The design review of the plan (findings R1..R9) and the second review's cases (issue 4, C1..C5),
 each with the test or run that shows it, and its status. "Done" means the run exists and its
