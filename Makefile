@@ -9,6 +9,9 @@
 
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
+# Every bench and corner at once: the lock deck, the longest run on one thread, then starts at
+# the beginning and does not finish last (signoff/pll.toml's patience covers the sharing).
+JOBS ?= $(shell echo $$(( 3 * $$(nproc) )))
 
 .PHONY: deps run test behav vco logic pytest signoff pending cputime clean
 
@@ -43,7 +46,7 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: deps
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 cputime:
 	$(PYTHON) benches/cpu_time.py $(CONFIG) build/signoff/pll
@@ -56,7 +59,7 @@ test: deps
 	$(MAKE) --no-print-directory logic
 	$(MAKE) --no-print-directory pytest
 	$(MAKE) --no-print-directory pending
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; signoff run -j $(JOBS) $(CONFIG) || status=$$?; \
 	  $(PYTHON) benches/cpu_time.py $(CONFIG) build/signoff/pll || status=1; exit $$status
 
 clean:
