@@ -13,12 +13,12 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import loopmodel  # noqa: E402
 import spicerun as sr  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
 FC = 7.0e6                     # unity-gain target of the trim
-R1_NOM = 12e3                  # loop-filter R1 at rfac = 1, for the trim rule
 WINDOW = (0.20, 0.45)          # control-voltage window in lock
 
 SEEDS = (1, 0, 0)              # the registers' reset seeds
@@ -97,7 +97,7 @@ def power_blocks(c, st):
     nearest in log to 2 pi N FC / (R1 Kvco), as the trim chooses it.
     """
     import vcolib
-    from loopmodel import ICP_NOM
+    from loopmodel import ICP_NOM, R1_NOM
     lo, hi = WINDOW
     mid = 0.5 * (lo + hi)
     dv = 0.04
@@ -394,7 +394,7 @@ def lock_blocks(c, st):
     s = {"band": e["band"], "vlock": e["vlock"], "kvco": e["kvco"], "code": e["code"],
          "i_up": e["i_up"], "i_dn": e["i_dn"], "r1": m["filter"]["r1"], "c1": m["filter"]["c1"],
          "c2": m["filter"]["c2"], "t_pfd": max(m["pfd"]["overlap"], 0.0),
-         "icp_need": 2 * np.pi * st.n * FC / (R1_NOM * c["rfac"] * e["kvco"])}
+         "icp_need": 2 * np.pi * st.n * FC / (loopmodel.R1_NOM * c["rfac"] * e["kvco"])}
     s["slow"] = slow_rate(s, st)
     s["vpre"] = s["vlock"] - START_ERROR * s["slow"] * st.f_target / s["kvco"]
     return s
