@@ -252,8 +252,14 @@ def run_deck(c, st, s, cos, name, t_stop, start_error, slow=None):
         try:
             sr.run(c, name, body, control)
             return tmax
-        except sr.SimError as e:
-            if "timestep too small" not in str(e).lower() or k == len(STEPS_PER_CYCLE) - 1:
+        except sr.SimError:
+            # ngspice's reason is in its log, after the failed measures that it causes
+            try:
+                with open(os.path.join(c["dir"], name + ".log"), errors="replace") as f:
+                    stopped = "timestep too small" in f.read().lower()
+            except OSError:
+                stopped = False
+            if not stopped or k == len(STEPS_PER_CYCLE) - 1:
                 raise
             sr.info(f"{name} {c['name']}: the run on {STEPS_PER_CYCLE[k]} steps a cycle "
                     f"(TMAX {tmax*1e12:.2f} ps) did not reach its end (its log kept as "
