@@ -10,7 +10,7 @@ What is simulated (all at this call's corner, in this call):
   1. Settled points (see 3), matched cells, vring held at 0.40 V: vtoi's output current at band 0 /
      0.20 V and band 31 / 0.45 V, which sets the current span of run 2.
   2. Transient, matched ring alone (its own vring decoupling, ck with a 4 fF stand-in as in vcolib),
-     fed by an ideal current into vring, stepped over NI currents spanning 0.6 x run 1's least to
+     fed by an ideal current into vring, stepped over NI currents spanning 0.7 x run 1's least to
      1.5 x its largest (a seed's iref scales every unit): per current, after SETTLE, the frequency
      from ck's rising vdd/2 crossings over NCYC whole cycles and the mean of vring over those
      cycles. This is the ring's load line I(V) and its curve f(I).
@@ -257,7 +257,7 @@ def main():
     i0, i1 = held[(0, WINDOW[0])][0], held[(31, WINDOW[-1])][0]
     sr.info(f"span at vring {V_HOLD} V: {i0 * 1e6:.1f} .. {i1 * 1e6:.1f} uA")
     # 2. the ring's load line and f(I), matched
-    cur, vm, fr = ring_table(c, 0.6 * i0, 1.5 * i1)
+    cur, vm, fr = ring_table(c, 0.7 * i0, 1.5 * i1)
     sr.info("ring table (I uA: vring V, f GHz): " + "; ".join(
         f"{i * 1e6:.0f}: {v:.4f}, {x / 1e9:.3f}" for i, v, x in zip(cur, vm, fr)))
 
