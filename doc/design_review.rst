@@ -136,7 +136,7 @@ tt,ss_cold,ss_hot` on 66dc0a1 (the same circuits and bench, 2026-12-20).
      - Band overlap checked without mismatch (7 of 32 seeds non-monotonic at 15 -> 16)
      - high
      - Upper three DAC bits thermometer-coded, 8-fin units; the fine share in the reference diode
-     - Bench vcomm, seeds 1001..1032, every corner (row band_overlap_mm): CI e7e9c6b tt 332.7, ss_cold 256.9, ss_hot 271.2, ff_cold 271.3 %; ff_hot did not run (the ring table started below the current at which the ring runs; mended since)
+     - Bench vcomm, seeds 1001..1032, every corner (row band_overlap_mm): CI e7e9c6b tt 332.7, ss_cold 256.9, ss_hot 271.2, ff_cold 271.3 %; ff_hot did not run in that CI run (the ring table started below the current at which the ring runs); with the table from 0.7 x, signoff sim vcomm on 917f753 reads 405.3 % at ff_hot (256.9 % at ss_cold, as before)
    * - C4
      - The time the divider samples p<3:0> is undefined
      - medium

@@ -66,7 +66,7 @@ submitted has not been through a whole `signoff run`.
 | logic_failures (logic.failures) | 0 | 0 | Verilator and Icarus | met |
 | flow_setup, flow_hold, flow_drc | >= 0, >= 0, 0 | - | - | pending: no flow yet |
 | lock_drift (project, R11/R18/R19) | >= 20 mV | tt 74.7, ss_cold 25, ss_hot 0.7, ff_cold -80.1, ff_hot 54 | transistors | missed at ss_hot and ff_cold (pending) |
-| band_overlap_mm (project, second review C3) | >= 30 % | tt 332.7, ss_cold 256.9, ss_hot 271.2, ff_cold 271.3 | transistors, seeds 1001..1032 | met at four corners; ff_hot failed to run (bench mended since) |
+| band_overlap_mm (project, second review C3) | >= 30 % | tt 332.7, ss_cold 256.9, ss_hot 271.2, ff_cold 271.3; ff_hot 405.3 (signoff sim vcomm on 917f753, the mended bench; it failed to run in CI e7e9c6b) | transistors, seeds 1001..1032 | met |
 | ck_rail (project, R5) | >= 0.9 vdd | 1.009 (ff_hot) worst | transistors | met |
 | mmd_static_p1, p14 (project, R5) | 0 | 0 (tt), 0 (tt) worst | transistors | met |
 | mmd_mash_5g56, mmd_int_6g5 (project, R6) | 0 | 0, 0 (tt) | transistors | met |
