@@ -91,7 +91,7 @@ tt,ss_cold,ss_hot` on 66dc0a1 (the same circuits and bench, 2026-12-20).
      - The lock bench applies no phase error, so model_match has nothing to compare
      - high
      - Start with a stated reference phase error, run until settled, compare with the model
-     - Bench lock at every corner: CI e7e9c6b model_error_pct tt 3.54, ss_cold 1.89, ss_hot 5.21, ff_hot 2.52, freq_error_ppm tt 4.09, ss_cold 2.33, ss_hot 45.53, ff_hot 11.14; at ff_cold the deck stopped on a short time step and the bench did not retry on a finer grid (mended since, listed)
+     - Bench lock at every corner: CI e7e9c6b model_error_pct tt 3.54, ss_cold 1.89, ss_hot 5.21, ff_hot 2.52, freq_error_ppm tt 4.09, ss_cold 2.33, ss_hot 45.53, ff_hot 11.14; at ff_cold the deck stopped on a short time step in that run, and with the retry on a finer grid (signoff sim lock --corner ff_cold on d84fef8) reads 0.13 ppm and 2.24 %
    * - R15
      - The loop model takes R1, C1, C2 from constants, so a slip in lf.sp never moves a model row
      - high

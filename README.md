@@ -61,8 +61,8 @@ submitted has not been through a whole `signoff run`.
 | ref_spur (refspur.ref_spur_dbc) | <= -35 dBc | tt -73.63, ss_cold -87.09, ss_hot -80.21, ff_cold -75.36, ff_hot -71.77 | transistors | met |
 | static_phase_error (pfdcp.spe_ps) | <= 20 ps | tt 13.04, ss_cold 10.17, ss_hot 8.143, ff_cold 8.114, ff_hot 5.595 (32 seeds, 0.20-0.45 V) | transistors | met |
 | power (power.total_mw) | <= 20 mW | 0.42 (tt, 6.5 GHz; logic not included) | transistors | met |
-| lock_freq, lock_tt (lock.freq_error_ppm) | <= 100 ppm | tt 4.09, ss_cold 2.33, ss_hot 45.53, ff_hot 11.14 | whole transistor loop | met at four corners; ff_cold pending (no figure) |
-| model_match (lock.model_error_pct) | <= 20 % | tt 3.54, ss_cold 1.89, ss_hot 5.21, ff_hot 2.52 | model against the whole transistor loop | met at four corners; ff_cold pending (no figure) |
+| lock_freq, lock_tt (lock.freq_error_ppm) | <= 100 ppm | tt 4.09, ss_cold 2.33, ss_hot 45.53, ff_hot 11.14; ff_cold 0.13 (signoff sim lock on d84fef8, retried on 60 steps a cycle; no figure in CI e7e9c6b) | whole transistor loop | met |
+| model_match (lock.model_error_pct) | <= 20 % | tt 3.54, ss_cold 1.89, ss_hot 5.21, ff_hot 2.52; ff_cold 2.24 (same run) | model against the whole transistor loop | met |
 | logic_failures (logic.failures) | 0 | 0 | Verilator and Icarus | met |
 | flow_setup, flow_hold, flow_drc | >= 0, >= 0, 0 | - | - | pending: no flow yet |
 | lock_drift (project, R11/R18/R19) | >= 20 mV | tt 74.7, ss_cold 25, ss_hot 0.7, ff_cold -80.1, ff_hot 54 | transistors | missed at ss_hot and ff_cold (pending) |
