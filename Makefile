@@ -9,9 +9,9 @@
 
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
-# Every bench and corner at once: the lock deck, the longest run on one thread, then starts at
-# the beginning and does not finish last (signoff/pll.toml's patience covers the sharing).
-JOBS ?= $(shell echo $$(( 3 * $$(nproc) )))
+# One bench a core: every bench runs one ngspice thread at a time, so the sum of the benches' wall
+# times is their CPU time (benches/cpu_time.py prints both).
+JOBS ?= $(shell nproc)
 
 .PHONY: deps run test behav vco logic pytest signoff pending cputime clean
 

@@ -53,7 +53,7 @@ import vcolib  # noqa: E402
 
 ALL = frozenset({"filter", "pfd", "lock", "pump_codes", "gain_curve"})
 WINDOW = (0.20, 0.45)
-WORKERS = 2
+WORKERS = 1
 COARSE = (0, 16, 31)
 
 # Gain-curve offsets, ps: dense near zero where the dead zone and the overlap act, out to the
@@ -70,17 +70,7 @@ def _run(c, name, body, control, grids=None):
     """sr.run with the transient's step taken from GRIDS in turn: control(tmax) gives the lines.
     ASAP7 decks stop now and then with a time step too small at one grid and pass at another (a
     smaller step is not always better), so a stopped run is repeated on the next grid."""
-    grids = grids or GRIDS
-    for k, tm in enumerate(grids):
-        try:
-            return sr.run(c, name, body, control(tm))
-        except sr.SimError:
-            with open(os.path.join(c["dir"], name + ".log")) as f:
-                stopped = "timestep too small" in f.read().lower()
-            if not stopped or k == len(grids) - 1:
-                raise
-            os.replace(os.path.join(c["dir"], name + ".log"),
-                       os.path.join(c["dir"], f"{name}_grid{k}.log"))
+    return sr.run_grids(c, name, body, control, grids or GRIDS)
 
 
 def _pool(jobs):

@@ -1,11 +1,15 @@
-"""CPU time of the last `signoff run`: each bench's wall time at each corner, and their sum.
+"""CPU time of the last `signoff run`: each bench's wall and CPU time at each corner, and their sums.
 
     python3 benches/cpu_time.py [signoff/pll.toml] [build/signoff/pll]
 
-Every bench prints its own "wall time: N s" line, and signoff keeps each run's output as
+Every bench prints its own "cpu time: N s" and "wall time: N s" lines (benches/spicerun.py,
+times: CPU of the bench and of every ngspice run it waited for), and signoff keeps each run's output as
 spec/BENCH/POINT/command.log under the run's folder. A bench of the configuration with no run
-folder, a folder with no log, or a log with no wall-time line is an error (exit 1): the sum would
-otherwise be too small. Nothing here judges a figure; the budget is printed beside the sum.
+folder, a folder with no log, or a log without both lines is an error (exit 1): the sum would otherwise be
+too small. The budget (core-minutes) is the sum of the wall times, as the CI budget states it; with
+one ngspice thread a bench and one bench a core, the wall sum is close to the CPU sum, and a wall
+sum far above the CPU sum says the run shared its cores. Nothing here judges a figure; the budget
+is printed beside the sums.
 """
 import os
 import re
@@ -15,6 +19,7 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUDGET_CORE_MIN = 220
 WALL = re.compile(r"^wall time: ([0-9]+(?:\.[0-9]+)?) s\s*$", re.M)
+CPU = re.compile(r"^cpu time: ([0-9]+(?:\.[0-9]+)?) s\s*$", re.M)
 
 
 class Missing(RuntimeError):
@@ -27,21 +32,25 @@ def bench_names(config):
         return [b["name"] for b in tomllib.load(f).get("bench", [])]
 
 
-def wall_seconds(log):
-    """The bench's own wall time from its log; the last line counts if a bench printed several."""
+def seconds(log):
+    """(wall, cpu): the bench's own times from its log; the last line of each counts if a bench
+    printed several."""
     try:
         with open(log, errors="replace") as f:
             text = f.read()
     except OSError as e:
         raise Missing(f"{log}: no log ({e.strerror})") from e
-    found = WALL.findall(text)
-    if not found:
-        raise Missing(f"{log}: no 'wall time: N s' line")
-    return float(found[-1])
+    out = []
+    for what, pat in (("wall", WALL), ("cpu", CPU)):
+        found = pat.findall(text)
+        if not found:
+            raise Missing(f"{log}: no '{what} time: N s' line")
+        out.append(float(found[-1]))
+    return tuple(out)
 
 
 def collect(config, run_dir):
-    """[(bench, point, seconds)] for every run folder of every bench; Missing on any gap."""
+    """[(bench, point, wall s, cpu s)] for every run folder of every bench; Missing on any gap."""
     rows, gaps = [], []
     for name in bench_names(config):
         folder = os.path.join(run_dir, "spec", name)
@@ -51,7 +60,7 @@ def collect(config, run_dir):
             continue
         for point in points:
             try:
-                rows.append((name, point, wall_seconds(os.path.join(folder, point, "command.log"))))
+                rows.append((name, point, *seconds(os.path.join(folder, point, "command.log"))))
             except Missing as e:
                 gaps.append(str(e))
     if gaps:
@@ -67,12 +76,14 @@ def main(argv):
     except (Missing, OSError, tomllib.TOMLDecodeError) as e:
         print(f"cpu time: {e}", file=sys.stderr)
         return 1
-    width = max(len(b) for b, _, _ in rows)
-    print(f"{'bench':<{width}}  {'point':<10} {'minutes':>8}")
-    for bench, point, sec in rows:
-        print(f"{bench:<{width}}  {point:<10} {sec / 60:8.1f}")
-    total = sum(s for _, _, s in rows) / 60
-    print(f"sum: {total:.1f} core-minutes over {len(rows)} runs (budget {BUDGET_CORE_MIN})")
+    width = max(len(r[0]) for r in rows)
+    print(f"{'bench':<{width}}  {'point':<10} {'wall min':>8} {'cpu min':>8}")
+    for bench, point, wall, cpu in rows:
+        print(f"{bench:<{width}}  {point:<10} {wall / 60:8.1f} {cpu / 60:8.1f}")
+    wall = sum(r[2] for r in rows) / 60
+    cpu = sum(r[3] for r in rows) / 60
+    print(f"sum: {wall:.1f} core-minutes of wall time over {len(rows)} runs (budget {BUDGET_CORE_MIN}); "
+          f"CPU {cpu:.1f} core-minutes")
     return 0
 
 

@@ -40,7 +40,7 @@ VMID_RATIO = 0.464              # lf preset vsel 01
 TEMPS = (-40.0, 125.0)
 SUPPLIES = (0.665, 0.735)
 COARSE = (0, 8, 16, 24, 31)
-WORKERS = 3
+WORKERS = 1
 SETTLE = 0.6e-9           # after a band step at fixed vctrl (0.02 %, dev tt)
 SETTLE_V = 2.5e-9         # after a vctrl step (the fine diode at ~2 uA)
 NCYC = 6
@@ -187,7 +187,7 @@ def main():
     sr.figure("fine_min_pct", 100 * fine)
     for tg, b in chosen.items():
         sr.figure(f"band_{tg / 1e6:.0f}mhz", b, "{:d}")
-    sr.info(f"wall time: {time.time() - t_start:.0f} s")
+    sr.times(t_start)
 
 
 if __name__ == "__main__":

@@ -182,6 +182,11 @@ else
     grep -E '^(mismatch|P after|fdiv crossing|vlnggen)' cosim.log | while read -r ln; do info "d_cosim: $ln"; done
 fi
 
+# CPU of this script and every simulator it waited for: the four figures of bash's `times`, written
+# to a file by the shell itself (in a pipe or $( ) it would report a fresh subshell's zeros).
+times > times.txt
+cpu=$(tr ' ' '\n' < times.txt | sed -E 's/^([0-9]+)m([0-9.]+)s$/\1 \2/' | awk '{s += 60 * $1 + $2} END {printf "%.0f", s}')
+info "cpu time: $cpu s"
 info "wall time: $(( $(date +%s) - START )) s"
 echo "failures = $fail"
 exit 0

@@ -599,7 +599,7 @@ def power_bench(c, cosim):
     if np.max(np.abs(ph)) > 0.1 * T_REF:
         raise sr.SimError("power: the loop is not in lock during the run")
     sr.figure("total_mw", p_w * 1e3, "{:.3f}")
-    sr.info(f"wall time: {time.time() - times[0]:.0f} s")
+    sr.times(times[0])
 
 
 def plot_lock(png, title, r, st, step_t, step_m=None):
@@ -639,7 +639,7 @@ def main(argv):
         step_t, step_m = lock_figures(c, LOCK, s, r, times)
         plot_lock(os.path.join(c["dir"], "lock.png"), f"whole transistor loop, {c['name']}, band "
                   f"{s['band']}, code {s['code']}, N = {LOCK.n}", r, LOCK, step_t, step_m)
-        sr.info(f"wall time: {time.time() - times[0]:.0f} s")
+        sr.times(times[0])
     elif what == "loop":
         import loopbench
         t0 = time.time()
@@ -647,7 +647,7 @@ def main(argv):
             loopbench.loop_bench(c)
         except ValueError as e:
             raise sr.SimError(str(e)) from e
-        sr.info(f"wall time: {time.time() - t0:.0f} s")
+        sr.times(t0)
     elif what == "power":
         power_bench(c, cosim.mash_cosim)
     else:

@@ -74,7 +74,7 @@ def one(c, run):
 def main():
     c = sr.corner()
     t0 = time.time()
-    with ThreadPoolExecutor(max_workers=2) as ex:
+    with ThreadPoolExecutor(max_workers=1) as ex:
         res = dict(ex.map(lambda r: one(c, r), RUNS))
     for suffix, *_ in RUNS:
         r = res[suffix]
@@ -103,7 +103,7 @@ def main():
     sr.figure("p_setup_ps", min(r["p_setup_ps"] for r in res.values()), "{:.1f}")
     sr.figure("p_hold_ps", min(r["p_hold_ps"] for r in res.values()), "{:.1f}")
     sr.figure("mmd_power_6g5_uw", res["6g5"]["power_uw"], "{:.1f}")
-    sr.info(f"wall time: {time.time() - t0:.0f} s")
+    sr.times(t0)
 
 
 def sweep(freqs_ghz):

@@ -20,7 +20,7 @@ import noise  # noqa: E402
 import spicerun as sr  # noqa: E402
 import vcolib  # noqa: E402
 
-WORKERS = 2
+WORKERS = 1
 STEP = 1.5e-12               # 120 steps a ring cycle at 5.5 GHz
 PILOT = 3.0e-9               # ring start and a settled cycle for the bias points
 LEAD = 2.5e-9                # settling before the first kick

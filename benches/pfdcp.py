@@ -307,7 +307,7 @@ def main():
     sr.figure("overlap_ps", overlap_from(waves["file"], refs, i_nom) * 1e12, "{:.1f}")
     sr.figure("dead_zone_ps", dead * 1e12, "{:.0f}")
     sr.figure("gain_ua", gain * 1e6)
-    sr.info(f"wall time: {time.time() - t0:.0f} s")
+    sr.times(t0)
 
 
 if __name__ == "__main__":

@@ -236,7 +236,7 @@ def main():
     sr.figure("count_errors", errs, "{:d}")
     sr.figure("window_err_max", err_max, "{:d}")
     sr.figure("gate_offset_errors", gate_errs, "{:d}")
-    sr.info(f"wall time: {time.time() - t0:.0f} s")
+    sr.times(t0)
 
 
 if __name__ == "__main__":

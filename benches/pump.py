@@ -128,7 +128,7 @@ def main():
     sr.figure("missing_edge_errors", held["errors"], "{:d}")
     sr.figure("missing_edge_drift_mv", held["drift_v"] * 1e3)
     info(f"fb stopped for {held['cycles']} reference cycles")
-    info(f"wall time: {time.time() - t0:.0f} s")
+    sr.times(t0)
 
 
 def info(text):

@@ -492,9 +492,10 @@ Ndv lv dn lv vss nmos_slvt nfin=32
 Ndd lv dnb lv vss nmos_slvt nfin=32
 """
     out = os.path.join(c["dir"], name + ".dat")
-    ctl = [f"tran 5p {t_end:.4e} 0 200p",
-           f"wrdata {out} v(up) v(upb) v(dn) v(dnb)"]
-    sr.run(c, name, body, "\n".join(ctl))
+    # the input gates' breakpoints (Vsteps) set the step at the edges; a deck that stops on a time
+    # step too small (ff_cold, with a slow reset path) is rerun with a smaller largest step
+    sr.run_grids(c, name, body, lambda tm: f"tran 5p {t_end:.4e} 0 {tm:.4e}\n"
+                 f"wrdata {out} v(up) v(upb) v(dn) v(dnb)", (200e-12, 50e-12, 20e-12))
     try:
         a = np.loadtxt(out)
     except (OSError, ValueError) as e:

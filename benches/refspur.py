@@ -157,7 +157,7 @@ def main():
                 f"{a3 * 1e6:.2f} uV at 1, 2, 3 x f_ref, vctrl mean {lock[v]['mean']:.4f} V, "
                 f"drift {lock[v]['drift'] * 1e6:+.1f} uV over 4 cycles, spur {spur:.1f} dBc")
     sr.figure("ref_spur_dbc", max(spurs), "{:.2f}")
-    sr.info(f"wall time: {time.time() - t0:.0f} s")
+    sr.times(t0)
 
 
 if __name__ == "__main__":

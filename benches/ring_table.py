@@ -58,7 +58,7 @@ def measure():
         for b, v in points:
             out.write(f"{b},{v:.4f},{f[(b, v)]:.6e}\n")
     sr.info(f"{len(points)} points written to {os.path.relpath(path, sr.ROOT)}")
-    sr.info(f"wall time: {time.time() - t0:.0f} s")
+    sr.times(t0)
 
 
 def run_corners(corners):

@@ -9,6 +9,7 @@ read, not only the exit code.
 """
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -87,6 +88,30 @@ def run(c, name, body, control, timeout_steps=None):
     return vals, text
 
 
+def run_grids(c, name, body, control, grids):
+    """run() with the transient's largest step taken from grids in turn: control(tmax) gives the
+    .control lines. ASAP7 decks stop now and then on a time step too small at one grid and pass at
+    another (a smaller step is not always better), so a run that stopped that way is repeated on the
+    next grid, its log kept as NAME_gridK.log; any other failure, or the last grid's, raises. The
+    retry line never quotes ngspice (signoff voids output that carries simulator error text)."""
+    log = os.path.join(c["dir"], name + ".log")
+    for k, tmax in enumerate(grids):
+        try:
+            return run(c, name, body, control(tmax))
+        except SimError:
+            try:
+                with open(log, errors="replace") as f:
+                    stopped = "timestep too small" in f.read().lower()
+            except OSError:
+                stopped = False
+            if not stopped or k == len(grids) - 1:
+                raise
+            os.replace(log, os.path.join(c["dir"], f"{name}_grid{k}.log"))
+            info(f"{name}: the run with a largest step of {tmax * 1e12:.3g} ps did not reach its end "
+                 f"(log kept as {name}_grid{k}.log); again at {grids[k + 1] * 1e12:.3g} ps")
+    raise SimError(f"{name}: no grid given")
+
+
 def need(vals, *names):
     """The named measures, or SimError if any is missing (a failed meas is never a zero)."""
     out = []
@@ -107,6 +132,18 @@ def info(text):
     """Print a line that signoff does not read as a figure (no '=' in it)."""
     print(text.replace("=", ":"))
     sys.stdout.flush()
+
+
+def times(t0):
+    """Print the bench's wall time since t0 and its CPU time (this process and every ngspice run it
+    waited for), both in seconds: benches/cpu_time.py sums them over a whole `signoff run`."""
+    import time
+    cpu = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        u = resource.getrusage(who)
+        cpu += u.ru_utime + u.ru_stime
+    info(f"cpu time: {cpu:.0f} s")
+    info(f"wall time: {time.time() - t0:.0f} s")
 
 
 def bench_main(main, name):

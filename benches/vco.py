@@ -46,7 +46,7 @@ SETTLE = 1.0e-9           # a one-band step at fixed vctrl settles to 0.02 % in 
 SETTLE_V = 2.5e-9         # a 0.25 V vctrl step: the fine diode at ~2 uA settles to 0.02 % in ~2 ns
 NCYC = 6                  # whole cycles a point: a 6-cycle count resolves 0.01 % at 2 ps steps
 MMD_PERIODS = 3
-WORKERS = 3
+WORKERS = 1
 F_REF = 250e6
 
 
@@ -180,7 +180,7 @@ def main():
     sr.figure("obuf_err", g["obuf_err"])
     sr.figure("push_f_ghz", fp[0.0] / 1e9)
     sr.figure("push_mhz_per_mv", push)
-    sr.info(f"wall time: {time.time() - t_start:.0f} s")
+    sr.times(t_start)
 
 
 if __name__ == "__main__":

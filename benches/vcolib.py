@@ -52,7 +52,7 @@ F_CAP = 11e9          # first guess of the fastest point, for TMAX (checked, rer
 EDGE = 20e-12         # edge of the band and vctrl steps
 TMAX_MAX = 2e-12     # ASAP7 decks need steps of ~2 ps or less (3-4 ps abort); an abort reruns at 1 ps
 P_LOAD = 6            # the mmd's static P while it serves as a load (ratio 22)
-WORKERS = 2           # parallel ngspice runs
+WORKERS = 1           # parallel ngspice runs
 
 
 def bits(band):

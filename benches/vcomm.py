@@ -63,7 +63,7 @@ T_POINT_SEG = 2.5e-9  # switches DAC segments (4k+3 <-> 4k+4: mapped 1 % off at 
 T_AVG = 0.2e-9        # the value is the mean over the segment's last T_AVG
 T_START = 10e-9       # the bias from 0 V (settled in ~3 ns at tt, ~5 ns at ss_cold)
 T_STEP = 20e-12       # its largest time step (no oscillator in that deck)
-WORKERS = 3
+WORKERS = 1
 N_CHECK = 2           # (seed, band) pairs checked by transient
 
 
@@ -368,7 +368,7 @@ def main():
     sr.figure("f_high_matched_ghz", f[0][(31, WINDOW[-1])] / 1e9)
     sr.figure("overlap_matched_min_pct", float(ov0.min()))
     sr.figure("map_err_max_pct", max(map_err))
-    sr.info(f"wall time: {time.time() - t_start:.0f} s")
+    sr.times(t_start)
 
 
 if __name__ == "__main__":
