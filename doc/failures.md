@@ -418,3 +418,13 @@ failures-lock.md.
   model's own step moves it by at most 25 ppm.
 - **Lock criterion fooled by the modulator's pattern** in the event model (a 32-cycle window moved
   by up to 195 ppm long after settling). Fix: 128-cycle windows, within 38 ppm once locked.
+- **A planted fault read as caught by nobody.** In the CI run of 8d615e2 the pump bench of the
+  copy with tests/faults/pfd_reset_delay_long.patch stopped at ff_cold on a time step too small
+  in the missing-edge deck, so pfd_overlap had no value there and the fault counted as missed.
+  Fix: that deck is rerun on a smaller largest step (spicerun.run_grids, 200, 50 then 20 ps). The
+  patched copy then ran at ff_cold on the third grid (`signoff sim signoff/pll.toml pump --corner
+  ff_cold` on ab10811 with the patch, 2026-12-21).
+- **Benches three to a core.** `make test` started every run at once (-j 3 x nproc) so the lock
+  decks would not start last; each bench's wall time then tripled and the sum reached 1568
+  minutes (CI of 8d615e2). Fix: one ngspice thread a bench and one bench a core, and each bench
+  prints its CPU time beside its wall time.
