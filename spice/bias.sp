@@ -1,6 +1,6 @@
 * bias: beta multiplier with start-up, the V/R reference current, and iref.
-*  - Beta multiplier (weak inversion): Ma (1 fin) and Mb (8 fins, Rs in its source) at equal
-*    current give I = n Vt ln(8) / Rs ~ 2 uA; it biases the reference loop's amplifier. Its
+*  - Beta multiplier (weak inversion): Ma (5 fins) and Mb (40 fins, Rs in its source) at equal
+*    current give I = n Vt ln(8) / Rs ~ 10 uA; it biases the reference loop's amplifier. Its
 *    zero-current state is left by the start-up: while vbn is low, s is high and Ms pulls vbp down
 *    and vbn up; once vbn carries the bias current, Mk pulls s low and Ms is off.
 *  - V/R reference: a loop forces va = vdd/2 (a ratio of two equal resistors) across Rref {35k*rfac}:
@@ -13,26 +13,31 @@
 *    an slvt Vgs over R from vtoi's reference diode. It does not follow vdd (within 0.3 % over
 *    0.665-0.735 V into a fixed 0.38 V, 1.3 % at ss and -40 C) and falls ~27 % from -40 to 125 C
 *    (tt), against the rise of vtoi's fine share, whose offset is also an slvt Vgs.
+*  - Noise: iref (~0.36 mA) is six times what vtoi's band plan needs, because vtoi's diode carries
+*    it at six times the units' density; the Vgs/R loop runs at ten times its first current and the
+*    beta multiplier at five, so their noise referred to iref falls by those factors. A low-pass on
+*    the follower's gate was not taken: the lock deck starts every node at 0 V with no calibration
+*    phase, and a filter slow enough to help (~0.3 MHz) would hold iref low for microseconds.
 *  - en=0 turns it off: vbp and g to vdd (no current left in the mirrors: vbn and ibn fall to 0
 *    through their own diodes), start-up injection cut, ibp to vdd, divider open.
 .subckt bias vdd vss en ibp ibn iref
 * --- beta multiplier
-Nma vbn vbn vss vss nmos_lvt nfin=1 l=42n    $ Ma: diode, 1 fin (weak inversion at ~2 uA)
-Nmb vbp vbn sb vss nmos_lvt nfin=8 l=42n     $ Mb: 8x Ma, ln(8) sets the Vgs difference across Rs
-Rs sb vss {50k*rfac}                         $ ~75 mV / 50 kOhm: ~1.5-2 uA
-Npa vbn vbp vdd vdd pmos_lvt nfin=2 l=42n    $ PMOS mirror 1:1, twice minimum length for matching
-Npb vbp vbp vdd vdd pmos_lvt nfin=2 l=42n    $ PMOS diode on Mb's branch
+Nma vbn vbn vss vss nmos_lvt nfin=5 l=42n    $ Ma: diode, 5 fins (weak inversion at ~10 uA)
+Nmb vbp vbn sb vss nmos_lvt nfin=40 l=42n    $ Mb: 8x Ma, ln(8) sets the Vgs difference across Rs
+Rs sb vss {10k*rfac}                         $ ~75 mV / 10 kOhm: ~7.5-10 uA, five times the first cut for the noise it injects through Nci
+Npa vbn vbp vdd vdd pmos_lvt nfin=10 l=42n   $ PMOS mirror 1:1, twice minimum length for matching
+Npb vbp vbp vdd vdd pmos_lvt nfin=10 l=42n   $ PMOS diode on Mb's branch
 * --- start-up
 Nsu s vss vdd vdd pmos_rvt nfin=1 l=600n      $ weak pull-up of s: one long rvt (~2 uA, drawn only while Mk is on; was three in series)
 Nk s vbn vss vss nmos_slvt nfin=4            $ Mk: pulls s low once vbn carries the bias (>> the pull-up)
 Nms vbp s sm vss nmos_lvt nfin=1             $ Ms: start-up injection, off (Vgs < 0) in operation
 Nme sm en vbn vss nmos_lvt nfin=1            $ en=0: no injection (s then rests high, no current)
-Npo vbp en vdd vdd pmos_lvt nfin=1           $ en=0: PMOS gates to vdd
+Npo vbp en vdd vdd pmos_lvt nfin=2           $ en=0: PMOS gates to vdd
 * --- V/R loop: vr = vdd/2, va forced to vr across Rref
 Rd1 vdd vr {200k*rfac}                       $ divider: a ratio, so R's spread cancels; 1.75 uA
 Rd2 vr vsw {200k*rfac}
 Nsw vsw en vss vss nmos_lvt nfin=4           $ divider switch, ~1 mV at 1.75 uA (0.3 % ratio error)
-Ntl tl vbn vss vss nmos_lvt nfin=2 l=42n     $ amplifier tail: 2x the beta-multiplier current
+Ntl tl vbn vss vss nmos_lvt nfin=2 l=42n     $ amplifier tail: 0.4x the beta-multiplier current (~4 uA, as before its scaling)
 Nd1 d1 va tl vss nmos_lvt nfin=2             $ input pair, NMOS: common mode ~0.33-0.37 V
 Nd2 g vr tl vss nmos_lvt nfin=2  $ same size and reason as the device above (the other half of its gate, stack or pair)
 Nl1 d1 d1 vdd vdd pmos_lvt nfin=2 l=42n      $ mirror load; output g drives the pass gate
@@ -50,15 +55,15 @@ Nmo2 ibp ibn vss vss nmos_lvt nfin=4         $ Mo2: ibn copied 1:1 into the ibp 
 Nibp ibp ibp vdd vdd pmos_lvt nfin=4         $ contract: ibp diode, pmos_lvt nfin=4 at vdd
 Nof2 ibp en vdd vdd pmos_lvt nfin=1          $ en=0: ibp to vdd
 * --- iref: Vgs/R loop and its output follower
-Nc1 cy cx vss vss nmos_slvt nfin=4 l=42n     $ M1: its Vgs (~0.24 V at tt, CTAT) sits across Rc
-Rc cx vss {37k*rfac}                         $ Ictat = Vgs1 / Rc, ~6.6 uA at tt
-Nc2 cz cy cx vss nmos_slvt nfin=8            $ M2: follower into Rc; slvt, so cy = Vgs1 + Vgs2 stays ~0.2 V under vdd at 0.665 V
-Ncz cz cz vdd vdd pmos_slvt nfin=4 l=84n     $ CTAT diode; slvt leaves M2 ~0.1 V of Vds at 0.665 V
-Ncy cy cz vdd vdd pmos_slvt nfin=4 l=84n     $ copy into M1, 1:1 with the diode
-Nci cy vbp vdd vdd pmos_lvt nfin=1 l=42n     $ start: ~2 uA PTAT into M1's drain, so the loop has no zero-current state
-Nf2 iref cy cxo vss nmos_slvt nfin=12        $ output follower: at 7x M2's density its Vgs exceeds M2's, so cxo sits ~0.07 V under cx and leaves it Vds at 0.665 V
-Rco cxo vss {2.6k*rfac}                      $ iref = cxo / Rco, ~62 uA at tt; degenerated, so the drain (vtoi's diode, moving with vdd) barely moves it
-Noc cz en vdd vdd pmos_lvt nfin=1            $ en=0: CTAT loop off
+Nc1 cy cx vss vss nmos_slvt nfin=40 l=42n    $ M1: its Vgs (~0.24 V at tt, CTAT) sits across Rc
+Rc cx vss {3.7k*rfac}                        $ Ictat = Vgs1 / Rc, ~66 uA at tt: ten times the first cut, for the loop's noise in iref
+Nc2 cz cy cx vss nmos_slvt nfin=80           $ M2: follower into Rc; slvt, so cy = Vgs1 + Vgs2 stays ~0.2 V under vdd at 0.665 V
+Ncz cz cz vdd vdd pmos_slvt nfin=160 l=84n   $ CTAT diode; slvt and 160 fins leave M2 ~0.1 V of Vds at 0.665 V (at 40 fins M2 ran in triode at ss, -40 C, rfac 0.8 and iref rose 6.7 % against 0.735 V)
+Ncy cy cz vdd vdd pmos_slvt nfin=160 l=84n   $ copy into M1, 1:1 with the diode
+Nci cy vbp vdd vdd pmos_lvt nfin=10 l=42n    $ start: ~10 uA PTAT into M1's drain, so the loop has no zero-current state; the same share of M1's current as in the first cut
+Nf2 iref cy cxo vss nmos_slvt nfin=72        $ output follower: at ~7x M2's density its Vgs exceeds M2's, so cxo sits ~0.07 V under cx and leaves it Vds at 0.665 V
+Rco cxo vss {433*rfac}                       $ iref = cxo / Rco, ~0.36 mA at tt; degenerated, so the drain (vtoi's diode, moving with vdd) barely moves it
+Noc cz en vdd vdd pmos_lvt nfin=4            $ en=0: CTAT loop off
 Cw_sm sm vss {cwire}
 Cw_vbn vbn vss {cwire}
 Cw_vbp vbp vss {cwire}

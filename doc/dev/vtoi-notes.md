@@ -1,0 +1,135 @@
+# V-to-I and bias: design notes
+
+The ring is fed by vtoi, which mirrors a reference diode into a base and a 5-bit band DAC. The
+diode carries bias's iref plus the fine current of a flipped-voltage-follower V-to-I, so the fine
+range is the same share of f in every band. This note covers the second attempts at two rows,
+random jitter in integer mode (rj_integer) and drift in lock (lock_drift).
+
+## Random jitter (rj_integer)
+
+### What set the noise
+
+Before this change the loop bench gave 7.04 ps at tt against 4 ps, and the V-to-I and bias gave
+6.73 ps of it. We looked at the current noise into vring with a .noise deck of bias and vtoi at the
+N = 22 lock point (band 10 and 12, vctrl 0.32 V, vring held), referred to vctrl through the
+measured gm, and weighted each device by a loop high-pass at 7 MHz. Every source was white from
+10 kHz up (flicker under 1 %), so the weighting does not change the shares:
+
+| Group | Share of the variance |
+|---|---|
+| bias (Vgs/R loop, its start current, the output follower) | 37 % |
+| fine V-to-I (Mp, Mo, Rf, M1, fine diode and twin) | 29 % |
+| reference diode Npd | 11 % |
+| Ib and its mirror | 11 % |
+| band DAC passes (Nt2b, Nt3b and others) | 7 % |
+| units, base and cascode | 6 % |
+
+The total, ~107 nV/rtHz at vctrl, was spread over many stages. Each one copied its own noise at
+a few to ~60 uA, while the ring runs at ~150 uA.
+
+### Why there is no filter on the DAC's gate line
+
+The planned fix was a series R and a gate capacitor on the DAC's gate line, bypassed while
+hold = 1. It does not fit this vtoi. The fine current joins iref in the reference diode, so the
+gate line carries the control signal in lock. A corner low enough to help (~0.3 MHz, a decade
+under the 7 MHz unity-gain frequency) would put a pole inside the loop. A filter on bias's own
+output, which does carry no signal, would need ~1 us to settle. The lock bench starts every node
+at 0 V with hold = 0 and has no calibration phase, so it would run its 0.2-0.3 us with iref far
+from its value. Neither cell has a hold port either, and adding one changes pll.sp and the
+benches of other tracks.
+
+### What was done
+
+We cut the noise where it is made (commit on track/vtoi, spice/vtoi.sp and spice/bias.sp):
+
+- The reference chain runs at six times the current the band plan needs. bias's output follower
+  (Nf2 72 fins, Rco 433 Ohm), the reference diode (Npd 576 fins) and the fine path (Mp, Mo 720
+  fins, fine diode and twin 144 fins at l=336n, Rf 1.667 kOhm) keep their current densities, so
+  every node voltage and the tuning curve stay as they were, and each stage's noise share falls
+  sixfold. The units are unchanged.
+- Mp:Mo is 1:1 instead of 1:3, since a 1:3 copy tripled Mp's noise. Ib is 18 uA (three times
+  the scaled 6 uA) so that the fine offset is the old 3 Ib. M1 has 432 fins, and Cc is 30 fF.
+- The Vgs/R loop runs at ten times its current (Rc 3.7 kOhm) and the beta multiplier at five
+  (Rs 10 kOhm), so their noise in iref falls by those factors.
+- The DAC passes have 8 and 16 fins. A pass's channel resistance is in series with its units'
+  gates, and its thermal noise reached the ring.
+- Npb and Nib are at l=168n, for strong-inversion noise in Ib.
+
+The vctrl steps settle as fast as before or faster (0.1 % after 0.44-1.07 ns against 0.88-1.95 ns
+at tt). From a uic start the current into vring behaves as it did before the change. The
+reference chain now draws about 0.65 mA more from vdd, about 0.45 mW, which leaves the power row
+(20 mW) far away.
+
+| Run (loop bench at tt) | rj_int_ps | V-to-I and bias | ring | pump and PFD | R1 | rj_frac_ps | CPU s |
+|---|---|---|---|---|---|---|---|
+| before, ab10811 | 7.043 | 6.733 | 1.845 | 0.807 | 0.467 | 9.282 | 1093 |
+| after | 3.651 | 2.994 | 1.868 | 0.808 | 0.468 | 6.901 | 1349 |
+
+Both rows are from `signoff sim signoff/pll.toml loop --corner tt` on 2026-12-21. The "after" run
+used the working tree of ab10811 with the cells of this commit. The other rows of that run are
+bw 10.52-11.41 MHz, peaking 0.93 dB, lock time 3.71 us and gain error 5.3 %, against 10.20-11.49,
+0.95, 3.72 and 5.9 % before. frac_spur (a stretch row, missed before) reads -34.93 dBc against
+-35.26. The V-to-I and bias are still over their own 1.0 ps allotment. The units and base are now
+the largest part of the rest (~35 % of it), and only a lower gm/I in the units would cut that.
+That costs headroom under vring.
+
+Note that the loop bench takes gm from two operating points 10 mV apart. At the default
+tolerances that figure moves by a few per cent between otherwise equal decks, and the V-to-I's
+share goes as 1/gm^2.
+
+## Drift in lock (lock_drift)
+
+### ss_hot: the Vgs/R loop's follower in triode
+
+At ss, -40 C, rfac 0.8 and 0.665 V, bias's follower M2 (Nc2) had only 25 mV of Vds (cz 0.302 V,
+cx 0.277 V), so cy rose and iref was 6.7 % higher than at 0.735 V (dev DC deck of bias into a
+fixed 0.35 V). That is the condition that set ss_hot's margin. The CTAT diode and its copy (Ncz,
+Ncy) now have 160 fins, so M2 keeps ~0.1 V. At that condition iref now moves 0.2 % over the supply
+span. Elsewhere iref at 25 C and its fall over temperature change by under 1 %.
+
+### ff_cold: the old V-to-I did not settle in the bench's window
+
+Run with the same cells, ff_cold gives 40.6 mV. The cells of ab10811 give -80.1 mV, and most of
+that figure came from points that had not settled. The drift bench reads each vctrl level 2.5 ns
+after the step. At ff, 125 C, 0.665 V and rfac 1.2 the old V-to-I needed 2.4-3.2 ns to come within
+0.1 % with vring held. The new one needs 0.6-1.3 ns, because its Ib and M1 carry 18 times the
+current into about eight times the capacitance at y. Band 31 at that condition read:
+
+| Cells | f at 0.20 / 0.341 / 0.45 V, drift bench (GHz) | f at 0.20 / 0.341 / 0.45 V, 8 ns settled transient (GHz) |
+|---|---|---|
+| ab10811 | 5.253 / 6.178 / 6.388 | 5.502 / 6.176 / 6.649 |
+| this commit | 5.568 / 6.223 / 6.683 | 5.570 / 6.223 / 6.684 |
+
+With settled points the old cells would have needed about 0.42 V for 6.5 GHz + 4/64 there,
+inside the window. The settled figures come from a dev deck of bias, vtoi and the ring with ck's
+4 fF stand-in. We did not check the old figures at the other corners for the same effect.
+
+### Results
+
+| Run (drift bench) | margin_mv | drift_t_pct | drift_v_pct | fine_min_pct | least margin at | CPU s |
+|---|---|---|---|---|---|---|
+| ss_hot, ab10811 cells (dev) | 0.7 | 7.376 | 1.499 | 16.75 | -40 C 0.665 V, 6.5 GHz - 4/64, band 12 | 232 |
+| ss_hot, this commit | 20.1 | 3.575 | 1.828 | 15.75 | -40 C 0.735 V, 6.5 GHz - 4/64, band 12 | 204 |
+| ss_cold, this commit | 52.9 | 4.966 | 0.911 | 17.19 | 125 C 0.665 V, 6.5 GHz + 4/64, band 26 | 207 |
+| ff_cold, ab10811 cells (dev) | -80.1 | 3.990 | 0.373 | 21.52 | 125 C 0.665 V, 6.5 GHz + 4/64, band 31 | 193 |
+| ff_cold, this commit | 40.6 | 4.006 | 0.474 | 20.04 | 125 C 0.665 V, 6.5 GHz + 4/64, band 31 | 171 |
+
+"This commit" rows are `signoff sim signoff/pll.toml drift --corner C` on 2026-12-21. The dev row
+ran benches/drift.py under the same corner settings outside signoff, on ab10811's cells.
+
+The ss_hot margin meets 20 mV with nothing to spare. Its worst condition is now -40 C and 0.735 V,
+where the supply adds +1.8 % to the temperature's +3.6 %. The fine share at ss_hot also fell by
+about a sixteenth with this change (fine_min_pct 16.75 to 15.75).
+
+## Oscillator bench
+
+| Run (vco bench) | f_low GHz | f_high GHz | overlap min % | F min-max % | ck high | mmd P1/P14 | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt, before (vco-notes, 305c120 tree) | 3.861 | 7.918 | 509.3 | 19.0-21.6 | 1.023 vdd | 0/0 | |
+| tt, noise change without the Ncz/Ncy fix | 3.880 | 7.932 | 500.7 | 18.75-21.22 | 1.024 vdd | 0/0 | 919 |
+| ss_hot, before (CI run of e7e9c6b) | 4.720 | 8.469 | 449.4 | 12.8-16.4 | 1.023 vdd | 0/0 | |
+| ss_hot, this commit | 4.757 | 8.493 | 432.8 | 12.36-15.87 | 1.023 vdd | 0/0 | 596 |
+
+Runs are `signoff sim signoff/pll.toml vco --corner C`, 2026-12-21. The fine share at ss_hot's
+lowest band (12.4 %) is still under the drift budget's 14 %, and a little lower than before. No
+row holds it, and lock_drift is met there.
