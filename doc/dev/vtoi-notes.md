@@ -57,8 +57,8 @@ We cut the noise where it is made (commit on track/vtoi, spice/vtoi.sp and spice
 
 The vctrl steps settle as fast as before or faster (0.1 % after 0.44-1.07 ns against 0.88-1.95 ns
 at tt). From a uic start the current into vring behaves as it did before the change. The
-reference chain now draws about 0.65 mA more from vdd, about 0.45 mW, which leaves the power row
-(20 mW) far away.
+reference chain now draws about 0.6 mA more from vdd (about 0.4 mW, see the oscillator bench
+below), far under the power row's 20 mW.
 
 | Run (loop bench at tt) | rj_int_ps | V-to-I and bias | ring | pump and PFD | R1 | rj_frac_ps | CPU s |
 |---|---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ reference chain now draws about 0.65 mA more from vdd, about 0.45 mW, which leav
 | after | 3.651 | 2.994 | 1.868 | 0.808 | 0.468 | 6.901 | 1349 |
 
 Both rows are from `signoff sim signoff/pll.toml loop --corner tt` on 2026-12-21. The "after" run
-used the working tree of ab10811 with the cells of this commit. The other rows of that run are
+used the working tree of ab10811 with the cells that ad2bf72 commits. The other rows of that run are
 bw 10.52-11.41 MHz, peaking 0.93 dB, lock time 3.71 us and gain error 5.3 %, against 10.20-11.49,
 0.95, 3.72 and 5.9 % before. frac_spur (a stretch row, missed before) reads -34.93 dBc against
 -35.26. The V-to-I and bias are still over their own 1.0 ps allotment. The units and base are now
@@ -98,7 +98,7 @@ current into about eight times the capacitance at y. Band 31 at that condition r
 | Cells | f at 0.20 / 0.341 / 0.45 V, drift bench (GHz) | f at 0.20 / 0.341 / 0.45 V, 8 ns settled transient (GHz) |
 |---|---|---|
 | ab10811 | 5.253 / 6.178 / 6.388 | 5.502 / 6.176 / 6.649 |
-| this commit | 5.568 / 6.223 / 6.683 | 5.570 / 6.223 / 6.684 |
+| ad2bf72 | 5.568 / 6.223 / 6.683 | 5.570 / 6.223 / 6.684 |
 
 With settled points the old cells would have needed about 0.42 V for 6.5 GHz + 4/64 there,
 inside the window. The settled figures come from a dev deck of bias, vtoi and the ring with ck's
@@ -109,13 +109,18 @@ inside the window. The settled figures come from a dev deck of bias, vtoi and th
 | Run (drift bench) | margin_mv | drift_t_pct | drift_v_pct | fine_min_pct | least margin at | CPU s |
 |---|---|---|---|---|---|---|
 | ss_hot, ab10811 cells (dev) | 0.7 | 7.376 | 1.499 | 16.75 | -40 C 0.665 V, 6.5 GHz - 4/64, band 12 | 232 |
-| ss_hot, this commit | 20.1 | 3.575 | 1.828 | 15.75 | -40 C 0.735 V, 6.5 GHz - 4/64, band 12 | 204 |
-| ss_cold, this commit | 52.9 | 4.966 | 0.911 | 17.19 | 125 C 0.665 V, 6.5 GHz + 4/64, band 26 | 207 |
+| ss_hot, ad2bf72 cells | 20.1 | 3.575 | 1.828 | 15.75 | -40 C 0.735 V, 6.5 GHz - 4/64, band 12 | 204 |
 | ff_cold, ab10811 cells (dev) | -80.1 | 3.990 | 0.373 | 21.52 | 125 C 0.665 V, 6.5 GHz + 4/64, band 31 | 193 |
-| ff_cold, this commit | 40.6 | 4.006 | 0.474 | 20.04 | 125 C 0.665 V, 6.5 GHz + 4/64, band 31 | 171 |
+| ff_cold, ad2bf72 cells | 40.6 | 4.006 | 0.474 | 20.04 | 125 C 0.665 V, 6.5 GHz + 4/64, band 31 | 171 |
+| ss_cold, ad2bf72 cells | 52.9 | 4.966 | 0.911 | 17.19 | 125 C 0.665 V, 6.5 GHz + 4/64, band 26 | 207 |
+| ff_hot, ad2bf72 cells | 54.0 | 3.192 | 0.649 | 17.77 | -40 C 0.665 V, 5.0 GHz + 4/64, band 0 | 201 |
+| tt, ad2bf72 cells | 82.9 | (not at tt) | (not at tt) | 17.78 | 125 C 0.665 V, 6.5 GHz + 4/64, band 20 | 262 |
 
-"This commit" rows are `signoff sim signoff/pll.toml drift --corner C` on 2026-12-21. The dev row
-ran benches/drift.py under the same corner settings outside signoff, on ab10811's cells.
+The ad2bf72 rows are `signoff sim signoff/pll.toml drift --corner C` on 2026-12-21, in the working
+tree of ab10811 with the cells that ad2bf72 commits. The dev rows ran benches/drift.py with the
+same corner settings outside signoff, on ab10811's cells. lock_drift is now met at all five
+corners. Earlier figures for the other three (tt 74.7, ss_cold 25.0, ff_hot 54.0 mV) are in
+doc/dev/vco-notes.md.
 
 The ss_hot margin meets 20 mV with nothing to spare. Its worst condition is now -40 C and 0.735 V,
 where the supply adds +1.8 % to the temperature's +3.6 %. The fine share at ss_hot also fell by
@@ -128,8 +133,14 @@ about a sixteenth with this change (fine_min_pct 16.75 to 15.75).
 | tt, before (vco-notes, 305c120 tree) | 3.861 | 7.918 | 509.3 | 19.0-21.6 | 1.023 vdd | 0/0 | |
 | tt, noise change without the Ncz/Ncy fix | 3.880 | 7.932 | 500.7 | 18.75-21.22 | 1.024 vdd | 0/0 | 919 |
 | ss_hot, before (CI run of e7e9c6b) | 4.720 | 8.469 | 449.4 | 12.8-16.4 | 1.023 vdd | 0/0 | |
-| ss_hot, this commit | 4.757 | 8.493 | 432.8 | 12.36-15.87 | 1.023 vdd | 0/0 | 596 |
+| ss_hot, ad2bf72 cells | 4.757 | 8.493 | 432.8 | 12.36-15.87 | 1.023 vdd | 0/0 | 596 |
+| ff_cold, before (vco-notes, 305c120 tree) | 3.210 | 7.043 | 515.5 | 21.2-24.0 | 1.023 vdd | 0/0 | |
+| ff_cold, ad2bf72 cells | 3.214 | 7.044 | 512.2 | 21.06-23.85 | 1.021 vdd | 0/0 | 807 |
 
 Runs are `signoff sim signoff/pll.toml vco --corner C`, 2026-12-21. The fine share at ss_hot's
 lowest band (12.4 %) is still under the drift budget's 14 %, and a little lower than before. No
 row holds it, and lock_drift is met there.
+
+The bench's power line for bias, vtoi and the ring near 6.5 GHz reads 0.648 mW at tt (0.28 mW
+before, as noted in signoff/pll.toml), 0.802 mW at ss_hot and 0.851 mW at ff_cold. The
+difference is the reference chain's extra current.
