@@ -122,9 +122,15 @@ same corner settings outside signoff, on ab10811's cells. lock_drift is now met 
 corners. Earlier figures for the other three (tt 74.7, ss_cold 25.0, ff_hot 54.0 mV) are in
 doc/dev/vco-notes.md.
 
-The ss_hot margin meets 20 mV with nothing to spare. Its worst condition is now -40 C and 0.735 V,
-where the supply adds +1.8 % to the temperature's +3.6 %. The fine share at ss_hot also fell by
-about a sixteenth with this change (fine_min_pct 16.75 to 15.75).
+The ss_hot margin meets 20 mV with nothing to spare. Its worst condition is now -40 C and
+0.735 V, where the supply adds +2.1 % to the temperature's +3.6 % at band 12. The fine share at
+ss_hot also fell by about a sixteenth with this change (fine_min_pct 16.75 to 15.75).
+
+The supply part comes from bias's output resistance. At ss, -40 C and rfac 0.8, vtoi's diode holds
+iref's node at 0.316 V at 0.665 V and at 0.384 V at 0.735 V. Into a fixed 0.31 V, iref is 2.4 %
+below its value at 0.35 V (dev DC decks). A longer output follower (Nf2) would raise that
+resistance. It would also move iref's fall over temperature, so the drift at every corner would
+have to be run again, and that was not done.
 
 ## Oscillator bench
 
@@ -132,6 +138,7 @@ about a sixteenth with this change (fine_min_pct 16.75 to 15.75).
 |---|---|---|---|---|---|---|---|
 | tt, before (vco-notes, 305c120 tree) | 3.861 | 7.918 | 509.3 | 19.0-21.6 | 1.023 vdd | 0/0 | |
 | tt, noise change without the Ncz/Ncy fix | 3.880 | 7.932 | 500.7 | 18.75-21.22 | 1.024 vdd | 0/0 | 919 |
+| tt, ad2bf72 cells | 3.877 | 7.927 | 501.1 | 18.77-21.25 | 1.024 vdd | 0/0 | 1020 |
 | ss_hot, before (CI run of e7e9c6b) | 4.720 | 8.469 | 449.4 | 12.8-16.4 | 1.023 vdd | 0/0 | |
 | ss_hot, ad2bf72 cells | 4.757 | 8.493 | 432.8 | 12.36-15.87 | 1.023 vdd | 0/0 | 596 |
 | ff_cold, before (vco-notes, 305c120 tree) | 3.210 | 7.043 | 515.5 | 21.2-24.0 | 1.023 vdd | 0/0 | |
