@@ -10,7 +10,7 @@ random jitter in integer mode (rj_integer) and drift in lock (lock_drift).
 ### What set the noise
 
 Before this change the loop bench gave 7.04 ps at tt against 4 ps, and the V-to-I and bias gave
-6.73 ps of it. We looked at the current noise into vring with a .noise deck of bias and vtoi at the
+6.73 ps of it. We looked at the current noise into vring with a dev .noise deck of bias and vtoi at the
 N = 22 lock point (band 10 and 12, vctrl 0.32 V, vring held), referred to vctrl through the
 measured gm, and weighted each device by a loop high-pass at 7 MHz. Every source was white from
 10 kHz up (flicker under 1 %), so the weighting does not change the shares:
@@ -40,7 +40,7 @@ benches of other tracks.
 
 ### What was done
 
-We cut the noise where it is made (commit on track/vtoi, spice/vtoi.sp and spice/bias.sp):
+We cut the noise where it is made (ad2bf72, spice/vtoi.sp and spice/bias.sp):
 
 - The reference chain runs at six times the current the band plan needs. bias's output follower
   (Nf2 72 fins, Rco 433 Ohm), the reference diode (Npd 576 fins) and the fine path (Mp, Mo 720
@@ -55,7 +55,7 @@ We cut the noise where it is made (commit on track/vtoi, spice/vtoi.sp and spice
   gates, and its thermal noise reached the ring.
 - Npb and Nib are at l=168n, for strong-inversion noise in Ib.
 
-The vctrl steps settle as fast as before or faster (0.1 % after 0.44-1.07 ns against 0.88-1.95 ns
+The vctrl steps settle as fast as before or faster (dev transient with vring held: 0.1 % after 0.44-1.07 ns against 0.88-1.95 ns
 at tt). From a uic start the current into vring behaves as it did before the change. The
 reference chain now draws about 0.6 mA more from vdd (about 0.4 mW, see the oscillator bench
 below), far under the power row's 20 mW.
