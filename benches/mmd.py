@@ -5,14 +5,16 @@ stepped by the simulated fdiv edges (an XSPICE state machine clocked by fdiv: P 
 after each rising fdiv edge, as in the loop; the delay is checked against the simulated edges).
 
 Runs (periods counted from the first fdiv edge after the P register's first load):
-    5g56   5.5625 GHz, MASH3 NINT 22 NFRAC 16, 16 periods (its sequence repeats every 8
-           periods: two whole repeats, P 4..9)                      -> mmd_err_5g56
-    6g5    6.5 GHz, integer NINT 26 (P = 10), 8 periods (P constant) -> mmd_err_6g5
-    top    6.4961 GHz, MASH3 NINT 25 NFRAC 63, 24 periods (P 8..12) -> mmd_err_top
-    12g    12 GHz (1.25 x the ring's planned 9.6 GHz top at tt), 24 periods of a stress sequence:
-           every P of 0..15 (ratios 16..31) with steps between the extremes -> mmd_err_12g
-    5g0    5.0 GHz, the loop's lowest ring frequency, the same stress sequence: the longest holds
-           of the dynamic nodes (ratio 31: 6.2 ns periods)          -> mmd_err_5g0
+    5g56   5.5625 GHz, MASH3 NINT 22 NFRAC 16, 8 periods: one whole repeat of its sequence
+           (P 4..9)                                                 -> mmd_err_5g56
+    6g5    6.5 GHz, integer NINT 26 (P = 10), 2 periods (P constant) -> mmd_err_6g5
+    top    6.4961 GHz, MASH3 NINT 25 NFRAC 63, 10 periods (P 8..12) -> mmd_err_top
+    12g    12 GHz (1.25 x the ring's planned 9.6 GHz top at tt), 16 periods of a stress sequence:
+           every P of 0..15 (ratios 16..31) once, with steps between the extremes -> mmd_err_12g
+    5g0    5.0 GHz, the loop's lowest ring frequency, P = 0 then 15: the longest holds of the
+           dynamic nodes (ratio 31: 6.2 ns periods)                 -> mmd_err_5g0
+The retime margins hardly depend on P (mout_spread_ps, about 0.2 ps) and scale with the ck
+period, so the worst setup and hold are those of the 12 GHz run, which holds every P.
 MASH sequences: model/mash111.py, seeds 0, started at P = NINT - 16.
 An error is an fdiv period whose length in ring cycles (rising fdiv to rising fdiv, over the ck
 period) is not within 0.1 of an integer or differs from 16 + P, P being the value at the p pins
@@ -45,12 +47,12 @@ import mmdlib                  # noqa: E402
 from mash111 import mash111    # noqa: E402
 
 STRESS = [0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8, 15, 0, 15, 0, 14, 1, 8, 7]
-RUNS = [  # suffix, f_ck, nint, nfrac, mode, periods; longest first (two ngspice at a time)
-    ("top", 250e6 * (25 + 63 / 64), 25, 63, "mash3", 24),
-    ("12g", 12e9, None, None, "stress", len(STRESS)),
-    ("5g0", 5.0e9, None, None, "stress", len(STRESS)),
-    ("5g56", 5.5625e9, 22, 16, "mash3", 16),
-    ("6g5", 6.5e9, 26, 0, "int", 8),
+RUNS = [  # suffix, f_ck, nint, nfrac, mode, periods
+    ("12g", 12e9, None, None, "stress", 16),
+    ("top", 250e6 * (25 + 63 / 64), 25, 63, "mash3", 10),
+    ("5g56", 5.5625e9, 22, 16, "mash3", 8),
+    ("5g0", 5.0e9, None, None, "stress", 2),
+    ("6g5", 6.5e9, 26, 0, "int", 2),
 ]
 
 

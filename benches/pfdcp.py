@@ -4,14 +4,14 @@ Every seed (1001..1032) gets its own copy of the pfd and cp cells, each device w
 delvtrand = svt1 / sqrt(nfin) x a normal draw (numpy default_rng(seed), pfd devices first, then
 cp, in file order). The copies run in two decks of one transient each. Each copy's pump output is
 held by its own source at vctrl, and one nominal bias cell feeds them all (a deck with a bias cell
-for each copy gave the same nominal charges). A deck starts from zero with vdd ramped, so no
-operating point is asked for. It holds the pfd in reset while the bias starts and runs one cycle
-to settle. Then, at code 8 and each of vctrl 0.20, 0.325 and 0.45 V, it runs three reference
+for each copy gave the same nominal charges). A deck starts from its operating point with the pfd
+held in reset (en low), so the bias and the pumps' dump loops start settled. en rises at 0.5 ns
+and one cycle settles. Then, at code 8 and each of vctrl 0.20, 0.325 and 0.45 V, it runs three reference
 cycles at a ref-to-fb offset of -20, 0 and +20 ps. The offset at which a cycle's net charge would
 be zero is the static phase error of that seed and vctrl.
 
-A nominal copy with fb swept from -100 to +100 ps at 0.325 V gives the gain curve and the dead
-zone, and a nominal pair of pumps (one taking UP, one DN) the overlap of the pulses.
+A nominal copy with fb swept from -100 to +100 ps at 0.325 V (a third, small deck) gives the gain
+curve and the dead zone, and a nominal pair of pumps (one taking UP, one DN) the overlap of the pulses.
 
 Figures: spe_ps (worst |offset| over seeds and vctrl), spe_mean_ps, overlap_ps, dead_zone_ps
 (offsets around zero where the nominal slope is under half the outer slopes), gain_ua (nominal
@@ -20,8 +20,8 @@ slope at zero offset).
 import os
 import re
 import sys
-import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -36,8 +36,8 @@ SWEEP = (0.0, -100e-12, -50e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 50e-12, 
 CODE = 8
 PERIOD = 4e-9
 RISE = 15e-12
-T_EN = 20e-9
-T_FIRST = 21e-9
+T_EN = 0.5e-9
+T_FIRST = 1e-9
 GAP = 3e-9
 
 
@@ -94,7 +94,7 @@ def vctrl_pwl(refs, vcs):
 def step_windows(spacing, *clocks):
     """Short time steps over every rising edge of the clocks until the reset has ended, and over
     every falling edge's re-arm (pumplib.step_points)."""
-    windows = [(0.0, 1.2e-9, 25e-12), (T_EN - 20e-12, T_EN + 150e-12)]
+    windows = [(T_EN - 20e-12, T_EN + 150e-12)]
     for edges in clocks:
         for e in edges:
             windows += [(e - 20e-12, e + 160e-12, spacing), (e + PERIOD / 2 - 20e-12, e + PERIOD / 2 + 100e-12, spacing)]
@@ -115,20 +115,12 @@ C{name}o {out} vss {{cwire}}
 def deck_body(c, seeds, cells, extra, spacing):
     vdd = c["vdd"]
     refs, offs, vcs = cycle_edges()
-    bits = [vdd if (CODE >> b) & 1 else 0.0 for b in (3, 2, 1, 0)]
     fbs = [r + o for r, o in zip(refs, offs)]
     sweep = [r + o for r, o in zip(refs, SWEEP)] if "Vqn" in extra else []
-    lines = [f"""Vdd vdd 0 pwl(0 0 1n {{vdd}})
-Vsteps steps 0 {pl.step_points(step_windows(spacing, refs, fbs, sweep))}
-Vss vss 0 0
-{pl.BIAS}Ven en 0 pwl(0 0 {T_EN:.4e} 0 {T_EN + 20e-12:.4e} {{vdd}})
-Vb3 icp3 0 {bits[0]}
-Vb2 icp2 0 {bits[1]}
-Vb1 icp1 0 {bits[2]}
-Vb0 icp0 0 {bits[3]}
-Vck ck 0 {pl.clock_pwl(refs, PERIOD, RISE)}
-Vckf ckf 0 {pl.clock_pwl(fbs, PERIOD, RISE)}
-""", driver("dr", "ck", "ref"), driver("df", "ckf", "fb"), cells]
+    lines = [pl.drive(vdd, CODE, T_EN, refs, PERIOD, RISE),
+             f"Vckf ckf 0 {pl.clock_pwl(fbs, PERIOD, RISE)}\n"
+             f"Vsteps steps 0 {pl.step_points(step_windows(spacing, refs, fbs, sweep))}\n",
+             driver("dr", "ck", "ref"), driver("df", "ckf", "fb"), cells]
     pw = vctrl_pwl(refs, vcs)
     for s in seeds:
         lines.append(f"Xp{s} vdd vss ref fb en up{s} upb{s} dn{s} dnb{s} pfd_{s}\n"
@@ -171,7 +163,7 @@ def run_deck(c, name, seeds, text, extra, charges, waves, spacing, tmax):
         copies.append(mismatched(cells[1], f"cp_{s}", rng, c["svt1"]))
     body, refs, _, _ = deck_body(c, seeds, "\n".join(copies) + "\n", extra, spacing)
     t_stop = refs[-1] + PERIOD - 0.4e-9
-    ctl = [f"tran 5p {t_stop:.4e} 0 {tmax:.3e} uic"]
+    ctl = [f"tran 5p {t_stop:.4e} 0 {tmax:.3e}"]
     sources = [f"vq{s}" for s in seeds] + (["vqn"] if "Vqn" in extra else [])
     for src in sources:
         for k, r in enumerate(refs):
@@ -244,12 +236,12 @@ def main():
                 sr.info(f"{name}: the transient stopped with {spacing * 1e12:.0f} ps steps")
         errors.append(failure)
 
-    jobs = [threading.Thread(target=job, args=("pfdcp_a", SEEDS[:half], nominal_sweep(c))),
-            threading.Thread(target=job, args=("pfdcp_b", SEEDS[half:], nominal_overlap()))]
-    for j in jobs:
-        j.start()
-    for j in jobs:
-        j.join()
+    # the nominal sweep gets a deck of its own: its fb edges would add short steps to 16 copies
+    decks = (("pfdcp_a", SEEDS[:half], nominal_overlap()), ("pfdcp_b", SEEDS[half:], ""),
+             ("pfdcp_sweep", [], nominal_sweep(c)))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for f in [pool.submit(job, *d) for d in decks]:
+            f.result()
     if errors:
         raise errors[0]
 

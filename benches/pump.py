@@ -48,6 +48,8 @@ import spicerun as sr  # noqa: E402
 
 WINDOW = (0.20, 0.325, 0.45)
 EDGE_CODES = (0, 8, 15)
+START_STOP = 64e-9
+START_GRIDS = (50e-12, 20e-12, 5e-12)
 
 
 def main():
@@ -114,7 +116,7 @@ def main():
     sr.figure("preset_settle_ns", pl.preset_settle_ns(c, "lf_settle"))
     sr.figure("lf_leak_na", pl.lf_leak(c, "lf_leak") * 1e9)
 
-    st = pl.startup(c, "pump_start", code=0)
+    st = pl.startup(c, "pump_start", code=0, t_stop=START_STOP, grids=START_GRIDS)
     sr.figure("start_ns", st["t_pump"] * 1e9, "{:.1f}")
     sr.figure("start_bias_ns", st["t_bias"] * 1e9, "{:.1f}")
     info(f"start, code 0: UP current {st['t_up'] * 1e9:.1f} ns, net charge a cycle "

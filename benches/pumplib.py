@@ -46,7 +46,7 @@ inphase_charge(c, name, code=8, vctrl=0.325, ncyc=2) -> C
     ideal source) over the last of `ncyc` reference cycles. Divided by Icp it is the pump's share
     of the static phase error at zero phase offset, before device mismatch.
 
-missing_edge(c, name, vctrl=0.325, gap=1e-6) -> dict
+missing_edge(c, name, vctrl=0.325, gap=1e-6, grids=(500e-12, ...)) -> dict
     The pfd alone, loaded by copies of the pump's four steering switches, from ref and fb, one
     250 MHz clock in phase, each through an inverter pair. fb's rising edges stop for `gap`
     seconds after its second edge and then run again in phase with ref. Through the gap UP must
@@ -55,9 +55,9 @@ missing_edge(c, name, vctrl=0.325, gap=1e-6) -> dict
     rail, plus one if UP is not on 0.5-1.5 ns after the first unanswered ref edge, plus one if UP
     is still on 1 ns after the fb edge that ends the gap), cycles (reference cycles checked),
     drift_v (largest move of the cycle-mean levels of up, upb, dn, dnb over the gap). The switch
-    loads' source and drain sit at vctrl.
+    loads' source and drain sit at vctrl. grids as for startup.
 
-startup(c, name, code=8, vpre=None, t_stop=120e-9) -> dict
+startup(c, name, code=8, vpre=None, t_stop=120e-9, grids=(5e-12,)) -> dict
     The lock deck's start: every node at 0 V (uic), vdd on at t = 0, pfd held in reset (en = 0)
     for 3 ns, vctrl and the C1 node (c1n) set by .ic to vpre (default: vmid = 0.4634 vdd), ref and
     fb one 250 MHz clock in phase from 4.3 ns. The bias (cell bias, en = 1) drives the pfd-driven
@@ -68,7 +68,8 @@ startup(c, name, code=8, vpre=None, t_stop=120e-9) -> dict
     t_dump (its dump minus vctrl within 2 mV of the final offset, sampled 0.3 ns before each
     reference edge), t_pump = max(t_up, t_q, t_dump); also i_up, q_last (C, last cycle),
     dump_off (V), vctrl_move (V: vctrl at t_stop minus vpre). Raises SimError if anything settles
-    later than t_stop - 20 ns.
+    later than t_stop - 20 ns. grids: the transient's largest steps, tried in turn
+    (spicerun.run_grids); short steps over the pfd's edges are set by breakpoints either way.
 """
 import os
 
@@ -86,6 +87,35 @@ BIAS = ("Xb vdd vss vdd ibp ibn iref bias\n"
 
 def _bits(code, vdd):
     return [vdd if (code >> b) & 1 else 0.0 for b in (3, 2, 1, 0)]
+
+
+def code_sources(code, vdd):
+    """Sources holding the pump code on icp3..icp0."""
+    return "".join(f"Vb{b} icp{b} 0 {lvl}\n" for b, lvl in zip((3, 2, 1, 0), _bits(code, vdd)))
+
+
+def drive(vdd, code, t_en, refs, period, rise):
+    """Supplies, the bias, en rising at t_en, the pump code, and the reference clock on ck with
+    rising edges at refs."""
+    return f"""Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+{BIAS}Ven en 0 pwl(0 0 {t_en:.4e} 0 {t_en + 20e-12:.4e} {{vdd}})
+{code_sources(code, vdd)}Vck ck 0 {clock_pwl(refs, period, rise)}
+"""
+
+
+def input_pairs(ck_ref, ck_fb, wired=True):
+    """ref and fb from their clocks, each through an inverter pair (real edges); wired adds
+    {cwire} on the four nodes."""
+    lines = []
+    for out, mid, ck in (("ref", "r1", ck_ref), ("fb", "f1", ck_fb)):
+        tag = out[0]
+        for node, gate, stage in ((mid, ck, 1), (out, mid, 2)):
+            lines += [f"N{tag}{stage}p {node} {gate} vdd vdd pmos_lvt nfin=2   $ small, for a gate's edge",
+                      f"N{tag}{stage}n {node} {gate} vss vss nmos_lvt nfin=2   $ small, for a gate's edge"]
+            if wired:
+                lines.append(f"C{tag}{stage} {node} vss {{cwire}}")
+    return "\n".join(lines) + "\n"
 
 
 def pump_currents(c, codes, vctrls, name="pump_currents", tmax=10e-12):
@@ -241,26 +271,13 @@ def _inphase_pfd(code, vdd, t_ck, per, tr):
     """Deck lines shared by overlap and inphase_charge: bias, the pfd enabled at 1 ns, ref and fb
     from one 250 MHz clock in phase, each through its own inverter pair (real edges), and the
     pump code's sources."""
-    b = _bits(code, vdd)
     return f"""
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 {BIAS}Ven en 0 pwl(0 0 1n 0 1.02n {{vdd}})
 Vck ck 0 pulse(0 {{vdd}} {t_ck} {tr} {tr} {per / 2 - tr} {per})
-Nr1p r1 ck vdd vdd pmos_lvt nfin=2
-Nr1n r1 ck vss vss nmos_lvt nfin=2
-Nr2p ref r1 vdd vdd pmos_lvt nfin=2
-Nr2n ref r1 vss vss nmos_lvt nfin=2
-Nf1p f1 ck vdd vdd pmos_lvt nfin=2
-Nf1n f1 ck vss vss nmos_lvt nfin=2
-Nf2p fb f1 vdd vdd pmos_lvt nfin=2
-Nf2n fb f1 vss vss nmos_lvt nfin=2
-Xpfd vdd vss ref fb en up upb dn dnb pfd
-Vb3 icp3 0 {b[0]}
-Vb2 icp2 0 {b[1]}
-Vb1 icp1 0 {b[2]}
-Vb0 icp0 0 {b[3]}
-"""
+{input_pairs("ck", "ck", wired=False)}Xpfd vdd vss ref fb en up upb dn dnb pfd
+{code_sources(code, vdd)}"""
 
 
 def overlap(c, name="overlap", code=8, vctrl=0.325, istat=None):
@@ -339,10 +356,9 @@ Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp
     return sr.need(vals, "qnet")
 
 
-def startup(c, name="startup", code=8, vpre=None, t_stop=120e-9):
+def startup(c, name="startup", code=8, vpre=None, t_stop=120e-9, grids=(5e-12,)):
     vdd = c["vdd"]
     vpre = 0.4634 * vdd if vpre is None else vpre
-    b = _bits(code, vdd)
     per, tr, t_ref0, t_en = 4e-9, 10e-12, 4.3e-9, 3e-9
     body = f"""
 Vdd vdd 0 {{vdd}}
@@ -352,11 +368,7 @@ Nm mref ibn vss vss nmos_lvt nfin=4
 Ven en 0 pwl(0 0 {t_en:.4e} 0 {t_en + 10e-12:.4e} {{vdd}})
 Vref ref 0 pulse(0 {{vdd}} {t_ref0:.4e} {tr} {tr} {per / 2 - tr} {per})
 Vfb fb 0 pulse(0 {{vdd}} {t_ref0:.4e} {tr} {tr} {per / 2 - tr} {per})
-Vb3 icp3 0 {b[0]}
-Vb2 icp2 0 {b[1]}
-Vb1 icp1 0 {b[2]}
-Vb0 icp0 0 {b[3]}
-Xpfd vdd vss ref fb en up upb dn dnb pfd
+{code_sources(code, vdd)}Xpfd vdd vss ref fb en up upb dn dnb pfd
 Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vcp cp
 Vq vcp vctrl 0
 Vh hold 0 0
@@ -378,14 +390,15 @@ Xu vdd vss hi lo lo hi icp3 icp2 icp1 icp0 ibp ibn ou cp
     for e in np.arange(t_ref0, t_stop, per):
         windows += [(e - 20e-12, e + 160e-12), (e + per / 2 - 20e-12, e + per / 2 + 100e-12)]
     body += f"Vsteps steps 0 {step_points(windows)}\n"
-    ctl = [f"tran 5p {t_stop:.4e} 0 5p uic"]
+    ctl = []
     # net charge into vctrl over each reference cycle (from 0.5 ns before an edge to 0.5 ns
     # before the next), integrated on the simulator's own time points
     for k, e in enumerate(edges):
         ctl.append(f"meas tran q{k} integ i(vq) from={e - 0.5e-9:.4e} to={e + per - 0.5e-9:.4e}")
         ctl.append(f"print q{k}")
     ctl += [f"linearize {vecs}", f"wrdata {out} {vecs}"]
-    vals, _ = sr.run(c, name, body, "\n".join(ctl))
+    vals, _ = sr.run_grids(c, name, body, lambda tm: f"tran 5p {t_stop:.4e} 0 {tm:.4e} uic\n"
+                           + "\n".join(ctl), grids)
     try:
         a = np.loadtxt(out)
     except (OSError, ValueError) as e:
@@ -447,7 +460,8 @@ def step_points(windows, spacing=10e-12):
     return "pwl(" + " ".join(f"{t:.6e} {i % 2}" for i, t in enumerate(ts)) + ")"
 
 
-def missing_edge(c, name="missing_edge", vctrl=0.325, gap=1e-6):
+def missing_edge(c, name="missing_edge", vctrl=0.325, gap=1e-6,
+                 grids=(500e-12, 200e-12, 50e-12, 20e-12)):
     vdd = c["vdd"]
     per, tr, t_ck, t_en = 4e-9, 15e-12, 1.5e-9, 1e-9
     first_missing = 2
@@ -459,10 +473,9 @@ def missing_edge(c, name="missing_edge", vctrl=0.325, gap=1e-6):
     fb_edges = [e for k, e in enumerate(ref_edges) if not first_missing <= k < resume]
     windows = [(t_en - 20e-12, t_en + 150e-12)]
     for k, e in enumerate(ref_edges):
-        if first_missing < k < resume:
-            # in the gap a ref edge moves only the input gates
-            windows += [(e - 20e-12, e + 60e-12), (e + per / 2 - 20e-12, e + per / 2 + 60e-12)]
-        else:
+        # in the gap a ref edge moves only the input gates, and the clock's own corners are
+        # breakpoints enough there
+        if not first_missing < k < resume:
             windows += [(e - 160e-12, e + 260e-12), (e + per / 2 - 20e-12, e + per / 2 + 80e-12)]
     body = f"""
 Vdd vdd 0 {{vdd}}
@@ -471,19 +484,7 @@ Ven en 0 pwl(0 0 {t_en:.4e} 0 {t_en + 20e-12:.4e} {{vdd}})
 Vck ck 0 {clock_pwl(ref_edges, per, tr)}
 Vckf ckf 0 {clock_pwl(fb_edges, per, tr)}
 Vsteps steps 0 {step_points(windows)}
-Nr1p r1 ck vdd vdd pmos_lvt nfin=2
-Nr1n r1 ck vss vss nmos_lvt nfin=2
-Nr2p ref r1 vdd vdd pmos_lvt nfin=2
-Nr2n ref r1 vss vss nmos_lvt nfin=2
-Nf1p f1 ckf vdd vdd pmos_lvt nfin=2
-Nf1n f1 ckf vss vss nmos_lvt nfin=2
-Nf2p fb f1 vdd vdd pmos_lvt nfin=2
-Nf2n fb f1 vss vss nmos_lvt nfin=2
-Cr1 r1 vss {{cwire}}
-Cref ref vss {{cwire}}
-Cf1 f1 vss {{cwire}}
-Cfb fb vss {{cwire}}
-Xpfd vdd vss ref fb en up upb dn dnb pfd
+{input_pairs("ck", "ckf")}Xpfd vdd vss ref fb en up upb dn dnb pfd
 * the pump's four steering switches as the load
 Vlv lv 0 {vctrl}
 Nuv lv upb lv vdd pmos_slvt nfin=32
@@ -495,7 +496,7 @@ Ndd lv dnb lv vss nmos_slvt nfin=32
     # the input gates' breakpoints (Vsteps) set the step at the edges; a deck that stops on a time
     # step too small (ff_cold, with a slow reset path) is rerun with a smaller largest step
     sr.run_grids(c, name, body, lambda tm: f"tran 5p {t_end:.4e} 0 {tm:.4e}\n"
-                 f"wrdata {out} v(up) v(upb) v(dn) v(dnb)", (200e-12, 50e-12, 20e-12))
+                 f"wrdata {out} v(up) v(upb) v(dn) v(dnb)", grids)
     try:
         a = np.loadtxt(out)
     except (OSError, ValueError) as e:

@@ -31,9 +31,10 @@ PERIOD = 1 / F_REF
 RISE = 15e-12
 CODE = 8
 BAND = 31
-T_EN = 20e-9
-T_FIRST = 21e-9
+T_EN = 0.5e-9
+T_FIRST = 1e-9
 LOCK_CYCLES = 8
+RING_CYCLES = 4
 
 
 def fourier(t, v, f0, harmonics=3):
@@ -56,17 +57,8 @@ def fourier(t, v, f0, harmonics=3):
 
 
 def bias_and_clocks(vdd, refs, fbs_list):
-    bits = [vdd if (CODE >> b) & 1 else 0.0 for b in (3, 2, 1, 0)]
-    lines = [f"""Vdd vdd 0 pwl(0 0 1n {{vdd}})
-Vss vss 0 0
-{pl.BIAS}Ven en 0 pwl(0 0 {T_EN:.4e} 0 {T_EN + 20e-12:.4e} {{vdd}})
-Vb3 icp3 0 {bits[0]}
-Vb2 icp2 0 {bits[1]}
-Vb1 icp1 0 {bits[2]}
-Vb0 icp0 0 {bits[3]}
-Vck ck 0 {pl.clock_pwl(refs, PERIOD, RISE)}
-""", pfdcp.driver("dr", "ck", "ref")]
-    windows = [(0.0, 1.2e-9, 25e-12), (T_EN - 20e-12, T_EN + 150e-12)]
+    lines = [pl.drive(vdd, CODE, T_EN, refs, PERIOD, RISE), pfdcp.driver("dr", "ck", "ref")]
+    windows = [(T_EN - 20e-12, T_EN + 150e-12)]
     for i, fbs in enumerate(fbs_list):
         lines.append(f"Vckf{i} ckf{i} 0 {pl.clock_pwl(fbs, PERIOD, RISE)}\n")
         lines.append(pfdcp.driver(f"df{i}", f"ckf{i}", f"fb{i}"))
@@ -86,7 +78,7 @@ def static_offsets(c):
         body += (f"Xp{i} vdd vss ref fb0 en up{i} upb{i} dn{i} dnb{i} pfd\n"
                  f"Xc{i} vdd vss up{i} upb{i} dn{i} dnb{i} icp3 icp2 icp1 icp0 ibp ibn o{i} cp\n"
                  f"Vq{i} o{i} 0 {v}\n")
-    ctl = [f"tran 5p {refs[-1] + PERIOD - 0.4e-9:.4e} 0 200p uic"]
+    ctl = [f"tran 5p {refs[-1] + PERIOD - 0.4e-9:.4e} 0 200p"]
     for i in range(len(VCTRL)):
         for k, r in enumerate(refs[1:]):
             ctl.append(f"meas tran q{i}_{k} integ i(vq{i}) from={r - 0.5e-9:.4e} "
@@ -116,7 +108,7 @@ def lock_ripple(c, offsets):
     t0 = refs[-4] - 0.5e-9
     t1 = t0 + 4 * PERIOD
     vecs = " ".join(f"v(vc{i})" for i in range(len(VCTRL)))
-    ctl = [f"tran 5p {t1 + 0.1e-9:.4e} 0 200p uic", f"linearize {vecs}", f"wrdata {out} {vecs}"]
+    ctl = [f"tran 5p {t1 + 0.1e-9:.4e} 0 200p", f"linearize {vecs}", f"wrdata {out} {vecs}"]
     sr.run(c, "refspur_lock", body, "\n".join(ctl))
     try:
         a = np.loadtxt(out)
@@ -137,7 +129,8 @@ def main():
     t0 = time.time()
     sr.info(f"refspur bench at {c['name']}: vdd {c['vdd']} V, {c['temp']} C, code {CODE}, "
             f"ring band {BAND}")
-    ring = vcolib.ring_freqs(c, [(BAND, v) for v in VCTRL], "refspur_ring")
+    ring = {p: r["f"] for p, r in vcolib.sweep(c, [(BAND, v) for v in VCTRL], "refspur_ring",
+                                                ncyc=RING_CYCLES).items()}
     chords = [(ring[(BAND, VCTRL[k + 1])] - ring[(BAND, VCTRL[k])]) / (VCTRL[k + 1] - VCTRL[k])
               for k in range(len(VCTRL) - 1)]
     gains = {VCTRL[0]: chords[0], VCTRL[1]: max(chords), VCTRL[2]: chords[1]}
