@@ -35,6 +35,9 @@ T_EN = 0.5e-9
 T_FIRST = 1e-9
 LOCK_CYCLES = 8
 RING_CYCLES = 4
+# The decks' short steps: a 10 ps grid stopped on a falling edge of the lock deck at ff_cold, and
+# the offsets are found on the grid the lock runs on.
+STEP = 5e-12
 
 
 def fourier(t, v, f0, harmonics=3):
@@ -62,9 +65,13 @@ def bias_and_clocks(vdd, refs, fbs_list):
     for i, fbs in enumerate(fbs_list):
         lines.append(f"Vckf{i} ckf{i} 0 {pl.clock_pwl(fbs, PERIOD, RISE)}\n")
         lines.append(pfdcp.driver(f"df{i}", f"ckf{i}", f"fb{i}"))
-    for edges in [refs] + list(fbs_list):
-        for e in edges:
-            windows += [(e - 20e-12, e + 160e-12), (e + PERIOD / 2 - 20e-12, e + PERIOD / 2 + 100e-12)]
+    # Short steps on one grid from the ref edges, widened to take in every fb edge: windows of
+    # their own for fb edges a few ps off that grid would double the time points.
+    spread = max(abs(f - r) for fbs in fbs_list for r, f in zip(refs, fbs))
+    lead = STEP * np.ceil(spread / STEP - 1e-6)
+    for e in refs:
+        windows += [(e - 20e-12 - lead, e + 160e-12 + lead, STEP),
+                    (e + PERIOD / 2 - 20e-12 - lead, e + PERIOD / 2 + 100e-12 + lead, STEP)]
     lines.append(f"Vsteps steps 0 {pl.step_points(windows)}\n")
     return "".join(lines)
 
@@ -129,8 +136,9 @@ def main():
     t0 = time.time()
     sr.info(f"refspur bench at {c['name']}: vdd {c['vdd']} V, {c['temp']} C, code {CODE}, "
             f"ring band {BAND}")
-    ring = {p: r["f"] for p, r in vcolib.sweep(c, [(BAND, v) for v in VCTRL], "refspur_ring",
-                                                ncyc=RING_CYCLES).items()}
+    # four cycles a point: the gain is then within 6 % of ten cycles' (0.5 dB of spur)
+    sweep = vcolib.sweep(c, [(BAND, v) for v in VCTRL], "refspur_ring", ncyc=RING_CYCLES)
+    ring = {p: r["f"] for p, r in sweep.items()}
     chords = [(ring[(BAND, VCTRL[k + 1])] - ring[(BAND, VCTRL[k])]) / (VCTRL[k + 1] - VCTRL[k])
               for k in range(len(VCTRL) - 1)]
     gains = {VCTRL[0]: chords[0], VCTRL[1]: max(chords), VCTRL[2]: chords[1]}

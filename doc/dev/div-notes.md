@@ -124,6 +124,37 @@ the later edge). The path itself got faster: at ss_cold, 12 GHz, mo1 settles 50.
 capturing ck edge (49.6 ps before the cut; co0 0.6 ps and mo1 0.6 ps earlier, less load). The
 rating, 12 GHz, keeps a ~2 x margin at every corner.
 
+## Bench cost (CI budget)
+
+The bench's runs were cut to the periods each check needs, so that it fits the CI budget. The
+retime margins scale with the ck period and hardly depend on P (mout_spread_ps is 0.1-0.2 ps), so
+the worst setup and hold come from the 12 GHz run, which still holds every P of 0..15 once, with
+the steps between the extremes. The MASH3 run at 5.5625 GHz holds one whole repeat of its
+sequence (8 periods, P 4..9), the 6.496 GHz run the 10 periods in which every P of 8..12 occurs,
+the 6.5 GHz integer run 2 periods (P is constant), and the 5.0 GHz run P = 0 then 15, which
+gives the longest hold of the dynamic nodes (31 ring cycles).
+
+| run | periods before | periods now | time points now (tt) |
+|---|---|---|---|
+| 12g | 24 | 16 | 27346 |
+| top | 24 | 10 | 20244 |
+| 5g56 | 16 | 8 | 14918 |
+| 5g0 | 24 | 2 | 6902 |
+| 6g5 | 8 | 2 | 7321 |
+
+Each run still starts with about 40 ring cycles of power-up before its counted periods, and the
+runs take 62 time points a ring cycle whatever the step ceiling (tck/35 gave more points than
+tck/50 in a 6.5 GHz run, and tck/25 stopped on a time step too small), so the cost follows the
+ring cycles: about 1250 now against about 2600 before.
+
+`signoff sim signoff/pll.toml mmd --corner tt`, 2026-12-21, commit 9c844eb plus the notes, on a
+machine at a load of about 10 on 8 cores: 486 s CPU, 582 s wall (3.6 to 10 ms a point with the
+load). The figures are those of the 2026-12-20 run within 0.1 ps and 1 mV: errors 0 in every run,
+setup 40.29 ps and hold 37.75 ps (12g), mout_spread_ps 0.111 (0.16 before, now over fewer
+periods), p_setup 737.3 ps, p_hold 596 ps, co0_noise 7 mV, dyn_hold 6.9 mV, 21.6 uW at 6.5 GHz.
+At about 3.5 ms a point on an idle core the bench takes about 4.5 CPU-minutes, still over its
+3-minute share.
+
 ## For the loop deck (spice/pll.sp) and the vco bench
 
 - Decks with the divider need `uic`: the latches have no unique operating point.
