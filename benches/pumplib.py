@@ -385,8 +385,9 @@ Xu vdd vss hi lo lo hi icp3 icp2 icp1 icp0 ibp ibn ou cp
     out = os.path.join(c["dir"], name + ".dat")
     vecs = "i(vm) i(vou) v(vctrl) v(xcp.dump)"
     edges = np.arange(t_ref0, t_stop - per, per)
-    # shorter steps over the pfd's switching (step_points): a 5 ps ceiling alone aborted at ff_cold
-    windows = [(t_en - 20e-12, t_en + 150e-12)]
+    # shorter steps over the pfd's switching (step_points): a 5 ps ceiling alone aborted at ff_cold,
+    # and the release from reset needs 2 ps there when the steps between edges grow to 50 ps
+    windows = [(t_en - 20e-12, t_en + 60e-12, 2e-12), (t_en + 60e-12, t_en + 150e-12)]
     for e in np.arange(t_ref0, t_stop, per):
         windows += [(e - 20e-12, e + 160e-12), (e + per / 2 - 20e-12, e + per / 2 + 100e-12)]
     body += f"Vsteps steps 0 {step_points(windows)}\n"
