@@ -4,14 +4,16 @@ Every seed (1001..1032) gets its own copy of the pfd and cp cells, each device w
 delvtrand = svt1 / sqrt(nfin) x a normal draw (numpy default_rng(seed), pfd devices first, then
 cp, in file order). The copies run in two decks of one transient each. Each copy's pump output is
 held by its own source at vctrl, and one nominal bias cell feeds them all (a deck with a bias cell
-for each copy gave the same nominal charges). A deck starts from its operating point with the pfd
-held in reset (en low), so the bias and the pumps' dump loops start settled. en rises at 0.5 ns
-and one cycle settles. Then, at code 8 and each of vctrl 0.20, 0.325 and 0.45 V, it runs three reference
-cycles at a ref-to-fb offset of -20, 0 and +20 ps. The offset at which a cycle's net charge would
-be zero is the static phase error of that seed and vctrl.
+for each copy gave the same nominal charges). A deck starts from zero with vdd ramped, so no
+operating point is asked for (with 16 copies it took minutes and failed at ff_cold). It holds the
+pfd in reset while the bias starts and runs one cycle to settle. Then, at code 8 and each of
+vctrl 0.20, 0.325 and 0.45 V, it runs three reference cycles at a ref-to-fb offset of -20, 0 and
++20 ps. The offset at which a cycle's net charge would be zero is the static phase error of that
+seed and vctrl.
 
 A nominal copy with fb swept from -100 to +100 ps at 0.325 V (a third, small deck) gives the gain
-curve and the dead zone, and a nominal pair of pumps (one taking UP, one DN) the overlap of the pulses.
+curve and the dead zone, and a nominal pair of pumps (one taking UP, one DN) the overlap of the
+pulses.
 
 Figures: spe_ps (worst |offset| over seeds and vctrl), spe_mean_ps, overlap_ps, dead_zone_ps
 (offsets around zero where the nominal slope is under half the outer slopes), gain_ua (nominal
@@ -36,8 +38,8 @@ SWEEP = (0.0, -100e-12, -50e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 50e-12, 
 CODE = 8
 PERIOD = 4e-9
 RISE = 15e-12
-T_EN = 0.5e-9
-T_FIRST = 1e-9
+T_EN = 20e-9
+T_FIRST = 21e-9
 GAP = 3e-9
 
 
@@ -94,7 +96,7 @@ def vctrl_pwl(refs, vcs):
 def step_windows(spacing, *clocks):
     """Short time steps over every rising edge of the clocks until the reset has ended, and over
     every falling edge's re-arm (pumplib.step_points)."""
-    windows = [(T_EN - 20e-12, T_EN + 150e-12)]
+    windows = [(0.0, 1.2e-9, 25e-12), (T_EN - 20e-12, T_EN + 150e-12)]
     for edges in clocks:
         for e in edges:
             windows += [(e - 20e-12, e + 160e-12, spacing), (e + PERIOD / 2 - 20e-12, e + PERIOD / 2 + 100e-12, spacing)]
@@ -117,7 +119,7 @@ def deck_body(c, seeds, cells, extra, spacing):
     refs, offs, vcs = cycle_edges()
     fbs = [r + o for r, o in zip(refs, offs)]
     sweep = [r + o for r, o in zip(refs, SWEEP)] if "Vqn" in extra else []
-    lines = [pl.drive(vdd, CODE, T_EN, refs, PERIOD, RISE),
+    lines = [pl.drive(vdd, CODE, T_EN, refs, PERIOD, RISE, ramp=True),
              f"Vckf ckf 0 {pl.clock_pwl(fbs, PERIOD, RISE)}\n"
              f"Vsteps steps 0 {pl.step_points(step_windows(spacing, refs, fbs, sweep))}\n",
              driver("dr", "ck", "ref"), driver("df", "ckf", "fb"), cells]
@@ -163,7 +165,7 @@ def run_deck(c, name, seeds, text, extra, charges, waves, spacing, tmax):
         copies.append(mismatched(cells[1], f"cp_{s}", rng, c["svt1"]))
     body, refs, _, _ = deck_body(c, seeds, "\n".join(copies) + "\n", extra, spacing)
     t_stop = refs[-1] + PERIOD - 0.4e-9
-    ctl = [f"tran 5p {t_stop:.4e} 0 {tmax:.3e}"]
+    ctl = [f"tran 5p {t_stop:.4e} 0 {tmax:.3e} uic"]
     sources = [f"vq{s}" for s in seeds] + (["vqn"] if "Vqn" in extra else [])
     for src in sources:
         for k, r in enumerate(refs):
@@ -226,14 +228,17 @@ def main():
     charges, waves, errors = {}, {}, []
 
     def job(name, seeds, extra):
-        # A transient that aborts is run once more with shorter steps everywhere.
-        for spacing, tmax in ((10e-12, 200e-12), (5e-12, 20e-12)):
+        # A transient that aborts is run again with shorter steps: first over the edges only (at
+        # ff_cold both decks stop 35 ps after the first falling edge on the 10 ps grid), then
+        # everywhere.
+        for spacing, tmax in ((10e-12, 200e-12), (5e-12, 200e-12), (5e-12, 20e-12)):
             try:
                 run_deck(c, name, seeds, text, extra, charges, waves, spacing, tmax)
                 return
             except sr.SimError as e:
                 failure = e
-                sr.info(f"{name}: the transient stopped with {spacing * 1e12:.0f} ps steps")
+                sr.info(f"{name}: the transient stopped with {spacing * 1e12:.0f} ps steps over the "
+                        f"edges and {tmax * 1e12:.0f} ps between them")
         errors.append(failure)
 
     # the nominal sweep gets a deck of its own: its fb edges would add short steps to 16 copies

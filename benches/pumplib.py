@@ -94,10 +94,11 @@ def code_sources(code, vdd):
     return "".join(f"Vb{b} icp{b} 0 {lvl}\n" for b, lvl in zip((3, 2, 1, 0), _bits(code, vdd)))
 
 
-def drive(vdd, code, t_en, refs, period, rise):
-    """Supplies, the bias, en rising at t_en, the pump code, and the reference clock on ck with
-    rising edges at refs."""
-    return f"""Vdd vdd 0 {{vdd}}
+def drive(vdd, code, t_en, refs, period, rise, ramp=False):
+    """Supplies (vdd ramped in 1 ns from 0 if ramp), the bias, en rising at t_en, the pump code,
+    and the reference clock on ck with rising edges at refs."""
+    supply = "pwl(0 0 1n {vdd})" if ramp else "{vdd}"
+    return f"""Vdd vdd 0 {supply}
 Vss vss 0 0
 {BIAS}Ven en 0 pwl(0 0 {t_en:.4e} 0 {t_en + 20e-12:.4e} {{vdd}})
 {code_sources(code, vdd)}Vck ck 0 {clock_pwl(refs, period, rise)}
