@@ -4,13 +4,14 @@ Three runs in this call:
   1. the static phase offset: a nominal pfd and pump at each of vctrl 0.20, 0.325 and 0.45 V
      (output held by a source), three reference cycles at a ref-to-fb offset of -20, 0, +20 ps;
      the offset at which a cycle's net charge is zero (as bench pfdcp finds it);
-  2. lock: for each vctrl a pfd, pump (code 8) and loop filter with C1 and vctrl started at that
-     vctrl, ref and fb from 250 MHz sources through inverter pairs, fb at the offset of run 1;
+  2. lock: for each vctrl a pfd, pump (code 8) and loop filter with C1 and vctrl preset to that
+     vctrl (.ic, from the operating point with the pfd in reset), ref and fb from 250 MHz sources
+     through inverter pairs, fb at the offset of run 1;
      vctrl over the last four reference cycles, its slow drift removed, gives the amplitude of the
      fundamental at 250 MHz (A1) and of the second and third harmonics;
-  3. the ring's frequency at 0.20, 0.325 and 0.45 V (vcolib.ring_freqs) at band 31, where the
-     gain is largest (the fine range is a fixed share of the frequency); the gain at a window end
-     is the chord to the middle, and in the middle the larger of the two chords.
+  3. the ring's frequency at 0.20, 0.325 and 0.45 V (vcolib.sweep, 4 cycles a point) at band 31,
+     where the gain is largest (the fine range is a fixed share of the frequency); the gain at a
+     window end is the chord to the middle, and in the middle the larger of the two chords.
 Narrow-band FM: spur = 20 log10(Kvco A1 / (2 f_ref)) dBc, worst over the window: ref_spur_dbc.
 """
 import os

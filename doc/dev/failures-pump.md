@@ -163,3 +163,29 @@ Each entry: what failed, why, what fixed it. Found while designing (dev decks an
 ### pfdcp: reference kicked by sixteen pumps (checked, not a failure)
 - All copies of a deck mirror one bias cell's ibn. With a bias cell for every copy the nominal
   copy's charges at tt moved by at most 0.01 fC, so the copies share one and save 21 % of the devices.
+
+### pfdcp: fewer short steps stop the transient at the bias cell
+- Seen: in dev decks of seeds 1018 and 1032 at tt, windows of 20 ps spacing, windows ending 100 ps
+  after a rising edge, or no windows on the falling edges all stopped on "timestep too small" at
+  xb.vbn or ibn within 50 ps of an edge of the first cycle. Gear, itl4 = 100 and rshunt = 1e12
+  did not help.
+- Cause: as for the long transients above. vbn is a 1-fin diode node with only its wire load, and
+  16 pumps kick the ibn line at every edge.
+- Fix: none in the bench. The 10 ps windows stay, and the retry now tries 5 ps windows with the
+  200 ps ceiling before the 20 ps ceiling. A small capacitor on vbn in bias.sp would likely let
+  the steps grow (not tried: the cell is not ours).
+
+### pfdcp: operating-point start
+- Seen: starting both decks from an operating point with the pfd in reset (instead of a 20 ns
+  bias start from zero) took several minutes of gmin stepping for 16 copies, and at ff_cold the
+  transient's operating point failed at xb.vbn. A .nodeset of the bias cell's own operating point
+  did not finish within 10 minutes at ss_cold or ff_cold, and an .ic of it with a zero start
+  stopped at 2.8 ns at ff_cold.
+- Fix: the decks start from zero with vdd ramped, as before.
+
+### refspur: one 10 ps grid for ref and fb edges
+- Seen: with the fb windows moved onto the ref edges' 10 ps grid, the lock deck stopped at ff_cold
+  35 ps after the first falling edge.
+- Cause: fb edges 0.1-2 ps off the ref grid had given windows of their own, so the old deck had
+  steps of 2-8 ps over every edge. An aligned 10 ps grid is too coarse there at ff_cold.
+- Fix: one grid of 5 ps for both decks (about half the old lock deck's time points).

@@ -189,6 +189,88 @@ The tt row is from the bench's first form, which took the gain from points 12.5 
 of each vctrl (six ring points); ss_cold and ff_hot use the three-point chords. The spur stays
 40 dB inside the specification's -35 dBc. ss_hot and ff_cold were not run.
 
+## Bench cost (CI budget)
+
+The CI budget gives the pump bench 2 CPU-minutes a corner, pfdcp and refspur 2.5 each. The runs
+below are `signoff sim signoff/pll.toml BENCH --corner C` on 2026-12-21, "before" from commit
+ab10811 and "after" from this branch, on a machine shared with the other tracks at a load of 5 to
+11 on 8 cores, so CPU times of the same deck vary by up to 2x between runs. Each bench prints its
+CPU time (sr.times) and the table gives it with the wall time.
+
+### pump
+
+Most of the bench's time went into two decks. The start deck ran 120 ns on a 5 ps ceiling, and
+now runs 64 ns on a 50 ps ceiling (20 and 5 ps as fallbacks, spicerun.run_grids), with the short
+steps of step_points over every edge and 2 ps steps over the release from reset, where the 50 ps
+grid stopped at ff_cold. Everything settles by 12.3 ns at tt and 16.3 ns at ss_cold, so 64 ns
+leaves 44 ns of limit. The missing-edge deck keeps its 1 us gap but puts no short steps on the
+ref edges inside the gap (only the input gates move there) and starts on a 500 ps ceiling, with
+200, 50 and 20 ps as fallbacks. It takes 9391 time points instead of 29393, with no fallback at
+tt or ff_cold. The deck lines shared by these decks and the overlap deck (input pairs, code
+sources) are now one function each.
+
+| corner | run | CPU (s) | wall (s) | icp_span | icp_step_max_pct | pfd_overlap_ps | missing_edge_errors | start_ns |
+|---|---|---|---|---|---|---|---|---|
+| tt | before | 131 | 121 | 6.623 | 17.14 | 28 | 0 | 12.3 |
+| tt | after | 67 | 41 | 6.623 | 17.14 | 28 | 0 | 12.3 |
+| ff_cold | before | 179 | 138 | 6.695 | 17.17 | 21 | 0 | 8.5 |
+| ff_cold | after | APC | APW | 6.695 | 17.17 | 21 | 0 | 8.5 |
+
+Every other figure is unchanged at tt except missing_edge_drift_mv (0.0077 to 0.0053 mV, both a
+few uV of numerical noise against a 10 % of vdd test). With the fault
+tests/faults/pfd_reset_delay_long.patch applied to a copy, the bench gives pfd_overlap_ps = 48
+at ss_hot and the row fails, as before (51 s CPU).
+
+### pfdcp
+
+Little of pfdcp's cost could be removed, and the bench stays over its share. Its cost is set by
+the short steps over every edge of 16 mismatched copies a deck. Coarser steps stop the transient
+at the bias cell (see failures-pump.md), and an operating-point start instead of the 20 ns bias
+start took minutes for 16 copies and failed at ff_cold. Two changes were kept. The nominal gain
+sweep now has a small deck of its own, so its fb edges at +-50 and +-100 ps no longer add short
+steps to 16 copies. A deck that stops is first rerun with 5 ps steps over the edges and the same
+200 ps between them, and only then with a 20 ps ceiling everywhere. At ff_cold deck a passed on
+that middle step and deck b needed the last.
+
+| corner | run | CPU (s) | wall (s) | spe_ps | spe_mean_ps | overlap_ps | gain_ua |
+|---|---|---|---|---|---|---|---|
+| tt | before | 248 | 139 | 13.04 | -0.226 | 27.5 | 70.15 |
+| tt | after | TPC | TPW | TSPE | TMEAN | TOV | TGAIN |
+| ff_cold | before (2026-12-20, fa6cb0d) | | 661 | 7.80 | +0.11 | 21.5 | 59.4 |
+| ff_cold | after | 752 | 463 | 8.62 | +0.08 | 21.5 | 62.47 |
+
+The worst seeds (1018 and 1032) sit where the net charge does not rise evenly with the offset,
+and there the offset found depends on the time grid. In dev decks of these two seeds alone at tt,
+the worst offset was 9.9 ps with an operating-point start, 11.1 ps with the bench's start, and
+the 16-copy decks gave 11.9 and 13.0 ps. A deck with 2 ps steps over the edges and a 20 ps
+ceiling gave charges of a different sign in some cycles of seed 1018 (an offset of -147 ps at
+0.45 V), which no grid of the bench reproduces. That run was not followed up, so the accuracy of
+spe_ps for these seeds is an open question.
+
+### refspur
+
+The lock and offset decks start from their operating point (en low, vctrl and C1 held by .ic)
+instead of a 20 ns bias start, and their short steps now lie on one 5 ps grid from the ref
+edges, widened to take in the fb edges. Before, each fb edge a few ps off the ref's 10 ps grid
+had windows of its own, which tripled the lock deck's time points, and an aligned 10 ps grid
+stopped on the lock deck's first falling edge at ff_cold. The ring's gain comes from 4 cycles a
+point instead of 10 (the ring sweep is the larger half of the bench's cost). The gain moved by 2
+to 6 % (up to 0.5 dB of spur).
+
+| corner | run | CPU (s) | wall (s) | ref_spur_dbc | worst vctrl | A1 there (uV) | Kvco there (GHz/V) |
+|---|---|---|---|---|---|---|---|
+| tt | before | 101 | 132 | -73.63 | 0.20 V | 19.62 | 5.303 |
+| tt | after | 98 | 105 | -82.47 | 0.20 V | 6.97 | 5.400 |
+| ff_cold | before | 200 | 237 | -75.36 | 0.325 V | 16.17 | 5.274 |
+| ff_cold | after | 112 | 113 | -73.71 | 0.20 V | 18.50 | 5.578 |
+
+The spur depends on how well the offset run's zero crossing matches the lock deck, and so on the
+grid. On the 5 ps grid the offsets moved by up to 2.5 ps, the ripple at tt fell from 19.6 to
+7.0 uV (-82.5 dBc), and at ff_cold the ripple at 0.20 V rose from 2.7 to 18.5 uV (-73.7 dBc).
+Either way the spur stays more than 35 dB inside -35 dBc, so we judge its accuracy adequate. The
+per-deck times at tt (after) were 5 s for the pilot, 45 s for the ring, 14 s for the offsets and
+40 s for the lock deck, against 3, 61, 12 and 54 s before.
+
 ## Gain tracking of the pump (loop_gain_budget)
 
 The pump's V/R tracking was not changed in this revision. Code 8 against tt scaled by vdd and R
