@@ -47,17 +47,17 @@ import mmdlib                  # noqa: E402
 from mash111 import mash111    # noqa: E402
 
 STRESS = [0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8, 15, 0, 15, 0, 14, 1, 8, 7]
-RUNS = [  # suffix, f_ck, nint, nfrac, mode, periods
-    ("12g", 12e9, None, None, "stress", 16),
-    ("top", 250e6 * (25 + 63 / 64), 25, 63, "mash3", 10),
-    ("5g56", 5.5625e9, 22, 16, "mash3", 8),
-    ("5g0", 5.0e9, None, None, "stress", 2),
-    ("6g5", 6.5e9, 26, 0, "int", 2),
+RUNS = [  # suffix, f_ck, nint, nfrac, mode, periods, the P values the counted periods must hold
+    ("12g", 12e9, None, None, "stress", 16, set(range(16))),
+    ("top", 250e6 * (25 + 63 / 64), 25, 63, "mash3", 10, set(range(8, 13))),
+    ("5g56", 5.5625e9, 22, 16, "mash3", 8, set(range(4, 10))),
+    ("5g0", 5.0e9, None, None, "stress", 2, {0, 15}),
+    ("6g5", 6.5e9, 26, 0, "int", 2, {10}),
 ]
 
 
 def one(c, run):
-    suffix, f, nint, nfrac, mode, n_per = run
+    suffix, f, nint, nfrac, mode, n_per, held = run
     if mode == "stress":
         # the d_state starts at P[0]; P[1..] follow the fdiv edges (two start-up edges, then
         # the counted periods use the sequence from its start)
@@ -69,6 +69,11 @@ def one(c, run):
         p_init = nint - 16
     t0 = time.time()
     r = mmdlib.run_sequence(c, f, plist, p_init, "mmd_" + suffix, n_per, probes=True)
+    # the runs are only as long as their P values need: a start-up with another count of fdiv
+    # edges would shift the counted periods along the sequence
+    if set(r["p_used"]) != held:
+        raise sr.SimError(f"{suffix}: the counted periods hold P {sorted(set(r['p_used']))}, "
+                          f"not {sorted(held)}")
     r["wall_s"] = time.time() - t0
     return suffix, r
 

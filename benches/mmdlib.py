@@ -34,7 +34,6 @@ T_SKIP = 2        # ring cycles of power-up glitches (uic start) ignored
 T_LEVELS = 40     # ring cycles of start-up (uic, one period of the P register's power-up value)
                   # left out of node_levels()
 PDELAY_MAX = 40e-12   # a p pin must change within this time after its fdiv edge
-STEPS = 50            # largest time step: the ck period over this
 
 
 def _cross(t, v, th, rising):
@@ -101,7 +100,7 @@ def _simulate(c, f_ck, name, n_cycles, seq=None, p_static=None, extra=()):
     tstop = n_cycles * tck
     wr = os.path.join(c["dir"], name + ".txt")
     ctl = ["set wr_singlescale", "set wr_vecnames",
-           f"tran {tck / STEPS:.6e} {tstop:.6e} 0 {tck / STEPS:.6e} uic",
+           f"tran {tck / 50:.6e} {tstop:.6e} 0 {tck / 50:.6e} uic",
            f"meas tran iavg avg i(vdd) from={tstop / 4:.6e} to={tstop:.6e}",
            "print iavg",
            f"wrdata {wr} v(ck) v(mout) v(fdiv) v(xret.ckd) v(xmmd.mo3) "

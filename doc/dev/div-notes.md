@@ -132,7 +132,9 @@ the worst setup and hold come from the 12 GHz run, which still holds every P of 
 the steps between the extremes. The MASH3 run at 5.5625 GHz holds one whole repeat of its
 sequence (8 periods, P 4..9), the 6.496 GHz run the 10 periods in which every P of 8..12 occurs,
 the 6.5 GHz integer run 2 periods (P is constant), and the 5.0 GHz run P = 0 then 15, which
-gives the longest hold of the dynamic nodes (31 ring cycles).
+gives the longest hold of the dynamic nodes (31 ring cycles). Because the runs are no longer
+than that, the bench fails a run whose counted periods do not hold exactly these P values (a
+start-up with another count of fdiv edges would shift them along the sequence).
 
 | run | periods before | periods now | time points now (tt) |
 |---|---|---|---|
@@ -143,11 +145,11 @@ gives the longest hold of the dynamic nodes (31 ring cycles).
 | 6g5 | 8 | 2 | 7321 |
 
 Each run still starts with about 40 ring cycles of power-up before its counted periods, and the
-runs take 62 time points a ring cycle whatever the step ceiling (tck/35 gave more points than
-tck/50 in a 6.5 GHz run, and tck/25 stopped on a time step too small), so the cost follows the
-ring cycles: about 1250 now against about 2600 before.
+runs take 62 time points a ring cycle whatever the step ceiling (in a dev run at 6.5 GHz, tck/35
+gave more points than tck/50, and tck/25 stopped on a time step too small), so the cost follows
+the ring cycles: about 1250 now against about 2600 before.
 
-`signoff sim signoff/pll.toml mmd --corner tt`, 2026-12-21, commit 9c844eb plus the notes, on a
+`signoff sim signoff/pll.toml mmd --corner tt`, 2026-12-21, commit 9c844eb, on a
 machine at a load of about 10 on 8 cores: 486 s CPU, 582 s wall (3.6 to 10 ms a point with the
 load). The figures are those of the 2026-12-20 run within 0.1 ps and 1 mV: errors 0 in every run,
 setup 40.29 ps and hold 37.75 ps (12g), mout_spread_ps 0.111 (0.16 before, now over fewer

@@ -214,7 +214,7 @@ sources) are now one function each.
 | tt | before | 131 | 121 | 6.623 | 17.14 | 28 | 0 | 12.3 |
 | tt | after | 67 | 41 | 6.623 | 17.14 | 28 | 0 | 12.3 |
 | ff_cold | before | 179 | 138 | 6.695 | 17.17 | 21 | 0 | 8.5 |
-| ff_cold | after | APC | APW | 6.695 | 17.17 | 21 | 0 | 8.5 |
+| ff_cold | after | 84 | 62 | 6.695 | 17.17 | 21 | 0 | 8.5 |
 
 Every other figure is unchanged at tt except missing_edge_drift_mv (0.0077 to 0.0053 mV, both a
 few uV of numerical noise against a 10 % of vdd test). With the fault
