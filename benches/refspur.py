@@ -4,9 +4,8 @@ Three runs in this call:
   1. the static phase offset: a nominal pfd and pump at each of vctrl 0.20, 0.325 and 0.45 V
      (output held by a source), three reference cycles at a ref-to-fb offset of -20, 0, +20 ps;
      the offset at which a cycle's net charge is zero (as bench pfdcp finds it);
-  2. lock: for each vctrl a pfd, pump (code 8) and loop filter with C1 and vctrl preset to that
-     vctrl (.ic, from the operating point with the pfd in reset), ref and fb from 250 MHz sources
-     through inverter pairs, fb at the offset of run 1;
+  2. lock: for each vctrl a pfd, pump (code 8) and loop filter with C1 and vctrl started at that
+     vctrl, ref and fb from 250 MHz sources through inverter pairs, fb at the offset of run 1;
      vctrl over the last four reference cycles, its slow drift removed, gives the amplitude of the
      fundamental at 250 MHz (A1) and of the second and third harmonics;
   3. the ring's frequency at 0.20, 0.325 and 0.45 V (vcolib.sweep, 4 cycles a point) at band 31,
@@ -32,8 +31,8 @@ PERIOD = 1 / F_REF
 RISE = 15e-12
 CODE = 8
 BAND = 31
-T_EN = 0.5e-9
-T_FIRST = 1e-9
+T_EN = 20e-9
+T_FIRST = 21e-9
 LOCK_CYCLES = 8
 RING_CYCLES = 4
 # The decks' short steps: a 10 ps grid stopped on a falling edge of the lock deck at ff_cold, and
@@ -61,8 +60,9 @@ def fourier(t, v, f0, harmonics=3):
 
 
 def bias_and_clocks(vdd, refs, fbs_list):
-    lines = [pl.drive(vdd, CODE, T_EN, refs, PERIOD, RISE), pfdcp.driver("dr", "ck", "ref")]
-    windows = [(T_EN - 20e-12, T_EN + 150e-12)]
+    lines = [pl.drive(vdd, CODE, T_EN, refs, PERIOD, RISE, ramp=True),
+             pfdcp.driver("dr", "ck", "ref")]
+    windows = [(0.0, 1.2e-9, 25e-12), (T_EN - 20e-12, T_EN + 150e-12)]
     for i, fbs in enumerate(fbs_list):
         lines.append(f"Vckf{i} ckf{i} 0 {pl.clock_pwl(fbs, PERIOD, RISE)}\n")
         lines.append(pfdcp.driver(f"df{i}", f"ckf{i}", f"fb{i}"))
@@ -86,7 +86,7 @@ def static_offsets(c):
         body += (f"Xp{i} vdd vss ref fb0 en up{i} upb{i} dn{i} dnb{i} pfd\n"
                  f"Xc{i} vdd vss up{i} upb{i} dn{i} dnb{i} icp3 icp2 icp1 icp0 ibp ibn o{i} cp\n"
                  f"Vq{i} o{i} 0 {v}\n")
-    ctl = [f"tran 5p {refs[-1] + PERIOD - 0.4e-9:.4e} 0 200p"]
+    ctl = [f"tran 5p {refs[-1] + PERIOD - 0.4e-9:.4e} 0 200p uic"]
     for i in range(len(VCTRL)):
         for k, r in enumerate(refs[1:]):
             ctl.append(f"meas tran q{i}_{k} integ i(vq{i}) from={r - 0.5e-9:.4e} "
@@ -116,7 +116,7 @@ def lock_ripple(c, offsets):
     t0 = refs[-4] - 0.5e-9
     t1 = t0 + 4 * PERIOD
     vecs = " ".join(f"v(vc{i})" for i in range(len(VCTRL)))
-    ctl = [f"tran 5p {t1 + 0.1e-9:.4e} 0 200p", f"linearize {vecs}", f"wrdata {out} {vecs}"]
+    ctl = [f"tran 5p {t1 + 0.1e-9:.4e} 0 200p uic", f"linearize {vecs}", f"wrdata {out} {vecs}"]
     sr.run(c, "refspur_lock", body, "\n".join(ctl))
     try:
         a = np.loadtxt(out)

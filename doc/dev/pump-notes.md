@@ -235,7 +235,7 @@ that middle step and deck b needed the last.
 | corner | run | CPU (s) | wall (s) | spe_ps | spe_mean_ps | overlap_ps | gain_ua |
 |---|---|---|---|---|---|---|---|
 | tt | before | 248 | 139 | 13.04 | -0.226 | 27.5 | 70.15 |
-| tt | after | TPC | TPW | TSPE | TMEAN | TOV | TGAIN |
+| tt | after | 448 | 288 | 12.96 | -0.368 | 27.5 | 69.25 |
 | ff_cold | before (2026-12-20, fa6cb0d) | | 661 | 7.80 | +0.11 | 21.5 | 59.4 |
 | ff_cold | after | 752 | 463 | 8.62 | +0.08 | 21.5 | 62.47 |
 
