@@ -112,8 +112,9 @@ def input_pairs(ck_ref, ck_fb, wired=True):
     for out, mid, ck in (("ref", "r1", ck_ref), ("fb", "f1", ck_fb)):
         tag = out[0]
         for node, gate, stage in ((mid, ck, 1), (out, mid, 2)):
-            lines += [f"N{tag}{stage}p {node} {gate} vdd vdd pmos_lvt nfin=2   $ small, for a gate's edge",
-                      f"N{tag}{stage}n {node} {gate} vss vss nmos_lvt nfin=2   $ small, for a gate's edge"]
+            why = "$ small, for a gate's edge"
+            lines += [f"N{tag}{stage}p {node} {gate} vdd vdd pmos_lvt nfin=2   {why}",
+                      f"N{tag}{stage}n {node} {gate} vss vss nmos_lvt nfin=2   {why}"]
             if wired:
                 lines.append(f"C{tag}{stage} {node} vss {{cwire}}")
     return "\n".join(lines) + "\n"

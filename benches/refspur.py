@@ -35,9 +35,7 @@ T_EN = 20e-9
 T_FIRST = 21e-9
 LOCK_CYCLES = 8
 RING_CYCLES = 4
-# The decks' short steps: a 10 ps grid stopped on a falling edge of the lock deck at ff_cold, and
-# the offsets are found on the grid the lock runs on.
-STEP = 5e-12
+STEPS = (10e-12, 5e-12)         # short-step grids over the edges, tried in turn
 
 
 def fourier(t, v, f0, harmonics=3):
@@ -59,7 +57,7 @@ def fourier(t, v, f0, harmonics=3):
     return out
 
 
-def bias_and_clocks(vdd, refs, fbs_list):
+def bias_and_clocks(vdd, refs, fbs_list, step):
     lines = [pl.drive(vdd, CODE, T_EN, refs, PERIOD, RISE, ramp=True),
              pfdcp.driver("dr", "ck", "ref")]
     windows = [(0.0, 1.2e-9, 25e-12), (T_EN - 20e-12, T_EN + 150e-12)]
@@ -69,19 +67,32 @@ def bias_and_clocks(vdd, refs, fbs_list):
     # Short steps on one grid from the ref edges, widened to take in every fb edge: windows of
     # their own for fb edges a few ps off that grid would double the time points.
     spread = max(abs(f - r) for fbs in fbs_list for r, f in zip(refs, fbs))
-    lead = STEP * np.ceil(spread / STEP - 1e-6)
+    lead = step * np.ceil(spread / step - 1e-6)
     for e in refs:
-        windows += [(e - 20e-12 - lead, e + 160e-12 + lead, STEP),
-                    (e + PERIOD / 2 - 20e-12 - lead, e + PERIOD / 2 + 100e-12 + lead, STEP)]
+        windows += [(e - 20e-12 - lead, e + 160e-12 + lead, step),
+                    (e + PERIOD / 2 - 20e-12 - lead, e + PERIOD / 2 + 100e-12 + lead, step)]
     lines.append(f"Vsteps steps 0 {pl.step_points(windows)}\n")
     return "".join(lines)
+
+
+def run_steps(c, name, deck, control):
+    """Run deck(step) on the grids of STEPS in turn until one reaches its end: the lock deck
+    stopped 35 ps after its first falling edge at ff_cold on the 10 ps grid."""
+    for k, step in enumerate(STEPS):
+        try:
+            return sr.run(c, name, deck(step), control)[0]
+        except sr.SimError:
+            if k == len(STEPS) - 1:
+                raise
+            sr.info(f"{name}: the transient stopped with {step * 1e12:.0f} ps steps over the "
+                    f"edges; again with {STEPS[k + 1] * 1e12:.0f} ps")
 
 
 def static_offsets(c):
     refs = [T_FIRST + k * PERIOD for k in range(len(pfdcp.OFFSETS) + 1)]
     offs = (0.0,) + pfdcp.OFFSETS
     fbs = [r + o for r, o in zip(refs, offs)]
-    body = bias_and_clocks(c["vdd"], refs, [fbs])
+    body = ""
     for i, v in enumerate(VCTRL):
         body += (f"Xp{i} vdd vss ref fb0 en up{i} upb{i} dn{i} dnb{i} pfd\n"
                  f"Xc{i} vdd vss up{i} upb{i} dn{i} dnb{i} icp3 icp2 icp1 icp0 ibp ibn o{i} cp\n"
@@ -92,7 +103,9 @@ def static_offsets(c):
             ctl.append(f"meas tran q{i}_{k} integ i(vq{i}) from={r - 0.5e-9:.4e} "
                        f"to={r + PERIOD - 0.5e-9:.4e}")
         ctl.append("print " + " ".join(f"q{i}_{k}" for k in range(len(refs) - 1)))
-    vals, _ = sr.run(c, "refspur_offset", body, "\n".join(ctl))
+    vals = run_steps(c, "refspur_offset",
+                     lambda step: bias_and_clocks(c["vdd"], refs, [fbs], step) + body,
+                     "\n".join(ctl))
     out = {}
     for i, v in enumerate(VCTRL):
         q = sr.need(vals, *[f"q{i}_{k}" for k in range(len(refs) - 1)])
@@ -103,8 +116,7 @@ def static_offsets(c):
 def lock_ripple(c, offsets):
     refs = [T_FIRST + k * PERIOD for k in range(LOCK_CYCLES)]
     fbs_list = [[r + offsets[v] for r in refs] for v in VCTRL]
-    body = bias_and_clocks(c["vdd"], refs, fbs_list)
-    body += "Vh hold 0 0\nVs1 vsel1 0 0\nVs0 vsel0 0 {vdd}\n"
+    body = "Vh hold 0 0\nVs1 vsel1 0 0\nVs0 vsel0 0 {vdd}\n"
     ic = []
     for i, v in enumerate(VCTRL):
         body += (f"Xp{i} vdd vss ref fb{i} en up{i} upb{i} dn{i} dnb{i} pfd\n"
@@ -117,7 +129,8 @@ def lock_ripple(c, offsets):
     t1 = t0 + 4 * PERIOD
     vecs = " ".join(f"v(vc{i})" for i in range(len(VCTRL)))
     ctl = [f"tran 5p {t1 + 0.1e-9:.4e} 0 200p uic", f"linearize {vecs}", f"wrdata {out} {vecs}"]
-    sr.run(c, "refspur_lock", body, "\n".join(ctl))
+    run_steps(c, "refspur_lock",
+              lambda step: bias_and_clocks(c["vdd"], refs, fbs_list, step) + body, "\n".join(ctl))
     try:
         a = np.loadtxt(out)
     except (OSError, ValueError) as e:

@@ -189,3 +189,9 @@ Each entry: what failed, why, what fixed it. Found while designing (dev decks an
 - Cause: fb edges 0.1-2 ps off the ref grid had given windows of their own, so the old deck had
   steps of 2-8 ps over every edge. An aligned 10 ps grid is too coarse there at ff_cold.
 - Fix: one grid of 5 ps for both decks (about half the old lock deck's time points).
+
+### refspur: operating-point start
+- Seen: the offset and lock decks started from their operating point (pfd in reset, vctrl and C1
+  by .ic) ran at tt and ff_cold, but at ss_cold the offset deck's operating point failed (every
+  node NaN).
+- Fix: both decks start from zero with vdd ramped and a 20 ns bias start, as before.

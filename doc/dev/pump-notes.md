@@ -249,13 +249,13 @@ spe_ps for these seeds is an open question.
 
 ### refspur
 
-The lock and offset decks start from their operating point (en low, vctrl and C1 held by .ic)
-instead of a 20 ns bias start, and their short steps now lie on one 5 ps grid from the ref
-edges, widened to take in the fb edges. Before, each fb edge a few ps off the ref's 10 ps grid
-had windows of its own, which tripled the lock deck's time points, and an aligned 10 ps grid
-stopped on the lock deck's first falling edge at ff_cold. The ring's gain comes from 4 cycles a
-point instead of 10 (the ring sweep is the larger half of the bench's cost). The gain moved by 2
-to 6 % (up to 0.5 dB of spur).
+The short steps of the offset and lock decks now lie on one 5 ps grid from the ref edges,
+widened to take in the fb edges. Before, each fb edge a few ps off the ref's 10 ps grid had
+windows of its own, which tripled the lock deck's breakpoints, and an aligned 10 ps grid stopped
+on the lock deck's first falling edge at ff_cold. The ring's gain comes from 4 cycles a point
+instead of 10 (the ring sweep is the larger half of the bench's cost), which moved the gain by
+2 to 6 % (up to 0.5 dB of spur). A start from the operating point instead of the 20 ns bias
+start was tried and dropped, because it failed at ss_cold (failures-pump.md).
 
 | corner | run | CPU (s) | wall (s) | ref_spur_dbc | worst vctrl | A1 there (uV) | Kvco there (GHz/V) |
 |---|---|---|---|---|---|---|---|
