@@ -151,7 +151,8 @@ the ring cycles: about 1250 now against about 2600 before.
 
 `signoff sim signoff/pll.toml mmd --corner tt`, 2026-12-21, commit 9c844eb, on a
 machine at a load of about 10 on 8 cores: 486 s CPU, 582 s wall (3.6 to 10 ms a point with the
-load). The figures are those of the 2026-12-20 run within 0.1 ps and 1 mV: errors 0 in every run,
+load). Again with the P checks (this branch, load about 9): 580 s CPU, 677 s wall, the same
+figures. The figures are those of the 2026-12-20 run within 0.1 ps and 1 mV: errors 0 in every run,
 setup 40.29 ps and hold 37.75 ps (12g), mout_spread_ps 0.111 (0.16 before, now over fewer
 periods), p_setup 737.3 ps, p_hold 596 ps, co0_noise 7 mV, dyn_hold 6.9 mV, 21.6 uW at 6.5 GHz.
 At about 3.5 ms a point on an idle core the bench takes about 4.5 CPU-minutes, still over its

@@ -249,27 +249,30 @@ spe_ps for these seeds is an open question.
 
 ### refspur
 
-The short steps of the offset and lock decks now lie on one 5 ps grid from the ref edges,
-widened to take in the fb edges. Before, each fb edge a few ps off the ref's 10 ps grid had
-windows of its own, which tripled the lock deck's breakpoints, and an aligned 10 ps grid stopped
-on the lock deck's first falling edge at ff_cold. The ring's gain comes from 4 cycles a point
-instead of 10 (the ring sweep is the larger half of the bench's cost), which moved the gain by
-2 to 6 % (up to 0.5 dB of spur). A start from the operating point instead of the 20 ns bias
-start was tried and dropped, because it failed at ss_cold (failures-pump.md).
+The short steps of the offset and lock decks now lie on one grid from the ref edges, widened to
+take in the fb edges. Before, each fb edge a few ps off the ref's 10 ps grid had windows of its
+own, so the lock deck carried four interleaved grids. The offset deck's fb edges (0 and +-20 ps)
+were on the grid already, and it is unchanged. The lock deck runs on the aligned 10 ps grid and,
+when it stops (at ff_cold, 35 ps after the first falling edge), again on a 5 ps grid. The ring's
+gain comes from 4 cycles a point instead of 10 (the ring sweep is the larger half of the bench's
+cost), which moved the gain by 2 to 6 % (up to 0.5 dB of spur). A start from the operating point
+instead of the 20 ns bias start was tried and dropped, because it failed at ss_cold
+(failures-pump.md).
 
 | corner | run | CPU (s) | wall (s) | ref_spur_dbc | worst vctrl | A1 there (uV) | Kvco there (GHz/V) |
 |---|---|---|---|---|---|---|---|
 | tt | before | 101 | 132 | -73.63 | 0.20 V | 19.62 | 5.303 |
-| tt | after | 98 | 105 | -82.47 | 0.20 V | 6.97 | 5.400 |
+| tt | after | 104 | 107 | -71.95 | 0.20 V | 23.40 | 5.400 |
 | ff_cold | before | 200 | 237 | -75.36 | 0.325 V | 16.17 | 5.274 |
-| ff_cold | after | 112 | 113 | -73.71 | 0.20 V | 18.50 | 5.578 |
+| ff_cold | after | 124 | 132 | -70.18 | 0.325 V | 27.75 | 5.578 |
 
-The spur depends on how well the offset run's zero crossing matches the lock deck, and so on the
-grid. On the 5 ps grid the offsets moved by up to 2.5 ps, the ripple at tt fell from 19.6 to
-7.0 uV (-82.5 dBc), and at ff_cold the ripple at 0.20 V rose from 2.7 to 18.5 uV (-73.7 dBc).
-Either way the spur stays more than 35 dB inside -35 dBc, so we judge its accuracy adequate. The
-per-deck times at tt (after) were 5 s for the pilot, 45 s for the ring, 14 s for the offsets and
-40 s for the lock deck, against 3, 61, 12 and 54 s before.
+The "before" tt run had the machine at a load of about 3, the others about 9. Per deck at tt the
+ring took 51 s against 61 s and the lock deck 33 s against 54 s, the offsets 14 s against 12 s.
+The offsets are those of the old bench to 0.01 ps, but the ripple moves with the lock deck's grid
+(A1 at the worst vctrl rose by 20 % at tt and 70 % at ff_cold, 1.7 and 5.2 dB of spur). With the
+lock deck on 5 ps and the offsets on 5 ps too, a dev version gave -82.5 dBc at tt, so the ripple
+found here depends on how well the two grids agree, by up to about 10 dB. The spur stays more than
+35 dB inside -35 dBc on every grid tried, so we judge the accuracy adequate for the limit.
 
 ## Gain tracking of the pump (loop_gain_budget)
 
