@@ -185,10 +185,11 @@ Each entry: what failed, why, what fixed it. Found while designing (dev decks an
 
 ### refspur: one 10 ps grid for ref and fb edges
 - Seen: with the fb windows moved onto the ref edges' 10 ps grid, the lock deck stopped at ff_cold
-  35 ps after the first falling edge.
+  35 ps after the first falling edge (with an operating-point start and with the zero start).
 - Cause: fb edges 0.1-2 ps off the ref grid had given windows of their own, so the old deck had
   steps of 2-8 ps over every edge. An aligned 10 ps grid is too coarse there at ff_cold.
-- Fix: one grid of 5 ps for both decks (about half the old lock deck's time points).
+- Fix: the lock deck is run again on a 5 ps grid when the 10 ps one stops (still fewer short
+  steps than the four interleaved grids).
 
 ### refspur: operating-point start
 - Seen: the offset and lock decks started from their operating point (pfd in reset, vctrl and C1

@@ -239,6 +239,12 @@ that middle step and deck b needed the last.
 | ff_cold | before (2026-12-20, fa6cb0d) | | 661 | 7.80 | +0.11 | 21.5 | 59.4 |
 | ff_cold | after | 752 | 463 | 8.62 | +0.08 | 21.5 | 62.47 |
 
+The "before" tt run had the machine at a load of about 5, the "after" runs about 8 to 10, and
+the two decks run side by side, so the CPU times above say more about the load than about the
+bench. The last CI run (8d615e2, three benches a core) took 22 minutes of wall a corner at tt and
+54 at ff_cold. We estimate the saving at about 10 % of the time points at tt (the sweep's windows
+in deck a) and at ff_cold one deck's run with a 20 ps ceiling when the middle retry passes.
+
 The worst seeds (1018 and 1032) sit where the net charge does not rise evenly with the offset,
 and there the offset found depends on the time grid. In dev decks of these two seeds alone at tt,
 the worst offset was 9.9 ps with an operating-point start, 11.1 ps with the bench's start, and
