@@ -216,7 +216,9 @@ sources) are now one function each.
 | ff_cold | before | 179 | 138 | 6.695 | 17.17 | 21 | 0 | 8.5 |
 | ff_cold | after | 84 | 62 | 6.695 | 17.17 | 21 | 0 | 8.5 |
 
-Every other figure is unchanged at tt except missing_edge_drift_mv (0.0077 to 0.0053 mV, both a
+At the other corners the bench (after) took 80 s CPU and 51 s wall at ss_cold (start_ns 16.3,
+pfd_overlap_ps 32) and 69 s and 48 s at ff_hot (24 ps), with no fallback grid, and all four rows
+met. Every other figure is unchanged at tt except missing_edge_drift_mv (0.0077 to 0.0053 mV, both a
 few uV of numerical noise against a 10 % of vdd test). With the fault
 tests/faults/pfd_reset_delay_long.patch applied to a copy, the bench gives pfd_overlap_ps = 48
 at ss_hot and the row fails, as before (51 s CPU).
