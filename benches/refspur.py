@@ -8,9 +8,9 @@ Three runs in this call:
      vctrl, ref and fb from 250 MHz sources through inverter pairs, fb at the offset of run 1;
      vctrl over the last four reference cycles, its slow drift removed, gives the amplitude of the
      fundamental at 250 MHz (A1) and of the second and third harmonics;
-  3. the ring's frequency at 0.20, 0.325 and 0.45 V (vcolib.ring_freqs) at band 31, where the
-     gain is largest (the fine range is a fixed share of the frequency); the gain at a window end
-     is the chord to the middle, and in the middle the larger of the two chords.
+  3. the ring's frequency at 0.20, 0.325 and 0.45 V (vcolib.sweep, 4 cycles a point) at band 31,
+     where the gain is largest (the fine range is a fixed share of the frequency); the gain at a
+     window end is the chord to the middle, and in the middle the larger of the two chords.
 Narrow-band FM: spur = 20 log10(Kvco A1 / (2 f_ref)) dBc, worst over the window: ref_spur_dbc.
 """
 import os
@@ -34,6 +34,8 @@ BAND = 31
 T_EN = 20e-9
 T_FIRST = 21e-9
 LOCK_CYCLES = 8
+RING_CYCLES = 4
+STEPS = (10e-12, 5e-12)         # short-step grids over the edges, tried in turn
 
 
 def fourier(t, v, f0, harmonics=3):
@@ -55,33 +57,42 @@ def fourier(t, v, f0, harmonics=3):
     return out
 
 
-def bias_and_clocks(vdd, refs, fbs_list):
-    bits = [vdd if (CODE >> b) & 1 else 0.0 for b in (3, 2, 1, 0)]
-    lines = [f"""Vdd vdd 0 pwl(0 0 1n {{vdd}})
-Vss vss 0 0
-{pl.BIAS}Ven en 0 pwl(0 0 {T_EN:.4e} 0 {T_EN + 20e-12:.4e} {{vdd}})
-Vb3 icp3 0 {bits[0]}
-Vb2 icp2 0 {bits[1]}
-Vb1 icp1 0 {bits[2]}
-Vb0 icp0 0 {bits[3]}
-Vck ck 0 {pl.clock_pwl(refs, PERIOD, RISE)}
-""", pfdcp.driver("dr", "ck", "ref")]
+def bias_and_clocks(vdd, refs, fbs_list, step):
+    lines = [pl.drive(vdd, CODE, T_EN, refs, PERIOD, RISE, ramp=True),
+             pfdcp.driver("dr", "ck", "ref")]
     windows = [(0.0, 1.2e-9, 25e-12), (T_EN - 20e-12, T_EN + 150e-12)]
     for i, fbs in enumerate(fbs_list):
         lines.append(f"Vckf{i} ckf{i} 0 {pl.clock_pwl(fbs, PERIOD, RISE)}\n")
         lines.append(pfdcp.driver(f"df{i}", f"ckf{i}", f"fb{i}"))
-    for edges in [refs] + list(fbs_list):
-        for e in edges:
-            windows += [(e - 20e-12, e + 160e-12), (e + PERIOD / 2 - 20e-12, e + PERIOD / 2 + 100e-12)]
+    # Short steps on one grid from the ref edges, widened to take in every fb edge: windows of
+    # their own for fb edges a few ps off that grid would double the time points.
+    spread = max(abs(f - r) for fbs in fbs_list for r, f in zip(refs, fbs))
+    lead = step * np.ceil(spread / step - 1e-6)
+    for e in refs:
+        windows += [(e - 20e-12 - lead, e + 160e-12 + lead, step),
+                    (e + PERIOD / 2 - 20e-12 - lead, e + PERIOD / 2 + 100e-12 + lead, step)]
     lines.append(f"Vsteps steps 0 {pl.step_points(windows)}\n")
     return "".join(lines)
+
+
+def run_steps(c, name, deck, control):
+    """Run deck(step) on the grids of STEPS in turn until one reaches its end: the lock deck
+    stopped 35 ps after its first falling edge at ff_cold on the 10 ps grid."""
+    for k, step in enumerate(STEPS):
+        try:
+            return sr.run(c, name, deck(step), control)[0]
+        except sr.SimError:
+            if k == len(STEPS) - 1:
+                raise
+            sr.info(f"{name}: the transient stopped with {step * 1e12:.0f} ps steps over the "
+                    f"edges; again with {STEPS[k + 1] * 1e12:.0f} ps")
 
 
 def static_offsets(c):
     refs = [T_FIRST + k * PERIOD for k in range(len(pfdcp.OFFSETS) + 1)]
     offs = (0.0,) + pfdcp.OFFSETS
     fbs = [r + o for r, o in zip(refs, offs)]
-    body = bias_and_clocks(c["vdd"], refs, [fbs])
+    body = ""
     for i, v in enumerate(VCTRL):
         body += (f"Xp{i} vdd vss ref fb0 en up{i} upb{i} dn{i} dnb{i} pfd\n"
                  f"Xc{i} vdd vss up{i} upb{i} dn{i} dnb{i} icp3 icp2 icp1 icp0 ibp ibn o{i} cp\n"
@@ -92,7 +103,9 @@ def static_offsets(c):
             ctl.append(f"meas tran q{i}_{k} integ i(vq{i}) from={r - 0.5e-9:.4e} "
                        f"to={r + PERIOD - 0.5e-9:.4e}")
         ctl.append("print " + " ".join(f"q{i}_{k}" for k in range(len(refs) - 1)))
-    vals, _ = sr.run(c, "refspur_offset", body, "\n".join(ctl))
+    vals = run_steps(c, "refspur_offset",
+                     lambda step: bias_and_clocks(c["vdd"], refs, [fbs], step) + body,
+                     "\n".join(ctl))
     out = {}
     for i, v in enumerate(VCTRL):
         q = sr.need(vals, *[f"q{i}_{k}" for k in range(len(refs) - 1)])
@@ -103,8 +116,7 @@ def static_offsets(c):
 def lock_ripple(c, offsets):
     refs = [T_FIRST + k * PERIOD for k in range(LOCK_CYCLES)]
     fbs_list = [[r + offsets[v] for r in refs] for v in VCTRL]
-    body = bias_and_clocks(c["vdd"], refs, fbs_list)
-    body += "Vh hold 0 0\nVs1 vsel1 0 0\nVs0 vsel0 0 {vdd}\n"
+    body = "Vh hold 0 0\nVs1 vsel1 0 0\nVs0 vsel0 0 {vdd}\n"
     ic = []
     for i, v in enumerate(VCTRL):
         body += (f"Xp{i} vdd vss ref fb{i} en up{i} upb{i} dn{i} dnb{i} pfd\n"
@@ -117,7 +129,8 @@ def lock_ripple(c, offsets):
     t1 = t0 + 4 * PERIOD
     vecs = " ".join(f"v(vc{i})" for i in range(len(VCTRL)))
     ctl = [f"tran 5p {t1 + 0.1e-9:.4e} 0 200p uic", f"linearize {vecs}", f"wrdata {out} {vecs}"]
-    sr.run(c, "refspur_lock", body, "\n".join(ctl))
+    run_steps(c, "refspur_lock",
+              lambda step: bias_and_clocks(c["vdd"], refs, fbs_list, step) + body, "\n".join(ctl))
     try:
         a = np.loadtxt(out)
     except (OSError, ValueError) as e:
@@ -137,7 +150,9 @@ def main():
     t0 = time.time()
     sr.info(f"refspur bench at {c['name']}: vdd {c['vdd']} V, {c['temp']} C, code {CODE}, "
             f"ring band {BAND}")
-    ring = vcolib.ring_freqs(c, [(BAND, v) for v in VCTRL], "refspur_ring")
+    # four cycles a point: the gain is then within 6 % of ten cycles' (0.5 dB of spur)
+    sweep = vcolib.sweep(c, [(BAND, v) for v in VCTRL], "refspur_ring", ncyc=RING_CYCLES)
+    ring = {p: r["f"] for p, r in sweep.items()}
     chords = [(ring[(BAND, VCTRL[k + 1])] - ring[(BAND, VCTRL[k])]) / (VCTRL[k + 1] - VCTRL[k])
               for k in range(len(VCTRL) - 1)]
     gains = {VCTRL[0]: chords[0], VCTRL[1]: max(chords), VCTRL[2]: chords[1]}

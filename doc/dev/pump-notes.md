@@ -189,6 +189,99 @@ The tt row is from the bench's first form, which took the gain from points 12.5 
 of each vctrl (six ring points); ss_cold and ff_hot use the three-point chords. The spur stays
 40 dB inside the specification's -35 dBc. ss_hot and ff_cold were not run.
 
+## Bench cost (CI budget)
+
+The CI budget gives the pump bench 2 CPU-minutes a corner, pfdcp and refspur 2.5 each. The runs
+below are `signoff sim signoff/pll.toml BENCH --corner C` on 2026-12-21, "before" from commit
+ab10811 and "after" from this branch, on a machine shared with the other tracks at a load of 5 to
+11 on 8 cores, so CPU times of the same deck vary by up to 2x between runs. Each bench prints its
+CPU time (sr.times) and the table gives it with the wall time.
+
+### pump
+
+Most of the bench's time went into two decks. The start deck ran 120 ns on a 5 ps ceiling, and
+now runs 64 ns on a 50 ps ceiling (20 and 5 ps as fallbacks, spicerun.run_grids), with the short
+steps of step_points over every edge and 2 ps steps over the release from reset, where the 50 ps
+grid stopped at ff_cold. Everything settles by 12.3 ns at tt and 16.3 ns at ss_cold, so 64 ns
+leaves 44 ns of limit. The missing-edge deck keeps its 1 us gap but puts no short steps on the
+ref edges inside the gap (only the input gates move there) and starts on a 500 ps ceiling, with
+200, 50 and 20 ps as fallbacks. It takes 9391 time points instead of 29393, with no fallback at
+tt or ff_cold. The deck lines shared by these decks and the overlap deck (input pairs, code
+sources) are now one function each.
+
+| corner | run | CPU (s) | wall (s) | icp_span | icp_step_max_pct | pfd_overlap_ps | missing_edge_errors | start_ns |
+|---|---|---|---|---|---|---|---|---|
+| tt | before | 131 | 121 | 6.623 | 17.14 | 28 | 0 | 12.3 |
+| tt | after | 67 | 41 | 6.623 | 17.14 | 28 | 0 | 12.3 |
+| ff_cold | before | 179 | 138 | 6.695 | 17.17 | 21 | 0 | 8.5 |
+| ff_cold | after | 84 | 62 | 6.695 | 17.17 | 21 | 0 | 8.5 |
+
+At the other corners the bench (after) took 80 s CPU and 51 s wall at ss_cold (start_ns 16.3,
+pfd_overlap_ps 32) and 69 s and 48 s at ff_hot (24 ps), with no fallback grid, and all four rows
+met. Every other figure is unchanged at tt except missing_edge_drift_mv (0.0077 to 0.0053 mV, both a
+few uV of numerical noise against a 10 % of vdd test). With the fault
+tests/faults/pfd_reset_delay_long.patch applied to a copy, the bench gives pfd_overlap_ps = 48
+at ss_hot and the row fails, as before (51 s CPU).
+
+### pfdcp
+
+Little of pfdcp's cost could be removed, and the bench stays over its share. Its cost is set by
+the short steps over every edge of 16 mismatched copies a deck. Coarser steps stop the transient
+at the bias cell (see failures-pump.md), and an operating-point start instead of the 20 ns bias
+start took minutes for 16 copies and failed at ff_cold. Two changes were kept. The nominal gain
+sweep now has a small deck of its own, so its fb edges at +-50 and +-100 ps no longer add short
+steps to 16 copies. A deck that stops is first rerun with 5 ps steps over the edges and the same
+200 ps between them, and only then with a 20 ps ceiling everywhere. At ff_cold deck a passed on
+that middle step and deck b needed the last.
+
+| corner | run | CPU (s) | wall (s) | spe_ps | spe_mean_ps | overlap_ps | gain_ua |
+|---|---|---|---|---|---|---|---|
+| tt | before | 248 | 139 | 13.04 | -0.226 | 27.5 | 70.15 |
+| tt | after | 448 | 288 | 12.96 | -0.368 | 27.5 | 69.25 |
+| ff_cold | before (2026-12-20, fa6cb0d) | | 661 | 7.80 | +0.11 | 21.5 | 59.4 |
+| ff_cold | after | 752 | 463 | 8.62 | +0.08 | 21.5 | 62.47 |
+
+The "before" tt run had the machine at a load of about 5, the "after" runs about 8 to 10, and
+the two decks run side by side, so the CPU times above say more about the load than about the
+bench. The last CI run (8d615e2, three benches a core) took 22 minutes of wall a corner at tt and
+54 at ff_cold. We estimate the saving at about 10 % of the time points at tt (the sweep's windows
+in deck a) and at ff_cold one deck's run with a 20 ps ceiling when the middle retry passes.
+
+The worst seeds (1018 and 1032) sit where the net charge does not rise evenly with the offset,
+and there the offset found depends on the time grid. In dev decks of these two seeds alone at tt,
+the worst offset was 9.9 ps with an operating-point start, 11.1 ps with the bench's start, and
+the 16-copy decks gave 11.9 and 13.0 ps. A deck with 2 ps steps over the edges and a 20 ps
+ceiling gave charges of a different sign in some cycles of seed 1018 (an offset of -147 ps at
+0.45 V), which no grid of the bench reproduces. That run was not followed up, so the accuracy of
+spe_ps for these seeds is an open question.
+
+### refspur
+
+The short steps of the offset and lock decks now lie on one grid from the ref edges, widened to
+take in the fb edges. Before, each fb edge a few ps off the ref's 10 ps grid had windows of its
+own, so the lock deck carried four interleaved grids. The offset deck's fb edges (0 and +-20 ps)
+were on the grid already, and it is unchanged. The lock deck runs on the aligned 10 ps grid and,
+when it stops (at ff_cold, 35 ps after the first falling edge), again on a 5 ps grid. The ring's
+gain comes from 4 cycles a point instead of 10 (the ring sweep is the larger half of the bench's
+cost), which moved the gain by 2 to 6 % (up to 0.5 dB of spur). A start from the operating point
+instead of the 20 ns bias start was tried and dropped, because it failed at ss_cold
+(failures-pump.md).
+
+| corner | run | CPU (s) | wall (s) | ref_spur_dbc | worst vctrl | A1 there (uV) | Kvco there (GHz/V) |
+|---|---|---|---|---|---|---|---|
+| tt | before | 101 | 132 | -73.63 | 0.20 V | 19.62 | 5.303 |
+| tt | after | 104 | 107 | -71.95 | 0.20 V | 23.40 | 5.400 |
+| ff_cold | before | 200 | 237 | -75.36 | 0.325 V | 16.17 | 5.274 |
+| ff_cold | after | 124 | 132 | -70.18 | 0.325 V | 27.75 | 5.578 |
+
+The "before" tt run had the machine at a load of about 3, the others about 9. Per deck at tt the
+ring took 51 s against 61 s and the lock deck 33 s against 54 s, the offsets 14 s against 12 s.
+The offsets are those of the old bench to 0.01 ps, but the ripple moves with the lock deck's grid
+(A1 at the worst vctrl rose by 20 % at tt and 70 % at ff_cold, 1.7 and 5.2 dB of spur). With the
+lock deck on 5 ps and the offsets on 5 ps too, a dev version gave -82.5 dBc at tt, so the ripple
+found here depends on how well the two grids agree, by up to about 10 dB. The spur stays more than
+35 dB inside -35 dBc on every grid tried, so we judge the accuracy adequate for the limit.
+
 ## Gain tracking of the pump (loop_gain_budget)
 
 The pump's V/R tracking was not changed in this revision. Code 8 against tt scaled by vdd and R
