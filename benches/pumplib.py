@@ -82,7 +82,7 @@ PRESET_SEL = (0, 1, 2, 3)
 
 # bias as the pump sees it; iref goes into a copy of vtoi's reference diode
 BIAS = ("Xb vdd vss vdd ibp ibn iref bias\n"
-        "Nird iref iref vdd vdd pmos_slvt nfin=96 l=168n   $ iref's load: vtoi's reference diode\n")
+        "Nird iref iref vdd vdd pmos_slvt nfin=576 l=168n  $ iref's load: vtoi's reference diode\n")
 
 
 def _bits(code, vdd):
