@@ -41,15 +41,20 @@ TEMPS = (-40.0, 125.0)
 SUPPLIES = (0.665, 0.735)
 COARSE = (0, 8, 16, 24, 31)
 WORKERS = 1
-SETTLE = 0.6e-9           # after a band step at fixed vctrl (0.02 %, dev tt)
-SETTLE_V = 2.5e-9         # after a vctrl step (the fine diode at ~2 uA)
-NCYC = 6
+NCYC = 3
+# A guess stands in for the pilot run; a point may run 12 % below its guess. The ring moves up
+# to ~8 % between conditions at a fixed band and vctrl, and ~10 % between vmid and a window end.
+GUESS_SHARE = 0.93
+FINE_PER_V = 0.8          # f(v) / f(vmid) - 1 per volt of vctrl - vmid, near the fine share
 
 
-def freqs(c, points, name, workers=1):
-    """{(band, vctrl): f} from vcolib's core deck, bands visited at one vctrl level at a time."""
-    got = vcolib.sweep(c, points, name, loads=False, ndeck=workers, settle=SETTLE, ncyc=NCYC,
-                       workers=workers, settle_v=SETTLE_V, by_vctrl=True)
+def freqs(c, points, name, guess=None):
+    """{(band, vctrl): f} from vcolib's core deck; guess: {(band, vctrl): Hz} in place of the
+    pilot run. The bands are visited downwards at one vctrl level at a time, the levels from the
+    top, so a point is reached by a step down (vcolib.settle_time) but at a level's first."""
+    order = sorted(points, key=lambda p: (-p[1], -p[0]))
+    got = vcolib.sweep(c, order, name, loads=False, settle=vcolib.settle_time, ncyc=NCYC,
+                       workers=1, guess=guess, spare=1.0, in_order=True)
     return {p: v["f"] for p, v in got.items()}
 
 
@@ -120,7 +125,10 @@ def main():
             break
         if round_ == 3:
             raise sr.SimError("drift: no bracket of simulated neighbours after three rounds")
-        got = freqs(c, [(b, vmid) for b in sorted(need)], f"drift_pick{round_}")
+        bs = sorted(fmid)
+        guess = {(b, vmid): GUESS_SHARE * float(np.interp(b, bs, [fmid[x] for x in bs]))
+                 for b in need}
+        got = freqs(c, [(b, vmid) for b in sorted(need)], f"drift_pick{round_}", guess)
         fmid.update({b: f for (b, _), f in got.items()})
     for tg in TARGETS:
         lo, hi = bracket(fmid, tg)
@@ -142,9 +150,11 @@ def main():
     levels = (V_LO, vmid, V_HI)
     pts = [(b, v) for b in bands for v in levels]
 
+    guess = {(b, v): GUESS_SHARE * fmid[b] * (1 + FINE_PER_V * (v - vmid)) for b, v in pts}
+
     def run(cond):
         cc, tag = condition(c, *cond)
-        return cond, freqs(cc, pts, f"drift_{tag}")
+        return cond, freqs(cc, pts, f"drift_{tag}", guess)
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as ex:
         res = dict(ex.map(run, conds))
 

@@ -22,10 +22,10 @@ Two runs, one ngspice each, one after the other:
       ring's band table moves, and is the mmd bench's rating.
   lo  windows 50, 17, 1, 16, 33, 0 at 3 GHz: below the ring's lowest band (3.26 GHz ss_cold):
       the longest half periods the dynamic nodes hold.
-TMAX = min(period / 50, 2 ps) (ASAP7 decks abort at 3-4 ps); a run that aborts with "timestep too
-small" is run once more at half the step.
+The largest time step is set for each run in RUNS; a run that aborts with "timestep too small" is
+run once more at half the step.
 
-Reads (threshold vdd/2): read 0 at 2.5 ns (en low since 0); read k at 1 ns after window k's en
+Reads (threshold vdd/2): read 0 at T_READ0 (en low since 0); read k READ_AFTER after window k's en
 falls (en stays low until the next window, GAP later). A q bit within 0.25..0.75 vdd at a read is
 ambiguous and makes its window an error; the info line gives the worst bit's distance from its
 rail at the read.
@@ -63,13 +63,14 @@ WINDOWS = {"hi": [333, 17, 1, 16, 63, 0], "lo": [50, 17, 1, 16, 33, 0]}
 # 0.88, 10 ps before the edge at 12 GHz, ss_cold gave a runt, doc/dev/div-notes.md)
 RISE = [0.37, 0.71, 0.13, 0.62, 0.29, 0.55]
 FALL = [0.23, 0.66, 0.41, 0.74, 0.17, 0.54]
-RUNS = [("hi", 12e9), ("lo", 3e9)]
-T_START = 3e-9           # en low from power-up
-T_READ0 = 2.5e-9         # first read of q
-GAP = 2e-9               # en low between windows
+# ck frequency and largest time step a run: 2 ps is the step ASAP7 decks need at 12 GHz; at 3 GHz
+# the counter's nodes move only near ck's edges (33 ps), and 4 ps still gives 80 steps a period
+RUNS = [("hi", 12e9, 2e-12), ("lo", 3e9, 4e-12)]
+T_START = 2e-9           # en low from power-up
+T_READ0 = 1.5e-9         # first read of q
+GAP = 1.2e-9             # en low between windows: a read, then at least 0.2 ns to the next rise
 HOLD = 5e-9              # the last window, a stop alone: q held this long
-READ_AFTER = 1e-9        # a read follows en's fall by this (ripple settled, 3 periods at 3 GHz)
-TMAX_MAX = 2e-12
+READ_AFTER = 0.8e-9      # a read follows en's fall by this (the ripple ends within a period)
 EN_EDGE = 10e-12         # en's own edge
 RUNT = 0.3               # a gated pulse shorter than this (periods) is a runt, not a gated edge
 
@@ -124,9 +125,8 @@ def deck(c, f, wins):
     return "\n".join(b) + "\n"
 
 
-def simulate(c, name, f, windows):
+def simulate(c, name, f, windows, tmax):
     wins, reads, t_end = plan(f, windows)
-    tmax = min(TMAX_MAX, 1.0 / (50 * f))
     wr = os.path.join(c["dir"], name + ".txt")
     body = deck(c, f, wins)
 
@@ -211,10 +211,10 @@ def main():
     t0 = time.time()
     errs = gate_errs = 0
     err_max = 0
-    for tag, f in RUNS:
+    for tag, f, step in RUNS:
         t1 = time.time()
         name = f"precnt_{tag}"
-        wins, reads, d, tmax = simulate(c, name, f, WINDOWS[tag])
+        wins, reads, d, tmax = simulate(c, name, f, WINDOWS[tag], step)
         res, l_hi = judge(c, name, f, wins, reads, d)
         sr.info(f"{tag}: ck {f / 1e9:.3f} GHz at {c['name']}, step {tmax * 1e12:.2f} ps,"
                 f" {d.shape[0]} points, wall {time.time() - t1:.0f} s; l high {l_hi:.3f} V")

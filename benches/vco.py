@@ -3,23 +3,26 @@
 Runs (all at this corner, in this call; benches/vcolib.py builds the decks):
   1. bias + vtoi + ring, 32 bands at vctrl 0.20 and 0.45 V, and band 16 at 0.325 V: the tuning
      table. ck carries a 4 fF stand-in here; the restoring stage isolates the ring from ck's load,
-     which run 2 checks. A deck visits its bands at 0.45 V, then at 0.20 V; a point settles
-     SETTLE after a band step (SETTLE_V after the vctrl step) and is counted over NCYC cycles.
+     which run 2 checks. One deck visits band 16 at 0.325 V, then the bands downwards at 0.45 V,
+     then downwards at 0.20 V; a point settles for vcolib.settle_time of the step that reaches it
+     and is counted over NCYC cycles. All 64 window ends are simulated, so the overlap is taken
+     over every adjacent pair.
   2. the same path with its real loads on ck (obuf en=1 into a copy of its last stage, precnt en=0,
-     the mmd with the retime flop), bands 0/16/31 at both window ends and the table point nearest
-     6.5 GHz: ck's high level, the power, and the check that the loads do not move the frequency
-     (within LOAD_TOL of run 1, else the bench fails).
+     the mmd with the retime flop), bands 31/16/0 at 0.20 V, then 16/0/31 at 0.45 V: ck's high
+     level, the power at the point nearest 6.5 GHz, and the check that the loads do not move the
+     frequency (within LOAD_TOL of run 1, else the bench fails). At the last point, band 31 at
+     the top of the window, the same run counts the mmd's fdiv periods that are not 16 + P ring
+     periods, MMD_PERIODS at P = 1 and then at P = 14 (vcolib.loaded_checks).
   3. the corner factor k = f(band 16, 0.325 V) / the same at tt, the tt value simulated now
      (at tt, run 1's own point).
-  4. the mmd clocked by the ring at band 31, top of the window, P = 1 and P = 14: fdiv periods
-     that are not 16 + P ring periods, over MMD_PERIODS periods after two start-up periods.
-  5. precnt and obuf at an ideal ck of 1.2 x f_high, en toggled at odd phases: precnt_err counts
-     failed checks (q step = gated edges mod 16, gated edges = ck edges +-1, q held 20 ns after the
-     stop, no gated pulse shorter than 0.3 period); obuf_err likewise (pulses, runts, levels 0.1/0.9 vdd).
-  6. supply pushing: the band and vctrl that give 5.5 GHz at this corner's vdd (the band whose
+  4. precnt and obuf at an ideal ck of 1.2 x f_high, en toggled at odd phases: precnt_err counts
+     failed checks (q step = gated edges mod 16, gated edges = ck edges +-1, q held GATE_HOLD
+     after the stop, no gated pulse shorter than 0.3 period); obuf_err likewise (pulses, runts,
+     levels 0.1/0.9 vdd).
+  5. supply pushing: the band and vctrl that give 5.5 GHz at this corner's vdd (the band whose
      window holds 5.5 GHz nearest its middle, vctrl interpolated between the window's ends), then
      the frequency there with the oscillator's supply at vdd -10 mV, vdd and vdd +10 mV.
-Runs 2 to 6 share WORKERS parallel ngspice runs.
+Runs 2 to 5 share WORKERS parallel ngspice runs.
 Figures: f_low_ghz (band 0 at 0.20 V), f_high_ghz (band 31 at 0.45 V), overlap_min_pct (least
 f_hi(b) - f_lo(b+1) as % of the band step, the mean of f(b+1) - f(b) at the window's two ends),
 bands_not_monotonic (pairs where either end's step is not positive), fine_steps_min (least fine
@@ -42,10 +45,13 @@ BANDS = range(32)
 LOAD_TOL = 0.005          # loaded and unloaded ring frequency agree within 0.5 %
 F_POWER = 6.5e9
 F_PUSH = 5.5e9
-SETTLE = 1.0e-9           # a one-band step at fixed vctrl settles to 0.02 % in 0.6 ns (dev, tt)
-SETTLE_V = 2.5e-9         # a 0.25 V vctrl step: the fine diode at ~2 uA settles to 0.02 % in ~2 ns
-NCYC = 6                  # whole cycles a point: a 6-cycle count resolves 0.01 % at 2 ps steps
-MMD_PERIODS = 3
+NCYC = 2                  # whole cycles a point
+NCYC_PUSH = 6             # the supply pushing is a 0.2 % difference of two frequencies
+SETTLE_PUSH = 3.0e-9      # a 10 mV supply step (2 ns and 4 cycles read 14 % high at ss_cold)
+# At a static P the divider's state repeats every output period, so a third period would only
+# repeat the second
+MMD_PERIODS = 2
+GATE_HOLD = 5e-9         # q held after the stop (bench precnt holds its 5 ns too)
 WORKERS = 1
 F_REF = 250e6
 
@@ -55,10 +61,11 @@ def main():
     c = sr.corner()
     lo, mid, hi = WINDOW
 
-    # 1. tuning table (core + ck stand-in)
-    pts = [(b, v) for b in BANDS for v in (lo, hi)] + [(16, mid)]
-    core = vcolib.sweep(c, pts, "vco_table", loads=False, ndeck=WORKERS, settle=SETTLE, ncyc=NCYC,
-                        workers=WORKERS, settle_v=SETTLE_V, by_vctrl=True)
+    # 1. tuning table (core + ck stand-in), bands downwards at each level: a step down settles
+    # in 0.4 ns, one up across a DAC segment takes 2 ns
+    pts = [(16, mid)] + [(b, v) for v in (hi, lo) for b in reversed(BANDS)]
+    core = vcolib.sweep(c, pts, "vco_table", loads=False, settle=vcolib.settle_time, ncyc=NCYC,
+                        workers=1, spare=1.0, in_order=True)
     f = {p: core[p]["f"] for p in pts}
     sr.info(f"tuning table at {c['name']} (band: f at vctrl {lo} / {hi} V, GHz)")
     for b in BANDS:
@@ -66,9 +73,10 @@ def main():
     top = (31, hi)
 
     # 2-6. loaded points, tt reference, mmd, gates and pushing, in parallel
-    ends = [(b, v) for b in BANDS for v in (lo, hi)]
-    p_pow = min(ends, key=lambda p: abs(f[p] - F_POWER))
-    lpts = list(dict.fromkeys([(b, v) for b in (0, 16, 31) for v in (lo, hi)] + [p_pow]))
+    # one step up on the way (16 at the top after 0 at the bottom); the mmd counts at the
+    # last point, band 31 at the top
+    lpts = [(31, lo), (16, lo), (0, lo), (16, hi), (0, hi), top]
+    p_pow = min(lpts, key=lambda p: abs(f[p] - F_POWER))
     b_push = min((b for b in BANDS if f[(b, lo)] <= F_PUSH <= f[(b, hi)]),
                  key=lambda b: abs(0.5 * (f[(b, lo)] + f[(b, hi)]) - F_PUSH), default=None)
     if b_push is None:
@@ -77,22 +85,20 @@ def main():
     f_gate = 1.2 * f[top]
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as ex:
-        if os.path.exists(vcolib.MMD_SP):
-            for p in (14, 1):
-                jobs[f"mmd{p}"] = ex.submit(vcolib.mmd_errors, c, top[0], top[1], p, f[top],
-                                            MMD_PERIODS, f"vco_mmd_p{p}")
-        # the loaded points are far apart in band: every one settles as after a vctrl step
-        jobs["loaded"] = ex.submit(vcolib.sweep, c, lpts, "vco_loaded", True, 1, None, "",
-                                   SETTLE_V, NCYC, 1, SETTLE_V, True)
-        jobs["gates"] = ex.submit(vcolib.gate_checks, c, f_gate, "vco_gates")
+        jobs["loaded"] = ex.submit(vcolib.loaded_checks, c, lpts, f, (1, 14), MMD_PERIODS,
+                                   "vco_loaded", NCYC)
+        jobs["gates"] = ex.submit(vcolib.gate_checks, c, f_gate, "vco_gates", hold=GATE_HOLD)
         jobs["push"] = ex.submit(vcolib.pushing, c, b_push, round(v_push, 4), 0.010, "vco_push",
-                                 3.0e-9, NCYC, F_PUSH)
+                                 SETTLE_PUSH, NCYC_PUSH, F_PUSH)
         if c["name"] != "tt":
+            # k lies within 0.85..1.15 at the five corners: the guess is set low enough for both
+            guess = {(16, mid): 0.85 * f[(16, mid)]}
             jobs["ttref"] = ex.submit(vcolib.sweep, vcolib.tt_corner(c), [(16, mid)], "vco_ttref",
-                                      False, 1, None, "", SETTLE, NCYC, 1, SETTLE_V)
+                                      False, 1, settle=vcolib.settle_time, ncyc=NCYC, workers=1,
+                                      guess=guess, spare=1.0)
         res = {k: fu.result() for k, fu in jobs.items()}
 
-    loaded = res["loaded"]
+    loaded, errs_det = res["loaded"]
     ftt = f[(16, mid)] if c["name"] == "tt" else res["ttref"][(16, mid)]["f"]
     for p in lpts:
         d = abs(loaded[p]["f"] / f[p] - 1)
@@ -104,15 +110,13 @@ def main():
                               f" (> {100 * LOAD_TOL} %): the table without them is not valid")
     errs = {}
     for p in (1, 14):
-        if f"mmd{p}" in res:
-            errs[p], det = res[f"mmd{p}"]
-            sr.info(f"mmd at P={p}, ring {det['f_ring'] / 1e9:.4f} GHz: fdiv periods in ring"
-                    f" cycles {det['fdiv_counts']} (mout {det['mout_counts']})")
-    if not errs:
-        sr.info("spice/mmd.sp not there: no mmd period errors measured")
+        errs[p], det = errs_det[p]
+        sr.info(f"mmd at P={p}, ring {det['f_ring'] / 1e9:.4f} GHz: fdiv periods in ring"
+                f" cycles {det['fdiv_counts']} (mout {det['mout_counts']})")
     g = res["gates"]
     sr.info(f"gates at {f_gate / 1e9:.3f} GHz: precnt q {g['precnt_q'][0]} -> {g['precnt_q'][1]}"
-            f" (20 ns later {g['precnt_q'][2]}) for {g['precnt_edges']} gated edges"
+            f" ({GATE_HOLD * 1e9:.0f} ns later {g['precnt_q'][2]}) for {g['precnt_edges']} gated"
+            f" edges"
             f" ({g['precnt_ck_edges']} ck edges while en was high), shortest gated pulse"
             f" {g['precnt_min_high']:.2f} of a period; obuf {g['obuf_edges']} pulses"
             f" ({g['obuf_ck_edges']} ck edges), shortest {g['obuf_min_high']:.2f},"

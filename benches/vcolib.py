@@ -3,17 +3,17 @@
 The deck holds the path as the loop wires it: bias (en=1) -> vtoi (vctrl from an ideal source, band
 bits as 0/vdd sources) -> ring (en rises at 0.1 ns from a stopped state) -> ck, which drives
 obuf (en=1, its load a copy of its own last stage), precnt (en=0, a load) and the mmd
-(spice/mmd.sp, P static, with the retime flop as in spice/pll.sp). If spice/mmd.sp is missing, a
-fixed 8 fF capacitor stands in for it and the run says so (info line).
+(spice/mmd.sp, with the retime flop as in spice/pll.sp). If spice/mmd.sp is missing, a fixed 8 fF
+capacitor stands in for it in sweep.
 
 Supplies: Vdda feeds bias, vtoi and ring (the oscillator's own power), Vddd feeds obuf, precnt, mmd
 and retime; both at {vdd}.
 
 One transient visits the points in order, a segment each: band and vctrl step (20 ps edges), the
-ring settles for SETTLE, then the frequency is taken from the rising vdd/2 crossings of ck over
-NCYC >= 10 whole cycles. TMAX is period/50 of the fastest point (the run is repeated once with a
-smaller step if a point turns out faster than the step assumed). Points are split over at most two
-ngspice runs in parallel.
+ring settles (settle_time gives the wait for each kind of step), then the frequency is taken from
+the rising vdd/2 crossings of ck over a count of whole cycles. TMAX is period/50 of the fastest
+point, at most TMAX_MAX (the run is repeated once with a smaller step if a point turns out faster
+than that step allows).
 
 Public:
     sweep(c, points, name)      -> {(band, vctrl): {"f": Hz, "ck_high": V, "ck_low": V,
@@ -21,14 +21,14 @@ Public:
     ring_freqs(c, points, name) -> {(band, vctrl): f_Hz}
     pushing(c, band, vctrl)     -> {-0.01: f, 0: f, +0.01: f}: the core at vdd -10 mV, vdd, +10 mV
     ck_high(c, points, name)    -> {(band, vctrl): highest ck level over the measured cycles, V}
-    mmd_errors(c, band, vctrl, p, f_ring, n_periods, name) -> (errors, details): the ring at (band, vctrl)
-        clocks the mmd and retime at static P; counts the fdiv periods that are not 16 + P ring
-        periods (ring periods counted as ck rising edges between fdiv rising edges).
+    loaded_checks(c, points, guess, p_counts, n_periods, name) -> (sweep's dict, {p: (errors,
+        details)}): the loaded points in one run, ending at band 31 top, where the mmd's fdiv
+        periods that are not 16 + P ring periods are counted at two values of P.
     gate_checks(c, f_ck, name)  -> dict: precnt and obuf clocked by an ideal rail-to-rail ck at f_ck
         (1.2 x the ring's top frequency in the bench), each gated by an en that rises and falls at
         odd phases of ck: the counter's q step against the gated clock's edges (precnt gates no
         clock node: its gated clock is ck AND l, l being en as latched inside it), runt pulses on
-        that gated clock and on obuf's out, out's levels, and q held 20 ns after the stop.
+        that gated clock and on obuf's out, out's levels, and q held `hold` after the stop.
     tt_corner(c)                -> a corner dict for the typical corner (header written in c's
         folder from the limits file's tt row), so a bench at any corner can simulate tt in the
         same call (the corner factor k).
@@ -50,9 +50,33 @@ NCYC = 10             # whole cycles measured a point
 F_FLOOR = 3.0e9       # segment length assumes no point is slower than this (checked)
 F_CAP = 11e9          # first guess of the fastest point, for TMAX (checked, rerun if exceeded)
 EDGE = 20e-12         # edge of the band and vctrl steps
-TMAX_MAX = 2e-12     # ASAP7 decks need steps of ~2 ps or less (3-4 ps abort); an abort reruns at 1 ps
+TMAX_MAX = 2e-12      # ASAP7 decks need steps of ~2 ps or less (3-4 ps abort; see _run)
 P_LOAD = 6            # the mmd's static P while it serves as a load (ratio 22)
 WORKERS = 1           # parallel ngspice runs
+
+
+# Settling of the core after a step, as the 3-cycle frequency's distance from its final value
+# (core deck, tt): a step down in band settles fastest (one band within a DAC segment 0.03 % after
+# 0.4 ns, 16 bands 0.04 % after 0.9 ns); a step up across a segment (27 -> 28: 0.5 % after 1 ns),
+# a jump up (16 -> 31: 0.06 % after 2.2 ns) and a 0.25 V vctrl step (0.01 % after 2.3 ns) are slow.
+SETTLE_DOWN = 0.4e-9
+SETTLE_DOWN_FAR = 0.9e-9
+SETTLE_UP = 3.0e-9
+SETTLE_FIRST = 1.5e-9     # the ring's start from its operating point: 0.01 % 2.5 ns after en
+LOAD_SETTLE = 1.8e-9
+LOAD_START = 5.5e-9
+
+
+def settle_time(prev, point):
+    """Settling before a point is measured, from the step that reaches it (prev None: the first
+    point, which sweep starts 1 ns after the ring)."""
+    if prev is None:
+        return SETTLE_FIRST
+    if abs(point[1] - prev[1]) > 1e-6 or point[0] > prev[0]:
+        return SETTLE_UP
+    if prev[0] - point[0] == 1 and prev[0] >> 2 == point[0] >> 2:
+        return SETTLE_DOWN
+    return SETTLE_DOWN_FAR
 
 
 def bits(band):
@@ -96,16 +120,9 @@ def _cross(t, v, th, rising=True):
 def _run(c, name, body, ctl, tmax):
     """sr.run with the transient's step: ctl(tmax) gives the control lines. ASAP7 decks at ~2 ps
     now and then abort ("timestep too small", see doc/dev/failures-vco.md); such a deck is run
-    once more at half the step (1 ps always passed in the tests)."""
-    try:
-        return sr.run(c, name, body, ctl(tmax))
-    except sr.SimError as e:
-        if "timestep too small" not in str(e).lower() and "exit" not in str(e).lower():
-            raise
-        with open(os.path.join(c["dir"], name + ".log")) as f:
-            if "timestep too small" not in f.read().lower():
-                raise
-        return sr.run(c, name, body, ctl(tmax / 2))
+    again at 0.9 of the step, which passed where 2 ps stopped at a band step (drift, ss_cold),
+    and then at half the step (1 ps always passed in the tests)."""
+    return sr.run_grids(c, name, body, ctl, [tmax, 0.9 * tmax, 0.5 * tmax])
 
 
 def _integ(y, x):
@@ -125,7 +142,7 @@ def _pwl(steps, t_end):
 
 
 def _path(c, band_steps, vctrl_steps, t_end, p_static=P_LOAD, loads=True, ic=None, en_osc=True,
-          cells=None, extra=""):
+          cells=None, extra="", p_steps=None):
     """Deck body for the oscillator path with stepped band and vctrl. loads=False leaves out
     obuf, precnt and the mmd (the pilot and the operating point); ic: node voltages for .ic.
     cells: other subcircuit names for bias, vtoi or ring (e.g. {"vtoi": "vtoi_s1001"}), defined
@@ -168,7 +185,11 @@ def _path(c, band_steps, vctrl_steps, t_end, p_static=P_LOAD, loads=True, ic=Non
               "Nfn fdivb fdiv 0 0 nmos_lvt nfin=2",
               "Cw_fdivb fdivb 0 {cwire}"]
         for k in (3, 2, 1, 0):
-            b.append(f"Vp{k} p{k} 0 " + ("{vdd}" if (p_static >> k) & 1 else "0"))
+            if p_steps:
+                b.append(f"Vp{k} p{k} 0 " + _pwl([(ts, vdd * ((pv >> k) & 1)) for ts, pv in p_steps],
+                                                 t_end))
+            else:
+                b.append(f"Vp{k} p{k} 0 " + ("{vdd}" if (p_static >> k) & 1 else "0"))
     else:
         b += ["* stand-in for the mmd (spice/mmd.sp not there yet): a fixed capacitor",
               "Cmmd ck 0 8f"]
@@ -215,10 +236,11 @@ def _bias_nodeset(c, name, cells=None, extra=""):
 
 def pilot(c, bands, name="vcopilot", cells=None, extra=""):
     """Quick estimate of the frequency at the top of the window for some bands: bias + vtoi +
-    ring only, 5 cycles each; sets the step and segment lengths of the full sweep (not a result)."""
+    ring only, 3 cycles or more each; sets the step and segment lengths of the full sweep (not a
+    result)."""
     pts = [(int(b), 0.45) for b in bands]
     ic = _core_ic(c, pts[0][0], pts[0][1], name + "_op", cells, extra)
-    tseg = 0.6e-9 + 6 / F_FLOOR
+    tseg = 0.6e-9 + 4 / F_FLOOR
     starts = [0.5e-9 + i * tseg for i in range(len(pts))]
     t_end = starts[-1] + tseg
     band_steps = [(0.0, pts[0][0])] + [(s0, p[0]) for s0, p in zip(starts, pts)]
@@ -251,14 +273,18 @@ def _load(path, ncol):
 
 
 def _sweep_one(c, points, name, f_cap, f_est, loads=True, cells=None, extra="", settle=SETTLE,
-               ncyc=NCYC, settle_v=None):
+               ncyc=NCYC, settle_v=None, spare=2.0):
     """One ngspice run over `points`; f_est(point) a low estimate of each point's frequency.
     A point reached by a vctrl step (and the first) settles settle_v, one reached by a band step
-    settle."""
-    settle_v = settle_v or settle
-    waits = [settle_v if i == 0 or abs(p[1] - points[i - 1][1]) > 1e-6 else settle
-             for i, p in enumerate(points)]
-    segs = [w + (ncyc + 2) / (0.85 * f_est(p)) for w, p in zip(waits, points)]
+    settle. settle may also be a function (previous point or None, point) -> seconds. A segment
+    holds ncyc + spare cycles at 0.85 f_est after its settling."""
+    if callable(settle):
+        waits = [settle(points[i - 1] if i else None, p) for i, p in enumerate(points)]
+    else:
+        settle_v = settle_v or settle
+        waits = [settle_v if i == 0 or abs(p[1] - points[i - 1][1]) > 1e-6 else settle
+                 for i, p in enumerate(points)]
+    segs = [w + (ncyc + spare) / (0.85 * f_est(p)) for w, p in zip(waits, points)]
     t0 = 1.0e-9                            # first start-up (vring from vdd, the V-to-I loop) first
     starts = list(t0 + np.concatenate([[0.0], np.cumsum(segs)[:-1]]))
     t_end = starts[-1] + segs[-1]
@@ -297,29 +323,46 @@ def _sweep_one(c, points, name, f_cap, f_est, loads=True, cells=None, extra="", 
 
 
 def sweep(c, points, name="vcof", loads=True, ndeck=None, cells=None, extra="", settle=SETTLE,
-          ncyc=NCYC, workers=None, settle_v=None, by_vctrl=False):
+          ncyc=NCYC, workers=None, settle_v=None, by_vctrl=False, guess=None, spare=2.0,
+          in_order=False):
     """Frequency, ck levels and power at each (band, vctrl) point; see the module's doc.
     loads=False leaves out obuf, precnt and the mmd (ck then carries a 4 fF stand-in); ndeck: how
     many ngspice runs the points are split into (default 2 x WORKERS, by band). cells, extra: other
     subcircuits for bias, vtoi, ring (see _path; bench vcomm passes mismatched copies). settle and
     ncyc: a point's settling time after a band step and its count of measured cycles; settle_v:
     the settling after a vctrl step (default settle); by_vctrl: a deck visits its bands at one
-    vctrl level, then the next (one vctrl step a level), not band by band; workers: parallel runs."""
+    vctrl level, then the next (one vctrl step a level), not band by band; workers: parallel runs.
+    guess: {(band, vctrl): Hz} measured earlier in the same call, which then stands in for the
+    pilot run (a point more than 12 % slower than its guess fails on its edge count, one faster
+    than its deck's step allows is run again); spare: cycles a segment holds beyond ncyc;
+    in_order: one deck that visits the points in the order given (settle then usually a
+    function, see _sweep_one)."""
     workers = workers or WORKERS
     points = [(int(b), float(v)) for b, v in points]
     if len(set(points)) != len(points):
         raise sr.SimError("sweep: repeated points")
     bands = sorted({p[0] for p in points})
-    probe = sorted({bands[0], bands[len(bands) // 2], bands[-1]})
-    fp = pilot(c, probe, name + "_pilot", cells, extra)
-    pb = np.array(probe, float)
-    pf = np.array([fp[b] for b in probe])
+    if guess is not None:
+        missing = [p for p in points if p not in guess]
+        if missing:
+            raise sr.SimError(f"sweep: no guess for {missing[0]}")
 
-    def f_top(band):                # estimate at the window's top (the pilot's points)
-        return float(np.interp(band, pb, pf))
+        def f_top(band):
+            return max(guess[p] for p in points if p[0] == band)
 
-    def f_est(p):                   # estimate anywhere in the window (fine range <= ~20 %)
-        return f_top(p[0]) * (1.0 - 0.2 * (0.45 - p[1]) / 0.25)
+        def f_est(p):
+            return 0.88 * guess[p] / 0.85
+    else:
+        probe = sorted({bands[0], bands[len(bands) // 2], bands[-1]})
+        fp = pilot(c, probe, name + "_pilot", cells, extra)
+        pb = np.array(probe, float)
+        pf = np.array([fp[b] for b in probe])
+
+        def f_top(band):                # estimate at the window's top (the pilot's points)
+            return float(np.interp(band, pb, pf))
+
+        def f_est(p):                   # estimate anywhere in the window (fine range <= ~20 %)
+            return f_top(p[0]) * (1.0 - 0.2 * (0.45 - p[1]) / 0.25)
     # decks: points grouped by band (similar speed, so each deck's step fits its own points)
     ndeck = min(len(bands), ndeck or 2 * workers)
     groups = [bands[i * len(bands) // ndeck:(i + 1) * len(bands) // ndeck] for i in range(ndeck)]
@@ -336,19 +379,23 @@ def sweep(c, points, name="vcof", loads=True, ndeck=None, cells=None, extra="", 
                 d += sorted((p for p in points if p[0] == b), key=lambda p: p[1],
                             reverse=bool(i % 2))
         decks.append(d)
+    if in_order:
+        decks = [points]
     caps = [1.15 * max(f_top(p[0]) for p in d) for d in decks]
     out = {}
     todo = list(range(len(decks)))
     for _attempt in range(2):
         with concurrent.futures.ThreadPoolExecutor(workers) as ex:
             futs = {i: ex.submit(_sweep_one, c, decks[i], f"{name}{i}", caps[i], f_est, loads,
-                                 cells, extra, settle, ncyc, settle_v)
+                                 cells, extra, settle, ncyc, settle_v, spare)
                     for i in todo}
             res = {i: fu.result()[0] for i, fu in futs.items()}
         redo = []
         for i, r in res.items():
             fmax = max(v["f"] for v in r.values())
-            if fmax > caps[i]:      # a point faster than the step assumed: rerun finer
+            # rerun finer only when the deck's step was coarser than period/50 of its fastest
+            # point: below 10 GHz every deck runs at TMAX_MAX anyway
+            if fmax > caps[i] and min(TMAX_MAX, 1.0 / (50 * caps[i])) > 1.0 / (50 * fmax):
                 caps[i] = 1.1 * fmax
                 redo.append(i)
             else:
@@ -403,49 +450,103 @@ def ck_high(c, points, name="vcock"):
     return {k: v["ck_high"] for k, v in sweep(c, points, name).items()}
 
 
-def mmd_errors(c, band, vctrl, p, f_ring, n_periods=8, name="vcommd", skip=2):
-    """The ring at (band, vctrl) clocks the mmd (and retime) at static P = p: the number of fdiv
-    periods, of n_periods after `skip` start-up periods, that are not 16 + p ring periods.
-    f_ring: the ring's frequency at that point (from sweep), sets the run's length and step."""
+def loaded_checks(c, points, guess, p_counts=(1, 14), n_periods=3, name="vcoload", ncyc=NCYC):
+    """The loaded points and the mmd's divider periods in one ngspice run (real loads on ck).
+
+    points are visited in the given order, each settled for settle_time and measured over ncyc
+    cycles as in sweep; guess: {(band, vctrl): Hz} measured earlier in this call. The mmd divides
+    by 16 + p_counts[0] from the start. At the last point, once LOAD_SETTLE has passed, its
+    fdiv periods are counted over n_periods periods; then P steps to p_counts[1], and the periods
+    are counted again after the first two fdiv edges, since the period that begins at the first
+    edge may still use the old value (P is loaded 7 ring cycles before an output edge). The last
+    point's own cycles are its last ncyc before the end, by when it has settled. Returns (points'
+    results as sweep's, {p: (errors, details)}), errors being the periods that are not 16 + p
+    ring periods."""
     if not os.path.exists(MMD_SP):
-        raise sr.SimError("mmd_errors: spice/mmd.sp is not there")
-    ratio = 16 + p
-    t_end = 0.5e-9 + SETTLE + (skip + n_periods + 1.5) * ratio / (0.95 * f_ring)
-    tmax = min(TMAX_MAX, 1.0 / (50 * 1.1 * f_ring))
+        raise sr.SimError("loaded_checks: spice/mmd.sp is not there")
+    points = [(int(b), float(v)) for b, v in points]
+    # the loads' check allows 0.5 %, so no wait need be longer than LOAD_SETTLE (0.1 %) but the
+    # start's: from the operating point of the stopped ring, band 31 at 0.20 V read 0.8 % slow
+    # 3 ns after en and 0.18 % after 4.3 ns (ss_cold)
+    waits = [min(LOAD_SETTLE, settle_time(points[i - 1] if i else None, p))
+             for i, p in enumerate(points)]
+    waits[0] = LOAD_START
+    segs = [w + (ncyc + 1) / (0.9 * guess[p]) for w, p in zip(waits, points)]
+    starts = list(0.1e-9 + np.concatenate([[0.0], np.cumsum(segs)[:-1]]))
+    f_last = guess[points[-1]]
+    r0, r1 = 16 + p_counts[0], 16 + p_counts[1]
+    # each count: up to one period to its first edge, then n_periods (the ring within 1 % of
+    # the table's frequency)
+    t_count0 = starts[-1] + waits[-1]
+    t_switch = t_count0 + (n_periods + 1.1) * r0 / (0.99 * f_last)
+    t_end = t_switch + (r0 + max(r0, r1) + (n_periods + 0.1) * r1) / (0.99 * f_last)
+    f_cap = 1.15 * max(guess[p] for p in points)
+    tmax = min(TMAX_MAX, 1.0 / (50 * f_cap))
+    ic = _core_ic(c, points[0][0], points[0][1], name + "_op")
+    band_steps = [(0.0, points[0][0])] + [(s0, p[0]) for s0, p in zip(starts, points)]
+    vc_steps = [(0.0, points[0][1])] + [(s0, p[1]) for s0, p in zip(starts, points)]
+    p_steps = [(0.0, p_counts[0]), (t_switch, p_counts[1])]
     wr = os.path.join(c["dir"], name + ".txt")
-    ic = _core_ic(c, band, vctrl, name + "_op")
-    body = _path(c, [(0.0, band)], [(0.0, vctrl)], t_end, p_static=p, ic=ic)
+
     def ctl(tm):
         return "\n".join(["set wr_singlescale", "set wr_vecnames",
                           f"tran {tm:.4e} {t_end:.6e} 0 {tm:.4e} uic",
-                          f"wrdata {wr} v(ck) v(mout) v(fdiv)"])
-    _run(c, name, body, ctl, tmax)
-    d = _load(wr, 4)
-    t, ck, mout, fdiv = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
+                          f"wrdata {wr} v(ck) i(vdda) i(vddd) v(fdiv) v(mout)"])
+    _run(c, name, _path(c, band_steps, vc_steps, t_end, ic=ic, p_steps=p_steps), ctl, tmax)
+    d = _load(wr, 6)
+    t, ck, ia, idg, fdiv, mout = (d[:, k] for k in range(6))
+    if t[-1] < 0.999 * t_end:
+        raise sr.SimError(f"{name}: transient stopped at {t[-1]:.3e} s of {t_end:.3e} s")
     vh = c["vdd"] / 2
-    ckr = _cross(t, ck, vh)
-    if len(ckr) < 10 or 1.0 / np.min(np.diff(ckr[len(ckr) // 2:])) > 1.1 * f_ring:
-        raise sr.SimError(f"{name}: ring faster than the step's {1.1 * f_ring:.3e} Hz")
-    fr = _cross(t, fdiv, vh)
-    fr = fr[fr > 0.5e-9 + SETTLE]
-    mr = _cross(t, mout, vh)
-    mr = mr[mr > 0.5e-9 + SETTLE]
-    if len(fr) < skip + n_periods + 1:
-        raise sr.SimError(f"{name}: only {len(fr)} fdiv edges, {skip + n_periods + 1} needed")
-    e = fr[skip:skip + n_periods + 1]
-    counts = [int(np.sum((ckr > e[j]) & (ckr <= e[j + 1]))) for j in range(n_periods)]
-    errs = sum(1 for n in counts if n != ratio)
-    me = mr[skip:skip + n_periods + 1]
-    mcounts = [int(np.sum((ckr > me[j]) & (ckr <= me[j + 1]))) for j in range(len(me) - 1)]
-    f = (len(ckr[ckr > e[0]]) - 1) / (ckr[-1] - ckr[ckr > e[0]][0])
-    return errs, {"fdiv_counts": counts, "mout_counts": mcounts, "f_ring": f}
+    rise = _cross(t, ck, vh)
+    f_step = 1.0 / (50 * tmax) * 1.05
+    out = {}
+    for k, (s0, g, w, p) in enumerate(zip(starts, segs, waits, points)):
+        if k == len(points) - 1:
+            r = rise[rise > t_switch][-(ncyc + 1):]
+        else:
+            r = rise[(rise >= s0 + w) & (rise < s0 + g)][:ncyc + 1]
+        if len(r) < ncyc + 1:
+            raise sr.SimError(f"{name}: band {p[0]} vctrl {p[1]}: {len(r)} ck edges in the "
+                              f"window, {ncyc + 1} needed")
+        if 1.0 / np.min(np.diff(r)) > f_step:
+            raise sr.SimError(f"{name}: band {p[0]} vctrl {p[1]}: ring faster than the step allows")
+        m = (t >= r[0]) & (t <= r[-1])
+        tw = t[m]
+        out[p] = {"f": ncyc / (r[-1] - r[0]), "ck_high": float(ck[m].max()),
+                  "ck_low": float(ck[m].min()),
+                  "p_osc": -c["vdd"] * _integ(ia[m], tw) / (tw[-1] - tw[0]),
+                  "p_dig": -c["vdd"] * _integ(idg[m], tw) / (tw[-1] - tw[0])}
+    fr, mr = _cross(t, fdiv, vh), _cross(t, mout, vh)
+    mmd = {}
+    for p, ratio, t_a, t_b, skip in ((p_counts[0], r0, t_count0, t_switch, 0),
+                                     (p_counts[1], r1, t_switch, t_end, 1)):
+        e = fr[(fr > t_a) & (fr < t_b)]
+        if len(e) < skip + n_periods + 1:
+            raise sr.SimError(f"{name}: P {p}: only {len(e)} fdiv edges, {skip + n_periods + 1}"
+                              " needed")
+        e = e[skip:skip + n_periods + 1]
+        counts = [int(np.sum((rise > e[j]) & (rise <= e[j + 1]))) for j in range(n_periods)]
+        me = mr[(mr > e[0] - 0.5 / f_last) & (mr <= e[-1])]
+        mcounts = [int(np.sum((rise > me[j]) & (rise <= me[j + 1]))) for j in range(len(me) - 1)]
+        rr = rise[(rise > e[0]) & (rise <= e[-1])]
+        if 1.0 / np.min(np.diff(rr)) > f_step:
+            raise sr.SimError(f"{name}: P {p}: ring faster than the step allows")
+        mmd[p] = (sum(1 for n in counts if n != ratio),
+                  {"fdiv_counts": counts, "mout_counts": mcounts,
+                   "f_ring": (len(rr) - 1) / (rr[-1] - rr[0])})
+    return out, mmd
 
 
 def gate_checks(c, f_ck, name="vcogates", n_on=37, hold=20e-9):
     """precnt and obuf at an ideal ck of f_ck, en on for ~n_on cycles at odd phases; see the doc."""
     tck = 1.0 / f_ck
     tr = tck / 10
-    t_on = 3.37 * tck + 0.2e-9              # en edges land at odd phases of ck
+    # en's edges at fixed phases of ck, 0.37 and 0.66 of a period after a rising vdd/2 crossing
+    # (ck crosses at 0.55 + k periods): an edge within ~0.25 period before a rising edge is in
+    # the gate's aperture, where ck AND l leaves a sliver (a fixed 0.2 ns here put en's fall 9 ps
+    # before an edge at 9.04 GHz, ss_cold)
+    t_on = (int(0.2e-9 * f_ck) + 3 + 0.55 + 0.37) * tck
     t_off = t_on + (n_on + 0.29) * tck
     t_read = t_off + 3 * tck
     t_end = t_read + hold + tck

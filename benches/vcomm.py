@@ -17,11 +17,11 @@ What is simulated (all at this call's corner, in this call):
   3. Settled points, per seed and once matched: bias (en = 1) and vtoi, both of that seed, start
      from 0 V (uic) and settle for T_START; vtoi drives the ring's load line from run 2 (a B-source
      I = pwl(v(vring)) with the ring's {200f*cfac}, linear beyond the table's ends, which no point
-     may use) over band 0..31 x vctrl 0.20 / 0.45 V, one slow transient with T_POINT a point (the
-     bands up at 0.20 V, then down at 0.45 V, T_POINT_V after the vctrl step), each value the mean
-     over the point's last T_AVG: the current into vring. (A DC sweep over the band codes did not
-     converge, and neither did some mismatched bias cells' operating points at ss_cold; see
-     doc/dev/failures-vco.md.)
+     may use) over band 0..31 x vctrl 0.45 / 0.20 V, one slow transient (at each level the odd
+     bands downwards, then the even ones; T_POINT after a step down, T_POINT_V after any other),
+     each value the mean over the point's last T_AVG: the current into vring. (A DC sweep over the
+     band codes did not converge, and neither did some mismatched bias cells' operating points at
+     ss_cold; see doc/dev/failures-vco.md.)
   4. Transient check, the two worst (seed, band) pairs by overlap, side by side: bias, vtoi AND ring
      mismatched (that seed's draws), the ring oscillating (vcolib.sweep, core deck), at both bands
      of the pair and both window ends: measured frequencies, the overlap and fine range from them,
@@ -55,14 +55,19 @@ WINDOW = (0.20, 0.45)
 MM_CELLS = ("vtoi", "bias", "ring")   # draw order
 NI = 15               # currents in the ring's table
 SETTLE = 0.8e-9       # after a current step (vring: ~0.3 ns)
-NCYC = 6              # whole cycles a current
+NCYC = 3              # whole cycles a current, and a point of the transient check
 V_HOLD = 0.40         # vring for run 1
-T_POINT = 1.0e-9      # settling of a point after a band step in the DC transient (0.02 % in
-T_POINT_V = 3.0e-9    # 0.6 ns, dev tt), after a vctrl step (~2 ns), and after a step that
-T_POINT_SEG = 2.5e-9  # switches DAC segments (4k+3 <-> 4k+4: mapped 1 % off at 1 ns, tt)
+# Settling of a point in the DC transient. The LSB's unit is the slowest to switch on (4k+2 ->
+# 4k+1 read 0.19 % low after 0.5 ns), so a level visits the odd bands downwards, then the even
+# ones: band0 switches once a level, at a step up. Against 4 ns a point the currents then read
+# within 0.04 % (seed 1030, tt).
+T_POINT = 1.0e-9      # two bands down
+T_POINT_V = 3.0e-9    # a vctrl step or a step up
 T_AVG = 0.2e-9        # the value is the mean over the segment's last T_AVG
-T_START = 10e-9       # the bias from 0 V (settled in ~3 ns at tt, ~5 ns at ss_cold)
-T_STEP = 20e-12       # its largest time step (no oscillator in that deck)
+# The bias from 0 V: settled in ~3 ns at tt, but some mismatched cells have a 10 ns tail (seed
+# 1026, tt: the current at band 31 read 2.2 % low after 13 ns, 0.3 % after 33 ns)
+T_START = 60e-9
+T_STEP = 100e-12      # its largest time step (no oscillator in that deck)
 WORKERS = 1
 N_CHECK = 2           # (seed, band) pairs checked by transient
 
@@ -115,20 +120,20 @@ def dc_currents(c, name, extra="", names=None, v_hold=None, table=None, points=N
     """The settled current into vring at band 0..31 x WINDOW: bias (en = 1) and vtoi, same copies;
     v_hold: vring held by a source; table: (V, I) of the ring's load line instead (with the ring's
     own {200f*cfac} on vring). Solved as a slow transient from every node at 0 V (the bias starts
-    by itself in T_START), then one point a T_POINT segment (bands up at 0.20 V, then down at
-    0.45 V, T_POINT_V after the vctrl step), the value taken as the mean over the segment's last T_AVG. A DC sweep
-    through the band codes failed to converge (no Newton voltage limiting in the OSDI models; a
-    ramped code passes through states with pull-ups and passes half on), and so did the operating
-    point of some mismatched bias cells at ss_cold. points: (band, vctrl) pairs in that order
-    instead. Returns {(band, vctrl): (I into vring, vring)}."""
+    by itself in T_START), then one point a segment (see T_POINT), the value taken as the mean
+    over the segment's last T_AVG. A DC sweep through the band codes failed to converge (no Newton
+    voltage limiting in the OSDI models; a ramped code passes through states with pull-ups and
+    passes half on), and so did the operating point of some mismatched bias cells at ss_cold.
+    points: (band, vctrl) pairs in that order instead. Returns {(band, vctrl): (I into vring,
+    vring)}."""
     names = names or {"bias": "bias", "vtoi": "vtoi"}
     vdd = c["vdd"]
     pts = list(points or [])
     if not pts:
-        pts = [(b, WINDOW[0]) for b in range(32)] + [(b, WINDOW[1]) for b in range(31, -1, -1)]
-    # a vctrl step (the fine diode at ~2 uA) settles far slower than a band step
-    segs = [T_POINT_V if i and p[1] != pts[i - 1][1]
-            else T_POINT_SEG if i and p[0] >> 2 != pts[i - 1][0] >> 2 else T_POINT
+        pts = [(b, v) for v in (WINDOW[1], WINDOW[0])
+               for b in list(range(31, -1, -2)) + list(range(30, -1, -2))]
+
+    segs = [T_POINT if i and p[1] == pts[i - 1][1] and p[0] < pts[i - 1][0] else T_POINT_V
             for i, p in enumerate(pts)]
     starts = list(T_START + np.concatenate([[0.0], np.cumsum(segs)[:-1]]))
     t_end = T_START + float(np.sum(segs))
@@ -170,12 +175,12 @@ def dc_currents(c, name, extra="", names=None, v_hold=None, table=None, points=N
         raise sr.SimError(f"{name}: transient stopped at {t[-1]:.3e} s")
     out = {}
     for s0, g, p in zip(starts, segs, pts):
-        m = (t >= s0 + g - T_AVG) & (t <= s0 + g)
-        if np.sum(m) < 3:
-            raise sr.SimError(f"{name}: too few samples at band {p[0]} vctrl {p[1]}")
-        tw = t[m]
-        out[p] = (vcolib._integ(i[m], tw) / (tw[-1] - tw[0]),
-                  vcolib._integ(vr[m], tw) / (tw[-1] - tw[0]))
+        # the waveform's samples in the window plus its ends, interpolated: the step may be
+        # longer than the window
+        a, e = s0 + g - T_AVG, s0 + g
+        tw = np.concatenate([[a], t[(t > a) & (t < e)], [e]])
+        out[p] = (vcolib._integ(np.interp(tw, t, i), tw) / T_AVG,
+                  vcolib._integ(np.interp(tw, t, vr), tw) / T_AVG)
     return out
 
 
@@ -321,9 +326,13 @@ def main():
     def check(item):
         _ovm, s, b = item
         text, names = jobs[s]
-        pts = [(bb, v) for bb in (b, b + 1) for v in WINDOW]
-        return vcolib.sweep(c, pts, f"vcomm_tr{s}", loads=False, ndeck=1, cells=names, extra=text,
-                            settle=0.6e-9, ncyc=NCYC, workers=1, settle_v=2.5e-9, by_vctrl=True)
+        pts = [(bb, v) for v in reversed(WINDOW) for bb in (b + 1, b)]
+        # the mapped frequencies stand in for the pilot run: the ring's own mismatch moves them
+        # by about 1 %, and a point may run 12 % below its guess
+        guess = {p: 0.95 * f[s][p] for p in pts}
+        return vcolib.sweep(c, pts, f"vcomm_tr{s}", loads=False, cells=names, extra=text,
+                            settle=vcolib.settle_time, ncyc=NCYC, workers=1, guess=guess,
+                            spare=1.0, in_order=True)
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as ex:
         trs = list(ex.map(check, checks))
     for (ovm, s, b), tr in zip(checks, trs):

@@ -92,3 +92,33 @@ Short entries, cause and fix; also in doc/failures.md.
     (an NMOS pass only to a node that is at pd whenever it decides the state, a PMOS pull-up only
     to one at vdd), one stack left with its middle node held by an NMOS; 57 -> 49 devices. OP of
     all 32 codes converges at all five corners, every gate within 0.5 mV of pd or vdd.
+17. **A shorter settle broke the band table.** The first cut of the cheaper vco table waited 0.5 ns
+    after every band step, bands upwards as before (signoff sim vco, tt, 2026-12-21): bands 27 and
+    28 read non-monotonic (overlap_min_pct -999). Cause: a step up across a DAC segment (27 -> 28)
+    settles with a 0.3 ns tail, 1.7 % off after 0.55 ns and 0.5 % after 0.95 ns, while a step down
+    across it is within 0.05 % after 0.6 ns; so the old 1 ns table also read band 28 0.26 % low.
+    Fix: bands visited downwards at each level, and a wait for each kind of step
+    (vcolib.settle_time: 0.4 ns one band down, 0.9 ns further down, 3 ns up or after a vctrl step).
+18. **Bench drift chose a band from an unsettled point.** With 0.6 ns after each band step up, the
+    pick round read band 20 at vmid 0.18 % low at tt (6.4517 against 6.4634 GHz settled), and the
+    6.5 GHz target took band 21 in place of 20 (the two are 48 and 37 MHz from it). Fix as in 17,
+    for every drift deck.
+19. **A mismatched bias has a slow start.** With the DC decks of bench vcomm reordered (level
+    0.45 V first, right after the start), seed 1026 read band 31 at 0.45 V 0.9 % low in f and
+    made bands 30/31 non-monotonic (tt). Cause: that seed's bias, started from 0 V, has a 10 ns
+    tail (2.2 % low in current after 13 ns, 0.3 % after 33 ns); the old order hid it under the
+    0.20 V level. Fix: T_START 60 ns (the deck's step is 100 ps, so the wait costs ~0.5 s).
+20. **The loaded deck's first point.** Started from the operating point of the stopped ring, band
+    31 at 0.20 V read 1.05 % (tt) and 2.4 % (ss_cold) slow 1.8 ns after en, and bench vco stopped
+    on its 0.5 % load check. The core deck's start is within 0.1 % by then. Fix: the loaded deck
+    waits LOAD_START (5.5 ns) before its first point.
+21. **precnt_err = 2 at ss_cold in bench vco's gate check (pending row precnt-gate-vco).** The
+    check put en's rising edge 0.2 ns plus 3.37 periods after the start, so en's phase moved with
+    the check's frequency (1.2 x f_high); at 9.04 GHz en fell 0.08 period (9 ps) before a rising
+    ck edge, inside precnt's gate aperture (l still falling through the pass gate when ck rises).
+    The ck AND l sliver (0.02 period) was taken as a gated edge and a runt; the counter itself did
+    not take it (q 4 -> 9 is the 37 ck edges while en was high). The same aperture was found by
+    bench precnt's first cut (doc/dev/div-notes.md). Fix: the check's en edges sit at 0.37 and 0.66
+    of a period after a rising ck edge at every frequency, as bench precnt places them; precnt.sp
+    unchanged. In the loop en is asynchronous to ck, so an en edge can fall in the aperture. In
+    this run the counter stayed consistent, but no row checks a window whose en edge falls there.

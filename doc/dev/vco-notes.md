@@ -99,16 +99,7 @@ mismatch than before: iref is one slvt Vgs over R, so a seed's iref scales every
 at band 16 within 0.68-1.53 of matched at ff_cold, mean step 0.87-1.20), and at ff_cold the worst
 seed's top band reaches only 6.215 GHz. No row checks the range under mismatch.
 
-Bench cost. The tuning table is 65 points (32 bands at both window ends and band 16 at 0.325 V),
-visited a vctrl level at a time with 1 ns after a one-band step and 2.5 ns after the vctrl step,
-6 cycles a point; the mmd counts 3 periods after 2 start-up periods; runs 2 to 6 share three
-ngspice runs. The band step is the mean of f(b+1) - f(b) at the two window ends, so the mid-window
-row of the old table is gone. vcolib.sweep gained settle, ncyc, settle_v, by_vctrl and workers
-(the defaults keep the old behaviour for the other benches), and vcolib.pushing runs the supply
-steps. Bench vcomm solves its points a vctrl level at a time (1 ns after a band step, 2.5 ns after a
-segment switch, 3 ns after the vctrl step) on three runs. The wall times above were taken with
-seven tracks sharing the machine and miss the 4-minute (vco) and 3-minute (drift) targets; vcomm
-is within its 3 minutes at tt.
+The cost of these benches, and how it was cut to fit the CI budget, is in "Bench cost" below.
 
 ## Device counts (MOS devices, what the whole-loop deck pays for at every step)
 
