@@ -207,8 +207,15 @@ def _core_ic(c, band, vctrl, name, cells=None, extra=""):
     except sr.SimError:
         # The whole core's operating point misses now and then at ss_cold (gmin and source
         # stepping both fail); the bias cell alone converges, and its nodes as .nodeset settle it.
-        _, text = sr.run(c, name, body + _bias_nodeset(c, name + "_bias", cells, extra),
-                         "op\nprint all")
+        try:
+            _, text = sr.run(c, name, body + _bias_nodeset(c, name + "_bias", cells, extra),
+                             "op\nprint all")
+        except sr.SimError:
+            if not cells:
+                raise
+            # Some mismatched bias cells have no DC solution of their own at ss_cold (seed 1019):
+            # the core is then settled by a transient from the matched operating point.
+            text = _settled_core(c, band, vctrl, name + "_settle", cells, extra)
     ic = {}
     for m in re.finditer(r"^\s*((?:x(?:bias|vtoi|ring)\.\w+)|vring|ibn|ibp|iref)\s*=\s*([-+0-9.eE]+)\s*$",
                          text, re.M):
@@ -219,6 +226,23 @@ def _core_ic(c, band, vctrl, name, cells=None, extra=""):
     # the supplies too: under uic a capacitor to vdd otherwise starts as if vdd were 0 V
     ic["vdda"] = ic["vddd"] = c["vdd"]
     return ic
+
+
+def _settled_core(c, band, vctrl, name, cells, extra, t_settle=60e-9):
+    """The core's node voltages (ring stopped) as 'node = value' lines, settled for t_settle from
+    the matched core's operating point: a start from 0 V stops at the bias's start-up there."""
+    body = _path(c, [(0.0, band)], [(0.0, vctrl)], t_settle, loads=False, en_osc=False)
+    _, text = sr.run(c, name + "_matched", body, "op\nprint all")
+    ic = dict(re.findall(r"^\s*((?:x(?:bias|vtoi|ring)\.\w+)|vring|ibn|ibp|iref)\s*=\s*"
+                         r"([-+0-9.eE]+)\s*$", text, re.M))
+    body = _path(c, [(0.0, band)], [(0.0, vctrl)], t_settle, loads=False, en_osc=False,
+                 cells=cells, extra=extra)
+    body += ".ic " + " ".join(f"v({n})={v}" for n, v in sorted(ic.items()))
+    body += f" v(vdda)={c['vdd']:.6g} v(vddd)={c['vdd']:.6g}\n"
+    ctl = [f"tran 25p {t_settle:.4e} 0 100p uic"]
+    ctl += [f"meas tran node{k} find v({n}) at={0.98 * t_settle:.4e}" for k, n in enumerate(ic)]
+    vals, _ = sr.run(c, name, body, "\n".join(ctl))
+    return "\n".join(f"{n} = {sr.need(vals, f'node{k}'):.6g}" for k, n in enumerate(ic))
 
 
 def _bias_nodeset(c, name, cells=None, extra=""):

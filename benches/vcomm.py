@@ -62,7 +62,9 @@ V_HOLD = 0.40         # vring for run 1
 # ones: band0 switches once a level, at a step up. Against 4 ns a point the currents then read
 # within 0.04 % (seed 1030, tt).
 T_POINT = 1.0e-9      # two bands down
-T_POINT_V = 3.0e-9    # a vctrl step or a step up
+# A vctrl step or a step up: the jump from band 0 at 0.45 V to band 31 at 0.20 V left seed 1019's
+# bias (ss_cold) 10 % high in current after 3 ns, halving each ns; settled after 10 ns
+T_POINT_V = 10e-9
 T_AVG = 0.2e-9        # the value is the mean over the segment's last T_AVG
 # The bias from 0 V: settled in ~3 ns at tt, but some mismatched cells have a 10 ns tail (seed
 # 1026, tt: the current at band 31 read 2.2 % low after 13 ns, 0.3 % after 33 ns)
@@ -323,6 +325,12 @@ def main():
             break
     ov_tran, map_err = [], []
 
+    def check_settle(prev, point):
+        # a mismatched bias can recover slowly from the vctrl step (see T_POINT_V)
+        if prev is not None and point[1] != prev[1]:
+            return T_POINT_V
+        return vcolib.settle_time(prev, point)
+
     def check(item):
         _ovm, s, b = item
         text, names = jobs[s]
@@ -331,7 +339,7 @@ def main():
         # by about 1 %, and a point may run 12 % below its guess
         guess = {p: 0.95 * f[s][p] for p in pts}
         return vcolib.sweep(c, pts, f"vcomm_tr{s}", loads=False, cells=names, extra=text,
-                            settle=vcolib.settle_time, ncyc=NCYC, workers=1, guess=guess,
+                            settle=check_settle, ncyc=NCYC, workers=1, guess=guess,
                             spare=1.0, in_order=True)
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as ex:
         trs = list(ex.map(check, checks))

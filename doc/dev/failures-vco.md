@@ -122,3 +122,11 @@ Short entries, cause and fix; also in doc/failures.md.
     of a period after a rising ck edge at every frequency, as bench precnt places them; precnt.sp
     unchanged. In the loop en is asynchronous to ck, so an en edge can fall in the aperture. In
     this run the counter stayed consistent, but no row checks a window whose en edge falls there.
+22. **Seed 1019 at ss_cold: no operating point, and a slow bias.** With the reordered decks,
+    bench vcomm at ss_cold read bands 29/30 non-monotonic for seed 1019, and its transient check
+    stopped because that seed's core had no DC solution (whole core and bias alone). Causes: its
+    bias, started from 0 V, came through, but after the jump from band 0 at 0.45 V to band 31 at
+    0.20 V its current stayed 10 % high 3 ns later and halved each ns; and the transient check
+    started from an operating point that ngspice did not find. Fix: 10 ns after a vctrl step in
+    the DC decks and in the check, and vcolib._core_ic settles a mismatched core that has no DC
+    solution by a 60 ns transient from the matched operating point.

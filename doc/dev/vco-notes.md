@@ -388,3 +388,86 @@ tt only for that reason. The range under mismatch also moves: at tt the worst se
 ss_cold and ff_hot (not run with mismatch). Next levers:
 Mp/Mo wider again (Cc down to 0 and the y node's own gate load), Ndr2 with more fins at a longer
 length, and a fine range that tracks the DAC reference.
+
+## Bench cost
+
+The CI budget gives each corner of these benches a CPU cap: vco 4 minutes, vcomm 3, drift 3 and
+precnt 1.5. The runs below are `signoff sim signoff/pll.toml BENCH --corner C` on 2026-12-21, one
+ngspice thread a run and at most two runs at a time, on a machine that other tracks loaded to 8-10
+on 8 cores. "Before" is the tree of commit ab10811, "after" the benches of commit 9e8b1ad and its
+follow-ups on track/ring. CPU and wall time are the benches' own `cpu time` and `wall time` lines.
+Under this load the same deck's CPU time varied by up to 25 % from run to run.
+
+| bench | corner | CPU s before | CPU s after | wall s before | wall s after |
+|---|---|---|---|---|---|
+| vco | tt | 640 | 339 | 764 | 418 |
+| vco | ss_cold | 764 | 324-410 | 894 | 376-410 |
+| vcomm | tt | 405 | VCOMM_TT | 584 | VCOMM_TT_W |
+| vcomm | ss_cold | VCOMM_SS_B | VCOMM_SS | | |
+| drift | tt | 223 | 137 | 246 | 166 |
+| drift | ss_cold | 316 | 245 | 391 | 262 |
+| precnt | tt | 119 | 84 | 149 | 96 |
+| precnt | ss_cold | PRE_SS_B | PRE_SS | | |
+
+What changed, bench by bench:
+
+- The core's settling was measured per kind of step (core deck, tt and ss_cold, 3-cycle
+  frequency against its final value). A step down in band settles fastest: one band within a DAC
+  segment is within 0.03 % after 0.4 ns, a jump of 16 bands down within 0.04 % after 0.9 ns. A
+  step up across a segment (27 -> 28) has a 0.3 ns tail (0.5 % after 1 ns), a jump up (16 -> 31)
+  needs 2.2 ns for 0.06 %, and a 0.25 V vctrl step 2.3 ns for 0.01 %. vcolib.settle_time holds
+  these waits (0.4, 0.9 and 3 ns), and every deck that steps bands now visits them downwards.
+- vco, table: one deck, band 16 at 0.325 V, then the 32 bands downwards at 0.45 V, then
+  downwards at 0.20 V, 2 cycles a point (180 -> 81 ns of simulated time at tt). The overlap still
+  takes all 31 pairs, from all 64 window ends, so it is exact in the sense the row defines. Against
+  the old table the points agree within 0.1 % but for band 28, which the old table read 0.26 % low
+  (reached by a segment step up with 1 ns); the step between bands is 60-140 MHz, so 0.1 % of f is
+  under 10 % of a step on an overlap of 460-520 %.
+- vco, loads and mmd: the six loaded points (bands 31, 16, 0 at 0.20 V, then 16, 0, 31 at 0.45 V)
+  and both mmd counts run in one deck. The mmd divides by 17 from the start, so at band 31 top its
+  P = 1 periods are counted at once; then P steps to 14 and the periods are counted after the first
+  two fdiv edges. Two periods are counted at each P: at a static P the chain repeats every output
+  period. The loaded deck is the bench's main cost (~3.5 times the devices of the core deck, 7-8 s
+  of CPU a simulated ns); it went from three runs and 101 ns to one run of 36 ns. The power point
+  is now the loaded point nearest 6.5 GHz (6.65 GHz at tt, 6.34 GHz at ss_cold, was 6.52).
+- vco, rest: no pilot run for the loaded deck and the tt reference (the table's frequencies are
+  the guesses), the gate check holds q 5 ns (was 20), the pilot measures 4 cycles at 3 GHz (was 6).
+- vcomm: the 33 DC decks take 100 ps steps (was 20 ps; the currents agree within 0.003 % at 50 ps)
+  and average over the last 0.2 ns by interpolation. Each level visits the odd bands downwards,
+  then the even ones, because the LSB's unit is slow to switch on (4k+2 -> 4k+1 read 0.19 % low
+  after 0.5 ns); with 1 ns a step the currents are within 0.04 % of 4 ns a step (seed 1030, tt).
+  The bias starts from 0 V for 60 ns (seed 1026 has a 10 ns tail, entry 19 of
+  doc/dev/failures-vco.md). The transient check runs without pilot. 11 s -> 3.5 s a DC deck.
+- drift: no pilot runs but the first (the coarse bands' frequencies are the guesses), bands
+  downwards at each level, 3 cycles a point. The old bench waited 0.6 ns after a jump up and read
+  band 20 at tt 0.18 % low, which moved the 6.5 GHz choice from band 20 to 21 (entry 18), and at
+  ss_cold read the top of the window low, so its margin was 25.0 mV where the settled decks give
+  42.8 mV. At ss_cold the three condition decks stop at 2 ps on one band step and are run again at
+  1.8 ps (vcolib._run now retries at 0.9 of the step before half of it); that costs ~100 s of the
+  245.
+- precnt: en low 1.2 ns between windows (was 2), reads 0.8 ns after en falls, 2 ns from power-up;
+  the 12 GHz run at 2 ps (was 1.67), the 3 GHz run at 4 ps (was 2: the counter moves only near
+  ck's 33 ps edges). Same windows as the rows state.
+
+Figures before and after (same runs):
+
+| figure | tt before | tt after | ss_cold before | ss_cold after |
+|---|---|---|---|---|
+| vco f_low_ghz (range_low) | 3.861 | 3.863 | 3.517 | 3.517 |
+| vco f_high_ghz (range_high) | 7.918 | 7.919 | 7.536 | 7.536 |
+| vco overlap_min_pct (band_overlap) | 509.6 | 519.5 | 457.0 | 460.3 |
+| vco ck_high_min_frac (ck_rail) | 1.023 | 1.023 | 1.033 | 1.031 |
+| vco mmd_err_p1 / p14 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| vco fine_min_pct / fine_max_pct | 19.07 / 21.58 | 19.06 / 21.59 | 18.87 / 21.29 | 18.79 / 21.34 |
+| vco push_mhz_per_mv | 0.526 | 0.526 | 0.563 | 0.567 |
+| vco k_corner | 1 | 1 | 0.9369 | 0.9368 |
+| vco precnt_err | 0 | 0 | 2 | 0 |
+| vcomm overlap_min_pct (band_overlap_mm) | 340.1 | VCOMM_TT_F | VCOMM_SS_BF | VCOMM_SS_F |
+| drift margin_mv (lock_drift) | 74.7 | 73.2 | 25.0 | 42.8 |
+| precnt count_errors / gate_offset_errors | 0 / 0 | 0 / 0 | PRE_SS_BF | PRE_SS_F |
+
+The vco caps are not met: 5.5-7 minutes a corner against 4. What remains is the loaded deck
+(36 ns at 7-8 s a ns) and the table (81 ns at ~1.5 s a ns). The mmd counts alone take ~160 ring
+cycles at band 31 (2 x 17 + 2 x 30 counted, up to 17 + 30 before the first P = 14 count, and one
+period to the first edge of each), and the six ck-rail points need a settled ring for the 0.5 %
+load check.
