@@ -402,12 +402,12 @@ Under this load the same deck's CPU time varied by up to 25 % from run to run.
 |---|---|---|---|---|---|
 | vco | tt | 640 | 339 | 764 | 418 |
 | vco | ss_cold | 764 | 324-410 | 894 | 376-410 |
-| vcomm | tt | 405 | VCOMM_TT | 584 | VCOMM_TT_W |
+| vcomm | tt | 405 | 216 | 584 | 249 |
 | vcomm | ss_cold | VCOMM_SS_B | VCOMM_SS | | |
 | drift | tt | 223 | 137 | 246 | 166 |
 | drift | ss_cold | 316 | 245 | 391 | 262 |
 | precnt | tt | 119 | 84 | 149 | 96 |
-| precnt | ss_cold | PRE_SS_B | PRE_SS | | |
+| precnt | ss_cold | 87 | 64 | 88 | 64 |
 
 What changed, bench by bench:
 
@@ -437,7 +437,8 @@ What changed, bench by bench:
   then the even ones, because the LSB's unit is slow to switch on (4k+2 -> 4k+1 read 0.19 % low
   after 0.5 ns); with 1 ns a step the currents are within 0.04 % of 4 ns a step (seed 1030, tt).
   The bias starts from 0 V for 60 ns (seed 1026 has a 10 ns tail, entry 19 of
-  doc/dev/failures-vco.md). The transient check runs without pilot. 11 s -> 3.5 s a DC deck.
+  doc/dev/failures-vco.md), and a vctrl step is followed by 10 ns (seed 1019 at ss_cold, entry
+  22). The transient check runs without pilot, on the same band order. 11 s -> ~4.5 s a DC deck.
 - drift: no pilot runs but the first (the coarse bands' frequencies are the guesses), bands
   downwards at each level, 3 cycles a point. The old bench waited 0.6 ns after a jump up and read
   band 20 at tt 0.18 % low, which moved the 6.5 GHz choice from band 20 to 21 (entry 18), and at
@@ -464,9 +465,13 @@ Figures before and after (same runs):
 | vco precnt_err | 0 | 0 | 2 | 0 |
 | vcomm overlap_min_pct (band_overlap_mm) | 340.1 | VCOMM_TT_F | VCOMM_SS_BF | VCOMM_SS_F |
 | drift margin_mv (lock_drift) | 74.7 | 73.2 | 25.0 | 42.8 |
-| precnt count_errors / gate_offset_errors | 0 / 0 | 0 / 0 | PRE_SS_BF | PRE_SS_F |
+| precnt count_errors / gate_offset_errors | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 
-The vco caps are not met: 5.5-7 minutes a corner against 4. What remains is the loaded deck
+Met caps: precnt at both corners, drift at tt. Missed: vco (5.5-7 minutes a corner against 4),
+vcomm (3.6 minutes at tt, 4.4 at ss_cold, against 3) and drift at ss_cold (4.1 minutes, of which
+~100 s are the three condition decks that stop at 2 ps and run again at 1.8 ps; without that it
+would be ~2.5). In bench vcomm the 33 DC decks take ~150 s and the two transient checks ~60 s.
+In bench vco what remains is the loaded deck
 (36 ns at 7-8 s a ns) and the table (81 ns at ~1.5 s a ns). The mmd counts alone take ~160 ring
 cycles at band 31 (2 x 17 + 2 x 30 counted, up to 17 + 30 before the first P = 14 count, and one
 period to the first edge of each), and the six ck-rail points need a settled ring for the 0.5 %
