@@ -476,3 +476,21 @@ In bench vco what remains is the loaded deck
 cycles at band 31 (2 x 17 + 2 x 30 counted, up to 17 + 30 before the first P = 14 count, and one
 period to the first edge of each), and the six ck-rail points need a settled ring for the 0.5 %
 load check.
+
+## Ring tables for the logic testbench
+
+tests/cases/ring_{tt,ss_cold,ff_hot}.csv were regenerated on 2026-12-21 with
+`python3 benches/ring_table.py tt` (benches of commit 9e8b1ad) and
+`python3 benches/ring_table.py ss_cold ff_hot` (commit 89b6720, the same sweep), each a
+`signoff sim` of the script's own one-bench configuration. The sweep now visits the 32 bands
+downwards at each of the five vctrl levels with vcolib.settle_time, 3 cycles a point, in one run
+(228 ns simulated, ~5 minutes of CPU a corner; ff_hot 295 s). The tables replace those of commit
+289bb99, which had Kvco ~1.5 GHz/V:
+
+| corner | f at band 0, 0.20 V | f at band 31, 0.45 V | Kvco over the bands | monotonic in band |
+|---|---|---|---|---|
+| tt | 3.864 GHz | 7.917 GHz | 3.33-5.07 GHz/V | yes, all five levels |
+| ss_cold | 3.521 GHz | 7.535 GHz | 2.99-4.78 GHz/V | yes |
+| ff_hot | 4.457 GHz | 8.337 GHz | 3.58-5.10 GHz/V | yes |
+
+The ends agree with bench vco's own table at the same corners within 0.1 %.
