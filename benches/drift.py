@@ -51,7 +51,8 @@ FINE_PER_V = 0.8          # f(v) / f(vmid) - 1 per volt of vctrl - vmid, near th
 def freqs(c, points, name, guess=None):
     """{(band, vctrl): f} from vcolib's core deck; guess: {(band, vctrl): Hz} in place of the
     pilot run. The bands are visited downwards at one vctrl level at a time, the levels from the
-    top, so a point is reached by a step down (vcolib.settle_time) but at a level's first."""
+    top, so every point but a level's first is reached by a step down (waits from
+    vcolib.settle_time)."""
     order = sorted(points, key=lambda p: (-p[1], -p[0]))
     got = vcolib.sweep(c, order, name, loads=False, settle=vcolib.settle_time, ncyc=NCYC,
                        workers=1, guess=guess, spare=1.0, in_order=True)
