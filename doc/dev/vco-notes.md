@@ -403,7 +403,7 @@ Under this load the same deck's CPU time varied by up to 25 % from run to run.
 | vco | tt | 640 | 339 | 764 | 418 |
 | vco | ss_cold | 764 | 324-410 | 894 | 376-410 |
 | vcomm | tt | 405 | 216 | 584 | 249 |
-| vcomm | ss_cold | VCOMM_SS_B | VCOMM_SS | | |
+| vcomm | ss_cold | 341 | 262 | 341 | 333 |
 | drift | tt | 223 | 137 | 246 | 166 |
 | drift | ss_cold | 316 | 245 | 391 | 262 |
 | precnt | tt | 119 | 84 | 149 | 96 |
@@ -463,9 +463,15 @@ Figures before and after (same runs):
 | vco push_mhz_per_mv | 0.526 | 0.526 | 0.563 | 0.567 |
 | vco k_corner | 1 | 1 | 0.9369 | 0.9368 |
 | vco precnt_err | 0 | 0 | 2 | 0 |
-| vcomm overlap_min_pct (band_overlap_mm) | 340.1 | VCOMM_TT_F | VCOMM_SS_BF | VCOMM_SS_F |
+| vcomm overlap_min_pct (band_overlap_mm) | 340.1 | 339.6 | 256.9 | 262.6 |
+| vcomm overlap mapped / transient | 345.8 / 340.1 | 344.9 / 339.6 | 264.9 / 256.9 | 262.6 / 265.7 |
+| vcomm map_err_max_pct | 0.19 | 0.22 | 0.52 | 0.55 |
 | drift margin_mv (lock_drift) | 74.7 | 73.2 | 25.0 | 42.8 |
 | precnt count_errors / gate_offset_errors | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+
+Bench drift at ss_hot with the settled decks (same date, after): margin_mv -1.5 (signoff/pending
+has 0.7 mV from the old bench), least at -40 C 0.665 V, 6.5 GHz - 4/64 on band 12, vctrl 0.1985 V;
+122 s of CPU with no stopped deck.
 
 Met caps: precnt at both corners, drift at tt. Missed: vco (5.5-7 minutes a corner against 4),
 vcomm (3.6 minutes at tt, 4.4 at ss_cold, against 3) and drift at ss_cold (4.1 minutes, of which
