@@ -395,13 +395,14 @@ The CI budget gives each corner of these benches a CPU cap: vco 4 minutes, vcomm
 precnt 1.5. The runs below are `signoff sim signoff/pll.toml BENCH --corner C` on 2026-12-21, one
 ngspice thread a run and at most two runs at a time, on a machine that other tracks loaded to 8-10
 on 8 cores. "Before" is the tree of commit ab10811, "after" the benches of commit 9e8b1ad and its
-follow-ups on track/ring. CPU and wall time are the benches' own `cpu time` and `wall time` lines.
+follow-ups on track/ring (bench vco rerun on b14d39b with the same figures; earlier runs of the
+same deck took 324-410 s at ss_cold). CPU and wall time are the benches' own `cpu time` and `wall time` lines.
 Under this load the same deck's CPU time varied by up to 25 % from run to run.
 
 | bench | corner | CPU s before | CPU s after | wall s before | wall s after |
 |---|---|---|---|---|---|
-| vco | tt | 640 | 339 | 764 | 418 |
-| vco | ss_cold | 764 | 324-410 | 894 | 376-410 |
+| vco | tt | 640 | 334 | 764 | 334 |
+| vco | ss_cold | 764 | 364 | 894 | 364 |
 | vcomm | tt | 405 | 216 | 584 | 249 |
 | vcomm | ss_cold | 341 | 262 | 341 | 333 |
 | drift | tt | 223 | 137 | 246 | 166 |
@@ -473,7 +474,7 @@ Bench drift at ss_hot with the settled decks (same date, after): margin_mv -1.5 
 has 0.7 mV from the old bench), least at -40 C 0.665 V, 6.5 GHz - 4/64 on band 12, vctrl 0.1985 V;
 122 s of CPU with no stopped deck.
 
-Met caps: precnt at both corners, drift at tt. Missed: vco (5.5-7 minutes a corner against 4),
+Met caps: precnt at both corners, drift at tt. Missed: vco (5.6 minutes at tt, 6.1 at ss_cold, against 4),
 vcomm (3.6 minutes at tt, 4.4 at ss_cold, against 3) and drift at ss_cold (4.1 minutes, of which
 ~100 s are the three condition decks that stop at 2 ps and run again at 1.8 ps; without that it
 would be ~2.5). In bench vcomm the 33 DC decks take ~150 s and the two transient checks ~60 s.
