@@ -250,7 +250,7 @@ def _bias_nodeset(c, name, cells=None, extra=""):
     sub = (cells or {}).get("bias", "bias")
     body = "\n".join(([extra.rstrip()] if extra else []) + [
         "Vdda vdda 0 {vdd}", "Ven_bias enb 0 {vdd}", f"xbias vdda 0 enb ibp ibn iref {sub}",
-        "Npd iref iref vdda vdda pmos_slvt nfin=96 l=168n"]) + "\n"
+        "Npd iref iref vdda vdda pmos_slvt nfin=576 l=168n"]) + "\n"
     _, text = sr.run(c, name, body, "op\nprint all")
     vals = re.findall(r"^\s*(xbias\.\w+|ibn|ibp|iref)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
     if not vals:
