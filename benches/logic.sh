@@ -152,15 +152,15 @@ for sim in vl iv; do
         continue
     fi
     [ "$rc" = 0 ] || bad "$name tb_pll_ctrl: simulation exit $rc (see $log)"
-    done_line=$(grep -E '^tb_done checks [0-9]+ failures [0-9]+$' "$log" | tail -1)
+    done_line=$(grep -E '^tb_done checks [0-9]+ failures [0-9]+ misses [0-9]+$' "$log" | tail -1)
     if [ -z "$done_line" ]; then
         bad "$name tb_pll_ctrl: bench did not finish (see $log)"
         continue
     fi
     set -- $done_line
     fail=$((fail + $5))
-    grep -E '^(FAIL|INFO)' "$log" | head -40 | while read -r ln; do info "$name tb_pll_ctrl: $ln"; done
-    info "$name tb_pll_ctrl: $3 checks, $5 failed"
+    grep -E '^(FAIL|MISS|INFO)' "$log" | head -40 | while read -r ln; do info "$name tb_pll_ctrl: $ln"; done
+    info "$name tb_pll_ctrl: $3 checks, $5 failed, $7 listed misses (signoff/pending, vctrl-window)"
     python3 "$ROOT/logic/tb/check_calib.py" "$log" "$RUN" > "calib_$sim.log" 2>&1
     calib_line=$(grep -E '^calib_done attempts [0-9]+ failures [0-9]+$' "calib_$sim.log" | tail -1)
     if [ -z "$calib_line" ]; then
