@@ -16,9 +16,14 @@ c's corner; nothing is cached. A part that cannot be measured raises spicerun.Si
 | pfd | "pfd" | s | {"delay", "overlap", "reset"}: ref at the pfd's input to up rising (fb 200 ps late), the time up and dn are both high with ref and fb in phase, and dn's pulse width with fb 200 ps late |
 | lock | "lock" | | {N: entry} for every N in ns, the entry below |
 | bands | "lock" | Hz | {band: f at vmid} for every band the search measured |
+| ring_load | "lock" | | {"band", "ratio"}: the loaded ring's f over the core's at that band and vmid, which scales every f above |
 | pump_codes | "pump_codes" | A | adds "i_up_codes", "i_dn_codes" (16-tuples, codes 0..15) to each lock entry |
 | gain_curve | "gain_curve" | | {"n", "vctrl" V, "code", "offset" s (array), "charge" C (array)} at the lock point and trimmed code of gain_n |
 | wall | always | s | {part: wall time} |
+
+The band search runs on the ring core (bias, vtoi, ring, 4 fF on ck) and one point with the ring's
+real loads (obuf, precnt, mmd and retime) scales it. A pump entry is measured at its own code only
+unless pump_codes is asked.
 
 A lock entry, for one N:
 
@@ -54,16 +59,29 @@ import vcolib  # noqa: E402
 ALL = frozenset({"filter", "pfd", "lock", "pump_codes", "gain_curve"})
 WINDOW = (0.20, 0.45)
 WORKERS = 1
-COARSE = (0, 16, 31)
 
-# Gain-curve offsets, ps: dense near zero where the dead zone and the overlap act, out to the
-# MASH3 pattern's ~270 ps peak at the PFD. Run in alternating sign so vctrl stays near its start.
-OFFSETS_PS = (0, 20, -20, 60, -60, 150, -150, 250, -250, 400, -400)
+# ring frequencies
+COARSE = (0, 16, 31)
+NCYC = 3                  # whole cycles counted a point
+SETTLE = 1.0e-9           # after a band step: within 200 ppm (tt, 2 and 4 bands at vlo)
+SETTLE_LONG = 2.0e-9      # after a vctrl step: within 50 ppm (tt, vmid to vlo, vlo to vhi)
+T_START = 1.0e-9          # the ring's own start from the operating point
+F_FLOOR, F_CAP = 3.0e9, 11e9
+FINE_LOW, FINE_HIGH = 0.85, 1.15     # f at vlo and vhi against vmid: 0.90 and 1.10 at most
+MID_LOW = 0.95            # an unmeasured band at vmid against the table's nearest
+TMAX_RING = 3e-12         # 50 steps a cycle sets it below this
+GRIDS_RING = (2e-12, 1.5e-12)
+LOAD_RATIO_MAX = 0.01
+
+# Gain-curve offsets, ps: the bend at zero, out past the +-375 ps the PFD sees under MASH3. Run in
+# alternating sign so vctrl stays near its start.
+OFFSETS_PS = (0, 60, -60, 150, -150, 250, -250, 400, -400)
 CYCLES_PER_OFFSET = 1
 T_REF = 1.0 / L.F_REF
 EDGE = 15e-12
 GRIDS = (1.5e-12, 0.8e-12, 3e-12, 1.2e-12)
-GRIDS_GAIN = (3e-12, 1.5e-12, 0.8e-12, 1.2e-12)
+GRIDS_PFD = (3e-12, 1.5e-12, 0.8e-12, 1.2e-12)
+GRIDS_GAIN = (3e-12, 2.5e-12, 1.5e-12, 0.8e-12)
 
 
 def _run(c, name, body, control, grids=None):
@@ -208,7 +226,7 @@ Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp
     out = os.path.join(c["dir"], name + ".txt")
     _run(c, name, body, lambda tm: "\n".join([
         f"tran {tm:.3e} {t_end:.4e} 0 {tm:.3e}", "linearize v(ref) v(fb) v(up) v(dn)",
-        f"wrdata {out} v(ref) v(fb) v(up) v(dn)"]))
+        f"wrdata {out} v(ref) v(fb) v(up) v(dn)"]), GRIDS_PFD)
     d = np.loadtxt(out)
     os.remove(out)
     t, vr, vf, vu, vd = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7]
@@ -263,24 +281,86 @@ def _parabola(v, f, target):
     return float(vl), float(2 * a * vl + b)
 
 
+def _order(points):
+    """Points a vctrl level at a time, bands up at one level and down at the next: two vctrl
+    steps a deck, the slow ones to settle, and otherwise band steps."""
+    out = []
+    for i, v in enumerate(sorted({p[1] for p in points})):
+        out += sorted((p for p in points if p[1] == v), key=lambda p: p[0], reverse=bool(i % 2))
+    return out
+
+
+def _settle(prev, p):
+    """The first point starts from its own operating point, and band steps settle fast; a vctrl
+    step moves the V-to-I's input and settles slowly."""
+    return SETTLE_LONG if prev is not None and prev[1] != p[1] else SETTLE
+
+
+def ring_freqs(c, points, low, f_cap, name, loads=False):
+    """{(band, vctrl): f} from one transient of the oscillator path: each point starts with a step
+    of band or vctrl, waits for it to settle and then counts NCYC whole ck cycles. low(point) is a
+    low estimate of f there (the segment's length) and f_cap a high one for every point (the time
+    step). loads=False runs the ring core with vcolib's 4 fF stand-in on ck in place of obuf,
+    precnt and the mmd."""
+    points = _order([(int(b), float(v)) for b, v in points])
+    waits = [_settle(q, p) for q, p in zip([None] + points[:-1], points)]
+    segs = [w + (NCYC + 2) / low(p) for w, p in zip(waits, points)]
+    starts = list(T_START + np.concatenate([[0.0], np.cumsum(segs)[:-1]]))
+    t_end = starts[-1] + segs[-1]
+    ic = vcolib._core_ic(c, points[0][0], points[0][1], name + "_op")
+    body = vcolib._path(c, [(0.0, points[0][0])] + [(s, p[0]) for s, p in zip(starts, points)],
+                        [(0.0, points[0][1])] + [(s, p[1]) for s, p in zip(starts, points)],
+                        t_end, loads=loads, ic=ic)
+    wr = os.path.join(c["dir"], name + ".txt")
+    for _attempt in range(2):
+        tmax = min(TMAX_RING, 1.0 / (50 * f_cap))
+        grids = [tmax] + [g for g in GRIDS_RING if g < tmax]
+        _run(c, name, body, lambda tm: "\n".join([
+            "set wr_singlescale", "set wr_vecnames",
+            f"tran {tm:.4e} {t_end:.6e} 0 {tm:.4e} uic", f"wrdata {wr} v(ck)"]), grids)
+        d = np.loadtxt(wr, skiprows=1)
+        os.remove(wr)
+        if d.ndim != 2 or d.shape[1] != 2 or d[-1, 0] < 0.999 * t_end:
+            raise sr.SimError(f"{name}: the transient did not reach its end")
+        rise = _cross(d[:, 0], d[:, 1], c["vdd"] / 2)
+        out = {}
+        for s, g, w, p in zip(starts, segs, waits, points):
+            r = rise[(rise >= s + w) & (rise < s + g)]
+            if len(r) < NCYC + 1:
+                raise sr.SimError(f"{name}: band {p[0]} vctrl {p[1]:.4f}: {len(r)} ck edges in "
+                                  f"the window, {NCYC + 1} needed")
+            out[p] = NCYC / (r[NCYC] - r[0])
+        f_max = max(out.values())
+        if f_max <= f_cap:
+            return out
+        f_cap = 1.1 * f_max
+    raise sr.SimError(f"{name}: a point stayed faster than the time step assumed")
+
+
+def _first_guess(bs, fs, target):
+    """The band a parabola through the coarse table puts nearest the target, and its f there."""
+    a = np.polyfit(bs, fs, 2)
+    grid = np.arange(0, 32)
+    fit = np.polyval(a, grid)
+    g = int(grid[np.argmin(np.abs(fit - target))])
+    return g, float(fit[g])
+
+
 def lock_points(c, ns, pre, name="bl_lock"):
     """The lock entries for every N (band, frequencies at the presets, counts, vlock, local Kvco,
-    trimmed code) and every band frequency measured at vmid.
+    trimmed code), every band frequency measured at vmid, and the load ratio.
 
     The band is the one nearest N x 250 MHz at vmid, as the band search picks it. Three spread
     bands at vmid come first; then each round asks, for every N, the likeliest band at vmid, vlo
     and vhi and its neighbour on the target's side at vmid, until the nearest measured band has
     that neighbour measured (so it is the nearest of all, the table being monotonic) and its two
-    ends too. The first guess is interpolated, and it is usually right, so two rounds suffice."""
+    ends too. The first guess is interpolated, and it is usually right, so two rounds suffice.
+
+    The search runs on the ring core. One point with the ring's real loads, the middle N's band
+    at vmid, then scales every frequency: the loads move f by a fraction of a per mille, alike
+    over bands and vctrl, and the core runs three to five times faster a step."""
     vlo, vmid, vhi = pre["vlo"], pre["vmid"], pre["vhi"]
     f = {}
-
-    def run(points, tag):
-        new = sorted({p for p in points if 0 <= p[0] <= 31} - set(f))
-        if new:
-            # one deck a worker: each deck pays its own start-up and operating point
-            r = vcolib.sweep(c, new, f"{name}_{tag}", ndeck=min(WORKERS, len(new)))
-            f.update({p: v["f"] for p, v in r.items()})
 
     def table():
         bs = sorted(b for (b, v) in f if v == vmid)
@@ -290,15 +370,27 @@ def lock_points(c, ns, pre, name="bl_lock"):
                               + ", ".join(f"{b}: {f[(b, vmid)] / 1e9:.4f}" for b in bs))
         return np.array(bs, float), np.array(fs)
 
-    run([(b, vmid) for b in COARSE], "coarse")
+    def low(p):
+        bs, fs = table()
+        return (FINE_LOW if p[1] < vmid else MID_LOW) * float(np.interp(p[0], bs, fs))
+
+    # one time step for every deck after the first, so that the loaded point's ratio holds
+    f_cap = FINE_HIGH * max(ns) * L.F_REF
+
+    def run(points, tag, est, cap):
+        new = sorted({p for p in points if 0 <= p[0] <= 31} - set(f))
+        if new:
+            f.update(ring_freqs(c, new, est, cap, f"{name}_{tag}"))
+
+    run([(b, vmid) for b in COARSE], "coarse", lambda p: F_FLOOR, F_CAP)
     for k in range(6):
         bs, fs = table()
         need, band = [], {}
         for n in ns:
             target = n * L.F_REF
             if k == 0:
-                g = int(round(float(np.interp(target, fs, bs))))
-                fg = float(np.interp(g, bs, fs))
+                # f is concave in the band: a parabola through the coarse points
+                g, fg = _first_guess(bs, fs, target)
             else:
                 g = int(min(bs, key=lambda x: abs(f[(int(x), vmid)] - target)))
                 fg = f[(g, vmid)]
@@ -307,9 +399,18 @@ def lock_points(c, ns, pre, name="bl_lock"):
         need = [p for p in need if 0 <= p[0] <= 31 and p not in f]
         if not need and k > 0:
             break
-        run(need, f"round{k}")
+        run(need, f"round{k}", low, f_cap)
     else:
         raise sr.SimError("band search: the nearest bands kept moving")
+
+    # the loaded point, and every frequency scaled by its ratio to the core's
+    mid = (band[ns[len(ns) // 2]], vmid)
+    loaded = ring_freqs(c, [mid], low, f_cap, f"{name}_loaded", loads=True)[mid]
+    ratio = loaded / f[mid]
+    if abs(ratio - 1) > LOAD_RATIO_MAX:
+        raise sr.SimError(f"the ring's loads move f by {(ratio - 1) * 100:+.2f} % at band {mid[0]}, "
+                          f"more than the {LOAD_RATIO_MAX * 100:.1f} % a scaled core table allows")
+    f = {p: v * ratio for p, v in f.items()}
 
     out = {}
     for n in ns:
@@ -320,7 +421,7 @@ def lock_points(c, ns, pre, name="bl_lock"):
         out[n] = {"band": b, "f_lo": fb[0], "f_mid": fb[1], "f_hi": fb[2], "count_lo": n_lo,
                   "count_hi": n_hi, "vlock": vlock, "kvco": kv,
                   "code": L.trim_code(n_lo, n_hi, n)}
-    return out, {b: f[(b, v)] for (b, v) in f if v == vmid}
+    return out, {b: f[(b, v)] for (b, v) in f if v == vmid}, {"band": mid[0], "ratio": ratio}
 
 
 # ---------------------------------------------------------------- pump gain curve
@@ -350,7 +451,9 @@ Xlf vdd vss vctrl hold vsel1 vsel0 lf
         ctl.append(f"meas tran q{j} integ i(vq) from={a:.5e} to={a + T_REF:.5e}")
         meas.append(f"q{j}")
     ctl.append("print " + " ".join(meas))
-    t_end = ref[-1] + T_REF - 0.5e-9
+    # At 3 ps steps the run stopped exactly at an end time of 37.5 or 45.5 ns with a time step too
+    # small (tt), and passed at 37.6 ns: the end is kept off the 0.5 ns grid.
+    t_end = ref[-1] + T_REF - 0.4e-9
     vals, _ = _run(c, name, body, lambda tm: "\n".join(
         [f"tran {tm:.3e} {t_end:.4e} 0 {tm:.3e}"] + ctl), GRIDS_GAIN)
     q = np.array(sr.need(vals, *meas), float)
@@ -392,7 +495,7 @@ def measure(c, ns, want=ALL, gain_n=None):
 
     # oscillator: bands at vmid, then the picked ones at vlo and vhi
     t = time.time()
-    lock, out["bands"] = lock_points(c, ns, out["presets"])
+    lock, out["bands"], out["ring_load"] = lock_points(c, ns, out["presets"])
     wall["oscillator"] = time.time() - t
 
     # pump at each lock point, and the gain curve at the first N's
@@ -400,29 +503,32 @@ def measure(c, ns, want=ALL, gain_n=None):
     vlocks = sorted({round(e["vlock"], 5) for e in lock.values()})
     for e in lock.values():
         e["vlock"] = round(e["vlock"], 5)
-    if "pump_codes" in want:
-        pts = (list(range(16)), vlocks)
-    else:
-        codes = sorted({e["code"] for e in lock.values()})
-        pts = (codes, vlocks)
-    jobs = {"pump": (pumplib.pump_currents, (c, pts[0], pts[1], "bl_pump"))}
     if "gain_curve" in want:
         gain_n = ns[0] if gain_n is None else float(gain_n)
         if gain_n not in lock:
             raise sr.SimError(f"measure: the gain curve's ratio {gain_n} is not among {ns}")
+
+    # every code at every lock point where asked, else each point at its own code alone
+    icp = {}
+    if "pump_codes" in want:
+        icp.update(pumplib.pump_currents(c, list(range(16)), vlocks, "bl_pump"))
+    else:
+        for code in sorted({e["code"] for e in lock.values()}):
+            vs = sorted({e["vlock"] for e in lock.values() if e["code"] == code})
+            icp.update(pumplib.pump_currents(c, [code], vs, f"bl_pump{code}"))
+    wall["pump"] = time.time() - t
+
+    if "gain_curve" in want:
+        t = time.time()
         e0 = lock[gain_n]
-        jobs["gain"] = (gain_curve, (c, e0["vlock"], e0["code"]))
-    r = _pool(jobs)
-    icp = r["pump"]
+        out["gain_curve"] = dict(gain_curve(c, e0["vlock"], e0["code"]), n=gain_n)
+        wall["gain_curve"] = time.time() - t
     for n, e in lock.items():
         e["i_up"], e["i_dn"] = icp[(e["code"], e["vlock"])]
         if "pump_codes" in want:
             e["i_up_codes"] = tuple(icp[(k, e["vlock"])][0] for k in range(16))
             e["i_dn_codes"] = tuple(icp[(k, e["vlock"])][1] for k in range(16))
     out["lock"] = lock
-    if "gain_curve" in want:
-        out["gain_curve"] = dict(r["gain"], n=gain_n)
-    wall["pump"] = time.time() - t
     return out
 
 

@@ -16,6 +16,7 @@ NS = tuple(float(n) for n in range(L.N_MIN, L.N_MAX + 1))
 N_FRAC = 22.25                            # 5.5625 GHz: fractional-mode lock point, the gain curve
 GAINS = (("g08", 0.8), ("g12", 1.2))      # forced loop-gain errors (design review R1)
 WANT = {"filter", "pfd", "lock", "gain_curve"}
+NOISE_CORNERS = ("tt",)                   # rj_integer and rj_fractional are stated at tt only
 
 
 def spur_ratios():
@@ -29,6 +30,9 @@ def report_blocks(c, m):
     sr.info(f"loop {c['name']}: filter fitted to its AC impedance: R1 {f['r1'] / 1e3:.3f} kOhm, "
             f"C1 {f['c1'] * 1e12:.3f} pF, C2 {f['c2'] * 1e12:.4f} pF, worst fit error "
             f"{f['fit_err_pct']:.2f} % of |Z| over {f['f'][0]:.0f} Hz to {f['f'][-1] / 1e9:.0f} GHz")
+    r = m["ring_load"]
+    sr.info(f"loop {c['name']}: ring frequencies from the core with a 4 fF stand-in on ck, scaled "
+            f"by {r['ratio']:.5f}, the loaded over the core frequency at band {r['band']}, vmid")
     sr.info(f"loop {c['name']}: pfd delay {d['delay'] * 1e12:.1f} ps, overlap "
             f"{d['overlap'] * 1e12:.1f} ps, reset pulse {d['reset'] * 1e12:.1f} ps")
     g = m["gain_curve"]
@@ -115,8 +119,11 @@ def loop_bench(c):
     report_blocks(c, m)
     loop_figures(c, m)
     spur_figures(c, m)
-    if c["name"] == "tt":
+    if c["name"] in NOISE_CORNERS:
         noise_figures(c, m)
+    else:
+        sr.info(f"rj_int_ps, rj_frac_ps: no noise runs at {c['name']}; the specification states "
+                f"the jitter rows at {', '.join(NOISE_CORNERS)} only")
     lock_time_figure(c, m)
     sr.info(f"loop {c['name']}: wall time {time.time() - t_start:.0f} s")
 

@@ -21,7 +21,7 @@ import spicerun as sr  # noqa: E402
 import vcolib  # noqa: E402
 
 WORKERS = 1
-STEP = 1.5e-12               # 120 steps a ring cycle at 5.5 GHz
+STEP = 2.0e-12               # 90 steps a ring cycle at 5.5 GHz; 1 ps moves h's rms by 2.4 %
 PILOT = 3.0e-9               # ring start and a settled cycle for the bias points
 LEAD = 2.5e-9                # settling before the first kick
 SETTLED = 1.2e-9             # the ring's start-up is over (period within 0.5 %)
@@ -29,9 +29,9 @@ SETTLED = 1.2e-9             # the ring's start-up is over (period within 0.5 %)
 # ring kicks
 KICK_WIDTH = 3e-12
 NODE_CHARGE = 0.15e-15       # about 2 % of the node's charge swing
-NODE_KICKS, NODE_SPACING, NODE_SKIP = 24, 6, 3
+NODE_KICKS, NODE_SPACING, NODE_SKIP = 20, 5, 3
 SUPPLY_CHARGE = 0.3e-15      # vring carries 200 fF
-SUPPLY_KICKS, SUPPLY_SPACING, SUPPLY_SKIP = 12, 7, 4
+SUPPLY_KICKS, SUPPLY_SPACING, SUPPLY_SKIP = 8, 7, 4     # h of vring is nearly flat
 BASE_KNOT = 12               # edges between the baseline's spline knots
 
 # .noise

@@ -184,3 +184,48 @@ def test_gain_error_sign():
     assert L.gain_error(p) == pytest.approx(0.0, abs=1e-12)
     assert L.gain_error(dataclasses.replace(p, icp=1.1 * p.icp)) == pytest.approx(0.1)
     assert L.gain_error(dataclasses.replace(p, icp=0.9 * p.icp)) == pytest.approx(-0.1)
+
+
+# ---------------------------------------------------------------- band search (benches/blocklib.py)
+def _blocklib():
+    sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+    import blocklib
+    return blocklib
+
+
+def _band_table(b):
+    return 3.6e9 + 1.4e8 * b - 1.5e6 * b ** 2          # concave, as the DAC's f(I)
+
+
+@pytest.mark.parametrize("band", [2, 6, 10, 15, 20, 27])
+def test_first_guess_finds_the_band_of_a_concave_table(band):
+    bl = _blocklib()
+    coarse = np.array([0.0, 16.0, 31.0])
+    g, fg = bl._first_guess(coarse, _band_table(coarse), _band_table(band) + 1e6)
+    assert g == band
+    assert fg == pytest.approx(_band_table(band), rel=1e-9)
+
+
+def test_first_guess_beats_a_straight_line_between_coarse_points():
+    bl = _blocklib()
+    coarse = np.array([0.0, 16.0, 31.0])
+    target = _band_table(8)
+    line = int(round(float(np.interp(target, _band_table(coarse), coarse))))
+    assert line != 8
+    assert bl._first_guess(coarse, _band_table(coarse), target)[0] == 8
+
+
+def test_points_go_a_vctrl_level_at_a_time_and_snake_over_bands():
+    bl = _blocklib()
+    pts = [(12, 0.44), (6, 0.21), (12, 0.21), (6, 0.32), (9, 0.32), (6, 0.44)]
+    order = bl._order(pts)
+    assert order == [(6, 0.21), (12, 0.21), (9, 0.32), (6, 0.32), (6, 0.44), (12, 0.44)]
+    assert bl._order(list(reversed(pts))) == order
+
+
+def test_a_vctrl_step_waits_longer_than_a_band_step():
+    bl = _blocklib()
+    assert bl._settle(None, (6, 0.21)) == bl.SETTLE
+    assert bl._settle((6, 0.21), (12, 0.21)) == bl.SETTLE
+    assert bl._settle((12, 0.21), (12, 0.32)) == bl.SETTLE_LONG
+    assert bl.SETTLE_LONG > bl.SETTLE
