@@ -63,10 +63,11 @@ WORKERS = 1
 # ring frequencies
 COARSE = (0, 16, 31)
 NCYC = 3                  # whole cycles counted a point
-SETTLE = 1.0e-9           # after a band step: within 200 ppm (tt, 2 and 4 bands at vlo)
+SETTLE = 0.8e-9           # after a band step at vmid or vhi: within 100 ppm (tt)
+SETTLE_LOW = 1.0e-9       # the same at vlo: within 200 ppm (tt, 2 and 4 bands)
 SETTLE_LONG = 2.0e-9      # after a vctrl step: within 50 ppm (tt, vmid to vlo, vlo to vhi)
 T_START = 1.0e-9          # the ring's own start from the operating point
-F_FLOOR, F_CAP = 3.0e9, 11e9
+F_FLOOR, F_CAP = 3.0e9, 9.5e9   # band 0 at vmid, band 31 at vmid (8.45 GHz at vhi, ff_hot)
 FINE_LOW, FINE_HIGH = 0.85, 1.15     # f at vlo and vhi against vmid: 0.90 and 1.10 at most
 MID_LOW = 0.95            # an unmeasured band at vmid against the table's nearest
 TMAX_RING = 3e-12         # 50 steps a cycle sets it below this
@@ -222,7 +223,7 @@ def pfd_timing(c, vctrl, code=8, name="bl_pfd"):
     body = _pfd_front(c, ref, fb, code) + f"""Vout vctrl 0 {vctrl:.5f}
 Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp
 """
-    t_end = ref[2] + 1.5e-9
+    t_end = ref[2] + 1.0e-9
     out = os.path.join(c["dir"], name + ".txt")
     _run(c, name, body, lambda tm: "\n".join([
         f"tran {tm:.3e} {t_end:.4e} 0 {tm:.3e}", "linearize v(ref) v(fb) v(up) v(dn)",
@@ -290,21 +291,23 @@ def _order(points):
     return out
 
 
-def _settle(prev, p):
-    """The first point starts from its own operating point, and band steps settle fast; a vctrl
-    step moves the V-to-I's input and settles slowly."""
-    return SETTLE_LONG if prev is not None and prev[1] != p[1] else SETTLE
+def _settle(prev, p, vmid):
+    """Band steps settle fast. A vctrl step moves the V-to-I's input and settles slowly, and so
+    does the ring's start from the operating point (ring stopped) at a deck's first point."""
+    if prev is None or prev[1] != p[1]:
+        return SETTLE_LONG
+    return SETTLE_LOW if p[1] < vmid else SETTLE
 
 
-def ring_freqs(c, points, low, f_cap, name, loads=False):
+def ring_freqs(c, points, low, f_cap, vmid, name, loads=False):
     """{(band, vctrl): f} from one transient of the oscillator path: each point starts with a step
     of band or vctrl, waits for it to settle and then counts NCYC whole ck cycles. low(point) is a
     low estimate of f there (the segment's length) and f_cap a high one for every point (the time
     step). loads=False runs the ring core with vcolib's 4 fF stand-in on ck in place of obuf,
     precnt and the mmd."""
     points = _order([(int(b), float(v)) for b, v in points])
-    waits = [_settle(q, p) for q, p in zip([None] + points[:-1], points)]
-    segs = [w + (NCYC + 2) / low(p) for w, p in zip(waits, points)]
+    waits = [_settle(q, p, vmid) for q, p in zip([None] + points[:-1], points)]
+    segs = [w + (NCYC + 1.2) / low(p) for w, p in zip(waits, points)]
     starts = list(T_START + np.concatenate([[0.0], np.cumsum(segs)[:-1]]))
     t_end = starts[-1] + segs[-1]
     ic = vcolib._core_ic(c, points[0][0], points[0][1], name + "_op")
@@ -356,9 +359,10 @@ def lock_points(c, ns, pre, name="bl_lock"):
     that neighbour measured (so it is the nearest of all, the table being monotonic) and its two
     ends too. The first guess is interpolated, and it is usually right, so two rounds suffice.
 
-    The search runs on the ring core. One point with the ring's real loads, the middle N's band
-    at vmid, then scales every frequency: the loads move f by a fraction of a per mille, alike
-    over bands and vctrl, and the core runs three to five times faster a step."""
+    The search runs on the ring core, which is three to five times faster a step. The middle N's
+    band at vmid is then run once more with the ring's real loads and once on the core, each as
+    the only point of its deck so that both settle alike, and their ratio scales every frequency:
+    the loads move f by a fraction of a per mille, alike over bands and vctrl."""
     vlo, vmid, vhi = pre["vlo"], pre["vmid"], pre["vhi"]
     f = {}
 
@@ -380,9 +384,9 @@ def lock_points(c, ns, pre, name="bl_lock"):
     def run(points, tag, est, cap):
         new = sorted({p for p in points if 0 <= p[0] <= 31} - set(f))
         if new:
-            f.update(ring_freqs(c, new, est, cap, f"{name}_{tag}"))
+            f.update(ring_freqs(c, new, est, cap, vmid, f"{name}_{tag}"))
 
-    run([(b, vmid) for b in COARSE], "coarse", lambda p: F_FLOOR, F_CAP)
+    run([(b, vmid) for b in COARSE], "coarse", lambda p: F_FLOOR * (1 + 0.5 * p[0] / 31), F_CAP)
     for k in range(6):
         bs, fs = table()
         need, band = [], {}
@@ -403,10 +407,10 @@ def lock_points(c, ns, pre, name="bl_lock"):
     else:
         raise sr.SimError("band search: the nearest bands kept moving")
 
-    # the loaded point, and every frequency scaled by its ratio to the core's
+    # the loaded point and its twin on the core; every frequency scaled by their ratio
     mid = (band[ns[len(ns) // 2]], vmid)
-    loaded = ring_freqs(c, [mid], low, f_cap, f"{name}_loaded", loads=True)[mid]
-    ratio = loaded / f[mid]
+    loaded = ring_freqs(c, [mid], low, f_cap, vmid, f"{name}_loaded", loads=True)[mid]
+    ratio = loaded / ring_freqs(c, [mid], low, f_cap, vmid, f"{name}_core")[mid]
     if abs(ratio - 1) > LOAD_RATIO_MAX:
         raise sr.SimError(f"the ring's loads move f by {(ratio - 1) * 100:+.2f} % at band {mid[0]}, "
                           f"more than the {LOAD_RATIO_MAX * 100:.1f} % a scaled core table allows")

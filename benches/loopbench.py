@@ -97,6 +97,9 @@ def noise_figures(c, m):
     r = noiselib.jitter(c, m)
     sr.figure("rj_int_ps", r["rj_int_ps"])
     sr.figure("rj_frac_ps", r["rj_frac_ps"])
+    noiselib.plot(r, os.path.join(c["dir"], "phase_noise.png"),
+                  f"phase noise by source, 5.5 GHz, N = 22 integer, {c['name']}, loop bench\n"
+                  f"estimate from .noise and ISF kicks, {time.strftime('%Y-%m-%d')}")
 
 
 def lock_time_figure(c, m):

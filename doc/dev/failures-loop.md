@@ -44,3 +44,26 @@ Each entry: what failed, why, what fixed it (or what would). Found with
   pulse (sample the servo's correction while both currents flow in the dump), or shift the loop's
   operating point off zero with a small constant bleed so every pulse is an UP pulse of the same
   sign. A DAC into the pump that cancels the quantisation error is the specification's later option.
+
+## Band search frequencies taken before vctrl had settled (2026-12-21)
+- Seen: a core deck at tt stepped band 10 to 11 at vmid, then vmid to vlo, then vlo to vhi, and
+  the frequency over five cycles was read at several delays after each step. After a band step it
+  was within 18 ppm at 1 ns. After the vctrl step to vlo it was still +1137 ppm at 1 ns, +213 ppm
+  at 1.5 ns and +27 ppm at 2 ns. The earlier search (vcolib.sweep, 1 ns after every step, bands
+  visited one at a time) gave band 10 at vlo 5.0429 GHz where the settled value is 5.0278 GHz
+  (+0.30 %), which moved that band's Kvco by 1.7 %.
+- Cause: a vctrl step moves the V-to-I's input and its loop settles in about 2 ns, slower at vlo,
+  while a band step only moves the DAC current.
+- Fix: blocklib visits the points a vctrl level at a time (two vctrl steps a deck), waits 2 ns
+  after a vctrl step and at a deck's first point, 1 ns after a band step at vlo and 0.8 ns at vmid
+  and vhi.
+
+## Gain-curve deck stopped at its own end time at 3 ps steps (2026-12-21)
+- Seen: blocklib's gain-curve deck at tt stopped with a time step too small at exactly its end
+  time, at 45.5 ns (eleven offsets) and at 37.5 ns (nine), after every measure had been taken, and
+  was rerun at 1.5 ps (about 120 s more). The same deck ran to 37.6 ns at 3 ps and to 37.5 ns at
+  2.5 ps.
+- Cause: not found. The last step before the end shrinks to about 1e-16 of the end time, so it
+  looks like a rounding of the final step rather than the circuit.
+- Fix: the deck ends 0.4 ns after the last window in place of 0.5 ns, and GRIDS_GAIN tries 3 ps,
+  2.5 ps, 1.5 ps and 0.8 ps in turn.

@@ -19,10 +19,10 @@ h_a - h_b. Its white noise adds mean(w^2 a^2) to the spectrum of dphi/dt (the Ga
 its flicker adds mean(w a)^2 (the Gamma_dc term, which is what up-converts 1/f noise).
 
 The impulse sensitivity comes from one transient of bias, vtoi and ring at the integer lock point
-(band and vctrl from the block measurements, vctrl held by a source). It carries 24 kicks of
-0.15 fC (3 ps pulses, about 2 % of a node's charge swing) into n1, six cycles apart and stepping
-1/24 of a cycle through the period. A second transient beside it puts 12 kicks of 0.3 fC into
-vring, seven cycles apart. All ck rising edges of a run are fitted at once as a smooth baseline (a
+(band and vctrl from the block measurements, vctrl held by a source). It carries 20 kicks of
+0.15 fC (3 ps pulses, about 2 % of a node's charge swing) into n1, five cycles apart and stepping
+1/20 of a cycle through the period. A second transient beside it puts 8 kicks of 0.3 fC into
+vring, seven cycles apart; vring's sensitivity is nearly flat over the cycle, so 8 phases do. All ck rising edges of a run are fitted at once as a smooth baseline (a
 cubic spline with knots every 12 edges, which absorbs the slow settling of the bias loops) plus one
 step per kick. The edges still settling after a kick are left out (3 after a node kick, 4 after a
 supply kick), and so is the ring's first 1.2 ns. The kick's phase is read against the ck edge
@@ -75,9 +75,8 @@ The pump's measured charge curve folds this pattern into the band. We read the c
 through a PCHIP interpolation of blocklib's gain curve, with t0 set so that the mean charge is zero
 (the loop settles there), and divide by the least-squares slope. The folded part is the spectrum of
 the difference from the linear pattern. The gain curve must cover the pattern, so a shorter curve
-is refused. The loop bench measures it at the integer lock point (N = 22) out to +-400 ps, and
-only its shape enters, since it is divided by its own slope. The standalone run measures it at the
-22.25 lock point.
+is refused. The loop bench measures it at the 22.25 lock point out to +-400 ps (nine offsets),
+and only its shape enters, since it is divided by its own slope.
 
 ## Results at tt
 
