@@ -62,9 +62,8 @@ WORKERS = 1
 
 # ring frequencies
 COARSE = (0, 16, 31)
-NCYC = 3                  # whole cycles counted a point
-SETTLE = 0.8e-9           # after a band step at vmid or vhi: within 100 ppm (tt)
-SETTLE_LOW = 1.0e-9       # the same at vlo: within 200 ppm (tt, 2 and 4 bands)
+NCYC = 2                  # whole cycles counted a point: the wait, not the count, sets the error
+SETTLE = 1.2e-9           # after a band step: within 100 ppm (tt, up 2 bands at vlo)
 SETTLE_LONG = 2.0e-9      # after a vctrl step: within 50 ppm (tt, vmid to vlo, vlo to vhi)
 T_START = 1.0e-9          # the ring's own start from the operating point
 F_FLOOR, F_CAP = 3.0e9, 9.5e9   # band 0 at vmid, band 31 at vmid (8.45 GHz at vhi, ff_hot)
@@ -291,22 +290,20 @@ def _order(points):
     return out
 
 
-def _settle(prev, p, vmid):
+def _settle(prev, p):
     """Band steps settle fast. A vctrl step moves the V-to-I's input and settles slowly, and so
     does the ring's start from the operating point (ring stopped) at a deck's first point."""
-    if prev is None or prev[1] != p[1]:
-        return SETTLE_LONG
-    return SETTLE_LOW if p[1] < vmid else SETTLE
+    return SETTLE_LONG if prev is None or prev[1] != p[1] else SETTLE
 
 
-def ring_freqs(c, points, low, f_cap, vmid, name, loads=False):
+def ring_freqs(c, points, low, f_cap, name, loads=False):
     """{(band, vctrl): f} from one transient of the oscillator path: each point starts with a step
     of band or vctrl, waits for it to settle and then counts NCYC whole ck cycles. low(point) is a
     low estimate of f there (the segment's length) and f_cap a high one for every point (the time
     step). loads=False runs the ring core with vcolib's 4 fF stand-in on ck in place of obuf,
     precnt and the mmd."""
     points = _order([(int(b), float(v)) for b, v in points])
-    waits = [_settle(q, p, vmid) for q, p in zip([None] + points[:-1], points)]
+    waits = [_settle(q, p) for q, p in zip([None] + points[:-1], points)]
     segs = [w + (NCYC + 1.2) / low(p) for w, p in zip(waits, points)]
     starts = list(T_START + np.concatenate([[0.0], np.cumsum(segs)[:-1]]))
     t_end = starts[-1] + segs[-1]
@@ -384,7 +381,7 @@ def lock_points(c, ns, pre, name="bl_lock"):
     def run(points, tag, est, cap):
         new = sorted({p for p in points if 0 <= p[0] <= 31} - set(f))
         if new:
-            f.update(ring_freqs(c, new, est, cap, vmid, f"{name}_{tag}"))
+            f.update(ring_freqs(c, new, est, cap, f"{name}_{tag}"))
 
     run([(b, vmid) for b in COARSE], "coarse", lambda p: F_FLOOR * (1 + 0.5 * p[0] / 31), F_CAP)
     for k in range(6):
@@ -409,8 +406,8 @@ def lock_points(c, ns, pre, name="bl_lock"):
 
     # the loaded point and its twin on the core; every frequency scaled by their ratio
     mid = (band[ns[len(ns) // 2]], vmid)
-    loaded = ring_freqs(c, [mid], low, f_cap, vmid, f"{name}_loaded", loads=True)[mid]
-    ratio = loaded / ring_freqs(c, [mid], low, f_cap, vmid, f"{name}_core")[mid]
+    loaded = ring_freqs(c, [mid], low, f_cap, f"{name}_loaded", loads=True)[mid]
+    ratio = loaded / ring_freqs(c, [mid], low, f_cap, f"{name}_core")[mid]
     if abs(ratio - 1) > LOAD_RATIO_MAX:
         raise sr.SimError(f"the ring's loads move f by {(ratio - 1) * 100:+.2f} % at band {mid[0]}, "
                           f"more than the {LOAD_RATIO_MAX * 100:.1f} % a scaled core table allows")

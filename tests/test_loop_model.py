@@ -225,9 +225,9 @@ def test_points_go_a_vctrl_level_at_a_time_and_snake_over_bands():
 
 def test_a_vctrl_step_waits_longer_than_a_band_step():
     bl = _blocklib()
-    assert bl._settle(None, (6, 0.32), 0.32) == bl.SETTLE_LONG
-    assert bl._settle((6, 0.44), (12, 0.44), 0.32) == bl.SETTLE
-    assert bl._settle((6, 0.21), (12, 0.21), 0.32) == bl.SETTLE_LOW
-    assert bl._settle((12, 0.21), (12, 0.32), 0.32) == bl.SETTLE_LONG
-    assert bl._settle((12, 0.32), (12, 0.21), 0.32) == bl.SETTLE_LONG
-    assert bl.SETTLE_LONG > bl.SETTLE_LOW >= bl.SETTLE
+    assert bl._settle(None, (6, 0.32)) == bl.SETTLE_LONG
+    assert bl._settle((6, 0.44), (12, 0.44)) == bl.SETTLE
+    assert bl._settle((12, 0.21), (6, 0.21)) == bl.SETTLE
+    assert bl._settle((12, 0.21), (12, 0.32)) == bl.SETTLE_LONG
+    assert bl._settle((12, 0.32), (12, 0.21)) == bl.SETTLE_LONG
+    assert bl.SETTLE_LONG > bl.SETTLE

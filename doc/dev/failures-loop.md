@@ -54,9 +54,11 @@ Each entry: what failed, why, what fixed it (or what would). Found with
   (+0.30 %), which moved that band's Kvco by 1.7 %.
 - Cause: a vctrl step moves the V-to-I's input and its loop settles in about 2 ns, slower at vlo,
   while a band step only moves the DAC current.
-- Fix: blocklib visits the points a vctrl level at a time (two vctrl steps a deck), waits 2 ns
-  after a vctrl step and at a deck's first point, 1 ns after a band step at vlo and 0.8 ns at vmid
-  and vhi.
+- Fix: blocklib visits the points a vctrl level at a time (two vctrl steps a deck) and waits 2 ns
+  after a vctrl step and at a deck's first point. A first try waited 0.8 ns after a band step at
+  vmid and vhi and counted three cycles: band 12 at vhi came out 700 ppm low after a step up from
+  band 10 (6.1834 GHz against 6.1876-6.1878 GHz in three other runs), and N = 23's Kvco 0.7 % low.
+  Band steps now wait 1.2 ns and two cycles are counted, which costs the same time.
 
 ## Gain-curve deck stopped at its own end time at 3 ps steps (2026-12-21)
 - Seen: blocklib's gain-curve deck at tt stopped with a time step too small at exactly its end
