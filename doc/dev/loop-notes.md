@@ -34,36 +34,59 @@ Note that the rule Icp R Kvco = 2 pi N fc is the asymptote |Z| = R. With C2 and 
 ## Block measurements
 
 `measure(c, ns, want, gain_n)` returns one dictionary; its docstring is the reference for keys
-and units. We keep every run short and at most two ngspice runs at a time.
+and units. Every run is short and one ngspice run goes at a time.
 
-| Part | Deck | Wall time at tt (shared machine) |
-|---|---|---|
-| presets, filter, pfd | lf alone (operating points, AC on vctrl at 0.464 vdd); bias and pfd loaded by the pump, three reference cycles | 19 s |
-| lock | vcolib's oscillator path with its loads, band by band | 849 s |
-| pump, gain curve | pumplib.pump_currents at each lock point and trimmed code; bias, pfd, cp and lf, eleven offsets of one cycle each | 180 s |
+| Part | Deck |
+|---|---|
+| presets, filter | lf alone: operating points at the three presets, AC on vctrl at 0.464 vdd (1 kHz to 20 GHz, 20 points a decade) |
+| pfd | bias and pfd loaded by the pump at a held vctrl, three reference cycles at 3 ps steps |
+| lock | the ring core (bias, vtoi, ring, 4 fF on ck), every point of a round in one transient; one point with the ring's real loads and its twin on the core |
+| pump | pumplib.pump_currents, one run pair for each trimmed code at the lock points that use it |
+| gain curve | bias, pfd, cp and lf, nine offsets of one reference cycle each at 3 ps steps |
 
 The band for a ratio is the one whose frequency at vmid is nearest N x 250 MHz, as the band search
-picks it. Three bands (0, 16, 31) give a first table; each round then asks, for every ratio, the
-likeliest band at vmid, vlo and vhi and its neighbour on the target's side, until the nearest
-measured band has that neighbour measured. With a monotonic table this proves it nearest.
+picks it. Three bands (0, 16, 31) give a first table. A parabola through them (f is concave in
+the band) gives the first guess, and each round then asks, for every ratio, the likeliest band at
+vmid, vlo and vhi and its neighbour on the target's side, until the nearest measured band has
+that neighbour measured. With a monotonic table this proves it nearest. At tt and ff_hot the
+first round was enough for the seven integer ratios.
 
-The fit of lf reproduces the netlist to 0.1 % of |Z| at tt (R1 12.000 kOhm, C1 15.001 pF,
-C2 0.471 pF, the last including the preset gates' and the wire's capacitance). A slip in lf.sp
-therefore moves the loop rows directly.
+A round's points run in one transient, a vctrl level at a time with the bands in snake order, so
+a deck has two vctrl steps and otherwise band steps. A band step only moves the DAC current and
+settles in under a nanosecond, while a vctrl step moves the V-to-I's input and takes about 2 ns
+(see failures-loop.md). We wait 2 ns after a vctrl step and at a deck's first point and 1.2 ns
+after a band step, then count two whole cycles. The time step is a
+fiftieth of a period at 1.15 x the highest target (2.7 ps).
+
+The core leaves out obuf, precnt, the mmd and retime, which cost about 70 % of the oscillator
+path's devices. The restoring stage isolates the ring from them, so the loaded ring runs within a
+few tenths of a per mille of the core. To keep the loads in the figures, the middle ratio's band
+at vmid is run once with the loads and once on the core, each as the only point of its own deck,
+and the ratio of the two scales the whole table. The bench prints it (1.00007 at tt, 0.99997 at
+ff_hot in the runs below) and fails if it is more than 1 % from one.
+
+The fit of lf reproduces the netlist to 0.1 % of |Z| at tt, including the preset gates' and the
+wire's capacitance, so a slip in lf.sp moves the loop rows directly.
 
 Transient steps of 1 ps and 2 ps stopped the PFD deck at tt with a time step too small, where
-0.8, 1.5 and 3 ps ran. The decks therefore try a list of grids in turn, and a retry's line names
-no simulator message.
+0.8, 1.5 and 3 ps ran, and the gain-curve deck once stopped at its own end time. The decks
+therefore try a list of grids in turn, and a retry's line names no simulator message.
 
 ## Pump gain curve
 
 The charge the pump puts into the filter in one reference cycle, against the offset of fb from
 ref, is measured on the real pfd, cp and lf at the lock point and trimmed code of N = 22.25. At tt
-(code 9, vctrl 0.316 V, the tt run of the table below):
+(code 9, vctrl 0.312 V, the tt run of the table below):
 
-| Offset (ps) | -400 | -250 | -150 | -60 | -20 | 0 | +20 | +60 | +150 | +250 | +400 |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| Charge (fC) | -35.13 | -20.79 | -11.43 | -3.90 | -1.26 | +0.05 | +1.28 | +3.88 | +10.14 | +16.61 | +25.99 |
+| Offset (ps) | -400 | -250 | -150 | -60 | 0 | +60 | +150 | +250 | +400 |
+|---|---|---|---|---|---|---|---|---|---|
+| Charge (fC) | -35.02 | -20.52 | -11.14 | -3.96 | +0.04 | +3.85 | +10.09 | +16.66 | +26.17 |
+
+The PFD sees -362 to +376 ps under MASH3 at the three stretch ratios, so the curve reaches
++-400 ps. The +-20 ps points of the earlier eleven-offset curve lay on the straight line between
+0 and +-60 ps within 0.1 fC, and leaving them out moved the tt spur by at most 0.1 dB (the same
+sequence and loop through both curves). Leaving out 0 or +-250 ps moved it by 0.8 and 0.4 dB, so
+those stay.
 
 Near zero both sides give about 62 uA. A long DN pulse delivers more: 35.1 fC in 400 ps is 88 uA.
 While DN is steered to vctrl, UP's current runs into the dump alone, the dump rises and the
@@ -102,32 +125,58 @@ garbled input:
 
 ## Results
 
-`signoff sim signoff/pll.toml loop --corner C`, 2026-12-20, on track/model with main's cells
-(tt at commit 2819c18, ff_hot at 06e1e22, ss_cold at 0f002db, ss_hot at a70be6d, where the gain
-curve was taken at N = 22). ff_cold was not run. Bandwidths in
-MHz, wall times in seconds.
+Runs of `signoff sim signoff/pll.toml loop --corner C` on 2026-12-21, one bench at a time on the
+shared eight-core machine (load average 5 to 10). "Before" is commit ab10811 (a clean copy of
+the tree), "after" is commit 2212d2c on track/loop. Bandwidths in MHz.
 
-| Corner | bw_min | bw_max | peaking dB | PM min | x0.8 bw_min / peaking | x1.2 bw_max / peaking | gain error | frac_spur dBc | lock_time us | wall |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10.11 | 11.11 | 0.952 | 64.4 | 7.81 / 1.11 | 13.77 / 0.85 | 4.9 % | -32.93 (22+1/64) | 2.564 | 1159 |
-| ss_hot | 10.24 | 11.64 | 1.306 | 64.7 | 8.06 / 1.52 | 14.45 / 1.16 | 9.2 % | -35.34 (22+2/64) | 2.424 | 861 |
-| ff_hot | 12.09 | 13.44 | 0.887 | 62.8 | 9.30 / 1.03 | **16.58** / 0.80 | **21.3 %** | -33.04 (22+2/64) | 2.572 | 670 |
-| ss_cold | 8.98 | 10.16 | 0.793 | 62.9 | **6.94** / 0.92 | 12.40 / 0.71 | 15.8 % | -34.26 (22+1/64) | 2.684 | 897 |
+| Figure | tt before | tt after | ff_hot before | ff_hot after |
+|---|---|---|---|---|
+| bw_min_mhz | 10.20 | 10.19 | 12.63 | 12.81 |
+| bw_max_mhz | 11.49 | 11.54 | 13.31 | 13.30 |
+| peaking_db | 0.948 | 0.949 | 0.868 | 0.862 |
+| bw_min_g08_mhz / peaking_g08_db | 7.881 / 1.102 | 7.873 / 1.103 | 9.700 / 1.004 | 9.838 / 0.996 |
+| bw_max_g12_mhz / peaking_g12_db | 14.24 / 0.843 | 14.30 / 0.844 | 16.44 / 0.782 | 16.42 / 0.777 |
+| pm_min_deg | 64.06 | 64.02 | 62.87 | 62.88 |
+| gain_err_max_pct | 5.95 | 6.32 | **20.2** | **20.08** |
+| frac_spur_dbc | -35.26 | -35.05 | -33.80 | -34.20 |
+| rj_int_ps | 7.043 | 7.130 | | |
+| rj_frac_ps | 9.282 | 9.365 | | |
+| lock_time_us | 3.724 | 3.720 | 3.652 | 3.656 |
+| CPU time (s) | 1074 | 239 | 1291 | 185 |
+| wall time (s) | 1096 | 240 | 1298 | 188 |
 
-At ff_hot the loop gain after trim is 21.3 % over its target at worst (row loop_gain_budget, 20 %),
-and with the review's forced x1.2 on top the bandwidth reaches 16.58 MHz. The pump's current at
-ff_hot is still above its V/R scaling, which the trim cannot see (it reads Kvco alone); the
-earlier entry in failures-loop.md holds. ss_cold shows the same spread with the other sign: the
-gain is up to 15.8 % under target, and the forced x0.8 gives 6.94 MHz.
+The bandwidth and peaking rows move by less than 0.2 MHz and 0.01 dB. The gain error moves by up
+to 0.4 points, and the cause is the earlier search, not the new one. It read some points before
+vctrl had settled (band 10 at vlo 0.30 % high at tt, band 11 at vlo 0.26 % high at ff_hot, see
+failures-loop.md), which moved those bands' Kvco by 1 to 2 %. The new search waits until a point
+is within about 100 ppm. At ff_hot the worst gain error is +20.1 % at N = 20 both before and
+after, so loop_gain_budget (20 %) is missed by the same small margin, and the pump's corner error
+(failures-loop.md) is still its cause. Repeated runs of the new bench put the figure at 19.96 to
+20.08 %, which is its accuracy. The spur moves by 0.2 dB at tt and 0.4 dB at ff_hot, about the
+spread we get between 1.5 ps and 3 ps steps of the same curve. The jitter moves by about 1 %, of
+which the ring's share spreads by about 3 % between runs of the kicks.
 
-At tt the noise model gave rj_int_ps 7.693 and rj_frac_ps 9.434 from the same dictionary. With
-the gain curve taken at N = 22 (code 8, vctrl 0.357 V) in place of 22.25, the tt spur was
--34.29 dBc, so the figure moves by about 1.4 dB with the curve's lock point.
+## Cost
 
-The machine's eight cores were shared with the other runs of the day (load 9 to 10), so the wall
-times are not the bench's cost on a quiet machine. Of the 1159 s at tt, the oscillator took
-849 s (about 36 points of the loaded ring path, 2 ps steps), the pump currents and gain curve
-180 s, and the noise model's own runs about 110 s.
+The bench's CPU time came down from 18 to 22 minutes a corner to 3 to 4 (the "CPU time" row above;
+the same decks cost up to twice as much CPU when the machine is loaded, so the figures carry that
+spread). At tt in the run above the parts took, in wall seconds: presets, filter and PFD 11,
+oscillator 112, pump 4, gain curve 44, noise runs 55 and the model's own Python about 14. The
+changes, each checked against the runs above:
+
+| Change | Saving | How its accuracy was judged |
+|---|---|---|
+| band search on the ring core, scaled by one loaded point and its core twin | the core is about 2.5 x cheaper a step | the ratio is 1.0001 (tt) and 1.0000 (ff_hot); every f of the table against the loaded search before, within the earlier search's own settling error |
+| a vctrl level at a time, 2 ns after a vctrl step, 1.2 ns after a band step, two cycles counted; no pilot run a round | about 2 ns a point against 3.5 ns | settling read on a core deck at tt at several delays (failures-loop.md) |
+| first guess from a parabola through the coarse table | the first round was enough at tt (one point in a second round) and at ff_hot | the picked bands equal the earlier search's at both corners |
+| time step a fiftieth of a period at 1.15 x the top target (2.7 ps) in place of 2 ps | 25 % | f within 125 ppm of 2 ps on the same deck, the shift alike at every point |
+| pump currents only at each point's own code (one run pair a code) | 22 points to 11 | the same currents to 0.01 uA |
+| nine gain-curve offsets at 3 ps (the end moved off the 0.5 ns grid so 3 ps runs to the end) | 168 s to 44 s at tt | spur within 0.4 dB, see the gain-curve section |
+| PFD deck at 3 ps and 0.5 ns shorter | half | delay, overlap and reset within 0.5 ps of 1.5 ps |
+| kicks: 20 on n1 five cycles apart, 8 on vring, 2 ps steps | noise runs 122 s to 55 s at tt | ring jitter within the 3 % spread of repeated runs |
+| noise runs only where a row reads them (tt), with an info line elsewhere | all of it at four corners | the rows are stated at tt only |
+
+The AC run of lf takes well under a second, so its 20 points a decade stay.
 
 ## Planted fault
 

@@ -46,8 +46,7 @@ voltage from the pilot (band and vctrl of the lock point, the ring taken out of 
 oscillator path). Two operating points 5 mV apart give gm = dI/dvctrl, and the frequency noise is
 Kvco / gm times the current noise. This path and the vring kicks measure the same sensitivity
 two ways. A DC current into vring moves the phase at h_vring per coulomb. The loop bench's run
-below gives 0.107 rad/fC from the kicks and 0.107 rad/fC from 2 pi Kvco / gm (the standalone run
-0.1074 and 0.1064).
+below gives 0.142 rad/fC from the kicks and 0.145 rad/fC from 2 pi Kvco / gm.
 
 ## Loop filter, pump, PFD and divider
 
@@ -55,8 +54,8 @@ R1's thermal noise (4 k T R1 with R1 from the block measurements' AC fit of lf) 
 R1 and C1 against C2, and the oscillator through Kvco. The pump's output noise current comes from
 .noise of cp with bias at the lock point, UP and DN both on and the dump held at vctrl. The pump
 feeds the filter only while it is on, so its noise counts for the on-time fraction. In integer mode
-that is the UP-DN overlap measured by blocklib (30.9 ps of 4 ns, 0.77 %). In MASH3 mode we add the
-mean |tau + t0| of the modulator's pattern (3.3 % in all) and count it with both currents' noise,
+that is the UP-DN overlap measured by blocklib (27.6 ps of 4 ns, 0.69 %). In MASH3 mode we add the
+mean |tau + t0| of the modulator's pattern (3.26 % in all) and count it with both currents' noise,
 which overstates the single-current part a little.
 
 The PFD, divider and retime flop are a stated estimate, not .noise. Each gate output carries
@@ -80,41 +79,42 @@ and only its shape enters, since it is divided by its own slope.
 
 ## Results at tt
 
-From the loop bench, `signoff sim signoff/pll.toml loop --corner tt` on commit 6a0d1e2
-(2026-12-20). Its block measurements gave, at N = 22, band 10, vctrl 0.356 V, pump code 8,
-Icp 54.1 uA, Kvco 1.418 GHz/V and R1 12.0 kOhm, C1 15.0 pF, C2 0.471 pF (fc 6.37 MHz, bandwidth
-10.1 MHz). At 22.25 they gave band 11, 0.315 V, code 9, Icp 61.7 uA and Kvco 1.381 GHz/V.
+From the loop bench, `signoff sim signoff/pll.toml loop --corner tt` on commit 2212d2c
+(2026-12-21). Its block measurements gave, at N = 22, band 10, vctrl 0.322 V, pump code 9,
+Icp 61.6 uA and Kvco 4.095 GHz/V, with R1 4.000 kOhm, C1 45.0 pF and C2 1.411 pF (bandwidth
+11.3 MHz). At 22.25 the loop has Kvco 4.18 GHz/V and Icp 61.8 uA.
 
 | Source | Budget (ps) | Integer, 5.5 GHz (ps) | Share | MASH3, 5.5625 GHz (ps) | Share |
 |---|---|---|---|---|---|
-| ring | 1.5 | 1.47 | 3.6 % | 1.40 | 2.2 % |
-| V-to-I and bias | 1.0 | 7.50 | 94.9 % | 6.95 | 54.0 % |
-| R1 | 1.2 | 0.29 | 0.1 % | 0.27 | 0.1 % |
-| pump and PFD | 1.5 | 0.90 | 1.4 % | 1.71 | 3.3 % |
+| ring | 1.5 | 1.91 | 7.1 % | 1.88 | 4.0 % |
+| V-to-I and bias | 1.0 | 6.81 | 91.1 % | 6.84 | 53.3 % |
+| R1 | 1.2 | 0.47 | 0.4 % | 0.47 | 0.3 % |
+| pump and PFD | 1.5 | 0.82 | 1.3 % | 1.78 | 3.6 % |
 | divider and retime | 0.5 | 0.04 | 0.0 % | 0.04 | 0.0 % |
-| MASH3 quantisation | 8 | | | 4.43 | 21.9 % |
-| folding by the pump | 5 | | | 4.04 | 18.3 % |
-| total (rj_int_ps, rj_frac_ps) | 4 / 20 | 7.70 | | 9.45 | |
-| with a -150 dBc/Hz reference floor (info) | | 7.70 | | 9.46 | |
+| MASH3 quantisation | 8 | | | 4.48 | 22.9 % |
+| folding by the pump | 5 | | | 3.72 | 15.8 % |
+| total (rj_int_ps, rj_frac_ps) | 4 / 20 | 7.13 | | 9.37 | |
+| with a -150 dBc/Hz reference floor (info) | | 7.13 | | 9.37 | |
 
 The reference is ideal in both rows. rj_fractional is met. rj_integer is not, and the V-to-I is
-why (see failures-noise.md for the breakdown and the fix it needs). The ring devices alone give
-L(1 MHz) = -84.1 dBc/Hz free-running, with a flicker corner of 10 kHz. The MASH3 row reuses the
-ring and V-to-I sources of the integer lock point with the 22.25 loop (the band differs by one),
-which is well inside its margin.
+why (see failures-noise.md). The ring devices alone give L(1 MHz) = -81.5 dBc/Hz free-running,
+with a flicker corner of 8 kHz. The MASH3 row reuses the ring and V-to-I sources of the integer lock
+point with the 22.25 loop (band 11 against 10), which is well inside its margin. The same bench on
+commit ab10811, with 24 and 12 kicks at 1.5 ps and eleven gain-curve offsets, gave 7.04 ps and
+9.28 ps. Repeated runs of the kicks spread the ring's share by about 3 %.
 
-The plot below comes from the standalone path, `signoff sim signoff/pll.toml noise --corner tt`
-on commit 0f613b9 with a bench entry added for that run only (not committed) that calls
-`python3 benches/noiselib.py doc/plots/phase_noise.png`. It measures its own blocks and the gain
-curve at 22.25 and gave 7.67 ps and 9.42 ps.
+The plot comes from the same tt run: the loop bench writes it as phase_noise.png in its run folder
+(build/signoff/pll.sim.loop/spec/loop/tt), and doc/plots/phase_noise.png is that file.
 
 ![phase noise by source](../plots/phase_noise.png)
 
 ## Cost
 
-The noise runs took 70 to 86 s of wall time at tt (86 s inside the loop bench above), on two
-ngspice runs at a time. The pilot (3 ns) and
-the node kick run (29 ns) run in turn on one, and the pump .noise, the supply kick run (18 ns),
-the ring's 96 bias-point .noise analyses and the V-to-I .noise share the other. Transients use
-1.5 ps steps (120 a cycle). A design-time run at 1 ps and 2 ps gave the node function's rms within
-2.4 % and its mean within 4 % of each other, with fit residuals of 0.001 to 0.005 ps.
+The noise runs took 55 s of wall time at tt, one ngspice run at a time, against 122 s before
+(commit ab10811). The pilot is 3 ns, the node kick run 21 ns and the supply kick run 13 ns, all at
+2 ps steps (90 a cycle). A design-time run at 1 ps and 2 ps gave the node function's rms within
+2.4 % and its mean within 4 % of each other, with fit residuals of 0.001 to 0.005 ps, and the ring
+is 7 % of the integer variance, so the coarser step moves rj_int_ps by well under 1 %. The 96
+bias-point .noise analyses, the V-to-I and the pump .noise take about a second together. The
+noise runs are made only at tt, where rj_integer and rj_fractional are stated; at the other
+corners the bench prints an info line in their place.
