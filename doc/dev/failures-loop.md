@@ -69,3 +69,19 @@ Each entry: what failed, why, what fixed it (or what would). Found with
   looks like a rounding of the final step rather than the circuit.
 - Fix: the deck ends 0.4 ns after the last window in place of 0.5 ns, and GRIDS_GAIN tries 3 ps,
   2.5 ps, 1.5 ps and 0.8 ps in turn.
+
+## A deck's first point is read before the ring's start has settled at ss_cold (2026-12-21, open)
+- Seen: a core deck at ss_cold started from its operating point at band 12 and vlo read the
+  frequency -8794 ppm off at 3 ns (the wait blocklib gives a deck's first point) and -1467 ppm at
+  4 ns, against its mean over 4 to 6 ns. A band step later in the same deck (12 to 14 at vlo) was
+  within 56 ppm at 1.2 ns. At tt the same start was within 28 ppm at 3 ns.
+- Cause: the operating point is taken with the ring stopped, so the running ring's current moves
+  vring, the V-to-I and the bias's slow divider node once it starts; cold and slow, that takes
+  about 5 ns.
+- Effect: each round's first point is the lowest band at vlo, N = 20's at ss_cold (f_lo 4.4892
+  GHz), which may read up to about 1 % low and its Kvco a few % high. The worst rows at ss_cold
+  come from N = 26, so the printed figures do not move; the search before this work had the same
+  start.
+- Fix: not made. A longer first wait (about 5 ns, some 10 s of CPU a corner) or a first segment
+  that is not measured would cure it; the loaded point and its core twin start alike, so their
+  ratio is not affected.

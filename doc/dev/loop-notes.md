@@ -178,6 +178,14 @@ changes, each checked against the runs above:
 
 The AC run of lf takes well under a second, so its 20 points a decade stay.
 
+At ss_cold the new bench took 165 s of CPU against 984 s before (the same command and commits).
+Its figures moved more than at the other corners because the earlier search read every band at
+vlo before it had settled: band 14 at vlo was 5.0664 GHz before and 5.0187 GHz now, and Kvco at
+N = 22 went from 3.83 to 4.03 GHz/V. bw_min_mhz went from 9.087 to 9.131, bw_max_mhz from 10.22
+to 10.05, peaking_db from 0.788 to 0.786, bw_min_g08_mhz from 7.024 to 7.058, gain_err_max_pct
+from 14.93 to 14.57, frac_spur_dbc from -37.44 to -37.41 and lock_time_us from 3.892 to 3.808.
+A deck's first point at ss_cold still needs a longer wait (failures-loop.md).
+
 ## Planted fault
 
 tests/faults/lf_c1_tenth.patch types C1 in spice/lf.sp at a tenth of its value. Because the
