@@ -44,3 +44,44 @@ Each entry: what failed, why, what fixed it (or what would). Found with
   pulse (sample the servo's correction while both currents flow in the dump), or shift the loop's
   operating point off zero with a small constant bleed so every pulse is an UP pulse of the same
   sign. A DAC into the pump that cancels the quantisation error is the specification's later option.
+
+## Band search frequencies taken before vctrl had settled (2026-12-21)
+- Seen: a core deck at tt stepped band 10 to 11 at vmid, then vmid to vlo, then vlo to vhi, and
+  the frequency over five cycles was read at several delays after each step. After a band step it
+  was within 18 ppm at 1 ns. After the vctrl step to vlo it was still +1137 ppm at 1 ns, +213 ppm
+  at 1.5 ns and +27 ppm at 2 ns. The earlier search (vcolib.sweep, 1 ns after every step, bands
+  visited one at a time) gave band 10 at vlo 5.0429 GHz where the settled value is 5.0278 GHz
+  (+0.30 %), which moved that band's Kvco by 1.7 %.
+- Cause: a vctrl step moves the V-to-I's input and its loop settles in about 2 ns, slower at vlo,
+  while a band step only moves the DAC current.
+- Fix: blocklib visits the points a vctrl level at a time (two vctrl steps a deck) and waits 2 ns
+  after a vctrl step and at a deck's first point. A first try waited 0.8 ns after a band step at
+  vmid and vhi and counted three cycles: band 12 at vhi came out 700 ppm low after a step up from
+  band 10 (6.1834 GHz against 6.1876-6.1878 GHz in three other runs), and N = 23's Kvco 0.7 % low.
+  Band steps now wait 1.2 ns and two cycles are counted, which costs the same time.
+
+## Gain-curve deck stopped at its own end time at 3 ps steps (2026-12-21)
+- Seen: blocklib's gain-curve deck at tt stopped with a time step too small at exactly its end
+  time, at 45.5 ns (eleven offsets) and at 37.5 ns (nine), after every measure had been taken, and
+  was rerun at 1.5 ps (about 120 s more). The same deck ran to 37.6 ns at 3 ps and to 37.5 ns at
+  2.5 ps.
+- Cause: not found. The last step before the end shrinks to about 1e-16 of the end time, so it
+  looks like a rounding of the final step rather than the circuit.
+- Fix: the deck ends 0.4 ns after the last window in place of 0.5 ns, and GRIDS_GAIN tries 3 ps,
+  2.5 ps, 1.5 ps and 0.8 ps in turn.
+
+## A deck's first point is read before the ring's start has settled at ss_cold (2026-12-21, open)
+- Seen: a core deck at ss_cold started from its operating point at band 12 and vlo read the
+  frequency -8794 ppm off at 3 ns (the wait blocklib gives a deck's first point) and -1467 ppm at
+  4 ns, against its mean over 4 to 6 ns. A band step later in the same deck (12 to 14 at vlo) was
+  within 56 ppm at 1.2 ns. At tt the same start was within 28 ppm at 3 ns.
+- Cause: the operating point is taken with the ring stopped, so the running ring's current moves
+  vring, the V-to-I and the bias's slow divider node once it starts; cold and slow, that takes
+  about 5 ns.
+- Effect: each round's first point is the lowest band at vlo, N = 20's at ss_cold (f_lo 4.4892
+  GHz), which may read up to about 1 % low and its Kvco a few % high. The worst rows at ss_cold
+  come from N = 26, so the printed figures do not move; the search before this work had the same
+  start.
+- Fix: not made. A longer first wait (about 5 ns, some 10 s of CPU a corner) or a first segment
+  that is not measured would cure it; the loaded point and its core twin start alike, so their
+  ratio is not affected.
