@@ -172,7 +172,7 @@ def _bias(c):
         return "Xb vdd vss vdd ibp ibn bias\n"
     if ports == ["vdd", "vss", "en", "ibp", "ibn", "iref"]:
         return ("Xb vdd vss vdd ibp ibn iref bias\n"
-                "Nird iref iref vdd vdd pmos_slvt nfin=96 l=168n   $ iref's load: vtoi's reference diode\n")
+                "Nird iref iref vdd vdd pmos_slvt nfin=576 l=168n  $ iref's load: vtoi's reference diode\n")
     raise sr.SimError(f"bias has ports {ports}, which this bench does not know")
 
 
