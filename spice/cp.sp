@@ -9,13 +9,13 @@
 *
 * Code. icp<3:0> sets the bias current, not the output: a chain of four mirrors from the contract's
 * ibn, each with one switched segment, multiplies the reference by r^(8 b3 + 4 b2 + 2 b1 + b0),
-* r ~ 1.13 (geometric but for fin rounding): b0 adds a segment to an NMOS mirror output, b1 takes
+* r ~ 1.14 (geometric but for fin rounding): b0 adds a segment to an NMOS mirror output, b1 takes
 * a segment off a PMOS diode, b2 adds a segment to a PMOS mirror output, b3 adds a segment to the
 * NMOS mirror output that feeds the pb diode. One series switch per segment, in its drain, of the
-* type that has gate drive there: no decoder, no inverters. Icp = 20 uA x 1.13^code x
-* (vdd/0.7)/rfac nominal: 20 .. 131 uA at tt, code 8 ~54 uA (benches/pump.py prints the table).
-* The reference is the bias contract's V/R current, so Icp x R1 follows 1/R (see pump-notes.md
-* for what the mirrors add over corners).
+* type that has gate drive there: no decoder, no inverters. Icp = 20 uA x 1.14^code x
+* (vdd/0.7)/rfac nominal: 20 .. 138 uA at tt, code 8 ~55 uA (benches/pump.py prints the table).
+* The reference is the bias contract's V/R current, so Icp x R1 follows 1/R; the cascoded DAC
+* keeps the mirrors within -4 .. +8 % of that over the corners (cp-notes.md).
 *
 * Dump loop (the replica servo, R3). In the idle state (up = dn = 0) both output devices meet at
 * the dump. A PMOS pair compares the dump with vctrl; its dump-side current, through a diode load
@@ -35,21 +35,35 @@
 
 * --- code DAC: ibn -> n out (b0) -> pd1 diode (b1) -> p out (b2) -> nd diode -> n out (b3) -> pb
 * Every segment switch sits in the segment's drain: a drop there leaves its current alone (a drop
-* in a weak-inversion source would cut it by ~3 %/mV).
-Nk0a pd1 ibn vss vss nmos_lvt nfin=7          $ contract mirror, default length: 17.5 uA
-Nk0b k0d ibn vss vss nmos_lvt nfin=1          $ b0 segment: 1/7 more (x1.13 measured)
+* in a weak-inversion source would cut it by ~3 %/mV). Every mirror device in the DAC has an slvt
+* cascode on its own gate, so a diode and its outputs work at the same Vds. Without them each
+* output sat at a larger Vds than its diode by vdd - Vgs(n) - Vsg(p), which grows at ff and
+* shrinks at ss, and the chain took Icp 16 % over its V/R scaling at ff_hot (10 % under at
+* ss_cold). The b0 stage cannot match its diode (ibn is the contract's bare diode), so its
+* cascode holds Nk0a at ~0.1 V, where its current barely moves over the corners.
+Nk0a k0x ibn vss vss nmos_lvt nfin=7          $ contract mirror, default length: 15 uA at ~0.1 V Vds
+Nc0a pd1 ibn k0x vss nmos_slvt nfin=14        $ its cascode at the ibn gate: k0x = Vgs(lvt) - Vgs(slvt)
+Nk0b k0y ibn vss vss nmos_lvt nfin=1          $ b0 segment: 1/7 more
+Nc0b k0d ibn k0y vss nmos_slvt nfin=2         $ its cascode, same density as Nc0a
 Nk0s k0d icp0 pd1 vss nmos_rvt nfin=4         $ b0 switch into pd1; rvt: off at Vgs ~0, no leak
-Nk1a pd1 pd1 vdd vdd pmos_lvt nfin=10 l=42n   $ pd1 diode, 10 fins always in
-Nk1b k1d pd1 vdd vdd pmos_lvt nfin=3 l=42n    $ b1 segment: in while b1 = 0, 13/10 (x1.27 measured)
+Nk1a p1x pd1 vdd vdd pmos_lvt nfin=10 l=42n   $ pd1 diode, 10 fins always in
+Nc1a pd1 pd1 p1x vdd pmos_slvt nfin=60        $ its cascode; 6 x the fins puts p1x ~0.13 V under vdd
+Nk1b k1x pd1 vdd vdd pmos_lvt nfin=3 l=42n    $ b1 segment: in while b1 = 0, 13/10
+Nc1b k1d pd1 k1x vdd pmos_slvt nfin=18        $ its cascode, 6 x
 Nk1s k1d icp1 pd1 vdd pmos_rvt nfin=8         $ b1 switch, on at icp1 = 0; rvt: off at Vgs ~0
-Nk2a nd pd1 vdd vdd pmos_lvt nfin=11 l=42n    $ pd1 mirror output: 11/13 or 11/10 of I(pd1)
-Nk2b k2d pd1 vdd vdd pmos_lvt nfin=8 l=42n    $ b2 segment: 19/11 (x1.66-1.69 measured)
-Nk2s k2d icp2 nd vss nmos_slvt nfin=4         $ b2 switch into nd (~0.3 V): 0.35 V of drive
-Nk3d nd nd vss vss nmos_lvt nfin=35 l=42n     $ nd diode: 13-33 uA, 0.4-1 uA/fin
-Nk3a pb nd vss vss nmos_lvt nfin=8 l=42n      $ nd mirror output into pb: 8/35
-Nk3b k3d nd vss vss nmos_lvt nfin=15 l=42n    $ b3 segment: 23/8 (x2.66-2.78 measured)
+Nk2a k2x pd1 vdd vdd pmos_lvt nfin=11 l=42n   $ pd1 mirror output: 11/13 or 11/10 of I(pd1)
+Nc2a nd pd1 k2x vdd pmos_slvt nfin=66         $ its cascode, 6 x
+Nk2b k2y pd1 vdd vdd pmos_lvt nfin=8 l=42n    $ b2 segment: 19/11
+Nc2b k2d pd1 k2y vdd pmos_slvt nfin=48        $ its cascode, 6 x
+Nk2s k2d icp2 nd vss nmos_slvt nfin=4         $ b2 switch into nd (~0.25 V): 0.4 V of drive
+Nk3d n3x nd vss vss nmos_lvt nfin=35 l=42n    $ nd diode: 10-32 uA, 0.3-1 uA/fin
+Nc3d nd nd n3x vss nmos_slvt nfin=210         $ its cascode; 6 x puts n3x at ~0.13 V
+Nk3a k3x nd vss vss nmos_lvt nfin=8 l=42n     $ nd mirror output into pb: 8/35
+Nc3a pb nd k3x vss nmos_slvt nfin=48          $ its cascode, 6 x
+Nk3b k3y nd vss vss nmos_lvt nfin=15 l=42n    $ b3 segment: 23/8
+Nc3b k3d nd k3y vss nmos_slvt nfin=90         $ its cascode, 6 x
 Nk3s k3d icp3 pb vss nmos_rvt nfin=16         $ b3 switch into pb; rvt: off at Vgs ~0, no leak
-Npb pb pb vdd vdd pmos_lvt nfin=40 l=42n      $ pb diode: Icp x 40/192 (4.2-27 uA at tt)
+Npb pb pb vdd vdd pmos_lvt nfin=30 l=42n      $ pb diode: Icp x 30/192 (2.9-21 uA at tt)
 
 * --- DN bias: a copy of pb into the nb diode, less the dump loop's trim
 Nnc nb pb vdd vdd pmos_lvt nfin=76 l=42n      $ copy: Icp x 0.40, the nb share plus the nominal trim
@@ -79,11 +93,20 @@ Ndv sd dn vctrl vss nmos_slvt nfin=32         $ DN <- vctrl while dn = 1
 Ndd sd dnb dump vss nmos_slvt nfin=32         $ DN <- dump while dn = 0
 
 * --- wire load on every local net
+Cw_k0x k0x vss {cwire}
+Cw_k0y k0y vss {cwire}
 Cw_k0d k0d vss {cwire}
 Cw_pd1 pd1 vss {cwire}
+Cw_p1x p1x vss {cwire}
+Cw_k1x k1x vss {cwire}
 Cw_k1d k1d vss {cwire}
+Cw_k2x k2x vss {cwire}
+Cw_k2y k2y vss {cwire}
 Cw_k2d k2d vss {cwire}
 Cw_nd nd vss {cwire}
+Cw_n3x n3x vss {cwire}
+Cw_k3x k3x vss {cwire}
+Cw_k3y k3y vss {cwire}
 Cw_k3d k3d vss {cwire}
 Cw_pb pb vss {cwire}
 Cw_nb nb vss {cwire}
