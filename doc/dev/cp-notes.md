@@ -56,6 +56,12 @@ the pending list (runs of 2026-12-20).
 | gain_err_max_pct (loop) | 5.9 | 7.447 | 20.2 | 12.74 | <= 20 |
 | frac_spur_dbc (loop, stretch) | | -35.38 | | -34.55 | <= -40 |
 
+At ss_cold the loop bench gives gain_err_max_pct = 9.117 (12.5 before), with codes 9 and 10 and
+errors from -9.1 to +2.8 % over N = 20..26, bw 9.80-11.24 MHz and peaking 0.756 dB. ss_hot and
+ff_cold were not run with the loop bench. There the dev deck moves the pump's error at code 9
+from -0.4 to 0.0 % (ss_hot) and from +4.8 to +1.8 % (ff_cold), against gain errors of 8.8 and
+7.6 % before. The ss_cold run is of commit aa1ecf0 (no trim hold).
+
 At ff_hot the code 9 current is 88.08 uA against 62.37 x 1.3125 = 81.9 uA, so +7.6 % (before
 +16.3 %). The trim picks code 9 at every N there, and the gain error runs from +7.8 to +12.7 %
 over N = 20..26. The tt figure rose because the new table moves the code thresholds, which
@@ -69,12 +75,12 @@ and `bash benches/logic.sh` gave failures = 0.
 
 CPU time of the runs (single thread each, from the benches' own lines):
 
-| Bench | tt | ff_hot |
-|---|---|---|
-| pump | 141 s | 136 s |
-| pfdcp | 289 s | 310 s |
-| loop | 1435 s | 1283 s |
-| logic (no corners) | 129 s | |
+| Bench | tt | ff_hot | ss_cold |
+|---|---|---|---|
+| pump | 141 s | 136 s | |
+| pfdcp | 289 s | 310 s | |
+| loop | 1435 s | 1283 s | 1409 s |
+| logic (no corners) | 129 s | | |
 
 ## Attempts on loop_gain_budget
 
@@ -84,9 +90,44 @@ CPU time of the runs (single thread each, from the benches' own lines):
 
 ## Fractional spur (stretch)
 
-The bend of the gain curve at zero comes from the dump loop. With the loop frozen (Ntr's gate
-behind 1 kOhm and 100 pF, dev deck, tt, code 9) a 400 ps pulse gives -24.07 fC (DN) against
-+24.61 fC (UP). With the loop as built the same deck gives -35.27 against +26.58 fC. During a DN
-pulse the UP current runs alone into the dump, and the loop's pair, which has a small input range,
-swings the trim in a few tens of mV. A four times larger Cdump (1.32 pF) gave -34.09 against
-+26.06 fC, so a slower dump alone does not cure it. The trim has to be held while a pulse is on.
+The bend of the gain curve at zero comes from the dump loop. During a DN pulse the UP current runs
+alone into the dump, and the loop's pair, which has an input range of a few nVt, swings the trim
+within tens of ps, so DN rises during the pulse. We tried holding the trim while either pulse is
+on: two slvt switches in series (one opened by dn, one by up) passed vi to Ntr's gate, Ntr's own
+gate held it, and half-size dummies on the switched nodes took back the switches' channel charge.
+It straightened the long pulses but made the spur worse, so spice/cp.sp keeps the loop as it was.
+
+Net charge of one reference cycle against the fb - ref offset, code 9, vctrl 0.325 V, from
+blocklib.gain_curve run on its own (dev runs, 2026-12-21, not a bench):
+
+| Variant | Corner | -400 ps (fC) | +400 ps (fC) | -20 ps (fC) | +20 ps (fC) |
+|---|---|---|---|---|---|
+| no hold (loop bench, vctrl 0.312 V) | tt | -35.27 | +26.58 | -1.421 | +1.384 |
+| no hold, Cdump x4 (1.32 pF) | tt | -34.09 | +26.06 | -1.428 | +1.384 |
+| trim frozen (1 kOhm, 100 pF on Ntr's gate) | tt | -24.07 | +24.61 | -1.437 | +1.391 |
+| hold, 1-fin switches, 1-fin dummies | tt | -20.90 | +24.78 | -1.254 | +1.544 |
+| hold, 2-fin switches, 1-fin dummies | tt | -24.36 | +24.35 | -1.578 | +1.297 |
+| no hold (loop bench) | ff_hot | -50.23 | +36.76 | -2.026 | +1.944 |
+| hold, 2-fin switches, 1-fin dummies | ff_hot | -34.89 | +34.22 | -2.286 | +1.832 |
+| hold, 2-fin switches, 1-fin dummies | ss_cold | -18.79 | +18.74 | -1.178 | +0.990 |
+
+The last form is the one run in the loop bench. A larger Cdump alone does little, because even 20 mV at
+the dump swings the pair. Full-size dummies cancel twice the charge that a switch leaves on
+Ntr's gate, so DN came out 13 % low during a pulse. With 2-fin switches and 1-fin dummies the
+long pulses match within 2 % at every corner run. Near zero, counted from the charge at 0 ps, a
+20 ps DN pulse carries 12 to 17 % more charge than a 20 ps UP pulse (10 % at tt without the
+hold).
+
+## Attempts on frac_spur
+
+1. Cdump x4 (dev run, tt): -400 ps gave -34.09 against +26.06 fC (no hold: -35.27 against +26.58).
+   Not kept.
+2. Trim hold with 2-fin switches and half-size dummies: long pulses symmetric (table above), but
+   `signoff sim signoff/pll.toml loop --corner tt` (2026-12-21, spice/cp.sp of aa1ecf0 plus the
+   hold) gave frac_spur_dbc = -34.09 against -35.38 without it. The lines moved to 3.91 MHz at
+   22+1/64 and 22+63/64 (-34.39 and -34.09 dBc). The gain curve there was -1.576, -0.035 and
+   +1.298 fC at -20, 0 and +20 ps, so the kink within 20 ps of zero (77 uA of slope on the DN side
+   against 67 uA on the UP side) now sets the spur. gain_err_max_pct was 7.452 (7.447 without).
+   Not kept. The short-pulse kink comes from the switches' kicks on Ntr's gate, which do not
+   settle within a 30-50 ps pulse. A hold that takes no charge from the trim node (for example a
+   replica sink that takes UP's current in the dump during a DN pulse) is the next step.

@@ -23,4 +23,21 @@
 - Cause: during a DN pulse UP flows alone into the dump, and even 20 mV there swings the dump
   loop's pair, whose input range is a few nVt. The trim rises with the pulse whatever the
   capacitor. With the trim frozen the curve is symmetric (24.1 against 24.6 fC).
-- Fix: not made yet. The trim must be held while a pulse is on.
+- Fix: holding the trim while either pulse is on straightened the long pulses (next two
+  entries), but it was not kept.
+
+## Trim hold with full-size dummies left DN 13 % low
+- Seen: 1-fin hold switches with 1-fin dummies gave -20.9 fC for a 400 ps DN pulse against
+  +24.8 fC for UP (tt, dev run).
+- Cause: a dummy of the switch's size takes back its whole channel charge and twice its overlap
+  charge, while the switch leaves only about half of each on the held node, so the net kick
+  reversed and raised Ntr's gate.
+- Fix: 2-fin switches with 1-fin dummies: -24.36 against +24.35 fC.
+
+## Trim hold made the fractional spur worse
+- Seen: with the hold (2-fin switches, 1-fin dummies) the loop bench at tt gave frac_spur_dbc =
+  -34.09 against -35.38 without it, although 400 ps pulses matched (-24.47 against +24.41 fC).
+- Cause: within 20 ps of zero the DN side's slope was 77 uA against 67 uA on the UP side. The
+  switches kick Ntr's gate at both edges of every pulse, and in a 30-50 ps pulse the kicks do not
+  cancel, so the kink moved to zero, where the modulator's phase spends most of its time.
+- Fix: none kept (spice/cp.sp has no hold). A hold must not take charge from the trim node.
