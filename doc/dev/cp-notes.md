@@ -36,8 +36,8 @@ The first cut's errors after stages 1 to 3 were +5.1, +8.7 and +12.1 % at ff_hot
 
 ## Results
 
-Runs of `signoff sim signoff/pll.toml BENCH --corner C` on 2026-12-21, spice/cp.sp as committed
-with these notes (parent ab10811), machine shared with the other tracks. The "before" columns are
+Runs of `signoff sim signoff/pll.toml BENCH --corner C` on 2026-12-21, spice/cp.sp of commit
+aa1ecf0 (parent ab10811), machine shared with the other tracks. The "before" columns are
 the pump bench at ff_hot on ab10811 (same day) and, for the rest, the figures in pump-notes.md and
 the pending list (runs of 2026-12-20).
 
@@ -56,18 +56,22 @@ the pending list (runs of 2026-12-20).
 | gain_err_max_pct (loop) | 5.9 | 7.447 | 20.2 | 12.74 | <= 20 |
 | frac_spur_dbc (loop, stretch) | | -35.38 | | -34.55 | <= -40 |
 
-At ss_cold the loop bench gives gain_err_max_pct = 9.117 (12.5 before), with codes 9 and 10 and
-errors from -9.1 to +2.8 % over N = 20..26, bw 9.80-11.24 MHz and peaking 0.756 dB. ss_hot and
-ff_cold were not run with the loop bench. There the dev deck moves the pump's error at code 9
-from -0.4 to 0.0 % (ss_hot) and from +4.8 to +1.8 % (ff_cold), against gain errors of 8.8 and
-7.6 % before. The ss_cold run is of commit aa1ecf0 (no trim hold).
+The loop bench at every corner, same commit:
+
+| Corner | gain_err_max_pct before | after | bw (MHz) | peaking (dB) | frac_spur_dbc | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 5.9 | 7.447 | 10.28-11.69 | 0.944 | -35.38 | 1435 |
+| ss_cold | 12.5 | 9.117 | 9.80-11.24 | 0.756 | -36.84 | 1409 |
+| ss_hot | 8.8 | 5.956 | 10.54-11.26 | 1.286 | -33.49 | 890 |
+| ff_cold | 7.6 | 5.055 | 10.55-11.35 | 0.957 | -35.03 | 975 |
+| ff_hot | 20.2 | 12.74 | 11.71-12.34 | 0.904 | -34.55 | 1283 |
 
 At ff_hot the code 9 current is 88.08 uA against 62.37 x 1.3125 = 81.9 uA, so +7.6 % (before
 +16.3 %). The trim picks code 9 at every N there, and the gain error runs from +7.8 to +12.7 %
 over N = 20..26. The tt figure rose because the new table moves the code thresholds, which
 shifts the quantisation (the trim picks code 8 at N = 20, where the error is -3.6 %, and code 9
-above it, with +7.4 % at N = 21). rj_int_ps at tt is 7.007 (the
-pending 7.04 before), with the pump and PFD at 0.806 ps of it.
+above it, with +7.4 % at N = 21). rj_int_ps at tt is 7.007 (the pending 7.04 before), with the
+pump and PFD at 0.806 ps of it.
 
 ICP_NOM in model/loopmodel.py holds the new tt table, logic/rtl/trim_pkg.sv was regenerated with
 logic/gen/trim_pkg.py (Q went from 14 to 17 bits, the smallest that keeps every code decision),
@@ -75,18 +79,19 @@ and `bash benches/logic.sh` gave failures = 0.
 
 CPU time of the runs (single thread each, from the benches' own lines):
 
-| Bench | tt | ff_hot | ss_cold |
-|---|---|---|---|
-| pump | 141 s | 136 s | |
-| pfdcp | 289 s | 310 s | |
-| loop | 1435 s | 1283 s | 1409 s |
-| logic (no corners) | 129 s | | |
+| Bench | tt | ff_hot |
+|---|---|---|
+| pump | 141 s | 136 s |
+| pfdcp | 289 s | 310 s |
+| logic (no corners) | 129 s | |
+
+The loop bench's CPU time is in the table above.
 
 ## Attempts on loop_gain_budget
 
 1. Filter re-centred with R1 4 kOhm (earlier work, before these notes): 22.6 to 20.2 % at ff_hot.
 2. Cascoded code DAC (above): 20.2 to 12.74 % at ff_hot (`signoff sim signoff/pll.toml loop
-   --corner ff_hot`, 2026-12-21), 7.447 % at tt.
+   --corner ff_hot`, 2026-12-21). The worst corner is now 12.74 % (ff_hot), then 9.117 % (ss_cold).
 
 ## Fractional spur (stretch)
 
@@ -111,7 +116,7 @@ blocklib.gain_curve run on its own (dev runs, 2026-12-21, not a bench):
 | hold, 2-fin switches, 1-fin dummies | ff_hot | -34.89 | +34.22 | -2.286 | +1.832 |
 | hold, 2-fin switches, 1-fin dummies | ss_cold | -18.79 | +18.74 | -1.178 | +0.990 |
 
-The last form is the one run in the loop bench. A larger Cdump alone does little, because even 20 mV at
+The 2-fin form is the one run in the loop bench. A larger Cdump alone does little, because even 20 mV at
 the dump swings the pair. Full-size dummies cancel twice the charge that a switch leaves on
 Ntr's gate, so DN came out 13 % low during a pulse. With 2-fin switches and 1-fin dummies the
 long pulses match within 2 % at every corner run. Near zero, counted from the charge at 0 ps, a
@@ -128,6 +133,6 @@ hold).
    22+1/64 and 22+63/64 (-34.39 and -34.09 dBc). The gain curve there was -1.576, -0.035 and
    +1.298 fC at -20, 0 and +20 ps, so the kink within 20 ps of zero (77 uA of slope on the DN side
    against 67 uA on the UP side) now sets the spur. gain_err_max_pct was 7.452 (7.447 without).
-   Not kept. The short-pulse kink comes from the switches' kicks on Ntr's gate, which do not
-   settle within a 30-50 ps pulse. A hold that takes no charge from the trim node (for example a
+   Not kept. The short-pulse kink is most likely the switches' kicks on Ntr's gate, which would
+   not settle within a 30-50 ps pulse (not checked apart). A hold that takes no charge from the trim node (for example a
    replica sink that takes UP's current in the dump during a DN pulse) is the next step.
