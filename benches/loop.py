@@ -21,18 +21,20 @@ T_REF = 1 / F_REF
 FC = 7.0e6                     # unity-gain target of the trim
 WINDOW = (0.20, 0.45)          # control-voltage window in lock
 
+POWER_CYCLES = 2               # locked reference cycles the power is averaged over
 SEEDS = (1, 0, 0)              # the registers' reset seeds
 
 T_START = 6e-9                 # mash111's start held over the first fdiv edge
-T_SETTLED = 14e-9              # the ring runs at its preset from here (bias start-up before it)
-T_PLACE = 22e-9                # the run pauses here while the reference is placed
-T_STOP = 0.2e-6                # shortest run; longer where the model's step settles later
+T_SETTLED = 5e-9               # the ring runs at its preset from here
+T_PLACE = 10e-9                # the run pauses here while the reference is placed
+RING_CYCLES = 20               # ring cycles that give its frequency before the release
 T_STOP_MAX = 0.3e-6
 START_ERROR = 0.4e-9           # stated reference phase error against the loop's mean phase
 START_RANGE = (0.3e-9, 0.5e-9)
 SETTLE_SHARE = 0.1             # settled: within a tenth of the start error from here on
 FREQ_BIAS = 25e-6              # the model's step may move the frequency window by this share
-MIN_SPAN = 6                   # divider periods in each averaged span
+MIN_WINDOW = 12                # divider periods in the frequency window at least
+PLAN_MARGIN = 2                # reference edges the deck runs past the planned window
 N_TRIM = 16                    # pump codes
 P_LEN = 64 + 4096 + 256        # P values behind the pattern's mean phase (edges 64 on)
 BAND_STEP = 0.016              # a band's step as a share of f, for the next guess
@@ -141,14 +143,24 @@ def power_blocks(c, st):
 
 
 # ---------------------------------------------------------------- the whole deck
-def whole_deck(c, st, s, cosim_text, t_stop, tmax, start_error, slow=None):
+def core_ic(c, s, name):
+    """Node voltages of bias, V-to-I and ring at the preset (ring stopped), named as in the whole
+    deck: started from zero the bias takes about 10 ns to settle."""
+    import vcolib
+    ic = vcolib._core_ic(c, s["band"], s["vpre"], name)
+    return {"xpll." + n: v for n, v in ic.items() if n not in ("vdda", "vddd")}
+
+
+def whole_deck(c, st, s, cosim_text, edges, tmax, start_error, slow=None):
     """The corner's whole transistor deck and its control block.
 
-    The deck starts from zero (uic: the divider's latches have no operating point) with vctrl and
-    C1 precharged to the preset and the PFD held in reset. The run pauses at T_PLACE, where the
+    The deck starts with bias, V-to-I and ring at their operating point (s["ic"]), vctrl and C1
+    precharged to the preset and the PFD held in reset, and the rest from zero (uic: the
+    divider's latches have no operating point). The run pauses at T_PLACE, where the
     control block finds the last divider edge, the ring's frequency and that edge's place in the
     modulator's pattern, and sets the first reference edge ahead of the loop's mean phase by the
-    start error; the PFD is released 1 ns before it. With slow (|lambda2|, slow_rate) the start
+    start error; the PFD is released 1 ns before it. The run ends 1 ns after reference edge
+    `edges` (the first is edge 0). With slow (|lambda2|, slow_rate) the start
     error is the one that leaves no slow tail for the ring's measured frequency offset, (1 -
     f_ring / f_target) / slow, held within START_RANGE; else it is start_error.
     """
@@ -182,6 +194,8 @@ Cw_outl outl vss {{cwire}}
 Cl_outl outl vss 4f
 .ic v(vdd)={vdd} v(vctrl)={s['vpre']:.4f} v(xpll.xlf.c1n)={s['vpre']:.4f}
 """
+    if s.get("ic"):
+        body += ".ic " + " ".join(f"v({n})={v:.6g}" for n, v in sorted(s["ic"].items())) + "\n"
     x = st.pattern(64)
     vh = vdd / 2
     # compose reads "a -b" as one difference, so the pattern goes in shifted to positive values
@@ -192,16 +206,18 @@ Cl_outl outl vss 4f
         start_lines = (f"let start_error = (1 - f_ring / {st.f_target:.6e}) / {slow:.6e}\n"
                        f"if start_error < {lo:.3e}\n  let start_error = {lo:.3e}\nend\n"
                        f"if start_error > {hi:.3e}\n  let start_error = {hi:.3e}\nend\n")
+    t_stop = T_PLACE + 1.3e-9 + (edges + 1) * T_REF + 2e-9
     # xtrtol: ngspice drops trtol to 1 when XSPICE devices are present; the steps are bounded by
     # TMAX anyway, and trtol 7 cuts the rejected points about 270-fold.
     control = f"""set xtrtol=7
 stop when time > {T_PLACE:.4e}
+save v(out) v(fdiv) v(vctrl) v(p3) v(p2) v(p1) v(p0) v(ref) i(vdd)
 tran {tmax:.3e} {t_stop:.3e} 0 {tmax:.3e} uic
 
 * ring frequency before the release
 meas tran ring_a when v(out)={vh} rise=1 from={T_SETTLED:.4e}
-meas tran ring_b when v(out)={vh} rise=31 from={T_SETTLED:.4e}
-let f_ring = 30 / (ring_b - ring_a)
+meas tran ring_b when v(out)={vh} rise={RING_CYCLES + 1} from={T_SETTLED:.4e}
+let f_ring = {RING_CYCLES} / (ring_b - ring_a)
 
 * last divider edge and its index after the modulator's release
 meas tran edge_last when v(fdiv)={vh} rise=last from={T_START:.4e}
@@ -225,10 +241,12 @@ end
 let t_en = t_ref0 - 1e-9
 let td_ref = t_ref0 - 5e-12
 let td_en = t_en - 5e-12
-print k edge f_ring start_error t_ref0
+let t_end = t_ref0 + {edges * T_REF + 1e-9:.4e}
+print k edge f_ring start_error t_ref0 t_end
 alter @vref[pulse] = [ 0 {vdd} $&td_ref 10p 10p {pw:.4e} {T_REF:.4e} ]
 alter @vpfd_en[pulse] = [ 0 {vdd} $&td_en 10p 10p 1 2 ]
 delete all
+stop when time > $&t_end
 resume
 wrdata {c['dir']}/lock_wave.txt v(out) v(fdiv) v(vctrl) v(p3) v(p2) v(p1) v(p0) v(ref) i(vdd)
 """
@@ -236,19 +254,20 @@ wrdata {c['dir']}/lock_wave.txt v(out) v(fdiv) v(vctrl) v(p3) v(p2) v(p1) v(p0) 
 
 
 # TMAX as fractions of the output period, tried in turn when ngspice stops with "timestep too
-# small". At ff_cold the start from zero stopped at 72 ps with 3.6 ps steps: Newton fails at one
-# time point whatever the tolerances, and another grid passes. Every grid keeps >= 50 steps a cycle.
-STEPS_PER_CYCLE = (50, 60, 75, 100, 140)
+# small". These stops come in the first few ns, so a failed grid costs little. At ff_cold 36 to
+# 50 steps a cycle stop between 0.08 and 3.4 ns whatever the shunts and bridge thresholds, and 60
+# pass. 40 steps read the same figures as 50 at tt (model 2.70 against 2.76 %).
+STEPS_PER_CYCLE = (40, 48, 60, 75, 100)
 
 
-def run_deck(c, st, s, cos, name, t_stop, start_error, slow=None):
+def run_deck(c, st, s, cos, name, edges, start_error, slow=None):
     """Run the whole deck on the first grid that reaches its end; returns TMAX.
 
     A retry line names the grid and the kept log but never quotes ngspice, because signoff voids
     a run whose output carries simulator error text."""
     for k in range(len(STEPS_PER_CYCLE)):
         tmax = 1 / st.f_target / STEPS_PER_CYCLE[k]
-        body, control = whole_deck(c, st, s, cos, t_stop, tmax, start_error, slow)
+        body, control = whole_deck(c, st, s, cos, edges, tmax, start_error, slow)
         try:
             sr.run(c, name, body, control)
             return tmax
@@ -291,7 +310,7 @@ def read_run(c, st, wave):
     if len(e) < 20:
         raise sr.SimError(f"{len(e)} output edges before the PFD's release: the ring did not run")
     f_pre = (len(e) - 1) / (e[-1] - e[0])
-    e_early = eo[(eo > T_SETTLED - 6e-9) & (eo < T_SETTLED)]
+    e_early = eo[(eo > T_SETTLED - 3e-9) & (eo < T_SETTLED)]
     if len(e_early) > 2:
         f_early = (len(e_early) - 1) / (e_early[-1] - e_early[0])
         if abs(f_early / f_pre - 1) > 0.01:
@@ -406,7 +425,7 @@ def lock_blocks(c, st):
     return s
 
 
-def lock_bench(c, cosim, st=LOCK, tag="lock", t_stop=T_STOP, start_error=START_ERROR, full=True):
+def lock_bench(c, cosim, st=LOCK, tag="lock", edges=None, start_error=START_ERROR, full=True):
     t0 = time.time()
     s = lock_blocks(c, st) if full else power_blocks(c, st)
     t1 = time.time()
@@ -422,14 +441,16 @@ def lock_bench(c, cosim, st=LOCK, tag="lock", t_stop=T_STOP, start_error=START_E
                 f"{s['kvco']/1e9:.3f} GHz/V, preset vctrl {s['vpre']:.4f} V, block measurements "
                 f"{t1 - t0:.0f} s")
     if full:
-        t_stop, quiet = run_length(s, st)
+        edges, quiet = run_length(s, st)
         sr.info(f"{tag} {c['name']}: the model's step leaves a frequency window from reference "
-                f"edge {quiet}: the deck runs to {t_stop*1e9:.0f} ns")
+                f"edge {quiet}: the deck runs to reference edge {edges}")
+    s["ic"] = core_ic(c, s, tag + "_op")
     cos = cosim(c["dir"], st.nint, st.nfrac, st.mode, SEEDS)
-    tmax = run_deck(c, st, s, cos, tag + "_deck", t_stop, start_error, s.get("slow"))
+    tmax = run_deck(c, st, s, cos, tag + "_deck", edges, start_error, s.get("slow"))
     t2 = time.time()
     r = read_run(c, st, os.path.join(c["dir"], "lock_wave.txt"))
     n_points = len(r["t"])
+    t_stop = r["t"][-1]
     sr.info(f"{tag} {c['name']}: whole deck {t2 - t1:.0f} s for {t_stop*1e9:.0f} ns at TMAX "
             f"{tmax*1e12:.2f} ps, {n_points} time points (mean step {t_stop / n_points * 1e12:.2f} ps), "
             f"{(t2 - t1) / (t_stop * 1e9):.2f} s a simulated ns")
@@ -440,48 +461,76 @@ def lock_bench(c, cosim, st=LOCK, tag="lock", t_stop=T_STOP, start_error=START_E
     return s, r, (t0, t1, t2, tmax)
 
 
-def spans_bias(m, k_a, k_b):
+def pattern_period(st):
+    """Divider periods in which the modulator's sequence repeats from edge 64 on (8 at 22 + 16/64):
+    spans of whole periods take the pattern's phase, and what the model misses of it, out."""
+    cycles = st.ring_cycles(P_LEN)[64:]
+    for period in range(1, MIN_WINDOW + 1):
+        sums = np.convolve(cycles, np.ones(period), "valid")
+        if np.ptp(sums[:MIN_WINDOW * 16]) == 0:
+            return period
+    return 1
+
+
+def window_span(k_a, k_b, period):
+    """Span of the averaged pairs in the window k_a..k_b: whole pattern periods, about half the
+    window."""
+    return period * max(1, (k_b - k_a) // (2 * period))
+
+
+def spans_bias(m, k_a, k_b, period):
     """The share by which the model's step m (s at each reference edge) moves the mean frequency
-    of the averaged spans between edges k_a and k_b (as mean_frequency's spans are taken)."""
-    span = (k_b - k_a + 1) // 2
+    of the averaged spans between edges k_a and k_b (as lock_figures takes them)."""
+    span = window_span(k_a, k_b, period)
     d = [m[k + span] - m[k] for k in range(k_a, k_b - span + 1)]
     return abs(float(np.mean(d))) / (span * T_REF)
 
 
-def freq_start(m, settled, k_b):
+def freq_start(m, settled, k_b, period):
     """The first edge from `settled` on from which the spans up to k_b move the frequency by at
     most FREQ_BIAS through the model's step m; None if there is none."""
-    for k_a in range(settled, k_b - 2 * MIN_SPAN + 2):
-        if spans_bias(m, k_a, k_b) <= FREQ_BIAS:
+    for k_a in range(settled, k_b - MIN_WINDOW + 1):
+        if spans_bias(m, k_a, k_b, period) <= FREQ_BIAS:
             return k_a
     return None
 
 
 def run_length(s, st):
-    """End of the deck, s: from the start the deck will make (reference early by START_ERROR,
-    vctrl at the preset), the model's step must leave a frequency window after it has settled to
-    a tenth that its own residue moves by at most FREQ_BIAS. At ss_hot a fixed 0.2 us left no such
-    window."""
+    """The last reference edge of the deck and the first of its frequency window. The control block
+    may start the reference early by as much as START_RANGE's top (with the ring slow by the share
+    that leaves no slow tail), at any place in the modulator's pattern, so the model's step from
+    each such start must settle to a tenth and then leave a window of MIN_WINDOW periods or more
+    that its own residue moves by at most FREQ_BIAS."""
     import stepresp
     loop = stepresp.MeasuredLoop(icp_up=s["i_up"], icp_dn=s["i_dn"], kvco=s["kvco"], r1=s["r1"],
                                  c1=s["c1"], c2=s["c2"], n=st.n, t_pfd=s["t_pfd"], vlock=s["vlock"])
     p = st.sequence(P_LEN)
     count = int(round((T_STOP_MAX - T_PLACE) * F_REF))
-    try:
-        step, _ = stepresp.phase_error(loop, p, st.nint, count, -START_ERROR, 64, s["vpre"])
-        pattern, _ = stepresp.phase_error(loop, p, st.nint, count, 0.0, 64, s["vlock"])
-    except (ValueError, ArithmeticError) as e:
-        raise sr.SimError(f"model: {e}") from e
-    m = step - pattern
-    late = np.nonzero(np.abs(m) > SETTLE_SHARE * START_ERROR)[0]
-    settled = int(late[-1]) + 1 if len(late) else 0
-    first = int(round((T_STOP - T_PLACE) * F_REF)) - 2
-    for k_b in range(max(first, settled + 2 * MIN_SPAN), count):
-        k_a = freq_start(m, settled, k_b)
-        if k_a is not None:
-            return max(T_STOP, T_PLACE + (k_b + 2) / F_REF), k_a
-    raise sr.SimError(f"the model's step leaves no frequency window within {FREQ_BIAS*1e6:.0f} "
-                      f"ppm by {T_STOP_MAX*1e6:.2f} us")
+    worst = START_RANGE[1]
+    v_start = s["vlock"] - worst * s["slow"] * st.f_target / s["kvco"]
+    period = pattern_period(st)
+    plan = None
+    for first in range(1, 1 + 2 * period):
+        try:
+            step, _ = stepresp.phase_error(loop, p, st.nint, count, -worst, first, v_start)
+            pattern, _ = stepresp.phase_error(loop, p, st.nint, count, 0.0, first, s["vlock"])
+        except (ValueError, ArithmeticError) as e:
+            raise sr.SimError(f"model: {e}") from e
+        m = step - pattern
+        late = np.nonzero(np.abs(m) > SETTLE_SHARE * worst)[0]
+        settled = int(late[-1]) + 1 if len(late) else 0
+        for k_b in range(settled + MIN_WINDOW, count):
+            k_a = freq_start(m, settled, k_b, period)
+            if k_a is not None:
+                break
+        else:
+            raise sr.SimError(f"the model's step leaves no frequency window within "
+                              f"{FREQ_BIAS*1e6:.0f} ppm by {T_STOP_MAX*1e6:.2f} us")
+        if plan is None or k_b > plan[0]:
+            plan = (k_b, k_a)
+    # the deck's own start differs a little from these (ring offset, the start edge's phase): at
+    # tt one more edge was needed
+    return plan[0] + PLAN_MARGIN, plan[1]
 
 
 def start_offset(r, st):
@@ -546,18 +595,19 @@ def lock_figures(c, st, s, r, times):
     psi[k0:k0 + count] = x[k0:k0 + count] - st.f_target * pattern
     # The step's fast mode still moves the phase by its size over tau1 (about 25 ns at tt), so the
     # frequency waits until the model's step moves the spans by at most FREQ_BIAS, not a tenth.
-    j_a = freq_start(step_m, settled_t, count - 1)
+    period = pattern_period(st)
+    j_a = freq_start(step_m, settled_t, count - 1, period)
     if j_a is None:
         raise sr.SimError(f"the model's step leaves no frequency window within {FREQ_BIAS*1e6:.0f} "
                           "ppm in this run")
     k_a = k0 + j_a
     sr.info(f"{c['name']}: frequency window from reference edge {j_a}; the model's own step moves "
-            f"its spans by {spans_bias(step_m, j_a, count - 1) * 1e6:.1f} ppm")
+            f"its spans by {spans_bias(step_m, j_a, count - 1, period) * 1e6:.1f} ppm")
     k_b = k0 + count - 1
-    # pairs of divider edges half the window apart, averaged: a lone pair reads the few ps of
-    # phase that the model's pattern leaves at its ends
-    span = (k_b - k_a + 1) // 2
-    if span < MIN_SPAN:
+    # pairs of divider edges whole pattern periods apart, averaged: other spans read the few ps
+    # of phase that the model's pattern leaves at their ends
+    span = window_span(k_a, k_b, period)
+    if k_b - k_a < MIN_WINDOW:
         raise sr.SimError(f"{k_b - k_a} divider periods after settling: too few for the frequency")
     freqs = []
     for i in range(k_b - k_a - span + 1):
@@ -583,8 +633,7 @@ def power_bench(c, cosim):
     """Supply power of the IP locked at 6.5 GHz (N = 26, integer): the mean of i(vdd) over whole
     reference cycles at the end of a short run from the preset. The reference source, the
     modulator and the output's next stage (on its own supply) are outside the figure."""
-    t_stop = 36e-9
-    s, r, times = lock_bench(c, cosim, POWER, "power", t_stop, 0.0, full=False)
+    s, r, times = lock_bench(c, cosim, POWER, "power", POWER_CYCLES, 0.0, full=False)
     t, i_vdd = r["t"], r["i_vdd"]
     er = r["ref_edges"]
     ph = r["phase"]

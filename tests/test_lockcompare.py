@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
-from loop import compare_step, mean_frequency  # noqa: E402
+from loop import LOCK, POWER, compare_step, mean_frequency, pattern_period, spans_bias, window_span  # noqa: E402,E501
 
 EDGES = 60
 T_REF = 4e-9
@@ -143,3 +143,29 @@ def test_mean_frequency_pattern_correction_sign():
     got, cycles = mean_frequency(out, fdiv, 10, 90, psi)
     assert got == pytest.approx((cycles - 1) / (fdiv[90] - fdiv[10]), rel=1e-12)
     assert got < f
+
+
+def test_pattern_period():
+    """22 + 16/64 in MASH3 repeats every 8 divider periods; 26 integer every period."""
+    assert pattern_period(LOCK) == 8
+    assert pattern_period(POWER) == 1
+
+
+def test_window_span_whole_periods():
+    assert window_span(25, 37, 8) == 8
+    assert window_span(20, 53, 8) == 16
+    assert window_span(0, 12, 1) == 6
+
+
+def test_spans_bias_takes_periodic_residue_out():
+    """A phase ramp of 0.1 ps an edge (25 ppm at 4 ns) under a period-8 sawtooth of 4 ps, the
+    shape the transistors leave against the model: spans of whole periods read the ramp alone,
+    half-window spans of 6 do not."""
+    k = np.arange(60)
+    ramp = 0.1e-12 * k
+    residue = 4e-12 * (1 - (k % 8) / 8)
+    got = spans_bias(ramp + residue, 20, 32, 8)
+    assert got == pytest.approx(0.1e-12 / T_REF, rel=1e-9)
+    assert spans_bias(2 * ramp + residue, 20, 32, 8) == pytest.approx(2 * got, rel=1e-9)
+    assert spans_bias(-ramp + residue, 20, 32, 8) == pytest.approx(got, rel=1e-9)
+    assert abs(spans_bias(ramp + residue, 20, 32, 1) - got) > 0.1 * got
