@@ -254,10 +254,10 @@ wrdata {c['dir']}/lock_wave.txt v(out) v(fdiv) v(vctrl) v(p3) v(p2) v(p1) v(p0) 
 
 
 # TMAX as fractions of the output period, tried in turn when ngspice stops with "timestep too
-# small". These stops come in the first few ns, so a failed grid costs little. At ff_cold 36 to
-# 50 steps a cycle stop between 0.08 and 3.4 ns whatever the shunts and bridge thresholds, and 60
-# pass. 40 steps read the same figures as 50 at tt (model 2.70 against 2.76 %).
-STEPS_PER_CYCLE = (40, 48, 60, 75, 100)
+# small". At ff_cold every grid from 36 to 55 steps a cycle stopped (at 0.08 to 11 ns, with or
+# without the modulator, rshunt or more iterations) and 60 passed, so the ladder goes from 40,
+# which stops there within 1 ns, straight to 60. 40 steps read the same figures as 50 at tt.
+STEPS_PER_CYCLE = (40, 60, 75, 100)
 
 
 def run_deck(c, st, s, cos, name, edges, start_error, slow=None):

@@ -38,3 +38,26 @@ Each entry says what failed, why, and what fixed it. Found with
   transistors' phase still drifts by about 59 ppm and the model's by 116 ppm.
 - Fix, not yet run: count the run's length from the measured loop, ln(start error / 3 ps) times
   1 / |lambda1| plus 16 reference cycles for the window (about 0.26 us at ss_hot, 0.22 us at tt).
+
+## Coarse grids stop at ff_cold
+- Seen: while making the deck cheaper (short decks of 20 ns, bias, V-to-I and ring started from
+  their operating point), ff_cold stopped with "timestep too small" on every grid tried from 36 to
+  55 steps a cycle, at 0.08 to 11 ns. The same happened without the modulator (static P sources),
+  with `rshunt = 1e12`, with `itl4 = 40` and with hysteresis in the fdiv bridge; the reported node
+  was the bias's vbn or fdiv, or none. tt stopped at 76 ps on 30 steps and ran through on 40.
+- Cause: not found. A full operating point (no `uic`) fails at ff_cold, gmin and source stepping
+  included, because the divider's latches have none. The kit's decks need steps of about 3 ps or
+  less there, as known-here.md says for ASAP7 in general.
+- Fix: the grid ladder goes 40, 60, 75, 100 steps a cycle. At ff_cold 40 stops within the first
+  ns and 60 runs, so the failed grid costs seconds. No intermediate grid is tried, because 55
+  stopped only after the pause.
+
+## Deck ended one edge short of its frequency window
+- Seen: `signoff sim signoff/pll.toml lock --corner tt` on 40 steps, with the run's end planned
+  from the model (reference edge 39), stopped with "the model's step leaves no frequency window
+  within 25 ppm in this run". The same waveform needs edge 40.
+- Cause: the plan took the model's step from edge 64 of the modulator's sequence and the top of
+  the start range with no slow tail. The deck started at edge 3, 444 ps early, with the ring
+  72 ppm slower than that start leaves no tail for.
+- Fix: the plan takes the latest of the model's steps from each of the first 16 start edges and
+  adds 2 reference edges.

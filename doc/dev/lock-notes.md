@@ -15,13 +15,18 @@ The bench runs no other block deck.
 
 ## Start
 
-The deck starts from zero with vctrl and C1 precharged and the PFD held in reset. The ring is on
-frequency within 0.03 % from about 12 ns. At 22 ns the run pauses (`stop when`, then `resume`), and
-the control block finds the last divider edge, its index after the modulator's release and the
-ring's frequency over 30 output cycles. It puts the first reference edge ahead of the loop's mean
-phase for that edge (the modulator's pattern x, as model/stepresp.py defines it) by the start
-error, and releases the PFD 1 ns before it. Both sources are PULSE sources whose delay is altered at
-the pause, so the deck runs once and needs no pre-run.
+The deck starts with bias, V-to-I and ring at their operating point for the band and the preset
+(`vcolib._core_ic`, one DC run with the ring stopped), vctrl and C1 precharged, the PFD held in
+reset and every other node at zero (`uic`, because the divider's latches have no operating point).
+From zero the bias needed about 10 ns to settle; from its operating point the ring is on frequency
+within 0.05 % from 1 to 2 ns at tt and ff_cold. At 10 ns the run pauses (`stop when`, then
+`resume`), and the control block finds the last divider edge, its index after the modulator's
+release and the ring's frequency over 20 output cycles from 5 ns. It puts the first reference
+edge ahead of the loop's mean phase for that edge (the modulator's pattern x, as
+model/stepresp.py defines it) by the start error, and releases the PFD 1 ns before it. Both
+sources are PULSE sources whose delay is altered at the pause, so the deck runs once and needs no
+pre-run. The control block then sets a second stop 1 ns after the last reference edge the bench
+asked for, so the run ends at a reference edge count and not at a fixed time.
 
 A phase step into this loop leaves a slow tail on the zero's time constant (R1 C1 = 180 ns): the UP
 charge of the step moves C1, and the ring stays off frequency until the tail has gone. We start the
@@ -51,16 +56,34 @@ missing and garbled input).
 
 ## Frequency
 
-With 18-bit accumulators the P sequence does not repeat within the run, so whole patterns cannot
-be counted. We count output cycles C between two divider edges and correct both ends by the ring's
-phase in the model's run without start error, psi = x - f e0 (periods):
+We count output cycles C between two divider edges and correct both ends by the ring's phase in
+the model's run without start error, psi = x - f e0 (periods):
 
     f = (C - (psi_b - psi_a)) / (t_b - t_a)
 
-The count itself is checked against the divider's sequence. The window starts once the model's step
-is within 3 ps (the fast root still moves the phase by its own size over about 25 ns at tt, which a
-tenth of the start does not cover), and ends at the run's last reference edge. The figure is the
-mean over every pair of edges half the window apart.
+The count itself is checked against the divider's sequence. At 22 + 16/64 the P sequence repeats
+every 8 divider periods (6 7 5 8 4 9 4 7, 178 ring cycles), and what the model misses of the
+loop's response to it repeats with it: against the model the transistors' phase error jumps by
+about 4 ps at the pattern's 280 ps peak and decays over the next 8 edges. Pairs of edges a whole
+number of periods apart (`pattern_period`, `window_span`) take that residue out, where pairs half
+the window apart (9 or 10 periods) read it. On the tt and ff_cold runs of commit ab10811 and
+8d615e2 the spread between pairs fell from 134 and 146 ppm to 13 and 25 ppm.
+
+The window starts once the model's step moves its spans by at most 25 ppm (FREQ_BIAS; the fast
+root still moves the phase by its own size over about 18 ns), holds 12 divider periods or more,
+and ends at the run's last reference edge. The figure is the mean over its pairs.
+
+## Run length
+
+`run_length` plans the deck's last reference edge from the model before the deck runs. The
+control block may start anywhere in 0.3 to 0.5 ns, so the plan takes the model's step from
+0.5 ns (with the preset that leaves no slow tail) at each of the first 16 start edges, and takes
+the latest edge at which the step has settled to a tenth and left a 12-period window within
+25 ppm, plus 2 edges. At tt the runs of this work needed one edge more than the plan without the
+margin (the deck's ring offset and start edge differ a little from the plan's). The deck ends
+about 41 reference edges after the release at tt and 42 at ff_cold, 174 to 180 ns in all, against
+the fixed 0.2 us before. A lower start error would end it about 2 edges sooner, but the plan has
+to cover the top of the range, because the control block sets the start from the ring it finds.
 
 ## P at the mmd pins
 
