@@ -37,6 +37,7 @@ MIN_WINDOW = 12                # divider periods in the frequency window at leas
 PLAN_MARGIN = 2                # reference edges the deck runs past the planned window
 N_TRIM = 16                    # pump codes
 P_LEN = 64 + 4096 + 256        # P values behind the pattern's mean phase (edges 64 on)
+TUNE_CYCLES = 5                # ring cycles a tuning point is measured over (a preset, not a figure)
 BAND_STEP = 0.016              # a band's step as a share of f, for the next guess
 MID_SHARE = 0.975              # first guess of f(vmid) with loads over f(0.45 V) of the bare ring
 
@@ -118,7 +119,7 @@ def power_blocks(c, st):
     for attempt in range(4):
         pts = [(band, mid), (band, mid + dv)]
         cap = 1.15 * float(np.interp(band, coarse, ft))
-        got, _ = vcolib._sweep_one(c, pts, f"{st.tag}_tune{attempt}", cap, f_est)
+        got, _ = vcolib._sweep_one(c, pts, f"{st.tag}_tune{attempt}", cap, f_est, ncyc=TUNE_CYCLES)
         tune.update({k: v["f"] for k, v in got.items()})
         f0, f1 = tune[pts[0]], tune[pts[1]]
         if f1 <= f0:
@@ -257,7 +258,7 @@ wrdata {c['dir']}/lock_wave.txt v(out) v(fdiv) v(vctrl) v(p3) v(p2) v(p1) v(p0) 
 # small". At ff_cold every grid from 36 to 55 steps a cycle stopped (at 0.08 to 11 ns, with or
 # without the modulator, rshunt or more iterations) and 60 passed, so the ladder goes from 40,
 # which stops there within 1 ns, straight to 60. 40 steps read the same figures as 50 at tt.
-STEPS_PER_CYCLE = (40, 60, 75, 100)
+STEPS_PER_CYCLE = {"lock": (40, 60, 75, 100), "power": (40, 60, 75, 100)}
 
 
 def run_deck(c, st, s, cos, name, edges, start_error, slow=None):
@@ -265,8 +266,9 @@ def run_deck(c, st, s, cos, name, edges, start_error, slow=None):
 
     A retry line names the grid and the kept log but never quotes ngspice, because signoff voids
     a run whose output carries simulator error text."""
-    for k in range(len(STEPS_PER_CYCLE)):
-        tmax = 1 / st.f_target / STEPS_PER_CYCLE[k]
+    grids = STEPS_PER_CYCLE[st.tag]
+    for k in range(len(grids)):
+        tmax = 1 / st.f_target / grids[k]
         body, control = whole_deck(c, st, s, cos, edges, tmax, start_error, slow)
         try:
             sr.run(c, name, body, control)
@@ -278,14 +280,14 @@ def run_deck(c, st, s, cos, name, edges, start_error, slow=None):
                     stopped = "timestep too small" in f.read().lower()
             except OSError:
                 stopped = False
-            if not stopped or k == len(STEPS_PER_CYCLE) - 1:
+            if not stopped or k == len(grids) - 1:
                 raise
-            sr.info(f"{name} {c['name']}: the run on {STEPS_PER_CYCLE[k]} steps a cycle "
+            sr.info(f"{name} {c['name']}: the run on {grids[k]} steps a cycle "
                     f"(TMAX {tmax*1e12:.2f} ps) did not reach its end (its log kept as "
-                    f"{name}_grid{STEPS_PER_CYCLE[k]}.log); again on {STEPS_PER_CYCLE[k + 1]}")
+                    f"{name}_grid{grids[k]}.log); again on {grids[k + 1]}")
             log = os.path.join(c["dir"], name + ".log")
             if os.path.exists(log):
-                os.replace(log, os.path.join(c["dir"], f"{name}_grid{STEPS_PER_CYCLE[k]}.log"))
+                os.replace(log, os.path.join(c["dir"], f"{name}_grid{grids[k]}.log"))
     raise sr.SimError(f"{name}: no run")
 
 
