@@ -90,51 +90,67 @@ to cover the top of the range, because the control block sets the start from the
 P is read half a reference period after each divider edge and compared with model/mash111.py's
 sequence for the same registers (row lock_p_sequence).
 
+## Power
+
+The power bench runs the same deck at 26, integer, with start error 0. Its band comes from a pilot
+of the bare ring at five bands and its preset from two points of the picked band with the ring's
+loads (5 ring cycles each). The deck ends 1 ns after the third reference edge, and the figure is
+the mean of i(vdd) over the two reference cycles between the first and the third edge, about
+24 ns of deck in all. On a run of eight cycles (grid 50, tt) the first two read 0.4668 mW, the
+first one 0.4667 mW and all eight 0.4671 mW, so two cycles are within 0.1 % of the longer window.
+
 ## Cost
 
 The bench prints the deck's wall time, its time points, its mean step and its seconds a simulated
-ns, and its own wall time. These lines are the record design review R9 asks for, so the separate
-cost bench was dropped. KLU is no help on this deck (known-here.md).
+ns, and its CPU and wall time (`sr.times`). KLU is no help on this deck (known-here.md).
 
-`python3 benches/cpu_time.py` reads the "wall time: N s" line of every bench's log in
-build/signoff/pll/spec/BENCH/POINT/command.log after `signoff run` and prints each with their sum
-in core-minutes beside the budget. A bench with no run folder, a folder with no log, or a log
-without the line makes it exit 1. `make test` runs it after signoff, and .ci/run prints the total
-CI wall time.
+The CPU goes almost all into the whole deck, about 5.4 to 6.8 s a simulated ns on one thread
+depending on the machine's load, and the rest into the block measurements (2 to 4 minutes for
+lock, 1 to 2 for power) and the Verilator build of mash111 (18 s of CPU, mostly the compile of
+Verilator's own runtime). A coarser grid does not buy much: 40 steps a cycle cut the time points by
+a fifth against 50, but each point took more Newton iterations, and in two decks run side by side
+(tt on 40 steps, ff_cold on 60) the CPU a simulated ns was the same. The deck's length is set by
+the frequency window, and the lock bench cannot end much sooner while the window waits for the
+model's step to move its spans by at most 25 ppm.
+
+`python3 benches/cpu_time.py` sums the "cpu time" and "wall time" lines of every bench's log after
+`signoff run`.
 
 ## Results
 
-Runs of `signoff sim signoff/pll.toml lock --corner C` (tt at commit 1a00d96, ss_cold at
-6edf961, the same lock bench) and `signoff sim signoff/pll.toml power --corner tt` (commit
-484dced) on 2026-12-20, with the machine shared by other runs (load 7 to 11 on 8 cores), so the
-wall times are about twice what an idle core gives.
+Runs of `signoff sim signoff/pll.toml lock --corner C` and `... power --corner tt` on 2026-12-21,
+one ngspice thread a run, with the machine shared by other tracks (load 6 to 12 on 8 cores), so
+CPU times moved by about a fifth with the load. "Before" at tt is commit ab10811; before at
+ff_cold is the run of commit 8d615e2 (2026-12-20, a version that printed no CPU time). "After" is
+the bench of commit 0abc24d for lock and 07a233d's power deck without its tuning change.
 
-| Figure | tt | ss_cold |
-|---|---|---|
-| freq_error_ppm | 12.01 | 57.82 |
-| model_error_pct | 3.99 | 3.82 |
-| p_pin_mismatches | 0 of 49 cycles | 0 of 49 cycles |
-| start: reference early by, ring slow by | 448.9 ps, 2910 ppm | 495.1 ps, 1986 ppm |
-| band, code, lock point, preset | 11, 9, 0.3161 V, 0.3056 V | 18, 9, 0.2728 V, 0.2659 V |
-| settled to a tenth (transistors) | 48 ns after the start | 48 ns after the start |
-| frequency window | 0.126 to 0.2 us | 0.106 to 0.2 us |
-| block measurements (blocklib) | 275 s | 281 s |
-| whole deck, 0.2 us at TMAX 3.6 ps | 1537 s, 7.68 s a simulated ns | 1430 s, 7.15 s a simulated ns |
-| bench wall time | 1814 s | 1713 s |
+| Figure | tt before | tt after | ff_cold before | ff_cold after |
+|---|---|---|---|---|
+| freq_error_ppm | 4.09 | 18.98 | 0.13 | 13.43 |
+| model_error_pct | 3.54 | 2.54 | 2.24 | 1.78 |
+| p_pin_mismatches | 0 of 48 | 0 of 43 | 0 of 48 | 0 of 44 |
+| start: reference early by | 439 ps | 445 ps | 392 ps | 370 ps |
+| frequency window (reference edges), pairs | 25 to 44, 10 of 9 periods | 26 to 41, 8 of 8 | 26 to 44, 9 of 9 | 26 to 42, 9 of 8 |
+| spread between pairs | 134 ppm | 32 ppm | 146 ppm | 27 ppm |
+| deck length, grid | 200 ns, 50 steps | 180 ns, 40 steps | 200 ns, 60 steps | 184 ns, 60 steps (40 stopped) |
+| time points | 55854 | 40206 | 66981 | 61559 |
+| block measurements (wall) | 160 s | 281 s | 341 s | 243 s |
+| CPU time | 1214 s | 1337 s | not printed | 1436 s |
+| wall time | 1248 s | 1499 s | 2025 s | 1501 s |
 
-Power at tt: total_mw = 0.492 (band 19, code 11, the ring 340 ppm slow before the release),
-wall time 429 s (block measurements 99 s, deck 330 s for 36 ns at 9.17 s a simulated ns).
+Read again with the new frequency spans, the two "before" waveforms give 7.09 ppm (spread 13 ppm)
+at tt and 2.40 ppm (spread 25 ppm) at ff_cold, so the estimator alone moves the figure by a few
+ppm. The new runs put the window about 4 edges earlier, where the loop's residual settling adds
+10 to 15 ppm; every figure stays far inside its limit (100 ppm, 20 %, 0).
 
-The transistors settle to a static offset of about 10 ps at tt and -5 ps at ss_cold, which the
-model (an ideal pump with equal overlap) does not have. It sets the largest difference after the
-first 20 ns and does not move the frequency. The start error at ss_cold is near the top of its
-range: the block bench's lock point put the ring 900 ppm fast in the deck there, and the control
-block added that to the 0.4 ns. doc/plots/lock_tt.png is the tt run's plot.
+Grids at tt (copies of the bench at commit 79b9ff2, both started from zero with the pause at
+15 ns, read over the same window of edges 25 to 39): 40 steps a cycle gave 26.3 ppm and 2.70 %,
+50 steps 17.8 ppm and 2.76 %. At ff_cold both before and after ran on 60 steps.
 
-At ss_hot the same bench (run at commit c0902ae) stopped before its figures: the model's step came
-within 3 ps only at the end of the run, so no frequency window was left (failures-lock.md). Its
-waveform, read afterwards with the bench's functions, gives a model error of 4.57 % and P equal to
-the model's sequence in all 48 cycles; its wall time was 253 s of block measurements and 1225 s of deck.
+Power at tt: 0.467 mW after (2 cycles, grid 40, CPU 298 s, wall 376 s, block measurements 132 s
+wall, deck 24 ns and 6197 points), against 0.4671 mW over 8 cycles on grid 50 (CPU 404 s) and
+0.492 mW in the notes' earlier run of commit 484dced (36 ns, the older circuit).
 
-`python3 benches/cpu_time.py` on the three logs above (lock tt 30.2, lock ss_cold 28.6, power tt
-7.2 minutes) gives 65.9 core-minutes.
+The transistors settle to a static offset of about 10 ps at tt and ff_cold, which the model (an
+ideal pump with equal overlap) does not have. It sets the largest difference after the first
+20 ns and does not move the frequency. doc/plots/lock_tt.png is the plot of the tt "after" run above.
