@@ -92,7 +92,7 @@ def rising(t, v, th):
 def power_blocks(c, st):
     """Band, preset vctrl and pump code for the power run, from this corner's oscillator path.
 
-    A pilot run of the bare ring at five spread bands guesses the band. The guess is then measured
+    A pilot run of the bare ring at three spread bands guesses the band. The guess is then measured
     with the ring's loads at the window's middle and +40 mV in one deck, and serves if a straight
     line through the two reaches the target inside the window: the power run needs a band that
     locks, not the band search's pick. Otherwise the next guess moves by the band steps the miss
@@ -105,7 +105,7 @@ def power_blocks(c, st):
     mid = 0.5 * (lo + hi)
     dv = 0.04
 
-    coarse = [0, 8, 16, 24, 31]
+    coarse = [0, 16, 31]
     f_top = vcolib.pilot(c, coarse, f"{st.tag}_pilot")
     ft = np.array([f_top[b] for b in coarse])
     if not np.all(np.diff(ft) > 0):
@@ -631,6 +631,16 @@ def lock_figures(c, st, s, r, times):
     return step_t, step_m
 
 
+def static_p(run_dir, nint, nfrac, mode, seeds):
+    """P pins held at NINT - 16 by DC sources, where mash111 in integer mode holds them, so the
+    power deck builds no modulator."""
+    if mode != "int" or nfrac:
+        raise sr.SimError(f"static P only for an integer ratio, not {nint} + {nfrac}/64 in {mode}")
+    p = nint - 16
+    return "".join(f"Vp{k} p{k} vss {{vdd}}\n" if (p >> k) & 1 else f"Vp{k} p{k} vss 0\n"
+                   for k in (3, 2, 1, 0))
+
+
 def power_bench(c, cosim):
     """Supply power of the IP locked at 6.5 GHz (N = 26, integer): the mean of i(vdd) over whole
     reference cycles at the end of a short run from the preset. The reference source, the
@@ -700,7 +710,7 @@ def main(argv):
             raise sr.SimError(str(e)) from e
         sr.times(t0)
     elif what == "power":
-        power_bench(c, cosim.mash_cosim)
+        power_bench(c, static_p)
     else:
         raise SystemExit(f"unknown run {what}")
 

@@ -6,7 +6,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
-from loop import LOCK, POWER, compare_step, mean_frequency, pattern_period, spans_bias, window_span  # noqa: E402,E501
+from loop import (LOCK, POWER, compare_step, mean_frequency, pattern_period, spans_bias,  # noqa: E402
+                  static_p, window_span)
+import spicerun  # noqa: E402
 
 EDGES = 60
 T_REF = 4e-9
@@ -169,3 +171,16 @@ def test_spans_bias_takes_periodic_residue_out():
     assert spans_bias(2 * ramp + residue, 20, 32, 8) == pytest.approx(2 * got, rel=1e-9)
     assert spans_bias(-ramp + residue, 20, 32, 8) == pytest.approx(got, rel=1e-9)
     assert abs(spans_bias(ramp + residue, 20, 32, 1) - got) > 0.1 * got
+
+
+def test_static_p_holds_the_integer_code():
+    """26 integer: P = 10 = 1010 on p3..p0, as mash111 in integer mode holds it."""
+    lines = static_p("/tmp", 26, 0, "int", (1, 0, 0)).splitlines()
+    assert lines == ["Vp3 p3 vss {vdd}", "Vp2 p2 vss 0", "Vp1 p1 vss {vdd}", "Vp0 p0 vss 0"]
+    assert POWER.sequence(8) == [10] * 8
+
+
+@pytest.mark.parametrize("nint,nfrac,mode", [(22, 16, "mash3"), (22, 16, "int"), (22, 0, "mash3")])
+def test_static_p_refuses_a_fractional_ratio(nint, nfrac, mode):
+    with pytest.raises(spicerun.SimError):
+        static_p("/tmp", nint, nfrac, mode, (1, 0, 0))

@@ -93,8 +93,9 @@ sequence for the same registers (row lock_p_sequence).
 ## Power
 
 The power bench runs the same deck at 26, integer, with start error 0. Its band comes from a pilot
-of the bare ring at five bands and its preset from two points of the picked band with the ring's
-loads (5 ring cycles each). The deck ends 1 ns after the third reference edge, and the figure is
+of the bare ring at three bands and its preset from two points of the picked band with the ring's
+loads (5 ring cycles each). P is held at 10 by DC sources, where mash111 in integer mode holds it,
+so the power deck builds no modulator (the Verilator build alone costs 18 s of CPU). The deck ends 1 ns after the third reference edge, and the figure is
 the mean of i(vdd) over the two reference cycles between the first and the third edge, about
 24 ns of deck in all. On a run of eight cycles (grid 50, tt) the first two read 0.4668 mW, the
 first one 0.4667 mW and all eight 0.4671 mW, so two cycles are within 0.1 % of the longer window.
