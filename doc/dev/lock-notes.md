@@ -148,9 +148,18 @@ Grids at tt (copies of the bench at commit 79b9ff2, both started from zero with 
 15 ns, read over the same window of edges 25 to 39): 40 steps a cycle gave 26.3 ppm and 2.70 %,
 50 steps 17.8 ppm and 2.76 %. At ff_cold both before and after ran on 60 steps.
 
-Power at tt: 0.467 mW after (2 cycles, grid 40, CPU 298 s, wall 376 s, block measurements 132 s
-wall, deck 24 ns and 6197 points), against 0.4671 mW over 8 cycles on grid 50 (CPU 404 s) and
-0.492 mW in the notes' earlier run of commit 484dced (36 ns, the older circuit).
+Power at tt, `signoff sim signoff/pll.toml power --corner tt`:
+
+| Run | total_mw | CPU | wall | block measurements (wall) | deck |
+|---|---|---|---|---|---|
+| commit 9ae3e11 (static P, pilot at 3 bands) | 0.467 | 202 s | 201 s | 52 s | 21 ns, 5567 points |
+| commit 07a233d (its grid 30 stopped, then 40) | 0.467 | 265 s | 265 s | 73 s | 24 ns, 6200 points |
+| commit 0abc24d, 2 cycles, grid 40 | 0.467 | 298 s | 376 s | 132 s | 24 ns, 6197 points |
+| commit 0abc24d, 8 cycles, grid 50 | 0.4671 | 404 s | 424 s | 90 s | 48 ns, 15538 points |
+
+The earlier notes give 0.492 mW for commit 484dced (36 ns of deck, an older circuit, 429 s of
+wall time on a loaded machine). Grid 30 stopped on a short time step at tt as well, so 40 is the
+power deck's first grid too.
 
 The transistors settle to a static offset of about 10 ps at tt and ff_cold, which the model (an
 ideal pump with equal overlap) does not have. It sets the largest difference after the first
