@@ -153,7 +153,7 @@ Power at tt, `signoff sim signoff/pll.toml power --corner tt`:
 | Run | total_mw | CPU | wall | block measurements (wall) | deck |
 |---|---|---|---|---|---|
 | commit 9ae3e11 (static P, pilot at 3 bands) | 0.467 | 202 s | 201 s | 52 s | 21 ns, 5567 points |
-| commit 07a233d (its grid 30 stopped, then 40) | 0.467 | 265 s | 265 s | 73 s | 24 ns, 6200 points |
+| commit 07a233d with grid 30 tried first (stopped, then 40) | 0.467 | 265 s | 265 s | 73 s | 24 ns, 6200 points |
 | commit 0abc24d, 2 cycles, grid 40 | 0.467 | 298 s | 376 s | 132 s | 24 ns, 6197 points |
 | commit 0abc24d, 8 cycles, grid 50 | 0.4671 | 404 s | 424 s | 90 s | 48 ns, 15538 points |
 
