@@ -123,7 +123,7 @@ Runs of `signoff sim signoff/pll.toml lock --corner C` and `... power --corner t
 one ngspice thread a run, with the machine shared by other tracks (load 6 to 12 on 8 cores), so
 CPU times moved by about a fifth with the load. "Before" at tt is commit ab10811; before at
 ff_cold is the run of commit 8d615e2 (2026-12-20, a version that printed no CPU time). "After" is
-the bench of commit 0abc24d for lock and 07a233d's power deck without its tuning change.
+the bench of commit 0abc24d for lock; the power runs are listed with their commits below.
 
 | Figure | tt before | tt after | ff_cold before | ff_cold after |
 |---|---|---|---|---|
