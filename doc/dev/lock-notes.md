@@ -139,6 +139,13 @@ the bench of commit 0abc24d for lock; the power runs are listed with their commi
 | CPU time | 1214 s | 1337 s | not printed | 1436 s |
 | wall time | 1248 s | 1499 s | 2025 s | 1501 s |
 
+At ss_hot the bench of commit 07a233d (the same lock code) gave 24.97 ppm, 5.29 % and 0 of 57
+cycles, from a start 479 ps early, with the window from edge 39 to 55 (9 pairs of 8 periods,
+spread 6.6 ppm). The deck ran 236 ns on 40 steps (52761 points), and the bench took 1093 s of
+CPU and 1093 s of wall time, 251 s of it block measurements. The machine's load fell from about
+8 to 1 during that run, and its deck took 3.6 s a simulated ns against 6.8 s at tt and ff_cold
+under a load of 8 to 12, so the CPU times above depend on the load as much as on the bench.
+
 Read again with the new frequency spans, the two "before" waveforms give 7.09 ppm (spread 13 ppm)
 at tt and 2.40 ppm (spread 25 ppm) at ff_cold, so the estimator alone moves the figure by a few
 ppm. The new runs put the window about 4 edges earlier, where the loop's residual settling adds
