@@ -30,26 +30,20 @@ module tb_pll_ctrl;
     int    attempt = 0;
     string tables [0:2] = '{"tt", "ss_cold", "ff_hot"};
 
-    task automatic check(input bit ok, input string what);
-        checks++;
-        if (!ok) begin
-            failures++;
-            $display("FAIL %s", what);
-        end
-    endtask
-
-    // a check of a case on the list of known misses: printed, counted apart from failures
+    // checks made while listed is set belong to a case on the list of known misses: printed as
+    // MISS and counted apart from failures
     bit listed = 1'b0;
 
-    task automatic check_listed(input bit ok, input string what);
-        if (!listed) begin
-            check(ok, what);
-            return;
-        end
+    task automatic check(input bit ok, input string what);
         checks++;
-        if (!ok) begin
+        if (ok)
+            return;
+        if (listed) begin
             misses++;
             $display("MISS %s", what);
+        end else begin
+            failures++;
+            $display("FAIL %s", what);
         end
     endtask
 
@@ -328,16 +322,16 @@ module tb_pll_ctrl;
         core.scale = slow;
         for (k = 0; k < 2000 && out_en; k++)
             @(posedge ref_clk);
-        check_listed(!out_en, $sformatf("loss: lock not lost with the ring at %.2f of its speed", slow));
+        check(!out_en, $sformatf("loss: lock not lost with the ring at %.2f of its speed", slow));
         wait_lock(8000, took);
-        check_listed(took > 0 && int'(band) > first_band, $sformatf("loss: relock at band %0d from %0d", band, first_band));
+        check(took > 0 && int'(band) > first_band, $sformatf("loss: relock at band %0d from %0d", band, first_band));
         check_ratio(22, 16, 1, "loss: relocked");
         core.scale = 1.0;
         for (k = 0; k < 2000 && out_en; k++)
             @(posedge ref_clk);
-        check_listed(!out_en, "loss: lock not lost with the ring back at speed");
+        check(!out_en, "loss: lock not lost with the ring back at speed");
         wait_lock(8000, took);
-        check_listed(took > 0 && int'(band) == first_band, $sformatf("loss: relock at band %0d, expected %0d", band, first_band));
+        check(took > 0 && int'(band) == first_band, $sformatf("loss: relock at band %0d, expected %0d", band, first_band));
         listed = 1'b0;
     endtask
 

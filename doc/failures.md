@@ -428,3 +428,31 @@ failures-lock.md.
   decks would not start last; each bench's wall time then tripled and the sum reached 1568
   minutes (CI of 8d615e2). Fix: one ngspice thread a bench and one bench a core, and each bench
   prints its CPU time beside its wall time.
+- **The DAC gate-line low-pass could not be used** (planned for rj_integer). The fine current
+  joins the same reference diode, so the gate line carries the control signal in lock, and a
+  corner low enough to help sits inside the loop. Fix: the reference chain runs at six times its
+  current at the same densities, bias's Vgs/R loop at ten and its beta multiplier at five times
+  (rj_int 7.04 to 3.65 ps at tt, doc/dev/failures-vtoi.md).
+- **bias's follower in triode at ss, -40 C, 0.665 V** (25 mV of Vds), so iref rose 6.7 % there and
+  lock_drift read 0.7 mV at ss_hot. Fix: the CTAT diode and its copy at 160 fins (20.1 mV).
+- **Benches read unsettled points.** The old V-to-I took 2.4-3.2 ns to settle at ff, 125 C,
+  0.665 V against the drift bench's 2.5 ns (band 31 read 6.388 GHz against 6.649 settled, and
+  lock_drift showed -80.1 mV at ff_cold). A band step up across a DAC segment settles with a 0.3 ns
+  tail, so the vco, drift and loop benches read some bands 0.2-1 % low. Fix: the scaled V-to-I
+  settles in 0.6-1.3 ns, and the benches visit bands downwards with a wait for each kind of step
+  (vcolib.settle_time; doc/dev/failures-vco.md, failures-loop.md).
+- **Pump current 16 % over its V/R scaling at ff_hot** (loop gain error 20.2 %). Each mirror stage
+  of the code DAC had its output at a larger Vds than its diode. Fix: slvt cascodes at six times
+  the fins on every mirror device (12.74 % at ff_hot, doc/dev/failures-cp.md).
+- **A trim hold in the pump made the fractional spur worse** (-34.1 against -35.4 dBc at tt): its
+  switches kick the trim node at both edges of every short pulse. Not kept (frac-spur, pending).
+- **vco's gate check passed a sliver of a ck pulse** at ss_cold (precnt_err 2): en's phase moved
+  with the check's frequency and fell 9 ps before a ck edge. Fix: en's edges at fixed phases of
+  the period, as bench precnt places them. The hazard stays for an asynchronous en in the loop
+  (pending, precnt-en-aperture).
+- **Operating-point starts failed** for pfdcp at ff_cold (16 mismatched copies) and refspur at
+  ss_cold. Both keep the start from zero with vdd ramped.
+- **The logic bench's loss case lost its premise** with the present oscillator's tables: a 15 %
+  slow ring is within reach of band 10 with vctrl near 0.58 V, where the pump still gives 89 % of
+  its current. The case stays in as a listed miss, with a second case at 0.75 (pending,
+  vctrl-window).
