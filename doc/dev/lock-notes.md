@@ -146,7 +146,7 @@ CPU and 1093 s of wall time, 251 s of it block measurements. The machine's load 
 8 to 1 during that run, and its deck took 3.6 s a simulated ns against 6.8 s at tt and ff_cold
 under a load of 8 to 12, so the CPU times above depend on the load as much as on the bench.
 
-The same tt bench (commit a2b37dc) run again at a load of about 1 gave the same figures (18.98 ppm,
+The same tt bench (commit 9ae3e11) run again at a load of about 1 gave the same figures (18.98 ppm,
 2.54 %, 0 of 43) in 817 s of CPU and 817 s of wall time, 196 s of it block measurements.
 
 Read again with the new frequency spans, the two "before" waveforms give 7.09 ppm (spread 13 ppm)
