@@ -36,89 +36,86 @@ RFIC" (Rogers et al.), Sections IV (MASH with precalculated seeds) and V (MMD, P
 
 ## Results
 
-Figures from one run of `.ci/run` on commit e7e9c6b in a clean clone with an empty HOME,
-2026-12-20 (the run named "CI e7e9c6b": its spec check took 89 min on the 8 cores, eight bench
-runs at a time). Its loop bench timed out at 30 min at tt, ss_cold and ss_hot, so the loop
-figures of those corners come from `signoff sim signoff/pll.toml loop --corner tt,ss_cold,ss_hot`
-on 66dc0a1 (the same circuits and bench). Corners: tt; ss_cold 0.665 V -40 C; ss_hot 0.665 V
-125 C; ff_cold 0.735 V -40 C; ff_hot 0.735 V 125 C, with R and C at +-20 %. That run's spec check
-failed on the loop time-outs, the lock deck at ff_cold (no retry on a finer grid), vcomm at ff_hot
-(its ring table started below the current at which the ring runs) and lock_drift; the benches
-have been mended for the first three since and the rest is listed in signoff/pending. The commit
-submitted has not been through a whole `signoff run`.
+Figures from one run of `.ci/run` on commit 05c634f in a clean clone with an empty HOME,
+2026-12-21 (the run named "CI 05c634f": its spec check took 31 min on the 8 cores, one bench a
+core). Corners: tt; ss_cold 0.665 V -40 C; ss_hot 0.665 V 125 C; ff_cold 0.735 V -40 C; ff_hot
+0.735 V 125 C, with R and C at +-20 %. Every row of the specification and of the project has a
+figure at each of its corners; all are met but the three flow rows (no flow yet) and the stretch
+row frac_spur. The commit submitted after it changes only documents, notes and the logic
+testbench's check task (its bench gave failures = 0 with the same listed misses).
 
-| Row | Limit | Figure (CI e7e9c6b) | Source | Status |
+| Row | Limit | Figure (CI 05c634f) | Source | Status |
 |---|---|---|---|---|
-| range_low (vco.f_low_ghz) | <= 5.0 GHz | tt 3.861, ss_cold 3.516, ss_hot 4.72, ff_cold 3.21, ff_hot 4.451 | transistors | met |
-| range_high (vco.f_high_ghz) | >= 6.5 GHz | tt 7.918, ss_cold 7.536, ss_hot 8.469, ff_cold 7.043, ff_hot 8.343 | transistors | met |
-| band_overlap (vco.overlap_min_pct) | >= 30 % | tt 509.3, ss_cold 455.2, ss_hot 449.4, ff_cold 515.5, ff_hot 579.7 | transistors | met |
-| bw_low, bw_high (loop) | 7 .. 16 MHz | 9.391 (ss_cold) .. 13.31 (ff_hot), N = 20..26 after trim | model on this corner's blocks | met, met |
-| peaking (loop.peaking_db) | <= 2 dB | tt 0.9479, ss_cold 0.7737, ss_hot 1.314, ff_cold 0.9472, ff_hot 0.8656 | model | met |
-| rj_integer (loop.rj_int_ps) | <= 4 ps | 7.043 (tt) | model estimate from .noise and the ring's impulse sensitivity | missed (pending: V-to-I and bias 6.73 ps) |
-| rj_fractional (loop.rj_frac_ps) | <= 20 ps | 9.282 (tt) | model estimate | met |
-| lock_time (loop.lock_time_us) | <= 5 us | tt 3.72, ss_cold 3.892, ss_hot 3.584, ff_cold 3.668, ff_hot 3.656 | event model replaying the logic | met |
-| frac_spur (stretch) | <= -40 dBc | tt -35.26, ss_cold -37.44, ss_hot -33.51, ff_cold -34.5, ff_hot -33.8 | model | missed (stretch, listed) |
-| ref_spur (refspur.ref_spur_dbc) | <= -35 dBc | tt -73.63, ss_cold -87.09, ss_hot -80.21, ff_cold -75.36, ff_hot -71.77 | transistors | met |
-| static_phase_error (pfdcp.spe_ps) | <= 20 ps | tt 13.04, ss_cold 10.17, ss_hot 8.143, ff_cold 8.114, ff_hot 5.595 (32 seeds, 0.20-0.45 V) | transistors | met |
-| power (power.total_mw) | <= 20 mW | 0.42 (tt, 6.5 GHz; logic not included) | transistors | met |
-| lock_freq, lock_tt (lock.freq_error_ppm) | <= 100 ppm | tt 4.09, ss_cold 2.33, ss_hot 45.53, ff_hot 11.14; ff_cold 0.13 (signoff sim lock on d84fef8, retried on 60 steps a cycle; no figure in CI e7e9c6b) | whole transistor loop | met |
-| model_match (lock.model_error_pct) | <= 20 % | tt 3.54, ss_cold 1.89, ss_hot 5.21, ff_hot 2.52; ff_cold 2.24 (same run) | model against the whole transistor loop | met |
+| range_low (vco.f_low_ghz) | <= 5.0 GHz | tt 3.878, ss_cold 3.522, ss_hot 4.758, ff_cold 3.215, ff_hot 4.509 | transistors | met |
+| range_high (vco.f_high_ghz) | >= 6.5 GHz | tt 7.928, ss_cold 7.532, ss_hot 8.493, ff_cold 7.044, ff_hot 8.385 | transistors | met |
+| band_overlap (vco.overlap_min_pct) | >= 30 % | tt 501.1, ss_cold 456.1, ss_hot 432, ff_cold 513.4, ff_hot 561.3 | transistors | met |
+| bw_low, bw_high (loop) | 7 .. 16 MHz | 9.926 (ss_cold) .. 12.05 (ff_hot), N = 20..26 after trim | model on this corner's blocks | met, met |
+| peaking (loop.peaking_db) | <= 2 dB | tt 0.9233, ss_cold 0.751, ss_hot 1.299, ff_cold 0.9503, ff_hot 0.9224 | model | met |
+| rj_integer (loop.rj_int_ps) | <= 4 ps | 3.629 (tt) | model estimate from .noise and the ring's impulse sensitivity | met |
+| rj_fractional (loop.rj_frac_ps) | <= 20 ps | 6.94 (tt) | model estimate | met |
+| lock_time (loop.lock_time_us) | <= 5 us | tt 3.704, ss_cold 3.852, ss_hot 3.592, ff_cold 3.676, ff_hot 3.668 | event model replaying the logic | met |
+| frac_spur (stretch) | <= -40 dBc | tt -34.86, ss_cold -36.78, ss_hot -33.45, ff_cold -35.26, ff_hot -34.83 | model | missed (stretch, listed frac-spur) |
+| ref_spur (refspur.ref_spur_dbc) | <= -35 dBc | tt -70.11, ss_cold -83.31, ss_hot -76.91, ff_cold -70.35, ff_hot -74.65 | transistors | met |
+| static_phase_error (pfdcp.spe_ps) | <= 20 ps | tt 9.216, ss_cold 13.88, ss_hot 10.21, ff_cold 11.29, ff_hot 10.59 (32 seeds, 0.20-0.45 V) | transistors | met |
+| power (power.total_mw) | <= 20 mW | 1.099 (tt, 6.5 GHz; logic not included) | transistors | met |
+| lock_freq, lock_tt (lock.freq_error_ppm) | <= 100 ppm | tt 45.36, ss_cold 18.5, ss_hot 33.84, ff_cold 70.08, ff_hot 20.31 | whole transistor loop | met |
+| model_match (lock.model_error_pct) | <= 20 % | tt 1.47, ss_cold 1.35, ss_hot 4.24, ff_cold 5.34, ff_hot 1.63 | model against the whole transistor loop | met |
 | logic_failures (logic.failures) | 0 | 0 | Verilator and Icarus | met |
 | flow_setup, flow_hold, flow_drc | >= 0, >= 0, 0 | - | - | pending: no flow yet |
-| lock_drift (project, R11/R18/R19) | >= 20 mV | tt 74.7, ss_cold 25, ss_hot 0.7, ff_cold -80.1, ff_hot 54 | transistors | missed at ss_hot and ff_cold (pending) |
-| band_overlap_mm (project, second review C3) | >= 30 % | tt 332.7, ss_cold 256.9, ss_hot 271.2, ff_cold 271.3; ff_hot 405.3 (signoff sim vcomm on 917f753, the mended bench; it failed to run in CI e7e9c6b) | transistors, seeds 1001..1032 | met |
+| lock_drift (project, R11/R18/R19) | >= 20 mV | tt 82.9, ss_cold 53.4, ss_hot 20.1, ff_cold 40.7, ff_hot 53.8 | transistors | met |
+| band_overlap_mm (project, second review C3) | >= 30 % | tt 372.8, ss_cold 321.6, ss_hot 361.4, ff_cold 335.6, ff_hot 437.3 | transistors, seeds 1001..1032 | met |
 | ck_rail (project, R5) | >= 0.9 vdd | 1.009 (ff_hot) worst | transistors | met |
 | mmd_static_p1, p14 (project, R5) | 0 | 0 (tt), 0 (tt) worst | transistors | met |
 | mmd_mash_5g56, mmd_int_6g5 (project, R6) | 0 | 0, 0 (tt) | transistors | met |
 | retime_setup, retime_hold (project, R6) | >= 0 ps | 40.29 / 37.75 (tt) | transistors | met |
 | lock_p_sequence (project, R6) | 0 | 0 (tt) worst | whole transistor loop | met |
-| icp_span, icp_step (project) | >= 6, <= 20 % | 6.232 (ss_hot), 17.66 (ss_hot) worst | transistors | met |
+| icp_span, icp_step (project) | >= 6, <= 20 % | 6.77 (ss_hot), 16.27 (ss_cold) worst | transistors | met |
 | pfd_overlap (project) | <= 45 ps | tt 28, ss_cold 32, ss_hot 36, ff_cold 21, ff_hot 24 | transistors | met |
 | pfd_missing_edge (project, R10) | 0 | 0 (tt) worst | transistors | met |
 | precnt_two_window, precnt_gate_offset (project, C2) | 0 | 0 (tt), 0 (tt) worst | transistors | met |
-| loop_gain_budget (project) | <= 20 % | tt 5.949, ss_cold 12.45, ss_hot 8.798, ff_cold 7.555, ff_hot 20.2 | model on this corner's blocks | missed at ff_hot (pending) |
+| loop_gain_budget (project) | <= 20 % | tt 6.781, ss_cold 8.081, ss_hot 11.08, ff_cold 4.973, ff_hot 10.52 | model on this corner's blocks | met |
 
 Only SIGNOFF PASS is signed off.
 
 The planted faults of signoff/pll.toml are tests/faults/pfd_reset_delay_long.patch (row
-pfd_overlap), band_compare_flipped.patch (logic bench) and lf_c1_tenth.patch (row peaking, planted
-only with `--release`, see signoff/pending). The specification's fourth, a layout slip, has no layout to go into here
-(signoff/pending, fault-layout).
+pfd_overlap), band_compare_flipped.patch (logic bench) and lf_c1_tenth.patch (row peaking); CI
+05c634f caught all three (faults check 3 of 3, 516 s). The specification's fourth, a layout
+slip, has no layout to go into here (signoff/pending, fault-layout). The whole CI run took
+2496 s on the 8 cores.
 
 ### CPU time
 
-Each bench prints its own wall time, and `make test` prints them and their sum after `signoff
-run` (benches/cpu_time.py). In CI e7e9c6b, eight runs at a time sharing the 8 cores (load 10 to 20), each
-bench's own wall time in seconds (* from the loop run named above):
+Every bench runs one ngspice thread at a time and prints its own CPU time (its own process and
+every simulator run it waited for) beside its wall time; `make test` runs one bench a core and
+then prints both for every run and their sums (benches/cpu_time.py). CPU minutes of each bench
+in CI 05c634f (the logic bench has no corner):
 
-| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| vco | 1119 | 1379 | 1018 | 1175 | 1065 |
-| loop | 2049* | 2138* | 1934* | 1778 | 1661 |
-| lock | 3055 | 2948 | 3048 | failed | 2916 |
-| power | 762 | - | - | - | - |
-| pfdcp | 447 | 461 | 460 | 1007 | 419 |
-| refspur | 355 | 367 | 372 | 414 | 384 |
-| drift | 423 | 523 | 284 | 318 | 251 |
-| vcomm | 417 | 427 | 409 | 387 | failed |
-| mmd | 1256 | - | - | - | - |
-| precnt | 226 | 209 | 222 | 223 | 254 |
-| pump | 363 | 361 | 344 | 349 | 329 |
-| logic | 224 | - | - | - | - |
+| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | sum |
+|---|---|---|---|---|---|---|
+| vco | 5.3 | 5.6 | 4.9 | 6.2 | 5.2 | 27.2 |
+| mmd | 6.6 | - | - | - | - | 6.6 |
+| pump | 1.2 | 1.3 | 1.2 | 1.4 | 1.4 | 6.5 |
+| logic | 1.8 | - | - | - | - | 1.8 |
+| lock | 15.9 | 13.1 | 16.9 | 20.9 | 20.2 | 87.0 |
+| power | 3.4 | - | - | - | - | 3.4 |
+| precnt | 1.0 | 1.0 | 1.1 | 1.1 | 1.1 | 5.3 |
+| loop | 3.3 | 2.5 | 2.1 | 2.7 | 2.6 | 13.2 |
+| vcomm | 3.2 | 3.9 | 3.4 | 3.0 | 2.8 | 16.3 |
+| drift | 2.6 | 2.1 | 2.1 | 2.1 | 1.9 | 10.8 |
+| pfdcp | 5.4 | 5.6 | 5.5 | 9.7 | 5.2 | 31.4 |
+| refspur | 1.3 | 1.4 | 1.3 | 1.8 | 1.4 | 7.2 |
 
-Sum of the wall times above: 40530 s, 675 minutes (two runs failed before their wall-time line: lock at ff_cold, vcomm at ff_hot).
-
-Under that load a bench's wall time is about twice its CPU time, so the run's CPU was roughly
-340 core-minutes, against the 220 of the budget.
-
-The budget of the design review (R20) is 220 core-minutes for the benches of one run; the run is
-over it, and signoff/pending lists that (cpu-budget, lock-runtime).
+The sum is 217.1 core-minutes of wall time and 216.8 of CPU over 48 runs (as benches/cpu_time.py prints them), within the budget
+of 220 (design review R20). pfdcp runs its two decks side by side, so its CPU is above its wall
+time. The lock bench is over its 20 minutes a corner at ff_cold and ff_hot (signoff/pending,
+lock-runtime), and the next budget, 150 core-minutes, is not met yet (cpu-budget).
 
 ### Plots
 
 The lock transient at tt (vctrl, output frequency and the phase error of transistors and model)
 is doc/plots/lock_tt.png, the tuning curves at tt are doc/plots/tuning_tt.png, and the phase noise
-by source at tt is doc/plots/phase_noise.png. Each names its run in doc/dev/.
+by source at tt is doc/plots/phase_noise.png. All three come from CI 05c634f (the lock and loop
+benches at tt, and benches/plot_tuning.py on the vco bench's log at tt).
 
 ![lock at tt](doc/plots/lock_tt.png) ![tuning at tt](doc/plots/tuning_tt.png)
 ![phase noise at tt](doc/plots/phase_noise.png)
