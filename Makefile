@@ -13,7 +13,7 @@ CONFIG := signoff/pll.toml
 # times is their CPU time (benches/cpu_time.py prints both).
 JOBS ?= $(shell nproc)
 
-.PHONY: deps run test behav vco logic pytest signoff pending cputime clean
+.PHONY: deps run test behav vco logic pytest signoff pending cputime wireload clean
 
 deps:
 	@for t in ngspice verilator iverilog signoff; do \
@@ -47,6 +47,14 @@ pytest: deps
 
 signoff: deps
 	signoff run -j $(JOBS) $(CONFIG)
+
+# Outside CI: every bench at every corner with each local net's wire load doubled, beside the
+# 1x run that `make test` left in build/signoff/pll; the table goes into doc/wire-loads.md.
+CORNER_BENCHES := vco mmd pump lock power precnt loop vcomm drift pfdcp refspur
+wireload: deps
+	@test -d build/signoff/pll/spec || { echo "wireload: run make test first (the 1x run)"; exit 1; }
+	signoff sim $(CONFIG) $(CORNER_BENCHES) -j $(JOBS) --at cwire=0.3e-15 --out build/signoff/wire2x
+	$(PYTHON) benches/wireload.py build/signoff/pll build/signoff/wire2x doc/wire-loads.md
 
 cputime:
 	$(PYTHON) benches/cpu_time.py $(CONFIG) build/signoff/pll

@@ -5,7 +5,8 @@
 RUN_1X and RUN_2X are signoff run folders (spec/BENCH/CORNER/command.log), the second made with
 `--at cwire=0.3e-15`. The table goes between the two marker lines of OUT.md, which is made if it
 does not exist; the text around the markers is kept. A row with no figure in either run is
-printed as such and makes the exit code 1.
+printed as such and makes the exit code 1; rows whose bench has no run folder at 2x (the RTL
+bench, a bench not built yet) are named under the table.
 """
 import os
 import re
@@ -38,8 +39,12 @@ def rows(config):
 
 
 def figures(run, bench, corner):
-    """{name: value} that a bench printed at a corner, or None where it left no log."""
-    log = os.path.join(run, "spec", bench, corner, "command.log")
+    """{name: value} that a bench printed at a corner, or None where it left no log. A run made
+    with --at keeps each corner in a folder such as tt_cwire_3e-16."""
+    folder = os.path.join(run, "spec", bench)
+    points = [corner] + sorted(p for p in (os.listdir(folder) if os.path.isdir(folder) else [])
+                               if p.startswith(corner + "_cwire_"))
+    log = os.path.join(folder, points[-1], "command.log")
     try:
         with open(log, errors="replace") as f:
             text = f.read()
@@ -68,10 +73,13 @@ def table(config, run1, run2):
     """Markdown lines of the table, and the rows that had no figure."""
     lines = ["| Row | Limit | Corner | 1x | 2x | Margin 1x | Margin 2x | Move (% of margin) |",
              "|---|---|---|---|---|---|---|---|"]
-    gaps, worst = [], []
+    gaps, worst, apart = [], [], []
     for row in rows(config):
         bench, _, name = row["figure"].partition(".")
         corners = row.get("corners", CORNERS)
+        if not os.path.isdir(os.path.join(run2, "spec", bench)):
+            apart.append(f"{row['name']} ({bench})")
+            continue
         got = []
         for c in corners:
             f1, f2 = figures(run1, bench, c), figures(run2, bench, c)
@@ -84,20 +92,22 @@ def table(config, run1, run2):
             m1 = None if v1 is None else margin(row, v1)
             m2 = None if v2 is None else margin(row, v2)
             move = None
-            if m1 is not None and m2 is not None and m1 != 0:
-                move = 100 * (m2 - m1) / abs(m1)
+            if m1 is not None and m2 is not None:
+                move = 0.0 if m1 == m2 else (100 * (m2 - m1) / abs(m1) if m1 else None)
             lines.append(f"| {row['name']} | {limit_text(row)} | {c} | {fmt(v1)} | {fmt(v2)} | "
                          f"{fmt(m1)} | {fmt(m2)} | {fmt(move)} |")
         known = [(margin(row, v2), c, v1, v2) for c, v1, v2 in got if v2 is not None and v1 is not None]
         if known:
             m2, c, v1, v2 = min(known)
             m1 = margin(row, v1)
-            move = 100 * (m2 - m1) / abs(m1) if m1 else 0.0
+            move = 0.0 if m1 == m2 else (100 * (m2 - m1) / abs(m1) if m1 else None)
             worst.append((row["name"], c, m1, m2, move))
     lines += ["", "Worst corner of each row (least margin at 2x):", "",
               "| Row | Corner | Margin 1x | Margin 2x | Move (% of margin) |", "|---|---|---|---|---|"]
     for name, c, m1, m2, move in worst:
         lines.append(f"| {name} | {c} | {fmt(m1)} | {fmt(m2)} | {fmt(move)} |")
+    if apart:
+        lines += ["", "Rows whose bench has no run at 2x: " + ", ".join(apart) + "."]
     return lines, gaps
 
 

@@ -128,7 +128,9 @@ benches at tt, and benches/plot_tuning.py on the vco bench's log at tt).
                  `signoff run signoff/pll.toml` over every row and corner, then each bench's CPU time
 
 Others: `make vco` (oscillator bench at tt and the tuning plot), `make behav` (the loop on the
-behavioural views, integer mode), `make logic`, `make pytest`, `make cputime`, `make deps`.
+behavioural views, integer mode), `make wireload` (outside CI: every bench at every corner with
+each local net's wire load doubled, beside the 1x run of `make test`, into doc/wire-loads.md),
+`make logic`, `make pytest`, `make cputime`, `make deps`.
 
 ## Tools
 
