@@ -13,7 +13,7 @@ CONFIG := signoff/pll.toml
 # times is their CPU time (benches/cpu_time.py prints both).
 JOBS ?= $(shell nproc)
 
-.PHONY: deps run test behav vco logic pytest signoff pending cputime wireload clean
+.PHONY: deps run test behav vco logic pytest signoff pending cputime wireload crossings clean
 
 deps:
 	@for t in ngspice verilator iverilog signoff; do \
@@ -55,6 +55,21 @@ wireload: deps
 	@test -d build/signoff/pll/spec || { echo "wireload: run make test first (the 1x run)"; exit 1; }
 	signoff sim $(CONFIG) $(CORNER_BENCHES) -j $(JOBS) --at cwire=0.3e-15 --out build/signoff/wire2x
 	$(PYTHON) benches/wireload.py build/signoff/pll build/signoff/wire2x doc/wire-loads.md
+
+# Outside CI: each block's shortest bench at the combinations of the specification's ranges
+# that the five corners do not hold; the table goes into doc/crossings.md.
+CROSS_BENCHES := pump drift precnt mmd
+CROSSINGS := ss_cold:vdd=0.735 ss_hot:vdd=0.735 ss_cold:rfac=0.8,cfac=0.8 \
+             ff_hot:vdd=0.665 ff_cold:vdd=0.665 ff_hot:rfac=1.2,cfac=1.2
+crossings: deps
+	@mkdir -p build/signoff/cross
+	@for x in $(CROSSINGS); do \
+	  corner=$${x%%:*}; at=$${x#*:}; name=$$corner-$$(echo $$at | tr '=,' '-_'); \
+	  echo "signoff sim $(CONFIG) $(CROSS_BENCHES) --corner $$corner --at $$at"; \
+	  signoff sim $(CONFIG) $(CROSS_BENCHES) -j 2 --corner $$corner --at $$(echo $$at | sed 's/,/ --at /g') \
+	    --out build/signoff/cross/$$name > build/signoff/cross/$$name.log 2>&1 & \
+	done; wait
+	$(PYTHON) benches/crossings.py build/signoff/cross doc/crossings.md
 
 cputime:
 	$(PYTHON) benches/cpu_time.py $(CONFIG) build/signoff/pll

@@ -1,0 +1,45 @@
+"""The crossings report: a figure per row and combination, misses and gaps."""
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import crossings  # noqa: E402
+
+CONFIG = """
+[[corner]]
+name = "ss_cold"
+
+[[spec]]
+name = "pfd_overlap"
+figure = "pump.pfd_overlap_ps"
+max = 45
+unit = "ps"
+
+[[spec]]
+name = "range_high"
+figure = "vco.f_high_ghz"
+min = 6.5
+"""
+
+
+def write_log(run, bench, point, text):
+    folder = os.path.join(run, "spec", bench, point)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "command.log"), "w") as f:
+        f.write(text)
+
+
+def test_met_missed_and_gap(tmp_path):
+    config = tmp_path / "pll.toml"
+    config.write_text(CONFIG)
+    cross = tmp_path / "cross"
+    write_log(str(cross / "ss_cold-vdd-0.735"), "pump", "ss_cold_vdd_0.735", "pfd_overlap_ps = 30\n")
+    write_log(str(cross / "ss_hot-vdd-0.735"), "pump", "ss_hot_vdd_0.735", "pfd_overlap_ps = 47\n")
+    os.makedirs(cross / "ff_hot-vdd-0.665" / "spec" / "pump")
+    runs, lines, gaps, missed = crossings.table(str(config), str(cross))
+    assert runs == ["ff_hot-vdd-0.665", "ss_cold-vdd-0.735", "ss_hot-vdd-0.735"]
+    assert "| pfd_overlap | <= 45 ps | no figure | 30 | 47 (missed) |" in lines
+    assert not any("range_high" in ln for ln in lines)      # no vco run: not a row here
+    assert gaps == ["pfd_overlap at ff_hot-vdd-0.665"]
+    assert missed == ["pfd_overlap at ss_hot-vdd-0.735 (47)"]
+    assert crossings.main(["crossings", str(cross), str(tmp_path / "x.md"), str(config)]) == 1
