@@ -83,6 +83,15 @@ pfd_overlap), band_compare_flipped.patch (logic bench) and lf_c1_tenth.patch (ro
 slip, has no layout to go into here (signoff/pending, fault-layout). The whole CI run took
 2496 s on the 8 cores.
 
+### Wire loads and crossings
+
+With each local net's wire load doubled (doc/wire-loads.md, `make wireload`), pfd_overlap reaches
+50 ps at ss_hot against 45 and precnt misses edges in its 12 GHz windows at ss_hot; the other
+rows with a figure stay met, and the ring moves by about 0.5 %. At the six combinations of the
+ranges that the corners skip (doc/crossings.md, `make crossings`), lock_drift reads -1.3 mV for a
+slow process at -40 C and 0.735 V. These, and the runs that gave no figure in either report, are
+listed in signoff/pending (wireload, crossings).
+
 ### CPU time
 
 Every bench runs one ngspice thread at a time and prints its own CPU time (its own process and
