@@ -63,13 +63,7 @@ def main(argv):
     runs, lines, gaps, missed = table(config, cross_dir)
     body = "\n".join([BEGIN, "Runs: " + ", ".join(os.path.join(cross_dir, r) for r in runs) + ".", ""]
                      + lines + [END])
-    text = open(out).read() if os.path.exists(out) else ""
-    if BEGIN in text and END in text:
-        text = text[:text.index(BEGIN)] + body + text[text.index(END) + len(END):]
-    else:
-        text = text + ("\n" if text else "") + body + "\n"
-    with open(out, "w") as f:
-        f.write(text)
+    wireload.put_table(out, body, BEGIN, END)
     for what, items in (("no figure for", gaps), ("missed:", missed)):
         if items:
             print(f"crossings: {what} " + ", ".join(items), file=sys.stderr)

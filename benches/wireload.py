@@ -111,6 +111,18 @@ def table(config, run1, run2):
     return lines, gaps
 
 
+def put_table(out, body, begin, end):
+    """Write body (from its begin marker to its end marker) into out, in place of the table
+    between the markers if there is one, else at the end; the text around it is kept."""
+    text = open(out).read() if os.path.exists(out) else ""
+    if begin in text and end in text:
+        text = text[:text.index(begin)] + body + text[text.index(end) + len(end):]
+    else:
+        text = text + ("\n" if text else "") + body + "\n"
+    with open(out, "w") as f:
+        f.write(text)
+
+
 def main(argv):
     if len(argv) < 4:
         print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
@@ -123,13 +135,7 @@ def main(argv):
             return 1
     lines, gaps = table(config, run1, run2)
     body = "\n".join([BEGIN, f"Runs: 1x {run1}, 2x {run2}.", ""] + lines + [END])
-    text = open(out).read() if os.path.exists(out) else ""
-    if BEGIN in text and END in text:
-        text = text[:text.index(BEGIN)] + body + text[text.index(END) + len(END):]
-    else:
-        text = text + ("\n" if text else "") + body + "\n"
-    with open(out, "w") as f:
-        f.write(text)
+    put_table(out, body, BEGIN, END)
     if gaps:
         print("wireload: no figure for " + ", ".join(gaps), file=sys.stderr)
         return 1

@@ -4,6 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import crossings  # noqa: E402
+from test_wireload import write_log  # noqa: E402
 
 CONFIG = """
 [[corner]]
@@ -20,13 +21,6 @@ name = "range_high"
 figure = "vco.f_high_ghz"
 min = 6.5
 """
-
-
-def write_log(run, bench, point, text):
-    folder = os.path.join(run, "spec", bench, point)
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "command.log"), "w") as f:
-        f.write(text)
 
 
 def test_met_missed_and_gap(tmp_path):
