@@ -1,26 +1,8 @@
 """The crossings report: a figure per row and combination, misses and gaps."""
 import os
-import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
-import crossings  # noqa: E402
-from test_wireload import write_log  # noqa: E402
-
-CONFIG = """
-[[corner]]
-name = "ss_cold"
-
-[[spec]]
-name = "pfd_overlap"
-figure = "pump.pfd_overlap_ps"
-max = 45
-unit = "ps"
-
-[[spec]]
-name = "range_high"
-figure = "vco.f_high_ghz"
-min = 6.5
-"""
+from test_wireload import CONFIG, write_log
+import crossings  # noqa: E402  (benches/ is on the path through test_wireload)
 
 
 def test_met_missed_and_gap(tmp_path):
