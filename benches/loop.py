@@ -262,33 +262,11 @@ STEPS_PER_CYCLE = {"lock": (40, 60, 75, 100), "power": (40, 60, 75, 100)}
 
 
 def run_deck(c, st, s, cos, name, edges, start_error, slow=None):
-    """Run the whole deck on the first grid that reaches its end; returns TMAX.
-
-    A retry line names the grid and the kept log but never quotes ngspice, because signoff voids
-    a run whose output carries simulator error text."""
-    grids = STEPS_PER_CYCLE[st.tag]
-    for k in range(len(grids)):
-        tmax = 1 / st.f_target / grids[k]
-        body, control = whole_deck(c, st, s, cos, edges, tmax, start_error, slow)
-        try:
-            sr.run(c, name, body, control)
-            return tmax
-        except sr.SimError:
-            # ngspice's reason is in its log, after the failed measures that it causes
-            try:
-                with open(os.path.join(c["dir"], name + ".log"), errors="replace") as f:
-                    stopped = "timestep too small" in f.read().lower()
-            except OSError:
-                stopped = False
-            if not stopped or k == len(grids) - 1:
-                raise
-            sr.info(f"{name} {c['name']}: the run on {grids[k]} steps a cycle "
-                    f"(TMAX {tmax*1e12:.2f} ps) did not reach its end (its log kept as "
-                    f"{name}_grid{grids[k]}.log); again on {grids[k + 1]}")
-            log = os.path.join(c["dir"], name + ".log")
-            if os.path.exists(log):
-                os.replace(log, os.path.join(c["dir"], f"{name}_grid{grids[k]}.log"))
-    raise sr.SimError(f"{name}: no run")
+    """Run the whole deck on the first grid of STEPS_PER_CYCLE that reaches its end; returns TMAX."""
+    grids = [1 / st.f_target / n for n in STEPS_PER_CYCLE[st.tag]]
+    _, _, tmax = sr.run_ladder(c, name, lambda tm: whole_deck(c, st, s, cos, edges, tm, start_error,
+                                                              slow), grids)
+    return tmax
 
 
 # ---------------------------------------------------------------- records of the run

@@ -134,14 +134,7 @@ def simulate(c, name, f, windows, tmax):
         return "\n".join(["set wr_singlescale", "set wr_vecnames",
                           f"tran {tm:.4e} {t_end:.6e} 0 {tm:.4e} uic",
                           f"wrdata {wr} v(ck) v(en) v(xpre.l) v(q3) v(q2) v(q1) v(q0) v(c16)"])
-    try:
-        sr.run(c, name, body, ctl(tmax))
-    except sr.SimError:
-        with open(os.path.join(c["dir"], name + ".log")) as fh:
-            if "timestep too small" not in fh.read().lower():
-                raise
-        tmax /= 2
-        sr.run(c, name, body, ctl(tmax))
+    _, _, tmax = sr.run_ladder(c, name, lambda tm: (body, ctl(tm)), (tmax, tmax / 2))
     d = np.loadtxt(wr, skiprows=1)
     os.remove(wr)                          # waveforms are not kept
     if d.ndim != 2 or d.shape[1] != 9 or d[-1, 0] < 0.999 * t_end:

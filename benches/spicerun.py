@@ -88,16 +88,19 @@ def run(c, name, body, control, timeout_steps=None):
     return vals, text
 
 
-def run_grids(c, name, body, control, grids):
-    """run() with the transient's largest step taken from grids in turn: control(tmax) gives the
-    .control lines. ASAP7 decks stop now and then on a time step too small at one grid and pass at
-    another (a smaller step is not always better), so a run that stopped that way is repeated on the
-    next grid, its log kept as NAME_gridK.log; any other failure, or the last grid's, raises. The
-    retry line never quotes ngspice (signoff voids output that carries simulator error text)."""
+def run_ladder(c, name, deck, grids):
+    """Run deck(tmax) -> (body, control) with the transient's largest step taken from grids in
+    turn; returns (values, log text, the tmax that ran). ASAP7 decks stop now and then on a time
+    step too small at one grid and pass at another (a smaller step is not always better), so a run
+    that stopped that way is repeated on the next grid, its log kept as NAME_gridK.log; any other
+    failure, or the last grid's, raises. The retry line never quotes ngspice (signoff voids output
+    that carries simulator error text)."""
     log = os.path.join(c["dir"], name + ".log")
     for k, tmax in enumerate(grids):
+        body, control = deck(tmax)
         try:
-            return run(c, name, body, control(tmax))
+            vals, text = run(c, name, body, control)
+            return vals, text, tmax
         except SimError:
             try:
                 with open(log, errors="replace") as f:
@@ -110,6 +113,13 @@ def run_grids(c, name, body, control, grids):
             info(f"{name}: the run with a largest step of {tmax * 1e12:.3g} ps did not reach its end "
                  f"(log kept as {name}_grid{k}.log); again at {grids[k + 1] * 1e12:.3g} ps")
     raise SimError(f"{name}: no grid given")
+
+
+def run_grids(c, name, body, control, grids):
+    """run_ladder for a fixed body: control(tmax) gives the .control lines; returns (values, log
+    text)."""
+    vals, text, _ = run_ladder(c, name, lambda tmax: (body, control(tmax)), grids)
+    return vals, text
 
 
 def need(vals, *names):
