@@ -9,8 +9,9 @@
 
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
-# One bench a core: every bench runs one ngspice thread at a time, so the sum of the benches' wall
-# times is their CPU time (benches/cpu_time.py prints both).
+# One bench a core: every bench but pump and pfdcp (two decks side by side) runs one ngspice
+# thread at a time, so the sum of the benches' wall times is close to their CPU time
+# (benches/cpu_time.py prints both).
 JOBS ?= $(shell nproc)
 
 .PHONY: deps run test behav vco logic pytest signoff pending cputime wireload crossings clean

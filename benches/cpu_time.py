@@ -7,8 +7,9 @@ times: CPU of the bench and of every ngspice run it waited for), and signoff kee
 spec/BENCH/POINT/command.log under the run's folder. A bench of the configuration with no run
 folder, a folder with no log, or a log without both lines is an error (exit 1): the sum would otherwise be
 too small. The budget (core-minutes) is the sum of the wall times, as the CI budget states it; with
-one ngspice thread a bench and one bench a core, the wall sum is close to the CPU sum, and a wall
-sum far above the CPU sum says the run shared its cores. Nothing here judges a figure; the budget
+one bench a core and (but for pump and pfdcp) one ngspice run at a time in each, the wall sum is
+close to the CPU sum; a wall sum far above it says the run shared its cores, and one below it says
+a bench ran decks side by side. The CPU sum is the one a two-core machine pays. Nothing here judges a figure; the budget
 is printed beside the sums.
 """
 import os

@@ -119,7 +119,7 @@ commit, 2026-12-21, in which every bench ran at every corner.
      - CI time: the benches summed ~410 core-minutes, over what a two-core machine can run in 120 min
      - high
      - CPU budget 220 then 150 core-minutes; lean block measurements; per-bench limits
-     - Every bench runs one ngspice thread, prints its wall and CPU time, and benches/cpu_time.py prints the sums after signoff run: CI 05c634f 217.1 core-minutes of wall time, 216.8 of CPU (within 220; 150 not met, listed cpu-budget)
+     - Every ngspice run has one thread (pump and pfdcp run two decks side by side, the other benches one at a time), every bench prints its wall and CPU time, and benches/cpu_time.py prints the sums after signoff run: CI 05c634f 217.1 core-minutes of wall time, 216.8 of CPU (within 220; 150 not met, listed cpu-budget)
    * - C1
      - Drift at a fixed band loses lock near 100 C or after 3 % of supply (second review, case 1)
      - high

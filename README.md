@@ -94,8 +94,9 @@ listed in signoff/pending (wireload, crossings).
 
 ### CPU time
 
-Every bench runs one ngspice thread at a time and prints its own CPU time (its own process and
-every simulator run it waited for) beside its wall time; `make test` runs one bench a core and
+Every ngspice run has one thread, and every bench runs one deck at a time but pump and pfdcp,
+which run two side by side. Each bench prints its own CPU time (its own process and every
+simulator run it waited for) beside its wall time; `make test` runs one bench a core and
 then prints both for every run and their sums (benches/cpu_time.py). CPU minutes of each bench
 in CI 05c634f (the logic bench has no corner):
 
