@@ -85,10 +85,11 @@ slip, has no layout to go into here (signoff/pending, fault-layout). The whole C
 
 ### Wire loads and crossings
 
-With each local net's wire load doubled (doc/wire-loads.md, `make wireload`), pfd_overlap reaches
+With each local net's wire load doubled (doc/wire-loads.md, `make wireload`; the 2x run on
+087fe4f beside CI 05c634f), pfd_overlap reaches
 50 ps at ss_hot against 45 and precnt misses edges in its 12 GHz windows at ss_hot; the other
 rows with a figure stay met, and the ring moves by about 0.5 %. At the six combinations of the
-ranges that the corners skip (doc/crossings.md, `make crossings`), lock_drift reads -1.3 mV for a
+ranges that the corners skip (doc/crossings.md, `make crossings`, run on 2ceeb73), lock_drift reads -1.3 mV for a
 slow process at -40 C and 0.735 V. These, and the runs that gave no figure in either report, are
 listed in signoff/pending (wireload, crossings).
 
