@@ -41,8 +41,9 @@ Figures from one run of `.ci/run` on commit 05c634f in a clean clone with an emp
 core). Corners: tt; ss_cold 0.665 V -40 C; ss_hot 0.665 V 125 C; ff_cold 0.735 V -40 C; ff_hot
 0.735 V 125 C, with R and C at +-20 %. Every row of the specification and of the project has a
 figure at each of its corners; all are met but the three flow rows (no flow yet) and the stretch
-row frac_spur. The commit submitted after it changes only documents, notes and the logic
-testbench's check task (its bench gave failures = 0 with the same listed misses).
+row frac_spur. The commits after it change documents, notes, the logic testbench's check task
+(its bench gave failures = 0 with the same listed misses) and one shared retry of a stopped deck
+for the lock, power and precnt benches (spicerun.run_ladder, in place of three copies).
 
 | Row | Limit | Figure (CI 05c634f) | Source | Status |
 |---|---|---|---|---|
