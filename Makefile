@@ -1,9 +1,9 @@
 # pontil-synth: the two commands a designer needs.
 #   make run    the whole transistor loop at tt (signoff's lock bench, one corner): prints the
 #               lock figures and writes doc/plots/lock_tt.png (vctrl, frequency and phase error)
-#   make test   what CI runs: the logic bench, the Python tests, the pending list, `signoff run`
-#               over every row and corner, then each bench's CPU time. Only SIGNOFF PASS is
-#               signed off.
+#   make test   what CI runs: the Python tests, the pending list, `signoff run` over every row
+#               and corner (the logic bench among them), then each bench's CPU time. Only
+#               SIGNOFF PASS is signed off.
 # Others: make deps (installs what the benches use), make behav (the loop on the behavioural
 # views), make vco (the oscillator bench at tt, then doc/plots/tuning_tt.png from its log).
 
@@ -79,11 +79,13 @@ pending:
 	@echo "--- signoff/pending: what is not signed off yet"
 	@cat signoff/pending
 
+# The logic bench runs once, as signoff's bench logic; its listed misses are printed after the run.
 test: deps
-	$(MAKE) --no-print-directory logic
 	$(MAKE) --no-print-directory pytest
 	$(MAKE) --no-print-directory pending
 	@status=0; signoff run -j $(JOBS) $(CONFIG) || status=$$?; \
+	  echo "--- logic bench (signoff bench logic): listed misses and totals"; \
+	  grep -E 'MISS|checks|compared' build/signoff/pll/spec/logic/tt/command.log || status=1; \
 	  $(PYTHON) benches/cpu_time.py $(CONFIG) build/signoff/pll || status=1; exit $$status
 
 clean:
