@@ -18,7 +18,7 @@ import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BUDGET_CORE_MIN = 220
+BUDGET_CORE_MIN = 150
 WALL = re.compile(r"^wall time: ([0-9]+(?:\.[0-9]+)?) s\s*$", re.M)
 CPU = re.compile(r"^cpu time: ([0-9]+(?:\.[0-9]+)?) s\s*$", re.M)
 
@@ -83,8 +83,9 @@ def main(argv):
         print(f"{bench:<{width}}  {point:<10} {wall / 60:8.1f} {cpu / 60:8.1f}")
     wall = sum(r[2] for r in rows) / 60
     cpu = sum(r[3] for r in rows) / 60
-    print(f"sum: {wall:.1f} core-minutes of wall time over {len(rows)} runs (budget {BUDGET_CORE_MIN}); "
-          f"CPU {cpu:.1f} core-minutes")
+    verdict = "within" if wall <= BUDGET_CORE_MIN else "over (signoff/pending, cpu-budget)"
+    print(f"sum: {wall:.1f} core-minutes of wall time over {len(rows)} runs, {verdict} the budget of "
+          f"{BUDGET_CORE_MIN}; CPU {cpu:.1f} core-minutes")
     return 0
 
 
