@@ -63,25 +63,31 @@ WORKERS = 1
 # ring frequencies
 COARSE = (0, 16, 31)
 NCYC = 2                  # whole cycles counted a point: the wait, not the count, sets the error
-SETTLE = 1.2e-9           # after a band step: within 100 ppm (tt, up 2 bands at vlo)
+SETTLE = 1.0e-9           # after a band step: within 100 ppm (tt, up 2 bands at vlo) at 1.2 ns
 SETTLE_LONG = 2.0e-9      # after a vctrl step: within 50 ppm (tt, vmid to vlo, vlo to vhi)
 T_START = 1.0e-9          # the ring's own start from the operating point
 F_FLOOR, F_CAP = 3.0e9, 9.5e9   # band 0 at vmid, band 31 at vmid (8.45 GHz at vhi, ff_hot)
 FINE_LOW, FINE_HIGH = 0.85, 1.15     # f at vlo and vhi against vmid: 0.90 and 1.10 at most
 MID_LOW = 0.95            # an unmeasured band at vmid against the table's nearest
-TMAX_RING = 3e-12         # 50 steps a cycle sets it below this
+TMAX_RING = 4.5e-12       # STEPS_RING a cycle at f_cap sets it below this
+STEPS_RING = 33
+# A quarter fewer CPU seconds than the default 1e-3; f within 300 ppm of it at tt.
+RELTOL_RING = 3e-3
 GRIDS_RING = (2e-12, 1.5e-12)
 LOAD_RATIO_MAX = 0.01
+
+# The PFD and gain-curve decks space their reference edges PERIOD apart, half the loop's 4 ns:
+# the pump's charge for one offset is the same within 0.05 fC (tt), and the decks run half as long.
+PERIOD = 2.0e-9
 
 # Gain-curve offsets, ps: the bend at zero, out past the +-375 ps the PFD sees under MASH3. Run in
 # alternating sign so vctrl stays near its start.
 OFFSETS_PS = (0, 60, -60, 150, -150, 250, -250, 400, -400)
 CYCLES_PER_OFFSET = 1
-T_REF = 1.0 / L.F_REF
 EDGE = 15e-12
 GRIDS = (1.5e-12, 0.8e-12, 3e-12, 1.2e-12)
 GRIDS_PFD = (3e-12, 1.5e-12, 0.8e-12, 1.2e-12)
-GRIDS_GAIN = (3e-12, 2.5e-12, 1.5e-12, 0.8e-12)
+GRIDS_GAIN = (5e-12, 3e-12, 2.5e-12, 1.5e-12)
 
 
 def _run(c, name, body, control, grids=None):
@@ -149,11 +155,11 @@ def fit_filter(f, z):
 
 # ---------------------------------------------------------------- PFD
 def _clock(name, edges, vdd):
-    """PWL clock with rising edges at `edges` (s), half a reference period high, EDGE ramps."""
+    """PWL clock with rising edges at `edges` (s), half of PERIOD high, EDGE ramps."""
     pts = ["0 0"]
     for t in edges:
         pts += [f"{t - EDGE / 2:.6e} 0", f"{t + EDGE / 2:.6e} {vdd}",
-                f"{t + T_REF / 2 - EDGE / 2:.6e} {vdd}", f"{t + T_REF / 2 + EDGE / 2:.6e} 0"]
+                f"{t + PERIOD / 2 - EDGE / 2:.6e} {vdd}", f"{t + PERIOD / 2 + EDGE / 2:.6e} 0"]
     return f"{name} pwl(" + " ".join(pts) + ")"
 
 
@@ -217,7 +223,7 @@ def pfd_timing(c, vctrl, code=8, name="bl_pfd"):
     late, in phase again. Returns delay, overlap and reset in seconds (see the module text)."""
     vdd = c["vdd"]
     t0 = 2e-9
-    ref = [t0 + k * T_REF for k in range(3)]
+    ref = [t0 + k * PERIOD for k in range(3)]
     fb = [ref[0], ref[1] + 200e-12, ref[2]]
     body = _pfd_front(c, ref, fb, code) + f"""Vout vctrl 0 {vctrl:.5f}
 Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp
@@ -311,9 +317,10 @@ def ring_freqs(c, points, low, f_cap, name, loads=False):
     body = vcolib._path(c, [(0.0, points[0][0])] + [(s, p[0]) for s, p in zip(starts, points)],
                         [(0.0, points[0][1])] + [(s, p[1]) for s, p in zip(starts, points)],
                         t_end, loads=loads, ic=ic)
+    body += f".options reltol={RELTOL_RING}\n"
     wr = os.path.join(c["dir"], name + ".txt")
     for _attempt in range(2):
-        tmax = min(TMAX_RING, 1.0 / (50 * f_cap))
+        tmax = min(TMAX_RING, 1.0 / (STEPS_RING * f_cap))
         grids = [tmax] + [g for g in GRIDS_RING if g < tmax]
         _run(c, name, body, lambda tm: "\n".join([
             "set wr_singlescale", "set wr_vecnames",
@@ -433,7 +440,7 @@ def gain_curve(c, vctrl, code, name="bl_gain", offsets_ps=OFFSETS_PS):
     vdd = c["vdd"]
     t0 = 2e-9
     k_all = len(offsets_ps) * CYCLES_PER_OFFSET
-    ref = [t0 + k * T_REF for k in range(k_all)]
+    ref = [t0 + k * PERIOD for k in range(k_all)]
     fb = [ref[k] + 1e-12 * offsets_ps[k // CYCLES_PER_OFFSET] for k in range(k_all)]
     body = _pfd_front(c, ref, fb, code) + f"""Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vcp cp
 Vq vcp vctrl 0
@@ -449,12 +456,12 @@ Xlf vdd vss vctrl hold vsel1 vsel0 lf
     for j in range(len(offsets_ps)):
         k = (j + 1) * CYCLES_PER_OFFSET - 1
         a = ref[k] - 1.0e-9
-        ctl.append(f"meas tran q{j} integ i(vq) from={a:.5e} to={a + T_REF:.5e}")
+        ctl.append(f"meas tran q{j} integ i(vq) from={a:.5e} to={a + PERIOD:.5e}")
         meas.append(f"q{j}")
     ctl.append("print " + " ".join(meas))
     # At 3 ps steps the run stopped exactly at an end time of 37.5 or 45.5 ns with a time step too
     # small (tt), and passed at 37.6 ns: the end is kept off the 0.5 ns grid.
-    t_end = ref[-1] + T_REF - 0.4e-9
+    t_end = ref[-1] + PERIOD - 0.4e-9
     vals, _ = _run(c, name, body, lambda tm: "\n".join(
         [f"tran {tm:.3e} {t_end:.4e} 0 {tm:.3e}"] + ctl), GRIDS_GAIN)
     q = np.array(sr.need(vals, *meas), float)

@@ -22,8 +22,7 @@ import vcolib  # noqa: E402
 
 WORKERS = 1
 STEP = 2.0e-12               # 90 steps a ring cycle at 5.5 GHz; 1 ps moves h's rms by 2.4 %
-PILOT = 3.0e-9               # ring start and a settled cycle for the bias points
-LEAD = 2.5e-9                # settling before the first kick
+LEAD = 2.5e-9                # ring start before the first kick; its last cycle gives the bias points
 SETTLED = 1.2e-9             # the ring's start-up is over (period within 0.5 %)
 
 # ring kicks
@@ -126,21 +125,15 @@ def _core(c, band, vctrl, t_end, name, extra=""):
     return vcolib._path(c, [(0.0, band)], [(0.0, vctrl)], t_end, loads=False, ic=ic) + extra
 
 
-def pilot(c, band, vctrl, name="nz_pilot"):
-    """The ring on its own supply at (band, vctrl): period, the last cycle's node voltages at
-    STATES phases after a ck rising edge, each node's lag behind n1, vring's mean, ck's slew."""
-    body = _core(c, band, vctrl, PILOT, name)
-    wr = os.path.join(c["dir"], name + ".txt")
-    ctl = ["set wr_singlescale", "set wr_vecnames",
-           f"tran {STEP:.3e} {PILOT:.4e} 0 {STEP:.3e} uic",
-           f"wrdata {wr} v(ck) v(xring.n1) v(xring.n2) v(xring.n3) v(vring) v(xring.r1) "
-           "v(xring.r2)"]
-    sr.run(c, name, body, "\n".join(ctl))
-    d = _load(wr, 8)
+def pilot(c, d, t_first):
+    """The ring's settled cycle before the first kick, from the kick run's waveform d (t, ck, n1,
+    n2, n3, vring, r1, r2): period, the last cycle's node voltages at STATES phases after a ck
+    rising edge, each node's lag behind n1, vring's mean, ck's slew."""
+    d = d[d[:, 0] < t_first]
     t, ck, vr = d[:, 0], d[:, 1], d[:, 5]
     rise = vcolib._cross(t, ck, c["vdd"] / 2)
     if len(rise) < 8:
-        raise sr.SimError(f"{name}: ring not running ({len(rise)} ck edges)")
+        raise sr.SimError(f"kick run: ring not running before the first kick ({len(rise)} ck edges)")
     period = float(np.mean(np.diff(rise[-4:])))
     a, b = rise[-2], rise[-1]
     m = (t >= a) & (t <= b)
@@ -163,7 +156,7 @@ def pilot(c, band, vctrl, name="nz_pilot"):
     rise_time = np.mean([hi[hi > x][0] - x for x in lo])
     slew = 0.6 * c["vdd"] / float(rise_time)
     return {"period": period, "phases": phases, "states": states, "lags": lags,
-            "vring": vmean, "ck_slew": slew, "ck_rise": float(rise[-1])}
+            "vring": vmean, "ck_slew": slew}
 
 
 def kick_times(t_first, period, count, spacing):
@@ -172,26 +165,33 @@ def kick_times(t_first, period, count, spacing):
     return [t_first + k * (spacing + 1.0 / count) * period for k in range(count)]
 
 
-def kick_run(c, band, vctrl, node, times, charge, name):
-    """One transient with a short current pulse of `charge` into `node` at each time; ck's
-    rising edges."""
+def _pulses(times, charge):
     amp = charge / KICK_WIDTH
     r = KICK_WIDTH / 10
     pts = ["0 0"]
     for t in times:
         pts += [f"{t:.6e} 0", f"{t + r:.6e} {amp:.6e}", f"{t + KICK_WIDTH:.6e} {amp:.6e}",
                 f"{t + KICK_WIDTH + r:.6e} 0"]
-    t_end = times[-1] + (times[1] - times[0])
+    return f"pwl({' '.join(pts)})"
+
+
+def kick_run(c, band, vctrl, plan, name="nz_kicks"):
+    """One transient of the ring at (band, vctrl) with short current pulses: the node kicks into n1,
+    then the supply kicks into vring. Returns the waveform (t, ck, n1, n2, n3, vring, r1, r2)."""
+    t_end = plan["end"]
     body = _core(c, band, vctrl, t_end, name,
-                 f"Ikick 0 {node} pwl({' '.join(pts)})\n")
+                 f"Ikick_node 0 xring.n1 {_pulses(plan['node'], NODE_CHARGE)}\n"
+                 f"Ikick_supply 0 vring {_pulses(plan['supply'], SUPPLY_CHARGE)}\n")
     wr = os.path.join(c["dir"], name + ".txt")
     ctl = ["set wr_singlescale", "set wr_vecnames",
-           f"tran {STEP:.3e} {t_end:.4e} 0 {STEP:.3e} uic", f"wrdata {wr} v(ck)"]
+           f"tran {STEP:.3e} {t_end:.4e} 0 {STEP:.3e} uic",
+           f"wrdata {wr} v(ck) v(xring.n1) v(xring.n2) v(xring.n3) v(vring) v(xring.r1) "
+           "v(xring.r2)"]
     sr.run(c, name, body, "\n".join(ctl))
-    d = _load(wr, 2)
+    d = _load(wr, 8)
     if d[-1, 0] < 0.999 * t_end:
         raise sr.SimError(f"{name}: transient stopped at {d[-1, 0]:.3e} s")
-    return vcolib._cross(d[:, 0], d[:, 1], c["vdd"] / 2)
+    return d
 
 
 def edge_shifts(edges, times, skip, start=0.0, width=KICK_WIDTH):
@@ -231,24 +231,29 @@ def edge_shifts(edges, times, skip, start=0.0, width=KICK_WIDTH):
     return shifts, np.array(phases), resid
 
 
-def kick_plan(pil):
-    """Kick starts of the node run and the supply run, from the pilot's period and edges."""
-    per = pil["period"]
-    t0 = LEAD + ((pil["ck_rise"] - LEAD) % per)
-    return {"node": kick_times(t0, per, NODE_KICKS, NODE_SPACING),
-            "supply": kick_times(t0, per, SUPPLY_KICKS, SUPPLY_SPACING)}
+def kick_plan(period):
+    """Kick starts from the expected ring period: the node kicks from LEAD on, then the supply
+    kicks once the last node kick has settled and four clean edges have passed."""
+    node = kick_times(LEAD, period, NODE_KICKS, NODE_SPACING)
+    supply = kick_times(node[-1] + (NODE_SKIP + 6) * period, period, SUPPLY_KICKS, SUPPLY_SPACING)
+    return {"node": node, "supply": supply,
+            "supply_start": node[-1] + (NODE_SKIP + 1) * period,
+            "end": supply[-1] + (SUPPLY_SPACING + 1.0 / SUPPLY_KICKS) * period}
 
 
-def isf(pil, plan, node_edges, supply_edges):
+def isf(pil, plan, edges):
     """h (rad/C) of n1 and of vring, each at its kicks' phases; the other ring nodes are n1's,
-    shifted by their lags. A kick that moves the edges earlier has a positive h."""
+    shifted by their lags. A kick that moves the edges earlier has a positive h. Each kind is
+    fitted on its own part of the run."""
     per = pil["period"]
     out = {}
-    for key, edges, q, skip in (("node", node_edges, NODE_CHARGE, NODE_SKIP),
-                                ("supply", supply_edges, SUPPLY_CHARGE, SUPPLY_SKIP)):
-        shifts, phases, resid = edge_shifts(edges, plan[key], skip, SETTLED)
+    edges = np.asarray(edges, float)
+    for key, part, q, skip, start in (
+            ("node", edges[edges < plan["supply"][0]], NODE_CHARGE, NODE_SKIP, SETTLED),
+            ("supply", edges, SUPPLY_CHARGE, SUPPLY_SKIP, plan["supply_start"])):
+        shifts, phases, resid = edge_shifts(part, plan[key], skip, start)
         out[key] = {"phase": phases, "h": -2 * np.pi * shifts / per / q, "resid": resid,
-                    "shift": shifts, "edges": edges}
+                    "shift": shifts, "edges": part}
     return out
 
 
@@ -365,23 +370,21 @@ def mash_pattern(n=FRAC_N, length=MASH_LENGTH):
     return noise.mash_time_error(p, nint, nfrac, n * L.F_REF)
 
 
-def measure_sources(c, band, vctrl, code):
-    """Every noise run at one lock point: pilot, then kicks, ring bias points, V-to-I and pump on
-    two ngspice runs at a time."""
+def measure_sources(c, band, vctrl, code, period):
+    """Every noise run at one lock point: the kick run (whose first cycles give the bias points),
+    then the ring's bias points, V-to-I and pump. period is the ring's expected period there; the
+    kicks' phases are read from the run itself."""
     t = time.time()
+    plan = kick_plan(period)
+    d = kick_run(c, band, vctrl, plan)
+    pil = pilot(c, d, plan["node"][0])
+    edges = vcolib._cross(d[:, 0], d[:, 1], c["vdd"] / 2)
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as ex:
-        f_pil = ex.submit(pilot, c, band, vctrl)
         f_pump = ex.submit(pump_noise, c, code, vctrl)
-        pil = f_pil.result()
-        plan = kick_plan(pil)
-        f_node = ex.submit(kick_run, c, band, vctrl, "xring.n1", plan["node"], NODE_CHARGE,
-                           "nz_kick_node")
-        f_supply = ex.submit(kick_run, c, band, vctrl, "vring", plan["supply"], SUPPLY_CHARGE,
-                             "nz_kick_supply")
         f_ring = ex.submit(ring_sources, c, pil)
         f_vtoi = ex.submit(vtoi_noise, c, band, vctrl, pil["vring"])
-        out = {"pilot": pil, "isf": isf(pil, plan, f_node.result(), f_supply.result()),
-               "ring": f_ring.result(), "vtoi": f_vtoi.result(), "pump": f_pump.result()}
+        out = {"pilot": pil, "isf": isf(pil, plan, edges), "ring": f_ring.result(),
+               "vtoi": f_vtoi.result(), "pump": f_pump.result()}
     out["wall"] = time.time() - t
     return out
 
@@ -470,7 +473,8 @@ def jitter(c, blocks):
         raise sr.SimError(f"jitter: the block measurements lack {', '.join(missing)}")
     _, e = _loop(blocks, INT_N)
     _loop(blocks, FRAC_N)
-    src = measure_sources(c, e["band"], e["vlock"], e["code"])
+    ratio = blocks.get("ring_load", {}).get("ratio", 1.0)
+    src = measure_sources(c, e["band"], e["vlock"], e["code"], ratio / (INT_N * L.F_REF))
     tau = mash_pattern()
     gc = blocks["gain_curve"]
     tau_eff, t0, slope = noise.fold(tau, gc["offset"], gc["charge"])

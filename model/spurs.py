@@ -30,13 +30,35 @@ WIDTH = MASH.W_DEFAULT
 PERIOD = 1 << 19
 
 
+def mash3(nint, nfrac, count, seeds=SEEDS, width=WIDTH):
+    """model/mash111.py's mash3 sequence and saturation flags as arrays, without its loop.
+
+    Each accumulator's running sum is kept whole, so its register is the sum mod 2^W and its
+    carry the step of the sum's upper part: c[k] = S[k] // 2^W - S[k-1] // 2^W."""
+    m = 1 << width
+    x = (nfrac & 63) << (width - 6)
+
+    def stage(start, inputs):
+        total = np.concatenate([[start], start + np.cumsum(inputs, dtype=np.int64)])
+        return total[1:] % m, np.diff(total // m)
+
+    a1, c1 = stage((seeds[0] % m), np.full(count, x, dtype=np.int64))
+    a2, c2 = stage((seeds[1] % m), a1)
+    _, c3 = stage((seeds[2] % m), a2)
+    c2d = np.concatenate([[0], c2[:-1]])
+    c3d = np.concatenate([[0], c3[:-1]])
+    c3dd = np.concatenate([[0, 0], c3[:-2]])[:count]
+    p = nint + c1 + (c2 - c2d) + (c3 - 2 * c3d + c3dd) - 16
+    return np.clip(p, 1, 14), (p < 1) | (p > 14)
+
+
 def sequence(nint, nfrac, seeds=SEEDS, width=WIDTH, period=PERIOD, skip=64, check=4096):
     """One whole period of P after `skip` start-up steps. The next period's first `check` steps
     must repeat the first period's (a wrong period would leave a step in the phase record)."""
-    p, sat = MASH.mash111(nint, nfrac, skip + period + check, "mash3", seeds, width)
-    if any(sat):
+    p, sat = mash3(nint, nfrac, skip + period + check, seeds, width)
+    if np.any(sat):
         raise ValueError(f"P saturated at {nint} + {nfrac}/64")
-    p = np.array(p[skip:], dtype=float)
+    p = np.asarray(p[skip:], dtype=float)
     if not np.array_equal(p[:check], p[period:]):
         raise ValueError(f"the P sequence at {nint} + {nfrac}/64 does not repeat every {period}")
     return p[:period]
@@ -79,19 +101,15 @@ def pump_charge(gain_curve):
 
 
 def static_offset(q_of, tau, span=1e-9):
-    """t0 with the mean of Q(t0 + tau) zero (bisection; Q rises with the offset)."""
-    a, b = -span, span
-    fa = np.mean(q_of(a + tau))
-    if fa * np.mean(q_of(b + tau)) > 0:
+    """t0 with the mean of Q(t0 + tau) zero (Brent's method to 1e-18 s; Q rises with the
+    offset)."""
+    from scipy.optimize import brentq
+
+    def mean_charge(t0):
+        return float(np.mean(q_of(t0 + tau)))
+    if mean_charge(-span) * mean_charge(span) > 0:
         raise ValueError("no static offset within +-1 ns makes the mean charge zero")
-    for _ in range(80):
-        m = 0.5 * (a + b)
-        fm = np.mean(q_of(m + tau))
-        if (fm > 0) == (fa > 0):
-            a, fa = m, fm
-        else:
-            b = m
-    return 0.5 * (a + b)
+    return brentq(mean_charge, -span, span, xtol=1e-18, rtol=4 * np.finfo(float).eps)
 
 
 def frac_spur(loop, gain_curve, nint, nfrac, seeds=SEEDS, width=WIDTH, period=PERIOD):

@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 import loopmodel as L  # noqa: E402
+import mash111 as MASH  # noqa: E402
 import spurs as S  # noqa: E402
 
 R1, C1, C2, KV = 6e3, 30e-12, 0.94e-12, 3.1e9
@@ -77,6 +78,17 @@ def test_mismatch_folds_to_the_fractional_offset():
     r = S.frac_spur(p, kinked_curve(p.icp, 1.2 * p.icp), 22, 1)
     assert r["dbc"] > r["dbc_linear"] + 10
     assert r["f"] / (L.F_REF / 64) == pytest.approx(round(r["f"] / (L.F_REF / 64)), abs=1e-6)
+
+
+@pytest.mark.parametrize("nint, nfrac, seeds", [
+    (22, 1, (1, 0, 0)), (22, 63, (1, 0, 0)), (20, 37, (5, 1234, 99999)),
+    (26, 0, (1, 0, 0)), (17, 1, (262143, 262143, 262143)), (15, 60, (3, 0, 0))])
+def test_mash3_equals_the_bit_exact_port(nint, nfrac, seeds):
+    # the last two saturate at P = 1 and 14: the flags must match too
+    p, sat = MASH.mash111(nint, nfrac, 6000, "mash3", seeds, S.WIDTH)
+    q, qsat = S.mash3(nint, nfrac, 6000, seeds)
+    assert np.array_equal(q, p)
+    assert np.array_equal(qsat, sat)
 
 
 def test_static_offset_sign():
