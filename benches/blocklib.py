@@ -73,11 +73,12 @@ TMAX_RING = 4.5e-12       # STEPS_RING a cycle at f_cap sets it below this
 STEPS_RING = 33
 # A quarter fewer CPU seconds than the default 1e-3; f within 300 ppm of it at tt.
 RELTOL_RING = 3e-3
-GRIDS_RING = (2e-12, 1.5e-12)
+GRIDS_RING = (3.7e-12, 2.7e-12, 2e-12)
 LOAD_RATIO_MAX = 0.01
 
 # The PFD and gain-curve decks space their reference edges PERIOD apart, half the loop's 4 ns:
-# the pump's charge for one offset is the same within 0.05 fC (tt), and the decks run half as long.
+# the pump's charge for one offset is the same within 0.07 fC (tt, ff_cold), and the decks run
+# half as long.
 PERIOD = 2.0e-9
 
 # Gain-curve offsets, ps: the bend at zero, out past the +-375 ps the PFD sees under MASH3. Run in
@@ -87,7 +88,7 @@ CYCLES_PER_OFFSET = 1
 EDGE = 15e-12
 GRIDS = (1.5e-12, 0.8e-12, 3e-12, 1.2e-12)
 GRIDS_PFD = (3e-12, 1.5e-12, 0.8e-12, 1.2e-12)
-GRIDS_GAIN = (5e-12, 3e-12, 2.5e-12, 1.5e-12)
+GRIDS_GAIN = (3e-12, 2.5e-12, 1.5e-12, 0.8e-12)
 
 
 def _run(c, name, body, control, grids=None):

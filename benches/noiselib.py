@@ -15,9 +15,9 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 import loopmodel as L  # noqa: E402
-import mash111 as M  # noqa: E402
 import noise  # noqa: E402
 import spicerun as sr  # noqa: E402
+import spurs  # noqa: E402
 import vcolib  # noqa: E402
 
 WORKERS = 1
@@ -28,9 +28,9 @@ SETTLED = 1.2e-9             # the ring's start-up is over (period within 0.5 %)
 # ring kicks
 KICK_WIDTH = 3e-12
 NODE_CHARGE = 0.15e-15       # about 2 % of the node's charge swing
-NODE_KICKS, NODE_SPACING, NODE_SKIP = 20, 5, 3
+NODE_KICKS, NODE_SPACING, NODE_SKIP = 14, 5, 3
 SUPPLY_CHARGE = 0.3e-15      # vring carries 200 fF
-SUPPLY_KICKS, SUPPLY_SPACING, SUPPLY_SKIP = 8, 7, 4     # h of vring is nearly flat
+SUPPLY_KICKS, SUPPLY_SPACING, SUPPLY_SKIP = 6, 7, 4     # h of vring is nearly flat
 BASE_KNOT = 12               # edges between the baseline's spline knots
 
 # .noise
@@ -364,8 +364,8 @@ def _loop(blocks, n):
 def mash_pattern(n=FRAC_N, length=MASH_LENGTH):
     """tau[n] of the modulator at ratio n, from the bit-exact port."""
     nint, nfrac = int(n), int(round((n - int(n)) * 64))
-    p, sat = M.mash111(nint, nfrac, length, "mash3", MASH_SEEDS, MASH_WIDTH)
-    if any(sat):
+    p, sat = spurs.mash3(nint, nfrac, length, MASH_SEEDS, MASH_WIDTH)
+    if np.any(sat):
         raise sr.SimError(f"MASH3 at {n}: P saturated")
     return noise.mash_time_error(p, nint, nfrac, n * L.F_REF)
 
