@@ -73,7 +73,7 @@ TMAX_RING = 4.5e-12       # STEPS_RING a cycle at f_cap sets it below this
 STEPS_RING = 33
 # A quarter fewer CPU seconds than the default 1e-3; f within 300 ppm of it at tt.
 RELTOL_RING = 3e-3
-GRIDS_RING = (3.7e-12, 2.7e-12, 2e-12)
+GRIDS_RING = (3.7e-12, 2.7e-12, 2e-12)   # the twins start at the first
 LOAD_RATIO_MAX = 0.01
 
 # The PFD and gain-curve decks space their reference edges PERIOD apart, half the loop's 4 ns:
@@ -303,12 +303,9 @@ def _settle(prev, p):
     return SETTLE_LONG if prev is None or prev[1] != p[1] else SETTLE
 
 
-def ring_freqs(c, points, low, f_cap, name, loads=False):
-    """{(band, vctrl): f} from one transient of the oscillator path: each point starts with a step
-    of band or vctrl, waits for it to settle and then counts NCYC whole ck cycles. low(point) is a
-    low estimate of f there (the segment's length) and f_cap a high one for every point (the time
-    step). loads=False runs the ring core with vcolib's 4 fF stand-in on ck in place of obuf,
-    precnt and the mmd."""
+def _ring_deck(c, points, low, name, loads, grids):
+    """One oscillator-path transient over points (see ring_freqs) on the first of grids that runs
+    to its end: ({point: f}, the step it ran at)."""
     points = _order([(int(b), float(v)) for b, v in points])
     waits = [_settle(q, p) for q, p in zip([None] + points[:-1], points)]
     segs = [w + (NCYC + 1.2) / low(p) for w, p in zip(waits, points)]
@@ -320,29 +317,48 @@ def ring_freqs(c, points, low, f_cap, name, loads=False):
                         t_end, loads=loads, ic=ic)
     body += f".options reltol={RELTOL_RING}\n"
     wr = os.path.join(c["dir"], name + ".txt")
+    _, _, tmax = sr.run_ladder(c, name, lambda tm: (body, "\n".join([
+        "set wr_singlescale", "set wr_vecnames",
+        f"tran {tm:.4e} {t_end:.6e} 0 {tm:.4e} uic", f"wrdata {wr} v(ck)"])), grids)
+    d = np.loadtxt(wr, skiprows=1)
+    os.remove(wr)
+    if d.ndim != 2 or d.shape[1] != 2 or d[-1, 0] < 0.999 * t_end:
+        raise sr.SimError(f"{name}: the transient did not reach its end")
+    rise = _cross(d[:, 0], d[:, 1], c["vdd"] / 2)
+    out = {}
+    for s, g, w, p in zip(starts, segs, waits, points):
+        r = rise[(rise >= s + w) & (rise < s + g)]
+        if len(r) < NCYC + 1:
+            raise sr.SimError(f"{name}: band {p[0]} vctrl {p[1]:.4f}: {len(r)} ck edges in "
+                              f"the window, {NCYC + 1} needed")
+        out[p] = NCYC / (r[NCYC] - r[0])
+    return out, tmax
+
+
+def ring_freqs(c, points, low, f_cap, name, loads=False):
+    """{(band, vctrl): f} from one transient of the oscillator path: each point starts with a step
+    of band or vctrl, waits for it to settle and then counts NCYC whole ck cycles. low(point) is a
+    low estimate of f there (the segment's length) and f_cap a high one for every point (the time
+    step). loads=False runs the ring core with vcolib's 4 fF stand-in on ck in place of obuf,
+    precnt and the mmd."""
     for _attempt in range(2):
         tmax = min(TMAX_RING, 1.0 / (STEPS_RING * f_cap))
-        grids = [tmax] + [g for g in GRIDS_RING if g < tmax]
-        _run(c, name, body, lambda tm: "\n".join([
-            "set wr_singlescale", "set wr_vecnames",
-            f"tran {tm:.4e} {t_end:.6e} 0 {tm:.4e} uic", f"wrdata {wr} v(ck)"]), grids)
-        d = np.loadtxt(wr, skiprows=1)
-        os.remove(wr)
-        if d.ndim != 2 or d.shape[1] != 2 or d[-1, 0] < 0.999 * t_end:
-            raise sr.SimError(f"{name}: the transient did not reach its end")
-        rise = _cross(d[:, 0], d[:, 1], c["vdd"] / 2)
-        out = {}
-        for s, g, w, p in zip(starts, segs, waits, points):
-            r = rise[(rise >= s + w) & (rise < s + g)]
-            if len(r) < NCYC + 1:
-                raise sr.SimError(f"{name}: band {p[0]} vctrl {p[1]:.4f}: {len(r)} ck edges in "
-                                  f"the window, {NCYC + 1} needed")
-            out[p] = NCYC / (r[NCYC] - r[0])
+        out, _ = _ring_deck(c, points, low, name, loads,
+                            [tmax] + [g for g in GRIDS_RING if g < tmax])
         f_max = max(out.values())
         if f_max <= f_cap:
             return out
         f_cap = 1.1 * f_max
     raise sr.SimError(f"{name}: a point stayed faster than the time step assumed")
+
+
+def ring_twins(c, point, low, name):
+    """The loaded over the core frequency at point, each the only point of its own deck. The core
+    runs on the step the loaded deck ran at, so that the ratio holds the loads alone."""
+    loaded, tmax = _ring_deck(c, [point], low, name + "_loaded", True, GRIDS_RING)
+    core, _ = _ring_deck(c, [point], low, name + "_core", False,
+                         [tmax] + [g for g in GRIDS_RING if g < tmax])
+    return loaded[point] / core[point]
 
 
 def _first_guess(bs, fs, target):
@@ -383,7 +399,7 @@ def lock_points(c, ns, pre, name="bl_lock"):
         bs, fs = table()
         return (FINE_LOW if p[1] < vmid else MID_LOW) * float(np.interp(p[0], bs, fs))
 
-    # one time step for every deck after the first, so that the loaded point's ratio holds
+    # one time step for every deck of the search after the first
     f_cap = FINE_HIGH * max(ns) * L.F_REF
 
     def run(points, tag, est, cap):
@@ -414,8 +430,7 @@ def lock_points(c, ns, pre, name="bl_lock"):
 
     # the loaded point and its twin on the core; every frequency scaled by their ratio
     mid = (band[ns[len(ns) // 2]], vmid)
-    loaded = ring_freqs(c, [mid], low, f_cap, f"{name}_loaded", loads=True)[mid]
-    ratio = loaded / ring_freqs(c, [mid], low, f_cap, f"{name}_core")[mid]
+    ratio = ring_twins(c, mid, low, name)
     if abs(ratio - 1) > LOAD_RATIO_MAX:
         raise sr.SimError(f"the ring's loads move f by {(ratio - 1) * 100:+.2f} % at band {mid[0]}, "
                           f"more than the {LOAD_RATIO_MAX * 100:.1f} % a scaled core table allows")

@@ -50,6 +50,7 @@ class FakeRing:
 def test_the_pick_is_the_nearest_band_at_vmid(monkeypatch, corner, scale, step):
     ring = FakeRing(corner, scale, step)
     monkeypatch.setattr(blocklib, "ring_freqs", ring)
+    monkeypatch.setattr(blocklib, "ring_twins", lambda c, p, low, name: 1.0)
     out, bands, load = blocklib.lock_points({"name": corner}, NS, PRESETS)
     vmid = PRESETS["vmid"]
     every = {b: ring.f(b, vmid) for b in range(32)}
@@ -66,5 +67,6 @@ def test_a_table_out_of_order_fails(monkeypatch):
     ring = FakeRing("tt")
     ring.fits[16], ring.fits[0] = ring.fits[0], ring.fits[16]
     monkeypatch.setattr(blocklib, "ring_freqs", ring)
+    monkeypatch.setattr(blocklib, "ring_twins", lambda c, p, low, name: 1.0)
     with pytest.raises(sr.SimError):
         blocklib.lock_points({"name": "tt"}, NS, PRESETS)

@@ -85,3 +85,46 @@ Each entry: what failed, why, what fixed it (or what would). Found with
 - Fix: not made. A longer first wait (about 5 ns, some 10 s of CPU a corner) or a first segment
   that is not measured would cure it; the loaded point and its core twin start alike, so their
   ratio is not affected.
+
+## Gain curve at 5 ps steps moved the spur by 0.9 dB (2026-12-21)
+- Seen: with the gain-curve deck's first grid at 5 ps (2 ns between edges), bench loop at ff_cold
+  gave frac_spur_dbc -36.18 against -35.26 on be334f1, and single ratios moved by up to 2 dB. The
+  charge at zero offset was -0.163 fC against -0.052 fC; at 4 ps it was +0.010 fC.
+- Cause: the spur folds through the curve's bend within 60 ps of zero, and a few hundredths of a
+  fC there move it by a dB. The 2 ns spacing is not the cause: at 3 ps the curve matched the 4 ns
+  deck's within 0.07 fC and the tt spur to 0.01 dB.
+- Fix: the deck stays at 3 ps (GRIDS_GAIN), which costs about 10 s a corner more than 5 ps.
+
+## Load ratio read 1 ns after the twins' start (2026-12-21)
+- Seen: the loaded point and its core twin, each waiting 1 ns in place of 2 ns after the ring's
+  start, gave a ratio of 0.99900 at tt against 0.99975 at 2 ns and 1.00017 at 4 ns (same band 18,
+  reltol 3e-3; 0.99921, 1.00022 and 1.00062 at the default reltol).
+- Cause: the loads do not scale the start-up transient alike, so the twins' settling errors do not
+  cancel. Even at 2 ns the ratio is good to about 400 ppm only.
+- Fix: the twins keep SETTLE_LONG. A ratio error of 400 ppm moves vlock by about 0.5 mV and leaves
+  Kvco and the count difference alone.
+
+## Band search without the neighbour's run cost as much as it saved (2026-12-21)
+- Seen: a search that estimated the neighbour's frequency from the three nearest measured bands
+  and ran it only on a close call (within 0.3 of a step) ran 24 points in its first round against
+  31, but needed a third round at tt (61 ns in all against 65 ns, with one more operating point).
+  A band moved by 0.4 of a step on a ring table also fooled it (N = 23 picked band 12).
+- Cause: each round costs a start from the operating point and two vctrl steps (about 6 ns), and
+  a close call that the neighbour wins needs another round for its vlo and vhi.
+- Fix: reverted to the search that runs the neighbour at once. tests/test_blocklib_search.py keeps
+  the table cases, three of them with a band moved by a quarter of a step.
+
+## Noise kicks at 3 ps steps (2026-12-21)
+- Seen: the kick runs at 3 ps in place of 2 ps gave a kick fit residual of 0.032 ps against
+  0.002 ps, vring's sensitivity 0.126 rad/fC against 0.147 (0.144 from Kvco / gm), and the ring's
+  jitter 2.00 ps against 1.85 ps.
+- Cause: a node kick moves the edges by about 0.4 ps, and the edge times interpolated on a 3 ps
+  grid carry errors of a few hundredths of a ps, which is several per cent of each shift.
+- Fix: the kick run stays at 2 ps (noiselib STEP). The cost came down by running both kinds of
+  kick in one transient with fewer kicks instead.
+
+## Loaded ring deck stopped at 4.05 ps at ff_cold (2026-12-21)
+- Seen: bench loop at ff_cold, bl_lock_loaded did not reach its end at the new ring step (4.05 ps)
+  and ran again at 2 ps, 15 s more.
+- Cause: a time step too small at one time point, as for the other ASAP7 decks (see above).
+- Fix: GRIDS_RING tries 3.7 ps and 2.7 ps before 2 ps.
