@@ -63,7 +63,7 @@ WORKERS = 1
 # ring frequencies
 COARSE = (0, 16, 31)
 NCYC = 2                  # whole cycles counted a point: the wait, not the count, sets the error
-SETTLE = 1.0e-9           # after a band step: within 100 ppm (tt, up 2 bands at vlo) at 1.2 ns
+SETTLE = 1.0e-9           # after a band step: 1.2 ns gave 100 ppm (tt, up 2 bands at vlo)
 SETTLE_LONG = 2.0e-9      # after a vctrl step: within 50 ppm (tt, vmid to vlo, vlo to vhi)
 T_START = 1.0e-9          # the ring's own start from the operating point
 F_FLOOR, F_CAP = 3.0e9, 9.5e9   # band 0 at vmid, band 31 at vmid (8.45 GHz at vhi, ff_hot)
@@ -71,7 +71,8 @@ FINE_LOW, FINE_HIGH = 0.85, 1.15     # f at vlo and vhi against vmid: 0.90 and 1
 MID_LOW = 0.95            # an unmeasured band at vmid against the table's nearest
 TMAX_RING = 4.5e-12       # STEPS_RING a cycle at f_cap sets it below this
 STEPS_RING = 33
-# A quarter fewer CPU seconds than the default 1e-3; f within 300 ppm of it at tt.
+# A quarter fewer CPU seconds than the default 1e-3. With it and STEPS_RING, f was within 300 ppm
+# of 50 steps a cycle at the default (ten points, tt).
 RELTOL_RING = 3e-3
 GRIDS_RING = (3.7e-12, 2.7e-12, 2e-12)   # the twins start at the first
 LOAD_RATIO_MAX = 0.01

@@ -39,10 +39,10 @@ and units. Every run is short and one ngspice run goes at a time.
 | Part | Deck |
 |---|---|
 | presets, filter | lf alone: operating points at the three presets, AC on vctrl at 0.464 vdd (1 kHz to 20 GHz, 20 points a decade) |
-| pfd | bias and pfd loaded by the pump at a held vctrl, three reference cycles at 3 ps steps |
+| pfd | bias and pfd loaded by the pump at a held vctrl, three reference edges 2 ns apart at 3 ps steps |
 | lock | the ring core (bias, vtoi, ring, 4 fF on ck), every point of a round in one transient; one point with the ring's real loads and its twin on the core |
 | pump | pumplib.pump_currents, one run pair for each trimmed code at the lock points that use it |
-| gain curve | bias, pfd, cp and lf, nine offsets of one reference cycle each at 3 ps steps |
+| gain curve | bias, pfd, cp and lf, nine offsets with edges 2 ns apart at 3 ps steps |
 
 The band for a ratio is the one whose frequency at vmid is nearest N x 250 MHz, as the band search
 picks it. Three bands (0, 16, 31) give a first table. A parabola through them (f is concave in
@@ -54,9 +54,9 @@ first round was enough for the seven integer ratios.
 A round's points run in one transient, a vctrl level at a time with the bands in snake order, so
 a deck has two vctrl steps and otherwise band steps. A band step only moves the DAC current and
 settles in under a nanosecond, while a vctrl step moves the V-to-I's input and takes about 2 ns
-(see failures-loop.md). We wait 2 ns after a vctrl step and at a deck's first point and 1.2 ns
-after a band step, then count two whole cycles. The time step is a
-fiftieth of a period at 1.15 x the highest target (2.7 ps).
+(see failures-loop.md). We wait 2 ns after a vctrl step and at a deck's first point and 1 ns
+after a band step, then count two whole cycles. The time step is a 33rd of a period at 1.15 x the
+highest target (4.05 ps), and the ring decks run at reltol 3e-3 (see Cost below).
 
 The core leaves out obuf, precnt, the mmd and retime, which cost about 70 % of the oscillator
 path's devices. The restoring stage isolates the ring from them, so the loaded ring runs within a
@@ -74,19 +74,21 @@ therefore try a list of grids in turn, and a retry's line names no simulator mes
 
 ## Pump gain curve
 
-The charge the pump puts into the filter in one reference cycle, against the offset of fb from
-ref, is measured on the real pfd, cp and lf at the lock point and trimmed code of N = 22.25. At tt
-(code 9, vctrl 0.312 V, the tt run of the table below):
+The charge the pump puts into the filter in one edge pair, against the offset of fb from ref, is
+measured on the real pfd, cp and lf at the lock point and trimmed code of N = 22.25. The deck puts
+its edges 2 ns apart, half the reference period, which halves its length. The pump has settled
+long before the next edge, and the charge matched the 4 ns deck's within 0.07 fC at tt and ff_cold
+(failures-loop.md). At tt (code 9, vctrl 0.3355 V, run v5 of the Cost section below):
 
 | Offset (ps) | -400 | -250 | -150 | -60 | 0 | +60 | +150 | +250 | +400 |
 |---|---|---|---|---|---|---|---|---|---|
-| Charge (fC) | -35.02 | -20.52 | -11.14 | -3.96 | +0.04 | +3.85 | +10.09 | +16.66 | +26.17 |
+| Charge (fC) | -35.38 | -20.76 | -11.27 | -4.02 | +0.02 | +3.87 | +10.13 | +16.76 | +26.36 |
 
 The PFD sees -362 to +376 ps under MASH3 at the three stretch ratios, so the curve reaches
 +-400 ps. The +-20 ps points of the earlier eleven-offset curve lay on the straight line between
 0 and +-60 ps within 0.1 fC, and leaving them out moved the tt spur by at most 0.1 dB (the same
-sequence and loop through both curves). Leaving out 0 or +-250 ps moved it by 0.8 and 0.4 dB, so
-those stay.
+sequence and loop through both curves). Leaving out 0 or +-250 ps moved it by 0.8 and 0.4 dB, and
+leaving out +-60 ps by 1.3 dB (tt) to 2.3 dB (ff_cold), so those stay.
 
 Near zero both sides give about 62 uA. A long DN pulse delivers more: 35.1 fC in 400 ps is 88 uA.
 While DN is steered to vctrl, UP's current runs into the dump alone, the dump rises and the
@@ -126,73 +128,73 @@ garbled input:
 ## Results
 
 Runs of `signoff sim signoff/pll.toml loop --corner C` on 2026-12-21, one bench at a time on the
-shared eight-core machine (load average 5 to 10). "Before" is commit ab10811 (a clean copy of
-the tree), "after" is commit 2212d2c on track/loop. Bandwidths in MHz.
+shared eight-core machine. "Before" is be334f1 (a clean copy of the tree), "after" is c3eb199 on
+track/loop (the commits after it change only the load ratio's step, below). The load average
+is given as `uptime` showed it at the start and end of each run. Bandwidths in MHz.
 
-| Figure | tt before | tt after | ff_hot before | ff_hot after |
+| Figure | tt before | tt after | ff_cold before | ff_cold after |
 |---|---|---|---|---|
-| bw_min_mhz | 10.20 | 10.19 | 12.63 | 12.81 |
-| bw_max_mhz | 11.49 | 11.54 | 13.31 | 13.30 |
-| peaking_db | 0.948 | 0.949 | 0.868 | 0.862 |
-| bw_min_g08_mhz / peaking_g08_db | 7.881 / 1.102 | 7.873 / 1.103 | 9.700 / 1.004 | 9.838 / 0.996 |
-| bw_max_g12_mhz / peaking_g12_db | 14.24 / 0.843 | 14.30 / 0.844 | 16.44 / 0.782 | 16.42 / 0.777 |
-| pm_min_deg | 64.06 | 64.02 | 62.87 | 62.88 |
-| gain_err_max_pct | 5.95 | 6.32 | **20.2** | **20.08** |
-| frac_spur_dbc | -35.26 | -35.05 | -33.80 | -34.20 |
-| rj_int_ps | 7.043 | 7.130 | | |
-| rj_frac_ps | 9.282 | 9.365 | | |
-| lock_time_us | 3.724 | 3.720 | 3.652 | 3.656 |
-| CPU time (s) | 1074 | 239 | 1291 | 185 |
-| wall time (s) | 1096 | 240 | 1298 | 188 |
+| bw_min_mhz | 10.7 | 10.72 | 10.68 | 10.65 |
+| bw_max_mhz | 11.6 | 11.57 | 11.34 | 11.34 |
+| peaking_db | 0.9233 | 0.922 | 0.9503 | 0.9518 |
+| bw_min_g08_mhz / bw_max_g08_mhz | 8.248 / 8.924 | 8.266 / 8.904 | 8.24 / 8.728 | 8.219 / 8.732 |
+| peaking_g08_db | 1.073 | 1.071 | 1.105 | 1.106 |
+| bw_min_g12_mhz / bw_max_g12_mhz | 13.27 / 14.37 | 13.3 / 14.33 | 13.25 / 14.06 | 13.22 / 14.07 |
+| peaking_g12_db | 0.8233 | 0.8223 | 0.8462 | 0.8475 |
+| pm_min_deg | 63.97 | 63.99 | 64.37 | 64.36 |
+| gain_err_max_pct | 6.781 | 6.574 | 4.973 | 5.016 |
+| frac_spur_dbc | -34.86 | -34.85 | -35.26 | -35.02 |
+| rj_int_ps | 3.629 | 3.668 | | |
+| rj_frac_ps | 6.94 | 6.957 | | |
+| lock_time_us | 3.704 | 3.704 | 3.676 | 3.672 |
+| CPU time (s) | 297 | 120 | 218 | 104 |
+| wall time (s) | 302 | 121 | 269 | 104 |
+| load average (start, end) | 3.1, 2.6 | 9.1, 10.0 | 12.8, 11.4 | 10.8, 10.9 |
 
-The bandwidth and peaking rows move by less than 0.2 MHz and 0.01 dB. The gain error moves by up
-to 0.4 points, and the cause is the earlier search, not the new one. It read some points before
-vctrl had settled (band 10 at vlo 0.30 % high at tt, band 11 at vlo 0.26 % high at ff_hot, see
-failures-loop.md), which moved those bands' Kvco by 1 to 2 %. The new search waits until a point
-is within about 100 ppm. At ff_hot the worst gain error is +20.1 % at N = 20 both before and
-after, so loop_gain_budget (20 %) is missed by the same small margin, and the pump's corner error
-(failures-loop.md) is still its cause. Repeated runs of the new bench put the figure at 19.96 to
-20.08 %, which is its accuracy. The spur moves by 0.2 dB at tt and 0.4 dB at ff_hot, about the
-spread we get between 1.5 ps and 3 ps steps of the same curve. The jitter moves by about 1 %, of
-which the ring's share spreads by about 3 % between runs of the kicks.
+Every figure is judged against its limit with room to spare except the stretch spur, which
+misses by 5 dB. The bandwidths move by at most 0.04 MHz, peaking by 0.002 dB and the phase margin
+by 0.02 degrees. The gain error moves by 0.2 points (tt), which is the ring's frequencies on the
+coarser step (below) reaching the trim's counts and Kvco. Its limit is 20 %. At tt N = 25 picked band 18 in place of 17: the two
+sit 44 and 39 MHz from the target, and a few hundred ppm decide such a near tie. The spur moves by
+0.01 dB at tt and 0.24 dB at ff_cold, within the 0.2 to 0.4 dB that the gain curve's grid has
+always spread it by. rj_int_ps moves by +1 %. Over four runs of the present bench at tt it was
+3.564 to 3.668 ps (the ring's share 1.73 to 1.93 ps), so its accuracy is about 1.5 % against a
+margin of 9 %. The lock time does not move.
 
 ## Cost
 
-The bench's CPU time came down from 18 to 22 minutes a corner to 3 to 4 (the "CPU time" row above;
-the same decks cost up to twice as much CPU when the machine is loaded, so the figures carry that
-spread). At tt in the run above the parts took, in wall seconds: presets, filter and PFD 11,
-oscillator 112, pump 4, gain curve 44, noise runs 55 and the model's own Python about 14. The
-changes, each checked against the runs above:
+At tt the parts took, in wall seconds, before and after: presets, filter and PFD 16 and 6,
+oscillator 139 and 52, pump 8 and 5, gain curve 45 and 18, noise runs 77 and 32, and the model's
+own Python about 17 and 8. At ff_cold the oscillator took 188 s and 69 s (6 s of it a loaded deck
+that stopped at 4.05 ps and ran again at 3.7 ps, which the twins now start at). The changes, each
+checked against the before runs:
 
 | Change | Saving | How its accuracy was judged |
 |---|---|---|
-| band search on the ring core, scaled by one loaded point and its core twin | the core is about 2.5 x cheaper a step | the ratio is 1.0001 (tt) and 1.0000 (ff_hot); every f of the table against the loaded search before, within the earlier search's own settling error |
-| a vctrl level at a time, 2 ns after a vctrl step, 1.2 ns after a band step, two cycles counted; no pilot run a round | about 2 ns a point against 3.5 ns | settling read on a core deck at tt at several delays (failures-loop.md) |
-| first guess from a parabola through the coarse table | the first round was enough at tt (one point in a second round) and at ff_hot | the picked bands equal the earlier search's at both corners |
-| time step a fiftieth of a period at 1.15 x the top target (2.7 ps) in place of 2 ps | 25 % | f within 125 ppm of 2 ps on the same deck, the shift alike at every point |
-| pump currents only at each point's own code (one run pair a code) | 22 points to 11 | the same currents to 0.01 uA |
-| nine gain-curve offsets at 3 ps (the end moved off the 0.5 ns grid so 3 ps runs to the end) | 168 s to 44 s at tt | spur within 0.4 dB, see the gain-curve section |
-| PFD deck at 3 ps and 0.5 ns shorter | half | delay, overlap and reset within 0.5 ps of 1.5 ps |
-| kicks: 20 on n1 five cycles apart, 8 on vring, 2 ps steps | noise runs 122 s to 55 s at tt | ring jitter within the 3 % spread of repeated runs |
-| noise runs only where a row reads them (tt), with an info line elsewhere | all of it at four corners | the rows are stated at tt only |
+| ring decks at a 33rd of a period at 1.15 x the top target (4.05 ps) in place of a fiftieth (2.7 ps) | about a third of the oscillator | ten points on one deck at tt: f within 60 to 760 ppm of 2.7 ps, Kvco of a band within 0.4 %, the count difference within 0.4 % |
+| reltol 3e-3 on the ring decks | a quarter of what is left | the same ten points at 4.05 ps and reltol 3e-3 within 300 ppm of 2.7 ps at the default |
+| 1 ns after a band step in place of 1.2 ns | a tenth of a point | with the two rows above, Kvco of every band picked in both runs at tt within 0.3 % of the before run |
+| PFD and gain-curve decks with edges 2 ns apart | half of each | every charge within 0.07 fC of the 4 ns deck (tt, ff_cold), the spur lines within 0.01 dB at tt; PFD delay and overlap within 0.4 ps |
+| one kick run: the cycle before the first kick gives the bias points, the vring kicks follow the n1 kicks | the pilot run and one start | ring jitter within the spread of repeated runs |
+| 14 kicks on n1 and 6 on vring in place of 20 and 8 | a quarter of the kick run | half of the kicks of one run gave the ring's white term within 3.5 %, and 6 vring kicks within 0.1 % |
+| MASH3 sequence as running sums (spurs.mash3) and Brent's method for the static offset | 6 s to 2 s of Python a corner | the sequence equals the bit-exact port's, saturation included (tests/test_spurs.py); the spur lines are unchanged |
 
-The AC run of lf takes well under a second, so its 20 points a decade stay.
+Tried and not kept (failures-loop.md): the gain curve at 5 ps (moved the spur by 0.9 dB), the
+load ratio's twins 1 ns after their start (biased the ratio by -1000 ppm), the kicks at 3 ps (the
+ring's jitter +8 %) and a band search that estimates the neighbour in place of running it (no
+saving, since a close call costs another round).
 
-At ss_cold the new bench took 165 s of CPU against 984 s before (the same command and commits).
-Its figures moved more than at the other corners because the earlier search read every band at
-vlo before it had settled: band 14 at vlo was 5.0664 GHz before and 5.0187 GHz now, and Kvco at
-N = 22 went from 3.83 to 4.03 GHz/V. bw_min_mhz went from 9.087 to 9.131, bw_max_mhz from 10.22
-to 10.05, peaking_db from 0.788 to 0.786, bw_min_g08_mhz from 7.024 to 7.058, gain_err_max_pct
-from 14.93 to 14.57, frac_spur_dbc from -37.44 to -37.41 and lock_time_us from 3.892 to 3.808.
-A deck's first point at ss_cold still needs a longer wait (failures-loop.md).
+What is left at tt is the band search (about 30 points of 1.6 ns and three starts), the loaded
+point and its twin, the gain curve's 19.6 ns at 3 ps and the 24 ns kick run at 2 ps. The AC run of
+lf and the operating points take well under a second each.
 
 ## Planted fault
 
 tests/faults/lf_c1_tenth.patch types C1 in spice/lf.sp at a tenth of its value. Because the
-filter's R1, C1 and C2 come from lf's own AC run, the slip reaches the model: on a scratch copy
-with the patch applied, `signoff sim signoff/pll.toml loop --corner ss_hot` (2026-12-20) gave a
-fitted C1 of 1.20 pF, PM 18.0 degrees, peaking_db 10.41 and bw_max_mhz 16.63, so the rows peaking
-and bw_high failed. signoff/pll.toml lists it with fails = "spec:peaking".
+filter's R1, C1 and C2 come from lf's own AC run, the slip reaches the model. On a scratch copy of
+c3eb199 with the patch applied, `signoff sim signoff/pll.toml loop --corner tt` (2026-12-21) gave
+a fitted C1 of 4.501 pF, PM 23.9 degrees and peaking_db 8.133, so the row peaking failed (and
+rj_integer with 4.888 ps). signoff/pll.toml lists it with fails = "spec:peaking".
 
 ## What the model leaves out
 

@@ -19,16 +19,19 @@ h_a - h_b. Its white noise adds mean(w^2 a^2) to the spectrum of dphi/dt (the Ga
 its flicker adds mean(w a)^2 (the Gamma_dc term, which is what up-converts 1/f noise).
 
 The impulse sensitivity comes from one transient of bias, vtoi and ring at the integer lock point
-(band and vctrl from the block measurements, vctrl held by a source). It carries 20 kicks of
-0.15 fC (3 ps pulses, about 2 % of a node's charge swing) into n1, five cycles apart and stepping
-1/20 of a cycle through the period. A second transient beside it puts 8 kicks of 0.3 fC into
-vring, seven cycles apart; vring's sensitivity is nearly flat over the cycle, so 8 phases do. All ck rising edges of a run are fitted at once as a smooth baseline (a
-cubic spline with knots every 12 edges, which absorbs the slow settling of the bias loops) plus one
-step per kick. The edges still settling after a kick are left out (3 after a node kick, 4 after a
-supply kick), and so is the ring's first 1.2 ns. The kick's phase is read against the ck edge
-before it. n2 and n3 take n1's function shifted by their measured lags behind n1.
+(band and vctrl from the block measurements, vctrl held by a source). After 2.5 ns of start-up it
+carries 14 kicks of 0.15 fC (3 ps pulses, about 2 % of a node's charge swing) into n1, five cycles
+apart and stepping 1/14 of a cycle through the period. Nine cycles after the last of them, the
+same run puts 6 kicks of 0.3 fC into vring, seven cycles apart; vring's sensitivity is nearly flat
+over the cycle, so 6 phases do. The kicks are planned from the period that the block measurements
+give at the lock point, and their phases are read from the run. Each kind is fitted on its own part
+of the run: its ck rising edges at once, as a smooth baseline (a cubic spline with knots every 12
+edges, which absorbs the slow settling of the bias loops) plus one step per kick. The edges still
+settling after a kick are left out (3 after a node kick, 4 after a supply kick), and so is the
+ring's first 1.2 ns. The kick's phase is read against the ck edge before it. n2 and n3 take n1's
+function shifted by their measured lags behind n1.
 
-The sources come from 24 bias points spread over one settled cycle of a 3 ns pilot run. At each
+The sources come from 24 bias points spread over the last whole cycle before the first kick. At each
 point the nodes n1, n2, n3 and vring and the restoring chain's r1, r2 and ck are held by sources at
 the sampled voltages, and .noise gives every device's noise current into n1, n2, n3 and vring at
 10 MHz, with its flicker part. The restoring chain has to be held too (see failures-noise.md).
@@ -42,7 +45,7 @@ the V-to-I.
 ## V-to-I and bias
 
 .noise gives the current noise that vtoi, with bias, drives into vring, held at the ring's mean
-voltage from the pilot (band and vctrl of the lock point, the ring taken out of the vco bench's
+voltage over that cycle (band and vctrl of the lock point, the ring taken out of the vco bench's
 oscillator path). Two operating points 5 mV apart give gm = dI/dvctrl, and the frequency noise is
 Kvco / gm times the current noise. This path and the vring kicks measure the same sensitivity
 two ways. A DC current into vring moves the phase at h_vring per coulomb. The loop bench's run
@@ -65,8 +68,9 @@ are white edge jitter once a reference cycle, and both are far below their budge
 
 ## MASH3 quantisation
 
-The modulator's P sequence comes from model/mash111.py (W = 18, seeds 1, 0, 0 as regs loads them at
-reset, 2^18 cycles at N = 22 + 16/64). The divider edges then move by
+The modulator's P sequence is model/mash111.py's, computed as running sums by spurs.mash3 and
+tested equal to it (W = 18, seeds 1, 0, 0 as regs loads them at reset, 2^18 cycles at
+N = 22 + 16/64). The divider edges then move by
 tau[n] = T_vco sum(y - NFRAC/64), which reaches +-315 ps. Its Welch spectrum passes through |H/N|^2.
 A test checks it against the ideal NTF, 2 T_vco^2 / (12 f_ref) |2 sin(pi f / f_ref)|^4, within 10 %.
 
@@ -79,42 +83,46 @@ and only its shape enters, since it is divided by its own slope.
 
 ## Results at tt
 
-From the loop bench, `signoff sim signoff/pll.toml loop --corner tt` on commit 2212d2c
-(2026-12-21). Its block measurements gave, at N = 22, band 10, vctrl 0.322 V, pump code 9,
-Icp 61.6 uA and Kvco 4.095 GHz/V, with R1 4.000 kOhm, C1 45.0 pF and C2 1.411 pF (bandwidth
-11.3 MHz). At 22.25 the loop has Kvco 4.18 GHz/V and Icp 61.8 uA.
+From the loop bench, `signoff sim signoff/pll.toml loop --corner tt` on commit c3eb199
+(2026-12-21). Its block measurements gave, at N = 22, band 10, vctrl 0.320 V, pump code 9,
+Icp 62.5 uA and Kvco 4.043 GHz/V, with R1 4.000 kOhm, C1 45.0 pF and C2 1.411 pF (bandwidth
+11.3 MHz). At 22.25 the loop has Kvco 4.014 GHz/V and Icp 62.3 uA.
 
 | Source | Budget (ps) | Integer, 5.5 GHz (ps) | Share | MASH3, 5.5625 GHz (ps) | Share |
 |---|---|---|---|---|---|
-| ring | 1.5 | 1.91 | 7.1 % | 1.88 | 4.0 % |
-| V-to-I and bias | 1.0 | 6.81 | 91.1 % | 6.84 | 53.3 % |
-| R1 | 1.2 | 0.47 | 0.4 % | 0.47 | 0.3 % |
-| pump and PFD | 1.5 | 0.82 | 1.3 % | 1.78 | 3.6 % |
+| ring | 1.5 | 1.93 | 27.6 % | 1.92 | 7.6 % |
+| V-to-I and bias | 1.0 | 2.98 | 65.9 % | 2.95 | 17.9 % |
+| R1 | 1.2 | 0.47 | 1.6 % | 0.46 | 0.4 % |
+| pump and PFD | 1.5 | 0.81 | 4.9 % | 1.75 | 6.3 % |
 | divider and retime | 0.5 | 0.04 | 0.0 % | 0.04 | 0.0 % |
-| MASH3 quantisation | 8 | | | 4.48 | 22.9 % |
-| folding by the pump | 5 | | | 3.72 | 15.8 % |
-| total (rj_int_ps, rj_frac_ps) | 4 / 20 | 7.13 | | 9.37 | |
-| with a -150 dBc/Hz reference floor (info) | | 7.13 | | 9.37 | |
+| MASH3 quantisation | 8 | | | 4.33 | 38.8 % |
+| folding by the pump | 5 | | | 3.72 | 28.7 % |
+| total (rj_int_ps, rj_frac_ps) | 4 / 20 | 3.67 | | 6.96 | |
+| with a -150 dBc/Hz reference floor (info) | | 3.67 | | 6.96 | |
 
-The reference is ideal in both rows. rj_fractional is met. rj_integer is not, and the V-to-I is
-why (see failures-noise.md). The ring devices alone give L(1 MHz) = -81.5 dBc/Hz free-running,
-with a flicker corner of 8 kHz. The MASH3 row reuses the ring and V-to-I sources of the integer lock
-point with the 22.25 loop (band 11 against 10), which is well inside its margin. The same bench on
-commit ab10811, with 24 and 12 kicks at 1.5 ps and eleven gain-curve offsets, gave 7.04 ps and
-9.28 ps. Repeated runs of the kicks spread the ring's share by about 3 %.
+The reference is ideal in both rows. Both rows are met, and the V-to-I is still the largest
+source (see failures-noise.md). The ring devices alone give L(1 MHz) = -81.4 dBc/Hz free-running,
+with a flicker corner of 9 kHz. The MASH3 row reuses the ring and V-to-I sources of the integer
+lock point with the 22.25 loop, which is well inside its margin. Four runs of the present bench at
+tt gave rj_int_ps from 3.564 to 3.668 ps and the ring's share from 1.73 to 1.93 ps, so the figure
+is good to about 1.5 %.
 
-The plot comes from the same tt run: the loop bench writes it as phase_noise.png in its run folder
-(build/signoff/pll.sim.loop/spec/loop/tt), and doc/plots/phase_noise.png is that file.
+The loop bench writes the plot as phase_noise.png in its run folder
+(build/signoff/pll.sim.loop/spec/loop/tt). doc/plots/phase_noise.png is the one from the tt run of
+CI 05c634f.
 
 ![phase noise by source](../plots/phase_noise.png)
 
 ## Cost
 
-The noise runs took 55 s of wall time at tt, one ngspice run at a time, against 122 s before
-(commit ab10811). The pilot is 3 ns, the node kick run 21 ns and the supply kick run 13 ns, all at
-2 ps steps (90 a cycle). A design-time run at 1 ps and 2 ps gave the node function's rms within
-2.4 % and its mean within 4 % of each other, with fit residuals of 0.001 to 0.005 ps, and the ring
-is 7 % of the integer variance, so the coarser step moves rj_int_ps by well under 1 %. The 96
-bias-point .noise analyses, the V-to-I and the pump .noise take about a second together. The
-noise runs are made only at tt, where rj_integer and rj_fractional are stated; at the other
-corners the bench prints an info line in their place.
+The noise runs took 32 s of wall time at tt on c3eb199 (load average about 9), against 77 s on
+be334f1 (load about 3). One kick run of 24 ns carries both kinds of kick and gives the bias points
+from its last cycle before the first kick, where a 3 ns pilot, a 21 ns node run and a 13 ns
+supply run stood before. It stays at 2 ps steps (90 a cycle): at 3 ps the fit residual grew from
+0.002 ps to 0.03 ps and the ring's jitter by 8 % (failures-loop.md). A design-time run at 1 ps and
+2 ps gave the node function's rms within 2.4 % and its mean within 4 % of each other. With 14
+node kicks in place of 20, half of the kicks of one run gave the ring's white term within 3.5 %
+of all of them, and 6 vring kicks of 8 gave it within 0.1 %. The 96 bias-point .noise analyses,
+the V-to-I and the pump .noise take about a second together, and the Python about 3 s with the
+plot. The noise runs are made only at tt, where rj_integer and rj_fractional are stated; at the
+other corners the bench prints an info line in their place.
