@@ -128,45 +128,49 @@ garbled input:
 ## Results
 
 Runs of `signoff sim signoff/pll.toml loop --corner C` on 2026-12-21, one bench at a time on the
-shared eight-core machine. "Before" is be334f1 (a clean copy of the tree), "after" is c3eb199 on
-track/loop (the commits after it change only the load ratio's step, below). The load average
-is given as `uptime` showed it at the start and end of each run. Bandwidths in MHz.
+shared eight-core machine. "Before" is be334f1 (a clean copy of the tree), "after" is f2fe303 on
+track/loop. The load average is given as `uptime` showed it at the start and end of each run.
+Bandwidths in MHz.
 
 | Figure | tt before | tt after | ff_cold before | ff_cold after |
 |---|---|---|---|---|
-| bw_min_mhz | 10.7 | 10.72 | 10.68 | 10.65 |
-| bw_max_mhz | 11.6 | 11.57 | 11.34 | 11.34 |
-| peaking_db | 0.9233 | 0.922 | 0.9503 | 0.9518 |
-| bw_min_g08_mhz / bw_max_g08_mhz | 8.248 / 8.924 | 8.266 / 8.904 | 8.24 / 8.728 | 8.219 / 8.732 |
-| peaking_g08_db | 1.073 | 1.071 | 1.105 | 1.106 |
-| bw_min_g12_mhz / bw_max_g12_mhz | 13.27 / 14.37 | 13.3 / 14.33 | 13.25 / 14.06 | 13.22 / 14.07 |
-| peaking_g12_db | 0.8233 | 0.8223 | 0.8462 | 0.8475 |
-| pm_min_deg | 63.97 | 63.99 | 64.37 | 64.36 |
-| gain_err_max_pct | 6.781 | 6.574 | 4.973 | 5.016 |
-| frac_spur_dbc | -34.86 | -34.85 | -35.26 | -35.02 |
-| rj_int_ps | 3.629 | 3.668 | | |
-| rj_frac_ps | 6.94 | 6.957 | | |
-| lock_time_us | 3.704 | 3.704 | 3.676 | 3.672 |
-| CPU time (s) | 297 | 120 | 218 | 104 |
-| wall time (s) | 302 | 121 | 269 | 104 |
-| load average (start, end) | 3.1, 2.6 | 9.1, 10.0 | 12.8, 11.4 | 10.8, 10.9 |
+| bw_min_mhz | 10.7 | 10.74 | 10.68 | 10.65 |
+| bw_max_mhz | 11.6 | 11.6 | 11.34 | 11.34 |
+| peaking_db | 0.9233 | 0.921 | 0.9503 | 0.9519 |
+| bw_min_g08_mhz / bw_max_g08_mhz | 8.248 / 8.924 | 8.282 / 8.92 | 8.24 / 8.728 | 8.218 / 8.731 |
+| peaking_g08_db | 1.073 | 1.07 | 1.105 | 1.106 |
+| bw_min_g12_mhz / bw_max_g12_mhz | 13.27 / 14.37 | 13.32 / 14.36 | 13.25 / 14.06 | 13.22 / 14.07 |
+| peaking_g12_db | 0.8233 | 0.8215 | 0.8462 | 0.8475 |
+| pm_min_deg | 63.97 | 63.98 | 64.37 | 64.36 |
+| gain_err_max_pct | 6.781 | 6.744 | 4.973 | 5.006 |
+| frac_spur_dbc | -34.86 | -34.87 | -35.26 | -35.01 |
+| rj_int_ps | 3.629 | 3.657 | | |
+| rj_frac_ps | 6.94 | 6.955 | | |
+| lock_time_us | 3.704 | 3.708 | 3.676 | 3.676 |
+| CPU time (s) | 297 | 113 | 218 | 85 |
+| wall time (s) | 302 | 114 | 269 | 85 |
+| load average (start, end) | 3.1, 2.6 | 9.9, 10.7 | 12.8, 11.4 | 10.8, 12.0 |
 
 Every figure is judged against its limit with room to spare except the stretch spur, which
 misses by 5 dB. The bandwidths move by at most 0.04 MHz, peaking by 0.002 dB and the phase margin
-by 0.02 degrees. The gain error moves by 0.2 points (tt), which is the ring's frequencies on the
-coarser step (below) reaching the trim's counts and Kvco. Its limit is 20 %. At tt N = 25 picked band 18 in place of 17: the two
+by 0.01 degrees. The gain error moves by up to 0.2 points over the runs at tt (6.574 to 6.744
+against 6.781), which is the ring's frequencies on the coarser step (below) reaching the trim's
+counts and Kvco. Its limit is 20 %. At tt N = 25 picked band 18 in place of 17: the two
 sit 44 and 39 MHz from the target, and a few hundred ppm decide such a near tie. The spur moves by
-0.01 dB at tt and 0.24 dB at ff_cold, within the 0.2 to 0.4 dB that the gain curve's grid has
+0.01 dB at tt and 0.25 dB at ff_cold, within the 0.2 to 0.4 dB that the gain curve's grid has
 always spread it by. rj_int_ps moves by +1 %. Over four runs of the present bench at tt it was
 3.564 to 3.668 ps (the ring's share 1.73 to 1.93 ps), so its accuracy is about 1.5 % against a
-margin of 9 %. The lock time does not move.
+margin of 9 %. The lock time moves by 0.004 us. The load ratio came out at 1.00063 (tt) and
+1.00068 (ff_cold) against 1.00032 and 0.99961 before, within its accuracy of about 400 ppm
+(failures-loop.md).
 
 ## Cost
 
 At tt the parts took, in wall seconds, before and after: presets, filter and PFD 16 and 6,
-oscillator 139 and 52, pump 8 and 5, gain curve 45 and 18, noise runs 77 and 32, and the model's
-own Python about 17 and 8. At ff_cold the oscillator took 188 s and 69 s (6 s of it a loaded deck
-that stopped at 4.05 ps and ran again at 3.7 ps, which the twins now start at). The changes, each
+oscillator 139 and 51, pump 8 and 4, gain curve 45 and 17, noise runs 77 and 29, and the model's
+own Python about 17 and 7. At ff_cold the oscillator took 188 s and 50 s. On c3eb199 it took 69 s
+there, 6 s of it a loaded deck that stopped at 4.05 ps and ran again at 3.7 ps, which the twins
+now start at. The changes, each
 checked against the before runs:
 
 | Change | Saving | How its accuracy was judged |
@@ -183,6 +187,11 @@ Tried and not kept (failures-loop.md): the gain curve at 5 ps (moved the spur by
 load ratio's twins 1 ns after their start (biased the ratio by -1000 ppm), the kicks at 3 ps (the
 ring's jitter +8 %) and a band search that estimates the neighbour in place of running it (no
 saving, since a close call costs another round).
+
+The lock bench calls `measure(c, [22.25], {"lock", "filter", "pfd"})`. At tt that call took 34 s
+of CPU on a7e4b95 against 46 s on be334f1 (the two side by side at a load average of about 11),
+with the same band (10) and code (9), vlock 0.3360 V against 0.3357 V, Kvco 4.0158 against
+4.0163 GHz/V, the pump's currents within 0.01 uA and the PFD's figures within 0.1 ps.
 
 What is left at tt is the band search (about 30 points of 1.6 ns and three starts), the loaded
 point and its twin, the gain curve's 19.6 ns at 3 ps and the 24 ns kick run at 2 ps. The AC run of
