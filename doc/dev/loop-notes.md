@@ -158,7 +158,7 @@ against 6.781), which is the ring's frequencies on the coarser step (below) reac
 counts and Kvco. Its limit is 20 %. At tt N = 25 picked band 18 in place of 17: the two
 sit 44 and 39 MHz from the target, and a few hundred ppm decide such a near tie. The spur moves by
 0.01 dB at tt and 0.25 dB at ff_cold, within the 0.2 to 0.4 dB that the gain curve's grid has
-always spread it by. rj_int_ps moves by +1 %. Over four runs of the present bench at tt it was
+always spread it by. rj_int_ps moves by +1 %. Over three runs of the present bench at tt it was
 3.564 to 3.668 ps (the ring's share 1.73 to 1.93 ps), so its accuracy is about 1.5 % against a
 margin of 9 %. The lock time moves by 0.004 us. The load ratio came out at 1.00063 (tt) and
 1.00068 (ff_cold) against 1.00032 and 0.99961 before, within its accuracy of about 400 ppm
@@ -170,8 +170,7 @@ At tt the parts took, in wall seconds, before and after: presets, filter and PFD
 oscillator 139 and 51, pump 8 and 4, gain curve 45 and 17, noise runs 77 and 29, and the model's
 own Python about 17 and 7. At ff_cold the oscillator took 188 s and 50 s. On c3eb199 it took 69 s
 there, 6 s of it a loaded deck that stopped at 4.05 ps and ran again at 3.7 ps, which the twins
-now start at. The changes, each
-checked against the before runs:
+now start at. The changes, each checked against the before runs:
 
 | Change | Saving | How its accuracy was judged |
 |---|---|---|

@@ -103,7 +103,7 @@ Icp 62.5 uA and Kvco 4.043 GHz/V, with R1 4.000 kOhm, C1 45.0 pF and C2 1.411 pF
 The reference is ideal in both rows. Both rows are met, and the V-to-I is still the largest
 source (see failures-noise.md). The ring devices alone give L(1 MHz) = -81.4 dBc/Hz free-running,
 with a flicker corner of 9 kHz. The MASH3 row reuses the ring and V-to-I sources of the integer
-lock point with the 22.25 loop, which is well inside its margin. Four runs of the present bench at
+lock point with the 22.25 loop, which is well inside its margin. Three runs of the present bench at
 tt gave rj_int_ps from 3.564 to 3.668 ps and the ring's share from 1.73 to 1.93 ps, so the figure
 is good to about 1.5 %.
 
