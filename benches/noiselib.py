@@ -30,7 +30,7 @@ KICK_WIDTH = 3e-12
 NODE_CHARGE = 0.15e-15       # about 2 % of the node's charge swing
 NODE_KICKS, NODE_SPACING, NODE_SKIP = 14, 5, 3
 SUPPLY_CHARGE = 0.3e-15      # vring carries 200 fF
-SUPPLY_KICKS, SUPPLY_SPACING, SUPPLY_SKIP = 6, 7, 4     # h of vring is nearly flat
+SUPPLY_KICKS, SUPPLY_SPACING, SUPPLY_SKIP = 4, 7, 4     # h of vring is nearly flat
 BASE_KNOT = 12               # edges between the baseline's spline knots
 
 # .noise

@@ -179,7 +179,7 @@ now start at. The changes, each checked against the before runs:
 | 1 ns after a band step in place of 1.2 ns | a tenth of a point | with the two rows above, Kvco of every band picked in both runs at tt within 0.3 % of the before run |
 | PFD and gain-curve decks with edges 2 ns apart | half of each | every charge within 0.07 fC of the 4 ns deck (tt, ff_cold), the spur lines within 0.01 dB at tt; PFD delay and overlap within 0.4 ps |
 | one kick run: the cycle before the first kick gives the bias points, the vring kicks follow the n1 kicks | the pilot run and one start | ring jitter within the spread of repeated runs |
-| 14 kicks on n1 and 6 on vring in place of 20 and 8 | a quarter of the kick run | half of the kicks of one run gave the ring's white term within 3.5 %, and 6 vring kicks within 0.1 % |
+| 14 kicks on n1 and 4 on vring in place of 20 and 8 | a third of the kick run | half of the kicks of one run gave the ring's white term within 3.5 %, and half of the vring kicks within 0.1 % |
 | MASH3 sequence as running sums (spurs.mash3) and Brent's method for the static offset | 6 s to 2 s of Python a corner | the sequence equals the bit-exact port's, saturation included (tests/test_spurs.py); the spur lines are unchanged |
 
 Tried and not kept (failures-loop.md): the gain curve at 5 ps (moved the spur by 0.9 dB), the
@@ -193,7 +193,7 @@ with the same band (10) and code (9), vlock 0.3360 V against 0.3357 V, Kvco 4.01
 4.0163 GHz/V, the pump's currents within 0.01 uA and the PFD's figures within 0.1 ps.
 
 What is left at tt is the band search (about 30 points of 1.6 ns and three starts), the loaded
-point and its twin, the gain curve's 19.6 ns at 3 ps and the 24 ns kick run at 2 ps. The AC run of
+point and its twin, the gain curve's 19.6 ns at 3 ps and the 21 ns kick run at 2 ps. The AC run of
 lf and the operating points take well under a second each.
 
 ## Planted fault

@@ -22,8 +22,8 @@ The impulse sensitivity comes from one transient of bias, vtoi and ring at the i
 (band and vctrl from the block measurements, vctrl held by a source). After 2.5 ns of start-up it
 carries 14 kicks of 0.15 fC (3 ps pulses, about 2 % of a node's charge swing) into n1, five cycles
 apart and stepping 1/14 of a cycle through the period. Nine cycles after the last of them, the
-same run puts 6 kicks of 0.3 fC into vring, seven cycles apart; vring's sensitivity is nearly flat
-over the cycle, so 6 phases do. The kicks are planned from the period that the block measurements
+same run puts 4 kicks of 0.3 fC into vring, seven cycles apart; vring's sensitivity is nearly flat
+over the cycle, so 4 phases do. The kicks are planned from the period that the block measurements
 give at the lock point, and their phases are read from the run. Each kind is fitted on its own part
 of the run: its ck rising edges at once, as a smooth baseline (a cubic spline with knots every 12
 edges, which absorbs the slow settling of the bias loops) plus one step per kick. The edges still
@@ -116,13 +116,14 @@ CI 05c634f.
 ## Cost
 
 The noise runs took 32 s of wall time at tt on c3eb199 (load average about 9), against 77 s on
-be334f1 (load about 3). One kick run of 24 ns carries both kinds of kick and gives the bias points
+be334f1 (load about 3). One kick run of 21 ns carries both kinds of kick and gives the bias points
 from its last cycle before the first kick, where a 3 ns pilot, a 21 ns node run and a 13 ns
 supply run stood before. It stays at 2 ps steps (90 a cycle): at 3 ps the fit residual grew from
 0.002 ps to 0.03 ps and the ring's jitter by 8 % (failures-loop.md). A design-time run at 1 ps and
 2 ps gave the node function's rms within 2.4 % and its mean within 4 % of each other. With 14
 node kicks in place of 20, half of the kicks of one run gave the ring's white term within 3.5 %
-of all of them, and 6 vring kicks of 8 gave it within 0.1 %. The 96 bias-point .noise analyses,
+of all of them, and every other vring kick of 8 gave it within 0.1 % and the flicker term within
+0.8 %. The tt run on f0c58ed with 4 vring kicks gave rj_int_ps 3.656 against 3.657 with 6. The 96 bias-point .noise analyses,
 the V-to-I and the pump .noise take about a second together, and the Python about 3 s with the
 plot. The noise runs are made only at tt, where rj_integer and rj_fractional are stated; at the
 other corners the bench prints an info line in their place.
