@@ -115,7 +115,7 @@ CI 05c634f.
 
 ## Cost
 
-The noise runs took 32 s of wall time at tt on c3eb199 (load average about 9), against 77 s on
+The noise runs took 28 s of wall time at tt on 06aab4d (load average about 10), against 77 s on
 be334f1 (load about 3). One kick run of 21 ns carries both kinds of kick and gives the bias points
 from its last cycle before the first kick, where a 3 ns pilot, a 21 ns node run and a 13 ns
 supply run stood before. It stays at 2 ps steps (90 a cycle): at 3 ps the fit residual grew from
