@@ -123,7 +123,8 @@ supply run stood before. It stays at 2 ps steps (90 a cycle): at 3 ps the fit re
 2 ps gave the node function's rms within 2.4 % and its mean within 4 % of each other. With 14
 node kicks in place of 20, half of the kicks of one run gave the ring's white term within 3.5 %
 of all of them, and every other vring kick of 8 gave it within 0.1 % and the flicker term within
-0.8 %. The tt run on f0c58ed with 4 vring kicks gave rj_int_ps 3.656 against 3.657 with 6. The 96 bias-point .noise analyses,
+0.8 %. The tt run on 06aab4d with 4 vring kicks gave rj_int_ps 3.656 against 3.657 with 6
+(f2fe303). The 96 bias-point .noise analyses,
 the V-to-I and the pump .noise take about a second together, and the Python about 3 s with the
 plot. The noise runs are made only at tt, where rj_integer and rj_fractional are stated; at the
 other corners the bench prints an info line in their place.
