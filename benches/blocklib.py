@@ -63,21 +63,29 @@ WORKERS = 1
 # ring frequencies
 COARSE = (0, 16, 31)
 NCYC = 2                  # whole cycles counted a point: the wait, not the count, sets the error
-SETTLE = 1.2e-9           # after a band step: within 100 ppm (tt, up 2 bands at vlo)
+SETTLE = 1.0e-9           # after a band step: 1.2 ns gave 100 ppm (tt, up 2 bands at vlo)
 SETTLE_LONG = 2.0e-9      # after a vctrl step: within 50 ppm (tt, vmid to vlo, vlo to vhi)
 T_START = 1.0e-9          # the ring's own start from the operating point
 F_FLOOR, F_CAP = 3.0e9, 9.5e9   # band 0 at vmid, band 31 at vmid (8.45 GHz at vhi, ff_hot)
 FINE_LOW, FINE_HIGH = 0.85, 1.15     # f at vlo and vhi against vmid: 0.90 and 1.10 at most
 MID_LOW = 0.95            # an unmeasured band at vmid against the table's nearest
-TMAX_RING = 3e-12         # 50 steps a cycle sets it below this
-GRIDS_RING = (2e-12, 1.5e-12)
+TMAX_RING = 4.5e-12       # STEPS_RING a cycle at f_cap sets it below this
+STEPS_RING = 33
+# A quarter fewer CPU seconds than the default 1e-3. With it and STEPS_RING, f was within 300 ppm
+# of 50 steps a cycle at the default (ten points, tt).
+RELTOL_RING = 3e-3
+GRIDS_RING = (3.7e-12, 2.7e-12, 2e-12)   # the twins start at the first
 LOAD_RATIO_MAX = 0.01
+
+# The PFD and gain-curve decks space their reference edges PERIOD apart, half the loop's 4 ns:
+# the pump's charge for one offset is the same within 0.07 fC (tt, ff_cold), and the decks run
+# half as long.
+PERIOD = 2.0e-9
 
 # Gain-curve offsets, ps: the bend at zero, out past the +-375 ps the PFD sees under MASH3. Run in
 # alternating sign so vctrl stays near its start.
 OFFSETS_PS = (0, 60, -60, 150, -150, 250, -250, 400, -400)
 CYCLES_PER_OFFSET = 1
-T_REF = 1.0 / L.F_REF
 EDGE = 15e-12
 GRIDS = (1.5e-12, 0.8e-12, 3e-12, 1.2e-12)
 GRIDS_PFD = (3e-12, 1.5e-12, 0.8e-12, 1.2e-12)
@@ -149,11 +157,11 @@ def fit_filter(f, z):
 
 # ---------------------------------------------------------------- PFD
 def _clock(name, edges, vdd):
-    """PWL clock with rising edges at `edges` (s), half a reference period high, EDGE ramps."""
+    """PWL clock with rising edges at `edges` (s), half of PERIOD high, EDGE ramps."""
     pts = ["0 0"]
     for t in edges:
         pts += [f"{t - EDGE / 2:.6e} 0", f"{t + EDGE / 2:.6e} {vdd}",
-                f"{t + T_REF / 2 - EDGE / 2:.6e} {vdd}", f"{t + T_REF / 2 + EDGE / 2:.6e} 0"]
+                f"{t + PERIOD / 2 - EDGE / 2:.6e} {vdd}", f"{t + PERIOD / 2 + EDGE / 2:.6e} 0"]
     return f"{name} pwl(" + " ".join(pts) + ")"
 
 
@@ -217,7 +225,7 @@ def pfd_timing(c, vctrl, code=8, name="bl_pfd"):
     late, in phase again. Returns delay, overlap and reset in seconds (see the module text)."""
     vdd = c["vdd"]
     t0 = 2e-9
-    ref = [t0 + k * T_REF for k in range(3)]
+    ref = [t0 + k * PERIOD for k in range(3)]
     fb = [ref[0], ref[1] + 200e-12, ref[2]]
     body = _pfd_front(c, ref, fb, code) + f"""Vout vctrl 0 {vctrl:.5f}
 Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp
@@ -296,12 +304,9 @@ def _settle(prev, p):
     return SETTLE_LONG if prev is None or prev[1] != p[1] else SETTLE
 
 
-def ring_freqs(c, points, low, f_cap, name, loads=False):
-    """{(band, vctrl): f} from one transient of the oscillator path: each point starts with a step
-    of band or vctrl, waits for it to settle and then counts NCYC whole ck cycles. low(point) is a
-    low estimate of f there (the segment's length) and f_cap a high one for every point (the time
-    step). loads=False runs the ring core with vcolib's 4 fF stand-in on ck in place of obuf,
-    precnt and the mmd."""
+def _ring_deck(c, points, low, name, loads, grids):
+    """One oscillator-path transient over points (see ring_freqs) on the first of grids that runs
+    to its end: ({point: f}, the step it ran at)."""
     points = _order([(int(b), float(v)) for b, v in points])
     waits = [_settle(q, p) for q, p in zip([None] + points[:-1], points)]
     segs = [w + (NCYC + 1.2) / low(p) for w, p in zip(waits, points)]
@@ -311,30 +316,50 @@ def ring_freqs(c, points, low, f_cap, name, loads=False):
     body = vcolib._path(c, [(0.0, points[0][0])] + [(s, p[0]) for s, p in zip(starts, points)],
                         [(0.0, points[0][1])] + [(s, p[1]) for s, p in zip(starts, points)],
                         t_end, loads=loads, ic=ic)
+    body += f".options reltol={RELTOL_RING}\n"
     wr = os.path.join(c["dir"], name + ".txt")
+    _, _, tmax = sr.run_ladder(c, name, lambda tm: (body, "\n".join([
+        "set wr_singlescale", "set wr_vecnames",
+        f"tran {tm:.4e} {t_end:.6e} 0 {tm:.4e} uic", f"wrdata {wr} v(ck)"])), grids)
+    d = np.loadtxt(wr, skiprows=1)
+    os.remove(wr)
+    if d.ndim != 2 or d.shape[1] != 2 or d[-1, 0] < 0.999 * t_end:
+        raise sr.SimError(f"{name}: the transient did not reach its end")
+    rise = _cross(d[:, 0], d[:, 1], c["vdd"] / 2)
+    out = {}
+    for s, g, w, p in zip(starts, segs, waits, points):
+        r = rise[(rise >= s + w) & (rise < s + g)]
+        if len(r) < NCYC + 1:
+            raise sr.SimError(f"{name}: band {p[0]} vctrl {p[1]:.4f}: {len(r)} ck edges in "
+                              f"the window, {NCYC + 1} needed")
+        out[p] = NCYC / (r[NCYC] - r[0])
+    return out, tmax
+
+
+def ring_freqs(c, points, low, f_cap, name, loads=False):
+    """{(band, vctrl): f} from one transient of the oscillator path: each point starts with a step
+    of band or vctrl, waits for it to settle and then counts NCYC whole ck cycles. low(point) is a
+    low estimate of f there (the segment's length) and f_cap a high one for every point (the time
+    step). loads=False runs the ring core with vcolib's 4 fF stand-in on ck in place of obuf,
+    precnt and the mmd."""
     for _attempt in range(2):
-        tmax = min(TMAX_RING, 1.0 / (50 * f_cap))
-        grids = [tmax] + [g for g in GRIDS_RING if g < tmax]
-        _run(c, name, body, lambda tm: "\n".join([
-            "set wr_singlescale", "set wr_vecnames",
-            f"tran {tm:.4e} {t_end:.6e} 0 {tm:.4e} uic", f"wrdata {wr} v(ck)"]), grids)
-        d = np.loadtxt(wr, skiprows=1)
-        os.remove(wr)
-        if d.ndim != 2 or d.shape[1] != 2 or d[-1, 0] < 0.999 * t_end:
-            raise sr.SimError(f"{name}: the transient did not reach its end")
-        rise = _cross(d[:, 0], d[:, 1], c["vdd"] / 2)
-        out = {}
-        for s, g, w, p in zip(starts, segs, waits, points):
-            r = rise[(rise >= s + w) & (rise < s + g)]
-            if len(r) < NCYC + 1:
-                raise sr.SimError(f"{name}: band {p[0]} vctrl {p[1]:.4f}: {len(r)} ck edges in "
-                                  f"the window, {NCYC + 1} needed")
-            out[p] = NCYC / (r[NCYC] - r[0])
+        tmax = min(TMAX_RING, 1.0 / (STEPS_RING * f_cap))
+        out, _ = _ring_deck(c, points, low, name, loads,
+                            [tmax] + [g for g in GRIDS_RING if g < tmax])
         f_max = max(out.values())
         if f_max <= f_cap:
             return out
         f_cap = 1.1 * f_max
     raise sr.SimError(f"{name}: a point stayed faster than the time step assumed")
+
+
+def ring_twins(c, point, low, name):
+    """The loaded over the core frequency at point, each the only point of its own deck. The core
+    runs on the step the loaded deck ran at, so that the ratio holds the loads alone."""
+    loaded, tmax = _ring_deck(c, [point], low, name + "_loaded", True, GRIDS_RING)
+    core, _ = _ring_deck(c, [point], low, name + "_core", False,
+                         [tmax] + [g for g in GRIDS_RING if g < tmax])
+    return loaded[point] / core[point]
 
 
 def _first_guess(bs, fs, target):
@@ -375,7 +400,7 @@ def lock_points(c, ns, pre, name="bl_lock"):
         bs, fs = table()
         return (FINE_LOW if p[1] < vmid else MID_LOW) * float(np.interp(p[0], bs, fs))
 
-    # one time step for every deck after the first, so that the loaded point's ratio holds
+    # one time step for every deck of the search after the first
     f_cap = FINE_HIGH * max(ns) * L.F_REF
 
     def run(points, tag, est, cap):
@@ -406,8 +431,7 @@ def lock_points(c, ns, pre, name="bl_lock"):
 
     # the loaded point and its twin on the core; every frequency scaled by their ratio
     mid = (band[ns[len(ns) // 2]], vmid)
-    loaded = ring_freqs(c, [mid], low, f_cap, f"{name}_loaded", loads=True)[mid]
-    ratio = loaded / ring_freqs(c, [mid], low, f_cap, f"{name}_core")[mid]
+    ratio = ring_twins(c, mid, low, name)
     if abs(ratio - 1) > LOAD_RATIO_MAX:
         raise sr.SimError(f"the ring's loads move f by {(ratio - 1) * 100:+.2f} % at band {mid[0]}, "
                           f"more than the {LOAD_RATIO_MAX * 100:.1f} % a scaled core table allows")
@@ -433,7 +457,7 @@ def gain_curve(c, vctrl, code, name="bl_gain", offsets_ps=OFFSETS_PS):
     vdd = c["vdd"]
     t0 = 2e-9
     k_all = len(offsets_ps) * CYCLES_PER_OFFSET
-    ref = [t0 + k * T_REF for k in range(k_all)]
+    ref = [t0 + k * PERIOD for k in range(k_all)]
     fb = [ref[k] + 1e-12 * offsets_ps[k // CYCLES_PER_OFFSET] for k in range(k_all)]
     body = _pfd_front(c, ref, fb, code) + f"""Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vcp cp
 Vq vcp vctrl 0
@@ -449,12 +473,12 @@ Xlf vdd vss vctrl hold vsel1 vsel0 lf
     for j in range(len(offsets_ps)):
         k = (j + 1) * CYCLES_PER_OFFSET - 1
         a = ref[k] - 1.0e-9
-        ctl.append(f"meas tran q{j} integ i(vq) from={a:.5e} to={a + T_REF:.5e}")
+        ctl.append(f"meas tran q{j} integ i(vq) from={a:.5e} to={a + PERIOD:.5e}")
         meas.append(f"q{j}")
     ctl.append("print " + " ".join(meas))
     # At 3 ps steps the run stopped exactly at an end time of 37.5 or 45.5 ns with a time step too
     # small (tt), and passed at 37.6 ns: the end is kept off the 0.5 ns grid.
-    t_end = ref[-1] + T_REF - 0.4e-9
+    t_end = ref[-1] + PERIOD - 0.4e-9
     vals, _ = _run(c, name, body, lambda tm: "\n".join(
         [f"tran {tm:.3e} {t_end:.4e} 0 {tm:.3e}"] + ctl), GRIDS_GAIN)
     q = np.array(sr.need(vals, *meas), float)
