@@ -3,16 +3,16 @@
 Runs (all at this corner, in this call; benches/vcolib.py builds the decks):
   1. bias + vtoi + ring, 32 bands at vctrl 0.20 and 0.45 V, and band 16 at 0.325 V: the tuning
      table. ck carries a 4 fF stand-in here; the restoring stage isolates the ring from ck's load,
-     which run 2 checks. One deck visits band 16 at 0.325 V, then the bands downwards at 0.45 V,
-     then downwards at 0.20 V; a point settles for vcolib.settle_time of the step that reaches it
-     and is counted over NCYC cycles. All 64 window ends are simulated, so the overlap is taken
-     over every adjacent pair.
+     which run 2 checks. A pilot run gives the top of the window at bands 0, 16 and 31. One deck
+     visits the bands downwards at 0.45 V, then downwards at 0.20 V, then band 16 at 0.325 V; a
+     point settles for table_settle of the step that reaches it and is counted over NCYC cycles.
+     All 64 window ends are simulated, so the overlap is taken over every adjacent pair.
   2. the same path with its real loads on ck (obuf en=1 into a copy of its last stage, precnt en=0,
-     the mmd with the retime flop), bands 31/16/0 at 0.20 V, then 16/0/31 at 0.45 V: ck's high
-     level, the power at the point nearest 6.5 GHz, and the check that the loads do not move the
-     frequency (within LOAD_TOL of run 1, else the bench fails). At the last point, band 31 at
-     the top of the window, the same run counts the mmd's fdiv periods that are not 16 + P ring
-     periods, MMD_PERIODS at P = 1 and then at P = 14 (vcolib.loaded_checks).
+     the mmd with the retime flop), starting at band 31 at the top of the window, where the mmd's
+     fdiv periods that are not 16 + P ring periods are counted, MMD_PERIODS at P = 1 and then at
+     P = 14 (vcolib.loaded_checks); then bands 16 and 0 at 0.45 V and bands 31, 16 and 0 at
+     0.20 V: ck's high level, the power at the point nearest 6.5 GHz, and the check that the loads
+     do not move the frequency (within LOAD_TOL of run 1, else the bench fails).
   3. the corner factor k = f(band 16, 0.325 V) / the same at tt, the tt value simulated now
      (at tt, run 1's own point).
   4. precnt and obuf at an ideal ck of 1.2 x f_high, en toggled at odd phases: precnt_err counts
@@ -22,7 +22,7 @@ Runs (all at this corner, in this call; benches/vcolib.py builds the decks):
   5. supply pushing: the band and vctrl that give 5.5 GHz at this corner's vdd (the band whose
      window holds 5.5 GHz nearest its middle, vctrl interpolated between the window's ends), then
      the frequency there with the oscillator's supply at vdd -10 mV, vdd and vdd +10 mV.
-Runs 2 to 5 share WORKERS parallel ngspice runs.
+Every ring deck takes 50 steps a cycle of its fastest point, known from the pilot or run 1.
 Figures: f_low_ghz (band 0 at 0.20 V), f_high_ghz (band 31 at 0.45 V), overlap_min_pct (least
 f_hi(b) - f_lo(b+1) as % of the band step, the mean of f(b+1) - f(b) at the window's two ends),
 bands_not_monotonic (pairs where either end's step is not positive), fine_steps_min (least fine
@@ -31,10 +31,11 @@ kvco_bNN_ghz_per_v, kvco_over_n_min/max_mhz_per_v (Kvco at the frequency over N 
 k_corner, ck_high_min_v, ck_low_max_v, p_osc_mw and p_dig_mw (at f_p_ghz), mmd_err_p1,
 mmd_err_p14, precnt_err, obuf_err (at gate_f_ghz), push_mhz_per_mv (at push_f_ghz).
 """
-import concurrent.futures
 import os
 import sys
 import time
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicerun as sr  # noqa: E402
@@ -45,15 +46,56 @@ BANDS = range(32)
 LOAD_TOL = 0.005          # loaded and unloaded ring frequency agree within 0.5 %
 F_POWER = 6.5e9
 F_PUSH = 5.5e9
-NCYC = 2                  # whole cycles a point
+# One cycle a table point: at 50 steps a cycle, successive periods agree within 0.03 %, a
+# twentieth of the smallest band step
+NCYC = 1
+# Two with the loads: ck's load follows the divider's state, and single periods read up to 0.1 %
+# off the table where two read within 0.02 %
+NCYC_LOADED = 2
+SPARE = 0.8               # cycles a table segment holds beyond NCYC at 0.85 of its low estimate
+TABLE_CAP = 1.05          # the pilot's top frequency to the table's fastest point, at most
+# One band down settles fastest: at the top bands the period that starts 0.25 ns after the step is
+# within 0.03 % of the settled one inside a DAC segment, 0.36 ns across one (core deck, tt); the
+# low bands, on less current, are slower
+SETTLE_BAND = 0.4e-9
+SETTLE_SEGMENT = 0.6e-9
 NCYC_PUSH = 6             # the supply pushing is a 0.2 % difference of two frequencies
 SETTLE_PUSH = 3.0e-9      # a 10 mV supply step (2 ns and 4 cycles read 14 % high at ss_cold)
 # At a static P the divider's state repeats every output period, so a third period would only
 # repeat the second
 MMD_PERIODS = 2
 GATE_HOLD = 5e-9         # q held after the stop (bench precnt holds its 5 ns too)
-WORKERS = 1
 F_REF = 250e6
+
+
+def table_settle(prev, point):
+    """Wait before a table point: SETTLE_BAND or SETTLE_SEGMENT after one band down at the same
+    vctrl, vcolib.settle_time after any other step."""
+    if prev is not None and prev[1] == point[1] and prev[0] - point[0] == 1:
+        return SETTLE_BAND if prev[0] >> 2 == point[0] >> 2 else SETTLE_SEGMENT
+    return vcolib.settle_time(prev, point)
+
+
+def table(c, points, name):
+    """The core deck over points in the given order; its step is period/50 at TABLE_CAP times the
+    pilot's fastest band, and the deck runs once more if a point turned out faster."""
+    probe = [0, 16, 31]
+    top = vcolib.pilot(c, probe, name + "_pilot")
+    f_probe = [top[b] for b in probe]
+
+    def f_est(p):
+        # low estimate: the pilot's bands interpolated (f is concave in band), 20 % fine range
+        return float(np.interp(p[0], probe, f_probe)) * (1.0 - 0.2 * (0.45 - p[1]) / 0.25)
+    cap = TABLE_CAP * max(f_probe)
+    for attempt in range(2):
+        got, tmax = vcolib._sweep_one(c, points, f"{name}{attempt}", cap, f_est, loads=False,
+                                      settle=table_settle, ncyc=NCYC, spare=SPARE,
+                                      tmax_max=vcolib.TMAX_STABLE)
+        f_max = max(v["f"] for v in got.values())
+        if 50 * tmax * f_max <= 1.0:
+            return got
+        cap = 1.02 * f_max
+    raise sr.SimError(f"{name}: a point stayed faster than the deck's step")
 
 
 def main():
@@ -61,21 +103,19 @@ def main():
     c = sr.corner()
     lo, mid, hi = WINDOW
 
-    # 1. tuning table (core + ck stand-in), bands downwards at each level: a step down settles
-    # in 0.4 ns, one up across a DAC segment takes 2 ns
-    pts = [(16, mid)] + [(b, v) for v in (hi, lo) for b in reversed(BANDS)]
-    core = vcolib.sweep(c, pts, "vco_table", loads=False, settle=vcolib.settle_time, ncyc=NCYC,
-                        workers=1, spare=1.0, in_order=True)
+    # 1. tuning table (core + ck stand-in), bands downwards at each level
+    pts = [(b, v) for v in (hi, lo) for b in reversed(BANDS)] + [(16, mid)]
+    core = table(c, pts, "vco_table")
     f = {p: core[p]["f"] for p in pts}
     sr.info(f"tuning table at {c['name']} (band: f at vctrl {lo} / {hi} V, GHz)")
     for b in BANDS:
         sr.info(f"  band {b:2d}: {f[(b, lo)] / 1e9:.4f} / {f[(b, hi)] / 1e9:.4f}")
     top = (31, hi)
 
-    # 2-6. loaded points, tt reference, mmd, gates and pushing, in parallel
-    # one step up on the way (16 at the top after 0 at the bottom); the mmd counts at the
-    # last point, band 31 at the top
-    lpts = [(31, lo), (16, lo), (0, lo), (16, hi), (0, hi), top]
+    # 2-5. loaded points and mmd, gates, pushing, tt reference
+    # the mmd counts at the first point, band 31 at the top; then the bands downwards at each
+    # level, as in the table
+    lpts = [top, (16, hi), (0, hi), (31, lo), (16, lo), (0, lo)]
     p_pow = min(lpts, key=lambda p: abs(f[p] - F_POWER))
     b_push = min((b for b in BANDS if f[(b, lo)] <= F_PUSH <= f[(b, hi)]),
                  key=lambda b: abs(0.5 * (f[(b, lo)] + f[(b, hi)]) - F_PUSH), default=None)
@@ -83,20 +123,19 @@ def main():
         raise sr.SimError(f"no band holds {F_PUSH / 1e9} GHz in the window")
     v_push = lo + (hi - lo) * (F_PUSH - f[(b_push, lo)]) / (f[(b_push, hi)] - f[(b_push, lo)])
     f_gate = 1.2 * f[top]
-    jobs = {}
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as ex:
-        jobs["loaded"] = ex.submit(vcolib.loaded_checks, c, lpts, f, (1, 14), MMD_PERIODS,
-                                   "vco_loaded", NCYC)
-        jobs["gates"] = ex.submit(vcolib.gate_checks, c, f_gate, "vco_gates", hold=GATE_HOLD)
-        jobs["push"] = ex.submit(vcolib.pushing, c, b_push, round(v_push, 4), 0.010, "vco_push",
-                                 SETTLE_PUSH, NCYC_PUSH, F_PUSH)
-        if c["name"] != "tt":
-            # k lies within 0.85..1.15 at the five corners: the guess is set low enough for both
-            guess = {(16, mid): 0.85 * f[(16, mid)]}
-            jobs["ttref"] = ex.submit(vcolib.sweep, vcolib.tt_corner(c), [(16, mid)], "vco_ttref",
-                                      False, 1, settle=vcolib.settle_time, ncyc=NCYC, workers=1,
-                                      guess=guess, spare=1.0)
-        res = {k: fu.result() for k, fu in jobs.items()}
+    res = {"loaded": vcolib.loaded_checks(c, lpts, f, (1, 14), MMD_PERIODS, "vco_loaded",
+                                          NCYC_LOADED, tmax_max=vcolib.TMAX_STABLE),
+           "gates": vcolib.gate_checks(c, f_gate, "vco_gates", hold=GATE_HOLD),
+           "push": vcolib.pushing(c, b_push, round(v_push, 4), 0.010, "vco_push", SETTLE_PUSH,
+                                  NCYC_PUSH, F_PUSH, tmax_max=vcolib.TMAX_STABLE)}
+    if c["name"] != "tt":
+        # k lies within 0.85..1.15 at the five corners: the step is set for a tt point up to
+        # 1/0.85 of this corner's, the segment for one down to 0.85 of it
+        f16 = f[(16, mid)]
+        got, _ = vcolib._sweep_one(vcolib.tt_corner(c), [(16, mid)], "vco_ttref", 1.03 * f16 / 0.85,
+                                   lambda p: 0.85 * f16, loads=False, settle=vcolib.settle_time,
+                                   ncyc=NCYC, spare=1.0, tmax_max=vcolib.TMAX_STABLE)
+        res["ttref"] = got
 
     loaded, errs_det = res["loaded"]
     ftt = f[(16, mid)] if c["name"] == "tt" else res["ttref"][(16, mid)]["f"]

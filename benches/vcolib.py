@@ -22,7 +22,7 @@ Public:
     pushing(c, band, vctrl)     -> {-0.01: f, 0: f, +0.01: f}: the core at vdd -10 mV, vdd, +10 mV
     ck_high(c, points, name)    -> {(band, vctrl): highest ck level over the measured cycles, V}
     loaded_checks(c, points, guess, p_counts, n_periods, name) -> (sweep's dict, {p: (errors,
-        details)}): the loaded points in one run, ending at band 31 top, where the mmd's fdiv
+        details)}): the loaded points in one run, starting at band 31 top, where the mmd's fdiv
         periods that are not 16 + P ring periods are counted at two values of P.
     gate_checks(c, f_ck, name)  -> dict: precnt and obuf clocked by an ideal rail-to-rail ck at f_ck
         (1.2 x the ring's top frequency in the bench), each gated by an en that rises and falls at
@@ -51,6 +51,9 @@ F_FLOOR = 3.0e9       # segment length assumes no point is slower than this (che
 F_CAP = 11e9          # first guess of the fastest point, for TMAX (checked, rerun if exceeded)
 EDGE = 20e-12         # edge of the band and vctrl steps
 TMAX_MAX = 2e-12      # ASAP7 decks need steps of ~2 ps or less (3-4 ps abort; see _run)
+# Bench vco sets its steps from the frequencies it measured (period/50 of a deck's fastest point),
+# above TMAX_MAX: the core deck ran 12 ns at 4 ps and the loaded path 100 ns at 3.6 ps (tt)
+TMAX_STABLE = 4e-12
 P_LOAD = 6            # the mmd's static P while it serves as a load (ratio 22)
 WORKERS = 1           # parallel ngspice runs
 
@@ -64,7 +67,9 @@ SETTLE_DOWN_FAR = 0.9e-9
 SETTLE_UP = 3.0e-9
 SETTLE_FIRST = 1.5e-9     # the ring's start from its operating point: 0.01 % 2.5 ns after en
 LOAD_SETTLE = 1.8e-9
-LOAD_START = 5.5e-9
+# The mmd starts from 0 V with the ring: its first period is short (15 of 17 cycles at tt, over
+# by 2.5 ns), the next ones are whole
+MMD_START = 2.5e-9
 
 
 def settle_time(prev, point):
@@ -297,11 +302,12 @@ def _load(path, ncol):
 
 
 def _sweep_one(c, points, name, f_cap, f_est, loads=True, cells=None, extra="", settle=SETTLE,
-               ncyc=NCYC, settle_v=None, spare=2.0):
+               ncyc=NCYC, settle_v=None, spare=2.0, tmax_max=TMAX_MAX):
     """One ngspice run over `points`; f_est(point) a low estimate of each point's frequency.
     A point reached by a vctrl step (and the first) settles settle_v, one reached by a band step
     settle. settle may also be a function (previous point or None, point) -> seconds. A segment
-    holds ncyc + spare cycles at 0.85 f_est after its settling."""
+    holds ncyc + spare cycles at 0.85 f_est after its settling. The step is period/50 at f_cap,
+    at most tmax_max."""
     if callable(settle):
         waits = [settle(points[i - 1] if i else None, p) for i, p in enumerate(points)]
     else:
@@ -315,7 +321,7 @@ def _sweep_one(c, points, name, f_cap, f_est, loads=True, cells=None, extra="", 
     ic = _core_ic(c, points[0][0], points[0][1], name + "_op", cells, extra)
     band_steps = [(0.0, points[0][0])] + [(s, p[0]) for s, p in zip(starts, points)]
     vc_steps = [(0.0, points[0][1])] + [(s, p[1]) for s, p in zip(starts, points)]
-    tmax = min(TMAX_MAX, 1.0 / (50 * f_cap))
+    tmax = min(tmax_max, 1.0 / (50 * f_cap))
     wr = os.path.join(c["dir"], name + ".txt")
     def ctl(tm):
         return "\n".join(["set wr_singlescale", "set wr_vecnames",
@@ -435,11 +441,12 @@ def ring_freqs(c, points, name="vcof"):
     return {k: v["f"] for k, v in sweep(c, points, name).items()}
 
 
-def pushing(c, band, vctrl, dv=0.010, name="vcopush", settle=3.0e-9, ncyc=NCYC, f_guess=None):
+def pushing(c, band, vctrl, dv=0.010, name="vcopush", settle=3.0e-9, ncyc=NCYC, f_guess=None,
+            tmax_max=TMAX_MAX):
     """Frequency at (band, vctrl) with the oscillator's supply at vdd - dv, vdd and vdd + dv, band
     and vctrl held (core deck, one transient: the supply steps in 20 ps, then settle and ncyc
-    whole cycles a level; f_guess: the frequency there, else a pilot run finds it). Returns
-    {dv_level: f_Hz} with keys -dv, 0, +dv."""
+    whole cycles a level; f_guess: the frequency there, else a pilot run finds it; the step is
+    period/50 at 1.2 f_guess, at most tmax_max). Returns {dv_level: f_Hz} with keys -dv, 0, +dv."""
     ic = _core_ic(c, band, vctrl, name + "_op")
     levels = (0.0, -dv, dv)
     f0 = f_guess or pilot(c, [band], name + "_pilot")[band]
@@ -450,7 +457,7 @@ def pushing(c, band, vctrl, dv=0.010, name="vcopush", settle=3.0e-9, ncyc=NCYC, 
     vdd = c["vdd"]
     steps = [(0.0, vdd)] + [(s0, vdd + lv) for s0, lv in zip(starts, levels)]
     body = body.replace("Vdda vdda 0 {vdd}", "Vdda vdda 0 " + _pwl(steps, t_end))
-    tmax = min(TMAX_MAX, 1.0 / (50 * 1.2 * f0))
+    tmax = min(tmax_max, 1.0 / (50 * 1.2 * f0))
     wr = os.path.join(c["dir"], name + ".txt")
 
     def ctl(tm):
@@ -474,42 +481,47 @@ def ck_high(c, points, name="vcock"):
     return {k: v["ck_high"] for k, v in sweep(c, points, name).items()}
 
 
-def loaded_checks(c, points, guess, p_counts=(1, 14), n_periods=3, name="vcoload", ncyc=NCYC):
+def loaded_checks(c, points, guess, p_counts=(1, 14), n_periods=2, name="vcoload", ncyc=NCYC,
+                  tmax_max=TMAX_MAX):
     """The loaded points and the mmd's divider periods in one ngspice run (real loads on ck).
 
-    points are visited in the given order, each settled for settle_time and measured over ncyc
-    cycles as in sweep; guess: {(band, vctrl): Hz} measured earlier in this call. The mmd divides
-    by 16 + p_counts[0] from the start. At the last point, once LOAD_SETTLE has passed, its
-    fdiv periods are counted over n_periods periods; then P steps to p_counts[1], and the periods
-    are counted again after the first two fdiv edges, since the period that begins at the first
-    edge may still use the old value (P is loaded 7 ring cycles before an output edge). The last
-    point's own cycles are its last ncyc before the end, by when it has settled. Returns (points'
-    results as sweep's, {p: (errors, details)}), errors being the periods that are not 16 + p
-    ring periods."""
+    The run starts at points[0] (band 31 at the top of the window in bench vco), where the mmd's
+    fdiv periods are counted, then visits the other points in the given order, each settled for
+    settle_time (at most LOAD_SETTLE) and measured over ncyc cycles as in sweep. guess:
+    {(band, vctrl): Hz} measured earlier in the same call; the step is period/50 at 1.03 times the
+    fastest guess, at most tmax_max.
+
+    The mmd divides by 16 + p_counts[0] from the start. Its first n_periods whole periods after
+    MMD_START are counted, and P steps to p_counts[1] once the last of them has begun. The cells
+    read P from a latch that closes 7 ring cycles before each output edge (spice/mmd.sp), so a
+    period that began before the step still runs at the old P, the next one may take either, and
+    the n_periods after it are counted at the new P. P then returns to p_counts[0] for the other
+    points. points[0]'s own cycles are its last ncyc before it is left, by when it has settled. Returns (points' results as sweep's, {p: (errors,
+    details)}), errors being the periods that are not 16 + p ring periods."""
     if not os.path.exists(MMD_SP):
         raise sr.SimError("loaded_checks: spice/mmd.sp is not there")
     points = [(int(b), float(v)) for b, v in points]
-    # the loads' check allows 0.5 %, so no wait need be longer than LOAD_SETTLE (0.1 %) but the
-    # start's: from the operating point of the stopped ring, band 31 at 0.20 V read 0.8 % slow
-    # 3 ns after en and 0.18 % after 4.3 ns (ss_cold)
-    waits = [min(LOAD_SETTLE, settle_time(points[i - 1] if i else None, p))
-             for i, p in enumerate(points)]
-    waits[0] = LOAD_START
-    segs = [w + (ncyc + 1) / (0.9 * guess[p]) for w, p in zip(waits, points)]
-    starts = list(0.1e-9 + np.concatenate([[0.0], np.cumsum(segs)[:-1]]))
-    f_last = guess[points[-1]]
     r0, r1 = 16 + p_counts[0], 16 + p_counts[1]
-    # each count: up to one period to its first edge, then n_periods (the ring within 1 % of
-    # the table's frequency)
-    t_count0 = starts[-1] + waits[-1]
-    t_switch = t_count0 + (n_periods + 1.1) * r0 / (0.99 * f_last)
-    t_end = t_switch + (r0 + max(r0, r1) + (n_periods + 0.1) * r1) / (0.99 * f_last)
-    f_cap = 1.15 * max(guess[p] for p in points)
-    tmax = min(TMAX_MAX, 1.0 / (50 * f_cap))
+    cycle = 1.0 / (0.99 * guess[points[0]])
+
+    # mmd counts at the first point
+    t_count0 = MMD_START
+    t_switch = t_count0 + (n_periods + 0.3) * r0 * cycle
+    t_left = t_switch + (r0 + max(r0, r1) + (n_periods + 0.1) * r1) * cycle
+
+    # the loaded points after it; the loads' check allows 0.5 %, so no wait need be longer
+    # than LOAD_SETTLE (0.1 %)
+    waits = [0.0] + [min(LOAD_SETTLE, settle_time(points[i - 1], p))
+                     for i, p in enumerate(points) if i]
+    segs = [t_left] + [w + (ncyc + 1) / (0.9 * guess[p]) for w, p in zip(waits[1:], points[1:])]
+    starts = list(np.concatenate([[0.0], np.cumsum(segs)[:-1]]))
+    t_end = float(np.sum(segs))
+    f_cap = 1.03 * max(guess[p] for p in points)
+    tmax = min(tmax_max, 1.0 / (50 * f_cap))
     ic = _core_ic(c, points[0][0], points[0][1], name + "_op")
-    band_steps = [(0.0, points[0][0])] + [(s0, p[0]) for s0, p in zip(starts, points)]
-    vc_steps = [(0.0, points[0][1])] + [(s0, p[1]) for s0, p in zip(starts, points)]
-    p_steps = [(0.0, p_counts[0]), (t_switch, p_counts[1])]
+    band_steps = [(s0, p[0]) for s0, p in zip(starts, points)]
+    vc_steps = [(s0, p[1]) for s0, p in zip(starts, points)]
+    p_steps = [(0.0, p_counts[0]), (t_switch, p_counts[1]), (t_left, p_counts[0])]
     wr = os.path.join(c["dir"], name + ".txt")
 
     def ctl(tm):
@@ -524,10 +536,12 @@ def loaded_checks(c, points, guess, p_counts=(1, 14), n_periods=3, name="vcoload
     vh = c["vdd"] / 2
     rise = _cross(t, ck, vh)
     f_step = 1.0 / (50 * tmax) * 1.05
+
+    # loaded points
     out = {}
     for k, (s0, g, w, p) in enumerate(zip(starts, segs, waits, points)):
-        if k == len(points) - 1:
-            r = rise[rise > t_switch][-(ncyc + 1):]
+        if k == 0:
+            r = rise[rise < t_left][-(ncyc + 1):]
         else:
             r = rise[(rise >= s0 + w) & (rise < s0 + g)][:ncyc + 1]
         if len(r) < ncyc + 1:
@@ -541,17 +555,21 @@ def loaded_checks(c, points, guess, p_counts=(1, 14), n_periods=3, name="vcoload
                   "ck_low": float(ck[m].min()),
                   "p_osc": -c["vdd"] * _integ(ia[m], tw) / (tw[-1] - tw[0]),
                   "p_dig": -c["vdd"] * _integ(idg[m], tw) / (tw[-1] - tw[0])}
+
+    # mmd periods: at p_counts[0] the first n_periods after t_count0 (each began before the
+    # step), at p_counts[1] the n_periods after the first period begun after it
     fr, mr = _cross(t, fdiv, vh), _cross(t, mout, vh)
+    e0 = fr[(fr > t_count0) & (fr < t_left)][:n_periods + 1]
+    e1 = fr[(fr > t_switch) & (fr < t_left)][1:n_periods + 2]
     mmd = {}
-    for p, ratio, t_a, t_b, skip in ((p_counts[0], r0, t_count0, t_switch, 0),
-                                     (p_counts[1], r1, t_switch, t_end, 1)):
-        e = fr[(fr > t_a) & (fr < t_b)]
-        if len(e) < skip + n_periods + 1:
-            raise sr.SimError(f"{name}: P {p}: only {len(e)} fdiv edges, {skip + n_periods + 1}"
-                              " needed")
-        e = e[skip:skip + n_periods + 1]
+    for p, ratio, e in ((p_counts[0], r0, e0), (p_counts[1], r1, e1)):
+        if len(e) < n_periods + 1:
+            raise sr.SimError(f"{name}: P {p}: only {len(e)} fdiv edges where {n_periods + 1}"
+                              " were needed")
+        if p == p_counts[0] and e[n_periods - 1] > t_switch:
+            raise sr.SimError(f"{name}: P {p}: a counted period began after P stepped")
         counts = [int(np.sum((rise > e[j]) & (rise <= e[j + 1]))) for j in range(n_periods)]
-        me = mr[(mr > e[0] - 0.5 / f_last) & (mr <= e[-1])]
+        me = mr[(mr > e[0] - 0.5 * cycle) & (mr <= e[-1])]
         mcounts = [int(np.sum((rise > me[j]) & (rise <= me[j + 1]))) for j in range(len(me) - 1)]
         rr = rise[(rise > e[0]) & (rise <= e[-1])]
         if 1.0 / np.min(np.diff(rr)) > f_step:
