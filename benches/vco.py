@@ -53,13 +53,17 @@ NCYC = 1
 # off the table where two read within 0.02 %
 NCYC_LOADED = 2
 SPARE = 0.8               # cycles a table segment holds beyond NCYC at 0.85 of its low estimate
-TABLE_CAP = 1.05          # the pilot's top frequency to the table's fastest point, at most
+# The table's fastest point over the pilot's top, at most: the pilot reads band 31 within 0.1 %
+# (tt and ff_cold), and a deck with a faster point runs again
+TABLE_CAP = 1.03
 # One band down settles fastest: at the top bands the period that starts 0.25 ns after the step is
 # within 0.03 % of the settled one inside a DAC segment, 0.36 ns across one (core deck, tt); the
 # low bands, on less current, are slower
 SETTLE_BAND = 0.4e-9
 SETTLE_SEGMENT = 0.6e-9
-NCYC_PUSH = 6             # the supply pushing is a 0.2 % difference of two frequencies
+# The supply pushing is a 0.2 % difference of two frequencies, read at 50 steps a cycle (3 ps):
+# six cycles there moved it by 7 % between two runs a tenth of a mV apart in vctrl
+NCYC_PUSH = 12
 SETTLE_PUSH = 3.0e-9      # a 10 mV supply step (2 ns and 4 cycles read 14 % high at ss_cold)
 # At a static P the divider's state repeats every output period, so a third period would only
 # repeat the second

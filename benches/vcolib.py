@@ -51,9 +51,10 @@ F_FLOOR = 3.0e9       # segment length assumes no point is slower than this (che
 F_CAP = 11e9          # first guess of the fastest point, for TMAX (checked, rerun if exceeded)
 EDGE = 20e-12         # edge of the band and vctrl steps
 TMAX_MAX = 2e-12      # ASAP7 decks need steps of ~2 ps or less (3-4 ps abort; see _run)
-# Bench vco sets its steps from the frequencies it measured (period/50 of a deck's fastest point),
-# above TMAX_MAX: the core deck ran 12 ns at 4 ps and the loaded path 100 ns at 3.6 ps (tt)
-TMAX_STABLE = 4e-12
+# Benches vco and vcomm set their steps from the frequencies they measured (period/50 of a deck's
+# fastest point), above TMAX_MAX. The core deck ran 12 ns at 3.3 and 4 ps (tt) and the loaded
+# path 100 ns at 3.6 ps, but a mismatched core stopped once at 4 ps (vcomm, ss_cold)
+TMAX_STABLE = 3.3e-12
 P_LOAD = 6            # the mmd's static P while it serves as a load (ratio 22)
 WORKERS = 1           # parallel ngspice runs
 
@@ -67,9 +68,9 @@ SETTLE_DOWN_FAR = 0.9e-9
 SETTLE_UP = 3.0e-9
 SETTLE_FIRST = 1.5e-9     # the ring's start from its operating point: 0.01 % 2.5 ns after en
 LOAD_SETTLE = 1.8e-9
-# The mmd starts from 0 V with the ring: its first period is short (15 of 17 cycles at tt, over
-# by 2.5 ns), the next ones are whole
-MMD_START = 2.5e-9
+# The mmd starts from 0 V with the ring: its first period is short (15 of 17 cycles, over by
+# 2.5 ns at tt), and counting starts at the first fdiv edge after MMD_START
+MMD_START = 2.0e-9
 
 
 def settle_time(prev, point):
@@ -488,7 +489,7 @@ def loaded_checks(c, points, guess, p_counts=(1, 14), n_periods=2, name="vcoload
     The run starts at points[0] (band 31 at the top of the window in bench vco), where the mmd's
     fdiv periods are counted, then visits the other points in the given order, each settled for
     settle_time (at most LOAD_SETTLE) and measured over ncyc cycles as in sweep. guess:
-    {(band, vctrl): Hz} measured earlier in the same call; the step is period/50 at 1.03 times the
+    {(band, vctrl): Hz} measured earlier in the same call; the step is period/50 at 1.01 times the
     fastest guess, at most tmax_max.
 
     The mmd divides by 16 + p_counts[0] from the start. Its first n_periods whole periods after
@@ -516,7 +517,7 @@ def loaded_checks(c, points, guess, p_counts=(1, 14), n_periods=2, name="vcoload
     segs = [t_left] + [w + (ncyc + 1) / (0.9 * guess[p]) for w, p in zip(waits[1:], points[1:])]
     starts = list(np.concatenate([[0.0], np.cumsum(segs)[:-1]]))
     t_end = float(np.sum(segs))
-    f_cap = 1.03 * max(guess[p] for p in points)
+    f_cap = 1.01 * max(guess[p] for p in points)
     tmax = min(tmax_max, 1.0 / (50 * f_cap))
     ic = _core_ic(c, points[0][0], points[0][1], name + "_op")
     band_steps = [(s0, p[0]) for s0, p in zip(starts, points)]

@@ -19,13 +19,13 @@ What is simulated (all at this call's corner, in this call):
      I = pwl(v(vring)) with the ring's {200f*cfac}, linear beyond the table's ends, which no point
      may use) over band 0..31 x vctrl 0.45 / 0.20 V, one slow transient (at each level the odd
      bands downwards, then the even ones; T_POINT after a step down, T_POINT_V after any other),
-     each value the mean over the point's last T_AVG: the current into vring. (A DC sweep over the
-     band codes did not converge, and neither did some mismatched bias cells' operating points at
-     ss_cold; see doc/dev/failures-vco.md.)
-  4. Transient check, the two worst (seed, band) pairs by overlap, side by side: bias, vtoi AND ring
-     mismatched (that seed's draws), the ring oscillating (vcolib.sweep, core deck), at both bands
-     of the pair and both window ends: measured frequencies, the overlap and fine range from them,
-     and the mapped frequencies' error against them.
+     each value the load line's current at vring's mean over the point's last T_AVG: the current
+     into vring. (A DC sweep over the band codes did not converge, and neither did some
+     mismatched bias cells' operating points at ss_cold; see doc/dev/failures-vco.md.)
+  4. Transient check, the two worst (seed, band) pairs by overlap: bias, vtoi AND ring mismatched
+     (that seed's draws), the ring oscillating (vcolib's core deck, one deck a window end), at
+     both bands of the pair and both window ends: measured frequencies, the overlap and fine range
+     from them, and the mapped frequencies' error against them.
 What is mapped: run 3's currents go to frequency through run 2's matched f(I). So in runs 1-3 the
 ring is matched; its mismatch enters only in run 4.
 
@@ -55,7 +55,7 @@ WINDOW = (0.20, 0.45)
 MM_CELLS = ("vtoi", "bias", "ring")   # draw order
 NI = 15               # currents in the ring's table
 SETTLE = 0.8e-9       # after a current step (vring: ~0.3 ns)
-NCYC = 3              # whole cycles a current, and a point of the transient check
+NCYC = 3              # whole cycles a current
 V_HOLD = 0.40         # vring for run 1
 # Settling of a point in the DC transient. The LSB's unit is the slowest to switch on (4k+2 ->
 # 4k+1 read 0.19 % low after 0.5 ns), so a level visits the odd bands downwards, then the even
@@ -69,9 +69,13 @@ T_AVG = 0.2e-9        # the value is the mean over the segment's last T_AVG
 # The bias from 0 V: settled in ~3 ns at tt, but some mismatched cells have a 10 ns tail (seed
 # 1026, tt: the current at band 31 read 2.2 % low after 13 ns, 0.3 % after 33 ns)
 T_START = 60e-9
-T_STEP = 100e-12      # its largest time step (no oscillator in that deck)
+# Its largest time step (no oscillator in that deck): with gear at 100 ps the currents agree with
+# the trapezoidal rule's at 50 ps within 0.05 % (seed 1012, ss_cold), at 200 ps only within 0.25 %
+T_STEP = 100e-12
 WORKERS = 1
 N_CHECK = 2           # (seed, band) pairs checked by transient
+NCYC_CHECK = 2        # whole cycles a point of the transient check
+CHECK_CAP = 1.06      # the mapped frequency to the measured one, at most (map error <= 0.64 %)
 
 
 def cells_from_netlist(path):
@@ -123,7 +127,7 @@ def dc_currents(c, name, extra="", names=None, v_hold=None, table=None, points=N
     v_hold: vring held by a source; table: (V, I) of the ring's load line instead (with the ring's
     own {200f*cfac} on vring). Solved as a slow transient from every node at 0 V (the bias starts
     by itself in T_START), then one point a segment (see T_POINT), the value taken as the mean
-    over the segment's last T_AVG. A DC sweep through the band codes failed to converge (no Newton
+    over the segment's last T_AVG (with the load line, the line's current at the mean vring). A DC sweep through the band codes failed to converge (no Newton
     voltage limiting in the OSDI models; a ramped code passes through states with pull-ups and
     passes half on), and so did the operating point of some mismatched bias cells at ss_cold.
     points: (band, vctrl) pairs in that order instead. Returns {(band, vctrl): (I into vring,
@@ -135,7 +139,8 @@ def dc_currents(c, name, extra="", names=None, v_hold=None, table=None, points=N
         pts = [(b, v) for v in (WINDOW[1], WINDOW[0])
                for b in list(range(31, -1, -2)) + list(range(30, -1, -2))]
 
-    segs = [T_POINT if i and p[1] == pts[i - 1][1] and p[0] < pts[i - 1][0] else T_POINT_V
+    # the first point's code is applied from the start, so T_START is its settling
+    segs = [T_POINT if i == 0 or (p[1] == pts[i - 1][1] and p[0] < pts[i - 1][0]) else T_POINT_V
             for i, p in enumerate(pts)]
     starts = list(T_START + np.concatenate([[0.0], np.cumsum(segs)[:-1]]))
     t_end = T_START + float(np.sum(segs))
@@ -163,6 +168,10 @@ def dc_currents(c, name, extra="", names=None, v_hold=None, table=None, points=N
         b.append("Cv vrl 0 {200f*cfac}")
     # under uic a capacitor to vdd would otherwise start as if vdd were 0 V
     b.append(f".ic v(vdd)={vdd:.6g} v(en)={vdd:.6g}")
+    # Gear in this deck alone: it reads settled values, not a ring's period. With the trapezoidal
+    # rule the jump from band 1 to band 30 stopped seeds 1012 and 1032 at ss_cold (time step too
+    # small at xbias.vbn) at 100 and 90 ps, and they passed only at 50 ps
+    b.append(".option method=gear")
     wr = os.path.join(c["dir"], name + ".txt")
 
     def ctl(tm):
@@ -181,8 +190,17 @@ def dc_currents(c, name, extra="", names=None, v_hold=None, table=None, points=N
         # longer than the window
         a, e = s0 + g - T_AVG, s0 + g
         tw = np.concatenate([[a], t[(t > a) & (t < e)], [e]])
-        out[p] = (vcolib._integ(np.interp(tw, t, i), tw) / T_AVG,
-                  vcolib._integ(np.interp(tw, t, vr), tw) / T_AVG)
+        v_mean = vcolib._integ(np.interp(tw, t, vr), tw) / T_AVG
+        if table is None:
+            out[p] = (vcolib._integ(np.interp(tw, t, i), tw) / T_AVG, v_mean)
+            continue
+        # Into the load line the current is read from vring: i(vm) also carries Cv's current,
+        # whose trapezoidal estimate alternates from step to step (+-4 % at 100 ps steps) while
+        # vring itself is smooth
+        if not vt[0] <= v_mean <= vt[-1]:
+            raise sr.SimError(f"{name}: band {p[0]} vctrl {p[1]}: vring {v_mean:.4f} V outside"
+                              f" the ring's table {vt[0]:.4f}..{vt[-1]:.4f} V")
+        out[p] = (float(np.interp(v_mean, vt, it)), v_mean)
     return out
 
 
@@ -325,24 +343,32 @@ def main():
             break
     ov_tran, map_err = [], []
 
-    def check_settle(prev, point):
-        # a mismatched bias can recover slowly from the vctrl step (see T_POINT_V)
-        if prev is not None and point[1] != prev[1]:
-            return T_POINT_V
-        return vcolib.settle_time(prev, point)
-
     def check(item):
         _ovm, s, b = item
         text, names = jobs[s]
-        pts = [(bb, v) for v in reversed(WINDOW) for bb in (b + 1, b)]
-        # the mapped frequencies stand in for the pilot run: the ring's own mismatch moves them
-        # by about 1 %, and a point may run 12 % below its guess
-        guess = {p: 0.95 * f[s][p] for p in pts}
-        return vcolib.sweep(c, pts, f"vcomm_tr{s}", loads=False, cells=names, extra=text,
-                            settle=check_settle, ncyc=NCYC, workers=1, guess=guess,
-                            spare=1.0, in_order=True)
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as ex:
-        trs = list(ex.map(check, checks))
+        tr = {}
+        # one deck a window end: a mismatched bias can take 10 ns to recover from a vctrl step
+        # (T_POINT_V), one band down settles in 0.4 ns
+        for v in reversed(WINDOW):
+            pts = [(b + 1, v), (b, v)]
+            # the mapped frequencies stand in for the pilot run: the ring's own mismatch moves
+            # them by about 1 %, and a point may run 12 % below its guess
+            cap = CHECK_CAP * max(f[s][p] for p in pts)
+            for attempt in range(2):
+                got, tmax = vcolib._sweep_one(c, pts, f"vcomm_tr{s}_{int(1000 * v)}_{attempt}",
+                                              cap, lambda p: 0.88 * f[s][p], loads=False,
+                                              cells=names, extra=text, settle=vcolib.settle_time,
+                                              ncyc=NCYC_CHECK, spare=1.0,
+                                              tmax_max=vcolib.TMAX_STABLE)
+                f_max = max(x["f"] for x in got.values())
+                if 50 * tmax * f_max <= 1.0:
+                    break
+                cap = 1.02 * f_max
+            else:
+                raise sr.SimError(f"seed {s}: the transient check stayed faster than its step")
+            tr.update(got)
+        return tr
+    trs = [check(item) for item in checks]
     for (ovm, s, b), tr in zip(checks, trs):
         pts = [(bb, v) for bb in (b, b + 1) for v in WINDOW]
         ft = {p: tr[p]["f"] for p in pts}

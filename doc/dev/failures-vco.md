@@ -130,3 +130,20 @@ Short entries, cause and fix; also in doc/failures.md.
     started from an operating point that ngspice did not find. Fix: 10 ns after a vctrl step in
     the DC decks and in the check, and vcolib._core_ic settles a mismatched core that has no DC
     solution by a 60 ns transient from the matched operating point.
+23. **vcomm's DC currents carried the capacitor's ringing.** In a trial with the DC decks'
+    largest step raised from 100 to 200 ps, seed 1001 at ss_cold read its first point 0.34 %
+    apart from the 100 ps run, though vring agreed to 0.1 uV. Cause: the current was read as
+    i(vm), which holds Cv's current too, and the trapezoidal rule's estimate of C dv/dt alternates
+    from step to step (+-4 % of the current at 100 ps steps, 245.8 / 226.8 uA) once the node has
+    settled. Averaging over T_AVG (two steps at 100 ps) hid most of it, not all: the 100 ps run
+    itself read 0.42 % off at that point. Fix: into the load line the current is the line's own
+    current at vring's mean over T_AVG, which at 200 ps agrees with 100 ps within 0.02 %.
+24. **The trapezoidal rule stopped at vcomm's band jump.** In the same trial bench vcomm stopped
+    at ss_cold: seeds 1012 and 1032 hit "time step too small" at xbias.vbn 84 ps after the jump
+    from band 1 to band 30 (bits 1-4 on, band0 off), at 200, 180 and 100 ps. The bench of commit
+    be334f1 stops the same way at 100 and 90 ps and passes only at its third grid, 50 ps, so each
+    of the two seeds costs three runs (before run, ss_cold, 2026-12-21). Delaying the bits that
+    turn on by 0.1 ns cured seed 1012, not 1032. Fix: the DC decks integrate with gear (they read
+    settled values), which passes both seeds at their first grid. At 100 ps it agrees with the
+    trapezoidal rule at 50 ps within 0.05 %, at 200 ps only within 0.25 %, so the step stays
+    100 ps.
