@@ -69,9 +69,14 @@ T_AVG = 0.2e-9        # the value is the mean over the segment's last T_AVG
 # The bias from 0 V: settled in ~3 ns at tt, but some mismatched cells have a 10 ns tail (seed
 # 1026, tt: the current at band 31 read 2.2 % low after 13 ns, 0.3 % after 33 ns)
 T_START = 60e-9
-# Its largest time step (no oscillator in that deck): with gear at 100 ps the currents agree with
-# the trapezoidal rule's at 50 ps within 0.05 % (seed 1012, ss_cold), at 200 ps only within 0.25 %
-T_STEP = 100e-12
+# Its largest time step (no oscillator in that deck): at 200 ps the currents agree with those at
+# 100 ps within 0.02 % (seed 1001, ss_cold). The jump from band 1 to band 30 stops some seeds
+# there (time step too small at xbias.vbn: seeds 1012 and 1032 at ss_cold, at every step down to
+# 90 ps), and such a deck runs again with gear at 100 ps, which passes them and agrees with the
+# trapezoidal rule at 50 ps within 0.05 % (at 200 ps only within 0.25 %). Gear serves here alone:
+# the deck reads settled values, not a ring's period.
+T_STEP = 200e-12
+T_STEP_GEAR = 100e-12
 WORKERS = 1
 N_CHECK = 2           # (seed, band) pairs checked by transient
 NCYC_CHECK = 2        # whole cycles a point of the transient check
@@ -168,17 +173,18 @@ def dc_currents(c, name, extra="", names=None, v_hold=None, table=None, points=N
         b.append("Cv vrl 0 {200f*cfac}")
     # under uic a capacitor to vdd would otherwise start as if vdd were 0 V
     b.append(f".ic v(vdd)={vdd:.6g} v(en)={vdd:.6g}")
-    # Gear in this deck alone: it reads settled values, not a ring's period. With the trapezoidal
-    # rule the jump from band 1 to band 30 stopped seeds 1012 and 1032 at ss_cold (time step too
-    # small at xbias.vbn) at 100 and 90 ps, and they passed only at 50 ps
-    b.append(".option method=gear")
     wr = os.path.join(c["dir"], name + ".txt")
 
     def ctl(tm):
         return "\n".join(["set wr_singlescale", "set wr_vecnames",
                           f"tran {tm / 4:.4e} {t_end:.6e} 0 {tm:.4e} uic",
                           f"wrdata {wr} v(vrl) i(vm)"])
-    vcolib._run(c, name, "\n".join(b) + "\n", ctl, T_STEP)
+    body = "\n".join(b) + "\n"
+    method = {T_STEP: "", T_STEP_GEAR: ".option method=gear\n"}
+
+    def deck(tmax):
+        return body + method[tmax], ctl(tmax)
+    sr.run_ladder(c, name, deck, [T_STEP, T_STEP_GEAR])
     d = np.loadtxt(wr, skiprows=1)
     os.remove(wr)
     t, vr, i = d[:, 0], d[:, 1], d[:, 2]

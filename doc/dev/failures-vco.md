@@ -143,7 +143,7 @@ Short entries, cause and fix; also in doc/failures.md.
     from band 1 to band 30 (bits 1-4 on, band0 off), at 200, 180 and 100 ps. The bench of commit
     be334f1 stops the same way at 100 and 90 ps and passes only at its third grid, 50 ps, so each
     of the two seeds costs three runs (before run, ss_cold, 2026-12-21). Delaying the bits that
-    turn on by 0.1 ns cured seed 1012, not 1032. Fix: the DC decks integrate with gear (they read
-    settled values), which passes both seeds at their first grid. At 100 ps it agrees with the
-    trapezoidal rule at 50 ps within 0.05 %, at 200 ps only within 0.25 %, so the step stays
-    100 ps.
+    turn on by 0.1 ns cured seed 1012, not 1032, and 0.1 ns edges on every bit made it worse.
+    Gear passes both seeds at 200 and 100 ps; at 100 ps it agrees with the trapezoidal rule at
+    50 ps within 0.05 %, at 200 ps only within 0.25 %. Fix: a DC deck that stops at 200 ps runs
+    again with gear at 100 ps (gear only there: these decks read settled values, not periods).
