@@ -5,7 +5,7 @@ Runs (all at this corner, in this call; benches/vcolib.py builds the decks):
      table. ck carries a 4 fF stand-in here; the restoring stage isolates the ring from ck's load,
      which run 2 checks. A pilot run gives the top of the window at bands 0, 16 and 31. One deck
      visits the bands downwards at 0.45 V, then downwards at 0.20 V, then band 16 at 0.325 V; a
-     point settles for table_settle of the step that reaches it and is counted over NCYC cycles.
+     point settles for a time set by the step that reaches it and is counted over NCYC cycles.
      All 64 window ends are simulated, so the overlap is taken over every adjacent pair.
   2. the same path with its real loads on ck (obuf en=1 into a copy of its last stage, precnt en=0,
      the mmd with the retime flop), starting at band 31 at the top of the window, where the mmd's
@@ -56,11 +56,12 @@ SPARE = 0.8               # cycles a table segment holds beyond NCYC at 0.85 of 
 # The table's fastest point over the pilot's top, at most: the pilot reads band 31 within 0.1 %
 # (tt and ff_cold), and a deck with a faster point runs again
 TABLE_CAP = 1.03
-# One band down settles fastest: at the top bands the period that starts 0.25 ns after the step is
-# within 0.03 % of the settled one inside a DAC segment, 0.36 ns across one (core deck, tt); the
-# low bands, on less current, are slower
-SETTLE_BAND = 0.4e-9
-SETTLE_SEGMENT = 0.6e-9
+# One band down settles fastest, in ring cycles rather than ns (vring's time constant goes as
+# 1 / I): at band 30 (tt) the period that starts 2.4 cycles after the step is within 0.03 % of
+# the settled one inside a DAC segment, 2.9 cycles after it across one within 0.01 %, while
+# band 0 at 0.20 V read 0.13 % high 1.6 cycles (0.4 ns) after its step
+SETTLE_BAND = 2.5
+SETTLE_SEGMENT = 3.0
 # The supply pushing is a 0.2 % difference of two frequencies, read at 50 steps a cycle (3 ps):
 # six cycles there moved it by 7 % between two runs a tenth of a mV apart in vctrl
 NCYC_PUSH = 12
@@ -70,14 +71,6 @@ SETTLE_PUSH = 3.0e-9      # a 10 mV supply step (2 ns and 4 cycles read 14 % hig
 MMD_PERIODS = 2
 GATE_HOLD = 5e-9         # q held after the stop (bench precnt holds its 5 ns too)
 F_REF = 250e6
-
-
-def table_settle(prev, point):
-    """Wait before a table point: SETTLE_BAND or SETTLE_SEGMENT after one band down at the same
-    vctrl, vcolib.settle_time after any other step."""
-    if prev is not None and prev[1] == point[1] and prev[0] - point[0] == 1:
-        return SETTLE_BAND if prev[0] >> 2 == point[0] >> 2 else SETTLE_SEGMENT
-    return vcolib.settle_time(prev, point)
 
 
 def table(c, points, name):
@@ -90,10 +83,16 @@ def table(c, points, name):
     def f_est(p):
         # low estimate: the pilot's bands interpolated (f is concave in band), 20 % fine range
         return float(np.interp(p[0], probe, f_probe)) * (1.0 - 0.2 * (0.45 - p[1]) / 0.25)
+
+    def settle(prev, p):
+        # one band down at the same vctrl: SETTLE_BAND or SETTLE_SEGMENT cycles
+        if prev is not None and prev[1] == p[1] and prev[0] - p[0] == 1:
+            return (SETTLE_BAND if prev[0] >> 2 == p[0] >> 2 else SETTLE_SEGMENT) / f_est(p)
+        return vcolib.settle_time(prev, p)
     cap = TABLE_CAP * max(f_probe)
     for attempt in range(2):
         got, tmax = vcolib._sweep_one(c, points, f"{name}{attempt}", cap, f_est, loads=False,
-                                      settle=table_settle, ncyc=NCYC, spare=SPARE,
+                                      settle=settle, ncyc=NCYC, spare=SPARE,
                                       tmax_max=vcolib.TMAX_STABLE)
         f_max = max(v["f"] for v in got.values())
         if 50 * tmax * f_max <= 1.0:
