@@ -50,7 +50,7 @@ F_PUSH = 5.5e9
 # twentieth of the smallest band step
 NCYC = 1
 # Two with the loads: ck's load follows the divider's state, and single periods read up to 0.1 %
-# off the table where two read within 0.02 %
+# off the table where two read within 0.04 %
 NCYC_LOADED = 2
 SPARE = 0.8               # cycles a table segment holds beyond NCYC at 0.85 of its low estimate
 # The table's fastest point over the pilot's top, at most: the pilot reads band 31 within 0.1 %

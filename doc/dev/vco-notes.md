@@ -484,6 +484,123 @@ cycles at band 31 (2 x 17 + 2 x 30 counted, up to 17 + 30 before the first P = 1
 period to the first edge of each), and the six ck-rail points need a settled ring for the 0.5 %
 load check.
 
+## Bench cost, second pass
+
+CI 05c634f ran bench vco at 4.9-6.5 wall-minutes a corner and vcomm at 2.8-4.0. The caps are now 3.5
+CPU-minutes a corner for vco and 2.5 for vcomm at a load like CI's (one bench a core, a load of
+about 8). The runs below are `signoff sim signoff/pll.toml BENCH --corner C` on 2026-12-21, at most
+two at a time, while the other tracks kept the machine at a load of 5 to 12 on 8 cores (`uptime` at
+the start and end of each run). "Before" is commit be334f1, whose benches are those of CI 05c634f,
+and "after" is commit 1b71dd4 (vcomm from acb591b, unchanged since). CPU time grows with the load
+(the lock deck takes about twice the CPU a simulated ns at a load of 8-12 as at 1), so each pair
+below names its loads. The two runs after the change at tt and at ff_cold are the same decks to
+within 3 % of simulated time (the second with the table's final waits) and differ by 25-35 % in CPU
+at nearly the same load, so a single figure here is good to about a third.
+
+| bench | corner | CPU s before | load | CPU s after | load |
+|---|---|---|---|---|---|
+| vco | tt | 479 | 7.3-12.4 | 196 / 267 | 9.5-11.1 / 9.2-9.5 |
+| vco | ff_cold | 372 | 12.4-7.1 | 207 / 260 | 9.5-10.0 / 9.3-10.3 |
+| vcomm | tt | 140 | 7.1-7.6 | 102 | 8.5-8.7 |
+| vcomm | ss_cold | 155 | 7.6-4.9 | 114 | 9.6-8.5 |
+
+Every ring deck of bench vco was limited by its largest step, not by the truncation error: 12 ns of
+the table deck took 6064 time points at 2 ps and 4681 at 2.6 ps, and the CPU time fell with them. So
+the largest lever was the step itself. Each deck now takes period/50 of its fastest point, as the
+architecture asks, from frequencies measured earlier in the same call, in place of vcolib.TMAX_MAX
+(2 ps) everywhere. The table uses the pilot's band 31 times 1.03 (the pilot reads it within 0.1 %),
+the loaded deck the table's band 31 top times 1.01, pushing 1.2 x 5.5 GHz and the tt reference of k
+1/0.85 of this corner's point. The steps stay under vcolib.TMAX_STABLE (3.3 ps), because a
+mismatched core in bench vcomm stopped once at 4 ps. At tt the decks run at 2.4-3.0 ps, at ff_cold
+at 2.7-3.1 ps. The same top point read 0.02-0.03 % lower at 2.6 ps than at 2 ps.
+
+What else changed in bench vco:
+
+- The table counts one cycle a point, not two. At 50 steps a cycle successive single periods agree
+  within 0.03 % (band 16 at 0.325 V and band 31 at 0.45 V, tt), a twentieth of the smallest band
+  step. A step of one band down waits a count of cycles (2.5 inside a DAC segment, 3 across one) in
+  place of 0.4 and 0.9 ns, since vring's time constant goes as 1/I. With a flat 0.4 ns, band 0 at
+  0.20 V read 0.13 % high. Band 16 at 0.325 V is now the table's last point.
+- The loaded deck starts at band 31 at the top of the window, from the core's operating point there,
+  and counts the mmd's periods first. Counting starts at the first fdiv edge after 2 ns, since the
+  divider's first period from 0 V is short (15 of 17 cycles, over by 2.5 ns at tt). P steps to 14 as
+  soon as the last counted P = 1 period has begun: the P latch closes 7 ring cycles before each
+  output edge (spice/mmd.sp), so a period that began before the step still runs at P = 1, the next
+  may take either value and is skipped, and the two after it are counted. The old deck waited for
+  the last P = 1 period to end, one period more. Band 31 at the top is measured over its last two
+  cycles at P = 14, then bands 16 and 0 at 0.45 V and bands 31, 16 and 0 at 0.20 V follow at P = 1,
+  as before. Its first point no longer needs the 5.5 ns start (LOAD_START), since band 31's own
+  cycles come 24 ns after en.
+- The loaded points keep two cycles. Single cycles there read up to 0.1 % off the table, because
+  ck's load follows the divider's state, while two read within 0.05 %.
+- Pushing runs at its 3 ps step over 12 cycles a level (was six at 2 ps). At 3 ps six cycles moved
+  the figure by 7 % between two runs whose vctrl differed by 0.1 mV.
+
+In bench vcomm:
+
+- The DC decks read the current into vring as the load line's own current at vring's mean over
+  T_AVG. i(vm) also carries Cv's current, whose trapezoidal estimate alternates by +-4 % from step
+  to step once the node has settled (failures-vco.md 23), and it had left up to 0.42 % in the old
+  readings. With the new reading 200 ps steps agree with 100 ps within 0.02 %, so the decks take 200
+  ps.
+- A DC deck that stops at 200 ps runs again with gear at 100 ps. The jump from band 1 to band 30
+  stops the trapezoidal rule for seeds 1012 and 1032 at ss_cold at every step tried down to 90 ps
+  (failures-vco.md 24). The old bench passed them only at 50 ps, after two stopped runs each.
+- The first point of a DC deck follows T_START directly, since its code is applied from the start
+  (it waited T_POINT_V, 10 ns, more).
+- The transient check runs one deck a window end, so no point waits the 10 ns a mismatched bias
+  needs after a vctrl step. It counts two cycles a point, at period/50 of the mapped frequency times
+  1.06 (at most 3.3 ps, was 2 ps).
+
+Figures before and after (the same runs as the CPU table, the second tt run for vco). The slow
+corner is ff_cold for vco and ss_cold for vcomm.
+
+| figure | row and limit | tt before | tt after | slow corner before | slow corner after |
+|---|---|---|---|---|---|
+| vco f_low_ghz | range_low, at most 5 | 3.878 | 3.877 | 3.215 | 3.214 |
+| vco f_high_ghz | range_high, at least 6.5 | 7.928 | 7.925 | 7.044 | 7.042 |
+| vco overlap_min_pct | band_overlap, at least 30 | 501.1 | 501.1 | 513.4 | 512.1 |
+| vco ck_high_min_frac | ck_rail, at least 0.9 | 1.021 | 1.021 | 1.022 | 1.018 |
+| vco mmd_err_p1 / p14 | mmd_static_p1 / p14, 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| vco fine_min_pct / fine_max_pct | | 18.77 / 21.25 | 18.72 / 21.26 | 21.06 / 23.86 | 21.06 / 23.86 |
+| vco k_corner | | 1 | 1 | 0.8646 | 0.8641 |
+| vco p_osc_mw / p_dig_mw | | 0.957 / 0.111 | 0.957 / 0.103 | 0.871 / 0.127 | 0.871 / 0.129 |
+| vco push_mhz_per_mv | | 0.543 | 0.520 | 0.314 | 0.301 |
+| vco precnt_err / obuf_err | | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| vcomm overlap_min_pct | band_overlap_mm, at least 30 | 372.8 | 373.2 | 321.6 | 322.1 |
+| vcomm overlap mapped / transient | | 372.8 / 381.9 | 373.2 / 380.8 | 321.6 / 330.0 | 322.1 / 332.6 |
+| vcomm fine_steps_min | | 4.653 | 4.656 | 4.147 | 4.151 |
+| vcomm f_low_max / f_high_min GHz | | 4.094 / 7.690 | 4.095 / 7.692 | 3.704 / 7.294 | 3.705 / 7.286 |
+| vcomm map_err_max_pct | | 0.51 | 0.47 | 0.54 | 0.46 |
+
+How close the figures stay: the table's points agree with the old table within 0.05 % at tt and 0.04
+% at ff_cold, against band steps of 66-140 MHz (1.0-3.4 % of f), so the overlap moves by a few
+points of a step against a limit of 30 % with 440-555 % measured. The range ends move by under 5
+MHz, against a margin of 243 MHz for range_low (ss_hot, 4.757 GHz) and 542 MHz for range_high
+(ff_cold). The loaded points agree with the table within 0.02 % at tt (0.5 % allowed). The mmd
+counts are exact and ck's high level moves by under 3 mV. Pushing moved by 4 % at tt and ff_cold,
+within the spread of the 3 ps deck at six cycles (0.517-0.557 over three runs); no row reads it.
+p_dig_mw averages two ring cycles of a 17-cycle divider period, so it follows where they fall. In
+bench vcomm the overlap moves by under 1 point of 320-440 % and the worst seed and band stay the
+same.
+
+At the other corners after the change (same day): benches of 1b71dd4 (vco) and acb591b (vcomm),
+every row met.
+
+| bench | corner | CPU s | load | rows' figures |
+|---|---|---|---|---|
+| vco | ss_cold | 243 | 10.0-8.3 | f_low 3.518, f_high 7.529, overlap 451.4 %, ck 1.027 vdd, mmd 0 / 0 |
+| vco | ss_hot | 241 | 8.3-8.2 | f_low 4.757, f_high 8.492, overlap 440.4 %, ck 1.020 vdd, mmd 0 / 0 |
+| vco | ff_hot | 228 | 8.2-9.2 | f_low 4.505, f_high 8.387, overlap 554.3 %, ck 1.009 vdd, mmd 0 / 0 |
+| vcomm | ff_cold | 95 | 9.9-10.8 | overlap 336.6 % (transient 339.3 %) |
+| vcomm | ss_hot | 92 | 10.8-11.2 | overlap 361.2 % (transient 372.0 %) |
+| vcomm | ff_hot | 98 | 11.2-9.6 | overlap 435.9 % (transient 456.8 %) |
+
+Bench vcomm is within its cap of 150 s at every corner. Bench vco took 196-267 s of CPU a corner at
+loads of 8 to 11, against its cap of 210 s, so it meets the cap only where the load is lower than
+here. What remains is mostly the loaded deck (about half the CPU): 160 ring cycles of mmd counts at
+the top band and six settled points, at 50 steps a cycle on 3.5 times the core's devices.
+
 ## Ring tables for the logic testbench
 
 tests/cases/ring_{tt,ss_cold,ff_hot}.csv were regenerated on 2026-12-21 with
