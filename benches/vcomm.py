@@ -132,9 +132,10 @@ def dc_currents(c, name, extra="", names=None, v_hold=None, table=None, points=N
     v_hold: vring held by a source; table: (V, I) of the ring's load line instead (with the ring's
     own {200f*cfac} on vring). Solved as a slow transient from every node at 0 V (the bias starts
     by itself in T_START), then one point a segment (see T_POINT), the value taken as the mean
-    over the segment's last T_AVG (with the load line, the line's current at the mean vring). A DC sweep through the band codes failed to converge (no Newton
-    voltage limiting in the OSDI models; a ramped code passes through states with pull-ups and
-    passes half on), and so did the operating point of some mismatched bias cells at ss_cold.
+    over the segment's last T_AVG (with the load line, the line's current at the mean vring). A
+    DC sweep through the band codes failed to converge (no Newton voltage limiting in the OSDI
+    models; a ramped code passes through states with pull-ups and passes half on), and so did the
+    operating point of some mismatched bias cells at ss_cold.
     points: (band, vctrl) pairs in that order instead. Returns {(band, vctrl): (I into vring,
     vring)}."""
     names = names or {"bias": "bias", "vtoi": "vtoi"}
