@@ -497,8 +497,9 @@ def loaded_checks(c, points, guess, p_counts=(1, 14), n_periods=2, name="vcoload
     read P from a latch that closes 7 ring cycles before each output edge (spice/mmd.sp), so a
     period that began before the step still runs at the old P, the next one may take either, and
     the n_periods after it are counted at the new P. P then returns to p_counts[0] for the other
-    points. points[0]'s own cycles are its last ncyc before it is left, by when it has settled. Returns (points' results as sweep's, {p: (errors,
-    details)}), errors being the periods that are not 16 + p ring periods."""
+    points. points[0]'s own cycles are its last ncyc before it is left, by when it has settled.
+    Returns (points' results as sweep's, {p: (errors, details)}), errors being the periods that
+    are not 16 + p ring periods."""
     if not os.path.exists(MMD_SP):
         raise sr.SimError("loaded_checks: spice/mmd.sp is not there")
     points = [(int(b), float(v)) for b, v in points]
