@@ -12,7 +12,8 @@
 *    multiplier's current) and a second, degenerated follower from M1's drain sink a current set by
 *    an slvt Vgs over R from vtoi's reference diode. It does not follow vdd (within 0.3 % over
 *    0.665-0.735 V into a fixed 0.38 V, 1.3 % at ss and -40 C) and falls ~27 % from -40 to 125 C
-*    (tt), against the rise of vtoi's fine share, whose offset is also an slvt Vgs.
+*    (tt), against the rise of vtoi's fine share, whose offset is also an slvt Vgs. A copy of the
+*    beta multiplier's PTAT current (~3 % of iref at tt) joins it, so iref falls ~24 %.
 *  - Noise: iref (~0.36 mA) is six times what vtoi's band plan needs, because vtoi's diode carries
 *    it at six times the units' density; the Vgs/R loop runs at ten times its first current and the
 *    beta multiplier at five, so their noise referred to iref falls by those factors. A low-pass on
@@ -62,8 +63,10 @@ Ncz cz cz vdd vdd pmos_slvt nfin=160 l=84n   $ CTAT diode; slvt and 160 fins lea
 Ncy cy cz vdd vdd pmos_slvt nfin=160 l=84n   $ copy into M1, 1:1 with the diode
 Nci cy vbp vdd vdd pmos_lvt nfin=10 l=42n    $ start: ~10 uA PTAT into M1's drain, so the loop has no zero-current state; the same share of M1's current as in the first cut
 Nf2 iref cy cxo vss nmos_slvt nfin=72        $ output follower: at ~7x M2's density its Vgs exceeds M2's, so cxo sits ~0.07 V under cx and leaves it Vds at 0.665 V
-Rco cxo vss {433*rfac}                       $ iref = cxo / Rco, ~0.36 mA at tt; degenerated, so the drain (vtoi's diode, moving with vdd) barely moves it
+Rco cxo vss {445*rfac}                       $ cxo / Rco ~0.35 mA at tt, with the PTAT share below ~0.36 mA; degenerated, so the drain (vtoi's diode, moving with vdd) barely moves it
 Noc cz en vdd vdd pmos_lvt nfin=4            $ en=0: CTAT loop off
+* --- PTAT share of iref
+Nptat iref vbn vss vss nmos_lvt nfin=6 l=42n $ beta multiplier copied 6:5 into iref (~10 uA at tt, rising ~1.7x over -40..125 C): moves f at a fixed band about +1 % hot against cold, which the top bands need at ss (they fall hot)
 Cw_sm sm vss {cwire}
 Cw_vbn vbn vss {cwire}
 Cw_vbp vbp vss {cwire}

@@ -21,7 +21,7 @@ Npb pb pb vdd vdd pmos_lvt nfin=10 l=168n    $ PMOS diode for Ib; four times min
 Nib y pb vdd vdd pmos_lvt nfin=18 l=168n     $ Ib = 18 uA into M1, 10:18 from pb: three times the 6 uA a 1:1 Mp:Mo needs, so the fine offset 3 Ib of the old 1:3 copy stays; sets the slew into y (~0.2 V/ns)
 * --- fine V-to-I loop
 NM1 y vctrl x vss nmos_slvt nfin=432         $ M1: follower at Ib; 432 fins (~0.04 uA a fin) keep Vgs ~0.1-0.15 V, so X > 0.04 V at vctrl = 0.2 V at every corner
-Rf x vss {1.667k*rfac}                       $ degeneration: 0.25 V / 1.667 kOhm = 150 uA of fine current over the window; low, because Rf's own noise and Mp's referred to vctrl fall as sqrt(Rf)
+Rf x vss {1.39k*rfac}                        $ degeneration: 0.25 V / 1.39 kOhm = 180 uA of fine current over the window, for the fine share at ss; low, because Rf's own noise and Mp's referred to vctrl fall as sqrt(Rf)
 NMp x y vdd vdd pmos_lvt nfin=720 l=42n      $ Mp: closes the loop, supplies X/Rf - Ib (~10-150 uA) at the first cut's density; wide, so its Vsg stays low and y high enough for M1
 NMo fd y vdd vdd pmos_lvt nfin=720 l=42n     $ Mo: 1:1 copy of Mp (a 1:3 copy tripled Mp's noise); sets the fine share F (~20 % at tt, least at ss_hot)
 Cc y vdd {30f*cfac}                          $ loop compensation: dominant pole at y with Mp and Mo's gates (~70 fF); the vctrl steps settle as fast as the first cut's
@@ -36,7 +36,7 @@ Npd iref iref vdd vdd pmos_slvt nfin=576 l=168n  $ reference diode, the units' W
 * current. Gate load ~1.4 fF a unit, ~90 fF of units on iref.
 * --- common cascode and base
 Ncas vring iref vs vdd pmos_slvt nfin=384 l=42n   $ cascode of every unit: vs = iref + Vsg, so the units see Vsd = Vsg(diode) - Vsg(cascode), ~0.15 V, whatever vdd; wide, so it needs only ~0.1 V above vring
-Nbase vs iref vdd vdd pmos_slvt nfin=144 l=168n   $ base, 18 units: band 0 at the window's bottom ~3.6 GHz at tt, so ss_hot (k ~1.18) reaches 5.0 GHz with margin
+Nbase vs iref vdd vdd pmos_slvt nfin=136 l=168n   $ base, 17 units: band 0 at vmid stays under 5.0 GHz at ss with rfac 0.8, where the larger fine current had put it above
 * --- band DAC: band1, band0 binary (1, 2 units); band4..band2 thermometer-coded into seven
 * segments s1..s7 of 4 units, s_j on when band<4:2> >= j (code 4k + r turns on k segments). A
 * binary 5-bit DAC switches 15 units off and 16 on at 15 -> 16 (sigma sqrt(31) units' worth, bench
