@@ -11,9 +11,9 @@
 *  - iref: a Vgs/R loop (M1's Vgs held across Rc by the follower M2, started by the beta
 *    multiplier's current) and a second, degenerated follower from M1's drain sink a current set by
 *    an slvt Vgs over R from vtoi's reference diode. It does not follow vdd (within 0.3 % over
-*    0.665-0.735 V into a fixed 0.38 V, 1.3 % at ss and -40 C) and falls ~27 % from -40 to 125 C
+*    0.665-0.735 V into a fixed 0.38 V, 1.3 % at ss and -40 C) and falls ~29 % from -40 to 125 C
 *    (tt), against the rise of vtoi's fine share, whose offset is also an slvt Vgs. A copy of the
-*    beta multiplier's PTAT current (~3 % of iref at tt) joins it, so iref falls ~24 %.
+*    beta multiplier's PTAT current (~3 % of iref at tt) joins it, so iref falls ~27 %.
 *  - Noise: iref (~0.36 mA) is six times what vtoi's band plan needs, because vtoi's diode carries
 *    it at six times the units' density; the Vgs/R loop runs at ten times its first current and the
 *    beta multiplier at five, so their noise referred to iref falls by those factors. A low-pass on

@@ -1,7 +1,7 @@
 * vtoi: the ring's supply current into vring. A 5-bit band DAC of PMOS units and a fixed base
 * mirror the reference diode on iref, which carries bias's supply-independent current plus the
 * fine current of a V-to-I, so every unit scales with vctrl and the fine range is the same share of
-* f in every band (about 18 % over 0.20-0.45 V at tt, 14-23 % over the corners).
+* f in every band (21-24 % over 0.20-0.45 V at tt, 12.8-17 % at ss_hot).
 *   - fine V-to-I: a flipped-voltage follower. M1 carries a fixed Ib, so X = vctrl - Vgs1 follows
 *     vctrl at unity gain over the window; Rf turns X into X/Rf, Mp supplies X/Rf - Ib and Mo
 *     copies it 1:1 into the diode fd, whose twin Nfo sinks it from iref.
@@ -13,7 +13,7 @@
 *     band4..2 thermometer-coded into seven 4-unit segments, for mismatch. A common cascode Ncas,
 *     gated by iref, holds the units' Vsd at the diode's own, so the unit current does not follow
 *     vdd through vring's headroom.
-* Band step 1 unit (~5 uA at tt, vmid); the fine range spans 7-12 steps.
+* Band step 1 unit (~5 uA at tt, vmid); the fine range spans at least 6.3 steps at tt, 5.3 at ss_hot.
 .subckt vtoi vdd vss vctrl band4 band3 band2 band1 band0 ibn iref vring
 * --- local bias for Ib, from the V/R reference (ibn: 10 uA for nfin=4)
 Nbn pb ibn vss vss nmos_lvt nfin=4          $ 10 uA from ibn (contract: 10 uA x nfin/4)
@@ -22,11 +22,11 @@ Nib y pb vdd vdd pmos_lvt nfin=18 l=168n     $ Ib = 18 uA into M1, 10:18 from pb
 * --- fine V-to-I loop
 NM1 y vctrl x vss nmos_slvt nfin=432         $ M1: follower at Ib; 432 fins (~0.04 uA a fin) keep Vgs ~0.1-0.15 V, so X > 0.04 V at vctrl = 0.2 V at every corner
 Rf x vss {1.39k*rfac}                        $ degeneration: 0.25 V / 1.39 kOhm = 180 uA of fine current over the window, for the fine share at ss; low, because Rf's own noise and Mp's referred to vctrl fall as sqrt(Rf)
-NMp x y vdd vdd pmos_lvt nfin=720 l=42n      $ Mp: closes the loop, supplies X/Rf - Ib (~10-150 uA) at the first cut's density; wide, so its Vsg stays low and y high enough for M1
-NMo fd y vdd vdd pmos_lvt nfin=720 l=42n     $ Mo: 1:1 copy of Mp (a 1:3 copy tripled Mp's noise); sets the fine share F (~20 % at tt, least at ss_hot)
+NMp x y vdd vdd pmos_lvt nfin=720 l=42n      $ Mp: closes the loop, supplies X/Rf - Ib (~10-180 uA), near the first cut's density; wide, so its Vsg stays low and y high enough for M1
+NMo fd y vdd vdd pmos_lvt nfin=720 l=42n     $ Mo: 1:1 copy of Mp (a 1:3 copy tripled Mp's noise); sets the fine share F (~21-24 % at tt, least at ss_hot)
 Cc y vdd {30f*cfac}                          $ loop compensation: dominant pole at y with Mp and Mo's gates (~70 fF); the vctrl steps settle as fast as the first cut's
 * --- fine current into the reference diode
-Nfd fd fd vss vss nmos_lvt nfin=144 l=336n   $ fine diode, 6-150 uA; eight times minimum length for the copy's Vds swing with vdd and for low gm/I (its noise)
+Nfd fd fd vss vss nmos_lvt nfin=144 l=336n   $ fine diode, 6-180 uA; eight times minimum length for the copy's Vds swing with vdd and for low gm/I (its noise)
 Nfo iref fd vss vss nmos_lvt nfin=144 l=336n $ 1:1 twin: the fine current joins bias's iref in the diode
 Npd iref iref vdd vdd pmos_slvt nfin=576 l=168n  $ reference diode, the units' W/L x 72 (~0.33-0.45 mA): six times the band plan's current, so its own noise is a sixth of its old share in the units; slvt, so iref sits ~0.3-0.46 V above vss and leaves bias's follower its Vds at 0.665 V
 * --- mismatch budget of the units (doc/dev/vco-notes.md, bench vcomm): a unit is 8 fins at
@@ -36,7 +36,7 @@ Npd iref iref vdd vdd pmos_slvt nfin=576 l=168n  $ reference diode, the units' W
 * current. Gate load ~1.4 fF a unit, ~90 fF of units on iref.
 * --- common cascode and base
 Ncas vring iref vs vdd pmos_slvt nfin=384 l=42n   $ cascode of every unit: vs = iref + Vsg, so the units see Vsd = Vsg(diode) - Vsg(cascode), ~0.15 V, whatever vdd; wide, so it needs only ~0.1 V above vring
-Nbase vs iref vdd vdd pmos_slvt nfin=136 l=168n   $ base, 17 units: band 0 at vmid stays under 5.0 GHz at ss with rfac 0.8, where the larger fine current had put it above
+Nbase vs iref vdd vdd pmos_slvt nfin=136 l=168n   $ base, 17 units: band 0 at vmid ~4.96 GHz at ss, -40 C, rfac 0.8 (18 units with the larger fine current gave 5.14, and the 5.0 GHz target then sat far under vmid)
 * --- band DAC: band1, band0 binary (1, 2 units); band4..band2 thermometer-coded into seven
 * segments s1..s7 of 4 units, s_j on when band<4:2> >= j (code 4k + r turns on k segments). A
 * binary 5-bit DAC switches 15 units off and 16 on at 15 -> 16 (sigma sqrt(31) units' worth, bench

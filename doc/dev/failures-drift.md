@@ -43,3 +43,13 @@ signoff, 2026-12-20, on the cells of track/drift as they stood then.
    was not isolated. Every loaded point now settles 2.5 ns, and the DAC was re-planned to the band
    plan's need (reference diode 96 fins, base 18 units, iref ~62 uA: ~3.9-7.9 GHz at tt). Since
    then loaded and unloaded agree within 0.03 % at every corner run.
+9. **The top bands at ss fell out of the window when hot.** With the band chosen at ss, -40 C and
+   0.735 V for 6.5 GHz, the ring at 125 C and 0.665 V was 5.5 % slower and needed vctrl 0.4513 V
+   (lock_drift -1.3 mV, make crossings on 2ceeb73). Cause: the ring's own temperature move runs
+   from about +1 % near 5.0 GHz to -4.5 % near 6.5 GHz, and the reference's share left the whole
+   curve on the slow side. A PTAT share in iref alone (6 fins, dev run) gave 13.0 mV. Fix: the
+   PTAT share and a larger fine current (Rf 1.39 kOhm), 40.0 mV (doc/dev/drift-notes.md).
+10. **The larger fine current put band 0 above the 5.0 GHz target.** With Rf at 1.39 kOhm and the
+    base at 18 units, band 0 at vmid ran at 5.137 GHz at ss, -40 C, 0.665 V, rfac 0.8. The search
+    kept band 0, the target sat ~40 mV under vmid, and the ring at 125 C and 0.735 V was another
+    5.1 % faster, so lock_drift read 0.7 mV there (dev run). Fix: a base of 17 units (37.0 mV).

@@ -1,0 +1,95 @@
+# Drift in lock: notes
+
+The band is chosen once, so the ring's move at a fixed band and vctrl over temperature and supply
+(D_T and D_V) has to fit inside the fine range about the chosen point. This note covers the fix for
+the one crossing that missed lock_drift (ss, -40 C, 0.735 V, rfac and cfac 1.2) and the fine
+share at ss.
+
+## What was out of budget
+
+At the failing crossing the band for 6.5 GHz is chosen at -40 C and 0.735 V (band 23), and at
+125 C and 0.665 V the ring at that band and vmid is 5.48 % slower. The bench printed
+drift_t_pct = 4.54 and drift_v_pct = 0.91, so the temperature term was the one out of budget
+(2.5 % allotted), while the supply term sat at its 1 %.
+
+The temperature move is not the same at every frequency. At a fixed band and vctrl the ring moves
+from -40 C to 125 C by about this much, at the supply the band was chosen at (before: the crossing
+runs of doc/crossings.md on 2ceeb73; after: the runs of the results table below):
+
+| Process | near 5.0 GHz, before / after | near 5.56 GHz, before / after | near 6.5 GHz, before / after |
+|---|---|---|---|
+| ss, rfac 1.2, 0.735 V | -0.5 / +1.9 % | -2.2 / +0.1 % | -4.5 / -2.3 % |
+| ss, rfac 0.8, 0.665 V | +1.6 / +3.9 % | 0.0 / +1.6 % | -2.8 / -1.0 % |
+| ff, rfac 1.2, 0.665 V | 0.0 / +3.3 % | -1.7 / +1.1 % | -4.0 / -1.4 % |
+
+The current into vring (DC, vring held at 0.42 V, ss, rfac 1.2) falls 3.0 % at band 8 and 3.6 %
+at band 23 over the span, so most of the spread is the ring's own. A current-starved ring at a
+low vring runs near its threshold and speeds up when hot, and at a high vring its mobility wins
+and it slows down. iref and the fine current are a fixed share of every band, so they can shift
+the whole curve but not flatten it. Before this change the curve leaned to the slow side, which
+put the top bands at ss out of reach when the band was chosen cold.
+
+## What was changed
+
+| Cell | Device | Before | After | Why |
+|---|---|---|---|---|
+| bias | Nptat (new) | - | nmos_lvt nfin=6 l=42n on vbn, into iref | a PTAT share of ~10 uA at tt, ~3 % of iref |
+| bias | Rco | 433 Ohm | 445 Ohm | keeps iref at tt (0.364 against 0.361 mA) with the PTAT share added |
+| vtoi | Rf | 1.667 kOhm | 1.39 kOhm | 180 uA of fine current over the window in place of 150 uA |
+| vtoi | Nbase | 18 units | 17 units | keeps band 0 at vmid under 5.0 GHz at ss with rfac 0.8 |
+
+The PTAT share lifts the hot end by about 1 % of f against the cold end (attempt 1 below). The
+larger fine current does two things. It widens the fine range at every corner, and because the
+fine current's offset follows M1's Vgs, which falls when hot, it lifts the hot end by a further
+~0.9 %. Together with the new band choices they move the curve by about +2.5 %, as the table
+above shows. That spends some of the low bands' margin at ff (drift_t_pct at ff_hot is now 5.7 %,
+at 5.0 GHz with the band chosen hot) to give the top bands at ss what they need. The base lost one
+unit because band 0 at vmid had moved above 5.0 GHz at ss, -40 C, rfac 0.8 (to 5.137 GHz, now
+4.958 GHz).
+
+## Attempts
+
+| Attempt | ss_cold at 0.735 V | ss_cold at rfac, cfac 0.8 | Run |
+|---|---|---|---|
+| before (cells of CI 05c634f) | -1.3 mV | 48.4 mV | make crossings on 2ceeb73 |
+| 1: PTAT share (6 fins, Rco 445 Ohm) | 13.0 mV | 30.0 mV | dev, benches/drift.py outside signoff |
+| 2: attempt 1 and Rf 1.39 kOhm | 40.1 mV | 0.7 mV | dev, benches/drift.py outside signoff |
+| 3: attempt 2 and a base of 17 units (55ec0f1) | 40.0 mV | 37.0 mV | signoff sim |
+
+The dev rows ran benches/drift.py with the crossing's header written by hand (same model file,
+temperature, vdd and params as signoff writes) on the working cells, 2026-12-21. Attempt 2 failed
+at the other ss crossing because band 0 was then 5.137 GHz at vmid, above the 5.0 GHz target, and
+the ring at 125 C and 0.735 V was another 5.1 % faster. Attempt 3 is the committed design.
+
+## Results
+
+All rows are `signoff sim signoff/pll.toml drift --corner C [--at ...]` on 55ec0f1, 2026-12-21,
+run two at a time at a load of 5 to 11. The "before" margins are CI 05c634f for the corners and
+make crossings on 2ceeb73 for the crossings.
+
+| Corner or crossing | margin_mv before | margin_mv after | drift_t_pct after | drift_v_pct after | fine_min_pct after | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 82.9 | 79.3 | - | - | 19.2 | 124 |
+| ss_cold | 53.4 | 83.9 | 2.67 | 0.95 | 18.6 | 102 |
+| ss_hot | 20.1 | 39.0 | 3.79 | 1.98 | 17.4 | 95 |
+| ff_cold | 40.7 | 79.6 | 3.42 | 0.54 | 21.5 | 105 |
+| ff_hot | 53.8 | 41.6 | 5.73 | 0.76 | 19.2 | 98 |
+| ss_cold, vdd 0.735 | -1.3 | 40.0 | 2.26 | 0.99 | 18.8 | 99 |
+| ss_hot, vdd 0.735 | 57.4 | 33.8 | 2.97 | 2.03 | 15.9 | 92 |
+| ss_cold, rfac 0.8, cfac 0.8 | 48.4 | 37.0 | 3.94 | 2.04 | 15.7 | 108 |
+| ff_hot, vdd 0.665 | 63.6 | 52.4 | 6.16 | 0.72 | 19.9 | 114 |
+| ff_cold, vdd 0.665 | 40.5 | 68.3 | 3.32 | 0.50 | 21.4 | 114 |
+| ff_hot, rfac 1.2, cfac 1.2 | 40.9 | 62.0 | 4.13 | 0.59 | 21.4 | 102 |
+
+The least margin over the five corners and six crossings is now 33.8 mV (ss_hot at 0.735 V,
+5.5625 GHz + 4/64 at -40 C and 0.665 V), against -1.3 mV before.
+
+## What is still open
+
+The supply term at ss with rfac 0.8 is about 2 %, twice its allotment. It comes from bias. At
+ss, -40 C and 0.665 V the output follower Nf2 has ~0.14 V across it and is close to triode, so
+cxo moves 6 mV over the supply span, and the Vgs/R loop's own cx moves 3 mV because Ncy's drain
+sits ~0.13 V under vdd. Into a fixed vring, iref then moves 3.5 % over 0.665-0.735 V (1.5 % at
+rfac 1.2). We tried in DC decks a longer Nf2 (no change), an lvt Nf2 (2.4 %) and M2 at three times
+its fins (1.9 %). Each of these also lowers cxo, which makes iref much more CTAT, so none was
+taken. The margins above include this term as it stands.
