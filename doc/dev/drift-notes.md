@@ -84,6 +84,40 @@ make crossings on 2ceeb73 for the crossings.
 The least margin over the five corners and six crossings is now 33.8 mV (ss_hot at 0.735 V,
 5.5625 GHz + 4/64 at -40 C and 0.665 V), against -1.3 mV before.
 
+With every wire load doubled (`--at cwire=0.3e-15`, 55ec0f1) the two corners that moved most
+read 34.5 mV at ff_hot (45.9 in doc/wire-loads.md before) and 47.1 mV at ss_hot (28.5 before).
+The other three corners were not run doubled.
+
+## Oscillator and loop
+
+| Run | f_low GHz | f_high GHz | overlap min % | F min-max % | Kvco/N MHz/V | ck high | mmd P1/P14 | osc mW (GHz) | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| vco tt, before (CI 05c634f) | 3.878 | 7.928 | 501.1 | 18.77-21.25 | | 1.024 vdd | 0/0 | 0.648 (~6.5) | |
+| vco tt, after | 3.831 | 8.175 | 536.2 | 21.23-24.18 | 191.9-215.7 | 1.023 vdd | 0/0 | 0.685 (6.742) | 306 |
+| vco ss_hot, before (CI 05c634f) | 4.758 | 8.493 | 432 | 12.36-15.87 | | 1.023 vdd | 0/0 | 0.802 (~6.5) | |
+| vco ss_hot, after | 4.770 | 8.683 | 439.9 | 12.75-16.97 | 119.9-156.5 | 1.023 vdd | 0/0 | 0.853 (6.588) | 256 |
+
+The "after" rows are `signoff sim signoff/pll.toml vco --corner C` on 55ec0f1, 2026-12-21. The
+before rows' F and power are from doc/dev/vtoi-notes.md (same cells as CI 05c634f). The fine share
+rose at every band, least at ss_hot's top bands (12.36 to 12.75 %), where the fine current runs
+into vring's headroom at 0.665 V, so ss_hot's lowest share is still under the 14 % that the drift
+budget names. The bench takes its power at the loaded point nearest 6.5 GHz (band 31 at 0.20 V
+at tt, now 6.742 GHz), and part of the power's rise is that point's higher frequency. The PTAT share
+itself adds ~10 uA (7 uW at tt).
+
+| Run (loop bench) | Kvco at N = 22, GHz/V | code | rj_int_ps | V-to-I and bias, ps | gain_err_max_pct | peaking dB | bw MHz | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt, before (be334f1) | 4.053 | 9 | 3.629 | 2.980 | 6.78 | 0.923 | 10.70-11.60 | 195 |
+| tt, after (55ec0f1) | 4.516 | 8 | 3.733 | 3.075 | 4.60 | 0.926 | 10.65-11.32 | 158 |
+| ss_hot, before (CI 05c634f) | | | | | 11.08 | 1.299 | 9.93-12.05 (all corners) | |
+| ss_hot, after (55ec0f1) | | | | | 9.04 | 1.321 | 10.07-11.64 | 160 |
+
+The loop rows are `signoff sim signoff/pll.toml loop --corner C`, 2026-12-21. The tt "before" ran
+on a copy of be334f1 in the same period, at a load of 6 to 11. Kvco rises ~11 % with the fine
+current, and the pump trim takes one code less at tt (62.5 to 54.7 uA), so Icp R Kvco / N and the
+bandwidth stay where they were. rj_integer grows by 0.10 ps, all of it in the V-to-I and bias
+share, since the fine path now carries 20 % more current (and so noise) into the same diode.
+
 ## What is still open
 
 The supply term at ss with rfac 0.8 is about 2 %, twice its allotment. It comes from bias. At
