@@ -36,7 +36,7 @@ put the top bands at ss out of reach when the band was chosen cold.
 | bias | Nptat (new) | - | nmos_lvt nfin=6 l=42n on vbn, into iref | a PTAT share of ~10 uA at tt, ~3 % of iref |
 | bias | Rco | 433 Ohm | 445 Ohm | keeps iref at tt (0.364 against 0.361 mA) with the PTAT share added |
 | vtoi | Rf | 1.667 kOhm | 1.39 kOhm | 180 uA of fine current over the window in place of 150 uA |
-| vtoi | Nbase | 18 units | 17 units | keeps band 0 at vmid under 5.0 GHz at ss with rfac 0.8 |
+| vtoi | Nbase | 18 units | 17 units | keeps band 0 at vmid under 5.0 GHz at ss, -40 C, rfac 0.8 |
 
 The PTAT share lifts the hot end by about 1 % of f against the cold end (attempt 1 below). The
 larger fine current does two things. It widens the fine range at every corner, and because the
@@ -109,14 +109,17 @@ itself adds ~10 uA (7 uW at tt).
 |---|---|---|---|---|---|---|---|---|
 | tt, before (be334f1) | 4.053 | 9 | 3.629 | 2.980 | 6.78 | 0.923 | 10.70-11.60 | 195 |
 | tt, after (55ec0f1) | 4.516 | 8 | 3.733 | 3.075 | 4.60 | 0.926 | 10.65-11.32 | 158 |
-| ss_hot, before (CI 05c634f) | | | | | 11.08 | 1.299 | 9.93-12.05 (all corners) | |
+| ss_hot, before (CI 05c634f) | | | | | 11.08 | 1.299 | | |
 | ss_hot, after (55ec0f1) | | | | | 9.04 | 1.321 | 10.07-11.64 | 160 |
 
 The loop rows are `signoff sim signoff/pll.toml loop --corner C`, 2026-12-21. The tt "before" ran
 on a copy of be334f1 in the same period, at a load of 6 to 11. Kvco rises ~11 % with the fine
 current, and the pump trim takes one code less at tt (62.5 to 54.7 uA), so Icp R Kvco / N and the
-bandwidth stay where they were. rj_integer grows by 0.10 ps, all of it in the V-to-I and bias
-share, since the fine path now carries 20 % more current (and so noise) into the same diode.
+bandwidth stay where they were. rj_integer grows by 0.10 ps, mostly in the V-to-I and bias share
+(2.98 to 3.08 ps), since the fine path now carries 20 % more current, and Rf's noise current with
+it, into the same diode. R1 and the pump move by a few hundredths of a ps with the new code. The
+loop fault (tests/faults/lf_c1_tenth.patch, applied to a copy of e437a81) still fails
+peaking at tt with 8.148 dB.
 
 ## What is still open
 
@@ -127,3 +130,8 @@ sits ~0.13 V under vdd. Into a fixed vring, iref then moves 3.5 % over 0.665-0.7
 rfac 1.2). We tried in DC decks a longer Nf2 (no change), an lvt Nf2 (2.4 %) and M2 at three times
 its fins (1.9 %). Each of these also lowers cxo, which makes iref much more CTAT, so none was
 taken. The margins above include this term as it stands.
+
+The temperature term is now largest at ff with the band chosen hot (drift_t_pct 5.7 % at ff_hot,
+6.2 % at ff_hot with 0.665 V), against the 2.5 % of the budget. It is met through the wider fine
+range (41.6 and 52.4 mV), and no row holds D_T itself. The current noise figure in vtoi's header
+(~46 nV/rtHz at vctrl) was not measured again after the Rf change.
