@@ -47,30 +47,26 @@ import mmdlib                  # noqa: E402
 from mash111 import mash111    # noqa: E402
 
 STRESS = [0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8, 15, 0, 15, 0, 14, 1, 8, 7]
-RUNS = [  # suffix, f_ck, nint, nfrac, mode, periods, the P values the counted periods must hold
-    ("12g", 12e9, None, None, "stress", 16, set(range(16))),
-    ("top", 250e6 * (25 + 63 / 64), 25, 63, "mash3", 10, set(range(8, 13))),
-    ("5g56", 5.5625e9, 22, 16, "mash3", 8, set(range(4, 10))),
-    ("5g0", 5.0e9, None, None, "stress", 2, {0, 15}),
-    ("6g5", 6.5e9, 26, 0, "int", 2, {10}),
+RUNS = [  # suffix, f_ck, nint, nfrac, mode, start in the sequence, periods, P values they hold
+    ("12g", 12e9, None, None, "stress", 0, 16, set(range(16))),
+    ("top", 250e6 * (25 + 63 / 64), 25, 63, "mash3", 5, 5, set(range(8, 13))),
+    ("5g56", 5.5625e9, 22, 16, "mash3", 0, 8, set(range(4, 10))),
+    ("5g0", 5.0e9, None, None, "stress", 0, 2, {0, 15}),
+    ("6g5", 6.5e9, 26, 0, "int", 0, 2, {10}),
 ]
 
 
 def one(c, run):
-    suffix, f, nint, nfrac, mode, n_per, held = run
+    suffix, f, nint, nfrac, mode, start, n_per, held = run
     if mode == "stress":
-        # the d_state starts at P[0]; P[1..] follow the fdiv edges (two start-up edges, then
-        # the counted periods use the sequence from its start)
-        p_init, plist = 8, [8] + STRESS * 2
+        seq = STRESS[start:]
     else:
-        plist, sat = mash111(nint, nfrac, n_per + 8, mode)
+        seq, sat = mash111(nint, nfrac, start + n_per + 2, mode)
         if any(sat):
             raise sr.SimError(f"{suffix}: the MASH sequence saturates")
-        p_init = nint - 16
+        seq = seq[start:]
     t0 = time.time()
-    r = mmdlib.run_sequence(c, f, plist, p_init, "mmd_" + suffix, n_per, probes=True)
-    # the runs are only as long as their P values need: a start-up with another count of fdiv
-    # edges would shift the counted periods along the sequence
+    r = mmdlib.run_sequence(c, f, seq, "mmd_" + suffix, n_per, probes=True)
     if set(r["p_used"]) != held:
         raise sr.SimError(f"{suffix}: the counted periods hold P {sorted(set(r['p_used']))}, "
                           f"not {sorted(held)}")
@@ -87,7 +83,8 @@ def main():
         r = res[suffix]
         pd = ("{:.1f}..{:.1f} ps after fdiv".format(*r["p_delay_ps"]) if r["p_delay_ps"]
               else "never (P constant)")
-        sr.info(f"{suffix}: {len(r['lengths'])} periods, lengths {r['lengths'][:12]}..."
+        sr.info(f"{suffix}: start-up {r['startup_cycles']:.1f} cycles,"
+                f" {len(r['lengths'])} periods, lengths {r['lengths'][:12]}..."
                 f" P {r['p_used'][:12]}..."
                 f" mout delay {r['mout_delay_ps'][0]:.2f}..{r['mout_delay_ps'][1]:.2f} ps,"
                 f" fdiv delay from ck fall {r['fdiv_delay_ps'][0]:.2f} ps,"
@@ -118,10 +115,10 @@ def sweep(freqs_ghz):
     environment (or the same SIGNOFF_* variables). MASH3 25 + 63/64, 6 periods a frequency,
     prints errors and retime margins as info lines only (no figures)."""
     c = sr.corner()
-    plist, _ = mash111(25, 63, 20, "mash3")
+    seq, _ = mash111(25, 63, 8, "mash3")
     for fg in freqs_ghz:
         try:
-            r = mmdlib.run_sequence(c, fg * 1e9, plist, 9, f"sweep_{fg:g}", 6)
+            r = mmdlib.run_sequence(c, fg * 1e9, seq, f"sweep_{fg:g}", 6)
             sr.info(f"{c['name']} {fg:g} GHz: errors {r['errors']}, setup {r['setup_ps']:.1f} ps,"
                     f" hold {r['hold_ps']:.1f} ps, lengths {r['lengths']}")
         except sr.SimError as e:
