@@ -1,21 +1,23 @@
 """Bench mmd: the divider path (spice/mmd.sp + retime) in transistors at the corner signoff sets.
 
-ck from an ideal rail-to-rail pulse source; P from a recorded mash111 sequence (model/mash111.py),
-stepped by the simulated fdiv edges (an XSPICE state machine clocked by fdiv: P changes a few ps
-after each rising fdiv edge, as in the loop; the delay is checked against the simulated edges).
+ck comes from an ideal rail-to-rail source with smooth edges. P comes from a recorded mash111
+sequence (model/mash111.py), stepped by the simulated fdiv edges: an XSPICE state machine clocked
+by fdiv changes P a few ps after each rising fdiv edge, as in the loop, and the delay is checked
+against the simulated edges. The machine holds its first value until the P register's first load
+after power-up, so counted period k holds P = seq[k] at every corner (mmdlib).
 
 Runs (periods counted from the first fdiv edge after the P register's first load):
-    5g56   5.5625 GHz, MASH3 NINT 22 NFRAC 16, 8 periods: one whole repeat of its sequence
-           (P 4..9)                                                 -> mmd_err_5g56
+    5g56   5.5625 GHz, MASH3 NINT 22 NFRAC 16 from reset, 8 periods: one whole repeat of its
+           sequence (P 4..9)                                        -> mmd_err_5g56
     6g5    6.5 GHz, integer NINT 26 (P = 10), 2 periods (P constant) -> mmd_err_6g5
-    top    6.4961 GHz, MASH3 NINT 25 NFRAC 63, 10 periods (P 8..12) -> mmd_err_top
+    top    6.4961 GHz, MASH3 NINT 25 NFRAC 63, the 5 periods after its 5th (P 10 9 12 8 11,
+           the shortest stretch holding every P of 8..12)           -> mmd_err_top
     12g    12 GHz (1.25 x the ring's planned 9.6 GHz top at tt), 16 periods of a stress sequence:
            every P of 0..15 (ratios 16..31) once, with steps between the extremes -> mmd_err_12g
     5g0    5.0 GHz, the loop's lowest ring frequency, P = 0 then 15: the longest holds of the
            dynamic nodes (ratio 31: 6.2 ns periods)                 -> mmd_err_5g0
-The retime margins hardly depend on P (mout_spread_ps, about 0.2 ps) and scale with the ck
-period, so the worst setup and hold are those of the 12 GHz run, which holds every P.
-MASH sequences: model/mash111.py, seeds 0, started at P = NINT - 16.
+The retime margins hardly depend on P and scale with the ck period, so the worst setup and hold
+are those of the 12 GHz run, which holds every P.
 An error is an fdiv period whose length in ring cycles (rising fdiv to rising fdiv, over the ck
 period) is not within 0.1 of an integer or differs from 16 + P, P being the value at the p pins
 just before the period's first edge (mmd.sp's timing rule).
@@ -26,13 +28,15 @@ transition (vdd/2) to the next sampling instant (ckd falling, vdd/2); hold = fro
 instant to the next mout transition. setup_margin_ps and hold_margin_ps are the worst over all
 runs; the per-run values are printed with the run's suffix.
 mout_spread_ps: spread over P of the delay from the rising ck edge to the rising mout edge
-(all periods of the MASH and stress runs). p_setup_ps, p_hold_ps: time from a rising fdiv edge to the P
-register's load, and from the load to the next rising fdiv edge (the logic's window for P).
+(all periods of the MASH and stress runs); at the 4.5 ps step it resolves about 1 ps.
+p_setup_ps, p_hold_ps: time from a rising fdiv edge to the P register's load, and from the load
+to the next rising fdiv edge (the logic's window for P).
 Floating nodes (mmdlib.node_levels, every run, worst printed): co0_noise_mv, cell 0's co (TSPC
 stage 3, floats while ck is low, clocks cell 1) from its rail over the ck-low halves;
 dyn_hold_mv, cell 3's dynamic C2MOS nodes from their rail over their hold phases; dyn_droop_mv,
 the largest change of one of them over one hold (leakage).
-Each run's info line gives its time points and wall time a point (one ngspice thread).
+mmd_power_6g5_uw: supply power over the counted periods of the 6g5 run.
+Each run's info line gives its start-up, time points and wall time a point (one ngspice thread).
 """
 import os
 import sys

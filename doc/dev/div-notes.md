@@ -126,49 +126,66 @@ rating, 12 GHz, keeps a ~2 x margin at every corner.
 
 ## Bench cost (CI budget)
 
-The bench's runs were cut to the periods each check needs, so that it fits the CI budget. The
-retime margins scale with the ck period and hardly depend on P (mout_spread_ps is 0.1-0.2 ps), so
-the worst setup and hold come from the 12 GHz run, which still holds every P of 0..15 once, with
-the steps between the extremes. The MASH3 run at 5.5625 GHz holds one whole repeat of its
-sequence (8 periods, P 4..9), the 6.496 GHz run the 10 periods in which every P of 8..12 occurs,
-the 6.5 GHz integer run 2 periods (P is constant), and the 5.0 GHz run P = 0 then 15, which
-gives the longest hold of the dynamic nodes (31 ring cycles). Because the runs are no longer
-than that, the bench fails a run whose counted periods do not hold exactly these P values (a
-start-up with another count of fdiv edges would shift them along the sequence).
+The first cut of the bench to fit the CI budget kept only the periods each check needs (12g 16,
+top 10, 5g56 8, 5g0 2 and 6g5 2 periods) and still took 518 CPU-seconds at tt (table below). Three
+more things were wrong with it, and the second cut mends them.
 
-| run | periods before | periods now | time points now (tt) |
+**Start-up.** The runs started from `uic`, and the P state machine stepped on every fdiv edge from
+time zero. The number of edges before the count began was that of tt, and at ff_hot with vdd
+0.665 V, ff_hot with R and C at 1.2 and ss_hot with vdd 0.735 V a glitch edge at power-up shifted
+the counted periods one place along the sequence, so the 5 GHz run held P 0 and 8 instead of
+0 and 15 and the bench stopped. Every run also paid a fixed 40 cycles of start-up and one spare
+period. Now the state machine is armed by the P register's first load after 2 ring cycles (a
+d_dff on mo3 and an AND on its clock), so counted period k holds P = seq[k] at every corner.
+A fifth output of the state machine (done) rises after the last counted edge and ends the
+transient through `stop when`, so a run is as long as its own start-up (15 to 25 cycles) and
+periods.
+
+**Time step.** The ck pulse source put four breakpoints into every ring cycle, each followed by
+short steps, and the step ceiling was tck/50. About 62 points a ring cycle came out, 1.7 ps
+apart at 12 GHz. The step was never limited by the truncation error (the run with xtrtol=7
+instead of XSPICE's forced trtol of 1 gave the same point count), only by the ceiling, and each
+point cost 3.5 Newton iterations. Now ck comes from a B-source, tanh(3 sin(2 pi f t)) scaled to
+the rails, with the same mid-level crossings, 50 % duty and a 10-90 % edge in 12 % of the
+period, and the ceiling is an absolute 4.5 ps. Larger steps stop on a time step too small
+(5.1 ps at tt, 6.5 GHz). At ff_cold every run stops that way at 4.5 ps during the power-up
+(0.17 to 1.2 ns), so each run goes through spicerun.run_ladder with 4.5, 3.3 and 2.5 ps. At tt
+every run passes at 4.5 ps.
+
+**Top run.** The 6.496 GHz MASH3 run now holds the five periods after the fifth of its recorded
+sequence (P 10, 9, 12, 8, 11), the shortest stretch in which every P of 8..12 occurs, instead of
+the first ten. The 5.5625 GHz run still holds the whole 8-period repeat from reset.
+
+| run | periods | points before (tt) | points now (tt) |
 |---|---|---|---|
-| 12g | 24 | 16 | 27346 |
-| top | 24 | 10 | 20244 |
-| 5g56 | 16 | 8 | 14918 |
-| 5g0 | 24 | 2 | 6902 |
-| 6g5 | 8 | 2 | 7321 |
+| 12g | 16 | 27346 | 7375 |
+| top | 10, now 5 | 20244 | 5382 |
+| 5g56 | 8 | 14918 | 7965 |
+| 5g0 | 2 | 6902 | 2838 |
+| 6g5 | 2 | 7321 | 2698 |
+| sum | | 76731 | 26258 |
 
-Each run still starts with about 40 ring cycles of power-up before its counted periods, and the
-runs take 62 time points a ring cycle whatever the step ceiling (in a dev run at 6.5 GHz, tck/35
-gave more points than tck/50, and tck/25 stopped on a time step too small), so the cost follows
-the ring cycles: about 1250 now against about 2600 before.
+The figures with a limit hardly move. The margins are those of the pulse-driven runs within
+0.5 ps, and every count is the same. mout_spread_ps now resolves about 1 ps (0.6 to 0.9 ps
+between 4.5 ps points against 0.1 to 0.2 ps before), which is still far below the retime's
+37 ps of margin. The node-level figures (co0_noise_mv, dyn_hold_mv, dyn_droop_mv) are now taken
+over the counted periods (from the first counted fdiv edge) instead of after 40 ring cycles, so
+they cover the P = 0 period of the 5 GHz run too. mmd_power_6g5_uw is the mean over the counted
+periods instead of over the last three quarters of the run.
 
-`signoff sim signoff/pll.toml mmd --corner tt`, 2026-12-21, commit 9c844eb, on a
-machine at a load of about 10 on 8 cores: 486 s CPU, 582 s wall (3.6 to 10 ms a point with the
-load). Again with the P checks (this branch, load about 9): 580 s CPU, 677 s wall, the same
-figures. The figures are those of the 2026-12-20 run within 0.1 ps and 1 mV: errors 0 in every run,
-setup 40.29 ps and hold 37.75 ps (12g), mout_spread_ps 0.111 (0.16 before, now over fewer
-periods), p_setup 737.3 ps, p_hold 596 ps, co0_noise 7 mV, dyn_hold 6.9 mV, 21.6 uW at 6.5 GHz.
-At about 3.5 ms a point on an idle core the bench takes about 4.5 CPU-minutes, still over its
-3-minute share.
+RUNS_TABLE
 
 ## For the loop deck (spice/pll.sp) and the vco bench
 
 - Decks with the divider need `uic`: the latches have no unique operating point.
-- mmdlib.mmd_period_errors(c, f_ck, p, n_periods, name) -> int builds its own deck (ideal ck at
-  f_ck, static P). mmdlib.mmd_hook(ck, p, tag) and hook_errors(c, t, cols, n_periods) put the
-  divider on a node of a larger deck (the ring's ck). At tt, 9.6 GHz, P = 1 and P = 14 with
-  4 periods took ~1 min each.
+- The static-P helpers of mmdlib (mmd_period_errors, mmd_hook, hook_errors) had no caller left
+  once the vco bench counted the divider's periods itself, and were removed with the second cut
+  of the bench.
 - Wire loads: mmd.sp puts {cwire} on its own nets, which are also the cells' output ports, so
   those nets carry 2 x cwire. This is conservative.
 - mmdlib.run_sequence(..., probes=True) adds node_levels(): co0 and cell 3's dynamic nodes
-  (internal names xmmd.co0, xmmd.co2, xmmd.x3.ma/mb/sa/sb).
+  (internal names xmmd.co0, xmmd.co2, xmmd.x3.ma/mb/sa/sb). The P state machine is armed from
+  xmmd.mo3, an internal node named from the top level.
 
 ## precnt: successive windows without a clear (bench precnt, second review case 2)
 

@@ -34,3 +34,14 @@
   Fix: p next to xa, mot next to vss (a3 is emptied by mot every period while p = 0, and joined
   to xa while p = 1); ya now stays >= 0.66 V at tt, 5 GHz. The bench gained a 5.0 GHz run (5g0,
   the R6 frequency it lacked) and co0_noise_mv (cell 0's co against its rail while ck is low).
+- **Counted periods one place off at three crossings.** The P state machine stepped on every fdiv
+  edge from time zero, and the runs were cut to the periods each check needs, with the start-up
+  of tt. At ff_hot-vdd-0.665, ff_hot-rfac-1.2_cfac-1.2 and ss_hot-vdd-0.735 a glitch fdiv edge at
+  power-up (0.01 ring cycles) stepped it once more before the count began, so the 5 GHz run held
+  P 0 and 8 instead of 0 and 15 and the bench stopped. The divider counted right. Fix: the state
+  machine is held in state 0 until the P register's first load after 2 ring cycles, and a done
+  output ends the run after the last counted edge (benches/mmdlib.py).
+- **Time step too small at ff_cold-vdd-0.665.** The 5 GHz run stopped at 4.55 ns with the pulse
+  ck and a 4 ps ceiling (tck/50). With the smooth ck every ff_cold run still stops during the
+  power-up at a 4.5 ps ceiling. Fix: each run goes through spicerun.run_ladder (4.5, 3.3, 2.5 ps);
+  at ff_cold the runs pass at 3.3 ps.
