@@ -45,15 +45,16 @@ def _cross(t, v, th, rising):
 
 
 def _state_file(path, seq, n_periods):
-    """d_state table: state k drives seq[k] on p3..p0 and steps to k + 1 at each clock edge. The
-    fifth output (done) is set from state n_periods + 1 on, after the last counted fdiv edge."""
+    """d_state table: state k drives seq[k] on p3..p0 and steps to k + 1 at each clock edge, but
+    state 0 only once its input (armed) is set. The fifth output (done) is set from state
+    n_periods + 1 on, after the last counted fdiv edge."""
     with open(path, "w") as f:
         f.write("* P sequence for the mmd bench: state k drives P[k] on p3 p2 p1 p0, then done\n")
         for k, p in enumerate(seq):
             bits = " ".join("1s" if (p >> b) & 1 else "0s" for b in (3, 2, 1, 0))
             bits += " 1s" if k > n_periods else " 0s"
             nxt = min(k + 1, len(seq) - 1)
-            f.write(f"{k} {bits} 0 -> {nxt}\n")
+            f.write(f"{k} {bits} 0 -> {nxt if k else 0}\n")
             f.write(f"{k} {bits} 1 -> {nxt}\n")
 
 
@@ -76,14 +77,15 @@ def _deck(c, f_ck, name, seq, n_periods):
             "Nlp fdivb fdiv vdd vdd pmos_lvt nfin=2",
             "Nln fdivb fdiv 0 0 nmos_lvt nfin=2",
             "Cw_fdivb fdivb 0 {cwire}",
-            "* P: a state machine clocked by fdiv, armed by the first load after the power-up",
-            "* glitches (rising mo3 after T_SKIP ring cycles)",
-            "Vzero pz 0 0",
+            "* P: a state machine clocked by fdiv, armed by the second load (rising mo3) after",
+            "* T_SKIP ring cycles. The first load can still belong to the power-up state: at",
+            "* ff_cold an fdiv edge followed it within 0.2 ring cycles.",
             f"Varm arm 0 pwl(0 0 {tarm:.6e} 0 {tarm + 1e-12:.6e} {{vdd}})",
-            "Aadc [fdiv pz xmmd.mo3 arm] [dfdiv dz dmo3 darm] adc_p",
-            "Aarm darm dmo3 NULL NULL den NULL dff_p",
-            "Agate [dfdiv den] dclk and_p",
-            "Ast [dz] dclk dz [dp3 dp2 dp1 dp0 ddone] st_p",
+            "Vzero pz 0 0",
+            "Aadc [fdiv xmmd.mo3 arm pz] [dfdiv dmo3 darm dz] adc_p",
+            "Aarm1 darm dmo3 NULL NULL darm1 NULL dff_p",
+            "Aarm2 darm1 dmo3 NULL NULL den NULL dff_p",
+            "Ast [den] dfdiv dz [dp3 dp2 dp1 dp0 ddone] st_p",
             "Adac [dp3 dp2 dp1 dp0] [p3 p2 p1 p0] dac_p",
             "* done ramps over two ring cycles and stops the run at its middle",
             "Adone [ddone] [done] done_p",
@@ -95,7 +97,6 @@ def _deck(c, f_ck, name, seq, n_periods):
             f"t_fall={2 * tck:.6e})",
             ".model dff_p d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 "
             "rise_delay=1e-12 fall_delay=1e-12)",
-            ".model and_p d_and(rise_delay=1e-12 fall_delay=1e-12)",
             f'.model st_p d_state(clk_delay=1e-12 reset_delay=1e-12 state_file="{sf}" '
             "reset_state=0)"]
     return "\n".join(body) + "\n"
@@ -103,9 +104,9 @@ def _deck(c, f_ck, name, seq, n_periods):
 
 def _cycles(seq, n_periods):
     """Upper bound of the run in ring cycles (it normally stops on done): power-up glitches, up to
-    two periods of the power-up state before the first load, 8 cycles from that load to the fdiv
-    edge, the counted periods and 4 cycles of margin."""
-    return T_SKIP + 2 * 31 + 8 + sum(16 + p for p in seq[:n_periods]) + 4
+    three periods before the second load, 8 cycles from that load to the fdiv edge, the counted
+    periods and 4 cycles of margin."""
+    return T_SKIP + 3 * 31 + 8 + sum(16 + p for p in seq[:n_periods]) + 4
 
 
 def _simulate(c, f_ck, name, seq, n_periods, extra=()):
@@ -144,13 +145,14 @@ def analyse(c, f_ck, w, n_periods, seq):
     mr = _cross(t, w["mout"], vh, True)
     mf = _cross(t, w["mout"], vh, False)
     sdf = _cross(t, w["ckd"], vh, False)          # the retime's sampling instants
-    # periods are counted from the first fdiv edge after the P register's first load (the
-    # first rising mo3 after the power-up glitches), the edge that also arms the P sequence
+    # periods are counted from the first fdiv edge after the P register's second load after
+    # the power-up glitches (rising mo3 after T_SKIP cycles), the edge that also arms the P
+    # sequence
     lr = _cross(t, w["mo3"], vh, True)
     lr = lr[lr > T_SKIP * tck]
-    if len(lr) == 0:
-        raise sr.SimError("the P register was never loaded (no rising mo3)")
-    first = np.where(fr > lr[0])[0]
+    if len(lr) < 2:
+        raise sr.SimError("the P register was loaded fewer than twice (rising mo3)")
+    first = np.where(fr > lr[1])[0]
     if len(first) == 0 or len(fr) < first[0] + n_periods + 1:
         raise sr.SimError(f"only {len(fr)} fdiv edges, {n_periods + 1} needed after the first"
                           " load of the P register")

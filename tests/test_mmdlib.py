@@ -24,15 +24,17 @@ def square(t, rises, width):
     return VDD * np.clip(v, 0, 1)
 
 
-def divider(seq, n_periods, first=20, lengths=None, mout_delay=23e-12, idd=-10e-6):
-    """Waveforms of a divider that counts 16 + P from the fdiv edge at ring cycle `first`.
+def divider(seq, n_periods, first=30, lengths=None, mout_delay=23e-12, idd=-10e-6):
+    """Waveforms of a divider that counts 16 + P from the fdiv edge at ring cycle `first`, after
+    one start-up period of 16.
 
     ck rises at (k + 1/2) TCK and falls at k TCK; mout rises mout_delay after a rising ck edge
     and lasts one cycle; the retime samples on ckd falling (ck fall + 16 ps) and fdiv rises 35 ps
-    after the ck fall; mo3 rises 7 cycles before each output edge; P changes 6 ps after each
-    fdiv edge from the first counted one on, as the armed state machine drives it."""
+    after the ck fall; mo3 rises 7 cycles before each output edge, so the second load comes
+    just before the first counted edge; P changes 6 ps after each fdiv edge from the first
+    counted one on, as the armed state machine drives it."""
     lengths = lengths or [16 + p for p in seq[:n_periods + 1]]
-    cycles = [first]
+    cycles = [first - 16, first]
     for n in lengths:
         cycles.append(cycles[-1] + n)
     t = np.arange(0, (cycles[-1] + 2) * TCK, DT)
@@ -44,7 +46,7 @@ def divider(seq, n_periods, first=20, lengths=None, mout_delay=23e-12, idd=-10e-
          "mout": square(t, [(k - 0.5) * TCK + mout_delay for k in cycles], TCK),
          "mo3": square(t, [(k - 7) * TCK + 20e-12 for k in cycles], 2 * TCK),
          "idd": np.full_like(t, idd)}
-    changes = [0.0] + [x + 6e-12 for x in fdiv_rise]
+    changes = [0.0] + [x + 6e-12 for x in fdiv_rise[1:]]
     for b in (3, 2, 1, 0):
         bit = np.zeros_like(t)
         for j, x in enumerate(changes[:len(seq)]):
@@ -65,7 +67,7 @@ def test_counts_margins_and_power():
     assert r["errors"] == 0
     assert r["lengths"] == [16, 31, 19, 25]
     assert r["p_used"] == [0, 15, 3, 9]
-    assert r["startup_cycles"] == pytest.approx(20, abs=0.3)
+    assert r["startup_cycles"] == pytest.approx(30, abs=0.3)
     # sampling 16 ps after the ck fall, mout 23 ps after the ck rise: setup T/2 - 7 ps, hold
     # T/2 + 7 ps (unequal, so a swap of the two shows)
     assert r["setup_ps"] == pytest.approx(93, abs=1)
@@ -100,5 +102,5 @@ def test_too_few_edges_fail():
 def test_no_load_fails():
     w = divider(SEQ, 4)
     w["mo3"] = np.zeros_like(w["t"])
-    with pytest.raises(sr.SimError, match="never loaded"):
+    with pytest.raises(sr.SimError, match="loaded fewer than twice"):
         analyse(w, SEQ, 4)
