@@ -3,10 +3,10 @@
 ck comes from an ideal rail-to-rail source with smooth edges. P comes from a recorded mash111
 sequence (model/mash111.py), stepped by the simulated fdiv edges: an XSPICE state machine clocked
 by fdiv changes P a few ps after each rising fdiv edge, as in the loop, and the delay is checked
-against the simulated edges. The machine holds its first value until the P register's first load
-after power-up, so counted period k holds P = seq[k] at every corner (mmdlib).
+against the simulated edges. The machine holds its first value until the P register's second
+load after power-up, so counted period k holds P = seq[k] at every corner (mmdlib).
 
-Runs (periods counted from the first fdiv edge after the P register's first load):
+Runs (periods counted from the first fdiv edge after that load):
     5g56   5.5625 GHz, MASH3 NINT 22 NFRAC 16 from reset, 8 periods: one whole repeat of its
            sequence (P 4..9)                                        -> mmd_err_5g56
     6g5    6.5 GHz, integer NINT 26 (P = 10), 2 periods (P constant) -> mmd_err_6g5

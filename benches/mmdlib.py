@@ -8,10 +8,10 @@ clock input (the MASH's d_cosim bridge, no load).
 P is applied the way the loop applies it. An XSPICE d_state machine clocked by fdiv steps through
 the recorded sequence, so P changes a few ps after each rising fdiv edge (adc_bridge at vdd/2,
 1 ps clock delay, dac_bridge edges of 5 ps). The machine is held in state 0 until the P
-register's first load after the power-up glitches, so state k is the P of counted period k at
-every corner, whatever the start-up. It stops the transient one ring cycle after the last
-counted fdiv edge, so a run is as long as its own periods. analyse() checks the timing of P
-against the simulated fdiv edges.
+register's second load after power-up (the first can belong to the power-up state), so state k
+is the P of counted period k at every corner, whatever the start-up. It stops the transient one
+ring cycle after the last counted fdiv edge, so a run is as long as its own periods. analyse()
+checks the timing of P against the simulated fdiv edges.
 
 Timing rule of the divider (spice/mmd.sp): the period that starts at fdiv edge j lasts 16 + P ring
 cycles, P being the value at the p pins just before edge j (set by the logic after edge j-1).

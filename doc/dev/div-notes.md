@@ -135,11 +135,14 @@ time zero. The number of edges before the count began was that of tt, and at ff_
 0.665 V, ff_hot with R and C at 1.2 and ss_hot with vdd 0.735 V a glitch edge at power-up shifted
 the counted periods one place along the sequence, so the 5 GHz run held P 0 and 8 instead of
 0 and 15 and the bench stopped. Every run also paid a fixed 40 cycles of start-up and one spare
-period. Now the state machine is armed by the P register's first load after 2 ring cycles (a
-d_dff on mo3 and an AND on its clock), so counted period k holds P = seq[k] at every corner.
-A fifth output of the state machine (done) rises after the last counted edge and ends the
-transient through `stop when`, so a run is as long as its own start-up (15 to 25 cycles) and
-periods.
+period. Now the state machine leaves its first state only once it is armed, and it is armed
+by the P register's second load after 2 ring cycles (two d_dff on mo3), so counted period k
+holds P = seq[k] at every corner. The first load is not enough: at ff_cold the power-up state
+gave a rising mo3 at 6.1 ring cycles with an fdiv edge 0.2 cycles after it and an 8-cycle
+period next, and a count from there would have reported a divider error that is only the
+power-up. A fifth output of the state machine (done) rises after the last counted edge and ends
+the transient through `stop when`, so a run is as long as its own start-up (30 to 50 cycles)
+and periods.
 
 **Time step.** The ck pulse source put four breakpoints into every ring cycle, each followed by
 short steps, and the step ceiling was tck/50. About 62 points a ring cycle came out, 1.7 ps

@@ -39,8 +39,11 @@
   of tt. At ff_hot-vdd-0.665, ff_hot-rfac-1.2_cfac-1.2 and ss_hot-vdd-0.735 a glitch fdiv edge at
   power-up (0.01 ring cycles) stepped it once more before the count began, so the 5 GHz run held
   P 0 and 8 instead of 0 and 15 and the bench stopped. The divider counted right. Fix: the state
-  machine is held in state 0 until the P register's first load after 2 ring cycles, and a done
-  output ends the run after the last counted edge (benches/mmdlib.py).
+  machine is held in state 0 until it is armed, and a done output ends the run after the last
+  counted edge (benches/mmdlib.py). Armed at the first load after 2 ring cycles, the ff_cold
+  12 GHz run still failed: its power-up state gave a load at 6.1 cycles, an fdiv edge 0.2 cycles
+  later and then an 8-cycle period, so the count would have started inside the power-up. The
+  state machine is now armed at the second load, after one whole divider cycle.
 - **Time step too small at ff_cold-vdd-0.665.** The 5 GHz run stopped at 4.55 ns with the pulse
   ck and a 4 ps ceiling (tck/50). With the smooth ck every ff_cold run still stops during the
   power-up at a 4.5 ps ceiling. Fix: each run goes through spicerun.run_ladder (4.5, 3.3, 2.5 ps);
