@@ -127,7 +127,7 @@ rating, 12 GHz, keeps a ~2 x margin at every corner.
 ## Bench cost (CI budget)
 
 The first cut of the bench to fit the CI budget kept only the periods each check needs (12g 16,
-top 10, 5g56 8, 5g0 2 and 6g5 2 periods) and still took 518 CPU-seconds at tt (table below). Three
+top 10, 5g56 8, 5g0 2 and 6g5 2 periods) and still took 6.6 CPU-minutes at tt in CI. Three
 more things were wrong with it, and the second cut mends them.
 
 **Start-up.** The runs started from `uic`, and the P state machine stepped on every fdiv edge from
@@ -159,14 +159,19 @@ every run passes at 4.5 ps.
 sequence (P 10, 9, 12, 8, 11), the shortest stretch in which every P of 8..12 occurs, instead of
 the first ten. The 5.5625 GHz run still holds the whole 8-period repeat from reset.
 
-| run | periods | points before (tt) | points now (tt) |
-|---|---|---|---|
-| 12g | 16 | 27346 | 7375 |
-| top | 10, now 5 | 20244 | 5382 |
-| 5g56 | 8 | 14918 | 7965 |
-| 5g0 | 2 | 6902 | 2838 |
-| 6g5 | 2 | 7321 | 2698 |
-| sum | | 76731 | 26258 |
+| run | periods | start-up now (cycles) | points before (tt) | points now (tt) |
+|---|---|---|---|---|
+| 12g | 16 | 33.4 | 27346 | 7674 |
+| top | 10, now 5 | 51.2 | 20244 | 6273 |
+| 5g56 | 8 | 41.2 | 14918 | 8846 |
+| 5g0 | 2 | 31.2 | 6902 | 3549 |
+| 6g5 | 2 | 51.2 | 7321 | 3587 |
+| sum | | | 76731 | 29929 |
+
+Both versions were run at the same time at tt on this machine (8 cores, load about 9):
+`signoff sim signoff/pll.toml mmd --corner tt`, 2026-12-21. Before (be334f1): 402 s CPU, 445 s
+wall. After (6437602): 160 s CPU, 179 s wall. In CI 05c634f (load 8) the bench took 6.6
+CPU-minutes, so about 2.6 are expected there.
 
 The figures with a limit hardly move. The margins are those of the pulse-driven runs within
 0.5 ps, and every count is the same. mout_spread_ps now resolves about 1 ps (0.6 to 0.9 ps
@@ -176,7 +181,32 @@ over the counted periods (from the first counted fdiv edge) instead of after 40 
 they cover the P = 0 period of the 5 GHz run too. mmd_power_6g5_uw is the mean over the counted
 periods instead of over the last three quarters of the run.
 
-RUNS_TABLE
+### Second cut at the corners and the crossings
+
+`signoff sim signoff/pll.toml mmd --corner C [--at ...]`, 2026-12-21, commit 6437602, two runs
+at a time on the shared machine (load about 9). Every period of every run counts right. The
+crossings are those of the Makefile's crossings target. The node-level figures are in mV and
+the CPU time is the bench's own (ladder retries included).
+
+| run | err 5g56 / 6g5 / top / 12g / 5g0 | setup / hold ps | mout spread ps | p_setup / p_hold ps | co0 / dyn_hold / droop mV | uW at 6.5 GHz | CPU s | retries |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 0 / 0 / 0 / 0 | 40.21 / 37.35 | 1.02 | 736.7 / 596.8 | 4.7 / 10.9 / 15.1 | 21.7 | 160 | 0 |
+| ss_cold | 0 / 0 / 0 / 0 / 0 | 40.21 / 36.33 | 0.72 | 739.9 / 592.7 | 5.6 / 13.8 / 15.5 | 17.3 | 183 | 0 |
+| ss_hot | 0 / 0 / 0 / 0 / 0 | 40.06 / 35.23 | 0.82 | 744.8 / 588.4 | 16.7 / 50.0 / 67.7 | 18.9 | 184 | 0 |
+| ff_cold | 0 / 0 / 0 / 0 / 0 | 40.61 / 38.38 | 0.63 | 730.4 / 602.5 | 3.1 / 2.9 / 10.5 | 26.2 | 280 | 6 |
+| ff_hot | 0 / 0 / 0 / 0 / 0 | 40.41 / 37.65 | 0.60 | 732.5 / 600.2 | 3.3 / 77.2 / 95.6 | 29.1 | 220 | 0 |
+| ss_cold, vdd 0.735 | 0 / 0 / 0 / 0 / 0 | 40.46 / 37.17 | 0.92 | 736.7 / 596.5 | 5.4 / 14.6 / 14.4 | 21.8 | 238 | 1 |
+| ss_hot, vdd 0.735 | 0 / 0 / 0 / 0 / 0 | 40.08 / 35.70 | 0.47 | 740.9 / 592.4 | 10.2 / 52.6 / 65.5 | 23.8 | 202 | 0 |
+| ss_cold, R and C 0.8 | 0 / 0 / 0 / 0 / 0 | 40.21 / 36.33 | 0.72 | 739.9 / 592.7 | 5.6 / 13.8 / 15.5 | 17.3 | 188 | 0 |
+| ff_hot, vdd 0.665 | 0 / 0 / 0 / 0 / 0 | 40.28 / 37.52 | 0.64 | 735.8 / 597.6 | 3.8 / 70.7 / 93.8 | 22.9 | 181 | 0 |
+| ff_cold, vdd 0.665 | 0 / 0 / 0 / 0 / 0 | 40.49 / 38.14 | 0.58 | 733.1 / 600.2 | 4.3 / 2.9 / 9.8 | 20.6 | 248 | 5 |
+| ff_hot, R and C 1.2 | 0 / 0 / 0 / 0 / 0 | 40.41 / 37.65 | 0.60 | 732.5 / 600.2 | 3.3 / 77.2 / 95.6 | 29.1 | 177 | 0 |
+
+The divider path holds no R and no C other than {cwire}, so rfac and cfac do not reach it (the
+R and C crossings read the same as their corners). The worst margin over all of them is the
+hold at ss_hot, 35.2 ps. dyn_droop_mv exceeds dyn_hold_mv at the hot corners because a held node
+can start a little past its rail and then leak the other way. ff_cold needs the 3.3 ps step for
+every run (and 2.5 ps for one), so it is the costliest corner, which CI does not run.
 
 ## For the loop deck (spice/pll.sp) and the vco bench
 
