@@ -174,7 +174,7 @@ wall. After (6437602): 160 s CPU, 179 s wall. In CI 05c634f (load 8) the bench t
 CPU-minutes, so about 2.6 are expected there.
 
 The figures with a limit hardly move. The margins are those of the pulse-driven runs within
-0.5 ps, and every count is the same. mout_spread_ps now resolves about 1 ps (0.6 to 0.9 ps
+0.5 ps, and every count is the same. mout_spread_ps now resolves about 1 ps (0.5 to 1.0 ps
 between 4.5 ps points against 0.1 to 0.2 ps before), which is still far below the retime's
 37 ps of margin. The node-level figures (co0_noise_mv, dyn_hold_mv, dyn_droop_mv) are now taken
 over the counted periods (from the first counted fdiv edge) instead of after 40 ring cycles, so
