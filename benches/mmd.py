@@ -1,21 +1,23 @@
 """Bench mmd: the divider path (spice/mmd.sp + retime) in transistors at the corner signoff sets.
 
-ck from an ideal rail-to-rail pulse source; P from a recorded mash111 sequence (model/mash111.py),
-stepped by the simulated fdiv edges (an XSPICE state machine clocked by fdiv: P changes a few ps
-after each rising fdiv edge, as in the loop; the delay is checked against the simulated edges).
+ck comes from an ideal rail-to-rail source with smooth edges. P comes from a recorded mash111
+sequence (model/mash111.py), stepped by the simulated fdiv edges: an XSPICE state machine clocked
+by fdiv changes P a few ps after each rising fdiv edge, as in the loop, and the delay is checked
+against the simulated edges. The machine holds its first value until the P register's second
+load after power-up, so counted period k holds P = seq[k] at every corner (mmdlib).
 
-Runs (periods counted from the first fdiv edge after the P register's first load):
-    5g56   5.5625 GHz, MASH3 NINT 22 NFRAC 16, 8 periods: one whole repeat of its sequence
-           (P 4..9)                                                 -> mmd_err_5g56
+Runs (periods counted from the first fdiv edge after that load):
+    5g56   5.5625 GHz, MASH3 NINT 22 NFRAC 16 from reset, 8 periods: one whole repeat of its
+           sequence (P 4..9)                                        -> mmd_err_5g56
     6g5    6.5 GHz, integer NINT 26 (P = 10), 2 periods (P constant) -> mmd_err_6g5
-    top    6.4961 GHz, MASH3 NINT 25 NFRAC 63, 10 periods (P 8..12) -> mmd_err_top
+    top    6.4961 GHz, MASH3 NINT 25 NFRAC 63, the 5 periods after its 5th (P 10 9 12 8 11,
+           the shortest stretch holding every P of 8..12)           -> mmd_err_top
     12g    12 GHz (1.25 x the ring's planned 9.6 GHz top at tt), 16 periods of a stress sequence:
            every P of 0..15 (ratios 16..31) once, with steps between the extremes -> mmd_err_12g
     5g0    5.0 GHz, the loop's lowest ring frequency, P = 0 then 15: the longest holds of the
            dynamic nodes (ratio 31: 6.2 ns periods)                 -> mmd_err_5g0
-The retime margins hardly depend on P (mout_spread_ps, about 0.2 ps) and scale with the ck
-period, so the worst setup and hold are those of the 12 GHz run, which holds every P.
-MASH sequences: model/mash111.py, seeds 0, started at P = NINT - 16.
+The retime margins hardly depend on P and scale with the ck period, so the worst setup and hold
+are those of the 12 GHz run, which holds every P.
 An error is an fdiv period whose length in ring cycles (rising fdiv to rising fdiv, over the ck
 period) is not within 0.1 of an integer or differs from 16 + P, P being the value at the p pins
 just before the period's first edge (mmd.sp's timing rule).
@@ -26,13 +28,15 @@ transition (vdd/2) to the next sampling instant (ckd falling, vdd/2); hold = fro
 instant to the next mout transition. setup_margin_ps and hold_margin_ps are the worst over all
 runs; the per-run values are printed with the run's suffix.
 mout_spread_ps: spread over P of the delay from the rising ck edge to the rising mout edge
-(all periods of the MASH and stress runs). p_setup_ps, p_hold_ps: time from a rising fdiv edge to the P
-register's load, and from the load to the next rising fdiv edge (the logic's window for P).
+(all periods of the MASH and stress runs); at the 4.5 ps step it resolves about 1 ps.
+p_setup_ps, p_hold_ps: time from a rising fdiv edge to the P register's load, and from the load
+to the next rising fdiv edge (the logic's window for P).
 Floating nodes (mmdlib.node_levels, every run, worst printed): co0_noise_mv, cell 0's co (TSPC
 stage 3, floats while ck is low, clocks cell 1) from its rail over the ck-low halves;
 dyn_hold_mv, cell 3's dynamic C2MOS nodes from their rail over their hold phases; dyn_droop_mv,
 the largest change of one of them over one hold (leakage).
-Each run's info line gives its time points and wall time a point (one ngspice thread).
+mmd_power_6g5_uw: supply power over the counted periods of the 6g5 run.
+Each run's info line gives its start-up, time points and wall time a point (one ngspice thread).
 """
 import os
 import sys
@@ -47,30 +51,26 @@ import mmdlib                  # noqa: E402
 from mash111 import mash111    # noqa: E402
 
 STRESS = [0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8, 15, 0, 15, 0, 14, 1, 8, 7]
-RUNS = [  # suffix, f_ck, nint, nfrac, mode, periods, the P values the counted periods must hold
-    ("12g", 12e9, None, None, "stress", 16, set(range(16))),
-    ("top", 250e6 * (25 + 63 / 64), 25, 63, "mash3", 10, set(range(8, 13))),
-    ("5g56", 5.5625e9, 22, 16, "mash3", 8, set(range(4, 10))),
-    ("5g0", 5.0e9, None, None, "stress", 2, {0, 15}),
-    ("6g5", 6.5e9, 26, 0, "int", 2, {10}),
+RUNS = [  # suffix, f_ck, nint, nfrac, mode, start in the sequence, periods, P values they hold
+    ("12g", 12e9, None, None, "stress", 0, 16, set(range(16))),
+    ("top", 250e6 * (25 + 63 / 64), 25, 63, "mash3", 5, 5, set(range(8, 13))),
+    ("5g56", 5.5625e9, 22, 16, "mash3", 0, 8, set(range(4, 10))),
+    ("5g0", 5.0e9, None, None, "stress", 0, 2, {0, 15}),
+    ("6g5", 6.5e9, 26, 0, "int", 0, 2, {10}),
 ]
 
 
 def one(c, run):
-    suffix, f, nint, nfrac, mode, n_per, held = run
+    suffix, f, nint, nfrac, mode, start, n_per, held = run
     if mode == "stress":
-        # the d_state starts at P[0]; P[1..] follow the fdiv edges (two start-up edges, then
-        # the counted periods use the sequence from its start)
-        p_init, plist = 8, [8] + STRESS * 2
+        seq = STRESS[start:]
     else:
-        plist, sat = mash111(nint, nfrac, n_per + 8, mode)
+        seq, sat = mash111(nint, nfrac, start + n_per + 2, mode)
         if any(sat):
             raise sr.SimError(f"{suffix}: the MASH sequence saturates")
-        p_init = nint - 16
+        seq = seq[start:]
     t0 = time.time()
-    r = mmdlib.run_sequence(c, f, plist, p_init, "mmd_" + suffix, n_per, probes=True)
-    # the runs are only as long as their P values need: a start-up with another count of fdiv
-    # edges would shift the counted periods along the sequence
+    r = mmdlib.run_sequence(c, f, seq, "mmd_" + suffix, n_per, probes=True)
     if set(r["p_used"]) != held:
         raise sr.SimError(f"{suffix}: the counted periods hold P {sorted(set(r['p_used']))}, "
                           f"not {sorted(held)}")
@@ -87,7 +87,8 @@ def main():
         r = res[suffix]
         pd = ("{:.1f}..{:.1f} ps after fdiv".format(*r["p_delay_ps"]) if r["p_delay_ps"]
               else "never (P constant)")
-        sr.info(f"{suffix}: {len(r['lengths'])} periods, lengths {r['lengths'][:12]}..."
+        sr.info(f"{suffix}: start-up {r['startup_cycles']:.1f} cycles,"
+                f" {len(r['lengths'])} periods, lengths {r['lengths'][:12]}..."
                 f" P {r['p_used'][:12]}..."
                 f" mout delay {r['mout_delay_ps'][0]:.2f}..{r['mout_delay_ps'][1]:.2f} ps,"
                 f" fdiv delay from ck fall {r['fdiv_delay_ps'][0]:.2f} ps,"
@@ -118,10 +119,10 @@ def sweep(freqs_ghz):
     environment (or the same SIGNOFF_* variables). MASH3 25 + 63/64, 6 periods a frequency,
     prints errors and retime margins as info lines only (no figures)."""
     c = sr.corner()
-    plist, _ = mash111(25, 63, 20, "mash3")
+    seq, _ = mash111(25, 63, 8, "mash3")
     for fg in freqs_ghz:
         try:
-            r = mmdlib.run_sequence(c, fg * 1e9, plist, 9, f"sweep_{fg:g}", 6)
+            r = mmdlib.run_sequence(c, fg * 1e9, seq, f"sweep_{fg:g}", 6)
             sr.info(f"{c['name']} {fg:g} GHz: errors {r['errors']}, setup {r['setup_ps']:.1f} ps,"
                     f" hold {r['hold_ps']:.1f} ps, lengths {r['lengths']}")
         except sr.SimError as e:
