@@ -54,12 +54,14 @@ Ndo2n dom1 resetn dom2 vss nmos_lvt nfin=3    $ as on the UP side
 Ndo3n dom2 dnarm vss vss nmos_lvt nfin=3      $ as on the UP side
 
 * reset request: both sides set and armed
-* The stack is the slowest step of the reset path and the one most slowed by wire, so its fins
-* set the overlap's margin at doubled wire loads (36 to 50 ps at ss_hot with 2-fin devices).
-Nrq1p request upset vdd vdd pmos_lvt nfin=2   $ ends the reset: sized with the stack
-Nrq2p request dnset vdd vdd pmos_lvt nfin=2   $ same
-Nrq3p request uparm vdd vdd pmos_lvt nfin=2   $ same
-Nrq4p request dnarm vdd vdd pmos_lvt nfin=2   $ same
+* The stack is the slowest step of the reset path and the one most slowed by wire: at 2 fins the
+* overlap at ss_hot went from 36 to 50 ps with the wire loads doubled, at 4 fins it is 38 ps.
+* Keep the pull-ups at one fin. At two fins the pump bench's missing-edge deck stopped on a time
+* step too small at ff_cold on every grid, at ref's falling edge.
+Nrq1p request upset vdd vdd pmos_lvt nfin=1   $ one gate of load
+Nrq2p request dnset vdd vdd pmos_lvt nfin=1   $ same
+Nrq3p request uparm vdd vdd pmos_lvt nfin=1   $ same
+Nrq4p request dnarm vdd vdd pmos_lvt nfin=1   $ same
 Nrq1n request upset rqm1 vss nmos_lvt nfin=4  $ four-high stack, the set inputs on top; 4 fins: each inner node carries a wire
 Nrq2n rqm1 dnset rqm2 vss nmos_lvt nfin=4     $ same
 Nrq3n rqm2 uparm rqm3 vss nmos_lvt nfin=4     $ same
