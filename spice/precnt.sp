@@ -17,8 +17,9 @@
 *   stage 2 (= NOT qb of a positive-edge stage), q1 and q3 = qb of the dual stages (the dual's bit is
 *   qb: its n2 pulses when qb falls). c16 = n1 of stage 3 = NOT q3: one rising edge every 16 cycles
 *   (at the wrap 15 -> 0), clean while counting (n1 of a pulse-clocked stage changes once a pulse).
-* Measured (dev gate checks, ideal ck, en at odd phases, q held 20 ns): counts right at 1.2 x
-*   f_high at all five corners and up to 16 GHz at ff_hot, 13 GHz at ss_cold; 50 devices.
+* Measured (dev decks, ideal ck, one 64-cycle window): counts right up to 18 GHz (the highest
+*   tried) at all five corners, and up to 15 GHz at ss_hot with the wire loads doubled, where
+*   stage 0 is then the first to fail; 50 devices.
 * No clear (second review, case 2): bench precnt, successive windows from the power-up state at 12 and
 *   3 GHz, count = 16 x c16 rising edges + q_end - q_start exact at all five corners (2026-12-20).
 .subckt precnt vdd vss ck en q3 q2 q1 q0 c16
