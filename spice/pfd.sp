@@ -54,15 +54,14 @@ Ndo2n dom1 resetn dom2 vss nmos_lvt nfin=3    $ as on the UP side
 Ndo3n dom2 dnarm vss vss nmos_lvt nfin=3      $ as on the UP side
 
 * reset request: both sides set and armed
-* The stack is the slowest step of the reset path and the one most slowed by wire: at 2 fins the
-* overlap at ss_hot went from 36 to 50 ps with the wire loads doubled, at 4 fins it is 38 ps.
-* Keep the pull-ups at one fin. At two fins the pump bench's missing-edge deck stopped on a time
-* step too small at ff_cold on every grid, at ref's falling edge.
+* The stack has 4 fins because its inner nodes carry wire, which made it the step of the reset
+* path that doubled wire loads slow most (overlap at ss_hot 50 ps with 2 fins, 38 ps with 4).
+* Keep the pull-ups at one fin, because with two the missing-edge deck stopped at ff_cold.
 Nrq1p request upset vdd vdd pmos_lvt nfin=1   $ one gate of load
 Nrq2p request dnset vdd vdd pmos_lvt nfin=1   $ same
 Nrq3p request uparm vdd vdd pmos_lvt nfin=1   $ same
 Nrq4p request dnarm vdd vdd pmos_lvt nfin=1   $ same
-Nrq1n request upset rqm1 vss nmos_lvt nfin=4  $ four-high stack, the set inputs on top; 4 fins: each inner node carries a wire
+Nrq1n request upset rqm1 vss nmos_lvt nfin=4  $ four-high stack, the set inputs on top, 4 fins for its wired inner nodes
 Nrq2n rqm1 dnset rqm2 vss nmos_lvt nfin=4     $ same
 Nrq3n rqm2 uparm rqm3 vss nmos_lvt nfin=4     $ same
 Nrq4n rqm3 dnarm vss vss nmos_lvt nfin=4      $ same
