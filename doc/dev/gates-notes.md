@@ -67,7 +67,7 @@ Note that the overlap is closest to the pump's turn-on at ff_hot (16 ps against 
 24 against 4). The start deck at ss_hot with 0.30 fF fell back to its 5 ps grid in this run, which
 is where the extra CPU went.
 
-### Loop, pfdcp and vco at tt
+### Loop, pfdcp and vco
 
 `signoff sim signoff/pll.toml loop --corner tt` on commit 9496684 (same pfd devices as 8830498
 but 2-fin request pull-ups, the same overlap at tt) gave frac_spur -34.35 dBc (CI 05c634f -34.86)
@@ -76,7 +76,11 @@ bench measures went from 27.6 to 21.8 ps, and every other loop row is unchanged 
 
 `signoff sim signoff/pll.toml pfdcp --corner tt` on commit 8830498 gave spe_ps 8.842 (CI 05c634f
 9.216), overlap_ps 21.0 (27.5), dead_zone_ps 0 (0) and gain_ua 71.17 (69.6), with 351 s of CPU.
-PFDCP_FF_PLACEHOLDER
+At ff_cold, the corner of the largest static phase error, the same bench gave spe_ps 8.79 (11.29),
+overlap_ps 16.5 (21.5), dead_zone_ps 0 (0) and gain_ua 63.87 (61.04), with 688 s of CPU.
+At ff_hot, where the overlap is closest to the pump's turn-on, it gave spe_ps 7.452 (10.59),
+overlap_ps 16.0 (23.5), dead_zone_ps 0 (0) and gain_ua 108.5 (92.69), with 364 s of CPU. Both runs
+are on commit 48e36f1, whose pfd devices are those of 8830498.
 
 `signoff sim signoff/pll.toml vco --corner tt` on commit 8830498 gave range_low 3.878 GHz,
 range_high 7.928 GHz and ck_rail 1.021, exactly as in CI 05c634f (290 s CPU).
