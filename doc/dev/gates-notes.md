@@ -79,8 +79,8 @@ bench measures went from 27.6 to 21.8 ps, and every other loop row is unchanged 
 At ff_cold, the corner of the largest static phase error, the same bench gave spe_ps 8.79 (11.29),
 overlap_ps 16.5 (21.5), dead_zone_ps 0 (0) and gain_ua 63.87 (61.04), with 688 s of CPU.
 At ff_hot, where the overlap is closest to the pump's turn-on, it gave spe_ps 7.452 (10.59),
-overlap_ps 16.0 (23.5), dead_zone_ps 0 (0) and gain_ua 108.5 (92.69), with 364 s of CPU. Both runs
-are on commit 48e36f1, whose pfd devices are those of 8830498.
+overlap_ps 16.0 (23.5), dead_zone_ps 0 (0) and gain_ua 108.5 (92.69), with 364 s of CPU. The ff_cold
+run is on commit 8830498 and the ff_hot run on 48e36f1, which changes only a comment in the pfd.
 
 `signoff sim signoff/pll.toml vco --corner tt` on commit 8830498 gave range_low 3.878 GHz,
 range_high 7.928 GHz and ck_rail 1.021, exactly as in CI 05c634f (290 s CPU).
