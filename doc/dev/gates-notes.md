@@ -72,7 +72,7 @@ is where the extra CPU went.
 `signoff sim signoff/pll.toml loop --corner tt` on commit 9496684 (same pfd devices as 8830498
 but 2-fin request pull-ups, the same overlap at tt) gave frac_spur -34.35 dBc (CI 05c634f -34.86)
 and rj_integer 3.61 ps (3.629, of which pump and PFD 0.724 ps against 0.813). The overlap the loop
-bench measures went from 27.6 to 21.8 ps, and every other loop row is unchanged (198 s CPU).
+bench measures went from 27.6 to 21.8 ps. The other loop rows moved by 0.003 at most (198 s CPU).
 
 `signoff sim signoff/pll.toml pfdcp --corner tt` on commit 8830498 gave spe_ps 8.842 (CI 05c634f
 9.216), overlap_ps 21.0 (27.5), dead_zone_ps 0 (0) and gain_ua 71.17 (69.6), with 351 s of CPU.
