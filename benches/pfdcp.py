@@ -41,6 +41,9 @@ RISE = 15e-12
 T_EN = 20e-9
 T_FIRST = 21e-9
 GAP = 3e-9
+STEPS = (5e-12, 2.5e-12)        # largest steps over the edges, tried in turn
+RISE_WINDOW = 240e-12
+FALL_WINDOW = 100e-12
 
 
 def subckt(text, name):
@@ -93,13 +96,16 @@ def vctrl_pwl(refs, vcs):
     return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in pts) + ")"
 
 
-def step_windows(spacing, *clocks):
-    """Short time steps over every rising edge of the clocks until the reset has ended, and over
-    every falling edge's re-arm (pumplib.step_points)."""
-    windows = [(0.0, 1.2e-9, 25e-12), (T_EN - 20e-12, T_EN + 150e-12)]
+def step_windows(step, *clocks):
+    """Short time steps over the supply ramp, the release from reset, every rising edge of the
+    clocks until the reset has ended, and every falling edge's re-arm (pumplib.step_limit)."""
+    # At 2x wire load the ss corners stopped 170-190 ps after a rising edge on a 160 ps window.
+    # The release from reset starts 20 ps early because ff_cold stopped right at en when its
+    # window opened on en's own edge.
+    windows = [(0.0, 1.2e-9, 2.5 * step), (T_EN - 20e-12, T_EN + 150e-12, step)]
     for edges in clocks:
         for e in edges:
-            windows += [(e - 20e-12, e + 160e-12, spacing), (e + PERIOD / 2 - 20e-12, e + PERIOD / 2 + 100e-12, spacing)]
+            windows += [(e, e + RISE_WINDOW, step), (e + PERIOD / 2, e + PERIOD / 2 + FALL_WINDOW, step)]
     return windows
 
 
@@ -114,14 +120,14 @@ C{name}o {out} vss {{cwire}}
 """
 
 
-def deck_body(c, seeds, cells, extra, spacing):
+def deck_body(c, seeds, cells, extra, step):
     vdd = c["vdd"]
     refs, offs, vcs = cycle_edges()
     fbs = [r + o for r, o in zip(refs, offs)]
     sweep = [r + o for r, o in zip(refs, SWEEP)] if "Vqn" in extra else []
     lines = [pl.drive(vdd, CODE, T_EN, refs, PERIOD, RISE, ramp=True),
-             f"Vckf ckf 0 {pl.clock_pwl(fbs, PERIOD, RISE)}\n"
-             f"Vsteps steps 0 {pl.step_points(step_windows(spacing, refs, fbs, sweep))}\n",
+             f"Vckf ckf 0 {pl.clock_pwl(fbs, PERIOD, RISE)}\n",
+             pl.step_limit(step_windows(step, refs, fbs, sweep), step), ".options method=gear\n",
              driver("dr", "ck", "ref"), driver("df", "ckf", "fb"), cells]
     pw = vctrl_pwl(refs, vcs)
     for s in seeds:
@@ -156,16 +162,16 @@ Vod od 0 0.325
 """
 
 
-def run_deck(c, name, seeds, text, extra, charges, waves, spacing, tmax):
+def run_deck(c, name, seeds, text, extra, charges, waves):
     cells = [subckt(text, "pfd"), subckt(text, "cp")]
     copies = []
     for s in seeds:
         rng = np.random.default_rng(s)
         copies.append(mismatched(cells[0], f"pfd_{s}", rng, c["svt1"]))
         copies.append(mismatched(cells[1], f"cp_{s}", rng, c["svt1"]))
-    body, refs, _, _ = deck_body(c, seeds, "\n".join(copies) + "\n", extra, spacing)
+    refs, _, _ = cycle_edges()
     t_stop = refs[-1] + PERIOD - 0.4e-9
-    ctl = [f"tran 5p {t_stop:.4e} 0 {tmax:.3e} uic"]
+    ctl = [f"tran 5p {t_stop:.4e} 0 200p uic"]
     sources = [f"vq{s}" for s in seeds] + (["vqn"] if "Vqn" in extra else [])
     for src in sources:
         for k, r in enumerate(refs):
@@ -176,7 +182,11 @@ def run_deck(c, name, seeds, text, extra, charges, waves, spacing, tmax):
         out = os.path.join(c["dir"], name + ".dat")
         ctl.append(f"wrdata {out} i(vou) i(vod)")
         waves["file"] = out
-    vals, _ = sr.run(c, name, body, "\n".join(ctl))
+    if os.environ.get("PFDCP_RUSAGE"):
+        ctl.append("rusage traniter tranpoints trantime")
+    vals, _, _ = sr.run_ladder(
+        c, name, lambda step: (deck_body(c, seeds, "\n".join(copies) + "\n", extra, step)[0],
+                               "\n".join(ctl)), STEPS)
     for src in sources:
         # i(source) is the current into its + node from the circuit: the pump's output current
         charges[src] = np.array(sr.need(vals, *[f"q_{src}_{k}" for k in range(len(refs))]))
@@ -228,18 +238,10 @@ def main():
     charges, waves, errors = {}, {}, []
 
     def job(name, seeds, extra):
-        # A transient that aborts is run again with shorter steps: first over the edges only (at
-        # ff_cold both decks stop 35 ps after the first falling edge on the 10 ps grid), then
-        # everywhere.
-        for spacing, tmax in ((10e-12, 200e-12), (5e-12, 200e-12), (5e-12, 20e-12)):
-            try:
-                run_deck(c, name, seeds, text, extra, charges, waves, spacing, tmax)
-                return
-            except sr.SimError as e:
-                failure = e
-                sr.info(f"{name}: the transient stopped with {spacing * 1e12:.0f} ps steps over the "
-                        f"edges and {tmax * 1e12:.0f} ps between them")
-        errors.append(failure)
+        try:
+            run_deck(c, name, seeds, text, extra, charges, waves)
+        except sr.SimError as e:
+            errors.append(e)
 
     # the nominal sweep gets a deck of its own: its fb edges would add short steps to 16 copies
     decks = (("pfdcp_a", SEEDS[:half], nominal_overlap()), ("pfdcp_b", SEEDS[half:], ""),

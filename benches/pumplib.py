@@ -463,6 +463,41 @@ def step_points(windows, spacing=10e-12):
     return "pwl(" + " ".join(f"{t:.6e} {i % 2}" for i, t in enumerate(ts)) + ")"
 
 
+def step_limit(windows, step, tau=10e-12):
+    """Deck lines that hold the time step near `step` (s) inside each (start, stop) or
+    (start, stop, step) window without a breakpoint grid.
+
+    A breakpoint cuts the next step to a tenth of the gap to the following one, so a 10 ps grid
+    costs five time points each 10 ps. Here the truncation error of two RC-filtered phase-modulated
+    sources sets the step instead. Their phase runs fast inside the windows (about four steps a
+    period) and slowly between them, so the step grows where nothing switches. The error estimate
+    misses a window entered on a long step, so a breakpoint at each window's start sets a short
+    one there. Run it with method=gear: trap rings on the bias cell's fast nodes at these steps
+    and the transient stops.
+    """
+    def softplus(x):
+        return f"(uramp({x})+{tau / 2:.4e}*ln(1+exp(-abs({x})*{2 / tau:.5e})))"
+
+    merged = []
+    for w in sorted((w[0], w[1], w[2] if len(w) > 2 else step) for w in windows):
+        if merged and w[0] <= merged[-1][1]:
+            last = merged[-1]
+            merged[-1] = (last[0], max(last[1], w[1]), min(last[2], w[2]))
+        else:
+            merged.append(w)
+    terms, marks = [], set()
+    for a, b, h in merged:
+        rate = 2 * np.pi / (3.7 * h)
+        terms.append(f"{rate:.5e}*({softplus(f'time-{a:.6e}')}-{softplus(f'time-{b:.6e}')})")
+        marks.add(round(a, 14))
+    phase = f"({2 * np.pi / 2e-9:.5e}*time+" + "+".join(terms) + ")"
+    marks = sorted(t for t in marks if t > 0)
+    pwl = "pwl(0 0 " + " ".join(f"{t:.6e} {(i + 1) % 2}" for i, t in enumerate(marks)) + ")"
+    return (f"Vsteps steps 0 {pwl}\n"
+            f"Bsteps1 step1 0 V=1+0.5*sin({phase})\nRsteps1 step1 step1f 10\nCsteps1 step1f 0 1p\n"
+            f"Bsteps2 step2 0 V=1+0.5*cos({phase})\nRsteps2 step2 step2f 10\nCsteps2 step2f 0 1p\n")
+
+
 def missing_edge(c, name="missing_edge", vctrl=0.325, gap=1e-6,
                  grids=(500e-12, 200e-12, 50e-12, 20e-12)):
     vdd = c["vdd"]

@@ -69,7 +69,7 @@ def bias_and_clocks(vdd, refs, fbs_list, step):
     spread = max(abs(f - r) for fbs in fbs_list for r, f in zip(refs, fbs))
     lead = step * np.ceil(spread / step - 1e-6)
     for e in refs:
-        windows += [(e - 20e-12 - lead, e + 160e-12 + lead, step),
+        windows += [(e - 20e-12 - lead, e + pfdcp.RISE_WINDOW + lead, step),
                     (e + PERIOD / 2 - 20e-12 - lead, e + PERIOD / 2 + 100e-12 + lead, step)]
     lines.append(f"Vsteps steps 0 {pl.step_points(windows)}\n")
     return "".join(lines)

@@ -196,3 +196,33 @@ Each entry: what failed, why, what fixed it. Found while designing (dev decks an
   by .ic) ran at tt and ff_cold, but at ss_cold the offset deck's operating point failed (every
   node NaN).
 - Fix: both decks start from zero with vdd ramped and a 20 ns bias start, as before.
+
+### pfdcp: steps held by truncation error, trap integration
+- Seen: with the breakpoint grid replaced by pumplib.step_limit (steps of about 4-5 ps inside the
+  windows, set by the truncation error of two phase-modulated sources), deck a stopped at tt
+  97 ps after the first rising edge and at ff_cold 29 ps after en, both at the bias cell (xb.sb,
+  xb.vbn). A trtol of 20 with gear stopped at tt as well.
+- Cause: a grid of breakpoints restarts every 10 ps with a backward-Euler step, which damps the
+  bias cell's fast nodes. Trap at a steady 4-5 ps step does not damp them, and Newton fails there.
+- Fix: the decks run with method=gear. With gear at the same steps both decks run at every
+  corner tried.
+
+### pfdcp: window opened on en's own edge
+- Seen: with every window starting exactly on the clock or en corner (no 20 ps lead), deck a
+  stopped at ff_cold 0.6 ps after en rose.
+- Fix: the release window opens 20 ps before en. The clock windows keep no lead, because the
+  clock's own corner starts the short steps there.
+
+### pfdcp: windows left out
+- Seen: without the window over the vdd ramp, deck a stopped at 0.2-0.3 ns (ff_cold, and ss_cold
+  at 2x wire load). Without the falling-edge windows it stopped at ss_cold with 2x wire load 46 ps
+  after a falling edge.
+- Fix: both kept.
+
+### pfdcp and refspur at 2x wire load
+- Seen: with cwire doubled (`--at cwire=0.3e-15`) pfdcp stopped at ss_cold and ss_hot and refspur's
+  offset deck at ss_hot, on every grid of their ladders, 170-190 ps after a rising edge (9-30 ps
+  after the window over it had closed), at the bias cell.
+- Cause: at the slow corners with twice the wire load the reset and the pumps' switching last
+  past the 160 ps window. The step then grows into the end of the reset.
+- Fix: the rising-edge windows run 240 ps after the edge in both benches (pfdcp.RISE_WINDOW).
