@@ -6,9 +6,9 @@ cp, in file order). The copies run in two decks of one transient each. Each copy
 held by its own source at vctrl, and one nominal bias cell feeds them all (a deck with a bias cell
 for each copy gave the same nominal charges). A deck starts from zero with vdd ramped, so no
 operating point is asked for (with 16 copies it took minutes and failed at ff_cold). It holds the
-pfd in reset while the bias starts and runs one cycle to settle. Then, at code 8 and each of
-vctrl 0.20, 0.325 and 0.45 V, it runs three reference cycles at a ref-to-fb offset of -20, 0 and
-+20 ps. The offset at which a cycle's net charge would be zero is the static phase error of that
+pfd in reset for 20 ns while the bias starts, and the first edge comes 5 ns after the release.
+Then, at code 8 and each of vctrl 0.20, 0.325 and 0.45 V, it runs three reference cycles at a
+ref-to-fb offset of -20, 0 and +20 ps. The offset at which a cycle's net charge would be zero is the static phase error of that
 seed and vctrl.
 
 A nominal copy with fb swept from -100 to +100 ps at 0.325 V (a third, small deck) gives the gain
@@ -34,12 +34,12 @@ import spicerun as sr  # noqa: E402
 SEEDS = list(range(1001, 1033))
 VCTRL = (0.20, 0.325, 0.45)
 OFFSETS = (-20e-12, 0.0, 20e-12)
-SWEEP = (0.0, -100e-12, -50e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 50e-12, 100e-12)
+SWEEP = (-100e-12, -50e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 50e-12, 100e-12)
 CODE = 8
 PERIOD = 4e-9
 RISE = 15e-12
 T_EN = 20e-9
-T_FIRST = 21e-9
+T_FIRST = 25e-9
 GAP = 3e-9
 STEPS = (5e-12, 2.5e-12)        # largest steps over the edges, tried in turn
 RISE_WINDOW = 240e-12
@@ -73,10 +73,10 @@ def mismatched(text, name, rng, svt1):
 
 
 def cycle_edges():
-    """Reference edges, fb offsets and vctrl of the deck's cycles: one to settle after the start,
-    then three offsets at each vctrl, with a pause for each vctrl step."""
-    refs, offs, vcs = [T_FIRST], [0.0], [VCTRL[0]]
-    t = T_FIRST + PERIOD
+    """Reference edges, fb offsets and vctrl of the deck's cycles: three offsets at each vctrl,
+    with a pause for each vctrl step."""
+    refs, offs, vcs = [], [], []
+    t = T_FIRST
     for v in VCTRL:
         for off in OFFSETS:
             refs.append(t)
@@ -213,7 +213,7 @@ def overlap_from(path, refs, istat):
     except (OSError, ValueError) as e:
         raise sr.SimError(f"overlap: no waveform ({e})") from e
     t, iu, idn = a[:, 0], a[:, 1], -a[:, 3]
-    edge = refs[5]
+    edge = refs[4]
     m = (t > edge - 0.1e-9) & (t < edge + 0.5e-9)
     grid = np.arange(edge - 0.1e-9, edge + 0.5e-9, 0.5e-12)
     widths = []
@@ -257,7 +257,7 @@ def main():
     for s in SEEDS:
         q = charges[f"vq{s}"]
         for p, v in enumerate(VCTRL):
-            qs = q[3 * p + 1: 3 * p + 4]
+            qs = q[3 * p: 3 * p + 3]
             off = zero_offset(qs, OFFSETS)
             if not qs[0] < qs[1] < qs[2]:
                 bent.append(f"seed {s} at {v:.3f} V")
@@ -281,8 +281,8 @@ def main():
                 f"{slopes[p::3].max():+.2f} %")
 
     # nominal gain curve at 0.325 V
-    qn = charges["vqn"][1:]
-    sweep = np.array(SWEEP[1:])
+    qn = charges["vqn"]
+    sweep = np.array(SWEEP)
     order = np.argsort(sweep, kind="stable")
     sw, qs = sweep[order], qn[order]
     sr.info("gain curve, 0.325 V (offset ps: net charge fC): " + ", ".join(
