@@ -255,6 +255,50 @@ ceiling gave charges of a different sign in some cycles of seed 1018 (an offset 
 0.45 V), which no grid of the bench reproduces. That run was not followed up, so the accuracy of
 spe_ps for these seeds is an open question.
 
+### pfdcp: steps set by truncation error
+
+Nearly all of pfdcp's time points came from the breakpoint grid itself. After a breakpoint
+ngspice cuts the next step to a tenth of the gap to the following breakpoint and then doubles
+it, so every 10 ps of a window cost about five points (0.6, 1.3, 2.6 and 5.1 ps, then the rest).
+In a dev run of deck a at tt (commit be334f1, `rusage`) 2430 points and 7774 Newton iterations
+were taken, nine tenths of the points inside the windows, and the device load was 85 % of the
+time. A trtol of 20 or a reltol of 2e-3 left the count unchanged, because the truncation error
+never set the step there.
+
+The decks now hold the step with pumplib.step_limit. Two sources on nodes of their own, each
+filtered by 10 Ohm and 1 pF, carry a sine whose phase runs fast inside the windows and slowly
+between them. Their truncation error keeps the step near 4.3 ps inside a window that asks for
+5 ps and lets it grow to 200 ps between windows. A breakpoint at each window's start gives the
+short first step there, because the error estimate does not see a window that a long step jumps
+into. Trap rang on the bias cell's fast nodes at these even steps and stopped the transient, so
+the decks run with method=gear. A deck that stops is run again with 2.5 ps steps
+(spicerun.run_ladder).
+
+The windows changed too. A rising-edge window opens on the clock's own corner and runs 240 ps,
+which the doubled wire loads need (see below). The falling-edge windows, the supply ramp and the
+release from reset keep theirs, since each of them stopped a deck when it was left out
+(failures-pump.md). The settling cycle after en is gone. The first edge still comes 5 ns after
+the release, as the first measured edge did before, so the bias and the dump loops get the same
+time. Deck a at tt took 1691 points and 5832 iterations with the new steps and a 160 ps window.
+
+| corner | run | CPU (s) | wall (s) | spe_ps | spe_mean_ps | overlap_ps | dead_zone_ps | gain_ua |
+|---|---|---|---|---|---|---|---|---|
+| tt | before | 415 | 280 | 9.216 | -0.605 | 27.5 | 0 | 69.6 |
+| tt | after | 262 | 147 | 9.00 | -0.780 | 28.0 | 0 | 72.66 |
+| ff_cold | before | 537 | 385 | 11.29 | +0.096 | 21.5 | 0 | 61.04 |
+| ff_cold | after | 247 | 182 | 10.41 | -0.103 | 23.5 | 0 | 62.5 |
+
+The runs are `signoff sim signoff/pll.toml pfdcp --corner C` on 2026-12-21: "before" from commit
+be334f1 and "after" from f5416c3 (which still had the settling cycle), at a load of 8 to 14 on
+8 cores. Before, both decks at ff_cold stopped on the 10 ps grid and passed on the 5 ps one.
+After, no deck was run twice. CPU and wall are the bench's own `cpu time` and `wall time`.
+
+The worst offset moved by 0.2 ps at tt and 0.9 ps at ff_cold. Single seeds move by more. Between
+two step schemes at tt the offsets of deck a differed by 0.8 ps rms and 1.8 ps at most (0.06 fC
+rms in a cycle's net charge), and the worst seed stayed the same (1013). The net charge is the
+difference of two pulse charges of about 2 fC, and the integration error of the pulses' edges
+grows with the step, so we take about 2 ps as the accuracy of spe_ps against its 20 ps limit.
+
 ### refspur
 
 The short steps of the offset and lock decks now lie on one grid from the ref edges, widened to
@@ -281,6 +325,31 @@ The offsets are those of the old bench to 0.01 ps, but the ripple moves with the
 lock deck on 5 ps and the offsets on 5 ps too, a dev version gave -82.5 dBc at tt, so the ripple
 found here depends on how well the two grids agree, by up to about 10 dB. The spur stays more than
 35 dB inside -35 dBc on every grid tried, so we judge the accuracy adequate for the limit.
+
+## Doubled wire loads
+
+With every local net's wire load doubled (`--at cwire=0.3e-15`), pfdcp stopped at ss_cold and
+ss_hot and refspur's offset deck at ss_hot, on every grid of their ladders. Each stop came 170 to
+190 ps after a rising edge, 9 to 30 ps after the window over that edge had closed, with the
+bias cell's nodes named (xb.tl, xb.sb, xb.vbn). At the slow corners the reset and the pumps'
+switching outlast a 160 ps window when the wires are twice as heavy, and the step grew into the
+end of it. The stops were a fault of the benches, not a figure of the design. Both benches now
+keep short steps for 240 ps after every rising edge (pfdcp.RISE_WINDOW), and the decks run.
+
+| bench | corner | spe_ps / ref_spur_dbc | other figures | CPU (s) | wall (s) | commit |
+|---|---|---|---|---|---|---|
+| pfdcp | ss_cold | 13.55 | spe_mean_ps -1.487, overlap_ps 42.5, gain_ua 52.04 | 297 | 174 | f5416c3 |
+| pfdcp | ss_hot | 10.85 | spe_mean_ps -1.352, overlap_ps 51.0, gain_ua 79.07 | 277 | 156 | 57ccee9 |
+| refspur | ss_hot | -79.25 | worst at 0.325 V, A1 13.27 uV, Kvco 4.109 GHz/V | 87 | 97 | 57ccee9 |
+
+The runs are `signoff sim signoff/pll.toml BENCH --corner C --at cwire=0.3e-15` on 2026-12-21,
+with spice/pfd.sp as on main at be334f1 (two-fin request stack). Both limits hold at 2x. The
+overlap of 51 ps at ss_hot is pfdcp's own nominal pair and is not a row here; the pump bench's
+pfd_overlap row at 2x belongs to the reset path, which is being changed in spice/pfd.sp.
+
+The refspur windows are 80 ps longer at 1x as well. At ff_cold (`signoff sim signoff/pll.toml
+refspur --corner ff_cold`, 57ccee9) the bench gave -70.35 dBc in 149 s of wall and 139 s of CPU,
+with the lock deck run again on its 5 ps grid as before (notes above: -70.18 dBc).
 
 ## Gain tracking of the pump (loop_gain_budget)
 
