@@ -182,8 +182,6 @@ def run_deck(c, name, seeds, text, extra, charges, waves):
         out = os.path.join(c["dir"], name + ".dat")
         ctl.append(f"wrdata {out} i(vou) i(vod)")
         waves["file"] = out
-    if os.environ.get("PFDCP_RUSAGE"):
-        ctl.append("rusage traniter tranpoints trantime")
     vals, _, _ = sr.run_ladder(
         c, name, lambda step: (deck_body(c, seeds, "\n".join(copies) + "\n", extra, step)[0],
                                "\n".join(ctl)), STEPS)
