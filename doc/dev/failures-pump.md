@@ -158,7 +158,9 @@ Each entry: what failed, why, what fixed it. Found while designing (dev decks an
   after en was already a measured one.
 - Cause: the deck starts from zero, and at ss_cold the bias and the dump loop of some mismatched
   copies had not settled 1 ns after the pfd left reset.
-- Fix: one unmeasured cycle at zero offset after en, before the first measured cycle.
+- Fix: one unmeasured cycle at zero offset after en, before the first measured cycle. Since
+  then the first measured edge keeps that time (5 ns after en) with no edge before it, which
+  gives the bias and dump loops the same time to settle at the cost of no switching.
 
 ### pfdcp: reference kicked by sixteen pumps (checked, not a failure)
 - All copies of a deck mirror one bias cell's ibn. With a bias cell for every copy the nominal

@@ -136,8 +136,8 @@ the bench.
 Every seed gets its own copy of the pfd and cp with delvtrand on every device, and 16 copies share
 one transient, so two decks serve the 32 seeds. A deck starts from zero with vdd ramped in 1 ns
 and no operating point, which sidesteps the DC solutions that some mismatched seeds lacked at
-ss_cold. The pfd is held in reset for 20 ns while the bias starts. After one settling cycle, each
-vctrl (0.20, 0.325, 0.45 V, set by the source on each copy's output) gets three cycles with fb
+ss_cold. The pfd is held in reset for 20 ns while the bias starts, and the first edge comes 5 ns
+later. Each vctrl (0.20, 0.325, 0.45 V, set by the source on each copy's output) gets three cycles with fb
 at -20, 0 and +20 ps from ref. The static phase error is the offset where the cycle's net charge
 crosses zero, taken on the segment on the side of the crossing. The gain curve of a nominal copy
 is linear through zero (no dead zone), with a slope of 66-70 uA at tt against 54 uA of static
