@@ -281,23 +281,33 @@ release from reset keep theirs, since each of them stopped a deck when it was le
 the release, as the first measured edge did before, so the bias and the dump loops get the same
 time. Deck a at tt took 1691 points and 5832 iterations with the new steps and a 160 ps window.
 
-| corner | run | CPU (s) | wall (s) | spe_ps | spe_mean_ps | overlap_ps | dead_zone_ps | gain_ua |
-|---|---|---|---|---|---|---|---|---|
-| tt | before | 415 | 280 | 9.216 | -0.605 | 27.5 | 0 | 69.6 |
-| tt | after | 262 | 147 | 9.00 | -0.780 | 28.0 | 0 | 72.66 |
-| ff_cold | before | 537 | 385 | 11.29 | +0.096 | 21.5 | 0 | 61.04 |
-| ff_cold | after | 247 | 182 | 10.41 | -0.103 | 23.5 | 0 | 62.5 |
+| corner | run | commit | CPU (s) | wall (s) | spe_ps | spe_mean_ps | overlap_ps | dead_zone_ps | gain_ua |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | before | be334f1 | 415 | 280 | 9.216 | -0.605 | 27.5 | 0 | 69.6 |
+| tt | after, settling cycle kept | f5416c3 | 262 | 147 | 9.00 | -0.780 | 28.0 | 0 | 72.66 |
+| tt | after | 57ccee9 | 280 | 181 | 9.022 | -0.650 | 28.5 | 0 | 67.64 |
+| ff_cold | before | be334f1 | 537 | 385 | 11.29 | +0.096 | 21.5 | 0 | 61.04 |
+| ff_cold | after, settling cycle kept | f5416c3 | 247 | 182 | 10.41 | -0.103 | 23.5 | 0 | 62.5 |
+| ff_cold | after | 5b27036 | 278 | 153 | 10.79 | -0.060 | 23.0 | 0 | 54.81 |
 
-The runs are `signoff sim signoff/pll.toml pfdcp --corner C` on 2026-12-21: "before" from commit
-be334f1 and "after" from f5416c3 (which still had the settling cycle), at a load of 8 to 14 on
-8 cores. Before, both decks at ff_cold stopped on the 10 ps grid and passed on the 5 ps one.
-After, no deck was run twice. CPU and wall are the bench's own `cpu time` and `wall time`.
+The runs are `signoff sim signoff/pll.toml pfdcp --corner C` on 2026-12-21 between 07:32 and
+08:51 UTC, with the machine at a load of 8 to 14 on 8 cores (`uptime`), so the CPU of one deck
+varies by about 10 % from run to run. CPU and wall are the bench's own `cpu time` and `wall
+time`. Before, both decks at ff_cold stopped on the 10 ps grid and passed on the 5 ps one. After,
+no deck was run twice. The bench now takes 2.5 to 3 minutes of wall and 4.1 to 4.7 minutes of CPU
+a corner at this load, against 4.7 to 6.4 and 6.9 to 9.0 before.
 
-The worst offset moved by 0.2 ps at tt and 0.9 ps at ff_cold. Single seeds move by more. Between
-two step schemes at tt the offsets of deck a differed by 0.8 ps rms and 1.8 ps at most (0.06 fC
-rms in a cycle's net charge), and the worst seed stayed the same (1013). The net charge is the
-difference of two pulse charges of about 2 fC, and the integration error of the pulses' edges
-grows with the step, so we take about 2 ps as the accuracy of spe_ps against its 20 ps limit.
+The worst offset moved by 0.2 ps at tt and 0.5 to 0.9 ps at ff_cold, always from seed 1013.
+Single seeds move by more. We ran deck a at tt with 2.5 ps steps as well (dev run of
+pfdcp.run_deck, 57ccee9). Its worst offset was 9.41 ps against 9.02 ps with 5 ps steps, and the
+48 offsets of the deck differed by 0.56 ps rms and 1.34 ps at most. The grid of be334f1 differs
+from both by as much. The net charge is the difference of two pulse charges of about 2 fC, and
+the integration error over the pulses' edges (about 0.06 fC rms in a cycle) depends on the step,
+so we take spe_ps to be good to about 0.5 ps for the worst seed and 1.5 ps for a single seed,
+against its 20 ps limit. This bounds the spread between grids of the earlier dev runs (9.9 to
+13.0 ps) without explaining all of it, because those runs differed in the deck's size as well.
+gain_ua rests on the net charges at +-10 ps of one nominal copy and moves by up to 12 % with the
+step for the same reason (54.8 to 62.5 uA at ff_cold). It has no limit.
 
 ### refspur
 
@@ -325,6 +335,11 @@ The offsets are those of the old bench to 0.01 ps, but the ripple moves with the
 lock deck on 5 ps and the offsets on 5 ps too, a dev version gave -82.5 dBc at tt, so the ripple
 found here depends on how well the two grids agree, by up to about 10 dB. The spur stays more than
 35 dB inside -35 dBc on every grid tried, so we judge the accuracy adequate for the limit.
+
+With spice/pfd.sp from the gates work (request stack at four fins, merged as 1a3ac82) the bench
+gave at tt spe_ps 7.548, spe_mean_ps -0.74, overlap_ps 22.0, dead_zone_ps 0 and gain_ua 75.95,
+in 171 s of wall and 297 s of CPU at a load of about 9 (`signoff sim signoff/pll.toml pfdcp
+--corner tt`, 2026-12-21). The worst seed is still 1013, now at 0.45 V.
 
 ## Doubled wire loads
 
