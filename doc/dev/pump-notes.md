@@ -356,9 +356,11 @@ keep short steps for 240 ps after every rising edge (pfdcp.RISE_WINDOW), and the
 | pfdcp | ss_cold | 13.55 | spe_mean_ps -1.487, overlap_ps 42.5, gain_ua 52.04 | 297 | 174 | f5416c3 |
 | pfdcp | ss_hot | 10.85 | spe_mean_ps -1.352, overlap_ps 51.0, gain_ua 79.07 | 277 | 156 | 57ccee9 |
 | refspur | ss_hot | -79.25 | worst at 0.325 V, A1 13.27 uV, Kvco 4.109 GHz/V | 87 | 97 | 57ccee9 |
+| pfdcp | ss_cold, merged pfd | 13.04 | spe_mean_ps -1.627, overlap_ps 32.5, gain_ua 55.74 | 319 | 167 | 1a3ac82 |
 
 The runs are `signoff sim signoff/pll.toml BENCH --corner C --at cwire=0.3e-15` on 2026-12-21,
-with spice/pfd.sp as on main at be334f1 (two-fin request stack). Both limits hold at 2x. The
+with spice/pfd.sp as on main at be334f1 (two-fin request stack) except where the merged pfd
+(four-fin request stack, 1a3ac82) is named. Both limits hold at 2x. The
 overlap of 51 ps at ss_hot is pfdcp's own nominal pair and is not a row here; the pump bench's
 pfd_overlap row at 2x belongs to the reset path, which is being changed in spice/pfd.sp.
 
