@@ -8,8 +8,8 @@ for each copy gave the same nominal charges). A deck starts from zero with vdd r
 operating point is asked for (with 16 copies it took minutes and failed at ff_cold). It holds the
 pfd in reset for 20 ns while the bias starts, and the first edge comes 5 ns after the release.
 Then, at code 8 and each of vctrl 0.20, 0.325 and 0.45 V, it runs three reference cycles at a
-ref-to-fb offset of -20, 0 and +20 ps. The offset at which a cycle's net charge would be zero is the static phase error of that
-seed and vctrl.
+ref-to-fb offset of -20, 0 and +20 ps. The offset at which a cycle's net charge would be zero is
+the static phase error of that seed and vctrl.
 
 A nominal copy with fb swept from -100 to +100 ps at 0.325 V (a third, small deck) gives the gain
 curve and the dead zone, and a nominal pair of pumps (one taking UP, one DN) the overlap of the
