@@ -357,6 +357,7 @@ keep short steps for 240 ps after every rising edge (pfdcp.RISE_WINDOW), and the
 | pfdcp | ss_hot | 10.85 | spe_mean_ps -1.352, overlap_ps 51.0, gain_ua 79.07 | 277 | 156 | 57ccee9 |
 | refspur | ss_hot | -79.25 | worst at 0.325 V, A1 13.27 uV, Kvco 4.109 GHz/V | 87 | 97 | 57ccee9 |
 | pfdcp | ss_cold, merged pfd | 13.04 | spe_mean_ps -1.627, overlap_ps 32.5, gain_ua 55.74 | 319 | 167 | 1a3ac82 |
+| pfdcp | ss_hot, merged pfd | 9.853 | spe_mean_ps -1.601, overlap_ps 37.5, gain_ua 90.27 | 271 | 136 | 730e5ad |
 
 The runs are `signoff sim signoff/pll.toml BENCH --corner C --at cwire=0.3e-15` on 2026-12-21,
 with spice/pfd.sp as on main at be334f1 (two-fin request stack) except where the merged pfd
