@@ -6,10 +6,10 @@ cp, in file order). The copies run in two decks of one transient each. Each copy
 held by its own source at vctrl, and one nominal bias cell feeds them all (a deck with a bias cell
 for each copy gave the same nominal charges). A deck starts from zero with vdd ramped, so no
 operating point is asked for (with 16 copies it took minutes and failed at ff_cold). It holds the
-pfd in reset while the bias starts and runs one cycle to settle. Then, at code 8 and each of
-vctrl 0.20, 0.325 and 0.45 V, it runs three reference cycles at a ref-to-fb offset of -20, 0 and
-+20 ps. The offset at which a cycle's net charge would be zero is the static phase error of that
-seed and vctrl.
+pfd in reset for 20 ns while the bias starts, and the first edge comes 5 ns after the release.
+Then, at code 8 and each of vctrl 0.20, 0.325 and 0.45 V, it runs three reference cycles at a
+ref-to-fb offset of -20, 0 and +20 ps. The offset at which a cycle's net charge would be zero is
+the static phase error of that seed and vctrl.
 
 A nominal copy with fb swept from -100 to +100 ps at 0.325 V (a third, small deck) gives the gain
 curve and the dead zone, and a nominal pair of pumps (one taking UP, one DN) the overlap of the
@@ -34,13 +34,16 @@ import spicerun as sr  # noqa: E402
 SEEDS = list(range(1001, 1033))
 VCTRL = (0.20, 0.325, 0.45)
 OFFSETS = (-20e-12, 0.0, 20e-12)
-SWEEP = (0.0, -100e-12, -50e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 50e-12, 100e-12)
+SWEEP = (-100e-12, -50e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 50e-12, 100e-12)
 CODE = 8
 PERIOD = 4e-9
 RISE = 15e-12
 T_EN = 20e-9
-T_FIRST = 21e-9
+T_FIRST = 25e-9
 GAP = 3e-9
+STEPS = (5e-12, 2.5e-12)        # largest steps over the edges, tried in turn
+RISE_WINDOW = 240e-12
+FALL_WINDOW = 100e-12
 
 
 def subckt(text, name):
@@ -70,10 +73,10 @@ def mismatched(text, name, rng, svt1):
 
 
 def cycle_edges():
-    """Reference edges, fb offsets and vctrl of the deck's cycles: one to settle after the start,
-    then three offsets at each vctrl, with a pause for each vctrl step."""
-    refs, offs, vcs = [T_FIRST], [0.0], [VCTRL[0]]
-    t = T_FIRST + PERIOD
+    """Reference edges, fb offsets and vctrl of the deck's cycles: three offsets at each vctrl,
+    with a pause for each vctrl step."""
+    refs, offs, vcs = [], [], []
+    t = T_FIRST
     for v in VCTRL:
         for off in OFFSETS:
             refs.append(t)
@@ -93,13 +96,16 @@ def vctrl_pwl(refs, vcs):
     return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in pts) + ")"
 
 
-def step_windows(spacing, *clocks):
-    """Short time steps over every rising edge of the clocks until the reset has ended, and over
-    every falling edge's re-arm (pumplib.step_points)."""
-    windows = [(0.0, 1.2e-9, 25e-12), (T_EN - 20e-12, T_EN + 150e-12)]
+def step_windows(step, *clocks):
+    """Short time steps over the supply ramp, the release from reset, every rising edge of the
+    clocks until the reset has ended, and every falling edge's re-arm (pumplib.step_limit)."""
+    # At 2x wire load the ss corners stopped 170-190 ps after a rising edge on a 160 ps window.
+    # The release from reset starts 20 ps early because ff_cold stopped right at en when its
+    # window opened on en's own edge.
+    windows = [(0.0, 1.2e-9, 2.5 * step), (T_EN - 20e-12, T_EN + 150e-12, step)]
     for edges in clocks:
         for e in edges:
-            windows += [(e - 20e-12, e + 160e-12, spacing), (e + PERIOD / 2 - 20e-12, e + PERIOD / 2 + 100e-12, spacing)]
+            windows += [(e, e + RISE_WINDOW, step), (e + PERIOD / 2, e + PERIOD / 2 + FALL_WINDOW, step)]
     return windows
 
 
@@ -114,14 +120,14 @@ C{name}o {out} vss {{cwire}}
 """
 
 
-def deck_body(c, seeds, cells, extra, spacing):
+def deck_body(c, seeds, cells, extra, step):
     vdd = c["vdd"]
     refs, offs, vcs = cycle_edges()
     fbs = [r + o for r, o in zip(refs, offs)]
     sweep = [r + o for r, o in zip(refs, SWEEP)] if "Vqn" in extra else []
     lines = [pl.drive(vdd, CODE, T_EN, refs, PERIOD, RISE, ramp=True),
-             f"Vckf ckf 0 {pl.clock_pwl(fbs, PERIOD, RISE)}\n"
-             f"Vsteps steps 0 {pl.step_points(step_windows(spacing, refs, fbs, sweep))}\n",
+             f"Vckf ckf 0 {pl.clock_pwl(fbs, PERIOD, RISE)}\n",
+             pl.step_limit(step_windows(step, refs, fbs, sweep), step), ".options method=gear\n",
              driver("dr", "ck", "ref"), driver("df", "ckf", "fb"), cells]
     pw = vctrl_pwl(refs, vcs)
     for s in seeds:
@@ -156,16 +162,16 @@ Vod od 0 0.325
 """
 
 
-def run_deck(c, name, seeds, text, extra, charges, waves, spacing, tmax):
+def run_deck(c, name, seeds, text, extra, charges, waves):
     cells = [subckt(text, "pfd"), subckt(text, "cp")]
     copies = []
     for s in seeds:
         rng = np.random.default_rng(s)
         copies.append(mismatched(cells[0], f"pfd_{s}", rng, c["svt1"]))
         copies.append(mismatched(cells[1], f"cp_{s}", rng, c["svt1"]))
-    body, refs, _, _ = deck_body(c, seeds, "\n".join(copies) + "\n", extra, spacing)
+    refs, _, _ = cycle_edges()
     t_stop = refs[-1] + PERIOD - 0.4e-9
-    ctl = [f"tran 5p {t_stop:.4e} 0 {tmax:.3e} uic"]
+    ctl = [f"tran 5p {t_stop:.4e} 0 200p uic"]
     sources = [f"vq{s}" for s in seeds] + (["vqn"] if "Vqn" in extra else [])
     for src in sources:
         for k, r in enumerate(refs):
@@ -176,7 +182,9 @@ def run_deck(c, name, seeds, text, extra, charges, waves, spacing, tmax):
         out = os.path.join(c["dir"], name + ".dat")
         ctl.append(f"wrdata {out} i(vou) i(vod)")
         waves["file"] = out
-    vals, _ = sr.run(c, name, body, "\n".join(ctl))
+    vals, _, _ = sr.run_ladder(
+        c, name, lambda step: (deck_body(c, seeds, "\n".join(copies) + "\n", extra, step)[0],
+                               "\n".join(ctl)), STEPS)
     for src in sources:
         # i(source) is the current into its + node from the circuit: the pump's output current
         charges[src] = np.array(sr.need(vals, *[f"q_{src}_{k}" for k in range(len(refs))]))
@@ -203,7 +211,7 @@ def overlap_from(path, refs, istat):
     except (OSError, ValueError) as e:
         raise sr.SimError(f"overlap: no waveform ({e})") from e
     t, iu, idn = a[:, 0], a[:, 1], -a[:, 3]
-    edge = refs[5]
+    edge = refs[4]
     m = (t > edge - 0.1e-9) & (t < edge + 0.5e-9)
     grid = np.arange(edge - 0.1e-9, edge + 0.5e-9, 0.5e-12)
     widths = []
@@ -228,18 +236,10 @@ def main():
     charges, waves, errors = {}, {}, []
 
     def job(name, seeds, extra):
-        # A transient that aborts is run again with shorter steps: first over the edges only (at
-        # ff_cold both decks stop 35 ps after the first falling edge on the 10 ps grid), then
-        # everywhere.
-        for spacing, tmax in ((10e-12, 200e-12), (5e-12, 200e-12), (5e-12, 20e-12)):
-            try:
-                run_deck(c, name, seeds, text, extra, charges, waves, spacing, tmax)
-                return
-            except sr.SimError as e:
-                failure = e
-                sr.info(f"{name}: the transient stopped with {spacing * 1e12:.0f} ps steps over the "
-                        f"edges and {tmax * 1e12:.0f} ps between them")
-        errors.append(failure)
+        try:
+            run_deck(c, name, seeds, text, extra, charges, waves)
+        except sr.SimError as e:
+            errors.append(e)
 
     # the nominal sweep gets a deck of its own: its fb edges would add short steps to 16 copies
     decks = (("pfdcp_a", SEEDS[:half], nominal_overlap()), ("pfdcp_b", SEEDS[half:], ""),
@@ -255,7 +255,7 @@ def main():
     for s in SEEDS:
         q = charges[f"vq{s}"]
         for p, v in enumerate(VCTRL):
-            qs = q[3 * p + 1: 3 * p + 4]
+            qs = q[3 * p: 3 * p + 3]
             off = zero_offset(qs, OFFSETS)
             if not qs[0] < qs[1] < qs[2]:
                 bent.append(f"seed {s} at {v:.3f} V")
@@ -279,8 +279,8 @@ def main():
                 f"{slopes[p::3].max():+.2f} %")
 
     # nominal gain curve at 0.325 V
-    qn = charges["vqn"][1:]
-    sweep = np.array(SWEEP[1:])
+    qn = charges["vqn"]
+    sweep = np.array(SWEEP)
     order = np.argsort(sweep, kind="stable")
     sw, qs = sweep[order], qn[order]
     sr.info("gain curve, 0.325 V (offset ps: net charge fC): " + ", ".join(

@@ -136,8 +136,8 @@ the bench.
 Every seed gets its own copy of the pfd and cp with delvtrand on every device, and 16 copies share
 one transient, so two decks serve the 32 seeds. A deck starts from zero with vdd ramped in 1 ns
 and no operating point, which sidesteps the DC solutions that some mismatched seeds lacked at
-ss_cold. The pfd is held in reset for 20 ns while the bias starts. After one settling cycle, each
-vctrl (0.20, 0.325, 0.45 V, set by the source on each copy's output) gets three cycles with fb
+ss_cold. The pfd is held in reset for 20 ns while the bias starts, and the first edge comes 5 ns
+later. Each vctrl (0.20, 0.325, 0.45 V, set by the source on each copy's output) gets three cycles with fb
 at -20, 0 and +20 ps from ref. The static phase error is the offset where the cycle's net charge
 crosses zero, taken on the segment on the side of the crossing. The gain curve of a nominal copy
 is linear through zero (no dead zone), with a slope of 66-70 uA at tt against 54 uA of static
@@ -255,6 +255,60 @@ ceiling gave charges of a different sign in some cycles of seed 1018 (an offset 
 0.45 V), which no grid of the bench reproduces. That run was not followed up, so the accuracy of
 spe_ps for these seeds is an open question.
 
+### pfdcp: steps set by truncation error
+
+Nearly all of pfdcp's time points came from the breakpoint grid itself. After a breakpoint
+ngspice cuts the next step to a tenth of the gap to the following breakpoint and then doubles
+it, so every 10 ps of a window cost about five points (0.6, 1.3, 2.6 and 5.1 ps, then the rest).
+In a dev run of deck a at tt (commit be334f1, `rusage`) 2430 points and 7774 Newton iterations
+were taken, nine tenths of the points inside the windows, and the device load was 85 % of the
+time. A trtol of 20 or a reltol of 2e-3 left the count unchanged, because the truncation error
+never set the step there.
+
+The decks now hold the step with pumplib.step_limit. Two sources on nodes of their own, each
+filtered by 10 Ohm and 1 pF, carry a sine whose phase runs fast inside the windows and slowly
+between them. Their truncation error keeps the step near 4.3 ps inside a window that asks for
+5 ps and lets it grow to 200 ps between windows. A breakpoint at each window's start gives the
+short first step there, because the error estimate does not see a window that a long step jumps
+into. Trap rang on the bias cell's fast nodes at these even steps and stopped the transient, so
+the decks run with method=gear. A deck that stops is run again with 2.5 ps steps
+(spicerun.run_ladder).
+
+The windows changed too. A rising-edge window opens on the clock's own corner and runs 240 ps,
+which the doubled wire loads need (see below). The falling-edge windows, the supply ramp and the
+release from reset keep theirs, since each of them stopped a deck when it was left out
+(failures-pump.md). The settling cycle after en is gone. The first edge still comes 5 ns after
+the release, as the first measured edge did before, so the bias and the dump loops get the same
+time. Deck a at tt took 1691 points and 5832 iterations with the new steps and a 160 ps window.
+
+| corner | run | commit | CPU (s) | wall (s) | spe_ps | spe_mean_ps | overlap_ps | dead_zone_ps | gain_ua |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | before | be334f1 | 415 | 280 | 9.216 | -0.605 | 27.5 | 0 | 69.6 |
+| tt | after, settling cycle kept | f5416c3 | 262 | 147 | 9.00 | -0.780 | 28.0 | 0 | 72.66 |
+| tt | after | 57ccee9 | 280 | 181 | 9.022 | -0.650 | 28.5 | 0 | 67.64 |
+| ff_cold | before | be334f1 | 537 | 385 | 11.29 | +0.096 | 21.5 | 0 | 61.04 |
+| ff_cold | after, settling cycle kept | f5416c3 | 247 | 182 | 10.41 | -0.103 | 23.5 | 0 | 62.5 |
+| ff_cold | after | 5b27036 | 278 | 153 | 10.79 | -0.060 | 23.0 | 0 | 54.81 |
+
+The runs are `signoff sim signoff/pll.toml pfdcp --corner C` on 2026-12-21 between 07:32 and
+08:51 UTC, with the machine at a load of 8 to 14 on 8 cores (`uptime`), so the CPU of one deck
+varies by about 10 % from run to run. CPU and wall are the bench's own `cpu time` and `wall
+time`. Before, both decks at ff_cold stopped on the 10 ps grid and passed on the 5 ps one. After,
+no deck was run twice. The bench now takes 2.5 to 3 minutes of wall and 4.1 to 4.7 minutes of CPU
+a corner at this load, against 4.7 to 6.4 and 6.9 to 9.0 before.
+
+The worst offset moved by 0.2 ps at tt and 0.5 to 0.9 ps at ff_cold, always from seed 1013.
+Single seeds move by more. We ran deck a at tt with 2.5 ps steps as well (dev run of
+pfdcp.run_deck, 57ccee9). Its worst offset was 9.41 ps against 9.02 ps with 5 ps steps, and the
+48 offsets of the deck differed by 0.56 ps rms and 1.34 ps at most. The grid of be334f1 differs
+from both by as much. The net charge is the difference of two pulse charges of about 2 fC, and
+the integration error over the pulses' edges (about 0.06 fC rms in a cycle) depends on the step,
+so we take spe_ps to be good to about 0.5 ps for the worst seed and 1.5 ps for a single seed,
+against its 20 ps limit. This bounds the spread between grids of the earlier dev runs (9.9 to
+13.0 ps) without explaining all of it, because those runs differed in the deck's size as well.
+gain_ua rests on the net charges at +-10 ps of one nominal copy and moves by up to 12 % with the
+step for the same reason (54.8 to 62.5 uA at ff_cold). It has no limit.
+
 ### refspur
 
 The short steps of the offset and lock decks now lie on one grid from the ref edges, widened to
@@ -281,6 +335,39 @@ The offsets are those of the old bench to 0.01 ps, but the ripple moves with the
 lock deck on 5 ps and the offsets on 5 ps too, a dev version gave -82.5 dBc at tt, so the ripple
 found here depends on how well the two grids agree, by up to about 10 dB. The spur stays more than
 35 dB inside -35 dBc on every grid tried, so we judge the accuracy adequate for the limit.
+
+With spice/pfd.sp from the gates work (request stack at four fins, merged as 1a3ac82) the bench
+gave at tt spe_ps 7.548, spe_mean_ps -0.74, overlap_ps 22.0, dead_zone_ps 0 and gain_ua 75.95,
+in 171 s of wall and 297 s of CPU at a load of about 9 (`signoff sim signoff/pll.toml pfdcp
+--corner tt`, 2026-12-21). The worst seed is still 1013, now at 0.45 V.
+
+## Doubled wire loads
+
+With every local net's wire load doubled (`--at cwire=0.3e-15`), pfdcp stopped at ss_cold and
+ss_hot and refspur's offset deck at ss_hot, on every grid of their ladders. Each stop came 170 to
+190 ps after a rising edge, 9 to 30 ps after the window over that edge had closed, with the
+bias cell's nodes named (xb.tl, xb.sb, xb.vbn). At the slow corners the reset and the pumps'
+switching outlast a 160 ps window when the wires are twice as heavy, and the step grew into the
+end of it. The stops were a fault of the benches, not a figure of the design. Both benches now
+keep short steps for 240 ps after every rising edge (pfdcp.RISE_WINDOW), and the decks run.
+
+| bench | corner | spe_ps / ref_spur_dbc | other figures | CPU (s) | wall (s) | commit |
+|---|---|---|---|---|---|---|
+| pfdcp | ss_cold | 13.55 | spe_mean_ps -1.487, overlap_ps 42.5, gain_ua 52.04 | 297 | 174 | f5416c3 |
+| pfdcp | ss_hot | 10.85 | spe_mean_ps -1.352, overlap_ps 51.0, gain_ua 79.07 | 277 | 156 | 57ccee9 |
+| refspur | ss_hot | -79.25 | worst at 0.325 V, A1 13.27 uV, Kvco 4.109 GHz/V | 87 | 97 | 57ccee9 |
+| pfdcp | ss_cold, merged pfd | 13.04 | spe_mean_ps -1.627, overlap_ps 32.5, gain_ua 55.74 | 319 | 167 | 1a3ac82 |
+| pfdcp | ss_hot, merged pfd | 9.853 | spe_mean_ps -1.601, overlap_ps 37.5, gain_ua 90.27 | 271 | 136 | 730e5ad |
+
+The runs are `signoff sim signoff/pll.toml BENCH --corner C --at cwire=0.3e-15` on 2026-12-21,
+with spice/pfd.sp as on main at be334f1 (two-fin request stack) except where the merged pfd
+(four-fin request stack, 1a3ac82) is named. Both limits hold at 2x. The
+overlap of 51 ps at ss_hot is pfdcp's own nominal pair and is not a row here; the pump bench's
+pfd_overlap row at 2x belongs to the reset path, which is being changed in spice/pfd.sp.
+
+The refspur windows are 80 ps longer at 1x as well. At ff_cold (`signoff sim signoff/pll.toml
+refspur --corner ff_cold`, 57ccee9) the bench gave -70.35 dBc in 149 s of wall and 139 s of CPU,
+with the lock deck run again on its 5 ps grid as before (notes above: -70.18 dBc).
 
 ## Gain tracking of the pump (loop_gain_budget)
 
