@@ -27,14 +27,17 @@ SEEDS = (1, 0, 0)              # the registers' reset seeds
 T_START = 6e-9                 # mash111's start held over the first fdiv edge
 T_SETTLED = 5e-9               # the ring runs at its preset from here
 T_PLACE = 10e-9                # the run pauses here while the reference is placed
+T_RING = 6e-9                  # the ring's frequency is counted from here, the last ns before the pause
 RING_CYCLES = 20               # ring cycles that give its frequency before the release
 T_STOP_MAX = 0.3e-6
 START_ERROR = 0.4e-9           # stated reference phase error against the loop's mean phase
-START_RANGE = (0.3e-9, 0.5e-9)
+START_RANGE = (0.2e-9, 0.5e-9)
+TAIL_EDGES = (50, 90)          # reference edges whose difference reads the model's slow tail
 SETTLE_SHARE = 0.1             # settled: within a tenth of the start error from here on
 FREQ_BIAS = 25e-6              # the model's step may move the frequency window by this share
 MIN_WINDOW = 12                # divider periods in the frequency window at least
 PLAN_MARGIN = 2                # reference edges the deck runs past the planned window
+PLAN_STEP = 0.05e-9            # the run's end is planned for slices of START_RANGE this wide
 N_TRIM = 16                    # pump codes
 P_LEN = 64 + 4096 + 256        # P values behind the pattern's mean phase (edges 64 on)
 TUNE_CYCLES = 5                # ring cycles a tuning point is measured over (a preset, not a figure)
@@ -152,7 +155,7 @@ def core_ic(c, s, name):
     return {"xpll." + n: v for n, v in ic.items() if n not in ("vdda", "vddd")}
 
 
-def whole_deck(c, st, s, cosim_text, edges, tmax, start_error, slow=None):
+def whole_deck(c, st, s, cosim_text, edges, tmax, start_error, gain=None):
     """The corner's whole transistor deck and its control block.
 
     The deck starts with bias, V-to-I and ring at their operating point (s["ic"]), vctrl and C1
@@ -161,9 +164,9 @@ def whole_deck(c, st, s, cosim_text, edges, tmax, start_error, slow=None):
     control block finds the last divider edge, the ring's frequency and that edge's place in the
     modulator's pattern, and sets the first reference edge ahead of the loop's mean phase by the
     start error; the PFD is released 1 ns before it. The run ends 1 ns after reference edge
-    `edges` (the first is edge 0). With slow (|lambda2|, slow_rate) the start
-    error is the one that leaves no slow tail for the ring's measured frequency offset, (1 -
-    f_ring / f_target) / slow, held within START_RANGE; else it is start_error.
+    `edges` (the first is edge 0). With gain (fast_gain) the start error is the one that leaves
+    no slow tail for the ring's offset at C1's voltage, (1 - f_c1 / f_target) gain, held within
+    START_RANGE; else it is start_error.
     """
     vdd = c["vdd"]
     lvl = lambda b: "{vdd}" if b else "0"   # noqa: E731
@@ -200,25 +203,33 @@ Cl_outl outl vss 4f
     x = st.pattern(64)
     vh = vdd / 2
     # compose reads "a -b" as one difference, so the pattern goes in shifted to positive values
-    if slow is None:
+    if gain is None:
         start_lines = f"let start_error = {start_error:.4e}\n"
     else:
         lo, hi = START_RANGE
-        start_lines = (f"let start_error = (1 - f_ring / {st.f_target:.6e}) / {slow:.6e}\n"
+        start_lines = (f"let start_error = (1 - f_c1 / {st.f_target:.6e}) * {gain:.6e}\n"
                        f"if start_error < {lo:.3e}\n  let start_error = {lo:.3e}\nend\n"
                        f"if start_error > {hi:.3e}\n  let start_error = {hi:.3e}\nend\n")
-    t_stop = T_PLACE + 1.3e-9 + (edges + 1) * T_REF + 2e-9
+    if isinstance(edges, int):
+        plan = [(START_RANGE[1], edges)]
+    else:
+        plan = [(top, end) for top, end, _ in edges]
+    last = max(end for _, end in plan)
+    t_stop = T_PLACE + 1.3e-9 + (last + 1) * T_REF + 2e-9
     # xtrtol: ngspice drops trtol to 1 when XSPICE devices are present; the steps are bounded by
     # TMAX anyway, and trtol 7 cuts the rejected points about 270-fold.
     control = f"""set xtrtol=7
 stop when time > {T_PLACE:.4e}
-save v(out) v(fdiv) v(vctrl) v(p3) v(p2) v(p1) v(p0) v(ref) i(vdd)
+save v(out) v(fdiv) v(vctrl) v(p3) v(p2) v(p1) v(p0) v(ref) i(vdd) v(xpll.xlf.c1n)
 tran {tmax:.3e} {t_stop:.3e} 0 {tmax:.3e} uic
 
-* ring frequency before the release
-meas tran ring_a when v(out)={vh} rise=1 from={T_SETTLED:.4e}
-meas tran ring_b when v(out)={vh} rise={RING_CYCLES + 1} from={T_SETTLED:.4e}
+* ring frequency before the release, and at C1's voltage
+meas tran ring_a when v(out)={vh} rise=1 from={T_RING:.4e}
+meas tran ring_b when v(out)={vh} rise={RING_CYCLES + 1} from={T_RING:.4e}
 let f_ring = {RING_CYCLES} / (ring_b - ring_a)
+meas tran vctrl_ring avg v(vctrl) from=$&ring_a to=$&ring_b
+meas tran vc1 find v(xpll.xlf.c1n) at={T_PLACE - 0.05e-9:.4e}
+let f_c1 = f_ring + {s['kvco']:.6e} * (vc1 - vctrl_ring)
 
 * last divider edge and its index after the modulator's release
 meas tran edge_last when v(fdiv)={vh} rise=last from={T_START:.4e}
@@ -242,14 +253,25 @@ end
 let t_en = t_ref0 - 1e-9
 let td_ref = t_ref0 - 5e-12
 let td_en = t_en - 5e-12
-let t_end = t_ref0 + {edges * T_REF + 1e-9:.4e}
-print k edge f_ring start_error t_ref0 t_end
+
+* the run's end from the plan's slice that holds the start error
+compose plan_top values {" ".join(f"{top + 1e-12:.4e}" for top, _ in plan)}
+compose plan_end values {" ".join(str(end) for _, end in plan)}
+let plan_i = 0
+while plan_i < {len(plan) - 1}
+  if start_error < plan_top[plan_i]
+    break
+  end
+  let plan_i = plan_i + 1
+end
+let t_end = t_ref0 + plan_end[plan_i] * {T_REF:.4e} + 1e-9
+print k edge f_ring f_c1 start_error t_ref0 t_end
 alter @vref[pulse] = [ 0 {vdd} $&td_ref 10p 10p {pw:.4e} {T_REF:.4e} ]
 alter @vpfd_en[pulse] = [ 0 {vdd} $&td_en 10p 10p 1 2 ]
 delete all
 stop when time > $&t_end
 resume
-wrdata {c['dir']}/lock_wave.txt v(out) v(fdiv) v(vctrl) v(p3) v(p2) v(p1) v(p0) v(ref) i(vdd)
+wrdata {c['dir']}/lock_wave.txt v(out) v(fdiv) v(vctrl) v(p3) v(p2) v(p1) v(p0) v(ref) i(vdd) v(xpll.xlf.c1n)
 """
     return body, control
 
@@ -261,11 +283,11 @@ wrdata {c['dir']}/lock_wave.txt v(out) v(fdiv) v(vctrl) v(p3) v(p2) v(p1) v(p0) 
 STEPS_PER_CYCLE = {"lock": (40, 60, 75, 100), "power": (40, 60, 75, 100)}
 
 
-def run_deck(c, st, s, cos, name, edges, start_error, slow=None):
+def run_deck(c, st, s, cos, name, edges, start_error, gain=None):
     """Run the whole deck on the first grid of STEPS_PER_CYCLE that reaches its end; returns TMAX."""
     grids = [1 / st.f_target / n for n in STEPS_PER_CYCLE[st.tag]]
     _, _, tmax = sr.run_ladder(c, name, lambda tm: whole_deck(c, st, s, cos, edges, tm, start_error,
-                                                              slow), grids)
+                                                              gain), grids)
     return tmax
 
 
@@ -297,6 +319,18 @@ def read_run(c, st, wave):
             raise sr.SimError(f"the ring is still settling at {T_SETTLED*1e9:.0f} ns "
                               f"({f_early/1e9:.4f} GHz before, {f_pre/1e9:.4f} GHz after)")
 
+    # the ring and vctrl as the control block reads them at the pause
+    e = eo[eo > T_RING][:RING_CYCLES + 1]
+    if len(e) < RING_CYCLES + 1 or e[-1] > T_PLACE:
+        raise sr.SimError(f"{len(e)} output edges from {T_RING*1e9:.0f} ns: the ring did not run "
+                          "before the pause")
+    f_ring = RING_CYCLES / (e[-1] - e[0])
+    inside = (t > e[0]) & (t < e[-1])
+    tw = np.concatenate([[e[0]], t[inside], [e[-1]]])
+    vw = np.interp(tw, t, vctrl)
+    vctrl_ring = float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (e[-1] - e[0]))
+    vc1 = float(np.interp(T_PLACE - 0.05e-9, t, d[:, 19])) if d.shape[1] > 19 else float("nan")
+
     # divider edge k0 is the one the first reference edge is paired with
     k0 = int(np.argmin(np.abs(ef - er[0])))
     n_pairs = min(len(er), len(ef) - k0)
@@ -312,7 +346,8 @@ def read_run(c, st, wave):
     pins = sum((np.interp(ts, t, p[k]) > vh).astype(int) << (3 - k) for k in range(4))
     p_miss = int(np.sum(pins != np.array(st.sequence(len(pins)))))
     return {"t": t, "vctrl": vctrl, "i_vdd": d[:, 17], "out_edges": eo, "fdiv_edges": ef,
-            "ref_edges": er, "k0": k0, "phase": phase, "f_pre": f_pre, "p_miss": p_miss,
+            "ref_edges": er, "k0": k0, "phase": phase, "f_pre": f_pre, "f_ring": f_ring,
+            "vctrl_ring": vctrl_ring, "vc1": vc1, "p_miss": p_miss,
             "p_cycles": len(pins)}
 
 
@@ -385,14 +420,54 @@ def slow_rate(s, st):
     return 0.5 * (a - np.sqrt(a * a - 4 * a * wz))
 
 
+def measured_loop(s, st):
+    import stepresp
+    return stepresp.MeasuredLoop(icp_up=s["i_up"], icp_dn=s["i_dn"], kvco=s["kvco"], r1=s["r1"],
+                                 c1=s["c1"], c2=s["c2"], n=st.n, t_pfd=s["t_pfd"], vlock=s["vlock"])
+
+
+def fast_gain(s, st, first=2):
+    """Start error per unit ring offset (s) that leaves the model's step without a slow tail.
+
+    The two-state form gives 1 / |lambda2|, but C2 and the sampling move that start by 1 to 4 %
+    (4 % at ss_hot, where the roots are only three apart). So the model runs the preset's ring offset from two start errors, reads the slow tail as the
+    step's change between TAIL_EDGES, and takes the start error where it vanishes (the tail is
+    linear in the start error)."""
+    import stepresp
+    loop = measured_loop(s, st)
+    p = st.sequence(P_LEN)
+    count = TAIL_EDGES[1] + 1
+    share = START_ERROR * s["slow"]
+    v_start = s["vlock"] - share * st.f_target / s["kvco"]
+    try:
+        pattern, _ = stepresp.phase_error(loop, p, st.nint, count, 0.0, first, s["vlock"])
+
+        def tail(e0):
+            step, _ = stepresp.phase_error(loop, p, st.nint, count, -e0, first, v_start)
+            m = step - pattern
+            return m[TAIL_EDGES[0]] - m[TAIL_EDGES[1]]
+
+        e1, e2 = START_ERROR, 1.1 * START_ERROR
+        t1, t2 = tail(e1), tail(e2)
+    except (ValueError, ArithmeticError) as e:
+        raise sr.SimError(f"model: {e}") from e
+    if t2 == t1:
+        raise sr.SimError("model: the slow tail does not move with the start error")
+    e_fast = e1 - t1 * (e2 - e1) / (t2 - t1)
+    if not 0.5 * START_ERROR < e_fast < 2 * START_ERROR:
+        raise sr.SimError(f"model: a start error of {e_fast*1e12:.0f} ps leaves no slow tail for the "
+                          f"preset, far from the two-state form's {START_ERROR*1e12:.0f} ps")
+    return e_fast / share
+
+
 def lock_blocks(c, st):
     """The lock deck's set-up from benches/blocklib.py: the band search's band, the trim's code,
     the lock point and local Kvco, the pump's UP and DN current there, the filter fitted to its AC
     run and the PFD's UP-DN overlap.
 
-    The deck starts with the ring slower than the lock point by |lambda2| times the stated phase
-    error (slow_rate): the charge the step's UP pulses put on C1 then lands the loop on frequency,
-    and the step leaves no slow tail on the zero's time constant to outlast the run."""
+    The deck starts with the ring slower than the lock point by the stated phase error over
+    fast_gain: the charge the step's UP pulses put on C1 then lands the loop on frequency, and the
+    step leaves no slow tail on the zero's time constant to outlast the run."""
     import blocklib
     m = blocklib.measure(c, [st.n], {"lock", "filter", "pfd"})
     e = m["lock"][st.n]
@@ -401,7 +476,8 @@ def lock_blocks(c, st):
          "c2": m["filter"]["c2"], "t_pfd": max(m["pfd"]["overlap"], 0.0),
          "icp_need": 2 * np.pi * st.n * FC / (loopmodel.R1_NOM * c["rfac"] * e["kvco"])}
     s["slow"] = slow_rate(s, st)
-    s["vpre"] = s["vlock"] - START_ERROR * s["slow"] * st.f_target / s["kvco"]
+    s["gain"] = fast_gain(s, st)
+    s["vpre"] = s["vlock"] - START_ERROR / s["gain"] * st.f_target / s["kvco"]
     return s
 
 
@@ -421,12 +497,13 @@ def lock_bench(c, cosim, st=LOCK, tag="lock", edges=None, start_error=START_ERRO
                 f"{s['kvco']/1e9:.3f} GHz/V, preset vctrl {s['vpre']:.4f} V, block measurements "
                 f"{t1 - t0:.0f} s")
     if full:
-        edges, quiet = run_length(s, st)
-        sr.info(f"{tag} {c['name']}: the model's step leaves a frequency window from reference "
-                f"edge {quiet}: the deck runs to reference edge {edges}")
+        edges = run_length(s, st)
+        sr.info(f"{tag} {c['name']}: start error {s['gain']*s['slow']:.4f} / |lambda2| a unit of "
+                f"ring offset; the model's step leaves a frequency window from reference edge "
+                + ", ".join(f"{k_a} (end {end}) up to {top*1e12:.0f} ps" for top, end, k_a in edges))
     s["ic"] = core_ic(c, s, tag + "_op")
     cos = cosim(c["dir"], st.nint, st.nfrac, st.mode, SEEDS)
-    tmax = run_deck(c, st, s, cos, tag + "_deck", edges, start_error, s.get("slow"))
+    tmax = run_deck(c, st, s, cos, tag + "_deck", edges, start_error, s.get("gain"))
     t2 = time.time()
     r = read_run(c, st, os.path.join(c["dir"], "lock_wave.txt"))
     n_points = len(r["t"])
@@ -434,8 +511,9 @@ def lock_bench(c, cosim, st=LOCK, tag="lock", edges=None, start_error=START_ERRO
     sr.info(f"{tag} {c['name']}: whole deck {t2 - t1:.0f} s for {t_stop*1e9:.0f} ns at TMAX "
             f"{tmax*1e12:.2f} ps, {n_points} time points (mean step {t_stop / n_points * 1e12:.2f} ps), "
             f"{(t2 - t1) / (t_stop * 1e9):.2f} s a simulated ns")
+    at_c1 = f", {(ring_at_c1(r, s['kvco']) / st.f_target - 1) * 1e6:+.0f} ppm at C1's voltage" if full else ""
     sr.info(f"{tag} {c['name']}: ring {r['f_pre']/1e9:.5f} GHz before the release "
-            f"({(r['f_pre'] / st.f_target - 1) * 1e6:+.0f} ppm), first reference edge "
+            f"({(r['f_pre'] / st.f_target - 1) * 1e6:+.0f} ppm{at_c1}), first reference edge "
             f"{r['ref_edges'][0]*1e9:.3f} ns, divider edge {r['k0']}, phase error there "
             f"{r['phase'][0]*1e12:+.1f} ps")
     return s, r, (t0, t1, t2, tmax)
@@ -476,41 +554,50 @@ def freq_start(m, settled, k_b, period):
 
 
 def run_length(s, st):
-    """The last reference edge of the deck and the first of its frequency window. The control block
-    may start the reference early by as much as START_RANGE's top (with the ring slow by the share
-    that leaves no slow tail), at any place in the modulator's pattern, so the model's step from
-    each such start must settle to a tenth and then leave a window of MIN_WINDOW periods or more
-    that its own residue moves by at most FREQ_BIAS."""
+    """The deck's end for each top of PLAN_STEP-wide slices of START_RANGE: a list of (top, last
+    reference edge, first edge of the frequency window). The control block ends the run by the
+    slice its start error falls in.
+
+    The start can be anywhere in the slice (with the ring slow by the share that leaves no slow
+    tail) and at any place in the modulator's pattern, so the model's step from the slice's top at
+    each of the first two pattern periods must settle to a tenth and then leave a window of
+    MIN_WINDOW periods or more that its own residue moves by at most FREQ_BIAS."""
     import stepresp
-    loop = stepresp.MeasuredLoop(icp_up=s["i_up"], icp_dn=s["i_dn"], kvco=s["kvco"], r1=s["r1"],
-                                 c1=s["c1"], c2=s["c2"], n=st.n, t_pfd=s["t_pfd"], vlock=s["vlock"])
+    loop = measured_loop(s, st)
     p = st.sequence(P_LEN)
     count = int(round((T_STOP_MAX - T_PLACE) * F_REF))
-    worst = START_RANGE[1]
-    v_start = s["vlock"] - worst * s["slow"] * st.f_target / s["kvco"]
     period = pattern_period(st)
-    plan = None
-    for first in range(1, 1 + 2 * period):
-        try:
-            step, _ = stepresp.phase_error(loop, p, st.nint, count, -worst, first, v_start)
-            pattern, _ = stepresp.phase_error(loop, p, st.nint, count, 0.0, first, s["vlock"])
-        except (ValueError, ArithmeticError) as e:
-            raise sr.SimError(f"model: {e}") from e
-        m = step - pattern
-        late = np.nonzero(np.abs(m) > SETTLE_SHARE * worst)[0]
-        settled = int(late[-1]) + 1 if len(late) else 0
-        for k_b in range(settled + MIN_WINDOW, count):
-            k_a = freq_start(m, settled, k_b, period)
-            if k_a is not None:
-                break
-        else:
-            raise sr.SimError(f"the model's step leaves no frequency window within "
-                              f"{FREQ_BIAS*1e6:.0f} ppm by {T_STOP_MAX*1e6:.2f} us")
-        if plan is None or k_b > plan[0]:
-            plan = (k_b, k_a)
-    # the deck's own start differs a little from these (ring offset, the start edge's phase): at
-    # tt one more edge was needed
-    return plan[0] + PLAN_MARGIN, plan[1]
+    lo, hi = START_RANGE
+    tops = list(np.arange(lo + PLAN_STEP, hi + 0.5 * PLAN_STEP, PLAN_STEP))
+    patterns = {}
+    plan = []
+    for top in tops:
+        v_start = s["vlock"] - top / s["gain"] * st.f_target / s["kvco"]
+        end = None
+        for first in range(1, 1 + 2 * period):
+            try:
+                step, _ = stepresp.phase_error(loop, p, st.nint, count, -top, first, v_start)
+                if first not in patterns:
+                    patterns[first], _ = stepresp.phase_error(loop, p, st.nint, count, 0.0, first,
+                                                              s["vlock"])
+            except (ValueError, ArithmeticError) as e:
+                raise sr.SimError(f"model: {e}") from e
+            m = step - patterns[first]
+            late = np.nonzero(np.abs(m) > SETTLE_SHARE * top)[0]
+            settled = int(late[-1]) + 1 if len(late) else 0
+            for k_b in range(settled + MIN_WINDOW, count):
+                k_a = freq_start(m, settled, k_b, period)
+                if k_a is not None:
+                    break
+            else:
+                raise sr.SimError(f"the model's step leaves no frequency window within "
+                                  f"{FREQ_BIAS*1e6:.0f} ppm by {T_STOP_MAX*1e6:.2f} us")
+            if end is None or k_b > end[0]:
+                end = (k_b, k_a)
+        # the deck's own start differs a little from the plan's (ring offset, the start edge's
+        # phase), so it runs PLAN_MARGIN edges on
+        plan.append((float(top), end[0] + PLAN_MARGIN, end[1]))
+    return plan
 
 
 def start_offset(r, st):
@@ -524,15 +611,22 @@ def start_offset(r, st):
     return float(r["ref_edges"][0] - mean_phase)
 
 
+def ring_at_c1(r, kvco):
+    """The ring's frequency before the release, moved to C1's voltage: vctrl still relaxes to C1
+    through R1 (about 6 ns) when it is counted, and the slow root follows C1."""
+    if not np.isfinite(r["vc1"]):
+        raise sr.SimError("the waveform holds no C1 voltage")
+    return r["f_ring"] + kvco * (r["vc1"] - r["vctrl_ring"])
+
+
 def model_records(s, st, r, count, offset):
     """The model's phase error at `count` reference edges from the deck's start (stated offset,
     and the ring's frequency before the release as a preset away from the lock point), and the
     same with no start error: the modulator's deterministic pattern."""
     import stepresp
-    loop = stepresp.MeasuredLoop(icp_up=s["i_up"], icp_dn=s["i_dn"], kvco=s["kvco"], r1=s["r1"],
-                                 c1=s["c1"], c2=s["c2"], n=st.n, t_pfd=s["t_pfd"], vlock=s["vlock"])
+    loop = measured_loop(s, st)
     p = st.sequence(P_LEN)
-    v_start = s["vlock"] + (r["f_pre"] - st.f_target) / s["kvco"]
+    v_start = s["vlock"] + (ring_at_c1(r, s["kvco"]) - st.f_target) / s["kvco"]
     try:
         step, _ = stepresp.phase_error(loop, p, st.nint, count, offset, r["k0"], v_start)
         pattern, _ = stepresp.phase_error(loop, p, st.nint, count, 0.0, r["k0"], s["vlock"])

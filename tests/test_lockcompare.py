@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
-from loop import (LOCK, POWER, compare_step, mean_frequency, pattern_period, spans_bias,  # noqa: E402
-                  static_p, window_span)
+from loop import (LOCK, POWER, START_ERROR, TAIL_EDGES, compare_step, fast_gain,  # noqa: E402
+                  mean_frequency, measured_loop, pattern_period, ring_at_c1, run_length,
+                  slow_rate, spans_bias, static_p, window_span)
 import spicerun  # noqa: E402
 
 EDGES = 60
@@ -184,3 +185,66 @@ def test_static_p_holds_the_integer_code():
 def test_static_p_refuses_a_fractional_ratio(nint, nfrac, mode):
     with pytest.raises(spicerun.SimError):
         static_p("/tmp", nint, nfrac, mode, (1, 0, 0))
+
+
+# the tt loop of CI 05c634f's lock bench
+TT = {"i_up": 62.2e-6, "i_dn": 62.4e-6, "kvco": 4.016e9, "vlock": 0.3357, "t_pfd": 27.6e-12,
+      "r1": 4.0e3, "c1": 45e-12, "c2": 1.411e-12}
+
+
+def tt_loop():
+    s = dict(TT)
+    s["slow"] = slow_rate(s, LOCK)
+    s["gain"] = fast_gain(s, LOCK)
+    return s
+
+
+def test_ring_at_c1_moves_by_kvco():
+    """vctrl 1 mV above C1 while counted: the ring at C1's voltage is Kvco x 1 mV slower."""
+    r = {"f_ring": 5.55e9, "vc1": 0.332, "vctrl_ring": 0.333}
+    assert ring_at_c1(r, 4e9) == pytest.approx(5.55e9 - 4e6, rel=1e-12)
+    r = {"f_ring": 5.55e9, "vc1": 0.334, "vctrl_ring": 0.333}
+    assert ring_at_c1(r, 4e9) == pytest.approx(5.55e9 + 4e6, rel=1e-12)
+
+
+def test_ring_at_c1_without_c1_fails():
+    with pytest.raises(spicerun.SimError):
+        ring_at_c1({"f_ring": 5.55e9, "vc1": float("nan"), "vctrl_ring": 0.333}, 4e9)
+
+
+def tail(s, e0, v_start):
+    import stepresp
+    loop = measured_loop(s, LOCK)
+    p = LOCK.sequence(5000)
+    n = TAIL_EDGES[1] + 1
+    step, _ = stepresp.phase_error(loop, p, LOCK.nint, n, -e0, 2, v_start)
+    pattern, _ = stepresp.phase_error(loop, p, LOCK.nint, n, 0.0, 2, s["vlock"])
+    m = step - pattern
+    return m[TAIL_EDGES[0]] - m[TAIL_EDGES[1]]
+
+
+def test_fast_gain_leaves_no_slow_tail():
+    """At tt the full model wants 1.7 % more start than the two-state form, whose start leaves a
+    slow tail of about 1 ps (0.24 ps between TAIL_EDGES); the full model's start leaves a tenth of
+    that or less."""
+    s = tt_loop()
+    assert 1.005 < s["gain"] * s["slow"] < 1.05
+    share = START_ERROR * s["slow"]
+    v_start = s["vlock"] - share * LOCK.f_target / s["kvco"]
+    two_state = tail(s, START_ERROR, v_start)
+    fast = tail(s, s["gain"] * share, v_start)
+    assert abs(two_state) > 0.1e-12
+    assert abs(fast) < 0.1 * abs(two_state)
+
+
+def test_run_length_grows_with_the_start():
+    """Each slice's end lies after its window's first edge by the window and margin at least, and
+    a larger start never ends sooner."""
+    plan = run_length(tt_loop(), LOCK)
+    assert len(plan) == 6
+    tops = [top for top, _, _ in plan]
+    ends = [end for _, end, _ in plan]
+    assert tops == sorted(tops) and tops[-1] == pytest.approx(0.5e-9)
+    assert ends == sorted(ends)
+    assert all(end >= k_a + 12 for _, end, k_a in plan)
+    assert 30 < ends[-1] < 50
