@@ -18,29 +18,43 @@ The bench runs no other block deck.
 The deck starts with bias, V-to-I and ring at their operating point for the band and the preset
 (`vcolib._core_ic`, one DC run with the ring stopped), vctrl and C1 precharged, the PFD held in
 reset and every other node at zero (`uic`, because the divider's latches have no operating point).
-From zero the bias needed about 10 ns to settle; from its operating point the ring is on frequency
-within 0.05 % from 1 to 2 ns at tt and ff_cold. At 10 ns the run pauses (`stop when`, then
-`resume`), and the control block finds the last divider edge, its index after the modulator's
-release and the ring's frequency over 20 output cycles from 5 ns. It puts the first reference
-edge ahead of the loop's mean phase for that edge (the modulator's pattern x, as
-model/stepresp.py defines it) by the start error, and releases the PFD 1 ns before it. Both
-sources are PULSE sources whose delay is altered at the pause, so the deck runs once and needs no
-pre-run. The control block then sets a second stop 1 ns after the last reference edge the bench
-asked for, so the run ends at a reference edge count and not at a fixed time.
+At 10 ns the run pauses (`stop when`, then `resume`), and the control block finds the last divider
+edge, its index after the modulator's release and the ring's frequency over 20 output cycles from
+6 ns. It puts the first reference edge ahead of the loop's mean phase for that edge (the
+modulator's pattern x, as model/stepresp.py defines it) by the start error, and releases the PFD
+1 ns before it. Both sources are PULSE sources whose delay is altered at the pause, so the deck
+runs once and needs no pre-run. The control block then sets a second stop 1 ns after the run's
+last reference edge (see Run length), so the run ends at a reference edge count and not at a
+fixed time.
 
-A phase step into this loop leaves a slow tail on the zero's time constant (R1 C1 = 180 ns): the UP
-charge of the step moves C1, and the ring stays off frequency until the tail has gone. We start the
-ring slow by just the amount that charge corrects. In the loop's two-state form
+A phase step into this loop leaves a slow tail on the zero's time constant (R1 C1 = 180 ns at tt):
+the UP charge of the step moves C1, and the ring stays off frequency until the tail has gone. We
+start the ring slow by just the amount that charge corrects. In the loop's two-state form
 
     de/dt = -(Kvco / f) (u + R1 Icp e / T)        e: phase error (s), u: C1 against the lock point
     du/dt = Icp e / (C1 T)
 
-the roots solve l^2 + a l + a wz = 0 with a = Kvco Icp R1 / (f T) and wz = 1 / (R1 C1). A start with
-e0 = -(df / f) / |l2| excites the fast root alone. The preset is the lock point less
-0.4 ns x |l2| x f / Kvco (about 10 mV at tt), and at the pause the control block sets the start
-error from the ring it measures, (1 - f_ring / f_target) / |l2|, held within 0.3 to 0.5 ns. That
-also takes out the block bench's own preset error (the ring ran 296 ppm slow at the block bench's
-lock point at tt).
+the roots solve l^2 + a l + a wz = 0 with a = Kvco Icp R1 / (f T) and wz = 1 / (R1 C1), and a start
+with e0 = -(df / f) / |l2| excites the fast root alone. C2 and the sampling move that start by 1 to
+4 % (4 % at ss_hot, where the roots are only three apart), so `fast_gain` finds it on the event
+model itself: two runs of the model from the preset's ring offset, the slow tail read as the
+step's change between reference edges 50 and 90, and the start error where that change vanishes.
+The preset is the lock point less 0.4 ns over that gain (about 10 mV at tt), and at the pause the
+control block sets the start error from the ring it finds, held within 0.2 to 0.5 ns.
+
+The ring it finds must be the ring at C1's voltage. With `uic` vctrl is about 3.5 mV above its
+initial condition 0.1 ns into the run (tt, CI 05c634f; the cause was not traced) and relaxes to
+C1 through R1 with a time constant near 6 ns, so the ring slows by about 1400 ppm between 2 and
+14 ns. The deck of CI 05c634f counted the ring from 5 ns and read it 300 to 700 ppm faster than
+it ran at the release, which put the start 20 to 100 ps away from the one that leaves no tail. The model was given yet
+another reading (all cycles from 5 ns to the release), so model and transistors carried slow
+tails of different sizes (at tt 2x the model's tail alone kept its spans above 25 ppm, and the run
+gave no figure). Now the control block counts the ring from 6 ns, takes vctrl's mean over the same
+cycles and C1's voltage at the pause, and moves the count to C1's voltage with the block's Kvco:
+
+    f_c1 = f_ring + Kvco (v_c1 - mean vctrl)
+
+The model's preset is the same f_c1, read from the waveform (`ring_at_c1`).
 
 ## Comparison with the model
 
@@ -75,15 +89,15 @@ and ends at the run's last reference edge. The figure is the mean over its pairs
 
 ## Run length
 
-`run_length` plans the deck's last reference edge from the model before the deck runs. The
-control block may start anywhere in 0.3 to 0.5 ns, so the plan takes the model's step from
-0.5 ns (with the preset that leaves no slow tail) at each of the first 16 start edges, and takes
-the latest edge at which the step has settled to a tenth and left a 12-period window within
-25 ppm, plus 2 edges. At tt the runs of this work needed one edge more than the plan without the
-margin (the deck's ring offset and start edge differ a little from the plan's). The deck ends
-about 41 reference edges after the release at tt and 42 at ff_cold, 174 to 180 ns in all, against
-the fixed 0.2 us before. A lower start error would end it about 2 edges sooner, but the plan has
-to cover the top of the range, because the control block sets the start from the ring it finds.
+`run_length` plans the deck's end from the model before the deck runs. The control block may start
+anywhere in 0.2 to 0.5 ns, so the plan cuts that range into slices of 0.05 ns. For each slice it
+takes the model's step from the slice's top (with the preset that leaves no slow tail) at each of
+the first 16 start edges, and takes the latest edge at which the step has settled to a tenth and
+left a 12-period window within 25 ppm, plus 2 edges (the deck's ring offset and start edge differ
+a little from the plan's). The slices' ends go into the control block, which ends the run by the
+slice its start error falls in. At tt the ends run from 39 edges (start up to 0.25 ns) to 42
+(0.5 ns). A start of 0.15 ns would still need 37, because the fast root (about 26 ns) has to bring
+the step's move of the spans from thousands of ppm down to 25.
 
 ## P at the mmd pins
 
