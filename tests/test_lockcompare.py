@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
-from loop import (LOCK, POWER, START_ERROR, TAIL_EDGES, compare_step, fast_gain,  # noqa: E402
+from loop import (LOCK, MIN_WINDOW, POWER, START_ERROR, TAIL_EDGES, compare_step, fast_gain,  # noqa: E402
                   mean_frequency, measured_loop, pattern_period, ring_at_c1, run_length,
                   slow_rate, spans_bias, static_p, window_span)
 import spicerun  # noqa: E402
@@ -246,5 +246,5 @@ def test_run_length_grows_with_the_start():
     ends = [end for _, end, _ in plan]
     assert tops == sorted(tops) and tops[-1] == pytest.approx(0.5e-9)
     assert ends == sorted(ends)
-    assert all(end >= k_a + 12 for _, end, k_a in plan)
+    assert all(end >= k_a + MIN_WINDOW for _, end, k_a in plan)
     assert 30 < ends[-1] < 50
