@@ -61,3 +61,20 @@ Each entry says what failed, why, and what fixed it. Found with
   72 ppm slower than that start leaves no tail for.
 - Fix: the plan takes the latest of the model's steps from each of the first 16 start edges and
   adds 2 reference edges.
+
+## No frequency window at tt with the wire loads doubled
+- Seen: `signoff sim signoff/pll.toml lock --corner tt --at cwire=0.3e-15` (commit 087fe4f, the
+  wire-load report's run) stopped with "the model's step leaves no frequency window within 25 ppm
+  in this run" at reference edge 42, where the plan had put the window from edge 27. The model's
+  step kept a tail of 10 to 3 ps from edge 20 to the end.
+- Cause: the ring was read three ways. The control block counted it over 20 cycles from 5 ns
+  (-1961 ppm), while vctrl was still relaxing to C1 through R1 after a 3.5 mV jump at the start.
+  The model was given the mean over every cycle from 5 ns to the release (-2264 ppm), and at the
+  release the ring ran near -2580 ppm. The start error (306 ps) was thus about 50 ps short of the
+  one that leaves the model's step without a slow tail (356 ps), and the slow tail (1/|l2| =
+  155 ns) moved the spans by more than 25 ppm to the end. The same mismatch, smaller or larger,
+  was in every corner's run of CI 05c634f, and the transistors' own tail set most of lock_freq
+  (18 to 70 ppm).
+- Fix: the control block and the model both take the ring at C1's voltage (f_ring moved by Kvco
+  times C1's voltage less vctrl's mean over the counted cycles), and the start per unit ring
+  offset comes from the event model (`fast_gain`), not the two-state form.
