@@ -70,7 +70,7 @@ Each entry says what failed, why, and what fixed it. Found with
 - Cause: the ring was read three ways. The control block counted it over 20 cycles from 5 ns
   (-1961 ppm), while vctrl was still relaxing to C1 through R1 after a 3.5 mV jump at the start.
   The model was given the mean over every cycle from 5 ns to the release (-2264 ppm), and at the
-  release the ring ran near -2580 ppm. The start error (306 ps) was thus about 50 ps short of the
+  release the ring ran near -2500 ppm. The start error (306 ps) was thus about 50 ps short of the
   one that leaves the model's step without a slow tail (356 ps), and the slow tail (1/|l2| =
   155 ns) moved the spans by more than 25 ppm to the end. The same mismatch, smaller or larger,
   was in every corner's run of CI 05c634f, and the transistors' own tail set most of lock_freq

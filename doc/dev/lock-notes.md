@@ -84,8 +84,18 @@ the window apart (9 or 10 periods) read it. On the tt and ff_cold runs of commit
 8d615e2 the spread between pairs fell from 134 and 146 ppm to 13 and 25 ppm.
 
 The window starts once the model's step moves its spans by at most 25 ppm (FREQ_BIAS; the fast
-root still moves the phase by its own size over about 18 ns), holds 12 divider periods or more,
-and ends at the run's last reference edge. The figure is the mean over its pairs.
+root still moves the phase by its own size over about 26 ns), holds 10 divider periods or more,
+and ends at the run's last reference edge. The figure is the mean over its pairs, three spans of
+8 periods in a window of 10.
+
+The transistors settle faster than the model (at tt their step is 11 ps ahead of the model's at
+edge 8 of a 348 ps step), so the model's 25 ppm overstates what the step leaves in the figure. Read
+on the tt waveform of commit 7129aeb, windows of 12 periods from edge 20 on gave 3 to 26 ppm,
+and the window that criterion picks (edges 26 to 38) 3.2 ppm with 5 spans and 0.2 ppm with
+3 (edges 27 to 37). Cutting the window from 12 to 10 periods thus costs little next to the 100 ppm
+limit, while a bias of 40 or 50 ppm, or a single span, would have saved two more edges with
+figures of 2 to 21 ppm there. We kept 25 ppm and three spans, so a figure near the limit still
+means a loop that is off frequency and not one that is still settling.
 
 ## Run length
 
@@ -93,11 +103,12 @@ and ends at the run's last reference edge. The figure is the mean over its pairs
 anywhere in 0.2 to 0.5 ns, so the plan cuts that range into slices of 0.05 ns. For each slice it
 takes the model's step from the slice's top (with the preset that leaves no slow tail) at each of
 the first 16 start edges, and takes the latest edge at which the step has settled to a tenth and
-left a 12-period window within 25 ppm, plus 2 edges (the deck's ring offset and start edge differ
+left a 10-period window within 25 ppm, plus one edge (the deck's ring offset and start edge differ
 a little from the plan's). The slices' ends go into the control block, which ends the run by the
-slice its start error falls in. At tt the ends run from 39 edges (start up to 0.25 ns) to 42
-(0.5 ns). A start of 0.15 ns would still need 37, because the fast root (about 26 ns) has to bring
-the step's move of the spans from thousands of ppm down to 25.
+slice its start error falls in. At tt the ends run from 37 edges (start up to 0.25 ns) to 40
+(0.5 ns). A lower start range would not buy much: the fast root (about 26 ns) has to bring the
+step's move of the spans from thousands of ppm down to 25, and on the plan of CI 05c634f's tt loop
+0.15 ns ends only 2 edges before 0.25 ns.
 
 ## P at the mmd pins
 
@@ -128,49 +139,61 @@ a fifth against 50, but each point took more Newton iterations, and in two decks
 the frequency window, and the lock bench cannot end much sooner while the window waits for the
 model's step to move its spans by at most 25 ppm.
 
+What sets that length is the fast root (about 26 ns at tt, 28 ns at ss_hot). The model's step
+from 0.35 ns moves the spans by thousands of ppm at first, so 25 ppm is reached only about 100 ns
+after the release, and the 10-period window and the 14.6 ns before the release take the deck to
+165 to 175 ns at tt and ff_cold. At 5.5 to 6.9 CPU-seconds a simulated ns under CI's load that is
+15 to 20 minutes of deck at the two corners, and 10 minutes a corner would need a deck of 70 to
+80 ns, which holds the step's comparison (about 13 edges) but no settled frequency window. So the
+remaining levers are the CPU a simulated ns (the 60-step grid at the ff corners, the solver's
+tolerances, not tried here) and the block measurements.
+
 `python3 benches/cpu_time.py` sums the "cpu time" and "wall time" lines of every bench's log after
 `signoff run`.
 
 ## Results
 
-Runs of `signoff sim signoff/pll.toml lock --corner C` and `... power --corner tt` on 2026-12-21,
-one ngspice thread a run, with the machine shared by other tracks (load 6 to 12 on 8 cores), so
-CPU times moved by about a fifth with the load. "Before" at tt is commit ab10811; before at
-ff_cold is the run of commit 8d615e2 (2026-12-20, a version that printed no CPU time). "After" is
-the bench of commit 0abc24d for lock; the power runs are listed with their commits below.
+Runs of `signoff sim signoff/pll.toml lock --corner C` (with `--out` to run two at once) on
+2026-12-21, one ngspice thread a run, with the machine shared by the other tracks. "Before" is
+commit be334f1, whose lock bench is that of CI 05c634f (same figures at tt). "Start fix" is
+commit 7129aeb (ring at C1's voltage, `fast_gain`, the run's end by slices, window of 12 periods,
+margin 2), "after" commit b627691 (window of 10 periods, margin 1). The load is the range of
+`uptime`'s one-minute figure during the run, on 8 cores.
 
-| Figure | tt before | tt after | ff_cold before | ff_cold after |
-|---|---|---|---|---|
-| freq_error_ppm | 4.09 | 18.98 | 0.13 | 13.43 |
-| model_error_pct | 3.54 | 2.54 | 2.24 | 1.78 |
-| p_pin_mismatches | 0 of 48 | 0 of 43 | 0 of 48 | 0 of 44 |
-| start: reference early by | 439 ps | 445 ps | 392 ps | 370 ps |
-| frequency window (reference edges), pairs | 25 to 44, 10 of 9 periods | 26 to 41, 8 of 8 | 26 to 44, 9 of 9 | 26 to 42, 9 of 8 |
-| spread between pairs | 134 ppm | 32 ppm | 146 ppm | 27 ppm |
-| deck length, grid | 200 ns, 50 steps | 180 ns, 40 steps | 200 ns, 60 steps | 184 ns, 60 steps (40 stopped) |
-| time points | 55854 | 40206 | 66981 | 61559 |
-| block measurements (wall) | 160 s | 281 s | 341 s | 243 s |
-| CPU time | 1214 s | 1337 s | not printed | 1436 s |
-| wall time | 1248 s | 1499 s | 2025 s | 1501 s |
+| Figure | tt before | tt start fix | tt after | ff_cold before | ff_cold start fix | ff_cold after |
+|---|---|---|---|---|---|---|
+| freq_error_ppm | 45.36 | 9.88 | 3.24 | 70.08 | 1.49 | FF_AFTER_FREQ |
+| model_error_pct | 1.47 | 3.39 | 3.39 | 5.34 | 2.26 | FF_AFTER_MODEL |
+| p_pin_mismatches | 0 of 45 | 0 of 43 | 0 of 40 | 0 of 46 | 0 of 45 | FF_AFTER_P |
+| start: reference early by | 303 ps | 348 ps | 348 ps | 303 ps | 438 ps | FF_AFTER_START |
+| ring at the release (at C1's voltage) | -1754 ppm | -1670 (-2213) ppm | -1670 (-2213) ppm | -2035 ppm | -2012 (-2927) ppm | FF_AFTER_RING |
+| frequency window (reference edges), spans of 8 | 20 to 43, 16 | 25 to 41, 9 | 26 to 38, 5 | 24 to 44, 13 | 26 to 43, 10 | FF_AFTER_WINDOW |
+| spread between spans | 72.9 ppm | 42.7 ppm | 27.2 ppm | 38.3 ppm | 22.3 ppm | FF_AFTER_SPREAD |
+| deck length, grid | 188 ns, 40 steps | 180 ns, 40 | 168 ns, 40 | 192 ns, 60 (40 stopped) | 188 ns, 60 (40 stopped) | FF_AFTER_DECK |
+| time points | 41993 | 40193 | 37509 | 64212 | 62825 | FF_AFTER_POINTS |
+| CPU a simulated ns | 5.71 s | 3.65 s | 5.53 s | 6.90 s | 6.91 s | FF_AFTER_SNS |
+| block measurements (wall) | 124 s | 44 s | 70 s | 114 s | 44 s | FF_AFTER_BLOCKS |
+| CPU time | 876 s | 699 s | 849 s | 1117 s | 1058 s | FF_AFTER_CPU |
+| wall time | 1197 s | 700 s | 1000 s | 1439 s | 1341 s | FF_AFTER_WALL |
+| load | 7 to 13 | 5.6 to 7 | 8 to 11 | 8 to 13 | 8 to 11.5 | FF_AFTER_LOAD |
 
-At ss_hot the bench of commit 07a233d (the same lock code) gave 24.97 ppm, 5.29 % and 0 of 57
-cycles, from a start 479 ps early, with the window from edge 39 to 55 (9 pairs of 8 periods,
-spread 6.6 ppm). The deck ran 236 ns on 40 steps (52761 points), and the bench took 1093 s of
-CPU and 1093 s of wall time, 251 s of it block measurements. The machine's load fell from about
-8 to 1 during that run, and its deck took 3.6 s a simulated ns against 6.8 s at tt and ff_cold
-under a load of 8 to 12, so the CPU times above depend on the load as much as on the bench.
+The start fix took out the slow tails that set lock_freq before. The transistors now settle flat
+(to 8 to 12 ps less the pattern, against the model's 0) from about edge 20, and the spread between
+spans fell from 73 to 27 ppm at tt. model_match rose at tt from 1.47 to 3.39 % because the model now gets the
+ring at C1's voltage, and its step is slower than the transistors' (93 against 82 ps at edge 8);
+with the old preset the two happened to agree better over the first edges. The deck is 11 %
+shorter at tt (time points). The CPU a simulated ns follows the load as before (3.6 s at a load of
+6, 5.5 to 6.9 s at 8 to 13), and the block measurements' wall time moves with it, so the CPU
+times say less than the points: at a load like CI's the tt bench took 849 s of CPU against 876 s
+for the before run in the same period.
 
-The same tt bench (commit 9ae3e11) run again at a load of about 1 gave the same figures (18.98 ppm,
-2.54 %, 0 of 43) in 817 s of CPU and 817 s of wall time, 196 s of it block measurements.
+With the wire loads doubled (`signoff sim signoff/pll.toml lock --corner tt --at cwire=0.3e-15`,
+commit b627691, load 8 to 11.5) the bench gives a figure again: 9.37 ppm, 4.13 % and 0 of 40
+cycles, from a start 418 ps early with the ring at -2641 ppm at C1's voltage, the window from edge
+26 to 38 (5 spans, spread 18.1 ppm). The deck ran 168 ns (37580 points, 5.14 s a simulated ns),
+and the bench took 663 s of CPU and 931 s of wall time, 68 s of it block measurements.
 
-Read again with the new frequency spans, the two "before" waveforms give 7.09 ppm (spread 13 ppm)
-at tt and 2.40 ppm (spread 25 ppm) at ff_cold, so the estimator alone moves the figure by a few
-ppm. The new runs put the window about 4 edges earlier, where the loop's residual settling adds
-10 to 15 ppm; every figure stays far inside its limit (100 ppm, 20 %, 0).
-
-Grids at tt (copies of the bench at commit 79b9ff2, both started from zero with the pause at
-15 ns, read over the same window of edges 25 to 39): 40 steps a cycle gave 26.3 ppm and 2.70 %,
-50 steps 17.8 ppm and 2.76 %. At ff_cold both before and after ran on 60 steps.
+SS_HOT_RESULT
 
 Power at tt, `signoff sim signoff/pll.toml power --corner tt`:
 
