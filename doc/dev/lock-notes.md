@@ -208,6 +208,7 @@ The earlier notes give 0.492 mW for commit 484dced (36 ns of deck, an older circ
 wall time on a loaded machine). Grid 30 stopped on a short time step at tt as well, so 40 is the
 power deck's first grid too.
 
-The transistors settle to a static offset of about 10 ps at tt and ff_cold, which the model (an
-ideal pump with equal overlap) does not have. It sets the largest difference after the first
-20 ns and does not move the frequency. doc/plots/lock_tt.png is the plot of the tt "after" run above.
+The transistors settle 8 to 12 ps (less the pattern) away from the model's 0 at tt and ff_cold, an
+offset the model (an ideal pump with equal overlap) does not have. It builds up once the step is
+below about 30 ps (edges 13 to 20) and does not move the frequency after that.
+doc/plots/lock_tt.png is the plot of the tt "after" run above (commit b627691).
