@@ -162,30 +162,31 @@ margin 2), "after" commit b627691 (window of 10 periods, margin 1). The load is 
 
 | Figure | tt before | tt start fix | tt after | ff_cold before | ff_cold start fix | ff_cold after |
 |---|---|---|---|---|---|---|
-| freq_error_ppm | 45.36 | 9.88 | 3.24 | 70.08 | 1.49 | FF_AFTER_FREQ |
-| model_error_pct | 1.47 | 3.39 | 3.39 | 5.34 | 2.26 | FF_AFTER_MODEL |
-| p_pin_mismatches | 0 of 45 | 0 of 43 | 0 of 40 | 0 of 46 | 0 of 45 | FF_AFTER_P |
-| start: reference early by | 303 ps | 348 ps | 348 ps | 303 ps | 438 ps | FF_AFTER_START |
-| ring at the release (at C1's voltage) | -1754 ppm | -1670 (-2213) ppm | -1670 (-2213) ppm | -2035 ppm | -2012 (-2927) ppm | FF_AFTER_RING |
-| frequency window (reference edges), spans of 8 | 20 to 43, 16 | 25 to 41, 9 | 26 to 38, 5 | 24 to 44, 13 | 26 to 43, 10 | FF_AFTER_WINDOW |
-| spread between spans | 72.9 ppm | 42.7 ppm | 27.2 ppm | 38.3 ppm | 22.3 ppm | FF_AFTER_SPREAD |
-| deck length, grid | 188 ns, 40 steps | 180 ns, 40 | 168 ns, 40 | 192 ns, 60 (40 stopped) | 188 ns, 60 (40 stopped) | FF_AFTER_DECK |
-| time points | 41993 | 40193 | 37509 | 64212 | 62825 | FF_AFTER_POINTS |
-| CPU a simulated ns | 5.71 s | 3.65 s | 5.53 s | 6.90 s | 6.91 s | FF_AFTER_SNS |
-| block measurements (wall) | 124 s | 44 s | 70 s | 114 s | 44 s | FF_AFTER_BLOCKS |
-| CPU time | 876 s | 699 s | 849 s | 1117 s | 1058 s | FF_AFTER_CPU |
-| wall time | 1197 s | 700 s | 1000 s | 1439 s | 1341 s | FF_AFTER_WALL |
-| load | 7 to 13 | 5.6 to 7 | 8 to 11 | 8 to 13 | 8 to 11.5 | FF_AFTER_LOAD |
+| freq_error_ppm | 45.36 | 9.88 | 3.24 | 70.08 | 1.49 | 3.12 |
+| model_error_pct | 1.47 | 3.39 | 3.39 | 5.34 | 2.26 | 2.26 |
+| p_pin_mismatches | 0 of 45 | 0 of 43 | 0 of 40 | 0 of 46 | 0 of 45 | 0 of 42 |
+| start: reference early by | 303 ps | 348 ps | 348 ps | 303 ps | 438 ps | 438 ps |
+| ring at the release (at C1's voltage) | -1754 ppm | -1670 (-2213) ppm | -1670 (-2213) ppm | -2035 ppm | -2012 (-2927) ppm | -2012 (-2927) ppm |
+| frequency window (reference edges), spans of 8 | 20 to 43, 16 | 25 to 41, 9 | 26 to 38, 5 | 24 to 44, 13 | 26 to 43, 10 | 28 to 40, 5 |
+| spread between spans | 72.9 ppm | 42.7 ppm | 27.2 ppm | 38.3 ppm | 22.3 ppm | 22.3 ppm |
+| deck length, grid | 188 ns, 40 steps | 180 ns, 40 | 168 ns, 40 | 192 ns, 60 (40 stopped) | 188 ns, 60 (40 stopped) | 176 ns, 60 (40 stopped) |
+| time points | 41993 | 40193 | 37509 | 64212 | 62825 | 58808 |
+| CPU a simulated ns | 5.71 s | 3.65 s | 5.53 s | 6.90 s | 6.91 s | 7.44 s |
+| block measurements (wall) | 124 s | 44 s | 70 s | 114 s | 44 s | 67 s |
+| CPU time | 876 s | 699 s | 849 s | 1117 s | 1058 s | 1222 s |
+| wall time | 1197 s | 700 s | 1000 s | 1439 s | 1341 s | 1376 s |
+| load | 7 to 13 | 5.6 to 7 | 8 to 11 | 8 to 13 | 8 to 11.5 | 5.6 to 10 |
 
 The start fix took out the slow tails that set lock_freq before. The transistors now settle flat
 (to 8 to 12 ps less the pattern, against the model's 0) from about edge 20, and the spread between
 spans fell from 73 to 27 ppm at tt. model_match rose at tt from 1.47 to 3.39 % because the model now gets the
 ring at C1's voltage, and its step is slower than the transistors' (93 against 82 ps at edge 8);
 with the old preset the two happened to agree better over the first edges. The deck is 11 %
-shorter at tt (time points). The CPU a simulated ns follows the load as before (3.6 s at a load of
+shorter at tt and 8 % at ff_cold (time points). The CPU a simulated ns follows the load as before (3.6 s at a load of
 6, 5.5 to 6.9 s at 8 to 13), and the block measurements' wall time moves with it, so the CPU
 times say less than the points: at a load like CI's the tt bench took 849 s of CPU against 876 s
-for the before run in the same period.
+for the before run in the same period, and ff_cold 1222 s against 1117 s, its deck at 7.44 s a
+simulated ns against 6.90 s.
 
 With the wire loads doubled (`signoff sim signoff/pll.toml lock --corner tt --at cwire=0.3e-15`,
 commit b627691, load 8 to 11.5) the bench gives a figure again: 9.37 ppm, 4.13 % and 0 of 40
