@@ -216,6 +216,17 @@ Cl_outl outl vss 4f
         plan = [(top, end) for top, end, _ in edges]
     last = max(end for _, end in plan)
     t_stop = T_PLACE + 1.3e-9 + (last + 1) * T_REF + 2e-9
+    # compose makes a scalar of a single value, and a scalar cannot be indexed
+    if len(plan) == 1:
+        end_lines = f"let t_end = t_ref0 + {plan[0][1] * T_REF + 1e-9:.4e}\n"
+    else:
+        end_lines = ("\n* the run's end from the plan's slice that holds the start error\n"
+                     f"compose plan_top values {' '.join(f'{top + 1e-12:.4e}' for top, _ in plan)}\n"
+                     f"compose plan_end values {' '.join(str(end) for _, end in plan)}\n"
+                     f"let plan_i = 0\nwhile plan_i < {len(plan) - 1}\n"
+                     f"  if start_error < plan_top[plan_i]\n    break\n  end\n"
+                     f"  let plan_i = plan_i + 1\nend\n"
+                     f"let t_end = t_ref0 + plan_end[plan_i] * {T_REF:.4e} + 1e-9\n")
     # xtrtol: ngspice drops trtol to 1 when XSPICE devices are present; the steps are bounded by
     # TMAX anyway, and trtol 7 cuts the rejected points about 270-fold.
     control = f"""set xtrtol=7
@@ -253,19 +264,7 @@ end
 let t_en = t_ref0 - 1e-9
 let td_ref = t_ref0 - 5e-12
 let td_en = t_en - 5e-12
-
-* the run's end from the plan's slice that holds the start error
-compose plan_top values {" ".join(f"{top + 1e-12:.4e}" for top, _ in plan)}
-compose plan_end values {" ".join(str(end) for _, end in plan)}
-let plan_i = 0
-while plan_i < {len(plan) - 1}
-  if start_error < plan_top[plan_i]
-    break
-  end
-  let plan_i = plan_i + 1
-end
-let t_end = t_ref0 + plan_end[plan_i] * {T_REF:.4e} + 1e-9
-print k edge f_ring f_c1 start_error t_ref0 t_end
+{end_lines}print k edge f_ring f_c1 start_error t_ref0 t_end
 alter @vref[pulse] = [ 0 {vdd} $&td_ref 10p 10p {pw:.4e} {T_REF:.4e} ]
 alter @vpfd_en[pulse] = [ 0 {vdd} $&td_en 10p 10p 1 2 ]
 delete all
