@@ -78,3 +78,11 @@ Each entry says what failed, why, and what fixed it. Found with
 - Fix: the control block and the model both take the ring at C1's voltage (f_ring moved by Kvco
   times C1's voltage less vctrl's mean over the counted cycles), and the start per unit ring
   offset comes from the event model (`fast_gain`), not the two-state form.
+
+## Power deck stopped on its planned end
+- Seen: `signoff sim signoff/pll.toml power --corner tt` on commit b627691 stopped at the pause
+  with "indexing a scalar (plan_end)".
+- Cause: the run's end went into the control block as a `compose` list of the plan's slices, and
+  the power deck has a single end (3 reference edges). `compose` with one value makes a scalar,
+  which ngspice will not index.
+- Fix: a single end goes in as a number (commit 7c6363f).

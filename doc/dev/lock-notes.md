@@ -194,8 +194,6 @@ cycles, from a start 418 ps early with the ring at -2641 ppm at C1's voltage, th
 26 to 38 (5 spans, spread 18.1 ppm). The deck ran 168 ns (37580 points, 5.14 s a simulated ns),
 and the bench took 663 s of CPU and 931 s of wall time, 68 s of it block measurements.
 
-SS_HOT_RESULT
-
 Power at tt, `signoff sim signoff/pll.toml power --corner tt`:
 
 | Run | total_mw | CPU | wall | block measurements (wall) | deck |
