@@ -11,7 +11,11 @@ signoff/pll.toml. The power bench is the same deck at 26, integer, for a short l
 Everything the deck needs comes from `blocklib.measure(c, [22.25], {"lock", "filter", "pfd"})` in
 the same call: the band search's band, the trim's code, the lock point and the local Kvco, the UP
 and DN current at that code, R1, C1 and C2 fitted to the filter's AC run, and the UP-DN overlap.
-The bench runs no other block deck.
+The bench runs no other block deck. The deck is tolerant of the lock point's error, because the
+control block sets the start from the ring it finds: the preset aims at a start of 0.4 ns, and the
+start range of 0.2 to 0.5 ns takes a lock point off by -1300 to +650 ppm of f (about -1.8 to
++0.9 mV at tt). Kvco scales the correction to C1's voltage (500 to 900 ppm), so 10 % on Kvco moves
+the start by about 12 ps and leaves a slow tail of about 2 ps.
 
 ## Start
 
