@@ -198,6 +198,12 @@ cycles, from a start 418 ps early with the ring at -2641 ppm at C1's voltage, th
 26 to 38 (5 spans, spread 18.1 ppm). The deck ran 168 ns (37580 points, 5.14 s a simulated ns),
 and the bench took 663 s of CPU and 931 s of wall time, 68 s of it block measurements.
 
+At ss_hot (commit b627691, load falling from 10 to 1 during the run) the bench gave 18.90 ppm,
+4.75 % and 0 of 48 cycles, against 33.84 ppm, 4.24 % and 0 of 55 in CI 05c634f. The start was
+421 ps early with the ring at -4638 ppm at C1's voltage, the window ran from edge 33 to 46 (6 spans,
+spread 8.5 ppm), and the deck ran 200 ns against 228 ns (44705 points against 50964, 4.21 s a
+simulated ns). The bench took 880 s of CPU and 902 s of wall time, 60 s of it block measurements.
+
 Power at tt, `signoff sim signoff/pll.toml power --corner tt`:
 
 | Run | total_mw | CPU | wall | block measurements (wall) | deck |
@@ -206,6 +212,7 @@ Power at tt, `signoff sim signoff/pll.toml power --corner tt`:
 | commit 07a233d with grid 30 tried first (stopped, then 40) | 0.467 | 265 s | 265 s | 73 s | 24 ns, 6200 points |
 | commit 0abc24d, 2 cycles, grid 40 | 0.467 | 298 s | 376 s | 132 s | 24 ns, 6197 points |
 | commit 0abc24d, 8 cycles, grid 50 | 0.4671 | 404 s | 424 s | 90 s | 48 ns, 15538 points |
+| commit 7c6363f (circuits of CI 05c634f), load about 1 | 1.100 | 180 s | 180 s | 39 s | 21 ns, 5523 points |
 
 The earlier notes give 0.492 mW for commit 484dced (36 ns of deck, an older circuit, 429 s of
 wall time on a loaded machine). Grid 30 stopped on a short time step at tt as well, so 40 is the
