@@ -161,7 +161,8 @@ Runs of `signoff sim signoff/pll.toml lock --corner C` (with `--out` to run two 
 2026-12-21, one ngspice thread a run, with the machine shared by the other tracks. "Before" is
 commit be334f1, whose lock bench is that of CI 05c634f (same figures at tt). "Start fix" is
 commit 7129aeb (ring at C1's voltage, `fast_gain`, the run's end by slices, window of 12 periods,
-margin 2), "after" commit b627691 (window of 10 periods, margin 1). The load is the range of
+margin 2), "after" commit b627691 (window of 10 periods, margin 1; commit 7c6363f, which mends
+the power deck, writes the same lock deck). The load is the range of
 `uptime`'s one-minute figure during the run, on 8 cores.
 
 | Figure | tt before | tt start fix | tt after | ff_cold before | ff_cold start fix | ff_cold after |
@@ -212,7 +213,7 @@ Power at tt, `signoff sim signoff/pll.toml power --corner tt`:
 | commit 07a233d with grid 30 tried first (stopped, then 40) | 0.467 | 265 s | 265 s | 73 s | 24 ns, 6200 points |
 | commit 0abc24d, 2 cycles, grid 40 | 0.467 | 298 s | 376 s | 132 s | 24 ns, 6197 points |
 | commit 0abc24d, 8 cycles, grid 50 | 0.4671 | 404 s | 424 s | 90 s | 48 ns, 15538 points |
-| commit 7c6363f (circuits of CI 05c634f), load about 1 | 1.100 | 180 s | 180 s | 39 s | 21 ns, 5523 points |
+| commit 7c6363f (circuits of CI 05c634f), load 1 to 3 | 1.100 | 180 s | 180 s | 39 s | 21 ns, 5523 points |
 
 The earlier notes give 0.492 mW for commit 484dced (36 ns of deck, an older circuit, 429 s of
 wall time on a loaded machine). Grid 30 stopped on a short time step at tt as well, so 40 is the
