@@ -11,36 +11,54 @@ signoff/pll.toml. The power bench is the same deck at 26, integer, for a short l
 Everything the deck needs comes from `blocklib.measure(c, [22.25], {"lock", "filter", "pfd"})` in
 the same call: the band search's band, the trim's code, the lock point and the local Kvco, the UP
 and DN current at that code, R1, C1 and C2 fitted to the filter's AC run, and the UP-DN overlap.
-The bench runs no other block deck.
+The bench runs no other block deck. The deck is tolerant of the lock point's error, because the
+control block sets the start from the ring it finds: the preset aims at a start of 0.4 ns, and the
+start range of 0.2 to 0.5 ns takes a lock point off by -1300 to +650 ppm of f (about -1.8 to
++0.9 mV at tt). Kvco scales the correction to C1's voltage (500 to 900 ppm), so 10 % on Kvco moves
+the start by about 12 ps and leaves a slow tail of about 2 ps.
 
 ## Start
 
 The deck starts with bias, V-to-I and ring at their operating point for the band and the preset
 (`vcolib._core_ic`, one DC run with the ring stopped), vctrl and C1 precharged, the PFD held in
 reset and every other node at zero (`uic`, because the divider's latches have no operating point).
-From zero the bias needed about 10 ns to settle; from its operating point the ring is on frequency
-within 0.05 % from 1 to 2 ns at tt and ff_cold. At 10 ns the run pauses (`stop when`, then
-`resume`), and the control block finds the last divider edge, its index after the modulator's
-release and the ring's frequency over 20 output cycles from 5 ns. It puts the first reference
-edge ahead of the loop's mean phase for that edge (the modulator's pattern x, as
-model/stepresp.py defines it) by the start error, and releases the PFD 1 ns before it. Both
-sources are PULSE sources whose delay is altered at the pause, so the deck runs once and needs no
-pre-run. The control block then sets a second stop 1 ns after the last reference edge the bench
-asked for, so the run ends at a reference edge count and not at a fixed time.
+At 10 ns the run pauses (`stop when`, then `resume`), and the control block finds the last divider
+edge, its index after the modulator's release and the ring's frequency over 20 output cycles from
+6 ns. It puts the first reference edge ahead of the loop's mean phase for that edge (the
+modulator's pattern x, as model/stepresp.py defines it) by the start error, and releases the PFD
+1 ns before it. Both sources are PULSE sources whose delay is altered at the pause, so the deck
+runs once and needs no pre-run. The control block then sets a second stop 1 ns after the run's
+last reference edge (see Run length), so the run ends at a reference edge count and not at a
+fixed time.
 
-A phase step into this loop leaves a slow tail on the zero's time constant (R1 C1 = 180 ns): the UP
-charge of the step moves C1, and the ring stays off frequency until the tail has gone. We start the
-ring slow by just the amount that charge corrects. In the loop's two-state form
+A phase step into this loop leaves a slow tail on the zero's time constant (R1 C1 = 180 ns at tt):
+the UP charge of the step moves C1, and the ring stays off frequency until the tail has gone. We
+start the ring slow by just the amount that charge corrects. In the loop's two-state form
 
     de/dt = -(Kvco / f) (u + R1 Icp e / T)        e: phase error (s), u: C1 against the lock point
     du/dt = Icp e / (C1 T)
 
-the roots solve l^2 + a l + a wz = 0 with a = Kvco Icp R1 / (f T) and wz = 1 / (R1 C1). A start with
-e0 = -(df / f) / |l2| excites the fast root alone. The preset is the lock point less
-0.4 ns x |l2| x f / Kvco (about 10 mV at tt), and at the pause the control block sets the start
-error from the ring it measures, (1 - f_ring / f_target) / |l2|, held within 0.3 to 0.5 ns. That
-also takes out the block bench's own preset error (the ring ran 296 ppm slow at the block bench's
-lock point at tt).
+the roots solve l^2 + a l + a wz = 0 with a = Kvco Icp R1 / (f T) and wz = 1 / (R1 C1), and a start
+with e0 = -(df / f) / |l2| excites the fast root alone. C2 and the sampling move that start by 1 to
+4 % (4 % at ss_hot, where the roots are only three apart), so `fast_gain` finds it on the event
+model itself: two runs of the model from the preset's ring offset, the slow tail read as the
+step's change between reference edges 50 and 90, and the start error where that change vanishes.
+The preset is the lock point less 0.4 ns over that gain (about 10 mV at tt), and at the pause the
+control block sets the start error from the ring it finds, held within 0.2 to 0.5 ns.
+
+The ring it finds must be the ring at C1's voltage. With `uic` vctrl is about 3.5 mV above its
+initial condition 0.1 ns into the run (tt, CI 05c634f; the cause was not traced) and relaxes to
+C1 through R1 with a time constant near 6 ns, so the ring slows by about 1400 ppm between 2 and
+14 ns. The deck of CI 05c634f counted the ring from 5 ns and read it 300 to 700 ppm faster than
+it ran at the release, which put the start 20 to 100 ps away from the one that leaves no tail. The model was given yet
+another reading (all cycles from 5 ns to the release), so model and transistors carried slow
+tails of different sizes (at tt 2x the model's tail alone kept its spans above 25 ppm, and the run
+gave no figure). Now the control block counts the ring from 6 ns, takes vctrl's mean over the same
+cycles and C1's voltage at the pause, and moves the count to C1's voltage with the block's Kvco:
+
+    f_c1 = f_ring + Kvco (v_c1 - mean vctrl)
+
+The model's preset is the same f_c1, read from the waveform (`ring_at_c1`).
 
 ## Comparison with the model
 
@@ -70,20 +88,31 @@ the window apart (9 or 10 periods) read it. On the tt and ff_cold runs of commit
 8d615e2 the spread between pairs fell from 134 and 146 ppm to 13 and 25 ppm.
 
 The window starts once the model's step moves its spans by at most 25 ppm (FREQ_BIAS; the fast
-root still moves the phase by its own size over about 18 ns), holds 12 divider periods or more,
-and ends at the run's last reference edge. The figure is the mean over its pairs.
+root still moves the phase by its own size over about 26 ns), holds 10 divider periods or more,
+and ends at the run's last reference edge. The figure is the mean over its pairs, three spans of
+8 periods in a window of 10.
+
+The transistors settle faster than the model (at tt their step is 11 ps ahead of the model's at
+edge 8 of a 348 ps step), so the model's 25 ppm overstates what the step leaves in the figure. Read
+on the tt waveform of commit 7129aeb, windows of 12 periods from edge 20 on gave 3 to 26 ppm,
+and the window that criterion picks (edges 26 to 38) 3.2 ppm with 5 spans and 0.2 ppm with
+3 (edges 27 to 37). Cutting the window from 12 to 10 periods thus costs little next to the 100 ppm
+limit, while a bias of 40 or 50 ppm, or a single span, would have saved two more edges with
+figures of 2 to 21 ppm there. We kept 25 ppm and three spans, so a figure near the limit still
+means a loop that is off frequency and not one that is still settling.
 
 ## Run length
 
-`run_length` plans the deck's last reference edge from the model before the deck runs. The
-control block may start anywhere in 0.3 to 0.5 ns, so the plan takes the model's step from
-0.5 ns (with the preset that leaves no slow tail) at each of the first 16 start edges, and takes
-the latest edge at which the step has settled to a tenth and left a 12-period window within
-25 ppm, plus 2 edges. At tt the runs of this work needed one edge more than the plan without the
-margin (the deck's ring offset and start edge differ a little from the plan's). The deck ends
-about 41 reference edges after the release at tt and 42 at ff_cold, 174 to 180 ns in all, against
-the fixed 0.2 us before. A lower start error would end it about 2 edges sooner, but the plan has
-to cover the top of the range, because the control block sets the start from the ring it finds.
+`run_length` plans the deck's end from the model before the deck runs. The control block may start
+anywhere in 0.2 to 0.5 ns, so the plan cuts that range into slices of 0.05 ns. For each slice it
+takes the model's step from the slice's top (with the preset that leaves no slow tail) at each of
+the first 16 start edges, and takes the latest edge at which the step has settled to a tenth and
+left a 10-period window within 25 ppm, plus one edge (the deck's ring offset and start edge differ
+a little from the plan's). The slices' ends go into the control block, which ends the run by the
+slice its start error falls in. At tt the ends run from 37 edges (start up to 0.25 ns) to 40
+(0.5 ns). A lower start range would not buy much: the fast root (about 26 ns) has to bring the
+step's move of the spans from thousands of ppm down to 25, and on the plan of CI 05c634f's tt loop
+0.15 ns ends only 2 edges before 0.25 ns.
 
 ## P at the mmd pins
 
@@ -114,49 +143,67 @@ a fifth against 50, but each point took more Newton iterations, and in two decks
 the frequency window, and the lock bench cannot end much sooner while the window waits for the
 model's step to move its spans by at most 25 ppm.
 
+What sets that length is the fast root (about 26 ns at tt, 28 ns at ss_hot). The model's step
+from 0.35 ns moves the spans by thousands of ppm at first, so 25 ppm is reached only about 100 ns
+after the release, and the 10-period window and the 14.6 ns before the release take the deck to
+165 to 175 ns at tt and ff_cold. At 5.5 to 6.9 CPU-seconds a simulated ns under CI's load that is
+15 to 20 minutes of deck at the two corners, and 10 minutes a corner would need a deck of 70 to
+80 ns, which holds the step's comparison (about 13 edges) but no settled frequency window. So the
+remaining levers are the CPU a simulated ns (the 60-step grid at the ff corners, the solver's
+tolerances, not tried here) and the block measurements.
+
 `python3 benches/cpu_time.py` sums the "cpu time" and "wall time" lines of every bench's log after
 `signoff run`.
 
 ## Results
 
-Runs of `signoff sim signoff/pll.toml lock --corner C` and `... power --corner tt` on 2026-12-21,
-one ngspice thread a run, with the machine shared by other tracks (load 6 to 12 on 8 cores), so
-CPU times moved by about a fifth with the load. "Before" at tt is commit ab10811; before at
-ff_cold is the run of commit 8d615e2 (2026-12-20, a version that printed no CPU time). "After" is
-the bench of commit 0abc24d for lock; the power runs are listed with their commits below.
+Runs of `signoff sim signoff/pll.toml lock --corner C` (with `--out` to run two at once) on
+2026-12-21, one ngspice thread a run, with the machine shared by the other tracks. "Before" is
+commit be334f1, whose lock bench is that of CI 05c634f (same figures at tt). "Start fix" is
+commit 7129aeb (ring at C1's voltage, `fast_gain`, the run's end by slices, window of 12 periods,
+margin 2), "after" commit b627691 (window of 10 periods, margin 1; commit 7c6363f, which mends
+the power deck, writes the same lock deck). The load is the range of
+`uptime`'s one-minute figure during the run, on 8 cores.
 
-| Figure | tt before | tt after | ff_cold before | ff_cold after |
-|---|---|---|---|---|
-| freq_error_ppm | 4.09 | 18.98 | 0.13 | 13.43 |
-| model_error_pct | 3.54 | 2.54 | 2.24 | 1.78 |
-| p_pin_mismatches | 0 of 48 | 0 of 43 | 0 of 48 | 0 of 44 |
-| start: reference early by | 439 ps | 445 ps | 392 ps | 370 ps |
-| frequency window (reference edges), pairs | 25 to 44, 10 of 9 periods | 26 to 41, 8 of 8 | 26 to 44, 9 of 9 | 26 to 42, 9 of 8 |
-| spread between pairs | 134 ppm | 32 ppm | 146 ppm | 27 ppm |
-| deck length, grid | 200 ns, 50 steps | 180 ns, 40 steps | 200 ns, 60 steps | 184 ns, 60 steps (40 stopped) |
-| time points | 55854 | 40206 | 66981 | 61559 |
-| block measurements (wall) | 160 s | 281 s | 341 s | 243 s |
-| CPU time | 1214 s | 1337 s | not printed | 1436 s |
-| wall time | 1248 s | 1499 s | 2025 s | 1501 s |
+| Figure | tt before | tt start fix | tt after | ff_cold before | ff_cold start fix | ff_cold after |
+|---|---|---|---|---|---|---|
+| freq_error_ppm | 45.36 | 9.88 | 3.24 | 70.08 | 1.49 | 3.12 |
+| model_error_pct | 1.47 | 3.39 | 3.39 | 5.34 | 2.26 | 2.26 |
+| p_pin_mismatches | 0 of 45 | 0 of 43 | 0 of 40 | 0 of 46 | 0 of 45 | 0 of 42 |
+| start: reference early by | 303 ps | 348 ps | 348 ps | 303 ps | 438 ps | 438 ps |
+| ring at the release (at C1's voltage) | -1754 ppm | -1670 (-2213) ppm | -1670 (-2213) ppm | -2035 ppm | -2012 (-2927) ppm | -2012 (-2927) ppm |
+| frequency window (reference edges), spans of 8 | 20 to 43, 16 | 25 to 41, 9 | 26 to 38, 5 | 24 to 44, 13 | 26 to 43, 10 | 28 to 40, 5 |
+| spread between spans | 72.9 ppm | 42.7 ppm | 27.2 ppm | 38.3 ppm | 22.3 ppm | 22.3 ppm |
+| deck length, grid | 188 ns, 40 steps | 180 ns, 40 | 168 ns, 40 | 192 ns, 60 (40 stopped) | 188 ns, 60 (40 stopped) | 176 ns, 60 (40 stopped) |
+| time points | 41993 | 40193 | 37509 | 64212 | 62825 | 58808 |
+| CPU a simulated ns | 5.71 s | 3.65 s | 5.53 s | 6.90 s | 6.91 s | 7.44 s |
+| block measurements (wall) | 124 s | 44 s | 70 s | 114 s | 44 s | 67 s |
+| CPU time | 876 s | 699 s | 849 s | 1117 s | 1058 s | 1222 s |
+| wall time | 1197 s | 700 s | 1000 s | 1439 s | 1341 s | 1376 s |
+| load | 7 to 13 | 5.6 to 7 | 8 to 11 | 8 to 13 | 8 to 11.5 | 5.6 to 10 |
 
-At ss_hot the bench of commit 07a233d (the same lock code) gave 24.97 ppm, 5.29 % and 0 of 57
-cycles, from a start 479 ps early, with the window from edge 39 to 55 (9 pairs of 8 periods,
-spread 6.6 ppm). The deck ran 236 ns on 40 steps (52761 points), and the bench took 1093 s of
-CPU and 1093 s of wall time, 251 s of it block measurements. The machine's load fell from about
-8 to 1 during that run, and its deck took 3.6 s a simulated ns against 6.8 s at tt and ff_cold
-under a load of 8 to 12, so the CPU times above depend on the load as much as on the bench.
+The start fix took out the slow tails that set lock_freq before. The transistors now settle flat
+(to 8 to 12 ps less the pattern, against the model's 0) from about edge 20, and the spread between
+spans fell from 73 to 27 ppm at tt. model_match rose at tt from 1.47 to 3.39 % because the model now gets the
+ring at C1's voltage, and its step is slower than the transistors' (93 against 82 ps at edge 8);
+with the old preset the two happened to agree better over the first edges. The deck is 11 %
+shorter at tt and 8 % at ff_cold (time points). The CPU a simulated ns follows the load as before (3.6 s at a load of
+6, 5.5 to 6.9 s at 8 to 13), and the block measurements' wall time moves with it, so the CPU
+times say less than the points: at a load like CI's the tt bench took 849 s of CPU against 876 s
+for the before run in the same period, and ff_cold 1222 s against 1117 s, its deck at 7.44 s a
+simulated ns against 6.90 s.
 
-The same tt bench (commit 9ae3e11) run again at a load of about 1 gave the same figures (18.98 ppm,
-2.54 %, 0 of 43) in 817 s of CPU and 817 s of wall time, 196 s of it block measurements.
+With the wire loads doubled (`signoff sim signoff/pll.toml lock --corner tt --at cwire=0.3e-15`,
+commit b627691, load 8 to 11.5) the bench gives a figure again: 9.37 ppm, 4.13 % and 0 of 40
+cycles, from a start 418 ps early with the ring at -2641 ppm at C1's voltage, the window from edge
+26 to 38 (5 spans, spread 18.1 ppm). The deck ran 168 ns (37580 points, 5.14 s a simulated ns),
+and the bench took 663 s of CPU and 931 s of wall time, 68 s of it block measurements.
 
-Read again with the new frequency spans, the two "before" waveforms give 7.09 ppm (spread 13 ppm)
-at tt and 2.40 ppm (spread 25 ppm) at ff_cold, so the estimator alone moves the figure by a few
-ppm. The new runs put the window about 4 edges earlier, where the loop's residual settling adds
-10 to 15 ppm; every figure stays far inside its limit (100 ppm, 20 %, 0).
-
-Grids at tt (copies of the bench at commit 79b9ff2, both started from zero with the pause at
-15 ns, read over the same window of edges 25 to 39): 40 steps a cycle gave 26.3 ppm and 2.70 %,
-50 steps 17.8 ppm and 2.76 %. At ff_cold both before and after ran on 60 steps.
+At ss_hot (commit b627691, load falling from 10 to 1 during the run) the bench gave 18.90 ppm,
+4.75 % and 0 of 48 cycles, against 33.84 ppm, 4.24 % and 0 of 55 in CI 05c634f. The start was
+421 ps early with the ring at -4638 ppm at C1's voltage, the window ran from edge 33 to 46 (6 spans,
+spread 8.5 ppm), and the deck ran 200 ns against 228 ns (44705 points against 50964, 4.21 s a
+simulated ns). The bench took 880 s of CPU and 902 s of wall time, 60 s of it block measurements.
 
 Power at tt, `signoff sim signoff/pll.toml power --corner tt`:
 
@@ -166,11 +213,13 @@ Power at tt, `signoff sim signoff/pll.toml power --corner tt`:
 | commit 07a233d with grid 30 tried first (stopped, then 40) | 0.467 | 265 s | 265 s | 73 s | 24 ns, 6200 points |
 | commit 0abc24d, 2 cycles, grid 40 | 0.467 | 298 s | 376 s | 132 s | 24 ns, 6197 points |
 | commit 0abc24d, 8 cycles, grid 50 | 0.4671 | 404 s | 424 s | 90 s | 48 ns, 15538 points |
+| commit 7c6363f (circuits of CI 05c634f), load 1 to 3 | 1.100 | 180 s | 180 s | 39 s | 21 ns, 5523 points |
 
 The earlier notes give 0.492 mW for commit 484dced (36 ns of deck, an older circuit, 429 s of
 wall time on a loaded machine). Grid 30 stopped on a short time step at tt as well, so 40 is the
 power deck's first grid too.
 
-The transistors settle to a static offset of about 10 ps at tt and ff_cold, which the model (an
-ideal pump with equal overlap) does not have. It sets the largest difference after the first
-20 ns and does not move the frequency. doc/plots/lock_tt.png is the plot of the tt "after" run above.
+The transistors settle 8 to 12 ps (less the pattern) away from the model's 0 at tt and ff_cold, an
+offset the model (an ideal pump with equal overlap) does not have. It builds up once the step is
+below about 30 ps (edges 13 to 20) and does not move the frequency after that.
+doc/plots/lock_tt.png is the plot of the tt "after" run above (commit b627691).
