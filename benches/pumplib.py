@@ -80,9 +80,12 @@ import spicerun as sr
 PRESET_SEL = (0, 1, 2, 3)
 
 
-# bias as the pump sees it; iref goes into a copy of vtoi's reference diode
+# bias as the pump sees it; iref goes into a copy of vtoi's reference diode. The bias cell's
+# operating point at ss_cold takes more Newton iterations than the default 100 since iref has its
+# PTAT share (gmin and source stepping then failed at xb.vbn), so the limits are raised.
 BIAS = ("Xb vdd vss vdd ibp ibn iref bias\n"
-        "Nird iref iref vdd vdd pmos_slvt nfin=576 l=168n  $ iref's load: vtoi's reference diode\n")
+        "Nird iref iref vdd vdd pmos_slvt nfin=576 l=168n  $ iref's load: vtoi's reference diode\n"
+        ".options itl1=500 itl6=500\n")
 
 
 def _bits(code, vdd):

@@ -456,3 +456,45 @@ failures-lock.md.
   slow ring is within reach of band 10 with vctrl near 0.58 V, where the pump still gives 89 % of
   its current. The case stays in as a listed miss, with a second case at 0.75 (pending,
   vctrl-window).
+
+## Wire loads, crossings and bench cost (third transistor cut)
+
+- **PFD overlap past 45 ps with the wires doubled** (50 ps at ss_hot, wire-load run on 087fe4f).
+  The reset request is a four-high NMOS stack, and each of its three inner nodes carries a wire
+  that must discharge through it. Fix: the stack at 4 fins (38 ps at ss_hot with doubled wires).
+  A reset delay of one inverter was tried and dropped, because the pump then saw no pulse at all
+  (the dead zone). The request's pull-ups at 2 fins stopped the pump bench's missing-edge deck at
+  ff_cold on every grid (a numerical stop, not traced), so they stay at 1 fin
+  (doc/dev/failures-gates.md).
+- **precnt missed edges at 12 GHz, ss_hot, doubled wires** (4 windows wrong). Stages 1 to 3 are
+  clocked by the previous stage's pulse, which shortens down the ripple, and q2 settled
+  mid-rail. Fix: their pulse and output drivers at 4 to 6 fins. Stage 0 is unchanged, so the
+  ring's load is the same.
+- **The top bands at ss left the window when hot** (lock_drift -1.3 mV, slow process calibrated
+  at -40 C and 0.735 V). The ring's own temperature move runs from about +1 % near 5.0 GHz to
+  -4.5 % near 6.5 GHz, and the reference left the whole curve on the slow side. Fix: a PTAT share
+  in iref and a larger fine current (Rf 1.39 kOhm). That put band 0 above 5.0 GHz at ss with R
+  and C low (0.7 mV there), so the base went from 18 to 17 units (least margin 33.8 mV over the
+  five corners and six crossings, doc/dev/drift-notes.md).
+- **The mmd bench counted periods one place off at three crossings.** Its P sequence stepped on a
+  glitch divider edge during power-up, so the cut 5 GHz run held P 0 and 8 where it expected 0
+  and 15. The divider counted right. Fix: the sequence is armed by the P register's second load
+  (the first can still belong to power-up at ff_cold), and runs end after the last counted edge.
+- **The lock deck's frequency window never opened at tt with doubled wires.** The ring was read
+  three ways (the control block's count while vctrl still relaxed onto C1, the model's mean, and
+  the ring at the release), so the start error left a slow tail of the loop in every run, and in
+  CI 05c634f that tail set most of lock_freq (18 to 70 ppm). Fix: the control block and the model
+  both take the ring at C1's voltage, and the start per unit of ring offset comes from the event
+  model (doc/dev/failures-lock.md).
+- **pfdcp and refspur stopped at slow corners with doubled wires**, 170-190 ps after a rising
+  edge at the bias cell: the reset and the pumps' switching outlast the 160 ps window of short
+  steps. Fix: 240 ps windows. pfdcp now holds its steps by the truncation error of two
+  phase-modulated sources in place of a breakpoint grid, with gear, because the trapezoidal rule
+  at a steady 4-5 ps step rings on the bias cell's fast nodes and stops
+  (doc/dev/failures-pump.md).
+- **vcomm's DC currents carried the trapezoidal ringing of the decoupling capacitor** (up to
+  0.42 % off). Fix: the current is read from the load line at vring's mean. A DC deck that stops
+  at the band 1 to 30 jump runs again with gear at 100 ps (doc/dev/failures-vco.md).
+- **The lock deck at the fast corners needs 60 steps a ring cycle.** At ff_cold every grid from
+  36 to 55 steps stopped during the start from zero (node fdiv, 0.08 to 11 ns), so the fast
+  corners pay about 1.5 times the time points of tt. Not mended (signoff/pending, lock-runtime).
