@@ -495,6 +495,11 @@ failures-lock.md.
 - **vcomm's DC currents carried the trapezoidal ringing of the decoupling capacitor** (up to
   0.42 % off). Fix: the current is read from the load line at vring's mean. A DC deck that stops
   at the band 1 to 30 jump runs again with gear at 100 ps (doc/dev/failures-vco.md).
+- **The pump decks' operating point failed at ss_cold once iref had its PTAT share** (CI run of
+  af5077a: the loop and pump benches stopped at ss_cold, gmin and source stepping failed at the
+  bias cell's vbn). The new device adds a second path from the beta multiplier, and the Newton
+  solve needed more than the default 100 iterations. Fix: the pump decks that hold the bias cell
+  allow 500 (itl1, itl6); the currents where the old limit sufficed are unchanged.
 - **The lock deck at the fast corners needs 60 steps a ring cycle.** At ff_cold every grid from
   36 to 55 steps stopped during the start from zero (node fdiv, 0.08 to 11 ns), so the fast
   corners pay about 1.5 times the time points of tt. Not mended (signoff/pending, lock-runtime).
