@@ -136,13 +136,16 @@ benches at tt, and benches/plot_tuning.py on the vco bench's log at tt).
 
     make run     the whole transistor loop at tt (signoff's lock bench at one corner): prints the
                  lock figures and writes doc/plots/lock_tt.png
-    make test    what CI runs (.ci/run): the logic bench, the Python tests, the pending list,
-                 `signoff run signoff/pll.toml` over every row and corner, then each bench's CPU time
+    make test    what CI runs (.ci/run): the Python tests, the pending list, `signoff run
+                 signoff/pll.toml` over every row and corner (the logic bench among the benches),
+                 the logic bench's listed misses, then each bench's wall and CPU time
 
 Others: `make vco` (oscillator bench at tt and the tuning plot), `make behav` (the loop on the
 behavioural views, integer mode), `make wireload` (outside CI: every bench at every corner with
 each local net's wire load doubled, beside the 1x run of `make test`, into doc/wire-loads.md),
-`make logic`, `make pytest`, `make cputime`, `make deps`.
+`make crossings` (outside CI: pump, drift, precnt and mmd at the six combinations of the ranges
+that the corners skip, into doc/crossings.md), `make logic`, `make pytest`, `make cputime`,
+`make deps`.
 
 ## Tools
 
