@@ -42,18 +42,22 @@ The rows that move most are those set by a chain of small gates:
 - **rj_integer** loses 13 % of its margin (3.63 to 3.68 ps at tt); its sources were not compared
   one by one.
 
-## Failures at 2x
+## Failures at 2x and their mends
 
-Every failure below is listed in signoff/pending (wireload) until it is mended:
+The table below is the 2x run of 087fe4f. Its failures have since been mended, each checked by
+`signoff sim signoff/pll.toml BENCH --corner C --at cwire=0.3e-15` on the commit named, 2026-12-21.
+The whole report has not been run again on the present circuits (signoff/pending, wireload).
 
-- pfd_overlap at ss_hot, 50 ps against 45.
-- precnt_two_window at ss_hot, 4 windows counted wrong at 12 GHz.
-- The pfdcp decks at ss_cold and ss_hot and the refspur deck at ss_hot stopped on a time step
-  too small on every grid of their ladders, so static_phase_error and ref_spur have no 2x figure
-  there.
-- The lock bench at tt ended one reference edge short of its frequency window (the run's plan
-  from the model's step), so lock_freq, model_match, lock_tt and lock_p_sequence have no 2x figure
-  at tt.
+| Failure on 087fe4f | Mend | 2x figure after |
+|---|---|---|
+| pfd_overlap 50 ps at ss_hot (limit 45) | pfd's reset request stack at 4 fins | 38 ps at ss_hot, 32 ps at ss_cold (8830498) |
+| precnt_two_window: 4 windows wrong at ss_hot, 12 GHz | precnt's stages 1 to 3 at 4 to 6 fins | 0 at ss_hot and ss_cold (9496684) |
+| pfdcp stopped at ss_cold and ss_hot | 240 ps windows of short steps after each rising edge | spe_ps 13.04 at ss_cold (1a3ac82), 9.853 at ss_hot (730e5ad) |
+| refspur stopped at ss_hot | the same windows | ref_spur -79.25 dBc (57ccee9) |
+| lock at tt: no frequency window | the start error from the ring at C1's voltage | 9.37 ppm, 4.13 %, 0 of 40 P mismatches (b627691) |
+
+The drift bench at 2x after iref's PTAT share and the larger fine current (55ec0f1) gave margins
+of 86.3 (tt), 67.8 (ss_cold), 47.1 (ss_hot), 85.5 (ff_cold) and 34.5 (ff_hot) mV.
 
 ## Table
 
