@@ -17,8 +17,8 @@ shortest bench runs once at six such combinations, made with `make crossings` (s
 
 The benches are pump (pfd, cp, lf, bias), drift (vtoi, bias, ring, with its own sweep of
 temperature and supply about the chosen band), precnt, and mmd (the divider and the retime
-flop). The runs were made on commit e5cab68, 2026-12-21, one bench at a time on one core (the
-Makefile's signoff commands), while CI e5cab68 ran on two other cores.
+flop). The runs were made on commit e5cab68, 2026-12-21, with the Makefile's signoff commands at -j 1,
+one combination after another pinned to one core, while CI e5cab68 ran on two other cores.
 
 ## Results
 
