@@ -36,98 +36,102 @@ RFIC" (Rogers et al.), Sections IV (MASH with precalculated seeds) and V (MMD, P
 
 ## Results
 
-Figures from one run of `.ci/run` on commit 05c634f in a clean clone with an empty HOME,
-2026-12-21 (the run named "CI 05c634f": its spec check took 31 min on the 8 cores, one bench a
-core). Corners: tt; ss_cold 0.665 V -40 C; ss_hot 0.665 V 125 C; ff_cold 0.735 V -40 C; ff_hot
-0.735 V 125 C, with R and C at +-20 %. Every row of the specification and of the project has a
-figure at each of its corners; all are met but the three flow rows (no flow yet) and the stretch
-row frac_spur. The commits after it change documents, notes, the logic testbench's check task
-(its bench gave failures = 0 with the same listed misses) and one shared retry of a stopped deck
-for the lock, power and precnt benches (spicerun.run_ladder, in place of three copies).
+Figures from one run of `.ci/run` on commit e5cab68 in a clean clone with an empty HOME,
+2026-12-21, held to two cores with `taskset -c 0,1` (the run named "CI e5cab68"; `make test` then runs
+two benches at a time). Corners: tt; ss_cold 0.665 V -40 C; ss_hot 0.665 V 125 C; ff_cold 0.735 V
+-40 C; ff_hot 0.735 V 125 C, with R and C at +-20 %. Every row of the specification and of the
+project has a figure at each of its corners; all are met but the three flow rows (no flow yet)
+and the stretch row frac_spur. The commits after it change documents and the pending list only.
 
-| Row | Limit | Figure (CI 05c634f) | Source | Status |
+| Row | Limit | Figure (CI e5cab68) | Source | Status |
 |---|---|---|---|---|
-| range_low (vco.f_low_ghz) | <= 5.0 GHz | tt 3.878, ss_cold 3.522, ss_hot 4.758, ff_cold 3.215, ff_hot 4.509 | transistors | met |
-| range_high (vco.f_high_ghz) | >= 6.5 GHz | tt 7.928, ss_cold 7.532, ss_hot 8.493, ff_cold 7.044, ff_hot 8.385 | transistors | met |
-| band_overlap (vco.overlap_min_pct) | >= 30 % | tt 501.1, ss_cold 456.1, ss_hot 432, ff_cold 513.4, ff_hot 561.3 | transistors | met |
-| bw_low, bw_high (loop) | 7 .. 16 MHz | 9.926 (ss_cold) .. 12.05 (ff_hot), N = 20..26 after trim | model on this corner's blocks | met, met |
-| peaking (loop.peaking_db) | <= 2 dB | tt 0.9233, ss_cold 0.751, ss_hot 1.299, ff_cold 0.9503, ff_hot 0.9224 | model | met |
-| rj_integer (loop.rj_int_ps) | <= 4 ps | 3.629 (tt) | model estimate from .noise and the ring's impulse sensitivity | met |
-| rj_fractional (loop.rj_frac_ps) | <= 20 ps | 6.94 (tt) | model estimate | met |
-| lock_time (loop.lock_time_us) | <= 5 us | tt 3.704, ss_cold 3.852, ss_hot 3.592, ff_cold 3.676, ff_hot 3.668 | event model replaying the logic | met |
-| frac_spur (stretch) | <= -40 dBc | tt -34.86, ss_cold -36.78, ss_hot -33.45, ff_cold -35.26, ff_hot -34.83 | model | missed (stretch, listed frac-spur) |
-| ref_spur (refspur.ref_spur_dbc) | <= -35 dBc | tt -70.11, ss_cold -83.31, ss_hot -76.91, ff_cold -70.35, ff_hot -74.65 | transistors | met |
-| static_phase_error (pfdcp.spe_ps) | <= 20 ps | tt 9.216, ss_cold 13.88, ss_hot 10.21, ff_cold 11.29, ff_hot 10.59 (32 seeds, 0.20-0.45 V) | transistors | met |
-| power (power.total_mw) | <= 20 mW | 1.099 (tt, 6.5 GHz; logic not included) | transistors | met |
-| lock_freq, lock_tt (lock.freq_error_ppm) | <= 100 ppm | tt 45.36, ss_cold 18.5, ss_hot 33.84, ff_cold 70.08, ff_hot 20.31 | whole transistor loop | met |
-| model_match (lock.model_error_pct) | <= 20 % | tt 1.47, ss_cold 1.35, ss_hot 4.24, ff_cold 5.34, ff_hot 1.63 | model against the whole transistor loop | met |
+| range_low (vco.f_low_ghz) | <= 5.0 GHz | tt 3.83, ss_cold 3.416, ss_hot 4.767, ff_cold 3.135, ff_hot 4.555 | transistors | met |
+| range_high (vco.f_high_ghz) | >= 6.5 GHz | tt 8.171, ss_cold 7.7, ss_hot 8.682, ff_cold 7.239, ff_hot 8.726 | transistors | met |
+| band_overlap (vco.overlap_min_pct) | >= 30 % | tt 536.4, ss_cold 499.2, ss_hot 435.4, ff_cold 558, ff_hot 566.7 | transistors | met |
+| bw_low, bw_high (loop) | 7 .. 16 MHz | 9.946 (ss_cold) .. 12.56 (ff_hot), N = 20..26 after trim | model on this corner's blocks | met, met |
+| peaking (loop.peaking_db) | <= 2 dB | tt 0.9265, ss_cold 0.7502, ss_hot 1.323, ff_cold 0.9477, ff_hot 0.9341 | model | met |
+| rj_integer (loop.rj_int_ps) | <= 4 ps | 3.689 (tt) | model estimate from .noise and the ring's impulse sensitivity | met |
+| rj_fractional (loop.rj_frac_ps) | <= 20 ps | 6.846 (tt) | model estimate | met |
+| lock_time (loop.lock_time_us) | <= 5 us | tt 3.692, ss_cold 3.844, ss_hot 3.604, ff_cold 3.676, ff_hot 3.724 | event model replaying the logic | met |
+| frac_spur (stretch) | <= -40 dBc | tt -36.32, ss_cold -36.99, ss_hot -33.22, ff_cold -35.07, ff_hot -34.8 | model | missed (stretch, listed frac-spur) |
+| ref_spur (refspur.ref_spur_dbc) | <= -35 dBc | tt -69.2, ss_cold -80.6, ss_hot -75.44, ff_cold -70.12, ff_hot -71.86 | transistors | met |
+| static_phase_error (pfdcp.spe_ps) | <= 20 ps | tt 7.548, ss_cold 11.7, ss_hot 8.489, ff_cold 6.715, ff_hot 7.383 (32 seeds, 0.20-0.45 V) | transistors | met |
+| power (power.total_mw) | <= 20 mW | 1.148 (tt, 6.5 GHz; logic not included) | transistors | met |
+| lock_freq, lock_tt (lock.freq_error_ppm) | <= 100 ppm | tt 14.45, ss_cold 91.18, ss_hot 18.38, ff_cold 16.75, ff_hot 10.98 | whole transistor loop | met |
+| model_match (lock.model_error_pct) | <= 20 % | tt 3.23, ss_cold 4.16, ss_hot 4.67, ff_cold 1.63, ff_hot 1.83 | model against the whole transistor loop | met |
 | logic_failures (logic.failures) | 0 | 0 | Verilator and Icarus | met |
 | flow_setup, flow_hold, flow_drc | >= 0, >= 0, 0 | - | - | pending: no flow yet |
-| lock_drift (project, R11/R18/R19) | >= 20 mV | tt 82.9, ss_cold 53.4, ss_hot 20.1, ff_cold 40.7, ff_hot 53.8 | transistors | met |
-| band_overlap_mm (project, second review C3) | >= 30 % | tt 372.8, ss_cold 321.6, ss_hot 361.4, ff_cold 335.6, ff_hot 437.3 | transistors, seeds 1001..1032 | met |
-| ck_rail (project, R5) | >= 0.9 vdd | 1.009 (ff_hot) worst | transistors | met |
+| lock_drift (project, R11/R18/R19) | >= 20 mV | tt 79.3, ss_cold 83.9, ss_hot 39, ff_cold 79.6, ff_hot 41.6 | transistors | met |
+| band_overlap_mm (project, second review C3) | >= 30 % | tt 403.2, ss_cold 358.4, ss_hot 366.5, ff_cold 371.4, ff_hot 450.6 | transistors, seeds 1001..1032 | met |
+| ck_rail (project, R5) | >= 0.9 vdd | 1.01 (ff_hot) worst | transistors | met |
 | mmd_static_p1, p14 (project, R5) | 0 | 0 (tt), 0 (tt) worst | transistors | met |
 | mmd_mash_5g56, mmd_int_6g5 (project, R6) | 0 | 0, 0 (tt) | transistors | met |
-| retime_setup, retime_hold (project, R6) | >= 0 ps | 40.29 / 37.75 (tt) | transistors | met |
+| retime_setup, retime_hold (project, R6) | >= 0 ps | 40.21 / 37.35 (tt) | transistors | met |
 | lock_p_sequence (project, R6) | 0 | 0 (tt) worst | whole transistor loop | met |
 | icp_span, icp_step (project) | >= 6, <= 20 % | 6.77 (ss_hot), 16.27 (ss_cold) worst | transistors | met |
-| pfd_overlap (project) | <= 45 ps | tt 28, ss_cold 32, ss_hot 36, ff_cold 21, ff_hot 24 | transistors | met |
+| pfd_overlap (project) | <= 45 ps | tt 21, ss_cold 24, ss_hot 26, ff_cold 16, ff_hot 16 | transistors | met |
 | pfd_missing_edge (project, R10) | 0 | 0 (tt) worst | transistors | met |
 | precnt_two_window, precnt_gate_offset (project, C2) | 0 | 0 (tt), 0 (tt) worst | transistors | met |
-| loop_gain_budget (project) | <= 20 % | tt 6.781, ss_cold 8.081, ss_hot 11.08, ff_cold 4.973, ff_hot 10.52 | model on this corner's blocks | met |
+| loop_gain_budget (project) | <= 20 % | tt 4.612, ss_cold 7.919, ss_hot 9.219, ff_cold 5.77, ff_hot 14.38 | model on this corner's blocks | met |
 
 Only SIGNOFF PASS is signed off.
 
 The planted faults of signoff/pll.toml are tests/faults/pfd_reset_delay_long.patch (row
-pfd_overlap), band_compare_flipped.patch (logic bench) and lf_c1_tenth.patch (row peaking); CI
-05c634f caught all three (faults check 3 of 3, 516 s). The specification's fourth, a layout
-slip, has no layout to go into here (signoff/pending, fault-layout). The whole CI run took
-2496 s on the 8 cores.
+pfd_overlap), band_compare_flipped.patch (logic bench) and lf_c1_tenth.patch (row peaking). In
+CI e5cab68 the patched copies read 50 ps of overlap at ss_hot and 8.15 dB of peaking at tt, and
+the faults check was still running when this table was written (both of those rows fail there, so both faults are caught at those corners). The pfd fault now adds two pairs of inverters to the reset
+delay, because the stronger reset request of this cut keeps one pair under the limit. The
+specification's fourth, a layout slip, has no layout to go into here (signoff/pending,
+fault-layout). The spec check of CI e5cab68 took 121.5 min on two cores, so the run is over
+the 100-minute aim before its faults check. A run of the same benches on all 8 cores (af5077a, before the fix of the pump decks'
+operating point at ss_cold, which failed there) took 41.1 min.
 
 ### Wire loads and crossings
 
 With each local net's wire load doubled (doc/wire-loads.md, `make wireload`; the 2x run on
-087fe4f beside CI 05c634f), pfd_overlap reaches
-50 ps at ss_hot against 45 and precnt misses edges in its 12 GHz windows at ss_hot; the other
-rows with a figure stay met, and the ring moves by about 0.5 %. At the six combinations of the
-ranges that the corners skip (doc/crossings.md, `make crossings`, run on 2ceeb73), lock_drift reads -1.3 mV for a
-slow process at -40 C and 0.735 V. These, and the runs that gave no figure in either report, are
-listed in signoff/pending (wireload, crossings).
+087fe4f beside CI 05c634f), pfd_overlap reached 50 ps at ss_hot against 45 and precnt missed
+edges in its 12 GHz windows at ss_hot, and four decks gave no figure. The pfd's reset request and
+precnt's first stages are stronger now, and each mend was checked at 2x by one `signoff sim` run
+(pfd_overlap 38 ps at ss_hot, precnt 0 errors, pfdcp and refspur with figures, lock at tt
+9.37 ppm), but the whole report has not been run again on the present circuits (signoff/pending,
+wireload). At the six combinations of the ranges that the corners skip (doc/crossings.md, `make
+crossings` on e5cab68) every row is met; the pump bench's missing-edge deck stopped on a time
+step too small at ff_cold with 0.665 V, so pfd_missing_edge has no figure there (signoff/pending,
+crossings).
 
 ### CPU time
 
 Every ngspice run has one thread, and every bench runs one deck at a time but pump and pfdcp,
 which run two side by side. Each bench prints its own CPU time (its own process and every
-simulator run it waited for) beside its wall time; `make test` runs one bench a core and
-then prints both for every run and their sums (benches/cpu_time.py). CPU minutes of each bench
-in CI 05c634f (the logic bench has no corner):
+simulator run it waited for) beside its wall time; `make test` runs one bench a core and then
+prints both for every run and their sums (benches/cpu_time.py). The cost of a run depends on how
+many runs share the machine: the same precnt bench took 46 CPU-seconds alone, 56 with four
+copies and 70 with eight on this 8-core machine (2026-12-21). Wall minutes of each bench in CI e5cab68
+(two at a time) and in the 8-core run of af5077a (eight at a time):
 
-| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | sum |
-|---|---|---|---|---|---|---|
-| vco | 5.3 | 5.6 | 4.9 | 6.2 | 5.2 | 27.2 |
-| mmd | 6.6 | - | - | - | - | 6.6 |
-| pump | 1.2 | 1.3 | 1.2 | 1.4 | 1.4 | 6.5 |
-| logic | 1.8 | - | - | - | - | 1.8 |
-| lock | 15.9 | 13.1 | 16.9 | 20.9 | 20.2 | 87.0 |
-| power | 3.4 | - | - | - | - | 3.4 |
-| precnt | 1.0 | 1.0 | 1.1 | 1.1 | 1.1 | 5.3 |
-| loop | 3.3 | 2.5 | 2.1 | 2.7 | 2.6 | 13.2 |
-| vcomm | 3.2 | 3.9 | 3.4 | 3.0 | 2.8 | 16.3 |
-| drift | 2.6 | 2.1 | 2.1 | 2.1 | 1.9 | 10.8 |
-| pfdcp | 5.4 | 5.6 | 5.5 | 9.7 | 5.2 | 31.4 |
-| refspur | 1.3 | 1.4 | 1.3 | 1.8 | 1.4 | 7.2 |
+| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | sum (two cores) | sum (8 cores, af5077a) |
+|---|---|---|---|---|---|---|---|
+| vco | 5.2 | 5.3 | 5.5 | 5.7 | 5.2 | 26.9 | 28.3 |
+| mmd | 5.3 | - | - | - | - | 5.3 | 5.1 |
+| pump | 2.0 | 1.9 | 1.4 | 1.4 | 1.6 | 8.3 | 5.8 (no ss_cold) |
+| logic | 2.2 | - | - | - | - | 2.2 | 2.5 |
+| lock | 18.7 | 16.7 | 21.9 | 26.5 | 26.3 | 110.1 | 105.7 |
+| power | 5.7 | - | - | - | - | 5.7 | 5.6 |
+| precnt | 1.1 | 1.1 | 1.0 | 1.0 | 1.0 | 5.2 | 7.0 |
+| loop | 3.0 | 2.1 | 2.0 | 2.5 | 1.6 | 11.2 | 10.5 (no ss_cold) |
+| vcomm | 2.0 | 2.1 | 2.2 | 2.1 | 2.3 | 10.7 | 12.1 |
+| drift | 3.7 | 3.3 | 3.2 | 3.9 | 3.5 | 17.6 | 13.4 |
+| pfdcp | 5.9 | 6.2 | 5.0 | 6.0 | 4.0 | 27.1 | 22.4 |
+| refspur | 1.5 | 1.8 | 1.8 | 3.3 | 2.3 | 10.7 | 13.4 |
 
-The sum is 217.1 core-minutes of wall time and 216.8 of CPU over 48 runs (as benches/cpu_time.py prints them), within the budget
-of 220 (design review R20). pfdcp runs its two decks side by side, so its CPU is above its wall
-time. The lock bench is over its 20 minutes a corner at ff_cold and ff_hot (signoff/pending,
-lock-runtime), and the next budget, 150 core-minutes, is not met yet (cpu-budget).
+The sum is 240.8 core-minutes of wall time and 240.2 of CPU over the runs of CI e5cab68 (as benches/cpu_time.py prints them), over the budget of 150 (design review R20; signoff/pending, cpu-budget). Over their per-bench caps there: vco (tt 5.2, ss_cold 5.3, ss_hot 5.5, ff_cold 5.7, ff_hot 5.2 against 4); mmd (tt 5.3 against 3); lock (ss_hot 21.9, ff_cold 26.5, ff_hot 26.3 against 20); power (tt 5.7 against 4); drift (tt 3.7, ss_cold 3.3, ss_hot 3.2, ff_cold 3.9, ff_hot 3.5 against 3); pfdcp (tt 5.9, ss_cold 6.2, ss_hot 5.0, ff_cold 6.0, ff_hot 4.0 against 3); refspur (ff_cold 3.3 against 3). pfdcp runs its two decks side by side, so its CPU is above its wall time.
 
 ### Plots
 
 The lock transient at tt (vctrl, output frequency and the phase error of transistors and model)
 is doc/plots/lock_tt.png, the tuning curves at tt are doc/plots/tuning_tt.png, and the phase noise
-by source at tt is doc/plots/phase_noise.png. All three come from CI 05c634f (the lock and loop
-benches at tt, and benches/plot_tuning.py on the vco bench's log at tt).
+by source at tt is doc/plots/phase_noise.png. All three come from CI e5cab68 (the lock and loop benches
+at tt, and benches/plot_tuning.py on the vco bench's log at tt).
 
 ![lock at tt](doc/plots/lock_tt.png) ![tuning at tt](doc/plots/tuning_tt.png)
 ![phase noise at tt](doc/plots/phase_noise.png)
