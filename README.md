@@ -79,7 +79,7 @@ Only SIGNOFF PASS is signed off.
 The planted faults of signoff/pll.toml are tests/faults/pfd_reset_delay_long.patch (row
 pfd_overlap), band_compare_flipped.patch (logic bench) and lf_c1_tenth.patch (row peaking). In
 CI e5cab68 the patched copies read 50 ps of overlap at ss_hot and 8.15 dB of peaking at tt, and
-the faults check was still running when this table was written (both of those rows fail there, so both faults are caught at those corners). The pfd fault now adds two pairs of inverters to the reset
+the faults check failed: the logic and loop faults were caught, but the pfd fault's patched pump bench stopped on a time step too small at ff_cold and one more corner, and a run that stops is no catch (signoff/pending, pll:faults:pfd_reset_delay_long). The run ended SIGNOFF FAIL after 8387 s. The pfd fault now adds two pairs of inverters to the reset
 delay, because the stronger reset request of this cut keeps one pair under the limit. The
 specification's fourth, a layout slip, has no layout to go into here (signoff/pending,
 fault-layout). The spec check of CI e5cab68 took 121.5 min on two cores, so the run is over
