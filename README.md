@@ -92,8 +92,8 @@ With each local net's wire load doubled (doc/wire-loads.md, `make wireload`; the
 087fe4f beside CI 05c634f), pfd_overlap reached 50 ps at ss_hot against 45 and precnt missed
 edges in its 12 GHz windows at ss_hot, and four decks gave no figure. The pfd's reset request and
 precnt's first stages are stronger now, and each mend was checked at 2x by one `signoff sim` run
-(pfd_overlap 38 ps at ss_hot, precnt 0 errors, pfdcp and refspur with figures, lock at tt
-9.37 ppm), but the whole report has not been run again on the present circuits (signoff/pending,
+(pfd_overlap 38 ps at ss_hot on 8830498, precnt 0 errors on 9496684, pfdcp and refspur with
+figures on 1a3ac82, 730e5ad and 57ccee9, lock at tt 9.37 ppm on b627691), but the whole report has not been run again on the present circuits (signoff/pending,
 wireload). At the six combinations of the ranges that the corners skip (doc/crossings.md, `make
 crossings` on e5cab68) every row is met; the pump bench's missing-edge deck stopped on a time
 step too small at ff_cold with 0.665 V, so pfd_missing_edge has no figure there (signoff/pending,
@@ -105,8 +105,9 @@ Every ngspice run has one thread, and every bench runs one deck at a time but pu
 which run two side by side. Each bench prints its own CPU time (its own process and every
 simulator run it waited for) beside its wall time; `make test` runs one bench a core and then
 prints both for every run and their sums (benches/cpu_time.py). The cost of a run depends on how
-many runs share the machine: the same precnt bench took 46 CPU-seconds alone, 56 with four
-copies and 70 with eight on this 8-core machine (2026-12-21). Wall minutes of each bench in CI e5cab68
+many runs share the machine: the same precnt bench (`signoff sim signoff/pll.toml precnt --corner tt` on af5077a,
+2026-12-21) took 46 CPU-seconds alone, 56 with four copies and 70 with eight on this 8-core
+machine. Wall minutes of each bench in CI e5cab68
 (two at a time) and in the 8-core run of af5077a (eight at a time):
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | sum (two cores) | sum (8 cores, af5077a) |

@@ -461,12 +461,12 @@ failures-lock.md.
 
 - **PFD overlap past 45 ps with the wires doubled** (50 ps at ss_hot, wire-load run on 087fe4f).
   The reset request is a four-high NMOS stack, and each of its three inner nodes carries a wire
-  that must discharge through it. Fix: the stack at 4 fins (38 ps at ss_hot with doubled wires).
+  that must discharge through it. Fix: the stack at 4 fins (38 ps at ss_hot with doubled wires, signoff sim on 8830498).
   A reset delay of one inverter was tried and dropped, because the pump then saw no pulse at all
   (the dead zone). The request's pull-ups at 2 fins stopped the pump bench's missing-edge deck at
   ff_cold on every grid (a numerical stop, not traced), so they stay at 1 fin
   (doc/dev/failures-gates.md).
-- **precnt missed edges at 12 GHz, ss_hot, doubled wires** (4 windows wrong). Stages 1 to 3 are
+- **precnt missed edges at 12 GHz, ss_hot, doubled wires** (4 windows wrong, wire-load run on 087fe4f). Stages 1 to 3 are
   clocked by the previous stage's pulse, which shortens down the ripple, and q2 settled
   mid-rail. Fix: their pulse and output drivers at 4 to 6 fins. Stage 0 is unchanged, so the
   ring's load is the same.
