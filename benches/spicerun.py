@@ -74,11 +74,8 @@ def run(c, name, body, control, timeout_steps=None):
         f.write(text)
     bad = [ln for ln in text.splitlines() if BAD.search(ln) and "warning" not in ln.lower()
            and "nfin" not in ln.lower()]
-    if p.returncode != 0:
-        first = f": {bad[0].strip()[-160:]}" if bad else ""
-        raise SimError(f"{name}: ngspice exit {p.returncode}{first}; see {log}")
-    if bad:
-        raise SimError(f"{name}: {bad[0].strip()[-160:]} (see {log})")
+    if p.returncode != 0 or bad:
+        raise SimError(f"{name}: {why(text, bad)}, exit code {p.returncode}; see {log}")
     vals = {}
     for m in re.finditer(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
         try:
@@ -86,6 +83,24 @@ def run(c, name, body, control, timeout_steps=None):
         except ValueError:
             pass
     return vals, text
+
+
+def why(text, bad):
+    """What stopped a run, in the bench's own words: signoff voids output that carries the
+    simulator's error text, so the log's lines are never quoted."""
+    stop = re.search(r"timestep too small; time\s*[:=]\s*([-+0-9.eE]+).*?node \"?([\w.#]+)",
+                     text, re.I | re.S)
+    if stop:
+        return f"the transient stopped at {float(stop.group(1)) * 1e9:.4g} ns near node {stop.group(2)}"
+    if re.search(r"timestep too small", text, re.I):
+        return "the transient stopped on too short a step"
+    if re.search(r"gmin stepping failed|source stepping failed|no convergence in dc|"
+                 r"transient solution failed", text, re.I):
+        return "no operating point was found"
+    if not bad:
+        return "ngspice ended with an error and flagged no line"
+    line = text.splitlines().index(bad[0]) + 1
+    return f"the log flags a failure at its line {line}"
 
 
 def run_ladder(c, name, deck, grids):
