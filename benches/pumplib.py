@@ -68,10 +68,11 @@ startup(c, name, code=8, vpre=None, t_stop=120e-9, grids=(5e-12,)) -> dict
     t_dump (its dump minus vctrl within 2 mV of the final offset, sampled 0.3 ns before each
     reference edge), t_pump = max(t_up, t_q, t_dump); also i_up, q_last (C, last cycle),
     dump_off (V), vctrl_move (V: vctrl at t_stop minus vpre). Raises SimError if anything settles
-    later than t_stop - 20 ns. grids: the transient's largest steps, tried in turn
-    (spicerun.run_grids); short steps over the pfd's edges are set by breakpoints either way.
+    later than t_stop - 20 ns. grids: the transient's largest steps for the rungs of LADDER
+    (run_ladder); short steps over the pfd's edges are set by breakpoints either way.
 """
 import os
+import re
 
 import numpy as np
 
@@ -86,6 +87,71 @@ PRESET_SEL = (0, 1, 2, 3)
 BIAS = ("Xb vdd vss vdd ibp ibn iref bias\n"
         "Nird iref iref vdd vdd pmos_slvt nfin=576 l=168n  $ iref's load: vtoi's reference diode\n"
         ".options itl1=500 itl6=500\n")
+
+# Retries of a run that stops: (method, grid index, shift of the short-step grid as a share of
+# its spacing). At ff_cold the stops came back at the same time on every grid with trap and gear
+# alike, and a run with its breakpoints moved by a few ps went through, so the later rungs move
+# them. Every retry also finds the operating point by gmin stepping first (noopiter): at ff_hot
+# the in-phase deck's operating point failed at the bias cell's vbn and passed that way.
+LADDER = (("trap", 0, 0.0), ("gear", 0, 0.0), ("trap", 0, 0.3), ("gear", 1, 0.55), ("trap", 2, 0.8))
+STOPPED = re.compile(r"timestep too small|transient (op|solution) failed|"
+                     r"operating point could not", re.I)
+
+
+def stop_point(log):
+    """Where a run stopped, in the bench's own words (time reached and node), or None if the
+    log shows no stopped transient or operating point."""
+    try:
+        with open(log, errors="replace") as f:
+            text = f.read()
+    except OSError:
+        return None
+    if not STOPPED.search(text):
+        return None
+    node = re.findall(r'node\s+"([^"]+)"', text)
+    where = f" at node {node[-1]}" if node else ""
+    times = re.findall(r"too small;\s*time\s*=\s*([-+0-9.eE]+)", text, re.I)
+    if times:
+        return f"stopped at {float(times[-1]) * 1e9:.3f} ns{where}"
+    return f"found no operating point{where}"
+
+
+def rung_text(rung, grids):
+    method, g, shift = rung
+    text = method
+    if grids:
+        text += f", largest step {grids[min(g, len(grids) - 1)] * 1e12:.3g} ps"
+    return text + (f", short steps moved by {shift:.2f} of their spacing" if shift else "")
+
+
+def run_ladder(c, name, deck, grids):
+    """Run deck(tmax, shift) -> (body, control) on the rungs of LADDER in turn until one reaches
+    its end; returns (values, log text). grids: the largest steps the rungs take by index (None
+    for a deck with no transient). A run that stops keeps its log as NAME_rungK.log; any other
+    failure, or a stop on the last rung, raises."""
+    log = os.path.join(c["dir"], name + ".log")
+    for k, rung in enumerate(LADDER):
+        method, g, shift = rung
+        body, control = deck(grids[min(g, len(grids) - 1)] if grids else None, shift)
+        if k:
+            body += f".options method={method} noopiter\n"
+        try:
+            vals, text = sr.run(c, name, body, control)
+            if k:
+                sr.info(f"{name}: ran on rung {k + 1} ({rung_text(rung, grids)})")
+            return vals, text
+        except sr.SimError:
+            where = stop_point(log)
+            if where is None:
+                raise sr.SimError(f"{name}: the run failed on rung {k + 1}; see {log}") from None
+            kept = f"{name}_rung{k + 1}.log"
+            os.replace(log, os.path.join(c["dir"], kept))
+            if k == len(LADDER) - 1:
+                raise sr.SimError(f"{name}: {where} on every rung of its ladder "
+                                  f"(logs {name}_rung1.log to {kept})") from None
+            sr.info(f"{name}: {where} on rung {k + 1} ({rung_text(rung, grids)}, log {kept}); "
+                    f"again with {rung_text(LADDER[k + 1], grids)}")
+    raise sr.SimError(f"{name}: no rung ran")
 
 
 def _bits(code, vdd):
@@ -155,7 +221,8 @@ Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp
     for i, (k, v) in enumerate(pts):
         ctl += setpoint(k, v) + ["op", f"let nb{i} = v(xcp.nb)", f"let dd{i} = v(xcp.dump)",
                                  f"print nb{i} dd{i}", "destroy all"]
-    idle, _ = sr.run(c, name + "_idle", deck(0, 0, False), "\n".join(ctl))
+    idle, _ = run_ladder(c, name + "_idle", lambda tm, sh: (deck(0, 0, False), "\n".join(ctl)),
+                         None)
     # 2. nb held at its idle value (the operating point is then the idle state again): up alone
     # from t0, dn alone from t1, each into vctrl, averaged 0.15..0.4 ns after its switch, while the
     # dump (left with one current and 0.33 pF) has moved by less than 0.2 V
@@ -170,15 +237,19 @@ Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp
                                "Vdn dn": (t1, t_end + 1e-9, vdd),
                                "Vdnb dnb": (t1, t_end + 1e-9, 0.0)}.items():
         body = body.replace(src + " 0 ", src + f" 0 {pwl(on, off, hi)} $ ", 1)
-    ctl = []
-    for i, (k, v) in enumerate(pts):
-        nb = sr.need(idle, f"nb{i}")
-        ctl += setpoint(k, v) + [f"alter vfn dc = {nb:.7f}",
-                                 f"tran 5p {t_end:.4e} 0 {tmax:.4e}",
-                                 f"meas tran iu{i} avg i(vout) from={t0 + 0.15e-9:.4e} to={t0 + 0.4e-9:.4e}",
-                                 f"meas tran id{i} avg i(vout) from={t1 + 0.15e-9:.4e} to={t1 + 0.4e-9:.4e}",
-                                 f"print iu{i} id{i}", "destroy all"]
-    vals, _ = sr.run(c, name, body, "\n".join(ctl))
+    def control(tm):
+        ctl = []
+        for i, (k, v) in enumerate(pts):
+            nb = sr.need(idle, f"nb{i}")
+            ctl += setpoint(k, v) + [
+                f"alter vfn dc = {nb:.7f}",
+                f"tran 5p {t_end:.4e} 0 {tm:.4e}",
+                f"meas tran iu{i} avg i(vout) from={t0 + 0.15e-9:.4e} to={t0 + 0.4e-9:.4e}",
+                f"meas tran id{i} avg i(vout) from={t1 + 0.15e-9:.4e} to={t1 + 0.4e-9:.4e}",
+                f"print iu{i} id{i}", "destroy all"]
+        return "\n".join(ctl)
+
+    vals, _ = run_ladder(c, name, lambda tm, sh: (body, control(tm)), (tmax, tmax / 2, tmax / 4))
     for i in range(len(pts)):
         vals[f"id{i}"] = -sr.need(vals, f"id{i}")
     out = {}
@@ -223,7 +294,7 @@ def presets(c, name="presets"):
         ctl.append(f"let pc{s} = v(xlf.c1n)")
         ctl.append(f"print pv{s} pc{s}")
         ctl.append("destroy all")
-    vals, _ = sr.run(c, name, body, "\n".join(ctl))
+    vals, _ = run_ladder(c, name, lambda tm, sh: (body, "\n".join(ctl)), None)
     out = {}
     for s in PRESET_SEL:
         v, vc = sr.need(vals, f"pv{s}", f"pc{s}")
@@ -239,7 +310,7 @@ def preset_settle_ns(c, name="preset_settle"):
     # The transient starts from an empty filter (uic); the value at 1.5 us is the target.
     body2 = body + ".ic v(vctrl)=0 v(xlf.c1n)=0\n"
     ctl = [
-        "tran 0.1n 1.5u 0 1n uic",
+        "tran 0.1n 1.5u 0 {tmax} uic",
         "let vfin = v(vctrl)[length(v(vctrl))-1]",
         "let cfin = v(xlf.c1n)[length(v(vctrl))-1]",
         "let lo = 0.99*vfin",
@@ -247,7 +318,8 @@ def preset_settle_ns(c, name="preset_settle"):
         "meas tran tc when v(xlf.c1n)=lo rise=last",
         "print tv tc vfin cfin",
     ]
-    vals, _ = sr.run(c, name, body2, "\n".join(ctl))
+    vals, _ = run_ladder(c, name, lambda tm, sh: (body2, "\n".join(ctl).format(tmax=f"{tm:.4e}")),
+                         (1e-9, 0.5e-9, 0.25e-9))
     tv, tcap, vfin, cfin = sr.need(vals, "tv", "tc", "vfin", "cfin")
     if abs(vfin - cfin) > 2e-3:
         raise sr.SimError(f"preset_settle: not settled by 1.5 us ({vfin:.4f} vs {cfin:.4f} V)")
@@ -268,7 +340,7 @@ def lf_leak(c, name="lf_leak"):
             ctl.append(f"print lk{i}")
             ctl.append("destroy all")
             i += 1
-    vals, _ = sr.run(c, name, body, "\n".join(ctl))
+    vals, _ = run_ladder(c, name, lambda tm, sh: (body, "\n".join(ctl)), None)
     return max(sr.need(vals, *[f"lk{j}" for j in range(i)]))
 
 
@@ -302,10 +374,9 @@ Xd vdd vss lo hi dn dnb icp3 icp2 icp1 icp0 ibp ibn od cp
 """
     out = os.path.join(c["dir"], name + ".dat")
     w0, w1 = t_meas - 0.1e-9, t_meas + 0.5e-9
-    ctl = [f"tran 1p {w1:.4e} 0 2p",
-           f"linearize i(vou) i(vod)",
-           f"wrdata {out} i(vou) i(vod)"]
-    sr.run(c, name, body, "\n".join(ctl))
+    run_ladder(c, name, lambda tm, sh: (body, f"tran 1p {w1:.4e} 0 {tm:.4e}\n"
+                                        f"linearize i(vou) i(vod)\nwrdata {out} i(vou) i(vod)"),
+               (2e-12, 1.5e-12, 1e-12))
     try:
         a = np.loadtxt(out)
     except (OSError, ValueError) as e:
@@ -354,10 +425,10 @@ Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp
 """
     t1 = t_ck + (ncyc - 1) * per - 0.5e-9
     t2 = t1 + per
-    ctl = [f"tran 1p {t2:.4e} 0 2p",
-           f"meas tran qnet integ i(vout) from={t1:.4e} to={t2:.4e}",
-           "print qnet"]
-    vals, _ = sr.run(c, name, body, "\n".join(ctl))
+    vals, _ = run_ladder(c, name, lambda tm, sh: (body, f"tran 1p {t2:.4e} 0 {tm:.4e}\n"
+                                                  f"meas tran qnet integ i(vout) from={t1:.4e} "
+                                                  f"to={t2:.4e}\nprint qnet"),
+                         (2e-12, 1.5e-12, 1e-12))
     return sr.need(vals, "qnet")
 
 
@@ -395,7 +466,6 @@ Xu vdd vss hi lo lo hi icp3 icp2 icp1 icp0 ibp ibn ou cp
     windows = [(t_en - 20e-12, t_en + 60e-12, 2e-12), (t_en + 60e-12, t_en + 150e-12)]
     for e in np.arange(t_ref0, t_stop, per):
         windows += [(e - 20e-12, e + 160e-12), (e + per / 2 - 20e-12, e + per / 2 + 100e-12)]
-    body += f"Vsteps steps 0 {step_points(windows)}\n"
     ctl = []
     # net charge into vctrl over each reference cycle (from 0.5 ns before an edge to 0.5 ns
     # before the next), integrated on the simulator's own time points
@@ -403,8 +473,9 @@ Xu vdd vss hi lo lo hi icp3 icp2 icp1 icp0 ibp ibn ou cp
         ctl.append(f"meas tran q{k} integ i(vq) from={e - 0.5e-9:.4e} to={e + per - 0.5e-9:.4e}")
         ctl.append(f"print q{k}")
     ctl += [f"linearize {vecs}", f"wrdata {out} {vecs}"]
-    vals, _ = sr.run_grids(c, name, body, lambda tm: f"tran 5p {t_stop:.4e} 0 {tm:.4e} uic\n"
-                           + "\n".join(ctl), grids)
+    vals, _ = run_ladder(c, name, lambda tm, sh: (
+        body + f"Vsteps steps 0 {step_points(windows, shift=sh)}\n",
+        f"tran 5p {t_stop:.4e} 0 {tm:.4e} uic\n" + "\n".join(ctl)), grids)
     try:
         a = np.loadtxt(out)
     except (OSError, ValueError) as e:
@@ -451,9 +522,10 @@ def clock_pwl(edges, per, tr):
     return "pwl(" + " ".join(f"{t:.6e} {{{v}*vdd}}" for t, v in pts) + ")"
 
 
-def step_points(windows, spacing=10e-12):
+def step_points(windows, spacing=10e-12, shift=0.0):
     """A PWL source for a node of its own, with a corner every `spacing` seconds inside each
-    (start, stop) or (start, stop, spacing) window.
+    (start, stop) or (start, stop, spacing) window, the corners moved later by `shift` times the
+    window's spacing.
 
     BSIM-CMG transients here abort when a long time step runs into a switching event, and a
     ceiling of a few ps on the step costs ten times the points of a 1 us run. A source's corners
@@ -461,7 +533,8 @@ def step_points(windows, spacing=10e-12):
     """
     ts = set()
     for w in windows:
-        ts.update(round(t, 14) for t in np.arange(w[0], w[1], w[2] if len(w) > 2 else spacing))
+        h = w[2] if len(w) > 2 else spacing
+        ts.update(round(t + shift * h, 14) for t in np.arange(w[0], w[1], h))
     ts = sorted(t for t in ts if t >= 0)
     return "pwl(" + " ".join(f"{t:.6e} {i % 2}" for i, t in enumerate(ts)) + ")"
 
@@ -524,7 +597,6 @@ Vss vss 0 0
 Ven en 0 pwl(0 0 {t_en:.4e} 0 {t_en + 20e-12:.4e} {{vdd}})
 Vck ck 0 {clock_pwl(ref_edges, per, tr)}
 Vckf ckf 0 {clock_pwl(fb_edges, per, tr)}
-Vsteps steps 0 {step_points(windows)}
 {input_pairs("ck", "ckf")}Xpfd vdd vss ref fb en up upb dn dnb pfd
 * the pump's four steering switches as the load
 Vlv lv 0 {vctrl}
@@ -534,10 +606,10 @@ Ndv lv dn lv vss nmos_slvt nfin=32
 Ndd lv dnb lv vss nmos_slvt nfin=32
 """
     out = os.path.join(c["dir"], name + ".dat")
-    # the input gates' breakpoints (Vsteps) set the step at the edges; a deck that stops on a time
-    # step too small (ff_cold, with a slow reset path) is rerun with a smaller largest step
-    sr.run_grids(c, name, body, lambda tm: f"tran 5p {t_end:.4e} 0 {tm:.4e}\n"
-                 f"wrdata {out} v(up) v(upb) v(dn) v(dnb)", grids)
+    # the input gates' breakpoints (Vsteps) set the step at the edges
+    run_ladder(c, name, lambda tm, sh: (body + f"Vsteps steps 0 {step_points(windows, shift=sh)}\n",
+                                        f"tran 5p {t_end:.4e} 0 {tm:.4e}\n"
+                                        f"wrdata {out} v(up) v(upb) v(dn) v(dnb)"), grids)
     try:
         a = np.loadtxt(out)
     except (OSError, ValueError) as e:
