@@ -41,9 +41,15 @@ RISE = 15e-12
 T_EN = 20e-9
 T_FIRST = 25e-9
 GAP = 3e-9
-STEPS = (5e-12, 2.5e-12)        # largest steps over the edges, tried in turn
+STEPS = (5e-12, 2.5e-12)        # steps over the edges, tried in turn
+LADDER = (("gear", 0, 0.0), ("gear", 1, 0.0))
 RISE_WINDOW = 240e-12
+PULSE_WINDOW = 120e-12          # from the later edge: the pulses have ended at every corner
 FALL_WINDOW = 100e-12
+TAIL_STEP = 2.0                 # steps after the pulses and over the re-arm, in units of the step
+FALL_STEP = 2.5
+IDLE = 5e-9                     # the steps between windows grow to a tenth of this
+T_MAX = 500e-12
 
 
 def subckt(text, name):
@@ -97,15 +103,19 @@ def vctrl_pwl(refs, vcs):
 
 
 def step_windows(step, *clocks):
-    """Short time steps over the supply ramp, the release from reset, every rising edge of the
-    clocks until the reset has ended, and every falling edge's re-arm (pumplib.step_limit)."""
-    # At 2x wire load the ss corners stopped 170-190 ps after a rising edge on a 160 ps window.
+    """Short time steps over the supply ramp, the release from reset, every cycle's rising edges
+    of the clocks until the reset has ended, and the falling edges' re-arm (pumplib.step_limit)."""
+    # At 2x wire load the ss corners stopped 170-190 ps after a rising edge on a 160 ps window, so
+    # steps stay short for 240 ps. Only the pulses themselves need the full step, and the tail and
+    # the re-arm (which moves no pump current) take longer ones.
     # The release from reset starts 20 ps early because ff_cold stopped right at en when its
     # window opened on en's own edge.
     windows = [(0.0, 1.2e-9, 2.5 * step), (T_EN - 20e-12, T_EN + 150e-12, step)]
-    for edges in clocks:
-        for e in edges:
-            windows += [(e, e + RISE_WINDOW, step), (e + PERIOD / 2, e + PERIOD / 2 + FALL_WINDOW, step)]
+    for edges in zip(*[c for c in clocks if len(c)]):
+        first, last = min(edges), max(edges)
+        windows += [(first, last + PULSE_WINDOW, step),
+                    (last + PULSE_WINDOW, last + RISE_WINDOW, TAIL_STEP * step),
+                    (first + PERIOD / 2, last + PERIOD / 2 + FALL_WINDOW, FALL_STEP * step)]
     return windows
 
 
@@ -127,7 +137,8 @@ def deck_body(c, seeds, cells, extra, step):
     sweep = [r + o for r, o in zip(refs, SWEEP)] if "Vqn" in extra else []
     lines = [pl.drive(vdd, CODE, T_EN, refs, PERIOD, RISE, ramp=True),
              f"Vckf ckf 0 {pl.clock_pwl(fbs, PERIOD, RISE)}\n",
-             pl.step_limit(step_windows(step, refs, fbs, sweep), step), ".options method=gear\n",
+             pl.step_limit(step_windows(step, refs, fbs, sweep), step, idle=IDLE),
+             ".options method=gear\n",
              driver("dr", "ck", "ref"), driver("df", "ckf", "fb"), cells]
     pw = vctrl_pwl(refs, vcs)
     for s in seeds:
@@ -171,7 +182,7 @@ def run_deck(c, name, seeds, text, extra, charges, waves):
         copies.append(mismatched(cells[1], f"cp_{s}", rng, c["svt1"]))
     refs, _, _ = cycle_edges()
     t_stop = refs[-1] + PERIOD - 0.4e-9
-    ctl = [f"tran 5p {t_stop:.4e} 0 200p uic"]
+    ctl = [f"tran 5p {t_stop:.4e} 0 {T_MAX:.4e} uic"]
     sources = [f"vq{s}" for s in seeds] + (["vqn"] if "Vqn" in extra else [])
     for src in sources:
         for k, r in enumerate(refs):
@@ -182,9 +193,9 @@ def run_deck(c, name, seeds, text, extra, charges, waves):
         out = os.path.join(c["dir"], name + ".dat")
         ctl.append(f"wrdata {out} i(vou) i(vod)")
         waves["file"] = out
-    vals, _, _ = sr.run_ladder(
-        c, name, lambda step: (deck_body(c, seeds, "\n".join(copies) + "\n", extra, step)[0],
-                               "\n".join(ctl)), STEPS)
+    vals, _ = pl.run_ladder(
+        c, name, lambda step, shift: (deck_body(c, seeds, "\n".join(copies) + "\n", extra, step)[0],
+                                      "\n".join(ctl)), STEPS, "steps over the edges", LADDER)
     for src in sources:
         # i(source) is the current into its + node from the circuit: the pump's output current
         charges[src] = np.array(sr.need(vals, *[f"q_{src}_{k}" for k in range(len(refs))]))

@@ -57,7 +57,7 @@ def fourier(t, v, f0, harmonics=3):
     return out
 
 
-def bias_and_clocks(vdd, refs, fbs_list, step):
+def bias_and_clocks(vdd, refs, fbs_list, step, shift=0.0):
     lines = [pl.drive(vdd, CODE, T_EN, refs, PERIOD, RISE, ramp=True),
              pfdcp.driver("dr", "ck", "ref")]
     windows = [(0.0, 1.2e-9, 25e-12), (T_EN - 20e-12, T_EN + 150e-12)]
@@ -71,21 +71,16 @@ def bias_and_clocks(vdd, refs, fbs_list, step):
     for e in refs:
         windows += [(e - 20e-12 - lead, e + pfdcp.RISE_WINDOW + lead, step),
                     (e + PERIOD / 2 - 20e-12 - lead, e + PERIOD / 2 + 100e-12 + lead, step)]
-    lines.append(f"Vsteps steps 0 {pl.step_points(windows)}\n")
+    lines.append(f"Vsteps steps 0 {pl.step_points(windows, shift=shift)}\n")
     return "".join(lines)
 
 
 def run_steps(c, name, deck, control):
-    """Run deck(step) on the grids of STEPS in turn until one reaches its end: the lock deck
-    stopped 35 ps after its first falling edge at ff_cold on the 10 ps grid."""
-    for k, step in enumerate(STEPS):
-        try:
-            return sr.run(c, name, deck(step), control)[0]
-        except sr.SimError:
-            if k == len(STEPS) - 1:
-                raise
-            sr.info(f"{name}: the transient stopped with {step * 1e12:.0f} ps steps over the "
-                    f"edges; again with {STEPS[k + 1] * 1e12:.0f} ps")
+    """Run deck(step, shift) on the rungs of pumplib's ladder (STEPS as the short-step grids):
+    the lock deck stopped 35 ps after its first falling edge at ff_cold on the 10 ps grid with
+    trap."""
+    return pl.run_ladder(c, name, lambda step, shift: (deck(step, shift), control), STEPS,
+                         "steps over the edges")[0]
 
 
 def static_offsets(c):
@@ -104,7 +99,7 @@ def static_offsets(c):
                        f"to={r + PERIOD - 0.5e-9:.4e}")
         ctl.append("print " + " ".join(f"q{i}_{k}" for k in range(len(refs) - 1)))
     vals = run_steps(c, "refspur_offset",
-                     lambda step: bias_and_clocks(c["vdd"], refs, [fbs], step) + body,
+                     lambda step, shift: bias_and_clocks(c["vdd"], refs, [fbs], step, shift) + body,
                      "\n".join(ctl))
     out = {}
     for i, v in enumerate(VCTRL):
@@ -130,7 +125,8 @@ def lock_ripple(c, offsets):
     vecs = " ".join(f"v(vc{i})" for i in range(len(VCTRL)))
     ctl = [f"tran 5p {t1 + 0.1e-9:.4e} 0 200p uic", f"linearize {vecs}", f"wrdata {out} {vecs}"]
     run_steps(c, "refspur_lock",
-              lambda step: bias_and_clocks(c["vdd"], refs, fbs_list, step) + body, "\n".join(ctl))
+              lambda step, shift: bias_and_clocks(c["vdd"], refs, fbs_list, step, shift) + body,
+              "\n".join(ctl))
     try:
         a = np.loadtxt(out)
     except (OSError, ValueError) as e:
@@ -151,7 +147,10 @@ def main():
     sr.info(f"refspur bench at {c['name']}: vdd {c['vdd']} V, {c['temp']} C, code {CODE}, "
             f"ring band {BAND}")
     # four cycles a point: the gain is then within 6 % of ten cycles' (0.5 dB of spur)
-    sweep = vcolib.sweep(c, [(BAND, v) for v in VCTRL], "refspur_ring", ncyc=RING_CYCLES)
+    try:
+        sweep = vcolib.sweep(c, [(BAND, v) for v in VCTRL], "refspur_ring", ncyc=RING_CYCLES)
+    except sr.SimError:
+        raise sr.SimError(f"refspur_ring: the ring's run failed; see its logs in {c['dir']}") from None
     ring = {p: r["f"] for p, r in sweep.items()}
     chords = [(ring[(BAND, VCTRL[k + 1])] - ring[(BAND, VCTRL[k])]) / (VCTRL[k + 1] - VCTRL[k])
               for k in range(len(VCTRL) - 1)]
