@@ -44,12 +44,7 @@ GAP = 3e-9
 STEPS = (5e-12, 2.5e-12)        # steps over the edges, tried in turn
 LADDER = (("gear", 0, 0.0), ("gear", 1, 0.0))
 RISE_WINDOW = 240e-12
-PULSE_WINDOW = 120e-12          # from the later edge: the pulses have ended at every corner
 FALL_WINDOW = 100e-12
-TAIL_STEP = 2.0                 # steps after the pulses and over the re-arm, in units of the step
-FALL_STEP = 2.5
-IDLE = 5e-9                     # the steps between windows grow to a tenth of this
-T_MAX = 500e-12
 
 
 def subckt(text, name):
@@ -103,19 +98,15 @@ def vctrl_pwl(refs, vcs):
 
 
 def step_windows(step, *clocks):
-    """Short time steps over the supply ramp, the release from reset, every cycle's rising edges
-    of the clocks until the reset has ended, and the falling edges' re-arm (pumplib.step_limit)."""
-    # At 2x wire load the ss corners stopped 170-190 ps after a rising edge on a 160 ps window, so
-    # steps stay short for 240 ps. Only the pulses themselves need the full step, and the tail and
-    # the re-arm (which moves no pump current) take longer ones.
+    """Short time steps over the supply ramp, the release from reset, every rising edge of the
+    clocks until the reset has ended, and every falling edge's re-arm (pumplib.step_limit)."""
+    # At 2x wire load the ss corners stopped 170-190 ps after a rising edge on a 160 ps window.
     # The release from reset starts 20 ps early because ff_cold stopped right at en when its
     # window opened on en's own edge.
     windows = [(0.0, 1.2e-9, 2.5 * step), (T_EN - 20e-12, T_EN + 150e-12, step)]
-    for edges in zip(*[c for c in clocks if len(c)]):
-        first, last = min(edges), max(edges)
-        windows += [(first, last + PULSE_WINDOW, step),
-                    (last + PULSE_WINDOW, last + RISE_WINDOW, TAIL_STEP * step),
-                    (first + PERIOD / 2, last + PERIOD / 2 + FALL_WINDOW, FALL_STEP * step)]
+    for edges in clocks:
+        for e in edges:
+            windows += [(e, e + RISE_WINDOW, step), (e + PERIOD / 2, e + PERIOD / 2 + FALL_WINDOW, step)]
     return windows
 
 
@@ -137,8 +128,7 @@ def deck_body(c, seeds, cells, extra, step):
     sweep = [r + o for r, o in zip(refs, SWEEP)] if "Vqn" in extra else []
     lines = [pl.drive(vdd, CODE, T_EN, refs, PERIOD, RISE, ramp=True),
              f"Vckf ckf 0 {pl.clock_pwl(fbs, PERIOD, RISE)}\n",
-             pl.step_limit(step_windows(step, refs, fbs, sweep), step, idle=IDLE),
-             ".options method=gear\n",
+             pl.step_limit(step_windows(step, refs, fbs, sweep), step), ".options method=gear\n",
              driver("dr", "ck", "ref"), driver("df", "ckf", "fb"), cells]
     pw = vctrl_pwl(refs, vcs)
     for s in seeds:
@@ -182,7 +172,7 @@ def run_deck(c, name, seeds, text, extra, charges, waves):
         copies.append(mismatched(cells[1], f"cp_{s}", rng, c["svt1"]))
     refs, _, _ = cycle_edges()
     t_stop = refs[-1] + PERIOD - 0.4e-9
-    ctl = [f"tran 5p {t_stop:.4e} 0 {T_MAX:.4e} uic"]
+    ctl = [f"tran 5p {t_stop:.4e} 0 200p uic"]
     sources = [f"vq{s}" for s in seeds] + (["vqn"] if "Vqn" in extra else [])
     for src in sources:
         for k, r in enumerate(refs):

@@ -131,7 +131,7 @@ def run_ladder(c, name, deck, grids, label="largest step", ladder=LADDER):
     failure, or a stop on the last rung, raises. ladder: rungs as in LADDER; the first rung runs
     the deck as it is."""
     log = os.path.join(c["dir"], name + ".log")
-    def text(rung):
+    def said(rung):
         return rung_text(rung, grids, label)
 
     for k, rung in enumerate(ladder):
@@ -142,7 +142,7 @@ def run_ladder(c, name, deck, grids, label="largest step", ladder=LADDER):
         try:
             vals, text = sr.run(c, name, body, control)
             if k:
-                sr.info(f"{name}: ran on rung {k + 1} ({text(rung)})")
+                sr.info(f"{name}: ran on rung {k + 1} ({said(rung)})")
             return vals, text
         except sr.SimError:
             where = stop_point(log)
@@ -153,8 +153,8 @@ def run_ladder(c, name, deck, grids, label="largest step", ladder=LADDER):
             if k == len(ladder) - 1:
                 raise sr.SimError(f"{name}: {where} on every rung of its ladder "
                                   f"(logs {name}_rung1.log to {kept})") from None
-            sr.info(f"{name}: {where} on rung {k + 1} ({text(rung)}, log {kept}); "
-                    f"again with {text(ladder[k + 1])}")
+            sr.info(f"{name}: {where} on rung {k + 1} ({said(rung)}, log {kept}); "
+                    f"again with {said(ladder[k + 1])}")
     raise sr.SimError(f"{name}: no rung ran")
 
 
@@ -543,36 +543,34 @@ def step_points(windows, spacing=10e-12, shift=0.0):
     return "pwl(" + " ".join(f"{t:.6e} {i % 2}" for i, t in enumerate(ts)) + ")"
 
 
-def step_limit(windows, step, tau=10e-12, idle=2e-9):
+def step_limit(windows, step, tau=10e-12):
     """Deck lines that hold the time step near `step` (s) inside each (start, stop) or
-    (start, stop, step) window without a breakpoint grid, and near a tenth of `idle` between them.
+    (start, stop, step) window without a breakpoint grid.
 
     A breakpoint cuts the next step to a tenth of the gap to the following one, so a 10 ps grid
     costs five time points each 10 ps. Here the truncation error of two RC-filtered phase-modulated
     sources sets the step instead. Their phase runs fast inside the windows (about four steps a
     period) and slowly between them, so the step grows where nothing switches. The error estimate
     misses a window entered on a long step, so a breakpoint at each window's start sets a short
-    one there, except where the window continues one that ends at that time with another step.
-    Run it with method=gear: trap rings on the bias cell's fast nodes at these steps and the
-    transient stops.
+    one there. Run it with method=gear: trap rings on the bias cell's fast nodes at these steps
+    and the transient stops.
     """
     def softplus(x):
         return f"(uramp({x})+{tau / 2:.4e}*ln(1+exp(-abs({x})*{2 / tau:.5e})))"
 
     merged = []
     for w in sorted((w[0], w[1], w[2] if len(w) > 2 else step) for w in windows):
-        if merged and (w[0] < merged[-1][1] or (w[0] == merged[-1][1] and w[2] == merged[-1][2])):
+        if merged and w[0] <= merged[-1][1]:
             last = merged[-1]
             merged[-1] = (last[0], max(last[1], w[1]), min(last[2], w[2]))
         else:
             merged.append(w)
     terms, marks = [], set()
-    for k, (a, b, h) in enumerate(merged):
+    for a, b, h in merged:
         rate = 2 * np.pi / (3.7 * h)
         terms.append(f"{rate:.5e}*({softplus(f'time-{a:.6e}')}-{softplus(f'time-{b:.6e}')})")
-        if k == 0 or a > merged[k - 1][1]:
-            marks.add(round(a, 14))
-    phase = f"({2 * np.pi / idle:.5e}*time+" + "+".join(terms) + ")"
+        marks.add(round(a, 14))
+    phase = f"({2 * np.pi / 2e-9:.5e}*time+" + "+".join(terms) + ")"
     marks = sorted(t for t in marks if t > 0)
     pwl = "pwl(0 0 " + " ".join(f"{t:.6e} {(i + 1) % 2}" for i, t in enumerate(marks)) + ")"
     return (f"Vsteps steps 0 {pwl}\n"
