@@ -183,7 +183,7 @@ def run_deck(c, name, seeds, text, extra, charges, waves):
         out = os.path.join(c["dir"], name + ".dat")
         ctl.append(f"wrdata {out} i(vou) i(vod)")
         waves["file"] = out
-    vals, _ = pl.run_ladder(
+    vals, _, _ = pl.run_ladder(
         c, name, lambda step, shift: (deck_body(c, seeds, "\n".join(copies) + "\n", extra, step)[0],
                                       "\n".join(ctl)), STEPS, "steps over the edges", LADDER)
     for src in sources:

@@ -124,18 +124,25 @@ def rung_text(rung, grids, label="largest step"):
     return text + (f", short steps moved by {shift:.2f} of their spacing" if shift else "")
 
 
-def run_ladder(c, name, deck, grids, label="largest step", ladder=LADDER):
-    """Run deck(tmax, shift) -> (body, control) on the rungs of LADDER in turn until one reaches
-    its end; returns (values, log text). grids: the largest steps the rungs take by index (None
-    for a deck with no transient), or what `label` names. A run that stops keeps its log as NAME_rungK.log; any other
-    failure, or a stop on the last rung, raises. ladder: rungs as in LADDER; the first rung runs
-    the deck as it is."""
+class Stopped(sr.SimError):
+    """A run that stopped on every rung it was given (time reached and node in the message)."""
+
+
+def run_ladder(c, name, deck, grids, label="largest step", ladder=LADDER, first=0, tries=None):
+    """Run deck(tmax, shift) -> (body, control) on the rungs of `ladder` in turn, from rung
+    `first` and at most `tries` of them, until one reaches its end; returns (values, log text,
+    the rung's index). grids: the largest steps the rungs take by index (None for a deck with no
+    transient), or what `label` names. The first rung of LADDER runs the deck as it is. A run that
+    stops keeps its log as NAME_rungK.log. A stop on the last rung tried raises Stopped, any
+    other failure SimError."""
     log = os.path.join(c["dir"], name + ".log")
+    last = len(ladder) if tries is None else min(len(ladder), first + tries)
+
     def said(rung):
         return rung_text(rung, grids, label)
 
-    for k, rung in enumerate(ladder):
-        method, g, shift = rung
+    for k in range(first, last):
+        method, g, shift = rung = ladder[k]
         body, control = deck(grids[min(g, len(grids) - 1)] if grids else None, shift)
         if k:
             body += f".options method={method} noopiter\n"
@@ -143,19 +150,19 @@ def run_ladder(c, name, deck, grids, label="largest step", ladder=LADDER):
             vals, text = sr.run(c, name, body, control)
             if k:
                 sr.info(f"{name}: ran on rung {k + 1} ({said(rung)})")
-            return vals, text
+            return vals, text, k
         except sr.SimError:
             where = stop_point(log)
             if where is None:
                 raise sr.SimError(f"{name}: the run failed on rung {k + 1}; see {log}") from None
             kept = f"{name}_rung{k + 1}.log"
             os.replace(log, os.path.join(c["dir"], kept))
-            if k == len(ladder) - 1:
-                raise sr.SimError(f"{name}: {where} on every rung of its ladder "
-                                  f"(logs {name}_rung1.log to {kept})") from None
+            if k == last - 1:
+                raise Stopped(f"{name}: {where} on rung {k + 1} ({said(rung)}), the last it was "
+                              f"given (logs {name}_rung{first + 1}.log to {kept})") from None
             sr.info(f"{name}: {where} on rung {k + 1} ({said(rung)}, log {kept}); "
                     f"again with {said(ladder[k + 1])}")
-    raise sr.SimError(f"{name}: no rung ran")
+    raise sr.SimError(f"{name}: no rung to run")
 
 
 def _bits(code, vdd):
@@ -225,7 +232,7 @@ Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp
     for i, (k, v) in enumerate(pts):
         ctl += setpoint(k, v) + ["op", f"let nb{i} = v(xcp.nb)", f"let dd{i} = v(xcp.dump)",
                                  f"print nb{i} dd{i}", "destroy all"]
-    idle, _ = run_ladder(c, name + "_idle", lambda tm, sh: (deck(0, 0, False), "\n".join(ctl)),
+    idle, _, _ = run_ladder(c, name + "_idle", lambda tm, sh: (deck(0, 0, False), "\n".join(ctl)),
                          None)
     # 2. nb held at its idle value (the operating point is then the idle state again): up alone
     # from t0, dn alone from t1, each into vctrl, averaged 0.15..0.4 ns after its switch, while the
@@ -253,7 +260,7 @@ Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp
                 f"print iu{i} id{i}", "destroy all"]
         return "\n".join(ctl)
 
-    vals, _ = run_ladder(c, name, lambda tm, sh: (body, control(tm)), (tmax, tmax / 2, tmax / 4))
+    vals, _, _ = run_ladder(c, name, lambda tm, sh: (body, control(tm)), (tmax, tmax / 2, tmax / 4))
     for i in range(len(pts)):
         vals[f"id{i}"] = -sr.need(vals, f"id{i}")
     out = {}
@@ -298,7 +305,7 @@ def presets(c, name="presets"):
         ctl.append(f"let pc{s} = v(xlf.c1n)")
         ctl.append(f"print pv{s} pc{s}")
         ctl.append("destroy all")
-    vals, _ = run_ladder(c, name, lambda tm, sh: (body, "\n".join(ctl)), None)
+    vals, _, _ = run_ladder(c, name, lambda tm, sh: (body, "\n".join(ctl)), None)
     out = {}
     for s in PRESET_SEL:
         v, vc = sr.need(vals, f"pv{s}", f"pc{s}")
@@ -322,7 +329,7 @@ def preset_settle_ns(c, name="preset_settle"):
         "meas tran tc when v(xlf.c1n)=lo rise=last",
         "print tv tc vfin cfin",
     ]
-    vals, _ = run_ladder(c, name, lambda tm, sh: (body2, "\n".join(ctl).format(tmax=f"{tm:.4e}")),
+    vals, _, _ = run_ladder(c, name, lambda tm, sh: (body2, "\n".join(ctl).format(tmax=f"{tm:.4e}")),
                          (1e-9, 0.5e-9, 0.25e-9))
     tv, tcap, vfin, cfin = sr.need(vals, "tv", "tc", "vfin", "cfin")
     if abs(vfin - cfin) > 2e-3:
@@ -344,7 +351,7 @@ def lf_leak(c, name="lf_leak"):
             ctl.append(f"print lk{i}")
             ctl.append("destroy all")
             i += 1
-    vals, _ = run_ladder(c, name, lambda tm, sh: (body, "\n".join(ctl)), None)
+    vals, _, _ = run_ladder(c, name, lambda tm, sh: (body, "\n".join(ctl)), None)
     return max(sr.need(vals, *[f"lk{j}" for j in range(i)]))
 
 
@@ -429,7 +436,7 @@ Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp
 """
     t1 = t_ck + (ncyc - 1) * per - 0.5e-9
     t2 = t1 + per
-    vals, _ = run_ladder(c, name, lambda tm, sh: (body, f"tran 1p {t2:.4e} 0 {tm:.4e}\n"
+    vals, _, _ = run_ladder(c, name, lambda tm, sh: (body, f"tran 1p {t2:.4e} 0 {tm:.4e}\n"
                                                   f"meas tran qnet integ i(vout) from={t1:.4e} "
                                                   f"to={t2:.4e}\nprint qnet"),
                          (2e-12, 1.5e-12, 1e-12))
@@ -466,10 +473,13 @@ Xu vdd vss hi lo lo hi icp3 icp2 icp1 icp0 ibp ibn ou cp
     vecs = "i(vm) i(vou) v(vctrl) v(xcp.dump)"
     edges = np.arange(t_ref0, t_stop - per, per)
     # shorter steps over the pfd's switching (step_points): a 5 ps ceiling alone aborted at ff_cold,
-    # and the release from reset needs 2 ps there when the steps between edges grow to 50 ps
+    # and the release from reset needs 2 ps there when the steps between edges grow to 50 ps.
+    # The last 80 ps after a rising edge are for a slow reset: with two more inverter pairs in it
+    # the deck stopped at ss_hot 175 ps after an edge, past a window that closed at 160 ps.
     windows = [(t_en - 20e-12, t_en + 60e-12, 2e-12), (t_en + 60e-12, t_en + 150e-12)]
     for e in np.arange(t_ref0, t_stop, per):
-        windows += [(e - 20e-12, e + 160e-12), (e + per / 2 - 20e-12, e + per / 2 + 100e-12)]
+        windows += [(e - 20e-12, e + 160e-12), (e + 160e-12, e + 240e-12, 20e-12),
+                    (e + per / 2 - 20e-12, e + per / 2 + 100e-12)]
     ctl = []
     # net charge into vctrl over each reference cycle (from 0.5 ns before an edge to 0.5 ns
     # before the next), integrated on the simulator's own time points
@@ -477,7 +487,7 @@ Xu vdd vss hi lo lo hi icp3 icp2 icp1 icp0 ibp ibn ou cp
         ctl.append(f"meas tran q{k} integ i(vq) from={e - 0.5e-9:.4e} to={e + per - 0.5e-9:.4e}")
         ctl.append(f"print q{k}")
     ctl += [f"linearize {vecs}", f"wrdata {out} {vecs}"]
-    vals, _ = run_ladder(c, name, lambda tm, sh: (
+    vals, _, _ = run_ladder(c, name, lambda tm, sh: (
         body + f"Vsteps steps 0 {step_points(windows, shift=sh)}\n",
         f"tran 5p {t_stop:.4e} 0 {tm:.4e} uic\n" + "\n".join(ctl)), grids)
     try:

@@ -35,7 +35,10 @@ T_EN = 20e-9
 T_FIRST = 21e-9
 LOCK_CYCLES = 8
 RING_CYCLES = 4
-STEPS = (10e-12, 5e-12)         # short-step grids over the edges, tried in turn
+STEPS = (10e-12, 5e-12)         # short-step grids over the edges
+# Retries as pumplib.LADDER, with the moved grid before gear: at ff_cold the lock deck stopped at
+# 23.035 ns with trap and gear alike on the 10 ps grid and ran with the grid moved by 3 ps.
+LADDER = (("trap", 0, 0.0), ("trap", 0, 0.3), ("gear", 0, 0.55), ("trap", 1, 0.0), ("gear", 1, 0.3))
 
 
 def fourier(t, v, f0, harmonics=3):
@@ -75,15 +78,15 @@ def bias_and_clocks(vdd, refs, fbs_list, step, shift=0.0):
     return "".join(lines)
 
 
-def run_steps(c, name, deck, control):
-    """Run deck(step, shift) on the rungs of pumplib's ladder (STEPS as the short-step grids):
-    the lock deck stopped 35 ps after its first falling edge at ff_cold on the 10 ps grid with
-    trap."""
-    return pl.run_ladder(c, name, lambda step, shift: (deck(step, shift), control), STEPS,
-                         "steps over the edges")[0]
+def run_steps(c, name, deck, control, first=0, tries=None):
+    """Run deck(step, shift) on the rungs of pumplib's ladder (STEPS as the short-step grids);
+    returns (values, the rung's index)."""
+    vals, _, k = pl.run_ladder(c, name, lambda step, shift: (deck(step, shift), control), STEPS,
+                               "steps over the edges", LADDER, first, tries)
+    return vals, k
 
 
-def static_offsets(c):
+def static_offsets(c, first=0):
     refs = [T_FIRST + k * PERIOD for k in range(len(pfdcp.OFFSETS) + 1)]
     offs = (0.0,) + pfdcp.OFFSETS
     fbs = [r + o for r, o in zip(refs, offs)]
@@ -98,17 +101,17 @@ def static_offsets(c):
             ctl.append(f"meas tran q{i}_{k} integ i(vq{i}) from={r - 0.5e-9:.4e} "
                        f"to={r + PERIOD - 0.5e-9:.4e}")
         ctl.append("print " + " ".join(f"q{i}_{k}" for k in range(len(refs) - 1)))
-    vals = run_steps(c, "refspur_offset",
-                     lambda step, shift: bias_and_clocks(c["vdd"], refs, [fbs], step, shift) + body,
-                     "\n".join(ctl))
+    vals, rung = run_steps(c, "refspur_offset",
+                           lambda step, shift: bias_and_clocks(c["vdd"], refs, [fbs], step, shift)
+                           + body, "\n".join(ctl), first)
     out = {}
     for i, v in enumerate(VCTRL):
         q = sr.need(vals, *[f"q{i}_{k}" for k in range(len(refs) - 1)])
         out[v] = pfdcp.zero_offset(q, pfdcp.OFFSETS)
-    return out
+    return out, rung
 
 
-def lock_ripple(c, offsets):
+def lock_ripple(c, offsets, rung):
     refs = [T_FIRST + k * PERIOD for k in range(LOCK_CYCLES)]
     fbs_list = [[r + offsets[v] for r in refs] for v in VCTRL]
     body = "Vh hold 0 0\nVs1 vsel1 0 0\nVs0 vsel0 0 {vdd}\n"
@@ -126,7 +129,7 @@ def lock_ripple(c, offsets):
     ctl = [f"tran 5p {t1 + 0.1e-9:.4e} 0 200p uic", f"linearize {vecs}", f"wrdata {out} {vecs}"]
     run_steps(c, "refspur_lock",
               lambda step, shift: bias_and_clocks(c["vdd"], refs, fbs_list, step, shift) + body,
-              "\n".join(ctl))
+              "\n".join(ctl), rung, 1)
     try:
         a = np.loadtxt(out)
     except (OSError, ValueError) as e:
@@ -155,8 +158,20 @@ def main():
     chords = [(ring[(BAND, VCTRL[k + 1])] - ring[(BAND, VCTRL[k])]) / (VCTRL[k + 1] - VCTRL[k])
               for k in range(len(VCTRL) - 1)]
     gains = {VCTRL[0]: chords[0], VCTRL[1]: max(chords), VCTRL[2]: chords[1]}
-    offsets = static_offsets(c)
-    lock = lock_ripple(c, offsets)
+    # The lock deck runs on the rung (grid and method) its offsets were found on, so that fb sits
+    # at the lock point of that grid: with the offsets on another grid the ripple rose by up to
+    # 7 dB. A lock deck that stops sends both decks to the next rung.
+    rung = 0
+    while True:
+        offsets, rung = static_offsets(c, rung)
+        try:
+            lock = lock_ripple(c, offsets, rung)
+            break
+        except pl.Stopped as e:
+            if rung == len(LADDER) - 1:
+                raise
+            rung += 1
+            sr.info(f"{e}; the offsets and the lock deck again on rung {rung + 1}")
 
     spurs = []
     for v in VCTRL:

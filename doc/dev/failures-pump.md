@@ -228,3 +228,38 @@ Each entry: what failed, why, what fixed it. Found while designing (dev decks an
 - Cause: at the slow corners with twice the wire load the reset and the pumps' switching last
   past the 160 ps window. The step then grows into the end of the reset.
 - Fix: the rising-edge windows run 240 ps after the edge in both benches (pfdcp.RISE_WINDOW).
+
+### Pump decks stopped with the fault patch (ff_cold, ff_hot)
+- Seen: in CI e5cab68 the pump bench on the copy with tests/faults/pfd_reset_delay_long.patch
+  stopped at two corners. At ff_cold the start deck stopped at 6.32 ns (node xb.sb) on all three
+  grids of its ladder (50, 20 and 5 ps), and at ff_hot the in-phase deck found no operating point
+  (xb.vbn) and had no retry. Dev decks from the CI logs reproduced both. The start deck also
+  stopped at 4.40 ns with gear at 50 and 20 ps, with itl4=100, with KLU, with gmin 1e-10, rshunt
+  1e12 or pivrel 1e-2. The missing-edge deck at the crossing ff_cold 0.665 V stopped at 3.535 ns
+  (node r1) on all four grids and with gear, trtol 1 and 3, reltol 1e-4 and gmin 1e-15.
+- Cause: the solver, not the circuit. The stop came at the same time on every largest step and
+  with both methods. We think this is because the short steps after a breakpoint of the step
+  grid fall at the same times in all of them. The stops sat in quiet stretches (r1 was steady at
+  vdd, 0.04 ps before a breakpoint) and named nodes that take no part in the pfd's switching. Moving the breakpoints by
+  2.5 to 5 ps, a chgtol of 1e-16 or a trtol of 3 let the same decks run. Moving the Vsteps line
+  in the netlist (matrix order) also changed which rung the missing-edge deck needed.
+- Fix: every pump deck runs on pumplib.LADDER. The rungs are trap, then gear, then trap with the
+  short-step grid moved by 0.3 of its spacing, then gear and trap on finer grids moved further.
+  Every retry finds the operating point by gmin stepping first (noopiter). refspur and pfdcp use
+  the same ladder.
+
+### refspur: offsets and lock on different grids
+- Seen: with the lock deck at ff_cold passing on the moved 10 ps grid while the offsets came
+  from the unmoved one, ref_spur_dbc read -63.0 dBc against -70.1 before.
+- Cause: fb sat at the lock point of another grid, and the residual net charge raised A1.
+- Fix: both decks run on the rung on which the lock deck runs.
+
+### pfdcp: longer steps after the pulses and over the re-arm
+- Seen: with 12.5 ps steps over the falling edges both decks stopped at tt 45 ps after the first
+  falling edge (xb.vbn, xb.tl). With 5 ps there and 10 ps from 100 to 240 ps after the later
+  rising edge, plus 500 ps allowed between windows, the decks ran with 15 % fewer time points
+  (1440 against 1684 in deck a) but the same CPU time (319 s against 320 s at tt), and spe_ps
+  moved from 7.548 to 8.149 ps.
+- Cause: between and after the pulses the circuit's own truncation error already set the step
+  (6.2 ps in the tail, 125 ps between windows), and longer steps took more Newton iterations.
+- Fix: not kept; the steps are as before.
