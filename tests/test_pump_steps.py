@@ -1,4 +1,4 @@
-"""pumplib.step_limit's time steps in a bare deck, and pfdcp's zero crossing of the net charge."""
+"""pumplib.step_limit and step_points, the retry ladder and its stop words, and pfdcp's zero crossing of the net charge."""
 import os
 import subprocess
 import sys
@@ -67,3 +67,82 @@ def test_zero_offset_known_crossing():
 def test_zero_offset_falling_charge_fails():
     with pytest.raises(sr.SimError):
         pfdcp.zero_offset((1e-15, 0.5e-15, 0.2e-15), pfdcp.OFFSETS)
+
+
+STOP_LOG = """Note: Starting dynamic gmin stepping
+doAnalyses: TRAN:  Timestep too small; time = 6.3235e-09, timestep = 6.25e-24: trouble with node "xb.sb"
+tran simulation(s) aborted
+"""
+OP_LOG = """Warning: source stepping failed
+Error: Transient op failed, timestep too small
+doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "xb.vbn"
+"""
+
+
+def test_stop_point_words(tmp_path):
+    log = tmp_path / "a.log"
+    log.write_text(STOP_LOG)
+    assert pl.stop_point(str(log)) == "stopped at 6.324 ns at node xb.sb"
+    log.write_text(OP_LOG)
+    assert pl.stop_point(str(log)) == "found no operating point at node xb.vbn"
+    log.write_text("Error: measure  qnet  integ(TRIG) : out of interval\n")
+    assert pl.stop_point(str(log)) is None
+    assert pl.stop_point(str(tmp_path / "missing.log")) is None
+
+
+def test_step_points_shift():
+    plain = pl.step_points([(1e-9, 1.05e-9)])
+    moved = pl.step_points([(1e-9, 1.05e-9)], shift=0.3)
+    assert "1.000000e-09" in plain and "1.003000e-09" in moved and "1.000000e-09" not in moved
+    assert plain.count(" ") == moved.count(" ")
+
+
+def ladder_case(tmp_path, monkeypatch, stops):
+    """run_ladder against a stand-in for sr.run that stops on the rungs in `stops`."""
+    seen = []
+
+    def fake_run(c, name, body, control):
+        seen.append((body, control))
+        log = tmp_path / (name + ".log")
+        if len(seen) - 1 in stops:
+            log.write_text(STOP_LOG)
+            raise sr.SimError("ngspice text that must not reach the bench's output")
+        log.write_text("ok\n")
+        return {"x": 1.0}, "ok"
+
+    monkeypatch.setattr(sr, "run", fake_run)
+    c = {"dir": str(tmp_path)}
+    deck = lambda tmax, shift: (f"* tmax {tmax:.3g} shift {shift}\n", "tran")
+    return seen, lambda: pl.run_ladder(c, "deck", deck, (50e-12, 20e-12, 5e-12))
+
+
+def test_ladder_rungs(tmp_path, monkeypatch):
+    seen, go = ladder_case(tmp_path, monkeypatch, {0, 1})
+    vals, _, k = go()
+    assert k == 2 and vals == {"x": 1.0}
+    assert "method" not in seen[0][0]
+    assert ".options method=gear noopiter" in seen[1][0] and "shift 0.0" in seen[1][0]
+    assert ".options method=trap noopiter" in seen[2][0] and "shift 0.3" in seen[2][0]
+    assert (tmp_path / "deck_rung1.log").exists() and (tmp_path / "deck_rung2.log").exists()
+
+
+def test_ladder_stops_everywhere_in_own_words(tmp_path, monkeypatch):
+    seen, go = ladder_case(tmp_path, monkeypatch, set(range(len(pl.LADDER))))
+    with pytest.raises(pl.Stopped) as e:
+        go()
+    assert len(seen) == len(pl.LADDER)
+    assert "stopped at 6.324 ns at node xb.sb" in str(e.value)
+    assert "ngspice" not in str(e.value) and "too small" not in str(e.value).lower()
+    assert "5e-12" in seen[-1][0] and "shift 0.8" in seen[-1][0]
+
+
+def test_ladder_other_failure_raises_at_once(tmp_path, monkeypatch):
+    def fake_run(c, name, body, control):
+        (tmp_path / (name + ".log")).write_text("Error: measure  qnet  integ(TRIG) : out of interval\n")
+        raise sr.SimError("measure text")
+
+    monkeypatch.setattr(sr, "run", fake_run)
+    with pytest.raises(sr.SimError) as e:
+        pl.run_ladder({"dir": str(tmp_path)}, "deck", lambda tm, sh: ("", "tran"), (1e-12,))
+    assert not isinstance(e.value, pl.Stopped)
+    assert "failed on rung 1" in str(e.value) and "measure" not in str(e.value)
