@@ -158,8 +158,9 @@ def run_ladder(c, name, deck, grids, label="largest step", ladder=LADDER, first=
             kept = f"{name}_rung{k + 1}.log"
             os.replace(log, os.path.join(c["dir"], kept))
             if k == last - 1:
+                logs = f"log {kept}" if k == first else f"logs {name}_rung{first + 1}.log to {kept}"
                 raise Stopped(f"{name}: {where} on rung {k + 1} ({said(rung)}), the last it was "
-                              f"given (logs {name}_rung{first + 1}.log to {kept})") from None
+                              f"given ({logs})") from None
             sr.info(f"{name}: {where} on rung {k + 1} ({said(rung)}, log {kept}); "
                     f"again with {said(ladder[k + 1])}")
     raise sr.SimError(f"{name}: no rung to run")
