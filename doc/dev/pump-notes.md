@@ -189,6 +189,94 @@ The tt row is from the bench's first form, which took the gain from points 12.5 
 of each vctrl (six ring points); ss_cold and ff_hot use the three-point chords. The spur stays
 40 dB inside the specification's -35 dBc. ss_hot and ff_cold were not run.
 
+## Decks that stop: the retry ladder
+
+ASAP7 transients here stop now and then on a time step that collapses, and the stops are a
+matter of the solver, not of the circuit. With tests/faults/pfd_reset_delay_long.patch applied,
+CI e5cab68 saw the start deck stop at ff_cold at 6.32 ns with the bias cell's xb.sb named, on every
+grid of its ladder, and the in-phase deck at ff_hot find no operating point at xb.vbn. Neither
+deck has anything to do with the reset chain. In dev decks made from the CI logs the stops came
+at the same time on every largest step and with trap and gear alike, and moving the short-step
+breakpoints by a few ps let the same decks run (failures-pump.md).
+
+Every deck of the pump bench now runs on pumplib.LADDER, and refspur and pfdcp use the same
+runner. The rungs are tried in turn until one reaches its end:
+
+| rung | method | largest step | short-step grid | operating point |
+|---|---|---|---|---|
+| 1 | trap | the deck's first grid | as drawn | default |
+| 2 | gear | first grid | as drawn | gmin stepping first (noopiter) |
+| 3 | trap | first grid | moved by 0.3 of its spacing | noopiter |
+| 4 | gear | second grid | moved by 0.55 | noopiter |
+| 5 | trap | third grid | moved by 0.8 | noopiter |
+
+Decks without a step grid take a smaller largest step on rungs 4 and 5 (overlap and in-phase
+charge 1.5 and 1 ps instead of 2 ps, pump currents and preset settling a half and a quarter of
+theirs), and the DC decks change only the method and the operating-point search. A stopped run keeps its log as NAME_rungK.log. The bench prints where a run stopped in
+its own words (deck, time reached, node), and a run that fails in any other way names its log,
+so no ngspice text reaches the bench's output. pfdcp keeps its own two rungs (gear at 5 and
+2.5 ps over the edges). refspur puts the moved grid before gear, because at ff_cold its lock
+deck stopped at 23.035 ns with trap and gear alike on the 10 ps grid, and it runs the offset deck
+again on the rung the lock deck needs, so that fb sits at the lock point of the grid it runs on.
+
+The start deck's short steps also reach 240 ps after each rising edge now (10 ps spacing to
+160 ps, then 20 ps). With the fault patch the deck stopped at ss_hot 175 ps after an edge, 15 ps
+past the old window, on four rungs out of five.
+
+With the fault patch applied to a copy (`patch -p1`, then `signoff sim signoff/pll.toml pump
+--corner C` in the copy, benches of 4dd70ba, 2026-12-21 13:23 to 13:31 UTC, load 5 to 6.5 on
+8 cores) every deck ran at every corner, and pfd_overlap fails at ss_hot as the patch intends.
+The patch needed no change.
+
+| corner | pfd_overlap_ps | decks that needed a retry | CPU (s) | wall (s) |
+|---|---|---|---|---|
+| tt | 39 | none | 122 | 88 |
+| ss_cold | 44 | pfd_missing_edge (rung 2) | 134 | 98 |
+| ss_hot | 50 | none | 119 | 86 |
+| ff_cold | 29 | pfd_missing_edge (rung 4), pump_start (rung 3) | 137 | 100 |
+| ff_hot | 34 | pump_inphase (rung 2) | 127 | 101 |
+
+The missing-edge deck at ff_cold with vdd at 0.665 V (the crossing of doc/crossings.md, `signoff
+sim signoff/pll.toml pump --corner ff_cold --at vdd=0.665`) stopped at 3.535 ns at node r1 on all
+four grids on e5cab68. It now runs and gives missing_edge_errors = 0, with pfd_overlap_ps 17 and
+icp_span 7.114 at that crossing (run on a28357c, 2026-12-21 13:32 UTC).
+
+On the product every figure of the pump bench is unchanged at tt and ff_cold, because no deck
+needed a retry there and the longer window after each edge left the start deck's figures as they
+were (`signoff sim signoff/pll.toml pump --corner C`, "before" on 5e36ea6 and "after" on
+a28357c, both 2026-12-21 between 13:34 and 13:39 UTC, load 5 to 6.5 on 8 cores).
+
+| figure | tt before | tt after | ff_cold before | ff_cold after |
+|---|---|---|---|---|
+| icp_span | 7.035 | 7.035 | 7.048 | 7.048 |
+| icp_step_max_pct | 16.18 | 16.18 | 16.17 | 16.17 |
+| pfd_overlap_ps | 21 | 21 | 16 | 16 |
+| inphase_spe_ps | 0.2219 | 0.2219 | -1.552 | -1.552 |
+| start_ns | 12.3 | 12.3 | 12.3 | 12.3 |
+| missing_edge_errors | 0 | 0 | 0 | 0 |
+| CPU (s) | 112 | 119 | 116 | 107 |
+| wall (s) | 87 | 88 | 88 | 79 |
+
+With refspur on the ladder the lock deck at ff_cold runs on the moved 10 ps grid, with its
+offsets found again on that grid, instead of on the 5 ps grid with offsets from the 10 ps one.
+ref_spur_dbc moved from -70.12 to -79.28 dBc there, inside the 10 dB by which this bench's ripple
+depends on the grids (see refspur below), and 44 dB inside the limit. A first version that kept
+the offsets on the unmoved grid read -63.03 dBc. The CPU time did not fall (159 s against 155 s),
+because the stopped run and the second offset run cost what the 5 ps grid had cost. At tt
+nothing changed (-69.20 dBc both, 121 s against 115 s of CPU). Runs: `signoff sim signoff/pll.toml
+refspur --corner C`, before on 5e36ea6 (12:56 to 13:08 UTC), after on 4dd70ba (13:23 and 13:27
+UTC), load 4 to 8.
+
+pfdcp runs its decks as before on its own two rungs, so its figures do not move (before, 5e36ea6:
+spe_ps 7.548 at tt and 6.715 at ff_cold, CPU 320 and 383 s, wall 185 and 241 s at a load of 4 to
+8.5). It stays over the 3 minute cap under CI's load. Longer steps after the pulses and between
+windows cut deck a's time points by 15 % and saved no CPU (failures-pump.md). Its time points are
+set by the circuit's own truncation error once the pulses are over, so a real cut needs fewer
+cycles or copies, which the figure's accuracy does not allow as far as we tried: taking the
+slopes from the 0.325 V cycles alone (five cycles a deck instead of nine, about a third less CPU)
+moved single seeds by up to 1.65 ps at ff_cold and the worst from 6.715 to 7.339 ps, against
+the 0.5 ps to which spe_ps is good now (offline, from the charges of the before runs).
+
 ## Bench cost (CI budget)
 
 The CI budget gives the pump bench 2 CPU-minutes a corner, pfdcp and refspur 2.5 each. The runs
