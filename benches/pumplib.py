@@ -233,8 +233,8 @@ Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp
     for i, (k, v) in enumerate(pts):
         ctl += setpoint(k, v) + ["op", f"let nb{i} = v(xcp.nb)", f"let dd{i} = v(xcp.dump)",
                                  f"print nb{i} dd{i}", "destroy all"]
-    idle, _, _ = run_ladder(c, name + "_idle", lambda tm, sh: (deck(0, 0, False), "\n".join(ctl)),
-                         None)
+    idle, _, _ = run_ladder(c, name + "_idle",
+                            lambda tm, sh: (deck(0, 0, False), "\n".join(ctl)), None)
     # 2. nb held at its idle value (the operating point is then the idle state again): up alone
     # from t0, dn alone from t1, each into vctrl, averaged 0.15..0.4 ns after its switch, while the
     # dump (left with one current and 0.33 pF) has moved by less than 0.2 V
@@ -249,6 +249,7 @@ Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp
                                "Vdn dn": (t1, t_end + 1e-9, vdd),
                                "Vdnb dnb": (t1, t_end + 1e-9, 0.0)}.items():
         body = body.replace(src + " 0 ", src + f" 0 {pwl(on, off, hi)} $ ", 1)
+
     def control(tm):
         ctl = []
         for i, (k, v) in enumerate(pts):
@@ -330,8 +331,9 @@ def preset_settle_ns(c, name="preset_settle"):
         "meas tran tc when v(xlf.c1n)=lo rise=last",
         "print tv tc vfin cfin",
     ]
-    vals, _, _ = run_ladder(c, name, lambda tm, sh: (body2, "\n".join(ctl).format(tmax=f"{tm:.4e}")),
-                         (1e-9, 0.5e-9, 0.25e-9))
+    vals, _, _ = run_ladder(c, name,
+                            lambda tm, sh: (body2, "\n".join(ctl).format(tmax=f"{tm:.4e}")),
+                            (1e-9, 0.5e-9, 0.25e-9))
     tv, tcap, vfin, cfin = sr.need(vals, "tv", "tc", "vfin", "cfin")
     if abs(vfin - cfin) > 2e-3:
         raise sr.SimError(f"preset_settle: not settled by 1.5 us ({vfin:.4f} vs {cfin:.4f} V)")
@@ -438,9 +440,9 @@ Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp
     t1 = t_ck + (ncyc - 1) * per - 0.5e-9
     t2 = t1 + per
     vals, _, _ = run_ladder(c, name, lambda tm, sh: (body, f"tran 1p {t2:.4e} 0 {tm:.4e}\n"
-                                                  f"meas tran qnet integ i(vout) from={t1:.4e} "
-                                                  f"to={t2:.4e}\nprint qnet"),
-                         (2e-12, 1.5e-12, 1e-12))
+                                                     f"meas tran qnet integ i(vout) from={t1:.4e} "
+                                                     f"to={t2:.4e}\nprint qnet"),
+                            (2e-12, 1.5e-12, 1e-12))
     return sr.need(vals, "qnet")
 
 

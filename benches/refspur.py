@@ -153,7 +153,8 @@ def main():
     try:
         sweep = vcolib.sweep(c, [(BAND, v) for v in VCTRL], "refspur_ring", ncyc=RING_CYCLES)
     except sr.SimError:
-        raise sr.SimError(f"refspur_ring: the ring's run failed; see its logs in {c['dir']}") from None
+        raise sr.SimError(f"refspur_ring: the ring's run failed; see its logs in {c['dir']}") \
+            from None
     ring = {p: r["f"] for p, r in sweep.items()}
     chords = [(ring[(BAND, VCTRL[k + 1])] - ring[(BAND, VCTRL[k])]) / (VCTRL[k + 1] - VCTRL[k])
               for k in range(len(VCTRL) - 1)]

@@ -1,4 +1,4 @@
-"""pumplib.step_limit and step_points, the retry ladder and its stop words, and pfdcp's zero crossing of the net charge."""
+"""pumplib's step grids, its retry ladder and stop words, and pfdcp's zero crossing."""
 import os
 import subprocess
 import sys
@@ -138,7 +138,8 @@ def test_ladder_stops_everywhere_in_own_words(tmp_path, monkeypatch):
 
 def test_ladder_other_failure_raises_at_once(tmp_path, monkeypatch):
     def fake_run(c, name, body, control):
-        (tmp_path / (name + ".log")).write_text("Error: measure  qnet  integ(TRIG) : out of interval\n")
+        log = tmp_path / (name + ".log")
+        log.write_text("Error: measure  qnet  integ(TRIG) : out of interval\n")
         raise sr.SimError("measure text")
 
     monkeypatch.setattr(sr, "run", fake_run)
