@@ -238,8 +238,10 @@ The patch needed no change.
 
 The missing-edge deck at ff_cold with vdd at 0.665 V (the crossing of doc/crossings.md, `signoff
 sim signoff/pll.toml pump --corner ff_cold --at vdd=0.665`) stopped at 3.535 ns at node r1 on all
-four grids on e5cab68. It now runs and gives missing_edge_errors = 0, with pfd_overlap_ps 17 and
-icp_span 7.114 at that crossing (run on a28357c, 2026-12-21 13:32 UTC).
+four grids on e5cab68. It now stops there at 3.535 ns with trap and gear and runs on rung 3 (the
+grid moved by 3 ps), giving missing_edge_errors = 0 and missing_edge_drift_mv 0.01434, with
+pfd_overlap_ps 17 and icp_span 7.114 at that crossing, in 101 s of CPU and 73 s of wall (run on
+a28357c, 2026-12-21 13:39 UTC, load about 6).
 
 On the product every figure of the pump bench is unchanged at tt and ff_cold, because no deck
 needed a retry there and the longer window after each edge left the start deck's figures as they
