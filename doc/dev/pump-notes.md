@@ -271,7 +271,8 @@ UTC), load 4 to 8.
 
 pfdcp runs its decks as before on its own two rungs, so its figures do not move (before, 5e36ea6:
 spe_ps 7.548 at tt and 6.715 at ff_cold, CPU 320 and 383 s, wall 185 and 241 s at a load of 4 to
-8.5). It stays over the 3 minute cap under CI's load. Longer steps after the pulses and between
+8.5; after, 826aa5b at tt: spe_ps 7.548, overlap_ps 22.0, gain_ua 75.95, CPU 332 s, wall 172 s
+at a load of about 6). It stays over the 3 minute cap under CI's load. Longer steps after the pulses and between
 windows cut deck a's time points by 15 % and saved no CPU (failures-pump.md). Its time points are
 set by the circuit's own truncation error once the pulses are over, so a real cut needs fewer
 cycles or copies, which the figure's accuracy does not allow as far as we tried: taking the
