@@ -41,7 +41,8 @@ RISE = 15e-12
 T_EN = 20e-9
 T_FIRST = 25e-9
 GAP = 3e-9
-STEPS = (5e-12, 2.5e-12)        # largest steps over the edges, tried in turn
+STEPS = (5e-12, 2.5e-12)        # steps over the edges, tried in turn
+LADDER = (("gear", 0, 0.0), ("gear", 1, 0.0))
 RISE_WINDOW = 240e-12
 FALL_WINDOW = 100e-12
 
@@ -182,9 +183,9 @@ def run_deck(c, name, seeds, text, extra, charges, waves):
         out = os.path.join(c["dir"], name + ".dat")
         ctl.append(f"wrdata {out} i(vou) i(vod)")
         waves["file"] = out
-    vals, _, _ = sr.run_ladder(
-        c, name, lambda step: (deck_body(c, seeds, "\n".join(copies) + "\n", extra, step)[0],
-                               "\n".join(ctl)), STEPS)
+    vals, _, _ = pl.run_ladder(
+        c, name, lambda step, shift: (deck_body(c, seeds, "\n".join(copies) + "\n", extra, step)[0],
+                                      "\n".join(ctl)), STEPS, "steps over the edges", LADDER)
     for src in sources:
         # i(source) is the current into its + node from the circuit: the pump's output current
         charges[src] = np.array(sr.need(vals, *[f"q_{src}_{k}" for k in range(len(refs))]))
