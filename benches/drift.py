@@ -13,9 +13,10 @@ Runs (bias, vtoi and ring through vcolib's core deck, ck with its 4 fF stand-in)
      neighbourhood;
   2. this corner, vmid: the bands around each estimate until the bracket f(b) <= target < f(b+1)
      is simulated (two to four bands a target), then the choice;
-  3. each other condition, one deck each, the chosen bands at vctrl 0.20, vmid and 0.45 V: the
-     vctrl for a frequency comes from a quadratic through the three points (vctrl as a function
-     of f), also outside the window, where the margin is then negative.
+  3. each other condition, the chosen bands at vctrl 0.20, vmid and 0.45 V, one deck a level and
+     two decks side by side: the vctrl for a frequency comes from a quadratic through the three
+     points (vctrl as a function of f), also outside the window, where the margin is then
+     negative.
 Figures: margin_mv; drift_max_pct, the largest frequency move at a fixed band and vctrl = vmid
 from this corner to any condition, and at the four extreme corners drift_t_pct and drift_v_pct,
 the same to the condition that differs in temperature only or in supply only; fine_min_pct (least
@@ -40,22 +41,33 @@ VMID_RATIO = 0.464              # lf preset vsel 01
 TEMPS = (-40.0, 125.0)
 SUPPLIES = (0.665, 0.735)
 COARSE = (0, 8, 16, 24, 31)
-WORKERS = 1
-NCYC = 3
+# The other conditions run as one deck a vctrl level, two side by side. A deck's own start
+# (1 ns and the first point's 1.5 ns) is shorter than the 3 ns that a vctrl step needs.
+WORKERS = 2
+# Two cycles a point: at 50 steps a cycle successive periods agree within 0.03 %, and 0.1 % of f
+# moves a vctrl by about 1.3 mV
+NCYC = 2
 # A guess stands in for the pilot run; a point may run 12 % below its guess. The ring moves up
 # to ~8 % between conditions at a fixed band and vctrl, and ~10 % between vmid and a window end.
 GUESS_SHARE = 0.93
 FINE_PER_V = 0.8          # f(v) / f(vmid) - 1 per volt of vctrl - vmid, near the fine share
+# Step caps, as multiples of a deck's fastest estimate: the coarse deck's is the pilot's top of
+# the window (about 10 % over vmid), the others' the guesses (above). A deck with a point faster
+# than period/50 runs again.
+CAP_COARSE = 1.0
+CAP_PICK = 1.15
+CAP_CONDITION = 1.3
 
 
-def freqs(c, points, name, guess=None):
+def freqs(c, points, name, cap, guess=None):
     """{(band, vctrl): f} from vcolib's core deck; guess: {(band, vctrl): Hz} in place of the
-    pilot run. The bands are visited downwards at one vctrl level at a time, the levels from the
-    top, so every point but a level's first is reached by a step down (waits from
-    vcolib.settle_time)."""
+    pilot run; cap as in vcolib.sweep. The bands are visited downwards at one vctrl level at a
+    time, the levels from the top, so every point but a level's first is reached by a step down
+    (waits from vcolib.settle_time)."""
     order = sorted(points, key=lambda p: (-p[1], -p[0]))
     got = vcolib.sweep(c, order, name, loads=False, settle=vcolib.settle_time, ncyc=NCYC,
-                       workers=1, guess=guess, spare=1.0, in_order=True)
+                       workers=1, guess=guess, spare=1.0, in_order=True, cap=cap,
+                       tmax_max=vcolib.TMAX_STABLE, reltol=vcolib.RELTOL_FAST)
     return {p: v["f"] for p, v in got.items()}
 
 
@@ -106,7 +118,8 @@ def main():
             f" {vmid:.4f} V; window {V_LO}-{V_HI} V (absolute)")
 
     # 1. coarse bands at vmid
-    fmid = {b: f for (b, _), f in freqs(c, [(b, vmid) for b in COARSE], "drift_coarse").items()}
+    fmid = {b: f for (b, _), f in freqs(c, [(b, vmid) for b in COARSE], "drift_coarse",
+                                         CAP_COARSE).items()}
 
     # 2. the bracket f(b) <= target < f(b + 1) of each target, on simulated neighbours
     chosen = {}
@@ -129,7 +142,7 @@ def main():
         bs = sorted(fmid)
         guess = {(b, vmid): GUESS_SHARE * float(np.interp(b, bs, [fmid[x] for x in bs]))
                  for b in need}
-        got = freqs(c, [(b, vmid) for b in sorted(need)], f"drift_pick{round_}", guess)
+        got = freqs(c, [(b, vmid) for b in sorted(need)], f"drift_pick{round_}", CAP_PICK, guess)
         fmid.update({b: f for (b, _), f in got.items()})
     for tg in TARGETS:
         lo, hi = bracket(fmid, tg)
@@ -153,11 +166,18 @@ def main():
 
     guess = {(b, v): GUESS_SHARE * fmid[b] * (1 + FINE_PER_V * (v - vmid)) for b, v in pts}
 
-    def run(cond):
-        cc, tag = condition(c, *cond)
-        return cond, freqs(cc, pts, f"drift_{tag}", guess)
+    # headers first: a deck must never read one that another thread is writing
+    headers = {cond: condition(c, *cond) for cond in conds}
+
+    def run(job):
+        cond, k = job
+        cc, tag = headers[cond]
+        return cond, freqs(cc, [p for p in pts if p[1] == levels[k]], f"drift_{tag}_{k}",
+                           CAP_CONDITION, guess)
+    res = {cond: {} for cond in conds}
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as ex:
-        res = dict(ex.map(run, conds))
+        for cond, got in ex.map(run, [(cond, k) for cond in conds for k in range(3)]):
+            res[cond].update(got)
 
     margin = np.inf
     worst = None

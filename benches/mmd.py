@@ -81,7 +81,9 @@ def one(c, run):
 def main():
     c = sr.corner()
     t0 = time.time()
-    with ThreadPoolExecutor(max_workers=1) as ex:
+    # Two decks side by side. In the order of RUNS each worker gets about half of the 30,000 time
+    # points at tt (12g, 5g0 and 6g5 on one, top and 5g56 on the other).
+    with ThreadPoolExecutor(max_workers=2) as ex:
         res = dict(ex.map(lambda r: one(c, r), RUNS))
     for suffix, *_ in RUNS:
         r = res[suffix]

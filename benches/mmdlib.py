@@ -29,6 +29,9 @@ CK_SHARP = 3          # ck = tanh(CK_SHARP sin(2 pi f t)), scaled to the rails
 # Largest time step, then the retries. The step is absolute because the gate delays and the
 # solver's trouble are: above ~5 ps the BSIM-CMG decks stop on a time step too small.
 STEPS = (4.5e-12, 3.3e-12, 2.5e-12)
+# Looser than the default 1e-3: the steps are set by the ceiling, and this saves Newton iterations
+# at each one. The margins and counts it moves are in doc/dev/div-notes.md (Bench cost, third cut).
+RELTOL = 3e-3
 VECTORS = ["ck", "mout", "fdiv", "xret.ckd", "xmmd.mo3", "p3", "p2", "p1", "p0"]
 
 # internal nodes probed by run_sequence(probes=True): cell 0's co (a TSPC stage-3 node that floats
@@ -98,7 +101,8 @@ def _deck(c, f_ck, name, seq, n_periods):
             ".model dff_p d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 "
             "rise_delay=1e-12 fall_delay=1e-12)",
             f'.model st_p d_state(clk_delay=1e-12 reset_delay=1e-12 state_file="{sf}" '
-            "reset_state=0)"]
+            "reset_state=0)",
+            f".options reltol={RELTOL:g}"]
     return "\n".join(body) + "\n"
 
 

@@ -3,16 +3,17 @@
 Runs (all at this corner, in this call; benches/vcolib.py builds the decks):
   1. bias + vtoi + ring, 32 bands at vctrl 0.20 and 0.45 V, and band 16 at 0.325 V: the tuning
      table. ck carries a 4 fF stand-in here; the restoring stage isolates the ring from ck's load,
-     which run 2 checks. A pilot run gives the top of the window at bands 0, 16 and 31. One deck
-     visits the bands downwards at 0.45 V, then downwards at 0.20 V, then band 16 at 0.325 V; a
-     point settles for a time set by the step that reaches it and is counted over NCYC cycles.
+     which run 2 checks. A pilot run gives the top of the window at bands 0, 16 and 31. Two
+     decks run side by side: one visits the bands downwards at 0.45 V, the other downwards at
+     0.20 V and then band 16 at 0.325 V; a point settles for a time set by the step that reaches
+     it and is counted over NCYC cycles.
      All 64 window ends are simulated, so the overlap is taken over every adjacent pair.
   2. the same path with its real loads on ck (obuf en=1 into a copy of its last stage, precnt en=0,
-     the mmd with the retime flop), starting at band 31 at the top of the window, where the mmd's
-     fdiv periods that are not 16 + P ring periods are counted, MMD_PERIODS at P = 1 and then at
-     P = 14 (vcolib.loaded_checks); then bands 16 and 0 at 0.45 V and bands 31, 16 and 0 at
-     0.20 V: ck's high level, the power at the point nearest 6.5 GHz, and the check that the loads
-     do not move the frequency (within LOAD_TOL of run 1, else the bench fails).
+     the mmd with the retime flop), in two decks: band 31 at the top of the window, where the
+     mmd's fdiv periods that are not 16 + P ring periods are counted, MMD_PERIODS at P = 1 and
+     then at P = 14 (vcolib.loaded_checks), and at P = 1 bands 16 and 0 at 0.45 V and bands 31,
+     16 and 0 at 0.20 V: ck's high level, the power at the point nearest 6.5 GHz, and the check
+     that the loads do not move the frequency (within LOAD_TOL of run 1, else the bench fails).
   3. the corner factor k = f(band 16, 0.325 V) / the same at tt, the tt value simulated now
      (at tt, run 1's own point).
   4. precnt and obuf at an ideal ck of 1.2 x f_high, en toggled at odd phases: precnt_err counts
@@ -22,7 +23,9 @@ Runs (all at this corner, in this call; benches/vcolib.py builds the decks):
   5. supply pushing: the band and vctrl that give 5.5 GHz at this corner's vdd (the band whose
      window holds 5.5 GHz nearest its middle, vctrl interpolated between the window's ends), then
      the frequency there with the oscillator's supply at vdd -10 mV, vdd and vdd +10 mV.
-Every ring deck takes 50 steps a cycle of its fastest point, known from the pilot or run 1.
+Runs 2 to 5 share two workers, run 2 on one of them. Every ring deck takes 50 steps a cycle of
+its fastest point, known from the pilot or run 1, and every deck but pushing's runs at
+vcolib.RELTOL_FAST.
 Figures: f_low_ghz (band 0 at 0.20 V), f_high_ghz (band 31 at 0.45 V), overlap_min_pct (least
 f_hi(b) - f_lo(b+1) as % of the band step, the mean of f(b+1) - f(b) at the window's two ends),
 bands_not_monotonic (pairs where either end's step is not positive), fine_steps_min (least fine
@@ -31,6 +34,7 @@ kvco_bNN_ghz_per_v, kvco_over_n_min/max_mhz_per_v (Kvco at the frequency over N 
 k_corner, ck_high_min_v, ck_low_max_v, p_osc_mw and p_dig_mw (at f_p_ghz), mmd_err_p1,
 mmd_err_p14, precnt_err, obuf_err (at gate_f_ghz), push_mhz_per_mv (at push_f_ghz).
 """
+import concurrent.futures
 import os
 import sys
 import time
@@ -56,6 +60,11 @@ SPARE = 0.8               # cycles a table segment holds beyond NCYC at 0.85 of 
 # The table's fastest point over the pilot's top, at most: the pilot reads band 31 within 0.1 %
 # (tt and ff_cold), and a deck with a faster point runs again
 TABLE_CAP = 1.03
+# The table runs as two decks side by side, one at each end of the window. The low end's step is
+# set for band 31 at the top over 1 + FINE_LEAST (the least fine share measured is 12.75 %,
+# ss_hot), and a deck with a faster point runs again.
+WORKERS = 2
+FINE_LEAST = 0.10
 # One band down settles fastest, in ring cycles rather than ns (vring's time constant goes as
 # 1 / I): at band 30 (tt) the period that starts 2.4 cycles after the step is within 0.03 % of
 # the settled one inside a DAC segment, 2.9 cycles after it across one within 0.01 %, while
@@ -73,11 +82,12 @@ GATE_HOLD = 5e-9         # q held after the stop (bench precnt holds its 5 ns to
 F_REF = 250e6
 
 
-def table(c, points, name):
-    """The core deck over points in the given order; its step is period/50 at TABLE_CAP times the
-    pilot's fastest band, and the deck runs once more if a point turned out faster."""
+def table(c, decks, name):
+    """The core decks side by side, each (points, share) over its points in the given order; a
+    deck's step is period/50 at TABLE_CAP times share times the pilot's fastest band, and a deck
+    runs once more if a point turned out faster."""
     probe = [0, 16, 31]
-    top = vcolib.pilot(c, probe, name + "_pilot")
+    top = vcolib.pilot(c, probe, name + "_pilot", reltol=vcolib.RELTOL_FAST)
     f_probe = [top[b] for b in probe]
 
     def f_est(p):
@@ -89,16 +99,25 @@ def table(c, points, name):
         if prev is not None and prev[1] == p[1] and prev[0] - p[0] == 1:
             return (SETTLE_BAND if prev[0] >> 2 == p[0] >> 2 else SETTLE_SEGMENT) / f_est(p)
         return vcolib.settle_time(prev, p)
-    cap = TABLE_CAP * max(f_probe)
-    for attempt in range(2):
-        got, tmax = vcolib._sweep_one(c, points, f"{name}{attempt}", cap, f_est, loads=False,
-                                      settle=settle, ncyc=NCYC, spare=SPARE,
-                                      tmax_max=vcolib.TMAX_STABLE)
-        f_max = max(v["f"] for v in got.values())
-        if 50 * tmax * f_max <= 1.0:
-            return got
-        cap = 1.02 * f_max
-    raise sr.SimError(f"{name}: a point stayed faster than the deck's step")
+
+    def one(k):
+        points, share = decks[k]
+        cap = TABLE_CAP * share * max(f_probe)
+        for attempt in range(2):
+            got, tmax = vcolib._sweep_one(c, points, f"{name}{k}_{attempt}", cap, f_est,
+                                          loads=False, settle=settle, ncyc=NCYC, spare=SPARE,
+                                          tmax_max=vcolib.TMAX_STABLE,
+                                          reltol=vcolib.RELTOL_FAST)
+            f_max = max(v["f"] for v in got.values())
+            if 50 * tmax * f_max <= 1.0:
+                return got
+            cap = 1.02 * f_max
+        raise sr.SimError(f"{name}{k}: a point stayed faster than the deck's step")
+    out = {}
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as ex:
+        for got in ex.map(one, range(len(decks))):
+            out.update(got)
+    return out
 
 
 def main():
@@ -107,9 +126,10 @@ def main():
     lo, mid, hi = WINDOW
 
     # 1. tuning table (core + ck stand-in), bands downwards at each level
-    pts = [(b, v) for v in (hi, lo) for b in reversed(BANDS)] + [(16, mid)]
-    core = table(c, pts, "vco_table")
-    f = {p: core[p]["f"] for p in pts}
+    decks = [([(b, hi) for b in reversed(BANDS)], 1.0),
+             ([(b, lo) for b in reversed(BANDS)] + [(16, mid)], 1.0 / (1.0 + FINE_LEAST))]
+    core = table(c, decks, "vco_table")
+    f = {p: v["f"] for p, v in core.items()}
     sr.info(f"tuning table at {c['name']} (band: f at vctrl {lo} / {hi} V, GHz)")
     for b in BANDS:
         sr.info(f"  band {b:2d}: {f[(b, lo)] / 1e9:.4f} / {f[(b, hi)] / 1e9:.4f}")
@@ -126,21 +146,41 @@ def main():
         raise sr.SimError(f"no band holds {F_PUSH / 1e9} GHz in the window")
     v_push = lo + (hi - lo) * (F_PUSH - f[(b_push, lo)]) / (f[(b_push, hi)] - f[(b_push, lo)])
     f_gate = 1.2 * f[top]
-    res = {"loaded": vcolib.loaded_checks(c, lpts, f, (1, 14), MMD_PERIODS, "vco_loaded",
-                                          NCYC_LOADED, tmax_max=vcolib.TMAX_STABLE),
-           "gates": vcolib.gate_checks(c, f_gate, "vco_gates", hold=GATE_HOLD),
-           "push": vcolib.pushing(c, b_push, round(v_push, 4), 0.010, "vco_push", SETTLE_PUSH,
-                                  NCYC_PUSH, F_PUSH, tmax_max=vcolib.TMAX_STABLE)}
-    if c["name"] != "tt":
+    f16 = f[(16, mid)]
+
+    def ttref():
         # k lies within 0.85..1.15 at the five corners: the step is set for a tt point up to
         # 1/0.85 of this corner's, the segment for one down to 0.85 of it
-        f16 = f[(16, mid)]
         got, _ = vcolib._sweep_one(vcolib.tt_corner(c), [(16, mid)], "vco_ttref", 1.03 * f16 / 0.85,
                                    lambda p: 0.85 * f16, loads=False, settle=vcolib.settle_time,
-                                   ncyc=NCYC, spare=1.0, tmax_max=vcolib.TMAX_STABLE)
-        res["ttref"] = got
+                                   ncyc=NCYC, spare=1.0, tmax_max=vcolib.TMAX_STABLE,
+                                   reltol=vcolib.RELTOL_FAST)
+        return got
 
-    loaded, errs_det = res["loaded"]
+    # The mmd counts at the top point run on one worker, the other loaded points and the rest
+    # after each other on the second. Pushing keeps the default tolerance, because it is a 0.2 %
+    # difference of two frequencies.
+    jobs = {"count": lambda: vcolib.loaded_checks(c, lpts[:1], f, (1, 14), MMD_PERIODS,
+                                                  "vco_count", NCYC_LOADED,
+                                                  tmax_max=vcolib.TMAX_STABLE,
+                                                  reltol=vcolib.RELTOL_FAST),
+            "loaded": lambda: vcolib.loaded_checks(c, lpts[1:], f, (1, 14), MMD_PERIODS,
+                                                   "vco_loaded", NCYC_LOADED,
+                                                   tmax_max=vcolib.TMAX_STABLE,
+                                                   reltol=vcolib.RELTOL_FAST, count=False),
+            "push": lambda: vcolib.pushing(c, b_push, round(v_push, 4), 0.010, "vco_push",
+                                           SETTLE_PUSH, NCYC_PUSH, F_PUSH,
+                                           tmax_max=vcolib.TMAX_STABLE),
+            "gates": lambda: vcolib.gate_checks(c, f_gate, "vco_gates", hold=GATE_HOLD,
+                                                reltol=vcolib.RELTOL_FAST)}
+    if c["name"] != "tt":
+        jobs["ttref"] = ttref
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as ex:
+        futs = {k: ex.submit(job) for k, job in jobs.items()}
+        res = {k: fu.result() for k, fu in futs.items()}
+
+    loaded, errs_det = res["count"]
+    loaded.update(res["loaded"][0])
     ftt = f[(16, mid)] if c["name"] == "tt" else res["ttref"][(16, mid)]["f"]
     for p in lpts:
         d = abs(loaded[p]["f"] / f[p] - 1)

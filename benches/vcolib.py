@@ -55,6 +55,10 @@ TMAX_MAX = 2e-12      # ASAP7 decks need steps of ~2 ps or less (3-4 ps abort; s
 # fastest point), above TMAX_MAX. The core deck ran 12 ns at 3.3 and 4 ps (tt) and the loaded
 # path 100 ns at 3.6 ps, but a mismatched core stopped once at 4 ps (vcomm, ss_cold)
 TMAX_STABLE = 3.3e-12
+# Benches vco and drift pass reltol=RELTOL_FAST to their ring decks: three times the default
+# tolerance saves Newton iterations at steps set by period/50 and moves their frequencies by a few
+# hundredths of a percent (doc/dev/vco-notes.md, Bench cost, third pass)
+RELTOL_FAST = 3e-3
 P_LOAD = 6            # the mmd's static P while it serves as a load (ratio 22)
 WORKERS = 1           # parallel ngspice runs
 
@@ -71,6 +75,9 @@ LOAD_SETTLE = 1.8e-9
 # The mmd starts from 0 V with the ring: its first period is short (15 of 17 cycles, over by
 # 2.5 ns at tt), and counting starts at the first fdiv edge after MMD_START
 MMD_START = 2.0e-9
+# A loaded deck that counts nothing measures its first point after this: the divider's first
+# period from 0 V (17 cycles at P = 1) is over by then at 6 GHz and above
+LOAD_START = 3.0e-9
 
 
 def settle_time(prev, point):
@@ -123,11 +130,14 @@ def _cross(t, v, th, rising=True):
     return t[idx] + (th - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
 
 
-def _run(c, name, body, ctl, tmax):
+def _run(c, name, body, ctl, tmax, reltol=None):
     """sr.run with the transient's step: ctl(tmax) gives the control lines. ASAP7 decks at ~2 ps
     now and then abort ("timestep too small", see doc/dev/failures-vco.md); such a deck is run
     again at 0.9 of the step, which passed where 2 ps stopped at a band step (drift, ss_cold),
-    and then at half the step (1 ps always passed in the tests)."""
+    and then at half the step (1 ps always passed in the tests). reltol: the deck's relative
+    tolerance, if not the default."""
+    if reltol:
+        body = body.rstrip() + f"\n.options reltol={reltol:g}\n"
     return sr.run_grids(c, name, body, ctl, [tmax, 0.9 * tmax, 0.5 * tmax])
 
 
@@ -264,7 +274,7 @@ def _bias_nodeset(c, name, cells=None, extra=""):
     return ".nodeset " + " ".join(f"v({n})={float(v):.6g}" for n, v in vals) + "\n"
 
 
-def pilot(c, bands, name="vcopilot", cells=None, extra=""):
+def pilot(c, bands, name="vcopilot", cells=None, extra="", reltol=None):
     """Quick estimate of the frequency at the top of the window for some bands: bias + vtoi +
     ring only, 3 cycles or more each; sets the step and segment lengths of the full sweep (not a
     result)."""
@@ -282,7 +292,7 @@ def pilot(c, bands, name="vcopilot", cells=None, extra=""):
         return "\n".join(["set wr_singlescale", "set wr_vecnames",
                           f"tran {tm:.4e} {t_end:.6e} 0 {tm:.4e} uic", f"wrdata {wr} v(ck)"])
     _run(c, name, _path(c, band_steps, vc_steps, t_end, loads=False, ic=ic, cells=cells,
-                        extra=extra), ctl, tmax)
+                        extra=extra), ctl, tmax, reltol)
     d = _load(wr, 2)
     rise = _cross(d[:, 0], d[:, 1], c["vdd"] / 2)
     out = {}
@@ -303,7 +313,7 @@ def _load(path, ncol):
 
 
 def _sweep_one(c, points, name, f_cap, f_est, loads=True, cells=None, extra="", settle=SETTLE,
-               ncyc=NCYC, settle_v=None, spare=2.0, tmax_max=TMAX_MAX):
+               ncyc=NCYC, settle_v=None, spare=2.0, tmax_max=TMAX_MAX, reltol=None):
     """One ngspice run over `points`; f_est(point) a low estimate of each point's frequency.
     A point reached by a vctrl step (and the first) settles settle_v, one reached by a band step
     settle. settle may also be a function (previous point or None, point) -> seconds. A segment
@@ -329,7 +339,7 @@ def _sweep_one(c, points, name, f_cap, f_est, loads=True, cells=None, extra="", 
                           f"tran {tm:.4e} {t_end:.6e} 0 {tm:.4e} uic",
                           f"wrdata {wr} v(ck) i(vdda) i(vddd)"])
     _run(c, name, _path(c, band_steps, vc_steps, t_end, ic=ic, loads=loads, cells=cells,
-                        extra=extra), ctl, tmax)
+                        extra=extra), ctl, tmax, reltol)
     d = _load(wr, 4)
     t, ck, ia, idg = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
     if t[-1] < 0.999 * t_end:
@@ -355,7 +365,7 @@ def _sweep_one(c, points, name, f_cap, f_est, loads=True, cells=None, extra="", 
 
 def sweep(c, points, name="vcof", loads=True, ndeck=None, cells=None, extra="", settle=SETTLE,
           ncyc=NCYC, workers=None, settle_v=None, by_vctrl=False, guess=None, spare=2.0,
-          in_order=False):
+          in_order=False, cap=1.15, tmax_max=TMAX_MAX, reltol=None):
     """Frequency, ck levels and power at each (band, vctrl) point; see the module's doc.
     loads=False leaves out obuf, precnt and the mmd (ck then carries a 4 fF stand-in); ndeck: how
     many ngspice runs the points are split into (default 2 x WORKERS, by band). cells, extra: other
@@ -367,7 +377,8 @@ def sweep(c, points, name="vcof", loads=True, ndeck=None, cells=None, extra="", 
     pilot run (a point more than 12 % slower than its guess fails on its edge count, one faster
     than its deck's step allows is run again); spare: cycles a segment holds beyond ncyc;
     in_order: one deck that visits the points in the order given (settle then usually a
-    function, see _sweep_one)."""
+    function, see _sweep_one); cap: a deck's step is period/50 at cap times its fastest estimate
+    at the top of the window (or guess), at most tmax_max; reltol as in _run."""
     workers = workers or WORKERS
     points = [(int(b), float(v)) for b, v in points]
     if len(set(points)) != len(points):
@@ -385,7 +396,7 @@ def sweep(c, points, name="vcof", loads=True, ndeck=None, cells=None, extra="", 
             return 0.88 * guess[p] / 0.85
     else:
         probe = sorted({bands[0], bands[len(bands) // 2], bands[-1]})
-        fp = pilot(c, probe, name + "_pilot", cells, extra)
+        fp = pilot(c, probe, name + "_pilot", cells, extra, reltol)
         pb = np.array(probe, float)
         pf = np.array([fp[b] for b in probe])
 
@@ -412,21 +423,21 @@ def sweep(c, points, name="vcof", loads=True, ndeck=None, cells=None, extra="", 
         decks.append(d)
     if in_order:
         decks = [points]
-    caps = [1.15 * max(f_top(p[0]) for p in d) for d in decks]
+    caps = [cap * max(f_top(p[0]) for p in d) for d in decks]
     out = {}
     todo = list(range(len(decks)))
     for _attempt in range(2):
         with concurrent.futures.ThreadPoolExecutor(workers) as ex:
             futs = {i: ex.submit(_sweep_one, c, decks[i], f"{name}{i}", caps[i], f_est, loads,
-                                 cells, extra, settle, ncyc, settle_v, spare)
+                                 cells, extra, settle, ncyc, settle_v, spare, tmax_max, reltol)
                     for i in todo}
             res = {i: fu.result()[0] for i, fu in futs.items()}
         redo = []
         for i, r in res.items():
             fmax = max(v["f"] for v in r.values())
             # rerun finer only when the deck's step was coarser than period/50 of its fastest
-            # point: below 10 GHz every deck runs at TMAX_MAX anyway
-            if fmax > caps[i] and min(TMAX_MAX, 1.0 / (50 * caps[i])) > 1.0 / (50 * fmax):
+            # point: below 10 GHz every deck at TMAX_MAX runs finer anyway
+            if fmax > caps[i] and min(tmax_max, 1.0 / (50 * caps[i])) > 1.0 / (50 * fmax):
                 caps[i] = 1.1 * fmax
                 redo.append(i)
             else:
@@ -483,7 +494,7 @@ def ck_high(c, points, name="vcock"):
 
 
 def loaded_checks(c, points, guess, p_counts=(1, 14), n_periods=2, name="vcoload", ncyc=NCYC,
-                  tmax_max=TMAX_MAX):
+                  tmax_max=TMAX_MAX, reltol=None, count=True):
     """The loaded points and the mmd's divider periods in one ngspice run (real loads on ck).
 
     The run starts at points[0] (band 31 at the top of the window in bench vco), where the mmd's
@@ -499,7 +510,11 @@ def loaded_checks(c, points, guess, p_counts=(1, 14), n_periods=2, name="vcoload
     the n_periods after it are counted at the new P. P then returns to p_counts[0] for the other
     points. points[0]'s own cycles are its last ncyc before it is left, by when it has settled.
     Returns (points' results as sweep's, {p: (errors, details)}), errors being the periods that
-    are not 16 + p ring periods."""
+    are not 16 + p ring periods.
+
+    count=False: no divider periods are counted and P stays at p_counts[0]; points[0] is measured
+    over its last ncyc cycles in a segment that ends ncyc + 1 cycles after LOAD_START, and the
+    second dict is empty."""
     if not os.path.exists(MMD_SP):
         raise sr.SimError("loaded_checks: spice/mmd.sp is not there")
     points = [(int(b), float(v)) for b, v in points]
@@ -510,6 +525,8 @@ def loaded_checks(c, points, guess, p_counts=(1, 14), n_periods=2, name="vcoload
     t_count0 = MMD_START
     t_switch = t_count0 + (n_periods + 0.3) * r0 * cycle
     t_left = t_switch + (r0 + max(r0, r1) + (n_periods + 0.1) * r1) * cycle
+    if not count:
+        t_left = LOAD_START + (ncyc + 1) / (0.9 * guess[points[0]])
 
     # the loaded points after it; the loads' check allows 0.5 %, so no wait need be longer
     # than LOAD_SETTLE (0.1 %)
@@ -524,13 +541,15 @@ def loaded_checks(c, points, guess, p_counts=(1, 14), n_periods=2, name="vcoload
     band_steps = [(s0, p[0]) for s0, p in zip(starts, points)]
     vc_steps = [(s0, p[1]) for s0, p in zip(starts, points)]
     p_steps = [(0.0, p_counts[0]), (t_switch, p_counts[1]), (t_left, p_counts[0])]
+    if not count:
+        p_steps = [(0.0, p_counts[0])]
     wr = os.path.join(c["dir"], name + ".txt")
 
     def ctl(tm):
         return "\n".join(["set wr_singlescale", "set wr_vecnames",
                           f"tran {tm:.4e} {t_end:.6e} 0 {tm:.4e} uic",
                           f"wrdata {wr} v(ck) i(vdda) i(vddd) v(fdiv) v(mout)"])
-    _run(c, name, _path(c, band_steps, vc_steps, t_end, ic=ic, p_steps=p_steps), ctl, tmax)
+    _run(c, name, _path(c, band_steps, vc_steps, t_end, ic=ic, p_steps=p_steps), ctl, tmax, reltol)
     d = _load(wr, 6)
     t, ck, ia, idg, fdiv, mout = (d[:, k] for k in range(6))
     if t[-1] < 0.999 * t_end:
@@ -558,6 +577,9 @@ def loaded_checks(c, points, guess, p_counts=(1, 14), n_periods=2, name="vcoload
                   "p_osc": -c["vdd"] * _integ(ia[m], tw) / (tw[-1] - tw[0]),
                   "p_dig": -c["vdd"] * _integ(idg[m], tw) / (tw[-1] - tw[0])}
 
+    if not count:
+        return out, {}
+
     # mmd periods: at p_counts[0] the first n_periods after t_count0 (each began before the
     # step), at p_counts[1] the n_periods after the first period begun after it
     fr, mr = _cross(t, fdiv, vh), _cross(t, mout, vh)
@@ -582,7 +604,7 @@ def loaded_checks(c, points, guess, p_counts=(1, 14), n_periods=2, name="vcoload
     return out, mmd
 
 
-def gate_checks(c, f_ck, name="vcogates", n_on=37, hold=20e-9):
+def gate_checks(c, f_ck, name="vcogates", n_on=37, hold=20e-9, reltol=None):
     """precnt and obuf at an ideal ck of f_ck, en on for ~n_on cycles at odd phases; see the doc."""
     tck = 1.0 / f_ck
     tr = tck / 10
@@ -615,7 +637,7 @@ def gate_checks(c, f_ck, name="vcogates", n_on=37, hold=20e-9):
         return "\n".join(["set wr_singlescale", "set wr_vecnames",
                           f"tran {tm:.4e} {t_end:.6e} 0 {tm:.4e} uic",
                           f"wrdata {wr} v(ck) v(xpre.l) v(out) v(q3) v(q2) v(q1) v(q0) v(c16)"])
-    _run(c, name, "\n".join(body) + "\n", ctl, tmax)
+    _run(c, name, "\n".join(body) + "\n", ctl, tmax, reltol)
     d = _load(wr, 9)
     t = d[:, 0]
     w = {k: d[:, i + 1] for i, k in enumerate(["ck", "l", "out", "q3", "q2", "q1", "q0", "c16"])}
