@@ -141,3 +141,49 @@ The temperature term is now largest at ff with the band chosen hot (drift_t_pct 
 6.2 % at ff_hot with 0.665 V), against the 2.5 % of the budget. It is met through the wider fine
 range (41.6 and 52.4 mV), and no row holds D_T itself. The current noise figure in vtoi's header
 (~46 nV/rtHz at vctrl) was not measured again after the Rf change.
+
+## Bench cost
+
+CI e5cab68 ran bench drift at 3.2 to 3.9 wall-minutes a corner against its cap of 3. Four things
+were changed in benches/drift.py and the ring decks it runs through vcolib.
+
+- Every deck now takes period/50 of its fastest point, where it took vcolib.TMAX_MAX (2 ps)
+  before. The steps come from what the same call measured. The coarse deck's cap is the pilot's
+  top of the window (about 10 % over vmid), the picks' 1.15 times their guesses and the other
+  conditions' 1.3 times theirs (the ring moves up to ~8 % between conditions), at most
+  vcolib.TMAX_STABLE. A deck with a faster point runs again, as before. At tt the decks now run at
+  2.3 to 3.0 ps.
+- Each of the other conditions runs as three decks, one a vctrl level, two decks side by side.
+  A deck's own start (1 ns and the first point's 1.5 ns) is shorter than the 3 ns that a vctrl
+  step needs, so the split costs no CPU. The condition headers are written before the decks
+  start, so no deck reads a header while another thread writes it.
+- Two cycles a point in place of three. At 50 steps a cycle successive periods agree within
+  0.03 %, and 0.1 % of f moves a vctrl by about 1.3 mV.
+- The ring decks run at reltol 3e-3 (vcolib.RELTOL_FAST, see doc/dev/vco-notes.md).
+
+The runs are `signoff sim signoff/pll.toml drift --corner C`, 2026-12-21. "Before" is the bench of
+5e36ea6 (the benches of CI e5cab68), run from a copy of that commit, and "after" is 9189b3e. The
+machine's load (`uptime`, 8 cores shared by three tracks) is given for each run.
+
+| corner | CPU s before | wall s before | load | CPU s after | wall s after | load |
+|---|---|---|---|---|---|---|
+| tt | 212 | 215 | 3-8 | 141 | 91 | 5-6 |
+| ff_cold | 206 | 225 | 6-9 | 132 | 92 | 6 |
+
+| figure | limit | tt before | tt after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|
+| margin_mv (lock_drift) | at least 20 | 79.3 | 79.3 | 79.6 | 79.4 |
+| drift_t_pct | none (budget 2.5) | - | - | 3.424 | 3.406 |
+| drift_v_pct | none (budget 1) | - | - | 0.5386 | 0.5475 |
+| drift_max_pct | none | 3.246 | 3.226 | 3.424 | 3.406 |
+| fine_min_pct | none | 19.2 | 19.2 | 21.47 | 21.5 |
+| bands for 5.0 / 5.5625 / 6.5 GHz | | 5 / 10 / 19 | 5 / 10 / 19 | 12 / 17 / 29 | 12 / 17 / 29 |
+
+The bands chosen are the same. Over the 36 ring frequencies of the other conditions at tt the
+largest difference between the two runs is 293 ppm, and the largest difference of a vctrl that a
+target needs is 0.50 mV (422 ppm and 0.30 mV over the 27 frequencies at ff_cold). Against the limit
+of 20 mV and the least margin over the corners and crossings (33.8 mV) that is small, and the drift
+percentages move by a few hundredths of a point. CPU time fell to 0.64-0.67 of what it was at each
+corner. Scaled by that, the corners of CI e5cab68 (3.2-3.9 minutes) would take 2.1-2.6 CPU-minutes,
+under the cap of 3 even where the bench's second worker finds no free core. Here the wall time was
+0.65-0.70 of the CPU time.

@@ -147,3 +147,10 @@ Short entries, cause and fix; also in doc/failures.md.
     Gear passes both seeds at 200 and 100 ps; at 100 ps it agrees with the trapezoidal rule at
     50 ps within 0.05 %, at 200 ps only within 0.25 %. Fix: a DC deck that stops at 200 ps runs
     again with gear at 100 ps (gear only there: these decks read settled values, not periods).
+25. **The loaded deck without counts stopped at 3.3 ps at ff_cold.** With the loaded deck split in
+    two (bench cost, third pass), the deck of the five other loaded points takes period/50 of
+    its fastest point, band 16 at 0.45 V, which at ff_cold is vcolib.TMAX_STABLE (3.3 ps). It
+    stopped on a time step too small at 0.57 ns, during the start from 0 V of the loads (node
+    xbias.vbn), and spicerun's ladder ran it again at 2.97 ps, which passed (9189b3e, 2026-12-21).
+    The stop cost under a second of CPU, since it came so early. Not changed: the ladder is the
+    fix these decks already have, and the single loaded deck of before ran at 2.4-2.7 ps.

@@ -601,6 +601,79 @@ loads of 8 to 11, against its cap of 210 s, so it meets the cap only where the l
 here. What remains is mostly the loaded deck (about half the CPU): 160 ring cycles of mmd counts at
 the top band and six settled points, at 50 steps a cycle on 3.5 times the core's devices.
 
+## Bench cost, third pass
+
+CI e5cab68 ran bench vco at 5.2 to 5.7 wall-minutes a corner against its cap of 4. At tt the
+bench of that commit spent its time like this (deck log times, 2026-12-21, load 5 to 8): pilot
+13 s, tuning table 86 s, loaded deck 220 s, gates 16 s, pushing 33 s. The loaded deck carries
+3.5 times the core's devices, and 20 of its 29 ns are the divider counts at band 31.
+
+What changed:
+
+- The loaded deck is split in two. One deck counts the divider at band 31 at the top (P = 1,
+  then 14) as before. The other visits the five other loaded points at P = 1 and measures its
+  first point 3 ns after the start (vcolib.LOAD_START), once the divider's first period from 0 V
+  is over. Each deck takes period/50 of its own fastest point, so the second runs at 2.9 ps at tt
+  where the single deck ran at 2.4 ps.
+- The tuning table runs as two decks, one a window end, and band 16 at 0.325 V comes last in the
+  0.20 V deck. Each deck's own start replaces the 3 ns wait of the vctrl step, so the split costs
+  no CPU. The 0.20 V deck's step is set for band 31 at the top over 1.10 (the least fine share
+  measured is 12.75 %, ss_hot), and a deck with a faster point runs again.
+- The decks run on two workers: the two table decks together, then the count deck on one worker
+  and the other loaded points, pushing, the gates and the tt reference on the other.
+- Every deck but pushing's runs at reltol 3e-3 (vcolib.RELTOL_FAST). Pushing is a 0.2 %
+  difference of two frequencies, so it keeps the default.
+
+The runs are `signoff sim signoff/pll.toml vco --corner C`, 2026-12-21. "Before" is the bench of
+5e36ea6 (the benches of CI e5cab68), at ff_cold run from a copy of that commit, and "after" is
+9189b3e. CPU time grows with the machine's load, so each run gives its load (`uptime` at the start
+and end, 8 cores shared by three tracks).
+
+| corner | CPU s before | wall s before | load | CPU s after | wall s after | load |
+|---|---|---|---|---|---|---|
+| tt | 354 | 372 | 5-8 | 297 | 182 | 5 |
+| ff_cold | 360 | 362 | 6-7 | 353 | 201 | 6-7 |
+
+| figure | row and limit | tt before | tt after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|
+| f_low_ghz | range_low, at most 5 | 3.83 | 3.83 | 3.135 | 3.135 |
+| f_high_ghz | range_high, at least 6.5 | 8.171 | 8.171 | 7.239 | 7.243 |
+| overlap_min_pct | band_overlap, at least 30 | 536.4 | 535.1 | 558 | 557.1 |
+| ck_high_min_frac | ck_rail, at least 0.9 | 1.022 | 1.02 | 1.019 | 1.013 |
+| mmd_err_p1 / p14 | mmd_static_p1 / p14, 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| fine_min_pct (F) | none (drift budget 14) | 21.15 | 21.2 | 24.33 | 24.41 |
+| kvco_over_n_min / max, MHz/V | none | 191.3 / 215.7 | 191.7 / 215.9 | 216.9 / 243.8 | 217.5 / 243.8 |
+| k_corner | none | 1 | 1 | 0.8589 | 0.8588 |
+| precnt_err / obuf_err (gates at 1.2 f_high) | none | 0 / 0 at 9.805 GHz | 0 / 0 at 9.805 GHz | 0 / 0 at 8.686 GHz | 0 / 0 at 8.691 GHz |
+| p_osc_mw / p_dig_mw | none | 0.685 / 0.105 | 0.684 / 0.107 | 0.897 / 0.111 | 0.896 / 0.109 |
+| push_mhz_per_mv | none | 0.5899 | 0.5898 | 0.3342 | 0.3522 |
+
+How close the figures stay: at tt the 64 table points of the two runs differ by 131 ppm at the
+median and 514 ppm at most (band 6 at 0.45 V), and the 32 Kvco values by 0.28 % at most. The
+0.45 V deck is the same deck as before but for the tolerance, so that is what reltol 3e-3 moves
+with one cycle a point. Against band steps of 70 to 148 MHz (1.0 to 3.4 % of f) it is a twentieth
+of the smallest step or less, so the overlap moves by about one point of 535 % against its limit of
+30 %. The range ends did not move at the printed resolution, and their margins are above 200 MHz.
+The loaded points agree with the table within 0.07 % (0.5 % allowed), the divider counts are exact
+and ck's high level moved by 1 mV. Pushing ran the same deck at the default tolerance.
+
+At ff_cold the table points differ by 123 ppm at the median and 553 ppm at most (band 31 at
+0.45 V, so f_high moved by 4 MHz against a margin of 743 MHz), Kvco by 0.32 % at most, and
+ck's high level fell by 4 mV (0.745 V at band 0 at 0.45 V, limit 0.9 vdd = 0.662 V). Pushing read
+0.3522 where it read 0.3342, 5 % apart at the default tolerance in both runs, within the spread
+that doc/dev/vco-notes.md gives for this deck (0.517-0.557 over three runs at tt); no row reads it.
+At ff_cold the deck of the five loaded points stopped once at 3.3 ps during its start and passed at
+2.97 ps (doc/dev/failures-vco.md, 25).
+
+The wall time fell to 0.49 (tt) and 0.56 (ff_cold) of what it was, to 3.0 and 3.4 minutes, at a
+load like the one under which e5cab68's CI took 5.2-5.7 minutes. The CPU time fell by only 16 % at
+tt and 2 % at ff_cold: the reltol saving is small on these decks, and the split loaded deck pays
+3 ns of start for its second half. So the bench meets its cap of 4 wall-minutes where its second
+worker finds a core. On two cores shared with another bench it does not, since its CPU time
+there would still be 4.4-5.6 minutes a corner (e5cab68's times scaled by 0.84-0.98). What is left is mostly the divider counts at band 31 (about
+120 CPU-s at tt): 2 ns of start, two periods at P = 1, one that may take either P, and two at
+P = 14, all on the loaded path at 50 steps a cycle.
+
 ## Ring tables for the logic testbench
 
 tests/cases/ring_{tt,ss_cold,ff_hot}.csv were regenerated on 2026-12-21 with
