@@ -208,6 +208,48 @@ hold at ss_hot, 35.2 ps. dyn_droop_mv exceeds dyn_hold_mv at the hot corners bec
 can start a little past its rail and then leak the other way. ff_cold needs the 3.3 ps step for
 every run (and 2.5 ps for one), so it is the costliest corner, which CI does not run.
 
+### Third cut
+
+CI e5cab68 ran bench mmd at tt in 5.3 wall-minutes against its cap of 3. The bench of that
+commit took 266 CPU-s at tt here (load 6 to 9, 2026-12-21), 7.6-10.7 ms a time point, two to three
+times the 3.3-3.7 ms that the same decks took on an idle machine. Two things changed.
+
+- Each run's deck sets reltol 3e-3 (mmdlib.RELTOL). The steps are set by the 4.5 ps ceiling, and
+  the looser tolerance saves some of the Newton iterations at each one. The point counts stayed
+  the same to one point.
+- The five runs go to two workers, in the order of RUNS: 12g, 5g0 and 6g5 on one, top and 5g56 on
+  the other (about 15,000 time points each at tt). The CPU time stays that of the decks.
+
+All runs are `signoff sim signoff/pll.toml mmd --corner C`, 2026-12-21. "Before" is the bench of
+5e36ea6 (the benches of CI e5cab68), run from a copy of that commit. The reltol run is that copy
+with mmdlib.py of 9189b3e, one worker. "After" is 9189b3e.
+
+| run | corner | CPU s | wall s | load |
+|---|---|---|---|---|
+| before | tt | 266 | 269 | 6-9 |
+| reltol 3e-3, one worker | tt | 244 | 244 | 6-7 |
+| after | tt | 248 | 128 | 6-7 |
+| before | ff_cold | 331 | 331 | 4-6 |
+| after | ff_cold | 325 | 171 | 5-6 |
+
+Every figure of the bench at tt is the same in the three runs but for three that moved by 0.01 ps
+(setup_margin_5g56_ps 89.23 to 89.22, hold_margin_5g0_ps 95.29 to 95.28, mout_spread_ps 1.023 to
+1.022). The rows read mmd_err_5g56 0, mmd_err_6g5 0, setup_margin_ps 40.21 and hold_margin_ps 37.35
+before and after (limits 0, 0, at least 0, at least 0). At ff_cold every run stopped at 4.5 ps
+during its start and ran again at 3.3 ps in both benches. The 5g56 run of the old bench stopped at
+3.3 ps too and passed at 2.5 ps. The margins of the top and 5g56 runs moved by 0.06 to 0.09 ps
+(setup_margin_top_ps 76.85 to 76.92, hold_margin_5g56_ps 86.80 to 86.74), the rows not at all
+(setup_margin_ps 40.61, hold_margin_ps 38.38), and every count is right. Against margins of 35 ps
+or more a move of 0.1 ps leaves the rows as they were.
+
+The reltol saving is 8 % of CPU, so the cut is mostly the two workers. Scaled by the CPU ratio of
+these runs (0.92), CI's 5.3 minutes at tt become about 4.9 CPU-minutes, and the wall time here was
+0.52 of the CPU time. The bench meets its cap of 3 minutes at tt where its second worker finds a
+core (2.1 minutes here, about 2.6 under CI's load), not on two cores shared with another bench.
+What is left is the start-up of each run (30 to 50 ring cycles, about a quarter of the points),
+which the P machine's arming at the register's second load needs at every corner, and the periods
+the checks count.
+
 ## For the loop deck (spice/pll.sp) and the vco bench
 
 - Decks with the divider need `uic`: the latches have no unique operating point.
