@@ -23,9 +23,9 @@ Runs (all at this corner, in this call; benches/vcolib.py builds the decks):
   5. supply pushing: the band and vctrl that give 5.5 GHz at this corner's vdd (the band whose
      window holds 5.5 GHz nearest its middle, vctrl interpolated between the window's ends), then
      the frequency there with the oscillator's supply at vdd -10 mV, vdd and vdd +10 mV.
-Runs 2 to 5 share two workers, run 2 on one of them. Every ring deck takes 50 steps a cycle of
-its fastest point, known from the pilot or run 1, and every deck but pushing's runs at
-vcolib.RELTOL_FAST.
+Runs 2 to 5 share two workers: run 2's divider counts on one, the other decks after each other
+on the second. Every ring deck takes 50 steps a cycle of its fastest point, known from the pilot
+or run 1, and every deck but pushing's runs at vcolib.RELTOL_FAST.
 Figures: f_low_ghz (band 0 at 0.20 V), f_high_ghz (band 31 at 0.45 V), overlap_min_pct (least
 f_hi(b) - f_lo(b+1) as % of the band step, the mean of f(b+1) - f(b) at the window's two ends),
 bands_not_monotonic (pairs where either end's step is not positive), fine_steps_min (least fine
