@@ -665,7 +665,7 @@ that doc/dev/vco-notes.md gives for this deck (0.517-0.557 over three runs at tt
 At ff_cold the deck of the five loaded points stopped once at 3.3 ps during its start and passed at
 2.97 ps (doc/dev/failures-vco.md, 25).
 
-At ss_hot, where the fine share is least, the new bench (bc21d51, the same run command, load 5)
+At ss_hot, where the fine share is least, the new bench (9189b3e, the same run command, load 5)
 took 283 CPU-s and 159 s of wall time with no deck run twice. Band 31 read 7.699 / 8.682 GHz at
 the window's ends, a share of 12.8 %, so the 0.20 V deck's step (set for 8.13 GHz) held. Its rows:
 f_low 4.767 GHz, f_high 8.682 GHz, overlap 437 %, ck 1.022 vdd, mmd 0 / 0 (on 55ec0f1 the old
