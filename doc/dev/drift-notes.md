@@ -187,3 +187,8 @@ percentages move by a few hundredths of a point. CPU time fell to 0.64-0.67 of w
 corner. Scaled by that, the corners of CI e5cab68 (3.2-3.9 minutes) would take 2.1-2.6 CPU-minutes,
 under the cap of 3 even where the bench's second worker finds no free core. Here the wall time was
 0.65-0.70 of the CPU time.
+
+At ss_hot, whose margin is the least of the five corners, the new bench (9189b3e, the same run
+command, load 5 to 6) read margin_mv 39.2, drift_t_pct 3.776, drift_v_pct 1.986 and fine_min_pct
+17.37 with bands 0, 3 and 10, against 39.0, 3.789, 1.984 and 17.4 in CI e5cab68, in 113 CPU-s and
+76 s of wall time.
