@@ -190,5 +190,6 @@ under the cap of 3 even where the bench's second worker finds no free core. Here
 
 At ss_hot, whose margin is the least of the five corners, the new bench (9189b3e, the same run
 command, load 5 to 6) read margin_mv 39.2, drift_t_pct 3.776, drift_v_pct 1.986 and fine_min_pct
-17.37 with bands 0, 3 and 10, against 39.0, 3.789, 1.984 and 17.4 in CI e5cab68, in 113 CPU-s and
-76 s of wall time.
+17.37 with bands 0, 3 and 10, in 113 CPU-s and 76 s of wall time. CI e5cab68 read drift_t_pct 3.789
+and drift_v_pct 1.984 there (signoff/pending), and the runs of 55ec0f1 above margin_mv 39.0 and
+fine_min_pct 17.4.
