@@ -661,7 +661,7 @@ At ff_cold the table points differ by 123 ppm at the median and 553 ppm at most 
 0.45 V, so f_high moved by 4 MHz against a margin of 743 MHz), Kvco by 0.32 % at most, and
 ck's high level fell by 4 mV (0.745 V at band 0 at 0.45 V, limit 0.9 vdd = 0.662 V). Pushing read
 0.3522 where it read 0.3342, 5 % apart at the default tolerance in both runs, within the spread
-that doc/dev/vco-notes.md gives for this deck (0.517-0.557 over three runs at tt); no row reads it.
+that the second pass gives for this deck (0.517-0.557 over three runs at tt); no row reads it.
 At ff_cold the deck of the five loaded points stopped once at 3.3 ps during its start and passed at
 2.97 ps (doc/dev/failures-vco.md, 25).
 
@@ -672,13 +672,13 @@ f_low 4.767 GHz, f_high 8.682 GHz, overlap 437 %, ck 1.022 vdd, mmd 0 / 0 (on 55
 bench read 4.770, 8.683, 439.9 % and 1.023 vdd, doc/dev/drift-notes.md).
 
 The wall time fell to 0.49 (tt) and 0.56 (ff_cold) of what it was, to 3.0 and 3.4 minutes, at a
-load like the one under which e5cab68's CI took 5.2-5.7 minutes. The CPU time fell by only 16 % at
-tt and 2 % at ff_cold: the reltol saving is small on these decks, and the split loaded deck pays
-3 ns of start for its second half. So the bench meets its cap of 4 wall-minutes where its second
-worker finds a core. On two cores shared with another bench it does not, since its CPU time
-there would still be 4.4-5.6 minutes a corner (e5cab68's times scaled by 0.84-0.98). What is left is mostly the divider counts at band 31 (about
-120 CPU-s at tt): 2 ns of start, two periods at P = 1, one that may take either P, and two at
-P = 14, all on the loaded path at 50 steps a cycle.
+load under which the old bench took 362-372 s (CI e5cab68: 312-342 s). The CPU time fell by only 16
+% at tt and 2 % at ff_cold: the reltol saving is small on these decks, and the split loaded deck
+pays 3 ns of start for its second half. So the bench meets its cap of 4 wall-minutes where its
+second worker finds a core. On two cores shared with another bench it does not, since its CPU time
+there would still be 4.4-5.6 minutes a corner (e5cab68's times scaled by 0.84-0.98). What is left
+is mostly the divider counts at band 31 (about 120 CPU-s at tt): 2 ns of start, two periods at P =
+1, one that may take either P, and two at P = 14, all on the loaded path at 50 steps a cycle.
 
 ## Ring tables for the logic testbench
 
