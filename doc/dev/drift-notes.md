@@ -193,3 +193,16 @@ command, load 5 to 6) read margin_mv 39.2, drift_t_pct 3.776, drift_v_pct 1.986 
 17.37 with bands 0, 3 and 10, in 113 CPU-s and 76 s of wall time. CI e5cab68 read drift_t_pct 3.789
 and drift_v_pct 1.984 there (signoff/pending), and the runs of 55ec0f1 above margin_mv 39.0 and
 fine_min_pct 17.4.
+
+The two other corners ran on 9189b3e too (the same run command, load 5.5 to 6.4):
+
+| corner | margin_mv | drift_t_pct | drift_v_pct | fine_min_pct | bands | CPU s | wall s |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 83.7 (83.9) | 2.668 (2.673) | 0.9775 (0.949) | 18.61 (18.6) | 9 / 15 / 25 | not kept | 82 |
+| ff_hot | 41.7 (41.6) | 5.725 (5.726) | 0.7462 (0.7634) | 19.29 (19.2) | 0 / 3 / 11 | 102 | 72 |
+
+In parentheses are CI e5cab68's drift_t_pct and drift_v_pct (signoff/pending) and the margins and
+fine shares of 55ec0f1 above. The ss_cold run's command.log was cleared by the next run, so its
+wall time is that of the signoff sim call. drift_v_pct moved by up to 0.03 points (ss_cold), the
+size of the difference of two frequencies each within 0.05 %, and is still under the 1 % of the
+budget there.
