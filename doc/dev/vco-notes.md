@@ -671,8 +671,7 @@ the window's ends, a share of 12.8 %, so the 0.20 V deck's step (set for 8.13 GH
 f_low 4.767 GHz, f_high 8.682 GHz, overlap 437 %, ck 1.022 vdd, mmd 0 / 0 (on 55ec0f1 the old
 bench read 4.770, 8.683, 439.9 % and 1.023 vdd, doc/dev/drift-notes.md).
 
-The other two corners ran on 9189b3e as well (same command, load 3 to 6), with every row met and
-no deck run twice:
+The other two corners ran on 9189b3e as well (same command, load 3 to 6), with every row met:
 
 | corner | f_low GHz | f_high GHz | overlap % | ck high / vdd | mmd P1 / P14 | fine min % | CPU s | wall s |
 |---|---|---|---|---|---|---|---|---|
@@ -680,7 +679,7 @@ no deck run twice:
 | ff_hot | 4.555 | 8.727 | 568.1 | 1.009 | 0 / 0 | 18.81 | 334 | 186 |
 
 The ss_cold run's command.log was cleared by the next run, so its wall time is that of the
-signoff sim call.
+signoff sim call and whether a deck ran twice there is not known. At ff_hot none did.
 
 The wall time fell to 0.49 (tt) and 0.56 (ff_cold) of what it was, to 3.0 and 3.4 minutes, at a
 load under which the old bench took 362-372 s (CI e5cab68: 312-342 s). The CPU time fell by only 16
