@@ -31,7 +31,10 @@ T_RING = 6e-9                  # the ring's frequency is counted from here, the 
 RING_CYCLES = 20               # ring cycles that give its frequency before the release
 T_STOP_MAX = 0.3e-6
 START_ERROR = 0.4e-9           # stated reference phase error against the loop's mean phase
-START_RANGE = (0.2e-9, 0.5e-9)
+# The block measurements place the lock point within several hundred ppm (ss_cold in CI e5cab68:
+# the ring ran 590 ppm slower than planned, wanting a start of 0.54 ns), so the range reaches 0.7 ns
+# and the start follows the ring's own offset instead of being clamped at the plan.
+START_RANGE = (0.2e-9, 0.7e-9)
 TAIL_EDGES = (50, 90)          # reference edges whose difference reads the model's slow tail
 SETTLE_SHARE = 0.1             # settled: within a tenth of the start error from here on
 FREQ_BIAS = 25e-6              # the model's step may move the frequency window by this share
