@@ -21,7 +21,7 @@ T_REF = 1 / F_REF
 FC = 7.0e6                     # unity-gain target of the trim
 WINDOW = (0.20, 0.45)          # control-voltage window in lock
 
-POWER_CYCLES = 2               # locked reference cycles the power is averaged over
+POWER_CYCLES = 1               # locked reference cycles the power is averaged over
 SEEDS = (1, 0, 0)              # the registers' reset seeds
 
 T_START = 6e-9                 # mash111's start held over the first fdiv edge
@@ -43,7 +43,7 @@ PLAN_MARGIN = 1                # reference edges the deck runs past the planned 
 PLAN_STEP = 0.05e-9            # the run's end is planned for slices of START_RANGE this wide
 N_TRIM = 16                    # pump codes
 P_LEN = 64 + 4096 + 256        # P values behind the pattern's mean phase (edges 64 on)
-TUNE_CYCLES = 5                # ring cycles a tuning point is measured over (a preset, not a figure)
+TUNE_CYCLES = 3                # ring cycles a tuning point is measured over (a preset, not a figure)
 BAND_STEP = 0.016              # a band's step as a share of f, for the next guess
 MID_SHARE = 0.975              # first guess of f(vmid) with loads over f(0.45 V) of the bare ring
 
@@ -51,11 +51,15 @@ MID_SHARE = 0.975              # first guess of f(vmid) with loads over f(0.45 V
 class Setting:
     """The ratio a bench locks to: lock 22 + 16/64 in MASH3, power 26 integer."""
 
-    def __init__(self, tag, nint, nfrac, mode):
+    def __init__(self, tag, nint, nfrac, mode, t_start=T_START, t_settled=T_SETTLED,
+                 t_place=T_PLACE, t_ring=T_RING, pre_cycles=RING_CYCLES, options=""):
         self.tag = tag
         self.nint, self.nfrac, self.mode = nint, nfrac, mode
         self.n = nint + nfrac / 64
         self.f_target = self.n * F_REF
+        self.t_start, self.t_settled, self.t_place = t_start, t_settled, t_place
+        self.t_ring, self.pre_cycles = t_ring, pre_cycles
+        self.options = options
 
     def sequence(self, count):
         from mash111 import mash111
@@ -79,7 +83,12 @@ class Setting:
 
 
 LOCK = Setting("lock", 22, 16, "mash3")
-POWER = Setting("power", 26, 0, "int")
+# The power deck places its reference from the divider's first edge (about 4 ns at tt) and not
+# from the ring at C1's voltage, so it pauses at 6.5 ns and starts its reference 4 ns sooner.
+# Its solver tolerances are looser: the default abstol took 6.9 Newton iterations a time point
+# there, and these 4.1 for a supply current 0.02 % away.
+POWER = Setting("power", 26, 0, "int", t_start=2e-9, t_settled=3.5e-9, t_place=6.5e-9,
+                t_ring=4e-9, pre_cycles=12, options=".options reltol=3e-3 abstol=1e-10")
 
 
 def bits(value, n):
@@ -188,7 +197,7 @@ Vdd vdd vss {{vdd}}
 * reference and PFD release: both moved by the control block at T_PLACE
 Vref ref vss PULSE(0 {vdd} 1 10p 10p {pw:.4e} {T_REF:.4e})
 Vpfd_en pfd_en vss PULSE(0 {vdd} 1 10p 10p 1 2)
-{src}Vstart mstart vss PWL(0 {{vdd}} {T_START:.3e} {{vdd}} {T_START + 10e-12:.3e} 0)
+{src}Vstart mstart vss PWL(0 {{vdd}} {st.t_start:.3e} {{vdd}} {st.t_start + 10e-12:.3e} 0)
 {cosim_text}
 xpll vdd vss ref out band4 band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 p0
 + hold vsel1 vsel0 pfd_en osc_en cnt_en out_en fdiv c16 q3 q2 q1 q0 vctrl pll
@@ -200,6 +209,7 @@ Cw_outl outl vss {{cwire}}
 * a 36-fin driver into 0.15 fF alone is too stiff for the trapezoidal steps
 Cl_outl outl vss 4f
 .ic v(vdd)={vdd} v(vctrl)={s['vpre']:.4f} v(xpll.xlf.c1n)={s['vpre']:.4f}
+{st.options}
 """
     if s.get("ic"):
         body += ".ic " + " ".join(f"v({n})={v:.6g}" for n, v in sorted(s["ic"].items())) + "\n"
@@ -218,7 +228,7 @@ Cl_outl outl vss 4f
     else:
         plan = [(top, end) for top, end, _ in edges]
     last = max(end for _, end in plan)
-    t_stop = T_PLACE + 1.3e-9 + (last + 1) * T_REF + 2e-9
+    t_stop = st.t_place + 1.3e-9 + (last + 1) * T_REF + 2e-9
     # compose makes a scalar of a single value, and a scalar cannot be indexed
     if len(plan) == 1:
         end_lines = f"let t_end = t_ref0 + {plan[0][1] * T_REF + 1e-9:.4e}\n"
@@ -233,25 +243,25 @@ Cl_outl outl vss 4f
     # xtrtol: ngspice drops trtol to 1 when XSPICE devices are present; the steps are bounded by
     # TMAX anyway, and trtol 7 cuts the rejected points about 270-fold.
     control = f"""set xtrtol=7
-stop when time > {T_PLACE:.4e}
+stop when time > {st.t_place:.4e}
 save v(out) v(fdiv) v(vctrl) v(p3) v(p2) v(p1) v(p0) v(ref) i(vdd) v(xpll.xlf.c1n)
 tran {tmax:.3e} {t_stop:.3e} 0 {tmax:.3e} uic
 
 * ring frequency before the release, and at C1's voltage
-meas tran ring_a when v(out)={vh} rise=1 from={T_RING:.4e}
-meas tran ring_b when v(out)={vh} rise={RING_CYCLES + 1} from={T_RING:.4e}
-let f_ring = {RING_CYCLES} / (ring_b - ring_a)
+meas tran ring_a when v(out)={vh} rise=1 from={st.t_ring:.4e}
+meas tran ring_b when v(out)={vh} rise={st.pre_cycles + 1} from={st.t_ring:.4e}
+let f_ring = {st.pre_cycles} / (ring_b - ring_a)
 meas tran vctrl_ring avg v(vctrl) from=$&ring_a to=$&ring_b
-meas tran vc1 find v(xpll.xlf.c1n) at={T_PLACE - 0.05e-9:.4e}
+meas tran vc1 find v(xpll.xlf.c1n) at={st.t_place - 0.05e-9:.4e}
 let f_c1 = f_ring + {s['kvco']:.6e} * (vc1 - vctrl_ring)
 
 * last divider edge and its index after the modulator's release
-meas tran edge_last when v(fdiv)={vh} rise=last from={T_START:.4e}
+meas tran edge_last when v(fdiv)={vh} rise=last from={st.t_start:.4e}
 let k = 0
 let edge = 0
 while edge < edge_last
   let k = k + 1
-  meas tran edge when v(fdiv)={vh} rise=$&k from={T_START:.4e}
+  meas tran edge when v(fdiv)={vh} rise=$&k from={st.t_start:.4e}
   if k > 60
     break
   end
@@ -261,7 +271,7 @@ let k = k - 1
 * first reference edge ahead of the loop's mean phase by the start error
 compose pattern values {" ".join(f"{v + 10:.6f}" for v in x)}
 {start_lines}let t_ref0 = edge + ({st.n} - (pattern[k] - 10)) / f_ring - start_error
-while t_ref0 < {T_PLACE + 1.3e-9:.4e}
+while t_ref0 < {st.t_place + 1.3e-9:.4e}
   let t_ref0 = t_ref0 + {st.n} / f_ring
 end
 let t_en = t_ref0 - 1e-9
@@ -304,34 +314,34 @@ def read_run(c, st, wave):
     p = [d[:, 7 + 2 * k] for k in range(4)]
     eo = rising(t, out, vh)
     ef = rising(t, fdiv, vh)
-    ef = ef[ef > T_START]
+    ef = ef[ef > st.t_start]
     er = rising(t, ref, vh)
-    if len(er) < 3 or len(ef) < 3:
+    if len(er) < 2 or len(ef) < 3:
         raise sr.SimError(f"{len(er)} reference and {len(ef)} divider edges: the deck did not run")
 
     # ring before the release
-    e = eo[(eo > T_SETTLED) & (eo < er[0] - 1e-9)]
+    e = eo[(eo > st.t_settled) & (eo < er[0] - 1e-9)]
     if len(e) < 20:
         raise sr.SimError(f"{len(e)} output edges before the PFD's release: the ring did not run")
     f_pre = (len(e) - 1) / (e[-1] - e[0])
-    e_early = eo[(eo > T_SETTLED - 3e-9) & (eo < T_SETTLED)]
+    e_early = eo[(eo > st.t_settled - min(3e-9, st.t_settled - 1.5e-9)) & (eo < st.t_settled)]
     if len(e_early) > 2:
         f_early = (len(e_early) - 1) / (e_early[-1] - e_early[0])
         if abs(f_early / f_pre - 1) > 0.01:
-            raise sr.SimError(f"the ring is still settling at {T_SETTLED*1e9:.0f} ns "
+            raise sr.SimError(f"the ring is still settling at {st.t_settled*1e9:.1f} ns "
                               f"({f_early/1e9:.4f} GHz before, {f_pre/1e9:.4f} GHz after)")
 
     # the ring and vctrl as the control block reads them at the pause
-    e = eo[eo > T_RING][:RING_CYCLES + 1]
-    if len(e) < RING_CYCLES + 1 or e[-1] > T_PLACE:
-        raise sr.SimError(f"{len(e)} output edges from {T_RING*1e9:.0f} ns: the ring did not run "
+    e = eo[eo > st.t_ring][:st.pre_cycles + 1]
+    if len(e) < st.pre_cycles + 1 or e[-1] > st.t_place:
+        raise sr.SimError(f"{len(e)} output edges from {st.t_ring*1e9:.0f} ns: the ring did not run "
                           "before the pause")
-    f_ring = RING_CYCLES / (e[-1] - e[0])
+    f_ring = st.pre_cycles / (e[-1] - e[0])
     inside = (t > e[0]) & (t < e[-1])
     tw = np.concatenate([[e[0]], t[inside], [e[-1]]])
     vw = np.interp(tw, t, vctrl)
     vctrl_ring = float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (e[-1] - e[0]))
-    vc1 = float(np.interp(T_PLACE - 0.05e-9, t, d[:, 19])) if d.shape[1] > 19 else float("nan")
+    vc1 = float(np.interp(st.t_place - 0.05e-9, t, d[:, 19])) if d.shape[1] > 19 else float("nan")
 
     # divider edge k0 is the one the first reference edge is paired with
     k0 = int(np.argmin(np.abs(ef - er[0])))
@@ -567,7 +577,7 @@ def run_length(s, st):
     import stepresp
     loop = measured_loop(s, st)
     p = st.sequence(P_LEN)
-    count = int(round((T_STOP_MAX - T_PLACE) * F_REF))
+    count = int(round((T_STOP_MAX - st.t_place) * F_REF))
     period = pattern_period(st)
     lo, hi = START_RANGE
     tops = list(np.arange(lo + PLAN_STEP, hi + 0.5 * PLAN_STEP, PLAN_STEP))
@@ -723,8 +733,8 @@ def power_bench(c, cosim):
     t, i_vdd = r["t"], r["i_vdd"]
     er = r["ref_edges"]
     ph = r["phase"]
-    if len(er) < 3 or len(ph) < 2:
-        raise sr.SimError(f"power: {len(er)} reference edges in the run, 3 needed")
+    if len(er) < POWER_CYCLES + 1 or len(ph) < POWER_CYCLES + 1:
+        raise sr.SimError(f"power: {len(er)} reference edges in the run, {POWER_CYCLES + 1} needed")
     ta, tb = er[0], er[-1]
     w = (t >= ta) & (t <= tb)
     p_w = abs(float(np.sum(0.5 * (i_vdd[w][1:] + i_vdd[w][:-1]) * np.diff(t[w])) / (tb - ta))) * c["vdd"]
