@@ -31,14 +31,15 @@ T_RING = 6e-9                  # the ring's frequency is counted from here, the 
 RING_CYCLES = 20               # ring cycles that give its frequency before the release
 T_STOP_MAX = 0.3e-6
 START_ERROR = 0.4e-9           # stated reference phase error against the loop's mean phase
-# The block measurements place the lock point within several hundred ppm (ss_cold in CI e5cab68:
-# the ring ran 590 ppm slower than planned, wanting a start of 0.54 ns), so the range reaches 0.7 ns
-# and the start follows the ring's own offset instead of being clamped at the plan.
-START_RANGE = (0.2e-9, 0.7e-9)
+START_RANGE = (0.2e-9, 0.5e-9)
 TAIL_EDGES = (50, 90)          # reference edges whose difference reads the model's slow tail
 SETTLE_SHARE = 0.1             # settled: within a tenth of the start error from here on
 FREQ_BIAS = 25e-6              # the model's step may move the frequency window by this share
 MIN_WINDOW = 10                # divider periods in the frequency window at least
+# At ss_cold the transistors' phase keeps moving by a few ps after the model's step has settled
+# (a swing of -100 to -190 ppm near edge 20 that decays over about 7 edges), so the window never
+# starts before reference edge 25, where tt's model criterion puts it anyway.
+FREQ_FIRST = 25
 PLAN_MARGIN = 1                # reference edges the deck runs past the planned window
 PLAN_STEP = 0.05e-9            # the run's end is planned for slices of START_RANGE this wide
 N_TRIM = 16                    # pump codes
@@ -557,9 +558,9 @@ def spans_bias(m, k_a, k_b, period):
 
 
 def freq_start(m, settled, k_b, period):
-    """The first edge from `settled` on from which the spans up to k_b move the frequency by at
-    most FREQ_BIAS through the model's step m; None if there is none."""
-    for k_a in range(settled, k_b - MIN_WINDOW + 1):
+    """The first edge from `settled` (and FREQ_FIRST) on from which the spans up to k_b move the
+    frequency by at most FREQ_BIAS through the model's step m; None if there is none."""
+    for k_a in range(max(settled, FREQ_FIRST), k_b - MIN_WINDOW + 1):
         if spans_bias(m, k_a, k_b, period) <= FREQ_BIAS:
             return k_a
     return None

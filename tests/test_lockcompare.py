@@ -241,10 +241,10 @@ def test_run_length_grows_with_the_start():
     """Each slice's end lies after its window's first edge by the window and margin at least, and
     a larger start never ends sooner."""
     plan = run_length(tt_loop(), LOCK)
-    assert len(plan) == 10
+    assert len(plan) == 6
     tops = [top for top, _, _ in plan]
     ends = [end for _, end, _ in plan]
-    assert tops == sorted(tops) and tops[-1] == pytest.approx(0.7e-9)
+    assert tops == sorted(tops) and tops[-1] == pytest.approx(0.5e-9)
     assert ends == sorted(ends)
     assert all(end >= k_a + MIN_WINDOW for _, end, k_a in plan)
     assert 30 < ends[-1] < 50

@@ -86,3 +86,24 @@ Each entry says what failed, why, and what fixed it. Found with
   the power deck has a single end (3 reference edges). `compose` with one value makes a scalar,
   which ngspice will not index.
 - Fix: a single end goes in as a number (commit 7c6363f).
+
+## Start that followed the ring's offset at ss_cold
+- Seen: with the start range widened to 0.7 ns (commit 09768c1) the ss_cold deck started 537 ps
+  early, the start the model gives for the ring at C1's voltage (-2280 ppm), and lock_freq rose to
+  123.25 ppm from the 91.18 ppm of CI e5cab68, where the same start was held at 0.5 ns.
+- Cause: the held start was not what set the figure. After the step the transistors' frequency,
+  read over 8 divider periods, swings to -190 ppm near reference edge 20 and recovers with about
+  the fast root's time constant (-77 ppm by edge 24), so the frequency window (edges 20 to 32)
+  sits on the recovery. The model's own step moves the same spans by 12.6 ppm. The swing grows
+  with the start, and the larger start made it larger.
+- Fix: see doc/dev/lock-notes.md, attempt 4.
+
+## The fast corners' deck at 40 steps a ring cycle
+- Seen: at ff_cold the deck stops on a time step too small within 0.08 to 0.52 ns of its start at
+  4.49 ps (40 steps), and at ff_hot in CI e5cab68 at 4.37 ns. The start from the ring's operating
+  point at C1's voltage did not change this.
+- Tried on the ff_cold deck of CI e5cab68 (first nanosecond): gear, gear with maxord 1, trap with
+  xmu 0.4 and 0.3, trtol 1, reltol 3e-3, abstol 1e-10 with chgtol 1e-13, vntol 1e-4, a first step
+  of 1 ps, static P in place of the modulator. Every run stopped between 0.08 and 0.52 ns. Breakpoints
+  every 3 ps over the first nanosecond moved the stop to 1.44 ns. 60 steps (3.0 ps) ran.
+- Open: the fast corners keep 60 steps. ngspice cannot change TMAX at the pause.

@@ -123,11 +123,20 @@ sequence for the same registers (row lock_p_sequence).
 
 The power bench runs the same deck at 26, integer, with start error 0. Its band comes from a pilot
 of the bare ring at three bands and its preset from two points of the picked band with the ring's
-loads (5 ring cycles each). P is held at 10 by DC sources, where mash111 in integer mode holds it,
-so the power deck builds no modulator (the Verilator build alone costs 18 s of CPU). The deck ends 1 ns after the third reference edge, and the figure is
-the mean of i(vdd) over the two reference cycles between the first and the third edge, about
-24 ns of deck in all. On a run of eight cycles (grid 50, tt) the first two read 0.4668 mW, the
-first one 0.4667 mW and all eight 0.4671 mW, so two cycles are within 0.1 % of the longer window.
+loads (3 ring cycles each). P is held at 10 by DC sources, where mash111 in integer mode holds it,
+so the power deck builds no modulator (the Verilator build alone costs 18 s of CPU).
+
+The power deck has its own start timing. Its modulator pattern is flat, so the reference is
+placed from the first divider edge (about 4 ns at tt) with the ring counted over 12 cycles from
+4 ns, and the run pauses at 6.5 ns instead of 10 ns. The first reference edge then comes at about
+8 ns. The deck ends 1 ns after the second reference edge, and the figure is the mean of i(vdd)
+over the one reference cycle between them, about 13 ns of deck in all. On a run of eight cycles
+(grid 50, tt, commit 0abc24d) the first cycle read 0.4667 mW, the first two 0.4668 mW and all
+eight 0.4671 mW, so one cycle is within 0.1 % of the longer window. The deck also runs with
+reltol 3e-3 and abstol 1e-10. With the default abstol it took 6.9 Newton iterations a time point
+(18007 over the first 10 ns at tt), against 4.7 for the lock deck, and with the looser tolerances
+4.1 (reltol 3e-3 alone: 6.6), while the mean supply current over 6 to 10 ns moved by 0.02 %
+between those two. The figure itself moved from 1.148 to 1.149 mW (Results, attempt 4).
 
 ## Cost
 
