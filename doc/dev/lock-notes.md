@@ -88,9 +88,15 @@ the window apart (9 or 10 periods) read it. On the tt and ff_cold runs of commit
 8d615e2 the spread between pairs fell from 134 and 146 ppm to 13 and 25 ppm.
 
 The window starts once the model's step moves its spans by at most 25 ppm (FREQ_BIAS; the fast
-root still moves the phase by its own size over about 26 ns), holds 10 divider periods or more,
-and ends at the run's last reference edge. The figure is the mean over its pairs, three spans of
-8 periods in a window of 10.
+root still moves the phase by its own size over about 26 ns), but never before reference edge 25
+(FREQ_FIRST). It holds 10 divider periods or more and ends at the run's last reference edge. The
+figure is the mean over its pairs, three spans of 8 periods in a window of 10.
+
+The edge 25 floor is there for ss_cold. Its model settles sooner than tt's (the criterion picks
+edge 19 or 20 there, against 25 to 29 at the other corners), but the transistors do not. Read
+over 8 divider periods, their frequency swings to -110 to -190 ppm near edge 20 and comes back
+over about 7 edges, while the model's step moves the same spans by 13 to 25 ppm. A window from
+edge 20 sat on that swing and read 91 to 123 ppm (Results, attempt 4).
 
 The transistors settle faster than the model (at tt their step is 11 ps ahead of the model's at
 edge 8 of a 348 ps step), so the model's 25 ppm overstates what the step leaves in the figure. Read
@@ -158,8 +164,23 @@ after the release, and the 10-period window and the 14.6 ns before the release t
 165 to 175 ns at tt and ff_cold. At 5.5 to 6.9 CPU-seconds a simulated ns under CI's load that is
 15 to 20 minutes of deck at the two corners, and 10 minutes a corner would need a deck of 70 to
 80 ns, which holds the step's comparison (about 13 edges) but no settled frequency window. So the
-remaining levers are the CPU a simulated ns (the 60-step grid at the ff corners, the solver's
-tolerances, not tried here) and the block measurements.
+remaining levers were the CPU a simulated ns and the block measurements, and attempt 4 tried
+them:
+
+- The ff corners at 40 steps. The deck still stops on a time step too small within the first
+  nanosecond at ff_cold (0.08 to 0.52 ns) whatever the method or tolerance, and at 4.37 ns at
+  ff_hot in CI e5cab68 (doc/dev/failures-lock.md). The start from the ring at C1's voltage did
+  not remove it, so the ff corners keep 60 steps.
+- Tolerances. The lock deck's steps are all held at TMAX (mean step 4.47 ps against 4.49), so
+  the tolerances act only through the Newton iterations, 4.7 a point at tt and 4.2 at ff_cold
+  (60 steps). Over the first 10 ns at tt, abstol 1e-11 or 1e-10 cut them by 4 to 7 % and
+  reltol 3e-3 changed the CPU by about as much as the load did (57 to 69 s for the same deck).
+  This is not worth a change in the figures' solver, so the lock deck keeps the defaults. The
+  power deck was the exception (see Power).
+- Block measurements. They take 48 to 66 s of the 835 to 1069 s a lock corner costs here, and
+  each part is used by the deck or the model: presets, the filter fit (R1, C1, C2), the PFD's
+  overlap (the model's t_pfd), the band search with its twins, and the pump at the trimmed code
+  alone.
 
 `python3 benches/cpu_time.py` sums the "cpu time" and "wall time" lines of every bench's log after
 `signoff run`.
@@ -232,3 +253,53 @@ The transistors settle 8 to 12 ps (less the pattern) away from the model's 0 at 
 offset the model (an ideal pump with equal overlap) does not have. It builds up once the step is
 below about 30 ps (edges 13 to 20) and does not move the frequency after that.
 doc/plots/lock_tt.png is the plot of the tt "after" run above (commit b627691).
+
+## Attempt 4: the start at ss_cold and the cost a corner
+
+Runs of `signoff sim signoff/pll.toml lock --corner C` and `... power --corner tt` on 2026-12-21
+(13:00 to 14:00 UTC), each in a copy of the worktree at the commit named, one ngspice thread a
+run, three runs at a time beside the other tracks (`uptime` one-minute load 4.4 to 7.5, falling
+to 1.3 at the end). "CI" is the lock bench of CI e5cab68 (two cores, two benches at a time), whose
+lock deck is that of commit 5e36ea6.
+
+At ss_cold the start that leaves no slow tail in the model was 539 ps, past the old range's
+0.5 ns end. Letting the start follow the ring's offset (range to 0.7 ns, commit 09768c1) made
+lock_freq worse, 123.25 ppm, and a smaller start (aim 0.25 ns, landing at 351 ps) gave
+94.95 ppm. In all three runs the transistors' frequency swings below the lock point near edge 20
+and comes back over about 7 edges, a swing the model does not have (Frequency). The held start
+was therefore not the cause. The window now starts at edge 25 at the earliest (commit afc9072,
+start range back to 0.2 to 0.5 ns), which gives 43.90 ppm at ss_cold and leaves tt as it was,
+since tt's window starts at edge 25 anyway.
+
+| Figure | ss_cold CI | ss_cold 09768c1 (range 0.7 ns) | ss_cold aim 0.25 ns | ss_cold afc9072 | tt 09768c1 | tt afc9072 |
+|---|---|---|---|---|---|---|
+| freq_error_ppm | 91.18 | 123.25 | 94.95 | 43.90 | 14.45 | 14.45 |
+| model_error_pct | 4.16 | 3.76 | 3.93 | 4.16 | 3.23 | 3.23 |
+| p_pin_mismatches | 0 of 34 | 0 of 34 | 0 of 33 | 0 of 38 | 0 of 39 | 0 of 39 |
+| start: reference early by | 500 ps (held) | 537 ps | 351 ps | 500 ps (held) | 286 ps | 286 ps |
+| ring at the release (at C1's voltage) | -1452 (-2280) ppm | -1452 (-2280) ppm | -848 (-1487) ppm | -1452 (-2280) ppm | -1141 (-1810) ppm | -1141 (-1810) ppm |
+| frequency window, spans of 8 | 20 to 32, 5 | 20 to 32, 5 | 19 to 31, 5 | 25 to 36, 4 | 25 to 38, 5 | 25 to 38, 5 |
+| spread between spans | 114.8 ppm | 110.2 ppm | 53.2 ppm | 68.6 ppm | 29.0 ppm | 29.0 ppm |
+| deck length, time points | 144 ns, 32184 | 144 ns, 32176 | 140 ns, 31320 | 160 ns, 35764 | 164 ns, 36623 | 164 ns, 36623 |
+| CPU a simulated ns | 6.50 s | 6.54 s | 5.62 s | 5.71 s | 6.37 s | 5.87 s |
+| block measurements (wall) | 65 s | 66 s | 48 s | 59 s | 64 s | 58 s |
+| CPU time | 998 s | 969 s | 835 s | 971 s | 1069 s | 1017 s |
+| wall time | 1002 s | 1009 s | 836 s | 974 s | 1109 s | 1020 s |
+
+The ss_cold deck grows by 16 ns (11 %), so at CI's 6.5 s a simulated ns it should take about
+1110 s, inside the 20-minute cap but over R9's plan of 15. tt, ff_cold, ff_hot and ss_hot keep
+their decks, because their windows already start at edge 25 to 33. Note that the spread between
+spans at ss_cold (68.6 ppm over 4 spans) is still larger than at tt, so the swing has not gone
+by edge 25. It has shrunk enough to leave the figure at less than half the limit.
+
+The ff_cold run of commit afc9072 is still to be added.
+
+Power at tt, both in the same period (load 6.0 to 6.7):
+
+| Run | total_mw | phase error at the reference edges | deck | block measurements (wall) | CPU | wall |
+|---|---|---|---|---|---|---|
+| commit 09768c1 (two cycles, pause at 10 ns, default tolerances, 5 tuning cycles) | 1.148 | 1 2 3 ps | 21 ns, 5523 points, 10.84 s a simulated ns | 56 s | 285 s | 285 s |
+| commit 42ec0a6 (one cycle, pause at 6.5 ns, reltol 3e-3 and abstol 1e-10, 3 tuning cycles) | 1.149 | 2 -1 ps | 13 ns, 3426 points, 6.10 s a simulated ns | 53 s | 133 s | 133 s |
+
+The CPU falls by 53 %, so the 340 s of CI e5cab68 should become about 160 s (2.7 minutes) at
+CI's load, within the 4-minute cap. The figure moves by 0.1 %, against a limit of 20 mW.
