@@ -86,8 +86,8 @@ class Setting:
 LOCK = Setting("lock", 22, 16, "mash3")
 # The power deck places its reference from the divider's first edge (about 4 ns at tt) and not
 # from the ring at C1's voltage, so it pauses at 6.5 ns and starts its reference 4 ns sooner.
-# Its solver tolerances are looser: the default abstol took 6.9 Newton iterations a time point
-# there, and these 4.1 for a supply current 0.02 % away.
+# Its solver tolerances are looser: with the default abstol it took 6.9 Newton iterations a time
+# point, with these 4.1, and the supply current moved by 0.02 %.
 POWER = Setting("power", 26, 0, "int", t_start=2e-9, t_settled=3.5e-9, t_place=6.5e-9,
                 t_ring=4e-9, pre_cycles=12, options=".options reltol=3e-3 abstol=1e-10")
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
-from loop import (LOCK, MIN_WINDOW, POWER, START_ERROR, TAIL_EDGES, compare_step, fast_gain,  # noqa: E402
+from loop import (FREQ_FIRST, LOCK, MIN_WINDOW, POWER, START_ERROR, TAIL_EDGES, compare_step, fast_gain,  # noqa: E402
                   mean_frequency, measured_loop, pattern_period, ring_at_c1, run_length,
                   slow_rate, spans_bias, static_p, window_span)
 import spicerun  # noqa: E402
@@ -248,3 +248,16 @@ def test_run_length_grows_with_the_start():
     assert ends == sorted(ends)
     assert all(end >= k_a + MIN_WINDOW for _, end, k_a in plan)
     assert 30 < ends[-1] < 50
+
+
+def test_frequency_window_not_before_its_first_edge():
+    """A step that has gone by edge 5 still gets its window from FREQ_FIRST, a step that moves the
+    spans by 1000 ppm until six edges past it gets a later one, and a run too short for a window
+    after FREQ_FIRST gets none."""
+    from loop import freq_start, T_REF
+    flat = np.zeros(60)
+    assert freq_start(flat, 5, 59, 8) == FREQ_FIRST
+    k = np.arange(60)
+    late = np.where(k < FREQ_FIRST + 6, 1e-3 * T_REF * (FREQ_FIRST + 6 - k), 0.0)
+    assert freq_start(late, 5, 59, 8) > FREQ_FIRST
+    assert freq_start(flat, 5, FREQ_FIRST + MIN_WINDOW - 1, 8) is None
