@@ -92,7 +92,7 @@ root still moves the phase by its own size over about 26 ns), but never before r
 (FREQ_FIRST). It holds 10 divider periods or more and ends at the run's last reference edge. The
 figure is the mean over its pairs, three spans of 8 periods in a window of 10.
 
-The edge 25 floor is there for ss_cold. Its model settles sooner than tt's (the criterion picks
+The edge 25 floor (tested in tests/test_lockcompare.py) is there for ss_cold. Its model settles sooner than tt's (the criterion picks
 edge 19 or 20 there, against 25 to 29 at the other corners), but the transistors do not. Read
 over 8 divider periods, their frequency swings to -110 to -190 ppm near edge 20 and comes back
 over about 7 edges, while the model's step moves the same spans by 13 to 25 ppm. A window from
@@ -170,7 +170,9 @@ them:
 - The ff corners at 40 steps. The deck still stops on a time step too small within the first
   nanosecond at ff_cold (0.08 to 0.52 ns) whatever the method or tolerance, and at 4.37 ns at
   ff_hot in CI e5cab68 (doc/dev/failures-lock.md). The start from the ring at C1's voltage did
-  not remove it, so the ff corners keep 60 steps.
+  not remove it, so the ff corners keep 60 steps. Their grid ladder now starts at 60 (commit
+  993973a), which saves the run that stopped (about 30 s of CPU at ff_hot in CI e5cab68, where
+  it stopped at 4.37 ns). No ff run has been made on that commit.
 - Tolerances. The lock deck's steps are all held at TMAX (mean step 4.47 ps against 4.49), so
   the tolerances act only through the Newton iterations, 4.7 a point at tt and 4.2 at ff_cold
   (60 steps). Over the first 10 ns at tt, abstol 1e-11 or 1e-10 cut them by 4 to 7 % and
