@@ -294,7 +294,13 @@ their decks, because their windows already start at edge 25 to 33. Note that the
 spans at ss_cold (68.6 ppm over 4 spans) is still larger than at tt, so the swing has not gone
 by edge 25. It has shrunk enough to leave the figure at less than half the limit.
 
-The ff_cold run of commit afc9072 is still to be added.
+At ff_cold the deck of commit afc9072 is that of CI e5cab68 (the window starts at edge 26 there),
+and the run read the same figures: 16.75 ppm, 1.63 % and 0 of 41 cycles, from a start 354 ps
+early with the ring at -2351 ppm at C1's voltage, the window from edge 26 (6 spans, spread
+44.8 ppm). The deck ran 172 ns on 60 steps after the 40-step run stopped (57489 points, 7.50 s a
+simulated ns against 8.84 in CI), and the bench took 1368 s of CPU and 1371 s of wall time (83 s of it block measurements), with
+the load falling from 5 to 0.3 during the run. So ff_cold stays over the 20-minute cap even on a
+quiet machine, and so do ff_hot and ss_hot (not run here; 1487 and 1313 s in CI e5cab68).
 
 Power at tt, both in the same period (load 6.0 to 6.7):
 
