@@ -309,5 +309,6 @@ Power at tt, both in the same period (load 6.0 to 6.7):
 | commit 09768c1 (two cycles, pause at 10 ns, default tolerances, 5 tuning cycles) | 1.148 | 1 2 3 ps | 21 ns, 5523 points, 10.84 s a simulated ns | 56 s | 285 s | 285 s |
 | commit 42ec0a6 (one cycle, pause at 6.5 ns, reltol 3e-3 and abstol 1e-10, 3 tuning cycles) | 1.149 | 2 -1 ps | 13 ns, 3426 points, 6.10 s a simulated ns | 53 s | 133 s | 133 s |
 
+On commit 993973a (load 1.5 to 2) the same run read 1.149 mW in 121 s of CPU and wall time.
 The CPU falls by 53 %, so the 340 s of CI e5cab68 should become about 160 s (2.7 minutes) at
 CI's load, within the 4-minute cap. The figure moves by 0.1 %, against a limit of 20 mW.
