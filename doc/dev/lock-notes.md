@@ -264,7 +264,7 @@ run, three runs at a time beside the other tracks (`uptime` one-minute load 4.4 
 to 1.3 at the end). "CI" is the lock bench of CI e5cab68 (two cores, two benches at a time), whose
 lock deck is that of commit 5e36ea6.
 
-At ss_cold the start that leaves no slow tail in the model was 539 ps, past the old range's
+At ss_cold the start that leaves no slow tail in the model was 537 ps, past the old range's
 0.5 ns end. Letting the start follow the ring's offset (range to 0.7 ns, commit 09768c1) made
 lock_freq worse, 123.25 ppm, and a smaller start (aim 0.25 ns, landing at 351 ps) gave
 94.95 ppm. In all three runs the transistors' frequency swings below the lock point near edge 20
@@ -273,14 +273,14 @@ was therefore not the cause. The window now starts at edge 25 at the earliest (c
 start range back to 0.2 to 0.5 ns), which gives 43.90 ppm at ss_cold and leaves tt as it was,
 since tt's window starts at edge 25 anyway.
 
-| Figure | ss_cold CI | ss_cold 09768c1 (range 0.7 ns) | ss_cold aim 0.25 ns | ss_cold afc9072 | tt 09768c1 | tt afc9072 |
+| Figure | ss_cold CI | ss_cold 09768c1 (range 0.7 ns) | ss_cold 09768c1, aim 0.25 ns (not committed) | ss_cold afc9072 | tt 09768c1 | tt afc9072 |
 |---|---|---|---|---|---|---|
 | freq_error_ppm | 91.18 | 123.25 | 94.95 | 43.90 | 14.45 | 14.45 |
 | model_error_pct | 4.16 | 3.76 | 3.93 | 4.16 | 3.23 | 3.23 |
 | p_pin_mismatches | 0 of 34 | 0 of 34 | 0 of 33 | 0 of 38 | 0 of 39 | 0 of 39 |
 | start: reference early by | 500 ps (held) | 537 ps | 351 ps | 500 ps (held) | 286 ps | 286 ps |
 | ring at the release (at C1's voltage) | -1452 (-2280) ppm | -1452 (-2280) ppm | -848 (-1487) ppm | -1452 (-2280) ppm | -1141 (-1810) ppm | -1141 (-1810) ppm |
-| frequency window, spans of 8 | 20 to 32, 5 | 20 to 32, 5 | 19 to 31, 5 | 25 to 36, 4 | 25 to 38, 5 | 25 to 38, 5 |
+| frequency window, spans of 8 | 20 to 32, 5 | 20 to 32, 5 | 19 to 31, 5 | 25 to 36, 4 | 25 to 37, 5 | 25 to 37, 5 |
 | spread between spans | 114.8 ppm | 110.2 ppm | 53.2 ppm | 68.6 ppm | 29.0 ppm | 29.0 ppm |
 | deck length, time points | 144 ns, 32184 | 144 ns, 32176 | 140 ns, 31320 | 160 ns, 35764 | 164 ns, 36623 | 164 ns, 36623 |
 | CPU a simulated ns | 6.50 s | 6.54 s | 5.62 s | 5.71 s | 6.37 s | 5.87 s |
