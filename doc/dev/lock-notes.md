@@ -288,6 +288,9 @@ since tt's window starts at edge 25 anyway.
 | CPU time | 998 s | 969 s | 835 s | 971 s | 1069 s | 1017 s |
 | wall time | 1002 s | 1009 s | 836 s | 974 s | 1109 s | 1020 s |
 
+On commit 993973a at tt (load 1 to 2) the bench read the same 14.45 ppm, 3.23 % and 0 of 39
+cycles, its deck at 5.68 s a simulated ns, in 975 s of CPU and 976 s of wall time.
+
 The ss_cold deck grows by 16 ns (11 %), so at CI's 6.5 s a simulated ns it should take about
 1110 s, inside the 20-minute cap but over R9's plan of 15. tt, ff_cold, ff_hot and ss_hot keep
 their decks, because their windows already start at edge 25 to 33. Note that the spread between
