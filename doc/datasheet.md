@@ -1,0 +1,477 @@
+# pontil-synth datasheet
+
+pontil-synth is a fractional-N clock synthesizer for an SoC on ASAP7 (predictive 7 nm FinFET,
+pre-layout). It takes a 250 MHz reference and gives one rail-to-rail clock from 5.0 to 6.5 GHz in
+steps of 250/64 MHz (3.90625 MHz). The loop is a charge-pump PLL: a static tri-state PFD with a
+delayed reset, a current-steering pump with a 4-bit trim, a passive second-order filter on chip,
+a V-to-I converter with a 5-bit band DAC, a three-stage current-starved ring, and a four-cell 2/3
+multimodulus divider (16..31) retimed by the ring. A third-order MASH 1-1-1 modulator with 18-bit
+accumulators and preloaded seeds sets the divider's ratio every cycle. The analog core is
+hand-written SPICE on the kit's BSIM-CMG devices (spice/pll.sp and its leaf cells), and the
+control logic is synthesisable SystemVerilog (logic/rtl, top pll_ctrl) with an APB3 register
+block, a start-up sequencer, a band search, a pump trim and a lock detector. After reset the IP
+calibrates itself and starts the output once the loop has locked, so software only has to write
+the ratio.
+
+```
+            +-----+ up/upb  +------+ vctrl  +-----+ ivco  +------+ ck   +------+ out
+ ref ------>| pfd |-------->|  cp  |---+--->| vtoi|------>| ring |--+-->| obuf |----> clk_out
+ 250 MHz    |     |-------->| icp4 |   |    |band5|       | 3 st |  |   +------+  (+ next stage)
+       +--->|     | dn/dnb  +------+   |    +-----+       +------+  |
+       |    +-----+  ^          ^     [lf] R1-C1 || C2, preset ^     |
+       |      reset  |ibp       |ibn   |  hold, vsel<1:0>      |     |
+       |      delay  |        +------+ |                       |     v
+       |             +--------| bias |-+-----------------------+  +---------------------+
+       |                      +------+ (beta multiplier, iref,    | mmd: div23t, div23 x3|
+       |                                V/R pump reference)       | ratio 16..31, P reg  |
+       |   fdiv (retimed)        +-----------------------------+  +---------------------+
+       +-------------------------| retime: flop clocked by ring |<--- mmd out      ^ p<3:0>
+                                 +-----------------------------+                  |
+                     ck (ring, restored to vdd) ---> precnt: gated /16 ripple, q<3:0>, c16
+          logic (fdiv domain): mash111 (int | MASH3, 18 bit) -----------------------+
+  APB --> logic (ref domain): regs, seq, bandsearch, pumptrim, lockdet (top: pll_ctrl)
+```
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Process | ASAP7 predictive 7 nm FinFET, schematic only (no analog layout is drawn) |
+| Supply | one supply vdd, 0.7 V +-5 % (0.665 to 0.735 V), for every block |
+| Temperature | -40 to 125 C |
+| Passives | ideal R and C, +-20 % over corners, 0.15 fF on every local net |
+| Mismatch | threshold offset of 20 mV sigma for one fin, scaled by 1/sqrt(fins) |
+| Reference | 250 MHz, rail to rail, on ref (core) and ref_clk (logic) |
+| Output | 5.0 to 6.5 GHz on out, rail to rail into its next stage |
+| Ratio | N = NINT + NFRAC/64 from 20 to 26 (26 only as an integer) |
+| Loop bandwidth | about 11 MHz closed-loop, under a twentieth of the reference |
+
+The corners that every figure below is judged at are tt (0.70 V, 25 C), ss_cold (0.665 V, -40 C,
+R and C +20 %), ss_hot (0.665 V, 125 C, -20 %), ff_cold (0.735 V, -40 C, R +20 %, C -20 %) and
+ff_hot (0.735 V, 125 C, R -20 %, C +20 %).
+
+## Integration
+
+The SoC places the analog core (subcircuit pll) and the logic (module pll_ctrl) side by side and
+connects every digital pin of the core to the logic port of the same name. The same 250 MHz clock
+drives the core's ref and the logic's ref_clk, and it must run before presetn is released,
+because the sequencer starts on its own 50 cycles later.
+
+### Analog core (spice/pll.sp)
+
+Pins are listed in the subcircuit's order. "Static" means the pin changes only while the loop is
+held (hold = 1) or at a restart.
+
+| Pin | Dir | Domain | Meaning |
+|---|---|---|---|
+| vdd, vss | supply | - | 0.7 V supply and ground of every block |
+| ref | in | ref | 250 MHz reference into the PFD |
+| out | out | ring | the output clock, low while out_en is low, into a load equal to its next stage (the benches use a copy of obuf's last stage, 36 + 36 fins, and its wire) |
+| band<4:0> | in | ref, static | band DAC code of the ring, from the band search |
+| icp<3:0> | in | ref, static | pump current code, near-geometric (about 1.14 a step), from the pump trim |
+| p<3:0> | in | fdiv | divider word, ratio - 16. The P register takes it at a fixed point of the divider's own cycle, so it may change any time after a rising fdiv edge but must settle within the window below |
+| hold | in | ref and fdiv | 1 presets the filter to the tap vsel selects (loop open) |
+| vsel<1:0> | in | ref | preset tap: 00 vlo (0.300 vdd), 01 vmid (0.464 vdd), 10 vhi (0.629 vdd), 11 vmid |
+| pfd_en | in | ref and fdiv | 0 holds the PFD in reset |
+| osc_en | in | ref | enables the bias cell and the ring; 0 stops the ring with ck low |
+| cnt_en | in | ref | gate of the calibration prescaler, taken glitch-free in the ring domain |
+| out_en | in | ref and fdiv | output gate, taken glitch-free in the ring domain, so out starts and stops with whole pulses |
+| fdiv | out | ring | divider output retimed by the ring; its rising edge is the PFD's feedback edge and clocks mash111, fdivload and lockdet |
+| c16 | out | ring / 16 | prescaler carry, one rising edge every 16 gated ring cycles |
+| q<3:0> | out | ring | gated ring cycles mod 16, valid only while cnt_en is low |
+| vctrl | out | analog | the control voltage, brought out for observation and the benches' initial condition. Any load on it adds to C2 (1.41 pF), so it should be left open |
+
+The P window is the mmd bench's worst over its runs at tt, which the run at 12 GHz (1.2 times
+the ring's top) sets: P must settle within {{mmd.p_setup_ps:tt}} ps of a rising fdiv edge, and
+it is then held for {{mmd.p_hold_ps:tt}} ps before the next one. The logic's flow carries this as the output budget of p<3:0>
+(flow/constraint.sdc).
+
+### Logic (logic/rtl/pll_ctrl.sv)
+
+| Port | Dir | Width | Domain | Meaning |
+|---|---|---|---|---|
+| ref_clk | in | 1 | ref | 250 MHz reference, clocks the registers, the sequencer and the APB bus |
+| presetn | in | 1 | async | reset, active low, for every domain |
+| psel, penable, pwrite | in | 1 each | ref | APB3 control |
+| paddr, pwdata | in | 8, 32 | ref | APB3 address and write data |
+| prdata | out | 32 | ref | APB3 read data |
+| pready | out | 1 | ref | always 1 (no wait states) |
+| pslverr | out | 1 | ref | 1 on a refused RATIO write |
+| band, icp | out | 5, 4 | ref | band and pump code to the core |
+| p | out | 4 | fdiv | divider word; 6 (ratio 22) until the first fdiv edge |
+| hold, pfd_en, out_en | out | 1 each | ref and fdiv | loop gates: pfd_en = close request and running, hold = not pfd_en, out_en = pfd_en and locked |
+| vsel | out | 2 | ref | preset tap |
+| osc_en, cnt_en | out | 1 each | ref | ring and bias enable, prescaler gate |
+| fdiv | in | 1 | clock | retimed divider output |
+| c16 | in | 1 | clock | prescaler carry |
+| q | in | 4 | ring | prescaler count, read only while counting is stopped |
+| error | out | 1 | ref | any of the ERROR flags set |
+
+The parameter W (18) is the modulator's accumulator width. The logic has four clocks: ref_clk,
+fdiv (250 MHz on average in lock, other rates during calibration), c16 (the ring over 16) and the ring's own
+count on q. Every crossing is inside the logic and uses its own synchronisers (doc/dev/logic-notes.md,
+Clock domain crossings). The routed logic is shown in doc/plots/routed_logic.png, made by the
+logic's OpenROAD flow (bench flow).
+
+## Registers
+
+APB3 slave, byte addresses, 32-bit registers, no wait states. A field not listed reads 0, and an
+address not listed reads 0 and ignores writes.
+
+| Address | Register | Access | Field | Bits | Reset | Meaning |
+|---|---|---|---|---|---|---|
+| 0x00 | RATIO | rw | NFRAC | [5:0] | 16 | fractional part in 1/64 (unused in integer mode, but kept) |
+| 0x00 | RATIO | rw | NINT | [12:8] | 22 | integer part, 20..26 |
+| 0x04 | MODE | rw | MODE | [0] | 1 | 0 integer, 1 MASH 1-1-1 |
+| 0x08 | SEED1 | rw | SEED1 | [17:0] | 1 | first accumulator's preload (odd by default) |
+| 0x0C | SEED2 | rw | SEED2 | [17:0] | 0 | second accumulator's preload |
+| 0x10 | SEED3 | rw | SEED3 | [17:0] | 0 | third accumulator's preload |
+| 0x14 | OVERRIDE | rw | BAND | [4:0] | 0 | band used when BAND_EN is set |
+| 0x14 | OVERRIDE | rw | BAND_EN | [8] | 0 | skip the band search |
+| 0x14 | OVERRIDE | rw | CODE | [19:16] | 0 | pump code used when CODE_EN is set |
+| 0x14 | OVERRIDE | rw | CODE_EN | [24] | 0 | skip the Kvco count and the trim |
+| 0x18 | STATUS | ro | STATE | [3:0] | 0 | sequencer state (below) |
+| 0x18 | STATUS | ro | LOCKED | [4] | 0 | lock declared, out_en follows it |
+| 0x18 | STATUS | ro | BAND | [12:8] | 0 | band at the core's pins |
+| 0x18 | STATUS | ro | CODE | [19:16] | 8 | pump code at the core's pins |
+| 0x1C | ERROR | rw1c | REFUSED | [0] | 0 | a RATIO write was refused |
+| 0x1C | ERROR | rw1c | CALIBRATION | [1] | 0 | three attempts failed, the last in the band search or the trim |
+| 0x1C | ERROR | rw1c | LOCK | [2] | 0 | three attempts failed, the last without lock |
+
+STATE reads 0 BIAS, 1 BAND, 2 TRIM (Kvco count and trim), 3 CLOSE, 4 LOCK, 5 LOCKED, 6 STEP and
+7 FAIL. NINT and NFRAC share one register, so a ratio changes in a single write. The ratio is
+checked in both modes: a RATIO write with NINT outside 20..26, or NINT 26 with NFRAC above 0, is
+refused, the old value stays, pslverr is asserted for that access and REFUSED is set. The limit
+at 26 keeps the output at or below 6.5 GHz, and with the modulator's swing of -3..+4 every
+instantaneous ratio stays within 17..30, inside the divider's 16..31. The seeds take effect at the
+next load of the modulator (a restart or a small ratio step) and the overrides at the next
+restart. Writing ERROR clears the flags written with 1 and starts nothing.
+
+For example, 5.5625 GHz in MASH mode is N = 22 + 16/64, so RATIO = 0x1610, which is also the
+reset value. 6.0 GHz in integer mode is MODE = 0 and RATIO = 0x1800.
+
+### Modulator orders
+
+The mode in this commit is MODE[0] alone: integer (P = NINT - 16) or the third-order MASH 1-1-1.
+The reference paper's modulator also runs first- and second-order (Section IV), and that work is
+under way on its own branch. Nothing of it is committed yet, so the register layout above is the
+one the logic and its bench check.
+
+## Operation
+
+### Start-up
+
+osc_en rises at the first ref_clk edge after reset, which starts the bias cell and the ring. The
+sequencer waits 50 reference cycles (0.2 us) in BIAS with the loop held at vmid, then takes the
+registers and calibrates. The table gives the logic's own counts in reference cycles (4 ns).
+
+| Step | State | What happens | Reference cycles |
+|---|---|---|---|
+| 1 | BIAS | osc_en = 1, hold = 1, vsel = vmid | 50 |
+| 2 | BAND | five binary steps and at most one neighbour window, each 4 settling, 16 counted, 3 to read and 3 of hand-off | 130 or 156 |
+| 3 | TRIM | vsel = vlo, 100 settling, 75 counted, 3 to read, then vhi likewise, with 2 of hand-off each | 360 |
+| 4 | TRIM | pump code, one threshold a cycle | code + 5 |
+| 5 | CLOSE | vsel = vmid for 100, then the close request; hold falls and the modulator starts at an fdiv edge | 100, then 3 to 4 fdiv edges |
+| 6 | LOCK | 32-cycle windows until four in a row hold exactly 32 fdiv edges | 128 or more |
+| 7 | LOCKED | out_en = 1, the output runs | |
+
+The loop model replays these decisions on each corner's measured blocks over N = 20..26 and 64
+counter phases. Its worst time from reset to within 100 ppm is {{loop.lock_time_us:max}} us
+(specification: 5 us).
+
+### Calibration
+
+The band search holds the filter at vmid and counts the ring through the prescaler precnt over a
+16-cycle window (64 ns, one count is 0.3 % at 5.5 GHz). The count is 16 times the c16 edges plus
+the change of q, so it resolves one ring cycle. A binary search, MSB first, keeps a bit when the
+count is at most 16 N. The pick is then compared with its upper neighbour, and the band whose
+count is nearer the target wins (a tie keeps the lower). vctrl then starts within about half a
+band step of the window's middle.
+
+The pump trim measures the ring's gain at the chosen band. The filter is preset to vlo and then
+to vhi (ratios of vdd), and the ring is counted for 75 cycles (0.3 us) at each. The difference of
+the two counts is the gain, and it is divided by N once. The pump code is the number of
+thresholds from logic/rtl/trim_pkg.sv that the difference stays under, which holds
+Icp Kvco / N at its target (unity gain near 7 MHz). Because the pump's unit current is a V/R
+current of the filter's own resistor type, Icp R1 follows neither R nor vdd, and the trim needs
+the ring's gain alone. The trim leaves the loop gain within {{loop.gain_err_max_pct:max}} % of its
+target over N = 20..26 (budget 20 %).
+
+### Ratio and mode changes
+
+A RATIO write while LOCKED that moves the ratio by at most 4/64 in the same mode is a small step.
+The new ratio and the seeds are loaded at an fdiv edge with the loop closed (state STEP), and
+out_en stays high. The 4/64 limit (0.3 % of f) is the share of the fine range that the drift
+budget sets aside for steps. Any larger step, a RATIO write during calibration, and a MODE write
+that changes the mode restart the sequence at the band search with the output gated. A MODE
+write of the mode already set does nothing. For example, from 22 + 16/64 a write of 22 + 20/64
+steps closed-loop, while 22 + 21/64 or 23 restarts.
+
+### Loss of lock
+
+Once locked, the lock detector keeps counting fdiv edges in 32-cycle windows. A window off by two
+or more, or two windows in a row off by one, is a loss of lock: out_en falls at once and the
+sequence restarts at the band search. A loss clears the count of failed attempts. Note that the
+lock detector counts edges and does not watch vctrl, so the loop can hold lock with vctrl outside
+its 0.20-0.45 V window (signoff/pending, vctrl-window).
+
+### Errors
+
+An attempt fails when the band search ends on band 31 more than 1/32 below the target or on
+band 0 more than 1/32 above it, when the count at vhi is not above the count at vlo, or when no
+lock is declared within 64 windows (2048 cycles, 8.2 us) of closing. A failed attempt restarts.
+Three failed attempts in a row stop the sequencer in FAIL with CALIBRATION or LOCK set, the loop
+held and the output gated, and error goes high. The sequencer then waits for a register write:
+any accepted write but one to ERROR restarts it (rewriting RATIO with its present value will do). REFUSED
+is set by a refused RATIO write and changes nothing else.
+
+### Overrides
+
+With BAND_EN set the band search is skipped and BAND is used; with CODE_EN the Kvco count and
+the trim are skipped and CODE is used. With both, the loop closes 100 cycles after the restart.
+The overrides are meant for characterisation. The IP's figures below are taken with the
+calibration running.
+
+## Specification and results
+
+Every figure in this section is from one CI run, {CI}: `bash .ci/run` in a clean clone, which
+runs `signoff run signoff/pll.toml` over every row and corner (README names the run's commit,
+date and cores). "All" lists the corners tt, ss_cold, ss_hot, ff_cold and ff_hot; "worst" is the
+worst over the row's corners. Figures from transistors are from schematics with wire loads, not
+from extracted layout.
+
+### Rows of the specification
+
+| Row | Requirement | Limit | Figures | Worst | Source |
+|---|---|---|---|---|---|
+| range_low | lowest band, bottom of the control window (vco.f_low_ghz) | <= 5.0 GHz | {{vco.f_low_ghz:all}} | {{vco.f_low_ghz:max}} | transistors |
+| range_high | highest band, top of the window (vco.f_high_ghz) | >= 6.5 GHz | {{vco.f_high_ghz:all}} | {{vco.f_high_ghz:min}} | transistors |
+| band_overlap | least overlap of adjacent bands, % of a band step (vco.overlap_min_pct) | >= 30 % | {{vco.overlap_min_pct:all}} | {{vco.overlap_min_pct:min}} | transistors |
+| bw_low | closed-loop bandwidth after trim, least over N = 20..26 (loop.bw_min_mhz) | >= 7 MHz | {{loop.bw_min_mhz:all}} | {{loop.bw_min_mhz:min}} | model on this corner's blocks |
+| bw_high | the same, greatest (loop.bw_max_mhz) | <= 16 MHz | {{loop.bw_max_mhz:all}} | {{loop.bw_max_mhz:max}} | model on this corner's blocks |
+| peaking | closed-loop peaking after trim, worst over N (loop.peaking_db) | <= 2 dB | {{loop.peaking_db:all}} | {{loop.peaking_db:max}} | model on this corner's blocks |
+| rj_integer | random jitter 10 kHz to 125 MHz, integer, 5.5 GHz (loop.rj_int_ps) | <= 4 ps rms, tt | {{loop.rj_int_ps:tt}} | tt | model estimate from .noise and the ring's impulse sensitivity |
+| rj_fractional | the same at 22 + 16/64, MASH 1-1-1, quantisation included (loop.rj_frac_ps) | <= 20 ps rms, tt | {{loop.rj_frac_ps:tt}} | tt | model estimate |
+| lock_time | cold start to within 100 ppm, calibration included, worst over N (loop.lock_time_us) | <= 5 us | {{loop.lock_time_us:all}} | {{loop.lock_time_us:max}} | event model replaying the logic |
+| frac_spur (stretch) | worst fractional spur at 22 + 1/64, 2/64 and 63/64, seeds preloaded (loop.frac_spur_dbc) | <= -40 dBc | {{loop.frac_spur_dbc:all}} | {{loop.frac_spur_dbc:max}} | model |
+| ref_spur | reference spur, integer, ripple in lock times the ring's gain (refspur.ref_spur_dbc) | <= -35 dBc | {{refspur.ref_spur_dbc:all}} | {{refspur.ref_spur_dbc:max}} | transistors |
+| static_phase_error | before trim, integer, over the lock window and 32 mismatch seeds (pfdcp.spe_ps) | <= 20 ps | {{pfdcp.spe_ps:all}} | {{pfdcp.spe_ps:max}} | transistors |
+| lock_freq | whole transistor loop at 22 + 16/64, MASH in d_cosim, mean frequency error after lock (lock.freq_error_ppm) | <= 100 ppm | {{lock.freq_error_ppm:all}} | {{lock.freq_error_ppm:max}} | whole transistor loop |
+| model_match | model against transistors on a reference phase step, largest error as a share of its peak (lock.model_error_pct) | <= 20 % | {{lock.model_error_pct:all}} | {{lock.model_error_pct:max}} | model and whole transistor loop |
+| power | whole loop locked at 6.5 GHz (N = 26, integer), output into its next stage (power.total_mw) | <= 20 mW, tt | {{power.total_mw:tt}} | tt | transistors (logic not included) |
+| logic_failures | failed checks of the logic's benches (logic.failures) | 0 | {{logic.failures:tt}} | - | Verilator and Icarus |
+| flow_setup | worst setup slack of the routed logic, slow library corner (flow.setup_slack_ns) | >= 0 ns | {{flow.setup_slack_ns:tt}} | - | OpenROAD flow |
+| flow_hold | worst hold slack, fast library corner (flow.hold_slack_ns) | >= 0 ns | {{flow.hold_slack_ns:tt}} | - | OpenROAD flow |
+| flow_drc | design-rule violations left after routing (flow.drc_violations) | 0 | {{flow.drc_violations:tt}} | - | OpenROAD flow |
+
+frac_spur is a stretch row: it is printed and gates nothing. The specification also asks the
+whole loop to lock at tt as its first met row (lock_tt, the same figure as lock_freq at tt:
+{{lock.freq_error_ppm:tt}} ppm).
+
+### The project's own rows
+
+These rows come from the design reviews (R5, R6, R10, R11, R18, R19 and the second review's
+cases) and from the architecture's budgets. They are judged in the same run.
+
+| Row | Requirement | Limit | Figures | Worst | Source |
+|---|---|---|---|---|---|
+| ck_rail | ring clock's high level at bands 0, 16, 31, both window ends, share of vdd (vco.ck_high_min_frac) | >= 0.9 | {{vco.ck_high_min_frac:all}} | {{vco.ck_high_min_frac:min}} | transistors |
+| mmd_static_p1 | divider at band 31, window top, P = 1: wrong periods (vco.mmd_err_p1) | 0 | {{vco.mmd_err_p1:all}} | {{vco.mmd_err_p1:max}} | transistors |
+| mmd_static_p14 | the same at P = 14 (vco.mmd_err_p14) | 0 | {{vco.mmd_err_p14:all}} | {{vco.mmd_err_p14:max}} | transistors |
+| mmd_mash_5g56 | divider and retime at 5.5625 GHz with a recorded MASH sequence (mmd.mmd_err_5g56) | 0, tt | {{mmd.mmd_err_5g56:tt}} | tt | transistors |
+| mmd_int_6g5 | the same at 6.5 GHz, N = 26 (mmd.mmd_err_6g5) | 0, tt | {{mmd.mmd_err_6g5:tt}} | tt | transistors |
+| retime_setup | mmd output edge to the retime's sampling instant (mmd.setup_margin_ps) | >= 0 ps, tt | {{mmd.setup_margin_ps:tt}} | tt | transistors |
+| retime_hold | sampling instant to the next mmd edge (mmd.hold_margin_ps) | >= 0 ps, tt | {{mmd.hold_margin_ps:tt}} | tt | transistors |
+| lock_p_sequence | cycles in which P at the mmd pins differs from the model's sequence (lock.p_pin_mismatches) | 0, tt | {{lock.p_pin_mismatches:all}} | {{lock.p_pin_mismatches:max}} | whole transistor loop |
+| icp_span | pump code span (pump.icp_span) | >= 6 | {{pump.icp_span:all}} | {{pump.icp_span:min}} | transistors |
+| icp_step | largest pump code step (pump.icp_step_max_pct) | <= 20 % | {{pump.icp_step_max_pct:all}} | {{pump.icp_step_max_pct:max}} | transistors |
+| pfd_overlap | UP-DN overlap at the pump (pump.pfd_overlap_ps) | <= 45 ps | {{pump.pfd_overlap_ps:all}} | {{pump.pfd_overlap_ps:max}} | transistors |
+| pfd_missing_edge | fb stopped for 1 us: cycles with UP not held on or DN not off (pump.missing_edge_errors) | 0 | {{pump.missing_edge_errors:all}} | {{pump.missing_edge_errors:max}} | transistors |
+| loop_gain_budget | loop gain after trim against its target, worst over N (loop.gain_err_max_pct) | <= 20 % | {{loop.gain_err_max_pct:all}} | {{loop.gain_err_max_pct:max}} | model on this corner's blocks |
+| precnt_two_window | prescaler windows with no reset, 12 and 3 GHz: windows counted wrong (precnt.count_errors) | 0 | {{precnt.count_errors:all}} | {{precnt.count_errors:max}} | transistors |
+| precnt_gate_offset | the same windows: gated edges that differ from ck's (precnt.gate_offset_errors) | 0 | {{precnt.gate_offset_errors:all}} | {{precnt.gate_offset_errors:max}} | transistors |
+| band_overlap_mm | band overlap under mismatch, seeds 1001..1032 (vcomm.overlap_min_pct) | >= 30 % | {{vcomm.overlap_min_pct:all}} | {{vcomm.overlap_min_pct:min}} | transistors |
+| lock_drift | band chosen at this corner, then every other supply and temperature: least distance of vctrl to the window's edges (drift.margin_mv) | >= 20 mV | {{drift.margin_mv:all}} | {{drift.margin_mv:min}} | transistors |
+
+The mmd rows are judged at tt alone to keep CI within its time. The mmd bench ran at the other
+four corners and at the six crossings outside CI, on 6437602, 2026-12-21, and counted every
+period right with at least 35 ps of hold margin. lock_p_sequence is judged at tt, where the whole
+loop first locked, and the lock bench prints it at every corner (signoff/pll.toml gives the
+reason with each row).
+
+### Other characteristics
+
+These figures are printed by the same benches in {CI} but hold no row. They are what a designer
+needs beside the rows.
+
+| Characteristic | Unit | Condition | Figure | Bench |
+|---|---|---|---|---|
+| Band step, largest | MHz | every band and corner | {{vco.band_step_max_mhz:max}} | vco |
+| Fine range, least share of f | % | every band | {{vco.fine_min_pct:all}} | vco |
+| Kvco / N, least | MHz/V | every band and corner | {{vco.kvco_over_n_min_mhz_per_v:min}} | vco |
+| Kvco / N, greatest | MHz/V | every band and corner | {{vco.kvco_over_n_max_mhz_per_v:max}} | vco |
+| Supply pushing | MHz/mV | 5.5 GHz, vdd +-10 mV | {{vco.push_mhz_per_mv:all}} | vco |
+| Phase margin, least | degrees | N = 20..26 | {{loop.pm_min_deg:min}} | loop |
+| Pump current at code 0 | uA | tt | {{pump.icp_c00_ua:tt}} | pump |
+| Pump current at code 15 | uA | tt | {{pump.icp_c15_ua:tt}} | pump |
+| Pump current over the lock window | % | largest change of a code's UP current | {{pump.icp_window_pct:max}} | pump |
+| UP-DN mismatch | % | worst over codes and the window | {{pump.updn_mismatch_max_pct:max}} | pump |
+| Presets vlo, vmid, vhi | V | tt | {{pump.preset_vlo_v:tt}}, {{pump.preset_vmid_v:tt}}, {{pump.preset_vhi_v:tt}} | pump |
+| Preset settling | ns | C1 from 0 V to within 1 % of vmid | {{pump.preset_settle_ns:max}} | pump |
+| Filter leakage | nA | current drawn from vctrl with hold = 0 | {{pump.lf_leak_na:max}} | pump |
+| Start of the pump and bias | ns | from vdd on, to the steady state | {{pump.start_ns:max}} | pump |
+| Dead zone | ps | PFD and pump, before trim | {{pfdcp.dead_zone_ps:max}} | pfdcp |
+
+## Power by block
+
+The power bench runs the whole transistor loop locked at 6.5 GHz (N = 26, integer) at tt and
+averages the supply current over one locked reference cycle. The reference source, the modulator
+and the output's next stage (on its own supply) are outside its figure, and so is the rest of the
+logic, which is not simulated on transistors. The vco and mmd benches give the shares of the ring
+and its loads at their own operating points.
+
+| Part | Condition | Unit | tt | Worst | Bench |
+|---|---|---|---|---|---|
+| Analog core, whole loop | locked at 6.5 GHz | mW | {{power.total_mw:tt}} | tt only | power |
+| Bias, V-to-I and ring | the loaded point nearest 6.5 GHz ({{vco.f_p_ghz:tt}} GHz at tt) | mW | {{vco.p_osc_mw:tt}} | {{vco.p_osc_mw:max}} | vco |
+| The ring's loads: obuf into its next stage, precnt (off), mmd and retime | the same point | mW | {{vco.p_dig_mw:tt}} | {{vco.p_dig_mw:max}} | vco |
+| mmd and retime alone | 6.5 GHz, N = 26 | uW | {{mmd.mmd_power_6g5_uw:tt}} | tt only | mmd |
+| PFD, pump, filter | | | not measured apart | | |
+| Logic (pll_ctrl) | | | not measured (the flow reports no power) | | |
+
+The first two shares are taken at a slightly higher frequency than the power bench's, so the
+PFD, pump and filter are not the plain difference of the totals. The architecture's budget for the
+whole IP at 6.5 GHz is 5.5 mW, with 0.5 mW for the logic.
+
+## Noise and plots
+
+Jitter is a model estimate: ngspice has no periodic noise analysis and its devices are silent in
+transient, so the loop bench takes each source's noise from .noise at points of the ring's cycle
+and the ring's impulse sensitivity from charge kicks, and the phase-domain model shapes them. In
+CI e5cab68 (loop bench at tt, 5.5 GHz, N = 22, integer) the 3.689 ps rms split into V-to-I and
+bias 3.078 ps, ring 1.811 ps, pump and PFD 0.760 ps, R1 0.525 ps and divider and retime 0.042 ps.
+In MASH mode at 22 + 16/64 the quantisation added 4.384 ps and its folding by the pump's
+non-linearity 3.340 ps, for 6.846 ps in all. The free-running ring alone read -82.0 dBc/Hz at
+1 MHz with a flicker corner of 9 kHz in the same run.
+
+| Plot | What it shows |
+|---|---|
+| doc/plots/tuning_tt.png | the 32 tuning curves at tt over the 0.20-0.45 V window (bench vco) |
+| doc/plots/lock_tt.png | the whole transistor loop at tt: vctrl, the output frequency and the phase error after a reference phase step, transistors against the model (bench lock) |
+| doc/plots/phase_noise.png | phase noise by source at 5.5 GHz, integer, tt (bench loop) |
+| doc/plots/routed_logic.png | the routed logic from the OpenROAD flow (bench flow) |
+
+The first three are from CI e5cab68. The routed logic is drawn by the flow's own generator.
+
+![tuning curves at tt](plots/tuning_tt.png) ![lock at tt](plots/lock_tt.png)
+![phase noise by source at tt](plots/phase_noise.png) ![routed logic](plots/routed_logic.png)
+
+## Wire loads and crossings
+
+No analog layout is drawn, so two reports outside CI stand in for it. doc/wire-loads.md reruns
+every bench at every corner with each local net's wire load doubled (0.30 fF in place of 0.15 fF,
+`make wireload`) and sets each row's margin beside the 1x run. doc/crossings.md runs the pump,
+drift, precnt and mmd benches at the six combinations of process, supply, temperature and R C
+that the corners do not hold (`make crossings`). Both are rerun on the present circuits, and the
+two documents hold the runs of record. The figures here are those they held on 2026-12-21.
+
+At 2x (the run of 087fe4f beside CI 05c634f), most rows moved by a few per cent of their margin
+and the ring slowed by about 0.5 %. The rows set by chains of small gates moved most:
+pfd_overlap reached 50 ps at ss_hot against 45, and precnt missed edges in its 12 GHz windows at
+ss_hot. Both blocks were strengthened, and single runs at 2x then read a pfd_overlap of 38 ps at
+ss_hot (8830498), no precnt errors (9496684) and a lock at tt of 9.37 ppm (b627691).
+
+At the six crossings (`make crossings` on e5cab68) every row met at the corners was met again.
+The least lock_drift margin was 33.8 mV (ss_hot at 0.735 V) and the least retime margin 35.7 ps.
+The pump bench's missing-edge deck stopped on a time step too small at ff_cold with 0.665 V, so
+pfd_missing_edge has no figure there.
+
+## Differences from the SiGe BiCMOS 802.11 synthesizer
+
+The architecture follows "A Multiband Fractional-N Frequency Synthesizer for a MIMO WLAN
+Transceiver RFIC" (Rogers et al.): a MASH modulator with precalculated seeds driving a chain of
+2/3 cells, an SR-latch tri-state PFD and a charge pump. That synthesizer was built in a 47 GHz
+SiGe BiCMOS process with 0.5 um lithography and drew 36 mA from 2.75 V (Section IX). Ours is a
+clock for an SoC at 0.7 V, and the kit is the reason for most of what differs.
+
+| Item | Reference paper | pontil-synth |
+|---|---|---|
+| Oscillator | three LC VCOs (Section III) with a PMOS core and automatic amplitude control (Section VI) | one three-stage current-starved ring, 32 bands, no amplitude control |
+| Reference | 40 MHz crystal (Section III) | 250 MHz |
+| Divider | 6-bit MMD, 64..127 (Section III) | four 2/3 cells, 16..31 |
+| Step | 625 kHz at the RF LO (Section III) | 3.90625 MHz |
+| Modulator | 6-bit accumulators, integer, first, second or third order, seeds (Section IV) | 18-bit accumulators, integer or MASH 1-1-1, seeds |
+| Loop filter | off chip, bandwidth about 150 kHz for least jitter (Section VIII), 100 kHz in the settling tests (Section IX) | on chip, R1 4 kOhm, C1 45 pF, C2 1.41 pF, about 11 MHz |
+| Charge pump | differential, npn input pairs, 125 to 1875 uA in eight binary steps (Section V) | single-ended current steering, FinFET switches, about 20 to 140 uA in 16 near-geometric steps, trimmed by the logic |
+| Jitter | below 0.9 degrees rms from 100 Hz to 10 MHz in the 5 GHz band, about 0.47 ps at 5.3 GHz (Section IX) | {{loop.rj_int_ps:tt}} ps rms from 10 kHz to 125 MHz, integer, tt (model estimate) |
+| Oscillator noise | -120 dBc/Hz at 1 MHz (Section IX) | -82 dBc/Hz at 1 MHz, free-running ring (CI e5cab68) |
+| Spurs | below -50 dBc in every band (Section IX) | reference spur {{refspur.ref_spur_dbc:max}} dBc, fractional {{loop.frac_spur_dbc:max}} dBc (model) |
+| Settling | 20 to 50 us between channels (Section IX) | {{loop.lock_time_us:max}} us from cold start, calibration included |
+
+**No inductor, hence a ring with no amplitude control.** The paper's VCOs are LC tanks whose
+swing an amplitude loop holds at the level of least phase noise (Section VI). The ASAP7 kit holds
+FinFETs alone (no inductor, varactor or bipolar device), and an SoC clock wants little area, so the oscillator is a current-starved ring. Its
+swing is not a quantity to regulate: the ring's inner stages swing to vring, which the supply
+current sets together with the frequency, and a restoring stage on vdd makes ck rail to rail
+(row ck_rail). The price is noise. The free ring is about 38 dB noisier at 1 MHz than the paper's
+VCO, so the loop must be wide enough to suppress it, which sets everything below.
+
+**A 250 MHz reference in place of 40 MHz.** The paper keeps its reference under about 50 MHz so
+that a low-cost crystal can serve, and as high as that allows to keep the division ratio low
+(Section III). Our loop has to be about 11 MHz wide for the ring, and a sampled loop stays under
+about a twentieth of its reference, so the reference must be 250 MHz. It also keeps N at 20..26,
+which multiplies the in-band noise of the PFD and pump far less than a ratio near 130 would.
+
+**A shorter divider.** With N at 20..26 and the modulator's swing of -3..+4 the divider needs only
+17..30, which four 2/3 cells (16..31) cover. Fewer cells give a shorter and smaller divider,
+whose first cell, in TSPC, must count the ring up to 1.2 times its top frequency. The coarser
+step (1/64 of 250 MHz) is fine for a clock.
+
+**An on-chip filter.** The paper's filter is off chip for flexibility and area (Section VIII),
+since a loop of 100 to 150 kHz with milliamp pump currents needs nanofarads. At 11 MHz and tens
+of microamps, R1 4 kOhm with C1 45 pF and C2 1.41 pF fits on chip. An on-chip resistor spreads by
++-20 %, so the pump's unit current is a V/R current of the same resistor type: Icp R1 then holds
+over R and vdd, and the trim only has to take out the ring's gain.
+
+**FinFET pump switches in place of npn pairs.** The paper uses npn transistors at the pump's input
+differential pairs because they respond to the PFD's narrow pulses and limit the dead zone
+(Section V). The kit has no bipolar devices. Single slvt FinFET switches steer each current
+between vctrl and a dump node held at vctrl by a servo, which also matches UP to DN at the control
+voltage. The switches turn on in a few picoseconds, and the PFD's reset delay keeps UP and DN on
+together for {{pump.pfd_overlap_ps:max}} ps at worst, longer than that, so the pump has no dead
+zone ({{pfdcp.dead_zone_ps:max}} ps). The pump's code is 4 bits near-geometric because the trim
+must hold the loop gain within a few per cent at every step of its range, where the paper's eight
+binary steps are a setting that compensates the VCOs' gain (Section V).
+
+Two further differences follow from the rest. The accumulators are 18 bits wide, not 6, because a
+6-bit MASH repeats within 128 cycles whatever its seeds (design review R12), which puts its
+quantisation error on a few strong lines. The fractional spurs still miss the stretch row,
+because the pump's small non-linearity folds the modulator's noise near the carrier; the paper
+met -50 dBc with a loop more than fifty times narrower (Section IX).
+
+## Open items
+
+signoff/pending is the list of record, and CI prints it. At the time of writing it holds these
+items.
+
+| Item | What stands |
+|---|---|
+| flow_setup, flow_hold, flow_drc | the logic's OpenROAD flow is being built as bench flow. Its figures are in the table above |
+| flow-p-timing | p<3:0> setup and hold to the divider's load point, constrained in the flow's SDC once it lands |
+| fault-layout | the fourth planted fault needs a layout. The routed logic is the only one |
+| frac-spur | stretch row missed, the pump's non-linearity folds the quantisation error |
+| vctrl-window | no comparator watches vctrl's window, so lock can hold outside it |
+| fine-share, drift-budget | the fine range and the drift terms miss their budgets at some corners, while lock_drift is met at every corner and crossing |
+| vtoi-noise-budget | V-to-I and bias carry most of the integer jitter, above their share of the budget |
+| lock-start-range | lock_freq at ss_cold is met with little margin |
+| spe-grid, bench-grids, precnt-en-aperture | the benches' time grids and precnt's asynchronous gate, each within its row |
+| wireload, crossings | both reports are rerun on the present circuits |
+| cpu-budget, lock-runtime | CI takes longer than its budget of 150 core-minutes, and the lock bench longer than 20 minutes a corner at some corners |
+
+## Where the full figures are
+
+README's Results table gives every row with its figure at each corner for the run of record, and
+its CPU table the time of each bench. Each bench's log in that run holds every figure it prints,
+with the operating points behind it (build/signoff/pll/spec/BENCH/CORNER/command.log).
+doc/design_review.rst keeps the review's failing cases and the tests that cover them,
+doc/failures.md the design failures met on the way, and doc/dev/ the notes of each block.
