@@ -3,15 +3,14 @@
 pontil-synth is a fractional-N clock synthesizer for an SoC on ASAP7 (predictive 7 nm FinFET,
 pre-layout). It takes a 250 MHz reference and gives one rail-to-rail clock from 5.0 to 6.5 GHz in
 steps of 250/64 MHz (3.90625 MHz). The loop is a charge-pump PLL: a static tri-state PFD with a
-delayed reset, a current-steering pump with a 4-bit trim, a passive second-order filter on chip,
-a V-to-I converter with a 5-bit band DAC, a three-stage current-starved ring, and a four-cell 2/3
+delayed reset, a current-steering pump with a 4-bit trim, a passive second-order filter on chip, a
+V-to-I converter with a 5-bit band DAC, a three-stage current-starved ring, and a four-cell 2/3
 multimodulus divider (16..31) retimed by the ring. A third-order MASH 1-1-1 modulator with 18-bit
 accumulators and preloaded seeds sets the divider's ratio every cycle. The analog core is
-hand-written SPICE on the kit's BSIM-CMG devices (spice/pll.sp and its leaf cells), and the
-control logic is synthesisable SystemVerilog (logic/rtl, top pll_ctrl) with an APB3 register
-block, a start-up sequencer, a band search, a pump trim and a lock detector. After reset the IP
-calibrates itself and starts the output once the loop has locked, so software only has to write
-the ratio.
+hand-written SPICE on the kit's BSIM-CMG devices (spice/pll.sp and its leaf cells), and the control
+logic is synthesisable SystemVerilog (logic/rtl, top pll_ctrl) with an APB3 register block, a
+start-up sequencer, a band search, a pump trim and a lock detector. After reset the IP calibrates
+itself and starts the output once the loop has locked, so software only has to write the ratio.
 
 ```
             +-----+ up/upb  +------+ vctrl  +-----+ ivco  +------+ ck   +------+ out
@@ -46,16 +45,16 @@ the ratio.
 | Ratio | N = NINT + NFRAC/64 from 20 to 26 (26 only as an integer) |
 | Loop bandwidth | about 11 MHz closed-loop, under a twentieth of the reference |
 
-The corners that every figure below is judged at are tt (0.70 V, 25 C), ss_cold (0.665 V, -40 C,
-R and C +20 %), ss_hot (0.665 V, 125 C, -20 %), ff_cold (0.735 V, -40 C, R +20 %, C -20 %) and
-ff_hot (0.735 V, 125 C, R -20 %, C +20 %).
+The corners that every figure below is judged at are tt (0.70 V, 25 C), ss_cold (0.665 V, -40 C, R
+and C +20 %), ss_hot (0.665 V, 125 C, -20 %), ff_cold (0.735 V, -40 C, R +20 %, C -20 %) and ff_hot
+(0.735 V, 125 C, R -20 %, C +20 %).
 
 ## Integration
 
 The SoC places the analog core (subcircuit pll) and the logic (module pll_ctrl) side by side and
 connects every digital pin of the core to the logic port of the same name. The same 250 MHz clock
-drives the core's ref and the logic's ref_clk, and it must run before presetn is released,
-because the sequencer starts on its own 50 cycles later.
+drives the core's ref and the logic's ref_clk. Nothing runs until presetn is released: osc_en then
+rises at the first ref_clk edge, and the sequencer calibrates on its own 50 cycles later.
 
 ### Analog core (spice/pll.sp)
 
@@ -73,18 +72,19 @@ held (hold = 1) or at a restart.
 | hold | in | ref and fdiv | 1 presets the filter to the tap vsel selects (loop open) |
 | vsel<1:0> | in | ref | preset tap: 00 vlo (0.300 vdd), 01 vmid (0.464 vdd), 10 vhi (0.629 vdd), 11 vmid |
 | pfd_en | in | ref and fdiv | 0 holds the PFD in reset |
-| osc_en | in | ref | enables the bias cell and the ring; 0 stops the ring with ck low |
+| osc_en | in | ref | enables the bias cell and the ring (0 stops the ring with ck low) |
 | cnt_en | in | ref | gate of the calibration prescaler, taken glitch-free in the ring domain |
 | out_en | in | ref and fdiv | output gate, taken glitch-free in the ring domain, so out starts and stops with whole pulses |
-| fdiv | out | ring | divider output retimed by the ring; its rising edge is the PFD's feedback edge and clocks mash111, fdivload and lockdet |
+| fdiv | out | ring | divider output retimed by the ring. Its rising edge is the PFD's feedback edge and clocks mash111, fdivload and lockdet |
 | c16 | out | ring / 16 | prescaler carry, one rising edge every 16 gated ring cycles |
 | q<3:0> | out | ring | gated ring cycles mod 16, valid only while cnt_en is low |
 | vctrl | out | analog | the control voltage, brought out for observation and the benches' initial condition. Any load on it adds to C2 (1.41 pF), so it should be left open |
 
-The P window is the mmd bench's worst over its runs at tt, which the run at 12 GHz (1.2 times
-the ring's top) sets: P must settle within {{mmd.p_setup_ps:tt}} ps of a rising fdiv edge, and
-it is then held for {{mmd.p_hold_ps:tt}} ps before the next one. The logic's flow carries this as the output budget of p<3:0>
-(flow/constraint.sdc).
+The P window is the mmd bench's worst over its runs at tt, which its 12 GHz stress run (1.25 times
+the ring's planned top) sets: P must settle within {{mmd.p_setup_ps:tt}} ps of a rising fdiv edge,
+and it is then held for {{mmd.p_hold_ps:tt}} ps before the next one. In ring cycles the window is
+about 8.5 cycles to the load and 7 after it, so it is wider in time at the output's own 5.0 to 6.5
+GHz. The logic's flow carries it as the output budget of p<3:0> (flow/constraint.sdc).
 
 ### Logic (logic/rtl/pll_ctrl.sv)
 
@@ -98,7 +98,7 @@ it is then held for {{mmd.p_hold_ps:tt}} ps before the next one. The logic's flo
 | pready | out | 1 | ref | always 1 (no wait states) |
 | pslverr | out | 1 | ref | 1 on a refused RATIO write |
 | band, icp | out | 5, 4 | ref | band and pump code to the core |
-| p | out | 4 | fdiv | divider word; 6 (ratio 22) until the first fdiv edge |
+| p | out | 4 | fdiv | divider word, 6 (ratio 22) until the first fdiv edge |
 | hold, pfd_en, out_en | out | 1 each | ref and fdiv | loop gates: pfd_en = close request and running, hold = not pfd_en, out_en = pfd_en and locked |
 | vsel | out | 2 | ref | preset tap |
 | osc_en, cnt_en | out | 1 each | ref | ring and bias enable, prescaler gate |
@@ -107,11 +107,11 @@ it is then held for {{mmd.p_hold_ps:tt}} ps before the next one. The logic's flo
 | q | in | 4 | ring | prescaler count, read only while counting is stopped |
 | error | out | 1 | ref | any of the ERROR flags set |
 
-The parameter W (18) is the modulator's accumulator width. The logic has four clocks: ref_clk,
-fdiv (250 MHz on average in lock, other rates during calibration), c16 (the ring over 16) and the ring's own
-count on q. Every crossing is inside the logic and uses its own synchronisers (doc/dev/logic-notes.md,
-Clock domain crossings). The routed logic is shown in doc/plots/routed_logic.png, made by the
-logic's OpenROAD flow (bench flow).
+The parameter W (18) is the modulator's accumulator width. The logic has three clocks: ref_clk,
+fdiv (250 MHz on average in lock, other rates during calibration) and c16 (the ring over 16), and q
+changes with the ring itself. Every crossing is inside the logic, through its own synchronisers
+(doc/dev/logic-notes.md, Clock domain crossings). The routed logic is shown in
+doc/plots/routed_logic.png, made by the logic's OpenROAD flow (bench flow).
 
 ## Registers
 
@@ -138,17 +138,17 @@ address not listed reads 0 and ignores writes.
 | 0x1C | ERROR | rw1c | CALIBRATION | [1] | 0 | three attempts failed, the last in the band search or the trim |
 | 0x1C | ERROR | rw1c | LOCK | [2] | 0 | three attempts failed, the last without lock |
 
-STATE reads 0 BIAS, 1 BAND, 2 TRIM (Kvco count and trim), 3 CLOSE, 4 LOCK, 5 LOCKED, 6 STEP and
-7 FAIL. NINT and NFRAC share one register, so a ratio changes in a single write. The ratio is
-checked in both modes: a RATIO write with NINT outside 20..26, or NINT 26 with NFRAC above 0, is
-refused, the old value stays, pslverr is asserted for that access and REFUSED is set. The limit
-at 26 keeps the output at or below 6.5 GHz, and with the modulator's swing of -3..+4 every
-instantaneous ratio stays within 17..30, inside the divider's 16..31. The seeds take effect at the
-next load of the modulator (a restart or a small ratio step) and the overrides at the next
-restart. Writing ERROR clears the flags written with 1 and starts nothing.
+STATE reads 0 BIAS, 1 BAND, 2 TRIM (Kvco count and trim), 3 CLOSE, 4 LOCK, 5 LOCKED, 6 STEP and 7
+FAIL. NINT and NFRAC share one register, so a ratio changes in a single write. The ratio is checked
+in both modes: a RATIO write with NINT outside 20..26, or NINT 26 with NFRAC above 0, is refused,
+the old value stays, pslverr is asserted for that access and REFUSED is set. The limit at 26 keeps
+the output at or below 6.5 GHz, and with the modulator's swing of -3..+4 every instantaneous ratio
+stays within 17..30, inside the divider's 16..31. The seeds take effect at the next load of the
+modulator (a restart or a small ratio step) and the overrides at the next restart. Writing ERROR
+clears the flags written with 1 and starts nothing.
 
-For example, 5.5625 GHz in MASH mode is N = 22 + 16/64, so RATIO = 0x1610, which is also the
-reset value. 6.0 GHz in integer mode is MODE = 0 and RATIO = 0x1800.
+For example, 5.5625 GHz in MASH mode is N = 22 + 16/64, so RATIO = 0x1610, which is also the reset
+value. 6.0 GHz in integer mode is MODE = 0 and RATIO = 0x1800.
 
 ### Modulator orders
 
@@ -171,7 +171,7 @@ registers and calibrates. The table gives the logic's own counts in reference cy
 | 2 | BAND | five binary steps and at most one neighbour window, each 4 settling, 16 counted, 3 to read and 3 of hand-off | 130 or 156 |
 | 3 | TRIM | vsel = vlo, 100 settling, 75 counted, 3 to read, then vhi likewise, with 2 of hand-off each | 360 |
 | 4 | TRIM | pump code, one threshold a cycle | code + 5 |
-| 5 | CLOSE | vsel = vmid for 100, then the close request; hold falls and the modulator starts at an fdiv edge | 100, then 3 to 4 fdiv edges |
+| 5 | CLOSE | vsel = vmid for 100, then the close request, and hold falls and the modulator starts at an fdiv edge | 100, then 3 to 4 fdiv edges |
 | 6 | LOCK | 32-cycle windows until four in a row hold exactly 32 fdiv edges | 128 or more |
 | 7 | LOCKED | out_en = 1, the output runs | |
 
@@ -184,60 +184,58 @@ counter phases. Its worst time from reset to within 100 ppm is {{loop.lock_time_
 The band search holds the filter at vmid and counts the ring through the prescaler precnt over a
 16-cycle window (64 ns, one count is 0.3 % at 5.5 GHz). The count is 16 times the c16 edges plus
 the change of q, so it resolves one ring cycle. A binary search, MSB first, keeps a bit when the
-count is at most 16 N. The pick is then compared with its upper neighbour, and the band whose
-count is nearer the target wins (a tie keeps the lower). vctrl then starts within about half a
-band step of the window's middle.
+count is at most 16 N. The pick is then compared with its upper neighbour, and the band whose count
+is nearer the target wins (a tie keeps the lower). vctrl then starts within about half a band step
+of the window's middle.
 
-The pump trim measures the ring's gain at the chosen band. The filter is preset to vlo and then
-to vhi (ratios of vdd), and the ring is counted for 75 cycles (0.3 us) at each. The difference of
-the two counts is the gain, and it is divided by N once. The pump code is the number of
-thresholds from logic/rtl/trim_pkg.sv that the difference stays under, which holds
-Icp Kvco / N at its target (unity gain near 7 MHz). Because the pump's unit current is a V/R
-current of the filter's own resistor type, Icp R1 follows neither R nor vdd, and the trim needs
-the ring's gain alone. The trim leaves the loop gain within {{loop.gain_err_max_pct:max}} % of its
-target over N = 20..26 (budget 20 %).
+The pump trim measures the ring's gain at the chosen band. The filter is preset to vlo and then to
+vhi (ratios of vdd), and the ring is counted for 75 cycles (0.3 us) at each. The difference of the
+two counts is the gain, and it is divided by N once. The pump code is the number of thresholds from
+logic/rtl/trim_pkg.sv that the difference stays under, which holds Icp Kvco / N at its target
+(unity gain near 7 MHz). Because the pump's unit current is a V/R current of the filter's own
+resistor type, Icp R1 follows neither R nor vdd, and the trim needs the ring's gain alone. The trim
+leaves the loop gain within {{loop.gain_err_max_pct:max}} % of its target over N = 20..26 (budget
+20 %).
 
 ### Ratio and mode changes
 
 A RATIO write while LOCKED that moves the ratio by at most 4/64 in the same mode is a small step.
 The new ratio and the seeds are loaded at an fdiv edge with the loop closed (state STEP), and
-out_en stays high. The 4/64 limit (0.3 % of f) is the share of the fine range that the drift
-budget sets aside for steps. Any larger step, a RATIO write during calibration, and a MODE write
-that changes the mode restart the sequence at the band search with the output gated. A MODE
-write of the mode already set does nothing. For example, from 22 + 16/64 a write of 22 + 20/64
-steps closed-loop, while 22 + 21/64 or 23 restarts.
+out_en stays high. The 4/64 limit (0.3 % of f) is the share of the fine range that the drift budget
+sets aside for steps. Any larger step, a RATIO write during calibration, and a MODE write that
+changes the mode restart the sequence at the band search with the output gated. A MODE write of the
+mode already set does nothing. For example, from 22 + 16/64 a write of 22 + 20/64 steps
+closed-loop, while 22 + 21/64 or 23 restarts.
 
 ### Loss of lock
 
 Once locked, the lock detector keeps counting fdiv edges in 32-cycle windows. A window off by two
-or more, or two windows in a row off by one, is a loss of lock: out_en falls at once and the
-sequence restarts at the band search. A loss clears the count of failed attempts. Note that the
-lock detector counts edges and does not watch vctrl, so the loop can hold lock with vctrl outside
-its 0.20-0.45 V window (signoff/pending, vctrl-window).
+or more, or two windows in a row off by one, is a loss of lock: out_en falls and the sequence
+restarts at the band search. A loss clears the count of failed attempts. Note that the lock
+detector counts edges and does not watch vctrl, so the loop can hold lock with vctrl outside its
+0.20-0.45 V window (signoff/pending, vctrl-window).
 
 ### Errors
 
-An attempt fails when the band search ends on band 31 more than 1/32 below the target or on
-band 0 more than 1/32 above it, when the count at vhi is not above the count at vlo, or when no
-lock is declared within 64 windows (2048 cycles, 8.2 us) of closing. A failed attempt restarts.
-Three failed attempts in a row stop the sequencer in FAIL with CALIBRATION or LOCK set, the loop
-held and the output gated, and error goes high. The sequencer then waits for a register write:
-any accepted write but one to ERROR restarts it (rewriting RATIO with its present value will do). REFUSED
-is set by a refused RATIO write and changes nothing else.
+An attempt fails when the band search ends on band 31 more than 1/32 below the target or on band 0
+more than 1/32 above it, when the count at vhi is not above the count at vlo, or when no lock is
+declared within 64 windows (2048 cycles, 8.2 us) of closing. A failed attempt restarts. Three
+failed attempts in a row stop the sequencer in FAIL with CALIBRATION or LOCK set, the loop held and
+the output gated, and error goes high. The sequencer then waits for a register write. Any accepted
+write but one to ERROR restarts it, so rewriting RATIO with its present value will do. REFUSED is
+set by a refused RATIO write and changes nothing else.
 
 ### Overrides
 
-With BAND_EN set the band search is skipped and BAND is used; with CODE_EN the Kvco count and
-the trim are skipped and CODE is used. With both, the loop closes 100 cycles after the restart.
-The overrides are meant for characterisation. The IP's figures below are taken with the
-calibration running.
+With BAND_EN set the band search is skipped and BAND is used. With CODE_EN the Kvco count and the
+trim are skipped and CODE is used. With both, the loop closes 100 cycles after the restart.
 
 ## Specification and results
 
-Every figure in this section is from one CI run, {CI}: `bash .ci/run` in a clean clone, which
-runs `signoff run signoff/pll.toml` over every row and corner (README names the run's commit,
-date and cores). "All" lists the corners tt, ss_cold, ss_hot, ff_cold and ff_hot; "worst" is the
-worst over the row's corners. Figures from transistors are from schematics with wire loads, not
+Every figure in this section is from one CI run, {CI}: `bash .ci/run` in a clean clone, which runs
+`signoff run signoff/pll.toml` over every row and corner (README names the run's commit, date and
+cores). "Figures" lists the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and "Worst" is the
+worst of them with its corner. Figures from transistors are from schematics with wire loads, not
 from extracted layout.
 
 ### Rows of the specification
@@ -264,14 +262,14 @@ from extracted layout.
 | flow_hold | worst hold slack, fast library corner (flow.hold_slack_ns) | >= 0 ns | {{flow.hold_slack_ns:tt}} | - | OpenROAD flow |
 | flow_drc | design-rule violations left after routing (flow.drc_violations) | 0 | {{flow.drc_violations:tt}} | - | OpenROAD flow |
 
-frac_spur is a stretch row: it is printed and gates nothing. The specification also asks the
-whole loop to lock at tt as its first met row (lock_tt, the same figure as lock_freq at tt:
+frac_spur is a stretch row: it is printed and gates nothing. The specification also asks the whole
+loop to lock at tt as its first met row (lock_tt, the same figure as lock_freq at tt:
 {{lock.freq_error_ppm:tt}} ppm).
 
 ### The project's own rows
 
-These rows come from the design reviews (R5, R6, R10, R11, R18, R19 and the second review's
-cases) and from the architecture's budgets. They are judged in the same run.
+These rows come from the design reviews (R5, R6, R10, R11, R18, R19 and the second review's cases)
+and from the architecture's budgets. They are judged in the same run.
 
 | Row | Requirement | Limit | Figures | Worst | Source |
 |---|---|---|---|---|---|
@@ -293,11 +291,11 @@ cases) and from the architecture's budgets. They are judged in the same run.
 | band_overlap_mm | band overlap under mismatch, seeds 1001..1032 (vcomm.overlap_min_pct) | >= 30 % | {{vcomm.overlap_min_pct:all}} | {{vcomm.overlap_min_pct:min}} | transistors |
 | lock_drift | band chosen at this corner, then every other supply and temperature: least distance of vctrl to the window's edges (drift.margin_mv) | >= 20 mV | {{drift.margin_mv:all}} | {{drift.margin_mv:min}} | transistors |
 
-The mmd rows are judged at tt alone to keep CI within its time. The mmd bench ran at the other
-four corners and at the six crossings outside CI, on 6437602, 2026-12-21, and counted every
-period right with at least 35 ps of hold margin. lock_p_sequence is judged at tt, where the whole
-loop first locked, and the lock bench prints it at every corner (signoff/pll.toml gives the
-reason with each row).
+The mmd rows are judged at tt alone to keep CI within its time. The mmd bench ran at the other four
+corners and at the six crossings outside CI, on 6437602, 2026-12-21, and counted every period right
+with at least 35 ps of hold margin. lock_p_sequence is judged at tt, where the whole loop first
+locked, and the lock bench prints it at every corner (signoff/pll.toml gives the reason with each
+row).
 
 ### Other characteristics
 
@@ -339,20 +337,20 @@ and its loads at their own operating points.
 | PFD, pump, filter | | | not measured apart | | |
 | Logic (pll_ctrl) | | | not measured (the flow reports no power) | | |
 
-The first two shares are taken at a slightly higher frequency than the power bench's, so the
-PFD, pump and filter are not the plain difference of the totals. The architecture's budget for the
-whole IP at 6.5 GHz is 5.5 mW, with 0.5 mW for the logic.
+The first two shares are taken at a slightly higher frequency than the power bench's, so the PFD,
+pump and filter are not the plain difference of the totals. The architecture's budget for the whole
+IP at 6.5 GHz is 5.5 mW, with 0.5 mW for the logic.
 
 ## Noise and plots
 
 Jitter is a model estimate: ngspice has no periodic noise analysis and its devices are silent in
 transient, so the loop bench takes each source's noise from .noise at points of the ring's cycle
-and the ring's impulse sensitivity from charge kicks, and the phase-domain model shapes them. In
-CI e5cab68 (loop bench at tt, 5.5 GHz, N = 22, integer) the 3.689 ps rms split into V-to-I and
-bias 3.078 ps, ring 1.811 ps, pump and PFD 0.760 ps, R1 0.525 ps and divider and retime 0.042 ps.
-In MASH mode at 22 + 16/64 the quantisation added 4.384 ps and its folding by the pump's
-non-linearity 3.340 ps, for 6.846 ps in all. The free-running ring alone read -82.0 dBc/Hz at
-1 MHz with a flicker corner of 9 kHz in the same run.
+and the ring's impulse sensitivity from charge kicks, and the phase-domain model shapes them. In CI
+e5cab68 (loop bench at tt, 5.5 GHz, N = 22, integer) the 3.689 ps rms split into V-to-I and bias
+3.078 ps, ring 1.811 ps, pump and PFD 0.760 ps, R1 0.525 ps and divider and retime 0.042 ps. In
+MASH mode at 22 + 16/64 the quantisation added 4.384 ps and its folding by the pump's non-linearity
+3.340 ps, for 6.846 ps in all. The free-running ring alone read -82.0 dBc/Hz at 1 MHz with a
+flicker corner of 9 kHz in the same run.
 
 | Plot | What it shows |
 |---|---|
@@ -371,28 +369,28 @@ The first three are from CI e5cab68. The routed logic is drawn by the flow's own
 No analog layout is drawn, so two reports outside CI stand in for it. doc/wire-loads.md reruns
 every bench at every corner with each local net's wire load doubled (0.30 fF in place of 0.15 fF,
 `make wireload`) and sets each row's margin beside the 1x run. doc/crossings.md runs the pump,
-drift, precnt and mmd benches at the six combinations of process, supply, temperature and R C
-that the corners do not hold (`make crossings`). Both are rerun on the present circuits, and the
-two documents hold the runs of record. The figures here are those they held on 2026-12-21.
+drift, precnt and mmd benches at the six combinations of process, supply, temperature and R C that
+the corners do not hold (`make crossings`). Both are rerun on the present circuits, and the two
+documents hold the runs of record. The figures here are those they held on 2026-12-21.
 
-At 2x (the run of 087fe4f beside CI 05c634f), most rows moved by a few per cent of their margin
-and the ring slowed by about 0.5 %. The rows set by chains of small gates moved most:
-pfd_overlap reached 50 ps at ss_hot against 45, and precnt missed edges in its 12 GHz windows at
-ss_hot. Both blocks were strengthened, and single runs at 2x then read a pfd_overlap of 38 ps at
-ss_hot (8830498), no precnt errors (9496684) and a lock at tt of 9.37 ppm (b627691).
+At 2x (the run of 087fe4f beside CI 05c634f), most rows moved by a few per cent of their margin and
+the ring slowed by about 0.5 %. The rows set by chains of small gates moved most: pfd_overlap
+reached 50 ps at ss_hot against 45, and precnt missed edges in its 12 GHz windows at ss_hot. Both
+blocks were strengthened, and single runs at 2x then read a pfd_overlap of 38 ps at ss_hot
+(8830498), no precnt errors (9496684) and a lock at tt of 9.37 ppm (b627691).
 
-At the six crossings (`make crossings` on e5cab68) every row met at the corners was met again.
-The least lock_drift margin was 33.8 mV (ss_hot at 0.735 V) and the least retime margin 35.7 ps.
-The pump bench's missing-edge deck stopped on a time step too small at ff_cold with 0.665 V, so
+At the six crossings (`make crossings` on e5cab68) every row met at the corners was met again. The
+least lock_drift margin was 33.8 mV (ss_hot at 0.735 V) and the least retime margin 35.7 ps. The
+pump bench's missing-edge deck stopped on a time step too small at ff_cold with 0.665 V, so
 pfd_missing_edge has no figure there.
 
 ## Differences from the SiGe BiCMOS 802.11 synthesizer
 
 The architecture follows "A Multiband Fractional-N Frequency Synthesizer for a MIMO WLAN
-Transceiver RFIC" (Rogers et al.): a MASH modulator with precalculated seeds driving a chain of
-2/3 cells, an SR-latch tri-state PFD and a charge pump. That synthesizer was built in a 47 GHz
-SiGe BiCMOS process with 0.5 um lithography and drew 36 mA from 2.75 V (Section IX). Ours is a
-clock for an SoC at 0.7 V, and the kit is the reason for most of what differs.
+Transceiver RFIC" (Rogers et al.): a MASH modulator with precalculated seeds driving a chain of 2/3
+cells, an SR-latch tri-state PFD and a charge pump. That synthesizer was built in a 47 GHz SiGe
+BiCMOS process with 0.5 um lithography and drew 36 mA from 2.75 V (Section IX). Ours is a clock for
+an SoC at 0.7 V, and the kit is the reason for most of what differs.
 
 | Item | Reference paper | pontil-synth |
 |---|---|---|
@@ -400,54 +398,56 @@ clock for an SoC at 0.7 V, and the kit is the reason for most of what differs.
 | Reference | 40 MHz crystal (Section III) | 250 MHz |
 | Divider | 6-bit MMD, 64..127 (Section III) | four 2/3 cells, 16..31 |
 | Step | 625 kHz at the RF LO (Section III) | 3.90625 MHz |
-| Modulator | 6-bit accumulators, integer, first, second or third order, seeds (Section IV) | 18-bit accumulators, integer or MASH 1-1-1, seeds |
+| Modulator | 6-bit accumulators, integer, first, second or third order, seeds (Sections III and IV) | 18-bit accumulators, integer or MASH 1-1-1, seeds |
 | Loop filter | off chip, bandwidth about 150 kHz for least jitter (Section VIII), 100 kHz in the settling tests (Section IX) | on chip, R1 4 kOhm, C1 45 pF, C2 1.41 pF, about 11 MHz |
 | Charge pump | differential, npn input pairs, 125 to 1875 uA in eight binary steps (Section V) | single-ended current steering, FinFET switches, about 20 to 140 uA in 16 near-geometric steps, trimmed by the logic |
-| Jitter | below 0.9 degrees rms from 100 Hz to 10 MHz in the 5 GHz band, about 0.47 ps at 5.3 GHz (Section IX) | {{loop.rj_int_ps:tt}} ps rms from 10 kHz to 125 MHz, integer, tt (model estimate) |
+| Jitter | below 0.9 degrees rms from 100 Hz to 10 MHz in the 5 GHz band (Section IX), which is about 0.47 ps at 5.3 GHz | {{loop.rj_int_ps:tt}} ps rms from 10 kHz to 125 MHz, integer, tt (model estimate) |
 | Oscillator noise | -120 dBc/Hz at 1 MHz (Section IX) | -82 dBc/Hz at 1 MHz, free-running ring (CI e5cab68) |
 | Spurs | below -50 dBc in every band (Section IX) | reference spur {{refspur.ref_spur_dbc:max}} dBc, fractional {{loop.frac_spur_dbc:max}} dBc (model) |
 | Settling | 20 to 50 us between channels (Section IX) | {{loop.lock_time_us:max}} us from cold start, calibration included |
 
-**No inductor, hence a ring with no amplitude control.** The paper's VCOs are LC tanks whose
-swing an amplitude loop holds at the level of least phase noise (Section VI). The ASAP7 kit holds
-FinFETs alone (no inductor, varactor or bipolar device), and an SoC clock wants little area, so the oscillator is a current-starved ring. Its
-swing is not a quantity to regulate: the ring's inner stages swing to vring, which the supply
-current sets together with the frequency, and a restoring stage on vdd makes ck rail to rail
-(row ck_rail). The price is noise. The free ring is about 38 dB noisier at 1 MHz than the paper's
-VCO, so the loop must be wide enough to suppress it, which sets everything below.
+**No inductor, hence a ring with no amplitude control.** The paper's VCOs are LC tanks whose swing
+an amplitude loop holds at the level of least phase noise (Section VI). The ASAP7 kit holds FinFETs
+alone (no inductor, varactor or bipolar device), and an SoC clock wants little area, so the
+oscillator is a current-starved ring. Its swing is not a quantity to regulate: the ring's inner
+stages swing to vring, which the supply current sets together with the frequency, and a restoring
+stage on vdd makes ck rail to rail (row ck_rail). The price is noise. The free ring is about 38 dB
+noisier at 1 MHz than the paper's VCO, so the loop must be wide enough to suppress it, which sets
+everything below.
 
 **A 250 MHz reference in place of 40 MHz.** The paper keeps its reference under about 50 MHz so
 that a low-cost crystal can serve, and as high as that allows to keep the division ratio low
 (Section III). Our loop has to be about 11 MHz wide for the ring, and a sampled loop stays under
 about a twentieth of its reference, so the reference must be 250 MHz. It also keeps N at 20..26,
-which multiplies the in-band noise of the PFD and pump far less than a ratio near 130 would.
+which multiplies the in-band noise of the PFD and pump far less than the paper's divider ratios of
+64 and more (Section III).
 
 **A shorter divider.** With N at 20..26 and the modulator's swing of -3..+4 the divider needs only
-17..30, which four 2/3 cells (16..31) cover. Fewer cells give a shorter and smaller divider,
-whose first cell, in TSPC, must count the ring up to 1.2 times its top frequency. The coarser
-step (1/64 of 250 MHz) is fine for a clock.
+17..30, which four 2/3 cells (16..31) cover. Fewer cells give a shorter and smaller divider, whose
+first cell, in TSPC, must count the ring up to 1.2 times its top frequency. The coarser step (1/64
+of 250 MHz) is fine for a clock.
 
-**An on-chip filter.** The paper's filter is off chip for flexibility and area (Section VIII),
-since a loop of 100 to 150 kHz with milliamp pump currents needs nanofarads. At 11 MHz and tens
-of microamps, R1 4 kOhm with C1 45 pF and C2 1.41 pF fits on chip. An on-chip resistor spreads by
-+-20 %, so the pump's unit current is a V/R current of the same resistor type: Icp R1 then holds
-over R and vdd, and the trim only has to take out the ring's gain.
+**An on-chip filter.** The paper's filter is off chip for flexibility and to save area (Section
+VIII). A loop of 100 to 150 kHz with milliamp pump currents needs capacitors of nanofarads. At 11
+MHz and tens of microamps, R1 4 kOhm with C1 45 pF and C2 1.41 pF fits on chip. An on-chip resistor
+spreads by +-20 %, so the pump's unit current is a V/R current of the same resistor type: Icp R1
+then holds over R and vdd, and the trim only has to take out the ring's gain.
 
 **FinFET pump switches in place of npn pairs.** The paper uses npn transistors at the pump's input
-differential pairs because they respond to the PFD's narrow pulses and limit the dead zone
-(Section V). The kit has no bipolar devices. Single slvt FinFET switches steer each current
-between vctrl and a dump node held at vctrl by a servo, which also matches UP to DN at the control
-voltage. The switches turn on in a few picoseconds, and the PFD's reset delay keeps UP and DN on
-together for {{pump.pfd_overlap_ps:max}} ps at worst, longer than that, so the pump has no dead
+differential pairs because they respond to the PFD's narrow pulses and limit the dead zone (Section
+V). The kit has no bipolar devices. Single slvt FinFET switches steer each current between vctrl
+and a dump node held at vctrl by a servo, which also matches UP to DN at the control voltage. The
+switches turn on within {{pump.pump_ton_ps:max}} ps, and the PFD's reset delay keeps UP and DN on
+together for at least {{pump.pfd_overlap_ps:min}} ps, longer than that, so the pump has no dead
 zone ({{pfdcp.dead_zone_ps:max}} ps). The pump's code is 4 bits near-geometric because the trim
 must hold the loop gain within a few per cent at every step of its range, where the paper's eight
 binary steps are a setting that compensates the VCOs' gain (Section V).
 
 Two further differences follow from the rest. The accumulators are 18 bits wide, not 6, because a
 6-bit MASH repeats within 128 cycles whatever its seeds (design review R12), which puts its
-quantisation error on a few strong lines. The fractional spurs still miss the stretch row,
-because the pump's small non-linearity folds the modulator's noise near the carrier; the paper
-met -50 dBc with a loop more than fifty times narrower (Section IX).
+quantisation error on a few strong lines. The fractional spurs still miss the stretch row, because
+the pump's small non-linearity folds the modulator's noise near the carrier. The paper kept its
+spurs below -50 dBc with a loop more than fifty times narrower (Section IX).
 
 ## Open items
 
@@ -475,3 +475,4 @@ its CPU table the time of each bench. Each bench's log in that run holds every f
 with the operating points behind it (build/signoff/pll/spec/BENCH/CORNER/command.log).
 doc/design_review.rst keeps the review's failing cases and the tests that cover them,
 doc/failures.md the design failures met on the way, and doc/dev/ the notes of each block.
+
