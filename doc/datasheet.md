@@ -475,4 +475,3 @@ its CPU table the time of each bench. Each bench's log in that run holds every f
 with the operating points behind it (build/signoff/pll/spec/BENCH/CORNER/command.log).
 doc/design_review.rst keeps the review's failing cases and the tests that cover them,
 doc/failures.md the design failures met on the way, and doc/dev/ the notes of each block.
-
