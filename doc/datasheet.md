@@ -45,9 +45,9 @@ itself and starts the output once the loop has locked, so software only has to w
 | Ratio | N = NINT + NFRAC/64 from 20 to 26 (26 only as an integer) |
 | Loop bandwidth | about 11 MHz closed-loop, under a twentieth of the reference |
 
-The corners that every figure below is judged at are tt (0.70 V, 25 C), ss_cold (0.665 V, -40 C, R
-and C +20 %), ss_hot (0.665 V, 125 C, -20 %), ff_cold (0.735 V, -40 C, R +20 %, C -20 %) and ff_hot
-(0.735 V, 125 C, R -20 %, C +20 %).
+The corners that every figure below is judged at are tt (0.70 V, 25 C), ss_cold (0.665 V, -40 C,
+R and C +20 %), ss_hot (0.665 V, 125 C, R and C -20 %), ff_cold (0.735 V, -40 C, R +20 %, C -20 %)
+and ff_hot (0.735 V, 125 C, R -20 %, C +20 %).
 
 ## Integration
 
