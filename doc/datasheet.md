@@ -45,15 +45,15 @@ itself and starts the output once the loop has locked, so software only has to w
 | Ratio | N = NINT + NFRAC/64 from 20 to 26 (26 only as an integer) |
 | Loop bandwidth | about 11 MHz closed-loop, under a twentieth of the reference |
 
-The corners that every figure below is judged at are tt (0.70 V, 25 C), ss_cold (0.665 V, -40 C,
-R and C +20 %), ss_hot (0.665 V, 125 C, R and C -20 %), ff_cold (0.735 V, -40 C, R +20 %, C -20 %)
+The corners that every figure below is judged at are tt (0.70 V, 25 C), ss_cold (0.665 V, -40 C, R
+and C +20 %), ss_hot (0.665 V, 125 C, R and C -20 %), ff_cold (0.735 V, -40 C, R +20 %, C -20 %)
 and ff_hot (0.735 V, 125 C, R -20 %, C +20 %).
 
 ## Integration
 
 The SoC places the analog core (subcircuit pll) and the logic (module pll_ctrl) side by side and
 connects every digital pin of the core to the logic port of the same name. The same 250 MHz clock
-drives the core's ref and the logic's ref_clk. Nothing runs until presetn is released: osc_en then
+drives the core's ref and the logic's ref_clk. Nothing runs until presetn is released. osc_en then
 rises at the first ref_clk edge, and the sequencer calibrates on its own 50 cycles later.
 
 ### Analog core (spice/pll.sp)
@@ -81,7 +81,7 @@ held (hold = 1) or at a restart.
 | vctrl | out | analog | the control voltage, brought out for observation and the benches' initial condition. Any load on it adds to C2 (1.41 pF), so it should be left open |
 
 The P window is the mmd bench's worst over its runs at tt, which its 12 GHz stress run (1.25 times
-the ring's planned top) sets: P must settle within {{mmd.p_setup_ps:tt}} ps of a rising fdiv edge,
+the ring's planned top) sets. P must settle within {{mmd.p_setup_ps:tt}} ps of a rising fdiv edge,
 and it is then held for {{mmd.p_hold_ps:tt}} ps before the next one. In ring cycles the window is
 about 8.5 cycles to the load and 7 after it, so it is wider in time at the output's own 5.0 to 6.5
 GHz. The logic's flow carries it as the output budget of p<3:0> (flow/constraint.sdc).
@@ -140,12 +140,12 @@ address not listed reads 0 and ignores writes.
 
 STATE reads 0 BIAS, 1 BAND, 2 TRIM (Kvco count and trim), 3 CLOSE, 4 LOCK, 5 LOCKED, 6 STEP and 7
 FAIL. NINT and NFRAC share one register, so a ratio changes in a single write. The ratio is checked
-in both modes: a RATIO write with NINT outside 20..26, or NINT 26 with NFRAC above 0, is refused,
-the old value stays, pslverr is asserted for that access and REFUSED is set. The limit at 26 keeps
-the output at or below 6.5 GHz, and with the modulator's swing of -3..+4 every instantaneous ratio
-stays within 17..30, inside the divider's 16..31. The seeds take effect at the next load of the
-modulator (a restart or a small ratio step) and the overrides at the next restart. Writing ERROR
-clears the flags written with 1 and starts nothing.
+in both modes. A RATIO write with NINT outside 20..26, or NINT 26 with NFRAC above 0, is refused.
+The old value then stays, pslverr is asserted for that access and REFUSED is set. The limit at 26
+keeps the output at or below 6.5 GHz, and with the modulator's swing of -3..+4 every instantaneous
+ratio stays within 17..30, inside the divider's 16..31. The seeds take effect at the next load of
+the modulator (a restart or a small ratio step) and the overrides at the next restart. Writing
+ERROR clears the flags written with 1 and starts nothing.
 
 For example, 5.5625 GHz in MASH mode is N = 22 + 16/64, so RATIO = 0x1610, which is also the reset
 value. 6.0 GHz in integer mode is MODE = 0 and RATIO = 0x1800.
@@ -210,7 +210,7 @@ closed-loop, while 22 + 21/64 or 23 restarts.
 ### Loss of lock
 
 Once locked, the lock detector keeps counting fdiv edges in 32-cycle windows. A window off by two
-or more, or two windows in a row off by one, is a loss of lock: out_en falls and the sequence
+or more, or two windows in a row off by one, is a loss of lock. out_en then falls and the sequence
 restarts at the band search. A loss clears the count of failed attempts. Note that the lock
 detector counts edges and does not watch vctrl, so the loop can hold lock with vctrl outside its
 0.20-0.45 V window (signoff/pending, vctrl-window).
@@ -232,11 +232,11 @@ trim are skipped and CODE is used. With both, the loop closes 100 cycles after t
 
 ## Specification and results
 
-Every figure in this section is from one CI run, {CI}: `bash .ci/run` in a clean clone, which runs
-`signoff run signoff/pll.toml` over every row and corner (README names the run's commit, date and
-cores). "Figures" lists the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and "Worst" is the
-worst of them with its corner. Figures from transistors are from schematics with wire loads, not
-from extracted layout.
+Every figure in this section is from one CI run, {CI}, made by `bash .ci/run` in a clean clone,
+which runs `signoff run signoff/pll.toml` over every row and corner (README names the run's commit,
+date and cores). "Figures" lists the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and "Worst"
+is the worst of them with its corner. Figures from transistors are from schematics with wire loads,
+not from extracted layout.
 
 ### Rows of the specification
 
@@ -262,9 +262,9 @@ from extracted layout.
 | flow_hold | worst hold slack, fast library corner (flow.hold_slack_ns) | >= 0 ns | {{flow.hold_slack_ns:tt}} | - | OpenROAD flow |
 | flow_drc | design-rule violations left after routing (flow.drc_violations) | 0 | {{flow.drc_violations:tt}} | - | OpenROAD flow |
 
-frac_spur is a stretch row: it is printed and gates nothing. The specification also asks the whole
-loop to lock at tt as its first met row (lock_tt, the same figure as lock_freq at tt:
-{{lock.freq_error_ppm:tt}} ppm).
+frac_spur is a stretch row, which is printed and gates nothing. The specification also asks the
+whole loop to lock at tt as its first met row. That is row lock_tt, judged on lock_freq's figure at
+tt ({{lock.freq_error_ppm:tt}} ppm).
 
 ### The project's own rows
 
@@ -343,7 +343,7 @@ IP at 6.5 GHz is 5.5 mW, with 0.5 mW for the logic.
 
 ## Noise and plots
 
-Jitter is a model estimate: ngspice has no periodic noise analysis and its devices are silent in
+Jitter is a model estimate. ngspice has no periodic noise analysis and its devices are silent in
 transient, so the loop bench takes each source's noise from .noise at points of the ring's cycle
 and the ring's impulse sensitivity from charge kicks, and the phase-domain model shapes them. In CI
 e5cab68 (loop bench at tt, 5.5 GHz, N = 22, integer) the 3.689 ps rms split into V-to-I and bias
@@ -409,7 +409,7 @@ an SoC at 0.7 V, and the kit is the reason for most of what differs.
 **No inductor, hence a ring with no amplitude control.** The paper's VCOs are LC tanks whose swing
 an amplitude loop holds at the level of least phase noise (Section VI). The ASAP7 kit holds FinFETs
 alone (no inductor, varactor or bipolar device), and an SoC clock wants little area, so the
-oscillator is a current-starved ring. Its swing is not a quantity to regulate: the ring's inner
+oscillator is a current-starved ring. Its swing is not a quantity to regulate. The ring's inner
 stages swing to vring, which the supply current sets together with the frequency, and a restoring
 stage on vdd makes ck rail to rail (row ck_rail). The price is noise. The free ring is about 38 dB
 noisier at 1 MHz than the paper's VCO, so the loop must be wide enough to suppress it, which sets
@@ -430,7 +430,7 @@ of 250 MHz) is fine for a clock.
 **An on-chip filter.** The paper's filter is off chip for flexibility and to save area (Section
 VIII). A loop of 100 to 150 kHz with milliamp pump currents needs capacitors of nanofarads. At 11
 MHz and tens of microamps, R1 4 kOhm with C1 45 pF and C2 1.41 pF fits on chip. An on-chip resistor
-spreads by +-20 %, so the pump's unit current is a V/R current of the same resistor type: Icp R1
+spreads by +-20 %, so the pump's unit current is a V/R current of the same resistor type. Icp R1
 then holds over R and vdd, and the trim only has to take out the ring's gain.
 
 **FinFET pump switches in place of npn pairs.** The paper uses npn transistors at the pump's input
