@@ -451,8 +451,8 @@ spurs below -50 dBc with a loop more than fifty times narrower (Section IX).
 
 ## Open items
 
-signoff/pending is the list of record, and CI prints it. At the time of writing it holds these
-items.
+signoff/pending is the list of record, and CI prints it. On ca1085c, the commit this datasheet
+was written on, it held these items besides the datasheet itself.
 
 | Item | What stands |
 |---|---|
