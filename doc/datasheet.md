@@ -6,11 +6,12 @@ steps of 250/64 MHz (3.90625 MHz). The loop is a charge-pump PLL: a static tri-s
 delayed reset, a current-steering pump with a 4-bit trim, a passive second-order filter on chip, a
 V-to-I converter with a 5-bit band DAC, a three-stage current-starved ring, and a four-cell 2/3
 multimodulus divider (16..31) retimed by the ring. A third-order MASH 1-1-1 modulator with 18-bit
-accumulators and preloaded seeds sets the divider's ratio every cycle. The analog core is
-hand-written SPICE on the kit's BSIM-CMG devices (spice/pll.sp and its leaf cells), and the control
-logic is synthesisable SystemVerilog (logic/rtl, top pll_ctrl) with an APB3 register block, a
-start-up sequencer, a band search, a pump trim and a lock detector. After reset the IP calibrates
-itself and starts the output once the loop has locked, so software only has to write the ratio.
+accumulators and preloaded seeds sets the divider's ratio every cycle, and first-order or MASH 1-1
+operation can be selected in its place. The analog core is hand-written SPICE on the kit's BSIM-CMG
+devices (spice/pll.sp and its leaf cells), and the control logic is synthesisable SystemVerilog
+(logic/rtl, top pll_ctrl) with an APB3 register block, a start-up sequencer, a band search, a pump
+trim and a lock detector. After reset the IP calibrates itself and starts the output once the loop
+has locked, so software only has to write the ratio.
 
 ```
             +-----+ up/upb  +------+ vctrl  +-----+ ivco  +------+ ck   +------+ out
@@ -27,7 +28,7 @@ itself and starts the output once the loop has locked, so software only has to w
        +-------------------------| retime: flop clocked by ring |<--- mmd out      ^ p<3:0>
                                  +-----------------------------+                  |
                      ck (ring, restored to vdd) ---> precnt: gated /16 ripple, q<3:0>, c16
-          logic (fdiv domain): mash111 (int | MASH3, 18 bit) -----------------------+
+          logic (fdiv domain): mash111 (int or MASH 1..3, 18 bit) ------------------+
   APB --> logic (ref domain): regs, seq, bandsearch, pumptrim, lockdet (top: pll_ctrl)
 ```
 
@@ -122,7 +123,8 @@ address not listed reads 0 and ignores writes.
 |---|---|---|---|---|---|---|
 | 0x00 | RATIO | rw | NFRAC | [5:0] | 16 | fractional part in 1/64 (unused in integer mode, but kept) |
 | 0x00 | RATIO | rw | NINT | [12:8] | 22 | integer part, 20..26 |
-| 0x04 | MODE | rw | MODE | [0] | 1 | 0 integer, 1 MASH 1-1-1 |
+| 0x04 | MODE | rw | FRAC | [0] | 1 | 0 integer, 1 fractional |
+| 0x04 | MODE | rw | ORDER | [5:4] | 0 | 1 first order, 2 MASH 1-1, 3 MASH 1-1-1, 0 acts as 3 |
 | 0x08 | SEED1 | rw | SEED1 | [17:0] | 1 | first accumulator's preload (odd by default) |
 | 0x0C | SEED2 | rw | SEED2 | [17:0] | 0 | second accumulator's preload |
 | 0x10 | SEED3 | rw | SEED3 | [17:0] | 0 | third accumulator's preload |
@@ -152,10 +154,36 @@ value. 6.0 GHz in integer mode is MODE = 0 and RATIO = 0x1800.
 
 ### Modulator orders
 
-The mode in this commit is MODE[0] alone: integer (P = NINT - 16) or the third-order MASH 1-1-1.
-The reference paper's modulator also runs first- and second-order (Section IV), and that work is
-under way on its own branch. Nothing of it is committed yet, so the register layout above is the
-one the logic and its bench check.
+FRAC keeps MODE's bit 0 as it was before ORDER was added, so software that writes 1 still gets MASH
+1-1-1, which is also the order after reset. The order only gates the later stages, so a stage above
+the order keeps its seed and does not toggle.
+
+| Order | Output y | Swing of y | Stages that run |
+|---|---|---|---|
+| 1 | c1 | 0..+1 | 1 |
+| 2 (MASH 1-1) | c1 + (c2 - c2[-1]) | -1..+2 | 1, 2 |
+| 3 (MASH 1-1-1) | c1 + (c2 - c2[-1]) + (c3 - 2 c3[-1] + c3[-2]) | -3..+4 | 1, 2, 3 |
+
+For example, MODE = 0x21 selects MASH 1-1, and MODE = 0x01 or 0x31 selects MASH 1-1-1. Every row of
+the specification is judged in MASH 1-1-1 and in integer mode, so the lower orders hold no row. The
+model compares the orders at 22 + 16/64 with seeds 1 0 0 on the blocks of one loop run at tt
+(`signoff sim signoff/pll.toml loop --corner tt` on ca1085c, 2026-12-21, printed by `make modes`):
+
+| Order | Largest spur at 22 + 16/64 | Worst spur at 22 + 1/64, 2/64, 63/64 | Pump on-time | Jitter, 10 kHz to 125 MHz |
+|---|---|---|---|---|
+| 1 | -25.20 dBc at 62.5 MHz | +0.63 dBc (a line as strong as the carrier) | 1.65 % | 4.453 ps rms |
+| 2 (MASH 1-1) | -23.00 dBc at 31.249 MHz | -28.15 dBc | 1.93 % | 6.186 ps rms |
+| 3 (MASH 1-1-1) | -36.22 dBc at 1.9 kHz | -36.29 dBc | 3.11 % | 6.843 ps rms |
+
+A lower order keeps the pump on for less of each cycle, as the reference paper notes (Section IV),
+but it shapes its quantisation less and repeats sooner. The first order repeats every 64 /
+gcd(NFRAC, 64) cycles, so at most fractions its lines fall inside the loop. MASH 1-1-1 stays the
+order for general use.
+
+The orders were added to the logic on the modes branch (commits 49f5d01 to e3acd99), with the logic
+bench's cases for each order (`failures = 0` on 49f5d01, the six listed misses kept). The whole
+transistor loop has not yet been run to lock in MASH 1-1. The lock bench has the option
+(`benches/loop.py lock --order 2`), but no result of it is committed.
 
 ## Operation
 
@@ -199,13 +227,15 @@ leaves the loop gain within {{loop.gain_err_max_pct:max}} % of its target over N
 
 ### Ratio and mode changes
 
-A RATIO write while LOCKED that moves the ratio by at most 4/64 in the same mode is a small step.
-The new ratio and the seeds are loaded at an fdiv edge with the loop closed (state STEP), and
-out_en stays high. The 4/64 limit (0.3 % of f) is the share of the fine range that the drift budget
-sets aside for steps. Any larger step, a RATIO write during calibration, and a MODE write that
-changes the mode restart the sequence at the band search with the output gated. A MODE write of the
-mode already set does nothing. For example, from 22 + 16/64 a write of 22 + 20/64 steps
-closed-loop, while 22 + 21/64 or 23 restarts.
+A RATIO write while LOCKED that moves the ratio by at most 4/64 in the same mode is a small step,
+in every order. The new ratio and the seeds are loaded at an fdiv edge with the loop closed (state
+STEP), and out_en stays high. The 4/64 limit (0.3 % of f) is the share of the fine range that the
+drift budget sets aside for steps. Any larger step, a RATIO write during calibration, and a MODE
+write that changes the modulator's setting (integer, or order 1, 2 or 3) restart the sequence at
+the band search with the output gated. The new order is loaded with its seeds when the loop closes.
+A MODE write that leaves the setting as it is does nothing. That includes ORDER 0 after ORDER 3,
+and a new ORDER while FRAC is 0, which is taken at the next restart. For example, from 22 + 16/64 a
+write of 22 + 20/64 steps closed-loop, while 22 + 21/64 or 23 restarts.
 
 ### Loss of lock
 
@@ -398,7 +428,7 @@ an SoC at 0.7 V, and the kit is the reason for most of what differs.
 | Reference | 40 MHz crystal (Section III) | 250 MHz |
 | Divider | 6-bit MMD, 64..127 (Section III) | four 2/3 cells, 16..31 |
 | Step | 625 kHz at the RF LO (Section III) | 3.90625 MHz |
-| Modulator | 6-bit accumulators, integer, first, second or third order, seeds (Sections III and IV) | 18-bit accumulators, integer or MASH 1-1-1, seeds |
+| Modulator | 6-bit accumulators, integer, first, second or third order, seeds (Sections III and IV) | 18-bit accumulators, integer, first order, MASH 1-1 or MASH 1-1-1, seeds |
 | Loop filter | off chip, bandwidth about 150 kHz for least jitter (Section VIII), 100 kHz in the settling tests (Section IX) | on chip, R1 4 kOhm, C1 45 pF, C2 1.41 pF, about 11 MHz |
 | Charge pump | differential, npn input pairs, 125 to 1875 uA in eight binary steps (Section V) | single-ended current steering, FinFET switches, about 20 to 140 uA in 16 near-geometric steps, trimmed by the logic |
 | Jitter | below 0.9 degrees rms from 100 Hz to 10 MHz in the 5 GHz band (Section IX), which is about 0.47 ps at 5.3 GHz | {{loop.rj_int_ps:tt}} ps rms from 10 kHz to 125 MHz, integer, tt (model estimate) |
@@ -451,8 +481,8 @@ spurs below -50 dBc with a loop more than fifty times narrower (Section IX).
 
 ## Open items
 
-signoff/pending is the list of record, and CI prints it. On ca1085c, the commit this datasheet
-was written on, it held these items besides the datasheet itself.
+signoff/pending is the list of record, and CI prints it. On ca1085c, the commit this datasheet was
+written on, it held these items besides the datasheet itself.
 
 | Item | What stands |
 |---|---|
