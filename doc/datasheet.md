@@ -199,13 +199,13 @@ registers and calibrates. The table gives the logic's own counts in reference cy
 | 2 | BAND | five binary steps and at most one neighbour window, each 4 settling, 16 counted, 3 to read and 3 of hand-off | 130 or 156 |
 | 3 | TRIM | vsel = vlo, 100 settling, 75 counted, 3 to read, then vhi likewise, with 2 of hand-off each | 360 |
 | 4 | TRIM | pump code, one threshold a cycle | code + 5 |
-| 5 | CLOSE | vsel = vmid for 100, then the close request, and hold falls and the modulator starts at an fdiv edge | 100, then 3 to 4 fdiv edges |
+| 5 | CLOSE | vsel = vmid for 100, then the close request, after which hold falls and the modulator starts at an fdiv edge | 100, then 3 to 4 fdiv edges |
 | 6 | LOCK | 32-cycle windows until four in a row hold exactly 32 fdiv edges | 128 or more |
 | 7 | LOCKED | out_en = 1, the output runs | |
 
 The loop model replays these decisions on each corner's measured blocks over N = 20..26 and 64
-counter phases. Its worst time from reset to within 100 ppm is {{loop.lock_time_us:max}} us
-(specification: 5 us).
+counter phases. Its worst time from reset to within 100 ppm, in microseconds and against the
+specification's 5, is {{loop.lock_time_us:max}}.
 
 ### Calibration
 
@@ -221,9 +221,9 @@ vhi (ratios of vdd), and the ring is counted for 75 cycles (0.3 us) at each. The
 two counts is the gain, and it is divided by N once. The pump code is the number of thresholds from
 logic/rtl/trim_pkg.sv that the difference stays under, which holds Icp Kvco / N at its target
 (unity gain near 7 MHz). Because the pump's unit current is a V/R current of the filter's own
-resistor type, Icp R1 follows neither R nor vdd, and the trim needs the ring's gain alone. The trim
-leaves the loop gain within {{loop.gain_err_max_pct:max}} % of its target over N = 20..26 (budget
-20 %).
+resistor type, Icp R1 follows neither R nor vdd, and the trim needs the ring's gain alone. Row
+loop_gain_budget holds the loop gain after the trim within 20 % of its target over N = 20..26, and
+its worst error in % is {{loop.gain_err_max_pct:max}}.
 
 ### Ratio and mode changes
 
@@ -433,8 +433,8 @@ an SoC at 0.7 V, and the kit is the reason for most of what differs.
 | Charge pump | differential, npn input pairs, 125 to 1875 uA in eight binary steps (Section V) | single-ended current steering, FinFET switches, about 20 to 140 uA in 16 near-geometric steps, trimmed by the logic |
 | Jitter | below 0.9 degrees rms from 100 Hz to 10 MHz in the 5 GHz band (Section IX), which is about 0.47 ps at 5.3 GHz | {{loop.rj_int_ps:tt}} ps rms from 10 kHz to 125 MHz, integer, tt (model estimate) |
 | Oscillator noise | -120 dBc/Hz at 1 MHz (Section IX) | -82 dBc/Hz at 1 MHz, free-running ring (CI e5cab68) |
-| Spurs | below -50 dBc in every band (Section IX) | reference spur {{refspur.ref_spur_dbc:max}} dBc, fractional {{loop.frac_spur_dbc:max}} dBc (model) |
-| Settling | 20 to 50 us between channels (Section IX) | {{loop.lock_time_us:max}} us from cold start, calibration included |
+| Spurs | below -50 dBc in every band (Section IX) | worst reference spur (dBc) {{refspur.ref_spur_dbc:max}}, worst fractional spur (dBc, model) {{loop.frac_spur_dbc:max}} |
+| Settling | 20 to 50 us between channels (Section IX) | from cold start, calibration included, worst (us) {{loop.lock_time_us:max}} |
 
 **No inductor, hence a ring with no amplitude control.** The paper's VCOs are LC tanks whose swing
 an amplitude loop holds at the level of least phase noise (Section VI). The ASAP7 kit holds FinFETs
@@ -467,11 +467,13 @@ then holds over R and vdd, and the trim only has to take out the ring's gain.
 differential pairs because they respond to the PFD's narrow pulses and limit the dead zone (Section
 V). The kit has no bipolar devices. Single slvt FinFET switches steer each current between vctrl
 and a dump node held at vctrl by a servo, which also matches UP to DN at the control voltage. The
-switches turn on within {{pump.pump_ton_ps:max}} ps, and the PFD's reset delay keeps UP and DN on
-together for at least {{pump.pfd_overlap_ps:min}} ps, longer than that, so the pump has no dead
-zone ({{pfdcp.dead_zone_ps:max}} ps). The pump's code is 4 bits near-geometric because the trim
-must hold the loop gain within a few per cent at every step of its range, where the paper's eight
-binary steps are a setting that compensates the VCOs' gain (Section V).
+switches' worst turn-on time and the PFD's least UP-DN overlap over the corners are
+{{pump.pump_ton_ps:max}} and {{pump.pfd_overlap_ps:min}} ps. The reset delay keeps UP and DN on
+together for longer than the switches take to turn on, so the pump has no dead zone. The dead zone
+that bench pfdcp measures is {{pfdcp.dead_zone_ps:all}} ps. The pump's code is 4 bits
+near-geometric because the trim must hold the loop gain within a few per cent at every step of its
+range, where the paper's eight binary steps are a setting that compensates the VCOs' gain (Section
+V).
 
 Two further differences follow from the rest. The accumulators are 18 bits wide, not 6, because a
 6-bit MASH repeats within 128 cycles whatever its seeds (design review R12), which puts its
