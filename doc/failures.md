@@ -503,3 +503,21 @@ failures-lock.md.
 - **The lock deck at the fast corners needs 60 steps a ring cycle.** At ff_cold every grid from
   36 to 55 steps stopped during the start from zero (node fdiv, 0.08 to 11 ns), so the fast
   corners pay about 1.5 times the time points of tt. Not mended (signoff/pending, lock-runtime).
+- **The pfd fault's pump bench stopped at ff_cold and ff_hot** (CI e5cab68): with the seven-inverter
+  reset chain the start deck stopped at 6.3 ns on all three of its grids at ff_cold (node xb.sb),
+  and the in-phase deck found no operating point at ff_hot. The stops sat in quiet stretches at
+  bias-cell nodes that take no part in the PFD's switching, and moving the short-step grid by a
+  few ps let the same deck run, so the solver and not the circuit was at fault. Fix: every pump
+  deck runs on a ladder (trap, gear, then the short-step grid moved by a fraction of its spacing),
+  each retry starting its operating point by gmin stepping; the start deck's short steps reach
+  240 ps after each rising edge. The same ladder runs the missing-edge deck at ff_cold and 0.665 V
+  (node r1), which had stopped on all four grids (doc/dev/failures-pump.md).
+- **lock_freq at ss_cold read 91.18 ppm** (CI e5cab68, limit 100). Starting further off the mean
+  phase, so that the start followed the ring's -2280 ppm at C1's voltage, made it worse
+  (123.25 ppm). Read over eight divider periods, the transistor loop's frequency dips by 110 to
+  190 ppm near reference edge 20 and takes about seven edges to come back, while the model's step
+  moves the same spans by 13 to 25 ppm, so the window (edges 20 to 32) sat on a transient of the
+  loop. Fix: the frequency window opens at edge 25 at the earliest, which lengthens only the
+  ss_cold deck (by 16 ns); 43.90 ppm there (doc/dev/failures-lock.md).
+- **A split vco deck stopped during start-up at ff_cold** at 3.3 ps steps; the bench's ladder ran
+  it at 2.97 ps (doc/dev/failures-vco.md, no. 25).
