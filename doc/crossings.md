@@ -17,21 +17,20 @@ shortest bench runs once at six such combinations, made with `make crossings` (s
 
 The benches are pump (pfd, cp, lf, bias), drift (vtoi, bias, ring, with its own sweep of
 temperature and supply about the chosen band), precnt, and mmd (the divider and the retime
-flop). The runs were made on commit e5cab68, 2026-12-21, with the Makefile's signoff commands at -j 1,
-one combination after another pinned to one core, while CI e5cab68 ran on two other cores.
+flop). The runs were made on commit ca1085c, 2026-12-21, with `make crossings` (the six
+combinations side by side, two benches at a time in each) pinned to three cores with
+`taskset -c 5-7`, while a CI run used two other cores.
 
 ## Results
 
-Every row met at the five corners is also met at the six crossings, with one run that gave no
-figure:
+Every row met at the five corners is also met at the six crossings, and every run gave its
+figures:
 
-- **pfd_missing_edge at ff_cold-vdd-0.665.** The pump bench's missing-edge deck stopped on a time
-  step too small on all four of its grids, at 3.535 ns (ref's first falling edge), at the input
-  inverter that shapes ref (node r1, 2 fins into its wire load). The same stop was seen at ff_cold
-  with the pfd's request pull-ups at 2 fins (doc/dev/failures-gates.md), and the deck ran at this
-  crossing on 2ceeb73. It is a numerical stop of the trapezoidal rule on a tiny node, not a
-  figure; the bench's other rows are met there. Listed in signoff/pending (crossings) until the
-  deck runs.
+- **pfd_missing_edge at ff_cold-vdd-0.665** now has a figure (0). On e5cab68 the pump bench's
+  missing-edge deck stopped on a time step too small on all four of its grids there, at 3.535 ns
+  at the input inverter that shapes ref (node r1). The stop was numerical: the deck still stops
+  with trap and gear, and runs once its short-step grid is moved by a fraction of its spacing
+  (the pump benches' retry ladder, doc/failures.md).
 - **lock_drift** now holds at least 33.8 mV (ss_hot-vdd-0.735), where the run on 2ceeb73 read
   -1.3 mV at ss_cold-vdd-0.735 (band 23 chosen cold at the high supply needed 0.4513 V when hot
   at the low supply). The mend is iref's PTAT share and a larger fine current, which move the
@@ -51,13 +50,13 @@ Runs: build/signoff/cross/ff_cold-vdd-0.665, build/signoff/cross/ff_hot-rfac-1.2
 |---|---|---|---|---|---|---|---|
 | mmd_mash_5g56 | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | mmd_int_6g5 | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| retime_setup | >= 0 ps | 40.49 | 40.41 | 40.28 | 40.21 | 40.46 | 40.08 |
+| retime_setup | >= 0 ps | 40.49 | 40.41 | 40.28 | 40.22 | 40.46 | 40.08 |
 | retime_hold | >= 0 ps | 38.14 | 37.65 | 37.52 | 36.33 | 37.17 | 35.7 |
 | icp_span | >= 6 | 7.114 | 6.757 | 6.787 | 7.118 | 7.058 | 6.836 |
 | icp_step | <= 20 % | 16.28 | 16.06 | 16.09 | 16.22 | 16.21 | 16.11 |
 | pfd_overlap | <= 45 ps | 17 | 17 | 18 | 22 | 21 | 24 |
 | precnt_two_window | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | precnt_gate_offset | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lock_drift | >= 20 mV | 68.3 | 62 | 52.4 | 37 | 40 | 33.8 |
-| pfd_missing_edge | <= 0 | no figure | 0 | 0 | 0 | 0 | 0 |
+| lock_drift | >= 20 mV | 68.6 | 61.9 | 52.6 | 37.3 | 39.6 | 33.8 |
+| pfd_missing_edge | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 <!-- end of generated table -->
