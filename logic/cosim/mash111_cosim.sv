@@ -13,7 +13,8 @@
 module mash111_cosim #(
     parameter int NINT  = 22,            // 20..26 expected
     parameter int NFRAC = 16,            // 0..63, in 1/64
-    parameter int MODE  = 1,             // 0 integer, 1 MASH 1-1-1
+    parameter int MODE  = 1,             // 0 integer, 1 fractional
+    parameter int ORDER = 3,             // 1 first order, 2 MASH 1-1, 3 MASH 1-1-1
     parameter int W     = 18,            // accumulator width
     parameter int SEED1 = 1,             // odd: the longest sequence
     parameter int SEED2 = 0,
@@ -30,8 +31,8 @@ module mash111_cosim #(
     logic       sat;
 
     mash111 #(.W(W)) u_mash (
-        .fdiv(in[0]), .start(in[1]), .mode(MODE[0]), .nint(NINT[4:0]), .nfrac(NFRAC[5:0]),
-        .seed1(W'(SEED1)), .seed2(W'(SEED2)), .seed3(W'(SEED3)), .p(p), .sat(sat));
+        .fdiv(in[0]), .start(in[1]), .mode(MODE[0]), .order(ORDER[1:0]), .nint(NINT[4:0]),
+        .nfrac(NFRAC[5:0]), .seed1(W'(SEED1)), .seed2(W'(SEED2)), .seed3(W'(SEED3)), .p(p), .sat(sat));
 
     assign out = in[1] ? {SSTART, 4'(PSTART)} : {sat, p};
 endmodule

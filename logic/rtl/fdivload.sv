@@ -14,6 +14,7 @@ module fdivload #(
     input  logic [4:0]   run_nint,
     input  logic [5:0]   run_nfrac,
     input  logic         run_mode,
+    input  logic [1:0]   run_order,
     input  logic [W-1:0] run_seed1,
     input  logic [W-1:0] run_seed2,
     input  logic [W-1:0] run_seed3,
@@ -23,6 +24,7 @@ module fdivload #(
     output logic [4:0]   nint,
     output logic [5:0]   nfrac,
     output logic         mode,
+    output logic [1:0]   order,
     output logic [W-1:0] seed1,
     output logic [W-1:0] seed2,
     output logic [W-1:0] seed3
@@ -42,6 +44,7 @@ module fdivload #(
             nint       <= 5'd22;
             nfrac      <= 6'd16;
             mode       <= 1'b1;
+            order      <= 2'd3;
             seed1      <= W'(1);
             seed2      <= '0;
             seed3      <= '0;
@@ -55,6 +58,7 @@ module fdivload #(
                 nint     <= run_nint;
                 nfrac    <= run_nfrac;
                 mode     <= run_mode;
+                order    <= run_order;
                 seed1    <= run_seed1;
                 seed2    <= run_seed2;
                 seed3    <= run_seed3;

@@ -1,22 +1,28 @@
-// mash111: third-order MASH 1-1-1 delta-sigma modulator and the divider word P.
+// mash111: MASH delta-sigma modulator of order 1, 2 (MASH 1-1) or 3 (MASH 1-1-1) and the
+// divider word P.
 //
 // Bit-exact with model/mash111.py (one fdiv cycle a step):
 //   s_k = acc_k + in_k        in_1 = x (NFRAC in the top 6 bits), in_2 = new acc_1, in_3 = new acc_2
 //   c_k = s_k >> W, acc_k = s_k mod 2^W
-//   y   = c1 + (c2 - c2[-1]) + (c3 - 2 c3[-1] + c3[-2])          y in -3..+4
+//   y   = c1                                                 order 1, y in 0..+1
+//       + (c2 - c2[-1])                                      order 2, y in -1..+2
+//       + (c3 - 2 c3[-1] + c3[-2])                           order 3, y in -3..+4
 //   P   = NINT + y - 16, saturated to 1..14 (sat = 1 when clamped)  integer mode: y = 0
+//
+// The stages above the order hold their accumulator and carry delays, so they draw no power.
 //
 // Start is synchronous and active high: at each rising fdiv edge with start = 1 the accumulators
 // load SEED1..3, the carry delays clear and P loads sat(NINT - 16). The first rising edge with
 // start = 0 computes step 1, so P after edge k (counted from the release) is the model's P[k-1].
 // Inputs are read at the rising edge (the fdiv-domain register that feeds them is the caller's).
-// In integer mode the accumulators hold their state and y = 0.
+// In integer mode every accumulator holds its state and y = 0.
 module mash111 #(
     parameter int W = 18                 // accumulator width (>= 6); NFRAC sits in the top 6 bits
 ) (
     input  logic         fdiv,           // divider output, rising edge
     input  logic         start,          // synchronous start: load seeds, clear the delays
-    input  logic         mode,           // 0 integer, 1 MASH 1-1-1
+    input  logic         mode,           // 0 integer, 1 fractional
+    input  logic [1:0]   order,          // 1 first order, 2 MASH 1-1, 0 or 3 MASH 1-1-1
     input  logic [4:0]   nint,           // integer part, 20..26 expected
     input  logic [5:0]   nfrac,          // fractional part in 1/64
     input  logic [W-1:0] seed1,          // accumulator preloads, loaded at each start
@@ -38,12 +44,18 @@ module mash111 #(
     assign s2 = {1'b0, acc2} + {1'b0, s1[W-1:0]};
     assign s3 = {1'b0, acc3} + {1'b0, s2[W-1:0]};
 
+    // stages in use
+    logic use2, use3;
+    assign use2 = order != 2'd1;
+    assign use3 = order != 2'd1 && order != 2'd2;
+
     // y = c1 + c2 - c2d + c3 - 2 c3d + c3dd, signed, -3..+4 (4-bit two's complement).
-    logic signed [3:0] y;
-    assign y = mode ? ($signed({3'b000, s1[W]}) + $signed({3'b000, s2[W]})
-                       - $signed({3'b000, c2d}) + $signed({3'b000, s3[W]})
-                       - $signed({2'b00, c3d, 1'b0}) + $signed({3'b000, c3dd}))
-                    : 4'sd0;
+    logic signed [3:0] y1, y2, y3, y;
+    assign y1 = $signed({3'b000, s1[W]});
+    assign y2 = use2 ? $signed({3'b000, s2[W]}) - $signed({3'b000, c2d}) : 4'sd0;
+    assign y3 = use3 ? $signed({3'b000, s3[W]}) - $signed({2'b00, c3d, 1'b0})
+                       + $signed({3'b000, c3dd}) : 4'sd0;
+    assign y  = mode ? y1 + y2 + y3 : 4'sd0;
 
     // P before the clamp, signed: NINT + y - 16 spans -19..+19 for any 5-bit NINT.
     logic signed [6:0] praw;
@@ -67,11 +79,15 @@ module mash111 #(
             c3dd <= 1'b0;
         end else if (mode) begin
             acc1 <= s1[W-1:0];
-            acc2 <= s2[W-1:0];
-            acc3 <= s3[W-1:0];
-            c2d  <= s2[W];
-            c3d  <= s3[W];
-            c3dd <= c3d;
+            if (use2) begin
+                acc2 <= s2[W-1:0];
+                c2d  <= s2[W];
+            end
+            if (use3) begin
+                acc3 <= s3[W-1:0];
+                c3d  <= s3[W];
+                c3dd <= c3d;
+            end
         end
         p   <= pnext;
         sat <= lo | hi;

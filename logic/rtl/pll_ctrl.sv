@@ -43,6 +43,7 @@ module pll_ctrl #(
     logic [4:0]   nint, run_nint, mash_nint;
     logic [5:0]   nfrac, run_nfrac, mash_nfrac;
     logic         mode, run_mode, mash_mode;
+    logic [1:0]   order, run_order, mash_order;
     logic [W-1:0] seed1, seed2, seed3, run_seed1, run_seed2, run_seed3;
     logic [W-1:0] mash_seed1, mash_seed2, mash_seed3;
     logic         band_override, code_override;
@@ -56,7 +57,7 @@ module pll_ctrl #(
     regs #(.W(W)) u_regs (
         .clk(ref_clk), .rst_n(presetn),
         .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-        .nint, .nfrac, .mode, .seed1, .seed2, .seed3,
+        .nint, .nfrac, .mode, .order, .seed1, .seed2, .seed3,
         .band_override, .band_value, .code_override, .code_value,
         .ratio_written, .mode_changed, .any_written,
         .state, .locked, .band, .code(icp), .set_calibration_error, .set_lock_error, .errors);
@@ -73,11 +74,11 @@ module pll_ctrl #(
 
     seq #(.W(W)) u_seq (
         .clk(ref_clk), .rst_n(presetn),
-        .nint, .nfrac, .mode, .seed1, .seed2, .seed3,
+        .nint, .nfrac, .mode, .order, .seed1, .seed2, .seed3,
         .band_override, .band_value, .code_override, .code_value,
         .ratio_written, .mode_changed, .any_written,
         .state, .locked, .set_calibration_error, .set_lock_error,
-        .run_nint, .run_nfrac, .run_mode, .run_seed1, .run_seed2, .run_seed3,
+        .run_nint, .run_nfrac, .run_mode, .run_order, .run_seed1, .run_seed2, .run_seed3,
         .ratio, .load, .load_ack, .close, .running,
         .clear, .search_go, .search_done, .search_ok, .search_band,
         .trim_go, .trim_done, .trim_ok, .trim_code, .trim_vsel,
@@ -117,17 +118,18 @@ module pll_ctrl #(
 
     fdivload #(.W(W)) u_load (
         .fdiv, .rst_n(presetn), .close, .load,
-        .run_nint, .run_nfrac, .run_mode, .run_seed1, .run_seed2, .run_seed3,
+        .run_nint, .run_nfrac, .run_mode, .run_order, .run_seed1, .run_seed2, .run_seed3,
         .running, .load_ack, .start(mash_start),
-        .nint(mash_nint), .nfrac(mash_nfrac), .mode(mash_mode),
+        .nint(mash_nint), .nfrac(mash_nfrac), .mode(mash_mode), .order(mash_order),
         .seed1(mash_seed1), .seed2(mash_seed2), .seed3(mash_seed3));
 
     logic [3:0] mash_p;
     logic       mash_valid;
 
     mash111 #(.W(W)) u_mash (
-        .fdiv, .start(mash_start), .mode(mash_mode), .nint(mash_nint), .nfrac(mash_nfrac),
-        .seed1(mash_seed1), .seed2(mash_seed2), .seed3(mash_seed3), .p(mash_p), .sat(unused_sat));
+        .fdiv, .start(mash_start), .mode(mash_mode), .order(mash_order), .nint(mash_nint),
+        .nfrac(mash_nfrac), .seed1(mash_seed1), .seed2(mash_seed2), .seed3(mash_seed3),
+        .p(mash_p), .sat(unused_sat));
 
     // mash111 has no reset, so P shows the start value of 22 until its first fdiv edge.
     always_ff @(posedge fdiv or negedge presetn) begin

@@ -3,6 +3,9 @@
 // Writes take effect in the access phase with no wait states. A ratio write outside NINT 20..26,
 // or NINT 26 with a fraction, is refused: the old value stays, PSLVERR is asserted and the sticky
 // REFUSED flag is set. The sequencer gets a one-cycle strobe for every accepted write it acts on.
+// MODE keeps bit 0 as the fractional enable, so a write of 1 still selects MASH 1-1-1. Its ORDER
+// field reads back as written, and an ORDER of 0 acts as 3 for the same reason. mode_changed
+// strobes only when the modulator's effective setting (integer, order 1, 2 or 3) changes.
 module regs #(
     parameter int W = 18
 ) (
@@ -23,6 +26,7 @@ module regs #(
     output logic [4:0]   nint,
     output logic [5:0]   nfrac,
     output logic         mode,
+    output logic [1:0]   order,
     output logic [W-1:0] seed1,
     output logic [W-1:0] seed2,
     output logic [W-1:0] seed3,
@@ -59,10 +63,18 @@ module regs #(
     logic [4:0] new_nint;
     logic [5:0] new_nfrac;
     logic       ratio_ok;
+    logic [1:0] order_field, new_order;
+
+    // modulator setting: 0 integer, else the order
+    function automatic logic [1:0] setting(input logic frac, input logic [1:0] field);
+        return frac ? (field == 2'd0 ? 2'd3 : field) : 2'd0;
+    endfunction
 
     assign write     = psel && penable && pwrite;
     assign new_nint  = pwdata[12:8];
     assign new_nfrac = pwdata[5:0];
+    assign new_order = pwdata[5:4];
+    assign order     = order_field == 2'd0 ? 2'd3 : order_field;
     assign ratio_ok  = new_nint >= 5'd20 && new_nint <= 5'd26 && !(new_nint == 5'd26 && new_nfrac != 6'd0);
     assign pready    = 1'b1;
     assign pslverr   = write && paddr == A_RATIO && !ratio_ok;
@@ -73,6 +85,7 @@ module regs #(
             nint          <= 5'd22;
             nfrac         <= 6'd16;
             mode          <= 1'b1;
+            order_field   <= 2'd0;
             seed1         <= W'(1);
             seed2         <= '0;
             seed3         <= '0;
@@ -97,7 +110,8 @@ module regs #(
                     end
                     A_MODE: begin
                         mode         <= pwdata[0];
-                        mode_changed <= pwdata[0] != mode;
+                        order_field  <= new_order;
+                        mode_changed <= setting(pwdata[0], new_order) != setting(mode, order_field);
                         any_written  <= 1'b1;
                     end
                     A_SEED1: begin
@@ -149,7 +163,7 @@ module regs #(
         prdata = '0;
         case (paddr)
             A_RATIO:    prdata = {19'd0, nint, 2'd0, nfrac};
-            A_MODE:     prdata = {31'd0, mode};
+            A_MODE:     prdata = {26'd0, order_field, 3'd0, mode};
             A_SEED1:    prdata = 32'(seed1);
             A_SEED2:    prdata = 32'(seed2);
             A_SEED3:    prdata = 32'(seed3);

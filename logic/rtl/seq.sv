@@ -2,7 +2,8 @@
 //
 // After reset it powers the ring and bias, waits, runs the band search and the pump trim with the
 // loop held, closes the loop at an fdiv edge and waits for lock before it lets the output run.
-// Loss of lock, a failed attempt, a ratio step larger than 4/64 or a mode change restarts at the
+// Loss of lock, a failed attempt, a ratio step larger than 4/64 or a change of the modulator's
+// mode or order restarts at the
 // band search with the output gated. Three failed attempts in a row stop it with an error flag
 // until the next register write. A ratio step of at most 4/64 while locked is loaded closed-loop.
 module seq #(
@@ -15,6 +16,7 @@ module seq #(
     input  logic [4:0]   nint,
     input  logic [5:0]   nfrac,
     input  logic         mode,
+    input  logic [1:0]   order,
     input  logic [W-1:0] seed1,
     input  logic [W-1:0] seed2,
     input  logic [W-1:0] seed3,
@@ -34,6 +36,7 @@ module seq #(
     output logic [4:0]   run_nint,
     output logic [5:0]   run_nfrac,
     output logic         run_mode,
+    output logic [1:0]   run_order,
     output logic [W-1:0] run_seed1,
     output logic [W-1:0] run_seed2,
     output logic [W-1:0] run_seed3,
@@ -138,6 +141,7 @@ module seq #(
             run_nint              <= 5'd22;
             run_nfrac             <= 6'd16;
             run_mode              <= 1'b1;
+            run_order             <= 2'd3;
             run_seed1             <= W'(1);
             run_seed2             <= '0;
             run_seed3             <= '0;
@@ -163,6 +167,7 @@ module seq #(
                 run_nint          <= nint;
                 run_nfrac         <= nfrac;
                 run_mode          <= mode;
+                run_order         <= order;
                 run_seed1         <= seed1;
                 run_seed2         <= seed2;
                 run_seed3         <= seed3;

@@ -50,6 +50,17 @@ module tb_pll_ctrl;
     // monitors
     int gate_errors = 0, p_errors = 0, searches = 0, windows_on = 0;
 
+    // the divider word's swing about NINT - 16, seen at the core while span_on is set
+    bit span_on = 1'b0;
+    int span_lo = 99, span_hi = -99, span_base = 6;
+
+    always @(posedge fdiv) begin
+        if (span_on) begin
+            if (int'(p) - span_base < span_lo) span_lo = int'(p) - span_base;
+            if (int'(p) - span_base > span_hi) span_hi = int'(p) - span_base;
+        end
+    end
+
     always @(posedge ref_clk) begin
         if (out_en && hold) gate_errors++;
         if (presetn && (p < 4'd1 || p > 4'd14)) p_errors++;
@@ -292,6 +303,103 @@ module tb_pll_ctrl;
         check_ratio(26, 0, 1, "steps: at 26");
     endtask
 
+    // P's swing over 1024 reference cycles must stay inside the order's own (0..1, -1..2 or
+    // -3..4) and, above the first order, reach past the next lower order's. At 22 + 17/64 and
+    // 22 + 21/64 the model reaches every end of its order's swing but +4 within 1000 steps.
+    task automatic span_check(input int ni, input int ord, input string what);
+        int lo, hi, below_lo, below_hi;
+        lo = ord == 1 ? 0 : (ord == 2 ? -1 : -3);
+        hi = ord == 1 ? 1 : (ord == 2 ? 2 : 4);
+        below_lo = ord == 3 ? -1 : 0;
+        below_hi = ord == 3 ? 2 : 1;
+        span_base = ni - 16;
+        span_lo = 99;
+        span_hi = -99;
+        span_on = 1'b1;
+        cycles(1024);
+        span_on = 1'b0;
+        check(span_lo >= lo && span_hi <= hi, $sformatf("%s: P swings %0d..%0d about NINT - 16, outside the order's %0d..%0d",
+                                                        what, span_lo, span_hi, lo, hi));
+        if (ord == 1)
+            check(span_lo == 0 && span_hi == 1, $sformatf("%s: P swings %0d..%0d, expected 0..1", what, span_lo, span_hi));
+        else
+            check(span_lo < below_lo || span_hi > below_hi, $sformatf("%s: P swings only %0d..%0d, as a lower order would",
+                                                                      what, span_lo, span_hi));
+    endtask
+
+    // An order write restarts like a mode write; a write that leaves the modulator's setting as
+    // it is (ORDER 0 for 3, or ORDER while integer) does not. A ratio step of 4/64 stays closed
+    // loop in every order.
+    task automatic order_restart(input int value, input int ni, input int nf, input int md,
+                                 input int ord, input string what);
+        int took, earlier;
+        logic [31:0] d;
+        earlier = searches;
+        write(A_MODE, value);
+        cycles(2);
+        check(!out_en && hold, $sformatf("%s: out_en not gated at once on writing MODE %h", what, value));
+        wait_lock(8000, took);
+        check(took > 0 && searches == earlier + 1, $sformatf("%s: MODE %h did not restart and lock", what, value));
+        apb_read(A_MODE, d);
+        check(d == 32'(value), $sformatf("%s: MODE reads %h after writing %h", what, d, value));
+        check(dut.mash_mode == (md != 0) && (md == 0 || int'(dut.mash_order) == ord),
+              $sformatf("%s: the modulator runs mode %0d order %0d", what, dut.mash_mode, dut.mash_order));
+        check_ratio(ni, nf, md, what);
+        if (md != 0)
+            span_check(ni, ord, what);
+    endtask
+
+    task automatic order_kept(input int value, input string what);
+        int earlier_searches, earlier_windows;
+        bit kept;
+        earlier_searches = searches;
+        earlier_windows = windows_on;
+        kept = 1'b1;
+        write(A_MODE, value);
+        for (int k = 0; k < 500; k++) begin
+            @(posedge ref_clk);
+            kept &= out_en;
+        end
+        check(kept && searches == earlier_searches && windows_on == earlier_windows,
+              $sformatf("%s: writing MODE %h restarted", what, value));
+    endtask
+
+    task automatic order_step(input int ord, input string what);
+        int earlier;
+        bit kept;
+        earlier = windows_on;
+        kept = 1'b1;
+        ratio(22, 21);
+        for (int k = 0; k < 1000; k++) begin
+            @(posedge ref_clk);
+            kept &= out_en;
+        end
+        check(kept && windows_on == earlier, $sformatf("%s: a step of 4/64 left the loop or searched", what));
+        check_ratio(22, 21, 1, $sformatf("%s: after 4/64", what));
+        span_check(22, ord, $sformatf("%s: after 4/64", what));
+        ratio(22, 17);
+        cycles(1000);
+    endtask
+
+    task automatic order_case();
+        int took;
+        cold_start("tt", 22, 17, 1);
+        wait_lock(8000, took);
+        check(took > 0, "order: no lock at 22+17/64 in MASH 1-1-1");
+        span_check(22, 3, "order: MASH 1-1-1 after reset");
+        order_restart(32'h21, 22, 17, 1, 2, "order: MASH 1-1");
+        order_step(2, "order: MASH 1-1");
+        order_restart(32'h11, 22, 17, 1, 1, "order: first order");
+        order_step(1, "order: first order");
+        order_restart(32'h31, 22, 17, 1, 3, "order: MASH 1-1-1 as ORDER 3");
+        order_kept(32'h01, "order: ORDER 0 after ORDER 3");
+        order_step(3, "order: MASH 1-1-1");
+        order_restart(32'h20, 22, 17, 0, 2, "order: integer with ORDER 2");
+        order_kept(32'h10, "order: integer with ORDER 1");
+        order_restart(32'h11, 22, 17, 1, 1, "order: first order from integer");
+        order_restart(32'h01, 22, 17, 1, 3, "order: back to the reset setting");
+    endtask
+
     task automatic mode_case();
         int took, earlier;
         cold_start("tt", 22, 16, 1);
@@ -358,6 +466,7 @@ module tb_pll_ctrl;
         end
         step_case();
         mode_case();
+        order_case();
         // Both loss cases are known misses: nothing watches vctrl's 0.20-0.45 V window, so the
         // loop holds lock outside it. At 0.85 the tt ring still reaches 5.5625 GHz at band 10
         // near 0.58 V, where the pump keeps 89 % of its current. At 0.75 lock is lost and found
