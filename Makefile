@@ -72,6 +72,12 @@ crossings: deps
 	done; wait
 	$(PYTHON) benches/crossings.py build/signoff/cross doc/crossings.md
 
+# Outside CI: fractional spur and jitter at 5.5625 GHz for each modulator order, from the model
+# alone on the blocks of a tt loop run (model/modes_tt.txt names the run).
+.PHONY: modes
+modes:
+	$(PYTHON) model/modes.py model/modes_tt.txt
+
 cputime:
 	$(PYTHON) benches/cpu_time.py $(CONFIG) build/signoff/pll
 

@@ -28,8 +28,10 @@ C2) or Kvco^2 S_i / (gm^2 f^2) for the V-to-I's output current noise, gm = dI/dv
 noise current flows only while it is on, so S_t,in = d S_i (T_ref / Icp)^2 with d the on-time
 fraction. A white edge jitter of sigma a reference cycle gives S_t,in = 2 sigma^2 / f_ref.
 
-MASH 1-1-1: the divider's edges move by tau[n] = T_vco sum_k (y[k] - NFRAC/64), whose analytic
-spectrum is 2 T_vco^2 / (12 f_ref) |2 sin(pi f / f_ref)|^4. The pump's non-linear charge Q(t)
+MASH: the divider's edges move by tau[n] = T_vco sum_k (y[k] - NFRAC/64). For MASH 1-1-1 its
+analytic spectrum is 2 T_vco^2 / (12 f_ref) |2 sin(pi f / f_ref)|^4, and an order m has the
+power 2 (m - 1) of the sine. The patterns are periodic, so their lines can also be summed one by
+one over a whole period (line_powers). The pump's non-linear charge Q(t)
 folds the shaped error into the band: the loop sees tau_eff = Q(tau + t0) / K, with t0 where the
 mean charge is zero (the loop settles there) and K the least-squares slope of Q over the pattern.
 """
@@ -218,6 +220,33 @@ def fold(tau, offset, charge):
     qs = q(tau + t0)
     k = float(np.dot(tau, qs) / np.dot(tau, tau))
     return qs / k, t0, k
+
+
+# ---------------------------------------------------------------- periodic patterns
+def line_powers(x, f_ref=F_REF):
+    """Lines of a record x that holds a whole number of its own periods, one sample a reference
+    cycle: (f, power) for 0 < f <= f_ref / 2, one-sided, in x's unit squared. A first-order
+    pattern sits on a few strong lines, which a windowed PSD on a log grid would miss or smear,
+    so patterns are summed line by line."""
+    x = np.asarray(x, float)
+    if x.ndim != 1 or x.size < 4 or not np.all(np.isfinite(x)):
+        raise ValueError("line_powers: a finite record of four samples or more is needed")
+    spectrum = np.fft.rfft(x - x.mean()) / x.size
+    power = 2 * np.abs(spectrum) ** 2
+    if x.size % 2 == 0:
+        power[-1] /= 2
+    return np.fft.rfftfreq(x.size, 1 / f_ref)[1:], power[1:]
+
+
+def line_jitter(f, power, shaping, band=BAND):
+    """rms of the lines inside band, each weighted by shaping (|T(f)|^2 at the same f)."""
+    f, power, shaping = (np.asarray(v, float) for v in (f, power, shaping))
+    if f.shape != power.shape or f.shape != shaping.shape:
+        raise ValueError("line_jitter: f, power and shaping differ in length")
+    inside = (f >= band[0]) & (f <= band[1])
+    if not np.any(inside):
+        raise ValueError("line_jitter: no line inside the band")
+    return float(np.sqrt(np.sum(power[inside] * shaping[inside])))
 
 
 # ---------------------------------------------------------------- jitter

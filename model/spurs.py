@@ -1,7 +1,7 @@
-"""Fractional spurs of the MASH3 loop: quantisation through the measured loop, folded by the pump.
+"""Fractional spurs of the MASH loop: quantisation through the measured loop, folded by the pump.
 
-The modulator's P sequence (model/mash111.py, bit-exact with the RTL) is periodic, so one whole
-period gives the output phase's lines exactly, with no window.
+The modulator's P sequence (model/mash111.py, bit-exact with the RTL, order 1, 2 or 3) is
+periodic, so one whole period gives the output phase's lines exactly, with no window.
 
     x[k]     = sum over j < k of (16 + P[j] - N)          divider phase error, ring cycles
     tau_q[k] = x[k] / (N f_ref)                           its timing error at the PFD, s
@@ -30,11 +30,15 @@ WIDTH = MASH.W_DEFAULT
 PERIOD = 1 << 19
 
 
-def mash3(nint, nfrac, count, seeds=SEEDS, width=WIDTH):
-    """model/mash111.py's mash3 sequence and saturation flags as arrays, without its loop.
+def mash(nint, nfrac, count, order=3, seeds=SEEDS, width=WIDTH):
+    """model/mash111.py's sequence of order 1, 2 or 3 and its saturation flags as arrays, without
+    its loop.
 
     Each accumulator's running sum is kept whole, so its register is the sum mod 2^W and its
-    carry the step of the sum's upper part: c[k] = S[k] // 2^W - S[k-1] // 2^W."""
+    carry the step of the sum's upper part: c[k] = S[k] // 2^W - S[k-1] // 2^W. The stages above
+    the order do not run."""
+    if order not in (1, 2, 3):
+        raise ValueError(f"order {order}: 1, 2 or 3")
     m = 1 << width
     x = (nfrac & 63) << (width - 6)
 
@@ -42,20 +46,31 @@ def mash3(nint, nfrac, count, seeds=SEEDS, width=WIDTH):
         total = np.concatenate([[start], start + np.cumsum(inputs, dtype=np.int64)])
         return total[1:] % m, np.diff(total // m)
 
+    def delayed(c, k):
+        return np.concatenate([np.zeros(k, dtype=c.dtype), c[:-k]])[:count]
+
     a1, c1 = stage((seeds[0] % m), np.full(count, x, dtype=np.int64))
-    a2, c2 = stage((seeds[1] % m), a1)
-    _, c3 = stage((seeds[2] % m), a2)
-    c2d = np.concatenate([[0], c2[:-1]])
-    c3d = np.concatenate([[0], c3[:-1]])
-    c3dd = np.concatenate([[0, 0], c3[:-2]])[:count]
-    p = nint + c1 + (c2 - c2d) + (c3 - 2 * c3d + c3dd) - 16
+    y = c1
+    if order >= 2:
+        a2, c2 = stage((seeds[1] % m), a1)
+        y = y + c2 - delayed(c2, 1)
+    if order >= 3:
+        _, c3 = stage((seeds[2] % m), a2)
+        y = y + c3 - 2 * delayed(c3, 1) + delayed(c3, 2)
+    p = nint + y - 16
     return np.clip(p, 1, 14), (p < 1) | (p > 14)
 
 
-def sequence(nint, nfrac, seeds=SEEDS, width=WIDTH, period=PERIOD, skip=64, check=4096):
+def mash3(nint, nfrac, count, seeds=SEEDS, width=WIDTH):
+    """The MASH 1-1-1 sequence of mash(): the product's default order."""
+    return mash(nint, nfrac, count, 3, seeds, width)
+
+
+def sequence(nint, nfrac, seeds=SEEDS, width=WIDTH, period=PERIOD, skip=64, check=4096, order=3):
     """One whole period of P after `skip` start-up steps. The next period's first `check` steps
-    must repeat the first period's (a wrong period would leave a step in the phase record)."""
-    p, sat = mash3(nint, nfrac, skip + period + check, seeds, width)
+    must repeat the first period's (a wrong period would leave a step in the phase record).
+    PERIOD (2^19) is a whole number of periods in every order."""
+    p, sat = mash(nint, nfrac, skip + period + check, order, seeds, width)
     if np.any(sat):
         raise ValueError(f"P saturated at {nint} + {nfrac}/64")
     p = np.asarray(p[skip:], dtype=float)
@@ -112,12 +127,13 @@ def static_offset(q_of, tau, span=1e-9):
     return brentq(mean_charge, -span, span, xtol=1e-18, rtol=4 * np.finfo(float).eps)
 
 
-def frac_spur(loop, gain_curve, nint, nfrac, seeds=SEEDS, width=WIDTH, period=PERIOD):
+def frac_spur(loop, gain_curve, nint, nfrac, seeds=SEEDS, width=WIDTH, period=PERIOD, order=3):
     """The largest fractional spur at nint + nfrac/64 through `loop` (a loopmodel.Loop at that
-    ratio), folding by `gain_curve` (blocklib's) included. Returns a dict: dbc and f (Hz) of the
-    largest line, the same without the folding (dbc_linear, f_linear), t0 (s), the range of
-    offsets the PFD sees (tau_min, tau_max, s) against the curve's (curve_min, curve_max)."""
-    p = sequence(nint, nfrac, seeds, width, period)
+    ratio), folding by `gain_curve` (blocklib's) included, with the modulator at `order`. Returns
+    a dict: dbc and f (Hz) of the largest line, the same without the folding (dbc_linear,
+    f_linear), t0 (s), the range of offsets the PFD sees (tau_min, tau_max, s) against the
+    curve's (curve_min, curve_max)."""
+    p = sequence(nint, nfrac, seeds, width, period, order=order)
     return spur_of_sequence(loop, gain_curve, p, nint + nfrac / 64)
 
 

@@ -188,6 +188,55 @@ def test_mash_time_error_known_sequence():
     assert np.allclose(tau, [-0.25, 0.25] * 8)
 
 
+def test_line_powers_of_a_tone_and_its_rms():
+    # A sin(2 pi k n / M): one line at k f_ref / M holding A^2 / 2; the record's mean is removed
+    m, k, a = 4096, 64, 3e-12
+    n = np.arange(m)
+    f, pw = noise.line_powers(a * np.sin(2 * np.pi * k * n / m) + 1e-9)
+    assert f[k - 1] == pytest.approx(k * 250e6 / m)
+    assert pw[k - 1] == pytest.approx(a ** 2 / 2, rel=1e-9)
+    assert np.sum(pw) == pytest.approx(a ** 2 / 2, rel=1e-9)
+    assert noise.line_jitter(f, pw, np.ones_like(f)) == pytest.approx(a / math.sqrt(2), rel=1e-9)
+
+
+def test_line_powers_nyquist_line_counted_once():
+    # +1, -1 alternating: all its power (1) sits at f_ref / 2
+    f, pw = noise.line_powers(np.tile([1.0, -1.0], 8))
+    assert f[-1] == pytest.approx(125e6)
+    assert np.sum(pw) == pytest.approx(1.0)
+
+
+def test_line_jitter_keeps_only_the_band_and_weights():
+    f = np.array([5e3, 1e6, 50e6, 200e6])
+    pw = np.array([4.0, 1.0, 1.0, 9.0])
+    assert noise.line_jitter(f, pw, np.array([1.0, 1.0, 4.0, 1.0])) == pytest.approx(math.sqrt(5.0))
+    with pytest.raises(ValueError):
+        noise.line_jitter(f[:3], pw, pw)
+    with pytest.raises(ValueError):
+        noise.line_jitter(np.array([1e3, 200e6]), np.ones(2), np.ones(2))
+
+
+def test_line_method_agrees_with_welch_on_mash3():
+    # a whole 2^19 period summed line by line against the Welch PSD of 2^18 steps, both through
+    # a 1 MHz first-order shaping: within 3 %
+    import spurs
+    p = spurs.sequence(22, 16)
+    tau = noise.mash_time_error(p, 22, 16, 22.25 * 250e6)
+    f, pw = noise.line_powers(tau)
+    lines = noise.line_jitter(f, pw, 1 / (1 + (f / 1e6) ** 2))
+    fm, sm = noise.sequence_psd(tau[:1 << 18])
+    g = noise.grid()
+    welch = noise.jitter(g, np.interp(g, fm, sm) / (1 + (g / 1e6) ** 2))
+    assert lines == pytest.approx(welch, rel=0.03)
+
+
+def test_line_powers_refuse_garbage():
+    with pytest.raises(ValueError):
+        noise.line_powers([1.0, 2.0])
+    with pytest.raises(ValueError):
+        noise.line_powers([1.0, np.nan, 2.0, 3.0])
+
+
 def test_fold_linear_curve_changes_nothing():
     rng = np.random.default_rng(1)
     tau = rng.uniform(-200e-12, 200e-12, 4096)

@@ -91,6 +91,38 @@ def test_mash3_equals_the_bit_exact_port(nint, nfrac, seeds):
     assert np.array_equal(qsat, sat)
 
 
+@pytest.mark.parametrize("order, mode", [(1, "mash1"), (2, "mash2"), (3, "mash3")])
+@pytest.mark.parametrize("nint, nfrac, seeds", [
+    (22, 16, (1, 0, 0)), (20, 37, (5, 1234, 99999)), (17, 1, (262143, 262143, 262143)),
+    (29, 53, (3, 0, 0))])
+def test_every_order_equals_the_bit_exact_port(order, mode, nint, nfrac, seeds):
+    p, sat = MASH.mash111(nint, nfrac, 6000, mode, seeds, S.WIDTH)
+    q, qsat = S.mash(nint, nfrac, 6000, order, seeds)
+    assert np.array_equal(q, p)
+    assert np.array_equal(qsat, sat)
+
+
+def test_first_order_line_at_a_quarter_of_the_reference():
+    # 22 + 16/64 in first order: ratios 22, 22, 22, 23 against 22.25 give x = 0, -1/4, -1/2,
+    # -3/4 ring cycles, a sawtooth whose line at f_ref / 4 has a peak of sqrt(2) / 4 cycles
+    p = loop(22.25)
+    r = S.frac_spur(p, linear_curve(p.icp), 22, 16, order=1)
+    x = np.array([0.0, -0.25, -0.5, -0.75])
+    x -= x.mean()
+    peak = 2 * abs(np.fft.fft(x)[1]) / 4
+    assert peak == pytest.approx(math.sqrt(2) / 4)
+    beta = abs(L.closed_loop(p, L.F_REF / 4)) * 2 * math.pi * peak / 22.25
+    assert r["f_linear"] == pytest.approx(L.F_REF / 4)
+    assert r["dbc_linear"] == pytest.approx(20 * math.log10(beta / 2), abs=1e-6)
+
+
+def test_order_refused():
+    with pytest.raises(ValueError):
+        S.mash(22, 16, 100, 4)
+    with pytest.raises(ValueError):
+        S.mash(22, 16, 100, 0)
+
+
 def test_static_offset_sign():
     # a stronger DN pulls the loop to where UP pulses make up for it: fb late, t0 > 0; and the
     # other way round
