@@ -31,7 +31,7 @@ Byte addresses, 32-bit registers. A field not listed reads 0.
 | Address | Name | Access | Fields | Reset |
 |---|---|---|---|---|
 | 0x00 | RATIO | rw | NINT [12:8], NFRAC [5:0] | 22, 16 |
-| 0x04 | MODE | rw | MODE [0]: 0 integer, 1 mash3 | 1 |
+| 0x04 | MODE | rw | FRAC [0]: 0 integer, 1 fractional; ORDER [5:4]: 1 first order, 2 MASH 1-1, 0 or 3 MASH 1-1-1 | 1, 0 |
 | 0x08 | SEED1 | rw | [17:0] | 1 |
 | 0x0C | SEED2 | rw | [17:0] | 0 |
 | 0x10 | SEED3 | rw | [17:0] | 0 |
@@ -42,7 +42,9 @@ Byte addresses, 32-bit registers. A field not listed reads 0.
 NINT and NFRAC share one register, so a ratio changes in a single write. A RATIO write with NINT
 outside 20..26, or NINT 26 with NFRAC above 0, is refused in either mode. The old value stays,
 pslverr is asserted for that access and REFUSED is set. In integer mode NFRAC is kept but not
-used. The error flags stay set until a 1 is written to them. The seeds take effect at the next
+used. ORDER reads back as written, and 0 selects MASH 1-1-1 as 3 does, so software that writes
+MODE = 1 still gets the third order (doc/dev/modes-notes.md). The error flags stay set until a 1 is
+written to them. The seeds take effect at the next
 load of the modulator, and the overrides at the next restart. With BAND_EN the band search is
 skipped, and with CODE_EN the Kvco count and the trim are skipped.
 
@@ -69,7 +71,7 @@ against the RTL on every calibration of the testbench). With both overrides it i
 A restart goes back to BAND with the output gated and takes the registers again. It follows a
 loss of lock, a failed attempt (the band out of reach, a count at vhi not above the count at vlo,
 or no lock within 64 windows), a RATIO write that is not a small step, and a MODE write that
-changes the mode. Three failed attempts in a row stop the sequencer in FAIL with CALIBRATION or
+changes the modulator's setting (integer, or the order in fractional mode). Three failed attempts in a row stop the sequencer in FAIL with CALIBRATION or
 LOCK set, hold high and out_en low. It stays there until the next register write. A RATIO write
 while LOCKED that moves the ratio by at most 4/64 in the same mode is a small step. The new
 ratio and the seeds are loaded at an fdiv edge with the loop closed, and out_en stays high.
@@ -132,7 +134,9 @@ model/calib.py carries these, and the event model reads them there.
 - The lock detector's first window starts when the detector is enabled after the loop closes.
 - A loss of lock after lock restarts with the failed-attempt count cleared, so only failures
   without a lock in between end in FAIL.
-- RATIO holds NINT and NFRAC together. A MODE write of the mode already set does nothing.
+- RATIO holds NINT and NFRAC together. A MODE write that leaves the modulator's setting as it is
+  does nothing: the same value, ORDER 0 after 3 or the other way round, or a new ORDER while FRAC
+  is 0 (the new order is taken at the next restart).
 
 ## Testbench (logic/tb/tb_pll_ctrl.sv)
 
@@ -156,6 +160,7 @@ The cases below run in this order in one simulation, under Verilator and under I
 | steps | 1/64 and 4/64 closed-loop with no window counted and out_en high throughout; 5/64 and then 26 restart with out_en low at once, then lock |
 | refused writes | 0, 19 + 63, 27, 31 + 63, 26 + 63, 26 + 1 in mash3 and the first five in integer mode, while locked: pslverr, old value kept, REFUSED set and cleared by writing 1, lock kept |
 | mode change | mash3 to integer and back: restart with out_en low, lock at the right ratio |
+| order change | 22 + 17/64 from MASH 1-1-1 to MASH 1-1, first order, ORDER 3, integer with ORDER 2, first order and the reset value: each restarts with out_en low and locks at the right ratio, MODE reads back, the modulator runs the order, and P's swing over 1024 cycles stays inside the order's own and reaches past the lower order's; a 4/64 step in each order stays closed-loop; ORDER 0 after 3 and ORDER 1 while integer do not restart |
 | loss of lock | ring 15 % slow: loss, relock on a higher band; ring back at speed: loss, relock on the first band |
 | overrides | band and code from the registers: lock with no window counted |
 | out of reach | ring at half speed and N = 26: three searches, FAIL, CALIBRATION set, error high, then 5000 cycles with no window counted; a RATIO write restarts and locks |
@@ -169,15 +174,16 @@ count from a tie can go either way, and such cases are printed as info lines.
 
 ## Results
 
-`signoff sim signoff/pll.toml logic --corner tt` on 2026-12-20 at commit 5cfa5da:
-`failures = 0` in 152 s of wall time and 160 s of CPU time, on a machine shared with other runs.
+`taskset -c 2-4 signoff sim signoff/pll.toml logic` on 2026-12-21 at commit 49f5d01 (the three
+orders): `failures = 0` with the 6 listed misses of the loss cases, in 124 s of wall time and
+167 s of CPU time, on cores shared with other runs.
 
 | Part | Verilator | Icarus |
 |---|---|---|
-| tb_mash111 W 6 | 129 checks, 0 failed | 129 checks, 0 failed |
-| tb_mash111 W 18 | 129 checks, 0 failed | 109 checks, 0 failed (no 2^19-edge means) |
-| tb_pll_ctrl | 158 checks, 0 failed | 158 checks, 0 failed |
-| calibrations against calib.py | 23 compared, 0 failed | 23 compared, 0 failed |
+| tb_mash111 W 6 | 326 checks, 0 failed | 326 checks, 0 failed |
+| tb_mash111 W 18 | 326 checks, 0 failed | 251 checks, 0 failed (no 2^19-edge means) |
+| tb_pll_ctrl | 238 checks, 0 failed, 6 listed misses | 238 checks, 0 failed, 6 listed misses |
+| calibrations against calib.py | 30 compared, 0 failed | 30 compared, 0 failed |
 | d_cosim (ngspice) | 49 of 49 cycles match, 5.00 ps from fdiv to P | |
 
 The cold starts lock as follows under both simulators, with the band and code that calib.py
@@ -215,12 +221,13 @@ edge. tb_pll_ctrl's C++ is compiled at -O0, which halves its build time for a 3 
 
 ## mash111
 
-mash111 is the MASH 1-1-1 with 18-bit accumulators (parameter W, default 18) and NFRAC in the
-top six bits. model/mash111.py is its bit-exact port, W_DEFAULT = 18. Start is synchronous: at
+mash111 is a MASH of order 1, 2 (MASH 1-1) or 3 (MASH 1-1-1, the default) with 18-bit
+accumulators (parameter W, default 18) and NFRAC in the top six bits. Its order input comes from
+MODE's ORDER field, and the stages above the order hold (doc/dev/modes-notes.md). model/mash111.py is its bit-exact port, W_DEFAULT = 18. Start is synchronous: at
 each rising fdiv edge with start high the accumulators load SEED1..3, the carry delays clear and
 P loads sat(NINT - 16). P after edge k from the release is the model's P[k-1]. P is
-NINT + y - 16 saturated to 1..14, with y in -3..+4, and an assertion (simulation only) warns on
-each clamp. In integer mode y = 0 and the accumulators hold.
+NINT + y - 16 saturated to 1..14, with y in -3..+4 in MASH 1-1-1, -1..+2 in MASH 1-1 and 0..1
+in first order, and an assertion (simulation only) warns on each clamp. In integer mode y = 0 and the accumulators hold.
 
 With an odd SEED1 the sequence repeats every 2^19 cycles (2.1 ms) at NFRAC 1, 2, 16 and 63, and
 the mean over that period is exactly NINT + NFRAC/64 (tests/test_mash_model.py). With seeds
@@ -234,9 +241,11 @@ of P at NINT 22 from model/mash111.py are these.
 | 18 | 0 0 0 | 128 | 64 | 128 |
 | 18 | 1 0 0 | 524288 | 524288 | 524288 |
 
-tb_mash111 checks the RTL at W 6 and 18: exact means over whole periods, the swing, integer mode,
-seeds, saturation, R7's register values in MASH mode, the start value and a restart, and
-cycle-by-cycle agreement with the model over 10 settings of 4000 edges. Yosys drops the
+tb_mash111 checks the RTL at W 6 and 18: exact means over whole periods and the swing in each
+order, the held stages above the order, integer mode, seeds, saturation in each order, R7's
+register values in MASH mode, the start value and a restart, and cycle-by-cycle agreement with
+the model over 20 settings of 4000 edges (10 in MASH 1-1-1 and integer, 6 in MASH 1-1, 4 in first
+order). Yosys drops the
 assertions, and mash111 synthesises without check cells (yosys 0.69, run by hand, not a bench).
 
 ## Co-simulation (benches/cosim.py, logic/cosim/)
