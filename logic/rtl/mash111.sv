@@ -9,7 +9,7 @@
 //       + (c3 - 2 c3[-1] + c3[-2])                           order 3, y in -3..+4
 //   P   = NINT + y - 16, saturated to 1..14 (sat = 1 when clamped)  integer mode: y = 0
 //
-// The stages above the order hold their accumulator and carry delays, so they draw no power.
+// The stages above the order hold their accumulator and carry delays, so they do not toggle.
 //
 // Start is synchronous and active high: at each rising fdiv edge with start = 1 the accumulators
 // load SEED1..3, the carry delays clear and P loads sat(NINT - 16). The first rising edge with
