@@ -130,3 +130,23 @@ one bench was written to build/modes/modes.toml (not committed):
     as_printed = ["freq_error_ppm"]
 
 and run with `taskset -c 2-4 signoff sim build/modes/modes.toml lock_mash2 --corner tt`.
+
+The run was made on df865c5 on 2026-12-21 with cores 2 to 4 shared with other runs (load about
+11). It locked, and P at the mmd pins followed the model's MASH 1-1 sequence on every cycle. The
+MASH 1-1-1 figures at tt are those of CI e5cab68.
+
+| Figure | MASH 1-1 (lock_mash2, tt, df865c5) | MASH 1-1-1 (lock, tt, CI e5cab68) | Limit |
+|---|---|---|---|
+| lock_freq (freq_error_ppm) | 8.61 | 14.45 | <= 100 ppm |
+| model_match (model_error_pct) | 4.41 | 3.23 | <= 20 % |
+| p_pin_mismatches | 0 of 39 cycles | 0 | 0 |
+| phase error within a tenth of the start | reference edge 11, 44 ns (transistors), edge 13 (model), from -285.6 ps | | |
+| lock_time (lock_time_us, model, cold start) | not run in MASH 1-1 | 3.692 us | <= 5 us |
+| CPU, wall | 1044 s, 1067 s (whole deck 1008 s for 164 ns) | | |
+
+The deck started at band 10, pump code 8 and a preset of 0.3142 V, with the ring 1162 ppm slow
+and the reference 285.6 ps early against the loop's mean phase. The mean output over 5 spans of 8
+divider periods from 0.1145 us was 5.562548 GHz. The start-up model (model/acquire.py) that gives
+lock_time runs its acquisition with the MASH 1-1-1 sequence only, so no cold-start lock time is
+given for MASH 1-1. Band search and trim do not depend on the order, and the acquisition's last
+part is the linear settling shown above.
