@@ -206,8 +206,9 @@ def main(argv):
           f"C1 {b['c1_pf']:.3f} pF, C2 {b['c2_pf']:.4f} pF, PFD delay {b['pfd_delay_ps']:.1f} ps; "
           f"bandwidth {fg['bw'] / 1e6:.3f} MHz, PM {fg['pm']:.1f} deg")
     print()
-    print("| Order | Largest spur (dBc at MHz) | Quantisation alone (dBc at MHz) | Worst at 22+1, 2, 63/64 (dBc) "
-          "| MASH tau (ps rms) | Folding (ps rms) | Pump on-time (%) | Pump and PFD (ps rms) | rj_frac (ps rms) |")
+    print("| Order | Largest spur (dBc at MHz) | Quantisation alone (dBc at MHz) "
+          "| Worst at 22+1, 2, 63/64 (dBc) | MASH tau (ps rms) | Folding (ps rms) "
+          "| Pump on-time (%) | Pump and PFD (ps rms) | rj_frac (ps rms) |")
     print("|---|---|---|---|---|---|---|---|---|")
     for order, r in rows.items():
         s, j = r["spur"], r["jitter"]
