@@ -2,6 +2,8 @@
 
     python3 benches/loop.py lock      bench lock: the corner's whole transistor deck at 5.5625 GHz
                                       from a stated phase error, freq_error_ppm, model_error_pct
+    python3 benches/loop.py lock --order 2
+                                      the same with the modulator in MASH 1-1 (1: first order)
     python3 benches/loop.py power     bench power: the same deck locked at 6.5 GHz, total_mw
     python3 benches/loop.py loop      bench loop: benches/loopbench.py
 """
@@ -782,15 +784,29 @@ def plot_lock(png, title, r, st, step_t, step_m=None):
     fig.savefig(png, dpi=90)
 
 
+def lock_order(argv):
+    """The modulator's order from `lock --order N` (3 when not given)."""
+    if len(argv) == 2:
+        return 3
+    if len(argv) == 4 and argv[2] == "--order" and argv[3] in ("1", "2", "3"):
+        return int(argv[3])
+    raise SystemExit(f"usage: loop.py lock [--order 1|2|3], not {' '.join(argv[1:])}")
+
+
 def main(argv):
     what = argv[1] if len(argv) > 1 else "lock"
     import cosim
     c = sr.corner()
     if what == "lock":
-        s, r, times = lock_bench(c, cosim.mash_cosim)
-        step_t, step_m = lock_figures(c, LOCK, s, r, times)
+        order = lock_order(argv)
+        st = LOCK if order == 3 else Setting("lock", LOCK.nint, LOCK.nfrac, f"mash{order}")
+        if order != 3:
+            sr.info(f"lock {c['name']}: the modulator runs at order {order}, not the default 3")
+        s, r, times = lock_bench(c, cosim.mash_cosim, st)
+        step_t, step_m = lock_figures(c, st, s, r, times)
         plot_lock(os.path.join(c["dir"], "lock.png"), f"whole transistor loop, {c['name']}, band "
-                  f"{s['band']}, code {s['code']}, N = {LOCK.n}", r, LOCK, step_t, step_m)
+                  f"{s['band']}, code {s['code']}, N = {st.n}" + ("" if order == 3 else f", {st.mode}"),
+                  r, st, step_t, step_m)
         sr.times(times[0])
     elif what == "loop":
         import loopbench
