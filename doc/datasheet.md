@@ -182,8 +182,11 @@ order for general use.
 
 The orders were added to the logic on the modes branch (commits 49f5d01 to e3acd99), with the logic
 bench's cases for each order (`failures = 0` on 49f5d01, the six listed misses kept). The whole
-transistor loop has not yet been run to lock in MASH 1-1. The lock bench has the option
-(`benches/loop.py lock --order 2`), but no result of it is committed.
+transistor loop locked in MASH 1-1 at tt, with the lock bench's `--order 2` option run once outside
+CI (on df865c5, 2026-12-21, doc/dev/modes-notes.md). It read a lock_freq of 8.61 ppm and a
+model_match of 4.41 %, and P at the divider's pins followed the model's MASH 1-1 sequence on all 39
+cycles. The start-up model runs its acquisition in MASH 1-1-1 only, so no cold-start lock time is
+given for the lower orders, and the lower orders have not been run at the other corners.
 
 ## Operation
 
@@ -400,8 +403,9 @@ No analog layout is drawn, so two reports outside CI stand in for it. doc/wire-l
 every bench at every corner with each local net's wire load doubled (0.30 fF in place of 0.15 fF,
 `make wireload`) and sets each row's margin beside the 1x run. doc/crossings.md runs the pump,
 drift, precnt and mmd benches at the six combinations of process, supply, temperature and R C that
-the corners do not hold (`make crossings`). Both are rerun on the present circuits, and the two
-documents hold the runs of record. The figures here are those they held on 2026-12-21.
+the corners do not hold (`make crossings`). The two documents hold the runs of record. The figures
+here are those they held on 2026-12-21. The crossings were run on ca1085c, whose circuits are those
+of this datasheet, while the wire-load table is of an older commit and is being rerun.
 
 At 2x (the run of 087fe4f beside CI 05c634f), most rows moved by a few per cent of their margin and
 the ring slowed by about 0.5 %. The rows set by chains of small gates moved most: pfd_overlap
@@ -409,10 +413,10 @@ reached 50 ps at ss_hot against 45, and precnt missed edges in its 12 GHz window
 blocks were strengthened, and single runs at 2x then read a pfd_overlap of 38 ps at ss_hot
 (8830498), no precnt errors (9496684) and a lock at tt of 9.37 ppm (b627691).
 
-At the six crossings (`make crossings` on e5cab68) every row met at the corners was met again. The
-least lock_drift margin was 33.8 mV (ss_hot at 0.735 V) and the least retime margin 35.7 ps. The
-pump bench's missing-edge deck stopped on a time step too small at ff_cold with 0.665 V, so
-pfd_missing_edge has no figure there.
+At the six crossings (`make crossings` on ca1085c) every row met at the corners was met again, with
+a figure in every run. The least lock_drift margin was 33.8 mV (ss_hot at 0.735 V), the least
+retime margin 35.7 ps (hold, the same crossing), the largest pfd_overlap 24 ps and the least
+icp_span 6.757.
 
 ## Differences from the SiGe BiCMOS 802.11 synthesizer
 
@@ -483,8 +487,8 @@ spurs below -50 dBc with a loop more than fifty times narrower (Section IX).
 
 ## Open items
 
-signoff/pending is the list of record, and CI prints it. On ca1085c, the commit this datasheet was
-written on, it held these items besides the datasheet itself.
+signoff/pending is the list of record, and CI prints it. On d72a187, the last commit of main
+merged into this datasheet's branch, it held these items besides the datasheet itself.
 
 | Item | What stands |
 |---|---|
@@ -495,9 +499,9 @@ written on, it held these items besides the datasheet itself.
 | vctrl-window | no comparator watches vctrl's window, so lock can hold outside it |
 | fine-share, drift-budget | the fine range and the drift terms miss their budgets at some corners, while lock_drift is met at every corner and crossing |
 | vtoi-noise-budget | V-to-I and bias carry most of the integer jitter, above their share of the budget |
-| lock-start-range | lock_freq at ss_cold is met with little margin |
+| lock-start-phase | the lock bench starts 0.2 to 0.5 ns off the loop's mean phase, where the architecture states 0.3 to 0.5 ns |
 | spe-grid, bench-grids, precnt-en-aperture | the benches' time grids and precnt's asynchronous gate, each within its row |
-| wireload, crossings | both reports are rerun on the present circuits |
+| wireload | the wire-load report is rerun on the present circuits |
 | cpu-budget, lock-runtime | CI takes longer than its budget of 150 core-minutes, and the lock bench longer than 20 minutes a corner at some corners |
 
 ## Where the full figures are
