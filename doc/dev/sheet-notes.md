@@ -20,6 +20,12 @@ run instead (the jitter by source and the free ring's phase noise, both from CI 
   pump and filter apart, or the logic's power.
 - doc/wire-loads.md and doc/crossings.md, quoted with their runs (the 2x run of 087fe4f beside
   CI 05c634f, the mends' single runs, and `make crossings` on e5cab68).
+- The modes branch as merged into main (49f5d01 to 43deb87, merged at f328803, and the cosim
+  change d72a187): logic/rtl/regs.sv for MODE's FRAC [0] and ORDER [5:4], doc/dev/modes-notes.md
+  for the model's spur and jitter by order (`make modes` on a tt loop run of ca1085c) and the one
+  whole transistor lock in MASH 1-1 at tt (df865c5). main was merged into track/sheet at 5a7fbbb.
+- doc/crossings.md as rerun on ca1085c (072e723) and signoff/pending of d72a187 for the open
+  items.
 - The reference paper, for the comparison. Its plain-text copy has lost minus signs and the
   degree symbol, so "98 dBc/Hz", "120 dBc/Hz" and "0.9 rms" are read as -98 dBc/Hz, -120 dBc/Hz
   and 0.9 degrees rms, as the paper's context makes plain. The conversion of 0.9 degrees to
