@@ -446,15 +446,15 @@ alone (no inductor, varactor or bipolar device), and an SoC clock wants little a
 oscillator is a current-starved ring. Its swing is not a quantity to regulate. The ring's inner
 stages swing to vring, which the supply current sets together with the frequency, and a restoring
 stage on vdd makes ck rail to rail (row ck_rail). The price is noise. The free ring is about 38 dB
-noisier at 1 MHz than the paper's VCO, so the loop must be wide enough to suppress it, which sets
-everything below.
+noisier at 1 MHz than the paper's VCO, so the loop must be wide enough to suppress it, and that
+sets most of the other differences.
 
 **A 250 MHz reference in place of 40 MHz.** The paper keeps its reference under about 50 MHz so
 that a low-cost crystal can serve, and as high as that allows to keep the division ratio low
 (Section III). Our loop has to be about 11 MHz wide for the ring, and a sampled loop stays under
-about a twentieth of its reference, so the reference must be 250 MHz. It also keeps N at 20..26,
-which multiplies the in-band noise of the PFD and pump far less than the paper's divider ratios of
-64 and more (Section III).
+about a twentieth of its reference, so the reference must be at least about 220 MHz, hence 250 MHz.
+It also keeps N at 20..26, which multiplies the in-band noise of the PFD and pump far less than the
+paper's divider ratios of 64 and more (Section III).
 
 **A shorter divider.** With N at 20..26 and the modulator's swing of -3..+4 the divider needs only
 17..30, which four 2/3 cells (16..31) cover. Fewer cells give a shorter and smaller divider, whose
@@ -487,8 +487,8 @@ spurs below -50 dBc with a loop more than fifty times narrower (Section IX).
 
 ## Open items
 
-signoff/pending is the list of record, and CI prints it. On d72a187, the last commit of main
-merged into this datasheet's branch, it held these items besides the datasheet itself.
+signoff/pending is the list of record, and CI prints it. On d72a187, the last commit of main merged
+into this datasheet's branch, it held these items besides the datasheet itself.
 
 | Item | What stands |
 |---|---|
