@@ -85,7 +85,10 @@ The P window is the mmd bench's worst over its runs at tt, which its 12 GHz stre
 the ring's planned top) sets. P must settle within {{mmd.p_setup_ps:tt}} ps of a rising fdiv edge,
 and it is then held for {{mmd.p_hold_ps:tt}} ps before the next one. In ring cycles the window is
 about 8.5 cycles to the load and 7 after it, so it is wider in time at the output's own 5.0 to 6.5
-GHz. The logic's flow carries it as the output budget of p<3:0> (flow/constraint.sdc).
+GHz. The logic's flow times p<3:0> against the same load point at the slow corner, where the window
+grows with the ring's period. With the ring at its fastest in lock (7.55 GHz) and 50 ps kept for
+the P latch's setup and the wire to it, p must arrive within 1080 ps of a rising fdiv edge at the
+logic's port (flow/constraint.sdc).
 
 ### Logic (logic/rtl/pll_ctrl.sv)
 
@@ -111,8 +114,12 @@ GHz. The logic's flow carries it as the output budget of p<3:0> (flow/constraint
 The parameter W (18) is the modulator's accumulator width. The logic has three clocks: ref_clk,
 fdiv (250 MHz on average in lock, other rates during calibration) and c16 (the ring over 16), and q
 changes with the ring itself. Every crossing is inside the logic, through its own synchronisers
-(doc/dev/logic-notes.md, Clock domain crossings). The routed logic is shown in
-doc/plots/routed_logic.png, made by the logic's OpenROAD flow (bench flow).
+(doc/dev/logic-notes.md, Clock domain crossings). The logic's OpenROAD flow (flow/run.sh, bench
+flow) times ref_clk at 4 ns, fdiv at 2.25 ns (its shortest period while the modulator runs, ratio
+17 at the top of the lock window) and c16 at 1.5 ns (the ring's highest frequency over 16, with 20
+% margin), with a 5 % derate at the slow and fast library corners. flow/constraint.sdc holds the
+budgets of every port and crossing, each with its reason. The routed logic is shown in
+doc/plots/routed_logic.png.
 
 ## Registers
 
@@ -392,7 +399,8 @@ flicker corner of 9 kHz in the same run.
 | doc/plots/phase_noise.png | phase noise by source at 5.5 GHz, integer, tt (bench loop) |
 | doc/plots/routed_logic.png | the routed logic from the OpenROAD flow (bench flow) |
 
-The first three are from CI e5cab68. The routed logic is drawn by the flow's own generator.
+The first three are from CI e5cab68. The routed logic is drawn from the flow's routed GDS by
+doc/plots/routed_logic.py.
 
 ![tuning curves at tt](plots/tuning_tt.png) ![lock at tt](plots/lock_tt.png)
 ![phase noise by source at tt](plots/phase_noise.png) ![routed logic](plots/routed_logic.png)
@@ -492,9 +500,9 @@ into this datasheet's branch, it held these items besides the datasheet itself.
 
 | Item | What stands |
 |---|---|
-| flow_setup, flow_hold, flow_drc | the logic's OpenROAD flow is being built as bench flow. Its figures are in the table above |
-| flow-p-timing | p<3:0> setup and hold to the divider's load point, constrained in the flow's SDC once it lands |
-| fault-layout | the fourth planted fault needs a layout. The routed logic is the only one |
+| flow_setup, flow_hold, flow_drc | bench flow is built (flow/run.sh, benches/flow.py). Its figures are in the table above |
+| flow-p-timing | p<3:0> against the divider's load point, now constrained in flow/constraint.sdc and timed by bench flow |
+| fault-layout | the fourth planted fault is a layout slip in the routed logic (tests/faults/flow_route_one_pass.patch, routing stopped after one pass, row flow_drc), not yet through a CI run |
 | frac-spur | stretch row missed, the pump's non-linearity folds the quantisation error |
 | vctrl-window | no comparator watches vctrl's window, so lock can hold outside it |
 | fine-share, drift-budget | the fine range and the drift terms miss their budgets at some corners, while lock_drift is met at every corner and crossing |
