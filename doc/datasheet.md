@@ -397,7 +397,7 @@ flicker corner of 9 kHz in the same run.
 | doc/plots/tuning_tt.png | the 32 tuning curves at tt over the 0.20-0.45 V window (bench vco) |
 | doc/plots/lock_tt.png | the whole transistor loop at tt: vctrl, the output frequency and the phase error after a reference phase step, transistors against the model (bench lock) |
 | doc/plots/phase_noise.png | phase noise by source at 5.5 GHz, integer, tt (bench loop) |
-| doc/plots/routed_logic.png | the routed logic from the OpenROAD flow (bench flow) |
+| doc/plots/routed_logic.png | pll_ctrl as routed by the OpenROAD flow, metals and vias only (bench flow's run, drawn by doc/plots/routed_logic.py) |
 
 The first three are from CI e5cab68. The routed logic is drawn from the flow's routed GDS by
 doc/plots/routed_logic.py.
