@@ -118,7 +118,8 @@ changes with the ring itself. Every crossing is inside the logic, through its ow
 flow) times ref_clk at 4 ns, fdiv at 2.25 ns (its shortest period while the modulator runs, ratio
 17 at the top of the lock window) and c16 at 1.5 ns (the ring's highest frequency over 16, with 20
 % margin), with a 5 % derate at the slow and fast library corners. flow/constraint.sdc holds the
-budgets of every port and crossing, each with its reason. The routed logic is shown in
+budgets of every port and crossing, each with its reason. The routed block holds about 5500 cells
+without fill and taps, about 560 of them flops (doc/dev/flow-notes.md), and is shown in
 doc/plots/routed_logic.png.
 
 ## Registers
@@ -502,7 +503,7 @@ into this datasheet's branch, it held these items besides the datasheet itself.
 |---|---|
 | flow_setup, flow_hold, flow_drc | bench flow is built (flow/run.sh, benches/flow.py). Its figures are in the table above |
 | flow-p-timing | p<3:0> against the divider's load point, now constrained in flow/constraint.sdc and timed by bench flow |
-| fault-layout | the fourth planted fault is a layout slip in the routed logic (tests/faults/flow_route_one_pass.patch, routing stopped after one pass, row flow_drc), not yet through a CI run |
+| fault-layout | the fourth planted fault is a layout slip in the routed logic (tests/faults/flow_route_cut_short.patch, detailed route ended after two passes, row flow_drc). On a patched copy of 53e596a, `signoff sim` read 112 violations (doc/dev/flow-notes.md). It has not yet been through a CI run |
 | frac-spur | stretch row missed, the pump's non-linearity folds the quantisation error |
 | vctrl-window | no comparator watches vctrl's window, so lock can hold outside it |
 | fine-share, drift-budget | the fine range and the drift terms miss their budgets at some corners, while lock_drift is met at every corner and crossing |

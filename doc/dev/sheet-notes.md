@@ -26,9 +26,9 @@ run instead (the jitter by source and the free ring's phase noise, both from CI 
   whole transistor lock in MASH 1-1 at tt (df865c5). main was merged into track/sheet at 5a7fbbb.
 - doc/crossings.md as rerun on ca1085c (072e723) and signoff/pending of d72a187 for the open
   items.
-- The flow branch as committed (fbea373 to b5049d0), not yet merged into main: flow/constraint.sdc
+- The flow branch as committed (fbea373 to c8bb58a), not yet merged into main: flow/constraint.sdc
   for the clocks and the p<3:0> budget, benches/flow.py for its three figures, the fault
-  tests/faults/flow_route_one_pass.patch, and doc/plots/routed_logic.py, which draws
+  tests/faults/flow_route_cut_short.patch, and doc/plots/routed_logic.py, which draws
   doc/plots/routed_logic.png. The datasheet names these files, which reach main with the flow
   branch.
 - The reference paper, for the comparison. Its plain-text copy has lost minus signs and the
