@@ -135,6 +135,14 @@ module tb_pll_ctrl;
 
     // Waits for lock; returns the reference cycles it took, or -1. Three failed attempts take
     // about 7500 cycles, and a lock about 600.
+    // out_en held high over n reference cycles
+    task automatic watch_out_en(input int n, inout bit kept);
+        for (int k = 0; k < n; k++) begin
+            @(posedge ref_clk);
+            kept &= out_en;
+        end
+    endtask
+
     task automatic wait_lock(input int limit, output int took);
         took = -1;
         cycles(4);
@@ -274,15 +282,9 @@ module tb_pll_ctrl;
         earlier = windows_on;
         kept = 1'b1;
         ratio(22, 17);
-        for (int k = 0; k < 1000; k++) begin
-            @(posedge ref_clk);
-            kept &= out_en;
-        end
+        watch_out_en(1000, kept);
         ratio(22, 21);
-        for (int k = 0; k < 1000; k++) begin
-            @(posedge ref_clk);
-            kept &= out_en;
-        end
+        watch_out_en(1000, kept);
         check(kept, "steps: out_en fell on a step of 4/64 or less");
         check(windows_on == earlier, "steps: a step of 4/64 or less started a search");
         check_ratio(22, 21, 1, "steps: after 1/64 and 4/64");
@@ -356,10 +358,7 @@ module tb_pll_ctrl;
         earlier_windows = windows_on;
         kept = 1'b1;
         write(A_MODE, value);
-        for (int k = 0; k < 500; k++) begin
-            @(posedge ref_clk);
-            kept &= out_en;
-        end
+        watch_out_en(500, kept);
         check(kept && searches == earlier_searches && windows_on == earlier_windows,
               $sformatf("%s: writing MODE %h restarted", what, value));
     endtask
@@ -370,10 +369,7 @@ module tb_pll_ctrl;
         earlier = windows_on;
         kept = 1'b1;
         ratio(22, 21);
-        for (int k = 0; k < 1000; k++) begin
-            @(posedge ref_clk);
-            kept &= out_en;
-        end
+        watch_out_en(1000, kept);
         check(kept && windows_on == earlier, $sformatf("%s: a step of 4/64 left the loop or searched", what));
         check_ratio(22, 21, 1, $sformatf("%s: after 4/64", what));
         span_check(22, ord, $sformatf("%s: after 4/64", what));
