@@ -5,135 +5,117 @@ signoff/pll.toml runs again at every corner with the wire load of each local net
 (`{cwire}` 0.30 fF in place of 0.15 fF), and each row's margin is set beside the 1x run of the
 same circuits and benches. `make wireload` makes the 2x run and the table below.
 
-The 1x run is CI 05c634f (`bash .ci/run` in a clean clone, 2026-12-21). The 2x run is
-`signoff sim signoff/pll.toml vco mmd pump lock power precnt loop vcomm drift pfdcp refspur -j 8
---at cwire=0.3e-15` on commit 087fe4f, 2026-12-21, whose circuits and benches are those of
-05c634f. Margins are in the row's unit, positive where the row is met. The move is the change of
-the margin in % of the 1x margin, negative where the margin shrinks.
+The 1x run is CI ca1085c (`bash .ci/run` in a clean clone held to two cores with
+`taskset -c 0,1`, 2026-12-21). The 2x run is `signoff sim signoff/pll.toml vco mmd pump lock
+power precnt loop vcomm drift pfdcp refspur -j 3 --at cwire=0.3e-15` on the same commit and day,
+pinned to three other cores. The table is `python3 benches/wireload.py` on the two run folders.
+Margins are in the row's unit, positive where the row is met. The move is the change of the
+margin in % of the 1x margin, negative where the margin shrinks.
 
 ## What moved
 
-Doubling the wires moves most rows by a few per cent of their margin, and the ring and its
-divider hardly at all. The ring slows by about 0.5 % (range_high at ff_cold 7.044 to 7.008 GHz,
-margin -6.6 %), and the band plan's overlap moves by less than 1.1 % of its margin. The retime window loses
-about 2 ps of hold margin at tt (37.75 to 35.41 ps) and the mmd still counts every period right.
-The loop gain error after trim moves by at most 1.7 points, and at its worst corners (ss_hot,
-ff_hot) towards the target.
+Every row met at 1x is also met at 2x. The stretch row frac_spur is missed at both, and its
+margin improves slightly at 2x. Most rows move by a few per cent of their margin, and the ring
+and its divider hardly at all. The ring slows by about 0.5 % (range_high at ff_cold 7.243 to
+7.206 GHz, -5.0 % of the margin), the band plan's overlap moves by about 1 % of its margin, and
+the retime window loses 2.7 ps of hold margin at tt (37.35 to 34.65 ps) with every period of the
+mmd counted right. The loop gain error after trim moves by at most 1.7 points (ff_cold), and at
+ff_hot, its worst corner, from 14.38 to 15.26 % against 20.
 
-The rows that move most are those set by a chain of small gates:
+The three rows that move most:
 
-- **pfd_overlap** loses 29 to 156 % of its margin. The reset path (latch, three delay
-  inverters and the reset gate) is a chain of gates of one to three fins, each net with its
-  wire, so the overlap grows by 7 to 14 ps. At ss_hot it reaches 50 ps against 45, the only analog row that
-  fails at 2x.
-- **static_phase_error** follows the overlap: at ff_cold the worst seed's error grows from 11.29
-  to 14.53 ps (margin -37 %), still inside 20 ps.
-- **precnt_two_window** fails at ss_hot: in the 12 GHz windows of the row the counter misses
-  edges (213 counted of 333 in the first window, four windows wrong). The ring's top at ss_hot is 8.45 GHz at 2x, so the
-  counter still counts the ring, but the row's 12 GHz case has no margin left there. The 3 GHz
-  windows count right at every corner.
-- **lock_drift** loses 36 % of its margin at ff_cold (40.7 to 33.3 mV) and 23 % at ff_hot, and
-  gains 8.4 mV at ss_hot (20.1 to 28.5 mV). Its worst condition has not been traced
-  condition by condition at 2x.
-- **lock_freq** moves by tens of ppm in both directions (ff_cold 70.1 to 26.4, ff_hot 20.3 to
-  46.0 ppm), which looks more like the spread of its frequency window than a trend with the
-  wires; model_match moves by at most 3.0 points (ff_cold 5.34 to 2.35 %). Neither has been looked
-  into further.
-- **rj_integer** loses 13 % of its margin (3.63 to 3.68 ps at tt); its sources were not compared
-  one by one.
+- **pfd_overlap** loses 17 to 63 % of its margin, 26 to 38 ps at ss_hot against 45. The reset
+  path (latch, delay inverters and the reset gate) is a chain of gates of one to four fins, each
+  net with its wire, so the overlap grows by 5 to 12 ps. Before the stronger reset request of the
+  third cut it reached 50 ps here (doc/failures.md).
+- **lock_drift** loses 33 % of its margin at ff_hot (41.7 to 34.6 mV) and 25 % at ss_cold, and
+  gains 8 mV at ss_hot. The doubled wires slow the ring by a share that differs between the band
+  chosen at one temperature and supply and the conditions it must then hold, so the vctrl each
+  target needs moves by a few mV either way.
+- **ref_spur** moves from -79.28 to -67.61 dBc at ff_cold (-26 % of its margin), still 33 dB inside
+  the limit. The bench finds its offsets on a short-step grid, and its figure is known to move by
+  up to about 10 dB with that grid, so this move is no more than the bench's own spread.
 
-## Failures at 2x and their mends
-
-The table below is the 2x run of 087fe4f. Its failures have since been mended, each checked by
-`signoff sim signoff/pll.toml BENCH --corner C --at cwire=0.3e-15` on the commit named, 2026-12-21.
-The whole report has not been run again on the present circuits (signoff/pending, wireload).
-
-| Failure on 087fe4f | Mend | 2x figure after |
-|---|---|---|
-| pfd_overlap 50 ps at ss_hot (limit 45) | pfd's reset request stack at 4 fins | 38 ps at ss_hot, 32 ps at ss_cold (8830498) |
-| precnt_two_window: 4 windows wrong at ss_hot, 12 GHz | precnt's stages 1 to 3 at 4 to 6 fins | 0 at ss_hot and ss_cold (9496684) |
-| pfdcp stopped at ss_cold and ss_hot | 240 ps windows of short steps after each rising edge | spe_ps 13.04 at ss_cold (1a3ac82), 9.853 at ss_hot (730e5ad) |
-| refspur stopped at ss_hot | the same windows | ref_spur -79.25 dBc (57ccee9) |
-| lock at tt: no frequency window | the start error from the ring at C1's voltage | 9.37 ppm, 4.13 %, 0 of 40 P mismatches (b627691) |
-
-The drift bench at 2x after iref's PTAT share and the larger fine current (55ec0f1) gave margins
-of 86.3 (tt), 67.8 (ss_cold), 47.1 (ss_hot), 85.5 (ff_cold) and 34.5 (ff_hot) mV.
+static_phase_error follows the overlap at every corner (ff_cold 6.715 to 9.19 ps, -19 % of its
+margin), and model_match moves by at most 1.9 points (ss_hot 4.67 to 6.54 %). lock_freq improves
+at every corner, by up to 13 ppm (ff_cold 16.75 to 3.75), which is the spread of its frequency
+window rather than a trend with the wires.
 
 ## Table
 
 <!-- table generated by benches/wireload.py: edit the text around it, not the table -->
-Runs: 1x /tmp/ci/build/signoff/pll, 2x build/signoff/wire2x.
+Runs: 1x /tmp/ci3/build/signoff/pll (CI ca1085c), 2x build/signoff/wire2x (ca1085c).
 
 | Row | Limit | Corner | 1x | 2x | Margin 1x | Margin 2x | Move (% of margin) |
 |---|---|---|---|---|---|---|---|
-| range_low | <= 5 GHz | tt | 3.878 | 3.856 | 1.122 | 1.144 | 1.961 |
-| range_low | <= 5 GHz | ss_cold | 3.522 | 3.494 | 1.478 | 1.506 | 1.894 |
-| range_low | <= 5 GHz | ss_hot | 4.758 | 4.729 | 0.242 | 0.271 | 11.98 |
-| range_low | <= 5 GHz | ff_cold | 3.215 | 3.194 | 1.785 | 1.806 | 1.176 |
-| range_low | <= 5 GHz | ff_hot | 4.509 | 4.482 | 0.491 | 0.518 | 5.499 |
-| range_high | >= 6.5 GHz | tt | 7.928 | 7.886 | 1.428 | 1.386 | -2.941 |
-| range_high | >= 6.5 GHz | ss_cold | 7.532 | 7.486 | 1.032 | 0.986 | -4.457 |
-| range_high | >= 6.5 GHz | ss_hot | 8.493 | 8.449 | 1.993 | 1.949 | -2.208 |
-| range_high | >= 6.5 GHz | ff_cold | 7.044 | 7.008 | 0.544 | 0.508 | -6.618 |
-| range_high | >= 6.5 GHz | ff_hot | 8.385 | 8.351 | 1.885 | 1.851 | -1.804 |
-| band_overlap | >= 30 % | tt | 501.1 | 506.2 | 471.1 | 476.2 | 1.083 |
-| band_overlap | >= 30 % | ss_cold | 456.1 | 456.2 | 426.1 | 426.2 | 0.02347 |
-| band_overlap | >= 30 % | ss_hot | 432 | 430.4 | 402 | 400.4 | -0.398 |
-| band_overlap | >= 30 % | ff_cold | 513.4 | 512.8 | 483.4 | 482.8 | -0.1241 |
-| band_overlap | >= 30 % | ff_hot | 561.3 | 559.7 | 531.3 | 529.7 | -0.3011 |
-| bw_low | >= 7 MHz | tt | 10.7 | 10.85 | 3.7 | 3.85 | 4.054 |
-| bw_low | >= 7 MHz | ss_cold | 9.926 | 9.957 | 2.926 | 2.957 | 1.059 |
-| bw_low | >= 7 MHz | ss_hot | 10.35 | 10.25 | 3.35 | 3.25 | -2.985 |
-| bw_low | >= 7 MHz | ff_cold | 10.68 | 10.6 | 3.68 | 3.6 | -2.174 |
-| bw_low | >= 7 MHz | ff_hot | 11.28 | 11.5 | 4.28 | 4.5 | 5.14 |
-| bw_high | <= 16 MHz | tt | 11.6 | 11.7 | 4.4 | 4.3 | -2.273 |
-| bw_high | <= 16 MHz | ss_cold | 10.49 | 10.63 | 5.51 | 5.37 | -2.541 |
-| bw_high | <= 16 MHz | ss_hot | 11.89 | 11.7 | 4.11 | 4.3 | 4.623 |
-| bw_high | <= 16 MHz | ff_cold | 11.34 | 11.26 | 4.66 | 4.74 | 1.717 |
-| bw_high | <= 16 MHz | ff_hot | 12.05 | 11.93 | 3.95 | 4.07 | 3.038 |
-| peaking | <= 2 dB | tt | 0.9233 | 0.9165 | 1.077 | 1.083 | 0.6316 |
-| peaking | <= 2 dB | ss_cold | 0.751 | 0.7504 | 1.249 | 1.25 | 0.04804 |
-| peaking | <= 2 dB | ss_hot | 1.299 | 1.309 | 0.701 | 0.691 | -1.427 |
-| peaking | <= 2 dB | ff_cold | 0.9503 | 0.9548 | 1.05 | 1.045 | -0.4287 |
-| peaking | <= 2 dB | ff_hot | 0.9224 | 0.913 | 1.078 | 1.087 | 0.8723 |
-| rj_integer | <= 4 ps | tt | 3.629 | 3.676 | 0.371 | 0.324 | -12.67 |
-| rj_fractional | <= 20 ps | tt | 6.94 | 6.874 | 13.06 | 13.13 | 0.5054 |
-| lock_time | <= 5 us | tt | 3.704 | 3.712 | 1.296 | 1.288 | -0.6173 |
-| lock_time | <= 5 us | ss_cold | 3.852 | 3.792 | 1.148 | 1.208 | 5.226 |
-| lock_time | <= 5 us | ss_hot | 3.592 | 3.588 | 1.408 | 1.412 | 0.2841 |
-| lock_time | <= 5 us | ff_cold | 3.676 | 3.668 | 1.324 | 1.332 | 0.6042 |
-| lock_time | <= 5 us | ff_hot | 3.668 | 3.68 | 1.332 | 1.32 | -0.9009 |
-| frac_spur | <= -40 dBc | tt | -34.86 | -36.07 | -5.14 | -3.93 | 23.54 |
-| frac_spur | <= -40 dBc | ss_cold | -36.78 | -37.2 | -3.22 | -2.8 | 13.04 |
-| frac_spur | <= -40 dBc | ss_hot | -33.45 | -34.41 | -6.55 | -5.59 | 14.66 |
-| frac_spur | <= -40 dBc | ff_cold | -35.26 | -35.12 | -4.74 | -4.88 | -2.954 |
-| frac_spur | <= -40 dBc | ff_hot | -34.83 | -34.85 | -5.17 | -5.15 | 0.3868 |
-| ref_spur | <= -35 dBc | tt | -70.11 | -73.79 | 35.11 | 38.79 | 10.48 |
-| ref_spur | <= -35 dBc | ss_cold | -83.31 | -85.15 | 48.31 | 50.15 | 3.809 |
-| ref_spur | <= -35 dBc | ss_hot | -76.91 | - | 41.91 | - | - |
-| ref_spur | <= -35 dBc | ff_cold | -70.35 | -73.2 | 35.35 | 38.2 | 8.062 |
-| ref_spur | <= -35 dBc | ff_hot | -74.65 | -79.74 | 39.65 | 44.74 | 12.84 |
-| static_phase_error | <= 20 ps | tt | 9.216 | 10.37 | 10.78 | 9.63 | -10.7 |
-| static_phase_error | <= 20 ps | ss_cold | 13.88 | - | 6.12 | - | - |
-| static_phase_error | <= 20 ps | ss_hot | 10.21 | - | 9.79 | - | - |
-| static_phase_error | <= 20 ps | ff_cold | 11.29 | 14.53 | 8.71 | 5.47 | -37.2 |
-| static_phase_error | <= 20 ps | ff_hot | 10.59 | 11.44 | 9.41 | 8.56 | -9.033 |
-| lock_freq | <= 100 ppm | tt | 45.36 | - | 54.64 | - | - |
-| lock_freq | <= 100 ppm | ss_cold | 18.5 | 16.3 | 81.5 | 83.7 | 2.699 |
-| lock_freq | <= 100 ppm | ss_hot | 33.84 | 32.78 | 66.16 | 67.22 | 1.602 |
-| lock_freq | <= 100 ppm | ff_cold | 70.08 | 26.41 | 29.92 | 73.59 | 146 |
-| lock_freq | <= 100 ppm | ff_hot | 20.31 | 45.95 | 79.69 | 54.05 | -32.17 |
-| model_match | <= 20 % | tt | 1.47 | - | 18.53 | - | - |
-| model_match | <= 20 % | ss_cold | 1.35 | 2.99 | 18.65 | 17.01 | -8.794 |
-| model_match | <= 20 % | ss_hot | 4.24 | 5.8 | 15.76 | 14.2 | -9.898 |
-| model_match | <= 20 % | ff_cold | 5.34 | 2.35 | 14.66 | 17.65 | 20.4 |
-| model_match | <= 20 % | ff_hot | 1.63 | 1.37 | 18.37 | 18.63 | 1.415 |
-| power | <= 20 mW | tt | 1.099 | 1.084 | 18.9 | 18.92 | 0.07936 |
-| lock_tt | <= 100 ppm | tt | 45.36 | - | 54.64 | - | - |
-| ck_rail | >= 0.9 | tt | 1.021 | 1.02 | 0.121 | 0.12 | -0.8264 |
-| ck_rail | >= 0.9 | ss_cold | 1.031 | 1.026 | 0.131 | 0.126 | -3.817 |
-| ck_rail | >= 0.9 | ss_hot | 1.024 | 1.02 | 0.124 | 0.12 | -3.226 |
-| ck_rail | >= 0.9 | ff_cold | 1.022 | 1.02 | 0.122 | 0.12 | -1.639 |
+| range_low | <= 5 GHz | tt | 3.83 | 3.806 | 1.17 | 1.194 | 2.051 |
+| range_low | <= 5 GHz | ss_cold | 3.416 | 3.391 | 1.584 | 1.609 | 1.578 |
+| range_low | <= 5 GHz | ss_hot | 4.767 | 4.737 | 0.233 | 0.263 | 12.88 |
+| range_low | <= 5 GHz | ff_cold | 3.135 | 3.115 | 1.865 | 1.885 | 1.072 |
+| range_low | <= 5 GHz | ff_hot | 4.555 | 4.529 | 0.445 | 0.471 | 5.843 |
+| range_high | >= 6.5 GHz | tt | 8.171 | 8.133 | 1.671 | 1.633 | -2.274 |
+| range_high | >= 6.5 GHz | ss_cold | 7.7 | 7.653 | 1.2 | 1.153 | -3.917 |
+| range_high | >= 6.5 GHz | ss_hot | 8.682 | 8.636 | 2.182 | 2.136 | -2.108 |
+| range_high | >= 6.5 GHz | ff_cold | 7.243 | 7.206 | 0.743 | 0.706 | -4.98 |
+| range_high | >= 6.5 GHz | ff_hot | 8.727 | 8.686 | 2.227 | 2.186 | -1.841 |
+| band_overlap | >= 30 % | tt | 535.1 | 533.7 | 505.1 | 503.7 | -0.2772 |
+| band_overlap | >= 30 % | ss_cold | 499.2 | 504.7 | 469.2 | 474.7 | 1.172 |
+| band_overlap | >= 30 % | ss_hot | 437 | 435 | 407 | 405 | -0.4914 |
+| band_overlap | >= 30 % | ff_cold | 557.1 | 562.6 | 527.1 | 532.6 | 1.043 |
+| band_overlap | >= 30 % | ff_hot | 568.1 | 562.3 | 538.1 | 532.3 | -1.078 |
+| bw_low | >= 7 MHz | tt | 10.63 | 10.49 | 3.63 | 3.49 | -3.857 |
+| bw_low | >= 7 MHz | ss_cold | 9.946 | 10.07 | 2.946 | 3.07 | 4.209 |
+| bw_low | >= 7 MHz | ss_hot | 10.05 | 10.41 | 3.05 | 3.41 | 11.8 |
+| bw_low | >= 7 MHz | ff_cold | 10.73 | 10.72 | 3.73 | 3.72 | -0.2681 |
+| bw_low | >= 7 MHz | ff_hot | 11.02 | 11.06 | 4.02 | 4.06 | 0.995 |
+| bw_high | <= 16 MHz | tt | 11.32 | 11.18 | 4.68 | 4.82 | 2.991 |
+| bw_high | <= 16 MHz | ss_cold | 10.79 | 10.8 | 5.21 | 5.2 | -0.1919 |
+| bw_high | <= 16 MHz | ss_hot | 11.66 | 11.68 | 4.34 | 4.32 | -0.4608 |
+| bw_high | <= 16 MHz | ff_cold | 11.44 | 11.66 | 4.56 | 4.34 | -4.825 |
+| bw_high | <= 16 MHz | ff_hot | 12.56 | 12.68 | 3.44 | 3.32 | -3.488 |
+| peaking | <= 2 dB | tt | 0.9265 | 0.934 | 1.074 | 1.066 | -0.6986 |
+| peaking | <= 2 dB | ss_cold | 0.7502 | 0.7458 | 1.25 | 1.254 | 0.3521 |
+| peaking | <= 2 dB | ss_hot | 1.323 | 1.297 | 0.677 | 0.703 | 3.84 |
+| peaking | <= 2 dB | ff_cold | 0.9477 | 0.9487 | 1.052 | 1.051 | -0.09503 |
+| peaking | <= 2 dB | ff_hot | 0.9341 | 0.9328 | 1.066 | 1.067 | 0.122 |
+| rj_integer | <= 4 ps | tt | 3.689 | 3.604 | 0.311 | 0.396 | 27.33 |
+| rj_fractional | <= 20 ps | tt | 6.846 | 6.693 | 13.15 | 13.31 | 1.163 |
+| lock_time | <= 5 us | tt | 3.692 | 3.688 | 1.308 | 1.312 | 0.3058 |
+| lock_time | <= 5 us | ss_cold | 3.844 | 3.796 | 1.156 | 1.204 | 4.152 |
+| lock_time | <= 5 us | ss_hot | 3.604 | 3.596 | 1.396 | 1.404 | 0.5731 |
+| lock_time | <= 5 us | ff_cold | 3.676 | 3.688 | 1.324 | 1.312 | -0.9063 |
+| lock_time | <= 5 us | ff_hot | 3.724 | 3.712 | 1.276 | 1.288 | 0.9404 |
+| frac_spur | <= -40 dBc | tt | -36.32 | -37.06 | -3.68 | -2.94 | 20.11 |
+| frac_spur | <= -40 dBc | ss_cold | -36.99 | -37.79 | -3.01 | -2.21 | 26.58 |
+| frac_spur | <= -40 dBc | ss_hot | -33.22 | -33.88 | -6.78 | -6.12 | 9.735 |
+| frac_spur | <= -40 dBc | ff_cold | -35.07 | -36.9 | -4.93 | -3.1 | 37.12 |
+| frac_spur | <= -40 dBc | ff_hot | -34.8 | -36.13 | -5.2 | -3.87 | 25.58 |
+| ref_spur | <= -35 dBc | tt | -69.2 | -73.79 | 34.2 | 38.79 | 13.42 |
+| ref_spur | <= -35 dBc | ss_cold | -80.6 | -83.39 | 45.6 | 48.39 | 6.118 |
+| ref_spur | <= -35 dBc | ss_hot | -75.44 | -75.14 | 40.44 | 40.14 | -0.7418 |
+| ref_spur | <= -35 dBc | ff_cold | -79.28 | -67.61 | 44.28 | 32.61 | -26.36 |
+| ref_spur | <= -35 dBc | ff_hot | -71.86 | -73.12 | 36.86 | 38.12 | 3.418 |
+| static_phase_error | <= 20 ps | tt | 7.548 | 8.67 | 12.45 | 11.33 | -9.011 |
+| static_phase_error | <= 20 ps | ss_cold | 11.7 | 13.04 | 8.3 | 6.96 | -16.14 |
+| static_phase_error | <= 20 ps | ss_hot | 8.489 | 9.853 | 11.51 | 10.15 | -11.85 |
+| static_phase_error | <= 20 ps | ff_cold | 6.715 | 9.19 | 13.29 | 10.81 | -18.63 |
+| static_phase_error | <= 20 ps | ff_hot | 7.383 | 9.365 | 12.62 | 10.63 | -15.71 |
+| lock_freq | <= 100 ppm | tt | 14.45 | 3.63 | 85.55 | 96.37 | 12.65 |
+| lock_freq | <= 100 ppm | ss_cold | 43.9 | 41.81 | 56.1 | 58.19 | 3.725 |
+| lock_freq | <= 100 ppm | ss_hot | 18.38 | 9.9 | 81.62 | 90.1 | 10.39 |
+| lock_freq | <= 100 ppm | ff_cold | 16.75 | 3.75 | 83.25 | 96.25 | 15.62 |
+| lock_freq | <= 100 ppm | ff_hot | 10.98 | 8.01 | 89.02 | 91.99 | 3.336 |
+| model_match | <= 20 % | tt | 3.23 | 3.25 | 16.77 | 16.75 | -0.1193 |
+| model_match | <= 20 % | ss_cold | 4.16 | 4.79 | 15.84 | 15.21 | -3.977 |
+| model_match | <= 20 % | ss_hot | 4.67 | 6.54 | 15.33 | 13.46 | -12.2 |
+| model_match | <= 20 % | ff_cold | 1.63 | 2.51 | 18.37 | 17.49 | -4.79 |
+| model_match | <= 20 % | ff_hot | 1.83 | 3.13 | 18.17 | 16.87 | -7.155 |
+| power | <= 20 mW | tt | 1.149 | 1.172 | 18.85 | 18.83 | -0.122 |
+| lock_tt | <= 100 ppm | tt | 14.45 | 3.63 | 85.55 | 96.37 | 12.65 |
+| ck_rail | >= 0.9 | tt | 1.02 | 1.018 | 0.12 | 0.118 | -1.667 |
+| ck_rail | >= 0.9 | ss_cold | 1.026 | 1.027 | 0.126 | 0.127 | 0.7937 |
+| ck_rail | >= 0.9 | ss_hot | 1.022 | 1.019 | 0.122 | 0.119 | -2.459 |
+| ck_rail | >= 0.9 | ff_cold | 1.013 | 1.018 | 0.113 | 0.118 | 4.425 |
 | ck_rail | >= 0.9 | ff_hot | 1.009 | 1.008 | 0.109 | 0.108 | -0.9174 |
 | mmd_static_p1 | <= 0 | tt | 0 | 0 | 0 | 0 | 0 |
 | mmd_static_p1 | <= 0 | ss_cold | 0 | 0 | 0 | 0 | 0 |
@@ -147,9 +129,9 @@ Runs: 1x /tmp/ci/build/signoff/pll, 2x build/signoff/wire2x.
 | mmd_static_p14 | <= 0 | ff_hot | 0 | 0 | 0 | 0 | 0 |
 | mmd_mash_5g56 | <= 0 | tt | 0 | 0 | 0 | 0 | 0 |
 | mmd_int_6g5 | <= 0 | tt | 0 | 0 | 0 | 0 | 0 |
-| retime_setup | >= 0 ps | tt | 40.29 | 39.76 | 40.29 | 39.76 | -1.315 |
-| retime_hold | >= 0 ps | tt | 37.75 | 35.41 | 37.75 | 35.41 | -6.199 |
-| lock_p_sequence | <= 0 | tt | 0 | - | 0 | - | - |
+| retime_setup | >= 0 ps | tt | 40.21 | 39.92 | 40.21 | 39.92 | -0.7212 |
+| retime_hold | >= 0 ps | tt | 37.35 | 34.65 | 37.35 | 34.65 | -7.229 |
+| lock_p_sequence | <= 0 | tt | 0 | 0 | 0 | 0 | 0 |
 | icp_span | >= 6 | tt | 7.035 | 7.032 | 1.035 | 1.032 | -0.2899 |
 | icp_span | >= 6 | ss_cold | 7.091 | 7.086 | 1.091 | 1.086 | -0.4583 |
 | icp_span | >= 6 | ss_hot | 6.77 | 6.767 | 0.77 | 0.767 | -0.3896 |
@@ -160,19 +142,19 @@ Runs: 1x /tmp/ci/build/signoff/pll, 2x build/signoff/wire2x.
 | icp_step | <= 20 % | ss_hot | 16.12 | 16.1 | 3.88 | 3.9 | 0.5155 |
 | icp_step | <= 20 % | ff_cold | 16.17 | 16.16 | 3.83 | 3.84 | 0.2611 |
 | icp_step | <= 20 % | ff_hot | 16.07 | 16.07 | 3.93 | 3.93 | 0 |
-| pfd_overlap | <= 45 ps | tt | 28 | 37 | 17 | 8 | -52.94 |
-| pfd_overlap | <= 45 ps | ss_cold | 32 | 42 | 13 | 3 | -76.92 |
-| pfd_overlap | <= 45 ps | ss_hot | 36 | 50 | 9 | -5 | -155.6 |
-| pfd_overlap | <= 45 ps | ff_cold | 21 | 28 | 24 | 17 | -29.17 |
-| pfd_overlap | <= 45 ps | ff_hot | 24 | 32 | 21 | 13 | -38.1 |
-| loop_gain_budget | <= 20 % | tt | 6.781 | 7.505 | 13.22 | 12.5 | -5.477 |
-| loop_gain_budget | <= 20 % | ss_cold | 8.081 | 7.874 | 11.92 | 12.13 | 1.737 |
-| loop_gain_budget | <= 20 % | ss_hot | 11.08 | 9.416 | 8.92 | 10.58 | 18.65 |
-| loop_gain_budget | <= 20 % | ff_cold | 4.973 | 4.338 | 15.03 | 15.66 | 4.226 |
-| loop_gain_budget | <= 20 % | ff_hot | 10.52 | 9.553 | 9.48 | 10.45 | 10.2 |
+| pfd_overlap | <= 45 ps | tt | 21 | 28 | 24 | 17 | -29.17 |
+| pfd_overlap | <= 45 ps | ss_cold | 24 | 32 | 21 | 13 | -38.1 |
+| pfd_overlap | <= 45 ps | ss_hot | 26 | 38 | 19 | 7 | -63.16 |
+| pfd_overlap | <= 45 ps | ff_cold | 16 | 21 | 29 | 24 | -17.24 |
+| pfd_overlap | <= 45 ps | ff_hot | 16 | 23 | 29 | 22 | -24.14 |
+| loop_gain_budget | <= 20 % | tt | 4.612 | 3.452 | 15.39 | 16.55 | 7.538 |
+| loop_gain_budget | <= 20 % | ss_cold | 7.919 | 6.928 | 12.08 | 13.07 | 8.203 |
+| loop_gain_budget | <= 20 % | ss_hot | 9.219 | 9.223 | 10.78 | 10.78 | -0.0371 |
+| loop_gain_budget | <= 20 % | ff_cold | 5.77 | 7.448 | 14.23 | 12.55 | -11.79 |
+| loop_gain_budget | <= 20 % | ff_hot | 14.38 | 15.26 | 5.62 | 4.74 | -15.66 |
 | precnt_two_window | <= 0 | tt | 0 | 0 | 0 | 0 | 0 |
 | precnt_two_window | <= 0 | ss_cold | 0 | 0 | 0 | 0 | 0 |
-| precnt_two_window | <= 0 | ss_hot | 0 | 4 | 0 | -4 | - |
+| precnt_two_window | <= 0 | ss_hot | 0 | 0 | 0 | 0 | 0 |
 | precnt_two_window | <= 0 | ff_cold | 0 | 0 | 0 | 0 | 0 |
 | precnt_two_window | <= 0 | ff_hot | 0 | 0 | 0 | 0 | 0 |
 | precnt_gate_offset | <= 0 | tt | 0 | 0 | 0 | 0 | 0 |
@@ -180,16 +162,16 @@ Runs: 1x /tmp/ci/build/signoff/pll, 2x build/signoff/wire2x.
 | precnt_gate_offset | <= 0 | ss_hot | 0 | 0 | 0 | 0 | 0 |
 | precnt_gate_offset | <= 0 | ff_cold | 0 | 0 | 0 | 0 | 0 |
 | precnt_gate_offset | <= 0 | ff_hot | 0 | 0 | 0 | 0 | 0 |
-| band_overlap_mm | >= 30 % | tt | 372.8 | 373.2 | 342.8 | 343.2 | 0.1167 |
-| band_overlap_mm | >= 30 % | ss_cold | 321.6 | 322.4 | 291.6 | 292.4 | 0.2743 |
-| band_overlap_mm | >= 30 % | ss_hot | 361.4 | 361.4 | 331.4 | 331.4 | 0 |
-| band_overlap_mm | >= 30 % | ff_cold | 335.6 | 335.9 | 305.6 | 305.9 | 0.09817 |
-| band_overlap_mm | >= 30 % | ff_hot | 437.3 | 437.4 | 407.3 | 407.4 | 0.02455 |
-| lock_drift | >= 20 mV | tt | 82.9 | 80.1 | 62.9 | 60.1 | -4.452 |
-| lock_drift | >= 20 mV | ss_cold | 53.4 | 60.3 | 33.4 | 40.3 | 20.66 |
-| lock_drift | >= 20 mV | ss_hot | 20.1 | 28.5 | 0.1 | 8.5 | 8400 |
-| lock_drift | >= 20 mV | ff_cold | 40.7 | 33.3 | 20.7 | 13.3 | -35.75 |
-| lock_drift | >= 20 mV | ff_hot | 53.8 | 45.9 | 33.8 | 25.9 | -23.37 |
+| band_overlap_mm | >= 30 % | tt | 403.2 | 403.1 | 373.2 | 373.1 | -0.0268 |
+| band_overlap_mm | >= 30 % | ss_cold | 358.4 | 357.7 | 328.4 | 327.7 | -0.2132 |
+| band_overlap_mm | >= 30 % | ss_hot | 366.5 | 366.3 | 336.5 | 336.3 | -0.05944 |
+| band_overlap_mm | >= 30 % | ff_cold | 371.4 | 371.5 | 341.4 | 341.5 | 0.02929 |
+| band_overlap_mm | >= 30 % | ff_hot | 450.6 | 450 | 420.6 | 420 | -0.1427 |
+| lock_drift | >= 20 mV | tt | 79.3 | 86.3 | 59.3 | 66.3 | 11.8 |
+| lock_drift | >= 20 mV | ss_cold | 83.7 | 67.7 | 63.7 | 47.7 | -25.12 |
+| lock_drift | >= 20 mV | ss_hot | 39.2 | 47.2 | 19.2 | 27.2 | 41.67 |
+| lock_drift | >= 20 mV | ff_cold | 79.4 | 85.2 | 59.4 | 65.2 | 9.764 |
+| lock_drift | >= 20 mV | ff_hot | 41.7 | 34.6 | 21.7 | 14.6 | -32.72 |
 | pfd_missing_edge | <= 0 | tt | 0 | 0 | 0 | 0 | 0 |
 | pfd_missing_edge | <= 0 | ss_cold | 0 | 0 | 0 | 0 | 0 |
 | pfd_missing_edge | <= 0 | ss_hot | 0 | 0 | 0 | 0 | 0 |
@@ -200,36 +182,38 @@ Worst corner of each row (least margin at 2x):
 
 | Row | Corner | Margin 1x | Margin 2x | Move (% of margin) |
 |---|---|---|---|---|
-| range_low | ss_hot | 0.242 | 0.271 | 11.98 |
-| range_high | ff_cold | 0.544 | 0.508 | -6.618 |
-| band_overlap | ss_hot | 402 | 400.4 | -0.398 |
-| bw_low | ss_cold | 2.926 | 2.957 | 1.059 |
-| bw_high | ff_hot | 3.95 | 4.07 | 3.038 |
-| peaking | ss_hot | 0.701 | 0.691 | -1.427 |
-| rj_integer | tt | 0.371 | 0.324 | -12.67 |
-| rj_fractional | tt | 13.06 | 13.13 | 0.5054 |
-| lock_time | ss_cold | 1.148 | 1.208 | 5.226 |
-| frac_spur | ss_hot | -6.55 | -5.59 | 14.66 |
-| ref_spur | ff_cold | 35.35 | 38.2 | 8.062 |
-| static_phase_error | ff_cold | 8.71 | 5.47 | -37.2 |
-| lock_freq | ff_hot | 79.69 | 54.05 | -32.17 |
-| model_match | ss_hot | 15.76 | 14.2 | -9.898 |
-| power | tt | 18.9 | 18.92 | 0.07936 |
+| range_low | ss_hot | 0.233 | 0.263 | 12.88 |
+| range_high | ff_cold | 0.743 | 0.706 | -4.98 |
+| band_overlap | ss_hot | 407 | 405 | -0.4914 |
+| bw_low | ss_cold | 2.946 | 3.07 | 4.209 |
+| bw_high | ff_hot | 3.44 | 3.32 | -3.488 |
+| peaking | ss_hot | 0.677 | 0.703 | 3.84 |
+| rj_integer | tt | 0.311 | 0.396 | 27.33 |
+| rj_fractional | tt | 13.15 | 13.31 | 1.163 |
+| lock_time | ss_cold | 1.156 | 1.204 | 4.152 |
+| frac_spur | ss_hot | -6.78 | -6.12 | 9.735 |
+| ref_spur | ff_cold | 44.28 | 32.61 | -26.36 |
+| static_phase_error | ss_cold | 8.3 | 6.96 | -16.14 |
+| lock_freq | ss_cold | 56.1 | 58.19 | 3.725 |
+| model_match | ss_hot | 15.33 | 13.46 | -12.2 |
+| power | tt | 18.85 | 18.83 | -0.122 |
+| lock_tt | tt | 85.55 | 96.37 | 12.65 |
 | ck_rail | ff_hot | 0.109 | 0.108 | -0.9174 |
 | mmd_static_p1 | ff_cold | 0 | 0 | 0 |
 | mmd_static_p14 | ff_cold | 0 | 0 | 0 |
 | mmd_mash_5g56 | tt | 0 | 0 | 0 |
 | mmd_int_6g5 | tt | 0 | 0 | 0 |
-| retime_setup | tt | 40.29 | 39.76 | -1.315 |
-| retime_hold | tt | 37.75 | 35.41 | -6.199 |
+| retime_setup | tt | 40.21 | 39.92 | -0.7212 |
+| retime_hold | tt | 37.35 | 34.65 | -7.229 |
+| lock_p_sequence | tt | 0 | 0 | 0 |
 | icp_span | ss_hot | 0.77 | 0.767 | -0.3896 |
 | icp_step | ss_cold | 3.73 | 3.73 | 0 |
-| pfd_overlap | ss_hot | 9 | -5 | -155.6 |
-| loop_gain_budget | ff_hot | 9.48 | 10.45 | 10.2 |
-| precnt_two_window | ss_hot | 0 | -4 | - |
+| pfd_overlap | ss_hot | 19 | 7 | -63.16 |
+| loop_gain_budget | ff_hot | 5.62 | 4.74 | -15.66 |
+| precnt_two_window | ff_cold | 0 | 0 | 0 |
 | precnt_gate_offset | ff_cold | 0 | 0 | 0 |
-| band_overlap_mm | ss_cold | 291.6 | 292.4 | 0.2743 |
-| lock_drift | ss_hot | 0.1 | 8.5 | 8400 |
+| band_overlap_mm | ss_cold | 328.4 | 327.7 | -0.2132 |
+| lock_drift | ff_hot | 21.7 | 14.6 | -32.72 |
 | pfd_missing_edge | ff_cold | 0 | 0 | 0 |
 
 Rows whose bench has no run at 2x: logic_failures (logic), flow_setup (flow), flow_hold (flow), flow_drc (flow).
