@@ -29,9 +29,9 @@ The three rows that move most:
   net with its wire, so the overlap grows by 5 to 12 ps. Before the stronger reset request of the
   third cut it reached 50 ps here (doc/failures.md).
 - **lock_drift** loses 33 % of its margin at ff_hot (41.7 to 34.6 mV) and 25 % at ss_cold, and
-  gains 8 mV at ss_hot. The doubled wires slow the ring by a share that differs between the band
-  chosen at one temperature and supply and the conditions it must then hold, so the vctrl each
-  target needs moves by a few mV either way.
+  gains 8 mV at ss_hot. The doubled wires slow the ring by a share that can differ between the
+  condition where the band is chosen and those it must then hold, which would move the vctrl each
+  target needs by a few mV either way; this has not been traced condition by condition.
 - **ref_spur** moves from -79.28 to -67.61 dBc at ff_cold (-26 % of its margin), still 33 dB inside
   the limit. The bench finds its offsets on a short-step grid, and its figure is known to move by
   up to about 10 dB with that grid, so this move is no more than the bench's own spread.
