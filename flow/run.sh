@@ -11,6 +11,9 @@ case $(realpath -m "$WORK") in
     $(realpath "$FLOW_HOME")*) echo "flow: the work folder must lie outside FLOW_HOME"; exit 2 ;;
 esac
 
+# The final report saves pictures through OpenROAD's GUI, which crashes with no display.
+export QT_QPA_PLATFORM=offscreen
+
 rm -rf "$WORK"
 mkdir -p "$WORK"
 
