@@ -53,27 +53,26 @@ def corner_slacks(text):
 
 def route_violations(log_text, drc_text):
     """Detailed route's violation count after its last pass, checked against its DRC report."""
-    done = re.search(r"Total wire length =", log_text)
-    counts = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", log_text)
-    if not counts or not done:
-        raise FlowError("detailed route log has no final violation count")
+    if "[INFO DRT-0198] Complete detail routing." not in log_text:
+        raise FlowError("detailed route did not complete")
+    counts = re.findall(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$", log_text, re.M)
+    if not counts:
+        raise FlowError("detailed route log has no violation count")
     count = int(counts[-1])
-    listed = len(re.findall(r"^\s*violation type:", drc_text, re.M))
+    listed = len(re.findall(r"^violation type: ", drc_text, re.M))
     if listed != count:
         raise FlowError(f"detailed route counted {count} violations, its report lists {listed}")
     return count
 
 
 def design_size(log_text):
-    """(cell count, area in um^2) from the final report's cell usage and design area."""
-    cells = re.findall(r"^\s*Cell instance report:\s*\n\s*Cell type report:.*?$", log_text, re.M)
-    total = re.findall(r"^\s*Total\s+(\d+)\s+(\d+(?:\.\d+)?)\s*$", log_text, re.M)
+    """(cell count, cell area in um^2, utilisation in %) from the final report, or None."""
+    cells = re.findall(r"^\s*Total\s+(\d+)\s+(\d+(?:\.\d+)?)\s*$", log_text, re.M)
     area = re.findall(r"^Design area (\d+(?:\.\d+)?) um\^2 (\d+(?:\.\d+)?)% utilization\.$",
                       log_text, re.M)
-    del cells
-    if not total or not area:
-        raise FlowError("final report has no cell count or design area")
-    return int(total[-1][0]), float(area[-1][0]), float(area[-1][1])
+    if not cells or not area:
+        return None
+    return int(cells[-1][0]), float(area[-1][0]), float(area[-1][1])
 
 
 def main():
@@ -94,10 +93,13 @@ def main():
     (setup, setup_end), (hold, hold_end) = corner_slacks(read(os.path.join(reports, "6_corner_slack.rpt")))
     drc = route_violations(read(os.path.join(logs, "5_2_route.log")),
                            read(os.path.join(reports, "5_route_drc.rpt")))
-    cells, area, util = design_size(read(os.path.join(logs, "6_report.log")))
+    size = design_size(read(os.path.join(logs, "6_report.log")))
 
     sr.info(f"setup at the slow corner ends at {setup_end}, hold at the fast corner at {hold_end}")
-    sr.info(f"{cells} cells, {area:g} um^2 of cells, {util:g} % of the core")
+    if size:
+        sr.info("{} cells, {:g} um^2 of cells, {:g} % of the core".format(*size))
+    else:
+        sr.info("the final report gives no cell count or area")
     sr.figure("setup_slack_ns", setup, "{:.4f}")
     sr.figure("hold_slack_ns", hold, "{:.4f}")
     sr.figure("drc_violations", drc, "{:d}")
