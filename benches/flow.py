@@ -66,13 +66,24 @@ def route_violations(log_text, drc_text):
 
 
 def design_size(log_text):
-    """(cell count, cell area in um^2, utilisation in %) from the final report, or None."""
-    cells = re.findall(r"^\s*Total\s+(\d+)\s+(\d+(?:\.\d+)?)\s*$", log_text, re.M)
-    area = re.findall(r"^Design area (\d+(?:\.\d+)?) um\^2 (\d+(?:\.\d+)?)% utilization\.$",
-                      log_text, re.M)
-    if not cells or not area:
+    """(cells, their area in um^2) from the final report's cell type table, fill and tap cells
+    left out, or None."""
+    start = log_text.rfind("Cell type report:")
+    if start < 0:
         return None
-    return int(cells[-1][0]), float(area[-1][0]), float(area[-1][1])
+    table = {}
+    for line in log_text[start:].splitlines()[1:]:
+        m = re.match(r"^  (\S.*?)\s+(\d+)\s+(\d+(?:\.\d+)?)$", line)
+        if not m:
+            break
+        table[m.group(1)] = (int(m.group(2)), float(m.group(3)))
+    if "Total" not in table:
+        return None
+    cells, area = table["Total"]
+    for name in ("Fill cell", "Tap cell"):
+        cells -= table.get(name, (0, 0.0))[0]
+        area -= table.get(name, (0, 0.0))[1]
+    return cells, area
 
 
 def main():
@@ -97,7 +108,7 @@ def main():
 
     sr.info(f"setup at the slow corner ends at {setup_end}, hold at the fast corner at {hold_end}")
     if size:
-        sr.info("{} cells, {:g} um^2 of cells, {:g} % of the core".format(*size))
+        sr.info("{} cells but fill and taps, {:.1f} um^2".format(*size))
     else:
         sr.info("the final report gives no cell count or area")
     sr.figure("setup_slack_ns", setup, "{:.4f}")

@@ -44,14 +44,13 @@ set_false_path -hold -to $loop_gates
 set_output_delay -max [expr {2250 - 1080}] -clock fdiv [get_ports {p[*]}]
 set_output_delay -min 538 -clock fdiv [get_ports {p[*]}]
 
-# The wrap count crosses into ref_clk in ringcount's two-flop synchroniser and is read only
-# with counting stopped, three reference cycles after the last c16 edge.
+# precnt's q comes from the same ripple counter as c16, so it is timed from c16.
+set_input_delay 0 -clock c16 [get_ports {q[*]}]
+
+# The wrap count and q cross into ref_clk in ringcount's two-flop synchronisers and are read
+# only with counting stopped, three reference cycles after the last c16 edge.
 set_max_delay 4000 -ignore_clock_latency -from [get_clocks c16] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks c16] -to [get_clocks ref_clk]
-
-# precnt's q enters the same synchroniser and is static while it is read.
-set_max_delay 4000 -from [get_ports {q[*]}] -to [get_clocks ref_clk]
-set_false_path -hold -from [get_ports {q[*]}]
 
 # fdiv to ref_clk: lockdet's Gray count and seq's running and load_ack synchronisers. Each Gray
 # bit must land within one fdiv period, so a sample is at most one count off.

@@ -5,7 +5,8 @@ foreach {corner kind} {slow max fast min} {
   if { $path == "" } {
     error "no $kind path at corner $corner"
   }
-  puts $out [format "%s %s slack_ps %.2f endpoint %s" $corner $kind [$path slack] \
-    [get_full_name [$path pin]]]
+  # format_time gives the SDC's unit (ps); the path's own slack is in seconds
+  puts $out [format "%s %s slack_ps %s endpoint %s" $corner $kind \
+    [sta::format_time [$path slack] 3] [get_full_name [$path pin]]]
 }
 close $out

@@ -18,10 +18,10 @@ def case(name):
 
 def test_slacks_known_answer():
     (setup, setup_end), (hold, hold_end) = flow.corner_slacks(case("corner_slack.rpt"))
-    assert setup == pytest.approx(0.1749)
-    assert hold == pytest.approx(0.01511)
-    assert setup_end.startswith("u_mash.p[0]")
-    assert hold_end.startswith("u_regs.any_written")
+    assert setup == pytest.approx(0.343173)
+    assert hold == pytest.approx(0.016754)
+    assert setup_end == "prdata[8]"
+    assert hold_end.startswith("u_lock.edges_gray[0]")
 
 
 def test_slacks_either_order_and_sign():
@@ -71,3 +71,13 @@ def test_route_unfinished_or_garbled():
 def test_missing_report(tmp_path):
     with pytest.raises(flow.FlowError):
         flow.read(str(tmp_path / "6_corner_slack.rpt"))
+
+
+def test_size_leaves_out_fill_and_taps():
+    cells, area = flow.design_size("some line\n" + case("cell_types.log") + "Report metrics\n")
+    assert cells == 15800 - 9940 - 358
+    assert area == pytest.approx(1494.90 - 834.44 - 10.44)
+
+
+def test_size_missing():
+    assert flow.design_size("Design area 660 um^2 44% utilization.\n") is None
