@@ -2,7 +2,6 @@
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -10,8 +9,10 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 GDS = os.path.join("results", "asap7", "pll_ctrl", "base", "6_final.gds")
 PROPERTIES = os.path.join("platforms", "asap7", "KLayout", "asap7.lyp")
 
-# Cell outlines and wells hide the wiring at this size, so only metals and vias are drawn.
-SHOWN = {"M1", "M2", "M3", "M4", "M5", "M6", "M7", "V1", "V2", "V3", "V4", "V5", "V6"}
+# The cells' own layers and M1 hide the wiring at this size, so only the routing layers are drawn.
+COLOURS = {"M2": 0x3070ff, "M3": 0xff4040, "M4": 0x40c040, "M5": 0xffb020, "M6": 0xd050ff,
+           "M7": 0x40e0e0, "V1": 0xffffff, "V2": 0xffffff, "V3": 0xffffff, "V4": 0xffffff,
+           "V5": 0xffffff, "V6": 0xffffff}
 
 
 def main(argv):
@@ -29,13 +30,17 @@ def main(argv):
     while not it.at_end():
         node = it.current()
         words = node.name.split()
-        node.visible = len(words) == 5 and words[3] in SHOWN and words[4] == "drawing"
+        shown = len(words) == 5 and words[3] in COLOURS and words[4] == "drawing"
+        node.visible = shown
+        if shown:
+            node.fill_color = node.frame_color = COLOURS[words[3]]
+            node.dither_pattern = 0
         it.next()
-    view.set_config("background-color", "#ffffff")
+    view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image_with_options(out, 900, 900, 0, 0, 0, db.DBox(), True)
+    view.save_image(out, 700, 700)
     print(f"wrote {out}")
 
 
