@@ -95,3 +95,31 @@ p may change 538 ps before the fdiv edge at the earliest.
 | fdiv | ref_clk | max delay 2250 ps, clock latency ignored, no hold | lockdet's Gray count (each bit lands within one fdiv period, so a sample is one count off at most), seq's running and load_ack synchronisers |
 | ref_clk | fdiv | max delay 2250 ps, clock latency ignored, no hold | fdivload's close and load synchronisers, and the settings, which seq holds still from before the load toggle until load_ack returns |
 | presetn | fdiv, c16 | false path | the ring, and so fdiv and c16, is stopped whenever presetn moves |
+
+The ports take their budgets from the clock's source at the port, not from the mean arrival at
+the registers, because the analog core's own edges (fdiv at the retime flop, the reference) are
+what the ports face. signoff does not time this block (the configuration is of kind models), so
+the flow's extracted timing is the judge.
+
+## Routing
+
+The block is about 5500 cells without fill and taps, of which ~510 are tie cells (ASAP7's reset
+flop also has an asynchronous set, and each unused one gets its own tie cell) and ~560 are flops.
+Detailed route sets the run time. On two threads its first pass leaves about a thousand
+violations around pin access and takes about 5 minutes, the second pass takes another 5 and
+leaves about a hundred, and the remaining passes clear them in under 2 minutes. The first
+floorplan (45 %, density 0.65, no padding) left 1074 after its first pass, which took 10.8
+CPU-minutes, and its second pass was still at 331 at 80 % when the run was stopped
+(doc/dev/failures-flow.md). Two single-thread trials with padding, at 40 % and 0.55 and at 30 % and
+0.45, left 951 and 1005 after the first pass, so 40 % was kept for its smaller die.
+
+## Layout fault
+
+tests/faults/flow_route_cut_short.patch leaves `DETAILED_ROUTE_END_ITERATION = 1` in
+flow/config.mk, a setting that is handy while trying floorplans. Detailed route then ends after
+its second pass (passes count from 0) and the flow still completes. On a copy of 53e596a with the
+patch applied, `signoff sim signoff/pll.toml flow` (2026-12-21, two cores) printed
+drc_violations = 112 and `row flow_drc, missed: 112 (at most 0)`, in 1113 s of wall time and 1872
+CPU-seconds. That copy still had the slack report in seconds (its slacks read 0), which the
+commit after it mended. The fault saves little time, because the second pass is as long as the
+first.
