@@ -101,6 +101,29 @@ the registers, because the analog core's own edges (fdiv at the retime flop, the
 what the ports face. signoff does not time this block (the configuration is of kind models), so
 the flow's extracted timing is the judge.
 
+## Results
+
+`signoff sim signoff/pll.toml flow` on 3780806 (RTL of track/modes merged at ef86c3c),
+2026-12-21, two cores under `taskset -c 2-4` on a shared machine. The figures are the flow's
+own, on the routed block after extraction.
+
+| Figure | Value | Where |
+|---|---|---|
+| setup_slack_ns (slow corner) | 0.3432 | prdata[8], the APB read from paddr |
+| hold_slack_ns (fast corner) | 0.0168 | lockdet's Gray counter, the 15 ps hold margin plus a little |
+| drc_violations | 0 | detailed route: 976, 112, then 0 after its later passes |
+| cells | 5502 without 9940 fill and 358 tap cells | 561 flops, 514 tie cells, 265 repair and 112 hold buffers |
+| cell area | 650 um^2, 44 % of the core | die about 42.8 um square |
+| wall and CPU time | 1153 s, 1956 s | detailed route 769 s of the flow's 1106 s |
+
+On the same layout (a session by hand on the run of 44196c9, with the same libraries, SDC and
+SPEF), p<3:0> leaves the logic 307-327 ps after the fdiv edge against its 1060 ps (1080 less
+the uncertainty), 732 ps of slack, and its earliest change is 115 ps after the edge against the
+hold bound of -528 ps. mash111's own path ends 408 ps inside the 2250 ps fdiv period, hold,
+pfd_en and out_en reach their ports within 390 ps of 1000, and band and cnt_en within 474 ps of
+1980. The picture doc/plots/routed_logic.png shows the routing layers of this run
+(doc/plots/routed_logic.py on its GDS).
+
 ## Routing
 
 The block is about 5500 cells without fill and taps, of which ~510 are tie cells (ASAP7's reset
