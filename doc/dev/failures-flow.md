@@ -13,6 +13,6 @@ What failed: at 45 % utilisation, a placement density of 0.65 and no cell paddin
 left 1074 violations after its first pass (mostly M2 end-of-line keep-outs, M1 and M3 spacing and
 M2 shorts, all around pin access), and that pass alone took 10.8 CPU-minutes on two threads. The
 second pass was still at 331 violations at 80 % when the run was stopped. Cause: the block's
-~500 tie cells (one for each unused asynchronous set pin of ASAP7's reset flop) and ~650 flops
+~510 tie cells (one for each unused asynchronous set pin of ASAP7's reset flop) and ~560 flops
 sit close together. Fix: 40 % utilisation, a density of 0.55, ABC's area script and two sites of
 padding in global placement and one in detailed placement.

@@ -112,7 +112,7 @@ own, on the routed block after extraction.
 | setup_slack_ns (slow corner) | 0.3432 | prdata[8], the APB read from paddr |
 | hold_slack_ns (fast corner) | 0.0168 | lockdet's Gray counter, the 15 ps hold margin plus a little |
 | drc_violations | 0 | detailed route: 976, 112, then 0 after its later passes |
-| cells | 5502 without 9940 fill and 358 tap cells | 561 flops, 514 tie cells, 265 repair and 112 hold buffers |
+| cells | 5502 without 9940 fill and 358 tap cells | 561 flops, 514 tie cells, 265 repair buffers (112 of them for hold) |
 | cell area | 650 um^2, 44 % of the core | die about 42.8 um square |
 | wall and CPU time | 1153 s, 1956 s | detailed route 769 s of the flow's 1106 s |
 
