@@ -5,7 +5,8 @@
 #               and corner (the logic bench among them), then each bench's CPU time. Only
 #               SIGNOFF PASS is signed off.
 # Others: make deps (installs what the benches use), make behav (the loop on the behavioural
-# views), make vco (the oscillator bench at tt, then doc/plots/tuning_tt.png from its log).
+# views), make vco (the oscillator bench at tt, then doc/plots/tuning_tt.png from its log),
+# make flow (the logic through OpenROAD, then doc/plots/routed_logic.png).
 
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
@@ -96,3 +97,10 @@ test: deps
 
 clean:
 	rm -rf build
+
+# The logic through the kit's OpenROAD flow (signoff's bench flow, about 20 minutes on two
+# cores), then the picture of the routed block.
+.PHONY: flow
+flow: deps
+	signoff sim $(CONFIG) flow
+	$${PYTHON_EXE:-python3} doc/plots/routed_logic.py build/signoff/pll.sim.flow/spec/flow/tt/flow/run doc/plots/routed_logic.png
