@@ -8,7 +8,7 @@ V-to-I converter with a 5-bit band DAC fed from a supply-independent reference (
 joins that reference, so the fine range is a fixed share of the frequency), a three-stage
 current-starved ring, a four-cell 2/3 multimodulus divider (16..31) with its P register and a
 ring-clocked retiming flop, and a third-order MASH 1-1-1 modulator with 18-bit accumulators and
-preloaded seeds. The control logic (APB3 registers, sequencer, band search, pump trim, lock
+preloaded seeds (first and second order can be selected too). The control logic (APB3 registers, sequencer, band search, pump trim, lock
 detector) is SystemVerilog, and the modulator is co-simulated in ngspice through d_cosim and
 Verilator. Every analog block is hand-written SPICE on the kit's BSIM-CMG devices. The
 specification is the user's (its rows are in signoff/pll.limits.toml, a locked copy); the
@@ -30,7 +30,7 @@ RFIC" (Rogers et al.), Sections IV (MASH with precalculated seeds) and V (MMD, P
        +-------------------------| retime: flop clocked by ring |<--- mmd out      ^ p<3:0>
                                  +-----------------------------+                  |
                      ck (ring, restored to vdd) ---> precnt: gated /16 ripple, q<3:0>, c16
-          logic (fdiv domain): mash111 (int | MASH3, 18 bit) -----------------------+
+          logic (fdiv domain): mash111 (int, MASH 1..3, 18 bit) --------------------+
   APB --> logic (ref domain): regs, seq, bandsearch, pumptrim, lockdet (top: pll_ctrl)
 ```
 
@@ -149,8 +149,9 @@ Others: `make vco` (oscillator bench at tt and the tuning plot), `make behav` (t
 behavioural views, integer mode), `make wireload` (outside CI: every bench at every corner with
 each local net's wire load doubled, beside the 1x run of `make test`, into doc/wire-loads.md),
 `make crossings` (outside CI: pump, drift, precnt and mmd at the six combinations of the ranges
-that the corners skip, into doc/crossings.md), `make logic`, `make pytest`, `make cputime`,
-`make deps`.
+that the corners skip, into doc/crossings.md), `make flow` (the logic through OpenROAD and the
+picture of the routed block), `make modes` (the model's spur and jitter for each modulator
+order), `make logic`, `make pytest`, `make cputime`, `make deps`.
 
 ## Tools
 
@@ -161,6 +162,8 @@ that the corners skip, into doc/crossings.md), `make logic`, `make pytest`, `mak
 - ngspice 45 (with XSPICE d_cosim and `ngspice vlnggen`), Verilator 5, Icarus Verilog 13, the
   ASAP7 kit under $PDK_ROOT (models/ngspice, models/osdi/bsimcmg.osdi), Python 3 with the packages
   in requirements.txt (`make deps` installs them).
+- OpenROAD-flow-scripts at $FLOW_HOME (platform asap7) with openroad and yosys on PATH, for the
+  logic's flow; KLayout's Python module ($PYTHON_EXE) for the picture of the routed block.
 
 ## Layout
 
@@ -171,14 +174,15 @@ that the corners skip, into doc/crossings.md), `make logic`, `make pytest`, `mak
                       pll_ctrl (top); logic/tb/ the testbenches and the behavioural core model;
                       logic/cosim/ the d_cosim wrapper
     benches/          signoff's benches: vco.py, vcomm.py, drift.py, mmd.py, precnt.py, pump.py,
-                      pfdcp.py, refspur.py, loop.py (lock, loop, power), logic.sh; their libraries
+                      pfdcp.py, refspur.py, loop.py (lock, loop, power), logic.sh, flow.py; their libraries
                       (spicerun, vcolib, mmdlib, pumplib, blocklib, noiselib, cosim, loopbench);
                       cpu_time.py (the CPU-time table), ring_table.py (the logic bench's tables)
     model/            mash111.py (bit-exact port of the modulator), loopmodel.py (the phase-domain
                       loop and the trim rule), calib.py (replay of the logic's calibration),
                       acquire.py (start-up and lock time), stepresp.py (the loop in time, for the
                       lock comparison), noise.py (jitter by source), spurs.py, measure.py
+    flow/             run.sh (the stock OpenROAD flow on pll_ctrl), config.mk, constraint.sdc
     signoff/          pll.toml (configuration), pll.limits.toml (locked copy), pending
-    doc/              design_review.rst (the review table), failures.md (design failures met),
-                      plots/, dev/ (block notes)
+    doc/              datasheet.md, design_review.rst (the review table), failures.md (design
+                      failures met), wire-loads.md, crossings.md, plots/, dev/ (block notes)
     tests/            Python tests (pytest); cases/ (inputs written here), faults/ (planted bugs)
