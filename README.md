@@ -36,34 +36,36 @@ RFIC" (Rogers et al.), Sections IV (MASH with precalculated seeds) and V (MMD, P
 
 ## Results
 
-Figures from one run of `.ci/run` on commit e5cab68 in a clean clone with an empty HOME,
-2026-12-21, held to two cores with `taskset -c 0,1` (the run named "CI e5cab68"; `make test` then runs
-two benches at a time). Corners: tt; ss_cold 0.665 V -40 C; ss_hot 0.665 V 125 C; ff_cold 0.735 V
+Figures from one run of `.ci/run` on commit ca1085c in a clean clone with an empty HOME, held to
+two cores with `taskset -c 0,1`, 2026-12-21 (the run named "CI ca1085c"; `make test` then runs two
+benches at a time). Corners: tt; ss_cold 0.665 V -40 C; ss_hot 0.665 V 125 C; ff_cold 0.735 V
 -40 C; ff_hot 0.735 V 125 C, with R and C at +-20 %. Every row of the specification and of the
-project has a figure at each of its corners; all are met but the three flow rows (no flow yet)
-and the stretch row frac_spur. The commits after it change documents and the pending list only.
+project has a figure at each of its corners; all are met but the stretch row frac_spur. That run
+had no flow yet: the flow rows' figures come from the flow track's run (`signoff sim signoff/pll.toml flow` on 3780806, 2026-12-21, two cores of a shared machine). The commits after it add the flow, first- and second-order modulation and the datasheet; their CI run is not recorded here yet.
 
-| Row | Limit | Figure (CI e5cab68) | Source | Status |
+| Row | Limit | Figure (CI ca1085c) | Source | Status |
 |---|---|---|---|---|
 | range_low (vco.f_low_ghz) | <= 5.0 GHz | tt 3.83, ss_cold 3.416, ss_hot 4.767, ff_cold 3.135, ff_hot 4.555 | transistors | met |
-| range_high (vco.f_high_ghz) | >= 6.5 GHz | tt 8.171, ss_cold 7.7, ss_hot 8.682, ff_cold 7.239, ff_hot 8.726 | transistors | met |
-| band_overlap (vco.overlap_min_pct) | >= 30 % | tt 536.4, ss_cold 499.2, ss_hot 435.4, ff_cold 558, ff_hot 566.7 | transistors | met |
+| range_high (vco.f_high_ghz) | >= 6.5 GHz | tt 8.171, ss_cold 7.7, ss_hot 8.682, ff_cold 7.243, ff_hot 8.727 | transistors | met |
+| band_overlap (vco.overlap_min_pct) | >= 30 % | tt 535.1, ss_cold 499.2, ss_hot 437, ff_cold 557.1, ff_hot 568.1 | transistors | met |
 | bw_low, bw_high (loop) | 7 .. 16 MHz | 9.946 (ss_cold) .. 12.56 (ff_hot), N = 20..26 after trim | model on this corner's blocks | met, met |
 | peaking (loop.peaking_db) | <= 2 dB | tt 0.9265, ss_cold 0.7502, ss_hot 1.323, ff_cold 0.9477, ff_hot 0.9341 | model | met |
 | rj_integer (loop.rj_int_ps) | <= 4 ps | 3.689 (tt) | model estimate from .noise and the ring's impulse sensitivity | met |
 | rj_fractional (loop.rj_frac_ps) | <= 20 ps | 6.846 (tt) | model estimate | met |
 | lock_time (loop.lock_time_us) | <= 5 us | tt 3.692, ss_cold 3.844, ss_hot 3.604, ff_cold 3.676, ff_hot 3.724 | event model replaying the logic | met |
 | frac_spur (stretch) | <= -40 dBc | tt -36.32, ss_cold -36.99, ss_hot -33.22, ff_cold -35.07, ff_hot -34.8 | model | missed (stretch, listed frac-spur) |
-| ref_spur (refspur.ref_spur_dbc) | <= -35 dBc | tt -69.2, ss_cold -80.6, ss_hot -75.44, ff_cold -70.12, ff_hot -71.86 | transistors | met |
+| ref_spur (refspur.ref_spur_dbc) | <= -35 dBc | tt -69.2, ss_cold -80.6, ss_hot -75.44, ff_cold -79.28, ff_hot -71.86 | transistors | met |
 | static_phase_error (pfdcp.spe_ps) | <= 20 ps | tt 7.548, ss_cold 11.7, ss_hot 8.489, ff_cold 6.715, ff_hot 7.383 (32 seeds, 0.20-0.45 V) | transistors | met |
-| power (power.total_mw) | <= 20 mW | 1.148 (tt, 6.5 GHz; logic not included) | transistors | met |
-| lock_freq, lock_tt (lock.freq_error_ppm) | <= 100 ppm | tt 14.45, ss_cold 91.18, ss_hot 18.38, ff_cold 16.75, ff_hot 10.98 | whole transistor loop | met |
+| power (power.total_mw) | <= 20 mW | 1.149 (tt, 6.5 GHz; logic not included) | transistors | met |
+| lock_freq, lock_tt (lock.freq_error_ppm) | <= 100 ppm | tt 14.45, ss_cold 43.9, ss_hot 18.38, ff_cold 16.75, ff_hot 10.98 | whole transistor loop | met |
 | model_match (lock.model_error_pct) | <= 20 % | tt 3.23, ss_cold 4.16, ss_hot 4.67, ff_cold 1.63, ff_hot 1.83 | model against the whole transistor loop | met |
 | logic_failures (logic.failures) | 0 | 0 | Verilator and Icarus | met |
-| flow_setup, flow_hold, flow_drc | >= 0, >= 0, 0 | - | - | pending: no flow yet |
-| lock_drift (project, R11/R18/R19) | >= 20 mV | tt 79.3, ss_cold 83.9, ss_hot 39, ff_cold 79.6, ff_hot 41.6 | transistors | met |
+| flow_setup (flow.setup_slack_ns) | >= 0 ns | 0.3432 | OpenROAD, slow library corner, 5 % derate | met |
+| flow_hold (flow.hold_slack_ns) | >= 0 ns | 0.0168 | OpenROAD, fast library corner, 5 % derate | met |
+| flow_drc (flow.drc_violations) | 0 | 0 | OpenROAD detailed route | met |
+| lock_drift (project, R11/R18/R19) | >= 20 mV | tt 79.3, ss_cold 83.7, ss_hot 39.2, ff_cold 79.4, ff_hot 41.7 | transistors | met |
 | band_overlap_mm (project, second review C3) | >= 30 % | tt 403.2, ss_cold 358.4, ss_hot 366.5, ff_cold 371.4, ff_hot 450.6 | transistors, seeds 1001..1032 | met |
-| ck_rail (project, R5) | >= 0.9 vdd | 1.01 (ff_hot) worst | transistors | met |
+| ck_rail (project, R5) | >= 0.9 vdd | 1.009 (ff_hot) worst | transistors | met |
 | mmd_static_p1, p14 (project, R5) | 0 | 0 (tt), 0 (tt) worst | transistors | met |
 | mmd_mash_5g56, mmd_int_6g5 (project, R6) | 0 | 0, 0 (tt) | transistors | met |
 | retime_setup, retime_hold (project, R6) | >= 0 ps | 40.21 / 37.35 (tt) | transistors | met |
@@ -74,68 +76,70 @@ and the stretch row frac_spur. The commits after it change documents and the pen
 | precnt_two_window, precnt_gate_offset (project, C2) | 0 | 0 (tt), 0 (tt) worst | transistors | met |
 | loop_gain_budget (project) | <= 20 % | tt 4.612, ss_cold 7.919, ss_hot 9.219, ff_cold 5.77, ff_hot 14.38 | model on this corner's blocks | met |
 
-Only SIGNOFF PASS is signed off.
+Only SIGNOFF PASS is signed off. CI ca1085c ended SIGNOFF OPEN after 7735 s (128.9 min): spec 33 of 36 items, the three open ones being the flow rows, which that commit did not have yet, and faults 3 of 3 caught (921 s).
 
 The planted faults of signoff/pll.toml are tests/faults/pfd_reset_delay_long.patch (row
-pfd_overlap), band_compare_flipped.patch (logic bench) and lf_c1_tenth.patch (row peaking). In
-CI e5cab68 the patched copies read 50 ps of overlap at ss_hot and 8.15 dB of peaking at tt, and
-the faults check failed: the logic and loop faults were caught, but the pfd fault's patched pump bench stopped on a time step too small at ff_cold and one more corner, and a run that stops is no catch (signoff/pending, pll:faults:pfd_reset_delay_long). The run ended SIGNOFF FAIL after 8387 s. The pfd fault now adds two pairs of inverters to the reset
-delay, because the stronger reset request of this cut keeps one pair under the limit. The
-specification's fourth, a layout slip, has no layout to go into here (signoff/pending,
-fault-layout). The spec check of CI e5cab68 took 121.5 min on two cores, so the run is over
-the 100-minute aim before its faults check. A run of the same benches on all 8 cores (af5077a, before the fix of the pump decks'
-operating point at ss_cold, which failed there) took 41.1 min.
+pfd_overlap), band_compare_flipped.patch (logic bench), lf_c1_tenth.patch (row peaking) and
+flow_route_cut_short.patch (row flow_drc, a setting that ends detailed route after two passes).
+CI ca1085c caught the first three; the layout fault came with the flow after it, and on a patched copy the flow bench read 112 violations (row flow_drc missed, as it must; doc/dev/flow-notes.md).
+
+The logic's flow (`make flow`, bench flow) is the kit's stock OpenROAD flow on pll_ctrl with
+mash111: synthesis at the slow library corner, repair and timing at the slow and fast corners
+with a 5 % derate, 15 ps of hold margin, routed to 0 violations. flow/constraint.sdc holds p<3:0>
+to the divider's load point (1080 ps after the fdiv edge at most; the mmd bench's p_setup_ps at
+ss_cold stretched to the fastest ring the loop can present, less 50 ps for the P latch), and
+times the reference, fdiv (2.25 ns) and c16 (1.5 ns) domains with their crossings. The block has
+about 5500 cells (561 flops) in 650 um^2 (flow notes, doc/dev/flow-notes.md).
+
+The datasheet is doc/datasheet.md.
 
 ### Wire loads and crossings
 
-With each local net's wire load doubled (doc/wire-loads.md, `make wireload`; the 2x run on
-087fe4f beside CI 05c634f), pfd_overlap reached 50 ps at ss_hot against 45 and precnt missed
-edges in its 12 GHz windows at ss_hot, and four decks gave no figure. The pfd's reset request and
-precnt's first stages are stronger now, and each mend was checked at 2x by one `signoff sim` run
-(pfd_overlap 38 ps at ss_hot on 8830498, precnt 0 errors on 9496684, pfdcp and refspur with
-figures on 1a3ac82, 730e5ad and 57ccee9, lock at tt 9.37 ppm on b627691), but the whole report has not been run again on the present circuits (signoff/pending,
-wireload). At the six combinations of the ranges that the corners skip (doc/crossings.md, `make
-crossings` on e5cab68) every row is met; the pump bench's missing-edge deck stopped on a time
-step too small at ff_cold with 0.665 V, so pfd_missing_edge has no figure there (signoff/pending,
-crossings).
+With each local net's wire load doubled (doc/wire-loads.md, `make wireload`: every bench at every
+corner on ca1085c beside CI ca1085c) every row met at 1x is still met. The three rows that move
+most are pfd_overlap (26 to 38 ps at ss_hot against 45, -63 % of its margin), lock_drift (41.7 to
+34.6 mV at ff_hot, -33 %) and ref_spur (-79.28 to -67.61 dBc at ff_cold, -26 %). At the six
+combinations of the ranges that the corners skip (doc/crossings.md, `make crossings` on ca1085c)
+every row is met and every run gave its figures.
 
 ### CPU time
 
-Every ngspice run has one thread, and every bench runs one deck at a time but pump and pfdcp,
-which run two side by side. Each bench prints its own CPU time (its own process and every
-simulator run it waited for) beside its wall time; `make test` runs one bench a core and then
-prints both for every run and their sums (benches/cpu_time.py). The cost of a run depends on how
-many runs share the machine: the same precnt bench (`signoff sim signoff/pll.toml precnt --corner tt` on af5077a,
-2026-12-21) took 46 CPU-seconds alone, 56 with four copies and 70 with eight on this 8-core
-machine. Wall minutes of each bench in CI e5cab68
-(two at a time) and in the 8-core run of af5077a (eight at a time):
+Every ngspice run has one thread. pump, pfdcp, vco, drift and mmd run two decks side by side, the
+other benches one at a time, and the flow runs OpenROAD on two threads. Each bench prints its own
+CPU time (its own process and every simulator run it waited for) beside its wall time; `make
+test` runs one bench a core and then prints both for every run and their sums
+(benches/cpu_time.py). The cost of a run depends on how many runs share the machine: the same
+precnt bench (`signoff sim signoff/pll.toml precnt --corner tt` on af5077a, 2026-12-21) took 46
+CPU-seconds alone, 56 with four copies and 70 with eight on this 8-core machine. Wall minutes of
+each bench in CI ca1085c (two cores, two at a time):
 
-| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | sum (two cores) | sum (8 cores, af5077a) |
-|---|---|---|---|---|---|---|---|
-| vco | 5.2 | 5.3 | 5.5 | 5.7 | 5.2 | 26.9 | 28.3 |
-| mmd | 5.3 | - | - | - | - | 5.3 | 5.1 |
-| pump | 2.0 | 1.9 | 1.4 | 1.4 | 1.6 | 8.3 | 5.8 (no ss_cold) |
-| logic | 2.2 | - | - | - | - | 2.2 | 2.5 |
-| lock | 18.7 | 16.7 | 21.9 | 26.5 | 26.3 | 110.1 | 105.7 |
-| power | 5.7 | - | - | - | - | 5.7 | 5.6 |
-| precnt | 1.1 | 1.1 | 1.0 | 1.0 | 1.0 | 5.2 | 7.0 |
-| loop | 3.0 | 2.1 | 2.0 | 2.5 | 1.6 | 11.2 | 10.5 (no ss_cold) |
-| vcomm | 2.0 | 2.1 | 2.2 | 2.1 | 2.3 | 10.7 | 12.1 |
-| drift | 3.7 | 3.3 | 3.2 | 3.9 | 3.5 | 17.6 | 13.4 |
-| pfdcp | 5.9 | 6.2 | 5.0 | 6.0 | 4.0 | 27.1 | 22.4 |
-| refspur | 1.5 | 1.8 | 1.8 | 3.3 | 2.3 | 10.7 | 13.4 |
+| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | sum (two cores) |
+|---|---|---|---|---|---|---|
+| vco | 6.0 | 6.3 | 5.3 | 5.9 | 4.3 | 27.8 |
+| mmd | 3.2 | - | - | - | - | 3.2 |
+| pump | 1.6 | 1.8 | 1.5 | 1.7 | 1.8 | 8.4 |
+| logic | 2.2 | - | - | - | - | 2.2 |
+| lock | 16.8 | 16.2 | 16.7 | 22.2 | 24.7 | 96.6 |
+| power | 2.2 | - | - | - | - | 2.2 |
+| precnt | 1.1 | 1.3 | 1.3 | 1.2 | 1.4 | 6.3 |
+| loop | 4.0 | 2.7 | 2.5 | 2.7 | 2.4 | 14.3 |
+| vcomm | 2.8 | 3.0 | 2.8 | 2.8 | 3.1 | 14.5 |
+| drift | 2.0 | 2.4 | 2.0 | 1.9 | 1.9 | 10.2 |
+| pfdcp | 5.3 | 6.2 | 6.0 | 6.3 | 4.5 | 28.3 |
+| refspur | 1.8 | 1.7 | 2.0 | 2.7 | 2.6 | 10.8 |
 
-The sum is 240.8 core-minutes of wall time and 240.2 of CPU over the runs of CI e5cab68 (as benches/cpu_time.py prints them), over the budget of 150 (design review R20; signoff/pending, cpu-budget). Over their per-bench caps there: vco (tt 5.2, ss_cold 5.3, ss_hot 5.5, ff_cold 5.7, ff_hot 5.2 against 4); mmd (tt 5.3 against 3); lock (ss_hot 21.9, ff_cold 26.5, ff_hot 26.3 against 20); power (tt 5.7 against 4); drift (tt 3.7, ss_cold 3.3, ss_hot 3.2, ff_cold 3.9, ff_hot 3.5 against 3); pfdcp (tt 5.9, ss_cold 6.2, ss_hot 5.0, ff_cold 6.0, ff_hot 4.0 against 3); refspur (ff_cold 3.3 against 3). pfdcp runs its two decks side by side, so its CPU is above its wall time.
+The sum is 225.1 core-minutes of wall time and 223.9 of CPU over the runs of CI ca1085c (as benches/cpu_time.py prints them), over the budget of 150 (design review R20; signoff/pending, cpu-budget), and that run took 128.9 min on two cores, over CI's limit of 120 min for such a machine. Over their per-bench caps there: vco (tt 6.0, ss_cold 6.3, ss_hot 5.3, ff_cold 5.9, ff_hot 4.3 against 4); mmd (tt 3.2 against 3); lock (ff_cold 22.2, ff_hot 24.7 against 20); vcomm (ff_hot 3.1 against 3); pfdcp (tt 5.3, ss_cold 6.2, ss_hot 6.0, ff_cold 6.3, ff_hot 4.5 against 3).
 
 ### Plots
 
 The lock transient at tt (vctrl, output frequency and the phase error of transistors and model)
 is doc/plots/lock_tt.png, the tuning curves at tt are doc/plots/tuning_tt.png, and the phase noise
-by source at tt is doc/plots/phase_noise.png. All three come from CI e5cab68 (the lock and loop benches
-at tt, and benches/plot_tuning.py on the vco bench's log at tt).
+by source at tt is doc/plots/phase_noise.png, all from CI ca1085c (the lock and loop benches at tt, and
+benches/plot_tuning.py on the vco bench's log at tt). The routed logic is
+doc/plots/routed_logic.png (doc/plots/routed_logic.py on the routed GDS of the flow track's run on 3780806).
 
 ![lock at tt](doc/plots/lock_tt.png) ![tuning at tt](doc/plots/tuning_tt.png)
-![phase noise at tt](doc/plots/phase_noise.png)
+![phase noise at tt](doc/plots/phase_noise.png) ![routed logic](doc/plots/routed_logic.png)
 
 ## Commands
 

@@ -82,8 +82,8 @@ held (hold = 1) or at a restart.
 | vctrl | out | analog | the control voltage, brought out for observation and the benches' initial condition. Any load on it adds to C2 (1.41 pF), so it should be left open |
 
 The P window is the mmd bench's worst over its runs at tt, which its 12 GHz stress run (1.25 times
-the ring's planned top) sets. P must settle within {{mmd.p_setup_ps:tt}} ps of a rising fdiv edge,
-and it is then held for {{mmd.p_hold_ps:tt}} ps before the next one. In ring cycles the window is
+the ring's planned top) sets. P must settle within 736.7 ps of a rising fdiv edge,
+and it is then held for 596.8 ps before the next one. In ring cycles the window is
 about 8.5 cycles to the load and 7 after it, so it is wider in time at the output's own 5.0 to 6.5
 GHz. The logic's flow times p<3:0> against the same load point at the slow corner, where the window
 grows with the ring's period. With the ring at its fastest in lock (7.55 GHz) and 50 ps kept for
@@ -216,7 +216,7 @@ registers and calibrates. The table gives the logic's own counts in reference cy
 
 The loop model replays these decisions on each corner's measured blocks over N = 20..26 and 64
 counter phases. Its worst time from reset to within 100 ppm, in microseconds and against the
-specification's 5, is {{loop.lock_time_us:max}}.
+specification's 5, is 3.844 (ss_cold).
 
 ### Calibration
 
@@ -234,7 +234,7 @@ logic/rtl/trim_pkg.sv that the difference stays under, which holds Icp Kvco / N 
 (unity gain near 7 MHz). Because the pump's unit current is a V/R current of the filter's own
 resistor type, Icp R1 follows neither R nor vdd, and the trim needs the ring's gain alone. Row
 loop_gain_budget holds the loop gain after the trim within 20 % of its target over N = 20..26, and
-its worst error in % is {{loop.gain_err_max_pct:max}}.
+its worst error in % is 14.38 (ff_hot).
 
 ### Ratio and mode changes
 
@@ -273,39 +273,40 @@ trim are skipped and CODE is used. With both, the loop closes 100 cycles after t
 
 ## Specification and results
 
-Every figure in this section is from one CI run, {CI}, made by `bash .ci/run` in a clean clone,
+Every figure in this section is from one CI run, CI ca1085c, made by `bash .ci/run` in a clean clone,
 which runs `signoff run signoff/pll.toml` over every row and corner (README names the run's commit,
-date and cores). "Figures" lists the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and "Worst"
-is the worst of them with its corner. Figures from transistors are from schematics with wire loads,
-not from extracted layout.
+date and cores), except the three flow rows: that commit had no flow yet, and their figures come
+from `signoff sim signoff/pll.toml flow` on 3780806 (2026-12-21). "Figures" lists the corners tt,
+ss_cold, ss_hot, ff_cold and ff_hot, and "Worst" is the worst of them with its corner. Figures
+from transistors are from schematics with wire loads, not from extracted layout.
 
 ### Rows of the specification
 
 | Row | Requirement | Limit | Figures | Worst | Source |
 |---|---|---|---|---|---|
-| range_low | lowest band, bottom of the control window (vco.f_low_ghz) | <= 5.0 GHz | {{vco.f_low_ghz:all}} | {{vco.f_low_ghz:max}} | transistors |
-| range_high | highest band, top of the window (vco.f_high_ghz) | >= 6.5 GHz | {{vco.f_high_ghz:all}} | {{vco.f_high_ghz:min}} | transistors |
-| band_overlap | least overlap of adjacent bands, % of a band step (vco.overlap_min_pct) | >= 30 % | {{vco.overlap_min_pct:all}} | {{vco.overlap_min_pct:min}} | transistors |
-| bw_low | closed-loop bandwidth after trim, least over N = 20..26 (loop.bw_min_mhz) | >= 7 MHz | {{loop.bw_min_mhz:all}} | {{loop.bw_min_mhz:min}} | model on this corner's blocks |
-| bw_high | the same, greatest (loop.bw_max_mhz) | <= 16 MHz | {{loop.bw_max_mhz:all}} | {{loop.bw_max_mhz:max}} | model on this corner's blocks |
-| peaking | closed-loop peaking after trim, worst over N (loop.peaking_db) | <= 2 dB | {{loop.peaking_db:all}} | {{loop.peaking_db:max}} | model on this corner's blocks |
-| rj_integer | random jitter 10 kHz to 125 MHz, integer, 5.5 GHz (loop.rj_int_ps) | <= 4 ps rms, tt | {{loop.rj_int_ps:tt}} | tt | model estimate from .noise and the ring's impulse sensitivity |
-| rj_fractional | the same at 22 + 16/64, MASH 1-1-1, quantisation included (loop.rj_frac_ps) | <= 20 ps rms, tt | {{loop.rj_frac_ps:tt}} | tt | model estimate |
-| lock_time | cold start to within 100 ppm, calibration included, worst over N (loop.lock_time_us) | <= 5 us | {{loop.lock_time_us:all}} | {{loop.lock_time_us:max}} | event model replaying the logic |
-| frac_spur (stretch) | worst fractional spur at 22 + 1/64, 2/64 and 63/64, seeds preloaded (loop.frac_spur_dbc) | <= -40 dBc | {{loop.frac_spur_dbc:all}} | {{loop.frac_spur_dbc:max}} | model |
-| ref_spur | reference spur, integer, ripple in lock times the ring's gain (refspur.ref_spur_dbc) | <= -35 dBc | {{refspur.ref_spur_dbc:all}} | {{refspur.ref_spur_dbc:max}} | transistors |
-| static_phase_error | before trim, integer, over the lock window and 32 mismatch seeds (pfdcp.spe_ps) | <= 20 ps | {{pfdcp.spe_ps:all}} | {{pfdcp.spe_ps:max}} | transistors |
-| lock_freq | whole transistor loop at 22 + 16/64, MASH in d_cosim, mean frequency error after lock (lock.freq_error_ppm) | <= 100 ppm | {{lock.freq_error_ppm:all}} | {{lock.freq_error_ppm:max}} | whole transistor loop |
-| model_match | model against transistors on a reference phase step, largest error as a share of its peak (lock.model_error_pct) | <= 20 % | {{lock.model_error_pct:all}} | {{lock.model_error_pct:max}} | model and whole transistor loop |
-| power | whole loop locked at 6.5 GHz (N = 26, integer), output into its next stage (power.total_mw) | <= 20 mW, tt | {{power.total_mw:tt}} | tt | transistors (logic not included) |
-| logic_failures | failed checks of the logic's benches (logic.failures) | 0 | {{logic.failures:tt}} | - | Verilator and Icarus |
-| flow_setup | worst setup slack of the routed logic, slow library corner (flow.setup_slack_ns) | >= 0 ns | {{flow.setup_slack_ns:tt}} | - | OpenROAD flow |
-| flow_hold | worst hold slack, fast library corner (flow.hold_slack_ns) | >= 0 ns | {{flow.hold_slack_ns:tt}} | - | OpenROAD flow |
-| flow_drc | design-rule violations left after routing (flow.drc_violations) | 0 | {{flow.drc_violations:tt}} | - | OpenROAD flow |
+| range_low | lowest band, bottom of the control window (vco.f_low_ghz) | <= 5.0 GHz | tt 3.83, ss_cold 3.416, ss_hot 4.767, ff_cold 3.135, ff_hot 4.555 | 4.767 (ss_hot) | transistors |
+| range_high | highest band, top of the window (vco.f_high_ghz) | >= 6.5 GHz | tt 8.171, ss_cold 7.7, ss_hot 8.682, ff_cold 7.243, ff_hot 8.727 | 7.243 (ff_cold) | transistors |
+| band_overlap | least overlap of adjacent bands, % of a band step (vco.overlap_min_pct) | >= 30 % | tt 535.1, ss_cold 499.2, ss_hot 437, ff_cold 557.1, ff_hot 568.1 | 437 (ss_hot) | transistors |
+| bw_low | closed-loop bandwidth after trim, least over N = 20..26 (loop.bw_min_mhz) | >= 7 MHz | tt 10.63, ss_cold 9.946, ss_hot 10.05, ff_cold 10.73, ff_hot 11.02 | 9.946 (ss_cold) | model on this corner's blocks |
+| bw_high | the same, greatest (loop.bw_max_mhz) | <= 16 MHz | tt 11.32, ss_cold 10.79, ss_hot 11.66, ff_cold 11.44, ff_hot 12.56 | 12.56 (ff_hot) | model on this corner's blocks |
+| peaking | closed-loop peaking after trim, worst over N (loop.peaking_db) | <= 2 dB | tt 0.9265, ss_cold 0.7502, ss_hot 1.323, ff_cold 0.9477, ff_hot 0.9341 | 1.323 (ss_hot) | model on this corner's blocks |
+| rj_integer | random jitter 10 kHz to 125 MHz, integer, 5.5 GHz (loop.rj_int_ps) | <= 4 ps rms, tt | 3.689 | tt | model estimate from .noise and the ring's impulse sensitivity |
+| rj_fractional | the same at 22 + 16/64, MASH 1-1-1, quantisation included (loop.rj_frac_ps) | <= 20 ps rms, tt | 6.846 | tt | model estimate |
+| lock_time | cold start to within 100 ppm, calibration included, worst over N (loop.lock_time_us) | <= 5 us | tt 3.692, ss_cold 3.844, ss_hot 3.604, ff_cold 3.676, ff_hot 3.724 | 3.844 (ss_cold) | event model replaying the logic |
+| frac_spur (stretch) | worst fractional spur at 22 + 1/64, 2/64 and 63/64, seeds preloaded (loop.frac_spur_dbc) | <= -40 dBc | tt -36.32, ss_cold -36.99, ss_hot -33.22, ff_cold -35.07, ff_hot -34.8 | -33.22 (ss_hot) | model |
+| ref_spur | reference spur, integer, ripple in lock times the ring's gain (refspur.ref_spur_dbc) | <= -35 dBc | tt -69.2, ss_cold -80.6, ss_hot -75.44, ff_cold -79.28, ff_hot -71.86 | -69.2 (tt) | transistors |
+| static_phase_error | before trim, integer, over the lock window and 32 mismatch seeds (pfdcp.spe_ps) | <= 20 ps | tt 7.548, ss_cold 11.7, ss_hot 8.489, ff_cold 6.715, ff_hot 7.383 | 11.7 (ss_cold) | transistors |
+| lock_freq | whole transistor loop at 22 + 16/64, MASH in d_cosim, mean frequency error after lock (lock.freq_error_ppm) | <= 100 ppm | tt 14.45, ss_cold 43.9, ss_hot 18.38, ff_cold 16.75, ff_hot 10.98 | 43.9 (ss_cold) | whole transistor loop |
+| model_match | model against transistors on a reference phase step, largest error as a share of its peak (lock.model_error_pct) | <= 20 % | tt 3.23, ss_cold 4.16, ss_hot 4.67, ff_cold 1.63, ff_hot 1.83 | 4.67 (ss_hot) | model and whole transistor loop |
+| power | whole loop locked at 6.5 GHz (N = 26, integer), output into its next stage (power.total_mw) | <= 20 mW, tt | 1.149 | tt | transistors (logic not included) |
+| logic_failures | failed checks of the logic's benches (logic.failures) | 0 | 0 | - | Verilator and Icarus |
+| flow_setup | worst setup slack of the routed logic, slow library corner (flow.setup_slack_ns) | >= 0 ns | 0.3432 | - | OpenROAD flow |
+| flow_hold | worst hold slack, fast library corner (flow.hold_slack_ns) | >= 0 ns | 0.0168 | - | OpenROAD flow |
+| flow_drc | design-rule violations left after routing (flow.drc_violations) | 0 | 0 | - | OpenROAD flow |
 
 frac_spur is a stretch row, which is printed and gates nothing. The specification also asks the
 whole loop to lock at tt as its first met row. That is row lock_tt, judged on lock_freq's figure at
-tt ({{lock.freq_error_ppm:tt}} ppm).
+tt (14.45 ppm).
 
 ### The project's own rows
 
@@ -314,23 +315,23 @@ and from the architecture's budgets. They are judged in the same run.
 
 | Row | Requirement | Limit | Figures | Worst | Source |
 |---|---|---|---|---|---|
-| ck_rail | ring clock's high level at bands 0, 16, 31, both window ends, share of vdd (vco.ck_high_min_frac) | >= 0.9 | {{vco.ck_high_min_frac:all}} | {{vco.ck_high_min_frac:min}} | transistors |
-| mmd_static_p1 | divider at band 31, window top, P = 1: wrong periods (vco.mmd_err_p1) | 0 | {{vco.mmd_err_p1:all}} | {{vco.mmd_err_p1:max}} | transistors |
-| mmd_static_p14 | the same at P = 14 (vco.mmd_err_p14) | 0 | {{vco.mmd_err_p14:all}} | {{vco.mmd_err_p14:max}} | transistors |
-| mmd_mash_5g56 | divider and retime at 5.5625 GHz with a recorded MASH sequence (mmd.mmd_err_5g56) | 0, tt | {{mmd.mmd_err_5g56:tt}} | tt | transistors |
-| mmd_int_6g5 | the same at 6.5 GHz, N = 26 (mmd.mmd_err_6g5) | 0, tt | {{mmd.mmd_err_6g5:tt}} | tt | transistors |
-| retime_setup | mmd output edge to the retime's sampling instant (mmd.setup_margin_ps) | >= 0 ps, tt | {{mmd.setup_margin_ps:tt}} | tt | transistors |
-| retime_hold | sampling instant to the next mmd edge (mmd.hold_margin_ps) | >= 0 ps, tt | {{mmd.hold_margin_ps:tt}} | tt | transistors |
-| lock_p_sequence | cycles in which P at the mmd pins differs from the model's sequence (lock.p_pin_mismatches) | 0, tt | {{lock.p_pin_mismatches:all}} | {{lock.p_pin_mismatches:max}} | whole transistor loop |
-| icp_span | pump code span (pump.icp_span) | >= 6 | {{pump.icp_span:all}} | {{pump.icp_span:min}} | transistors |
-| icp_step | largest pump code step (pump.icp_step_max_pct) | <= 20 % | {{pump.icp_step_max_pct:all}} | {{pump.icp_step_max_pct:max}} | transistors |
-| pfd_overlap | UP-DN overlap at the pump (pump.pfd_overlap_ps) | <= 45 ps | {{pump.pfd_overlap_ps:all}} | {{pump.pfd_overlap_ps:max}} | transistors |
-| pfd_missing_edge | fb stopped for 1 us: cycles with UP not held on or DN not off (pump.missing_edge_errors) | 0 | {{pump.missing_edge_errors:all}} | {{pump.missing_edge_errors:max}} | transistors |
-| loop_gain_budget | loop gain after trim against its target, worst over N (loop.gain_err_max_pct) | <= 20 % | {{loop.gain_err_max_pct:all}} | {{loop.gain_err_max_pct:max}} | model on this corner's blocks |
-| precnt_two_window | prescaler windows with no reset, 12 and 3 GHz: windows counted wrong (precnt.count_errors) | 0 | {{precnt.count_errors:all}} | {{precnt.count_errors:max}} | transistors |
-| precnt_gate_offset | the same windows: gated edges that differ from ck's (precnt.gate_offset_errors) | 0 | {{precnt.gate_offset_errors:all}} | {{precnt.gate_offset_errors:max}} | transistors |
-| band_overlap_mm | band overlap under mismatch, seeds 1001..1032 (vcomm.overlap_min_pct) | >= 30 % | {{vcomm.overlap_min_pct:all}} | {{vcomm.overlap_min_pct:min}} | transistors |
-| lock_drift | band chosen at this corner, then every other supply and temperature: least distance of vctrl to the window's edges (drift.margin_mv) | >= 20 mV | {{drift.margin_mv:all}} | {{drift.margin_mv:min}} | transistors |
+| ck_rail | ring clock's high level at bands 0, 16, 31, both window ends, share of vdd (vco.ck_high_min_frac) | >= 0.9 | tt 1.02, ss_cold 1.026, ss_hot 1.022, ff_cold 1.013, ff_hot 1.009 | 1.009 (ff_hot) | transistors |
+| mmd_static_p1 | divider at band 31, window top, P = 1: wrong periods (vco.mmd_err_p1) | 0 | tt 0, ss_cold 0, ss_hot 0, ff_cold 0, ff_hot 0 | 0 (tt) | transistors |
+| mmd_static_p14 | the same at P = 14 (vco.mmd_err_p14) | 0 | tt 0, ss_cold 0, ss_hot 0, ff_cold 0, ff_hot 0 | 0 (tt) | transistors |
+| mmd_mash_5g56 | divider and retime at 5.5625 GHz with a recorded MASH sequence (mmd.mmd_err_5g56) | 0, tt | 0 | tt | transistors |
+| mmd_int_6g5 | the same at 6.5 GHz, N = 26 (mmd.mmd_err_6g5) | 0, tt | 0 | tt | transistors |
+| retime_setup | mmd output edge to the retime's sampling instant (mmd.setup_margin_ps) | >= 0 ps, tt | 40.21 | tt | transistors |
+| retime_hold | sampling instant to the next mmd edge (mmd.hold_margin_ps) | >= 0 ps, tt | 37.35 | tt | transistors |
+| lock_p_sequence | cycles in which P at the mmd pins differs from the model's sequence (lock.p_pin_mismatches) | 0, tt | tt 0, ss_cold 0, ss_hot 0, ff_cold 0, ff_hot 0 | 0 (tt) | whole transistor loop |
+| icp_span | pump code span (pump.icp_span) | >= 6 | tt 7.035, ss_cold 7.091, ss_hot 6.77, ff_cold 7.048, ff_hot 6.802 | 6.77 (ss_hot) | transistors |
+| icp_step | largest pump code step (pump.icp_step_max_pct) | <= 20 % | tt 16.18, ss_cold 16.27, ss_hot 16.12, ff_cold 16.17, ff_hot 16.07 | 16.27 (ss_cold) | transistors |
+| pfd_overlap | UP-DN overlap at the pump (pump.pfd_overlap_ps) | <= 45 ps | tt 21, ss_cold 24, ss_hot 26, ff_cold 16, ff_hot 16 | 26 (ss_hot) | transistors |
+| pfd_missing_edge | fb stopped for 1 us: cycles with UP not held on or DN not off (pump.missing_edge_errors) | 0 | tt 0, ss_cold 0, ss_hot 0, ff_cold 0, ff_hot 0 | 0 (tt) | transistors |
+| loop_gain_budget | loop gain after trim against its target, worst over N (loop.gain_err_max_pct) | <= 20 % | tt 4.612, ss_cold 7.919, ss_hot 9.219, ff_cold 5.77, ff_hot 14.38 | 14.38 (ff_hot) | model on this corner's blocks |
+| precnt_two_window | prescaler windows with no reset, 12 and 3 GHz: windows counted wrong (precnt.count_errors) | 0 | tt 0, ss_cold 0, ss_hot 0, ff_cold 0, ff_hot 0 | 0 (tt) | transistors |
+| precnt_gate_offset | the same windows: gated edges that differ from ck's (precnt.gate_offset_errors) | 0 | tt 0, ss_cold 0, ss_hot 0, ff_cold 0, ff_hot 0 | 0 (tt) | transistors |
+| band_overlap_mm | band overlap under mismatch, seeds 1001..1032 (vcomm.overlap_min_pct) | >= 30 % | tt 403.2, ss_cold 358.4, ss_hot 366.5, ff_cold 371.4, ff_hot 450.6 | 358.4 (ss_cold) | transistors |
+| lock_drift | band chosen at this corner, then every other supply and temperature: least distance of vctrl to the window's edges (drift.margin_mv) | >= 20 mV | tt 79.3, ss_cold 83.7, ss_hot 39.2, ff_cold 79.4, ff_hot 41.7 | 39.2 (ss_hot) | transistors |
 
 The mmd rows are judged at tt alone to keep CI within its time. The mmd bench ran at the other four
 corners and at the six crossings outside CI, on 6437602, 2026-12-21, and counted every period right
@@ -340,26 +341,26 @@ row).
 
 ### Other characteristics
 
-These figures are printed by the same benches in {CI} but hold no row. They are what a designer
+These figures are printed by the same benches in CI ca1085c but hold no row. They are what a designer
 needs beside the rows.
 
 | Characteristic | Unit | Condition | Figure | Bench |
 |---|---|---|---|---|
-| Band step, largest | MHz | every band and corner | {{vco.band_step_max_mhz:max}} | vco |
-| Fine range, least share of f | % | every band | {{vco.fine_min_pct:all}} | vco |
-| Kvco / N, least | MHz/V | every band and corner | {{vco.kvco_over_n_min_mhz_per_v:min}} | vco |
-| Kvco / N, greatest | MHz/V | every band and corner | {{vco.kvco_over_n_max_mhz_per_v:max}} | vco |
-| Supply pushing | MHz/mV | 5.5 GHz, vdd +-10 mV | {{vco.push_mhz_per_mv:all}} | vco |
-| Phase margin, least | degrees | N = 20..26 | {{loop.pm_min_deg:min}} | loop |
-| Pump current at code 0 | uA | tt | {{pump.icp_c00_ua:tt}} | pump |
-| Pump current at code 15 | uA | tt | {{pump.icp_c15_ua:tt}} | pump |
-| Pump current over the lock window | % | largest change of a code's UP current | {{pump.icp_window_pct:max}} | pump |
-| UP-DN mismatch | % | worst over codes and the window | {{pump.updn_mismatch_max_pct:max}} | pump |
-| Presets vlo, vmid, vhi | V | tt | {{pump.preset_vlo_v:tt}}, {{pump.preset_vmid_v:tt}}, {{pump.preset_vhi_v:tt}} | pump |
-| Preset settling | ns | C1 from 0 V to within 1 % of vmid | {{pump.preset_settle_ns:max}} | pump |
-| Filter leakage | nA | current drawn from vctrl with hold = 0 | {{pump.lf_leak_na:max}} | pump |
-| Start of the pump and bias | ns | from vdd on, to the steady state | {{pump.start_ns:max}} | pump |
-| Dead zone | ps | PFD and pump, before trim | {{pfdcp.dead_zone_ps:max}} | pfdcp |
+| Band step, largest | MHz | every band and corner | 153.2 (ss_hot) | vco |
+| Fine range, least share of f | % | every band | tt 21.2, ss_cold 21.85, ss_hot 12.77, ff_cold 24.41, ff_hot 18.81 | vco |
+| Kvco / N, least | MHz/V | every band and corner | 120 (ss_hot) | vco |
+| Kvco / N, greatest | MHz/V | every band and corner | 243.8 (ff_cold) | vco |
+| Supply pushing | MHz/mV | 5.5 GHz, vdd +-10 mV | tt 0.5898, ss_cold 1.093, ss_hot 2.032, ff_cold 0.3522, ff_hot 0.4704 | vco |
+| Phase margin, least | degrees | N = 20..26 | 62.14 (ss_cold) | loop |
+| Pump current at code 0 | uA | tt | 19.6 | pump |
+| Pump current at code 15 | uA | tt | 137.9 | pump |
+| Pump current over the lock window | % | largest change of a code's UP current | 7.732 (ss_hot) | pump |
+| UP-DN mismatch | % | worst over codes and the window | 1.325 (ff_cold) | pump |
+| Presets vlo, vmid, vhi | V | tt | 0.2096, 0.3244, 0.4391 | pump |
+| Preset settling | ns | C1 from 0 V to within 1 % of vmid | 629.6 (ss_cold) | pump |
+| Filter leakage | nA | current drawn from vctrl with hold = 0 | 2.919 (ss_hot) | pump |
+| Start of the pump and bias | ns | from vdd on, to the steady state | 16.3 (ss_cold) | pump |
+| Dead zone | ps | PFD and pump, before trim | 0 (tt) | pfdcp |
 
 ## Power by block
 
@@ -371,10 +372,10 @@ and its loads at their own operating points.
 
 | Part | Condition | Unit | tt | Worst | Bench |
 |---|---|---|---|---|---|
-| Analog core, whole loop | locked at 6.5 GHz | mW | {{power.total_mw:tt}} | tt only | power |
-| Bias, V-to-I and ring | the loaded point nearest 6.5 GHz ({{vco.f_p_ghz:tt}} GHz at tt) | mW | {{vco.p_osc_mw:tt}} | {{vco.p_osc_mw:max}} | vco |
-| The ring's loads: obuf into its next stage, precnt (off), mmd and retime | the same point | mW | {{vco.p_dig_mw:tt}} | {{vco.p_dig_mw:max}} | vco |
-| mmd and retime alone | 6.5 GHz, N = 26 | uW | {{mmd.mmd_power_6g5_uw:tt}} | tt only | mmd |
+| Analog core, whole loop | locked at 6.5 GHz | mW | 1.149 | tt only | power |
+| Bias, V-to-I and ring | the loaded point nearest 6.5 GHz (6.746 GHz at tt) | mW | 0.6837 | 0.9285 (ff_hot) | vco |
+| The ring's loads: obuf into its next stage, precnt (off), mmd and retime | the same point | mW | 0.1068 | 0.1306 (ff_hot) | vco |
+| mmd and retime alone | 6.5 GHz, N = 26 | uW | 21.7 | tt only | mmd |
 | PFD, pump, filter | | | not measured apart | | |
 | Logic (pll_ctrl) | | | not measured (the flow reports no power) | | |
 
@@ -387,7 +388,7 @@ IP at 6.5 GHz is 5.5 mW, with 0.5 mW for the logic.
 Jitter is a model estimate. ngspice has no periodic noise analysis and its devices are silent in
 transient, so the loop bench takes each source's noise from .noise at points of the ring's cycle
 and the ring's impulse sensitivity from charge kicks, and the phase-domain model shapes them. In CI
-e5cab68 (loop bench at tt, 5.5 GHz, N = 22, integer) the 3.689 ps rms split into V-to-I and bias
+ca1085c (loop bench at tt, 5.5 GHz, N = 22, integer) the 3.689 ps rms split into V-to-I and bias
 3.078 ps, ring 1.811 ps, pump and PFD 0.760 ps, R1 0.525 ps and divider and retime 0.042 ps. In
 MASH mode at 22 + 16/64 the quantisation added 4.384 ps and its folding by the pump's non-linearity
 3.340 ps, for 6.846 ps in all. The free-running ring alone read -82.0 dBc/Hz at 1 MHz with a
@@ -400,7 +401,7 @@ flicker corner of 9 kHz in the same run.
 | doc/plots/phase_noise.png | phase noise by source at 5.5 GHz, integer, tt (bench loop) |
 | doc/plots/routed_logic.png | pll_ctrl as routed by the OpenROAD flow, metals and vias only (bench flow's run, drawn by doc/plots/routed_logic.py) |
 
-The first three are from CI e5cab68. The routed logic is drawn from the flow's routed GDS by
+The first three are from CI ca1085c. The routed logic is drawn from the routed GDS of the flow's run on 3780806 by
 doc/plots/routed_logic.py.
 
 ![tuning curves at tt](plots/tuning_tt.png) ![lock at tt](plots/lock_tt.png)
@@ -412,15 +413,14 @@ No analog layout is drawn, so two reports outside CI stand in for it. doc/wire-l
 every bench at every corner with each local net's wire load doubled (0.30 fF in place of 0.15 fF,
 `make wireload`) and sets each row's margin beside the 1x run. doc/crossings.md runs the pump,
 drift, precnt and mmd benches at the six combinations of process, supply, temperature and R C that
-the corners do not hold (`make crossings`). The two documents hold the runs of record. The figures
-here are those they held on 2026-12-21. The crossings were run on ca1085c, whose circuits are those
-of this datasheet, while the wire-load table is of an older commit and is being rerun.
+the corners do not hold (`make crossings`). The two documents hold the runs of record, both made
+on ca1085c, 2026-12-21, whose circuits are those of this datasheet.
 
-At 2x (the run of 087fe4f beside CI 05c634f), most rows moved by a few per cent of their margin and
-the ring slowed by about 0.5 %. The rows set by chains of small gates moved most: pfd_overlap
-reached 50 ps at ss_hot against 45, and precnt missed edges in its 12 GHz windows at ss_hot. Both
-blocks were strengthened, and single runs at 2x then read a pfd_overlap of 38 ps at ss_hot
-(8830498), no precnt errors (9496684) and a lock at tt of 9.37 ppm (b627691).
+At 2x every row met at 1x was met again. Most rows moved by a few per cent of their margin and
+the ring slowed by about 0.5 %. The rows set by chains of small gates moved most: pfd_overlap grew
+from 26 to 38 ps at ss_hot against 45 (-63 % of its margin), lock_drift fell from 41.7 to 34.6 mV
+at ff_hot (-33 %), and ref_spur moved from -79.28 to -67.61 dBc at ff_cold (-26 %, within the
+spread of that bench's grids).
 
 At the six crossings (`make crossings` on ca1085c) every row met at the corners was met again, with
 a figure in every run. The least lock_drift margin was 33.8 mV (ss_hot at 0.735 V), the least
@@ -444,10 +444,10 @@ an SoC at 0.7 V, and the kit is the reason for most of what differs.
 | Modulator | 6-bit accumulators, integer, first, second or third order, seeds (Sections III and IV) | 18-bit accumulators, integer, first order, MASH 1-1 or MASH 1-1-1, seeds |
 | Loop filter | off chip, bandwidth about 150 kHz for least jitter (Section VIII), 100 kHz in the settling tests (Section IX) | on chip, R1 4 kOhm, C1 45 pF, C2 1.41 pF, about 11 MHz |
 | Charge pump | differential, npn input pairs, 125 to 1875 uA in eight binary steps (Section V) | single-ended current steering, FinFET switches, about 20 to 140 uA in 16 near-geometric steps, trimmed by the logic |
-| Jitter | below 0.9 degrees rms from 100 Hz to 10 MHz in the 5 GHz band (Section IX), which is about 0.47 ps at 5.3 GHz | {{loop.rj_int_ps:tt}} ps rms from 10 kHz to 125 MHz, integer, tt (model estimate) |
-| Oscillator noise | -120 dBc/Hz at 1 MHz (Section IX) | -82 dBc/Hz at 1 MHz, free-running ring (CI e5cab68) |
-| Spurs | below -50 dBc in every band (Section IX) | worst reference spur (dBc) {{refspur.ref_spur_dbc:max}}, worst fractional spur (dBc, model) {{loop.frac_spur_dbc:max}} |
-| Settling | 20 to 50 us between channels (Section IX) | from cold start, calibration included, worst (us) {{loop.lock_time_us:max}} |
+| Jitter | below 0.9 degrees rms from 100 Hz to 10 MHz in the 5 GHz band (Section IX), which is about 0.47 ps at 5.3 GHz | 3.689 ps rms from 10 kHz to 125 MHz, integer, tt (model estimate) |
+| Oscillator noise | -120 dBc/Hz at 1 MHz (Section IX) | -82 dBc/Hz at 1 MHz, free-running ring (CI ca1085c) |
+| Spurs | below -50 dBc in every band (Section IX) | worst reference spur (dBc) -69.2 (tt), worst fractional spur (dBc, model) -33.22 (ss_hot) |
+| Settling | 20 to 50 us between channels (Section IX) | from cold start, calibration included, worst (us) 3.844 (ss_cold) |
 
 **No inductor, hence a ring with no amplitude control.** The paper's VCOs are LC tanks whose swing
 an amplitude loop holds at the level of least phase noise (Section VI). The ASAP7 kit holds FinFETs
@@ -481,9 +481,9 @@ differential pairs because they respond to the PFD's narrow pulses and limit the
 V). The kit has no bipolar devices. Single slvt FinFET switches steer each current between vctrl
 and a dump node held at vctrl by a servo, which also matches UP to DN at the control voltage. The
 switches' worst turn-on time and the PFD's least UP-DN overlap over the corners are
-{{pump.pump_ton_ps:max}} and {{pump.pfd_overlap_ps:min}} ps. The reset delay keeps UP and DN on
+10 (ff_hot) and 16 (ff_cold) ps. The reset delay keeps UP and DN on
 together for longer than the switches take to turn on, so the pump has no dead zone. The dead zone
-that bench pfdcp measures is {{pfdcp.dead_zone_ps:all}} ps. The pump's code is 4 bits
+that bench pfdcp measures is tt 0, ss_cold 0, ss_hot 0, ff_cold 0, ff_hot 0 ps. The pump's code is 4 bits
 near-geometric because the trim must hold the loop gain within a few per cent at every step of its
 range, where the paper's eight binary steps are a setting that compensates the VCOs' gain (Section
 V).
@@ -496,22 +496,18 @@ spurs below -50 dBc with a loop more than fifty times narrower (Section IX).
 
 ## Open items
 
-signoff/pending is the list of record, and CI prints it. On d72a187, the last commit of main merged
-into this datasheet's branch, it held these items besides the datasheet itself.
+signoff/pending is the list of record, and CI prints it. Besides the stretch row, it holds items
+of the design's own budgets and of the benches, each with its figures:
 
 | Item | What stands |
 |---|---|
-| flow_setup, flow_hold, flow_drc | bench flow is built (flow/run.sh, benches/flow.py). Its figures are in the table above |
-| flow-p-timing | p<3:0> against the divider's load point, now constrained in flow/constraint.sdc and timed by bench flow |
-| fault-layout | the fourth planted fault is a layout slip in the routed logic (tests/faults/flow_route_cut_short.patch, detailed route ended after two passes, row flow_drc). On a patched copy of 53e596a, `signoff sim` read 112 violations (doc/dev/flow-notes.md). It has not yet been through a CI run |
 | frac-spur | stretch row missed, the pump's non-linearity folds the quantisation error |
 | vctrl-window | no comparator watches vctrl's window, so lock can hold outside it |
 | fine-share, drift-budget | the fine range and the drift terms miss their budgets at some corners, while lock_drift is met at every corner and crossing |
 | vtoi-noise-budget | V-to-I and bias carry most of the integer jitter, above their share of the budget |
 | lock-start-phase | the lock bench starts 0.2 to 0.5 ns off the loop's mean phase, where the architecture states 0.3 to 0.5 ns |
 | spe-grid, bench-grids, precnt-en-aperture | the benches' time grids and precnt's asynchronous gate, each within its row |
-| wireload | the wire-load report is rerun on the present circuits |
-| cpu-budget, lock-runtime | CI takes longer than its budget of 150 core-minutes, and the lock bench longer than 20 minutes a corner at some corners |
+| cpu-budget, lock-runtime | CI takes longer than its budget of 150 core-minutes, and the lock bench longer than 20 minutes a corner at the fast corners |
 
 ## Where the full figures are
 
