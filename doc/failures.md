@@ -521,3 +521,16 @@ failures-lock.md.
   ss_cold deck (by 16 ns); 43.90 ppm there (doc/dev/failures-lock.md).
 - **A split vco deck stopped during start-up at ff_cold** at 3.3 ps steps; the bench's ladder ran
   it at 2.97 ps (doc/dev/failures-vco.md, no. 25).
+
+## The logic's flow (flow/)
+
+- **The flow's final report crashed with no display**: the stock script opens OpenROAD's GUI to
+  save pictures, and Qt found no platform. Fix: flow/run.sh sets QT_QPA_PLATFORM=offscreen.
+- **The first floorplan routed slowly**: at 45 % utilisation and a placement density of 0.65,
+  detailed route left 1074 violations after its first pass, around pin access of the ~510 tie
+  cells (one for each unused asynchronous set pin of ASAP7's reset flop) and the ~560 flops packed
+  beside them, and its second pass was still at 331 after 80 %. Fix: 40 % utilisation, density
+  0.55, ABC's area script and cell padding in placement; detailed route then clears every
+  violation in three passes (doc/dev/failures-flow.md).
+- **Both slacks read 0.0000 in the first bench run**: OpenSTA gives a path's slack in seconds, and
+  the report rounded it to zero. Fix: the slack is written in ps and the bench converts it.
