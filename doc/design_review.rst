@@ -64,7 +64,7 @@ commit, 2026-12-21, timed on two cores (taskset), in which every bench ran at ev
      - Simulation time of the whole deck: 2-10x over 20 min a corner
      - medium
      - Deck starts acquired from the block measurements; bench prints its own time
-     - Bench lock prints its deck time, step and CPU each run: CI ca1085c {LOCKCPU} CPU-minutes a corner (listed: lock-runtime)
+     - Bench lock prints its deck time, step and CPU each run: CI ca1085c 16.2 (tt), 16.1 (ss_cold), 16.7 (ss_hot), 22.2 (ff_cold), 22.0 (ff_hot) CPU-minutes a corner (listed: lock-runtime)
    * - R10
      - The PFD is two dynamic flip-flops, not the specified SR-latch PFD; a stopped input leaves nodes floating
      - high
@@ -119,7 +119,7 @@ commit, 2026-12-21, timed on two cores (taskset), in which every bench ran at ev
      - CI time: the benches summed ~410 core-minutes, over what a two-core machine can run in 120 min
      - high
      - CPU budget 220 then 150 core-minutes; lean block measurements; per-bench limits
-     - Every ngspice run has one thread (pump, pfdcp, vco, drift and mmd run two decks side by side, the other benches one at a time; the flow runs OpenROAD on two threads), every bench prints its wall and CPU time, and benches/cpu_time.py prints the sums after signoff run: {CPUSUMS} (listed cpu-budget)
+     - Every ngspice run has one thread (pump, pfdcp, vco, drift and mmd run two decks side by side, the other benches one at a time; the flow runs OpenROAD on two threads), every bench prints its wall and CPU time, and benches/cpu_time.py prints the sums after signoff run: CI ca1085c 225.1 core-minutes of wall time, 223.9 of CPU, and 128.9 min on two cores (150 and the time aims not met) (listed cpu-budget)
    * - C1
      - Drift at a fixed band loses lock near 100 C or after 3 % of supply (second review, case 1)
      - high
