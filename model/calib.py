@@ -1,7 +1,7 @@
 """Calibration and control of the synthesizer as the logic makes them (logic/rtl), replayed in Python.
 
 Times are in reference cycles (250 MHz). The ratio is carried in 1/64 units, R = 64 NINT + NFRAC
-(NFRAC counts only in mash3 mode). A window of W reference cycles should hold W R / 64 ring cycles,
+(NFRAC counts in every fractional mode). A window of W reference cycles should hold W R / 64 ring cycles,
 so a ring count n is compared as 64 n against W R, in integers as the RTL does.
 
 A ring count over a window is 16 (c16 rising edges) + q_end - q_start, taken from the prescaler
@@ -55,7 +55,7 @@ def refused(nint, nfrac):
 
 def ratio64(nint, nfrac, mode):
     """The ratio in 1/64 units; integer mode ignores NFRAC."""
-    return 64 * nint + (nfrac if mode == "mash3" else 0)
+    return 64 * nint + (0 if mode == "int" else nfrac)
 
 
 def window_count(f, window, phase=0.5):

@@ -129,3 +129,9 @@ def test_neighbour_counted_afresh_after_a_kept_last_step():
     band, ok, windows = calib.band_search(lambda b: 400 + b, calib.ratio64(22, 16, "mash3"))
     assert [b for b, _ in windows] == [16, 8, 4, 2, 1, 0]
     assert band == 0 and not ok
+
+
+def test_ratio_counts_the_fraction_in_every_fractional_order():
+    assert calib.ratio64(22, 16, "int") == 1408
+    for mode in ("mash1", "mash2", "mash3"):
+        assert calib.ratio64(22, 16, mode) == 1424
