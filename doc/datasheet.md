@@ -188,7 +188,7 @@ but it shapes its quantisation less and repeats sooner. The first order repeats 
 gcd(NFRAC, 64) cycles, so at most fractions its lines fall inside the loop. MASH 1-1-1 stays the
 order for general use.
 
-The orders were added to the logic on the modes branch (commits 49f5d01 to e3acd99), with the logic
+The orders were added to the logic in commits 49f5d01 to e3acd99, with the logic
 bench's cases for each order (`failures = 0` on 49f5d01, the six listed misses kept). The whole
 transistor loop locked in MASH 1-1 at tt, with the lock bench's `--order 2` option run once outside
 CI (on df865c5, 2026-12-21, doc/dev/modes-notes.md). It read a lock_freq of 8.61 ppm and a
