@@ -41,7 +41,7 @@ two cores with `taskset -c 0,1`, 2026-12-21 (the run named "CI ca1085c"; `make t
 benches at a time). Corners: tt; ss_cold 0.665 V -40 C; ss_hot 0.665 V 125 C; ff_cold 0.735 V
 -40 C; ff_hot 0.735 V 125 C, with R and C at +-20 %. Every row of the specification and of the
 project has a figure at each of its corners; all are met but the stretch row frac_spur. That run
-had no flow yet: the flow rows' figures come from the flow track's run (`signoff sim signoff/pll.toml flow` on 3780806, 2026-12-21, two cores of a shared machine). The commits after it add the flow, first- and second-order modulation and the datasheet; their CI run is not recorded here yet.
+had no flow yet: the flow rows' figures come from `signoff sim signoff/pll.toml flow` on 3780806 (2026-12-21, two cores of a shared machine). The commits after it add the flow, first- and second-order modulation and the datasheet; their CI run is not recorded here yet.
 
 | Row | Limit | Figure (CI ca1085c) | Source | Status |
 |---|---|---|---|---|
@@ -136,7 +136,7 @@ The lock transient at tt (vctrl, output frequency and the phase error of transis
 is doc/plots/lock_tt.png, the tuning curves at tt are doc/plots/tuning_tt.png, and the phase noise
 by source at tt is doc/plots/phase_noise.png, all from CI ca1085c (the lock and loop benches at tt, and
 benches/plot_tuning.py on the vco bench's log at tt). The routed logic is
-doc/plots/routed_logic.png (doc/plots/routed_logic.py on the routed GDS of the flow track's run on 3780806).
+doc/plots/routed_logic.png (doc/plots/routed_logic.py on the routed GDS of the flow's run on 3780806).
 
 ![lock at tt](doc/plots/lock_tt.png) ![tuning at tt](doc/plots/tuning_tt.png)
 ![phase noise at tt](doc/plots/phase_noise.png) ![routed logic](doc/plots/routed_logic.png)
