@@ -36,14 +36,13 @@ RFIC" (Rogers et al.), Sections IV (MASH with precalculated seeds) and V (MMD, P
 
 ## Results
 
-Figures from one run of `.ci/run` on commit ca1085c in a clean clone with an empty HOME, held to
-two cores with `taskset -c 0,1`, 2026-12-21 (the run named "CI ca1085c"; `make test` then runs two
-benches at a time). Corners: tt; ss_cold 0.665 V -40 C; ss_hot 0.665 V 125 C; ff_cold 0.735 V
--40 C; ff_hot 0.735 V 125 C, with R and C at +-20 %. Every row of the specification and of the
-project has a figure at each of its corners; all are met but the stretch row frac_spur. That run
-had no flow yet: the flow rows' figures come from `signoff sim signoff/pll.toml flow` on 3780806 (2026-12-21, two cores of a shared machine). The commits after it add the flow, first- and second-order modulation and the datasheet; their CI run is not recorded here yet.
+Figures from one run of `.ci/run` on commit 57d2ac5 in a clean clone with an empty HOME on all 8
+cores, 2026-12-21 (the run named "CI 57d2ac5"). Corners: tt; ss_cold 0.665 V -40 C; ss_hot 0.665 V
+125 C; ff_cold 0.735 V -40 C; ff_hot 0.735 V 125 C, with R and C at +-20 %. Every row of the
+specification and of the project has a figure at each of its corners; all are met but the stretch
+row frac_spur. The commits after it change documents, the pending list, and model/calib.py's ratio for the lower modulator orders with its test; no bench or circuit.
 
-| Row | Limit | Figure (CI ca1085c) | Source | Status |
+| Row | Limit | Figure (CI 57d2ac5) | Source | Status |
 |---|---|---|---|---|
 | range_low (vco.f_low_ghz) | <= 5.0 GHz | tt 3.83, ss_cold 3.416, ss_hot 4.767, ff_cold 3.135, ff_hot 4.555 | transistors | met |
 | range_high (vco.f_high_ghz) | >= 6.5 GHz | tt 8.171, ss_cold 7.7, ss_hot 8.682, ff_cold 7.243, ff_hot 8.727 | transistors | met |
@@ -76,12 +75,12 @@ had no flow yet: the flow rows' figures come from `signoff sim signoff/pll.toml 
 | precnt_two_window, precnt_gate_offset (project, C2) | 0 | 0 (tt), 0 (tt) worst | transistors | met |
 | loop_gain_budget (project) | <= 20 % | tt 4.612, ss_cold 7.919, ss_hot 9.219, ff_cold 5.77, ff_hot 14.38 | model on this corner's blocks | met |
 
-Only SIGNOFF PASS is signed off. CI ca1085c ended SIGNOFF OPEN after 7735 s (128.9 min): spec 33 of 36 items, the three open ones being the flow rows, which that commit did not have yet, and faults 3 of 3 caught (921 s).
+Only SIGNOFF PASS is signed off. CI 57d2ac5 ended SIGNOFF PASS after 3176 s (52.9 min) on 8 cores: spec 36 of 36 items (1998 s) and faults 4 of 4 caught (1138 s). The stretch row frac_spur gates nothing and is listed (signoff/pending, frac-spur).
 
 The planted faults of signoff/pll.toml are tests/faults/pfd_reset_delay_long.patch (row
 pfd_overlap), band_compare_flipped.patch (logic bench), lf_c1_tenth.patch (row peaking) and
 flow_route_cut_short.patch (row flow_drc, a setting that ends detailed route after two passes).
-CI ca1085c caught the first three; the layout fault came with the flow after it, and on a patched copy the flow bench read 112 violations (row flow_drc missed, as it must; doc/dev/flow-notes.md).
+CI 57d2ac5 caught all four: pfd_overlap read 50 ps at ss_hot (29 to 44 at the other corners), peaking 8.151 dB at tt, the logic bench 198 failures, and the flow 112 violations left after two route passes.
 
 The logic's flow (`make flow`, bench flow) is the kit's stock OpenROAD flow on pll_ctrl with
 mash111: synthesis at the slow library corner, repair and timing at the slow and fast corners
@@ -111,32 +110,34 @@ test` runs one bench a core and then prints both for every run and their sums
 (benches/cpu_time.py). The cost of a run depends on how many runs share the machine: the same
 precnt bench (`signoff sim signoff/pll.toml precnt --corner tt` on af5077a, 2026-12-21) took 46
 CPU-seconds alone, 56 with four copies and 70 with eight on this 8-core machine. Wall minutes of
-each bench in CI ca1085c (two cores, two at a time):
+each bench in CI 57d2ac5 (8 cores, eight at a time), with the sums of CI ca1085c (two cores, two at a
+time):
 
-| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | sum (two cores) |
-|---|---|---|---|---|---|---|
-| vco | 6.0 | 6.3 | 5.3 | 5.9 | 4.3 | 27.8 |
-| mmd | 3.2 | - | - | - | - | 3.2 |
-| pump | 1.6 | 1.8 | 1.5 | 1.7 | 1.8 | 8.4 |
-| logic | 2.2 | - | - | - | - | 2.2 |
-| lock | 16.8 | 16.2 | 16.7 | 22.2 | 24.7 | 96.6 |
-| power | 2.2 | - | - | - | - | 2.2 |
-| precnt | 1.1 | 1.3 | 1.3 | 1.2 | 1.4 | 6.3 |
-| loop | 4.0 | 2.7 | 2.5 | 2.7 | 2.4 | 14.3 |
-| vcomm | 2.8 | 3.0 | 2.8 | 2.8 | 3.1 | 14.5 |
-| drift | 2.0 | 2.4 | 2.0 | 1.9 | 1.9 | 10.2 |
-| pfdcp | 5.3 | 6.2 | 6.0 | 6.3 | 4.5 | 28.3 |
-| refspur | 1.8 | 1.7 | 2.0 | 2.7 | 2.6 | 10.8 |
+| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | sum (8 cores) | sum (two cores, CI ca1085c) |
+|---|---|---|---|---|---|---|---|
+| vco | 4.5 | 4.7 | 4.6 | 4.7 | 4.7 | 23.2 | 27.8 |
+| mmd | 1.9 | - | - | - | - | 1.9 | 3.2 |
+| pump | 1.3 | 1.3 | 1.1 | 1.0 | 0.9 | 5.6 | 8.4 |
+| logic | 2.0 | - | - | - | - | 2.0 | 2.2 |
+| lock | 17.6 | 17.4 | 20.5 | 25.1 | 22.3 | 102.9 | 96.6 |
+| power | 2.2 | - | - | - | - | 2.2 | 2.2 |
+| precnt | 1.4 | 1.5 | 1.5 | 1.4 | 1.2 | 7.0 | 6.3 |
+| loop | 4.6 | 3.8 | 3.8 | 3.4 | 2.5 | 18.1 | 14.3 |
+| vcomm | 2.2 | 2.4 | 2.8 | 2.8 | 2.4 | 12.6 | 14.5 |
+| drift | 1.7 | 1.2 | 1.5 | 1.8 | 1.4 | 7.6 | 10.2 |
+| pfdcp | 3.4 | 4.6 | 4.2 | 4.2 | 4.0 | 20.4 | 28.3 |
+| refspur | 2.3 | 2.5 | 2.2 | 3.5 | 2.4 | 12.9 | 10.8 |
+| flow | 20.7 | - | - | - | - | 20.7 | - |
 
-The sum is 225.1 core-minutes of wall time and 223.9 of CPU over the runs of CI ca1085c (as benches/cpu_time.py prints them), over the budget of 150 (design review R20; signoff/pending, cpu-budget), and that run took 128.9 min on two cores, over CI's limit of 120 min for such a machine. Over their per-bench caps there: vco (tt 6.0, ss_cold 6.3, ss_hot 5.3, ff_cold 5.9, ff_hot 4.3 against 4); mmd (tt 3.2 against 3); lock (ff_cold 22.2, ff_hot 24.7 against 20); vcomm (ff_hot 3.1 against 3); pfdcp (tt 5.3, ss_cold 6.2, ss_hot 6.0, ff_cold 6.3, ff_hot 4.5 against 3).
+The sum is 237.3 core-minutes of wall time and 239.9 of CPU over the runs of CI 57d2ac5 (as benches/cpu_time.py prints them, the flow bench's 20.7 among them), over the budget of 150 (design review R20; signoff/pending, cpu-budget). CI ca1085c (held to two cores, before the flow was added) summed 225.1 and 223.9 and took 128.9 min on two cores, over CI's limit of 120 min for such a machine. Over their per-bench caps in CI 57d2ac5: vco (tt 4.5, ss_cold 4.7, ss_hot 4.6, ff_cold 4.7, ff_hot 4.7 against 4); lock (ss_hot 20.5, ff_cold 25.1, ff_hot 22.3 against 20); loop (tt 4.6 against 4); pfdcp (tt 3.4, ss_cold 4.6, ss_hot 4.2, ff_cold 4.2, ff_hot 4.0 against 3); refspur (ff_cold 3.5 against 3); flow (tt 20.7 against 3).
 
 ### Plots
 
 The lock transient at tt (vctrl, output frequency and the phase error of transistors and model)
 is doc/plots/lock_tt.png, the tuning curves at tt are doc/plots/tuning_tt.png, and the phase noise
-by source at tt is doc/plots/phase_noise.png, all from CI ca1085c (the lock and loop benches at tt, and
+by source at tt is doc/plots/phase_noise.png, all from CI 57d2ac5 (the lock and loop benches at tt, and
 benches/plot_tuning.py on the vco bench's log at tt). The routed logic is
-doc/plots/routed_logic.png (doc/plots/routed_logic.py on the routed GDS of the flow's run on 3780806).
+doc/plots/routed_logic.png (doc/plots/routed_logic.py on the routed GDS of the flow bench in CI 57d2ac5).
 
 ![lock at tt](doc/plots/lock_tt.png) ![tuning at tt](doc/plots/tuning_tt.png)
 ![phase noise at tt](doc/plots/phase_noise.png) ![routed logic](doc/plots/routed_logic.png)

@@ -273,10 +273,9 @@ trim are skipped and CODE is used. With both, the loop closes 100 cycles after t
 
 ## Specification and results
 
-Every figure in this section is from one CI run, CI ca1085c, made by `bash .ci/run` in a clean clone,
+Every figure in this section is from one CI run, CI 57d2ac5, made by `bash .ci/run` in a clean clone,
 which runs `signoff run signoff/pll.toml` over every row and corner (README names the run's commit,
-date and cores), except the three flow rows: that commit had no flow yet, and their figures come
-from `signoff sim signoff/pll.toml flow` on 3780806 (2026-12-21). "Figures" lists the corners tt,
+date and cores). "Figures" lists the corners tt,
 ss_cold, ss_hot, ff_cold and ff_hot, and "Worst" is the worst of them with its corner. Figures
 from transistors are from schematics with wire loads, not from extracted layout.
 
@@ -341,7 +340,7 @@ row).
 
 ### Other characteristics
 
-These figures are printed by the same benches in CI ca1085c but hold no row. They are what a designer
+These figures are printed by the same benches in CI 57d2ac5 but hold no row. They are what a designer
 needs beside the rows.
 
 | Characteristic | Unit | Condition | Figure | Bench |
@@ -387,8 +386,8 @@ IP at 6.5 GHz is 5.5 mW, with 0.5 mW for the logic.
 
 Jitter is a model estimate. ngspice has no periodic noise analysis and its devices are silent in
 transient, so the loop bench takes each source's noise from .noise at points of the ring's cycle
-and the ring's impulse sensitivity from charge kicks, and the phase-domain model shapes them. In CI
-ca1085c (loop bench at tt, 5.5 GHz, N = 22, integer) the 3.689 ps rms split into V-to-I and bias
+and the ring's impulse sensitivity from charge kicks, and the phase-domain model shapes them. In CI 57d2ac5
+(loop bench at tt, 5.5 GHz, N = 22, integer) the 3.689 ps rms split into V-to-I and bias
 3.078 ps, ring 1.811 ps, pump and PFD 0.760 ps, R1 0.525 ps and divider and retime 0.042 ps. In
 MASH mode at 22 + 16/64 the quantisation added 4.384 ps and its folding by the pump's non-linearity
 3.340 ps, for 6.846 ps in all. The free-running ring alone read -82.0 dBc/Hz at 1 MHz with a
@@ -401,7 +400,7 @@ flicker corner of 9 kHz in the same run.
 | doc/plots/phase_noise.png | phase noise by source at 5.5 GHz, integer, tt (bench loop) |
 | doc/plots/routed_logic.png | pll_ctrl as routed by the OpenROAD flow, metals and vias only (bench flow's run, drawn by doc/plots/routed_logic.py) |
 
-The first three are from CI ca1085c. The routed logic is drawn from the routed GDS of the flow's run on 3780806 by
+The first three are from CI 57d2ac5. The routed logic is drawn from the routed GDS of the flow bench in CI 57d2ac5 by
 doc/plots/routed_logic.py.
 
 ![tuning curves at tt](plots/tuning_tt.png) ![lock at tt](plots/lock_tt.png)
@@ -445,7 +444,7 @@ an SoC at 0.7 V, and the kit is the reason for most of what differs.
 | Loop filter | off chip, bandwidth about 150 kHz for least jitter (Section VIII), 100 kHz in the settling tests (Section IX) | on chip, R1 4 kOhm, C1 45 pF, C2 1.41 pF, about 11 MHz |
 | Charge pump | differential, npn input pairs, 125 to 1875 uA in eight binary steps (Section V) | single-ended current steering, FinFET switches, about 20 to 140 uA in 16 near-geometric steps, trimmed by the logic |
 | Jitter | below 0.9 degrees rms from 100 Hz to 10 MHz in the 5 GHz band (Section IX), which is about 0.47 ps at 5.3 GHz | 3.689 ps rms from 10 kHz to 125 MHz, integer, tt (model estimate) |
-| Oscillator noise | -120 dBc/Hz at 1 MHz (Section IX) | -82 dBc/Hz at 1 MHz, free-running ring (CI ca1085c) |
+| Oscillator noise | -120 dBc/Hz at 1 MHz (Section IX) | -82 dBc/Hz at 1 MHz, free-running ring (CI 57d2ac5) |
 | Spurs | below -50 dBc in every band (Section IX) | worst reference spur (dBc) -69.2 (tt), worst fractional spur (dBc, model) -33.22 (ss_hot) |
 | Settling | 20 to 50 us between channels (Section IX) | from cold start, calibration included, worst (us) 3.844 (ss_cold) |
 
