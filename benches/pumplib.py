@@ -72,7 +72,6 @@ startup(c, name, code=8, vpre=None, t_stop=120e-9, grids=(5e-12,)) -> dict
     (run_ladder); short steps over the pfd's edges are set by breakpoints either way.
 """
 import os
-import re
 
 import numpy as np
 
@@ -94,8 +93,6 @@ BIAS = ("Xb vdd vss vdd ibp ibn iref bias\n"
 # them. Every retry also finds the operating point by gmin stepping first (noopiter): at ff_hot
 # the in-phase deck's operating point failed at the bias cell's vbn and passed that way.
 LADDER = (("trap", 0, 0.0), ("gear", 0, 0.0), ("trap", 0, 0.3), ("gear", 1, 0.55), ("trap", 2, 0.8))
-STOPPED = re.compile(r"timestep too small|transient (op|solution) failed|"
-                     r"operating point could not", re.I)
 
 
 def stop_point(log):
@@ -103,17 +100,18 @@ def stop_point(log):
     log shows no stopped transient or operating point."""
     try:
         with open(log, errors="replace") as f:
-            text = f.read()
+            stop = sr.stop_info(f.read())
     except OSError:
         return None
-    if not STOPPED.search(text):
+    if stop is None:
         return None
-    node = re.findall(r'node\s+"([^"]+)"', text)
-    where = f" at node {node[-1]}" if node else ""
-    times = re.findall(r"too small;\s*time\s*=\s*([-+0-9.eE]+)", text, re.I)
-    if times:
-        return f"stopped at {float(times[-1]) * 1e9:.3f} ns{where}"
-    return f"found no operating point{where}"
+    kind, t, node = stop
+    where = f" at node {node}" if node else ""
+    if kind == "op":
+        return f"found no operating point{where}"
+    if t is None:
+        return f"stopped on too short a step{where}"
+    return f"stopped at {t * 1e9:.3f} ns{where}"
 
 
 def rung_text(rung, grids, label="largest step"):

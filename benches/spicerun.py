@@ -85,18 +85,38 @@ def run(c, name, body, control, timeout_steps=None):
     return vals, text
 
 
+STEP_STOP = re.compile(r"timestep too small", re.I)
+# a failed operating point also reports a time step too small, so it is looked for first
+OP_STOP = re.compile(r"transient (op|solution) failed|operating point could not|initial timepoint|"
+                     r"no convergence in dc", re.I)
+
+
+def stop_info(text):
+    """(kind, time in s or None, node or None) of a stopped run ('step' for a time step too small,
+    'op' for an operating point not found), or None if the log shows neither."""
+    if OP_STOP.search(text):
+        kind = "op"
+    elif STEP_STOP.search(text):
+        kind = "step"
+    else:
+        return None
+    times = re.findall(r"too small;\s*time\s*[:=]\s*([-+0-9.eE]+)", text, re.I)
+    nodes = re.findall(r'node\s+"?([\w.#]+)', text)
+    return kind, float(times[-1]) if times else None, nodes[-1] if nodes else None
+
+
 def why(text, bad):
     """What stopped a run, in the bench's own words: signoff voids output that carries the
     simulator's error text, so the log's lines are never quoted."""
-    stop = re.search(r"timestep too small; time\s*[:=]\s*([-+0-9.eE]+).*?node \"?([\w.#]+)",
-                     text, re.I | re.S)
+    stop = stop_info(text)
     if stop:
-        return f"the transient stopped at {float(stop.group(1)) * 1e9:.4g} ns near node {stop.group(2)}"
-    if re.search(r"timestep too small", text, re.I):
-        return "the transient stopped on too short a step"
-    if re.search(r"gmin stepping failed|source stepping failed|no convergence in dc|"
-                 r"transient solution failed", text, re.I):
-        return "no operating point was found"
+        kind, t, node = stop
+        near = f" near node {node}" if node else ""
+        if kind == "op":
+            return "no operating point was found" + near
+        if t is None:
+            return "the transient stopped on too short a step" + near
+        return f"the transient stopped at {t * 1e9:.4g} ns" + near
     if not bad:
         return "ngspice ended with an error and flagged no line"
     line = text.splitlines().index(bad[0]) + 1
