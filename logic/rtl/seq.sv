@@ -3,9 +3,9 @@
 // After reset it powers the ring and bias, waits, runs the band search and the pump trim with the
 // loop held, closes the loop at an fdiv edge and waits for lock before it lets the output run.
 // Loss of lock, a failed attempt, a ratio step larger than 4/64 or a change of the modulator's
-// mode or order restarts at the
-// band search with the output gated. Three failed attempts in a row stop it with an error flag
-// until the next register write. A ratio step of at most 4/64 while locked is loaded closed-loop.
+// mode or order restarts at the band search with the output gated. Three failed attempts in a row
+// stop it with an error flag until the next register write. A ratio step of at most 4/64 while
+// locked is loaded closed-loop.
 module seq #(
     parameter int W = 18
 ) (
