@@ -88,7 +88,8 @@ with a 5 % derate, 15 ps of hold margin, routed to 0 violations. flow/constraint
 to the divider's load point (1080 ps after the fdiv edge at most; the mmd bench's p_setup_ps at
 ss_cold stretched to the fastest ring the loop can present, less 50 ps for the P latch), and
 times the reference, fdiv (2.25 ns) and c16 (1.5 ns) domains with their crossings. The block has
-about 5500 cells (561 flops) in 650 um^2 (flow notes, doc/dev/flow-notes.md).
+5502 cells without fill and taps in 650 um^2 (the flow bench in CI 57d2ac5), 561 of them flops
+(doc/dev/flow-notes.md).
 
 The datasheet is doc/datasheet.md.
 

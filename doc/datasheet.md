@@ -118,8 +118,8 @@ changes with the ring itself. Every crossing is inside the logic, through its ow
 flow) times ref_clk at 4 ns, fdiv at 2.25 ns (its shortest period while the modulator runs, ratio
 17 at the top of the lock window) and c16 at 1.5 ns (the ring's highest frequency over 16, with 20
 % margin), with a 5 % derate at the slow and fast library corners. flow/constraint.sdc holds the
-budgets of every port and crossing, each with its reason. The routed block holds about 5500 cells
-without fill and taps, about 560 of them flops (doc/dev/flow-notes.md), and is shown in
+budgets of every port and crossing, each with its reason. The routed block holds 5502 cells
+without fill and taps in the flow bench of CI 57d2ac5, 561 of them flops (doc/dev/flow-notes.md), and is shown in
 doc/plots/routed_logic.png.
 
 ## Registers

@@ -518,7 +518,8 @@ failures-lock.md.
   190 ppm near reference edge 20 and takes about seven edges to come back, while the model's step
   moves the same spans by 13 to 25 ppm, so the window (edges 20 to 32) sat on a transient of the
   loop. Fix: the frequency window opens at edge 25 at the earliest, which lengthens only the
-  ss_cold deck (by 16 ns); 43.90 ppm there (doc/dev/failures-lock.md).
+  ss_cold deck (by 16 ns); 43.90 ppm there (signoff sim on afc9072, and the same in CI 57d2ac5;
+  doc/dev/failures-lock.md).
 - **A split vco deck stopped during start-up at ff_cold** at 3.3 ps steps; the bench's ladder ran
   it at 2.97 ps (doc/dev/failures-vco.md, no. 25).
 
@@ -527,7 +528,7 @@ failures-lock.md.
 - **The flow's final report crashed with no display**: the stock script opens OpenROAD's GUI to
   save pictures, and Qt found no platform. Fix: flow/run.sh sets QT_QPA_PLATFORM=offscreen.
 - **The first floorplan routed slowly**: at 45 % utilisation and a placement density of 0.65,
-  detailed route left 1074 violations after its first pass, around pin access of the ~510 tie
+  detailed route left 1074 violations after its first pass (a floorplan trial by hand, 2026-12-21), around pin access of the ~510 tie
   cells (one for each unused asynchronous set pin of ASAP7's reset flop) and the ~560 flops packed
   beside them, and its second pass was still at 331 after 80 %. Fix: 40 % utilisation, density
   0.55, ABC's area script and cell padding in placement; detailed route then clears every
