@@ -506,6 +506,7 @@ of the design's own budgets and of the benches, each with its figures:
 | vtoi-noise-budget | V-to-I and bias carry most of the integer jitter, above their share of the budget |
 | lock-start-phase | the lock bench starts 0.2 to 0.5 ns off the loop's mean phase, where the architecture states 0.3 to 0.5 ns |
 | spe-grid, bench-grids, precnt-en-aperture | the benches' time grids and precnt's asynchronous gate, each within its row |
+| flow-klayout-drc | flow_drc counts detailed route's own violations; the kit's KLayout deck has not been run on the final layout |
 | cpu-budget, lock-runtime | CI takes longer than its budget of 150 core-minutes, and the lock bench longer than 20 minutes a corner at the fast corners |
 
 ## Where the full figures are
