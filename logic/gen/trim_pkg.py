@@ -41,6 +41,8 @@ def width(xq):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) > 1 and sys.argv[1].startswith("-"):
+        sys.exit(__doc__)
     out = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "logic", "rtl", "trim_pkg.sv")
     with open(out, "w") as f:
         f.write(text())
