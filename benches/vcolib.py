@@ -112,6 +112,9 @@ def tt_corner(c):
              f".include {model.group(1)}{row['process'].upper()}{model.group(3)}",
              ".option seed=1", f".temp {row['temp']}", f".param vdd={row['vdd']}"]
     lines += [f".param {k}={v}" for k, v in row["params"].items()]
+    # the configuration's own includes (the junction rule) follow the corner's lines
+    lines += [ln for ln in hdr.splitlines()
+              if ln.lower().startswith(".include") and "7nm_" not in ln]
     path = os.path.join(c["dir"], "header_tt.spice")
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")

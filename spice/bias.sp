@@ -23,50 +23,50 @@
 *    through their own diodes), start-up injection cut, ibp to vdd, divider open.
 .subckt bias vdd vss en ibp ibn iref
 * --- beta multiplier
-Nma vbn vbn vss vss nmos_lvt nfin=5 l=42n    $ Ma: diode, 5 fins (weak inversion at ~10 uA)
-Nmb vbp vbn sb vss nmos_lvt nfin=40 l=42n    $ Mb: 8x Ma, ln(8) sets the Vgs difference across Rs
+Nma vbn vbn vss vss nmos_lvt nfin=5 l=42n asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} $ Ma: diode, 5 fins (weak inversion at ~10 uA)
+Nmb vbp vbn sb vss nmos_lvt nfin=40 l=42n asej={jarea(40)} adej={jarea(40)} psej={jperim(40)} pdej={jperim(40)} $ Mb: 8x Ma, ln(8) sets the Vgs difference across Rs
 Rs sb vss {10k*rfac}                         $ ~75 mV / 10 kOhm: ~7.5-10 uA, five times the first cut for the noise it injects through Nci
-Npa vbn vbp vdd vdd pmos_lvt nfin=10 l=42n   $ PMOS mirror 1:1, twice minimum length for matching
-Npb vbp vbp vdd vdd pmos_lvt nfin=10 l=42n   $ PMOS diode on Mb's branch
+Npa vbn vbp vdd vdd pmos_lvt nfin=10 l=42n asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)} $ PMOS mirror 1:1, twice minimum length for matching
+Npb vbp vbp vdd vdd pmos_lvt nfin=10 l=42n asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)} $ PMOS diode on Mb's branch
 * --- start-up
-Nsu s vss vdd vdd pmos_rvt nfin=1 l=600n      $ weak pull-up of s: one long rvt (~2 uA, drawn only while Mk is on; was three in series)
-Nk s vbn vss vss nmos_slvt nfin=4            $ Mk: pulls s low once vbn carries the bias (>> the pull-up)
-Nms vbp s sm vss nmos_lvt nfin=1             $ Ms: start-up injection, off (Vgs < 0) in operation
-Nme sm en vbn vss nmos_lvt nfin=1            $ en=0: no injection (s then rests high, no current)
-Npo vbp en vdd vdd pmos_lvt nfin=2           $ en=0: PMOS gates to vdd
+Nsu s vss vdd vdd pmos_rvt nfin=1 l=600n asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ weak pull-up of s: one long rvt (~2 uA, drawn only while Mk is on; was three in series)
+Nk s vbn vss vss nmos_slvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ Mk: pulls s low once vbn carries the bias (>> the pull-up)
+Nms vbp s sm vss nmos_lvt nfin=1 asej={jarea(1)/2} adej={jarea(1)} psej={jperim(1)/2} pdej={jperim(1)} $ Ms: start-up injection, off (Vgs < 0) in operation
+Nme sm en vbn vss nmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)/2} psej={jperim(1)} pdej={jperim(1)/2} $ en=0: no injection (s then rests high, no current)
+Npo vbp en vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ en=0: PMOS gates to vdd
 * --- V/R loop: vr = vdd/2, va forced to vr across Rref
 Rd1 vdd vr {200k*rfac}                       $ divider: a ratio, so R's spread cancels; 1.75 uA
 Rd2 vr vsw {200k*rfac}
-Nsw vsw en vss vss nmos_lvt nfin=4           $ divider switch, ~1 mV at 1.75 uA (0.3 % ratio error)
-Ntl tl vbn vss vss nmos_lvt nfin=2 l=42n     $ amplifier tail: 0.4x the beta-multiplier current (~4 uA, as before its scaling)
-Nd1 d1 va tl vss nmos_lvt nfin=2             $ input pair, NMOS: common mode ~0.33-0.37 V
-Nd2 g vr tl vss nmos_lvt nfin=2  $ same size and reason as the device above (the other half of its gate, stack or pair)
-Nl1 d1 d1 vdd vdd pmos_lvt nfin=2 l=42n      $ mirror load; output g drives the pass gate
-Nl2 g d1 vdd vdd pmos_lvt nfin=2 l=42n  $ same size and reason as the device above (the other half of its gate, stack or pair)
+Nsw vsw en vss vss nmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ divider switch, ~1 mV at 1.75 uA (0.3 % ratio error)
+Ntl tl vbn vss vss nmos_lvt nfin=2 l=42n asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ amplifier tail: 0.4x the beta-multiplier current (~4 uA, as before its scaling)
+Nd1 d1 va tl vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ input pair, NMOS: common mode ~0.33-0.37 V
+Nd2 g vr tl vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ same size and reason as the device above (the other half of its gate, stack or pair)
+Nl1 d1 d1 vdd vdd pmos_lvt nfin=2 l=42n asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ mirror load; output g drives the pass gate
+Nl2 g d1 vdd vdd pmos_lvt nfin=2 l=42n asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ same size and reason as the device above (the other half of its gate, stack or pair)
 Cm g va {30f*cfac}                           $ Miller compensation across the pass device: GBW ~ gm(pair)/Cm ~0.3 GHz, the pole at va split far out;
 *                                              it needs only g - va (~0.04 V) to change, so from a uic start at 0 V the loop settles in ~3 ns
 *                                              (a 200 fF cap g-vdd slewed at ~20 mV/ns and held the ring 16-72 % fast until 23-39 ns)
 Cg g vdd {20f*cfac}                          $ keeps g on vdd at high frequency (supply steps reach Iref as before)
-Npg g en vdd vdd pmos_lvt nfin=1             $ en=0: pass devices off
-Nps va g vdd vdd pmos_lvt nfin=8 l=42n       $ pass device: 10 uA at ~0.33 V Vsd
+Npg g en vdd vdd pmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ en=0: pass devices off
+Nps va g vdd vdd pmos_lvt nfin=8 l=42n asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ pass device: 10 uA at ~0.33 V Vsd
 Rref va vss {35k*rfac}                       $ the reference resistor: vdd/2 / 35 kOhm = 10 uA at tt
-Nmo1 ibn g vdd vdd pmos_lvt nfin=8 l=42n     $ Mo1: twin of the pass device, Iref into the ibn diode
-Nibn ibn ibn vss vss nmos_lvt nfin=4         $ contract: ibn diode, nmos_lvt nfin=4 at vss
-Nmo2 ibp ibn vss vss nmos_lvt nfin=4         $ Mo2: ibn copied 1:1 into the ibp diode
-Nibp ibp ibp vdd vdd pmos_lvt nfin=4         $ contract: ibp diode, pmos_lvt nfin=4 at vdd
-Nof2 ibp en vdd vdd pmos_lvt nfin=1          $ en=0: ibp to vdd
+Nmo1 ibn g vdd vdd pmos_lvt nfin=8 l=42n asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ Mo1: twin of the pass device, Iref into the ibn diode
+Nibn ibn ibn vss vss nmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ contract: ibn diode, nmos_lvt nfin=4 at vss
+Nmo2 ibp ibn vss vss nmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ Mo2: ibn copied 1:1 into the ibp diode
+Nibp ibp ibp vdd vdd pmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ contract: ibp diode, pmos_lvt nfin=4 at vdd
+Nof2 ibp en vdd vdd pmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ en=0: ibp to vdd
 * --- iref: Vgs/R loop and its output follower
-Nc1 cy cx vss vss nmos_slvt nfin=40 l=42n    $ M1: its Vgs (~0.24 V at tt, CTAT) sits across Rc
+Nc1 cy cx vss vss nmos_slvt nfin=40 l=42n asej={jarea(40)} adej={jarea(40)} psej={jperim(40)} pdej={jperim(40)} $ M1: its Vgs (~0.24 V at tt, CTAT) sits across Rc
 Rc cx vss {3.7k*rfac}                        $ Ictat = Vgs1 / Rc, ~66 uA at tt: ten times the first cut, for the loop's noise in iref
-Nc2 cz cy cx vss nmos_slvt nfin=80           $ M2: follower into Rc; slvt, so cy = Vgs1 + Vgs2 stays ~0.2 V under vdd at 0.665 V
-Ncz cz cz vdd vdd pmos_slvt nfin=160 l=84n   $ CTAT diode; slvt and 160 fins leave M2 ~0.1 V of Vds at 0.665 V (at 40 fins M2 ran in triode at ss, -40 C, rfac 0.8 and iref rose 6.7 % against 0.735 V)
-Ncy cy cz vdd vdd pmos_slvt nfin=160 l=84n   $ copy into M1, 1:1 with the diode
-Nci cy vbp vdd vdd pmos_lvt nfin=10 l=42n    $ start: ~10 uA PTAT into M1's drain, so the loop has no zero-current state; the same share of M1's current as in the first cut
-Nf2 iref cy cxo vss nmos_slvt nfin=72        $ output follower: at ~7x M2's density its Vgs exceeds M2's, so cxo sits ~0.07 V under cx and leaves it Vds at 0.665 V
+Nc2 cz cy cx vss nmos_slvt nfin=80 asej={jarea(80)} adej={jarea(80)} psej={jperim(80)} pdej={jperim(80)} $ M2: follower into Rc; slvt, so cy = Vgs1 + Vgs2 stays ~0.2 V under vdd at 0.665 V
+Ncz cz cz vdd vdd pmos_slvt nfin=160 l=84n asej={jarea(160)} adej={jarea(160)} psej={jperim(160)} pdej={jperim(160)} $ CTAT diode; slvt and 160 fins leave M2 ~0.1 V of Vds at 0.665 V (at 40 fins M2 ran in triode at ss, -40 C, rfac 0.8 and iref rose 6.7 % against 0.735 V)
+Ncy cy cz vdd vdd pmos_slvt nfin=160 l=84n asej={jarea(160)} adej={jarea(160)} psej={jperim(160)} pdej={jperim(160)} $ copy into M1, 1:1 with the diode
+Nci cy vbp vdd vdd pmos_lvt nfin=10 l=42n asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)} $ start: ~10 uA PTAT into M1's drain, so the loop has no zero-current state; the same share of M1's current as in the first cut
+Nf2 iref cy cxo vss nmos_slvt nfin=72 asej={jarea(72)} adej={jarea(72)} psej={jperim(72)} pdej={jperim(72)} $ output follower: at ~7x M2's density its Vgs exceeds M2's, so cxo sits ~0.07 V under cx and leaves it Vds at 0.665 V
 Rco cxo vss {445*rfac}                       $ cxo / Rco ~0.35 mA at tt, with the PTAT share below ~0.36 mA; degenerated, so the drain (vtoi's diode, moving with vdd) barely moves it
-Noc cz en vdd vdd pmos_lvt nfin=4            $ en=0: CTAT loop off
+Noc cz en vdd vdd pmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ en=0: CTAT loop off
 * --- PTAT share of iref
-Nptat iref vbn vss vss nmos_lvt nfin=6 l=42n $ beta multiplier copied 6:5 into iref (~10 uA at tt, rising ~1.7x over -40..125 C): moves f at a fixed band about +1 % hot against cold, which the top bands need at ss (they fall hot)
+Nptat iref vbn vss vss nmos_lvt nfin=6 l=42n asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} $ beta multiplier copied 6:5 into iref (~10 uA at tt, rising ~1.7x over -40..125 C): moves f at a fixed band about +1 % hot against cold, which the top bands need at ss (they fall hot)
 Cw_sm sm vss {cwire}
 Cw_vbn vbn vss {cwire}
 Cw_vbp vbp vss {cwire}

@@ -41,56 +41,56 @@
 * shrinks at ss, and the chain took Icp 16 % over its V/R scaling at ff_hot (10 % under at
 * ss_cold). The b0 stage cannot match its diode (ibn is the contract's bare diode), so its
 * cascode holds Nk0a at ~0.1 V, where its current barely moves over the corners.
-Nk0a k0x ibn vss vss nmos_lvt nfin=7          $ contract mirror, default length: 15 uA at ~0.1 V Vds
-Nc0a pd1 ibn k0x vss nmos_slvt nfin=14        $ its cascode at the ibn gate: k0x = Vgs(lvt) - Vgs(slvt)
-Nk0b k0y ibn vss vss nmos_lvt nfin=1          $ b0 segment: 1/7 more
-Nc0b k0d ibn k0y vss nmos_slvt nfin=2         $ its cascode, same density as Nc0a
-Nk0s k0d icp0 pd1 vss nmos_rvt nfin=4         $ b0 switch into pd1; rvt: off at Vgs ~0, no leak
-Nk1a p1x pd1 vdd vdd pmos_lvt nfin=10 l=42n   $ pd1 diode, 10 fins always in
-Nc1a pd1 pd1 p1x vdd pmos_slvt nfin=60        $ its cascode; 6 x the fins puts p1x ~0.13 V under vdd
-Nk1b k1x pd1 vdd vdd pmos_lvt nfin=3 l=42n    $ b1 segment: in while b1 = 0, 13/10
-Nc1b k1d pd1 k1x vdd pmos_slvt nfin=18        $ its cascode, 6 x
-Nk1s k1d icp1 pd1 vdd pmos_rvt nfin=8         $ b1 switch, on at icp1 = 0; rvt: off at Vgs ~0
-Nk2a k2x pd1 vdd vdd pmos_lvt nfin=11 l=42n   $ pd1 mirror output: 11/13 or 11/10 of I(pd1)
-Nc2a nd pd1 k2x vdd pmos_slvt nfin=66         $ its cascode, 6 x
-Nk2b k2y pd1 vdd vdd pmos_lvt nfin=8 l=42n    $ b2 segment: 19/11
-Nc2b k2d pd1 k2y vdd pmos_slvt nfin=48        $ its cascode, 6 x
-Nk2s k2d icp2 nd vss nmos_slvt nfin=4         $ b2 switch into nd (~0.25 V): 0.4 V of drive
-Nk3d n3x nd vss vss nmos_lvt nfin=35 l=42n    $ nd diode: 10-32 uA, 0.3-1 uA/fin
-Nc3d nd nd n3x vss nmos_slvt nfin=210         $ its cascode; 6 x puts n3x at ~0.13 V
-Nk3a k3x nd vss vss nmos_lvt nfin=8 l=42n     $ nd mirror output into pb: 8/35
-Nc3a pb nd k3x vss nmos_slvt nfin=48          $ its cascode, 6 x
-Nk3b k3y nd vss vss nmos_lvt nfin=15 l=42n    $ b3 segment: 23/8
-Nc3b k3d nd k3y vss nmos_slvt nfin=90         $ its cascode, 6 x
-Nk3s k3d icp3 pb vss nmos_rvt nfin=16         $ b3 switch into pb; rvt: off at Vgs ~0, no leak
-Npb pb pb vdd vdd pmos_lvt nfin=30 l=42n      $ pb diode: Icp x 30/192 (2.9-21 uA at tt)
+Nk0a k0x ibn vss vss nmos_lvt nfin=7 asej={jarea(7)} adej={jarea(7)/2} psej={jperim(7)} pdej={jperim(7)/2} $ contract mirror, default length: 15 uA at ~0.1 V Vds
+Nc0a pd1 ibn k0x vss nmos_slvt nfin=14 asej={jarea(14)/2} adej={jarea(14)} psej={jperim(14)/2} pdej={jperim(14)} $ its cascode at the ibn gate: k0x = Vgs(lvt) - Vgs(slvt)
+Nk0b k0y ibn vss vss nmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)/2} psej={jperim(1)} pdej={jperim(1)/2} $ b0 segment: 1/7 more
+Nc0b k0d ibn k0y vss nmos_slvt nfin=2 asej={jarea(2)/2} adej={jarea(2)/2} psej={jperim(2)/2} pdej={jperim(2)/2} $ its cascode, same density as Nc0a
+Nk0s k0d icp0 pd1 vss nmos_rvt nfin=4 asej={jarea(4)} adej={jarea(4)/2} psej={jperim(4)} pdej={jperim(4)/2} $ b0 switch into pd1; rvt: off at Vgs ~0, no leak
+Nk1a p1x pd1 vdd vdd pmos_lvt nfin=10 l=42n asej={jarea(10)} adej={jarea(10)/2} psej={jperim(10)} pdej={jperim(10)/2} $ pd1 diode, 10 fins always in
+Nc1a pd1 pd1 p1x vdd pmos_slvt nfin=60 asej={jarea(60)/2} adej={jarea(60)} psej={jperim(60)/2} pdej={jperim(60)} $ its cascode; 6 x the fins puts p1x ~0.13 V under vdd
+Nk1b k1x pd1 vdd vdd pmos_lvt nfin=3 l=42n asej={jarea(3)} adej={jarea(3)/2} psej={jperim(3)} pdej={jperim(3)/2} $ b1 segment: in while b1 = 0, 13/10
+Nc1b k1d pd1 k1x vdd pmos_slvt nfin=18 asej={jarea(18)/2} adej={jarea(18)/2} psej={jperim(18)/2} pdej={jperim(18)/2} $ its cascode, 6 x
+Nk1s k1d icp1 pd1 vdd pmos_rvt nfin=8 asej={jarea(8)} adej={jarea(8)/2} psej={jperim(8)} pdej={jperim(8)/2} $ b1 switch, on at icp1 = 0; rvt: off at Vgs ~0
+Nk2a k2x pd1 vdd vdd pmos_lvt nfin=11 l=42n asej={jarea(11)} adej={jarea(11)/2} psej={jperim(11)} pdej={jperim(11)/2} $ pd1 mirror output: 11/13 or 11/10 of I(pd1)
+Nc2a nd pd1 k2x vdd pmos_slvt nfin=66 asej={jarea(66)/2} adej={jarea(66)} psej={jperim(66)/2} pdej={jperim(66)} $ its cascode, 6 x
+Nk2b k2y pd1 vdd vdd pmos_lvt nfin=8 l=42n asej={jarea(8)} adej={jarea(8)/2} psej={jperim(8)} pdej={jperim(8)/2} $ b2 segment: 19/11
+Nc2b k2d pd1 k2y vdd pmos_slvt nfin=48 asej={jarea(48)/2} adej={jarea(48)} psej={jperim(48)/2} pdej={jperim(48)} $ its cascode, 6 x
+Nk2s k2d icp2 nd vss nmos_slvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ b2 switch into nd (~0.25 V): 0.4 V of drive
+Nk3d n3x nd vss vss nmos_lvt nfin=35 l=42n asej={jarea(35)} adej={jarea(35)/2} psej={jperim(35)} pdej={jperim(35)/2} $ nd diode: 10-32 uA, 0.3-1 uA/fin
+Nc3d nd nd n3x vss nmos_slvt nfin=210 asej={jarea(210)/2} adej={jarea(210)} psej={jperim(210)/2} pdej={jperim(210)} $ its cascode; 6 x puts n3x at ~0.13 V
+Nk3a k3x nd vss vss nmos_lvt nfin=8 l=42n asej={jarea(8)} adej={jarea(8)/2} psej={jperim(8)} pdej={jperim(8)/2} $ nd mirror output into pb: 8/35
+Nc3a pb nd k3x vss nmos_slvt nfin=48 asej={jarea(48)/2} adej={jarea(48)} psej={jperim(48)/2} pdej={jperim(48)} $ its cascode, 6 x
+Nk3b k3y nd vss vss nmos_lvt nfin=15 l=42n asej={jarea(15)} adej={jarea(15)/2} psej={jperim(15)} pdej={jperim(15)/2} $ b3 segment: 23/8
+Nc3b k3d nd k3y vss nmos_slvt nfin=90 asej={jarea(90)/2} adej={jarea(90)/2} psej={jperim(90)/2} pdej={jperim(90)/2} $ its cascode, 6 x
+Nk3s k3d icp3 pb vss nmos_rvt nfin=16 asej={jarea(16)} adej={jarea(16)/2} psej={jperim(16)} pdej={jperim(16)/2} $ b3 switch into pb; rvt: off at Vgs ~0, no leak
+Npb pb pb vdd vdd pmos_lvt nfin=30 l=42n asej={jarea(30)} adej={jarea(30)} psej={jperim(30)} pdej={jperim(30)} $ pb diode: Icp x 30/192 (2.9-21 uA at tt)
 
 * --- DN bias: a copy of pb into the nb diode, less the dump loop's trim
-Nnc nb pb vdd vdd pmos_lvt nfin=76 l=42n      $ copy: Icp x 0.40, the nb share plus the nominal trim
-Nnb nb nb vss vss nmos_lvt nfin=48 l=42n      $ nb diode: Icp/4 nominal, the DN sink's density
-Ntr nb vi vss vss nmos_lvt nfin=32 l=42n      $ trim: 4 x I(Nvi); nominal Icp x 0.15, so DN can rise
+Nnc nb pb vdd vdd pmos_lvt nfin=76 l=42n asej={jarea(76)} adej={jarea(76)} psej={jperim(76)} pdej={jperim(76)} $ copy: Icp x 0.40, the nb share plus the nominal trim
+Nnb nb nb vss vss nmos_lvt nfin=48 l=42n asej={jarea(48)} adej={jarea(48)} psej={jperim(48)} pdej={jperim(48)} $ nb diode: Icp/4 nominal, the DN sink's density
+Ntr nb vi vss vss nmos_lvt nfin=32 l=42n asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)} $ trim: 4 x I(Nvi); nominal Icp x 0.15, so DN can rise
 *                                               +60 % or fall to 0 (copy mismatch is ~13 % sigma)
 
 * --- dump loop amplifier: dump against vctrl, into vi
-Nrt rt pb vdd vdd pmos_lvt nfin=24 l=42n      $ tail: Icp/8 (follows the code)
-Nr1 vi dump rt vdd pmos_slvt nfin=64          $ pair, dump side: dump up -> less into vi -> more DN
-Nr2 va vctrl rt vdd pmos_slvt nfin=64         $ pair, vctrl side; 64 fins: ~3.5 mV offset sigma
-Nvi vi vi vss vss nmos_lvt nfin=8 l=42n       $ load diode, dump side; Ntr's density (Ntr = 4 x)
-Nva va va vss vss nmos_lvt nfin=8 l=42n       $ load diode, vctrl side
-Nx1 vi va vss vss nmos_lvt nfin=5 l=42n       $ cross-coupled pair at 5/8 of the diodes: the
-Nx2 va vi vss vss nmos_lvt nfin=5 l=42n       $ load's differential gain x 1/(1 - 5/8) = 2.7 (no
+Nrt rt pb vdd vdd pmos_lvt nfin=24 l=42n asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)} $ tail: Icp/8 (follows the code)
+Nr1 vi dump rt vdd pmos_slvt nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)} $ pair, dump side: dump up -> less into vi -> more DN
+Nr2 va vctrl rt vdd pmos_slvt nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)} $ pair, vctrl side; 64 fins: ~3.5 mV offset sigma
+Nvi vi vi vss vss nmos_lvt nfin=8 l=42n asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ load diode, dump side; Ntr's density (Ntr = 4 x)
+Nva va va vss vss nmos_lvt nfin=8 l=42n asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ load diode, vctrl side
+Nx1 vi va vss vss nmos_lvt nfin=5 l=42n asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} $ cross-coupled pair at 5/8 of the diodes: the
+Nx2 va vi vss vss nmos_lvt nfin=5 l=42n asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} $ load's differential gain x 1/(1 - 5/8) = 2.7 (no
 *                                               latch below 1): the dump offset a given trim needs
 *                                               is 2.7 x smaller (see failures-pump.md)
 Cdump dump vss {0.33p*cfac}                   $ the loop's dominant pole: ~10 % overshoot at code 15;
 *                                               a 40 ps one-sided pulse at code 8 moves it ~7 mV
 
 * --- output: source, sink and steering switches
-Nup su pb vdd vdd pmos_lvt nfin=192 l=42n     $ UP source, >= 32 fins (R3); 0.1-1 uA/fin
-Ndn sd nb vss vss nmos_lvt nfin=192 l=42n     $ DN sink, same
-Nuv su upb vctrl vdd pmos_slvt nfin=32        $ UP -> vctrl while up = 1
-Nud su up dump vdd pmos_slvt nfin=32          $ UP -> dump while up = 0
-Ndv sd dn vctrl vss nmos_slvt nfin=32         $ DN <- vctrl while dn = 1
-Ndd sd dnb dump vss nmos_slvt nfin=32         $ DN <- dump while dn = 0
+Nup su pb vdd vdd pmos_lvt nfin=192 l=42n asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)} $ UP source, >= 32 fins (R3); 0.1-1 uA/fin
+Ndn sd nb vss vss nmos_lvt nfin=192 l=42n asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)} $ DN sink, same
+Nuv su upb vctrl vdd pmos_slvt nfin=32 asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)} $ UP -> vctrl while up = 1
+Nud su up dump vdd pmos_slvt nfin=32 asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)} $ UP -> dump while up = 0
+Ndv sd dn vctrl vss nmos_slvt nfin=32 asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)} $ DN <- vctrl while dn = 1
+Ndd sd dnb dump vss nmos_slvt nfin=32 asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)} $ DN <- dump while dn = 0
 
 * --- wire load on every local net
 Cw_k0x k0x vss {cwire}

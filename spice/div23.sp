@@ -16,40 +16,40 @@
 * large), nfin=3 on the 3-high stacks.
 .subckt div23 vdd vss ci p mi co mo
 * --- local inverted clock
-Nckp cib ci vdd vdd pmos_lvt nfin=2      $ cib drives 2 clocked devices per flop: nfin 2
-Nckn cib ci vss vss nmos_lvt nfin=2      $ same
+Nckp cib ci vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ cib drives 2 clocked devices per flop: nfin 2
+Nckn cib ci vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ same
 * --- flop A master: ma = !(co | mo & p) while ci low
-Nam1 a1 co vdd vdd pmos_lvt nfin=3       $ 3-high pull-up stack (co, mo||p, ci): nfin 3
-Nam2 a2 mo a1 vdd pmos_lvt nfin=3        $ mo || p branch
-Nam3 a2 p a1 vdd pmos_lvt nfin=3         $ same
-Namc ma ci a2 vdd pmos_lvt nfin=3        $ clock PMOS at the output: on while ci low
-Nanc ma cib a3 vss nmos_lvt nfin=2       $ clock NMOS at the output: on while ci low
-Nan1 a3 co vss vss nmos_lvt nfin=2       $ pull-down co
-Nan2 a3 mo a4 vss nmos_lvt nfin=3        $ mo & p series branch (2-high: nfin 3)
-Nan3 a4 p vss vss nmos_lvt nfin=3        $ same
-Naip mab ma vdd vdd pmos_lvt nfin=2      $ master inverter, drives the slave TG
-Nain mab ma vss vss nmos_lvt nfin=2      $ same
+Nam1 a1 co vdd vdd pmos_lvt nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} $ 3-high pull-up stack (co, mo||p, ci): nfin 3
+Nam2 a2 mo a1 vdd pmos_lvt nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} $ mo || p branch
+Nam3 a2 p a1 vdd pmos_lvt nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} $ same
+Namc ma ci a2 vdd pmos_lvt nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} $ clock PMOS at the output: on while ci low
+Nanc ma cib a3 vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ clock NMOS at the output: on while ci low
+Nan1 a3 co vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ pull-down co
+Nan2 a3 mo a4 vss nmos_lvt nfin=3 asej={jarea(3)/2} adej={jarea(3)} psej={jperim(3)/2} pdej={jperim(3)} $ mo & p series branch (2-high: nfin 3)
+Nan3 a4 p vss vss nmos_lvt nfin=3 asej={jarea(3)} adej={jarea(3)/2} psej={jperim(3)} pdej={jperim(3)/2} $ same
+Naip mab ma vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ master inverter, drives the slave TG
+Nain mab ma vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ same
 * --- flop A slave: sa = mab while ci high; co = !sa
-Natn sa ci mab vss nmos_lvt nfin=2       $ transmission gate, on while ci high
-Natp sa cib mab vdd pmos_lvt nfin=2      $ same
-Naop co sa vdd vdd pmos_lvt nfin=3       $ output inverter: co clocks the next cell, gates here
-Naon co sa vss vss nmos_lvt nfin=3       $ same
+Natn sa ci mab vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ transmission gate, on while ci high
+Natp sa cib mab vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ same
+Naop co sa vdd vdd pmos_lvt nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} $ output inverter: co clocks the next cell, gates here
+Naon co sa vss vss nmos_lvt nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} $ same
 * --- flop B master: mb = !(co & mi) while ci low
-Nbm1 b1 co vdd vdd pmos_lvt nfin=2       $ NAND pull-up (co || mi) in series with the clock PMOS
-Nbm2 b1 mi vdd vdd pmos_lvt nfin=2       $ same
-Nbmc mb ci b1 vdd pmos_lvt nfin=2        $ clock PMOS, on while ci low
-Nbnc mb cib b2 vss nmos_lvt nfin=3       $ 3-high NMOS stack (cib, co, mi): nfin 3
-Nbn1 b2 co b3 vss nmos_lvt nfin=3        $ same
-Nbn2 b3 mi vss vss nmos_lvt nfin=3       $ same
-Nbip mbb mb vdd vdd pmos_lvt nfin=2      $ master inverter, drives the clocked slave inverter
-Nbin mbb mb vss vss nmos_lvt nfin=2      $ same
+Nbm1 b1 co vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ NAND pull-up (co || mi) in series with the clock PMOS
+Nbm2 b1 mi vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ same
+Nbmc mb ci b1 vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ clock PMOS, on while ci low
+Nbnc mb cib b2 vss nmos_lvt nfin=3 asej={jarea(3)/2} adej={jarea(3)} psej={jperim(3)/2} pdej={jperim(3)} $ 3-high NMOS stack (cib, co, mi): nfin 3
+Nbn1 b2 co b3 vss nmos_lvt nfin=3 asej={jarea(3)/2} adej={jarea(3)/2} psej={jperim(3)/2} pdej={jperim(3)/2} $ same
+Nbn2 b3 mi vss vss nmos_lvt nfin=3 asej={jarea(3)} adej={jarea(3)/2} psej={jperim(3)} pdej={jperim(3)/2} $ same
+Nbip mbb mb vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ master inverter, drives the clocked slave inverter
+Nbin mbb mb vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ same
 * --- flop B slave: sb = !mbb while ci high (clocked inverter); mo = !sb
-Nbsp1 b6 mbb vdd vdd pmos_lvt nfin=2     $ clocked inverter, on while ci high
-Nbsp2 sb cib b6 vdd pmos_lvt nfin=2      $ same
-Nbsn2 sb ci b7 vss nmos_lvt nfin=2       $ same
-Nbsn1 b7 mbb vss vss nmos_lvt nfin=2     $ same
-Nbop mo sb vdd vdd pmos_lvt nfin=2       $ output inverter: mo drives the previous cell's mi
-Nbon mo sb vss vss nmos_lvt nfin=2       $ same
+Nbsp1 b6 mbb vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)/2} psej={jperim(2)} pdej={jperim(2)/2} $ clocked inverter, on while ci high
+Nbsp2 sb cib b6 vdd pmos_lvt nfin=2 asej={jarea(2)/2} adej={jarea(2)} psej={jperim(2)/2} pdej={jperim(2)} $ same
+Nbsn2 sb ci b7 vss nmos_lvt nfin=2 asej={jarea(2)/2} adej={jarea(2)} psej={jperim(2)/2} pdej={jperim(2)} $ same
+Nbsn1 b7 mbb vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)/2} psej={jperim(2)} pdej={jperim(2)/2} $ same
+Nbop mo sb vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ output inverter: mo drives the previous cell's mi
+Nbon mo sb vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ same
 * --- wire load on every local net
 Cw_cib cib vss {cwire}
 Cw_ma ma vss {cwire}

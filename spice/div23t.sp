@@ -14,42 +14,42 @@
 * 3-high PMOS stacks (equal rise and fall on the stage-1 nodes).
 .subckt div23t vdd vss ci p mi co mo
 * --- local inverters: stage 1 of flop B wants co & mi as a NOR of complements
-Nicp cob co vdd vdd pmos_lvt nfin=1     $ cob: off the critical path (a full cycle), minimum
-Nicn cob co vss vss nmos_lvt nfin=1     $ minimum
-Nimp mib mi vdd vdd pmos_lvt nfin=2     $ mib: on the mi path (cell 2 -> here within one ck cycle)
-Nimn mib mi vss vss nmos_lvt nfin=2     $ same
+Nicp cob co vdd vdd pmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ cob: off the critical path (a full cycle), minimum
+Nicn cob co vss vss nmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ minimum
+Nimp mib mi vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ mib: on the mi path (cell 2 -> here within one ck cycle)
+Nimn mib mi vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ same
 * --- flop A: co+ = !(co | mo & p); stage 1 OAI21 into xa, clock PMOS next to xa
-Na1p1 a1 co vdd vdd pmos_lvt nfin=3      $ 3-high stack (co, mo||p, ci): nfin 3 for the rise in T/2
-Na1p2 a2 mot a1 vdd pmos_lvt nfin=3      $ mot || p branch of the OAI pull-up
-Na1p3 a2 p a1 vdd pmos_lvt nfin=3        $ same
-Na1pc xa ci a2 vdd pmos_lvt nfin=3       $ clock PMOS: stage 1 transparent while ci is low
-Na1n1 xa co vss vss nmos_lvt nfin=2      $ pull-down co: xa falls right after co rises
-Na1n3 xa p a3 vss nmos_lvt nfin=2        $ mot & p series branch, p next to xa: a3 is emptied by
-Na1n2 a3 mot vss vss nmos_lvt nfin=2     $ mot each period, so no charge reaches xa (failures-div)
-Na2p ya ci vdd vdd pmos_lvt nfin=2       $ stage 2 precharge while ci low
-Na2n1 ya xa a4 vss nmos_lvt nfin=2       $ stage 2 evaluate: ya = !xa while ci high
-Na2n2 a4 ci vss vss nmos_lvt nfin=2      $ clocked foot
-Na3p co ya vdd vdd pmos_lvt nfin=3       $ stage 3 pull-up: co drives cell 1's clock, flop B, cob
-Na3n1 co ci a5 vss nmos_lvt nfin=3       $ clocked; holds co while ci low
-Na3n2 a5 ya vss vss nmos_lvt nfin=3      $ pull-down
+Na1p1 a1 co vdd vdd pmos_lvt nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} $ 3-high stack (co, mo||p, ci): nfin 3 for the rise in T/2
+Na1p2 a2 mot a1 vdd pmos_lvt nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} $ mot || p branch of the OAI pull-up
+Na1p3 a2 p a1 vdd pmos_lvt nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} $ same
+Na1pc xa ci a2 vdd pmos_lvt nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} $ clock PMOS: stage 1 transparent while ci is low
+Na1n1 xa co vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ pull-down co: xa falls right after co rises
+Na1n3 xa p a3 vss nmos_lvt nfin=2 asej={jarea(2)/2} adej={jarea(2)} psej={jperim(2)/2} pdej={jperim(2)} $ mot & p series branch, p next to xa: a3 is emptied by
+Na1n2 a3 mot vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)/2} psej={jperim(2)} pdej={jperim(2)/2} $ mot each period, so no charge reaches xa (failures-div)
+Na2p ya ci vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ stage 2 precharge while ci low
+Na2n1 ya xa a4 vss nmos_lvt nfin=2 asej={jarea(2)/2} adej={jarea(2)} psej={jperim(2)/2} pdej={jperim(2)} $ stage 2 evaluate: ya = !xa while ci high
+Na2n2 a4 ci vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)/2} psej={jperim(2)} pdej={jperim(2)/2} $ clocked foot
+Na3p co ya vdd vdd pmos_lvt nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} $ stage 3 pull-up: co drives cell 1's clock, flop B, cob
+Na3n1 co ci a5 vss nmos_lvt nfin=3 asej={jarea(3)/2} adej={jarea(3)} psej={jperim(3)/2} pdej={jperim(3)} $ clocked; holds co while ci low
+Na3n2 a5 ya vss vss nmos_lvt nfin=3 asej={jarea(3)} adej={jarea(3)/2} psej={jperim(3)} pdej={jperim(3)/2} $ pull-down
 * --- flop B: mo+ = co & mi = !(cob | mib); stage 1 NOR into xb
-Nb1p1 b1 cob vdd vdd pmos_lvt nfin=3     $ 3-high stack (cob, mib, ci)
-Nb1p2 b2 mib b1 vdd pmos_lvt nfin=3      $ same
-Nb1pc xb ci b2 vdd pmos_lvt nfin=3       $ clock PMOS next to xb
-Nb1n1 xb cob vss vss nmos_lvt nfin=1     $ NOR pull-downs: parallel, one fin each is enough
-Nb1n2 xb mib vss vss nmos_lvt nfin=1     $ same
-Nb2p yb ci vdd vdd pmos_lvt nfin=2       $ stage 2 precharge
-Nb2n1 yb xb b4 vss nmos_lvt nfin=2       $ stage 2 evaluate
-Nb2n2 b4 ci vss vss nmos_lvt nfin=2      $ clocked foot
-Nb3p mot yb vdd vdd pmos_lvt nfin=2      $ stage 3 (mot: flop A's input and the buffer, local)
-Nb3n1 mot ci b5 vss nmos_lvt nfin=2      $ clocked
-Nb3n2 b5 yb vss vss nmos_lvt nfin=2      $ pull-down
+Nb1p1 b1 cob vdd vdd pmos_lvt nfin=3 asej={jarea(3)} adej={jarea(3)/2} psej={jperim(3)} pdej={jperim(3)/2} $ 3-high stack (cob, mib, ci)
+Nb1p2 b2 mib b1 vdd pmos_lvt nfin=3 asej={jarea(3)/2} adej={jarea(3)/2} psej={jperim(3)/2} pdej={jperim(3)/2} $ same
+Nb1pc xb ci b2 vdd pmos_lvt nfin=3 asej={jarea(3)/2} adej={jarea(3)} psej={jperim(3)/2} pdej={jperim(3)} $ clock PMOS next to xb
+Nb1n1 xb cob vss vss nmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ NOR pull-downs: parallel, one fin each is enough
+Nb1n2 xb mib vss vss nmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ same
+Nb2p yb ci vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ stage 2 precharge
+Nb2n1 yb xb b4 vss nmos_lvt nfin=2 asej={jarea(2)/2} adej={jarea(2)} psej={jperim(2)/2} pdej={jperim(2)} $ stage 2 evaluate
+Nb2n2 b4 ci vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)/2} psej={jperim(2)} pdej={jperim(2)/2} $ clocked foot
+Nb3p mot yb vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ stage 3 (mot: flop A's input and the buffer, local)
+Nb3n1 mot ci b5 vss nmos_lvt nfin=2 asej={jarea(2)/2} adej={jarea(2)} psej={jperim(2)/2} pdej={jperim(2)} $ clocked
+Nb3n2 b5 yb vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)/2} psej={jperim(2)} pdej={jperim(2)/2} $ pull-down
 * --- output buffer: mot floats while ci is low (TSPC) and takes kick-back from the loads' clocked
 *     gates; mo (the mmd output, into the retime flop) is driven statically at all times
-Nbo1p mob mot vdd vdd pmos_lvt nfin=2    $ first buffer inverter, small load on mot
-Nbo1n mob mot vss vss nmos_lvt nfin=2    $ same
-Nbo2p mo mob vdd vdd pmos_lvt nfin=3     $ drives the retime flop's d (mout) and the wire
-Nbo2n mo mob vss vss nmos_lvt nfin=3     $ same
+Nbo1p mob mot vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ first buffer inverter, small load on mot
+Nbo1n mob mot vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ same
+Nbo2p mo mob vdd vdd pmos_lvt nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} $ drives the retime flop's d (mout) and the wire
+Nbo2n mo mob vss vss nmos_lvt nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} $ same
 * --- wire load on every local net
 Cw_cob cob vss {cwire}
 Cw_mib mib vss {cwire}

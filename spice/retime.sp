@@ -11,34 +11,34 @@
 * both latches. Devices lvt.
 .subckt retime vdd vss d ck q
 * --- clock: ck -> ck1 -> ck2 -> ckn -> ckd (sampling clock) -> ckdb (its complement, lags)
-Nc1p ck1 ck vdd vdd pmos_lvt nfin=1      $ first delay inverter, minimum ck load for the ring
-Nc1n ck1 ck vss vss nmos_lvt nfin=1      $ same
-Nc5p ck2 ck1 vdd vdd pmos_lvt nfin=1     $ delay inverter (centring), minimum
-Nc5n ck2 ck1 vss vss nmos_lvt nfin=1     $ same
-Nc4p ckn ck2 vdd vdd pmos_lvt nfin=2     $ delay inverter, drives the ckd inverter
-Nc4n ckn ck2 vss vss nmos_lvt nfin=2     $ same
-Nc2p ckd ckn vdd vdd pmos_lvt nfin=3     $ ckd drives 4 clocked devices and the third inverter
-Nc2n ckd ckn vss vss nmos_lvt nfin=3     $ same
-Nc3p ckdb ckd vdd vdd pmos_lvt nfin=2    $ complement for the other sides of the clocked devices
-Nc3n ckdb ckd vss vss nmos_lvt nfin=2    $ same
+Nc1p ck1 ck vdd vdd pmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ first delay inverter, minimum ck load for the ring
+Nc1n ck1 ck vss vss nmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ same
+Nc5p ck2 ck1 vdd vdd pmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ delay inverter (centring), minimum
+Nc5n ck2 ck1 vss vss nmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ same
+Nc4p ckn ck2 vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ delay inverter, drives the ckd inverter
+Nc4n ckn ck2 vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ same
+Nc2p ckd ckn vdd vdd pmos_lvt nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} $ ckd drives 4 clocked devices and the third inverter
+Nc2n ckd ckn vss vss nmos_lvt nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} $ same
+Nc3p ckdb ckd vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ complement for the other sides of the clocked devices
+Nc3n ckdb ckd vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ same
 * --- master: m1 = d while ckd high; m2 = !d
-Nmtn m1 ckd d vss nmos_lvt nfin=2        $ input TG, on while ckd high (one TG load for mout)
-Nmtp m1 ckdb d vdd pmos_lvt nfin=2       $ same
-Nmip m2 m1 vdd vdd pmos_lvt nfin=2       $ master inverter: drives the slave TG into q's driver
-Nmin m2 m1 vss vss nmos_lvt nfin=2       $ same
-Nmk1p r3 m2 vdd vdd pmos_lvt nfin=1      $ master keeper, on while ckd low: weak
-Nmk2p m1 ckd r3 vdd pmos_lvt nfin=1      $ same
-Nmk2n m1 ckdb r4 vss nmos_lvt nfin=1     $ same
-Nmk1n r4 m2 vss vss nmos_lvt nfin=1      $ same
+Nmtn m1 ckd d vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ input TG, on while ckd high (one TG load for mout)
+Nmtp m1 ckdb d vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ same
+Nmip m2 m1 vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ master inverter: drives the slave TG into q's driver
+Nmin m2 m1 vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ same
+Nmk1p r3 m2 vdd vdd pmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)/2} psej={jperim(1)} pdej={jperim(1)/2} $ master keeper, on while ckd low: weak
+Nmk2p m1 ckd r3 vdd pmos_lvt nfin=1 asej={jarea(1)/2} adej={jarea(1)} psej={jperim(1)/2} pdej={jperim(1)} $ same
+Nmk2n m1 ckdb r4 vss nmos_lvt nfin=1 asej={jarea(1)/2} adej={jarea(1)} psej={jperim(1)/2} pdej={jperim(1)} $ same
+Nmk1n r4 m2 vss vss nmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)/2} psej={jperim(1)} pdej={jperim(1)/2} $ same
 * --- slave: s1 = m2 while ckd low; q = !s1 = d
-Nstn s1 ckdb m2 vss nmos_lvt nfin=2      $ transmission gate on while ckd low
-Nstp s1 ckd m2 vdd pmos_lvt nfin=2       $ same
-Nqp q s1 vdd vdd pmos_lvt nfin=4         $ slave inverter and output driver: fdiv into the PFD
-Nqn q s1 vss vss nmos_lvt nfin=4         $ and the MASH's bridge
-Nsk1p r5 q vdd vdd pmos_lvt nfin=1       $ slave keeper, on while ckd high: weak
-Nsk2p s1 ckdb r5 vdd pmos_lvt nfin=1     $ same
-Nsk2n s1 ckd r6 vss nmos_lvt nfin=1      $ same
-Nsk1n r6 q vss vss nmos_lvt nfin=1       $ same
+Nstn s1 ckdb m2 vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ transmission gate on while ckd low
+Nstp s1 ckd m2 vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ same
+Nqp q s1 vdd vdd pmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ slave inverter and output driver: fdiv into the PFD
+Nqn q s1 vss vss nmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ and the MASH's bridge
+Nsk1p r5 q vdd vdd pmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)/2} psej={jperim(1)} pdej={jperim(1)/2} $ slave keeper, on while ckd high: weak
+Nsk2p s1 ckdb r5 vdd pmos_lvt nfin=1 asej={jarea(1)/2} adej={jarea(1)} psej={jperim(1)/2} pdej={jperim(1)} $ same
+Nsk2n s1 ckd r6 vss nmos_lvt nfin=1 asej={jarea(1)/2} adej={jarea(1)} psej={jperim(1)/2} pdej={jperim(1)} $ same
+Nsk1n r6 q vss vss nmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)/2} psej={jperim(1)} pdej={jperim(1)/2} $ same
 * --- wire load on every local net
 Cw_ck1 ck1 vss {cwire}
 Cw_ck2 ck2 vss {cwire}
