@@ -1,12 +1,9 @@
-* pll: the analog core of pontil-synth (a level above the leaf cells; decks .include it and take
-* the cells from the cell netlist or from spice/behav/). Digital interface as the architecture
-* states it; every local net of this level carries {cwire}.
-*   in : ref (250 MHz), band<4:0>, icp<3:0>, p<3:0> (ratio - 16), hold, vsel<1:0>,
-*        pfd_en, osc_en (ring and bias), cnt_en (prescaler), out_en (output gate)
-*   out: out (the clock, into its next stage), fdiv (retimed divider output), c16, q<3:0>
-*   vctrl is brought out for observation and for the bench's initial condition.
+* pll: analog core of pontil-synth
+* Include this level in the decks, with the cells from the cell netlist or from spice/behav/.
 .subckt pll vdd vss ref out band4 band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 p0
 + hold vsel1 vsel0 pfd_en osc_en cnt_en out_en fdiv c16 q3 q2 q1 q0 vctrl
+
+* analog blocks
 xbias vdd vss osc_en ibp ibn iref bias
 xpfd  vdd vss ref fdiv pfd_en up upb dn dnb pfd
 xcp   vdd vss up upb dn dnb icp3 icp2 icp1 icp0 ibp ibn vctrl cp
@@ -17,6 +14,8 @@ xobuf vdd vss ck out_en out obuf
 xmmd  vdd vss ck p3 p2 p1 p0 mout mmd
 xret  vdd vss mout ck fdiv retime
 xpre  vdd vss ck cnt_en q3 q2 q1 q0 c16 precnt
+
+* wire loads
 Cw_up up vss {cwire}
 Cw_upb upb vss {cwire}
 Cw_dn dn vss {cwire}
