@@ -1,4 +1,4 @@
-# Divider path notes: div23t, div23, mmd, retime, bench mmd
+# Divider path notes: div23t, div23, preg, mmd, retime, bench mmd
 
 ## Cells and port semantics
 
@@ -23,6 +23,42 @@ the rising edge of ci:
   latches, the slave's inverter is the 4-fin output driver. It samples d at the falling edge of
   ckd, which is ck delayed by four inverters (~16 ps at tt). ck sees 2 fins. 26 lvt devices.
 
+## Flops and sizes
+
+div23t holds two TSPC flops of the Yuan-Svensson kind, three stages each. The logic sits in
+stage 1, a static gate with the clock PMOS next to its output, so stage 1 is transparent while ci
+is low. Stage 2 precharges while ci is low and evaluates while it is high, and stage 3 holds while
+ci is low. Each flop's output therefore equals its stage-1 node at the rising edge. A TSPC
+stage 3 can dip when a high output is evaluated high again, but co and mo are never high two
+cycles running, so that case does not arise here. Flop A's stage 1 is an OAI21 (xa = !(co | mot &
+p)), and flop B's is a NOR of cob and mib (xb = co & mi). The devices are lvt, which gives the
+speed at ss_cold and 0.665 V while the dynamic nodes still hold at ff_hot. The clocked stages are
+2 fins to keep the load on ck small for the ring's last stage, and the three-high PMOS stacks are
+3 fins so that the stage-1 nodes rise as fast as they fall. mib is 2 fins because mi comes from
+cell 1 within one ck cycle, while cob has a whole cycle and is 1 fin. mot drives only flop A and
+the first buffer inverter (2 fins), and the second buffer inverter (3 fins) drives the retime
+flop and the wire.
+
+div23 holds two clocked-CMOS (C2MOS) master-slave flops with the logic in the clocked master gate.
+The master is transparent while ci is low and closes at the rising edge, and the slave passes
+while ci is high.
+
+| Flop | Master | Then | Slave | Output |
+|---|---|---|---|---|
+| A | clocked OAI21, ma = co+ | inverter to mab | transmission gate to sa = !co+ | inverter to co |
+| B | clocked NAND2, mb = !mo+ | inverter to mbb | clocked inverter to sb | inverter to mo |
+
+The fins follow the stack height. The three-high paths (flop A's pull-up and its mo & p branch,
+flop B's pull-down) are 3 fins and the rest 2, which leaves a large margin in one ci cycle at half
+the ring rate or less. co's inverter is 3 fins because co clocks the next cell and also feeds both
+flops' gates. The local cib inverter is 2 fins and drives four clocked gates. The latch nodes have
+no keepers, which saves 16 devices a cell (see "Dynamic nodes").
+
+The P register (preg) is four static latches, each an input transmission gate, two inverters and
+a feedback transmission gate, open while ld is low. The 2-fin output inverter drives a cell's p
+input and the feedback gate. A 1-fin inverter makes ldb for all eight clocked gates, because the
+load edge has a wide window (see "Load point" below).
+
 ## Device count (simulation time)
 
 The whole-loop lock deck pays every BSIM-CMG device at every time step, so the divider path was
@@ -43,7 +79,10 @@ margin by -0.7 ps at 12 GHz and made ckd a poorer proxy for the sampling instant
 
 ## mmd (spice/mmd.sp, level above, .include'd)
 
-- **Chain.** Cell i reads p<i>, mi(i) = mo(i+1), and mi(3) is tied high. Ratio = 16 + P.
+- **Chain.** The chain is the 2/3-cell divider of Vaucher et al. ("A Family of Low-Power Truly
+  Modular Programmable Dividers in Standard 0.35-um CMOS Technology", IEEE JSSC, July 2000).
+  Cell 0 is div23t on ck, and cells 1 to 3 are div23, each clocked by the previous cell's co.
+  Cell i reads p<i>, mi(i) = mo(i+1), and mi(3) is tied high. Ratio = 16 + P.
   At the end of a chain period every mo rises together. The swallows then come early in the next
   period: cell i reads p<i> at ck edge 1 + (P mod 2^i) after the output edge (edge 8 at most).
 - **Output.** mout is cell 0's mo, one ring cycle high once a divider period. It is launched by
