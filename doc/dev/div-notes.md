@@ -348,5 +348,5 @@ Measured (bench precnt, signoff sim --corner C, 2026-12-20, one ngspice at a tim
 Every window at every corner: formula count = gated edges = the planned n (333, 17, 1, 16, 63,
 0 at 12 GHz; 50, 17, 1, 16, 33, 0 at 3 GHz), no runts, shortest gated pulse 0.49-0.50 period.
 tt and ff_hot (61 s) were re-run with the final bench; ss_cold, ss_hot and ff_cold ran the same
-deck and measures before its last edit (line splits and text only). precnt.sp: circuit unchanged; one header
-comment line (this result) added after the runs.
+deck and measures before its last edit (line splits and text only). The precnt circuit was the
+same in all five runs. It has changed since (gates-notes.md, and the junction areas of 6cfcf23).
