@@ -65,12 +65,11 @@ TABLE_CAP = 1.03
 # ss_hot), and a deck with a faster point runs again.
 WORKERS = 2
 FINE_LEAST = 0.10
-# One band down settles fastest, in ring cycles rather than ns (vring's time constant goes as
-# 1 / I): at band 30 (tt) the period that starts 2.4 cycles after the step is within 0.03 % of
-# the settled one inside a DAC segment, 2.9 cycles after it across one within 0.01 %, while
-# band 0 at 0.20 V read 0.13 % high 1.6 cycles (0.4 ns) after its step
-SETTLE_BAND = 2.5
-SETTLE_SEGMENT = 3.0
+# One band down, in ring cycles: iref's recovery from a switched unit's gate charge (~0.2 ns)
+# sets it. The cycle that starts 5.7 cycles after 30 -> 29 is within 0.06 % (0.93 ns, ss_cold),
+# 6.6 cycles after 16 -> 15 across a segment within 0.08 % (0.97 ns, ff_hot)
+SETTLE_BAND = 6.0
+SETTLE_SEGMENT = 7.0
 # The supply pushing is a 0.2 % difference of two frequencies, read at 50 steps a cycle (3 ps):
 # six cycles there moved it by 7 % between two runs a tenth of a mV apart in vctrl
 NCYC_PUSH = 12

@@ -63,12 +63,13 @@ P_LOAD = 6            # the mmd's static P while it serves as a load (ratio 22)
 WORKERS = 1           # parallel ngspice runs
 
 
-# Settling of the core after a step, as the 3-cycle frequency's distance from its final value
-# (core deck, tt): a step down in band settles fastest (one band within a DAC segment 0.03 % after
-# 0.4 ns, 16 bands 0.04 % after 0.9 ns); a step up across a segment (27 -> 28: 0.5 % after 1 ns),
-# a jump up (16 -> 31: 0.06 % after 2.2 ns) and a 0.25 V vctrl step (0.01 % after 2.3 ns) are slow.
-SETTLE_DOWN = 0.4e-9
-SETTLE_DOWN_FAR = 0.9e-9
+# Settling of the core after a step, as the cycle's frequency against its final value. A switched
+# unit's gate charge lands on iref, which the reference diode restores with a ~0.2 ns time
+# constant: one band down 0.05 % after 0.93 ns (30 -> 29, ss_cold), across a segment 0.08 % after
+# 0.97 ns and 0.04 % after 1.1 ns (16 -> 15, ff_hot). A step up (27 -> 28: 0.5 % after 1 ns), a
+# jump up (16 -> 31: 0.06 % after 2.2 ns) and a 0.25 V vctrl step (0.01 % after 2.3 ns) are slower.
+SETTLE_DOWN = 1.1e-9
+SETTLE_DOWN_FAR = 1.3e-9
 SETTLE_UP = 3.0e-9
 SETTLE_FIRST = 1.5e-9     # the ring's start from its operating point: 0.01 % 2.5 ns after en
 LOAD_SETTLE = 1.8e-9
