@@ -154,3 +154,11 @@ Short entries, cause and fix; also in doc/failures.md.
     xbias.vbn), and spicerun's ladder ran it again at 2.97 ps, which passed (9189b3e, 2026-12-21).
     The stop cost under a second of CPU, since it came so early. Not changed: the ladder is the
     fix these decks already have, and the single loaded deck of before ran at 2.4-2.7 ps.
+26. **The scaled DAC read every other band low in the table.** With units twelve times larger
+    (5fc96ae's first form, signoff sim vco at tt, 2026-12-21) the odd bands read 0.4-0.9 % under
+    a settled run (band 23 at 0.45 V: 6.8971 GHz against 6.9578 GHz after 10 ns), and the band
+    steps ran 31-137 MHz. Cause: turning a unit on pulls its gate from vdd to iref, and that
+    charge, twelve times the old one against the same reference diode, settles with a ~0.2 ns time
+    constant; the table waited 2.5 cycles (~0.4 ns). Fix: 6 cycles after one band down and 7
+    across a segment (vco.SETTLE_BAND, SETTLE_SEGMENT), 1.1 and 1.3 ns in vcolib.settle_time. The
+    steps now run 67-138 MHz and the table's CPU rose from 115 to 141 s at tt.

@@ -26,3 +26,19 @@ and vtoi outside signoff, 2026-12-21, on the cells of track/vtoi.
    0.45 V where a settled transient gives 6.649, and lock_drift showed -80.1 mV at ff_cold. Cause:
    Ib of 1 uA slewing y. Fix: the scaled V-to-I (Ib 18 uA) settles in 0.6-1.3 ns, and ff_cold
    reads 40.6 mV.
+6. **Filters on the references slowed the start.** To cut vtoi's jitter share, RC low-passes
+   were tried on Ib's gate (20 kOhm, 5 pF), on the follower Nf2's gate (2.5 kOhm, 40 pF), as a
+   40 pF capacitor on cy, and on Nptat's gate (25 kOhm and 10 kOhm with 2 and 1 pF). With all of
+   them the dev estimate fell from 2.19 to 1.83 ps, but from en at ss_cold the ring's current was
+   still 82 % low after 0.2 us and 25 % low after 2 us. Cause: the Vgs/R loop's only start current
+   is Nci's ~10 uA, which charges the filter capacitor slowly, and a weak-inversion gate (Ib's
+   mirror, Nptat) must settle to a fraction of a mV before its current does; even a 1 pF load on
+   vbn slowed the beta multiplier's own start (-2.3 % at 0.1 us). Fix: no filter. Ib now mirrors
+   the reference diode (no V/R chain in it, and it starts with iref), which gave most of what the
+   Ib filter gave without the delay.
+7. **The cold corners' top band sat under 6.5 GHz at vmid.** With 88-fin units the range met
+   range_high with margin (ff_cold 6.840 GHz) but band 31 read 6.333 GHz at vmid at ss_cold, so
+   the drift bench chose it for 6.5 GHz with vctrl already above vmid, and at 125 C it needed
+   0.4355 V: lock_drift 14.4 mV (signoff sim drift, ss_cold, 81c753e cells). Cause: the band plan
+   was centred on range_low and range_high alone. Fix: 96-fin units, 9 % more current a unit:
+   band 31 at vmid reads 6.70 GHz at ss_cold (dev), and lock_drift 50.4 mV there (5fc96ae).

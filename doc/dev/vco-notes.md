@@ -1,10 +1,58 @@
 # Oscillator path: design notes (ring, vtoi, obuf, precnt, bias)
 
-ASAP7 transistors, fourth cut (first section); the sections after it describe the third cut and
-keep its figures. Files: spice/{bias,vtoi,ring,obuf,precnt}.sp, benches/vcolib.py (deck builder
-and measurements, imported by benches/loop.py), benches/vco.py (bench `vco`). Figures below name
-their run: bench vco, `signoff sim signoff/pll.toml vco --corner C`, 2026-12-20, unless marked "dev"
-(a design-time run of the same vcolib decks outside signoff, 2026-12-20).
+ASAP7 transistors, fifth cut (first section). The sections after it describe the earlier cuts and
+keep their figures. Files: spice/{bias,vtoi,ring,obuf,precnt}.sp, benches/vcolib.py (deck builder
+and measurements, imported by benches/loop.py), benches/vco.py (bench `vco`). Figures name their
+run: bench vco, `signoff sim signoff/pll.toml vco --corner C`, with the date, unless marked "dev"
+(a design-time run of the same vcolib decks outside signoff).
+
+## The ring
+
+The ring is three current-starved inverters whose supply vring is fed only by vtoi's current, so
+it runs at f ~ I / (3 C V): the current sets the frequency and the swing (0..vring, 0.33-0.49 V
+over the corners) follows from it. Stage 3 is a NAND with en. At en = 0 it holds n1 high, n2 low
+and n3 high, so the ring stops with ck low, and a PMOS bleeder (gate en) carries the supply current
+at about the running vring, so that vring does not float to vdd and a restart begins close to
+frequency. The load on each node is a pair of MOS gates, an NMOS to vss and a PMOS to vring, which
+keeps the capacitance about even over the swing. On vdd the PMOS loads' inversion made f follow the
+supply (-2.5 to -4 % over the span); on vring the move is under 0.05 %. The stages and loads are at
+twice the minimum length for flicker.
+
+A restoring stage on vdd gives ck rail to rail. Its first inverter sees only 0..vring, so it is a
+strong slvt NMOS against a weak rvt PMOS, which puts its threshold near vring/2; two CMOS inverters
+follow, and only ck leaves the cell. It drives obuf, precnt and the mmd's first cell (~8 fF).
+
+| Device | Fins (l) | Note |
+|---|---|---|
+| stage inverters | 864 a side (42n) | ~1.9 mA at 5.5 GHz, tt |
+| n1, n2 loads | 1170 a side (42n) | sets f at a given current |
+| n3 loads | 1166 a side (42n) | less the restoring stage's gate |
+| enable switch Nn3b | 1728 (21n) | in series with stage 3's NMOS |
+| bleeder Nbl | 288 (42n) | on only at en = 0 |
+| vring decoupling Cv | 1.8 pF x cfac | ripple over a cycle |
+| restoring stage | 2/4, 4/3, 8/8 | unchanged from the first cut |
+
+## Fifth cut: ring power and the band plan on junction areas
+
+With junction areas on every device (R24) the fourth cut ran ~16 % slower: at tt the range was
+3.038-6.747 GHz against 3.83-8.17 GHz, and the loop bench stopped at N = 26. The ring also spent
+only ~80 uW of its own power at 5.5 GHz (208 uA at vring 0.386 V, dev, 6cfcf23), where the jitter
+budget (R22) needs ~0.7 mW for a practical ring. The fifth cut changes sizes only:
+
+- **ring.** Every device of the three stages, the loads, the enable switch, the bleeder and Cv is
+  nine times the fourth cut, so the node voltages stay and the current at a given frequency is
+  nine times larger. At the 5.5 GHz lock point (band 13, 0.328 V, tt, dev) the ring draws
+  1.854 mA at vring 0.3855 V, 0.715 mW of its own power. The restoring stage is unchanged.
+- **vtoi.** The units, base, cascode, passes and pull-ups are twelve times the fourth cut (a unit
+  96 fins in place of 8), against the unchanged reference diode. The extra third over the ring's
+  factor re-centres the band plan: band 31 at vmid reaches 6.5 GHz at the cold corners, which the
+  drift bench needs (see doc/dev/failures-vtoi.md). Ib now mirrors the reference diode and Mp and
+  Mo are slvt (doc/dev/vtoi-notes.md).
+- **benches.** A band step now settles in ~1 ns rather than ~0.4 ns, because the units' gate
+  charge lands on iref (doc/dev/vtoi-notes.md, Design). vcolib.SETTLE_DOWN is 1.1 ns,
+  SETTLE_DOWN_FAR 1.3 ns, and bench vco waits 6 cycles after one band down and 7 across a segment.
+
+{FIFTH_CUT_RESULTS}
 
 ## Fourth cut: a reference that does not follow vdd, and a fine share
 

@@ -2,8 +2,43 @@
 
 The ring is fed by vtoi, which mirrors a reference diode into a base and a 5-bit band DAC. The
 diode carries bias's iref plus the fine current of a flipped-voltage-follower V-to-I, so the fine
-range is the same share of f in every band. This note covers the second attempts at two rows,
-random jitter in integer mode (rj_integer) and drift in lock (lock_drift).
+range is the same share of f in every band. This note describes the cell and covers the attempts
+at two rows, random jitter in integer mode (rj_integer) and drift in lock (lock_drift).
+
+## Design
+
+The current into vring is the sum of a base of 17 units and the band DAC's units, all PMOS mirrors
+of the reference diode Npd behind one common cascode Ncas. Npd carries bias's iref (~0.35 mA at
+tt) plus the fine current, so every unit scales with vctrl by the same share.
+
+| Part | Devices | What sets the size |
+|---|---|---|
+| fine V-to-I | M1 (slvt, 432 fins), Rf {1.39k*rfac}, Mp and Mo (slvt, 240 fins, l=42n), Cc 30 fF | M1 carries a fixed Ib, so x = vctrl - Vgs1 follows vctrl at unity gain and Rf turns it into x/Rf. Mp supplies x/Rf - Ib and Mo copies it 1:1 into the fine diode Nfd, whose twin Nfo sinks it from iref. |
+| Ib | Nib (slvt, 21 fins, l=168n) on the diode's gate | ~18 uA at tt. It mirrors Npd, so it needs no ibn and starts with iref. |
+| reference diode | Npd (slvt, 576 fins, l=168n) | bias's iref plus the fine current, 0.45-0.7 mA over the corners |
+| units | 96 fins at l=168n, 1/6 of the diode's fins | a unit is ~1/6 of the diode's current; 96 fins give a threshold sigma of 2 mV |
+| base | 17 units | band 0 at the window's middle near 5.0 GHz at ss_hot |
+| band DAC | band1..0 binary (1 and 2 units), band4..2 thermometer-coded into seven 4-unit segments s1..s7 | the worst step (4k+3 to 4k+4) switches 3 units off and 4 on |
+| cascode | Ncas, 48 units' width at l=42n, gate on iref | the units see Vsd = Vsg(Npd) - Vsg(Ncas), whatever vdd |
+
+The DAC switches gates, not currents. A segment's gate goes to iref through NMOS passes gated by
+the band bits and to vdd through PMOS pull-ups, and the AND and OR terms are built by chaining to
+another segment's gate node rather than by stacking devices. A stack's middle node floats when
+both of its devices are off, and the operating point then failed at ss_cold. So an NMOS may pass a
+gate node only where that node is at iref whenever the pass decides the state, and a PMOS only
+where it is at vdd. s4 = b4 drives the chains (gs4 is at iref iff b4), s2 = b4 + b3 and s6 = b4 b3.
+The one remaining stack (s5's pull-up) has its middle node held by Nk5. iref sits at ~0.3-0.46 V,
+so an slvt pass with its gate at vdd conducts. The passes carry no DC current, only the gate
+charge at a band change. Their channel resistance sits in series with the units' gates, so they
+are sized with their units.
+
+The units' gate charge is also why a band step takes ~1 ns to settle. Pulling a unit's gate from
+vdd to iref dumps its charge into iref, which the diode restores with a time constant of ~0.2 ns
+(16 to 15 at ff_hot: 3.3 % off at the step, 0.08 % after 0.97 ns). The benches wait for it
+(vcolib.settle_time, vco.SETTLE_BAND).
+
+Mismatch scales with fins only (20 mV / sqrt(fins)), so the units have 96 fins: ~2.3 % of a
+unit's current at gm/I ~11 /V, against ~16 % for the 2-fin units of the second cut.
 
 ## Random jitter (rj_integer)
 
