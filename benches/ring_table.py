@@ -63,6 +63,14 @@ def measure():
     sr.times(t0)
 
 
+def spice_includes():
+    """The project configuration's [spice] includes (the junction rule), so that the table's decks
+    are the ones signoff builds for the benches."""
+    import tomllib
+    with open(os.path.join(sr.ROOT, "signoff", "pll.toml"), "rb") as f:
+        return list(tomllib.load(f).get("spice", {}).get("include", []))
+
+
 def run_corners(corners):
     folder = os.path.join(sr.ROOT, "build", "ring_table")
     os.makedirs(folder, exist_ok=True)
@@ -74,7 +82,8 @@ def run_corners(corners):
                 'cells = ["pfd", "cp", "lf", "vtoi", "ring", "div23t", "div23", "retime", '
                 '"precnt", "obuf", "bias"]\n'
                 'schematic = "spice/{cell}.sp"\n\n'
-                '[spice]\nosdi = ["$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"]\n\n'
+                '[spice]\nosdi = ["$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"]\n'
+                f'include = {spice_includes()!r}\n\n'
                 '[[bench]]\nname = "ring_table"\ncommand = "python3 benches/ring_table.py"\n'
                 f'cell = {CELLS!r}\n'.replace("'", '"'))
     status = 0
