@@ -16,7 +16,7 @@ What is simulated (all at this call's corner, in this call):
      cycles. This is the ring's load line I(V) and its curve f(I).
   3. Settled points, per seed and once matched: bias (en = 1) and vtoi, both of that seed, start
      from 0 V (uic) and settle for T_START; vtoi drives the ring's load line from run 2 (a B-source
-     I = pwl(v(vring)) with the ring's {200f*cfac}, linear beyond the table's ends, which no point
+     I = pwl(v(vring)) with {200f*cfac} on vring, linear beyond the table's ends, which no point
      may use) over band 0..31 x vctrl 0.45 / 0.20 V, one slow transient (at each level the odd
      bands downwards, then the even ones; T_POINT after a step down, T_POINT_V after any other),
      each value the load line's current at vring's mean over the point's last T_AVG: the current
@@ -129,8 +129,9 @@ def mm_text(cells, seed):
 
 def dc_currents(c, name, extra="", names=None, v_hold=None, table=None, points=None):
     """The settled current into vring at band 0..31 x WINDOW: bias (en = 1) and vtoi, same copies;
-    v_hold: vring held by a source; table: (V, I) of the ring's load line instead (with the ring's
-    own {200f*cfac} on vring). Solved as a slow transient from every node at 0 V (the bias starts
+    v_hold: vring held by a source; table: (V, I) of the ring's load line instead (with {200f*cfac}
+    on vring, a ninth of the ring's own Cv: the points are settled values, and only vring's settling
+    depends on it). Solved as a slow transient from every node at 0 V (the bias starts
     by itself in T_START), then one point a segment (see T_POINT), the value taken as the mean
     over the segment's last T_AVG (with the load line, the line's current at the mean vring). A
     DC sweep through the band codes failed to converge (no Newton voltage limiting in the OSDI

@@ -127,6 +127,27 @@ it, into the same diode. R1 and the pump move by a few hundredths of a ps with t
 loop fault (tests/faults/lf_c1_tenth.patch, applied to a copy of e437a81) still fails
 peaking at tt with 8.148 dB.
 
+## With the scaled ring (fifth cut)
+
+The fifth cut (doc/dev/vco-notes.md) scaled the ring and the DAC and re-centred the band plan on
+the junction areas; the V-to-I's Ib now mirrors the reference diode, and Rf is 1.26 kOhm. Two
+forms failed the row on the way (doc/dev/failures-vtoi.md, entries 7 and 8). The committed cells
+give:
+
+| Corner | margin_mv | where | drift_t_pct | drift_v_pct | fine_min_pct | bands for 5.0 / 5.5625 / 6.5 GHz | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 90.2 | 125 C 0.735 V, 5.0 GHz - 4/64, band 5 | - | - | 18.51 | 5 / 10 / 19 | 68 |
+| ss_cold | 65.9 | 125 C 0.665 V, 6.5 GHz + 4/64, band 27 | 3.978 | 1.706 | 17.28 | 11 / 16 / 27 | 53 |
+| ss_hot | 30.0 | -40 C 0.735 V, 6.5 GHz - 4/64, band 13 | 3.905 | 3.564 | 16.15 | 0 / 4 / 13 | 55 |
+| ff_cold | 59.7 | 125 C 0.665 V, 6.5 GHz + 4/64, band 27 | 2.812 | 1.212 | 21.05 | 11 / 16 / 27 | 54 |
+| ff_hot | 54.6 | -40 C 0.665 V, 5.5625 GHz + 4/64, band 3 | 4.497 | 1.484 | 18.77 | 0 / 3 / 11 | 52 |
+
+Rows are `signoff sim signoff/pll.toml drift --corner C` on 13c72f8, 2026-12-21. ss_hot is the
+least margin, as before, and its supply term grew from ~2.0 to 3.6 %. Iref's own move over the
+supply span at ss and -40 C (~3.3 %) is unchanged; the old Ib, taken from the V/R reference,
+rose with vdd and took ~0.6 % of it back out of the fine current, and Ib from the diode does not.
+The crossings of make crossings were not run on these cells.
+
 ## What is still open
 
 The supply term at ss with rfac 0.8 is about 2 %, twice its allotment. It comes from bias. At
@@ -139,8 +160,8 @@ taken. The margins above include this term as it stands.
 
 The temperature term is now largest at ff with the band chosen hot (drift_t_pct 5.7 % at ff_hot,
 6.2 % at ff_hot with 0.665 V), against the 2.5 % of the budget. It is met through the wider fine
-range (41.6 and 52.4 mV), and no row holds D_T itself. The current noise figure in vtoi's header
-(~46 nV/rtHz at vctrl) was not measured again after the Rf change.
+range (41.6 and 52.4 mV), and no row holds D_T itself. vtoi's noise at vctrl is now ~29 nV/rtHz
+at the tt lock point (doc/dev/vtoi-notes.md, Third pass).
 
 ## Bench cost
 

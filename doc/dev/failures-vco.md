@@ -155,7 +155,7 @@ Short entries, cause and fix; also in doc/failures.md.
     The stop cost under a second of CPU, since it came so early. Not changed: the ladder is the
     fix these decks already have, and the single loaded deck of before ran at 2.4-2.7 ps.
 26. **The scaled DAC read every other band low in the table.** With units twelve times larger
-    (5fc96ae's first form, signoff sim vco at tt, 2026-12-21) the odd bands read 0.4-0.9 % under
+    (working tree before 81c753e, signoff sim vco at tt, 2026-12-21) the odd bands read 0.4-0.9 % under
     a settled run (band 23 at 0.45 V: 6.8971 GHz against 6.9578 GHz after 10 ns), and the band
     steps ran 31-137 MHz. Cause: turning a unit on pulls its gate from vdd to iref, and that
     charge, twelve times the old one against the same reference diode, settles with a ~0.2 ns time

@@ -39,6 +39,24 @@ and vtoi outside signoff, 2026-12-21, on the cells of track/vtoi.
 7. **The cold corners' top band sat under 6.5 GHz at vmid.** With 88-fin units the range met
    range_high with margin (ff_cold 6.840 GHz) but band 31 read 6.333 GHz at vmid at ss_cold, so
    the drift bench chose it for 6.5 GHz with vctrl already above vmid, and at 125 C it needed
-   0.4355 V: lock_drift 14.4 mV (signoff sim drift, ss_cold, 81c753e cells). Cause: the band plan
+   0.4355 V: lock_drift 14.4 mV (signoff sim drift, ss_cold, 81c753e). Cause: the band plan
    was centred on range_low and range_high alone. Fix: 96-fin units, 9 % more current a unit:
    band 31 at vmid reads 6.70 GHz at ss_cold (dev), and lock_drift 50.4 mV there (5fc96ae).
+8. **Ib from the diode cost ss_hot its drift margin.** With Ib mirroring the reference diode and
+   96-fin units (5fc96ae), lock_drift read 16.3 mV at ss_hot (signoff sim drift, 2026-12-21):
+   the band for 6.5 GHz, chosen at 125 C and 0.665 V, moved +7.3 % at -40 C and 0.735 V, of which
+   3.4 % came from the supply. Cause: iref itself rises ~3.3 % over the supply span at ss and
+   -40 C, and the old Ib from ibn (V/R, rising with vdd) took ~0.6 % of that back out of the fine
+   current. Ib from ibn again would have cost 0.39 ps of jitter (dev estimate 2.12 to 2.51 ps),
+   and a longer output follower Nf2 in bias did not lower iref's supply move (3.3 % at 144 fins,
+   l=42n and 3.2 % at 288 fins, l=84n). Fix: Rf 1.26 kOhm, a tenth more fine range (Kvco/N back
+   near the fourth cut's ~200-225 MHz/V at tt): ss_hot 30.0 mV (dev run of bench drift).
+9. **The V-to-I and bias are over their jitter allotment after a third attempt.** The loop bench
+   at tt gives them 2.092 ps against 1.0 ps (13c72f8, 2026-12-21), after 6.733 ps (ab10811),
+   2.994 ps (ad2bf72, the reference chain at six times its current) and 2.954 ps (6cfcf23).
+   This pass scaled the units with the ring, took Ib from the reference diode and made Mp and Mo
+   slvt. Cause of what is left: the reference chain's stages each add ~4kT gamma (gm/I) / I of
+   relative current noise at ~0.5 mA and gm/I 13-22 /V, and the half of it that carries no
+   signal could only be filtered at the cost of a slow start (entry 6). Not fixed: four to five
+   times the chain's current, or a start-up bypass for a filter, is what would reach 1.0 ps
+   (doc/dev/vtoi-notes.md, Third pass). rj_integer itself is 2.442 ps against 4.

@@ -52,7 +52,39 @@ budget (R22) needs ~0.7 mW for a practical ring. The fifth cut changes sizes onl
   charge lands on iref (doc/dev/vtoi-notes.md, Design). vcolib.SETTLE_DOWN is 1.1 ns,
   SETTLE_DOWN_FAR 1.3 ns, and bench vco waits 6 cycles after one band down and 7 across a segment.
 
-{FIFTH_CUT_RESULTS}
+Bench vco on 13c72f8 (`signoff sim signoff/pll.toml vco --corner C`, 2026-12-21):
+
+| corner | f_low GHz | f_high GHz | overlap min % | F min-max % | Kvco/N MHz/V | k | ck high | mmd P1/P14 | osc mW (GHz) | pushing MHz/mV | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.796 | 8.128 | 535.4 | 20.96-24.29 | 189.7-216.6 | 1 | 1.020 vdd | 0/0 | 2.354 (6.718) | 1.062 | 145 |
+| ss_cold | 3.314 | 7.522 | 511.5 | 22.13-25.63 | 199.2-227.2 | 0.9068 | 1.020 vdd | 0/0 | 2.144 (6.195) | 1.584 | 144 |
+| ss_hot | 4.594 | 8.080 | 403.3 | 9.96-15.92 | 94.9-147.5 | 1.097 | 1.018 vdd | 0/0 | 2.343 (6.347) | 3.114 | 132 |
+| ff_cold | 3.178 | 7.381 | 558.5 | 24.50-28.04 | 218.2-245.9 | 0.879 | 1.019 vdd | 0/0 | 2.407 (6.060) | 0.813 | 146 |
+| ff_hot | 4.570 | 8.792 | 543.4 | 18.16-20.75 | 166.5-188.0 | 1.122 | 1.011 vdd | 0/0 | 2.591 (6.331) | 0.894 | 140 |
+
+range_low's least margin is ff_hot (4.570 GHz, 8.6 % under 5.0 GHz) and range_high's is ff_cold
+(7.381 GHz, 13.6 % over 6.5 GHz); precnt_err and obuf_err are 0 at every corner. The osc column
+is bias, vtoi and ring together at the loaded point nearest 6.5 GHz. At ss_hot the top bands
+compress: band 31 runs vring near 0.49 V, and the cascode and units leave saturation at 0.665 V,
+so F falls from 15.9 % at band 0 to 10.0 % at band 31. The bands that bench drift chooses at
+ss_hot for 5.0-6.5 GHz (0 to 13) keep F between 15.9 and 13.2 %, a little under the drift
+budget's 14 % at the top of that span; lock_drift is met there with 30.0 mV.
+
+Power at tt (dev, bias on its own supply, 13c72f8):
+
+| Point | f GHz | ring mA | vring V | ring's own mW | ring + vtoi + DAC from vdd, mW | bias, mW |
+|---|---|---|---|---|---|---|
+| band 10, 0.318 V | 5.544 | 1.872 | 0.3864 | 0.723 | 1.915 | 0.136 |
+| band 17, 0.375 V | 6.549 | 2.450 | 0.4114 | 1.008 | 2.408 | 0.136 |
+
+The ring, V-to-I and DAC are within their 2 mW at the 5.5 GHz lock point but 0.41 mW over it at
+6.5 GHz. About 1.0 mA of the 3.4 mA is the reference chain (iref ~0.35 mA through the diode, and
+the fine current three times: Mp, Mo and the diode), so 2 mW at 6.5 GHz would leave the ring
+about 0.55 mW of its own at 5.5 GHz. The power row (20 mW) is far from either.
+
+Bench vcomm (32 seeds, 13c72f8, 2026-12-21): least overlap 495.8 % (tt), 472.9 (ss_cold), 371.1
+(ss_hot), 507.7 (ff_cold), 505.4 (ff_hot), no seed non-monotonic, mapped f within 0.39 % of the
+transient check, 66-74 CPU-s a corner.
 
 ## Fourth cut: a reference that does not follow vdd, and a fine share
 
@@ -155,10 +187,10 @@ The cost of these benches, and how it was cut to fit the CI budget, is in "Bench
 |---|---|---|---|
 | precnt | 90 | 50 | new stage chaining (see precnt below): no n2 keepers, no clock inverters, no q inverters, a dynamic gate latch |
 | obuf | 20 | 14 | the static en latch (10) became a transmission gate and l's own gate load (4) |
-| vtoi | 40 | 57 | second cut 25 (band switch: NMOS pass + PMOS pull-up a bit, 3, no local inverter and TG, 6); third cut +32 for the segmented DAC (second review case 3, below) |
-| bias | 24 | 22 | start-up pull-up: one long rvt instead of three in series |
-| ring | 21 | 21 | unchanged (see the ring's MOS loads below) |
-| total | 195 | 164 | |
+| vtoi | 40 | 48 | second cut 25 (band switch: NMOS pass + PMOS pull-up a bit, 3, no local inverter and TG, 6); third cut +32 for the segmented DAC (second review case 3, below); fourth cut's fine path and diode; fifth cut: Ib from the reference diode, Nbn and Npb gone |
+| bias | 24 | 30 | start-up pull-up: one long rvt instead of three in series; fourth cut's iref (Vgs/R loop, follower, PTAT share) |
+| ring | 21 | 21 | unchanged in count (see the ring's MOS loads below) |
+| total | 195 | 163 | |
 
 The ring's six MOS loads (130 fins a side a node, an NMOS to vss and a PMOS to vdd) are not
 replaceable by three larger devices of one type: the pair is what keeps the node capacitance about
