@@ -6,7 +6,7 @@
 Nib y iref vdd vdd pmos_slvt nfin=21 l=168n asej={jarea(21)} adej={jarea(21)} psej={jperim(21)} pdej={jperim(21)} $ Ib ~18 uA, mirrors the diode
 * fine V-to-I
 NM1 y vctrl x vss nmos_slvt nfin=432 asej={jarea(432)} adej={jarea(432)} psej={jperim(432)} pdej={jperim(432)} $ M1, weak inversion, X > 0.04 V
-Rf x vss {1.26k*rfac}                        $ fine share F ~22-25 % at tt
+Rf x vss {1.26k*rfac}                        $ fine share F ~21-24 % at tt
 NMp x y vdd vdd pmos_slvt nfin=240 l=42n asej={jarea(240)} adej={jarea(240)} psej={jperim(240)} pdej={jperim(240)} $ Mp, slvt for Vov at low Vsg
 NMo fd y vdd vdd pmos_slvt nfin=240 l=42n asej={jarea(240)} adej={jarea(240)} psej={jperim(240)} pdej={jperim(240)} $ Mo, 1:1 copy of Mp
 Cc y vdd {30f*cfac}                          $ loop compensation
