@@ -162,3 +162,8 @@ Short entries, cause and fix; also in doc/failures.md.
     constant; the table waited 2.5 cycles (~0.4 ns). Fix: 6 cycles after one band down and 7
     across a segment (vco.SETTLE_BAND, SETTLE_SEGMENT), 1.1 and 1.3 ns in vcolib.settle_time. The
     steps now run 67-138 MHz and the table's CPU rose from 115 to 141 s at tt.
+27. **ring_table.py could not run on cells with junction areas.** Its temporary signoff
+    configuration copied the [spice] section by hand and had no include of spice/junction.inc, so
+    every deck stopped on an undefined jarea at all three corners (2026-12-21). Cause: the junction
+    rule came into signoff/pll.toml after the generator was written. Fix: the generator takes the
+    project configuration's [spice] includes (3f4be20).
