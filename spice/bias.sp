@@ -56,15 +56,15 @@ Nmo2 ibp ibn vss vss nmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperi
 Nibp ibp ibp vdd vdd pmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ contract: ibp diode, pmos_lvt nfin=4 at vdd
 Nof2 ibp en vdd vdd pmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ en=0: ibp to vdd
 * --- iref: Vgs/R loop and its output follower
-Nc1 cy cx vss vss nmos_slvt nfin=40 l=42n asej={jarea(40)} adej={jarea(40)} psej={jperim(40)} pdej={jperim(40)} $ M1: its Vgs (~0.24 V at tt, CTAT) sits across Rc
-Rc cx vss {3.7k*rfac}                        $ Ictat = Vgs1 / Rc, ~66 uA at tt: ten times the first cut, for the loop's noise in iref
-Nc2 cz cy cx vss nmos_slvt nfin=80 asej={jarea(80)} adej={jarea(80)} psej={jperim(80)} pdej={jperim(80)} $ M2: follower into Rc; slvt, so cy = Vgs1 + Vgs2 stays ~0.2 V under vdd at 0.665 V
-Ncz cz cz vdd vdd pmos_slvt nfin=160 l=84n asej={jarea(160)} adej={jarea(160)} psej={jperim(160)} pdej={jperim(160)} $ CTAT diode; slvt and 160 fins leave M2 ~0.1 V of Vds at 0.665 V (at 40 fins M2 ran in triode at ss, -40 C, rfac 0.8 and iref rose 6.7 % against 0.735 V)
-Ncy cy cz vdd vdd pmos_slvt nfin=160 l=84n asej={jarea(160)} adej={jarea(160)} psej={jperim(160)} pdej={jperim(160)} $ copy into M1, 1:1 with the diode
-Nci cy vbp vdd vdd pmos_lvt nfin=10 l=42n asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)} $ start: ~10 uA PTAT into M1's drain, so the loop has no zero-current state; the same share of M1's current as in the first cut
+Nc1 cy cx vss vss nmos_slvt nfin=160 l=42n asej={jarea(160)} adej={jarea(160)} psej={jperim(160)} pdej={jperim(160)} $ M1: its Vgs (~0.24 V at tt, CTAT) sits across Rc
+Rc cx vss {925*rfac}                         $ Ictat = Vgs1 / Rc, ~0.26 mA at tt, for the loop's noise in iref
+Nc2 cz cy cx vss nmos_slvt nfin=320 asej={jarea(320)} adej={jarea(320)} psej={jperim(320)} pdej={jperim(320)} $ M2: follower into Rc; slvt, so cy = Vgs1 + Vgs2 stays ~0.2 V under vdd at 0.665 V
+Ncz cz cz vdd vdd pmos_slvt nfin=640 l=84n asej={jarea(640)} adej={jarea(640)} psej={jperim(640)} pdej={jperim(640)} $ CTAT diode; slvt and at this density M2 keeps ~0.1 V of Vds at 0.665 V (at a quarter of it M2 ran in triode at ss, -40 C, rfac 0.8)
+Ncy cy cz vdd vdd pmos_slvt nfin=640 l=84n asej={jarea(640)} adej={jarea(640)} psej={jperim(640)} pdej={jperim(640)} $ copy into M1, 1:1 with the diode
+Nci cy vbp vdd vdd pmos_lvt nfin=40 l=42n asej={jarea(40)} adej={jarea(40)} psej={jperim(40)} pdej={jperim(40)} $ start: ~40 uA PTAT into M1's drain, so the loop has no zero-current state; the same share of M1's current as in the first cut
 Nf2 iref cy cxo vss nmos_slvt nfin=72 asej={jarea(72)} adej={jarea(72)} psej={jperim(72)} pdej={jperim(72)} $ output follower: at ~7x M2's density its Vgs exceeds M2's, so cxo sits ~0.07 V under cx and leaves it Vds at 0.665 V
 Rco cxo vss {445*rfac}                       $ cxo / Rco ~0.35 mA at tt, with the PTAT share below ~0.36 mA; degenerated, so the drain (vtoi's diode, moving with vdd) barely moves it
-Noc cz en vdd vdd pmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ en=0: CTAT loop off
+Noc cz en vdd vdd pmos_lvt nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)} $ en=0: CTAT loop off
 * --- PTAT share of iref
 Nptat iref vbn vss vss nmos_lvt nfin=6 l=42n asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} $ beta multiplier copied 6:5 into iref (~10 uA at tt, rising ~1.7x over -40..125 C): moves f at a fixed band about +1 % hot against cold, which the top bands need at ss (they fall hot)
 Cw_sm sm vss {cwire}
