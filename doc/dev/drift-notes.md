@@ -132,17 +132,17 @@ peaking at tt with 8.148 dB.
 The fifth cut (doc/dev/vco-notes.md) scaled the ring and the DAC and re-centred the band plan on
 the junction areas; the V-to-I's Ib now mirrors the reference diode, and Rf is 1.26 kOhm. Two
 forms failed the row on the way (doc/dev/failures-vtoi.md, entries 7 and 8). The committed cells
-give:
+(bias's Vgs/R loop at four times its current, which leaves iref as it was) give:
 
 | Corner | margin_mv | where | drift_t_pct | drift_v_pct | fine_min_pct | bands for 5.0 / 5.5625 / 6.5 GHz | CPU s |
 |---|---|---|---|---|---|---|---|
-| tt | 90.2 | 125 C 0.735 V, 5.0 GHz - 4/64, band 5 | - | - | 18.51 | 5 / 10 / 19 | 68 |
-| ss_cold | 65.9 | 125 C 0.665 V, 6.5 GHz + 4/64, band 27 | 3.978 | 1.706 | 17.28 | 11 / 16 / 27 | 53 |
-| ss_hot | 30.0 | -40 C 0.735 V, 6.5 GHz - 4/64, band 13 | 3.905 | 3.564 | 16.15 | 0 / 4 / 13 | 55 |
-| ff_cold | 59.7 | 125 C 0.665 V, 6.5 GHz + 4/64, band 27 | 2.812 | 1.212 | 21.05 | 11 / 16 / 27 | 54 |
-| ff_hot | 54.6 | -40 C 0.665 V, 5.5625 GHz + 4/64, band 3 | 4.497 | 1.484 | 18.77 | 0 / 3 / 11 | 52 |
+| tt | 90.3 | 125 C 0.735 V, 5.0 GHz - 4/64, band 5 | - | - | 18.52 | 5 / 10 / 19 | 75 |
+| ss_cold | 65.8 | 125 C 0.665 V, 6.5 GHz + 4/64, band 27 | 3.996 | 1.681 | 17.27 | 11 / 16 / 27 | 56 |
+| ss_hot | 30.1 | -40 C 0.735 V, 6.5 GHz - 4/64, band 13 | 3.922 | 3.588 | 16.16 | 0 / 4 / 13 | 57 |
+| ff_cold | 59.7 | 125 C 0.665 V, 6.5 GHz + 4/64, band 27 | 2.838 | 1.190 | 21.06 | 11 / 16 / 27 | 56 |
+| ff_hot | 54.5 | -40 C 0.665 V, 5.5625 GHz + 4/64, band 3 | 4.510 | 1.467 | 18.77 | 0 / 3 / 11 | 55 |
 
-Rows are `signoff sim signoff/pll.toml drift --corner C` on 13c72f8, 2026-12-21. ss_hot is the
+Rows are `signoff sim signoff/pll.toml drift --corner C` on 914627f, 2026-12-21. ss_hot is the
 least margin, as before, and its supply term grew from ~2.0 to 3.6 %. Iref's own move over the
 supply span at ss and -40 C (~3.3 %) is unchanged; the old Ib, taken from the V/R reference,
 rose with vdd and took ~0.6 % of it back out of the fine current, and Ib from the diode does not.

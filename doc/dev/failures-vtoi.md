@@ -52,11 +52,12 @@ and vtoi outside signoff, 2026-12-21, on the cells of track/vtoi.
    l=42n and 3.2 % at 288 fins, l=84n). Fix: Rf 1.26 kOhm, a tenth more fine range (Kvco/N back
    near the fourth cut's ~200-225 MHz/V at tt): ss_hot 30.0 mV (dev run of bench drift).
 9. **The V-to-I and bias are over their jitter allotment after a third attempt.** The loop bench
-   at tt gives them 2.092 ps against 1.0 ps (13c72f8, 2026-12-21), after 6.733 ps (ab10811),
+   at tt gives them 1.878 ps against 1.0 ps (914627f, 2026-12-21), after 6.733 ps (ab10811),
    2.994 ps (ad2bf72, the reference chain at six times its current) and 2.954 ps (6cfcf23).
-   This pass scaled the units with the ring, took Ib from the reference diode and made Mp and Mo
-   slvt. Cause of what is left: the reference chain's stages each add ~4kT gamma (gm/I) / I of
-   relative current noise at ~0.5 mA and gm/I 13-22 /V, and the half of it that carries no
-   signal could only be filtered at the cost of a slow start (entry 6). Not fixed: four to five
-   times the chain's current, or a start-up bypass for a filter, is what would reach 1.0 ps
-   (doc/dev/vtoi-notes.md, Third pass). rj_integer itself is 2.442 ps against 4.
+   This pass scaled the units with the ring, took Ib from the reference diode, made Mp and Mo
+   slvt and ran bias's Vgs/R loop at four times its current. Cause of what is left: the signal
+   path's stages (fine V-to-I, reference diode, units) each add ~4kT gamma (gm/I) / I of
+   relative current noise at ~0.5 mA and gm/I 13-22 /V, and the beta multiplier's share could
+   only be filtered at the cost of a slow start (entry 6). Not fixed: four to five times the
+   chain's current, or a start-up bypass for a filter, is what would reach 1.0 ps
+   (doc/dev/vtoi-notes.md, Third pass). rj_integer itself is 2.277 ps against 4.

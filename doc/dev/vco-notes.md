@@ -37,54 +37,58 @@ follow, and only ck leaves the cell. It drives obuf, precnt and the mmd's first 
 With junction areas on every device (R24) the fourth cut ran ~16 % slower: at tt the range was
 3.038-6.747 GHz against 3.83-8.17 GHz, and the loop bench stopped at N = 26. The ring also spent
 only ~80 uW of its own power at 5.5 GHz (208 uA at vring 0.386 V, dev, 6cfcf23), where the jitter
-budget (R22) needs ~0.7 mW for a practical ring. The fifth cut changes sizes only:
+budget (R22) needs ~0.7 mW for a practical ring. The fifth cut changes sizes, and the source of
+vtoi's Ib:
 
 - **ring.** Every device of the three stages, the loads, the enable switch, the bleeder and Cv is
   nine times the fourth cut, so the node voltages stay and the current at a given frequency is
-  nine times larger. At the 5.5 GHz lock point (band 13, 0.328 V, tt, dev) the ring draws
-  1.854 mA at vring 0.3855 V, 0.715 mW of its own power. The restoring stage is unchanged.
+  nine times larger. At the 5.5 GHz lock point (band 10, 0.318 V, tt, dev) the ring draws
+  1.872 mA at vring 0.3864 V, 0.723 mW of its own power. The restoring stage is unchanged.
 - **vtoi.** The units, base, cascode, passes and pull-ups are twelve times the fourth cut (a unit
   96 fins in place of 8), against the unchanged reference diode. The extra third over the ring's
   factor re-centres the band plan: band 31 at vmid reaches 6.5 GHz at the cold corners, which the
-  drift bench needs (see doc/dev/failures-vtoi.md). Ib now mirrors the reference diode and Mp and
-  Mo are slvt (doc/dev/vtoi-notes.md).
+  drift bench needs (see doc/dev/failures-vtoi.md). Ib now mirrors the reference diode, Mp and
+  Mo are slvt, and Rf is 1.26 kOhm for a tenth more fine range (doc/dev/vtoi-notes.md).
+- **bias.** The Vgs/R loop of iref runs at four times its current, every device at its old
+  density, so iref is unchanged and its noise in the ring falls (doc/dev/vtoi-notes.md).
 - **benches.** A band step now settles in ~1 ns rather than ~0.4 ns, because the units' gate
   charge lands on iref (doc/dev/vtoi-notes.md, Design). vcolib.SETTLE_DOWN is 1.1 ns,
   SETTLE_DOWN_FAR 1.3 ns, and bench vco waits 6 cycles after one band down and 7 across a segment.
 
-Bench vco on 13c72f8 (`signoff sim signoff/pll.toml vco --corner C`, 2026-12-21):
+Bench vco on 914627f (`signoff sim signoff/pll.toml vco --corner C`, 2026-12-21):
 
 | corner | f_low GHz | f_high GHz | overlap min % | F min-max % | Kvco/N MHz/V | k | ck high | mmd P1/P14 | osc mW (GHz) | pushing MHz/mV | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.796 | 8.128 | 535.4 | 20.96-24.29 | 189.7-216.6 | 1 | 1.020 vdd | 0/0 | 2.354 (6.718) | 1.062 | 145 |
-| ss_cold | 3.314 | 7.522 | 511.5 | 22.13-25.63 | 199.2-227.2 | 0.9068 | 1.020 vdd | 0/0 | 2.144 (6.195) | 1.584 | 144 |
-| ss_hot | 4.594 | 8.080 | 403.3 | 9.96-15.92 | 94.9-147.5 | 1.097 | 1.018 vdd | 0/0 | 2.343 (6.347) | 3.114 | 132 |
-| ff_cold | 3.178 | 7.381 | 558.5 | 24.50-28.04 | 218.2-245.9 | 0.879 | 1.019 vdd | 0/0 | 2.407 (6.060) | 0.813 | 146 |
-| ff_hot | 4.570 | 8.792 | 543.4 | 18.16-20.75 | 166.5-188.0 | 1.122 | 1.011 vdd | 0/0 | 2.591 (6.331) | 0.894 | 140 |
+| tt | 3.796 | 8.128 | 532.6 | 20.97-24.28 | 189.8-216.5 | 1 | 1.017 vdd | 0/0 | 2.650 (6.718) | 1.077 | 143 |
+| ss_cold | 3.314 | 7.522 | 510.4 | 22.19-25.62 | 199.7-227.1 | 0.9069 | 1.024 vdd | 0/0 | 2.391 (6.195) | 1.578 | 145 |
+| ss_hot | 4.594 | 8.080 | 402.7 | 9.96-15.92 | 94.9-147.4 | 1.098 | 1.019 vdd | 0/0 | 2.725 (6.347) | 3.124 | 136 |
+| ff_cold | 3.178 | 7.380 | 562.8 | 24.57-28.12 | 218.8-246.5 | 0.8789 | 1.018 vdd | 0/0 | 2.652 (6.061) | 0.819 | 148 |
+| ff_hot | 4.571 | 8.790 | 548.4 | 18.18-20.73 | 166.7-187.8 | 1.122 | 1.011 vdd | 0/0 | 2.953 (6.331) | 0.880 | 140 |
 
-range_low's least margin is ff_hot (4.570 GHz, 8.6 % under 5.0 GHz) and range_high's is ff_cold
-(7.381 GHz, 13.6 % over 6.5 GHz); precnt_err and obuf_err are 0 at every corner. The osc column
+range_low's least margin is ff_hot (4.571 GHz, 8.6 % under 5.0 GHz) and range_high's is ff_cold
+(7.380 GHz, 13.5 % over 6.5 GHz); precnt_err and obuf_err are 0 at every corner. The osc column
 is bias, vtoi and ring together at the loaded point nearest 6.5 GHz. At ss_hot the top bands
 compress: band 31 runs vring near 0.49 V, and the cascode and units leave saturation at 0.665 V,
 so F falls from 15.9 % at band 0 to 10.0 % at band 31. The bands that bench drift chooses at
 ss_hot for 5.0-6.5 GHz (0 to 13) keep F between 15.9 and 13.2 %, a little under the drift
-budget's 14 % at the top of that span; lock_drift is met there with 30.0 mV.
+budget's 14 % at the top of that span; lock_drift is met there with 30.1 mV.
 
-Power at tt (dev, bias on its own supply, 13c72f8):
+Power at tt (dev, bias on its own supply, 914627f):
 
 | Point | f GHz | ring mA | vring V | ring's own mW | ring + vtoi + DAC from vdd, mW | bias, mW |
 |---|---|---|---|---|---|---|
-| band 10, 0.318 V | 5.544 | 1.872 | 0.3864 | 0.723 | 1.915 | 0.136 |
-| band 17, 0.375 V | 6.549 | 2.450 | 0.4114 | 1.008 | 2.408 | 0.136 |
+| band 10, 0.318 V | 5.544 | 1.872 | 0.3864 | 0.723 | 1.915 | 0.432 |
+| band 17, 0.375 V | 6.549 | 2.450 | 0.4114 | 1.008 | 2.408 | 0.432 |
 
 The ring, V-to-I and DAC are within their 2 mW at the 5.5 GHz lock point but 0.41 mW over it at
 6.5 GHz. About 1.0 mA of the 3.4 mA is the reference chain (iref ~0.35 mA through the diode, and
 the fine current three times: Mp, Mo and the diode), so 2 mW at 6.5 GHz would leave the ring
-about 0.55 mW of its own at 5.5 GHz. The power row (20 mW) is far from either.
+about 0.55 mW of its own at 5.5 GHz. bias draws 0.3 mW more than at 6cfcf23, for its Vgs/R loop
+at four times the current (doc/dev/vtoi-notes.md). The power row (20 mW) is far from either.
 
-Bench vcomm (32 seeds, 13c72f8, 2026-12-21): least overlap 495.8 % (tt), 472.9 (ss_cold), 371.1
-(ss_hot), 507.7 (ff_cold), 505.4 (ff_hot), no seed non-monotonic, mapped f within 0.39 % of the
-transient check, 66-74 CPU-s a corner.
+Bench vcomm (32 seeds, 914627f, 2026-12-21): least overlap 496.7 % (tt), 468.8 (ss_cold), 370.7
+(ss_hot), 514.5 (ff_cold), 502.9 (ff_hot), no seed non-monotonic, mapped f within 0.38 % of the
+transient check, 66-72 CPU-s a corner.
 
 ## Fourth cut: a reference that does not follow vdd, and a fine share
 

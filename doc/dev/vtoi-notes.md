@@ -46,10 +46,11 @@ unit's current at gm/I ~11 /V, against ~16 % for the 2-fin units of the second c
 
 The ring was scaled nine-fold for its own noise (doc/dev/vco-notes.md, fifth cut), and with it
 the units, base and cascode. A unit's relative current noise falls as its current rises, so the
-units, which had 26 % of vtoi's variance at 6cfcf23, now have about 5 %. What is left is the
-reference chain, which was not scaled: bias's iref, the reference diode and the fine path.
+units, which had 26 % of vtoi's variance at 6cfcf23, now have about 7 %. What is left is the
+reference chain, which was not scaled with the ring: bias's iref, the reference diode and the fine
+path.
 
-What changed in vtoi and why:
+What changed and why:
 
 - Ib mirrors the reference diode (Nib on iref) in place of the V/R reference. Ib's noise went
   1:1 into the fine current, and through ibn it carried the V/R loop's noise too (~13 % of the
@@ -58,47 +59,52 @@ What changed in vtoi and why:
   tt). Their Vsg cannot grow much, because at ss_hot and vctrl = 0.45 V M1 is left only ~60 mV
   of Vds under y.
 - Rf is 1.26 kOhm (doc/dev/failures-vtoi.md, entry 8).
+- bias's Vgs/R loop (Nc1, Nc2, Ncz, Ncy, Nci, Noc and Rc) runs at four times its current, every
+  device at its old density, so iref, its temperature move and its supply move are unchanged
+  (dev, ss_hot at -40 and 125 C: the ring's frequency at band 13 agrees within 0.002 %). Its share
+  of the variance fell from ~25 % to ~6 %, for 0.3 mW more in bias.
 
 Dev .noise of bias and vtoi at the lock point (band 10, vctrl 0.325 V, vring held at its running
-mean, tt, 13c72f8 cells), each device weighted through the loop at fc 7 MHz; the total of this
-deck is 2.117 ps, against 2.991 ps for the same deck on 6cfcf23:
+mean, tt, 914627f), each device weighted through the loop at fc 7 MHz; the total of this deck is
+1.858 ps, against 2.991 ps for the same deck on 6cfcf23:
 
 | Group | Share of the variance |
 |---|---|
-| bias's Vgs/R loop and output follower (Ncz, Ncy, Nc1, Rc, Nc2, Rco, Nf2) | 32 % |
-| fine V-to-I (Mo, Mp, Nfo, Nfd, Rf, M1) | 25 % |
-| beta multiplier, through Nptat and Nci | 18 % |
-| reference diode Npd | 16 % |
-| units, base and cascode | 6 % |
-| Ib (Nib) | 2 % |
+| fine V-to-I (Mo, Mp, Nfo, Nfd, Rf, M1) | 32 % |
+| beta multiplier, through Nptat and Nci | 23 % |
+| reference diode Npd | 20 % |
+| bias's Vgs/R loop and output follower (Rco, Nf2, Ncz, Ncy, Nc1, Rc, Nc2) | 16 % |
+| units, base and cascode | 7 % |
+| Ib (Nib) | 3 % |
 
 The loop bench gives:
 
 | Run (loop bench at tt) | rj_int_ps | V-to-I and bias | ring | pump and PFD | R1 | rj_frac_ps | CPU s |
 |---|---|---|---|---|---|---|---|
 | 6cfcf23 (as given for this work) | 3.463 | 2.954 | 1.487 | 0.882 | 0.528 | | |
-| 13c72f8 | 2.442 | 2.092 | 0.740 | 0.874 | 0.522 | 5.522 | 80 |
+| 13c72f8 (vtoi only) | 2.442 | 2.092 | 0.740 | 0.874 | 0.522 | 5.522 | 80 |
+| 914627f | 2.277 | 1.878 | 0.787 | 0.874 | 0.521 | 5.453 | 82 |
 
-The 13c72f8 row is `signoff sim signoff/pll.toml loop --corner tt`, 2026-12-21. Its ring line is
-the present estimate, which reads L(1 MHz) = -89.8 dBc/Hz at 0.72 mW of the ring's own power, a
-FOM of -166.0 dBc/Hz, beyond the -165.2 dBc/Hz limit; at -160 dBc/Hz the ring would give ~1.5 ps
-and rj_integer ~2.8 ps.
+The rows are `signoff sim signoff/pll.toml loop --corner tt`, 2026-12-21. Their ring line is the
+present estimate, which reads L(1 MHz) = -89.3 dBc/Hz at 0.72 mW of the ring's own power on
+914627f, a FOM of -165.5 dBc/Hz, at the -165.2 dBc/Hz limit; at -160 dBc/Hz the ring would give
+~1.5 ps and rj_integer ~2.6 ps. The other rows of the 914627f run are bw 10.50-11.20 MHz, peaking
+0.934 dB, gain error 3.57 %, lock time 3.696 us and frac_spur -39.89 dBc.
 
-The V-to-I and bias stay at about twice their 1.0 ps allotment. What is left is the reference
-chain, and it has no cheap fix:
+The V-to-I and bias stay at about twice their 1.0 ps allotment. What is left has no cheap fix:
 
-- The signal path (fine V-to-I, Npd, the units) cannot be filtered: the fine current joins iref
-  in Npd, so a corner low enough to help would sit inside the loop. Each of its stages adds a
-  relative current noise of about 4kT gamma (gm/I) / I. Npd alone, at ~0.5 mA and gm/I ~13 /V,
-  gives ~0.85 ps. To bring the whole chain to ~1 ps every signal-path stage would need four to
-  five times its current (the diode ~2.5 mA), beyond the 2 mW that the ring, V-to-I and DAC
-  share, or a gm/I under ~4 /V, which needs ~0.4 V of overdrive that 0.665 V does not leave
-  above vring.
-- The rest (bias's Vgs/R loop and beta multiplier, half the variance) carries no signal and could
+- The signal path (fine V-to-I, Npd, the units, ~60 % of what is left) cannot be filtered: the
+  fine current joins iref in Npd, so a corner low enough to help would sit inside the loop. Each
+  of its stages adds a relative current noise of about 4kT gamma (gm/I) / I. Npd alone, at
+  ~0.5 mA and gm/I ~13 /V, gives ~0.8 ps. To bring the chain to ~1 ps every signal-path stage
+  would need four to five times its current (the diode ~2.5 mA), beyond the 2 mW that the ring,
+  V-to-I and DAC share, or a gm/I under ~4 /V, which needs ~0.4 V of overdrive that 0.665 V does
+  not leave above vring.
+- The beta multiplier's share reaches iref through Nptat and Nci. It carries no signal and could
   be filtered, but every filter tried held iref or Ib off for 0.2 to 2 us after en
-  (doc/dev/failures-vtoi.md, entry 6). The sequencer gives the bias 0.2 us. A filter with a
-  start-up bypass (a switch across its resistor, closed while the bias starts) would need a
-  start signal that bias does not have today.
+  (doc/dev/failures-vtoi.md, entry 6), and the sequencer gives the bias 0.2 us. A filter with a
+  start-up bypass (a switch across its resistor, closed while the bias starts) would need a start
+  signal that bias does not have today.
 
 ### Second pass
 
