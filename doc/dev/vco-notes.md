@@ -1,10 +1,94 @@
 # Oscillator path: design notes (ring, vtoi, obuf, precnt, bias)
 
-ASAP7 transistors, fourth cut (first section); the sections after it describe the third cut and
-keep its figures. Files: spice/{bias,vtoi,ring,obuf,precnt}.sp, benches/vcolib.py (deck builder
-and measurements, imported by benches/loop.py), benches/vco.py (bench `vco`). Figures below name
-their run: bench vco, `signoff sim signoff/pll.toml vco --corner C`, 2026-12-20, unless marked "dev"
-(a design-time run of the same vcolib decks outside signoff, 2026-12-20).
+ASAP7 transistors, fifth cut (first section). The sections after it describe the earlier cuts and
+keep their figures. Files: spice/{bias,vtoi,ring,obuf,precnt}.sp, benches/vcolib.py (deck builder
+and measurements, imported by benches/loop.py), benches/vco.py (bench `vco`). Figures name their
+run: bench vco, `signoff sim signoff/pll.toml vco --corner C`, with the date, unless marked "dev"
+(a design-time run of the same vcolib decks outside signoff).
+
+## The ring
+
+The ring is three current-starved inverters whose supply vring is fed only by vtoi's current, so
+it runs at f ~ I / (3 C V): the current sets the frequency and the swing (0..vring, 0.33-0.49 V
+over the corners) follows from it. Stage 3 is a NAND with en. At en = 0 it holds n1 high, n2 low
+and n3 high, so the ring stops with ck low, and a PMOS bleeder (gate en) carries the supply current
+at about the running vring, so that vring does not float to vdd and a restart begins close to
+frequency. The load on each node is a pair of MOS gates, an NMOS to vss and a PMOS to vring, which
+keeps the capacitance about even over the swing. On vdd the PMOS loads' inversion made f follow the
+supply (-2.5 to -4 % over the span); on vring the move is under 0.05 %. The stages and loads are at
+twice the minimum length for flicker.
+
+A restoring stage on vdd gives ck rail to rail. Its first inverter sees only 0..vring, so it is a
+strong slvt NMOS against a weak rvt PMOS, which puts its threshold near vring/2; two CMOS inverters
+follow, and only ck leaves the cell. It drives obuf, precnt and the mmd's first cell (~8 fF).
+
+| Device | Fins (l) | Note |
+|---|---|---|
+| stage inverters | 864 a side (42n) | ~1.9 mA at 5.5 GHz, tt |
+| n1, n2 loads | 1170 a side (42n) | sets f at a given current |
+| n3 loads | 1166 a side (42n) | less the restoring stage's gate |
+| enable switch Nn3b | 1728 (21n) | in series with stage 3's NMOS |
+| bleeder Nbl | 288 (42n) | on only at en = 0 |
+| vring decoupling Cv | 1.8 pF x cfac | ripple over a cycle |
+| restoring stage | 2/4, 4/3, 8/8 | unchanged from the first cut |
+
+## Fifth cut: ring power and the band plan on junction areas
+
+With junction areas on every device (R24) the fourth cut ran ~16 % slower: at tt the range was
+3.038-6.747 GHz against 3.83-8.17 GHz, and the loop bench stopped at N = 26. The ring also spent
+only ~80 uW of its own power at 5.5 GHz (208 uA at vring 0.386 V, dev, 6cfcf23), where the jitter
+budget (R22) needs ~0.7 mW for a practical ring. The fifth cut changes sizes, and the source of
+vtoi's Ib:
+
+- **ring.** Every device of the three stages, the loads, the enable switch, the bleeder and Cv is
+  nine times the fourth cut, so the node voltages stay and the current at a given frequency is
+  nine times larger. At the 5.5 GHz lock point (band 10, 0.318 V, tt, dev) the ring draws
+  1.872 mA at vring 0.3864 V, 0.723 mW of its own power. The restoring stage is unchanged.
+- **vtoi.** The units, base, cascode, passes and pull-ups are twelve times the fourth cut (a unit
+  96 fins in place of 8), against the unchanged reference diode. The extra third over the ring's
+  factor re-centres the band plan: band 31 at vmid reaches 6.5 GHz at the cold corners, which the
+  drift bench needs (see doc/dev/failures-vtoi.md). Ib now mirrors the reference diode, Mp and
+  Mo are slvt, and Rf is 1.26 kOhm for a tenth more fine range (doc/dev/vtoi-notes.md).
+- **bias.** The Vgs/R loop of iref runs at four times its current, every device at its old
+  density, so iref is unchanged and its noise in the ring falls (doc/dev/vtoi-notes.md).
+- **benches.** A band step now settles in ~1 ns rather than ~0.4 ns, because the units' gate
+  charge lands on iref (doc/dev/vtoi-notes.md, Design). vcolib.SETTLE_DOWN is 1.1 ns,
+  SETTLE_DOWN_FAR 1.3 ns, and bench vco waits 6 cycles after one band down and 7 across a segment.
+
+Bench vco on 914627f (`signoff sim signoff/pll.toml vco --corner C`, 2026-12-21):
+
+| corner | f_low GHz | f_high GHz | overlap min % | F min-max % | Kvco/N MHz/V | k | ck high | mmd P1/P14 | osc mW (GHz) | pushing MHz/mV | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.796 | 8.128 | 532.6 | 20.97-24.28 | 189.8-216.5 | 1 | 1.017 vdd | 0/0 | 2.650 (6.718) | 1.077 | 143 |
+| ss_cold | 3.314 | 7.522 | 510.4 | 22.19-25.62 | 199.7-227.1 | 0.9069 | 1.024 vdd | 0/0 | 2.391 (6.195) | 1.578 | 145 |
+| ss_hot | 4.594 | 8.080 | 402.7 | 9.96-15.92 | 94.9-147.4 | 1.098 | 1.019 vdd | 0/0 | 2.725 (6.347) | 3.124 | 136 |
+| ff_cold | 3.178 | 7.380 | 562.8 | 24.57-28.12 | 218.8-246.5 | 0.8789 | 1.018 vdd | 0/0 | 2.652 (6.061) | 0.819 | 148 |
+| ff_hot | 4.571 | 8.790 | 548.4 | 18.18-20.73 | 166.7-187.8 | 1.122 | 1.011 vdd | 0/0 | 2.953 (6.331) | 0.880 | 140 |
+
+range_low's least margin is ff_hot (4.571 GHz, 8.6 % under 5.0 GHz) and range_high's is ff_cold
+(7.380 GHz, 13.5 % over 6.5 GHz); precnt_err and obuf_err are 0 at every corner. The osc column
+is bias, vtoi and ring together at the loaded point nearest 6.5 GHz. At ss_hot the top bands
+compress: band 31 runs vring near 0.49 V, and the cascode and units leave saturation at 0.665 V,
+so F falls from 15.9 % at band 0 to 10.0 % at band 31. The bands that bench drift chooses at
+ss_hot for 5.0-6.5 GHz (0 to 13) keep F between 15.9 and 13.2 %, a little under the drift
+budget's 14 % at the top of that span; lock_drift is met there with 30.1 mV.
+
+Power at tt (dev, bias on its own supply, 914627f):
+
+| Point | f GHz | ring mA | vring V | ring's own mW | ring + vtoi + DAC from vdd, mW | bias, mW |
+|---|---|---|---|---|---|---|
+| band 10, 0.318 V | 5.544 | 1.872 | 0.3864 | 0.723 | 1.915 | 0.432 |
+| band 17, 0.375 V | 6.549 | 2.450 | 0.4114 | 1.008 | 2.408 | 0.432 |
+
+The ring, V-to-I and DAC are within their 2 mW at the 5.5 GHz lock point but 0.41 mW over it at
+6.5 GHz. About 1.0 mA of the 3.4 mA is the reference chain (iref ~0.35 mA through the diode, and
+the fine current three times: Mp, Mo and the diode), so 2 mW at 6.5 GHz would leave the ring
+about 0.55 mW of its own at 5.5 GHz. bias draws 0.3 mW more than at 6cfcf23, for its Vgs/R loop
+at four times the current (doc/dev/vtoi-notes.md). The power row (20 mW) is far from either.
+
+Bench vcomm (32 seeds, 914627f, 2026-12-21): least overlap 496.7 % (tt), 468.8 (ss_cold), 370.7
+(ss_hot), 514.5 (ff_cold), 502.9 (ff_hot), no seed non-monotonic, mapped f within 0.38 % of the
+transient check, 66-72 CPU-s a corner.
 
 ## Fourth cut: a reference that does not follow vdd, and a fine share
 
@@ -107,10 +191,10 @@ The cost of these benches, and how it was cut to fit the CI budget, is in "Bench
 |---|---|---|---|
 | precnt | 90 | 50 | new stage chaining (see precnt below): no n2 keepers, no clock inverters, no q inverters, a dynamic gate latch |
 | obuf | 20 | 14 | the static en latch (10) became a transmission gate and l's own gate load (4) |
-| vtoi | 40 | 57 | second cut 25 (band switch: NMOS pass + PMOS pull-up a bit, 3, no local inverter and TG, 6); third cut +32 for the segmented DAC (second review case 3, below) |
-| bias | 24 | 22 | start-up pull-up: one long rvt instead of three in series |
-| ring | 21 | 21 | unchanged (see the ring's MOS loads below) |
-| total | 195 | 164 | |
+| vtoi | 40 | 48 | second cut 25 (band switch: NMOS pass + PMOS pull-up a bit, 3, no local inverter and TG, 6); third cut +32 for the segmented DAC (second review case 3, below); fourth cut's fine path and diode; fifth cut: Ib from the reference diode, Nbn and Npb gone |
+| bias | 24 | 30 | start-up pull-up: one long rvt instead of three in series; fourth cut's iref (Vgs/R loop, follower, PTAT share) |
+| ring | 21 | 21 | unchanged in count (see the ring's MOS loads below) |
+| total | 195 | 163 | |
 
 The ring's six MOS loads (130 fins a side a node, an NMOS to vss and a PMOS to vdd) are not
 replaceable by three larger devices of one type: the pair is what keeps the node capacitance about

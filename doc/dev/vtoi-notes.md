@@ -2,12 +2,113 @@
 
 The ring is fed by vtoi, which mirrors a reference diode into a base and a 5-bit band DAC. The
 diode carries bias's iref plus the fine current of a flipped-voltage-follower V-to-I, so the fine
-range is the same share of f in every band. This note covers the second attempts at two rows,
-random jitter in integer mode (rj_integer) and drift in lock (lock_drift).
+range is the same share of f in every band. This note describes the cell and covers the attempts
+at two rows, random jitter in integer mode (rj_integer) and drift in lock (lock_drift).
+
+## Design
+
+The current into vring is the sum of a base of 17 units and the band DAC's units, all PMOS mirrors
+of the reference diode Npd behind one common cascode Ncas. Npd carries bias's iref (~0.35 mA at
+tt) plus the fine current, so every unit scales with vctrl by the same share.
+
+| Part | Devices | What sets the size |
+|---|---|---|
+| fine V-to-I | M1 (slvt, 432 fins), Rf {1.39k*rfac}, Mp and Mo (slvt, 240 fins, l=42n), Cc 30 fF | M1 carries a fixed Ib, so x = vctrl - Vgs1 follows vctrl at unity gain and Rf turns it into x/Rf. Mp supplies x/Rf - Ib and Mo copies it 1:1 into the fine diode Nfd, whose twin Nfo sinks it from iref. |
+| Ib | Nib (slvt, 21 fins, l=168n) on the diode's gate | ~18 uA at tt. It mirrors Npd, so it needs no ibn and starts with iref. |
+| reference diode | Npd (slvt, 576 fins, l=168n) | bias's iref plus the fine current, 0.45-0.7 mA over the corners |
+| units | 96 fins at l=168n, 1/6 of the diode's fins | a unit is ~1/6 of the diode's current; 96 fins give a threshold sigma of 2 mV |
+| base | 17 units | band 0 at the window's middle near 5.0 GHz at ss_hot |
+| band DAC | band1..0 binary (1 and 2 units), band4..2 thermometer-coded into seven 4-unit segments s1..s7 | the worst step (4k+3 to 4k+4) switches 3 units off and 4 on |
+| cascode | Ncas, 48 units' width at l=42n, gate on iref | the units see Vsd = Vsg(Npd) - Vsg(Ncas), whatever vdd |
+
+The DAC switches gates, not currents. A segment's gate goes to iref through NMOS passes gated by
+the band bits and to vdd through PMOS pull-ups, and the AND and OR terms are built by chaining to
+another segment's gate node rather than by stacking devices. A stack's middle node floats when
+both of its devices are off, and the operating point then failed at ss_cold. So an NMOS may pass a
+gate node only where that node is at iref whenever the pass decides the state, and a PMOS only
+where it is at vdd. s4 = b4 drives the chains (gs4 is at iref iff b4), s2 = b4 + b3 and s6 = b4 b3.
+The one remaining stack (s5's pull-up) has its middle node held by Nk5. iref sits at ~0.3-0.46 V,
+so an slvt pass with its gate at vdd conducts. The passes carry no DC current, only the gate
+charge at a band change. Their channel resistance sits in series with the units' gates, so they
+are sized with their units.
+
+The units' gate charge is also why a band step takes ~1 ns to settle. Pulling a unit's gate from
+vdd to iref dumps its charge into iref, which the diode restores with a time constant of ~0.2 ns
+(16 to 15 at ff_hot: 3.3 % off at the step, 0.08 % after 0.97 ns). The benches wait for it
+(vcolib.settle_time, vco.SETTLE_BAND).
+
+Mismatch scales with fins only (20 mV / sqrt(fins)), so the units have 96 fins: ~2.3 % of a
+unit's current at gm/I ~11 /V, against ~16 % for the 2-fin units of the second cut.
 
 ## Random jitter (rj_integer)
 
-### What set the noise
+### Third pass: the ring's power and what the V-to-I can give
+
+The ring was scaled nine-fold for its own noise (doc/dev/vco-notes.md, fifth cut), and with it
+the units, base and cascode. A unit's relative current noise falls as its current rises, so the
+units, which had 26 % of vtoi's variance at 6cfcf23, now have about 7 %. What is left is the
+reference chain, which was not scaled with the ring: bias's iref, the reference diode and the fine
+path.
+
+What changed and why:
+
+- Ib mirrors the reference diode (Nib on iref) in place of the V/R reference. Ib's noise went
+  1:1 into the fine current, and through ibn it carried the V/R loop's noise too (~13 % of the
+  variance). Nbn and Npb are gone, so vtoi has 48 devices.
+- Mp and Mo are slvt, 240 fins, which moves them out of deep weak inversion (gm/I 29 to 22 /V at
+  tt). Their Vsg cannot grow much, because at ss_hot and vctrl = 0.45 V M1 is left only ~60 mV
+  of Vds under y.
+- Rf is 1.26 kOhm (doc/dev/failures-vtoi.md, entry 8).
+- bias's Vgs/R loop (Nc1, Nc2, Ncz, Ncy, Nci, Noc and Rc) runs at four times its current, every
+  device at its old density, so iref, its temperature move and its supply move are unchanged
+  (dev, ss_hot at -40 and 125 C: the ring's frequency at band 13 agrees within 0.002 %). Its share
+  of the variance fell from ~25 % to ~6 %, for 0.3 mW more in bias.
+
+Dev .noise of bias and vtoi at the lock point (band 10, vctrl 0.325 V, vring held at its running
+mean, tt, 914627f), each device weighted through the loop at fc 7 MHz; the total of this deck is
+1.858 ps, against 2.991 ps for the same deck on 6cfcf23:
+
+| Group | Share of the variance |
+|---|---|
+| fine V-to-I (Mo, Mp, Nfo, Nfd, Rf, M1) | 32 % |
+| beta multiplier, through Nptat and Nci | 23 % |
+| reference diode Npd | 20 % |
+| bias's Vgs/R loop and output follower (Rco, Nf2, Ncz, Ncy, Nc1, Rc, Nc2) | 16 % |
+| units, base and cascode | 7 % |
+| Ib (Nib) | 3 % |
+
+The loop bench gives:
+
+| Run (loop bench at tt) | rj_int_ps | V-to-I and bias | ring | pump and PFD | R1 | rj_frac_ps | CPU s |
+|---|---|---|---|---|---|---|---|
+| 6cfcf23 (as given for this work) | 3.463 | 2.954 | 1.487 | 0.882 | 0.528 | | |
+| 13c72f8 (vtoi only) | 2.442 | 2.092 | 0.740 | 0.874 | 0.522 | 5.522 | 80 |
+| 914627f | 2.277 | 1.878 | 0.787 | 0.874 | 0.521 | 5.453 | 82 |
+
+The rows are `signoff sim signoff/pll.toml loop --corner tt`, 2026-12-21. Their ring line is the
+present estimate, which reads L(1 MHz) = -89.3 dBc/Hz at 0.72 mW of the ring's own power on
+914627f, a FOM of -165.5 dBc/Hz, at the -165.2 dBc/Hz limit; at -160 dBc/Hz the ring would give
+~1.5 ps and rj_integer ~2.6 ps. The other rows of the 914627f run are bw 10.50-11.20 MHz, peaking
+0.934 dB, gain error 3.57 %, lock time 3.696 us and frac_spur -39.89 dBc.
+
+The V-to-I and bias stay at about twice their 1.0 ps allotment. What is left has no cheap fix:
+
+- The signal path (fine V-to-I, Npd, the units, ~60 % of what is left) cannot be filtered: the
+  fine current joins iref in Npd, so a corner low enough to help would sit inside the loop. Each
+  of its stages adds a relative current noise of about 4kT gamma (gm/I) / I. Npd alone, at
+  ~0.5 mA and gm/I ~13 /V, gives ~0.8 ps. To bring the chain to ~1 ps every signal-path stage
+  would need four to five times its current (the diode ~2.5 mA), beyond the 2 mW that the ring,
+  V-to-I and DAC share, or a gm/I under ~4 /V, which needs ~0.4 V of overdrive that 0.665 V does
+  not leave above vring.
+- The beta multiplier's share reaches iref through Nptat and Nci. It carries no signal and could
+  be filtered, but every filter tried held iref or Ib off for 0.2 to 2 us after en
+  (doc/dev/failures-vtoi.md, entry 6), and the sequencer gives the bias 0.2 us. A filter with a
+  start-up bypass (a switch across its resistor, closed while the bias starts) would need a start
+  signal that bias does not have today.
+
+### Second pass
+
+#### What set the noise
 
 Before this change the loop bench gave 7.04 ps at tt against 4 ps, and the V-to-I and bias gave
 6.73 ps of it. We looked at the current noise into vring with a dev .noise deck of bias and vtoi at the
@@ -27,7 +128,7 @@ measured gm, and weighted each device by a loop high-pass at 7 MHz. Every source
 The total, ~107 nV/rtHz at vctrl, was spread over many stages. Each one copied its own noise at
 a few to ~60 uA, while the ring runs at ~150 uA.
 
-### Why there is no filter on the DAC's gate line
+#### Why there is no filter on the DAC's gate line
 
 The planned fix was a series R and a gate capacitor on the DAC's gate line, bypassed while
 hold = 1. It does not fit this vtoi. The fine current joins iref in the reference diode, so the
@@ -38,7 +139,7 @@ at 0 V with hold = 0 and has no calibration phase, so it would run its 0.2-0.3 u
 from its value. Neither cell has a hold port either, and adding one changes pll.sp and the
 benches of other tracks.
 
-### What was done
+#### What was done
 
 We cut the noise where it is made (ad2bf72, spice/vtoi.sp and spice/bias.sp):
 
