@@ -119,6 +119,9 @@ def largest_spur_dbc(f, dbc, f_min=0.0, f_max=math.inf):
 
 
 # ---------------------------------------------------------------- jitter
+EDGE_TOL = 1e-9           # relative distance within which a point is a band edge
+
+
 def integrated_phase_rad(f, l_dbc, f_lo=10e3, f_hi=125e6):
     """rms phase (rad) from the single-sideband phase noise L(f) in dBc/Hz over f_lo..f_hi:
     sqrt(2 x integral of 10^(L/10)). Between points L is taken as a power law (straight in log-log),
@@ -131,22 +134,29 @@ def integrated_phase_rad(f, l_dbc, f_lo=10e3, f_hi=125e6):
         raise ValueError("f is not positive and strictly increasing")
     if not 0 < f_lo < f_hi:
         raise ValueError(f"band {f_lo}..{f_hi} Hz")
-    if f[0] > f_lo * (1 + 1e-9) or f[-1] < f_hi * (1 - 1e-9):
+    if f[0] > f_lo * (1 + EDGE_TOL) or f[-1] < f_hi * (1 - EDGE_TOL):
         raise ValueError(f"L(f) covers {f[0]:.4g}..{f[-1]:.4g} Hz, not the band "
                          f"{f_lo:.4g}..{f_hi:.4g} Hz")
     lf = np.log(f)
     ls = l * math.log(10) / 10                       # ln of the linear density
-    grid = np.concatenate([[f_lo], f[(f > f_lo) & (f < f_hi)], [f_hi]])
+    # A point within rounding of a band edge is the edge: kept apart, it leaves a segment of no
+    # width, and 0 / 0 there (np.logspace ends a hair short of 125 MHz)
+    inside = (f > f_lo * (1 + EDGE_TOL)) & (f < f_hi * (1 - EDGE_TOL))
+    grid = np.concatenate([[f_lo], f[inside], [f_hi]])
     lg = np.interp(np.log(grid), lf, ls)
     x0, x1 = np.log(grid[:-1]), np.log(grid[1:])
     y0, y1 = lg[:-1], lg[1:]
     # the integral of exp(y) df over a segment where y is linear in x = ln f: exp(y + x) is then
     # exponential in x
     a = (y1 - y0) / (x1 - x0) + 1
-    e0, e1 = np.exp(y0 + x0), np.exp(y1 + x1)
-    small = np.abs(a * (x1 - x0)) < 1e-9
-    seg = np.where(small, e0 * (x1 - x0), (e1 - e0) / np.where(small, 1.0, a))
-    return math.sqrt(2 * float(np.sum(seg)))
+    with np.errstate(over="ignore", invalid="ignore"):
+        e0, e1 = np.exp(y0 + x0), np.exp(y1 + x1)
+        small = np.abs(a * (x1 - x0)) < 1e-9
+        seg = np.where(small, e0 * (x1 - x0), (e1 - e0) / np.where(small, 1.0, a))
+    total = 2 * float(np.sum(seg))
+    if not math.isfinite(total) or total < 0:
+        raise ValueError(f"integrated phase noise is {total}: the record cannot be integrated")
+    return math.sqrt(total)
 
 
 def integrated_jitter_ps(f, l_dbc, f_carrier, f_lo=10e3, f_hi=125e6):

@@ -171,6 +171,23 @@ def test_jitter_band_edges_count():
     assert M.integrated_phase_rad(f, l) == pytest.approx(M.integrated_phase_rad(f, ref), rel=1e-3)
 
 
+def test_jitter_on_a_grid_ending_a_hair_short_of_the_band():
+    # np.logspace's last point is 124999999.99999996: it is the band's edge, not a segment of no
+    # width (design review R25: nan before)
+    f = np.logspace(4, math.log10(125e6), 50)
+    assert f[-1] != 125e6
+    assert M.integrated_jitter_ps(f, np.full(f.size, -100.0), 5.5e9) == pytest.approx(4.575, abs=2e-3)
+    # the same a hair past either edge
+    g = np.r_[10e3 * (1 - 1e-15), f[1:-1], 125e6 * (1 + 1e-15)]
+    assert M.integrated_jitter_ps(g, np.full(g.size, -100.0), 5.5e9) == pytest.approx(4.575, abs=2e-3)
+
+
+def test_jitter_refuses_an_overflowing_record():
+    f = np.geomspace(1e3, 1e9, 61)
+    with pytest.raises(ValueError):
+        M.integrated_phase_rad(f, np.full(f.size, 4000.0))
+
+
 @pytest.mark.parametrize("f,l", [
     (np.geomspace(20e3, 1e9, 50), np.full(50, -100.0)),            # band not covered at the bottom
     (np.geomspace(1e3, 100e6, 50), np.full(50, -100.0)),           # nor at the top
