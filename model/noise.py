@@ -107,6 +107,28 @@ def flicker_corner(w_tot, k_tot):
     return k_tot / w_tot
 
 
+def isf_mean(phase, h, points=4096):
+    """The ISF's mean over the cycle (its DC part), linear between the sampled phases."""
+    return float(np.mean(periodic_interp(np.arange(points) / points, phase, h)))
+
+
+def frequency_pull(h_mean, current):
+    """Frequency shift (Hz) of a steady current into a node whose ISF has the mean h_mean (rad/C)."""
+    return h_mean * current / (2 * np.pi)
+
+
+def fom(l_dbc, f0, df, power):
+    """Phase-noise figure of merit, dBc/Hz: L(df) - 20 log(f0 / df) + 10 log(P / 1 mW)."""
+    if not (f0 > 0 and df > 0 and power > 0):
+        raise ValueError(f"fom: f0 {f0}, offset {df}, power {power}")
+    return l_dbc - 20 * math.log10(f0 / df) + 10 * math.log10(power / 1e-3)
+
+
+def fom_limit(temp_c):
+    """A ring's thermal limit as a figure of merit, 10 log(7.33 k T / 1 mW), dBc/Hz."""
+    return 10 * math.log10(7.33 * K_BOLTZMANN * (temp_c + 273.15) / 1e-3)
+
+
 # ---------------------------------------------------------------- loop transfers
 def vco_shaping(loop, f):
     """|1 / (1 + G)|^2: how the loop passes phase noise born in the oscillator."""
