@@ -79,6 +79,16 @@ crossings: deps
 modes:
 	$(PYTHON) model/modes.py model/modes_tt.txt
 
+# Outside CI: the noise estimate against transients with noise sources of stated density (the
+# loop bench at tt with NOISE_CHECK=1, about 15 minutes on two cores). It passes when every
+# comparison is within 20 %; doc/dev/noise-notes.md records the last run.
+.PHONY: noise-check
+noise-check: deps
+	-NOISE_CHECK=1 signoff sim $(CONFIG) loop --corner tt --out build/signoff/noise-check
+	@log=build/signoff/noise-check/spec/loop/tt/command.log; \
+	  grep -E '^(noise check|ring alone|oscillator)' $$log; \
+	  grep -q '^noise check: wall time' $$log && ! grep -q 'off by more than' $$log
+
 cputime:
 	$(PYTHON) benches/cpu_time.py $(CONFIG) build/signoff/pll
 

@@ -16,7 +16,6 @@ NS = tuple(float(n) for n in range(L.N_MIN, L.N_MAX + 1))
 N_FRAC = 22.25                            # 5.5625 GHz: fractional-mode lock point, the gain curve
 GAINS = (("g08", 0.8), ("g12", 1.2))      # forced loop-gain errors (design review R1)
 WANT = {"filter", "pfd", "lock", "gain_curve"}
-NOISE_CORNERS = ("tt",)                   # rj_integer and rj_fractional are stated at tt only
 
 
 def spur_ratios():
@@ -90,6 +89,8 @@ def present(module):
 
 
 def noise_figures(c, m):
+    """The jitter estimate and the free ring's FOM; with NOISE_CHECK=1 in the environment (make
+    noise-check) the estimate is then checked against transients with noise sources."""
     if not present("noiselib"):
         sr.info("rj_int_ps, rj_frac_ps: the noise model (benches/noiselib.py) is not there")
         return
@@ -97,9 +98,14 @@ def noise_figures(c, m):
     r = noiselib.jitter(c, m)
     sr.figure("rj_int_ps", r["rj_int_ps"])
     sr.figure("rj_frac_ps", r["rj_frac_ps"])
+    sr.figure("ring_l_1mhz_dbc", r["ring_l_1mhz_dbc"], "{:.2f}")
+    sr.figure("ring_power_mw", r["ring_power_mw"])
+    sr.figure("ring_fom_dbc", r["ring_fom_dbc"], "{:.2f}")
     noiselib.plot(r, os.path.join(c["dir"], "phase_noise.png"),
                   f"phase noise by source, 5.5 GHz, N = 22 integer, {c['name']}, loop bench\n"
                   f"estimate from .noise and ISF kicks, {time.strftime('%Y-%m-%d')}")
+    if os.environ.get("NOISE_CHECK") == "1":
+        noiselib.known_answer(c, r)
 
 
 def lock_time_figure(c, m):
@@ -122,11 +128,7 @@ def loop_bench(c):
     report_blocks(c, m)
     loop_figures(c, m)
     spur_figures(c, m)
-    if c["name"] in NOISE_CORNERS:
-        noise_figures(c, m)
-    else:
-        sr.info(f"rj_int_ps, rj_frac_ps: no noise runs at {c['name']}; the specification states "
-                f"the jitter rows at {', '.join(NOISE_CORNERS)} only")
+    noise_figures(c, m)
     lock_time_figure(c, m)
     sr.info(f"loop {c['name']}: wall time {time.time() - t_start:.0f} s")
 

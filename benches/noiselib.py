@@ -15,7 +15,9 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 import loopmodel as L  # noqa: E402
+import measure  # noqa: E402
 import noise  # noqa: E402
+import phasewalk  # noqa: E402
 import spicerun as sr  # noqa: E402
 import spurs  # noqa: E402
 import vcolib  # noqa: E402
@@ -25,11 +27,11 @@ STEP = 2.0e-12               # 90 steps a ring cycle at 5.5 GHz; 1 ps moves h's 
 LEAD = 2.5e-9                # ring start before the first kick; its last cycle gives the bias points
 SETTLED = 1.2e-9             # the ring's start-up is over (period within 0.5 %)
 
-# ring kicks
+# ring kicks, sized by the charge a node takes each cycle (supply current / 3 f0)
 KICK_WIDTH = 3e-12
-NODE_CHARGE = 0.15e-15       # about 2 % of the node's charge swing
+NODE_SHARE = 0.012           # 0.15 fC at 207 uA and 5.5 GHz, about 2 % of a node's swing
 NODE_KICKS, NODE_SPACING, NODE_SKIP = 14, 5, 3
-SUPPLY_CHARGE = 0.3e-15      # vring carries 200 fF
+SUPPLY_SHARE = 0.024         # vring's own capacitor is large
 SUPPLY_KICKS, SUPPLY_SPACING, SUPPLY_SKIP = 4, 7, 4     # h of vring is nearly flat
 BASE_KNOT = 12               # edges between the baseline's spline knots
 
@@ -38,6 +40,19 @@ STATES = 24                  # bias points over one cycle
 F_EVAL = 10e6                # where the ring's device amplitudes are read
 F_SWEEP = "dec 5 1e3 1e9"
 RING_NODES = ("n1", "n2", "n3")
+
+# known-answer check (make noise-check)
+# The records' sample step is also the largest time step: the solver joins the samples by straight
+# lines only when it steps on or between them; a 2 ps step over 1 ps samples doubled the density.
+CHECK_STEP = 2e-12
+CHECK_CYCLES = 4000
+CHECK_FLOOR_CYCLES = 600
+CHECK_WALK = 1e-12           # sources sized for this walk a cycle (s rms), far above the floor
+CHECK_SEEDS = {"white": 1, "cyclo": 2}
+CHECK_FLOOR_SHARE = 0.02     # the floor's walk may be this share of the measured one
+DC_SHARE = 0.005             # steady current against the ring's supply current
+DC_SETTLE, DC_WINDOW = 3e-9, 4e-9
+STAGES = (("n1", "n2"), ("n2", "n3"), ("n3", "n1"))      # each stage's input and output
 
 # estimates that no run here makes
 C_EDGE = 2e-15               # a gate's output node in the PFD, divider and retime
@@ -120,9 +135,23 @@ def read_raw(path):
 
 
 # ---------------------------------------------------------------- ring: pilot and kicks
-def _core(c, band, vctrl, t_end, name, extra=""):
+def _core(c, band, vctrl, t_end, name, extra="", held=None):
+    """The core deck (bias, vtoi, ring) from its operating point; held: vring held by a source at
+    that voltage, vtoi's output cut (into a source of its own)."""
     ic = vcolib._core_ic(c, band, vctrl, name + "_op")
-    return vcolib._path(c, [(0.0, band)], [(0.0, vctrl)], t_end, loads=False, ic=ic) + extra
+    body = vcolib._path(c, [(0.0, band)], [(0.0, vctrl)], t_end, loads=False, ic=ic)
+    if held is not None:
+        lines = body.splitlines()
+        k = [i for i, ln in enumerate(lines) if ln.lower().startswith("xvtoi")]
+        if len(k) != 1 or lines[k[0]].split()[-2] != "vring":
+            raise sr.SimError(f"{name}: the core deck's vtoi does not end on vring")
+        words = lines[k[0]].split()
+        lines[k[0]] = " ".join(words[:-2] + ["vtoi_out", words[-1]])
+        lines = [" ".join(w for w in ln.split() if not w.startswith("v(vring)="))
+                 if ln.startswith(".ic") else ln for ln in lines]
+        lines += [f"Vtoi_out vtoi_out 0 {held:.5f}", f"Vheld vring 0 {held:.5f}"]
+        body = "\n".join(lines) + "\n"
+    return body + extra
 
 
 def pilot(c, d, t_first):
@@ -175,13 +204,13 @@ def _pulses(times, charge):
     return f"pwl({' '.join(pts)})"
 
 
-def kick_run(c, band, vctrl, plan, name="nz_kicks"):
+def kick_run(c, band, vctrl, plan, name="nz_kicks", held=None):
     """One transient of the ring at (band, vctrl) with short current pulses: the node kicks into n1,
     then the supply kicks into vring. Returns the waveform (t, ck, n1, n2, n3, vring, r1, r2)."""
     t_end = plan["end"]
     body = _core(c, band, vctrl, t_end, name,
-                 f"Ikick_node 0 xring.n1 {_pulses(plan['node'], NODE_CHARGE)}\n"
-                 f"Ikick_supply 0 vring {_pulses(plan['supply'], SUPPLY_CHARGE)}\n")
+                 f"Ikick_node 0 xring.n1 {_pulses(plan['node'], plan['node_charge'])}\n"
+                 f"Ikick_supply 0 vring {_pulses(plan['supply'], plan['supply_charge'])}\n", held)
     wr = os.path.join(c["dir"], name + ".txt")
     ctl = ["set wr_singlescale", "set wr_vecnames",
            f"tran {STEP:.3e} {t_end:.4e} 0 {STEP:.3e} uic",
@@ -231,14 +260,17 @@ def edge_shifts(edges, times, skip, start=0.0, width=KICK_WIDTH):
     return shifts, np.array(phases), resid
 
 
-def kick_plan(period):
+def kick_plan(period, current):
     """Kick starts from the expected ring period: the node kicks from LEAD on, then the supply
-    kicks once the last node kick has settled and four clean edges have passed."""
+    kicks once the last node kick has settled and four clean edges have passed. The charges are
+    shares of what a node takes each cycle from the supply current."""
     node = kick_times(LEAD, period, NODE_KICKS, NODE_SPACING)
     supply = kick_times(node[-1] + (NODE_SKIP + 6) * period, period, SUPPLY_KICKS, SUPPLY_SPACING)
+    q = current * period / 3
     return {"node": node, "supply": supply,
             "supply_start": node[-1] + (NODE_SKIP + 1) * period,
-            "end": supply[-1] + (SUPPLY_SPACING + 1.0 / SUPPLY_KICKS) * period}
+            "end": supply[-1] + (SUPPLY_SPACING + 1.0 / SUPPLY_KICKS) * period,
+            "node_charge": NODE_SHARE * q, "supply_charge": SUPPLY_SHARE * q}
 
 
 def isf(pil, plan, edges):
@@ -249,8 +281,8 @@ def isf(pil, plan, edges):
     out = {}
     edges = np.asarray(edges, float)
     for key, part, q, skip, start in (
-            ("node", edges[edges < plan["supply"][0]], NODE_CHARGE, NODE_SKIP, SETTLED),
-            ("supply", edges, SUPPLY_CHARGE, SUPPLY_SKIP, plan["supply_start"])):
+            ("node", edges[edges < plan["supply"][0]], plan["node_charge"], NODE_SKIP, SETTLED),
+            ("supply", edges, plan["supply_charge"], SUPPLY_SKIP, plan["supply_start"])):
         shifts, phases, resid = edge_shifts(part, plan[key], skip, start)
         out[key] = {"phase": phases, "h": -2 * np.pi * shifts / per / q, "resid": resid,
                     "shift": shifts, "edges": part}
@@ -302,34 +334,51 @@ def ring_sources(c, pil, name="nz_ring"):
 
 
 # ---------------------------------------------------------------- V-to-I, bias and pump
-def vtoi_noise(c, band, vctrl, vring, name="nz_vtoi"):
-    """.noise of the current vtoi (with bias) drives into vring, held at its running mean:
-    (f, S_i A^2/Hz, the bias cell's share of S_i) and gm = dI/dvctrl (A/V) from two operating
-    points 5 mV apart."""
-    # the oscillator path as the vco bench wires it, with the ring taken out and vring held
+def _feed(c, band, vctrl, vring, name):
+    """The oscillator path as the vco bench wires it, with the ring taken out and vring held."""
     path = vcolib._path(c, [(0.0, band)], [(0.0, vctrl)], 1e-9, loads=False, en_osc=False)
     b = [ln for ln in path.splitlines()
          if not ln.lower().startswith(("xring", "cck_stand_in", "vctrl "))]
     if not any(ln.lower().startswith("xvtoi") for ln in b):
         raise sr.SimError(f"{name}: the oscillator path has no vtoi instance")
-    b += ["Vin in 0 dc 0 ac 1", "Rin in 0 1k", f"Vctrl vctrl 0 {vctrl:.5f}",
-          f"Vf vring 0 {vring:.5f}", "H_o o 0 Vf 1"]
+    return b + [f"Vctrl vctrl 0 {vctrl:.5f}", f"Vf vring 0 {vring:.5f}"]
+
+
+def supply_current(c, band, vctrl, vring, name="nz_feed"):
+    """The current vtoi drives into vring held at `vring` (A)."""
+    vals, _ = sr.run(c, name, "\n".join(_feed(c, band, vctrl, vring, name)) + "\n",
+                     "op\nlet ifeed = i(vf)\nprint ifeed")
+    i = sr.need(vals, "ifeed")
+    if not i > 0:
+        raise sr.SimError(f"{name}: vtoi drives {i * 1e6:.2f} uA into vring")
+    return i
+
+
+def vtoi_noise(c, band, vctrl, vring, name="nz_vtoi"):
+    """.noise of the current vtoi (with bias) drives into vring, held at its running mean:
+    (f, S_i A^2/Hz, the bias cell's share of S_i, gm = dI/dvctrl (A/V) from two operating points
+    5 mV apart, the current itself (A), the path's supply current from vdd (A))."""
+    b = _feed(c, band, vctrl, vring, name) + ["Vin in 0 dc 0 ac 1", "Rin in 0 1k", "H_o o 0 Vf 1"]
     raw = os.path.join(c["dir"], name + ".raw")
     dv = 5e-3
     ctl = ["set filetype=ascii",
+           "op", "let inom = i(vf)", "print inom", "let idd = -i(vdda)", "print idd",
            f"alter vctrl dc = {vctrl - dv:.5f}", "op", "let ilo = -i(vf)", "print ilo",
            f"alter vctrl dc = {vctrl + dv:.5f}", "op", "let ihi = -i(vf)", "print ihi",
            f"alter vctrl dc = {vctrl:.5f}", "destroy all", f"noise v(o) vin {F_SWEEP} 1",
            "setplot noise1", f"write {raw}"]
     vals, _ = sr.run(c, name, "\n".join(b) + "\n", "\n".join(ctl))
-    ilo, ihi = sr.need(vals, "ilo", "ihi")
+    ilo, ihi, inom, idd = sr.need(vals, "ilo", "ihi", "inom", "idd")
     gm = (ilo - ihi) / (2 * dv)
     v = read_raw(raw)
     f, s = v["frequency"], v["onoise_spectrum"] ** 2
     bias = sum(a ** 2 for k, a in v.items() if re.fullmatch(r"onoise_(\w\.)?xbias\.[^_]+", k))
     if np.ndim(bias) == 0:
         raise sr.SimError(f"{name}: no bias cell device in the noise results")
-    return f, s, bias / s, abs(gm)
+    if not (inom > 0 and idd > 0):
+        raise sr.SimError(f"{name}: vtoi drives {inom * 1e6:.2f} uA into vring from "
+                          f"{idd * 1e6:.2f} uA of supply")
+    return f, s, bias / s, abs(gm), inom, idd
 
 
 def pump_noise(c, code, vctrl, name="nz_pump"):
@@ -373,9 +422,10 @@ def mash_pattern(n=FRAC_N, length=MASH_LENGTH):
 def measure_sources(c, band, vctrl, code, period):
     """Every noise run at one lock point: the kick run (whose first cycles give the bias points),
     then the ring's bias points, V-to-I and pump. period is the ring's expected period there; the
-    kicks' phases are read from the run itself."""
+    kicks' phases are read from the run itself, and their size from the supply current into vring
+    held at vdd / 2 (the cascoded feed hardly minds where)."""
     t = time.time()
-    plan = kick_plan(period)
+    plan = kick_plan(period, supply_current(c, band, vctrl, c["vdd"] / 2))
     d = kick_run(c, band, vctrl, plan)
     pil = pilot(c, d, plan["node"][0])
     edges = vcolib._cross(d[:, 0], d[:, 1], c["vdd"] / 2)
@@ -384,7 +434,7 @@ def measure_sources(c, band, vctrl, code, period):
         f_ring = ex.submit(ring_sources, c, pil)
         f_vtoi = ex.submit(vtoi_noise, c, band, vctrl, pil["vring"])
         out = {"pilot": pil, "isf": isf(pil, plan, edges), "ring": f_ring.result(),
-               "vtoi": f_vtoi.result(), "pump": f_pump.result()}
+               "vtoi": f_vtoi.result(), "pump": f_pump.result(), "plan": plan}
     out["wall"] = time.time() - t
     return out
 
@@ -431,7 +481,7 @@ def spectra(c, blocks, src):
         w_tot, k_tot, _ = ring_coefficients(src)
         s = {"ring": noise.ring_to_time(loop, f0, noise.free_ring_sphi(w_tot, k_tot, f), f)}
 
-        fv, sv, _, gm = src["vtoi"]
+        fv, sv, _, gm = src["vtoi"][:4]
         s_i = np.exp(np.interp(np.log(f), np.log(fv), np.log(sv)))
         s["vtoi_bias"] = noise.vctrl_to_time(loop, f0, s_i / gm ** 2, f)
 
@@ -494,18 +544,242 @@ def jitter(c, blocks):
         res[f"{key[:-3]}_ref_floor_ps"] = noise.jitter(f, total + s["reference_floor"]) * 1e12
     w_tot, k_tot, per = ring_coefficients(src)
     kick = src["isf"]
+    res.update(ring_figures(c, e, src, w_tot, k_tot))
     res.update({
         "flicker_corner_hz": noise.flicker_corner(w_tot, k_tot),
-        "ring_l_1mhz_dbc": float(10 * np.log10(noise.free_ring_sphi(w_tot, k_tot, 1e6) / 2)),
         "isf_resid_ps": max(kick["node"]["resid"], kick["supply"]["resid"]) * 1e12,
         "pump_duty_int": sp["int"]["duty"], "pump_duty_frac": sp["frac"]["duty"],
         "fold_offset_ps": t0 * 1e12, "fold_slope": slope,
         "vtoi_gm": src["vtoi"][3],
         "h_supply_mean": float(np.mean(kick["supply"]["h"])) * 1e-15,
         "h_supply_kvco": 2 * np.pi * e["kvco"] / src["vtoi"][3] * 1e-15,
-        "gain_curve_n": gc["n"], "wall_s": time.time() - t, "spectra": sp, "sources": src})
+        "gain_curve_n": gc["n"], "wall_s": time.time() - t, "spectra": sp, "sources": src,
+        "lock_point": e})
     report(res)
     return res
+
+
+def ring_figures(c, e, src, w_tot, k_tot, df=1e6):
+    """The free ring's L(df), its power (supply current into vring times vring's running mean)
+    and FOM; and the same for the whole oscillator (ring with V-to-I and bias, on the path's
+    supply power from vdd), which the ring's own FOM leaves out."""
+    fv, sv, _, gm, i_ring, i_path = src["vtoi"]
+    f0 = 1 / src["pilot"]["period"]
+    s_ring = float(noise.free_ring_sphi(w_tot, k_tot, df))
+    s_feed = float(np.exp(np.interp(np.log(df), np.log(fv), np.log(sv)))) * (e["kvco"] / gm / df) ** 2
+    p_ring = i_ring * src["pilot"]["vring"]
+    p_path = i_path * c["vdd"]
+    l_ring = 10 * math.log10(s_ring / 2)
+    l_vco = 10 * math.log10((s_ring + s_feed) / 2)
+    return {"ring_f0": f0, "ring_current": i_ring, "ring_l_1mhz_dbc": l_ring,
+            "ring_power_mw": p_ring * 1e3, "ring_fom_dbc": noise.fom(l_ring, f0, df, p_ring),
+            "fom_limit_dbc": noise.fom_limit(c["temp"]), "vco_l_1mhz_dbc": l_vco,
+            "vco_power_mw": p_path * 1e3, "vco_fom_dbc": noise.fom(l_vco, f0, df, p_path)}
+
+
+# ---------------------------------------------------------------- known answer (make noise-check)
+def _net(node):
+    return node if node in ("0", "vring") else f"xring.{node}"
+
+
+def check_sources(kind, vring):
+    """The sources of one check run, each {"into", "from", "expr", "profile"}: a white current
+    whose density follows the profile squared. "white": n1, n2 and n3 each from ground, profile 1.
+    "cyclo": device-like and cyclostationary, for each stage an NMOS-like source from its output
+    to ground gated by (v(in) / vring)^2 and a PMOS-like one from vring into its output gated by
+    ((vring - v(in)) / vring)^2."""
+    if kind == "white":
+        return [{"into": n, "from": "0", "expr": "1", "profile": lambda st: 1.0}
+                for n in RING_NODES]
+    if kind != "cyclo":
+        raise ValueError(f"check_sources: no kind {kind}")
+    out = []
+    for g, d in STAGES:
+        out.append({"into": d, "from": "0",
+                    "expr": f"v({_net(g)}) * v({_net(g)}) / {vring * vring:.6e}",
+                    "profile": lambda st, g=g: (st[g] / vring) ** 2})
+        out.append({"into": d, "from": "vring",
+                    "expr": f"(v(vring) - v({_net(g)})) * (v(vring) - v({_net(g)})) / "
+                            f"{vring * vring:.6e}",
+                    "profile": lambda st, g=g: ((st["vring"] - st[g]) / vring) ** 2})
+    return out
+
+
+def check_prediction(src, sources, density):
+    """The walk a cycle (s^2) that the ring's ISF and bias points predict for the sources at
+    `density` (A^2/Hz, one-sided, times each profile squared): the estimate's own sums."""
+    pil = src["pilot"]
+    white = {}
+    for j, so in enumerate(sources):
+        a = np.sqrt(density) * np.array([so["profile"](st) for st in pil["states"]])
+        nodes = [so["into"]] + ([so["from"]] if so["from"] != "0" else [])
+        white[f"source{j}"] = {n: a for n in nodes}
+    w_tot, _, _ = noise.ring_terms(ring_isf_map(src), pil["phases"], white, {}, 1.0)
+    return phasewalk.predicted_walk(w_tot, pil["period"])
+
+
+def check_run(c, band, vctrl, period, sources, density, cycles, seed, name):
+    """ck's rising edges after LEAD from a transient of the ring at (band, vctrl) with the sources
+    driven by seeded white records (XSPICE file sources, which set no breakpoint per sample)."""
+    t_end = LEAD + cycles * period
+    extra = ""
+    record = os.path.join(c["dir"], name + "_record.txt")
+    if sources:
+        count = int(math.ceil(t_end / CHECK_STEP)) + 1
+        t = np.arange(count) * CHECK_STEP
+        w = phasewalk.white_records(len(sources), count, CHECK_STEP, density, seed)
+        w[:, t < LEAD - 0.5e-9] = 0.0
+        np.savetxt(record, np.column_stack([t, w.T]), fmt="%.6e")
+        zeros, ones = " ".join(["0"] * len(sources)), " ".join(["1"] * len(sources))
+        ports = " ".join(f"%v(nzw{j})" for j in range(len(sources)))
+        extra = (f"Anz [{ports}] nz_record\n"
+                 f".model nz_record filesource (file=\"{record}\" amploffset=[{zeros}] "
+                 f"amplscale=[{ones}] timeoffset=0 timescale=1 timerelative=false "
+                 f"amplstep=false)\n")
+        extra += "".join(f"Bnz{j} {_net(so['from'])} {_net(so['into'])} I = v(nzw{j}) * "
+                         f"{so['expr']}\n" for j, so in enumerate(sources))
+    body = _core(c, band, vctrl, t_end, name, extra)
+    wr = os.path.join(c["dir"], name + ".txt")
+    ctl = ["set wr_singlescale", "set wr_vecnames",
+           f"tran {CHECK_STEP:.3e} {t_end:.4e} 0 {CHECK_STEP:.3e} uic", f"wrdata {wr} v(ck)"]
+    try:
+        sr.run(c, name, body, "\n".join(ctl))
+    finally:
+        if os.path.exists(record):
+            os.remove(record)
+    d = _load(wr, 2)
+    if d[-1, 0] < 0.999 * t_end:
+        raise sr.SimError(f"{name}: transient stopped at {d[-1, 0]:.3e} s")
+    edges = vcolib._cross(d[:, 0], d[:, 1], c["vdd"] / 2)
+    return edges[edges > LEAD]
+
+
+def dc_check(c, band, vctrl, period, current, name="nz_dc"):
+    """Frequency pulls of a steady current into n1 and into vring, each (f(+I) - f(-I)) / 2 from
+    one transient stepping through none, +I and -I into n1, then +I and -I into vring."""
+    steps = [("n1", 0.0), ("n1", current), ("n1", -current), ("vring", current),
+             ("vring", -current)]
+    seg = DC_SETTLE + DC_WINDOW
+    t_end = LEAD + len(steps) * seg
+    lines = []
+    for node in ("n1", "vring"):
+        pts, level = ["0 0"], 0.0
+        for k, (at, amp) in enumerate(steps):
+            new = amp if at == node else 0.0
+            t0 = LEAD + k * seg
+            pts += [f"{t0:.6e} {level:.6e}", f"{t0 + 20e-12:.6e} {new:.6e}"]
+            level = new
+        lines.append(f"Idc_{node} 0 {_net(node)} pwl({' '.join(pts)})")
+    body = _core(c, band, vctrl, t_end, name, "\n".join(lines) + "\n")
+    wr = os.path.join(c["dir"], name + ".txt")
+    ctl = ["set wr_singlescale", "set wr_vecnames", f"tran {STEP:.3e} {t_end:.4e} 0 {STEP:.3e} uic",
+           f"wrdata {wr} v(ck)"]
+    sr.run(c, name, body, "\n".join(ctl))
+    d = _load(wr, 2)
+    edges = vcolib._cross(d[:, 0], d[:, 1], c["vdd"] / 2)
+    freq = []
+    for k in range(len(steps)):
+        end = LEAD + (k + 1) * seg
+        window = edges[(edges > end - DC_WINDOW) & (edges < end)]
+        try:
+            freq.append(1 / measure.mean_period(window))
+        except ValueError as err:
+            raise sr.SimError(f"{name}: step {k}: {err}") from err
+    return {"n1": (freq[1] - freq[2]) / 2, "vring": (freq[3] - freq[4]) / 2, "f": freq[0]}
+
+
+def voltage_fed(c, res, name="nz_held"):
+    """The ring's own L(1 MHz) and FOM with vring held by a source at its running mean (vtoi's
+    output cut), from a kick run and bias points as the estimate's: the inverter ring that the
+    thermal limit speaks of. Its power is taken as the current-fed ring's."""
+    src, e = res["sources"], res["lock_point"]
+    pil = src["pilot"]
+    plan = src["plan"]
+    d = kick_run(c, e["band"], e["vlock"], plan, name, held=pil["vring"])
+    held = pilot(c, d, plan["node"][0])
+    edges = vcolib._cross(d[:, 0], d[:, 1], c["vdd"] / 2)
+    out = {"pilot": held, "isf": isf(held, plan, edges), "ring": ring_sources(c, held, name + "_ring")}
+    w_tot, k_tot, _ = ring_coefficients(out)
+    l_dbc = 10 * math.log10(float(noise.free_ring_sphi(w_tot, k_tot, 1e6)) / 2)
+    return {"l_1mhz_dbc": l_dbc, "f0": 1 / held["period"], "vring": pil["vring"],
+            "h_supply": float(np.mean(out["isf"]["supply"]["h"])),
+            "fom_dbc": noise.fom(l_dbc, 1 / held["period"], 1e6, res["ring_power_mw"] * 1e-3)}
+
+
+def known_answer(c, res):
+    """The estimate against transients with noise sources of stated density: the ring's ISF and
+    bias points (as the estimate uses them) predict the phase's walk, and the run measures it.
+    Prints each comparison; raises SimError if one is off by more than phasewalk.TOLERANCE, or if
+    the floor of a run without sources is not far below."""
+    t = time.time()
+    src, e = res["sources"], res["lock_point"]
+    pil = src["pilot"]
+    band, vctrl, period = e["band"], e["vlock"], pil["period"]
+    runs, failed = {}, []
+    with concurrent.futures.ThreadPoolExecutor(2) as ex:
+        jobs = {"floor": ex.submit(check_run, c, band, vctrl, period, [], 0.0, CHECK_FLOOR_CYCLES,
+                                   0, "nz_check_floor")}
+        for kind in ("white", "cyclo"):
+            so = check_sources(kind, pil["vring"])
+            density = CHECK_WALK ** 2 / check_prediction(src, so, 1.0)
+            runs[kind] = {"sources": so, "density": density,
+                          "predicted": check_prediction(src, so, density)}
+            jobs[kind] = ex.submit(check_run, c, band, vctrl, period, so, density, CHECK_CYCLES,
+                                   CHECK_SEEDS[kind], f"nz_check_{kind}")
+        current = DC_SHARE * res["ring_current"]
+        jobs["dc"] = ex.submit(dc_check, c, band, vctrl, period, current)
+        jobs["held"] = ex.submit(voltage_fed, c, res)
+        edges = {k: j.result() for k, j in jobs.items()}
+    try:
+        floor = phasewalk.walk(edges["floor"])
+        for kind, r in runs.items():
+            r.update(phasewalk.walk(edges[kind]))
+            r["ratio"], r["ok"] = phasewalk.compare(r["per_cycle"], r["predicted"])
+    except ValueError as err:
+        raise sr.SimError(f"noise check: {err}") from err
+    np.savetxt(os.path.join(c["dir"], "noise_check_white_edges.txt"), edges["white"], fmt="%.6e",
+               header=f"ck rising edges (s) of nz_check_white at {c['name']}: band {band}, vctrl "
+                      f"{vctrl:.5f} V, density {runs['white']['density']:.4e} A^2/Hz into each of "
+                      f"n1, n2, n3, seed {CHECK_SEEDS['white']}; predicted walk "
+                      f"{runs['white']['predicted']:.6e} s^2 a cycle")
+    for kind, r in runs.items():
+        what = ("white, into n1, n2 and n3 from ground" if kind == "white" else
+                "cyclostationary, NMOS-like and PMOS-like at each stage")
+        sr.info(f"noise check {kind} ({what}, {r['density']:.3e} A^2/Hz, {r['cycles']} cycles): "
+                f"walk {r['per_cycle'] * 1e24:.4f} +- {r['stderr'] * 1e24:.4f} ps^2 a cycle "
+                f"(offset {r['offset'] * 1e24:.4f}), predicted {r['predicted'] * 1e24:.4f}, ratio "
+                f"{r['ratio']:.3f}")
+        sr.figure(f"noise_check_{kind}_ratio", r["ratio"])
+        if not r["ok"]:
+            failed.append(kind)
+    share = abs(floor["per_cycle"]) / runs["white"]["per_cycle"]
+    sr.info(f"noise check floor (no sources, {floor['cycles']} cycles): walk "
+            f"{floor['per_cycle'] * 1e24:.2e} ps^2 a cycle, {100 * share:.3f} % of the white run's")
+    sr.figure("noise_check_floor_share", share)
+    if share > CHECK_FLOOR_SHARE:
+        failed.append("floor")
+    dc = edges["dc"]
+    for node, phase, h in (("n1", src["isf"]["node"]["phase"], src["isf"]["node"]["h"]),
+                           ("vring", src["isf"]["supply"]["phase"], src["isf"]["supply"]["h"])):
+        want = noise.frequency_pull(noise.isf_mean(phase, h), current)
+        ratio, ok = phasewalk.compare(dc[node], want)
+        sr.info(f"noise check dc: {current * 1e6:.3f} uA into {node} pulls "
+                f"{dc[node] / 1e6:.4f} MHz at {dc['f'] / 1e9:.4f} GHz, the ISF's mean predicts "
+                f"{want / 1e6:.4f} MHz, ratio {ratio:.3f}")
+        sr.figure(f"noise_check_dc_{node}_ratio", ratio)
+        if not ok:
+            failed.append(f"dc {node}")
+    vf = edges["held"]
+    sr.info(f"noise check reference: the same ring with vring held at {vf['vring']:.4f} V (vtoi's "
+            f"output cut, vring's kicks {vf['h_supply'] * 1e-15:.4f} rad/fC): L(1 MHz) "
+            f"{vf['l_1mhz_dbc']:.1f} dBc/Hz at {vf['f0'] / 1e9:.4f} GHz, FOM {vf['fom_dbc']:.1f} "
+            f"dBc/Hz on the current-fed ring's power, against {res['ring_fom_dbc']:.1f} fed by "
+            f"vtoi")
+    sr.info(f"noise check: wall time {time.time() - t:.0f} s")
+    if failed:
+        raise sr.SimError(f"noise check: {', '.join(failed)} off by more than "
+                          f"{100 * phasewalk.TOLERANCE:.0f} % from the estimate's own prediction")
+    return {"runs": runs, "floor": floor, "dc": dc}
 
 
 # ---------------------------------------------------------------- plot
@@ -560,6 +834,13 @@ def report(res):
             f"{res['flicker_corner_hz'] / 1e3:.1f} kHz; kick fit residual "
             f"{res['isf_resid_ps']:.4f} ps; vring sensitivity {res['h_supply_mean']:.4g} rad/fC "
             f"from kicks, {res['h_supply_kvco']:.4g} from Kvco / gm")
+    sr.info(f"ring alone: FOM {res['ring_fom_dbc']:.1f} dBc/Hz at {res['ring_f0'] / 1e9:.4f} GHz "
+            f"on {res['ring_power_mw'] * 1e3:.1f} uW ({res['ring_current'] * 1e6:.1f} uA into vring "
+            f"at {res['sources']['pilot']['vring']:.4f} V), thermal limit "
+            f"{res['fom_limit_dbc']:.1f} dBc/Hz")
+    sr.info(f"oscillator (ring, V-to-I and bias, free-running): L(1 MHz) "
+            f"{res['vco_l_1mhz_dbc']:.1f} dBc/Hz, FOM {res['vco_fom_dbc']:.1f} dBc/Hz on "
+            f"{res['vco_power_mw'] * 1e3:.1f} uW from vdd")
     sr.info(f"pump on-time {100 * res['pump_duty_int']:.2f} % integer, "
             f"{100 * res['pump_duty_frac']:.2f} % MASH3; folding: mean charge zero at "
             f"{res['fold_offset_ps']:.1f} ps on the gain curve measured at N {res['gain_curve_n']}")

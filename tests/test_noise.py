@@ -111,6 +111,76 @@ def test_periodic_interp_wraps():
     assert noise.periodic_interp(1.25, [0.0, 0.5], [1.0, 3.0]) == pytest.approx(2.0)
 
 
+def test_fom_of_the_review_figures():
+    # design review R22: -82 dBc/Hz at 1 MHz from 5.5 GHz on 150 uA at 0.36 V is -169.5 dBc/Hz
+    assert noise.fom(-82.0, 5.5e9, 1e6, 150e-6 * 0.36) == pytest.approx(-169.48, abs=0.01)
+    # ten times the power at the same L is 10 dB worse; twice the carrier at the same L 6 dB better
+    assert noise.fom(-82.0, 5.5e9, 1e6, 1.5e-3 * 0.36) == pytest.approx(-159.48, abs=0.01)
+    assert noise.fom(-82.0, 11e9, 1e6, 150e-6 * 0.36) == pytest.approx(-175.50, abs=0.01)
+    with pytest.raises(ValueError):
+        noise.fom(-82.0, 5.5e9, 1e6, 0.0)
+
+
+def test_thermal_limit_of_a_ring():
+    assert noise.fom_limit(25) == pytest.approx(-165.20, abs=0.01)
+    assert noise.fom_limit(125) - noise.fom_limit(-40) == pytest.approx(
+        10 * math.log10(398.15 / 233.15), abs=1e-9)
+
+
+def test_isf_dc_part_and_its_pull():
+    # a sine about 0.2: mean 0.2 however the phases are spread; 1 uA on 0.1 rad/fC pulls 15.9 MHz
+    ph = np.sort(np.random.default_rng(2).uniform(0, 1, 40))
+    dense = np.arange(400) / 400
+    assert noise.isf_mean(dense, 0.2 + np.sin(2 * np.pi * dense)) == pytest.approx(0.2, abs=1e-4)
+    assert noise.isf_mean(ph, np.full(40, 0.2)) == pytest.approx(0.2)
+    assert noise.frequency_pull(1e14, 1e-6) == pytest.approx(1e8 / (2 * math.pi))
+    assert noise.frequency_pull(1e14, -1e-6) == pytest.approx(-1e8 / (2 * math.pi))
+
+
+def _check_src(h0=1e14):
+    states = [{n: 0.3 * (1 + math.cos(2 * math.pi * (x - lag))) / 2
+               for n, lag in (("n1", 0.0), ("n2", 1 / 3), ("n3", 2 / 3))} for x in PH]
+    for st in states:
+        st["vring"] = 0.3
+    isf = {"node": {"phase": PH, "h": h0 * np.sin(2 * np.pi * PH)},
+           "supply": {"phase": PH, "h": np.full(64, 0.5 * h0)}}
+    pil = {"phases": PH, "states": states, "period": 180e-12,
+           "lags": {"n1": 0.0, "n2": 1 / 3, "n3": 2 / 3}}
+    return {"isf": isf, "pilot": pil}
+
+
+def test_check_prediction_white_is_mean_square_isf():
+    src = _check_src()
+    got = noiselib.check_prediction(src, noiselib.check_sources("white", 0.3), 1e-21)
+    want = 3 * 0.5e28 * 1e-21 * 180e-12 ** 3 / (8 * math.pi ** 2)
+    assert got == pytest.approx(want, rel=1e-3)
+    # twice the density is twice the walk, twice the ISF four times
+    assert noiselib.check_prediction(src, noiselib.check_sources("white", 0.3), 2e-21) == \
+        pytest.approx(2 * want, rel=1e-9)
+    assert noiselib.check_prediction(_check_src(2e14), noiselib.check_sources("white", 0.3),
+                                     1e-21) == pytest.approx(4 * want, rel=1e-9)
+
+
+def test_check_sources_weigh_the_pmos_like_ones_against_vring():
+    # with vring's h equal to the nodes' everywhere, a source from vring into a node moves nothing
+    src = _check_src()
+    src["isf"]["supply"] = {"phase": PH, "h": np.zeros(64)}
+    cyclo = noiselib.check_sources("cyclo", 0.3)
+    pmos = [so for so in cyclo if so["from"] == "vring"]
+    nmos = [so for so in cyclo if so["from"] == "0"]
+    assert len(pmos) == len(nmos) == 3
+    a = noiselib.check_prediction(src, pmos, 1e-21)
+    assert a > 0
+    flat = _check_src()
+    flat["isf"]["node"]["h"] = np.full(64, 1e14)
+    flat["isf"]["supply"]["h"] = np.full(64, 1e14)
+    with pytest.raises(ValueError):                     # no walk to compare with
+        noiselib.check_prediction(flat, pmos, 1e-21)
+    assert noiselib.check_prediction(flat, nmos, 1e-21) > 0
+    with pytest.raises(ValueError):
+        noiselib.check_sources("pink", 0.3)
+
+
 # ---------------------------------------------------------------- ISF from ck edges
 def _edges(period, n, kicks, shift):
     t = 1e-9 + period * np.arange(n) + 0.02e-12 * (np.arange(n) / n) ** 2 * n
