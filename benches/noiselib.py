@@ -45,7 +45,7 @@ RING_NODES = ("n1", "n2", "n3")
 # The records' sample step is also the largest time step: the solver joins the samples by straight
 # lines only when it steps on or between them; a 2 ps step over 1 ps samples doubled the density.
 CHECK_STEP = 2e-12
-CHECK_CYCLES = 4000
+CHECK_CYCLES = 8000
 CHECK_FLOOR_CYCLES = 600
 CHECK_WALK = 1e-12           # sources sized for this walk a cycle (s rms), far above the floor
 CHECK_SEEDS = {"white": 1, "cyclo": 2}
