@@ -737,7 +737,7 @@ def known_answer(c, res):
             r["ratio"], r["ok"] = phasewalk.compare(r["per_cycle"], r["predicted"])
     except ValueError as err:
         raise sr.SimError(f"noise check: {err}") from err
-    np.savetxt(os.path.join(c["dir"], "noise_check_white_edges.txt"), edges["white"], fmt="%.6e",
+    np.savetxt(os.path.join(c["dir"], "noise_check_white_edges.txt"), edges["white"], fmt="%.15e",
                header=f"ck rising edges (s) of nz_check_white at {c['name']}: band {band}, vctrl "
                       f"{vctrl:.5f} V, density {runs['white']['density']:.4e} A^2/Hz into each of "
                       f"n1, n2, n3, seed {CHECK_SEEDS['white']}; predicted walk "
