@@ -1,5 +1,63 @@
 # Noise estimate: failures met
 
+## The ring's FOM beyond the thermal limit (R22, open)
+
+Design review R22 read the free ring at L(1 MHz) = -82 dBc/Hz on 150 uA at 0.36 V, a FOM of
+-169.5 dBc/Hz against a ring's limit of -165.2, and took it for a fault of the estimate. We then
+checked the estimate against transients with noise sources of known density (noise-notes.md,
+Checking the ring's estimate). White currents at n1, n2 and n3, device-like cyclostationary
+currents and steady currents all landed within 7 % of what the estimate's own ISF and bias points
+predict (`make noise-check` on 6bfb9c5, tt). Resolving the cycle further did not move it either.
+96 or 192 bias points in place of 24 changed the ring's white term by 0.5 %, and an ISF read in 45
+bins from the injected noise changed it by 1.2 %. The review's DC part, 18 % low, did not come
+back. On 6bfb9c5, 1.034 uA into n1 pulled 8.58 MHz against 8.75 MHz from the ISF's mean. On a
+design-time copy without junction areas (band 10, 0.320 V, the ring the review read) 1 uA pulled
+11.48 MHz against 11.6 MHz.
+
+So the estimate is right for this ring, and the cause lies in the way it is fed. The limit is
+derived for a ring on a voltage supply. Ours runs from a current into vring's capacitor. A PMOS's
+noise charge taken from vring comes back as a slightly slower ring over the next cycles, so the
+PMOS weighs h_node - h_vring (about 0.05 rad/fC at a rising edge, against 0.15 for the node
+alone). A late falling edge likewise leaves charge on vring that speeds up the cycles after it.
+The same ring with vring held by a source at its running mean reads -166.0 dBc/Hz on the same
+power, within 1 dB of the limit. The noise that the feed takes from the ring shows up in the
+feed, and the oscillator as a whole (ring, V-to-I and bias) reads -152.1 dBc/Hz on its 835 uW.
+
+Fix: none in the estimate. The loop bench prints ring_fom_dbc at every corner, with the
+oscillator's FOM and the voltage-fed reference beside it in make noise-check. Row ring_fom
+(-165 dBc/Hz or above, on the ring's own power) is missed at -169.4 dBc/Hz at tt and stays a
+listed miss. A row on the whole oscillator's FOM would hold the limit where it applies.
+
+## Noise records read past by the solver
+
+The first cyclostationary check runs took 1 ps samples under a 2 ps largest step. The walk came
+out at twice the prediction (1.18 against 0.61 ps^2 a cycle for the PMOS-like sources). The file
+source is read only at the solver's time points, so a step across two samples keeps one of them
+and the density doubles. Fix: samples 2 ps apart, the same as the largest step. A PWL source,
+which puts a breakpoint at every sample, then gave the same walk within 3 % at four times the
+cost.
+
+## A 4000-cycle check too short
+
+Runs of 4000 cycles scattered by 6 to 9 % between seeds. The cyclostationary run with seed 2 read
+0.81 of its prediction, one point inside the 20 % tolerance, where seed 3 and the NMOS-like and
+PMOS-like halves alone read 0.97 to 1.04. Fix: 8000 cycles a run (0.963 with seed 2).
+
+## Kicks of a fixed charge
+
+The kicks were 0.15 fC into n1 and 0.3 fC into vring whatever the ring. The ring is being rescaled
+for about ten times its power, and fixed kicks would then move the edges a tenth as far, close to
+the fit's residual. Fix: each kick is a share of the charge that a node takes each cycle (supply
+current over 3 f0), which is 0.15 fC on the present ring at tt.
+
+## Integrated jitter of nan on a logspace grid (R25)
+
+measure.integrated_phase_rad kept the last point of np.logspace(4, log10(125e6), 50),
+124999999.99999996 Hz, and appended the band's edge after it. That left a segment of no width
+and 0 / 0 in it, so a flat -100 dBc/Hz at 5.5 GHz gave nan in place of 4.575 ps. Fix: a point
+within 1e-9 of a band edge is merged with the edge, and a non-finite integral raises. The grid is
+in tests/test_measure.py.
+
 ## The V-to-I's noise takes the whole jitter budget (open)
 
 The first complete estimate at tt (cells of main at fe8ccc2) gave rj_int_ps = 7.67 against 4, and

@@ -6,8 +6,10 @@ We measure sensitivities instead (the ring's impulse sensitivity, the oscillator
 charge curve), measure device noise with .noise at the bias points each block sees, and carry
 every source to the output through the linear loop of model/loopmodel.py. The equations are in
 model/noise.py and the simulations in benches/noiselib.py. The loop bench calls
-`noiselib.jitter(c, blocks)` at tt with its own block measurements (benches/blocklib.py), and
-every run behind a figure is made in that call.
+`noiselib.jitter(c, blocks)` at every corner with its own block measurements
+(benches/blocklib.py), and every run behind a figure is made in that call. The ring's part of the
+estimate is checked against transients with noise sources of known density (`make noise-check`,
+below).
 
 ## Ring
 
@@ -20,10 +22,12 @@ its flicker adds mean(w a)^2 (the Gamma_dc term, which is what up-converts 1/f n
 
 The impulse sensitivity comes from one transient of bias, vtoi and ring at the integer lock point
 (band and vctrl from the block measurements, vctrl held by a source). After 2.5 ns of start-up it
-carries 14 kicks of 0.15 fC (3 ps pulses, about 2 % of a node's charge swing) into n1, five cycles
-apart and stepping 1/14 of a cycle through the period. Nine cycles after the last of them, the
-same run puts 4 kicks of 0.3 fC into vring, seven cycles apart; vring's sensitivity is nearly flat
-over the cycle, so 4 phases do. The kicks are planned from the period that the block measurements
+carries 14 kicks (3 ps pulses) into n1, five cycles apart and stepping 1/14 of a cycle through the
+period. Nine cycles after the last of them, the same run puts 4 kicks into vring, seven cycles
+apart; vring's sensitivity is nearly flat over the cycle, so 4 phases do. A node kick carries
+1.2 % of the charge a node takes each cycle (the supply current over 3 f0) and a vring kick twice
+that, so the kicks follow the ring's size. At tt that is 0.15 fC, about 2 % of a node's swing; the
+current comes from an operating point of vtoi with vring held at vdd / 2. The kicks are planned from the period that the block measurements
 give at the lock point, and their phases are read from the run. Each kind is fitted on its own part
 of the run: its ck rising edges at once, as a smooth baseline (a cubic spline with knots every 12
 edges, which absorbs the slow settling of the bias loops) plus one step per kick. The edges still
@@ -41,6 +45,77 @@ matters. vring's sensitivity is nearly flat over the cycle (about 0.10 to 0.11 r
 comparable to n1's own while n1's PMOS conducts, so most of the PMOS flicker cancels. The stage
 devices' flicker corner is therefore low (10 kHz), and the supply current's flicker is counted with
 the V-to-I.
+
+## Checking the ring's estimate
+
+We believe the ring's part of the estimate only because it predicts transients with noise
+sources of known density. `make noise-check` runs the loop bench at tt with NOISE_CHECK=1. After
+the estimate it simulates the same core deck at the same lock point (bias, vtoi and ring, band and
+vctrl from the block measurements at N = 22, vctrl held), now with white noise currents in it, and
+measures how the phase wanders. The ISF and bias points that the estimate has just made predict
+that walk, and each comparison must hold within 20 %. It takes about 20 minutes (8000 cycles a
+run), too long for CI, so its last result is recorded below.
+
+| Run | Sources | What it checks |
+|---|---|---|
+| white | white currents into n1, n2 and n3 from ground | the ISF's rms, and n2, n3 as n1 shifted by their lags |
+| cyclo | at each stage, an NMOS-like current from its output to ground with density times (v(in) / vring)^2, and a PMOS-like current from vring into its output with density times ((vring - v(in)) / vring)^2 | the cyclostationary sums over the bias points, and a PMOS weighed against vring |
+| floor | none | the simulator's own walk |
+| dc | 0.5 % of the supply current into n1, then into vring, each both ways | the ISF's DC part, which the flicker term uses |
+| held | none, vring held by a source at its running mean and vtoi's output cut | nothing; the voltage-fed ring as a reference for the FOM |
+
+The densities are set from the ISF for a walk of 1 ps rms a cycle, far above the floor and still
+small against the ring's own charge. Each source reads a seeded white record through an XSPICE
+file source, which joins the samples by straight lines. The samples are 2 ps apart, and so is the
+largest time step. The sample sigma is sqrt(S / (2 x 2 ps)) for a one-sided density S. A PWL
+source would do the same but puts a breakpoint at every sample and ran four times slower.
+
+model/phasewalk.py measures the walk from ck's rising edges. With x[k] the edge times less their
+straight line, var(x[k+m] - x[k]) grows as c + b m. The slope b over m = 2 to 8 is the walk a
+cycle, and the offset c takes up what does not accumulate, such as noise at n3 that moves ck's
+edge through the restoring chain but not the ring. Eight parts of the record give the standard
+error. For a walk b and the estimate's white density W of dphi/dt, b = W T^3 / (8 pi^2).
+
+From `make noise-check` on commit 6bfb9c5 at tt (2026-12-21):
+
+| Run | Measured | Predicted | Ratio |
+|---|---|---|---|
+| white, 8000 cycles | 1.063 +- 0.052 ps^2 a cycle | 1.000 | 1.063 |
+| cyclo, 8000 cycles | 0.963 +- 0.053 ps^2 a cycle | 1.000 | 0.963 |
+| floor, 600 cycles | 2.3e-5 ps^2 a cycle | | 0.002 % of white |
+| dc, 1.034 uA into n1 | 8.580 MHz | 8.753 MHz | 0.980 |
+| dc, 1.034 uA into vring | 17.298 MHz | 17.169 MHz | 1.008 |
+
+Runs of 4000 cycles scattered by 6 to 9 % between seeds (white 1.10 and 1.05, cyclo 0.81 and
+0.98), which is why the check runs 8000. Design-time runs on the same deck also compared the
+shape of the ISF. A regression of each cycle's phase step on the injected charge in 45 bins of
+the cycle, with a white source at one node, gave an ISF within a few percent of the kicks' at n1,
+n2 and n3 (rms 0.093 to 0.095 rad/fC against 0.094), with the same phase. With it in place of the
+kicks the ring's white term moved by 1.2 %, and 96 or 192 bias points in place of 24 moved it by
+0.5 %. A 0.9 ps step (200 a cycle) gave the white walk of one node within 1.5 % of the 2 ps run.
+
+## The ring's figure of merit
+
+The loop bench prints the free ring's L(1 MHz) from its own devices (ring_l_1mhz_dbc), the ring's
+power (ring_power_mw, the current vtoi drives into vring held at its running mean, times that
+voltage) and their figure of merit L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW)
+(ring_fom_dbc) at every corner. Row ring_fom holds it at -165 dBc/Hz or above, the thermal limit
+10 log(7.33 k T / P) + 20 log(f0 / df) of a ring at 25 C.
+
+At tt the ring reads -169.4 dBc/Hz (loop bench on 6bfb9c5, 2026-12-21: L(1 MHz) -83.6 dBc/Hz at
+5.4992 GHz on 79.8 uW, 206.8 uA at vring 0.3859 V), so the row is missed. The checks above say
+that the estimate is right for this ring, and the reason is the way the ring is fed. Its supply is
+a current into a capacitor, not a voltage. A PMOS's noise moves charge from vring into its node,
+and vring then runs the ring a little slower until the charge is given back, so the PMOS weighs
+h_node - h_vring. At the rising edge that is about 0.05 rad/fC against 0.15 for the node alone.
+The falling edges weigh about -0.05 rad/fC, because a late fall leaves vring's charge to speed up
+the cycles after it. The same ring with vring held by a source at the same voltage reads
+L(1 MHz) = -80.2 dBc/Hz and -166.0 dBc/Hz on the same power (the held run of the check), within
+1 dB of the limit, which is where a voltage-fed ring belongs. The noise that the current feed
+takes from the ring reappears in the feed. The oscillator as a whole, ring with V-to-I and bias,
+reads L(1 MHz) = -76.6 dBc/Hz free-running and -152.1 dBc/Hz on its 835 uW from vdd. So the
+limit binds the oscillator, and the ring's own FOM can beat it by as much as the feed takes over.
+failures-noise.md has the whole account.
 
 ## V-to-I and bias
 
@@ -83,29 +158,29 @@ and only its shape enters, since it is divided by its own slope.
 
 ## Results at tt
 
-From the loop bench, `signoff sim signoff/pll.toml loop --corner tt` on commit c3eb199
-(2026-12-21). Its block measurements gave, at N = 22, band 10, vctrl 0.320 V, pump code 9,
-Icp 62.5 uA and Kvco 4.043 GHz/V, with R1 4.000 kOhm, C1 45.0 pF and C2 1.411 pF (bandwidth
-11.3 MHz). At 22.25 the loop has Kvco 4.014 GHz/V and Icp 62.3 uA.
+From the loop bench, `signoff sim signoff/pll.toml loop --corner tt` on commit 76ed159
+(2026-12-21). Its block measurements gave, at N = 22, band 22, vctrl 0.3163 V, pump code 8,
+Icp 55.0 uA and Kvco 4.596 GHz/V, with R1 4.000 kOhm, C1 45.0 pF and C2 1.415 pF (bandwidth
+11.3 MHz). At 22.25 the loop has Kvco 4.559 GHz/V and Icp 54.8 uA.
 
 | Source | Budget (ps) | Integer, 5.5 GHz (ps) | Share | MASH3, 5.5625 GHz (ps) | Share |
 |---|---|---|---|---|---|
-| ring | 1.5 | 1.93 | 27.6 % | 1.92 | 7.6 % |
-| V-to-I and bias | 1.0 | 2.98 | 65.9 % | 2.95 | 17.9 % |
-| R1 | 1.2 | 0.47 | 1.6 % | 0.46 | 0.4 % |
-| pump and PFD | 1.5 | 0.81 | 4.9 % | 1.75 | 6.3 % |
-| divider and retime | 0.5 | 0.04 | 0.0 % | 0.04 | 0.0 % |
-| MASH3 quantisation | 8 | | | 4.33 | 38.8 % |
-| folding by the pump | 5 | | | 3.72 | 28.7 % |
-| total (rj_int_ps, rj_frac_ps) | 4 / 20 | 3.67 | | 6.96 | |
-| with a -150 dBc/Hz reference floor (info) | | 3.67 | | 6.96 | |
+| ring | 1.5 | 1.49 | 18.5 % | 1.48 | 6.1 % |
+| V-to-I and bias | 1.0 | 2.95 | 72.7 % | 2.92 | 23.6 % |
+| R1 | 1.2 | 0.53 | 2.3 % | 0.52 | 0.8 % |
+| pump and PFD | 1.5 | 0.88 | 6.5 % | 1.89 | 9.9 % |
+| divider and retime | 0.5 | 0.05 | 0.0 % | 0.05 | 0.0 % |
+| MASH3 quantisation | 8 | | | 4.32 | 51.7 % |
+| folding by the pump | 5 | | | 1.69 | 7.9 % |
+| total (rj_int_ps, rj_frac_ps) | 4 / 20 | 3.46 | | 6.01 | |
+| with a -150 dBc/Hz reference floor (info) | | 3.47 | | 6.01 | |
 
 The reference is ideal in both rows. Both rows are met, and the V-to-I is still the largest
-source (see failures-noise.md). The ring devices alone give L(1 MHz) = -81.4 dBc/Hz free-running,
-with a flicker corner of 9 kHz. The MASH3 row reuses the ring and V-to-I sources of the integer
-lock point with the 22.25 loop, which is well inside its margin. Three runs of the present bench at
-tt gave rj_int_ps from 3.564 to 3.668 ps and the ring's share from 1.73 to 1.93 ps, so the figure
-is good to about 1.5 %.
+source (see failures-noise.md). The ring devices alone give L(1 MHz) = -83.6 dBc/Hz free-running,
+with a flicker corner of 14 kHz. The MASH3 row reuses the ring and V-to-I sources of the integer
+lock point with the 22.25 loop, which is well inside its margin. The runs on 6cfcf23, d742e5f,
+6bfb9c5 and 76ed159 gave the same rj_int_ps to within 0.003 ps (the kicks' new sizing lands on
+the old 0.15 fC at tt).
 
 The loop bench writes the plot as phase_noise.png in its run folder
 (build/signoff/pll.sim.loop/spec/loop/tt). doc/plots/phase_noise.png is the one from the tt run of
@@ -115,16 +190,18 @@ CI 05c634f.
 
 ## Cost
 
-The noise runs took 28 s of wall time at tt on 06aab4d (load average about 10), against 77 s on
-be334f1 (load about 3). One kick run of 21 ns carries both kinds of kick and gives the bias points
-from its last cycle before the first kick, where a 3 ns pilot, a 21 ns node run and a 13 ns
-supply run stood before. It stays at 2 ps steps (90 a cycle): at 3 ps the fit residual grew from
-0.002 ps to 0.03 ps and the ring's jitter by 8 % (failures-loop.md). A design-time run at 1 ps and
-2 ps gave the node function's rms within 2.4 % and its mean within 4 % of each other. With 14
-node kicks in place of 20, half of the kicks of one run gave the ring's white term within 3.5 %
-of all of them, and every other vring kick of 8 gave it within 0.1 % and the flicker term within
-0.8 %. The tt run on 06aab4d with 4 vring kicks gave rj_int_ps 3.656 against 3.657 with 6
-(f2fe303). The 96 bias-point .noise analyses,
-the V-to-I and the pump .noise take about a second together, and the Python about 3 s with the
-plot. The noise runs are made only at tt, where rj_integer and rj_fractional are stated; at the
-other corners the bench prints an info line in their place.
+The noise runs took 16 s of wall time at tt on 76ed159, and the whole loop bench 74 CPU-seconds
+with a second loop bench running beside it. They run at every corner, because ring_fom is held at
+every corner; rj_integer and rj_fractional are judged at tt only. One kick run of 21 ns carries
+both kinds of kick and gives the bias points from its last cycle before the first kick, where a
+3 ns pilot, a 21 ns node run and a 13 ns supply run stood before. It stays at 2 ps steps (90 a
+cycle): at 3 ps the fit residual grew from 0.002 ps to 0.03 ps and the ring's jitter by 8 %
+(failures-loop.md). A design-time run at 1 ps and 2 ps gave the node function's rms within 2.4 %
+and its mean within 4 % of each other. With 14 node kicks in place of 20, half of the kicks of one
+run gave the ring's white term within 3.5 % of all of them, and every other vring kick of 8 gave
+it within 0.1 % and the flicker term within 0.8 %. The tt run on 06aab4d with 4 vring kicks gave
+rj_int_ps 3.656 against 3.657 with 6 (f2fe303). The 96 bias-point .noise analyses, the V-to-I and
+the pump .noise take about a second together, and the Python about 3 s with the plot.
+
+`make noise-check` took 1079 s of wall time for its runs on 6bfb9c5 (two ngspice runs side by
+side, load average about 6), on top of the loop bench.
