@@ -119,3 +119,26 @@ def test_white_records_have_the_stated_density():
     assert np.array_equal(w, P.white_records(3, 200000, step, s, seed=9))
     with pytest.raises(ValueError):
         P.white_records(1, 10, step, -1.0, seed=1)
+
+
+# ---------------------------------------------------------------- a recorded run
+def _recorded(path):
+    head = {}
+    with open(path) as f:
+        for line in f:
+            if line.startswith("#") and "=" in line:
+                key, value = line[1:].split("=", 1)
+                head[key.strip()] = value.strip()
+    x = np.loadtxt(path, comments="#") * 1e-15
+    return head, float(head["period_s"]) * np.arange(x.size) + x
+
+
+def test_recorded_white_run_walks_as_predicted():
+    # the first 2000 edges of make noise-check's white run at tt (the file's header names it):
+    # the measurement reproduces its recorded walk, within 20 % of the ISF's prediction
+    head, e = _recorded(os.path.join(ROOT, "tests", "cases", "noise_check_white_tt.txt"))
+    w = P.walk(e)
+    assert w["per_cycle"] == pytest.approx(float(head["walk_s2"]), rel=1e-6)
+    ratio, ok = P.compare(w["per_cycle"], float(head["predicted_s2"]))
+    assert ok
+    assert not P.compare(w["per_cycle"], 2 * float(head["predicted_s2"]))[1]

@@ -62,7 +62,7 @@ run), too long for CI, so its last result is recorded below.
 | cyclo | at each stage, an NMOS-like current from its output to ground with density times (v(in) / vring)^2, and a PMOS-like current from vring into its output with density times ((vring - v(in)) / vring)^2 | the cyclostationary sums over the bias points, and a PMOS weighed against vring |
 | floor | none | the simulator's own walk |
 | dc | 0.5 % of the supply current into n1, then into vring, each both ways | the ISF's DC part, which the flicker term uses |
-| held | none, vring held by a source at its running mean and vtoi's output cut | nothing; the voltage-fed ring as a reference for the FOM |
+| held | none, vring held by a source at its running mean and vtoi's output cut | no comparison, the voltage-fed ring as a reference for the FOM |
 
 The densities are set from the ISF for a walk of 1 ps rms a cycle, far above the floor and still
 small against the ring's own charge. Each source reads a seeded white record through an XSPICE
@@ -76,7 +76,8 @@ cycle, and the offset c takes up what does not accumulate, such as noise at n3 t
 edge through the restoring chain but not the ring. Eight parts of the record give the standard
 error. For a walk b and the estimate's white density W of dphi/dt, b = W T^3 / (8 pi^2).
 
-From `make noise-check` on commit 6bfb9c5 at tt (2026-12-21):
+From `make noise-check` at tt on commit 43c04c2 (2026-12-21), the same to the last digit as on
+6bfb9c5:
 
 | Run | Measured | Predicted | Ratio |
 |---|---|---|---|
@@ -94,6 +95,9 @@ n2 and n3 (rms 0.093 to 0.095 rad/fC against 0.094), with the same phase. With i
 kicks the ring's white term moved by 1.2 %, and 96 or 192 bias points in place of 24 moved it by
 0.5 %. A 0.9 ps step (200 a cycle) gave the white walk of one node within 1.5 % of the 2 ps run.
 
+The first 2000 edges of the white run of 43c04c2 are kept in tests/cases/noise_check_white_tt.txt,
+and tests/test_phasewalk.py measures their walk again against the run's prediction.
+
 ## The ring's figure of merit
 
 The loop bench prints the free ring's L(1 MHz) from its own devices (ring_l_1mhz_dbc), the ring's
@@ -102,10 +106,10 @@ voltage) and their figure of merit L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 
 (ring_fom_dbc) at every corner. Row ring_fom holds it at -165 dBc/Hz or above, the thermal limit
 10 log(7.33 k T / P) + 20 log(f0 / df) of a ring at 25 C.
 
-At tt the ring reads -169.4 dBc/Hz (loop bench on 6bfb9c5, 2026-12-21: L(1 MHz) -83.6 dBc/Hz at
-5.4992 GHz on 79.8 uW, 206.8 uA at vring 0.3859 V), so the row is missed. The checks above say
-that the estimate is right for this ring, and the reason is the way the ring is fed. Its supply is
-a current into a capacitor, not a voltage. A PMOS's noise moves charge from vring into its node,
+At tt the ring reads -169.4 dBc/Hz, so the row is missed (loop bench on 6bfb9c5, 2026-12-21,
+with L(1 MHz) = -83.6 dBc/Hz at 5.4992 GHz on 79.8 uW, 206.8 uA at vring 0.3859 V). The checks
+above say that the estimate is right for this ring. The reason lies in how the ring is fed. Its
+supply is a current into a capacitor, not a voltage. A PMOS's noise moves charge from vring into its node,
 and vring then runs the ring a little slower until the charge is given back, so the PMOS weighs
 h_node - h_vring. At the rising edge that is about 0.05 rad/fC against 0.15 for the node alone.
 The falling edges weigh about -0.05 rad/fC, because a late fall leaves vring's charge to speed up
@@ -203,5 +207,5 @@ it within 0.1 % and the flicker term within 0.8 %. The tt run on 06aab4d with 4 
 rj_int_ps 3.656 against 3.657 with 6 (f2fe303). The 96 bias-point .noise analyses, the V-to-I and
 the pump .noise take about a second together, and the Python about 3 s with the plot.
 
-`make noise-check` took 1079 s of wall time for its runs on 6bfb9c5 (two ngspice runs side by
-side, load average about 6), on top of the loop bench.
+`make noise-check` took 1079 s of wall time for its runs on 6bfb9c5 and 1050 s on 43c04c2 (two
+ngspice runs side by side, load average about 6), on top of the loop bench.
