@@ -80,7 +80,7 @@ modes:
 	$(PYTHON) model/modes.py model/modes_tt.txt
 
 # Outside CI: the noise estimate against transients with noise sources of stated density (the
-# loop bench at tt with NOISE_CHECK=1, about 25 minutes on two cores). It passes when every
+# loop bench at tt with NOISE_CHECK=1, about 20 minutes on two cores). It passes when every
 # comparison is within 20 %; doc/dev/noise-notes.md records the last run.
 .PHONY: noise-check
 noise-check: deps
