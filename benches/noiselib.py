@@ -560,21 +560,26 @@ def jitter(c, blocks):
 
 
 def ring_figures(c, e, src, w_tot, k_tot, df=1e6):
-    """The free ring's L(df), its power (supply current into vring times vring's running mean)
-    and FOM; and the same for the whole oscillator (ring with V-to-I and bias, on the path's
-    supply power from vdd), which the ring's own FOM leaves out."""
+    """The free-running ring's L(df) with every source it runs with (its own devices and the
+    current that vtoi and bias feed into vring), its own power (supply current into vring times
+    vring's running mean) and the FOM of the two, which the thermal limit binds. The ring's
+    devices alone are kept apart: the current feed takes part of their noise, so their share
+    can sit past the limit of a voltage-fed ring. Also the oscillator's FOM on its supply power
+    from vdd."""
     fv, sv, _, gm, i_ring, i_path = src["vtoi"]
     f0 = 1 / src["pilot"]["period"]
     s_ring = float(noise.free_ring_sphi(w_tot, k_tot, df))
     s_feed = float(np.exp(np.interp(np.log(df), np.log(fv), np.log(sv)))) * (e["kvco"] / gm / df) ** 2
     p_ring = i_ring * src["pilot"]["vring"]
     p_path = i_path * c["vdd"]
-    l_ring = 10 * math.log10(s_ring / 2)
-    l_vco = 10 * math.log10((s_ring + s_feed) / 2)
-    return {"ring_f0": f0, "ring_current": i_ring, "ring_l_1mhz_dbc": l_ring,
-            "ring_power_mw": p_ring * 1e3, "ring_fom_dbc": noise.fom(l_ring, f0, df, p_ring),
-            "fom_limit_dbc": noise.fom_limit(c["temp"]), "vco_l_1mhz_dbc": l_vco,
-            "vco_power_mw": p_path * 1e3, "vco_fom_dbc": noise.fom(l_vco, f0, df, p_path)}
+    l_devices = 10 * math.log10(s_ring / 2)
+    l_free = 10 * math.log10((s_ring + s_feed) / 2)
+    return {"ring_f0": f0, "ring_current": i_ring, "ring_l_1mhz_dbc": l_free,
+            "ring_power_mw": p_ring * 1e3, "ring_fom_dbc": noise.fom(l_free, f0, df, p_ring),
+            "devices_l_1mhz_dbc": l_devices,
+            "devices_fom_dbc": noise.fom(l_devices, f0, df, p_ring),
+            "fom_limit_dbc": noise.fom_limit(c["temp"]),
+            "vco_power_mw": p_path * 1e3, "vco_fom_dbc": noise.fom(l_free, f0, df, p_path)}
 
 
 # ---------------------------------------------------------------- known answer (make noise-check)
@@ -773,8 +778,8 @@ def known_answer(c, res):
     sr.info(f"noise check reference: the same ring with vring held at {vf['vring']:.4f} V (vtoi's "
             f"output cut, vring's kicks {vf['h_supply'] * 1e-15:.4f} rad/fC): L(1 MHz) "
             f"{vf['l_1mhz_dbc']:.1f} dBc/Hz at {vf['f0'] / 1e9:.4f} GHz, FOM {vf['fom_dbc']:.1f} "
-            f"dBc/Hz on the current-fed ring's power, against {res['ring_fom_dbc']:.1f} fed by "
-            f"vtoi")
+            f"dBc/Hz on the current-fed ring's power, against {res['devices_fom_dbc']:.1f} for "
+            f"the ring's devices fed by vtoi")
     sr.info(f"noise check: wall time {time.time() - t:.0f} s")
     if failed:
         raise sr.SimError(f"noise check: {', '.join(failed)} off by more than "
@@ -830,17 +835,19 @@ def report(res):
                     "of the variance")
     sr.info(f"jitter with a {REF_FLOOR_DBC:.0f} dBc/Hz reference floor (info): integer "
             f"{res['rj_int_ref_floor_ps']:.3f} ps, MASH3 {res['rj_frac_ref_floor_ps']:.3f} ps")
-    sr.info(f"ring alone: L(1 MHz) {res['ring_l_1mhz_dbc']:.1f} dBc/Hz, flicker corner "
+    sr.info(f"ring devices alone: L(1 MHz) {res['devices_l_1mhz_dbc']:.1f} dBc/Hz, flicker corner "
             f"{res['flicker_corner_hz'] / 1e3:.1f} kHz; kick fit residual "
             f"{res['isf_resid_ps']:.4f} ps; vring sensitivity {res['h_supply_mean']:.4g} rad/fC "
             f"from kicks, {res['h_supply_kvco']:.4g} from Kvco / gm")
-    sr.info(f"ring alone: FOM {res['ring_fom_dbc']:.1f} dBc/Hz at {res['ring_f0'] / 1e9:.4f} GHz "
-            f"on {res['ring_power_mw'] * 1e3:.1f} uW ({res['ring_current'] * 1e6:.1f} uA into vring "
-            f"at {res['sources']['pilot']['vring']:.4f} V), thermal limit "
-            f"{res['fom_limit_dbc']:.1f} dBc/Hz")
-    sr.info(f"oscillator (ring, V-to-I and bias, free-running): L(1 MHz) "
-            f"{res['vco_l_1mhz_dbc']:.1f} dBc/Hz, FOM {res['vco_fom_dbc']:.1f} dBc/Hz on "
+    sr.info(f"free-running ring (its devices and its feed from vtoi and bias): L(1 MHz) "
+            f"{res['ring_l_1mhz_dbc']:.1f} dBc/Hz, FOM {res['ring_fom_dbc']:.1f} dBc/Hz at "
+            f"{res['ring_f0'] / 1e9:.4f} GHz on the ring's own {res['ring_power_mw'] * 1e3:.1f} uW "
+            f"({res['ring_current'] * 1e6:.1f} uA into vring at "
+            f"{res['sources']['pilot']['vring']:.4f} V), thermal limit "
+            f"{res['fom_limit_dbc']:.1f} dBc/Hz; {res['vco_fom_dbc']:.1f} dBc/Hz on "
             f"{res['vco_power_mw'] * 1e3:.1f} uW from vdd")
+    sr.info(f"ring devices alone (info, not an oscillator's noise: the current feed takes part "
+            f"of it): FOM {res['devices_fom_dbc']:.1f} dBc/Hz on the same power")
     sr.info(f"pump on-time {100 * res['pump_duty_int']:.2f} % integer, "
             f"{100 * res['pump_duty_frac']:.2f} % MASH3; folding: mean charge zero at "
             f"{res['fold_offset_ps']:.1f} ps on the gain curve measured at N {res['gain_curve_n']}")
