@@ -100,25 +100,42 @@ and tests/test_phasewalk.py measures their walk again against the run's predicti
 
 ## The ring's figure of merit
 
-The loop bench prints the free ring's L(1 MHz) from its own devices (ring_l_1mhz_dbc), the ring's
-power (ring_power_mw, the current vtoi drives into vring held at its running mean, times that
-voltage) and their figure of merit L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW)
-(ring_fom_dbc) at every corner. Row ring_fom holds it at -165 dBc/Hz or above, the thermal limit
-10 log(7.33 k T / P) + 20 log(f0 / df) of a ring at 25 C.
+The thermal limit 10 log(7.33 k T / P) + 20 log(f0 / df) (-165.2 dBc/Hz at 25 C) bounds an
+oscillator's phase noise on its power. Our ring cannot run without its feed, so the loop bench
+judges the free-running ring with every source it runs with: its own devices plus the current that
+vtoi and bias drive into vring (ring_l_1mhz_dbc, through Kvco / gm as in the V-to-I section below).
+It takes P as the ring's own power only (ring_power_mw, the current vtoi drives into vring held at
+its running mean, times that voltage), which is the stricter choice, and prints the figure of merit
+L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW) as ring_fom_dbc at every corner. Row ring_fom
+holds it at -165 dBc/Hz or above.
 
-At tt the ring reads -169.4 dBc/Hz, so the row is missed (loop bench on 6bfb9c5, 2026-12-21,
-with L(1 MHz) = -83.6 dBc/Hz at 5.4992 GHz on 79.8 uW, 206.8 uA at vring 0.3859 V). The checks
-above say that the estimate is right for this ring. The reason lies in how the ring is fed. Its
-supply is a current into a capacitor, not a voltage. A PMOS's noise moves charge from vring into its node,
-and vring then runs the ring a little slower until the charge is given back, so the PMOS weighs
-h_node - h_vring. At the rising edge that is about 0.05 rad/fC against 0.15 for the node alone.
-The falling edges weigh about -0.05 rad/fC, because a late fall leaves vring's charge to speed up
-the cycles after it. The same ring with vring held by a source at the same voltage reads
-L(1 MHz) = -80.2 dBc/Hz and -166.0 dBc/Hz on the same power (the held run of the check), within
-1 dB of the limit, which is where a voltage-fed ring belongs. The noise that the current feed
-takes from the ring reappears in the feed. The oscillator as a whole, ring with V-to-I and bias,
-reads L(1 MHz) = -76.6 dBc/Hz free-running and -152.1 dBc/Hz on its 835 uW from vdd. So the
-limit binds the oscillator, and the ring's own FOM can beat it by as much as the feed takes over.
+The ring's devices alone are printed beside it as information, and they sit past the limit. The
+first finding of the design review read them as the ring's noise (-169.4 dBc/Hz on the old
+80 uW ring, loop bench on 6bfb9c5), and the checks above say that this part of the estimate is
+right. The reason lies in how the ring is fed. Its supply is a current into a capacitor, not a
+voltage. A PMOS's noise moves charge from vring into its node, and vring then runs the ring a
+little slower until the charge is given back, so the PMOS weighs h_node - h_vring. At the rising
+edge that is about 0.05 rad/fC against 0.15 for the node alone. The falling edges weigh about
+-0.05 rad/fC, because a late fall leaves vring's charge to speed up the cycles after it. The same
+ring with vring held by a source at the same voltage reads L(1 MHz) = -80.2 dBc/Hz and
+-166.0 dBc/Hz on the same power (the held run of the check), within 1 dB of the limit, which is
+where a voltage-fed ring belongs. So the ring's devices alone are not an oscillator's noise, and
+the limit binds the ring with its feed.
+
+On the rescaled ring (0.71 mW of its own at 5.5 GHz) the loop bench on 0d1e6ff (signoff sim loop,
+every corner, 2026-12-21) reads:
+
+| Corner | Free-running L(1 MHz), dBc/Hz | Ring power, uW | ring_fom_dbc | Devices alone, FOM dBc/Hz |
+|---|---|---|---|---|
+| tt | -81.3 | 711.7 | -157.58 | -169.8 |
+| ss_cold | -81.3 | 751.9 | -157.40 | -169.8 |
+| ss_hot | -82.9 | 742.4 | -158.96 | -169.1 |
+| ff_cold | -80.7 | 709.9 | -157.01 | -170.1 |
+| ff_hot | -81.3 | 627.0 | -158.14 | -168.1 |
+
+The ring's devices give 0.480 ps of rj_integer's 2.19 ps at tt. Were they taken at the
+voltage-fed limit instead, 4.6 dB higher, they would give about 0.82 ps and rj_integer about
+2.30 ps, so the row does not rest on the current feed's help.
 failures-noise.md has the whole account.
 
 ## V-to-I and bias
