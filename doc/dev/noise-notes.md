@@ -122,7 +122,7 @@ ring with vring held by a source at the same voltage reads L(1 MHz) = -80.2 dBc/
 where a voltage-fed ring belongs. So the ring's devices alone are not an oscillator's noise, and
 the limit binds the ring with its feed.
 
-On the rescaled ring (0.71 mW of its own at 5.5 GHz) the loop bench on 0d1e6ff (signoff sim loop,
+On the rescaled ring (0.71 mW of its own at 5.5 GHz) the loop bench on c522923 (signoff sim loop,
 every corner, 2026-12-21) reads:
 
 | Corner | Free-running L(1 MHz), dBc/Hz | Ring power, uW | ring_fom_dbc | Devices alone, FOM dBc/Hz |
@@ -135,7 +135,7 @@ every corner, 2026-12-21) reads:
 
 The ring's devices give 0.480 ps of rj_integer's 2.19 ps at tt. Were they taken at the
 voltage-fed limit instead, 4.6 dB higher, they would give about 0.82 ps and rj_integer about
-2.30 ps, so the row does not rest on the current feed's help.
+2.29 ps, so the row does not rest on the current feed's help.
 failures-noise.md has the whole account.
 
 ## V-to-I and bias
