@@ -1,6 +1,6 @@
 # Noise estimate: failures met
 
-## The ring's FOM beyond the thermal limit (R22, open)
+## The ring's FOM beyond the thermal limit (R22)
 
 Design review R22 read the free ring at L(1 MHz) = -82 dBc/Hz on 150 uA at 0.36 V, a FOM of
 -169.5 dBc/Hz against a ring's limit of -165.2, and took it for a fault of the estimate. We then
@@ -23,10 +23,12 @@ The same ring with vring held by a source at its running mean reads -166.0 dBc/H
 power, within 1 dB of the limit. The noise that the feed takes from the ring shows up in the
 feed, and the oscillator as a whole (ring, V-to-I and bias) reads -152.1 dBc/Hz on its 835 uW.
 
-Fix: none in the estimate. The loop bench prints ring_fom_dbc at every corner, with the
-oscillator's FOM and the voltage-fed reference beside it in make noise-check. Row ring_fom
-(-165 dBc/Hz or above, on the ring's own power) is missed at -169.4 dBc/Hz at tt and stays a
-listed miss. A row on the whole oscillator's FOM would hold the limit where it applies.
+Fix: none in the estimate. Row ring_fom judges the free-running ring with every source it runs
+with (its devices and its feed from vtoi and bias) on the ring's own power, and the ring's devices
+alone are printed beside it as information. On the rescaled ring the row reads -157.0 to
+-159.0 dBc/Hz over the five corners (loop bench on c522923), and the devices alone -168.1 to
+-170.1. Taken at the voltage-fed limit, the devices would raise rj_integer at tt from 2.19 to about
+2.29 ps.
 
 ## Noise records read past by the solver
 
