@@ -63,7 +63,7 @@ WORKERS = 1
 # ring frequencies
 COARSE = (0, 16, 31)
 NCYC = 2                  # whole cycles counted a point: the wait, not the count, sets the error
-SETTLE = 1.0e-9           # after a band step: 1.2 ns gave 100 ppm (tt, up 2 bands at vlo)
+SETTLE = 1.3e-9           # after a band step: the DAC units' gate charge on iref recovers in ~0.2 ns
 SETTLE_LONG = 2.0e-9      # after a vctrl step: within 50 ppm (tt, vmid to vlo, vlo to vhi)
 T_START = 1.0e-9          # the ring's own start from the operating point
 F_FLOOR, F_CAP = 3.0e9, 9.5e9   # band 0 at vmid, band 31 at vmid (8.45 GHz at vhi, ff_hot)
