@@ -15,21 +15,21 @@ Ns0p s0b vsel0 vdd vdd pmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jpe
 Ns0n s0b vsel0 vss vss nmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 
 * --- preset ladder
-Nlt lt holdb vdd vdd pmos_lvt nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)} $ ~0.1 kOhm, out of Ra
-Ra lt thi {1.38k*rfac} $ vhi = 0.629 vdd
-Rb thi tmid {0.657k*rfac} $ vmid = 0.464 vdd
-Rc tmid tlo {0.657k*rfac} $ vlo = 0.300 vdd
-Rd tlo vss {1.2k*rfac} $ 4 kOhm in all
+Nlt lt holdb vdd vdd pmos_lvt nfin=256 asej={jarea(256)} adej={jarea(256)} psej={jperim(256)} pdej={jperim(256)} $ ~25 Ohm, out of Ra
+Ra lt thi {0.345k*rfac} $ vhi = 0.629 vdd
+Rb thi tmid {0.164k*rfac} $ vmid = 0.464 vdd
+Rc tmid tlo {0.164k*rfac} $ vlo = 0.300 vdd
+Rd tlo vss {0.3k*rfac} $ 1 kOhm in all, for settling
 
 * --- tap multiplexer
-Nm1hn m1 vsel1 thi vss nmos_lvt nfin=32 asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)} $ ~0.2 kOhm at ss_cold
-Nm1hp m1 s1b thi vdd pmos_lvt nfin=32 asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)}
-Nm1ln m1 s1b tlo vss nmos_lvt nfin=32 asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)}
-Nm1lp m1 vsel1 tlo vdd pmos_lvt nfin=32 asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)}
-Npmn pre vsel0 tmid vss nmos_lvt nfin=32 asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)}
-Npmp pre s0b tmid vdd pmos_lvt nfin=32 asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)}
-Npsn pre s0b m1 vss nmos_lvt nfin=32 asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)}
-Npsp pre vsel0 m1 vdd pmos_lvt nfin=32 asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)}
+Nm1hn m1 vsel1 thi vss nmos_lvt nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)} $ ~0.1 kOhm at ss_cold
+Nm1hp m1 s1b thi vdd pmos_lvt nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)}
+Nm1ln m1 s1b tlo vss nmos_lvt nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)}
+Nm1lp m1 vsel1 tlo vdd pmos_lvt nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)}
+Npmn pre vsel0 tmid vss nmos_lvt nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)}
+Npmp pre s0b tmid vdd pmos_lvt nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)}
+Npsn pre s0b m1 vss nmos_lvt nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)}
+Npsp pre vsel0 m1 vdd pmos_lvt nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)}
 
 * --- preset gates
 Ngvn vctrl hold pre vss nmos_rvt nfin=8 l=84n asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ rvt, long, low leakage
