@@ -2,9 +2,10 @@
 //
 // The APB3 registers, the sequencer and the calibration blocks run on the reference clock. The
 // modulator runs on fdiv and takes its settings through fdivload. The ring count crosses from the
-// c16 domain inside ringcount and the lock count from the fdiv domain inside lockdet. hold,
-// pfd_en and out_en combine the sequencer's close request with the fdiv domain's running flag,
-// so hold rises as soon as the sequencer drops the request and out_en is low whenever hold is high.
+// c16 domain inside ringcount, and the lock count from the fdiv domain and vctrl's window
+// comparators (vhi, vlo) inside lockdet. hold, pfd_en and out_en combine the sequencer's close
+// request with the fdiv domain's running flag, so hold rises as soon as the sequencer drops the
+// request and out_en is low whenever hold is high.
 module pll_ctrl #(
     parameter int W = 18
 ) (
@@ -34,6 +35,8 @@ module pll_ctrl #(
     input  logic        fdiv,
     input  logic        c16,
     input  logic [3:0]  q,
+    input  logic        vhi,             // vctrl above 0.45 V, sampled on ref_clk
+    input  logic        vlo,             // vctrl below 0.20 V, sampled on ref_clk
 
     // any error flag set
     output logic        error
@@ -109,7 +112,7 @@ module pll_ctrl #(
         .count_done(count_done && state == 4'd2), .count);
 
     lockdet u_lock (
-        .clk(ref_clk), .rst_n(presetn), .fdiv, .enable(lock_enable),
+        .clk(ref_clk), .rst_n(presetn), .fdiv, .vhi, .vlo, .enable(lock_enable),
         .locked(lock_seen), .lost(lock_lost), .timeout(lock_timeout));
 
     // fdiv domain
