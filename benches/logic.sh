@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # logic bench: lint, tb_mash111, tb_pll_ctrl closed around its core model under Verilator and
-# Icarus, the calibration replay of model/calib.py, and mash111 in d_cosim.
+# Icarus, the calibration replay of model/calib.py, the trim's preset wait against the pump
+# bench's settling (tests/cases/preset_settle.csv), and mash111 in d_cosim.
 #
 # Runs in a fresh folder, mash111/ under $SIGNOFF_DIR or build/logic. Each failed check counts
 # one, and so does a simulator that fails to build or run. The only line with '=' is the last,
@@ -160,7 +161,16 @@ for sim in vl iv; do
     set -- $done_line
     fail=$((fail + $5))
     grep -E '^(FAIL|MISS|INFO)' "$log" | head -40 | while read -r ln; do info "$name tb_pll_ctrl: $ln"; done
-    info "$name tb_pll_ctrl: $3 checks, $5 failed, $7 listed misses (signoff/pending, vctrl-window)"
+    info "$name tb_pll_ctrl: $3 checks, $5 failed, $7 listed misses"
+    python3 "$ROOT/logic/tb/check_wait.py" "$log" "$ROOT/tests/cases/preset_settle.csv" > "wait_$sim.log" 2>&1
+    wait_line=$(grep -E '^wait_done waits [0-9]+ failures [0-9]+$' "wait_$sim.log" | tail -1)
+    if [ -z "$wait_line" ]; then
+        bad "$name preset wait check could not run (see wait_$sim.log)"
+    else
+        set -- $wait_line
+        fail=$((fail + $5))
+        grep -E '^(FAIL|wait:)' "wait_$sim.log" | while read -r ln; do info "$name $ln"; done
+    fi
     python3 "$ROOT/logic/tb/check_calib.py" "$log" "$RUN" > "calib_$sim.log" 2>&1
     calib_line=$(grep -E '^calib_done attempts [0-9]+ failures [0-9]+$' "calib_$sim.log" | tail -1)
     if [ -z "$calib_line" ]; then

@@ -1,11 +1,14 @@
 // core_model: behavioural analog core for the logic testbench (ring, PFD and pump, filter,
-// divider, precnt), stepped every 250 ps with exact event times inside each step.
+// divider, precnt, window comparators), stepped every 250 ps with exact event times inside each
+// step.
 //
 // The ring frequency is f(band, vctrl) interpolated from a table of the transistor ring, times
 // scale. The PFD is tri-state on the rising edges of ref and of the divider, and its pump current
 // icp(code) charges R1 C1 with C2 across. hold forces both filter nodes to the preset vsel
 // selects. The divider rises every 16 + p ring cycles, p taken at its rising edge. precnt counts
-// ring cycles while cnt_en is high (q = count mod 16, c16 = not q3). Times are integers in ps.
+// ring cycles while cnt_en is high (q = count mod 16, c16 = not q3). vhi and vlo compare vctrl
+// with 0.6429 and 0.2857 of vdd at each rising ref edge and hold until the next. Times are
+// integers in ps.
 module core_model (
     output logic       ref_clk,
     input  logic [4:0] band,
@@ -18,14 +21,18 @@ module core_model (
     input  logic       cnt_en,
     output logic       fdiv,
     output logic       c16,
-    output logic [3:0] q
+    output logic [3:0] q,
+    output logic       vhi,
+    output logic       vlo
 );
     localparam real DT = 250e-12;        // kernel step
-    localparam real R1 = 12e3;
-    localparam real C1 = 15e-12;
-    localparam real C2 = 0.47e-12;
+    localparam real R1 = 4e3;            // spice/lf.sp at rfac = cfac = 1
+    localparam real C1 = 45e-12;
+    localparam real C2 = 1.41e-12;
+    localparam real WINDOW_HI = 0.6429;  // vwin's thresholds over vdd
+    localparam real WINDOW_LO = 0.2857;
 
-    real vdd, vlo, vmid, vhi;
+    real vdd, preset_lo, preset_mid, preset_hi;
     real v_table [0:4];
     real f_table [0:159];
     real i_table [0:15];
@@ -39,6 +46,11 @@ module core_model (
     longint step = 0;
     logic   loaded = 1'b0;
 
+    // The testbench sets these to make the comparators read vctrl above (or below) the window at
+    // the next n samples, whatever vctrl is.
+    int     kick_high = 0, kick_low = 0;
+    logic   above = 1'b0, below = 1'b0;
+
     // table
     task automatic load(input string path);
         int fd, r, b, k;
@@ -49,7 +61,7 @@ module core_model (
             loaded = 1'b0;
             return;
         end
-        r = $fscanf(fd, "%f %f %f %f", vdd, vlo, vmid, vhi);
+        r = $fscanf(fd, "%f %f %f %f", vdd, preset_lo, preset_mid, preset_hi);
         for (k = 0; k < 16; k++)
             r = r + $fscanf(fd, "%f", i_table[k]);
         for (k = 0; k < 160; k++) begin
@@ -76,7 +88,7 @@ module core_model (
     endfunction
 
     function automatic real preset(input logic [1:0] s);
-        return s == 2'b00 ? vlo : (s == 2'b10 ? vhi : vmid);
+        return s == 2'b00 ? preset_lo : (s == 2'b10 ? preset_hi : preset_mid);
     endfunction
 
     // reference, 250 MHz: rising edges at 2000 + 4000 m ps
@@ -94,6 +106,8 @@ module core_model (
         fdiv = 1'b0;
         c16  = 1'b1;
         q    = 4'd0;
+        vhi  = 1'b0;
+        vlo  = 1'b0;
         v1   = 0.0;
         v2   = 0.0;
         rise_at = 16.0;
@@ -138,6 +152,18 @@ module core_model (
                 case (event_kind)
                     1: begin
                         ref_due = 1'b0;
+                        if (kick_high > 0) begin
+                            above = 1'b1;
+                            below = 1'b0;
+                            kick_high--;
+                        end else if (kick_low > 0) begin
+                            above = 1'b0;
+                            below = 1'b1;
+                            kick_low--;
+                        end else begin
+                            above = v2 > WINDOW_HI * vdd;
+                            below = v2 < WINDOW_LO * vdd;
+                        end
                         if (pfd_en && !hold) begin
                             if (dn) dn = 1'b0;
                             else up = 1'b1;
@@ -169,6 +195,8 @@ module core_model (
             fdiv = rising;
             q    = 4'(counted % 16);
             c16  = !q[3];
+            vhi  = above;
+            vlo  = below;
         end
     end
 

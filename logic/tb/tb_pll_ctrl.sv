@@ -11,19 +11,20 @@ module tb_pll_ctrl;
     logic        pready, pslverr;
     logic [4:0]  band;
     logic [3:0]  icp, p, q;
-    logic        hold, pfd_en, osc_en, cnt_en, out_en, fdiv, c16, error;
+    logic        hold, pfd_en, osc_en, cnt_en, out_en, fdiv, c16, vhi, vlo, error;
     logic [1:0]  vsel;
 
     localparam logic [7:0] A_RATIO = 8'h00, A_MODE = 8'h04, A_SEED1 = 8'h08, A_OVERRIDE = 8'h14,
                            A_STATUS = 8'h18, A_ERROR = 8'h1C;
+    localparam int OUTSIDE = 64;         // lockdet's loss count of out-of-window samples
     localparam logic [3:0] BAND = 4'd1, TRIM = 4'd2, LOCKED = 4'd5, FAIL = 4'd7;
 
     core_model core (.ref_clk, .band, .icp, .p, .hold, .vsel, .pfd_en, .osc_en, .cnt_en,
-                     .fdiv, .c16, .q);
+                     .fdiv, .c16, .q, .vhi, .vlo);
 
     pll_ctrl dut (.ref_clk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
                   .pslverr, .band, .icp, .p, .hold, .vsel, .pfd_en, .osc_en, .cnt_en, .out_en,
-                  .fdiv, .c16, .q, .error);
+                  .fdiv, .c16, .q, .vhi, .vlo, .error);
 
     int    checks = 0, failures = 0, misses = 0;
     string table_name = "none";
@@ -68,6 +69,42 @@ module tb_pll_ctrl;
 
     always @(posedge dut.u_seq.clear) attempt++;
     always @(posedge cnt_en) windows_on++;
+
+    // Reference cycles from each preset change to the Kvco window it settles for, for
+    // logic/tb/check_wait.py.
+    int   since_vsel = 0;
+    logic last_cnt_en = 1'b0;
+    logic [1:0] last_vsel = 2'b01;
+
+    always @(posedge ref_clk) begin
+        since_vsel = vsel != last_vsel ? 0 : since_vsel + 1;
+        if (cnt_en && !last_cnt_en && dut.state == TRIM)
+            $display("PRESETWAIT %0d %0d %0d", attempt, vsel, since_vsel);
+        last_vsel   = vsel;
+        last_cnt_en = cnt_en;
+    end
+
+    // which rule made the last loss of lock: the window (1) or the fdiv count (0)
+    bit window_trip = 1'b0, loss_by_window = 1'b0;
+
+    always @(posedge ref_clk) begin
+        if (dut.lock_lost) begin
+            loss_by_window = window_trip;
+            $display("INFO loss of lock at attempt %0d by %s", attempt,
+                     window_trip ? "vctrl's window" : "the fdiv count");
+        end
+        window_trip = dut.u_lock.locked && dut.u_lock.outside_now
+                      && dut.u_lock.outside == 6'(OUTSIDE - 1);
+    end
+
+    // the longest run of out-of-window samples while out_en is high
+    int outside_run = 0, outside_longest = 0;
+
+    always @(posedge ref_clk) begin
+        outside_run = out_en && (vhi || vlo) ? outside_run + 1 : 0;
+        if (outside_run > outside_longest)
+            outside_longest = outside_run;
+    end
 
     // reference cycles from each restart to the close request and to lock
     int since_restart = 0;
@@ -415,28 +452,105 @@ module tb_pll_ctrl;
         check_ratio(22, 16, 1, "mode: mash3 again");
     endtask
 
-    task automatic loss_case(input real slow, input bit known_miss);
-        int took, first_band, k;
+    // vctrl as the comparators see it leaves the window: one sample fewer than the loss count,
+    // then that again twice with one sample inside between the runs, and then exactly the count.
+
+    task automatic window_case();
+        int took, earlier, first_band, k;
+        bit kept;
+        cold_start("tt", 22, 16, 1);
+        wait_lock(8000, took);
+        check(took > 0, "window: no lock at 22+16/64");
+        first_band = int'(band);
+        earlier = searches;
+
+        kept = 1'b1;
+        core.kick_high = OUTSIDE - 1;
+        watch_out_en(OUTSIDE + 200, kept);
+        check(kept && searches == earlier, $sformatf("window: %0d samples above the window lost lock", OUTSIDE - 1));
+
+        // The kernel takes a kick at the step before each reference edge, so a kick set just
+        // after an edge starts at the next one.
+        kept = 1'b1;
+        core.kick_high = OUTSIDE - 1;
+        watch_out_en(OUTSIDE, kept);
+        core.kick_low = OUTSIDE - 1;
+        watch_out_en(OUTSIDE + 200, kept);
+        check(kept && searches == earlier, $sformatf("window: two runs of %0d samples, one sample apart, lost lock", OUTSIDE - 1));
+
+        kept = 1'b1;
+        core.kick_low = OUTSIDE;
+        watch_out_en(OUTSIDE, kept);
+        check(kept, $sformatf("window: lock lost within %0d samples below the window", OUTSIDE));
+        for (k = 0; k < 20 && out_en; k++)
+            @(posedge ref_clk);
+        check(!out_en && hold && loss_by_window, $sformatf("window: %0d samples below the window did not lose lock", OUTSIDE));
+        wait_lock(8000, took);
+        check(took > 0 && searches == earlier + 1 && int'(band) == first_band,
+              $sformatf("window: relock at band %0d from %0d after the loss", band, first_band));
+    endtask
+
+    // The lock point drifts to 20 mV under the window's top, and then a divider phase step of
+    // 8 ring cycles (1.4 ns) throws vctrl out of the window for fewer samples than the count.
+    task automatic edge_step_case();
+        int took, earlier, k;
+        bit kept;
+        real start, finish;
+        cold_start("tt", 22, 16, 1);
+        wait_lock(8000, took);
+        check(took > 0, "edge step: no lock at 22+16/64");
+        earlier = searches;
+        kept = 1'b1;
+        start = core.scale;
+        finish = start * 5.5625e9 / core.ring_f(band, 0.43);
+        for (k = 1; k <= 40; k++) begin
+            core.scale = start + (finish - start) * k / 40.0;
+            watch_out_en(50, kept);
+        end
+        watch_out_en(1000, kept);
+        check(kept && searches == earlier && core.v2 > 0.42 && core.v2 < 0.44,
+              $sformatf("edge step: lock not held on the drift to 0.43 V (vctrl %.3f V)", core.v2));
+        outside_longest = 0;
+        core.rise_at = core.rise_at + 8.0;
+        watch_out_en(1000, kept);
+        $display("INFO edge step: vctrl out of the window for %0d samples in a row", outside_longest);
+        check(kept && searches == earlier, "edge step: the phase step lost lock");
+        check(outside_longest > 0 && outside_longest < OUTSIDE,
+              $sformatf("edge step: %0d samples in a row out of the window, expected 1 to %0d",
+                        outside_longest, OUTSIDE - 1));
+    endtask
+
+    // The ring's speed drifts towards `to` in 100 steps over 4000 cycles, slowly enough for the
+    // loop to follow, until lock is lost. The search after the loss then sees `to` itself.
+    task automatic drift(input real to);
+        real from;
+        from = core.scale;
+        for (int k = 1; k <= 4000 && out_en; k++) begin
+            if (k % 40 == 0)
+                core.scale = from + (to - from) * k / 4000.0;
+            @(posedge ref_clk);
+        end
+        for (int k = 0; k < 2000 && out_en; k++)
+            @(posedge ref_clk);
+        core.scale = to;
+    endtask
+
+    task automatic loss_case(input real slow);
+        int took, first_band;
         cold_start("tt", 22, 16, 1);
         wait_lock(8000, took);
         first_band = int'(band);
-        listed = known_miss;
 
-        // The ring slows, so the loop must lose lock and search a higher band.
-        core.scale = slow;
-        for (k = 0; k < 2000 && out_en; k++)
-            @(posedge ref_clk);
-        check(!out_en, $sformatf("loss: lock not lost with the ring at %.2f of its speed", slow));
+        // The ring slows, so vctrl rises out of the window, and the search takes a higher band.
+        drift(slow);
+        check(!out_en && loss_by_window, $sformatf("loss: lock not lost by vctrl's window with the ring slowing to %.2f of its speed", slow));
         wait_lock(8000, took);
         check(took > 0 && int'(band) > first_band, $sformatf("loss: relock at band %0d from %0d", band, first_band));
         check_ratio(22, 16, 1, "loss: relocked");
-        core.scale = 1.0;
-        for (k = 0; k < 2000 && out_en; k++)
-            @(posedge ref_clk);
-        check(!out_en, "loss: lock not lost with the ring back at speed");
+        drift(1.0);
+        check(!out_en && loss_by_window, "loss: lock not lost by vctrl's window with the ring back at speed");
         wait_lock(8000, took);
         check(took > 0 && int'(band) == first_band, $sformatf("loss: relock at band %0d, expected %0d", band, first_band));
-        listed = 1'b0;
     endtask
 
     task automatic override_case();
@@ -463,13 +577,13 @@ module tb_pll_ctrl;
         step_case();
         mode_case();
         order_case();
-        // Both loss cases are known misses: nothing watches vctrl's 0.20-0.45 V window, so the
-        // loop holds lock outside it. At 0.85 the tt ring still reaches 5.5625 GHz at band 10
-        // near 0.58 V, where the pump keeps 89 % of its current. At 0.75 lock is lost and found
-        // again at band 31, and back at speed the table's line for band 31, clamped at 0 V, is
-        // within 0.5 % of the target, so lock is not lost again.
-        loss_case(0.85, 1'b1);
-        loss_case(0.75, 1'b1);
+        // At 0.85 the tt ring still reaches 5.5625 GHz at band 10 above the window, and at 0.75
+        // the band found slow reaches the target near 0 V once the ring is back at speed. Only
+        // vctrl's window loses lock in these two.
+        loss_case(0.85);
+        loss_case(0.75);
+        window_case();
+        edge_step_case();
         override_case();
         unreachable_case();
         check(gate_errors == 0, $sformatf("out_en high while hold high on %0d cycles", gate_errors));
