@@ -49,7 +49,8 @@ class Corner:
     fmid: {band: f at vmid} for every band measured there. presets: {vlo, vmid, vhi}.
     pump: {ratio: {code: (i_up, i_dn)}}, measured at each ratio's lock point. r1, c1, c2: the
     filter. t_pfd: the time UP and DN stay on together. tau_preset: the preset's settling time
-    constant (0: at once).
+    constant (0: at once). vdd: the supply, which sets vctrl's window (0: taken from vmid as a
+    ratio of vdd).
     """
     curves: dict
     fmid: dict
@@ -62,6 +63,10 @@ class Corner:
     tau_preset: float = 0.0
     name: str = ""
     rings: dict = field(default_factory=dict)
+    vdd: float = 0.0
+
+    def supply(self):
+        return self.vdd if self.vdd > 0 else self.presets["vmid"] / calib.PRESET_RATIO["vmid"]
 
     def band_fmid(self, b):
         if b in self.fmid:
@@ -136,8 +141,11 @@ def corner_from_blocks(blocks):
         pump[float(n)] = _pump_codes(entry)
     for b, f in (blocks.get("bands") or {}).items():
         fmid[int(b)] = _positive(f, f"band {b} at vmid")
+    vdd = blocks.get("vdd")
+    vdd = 0.0 if vdd is None else _positive(vdd, "vdd")
     return Corner(curves=curves, fmid=fmid, presets=pre, pump=pump, r1=r1, c1=c1, c2=c2,
-                  t_pfd=t_pfd, tau_preset=_preset_tau(blocks), name=str(blocks.get("corner", "")))
+                  t_pfd=t_pfd, tau_preset=_preset_tau(blocks), name=str(blocks.get("corner", "")),
+                  vdd=vdd)
 
 
 def _preset_tau(blocks):
@@ -167,7 +175,7 @@ def corner_from_table(table, pump, r1, c1, c2, t_pfd, name=""):
     pre = {k: table.preset(k) for k in PRESETS}
     fmid = {b: S.CurveRing(*curves[b]).freq(pre["vmid"]) for b in curves}
     return Corner(curves=curves, fmid=fmid, presets=pre, pump={0.0: dict(pump)}, r1=r1, c1=c1,
-                  c2=c2, t_pfd=t_pfd, name=name)
+                  c2=c2, t_pfd=t_pfd, name=name, vdd=table.vdd)
 
 
 # ---------------------------------------------------------------- the ring under hold
@@ -301,6 +309,7 @@ class Synth:
         self.lock_origin = k0 * T_REF + 0.5 * T_REF
         self.lock_counts = []
         self.lock_count = 0
+        self.lock_outside = []
         self.ref_phase = []
         self.ref_time = []
         return t_close
@@ -338,13 +347,15 @@ class Synth:
     def settle(self, n, t_from, record=ACQ_MAX, need_lock=True):
         """Run the closed loop until the output has stayed within PPM of n x f_ref for HOLD
         reference cycles in windows that start at or after t_from (and, with need_lock, the lock
-        detector has declared lock). Returns (t_lock, events of the lock detector)."""
+        detector has declared lock). Returns (t_lock, events of the lock detector). A loss of
+        lock after the detector's lock raises NotLocked, since the sequencer would restart."""
         run = self.loop
         span = calib.LOCK_WINDOW * T_REF
         f_target = n * L.F_REF
+        vdd = self.corner.supply()
         good, t_lock = 0, None
         first = len(self.ref_time)
-        events = calib.lock_events(self.lock_counts)
+        events = calib.lock_events(self.lock_counts, self.lock_outside)
         for _ in range(8 * record + 64):
             kind, _, t = run.step()
             if kind == "div":
@@ -352,12 +363,17 @@ class Synth:
                 while w > len(self.lock_counts):
                     self.lock_counts.append(self.lock_count)
                     self.lock_count = 0
-                    events = calib.lock_events(self.lock_counts)
+                    events = calib.lock_events(self.lock_counts, self.lock_outside)
+                    if any(e[1] == "loss" for e in events):
+                        raise NotLocked(f"lock lost after the lock detector's lock ({events})")
                 if w >= 0:
                     self.lock_count += 1
                 continue
             if kind != "ref":
                 continue
+            # the window comparators sample vctrl at each reference edge
+            if t > self.lock_origin:
+                self.lock_outside.append(calib.outside_window(run.vctrl(), vdd))
             self.ref_phase.append(run.cycles + run.phase)
             self.ref_time.append(t)
             j = len(self.ref_time) - 1
@@ -413,6 +429,30 @@ def calibration_errors(corner, n, cal):
     counted = (cal["n_hi"] - cal["n_lo"]) / (calib.KVCO_WINDOW * T_REF)
     return {"band_residual_steps": (f - n * L.F_REF) / step,
             "kvco_count_err_pct": (counted / span - 1) * 100}
+
+
+def window_run(corner, nint, nfrac, step, margin, settled=1000, after=400, phases=(0.3, 0.5)):
+    """The loop's own response against the window rule: a cold start at NINT + NFRAC/64, then
+    `settled` reference cycles, then every later reference edge `step` s late (a phase step of the
+    reference). Returns (longest run of reference edges with vctrl more than `margin` V from its
+    lock point on one side, peak deviation in V with its sign) over the `after` cycles from the
+    step. The lock point is vctrl's mean over the settled cycles' second half."""
+    run = cold_start(corner, nint, nfrac, *phases)["chip"].loop
+    samples = []
+    while len(samples) < settled + after:
+        kind, _, _ = run.step()
+        if kind == "ref":
+            samples.append(run.vctrl())
+            if len(samples) == settled:
+                run.t_ref0 += step
+    lock = float(np.mean(samples[settled // 2:settled]))
+    dev = [v - lock for v in samples[settled:]]
+    longest = high = low = 0
+    for d in dev:
+        high = high + 1 if d > margin else 0
+        low = low + 1 if d < -margin else 0
+        longest = max(longest, high, low)
+    return longest, max(dev, key=abs)
 
 
 def draws(count=PHASES, seed=SEED):
@@ -523,7 +563,7 @@ def with_table(corner, table):
     fmid = {b: S.CurveRing(*curves[b]).freq(vmid) for b in curves}
     return Corner(curves=curves, fmid=fmid, presets=corner.presets, pump=corner.pump, r1=corner.r1,
                   c1=corner.c1, c2=corner.c2, t_pfd=corner.t_pfd, tau_preset=corner.tau_preset,
-                  name=corner.name)
+                  name=corner.name, vdd=corner.vdd)
 
 
 def main(argv):

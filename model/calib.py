@@ -11,7 +11,8 @@ phase in [0, 1) that depends on where the window falls on the ring's cycle.
 The sequence after reset is BIAS, BAND, KVCO, TRIM, CLOSE, LOCK, LOCKED. The band search keeps a
 bit when its count is at most the target, then compares the pick with its upper neighbour. The
 Kvco count takes the ring at the presets vlo and vhi, and the trim picks the pump code from the
-count difference divided by N once. The lock detector counts fdiv edges over 32-cycle windows.
+count difference divided by N once. The lock detector counts fdiv edges over 32-cycle windows and,
+once locked, watches vctrl's window through the comparators vhi and vlo.
 """
 import math
 import os
@@ -27,12 +28,13 @@ BIAS_WAIT = 50             # ring and bias on, before the first band window
 BAND_SETTLE = 4            # after each band change
 BAND_WINDOW = 16           # 64 ns, one count = 0.3 % at 5.5 GHz
 STOP_WAIT = 3              # counting stopped, q and the c16 count cross into ref before the read
-KVCO_SETTLE = 100          # after a preset change: C1 (45 pF) settles to 1 % in 365 ns at tt
+KVCO_SETTLE = 100          # after a preset change: five time constants at ss_cold are 361 ns
 KVCO_WINDOW = 75           # 0.3 us
 CLOSE_WAIT = 100           # vmid restored before the loop closes
 LOCK_WINDOW = 32           # fdiv edges counted per window
 LOCK_WINDOWS = 4           # consecutive exact windows to declare lock
 LOCK_TIMEOUT = 64          # windows after CLOSE before the attempt fails
+OUTSIDE_LOSS = 64          # reference cycles in a row with vctrl out of its window: a loss
 ATTEMPTS = 3               # failed attempts in a row before the error stop
 STEP_MAX = 4               # largest closed-loop ratio step, 1/64 units
 REACH = 32                 # an end band misses the target by more than 1/REACH of it: out of reach
@@ -43,6 +45,9 @@ DEFAULTS = {"nint": 22, "nfrac": 16, "mode": "mash3", "seeds": (1, 0, 0)}
 
 # Preset ratios of vdd (spice/lf.sp): vsel 00 vlo, 01 vmid, 10 vhi.
 PRESET_RATIO = {"vlo": lm.V_LO / 0.7, "vmid": 0.464, "vhi": lm.V_HI / 0.7}
+
+# vctrl's window as the comparators vhi and vlo set it, ratios of vdd (0.45 and 0.20 V at 0.7 V)
+WINDOW_RATIO = (0.2857, 0.6429)
 
 # ---------------------------------------------------------------- pump trim thresholds
 TRIM_D_MAX = 4095          # largest count difference the RTL carries (12 bits)
@@ -228,17 +233,27 @@ def outcomes(table, nint, nfrac, mode="mash3", scale=1.0):
 
 
 # ---------------------------------------------------------------- lock detector and ratio steps
-def lock_events(counts):
-    """Replays the lock detector over the fdiv counts of successive windows after CLOSE.
+def outside_window(vctrl, vdd):
+    """True when a comparator reads vctrl out of its window."""
+    return not WINDOW_RATIO[0] * vdd <= vctrl <= WINDOW_RATIO[1] * vdd
 
+
+def lock_events(counts, outside=()):
+    """Replays the lock detector over the fdiv counts of successive windows after CLOSE, and the
+    window comparators' samples.
+
+    outside holds one flag a reference cycle from the detector's enable, True when vctrl was out
+    of its window, so that window i takes flags LOCK_WINDOW i to LOCK_WINDOW (i + 1) - 1.
     Returns a list of (window index, 'lock' | 'loss' | 'timeout'). Lock needs LOCK_WINDOWS
-    consecutive counts of exactly LOCK_WINDOW. Once locked, a count off by 2 or more, or two
-    consecutive counts off by 1, is a loss. LOCK_TIMEOUT windows without lock fail the attempt.
-    The detector stops at the first loss or timeout, as the sequencer restarts there."""
+    consecutive counts of exactly LOCK_WINDOW. Once locked, a count off by 2 or more, two
+    consecutive counts off by 1, or OUTSIDE_LOSS flags in a row from the window after the lock on,
+    is a loss. LOCK_TIMEOUT windows without lock fail the attempt. The detector stops at the
+    first loss or timeout, as the sequencer restarts there."""
     events = []
     locked = False
     run = 0
     off_by_one = False
+    outside = list(outside)
     for i, n in enumerate(counts):
         err = abs(n - LOCK_WINDOW)
         if not locked:
@@ -247,14 +262,26 @@ def lock_events(counts):
                 locked = True
                 off_by_one = False
                 events.append((i, "lock"))
+                row = 0
+                for k, out in enumerate(outside[LOCK_WINDOW * (i + 1):]):
+                    row = row + 1 if out else 0
+                    if row == OUTSIDE_LOSS:
+                        window_loss = (LOCK_WINDOW * (i + 1) + k) // LOCK_WINDOW
+                        break
+                else:
+                    window_loss = None
             elif i + 1 == LOCK_TIMEOUT:
                 events.append((i, "timeout"))
                 break
         else:
+            if window_loss is not None and window_loss <= i:
+                break
             if err >= 2 or (err == 1 and off_by_one):
                 events.append((i, "loss"))
-                break
+                return events
             off_by_one = err == 1
+    if locked and window_loss is not None:
+        events.append((window_loss, "loss"))
     return events
 
 

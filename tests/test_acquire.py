@@ -203,6 +203,52 @@ def test_slow_preset_moves_the_kvco_count():
     assert d[22.25]["kvco_count_err_pct"] < d0[22.25]["kvco_count_err_pct"] - 1.0
 
 
+# ---------------------------------------------------------------- vctrl's window (design review R27)
+def table_corner(name, gain=1.0):
+    """The logic bench's core on a committed ring table, the filter of spice/lf.sp at the corner's
+    R and C factors."""
+    rf, cf = {"tt": (1.0, 1.0), "ss_cold": (1.2, 1.2), "ff_hot": (0.8, 1.2)}[name]
+    table = calib.RingTable.read(os.path.join(HERE, "cases", f"ring_{name}.csv"))
+    pump = {k: (gain * x, gain * x) for k, x in enumerate(L.ICP_NOM)}
+    return A.corner_from_table(table, pump, 4e3 * rf, 45e-12 * cf, 1.41e-12 * cf, 30e-12, name)
+
+
+def test_phase_step_of_a_period_stays_under_the_window_count():
+    # A reference late (or early) by nearly a period drives vctrl down (up) by over 0.1 V, and
+    # the loop brings it back within 20 mV of the lock point in far fewer than the loss count.
+    c = table_corner("ff_hot", gain=0.8)
+    down = A.window_run(c, 22, 16, 3.9e-9, 0.02)
+    up = A.window_run(c, 22, 16, -3.9e-9, 0.02)
+    assert down[1] < -0.1 and up[1] > 0.1
+    assert 10 < down[0] < calib.OUTSIDE_LOSS / 2 and 10 < up[0] < calib.OUTSIDE_LOSS / 2
+    # half the step, about half the peak and a shorter run
+    half = A.window_run(c, 22, 16, 1.95e-9, 0.02)
+    assert 0.4 < half[1] / down[1] < 0.6 and half[0] < down[0]
+    # no step: the modulator's ripple alone stays within 20 mV
+    assert A.window_run(c, 22, 16, 0.0, 0.02)[0] == 0
+
+
+@pytest.mark.parametrize("name", ["tt", "ss_cold", "ff_hot"])
+def test_window_count_covers_the_loop_response_at_every_table(name):
+    for gain in (0.8, 1.2):
+        c = table_corner(name, gain)
+        for nint, nfrac in ((20, 0), (26, 0)):
+            for step in (3.9e-9, -3.9e-9):
+                run, _ = A.window_run(c, nint, nfrac, step, 0.005)
+                assert run < calib.OUTSIDE_LOSS
+
+
+def test_lock_point_out_of_the_window_loses_lock():
+    # The synthetic band plan locks within half a band step of vmid (0.324 V): inside the window
+    # at 0.7 V, above its top at 0.45 V (0.289 V).
+    c = corner()
+    assert c.supply() == pytest.approx(0.699, abs=1e-3)
+    assert A.lock_time_us(c, ns=(22,), phases=1)[0] < 5.0
+    c.vdd = 0.45
+    with pytest.raises(A.NotLocked, match="lost"):
+        A.lock_time_us(c, ns=(22,), phases=1)
+
+
 # ---------------------------------------------------------------- missing or garbled input
 @pytest.mark.parametrize("part,value", [("presets", {"vlo": 0.3, "vmid": 0.2, "vhi": 0.4}),
                                         ("filter", {"r1": 12e3, "c1": float("nan"), "c2": 0.5e-12}),

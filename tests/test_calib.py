@@ -77,6 +77,46 @@ def test_lock_detector():
     assert calib.lock_events([31, 33] * 40) == [(63, "timeout")]
 
 
+def test_window_comparators_at_their_thresholds():
+    # 0.2857 and 0.6429 of 0.7 V are 0.19999 and 0.45003 V
+    assert not calib.outside_window(0.2, 0.7) and not calib.outside_window(0.45, 0.7)
+    assert calib.outside_window(0.1999, 0.7) and calib.outside_window(0.4501, 0.7)
+    # the window follows vdd: 0.45 V is out at 0.665 V (top 0.4275 V) and in at 0.735 V
+    assert calib.outside_window(0.45, 0.665) and not calib.outside_window(0.45, 0.735)
+
+
+def test_window_loss_at_exactly_the_count():
+    n = calib.OUTSIDE_LOSS
+    start = 4 * calib.LOCK_WINDOW               # the first flag after the lock window
+    lock = [32] * 12
+
+    def flags(runs):
+        out = [False] * start
+        for length, value in runs:
+            out += [value] * length
+        return out + [False] * (len(lock) * 32 - len(out))
+    assert calib.lock_events(lock, flags([(n - 1, True)])) == [(3, "lock")]
+    assert calib.lock_events(lock, flags([(n - 1, True), (1, False), (n - 1, True)])) == [(3, "lock")]
+    assert calib.lock_events(lock, flags([(n, True)])) == [(3, "lock"), ((start + n - 1) // 32, "loss")]
+    assert calib.lock_events(lock, flags([(5, False), (n, True)])) == [
+        (3, "lock"), ((start + 5 + n - 1) // 32, "loss")]
+    # flags while the lock is still being found do not count
+    early = [True] * start + [False] * (len(lock) * 32 - start)
+    assert calib.lock_events(lock, early) == [(3, "lock")]
+    # flags past the last whole window still count
+    assert calib.lock_events([32] * 4, [False] * start + [True] * n) == [(3, "lock"), (5, "loss")]
+
+
+def test_window_loss_and_count_loss_whichever_comes_first():
+    n = calib.OUTSIDE_LOSS
+    start = 4 * calib.LOCK_WINDOW
+    out = [False] * start + [True] * n + [False] * 1000     # loss within window 5
+    assert calib.lock_events([32] * 4 + [32, 32, 32, 34], out) == [(3, "lock"), (5, "loss")]
+    late = [False] * (start + 3 * 32) + [True] * n          # loss within window 8
+    assert calib.lock_events([32] * 4 + [32, 34, 32, 32, 32, 32], late) == [(3, "lock"), (5, "loss")]
+    assert calib.lock_events([32] * 4 + [32] * 6, late) == [(3, "lock"), (8, "loss")]
+
+
 def test_ratio_steps():
     assert calib.step_action((22, 16, "mash3"), (22, 20, "mash3")) == "load"
     assert calib.step_action((22, 16, "mash3"), (22, 12, "mash3")) == "load"
