@@ -47,6 +47,10 @@ set_output_delay -min 538 -clock fdiv [get_ports {p[*]}]
 # precnt's q comes from the same ripple counter as c16, so it is timed from c16.
 set_input_delay 0 -clock c16 [get_ports {q[*]}]
 
+# vwin latches vctrl at the rising ref edge and settles vhi and vlo within 1.5 ns, and lockdet takes them at the falling edge.
+set_input_delay -max 1500 -clock ref_clk [get_ports {vhi vlo}]
+set_input_delay -min 0 -clock ref_clk [get_ports {vhi vlo}]
+
 # The wrap count and q cross into ref_clk in ringcount's two-flop synchronisers and are read
 # only with counting stopped, three reference cycles after the last c16 edge.
 set_max_delay 4000 -ignore_clock_latency -from [get_clocks c16] -to [get_clocks ref_clk]
