@@ -83,20 +83,25 @@ decisions come from `model/calib.py`:
 |---|---|---|
 | BIAS | 50 | nothing, vctrl held at vmid |
 | BAND | 1, then 5 or 6 windows of 4 + 16 + 3 + 3 | ring cycles at vmid, `calib.band_search` |
-| TRIM | 1, then 2 x (25 + 75 + 3 + 2), then code + 1 | ring cycles at vlo and vhi, `calib.trim_code` |
-| CLOSE | 1 + 25 + 1, then the third divider edge | vmid restored, then hold released, PFD enabled, modulator started |
+| TRIM | 1, then 2 x (100 + 75 + 3 + 2), then code + 1 | ring cycles at vlo and vhi, `calib.trim_code` |
+| CLOSE | 1 + 100 + 1, then the third divider edge | vmid restored, then hold released, PFD enabled, modulator started |
 
 These are the cycles `calib.cycles_to_close` counts, and the test holds the two together. The
 close request and a ratio load each pass two flops in the fdiv domain (logic/rtl/fdivload.sv), so
 the loop closes at the third divider edge after the request, and a closed-loop load lets two more
-intervals run on the old sequence. CLOSE therefore falls about 1.72 to 1.74 us after reset. The
+intervals run on the old sequence. CLOSE therefore falls about 2.62 to 2.73 us after reset. The
 loop then starts from vctrl where the preset left it, on both capacitors, with the PFD idle, so
 the first reference edge after the closing divider edge sets UP. That first pulse can last up to
 a reference period and is the main disturbance of the acquisition: the output overshoots by a few
 % for a few tens of ns, and the integral path then takes about 0.5 us to bring the error under
 100 ppm. The lock detector counts divider edges in 32-cycle windows that begin half a reference
 period after a reference edge, as logic/rtl/lockdet.sv samples them, and `calib.lock_events`
-judges them.
+judges them. It also takes vctrl at every reference edge against the window comparators'
+thresholds (0.2857 and 0.6429 of the corner's vdd, `calib.outside_window`). Once the detector has
+locked, 64 of those samples in a row out of the window are a loss, as lockdet counts them. A
+loss after lock raises `NotLocked`, because the sequencer would restart there, so the window rule
+enters every lock time and every R8 step. The model leaves out lockdet's two synchroniser flops,
+which move a loss by two cycles.
 
 The output frequency is the ring's cycle count over a window of 128 reference cycles (512 ns).
 The lock point is the end of the first window from which every later window stays within 100 ppm
@@ -121,10 +126,18 @@ excursions outside the window during the first pump pulses are not limited as th
 would limit them.
 
 The preset's settling enters through its 1 % time (pumplib.preset_settle_ns, 0 V to vmid), taken
-as a first-order time constant. It matters for the Kvco counts, whose windows open 25 cycles
-(100 ns) after each preset change, because n_lo then still counts above vlo and n_hi below vhi.
+as a first-order time constant. It matters for the Kvco counts, whose windows open 100 cycles
+(400 ns) after each preset change, because n_lo then still counts above vlo and n_hi below vhi.
 The blocks from benches/blocklib.py do not carry the settling time yet, and without it the model
-takes the preset as instant.
+takes the preset as instant. Note that the first-order form is optimistic for the step from vmid
+to vlo, which settles more slowly than the bench's step from 0 V (doc/dev/logic-notes.md, Preset
+wait).
+
+`acquire.window_run(corner, nint, nfrac, step, margin)` measures the loop's own excursions
+against the window rule. After a cold start and 1000 reference cycles, every later reference edge
+comes `step` late, and it returns the longest run of samples more than `margin` from the lock
+point on one side, with the peak deviation. This sets lockdet's count of 64
+(doc/dev/logic-notes.md, vctrl's window).
 
 ## Ratio steps (design review R8)
 
@@ -143,40 +156,39 @@ time from one write to the next 100 ppm point, and the whole sequence from reset
 
 | Corner | Lock time (worst N) | Mean over phases | CLOSE | Kvco count error | R8 longest step | R8 from reset |
 |---|---|---|---|---|---|---|
-| tt | 2.764 us (25) | 2.43 to 2.61 us | 1.720 to 1.840 us | -1.4 to +0.6 % | 2.712 us (to 26) | 6.336 us |
-| ss_cold | 2.924 us (24) | 2.44 to 2.82 us | 1.724 to 1.840 us | -4.0 to -3.3 % | 3.096 us (to 26) | 6.732 us |
-| ff_hot | 2.776 us (23) | 2.55 to 2.70 us | 1.820 to 1.836 us | -1.3 to -0.9 % | 2.904 us (to 26) | 6.472 us |
+| tt | 3.700 us (23) | 3.34 to 3.60 us | 2.624 to 2.728 us | -0.55 to +0.50 % | 3.584 us (to 26) | 8.192 us |
+| ss_cold | 3.760 us (24) | 3.40 to 3.62 us | 2.624 to 2.728 us | -0.62 to -0.23 % | 3.708 us (to 26) | 8.152 us |
+| ff_hot | 3.736 us (20) | 3.34 to 3.68 us | 2.624 to 2.728 us | -0.43 to +0.49 % | 3.616 us (to 26) | 8.212 us |
+| ss_cold, 4 kOhm ladder | 3.860 us (22) | 3.47 to 3.68 us | 2.624 to 2.728 us | -3.63 to -3.32 % | 3.796 us (to 26) | 8.352 us |
 
-Every lock time is within the specification's 5 us. CLOSE comes about 100 ns later where the
-search needs its sixth window, which it does whenever the last binary step keeps its bit. The 1/64
-step settles to 100 ppm of its new target 1.06 us after the write at all three corners, and a
-restart to 26 takes 2.7 to 3.1 us, of which 1.5 us is the band search and the Kvco counts. Every
-R8 step is therefore within 5 us, while the sequence as a whole, with each write waiting for the
-step before, takes 6.3 to 6.7 us from reset.
+Every lock time is within the specification's 5 us, and the window rule fired in none of the
+starts or steps. CLOSE comes about 100 ns later where the search needs its sixth window, which it
+does whenever the last binary step keeps its bit. The 1/64 step settles to 100 ppm of its new
+target 1.04 to 1.07 us after the write, and a restart to 26 takes 3.6 to 3.8 us, of which 2.5 us
+is the band search, the Kvco counts and the vmid wait. Every R8 step is therefore within 5 us,
+while the sequence as a whole, with each write waiting for the step before, takes 8.2 to 8.4 us
+from reset.
 
-At ss_cold the Kvco count reads 3.3 to 4.0 % low at every ratio, beyond the architecture's +-3 %
-for it. The preset there needs 219 ns to reach 1 %, and the 25-cycle settling before each Kvco
-window leaves n_lo above vlo and n_hi below vhi. With the settling raised to 50 cycles the same
-run reads -2.4 to +1.2 % and the lock time grows to 3.152 us (`calib.KVCO_SETTLE` changed for
-the run only). At tt, where the preset takes 125 ns, the error stays within -1.4 to +0.6 %.
+The last row is the preset of lf.sp before its ladder went from 4 kOhm to 1 kOhm (design review
+R26). It settled to 1 % in 629.7 ns at ss_cold, so the 100-cycle wait left n_lo above vlo and n_hi
+below vhi, and the Kvco count read 3.3 to 3.6 % low at every ratio, beyond the architecture's
++-3 % for it. With the 1 kOhm ladder (332.2 ns) the error is that of the counts' own rounding.
 
 The runs and their inputs:
 
 | Corner | Blocks | Ring | Preset settling |
 |---|---|---|---|
-| tt | benches/blocklib.py `measure(c, [22.25, 22.0])` at tt (blocklib of 0aac7b9, cells of da50643), saved as JSON | tests/cases/ring_tt.csv (benches/ring_table.py, commit 289bb99, ring without its clock loads) | 125 ns (doc/dev/pump-notes.md) |
-| ss_cold | no blocklib run here: the pump bench's ss_cold UP currents per code with DN taken equal, the PFD overlap 35 ps and the presets, all from doc/dev/pump-notes.md, and lf.sp's R1, C1, C2 at rfac = cfac = 1.2 | tests/cases/ring_ss_cold.csv (same generator and commit) | 219 ns (doc/dev/pump-notes.md) |
-| ff_hot | as for ss_cold, with the ff_hot column (PFD overlap 27 ps) and R1 at rfac = 0.8, C1 and C2 at cfac = 1.2 | tests/cases/ring_ff_hot.csv (same generator and commit) | 108 ns (doc/dev/pump-notes.md) |
+| tt | no blocklib run: the pump bench's UP currents per code with DN taken equal, its PFD overlap (27 ps) and presets, and lf.sp's R1, C1, C2 at rfac = cfac = 1, from `signoff sim signoff/pll.toml pump --corner tt` on b43e4d5 | tests/cases/ring_tt.csv (benches/ring_table.py on 38df05d, ring without its clock loads) | 167.7 ns (same run) |
+| ss_cold | as for tt, at ss_cold (overlap 30 ps), R1, C1 and C2 at rfac = cfac = 1.2 | tests/cases/ring_ss_cold.csv (same generator and commit) | 332.2 ns (same run) |
+| ff_hot | as for tt, at ff_hot (overlap 22 ps), R1 at rfac = 0.8, C1 and C2 at cfac = 1.2 | tests/cases/ring_ff_hot.csv (same generator and commit) | 135.2 ns (same run) |
+| ss_cold, 4 kOhm ladder | as for ss_cold, from the pump bench on ef419d1 | as for ss_cold | 629.7 ns (same run) |
 
-Each was run as `python3 model/acquire.py BLOCKS.json RING.csv` on commit d5978e8 on 2026-12-20,
-in 10 s of one core for the seven ratios, the 448 starts and the R8 sequence. Without the preset
-settling the worst lock time is 2.780 us at tt and 2.932 us at ss_cold, and the Kvco count error
-at ss_cold is -1.4 to +2.1 %.
+Each was run as `python3 model/acquire.py BLOCKS.json RING.csv` on commit ce80675 on 2026-12-22,
+in about 4 s of one core for the seven ratios, the 448 starts and the R8 sequence.
 
-The loop bench prints the same figure from the corner's own blocks (lock_time_us). Its runs at tt
-(2.564 us) and ss_hot (2.424 us), in doc/dev/loop-notes.md of the model's branch, used this model
-before the sequencer's timing was added (commit 1989044), so they leave out the sequencer's own
-decision and hand-off cycles, about 0.15 us.
+The loop bench prints the same figure from the corner's own blocks, without the preset's settling
+(lock_time_us): 3.696 us at tt (`signoff sim signoff/pll.toml loop --corner tt` on ce80675,
+2026-12-22), against 3.692 us in CI 57d2ac5.
 
 ## Known-answer tests
 
@@ -195,4 +207,10 @@ preset's settling against its integral, the band pick against the band nearest i
 against `calib.trim_code`, the close time against `calib.cycles_to_close`, a loop closed on
 frequency and phase that locks at its first window, the worst taken over ratios in both orders,
 and that targets out of reach, a flat Kvco, a pump too weak to settle and garbled or missing
-blocks all fail.
+blocks all fail. For the window rule it checks that a reference phase step of 3.9 ns either way
+throws vctrl more than 0.1 V off with the matching sign, half the step about half as far, that the
+runs beyond 20 mV stay under half the loss count and beyond 5 mV under the count on every table at
+pump gains x0.8 and x1.2, that the ripple alone stays within 20 mV, and that a lock point above
+the window (the synthetic plan at a supply of 0.45 V) loses lock. tests/test_calib.py holds the
+detector at exactly 64 samples, two runs of 63 one sample apart, samples before the lock, and
+whichever of the two rules comes first.

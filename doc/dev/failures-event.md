@@ -15,3 +15,10 @@ A band measured at vlo, vmid and vhi only was first interpolated with a natural 
 That curve is straight at both ends and bends only at vmid, so its slope at the lock point
 differed from the parabola the loop bench fits through the same three points. Three points now
 give that parabola, and only longer tables get the spline.
+
+## A loss after lock did not fail the start
+
+`Synth.settle` replayed the lock detector but returned the first 100 ppm point even when the
+detector had reported a loss after its lock. A start that the sequencer would restart then gave a
+lock time as if nothing had happened. It now raises `NotLocked` on such a loss, and the window
+rule (64 samples of vctrl out of its window) enters the same replay.

@@ -44,3 +44,20 @@
   reused that count and picked 18, while the RTL counted 18 again (360), found a tie and kept 17.
   The bench's replay caught it (2 failures). Fix: calib.py now does as the RTL does and counts the
   neighbour afresh whenever the last step kept its bit.
+- **Loss of lock missed outside vctrl's window (design review R27).** With the ring 15 % slow the
+  tt table's band 10 still reached 5.5625 GHz near 0.54 V, and the count rule kept lock there,
+  beyond the pump's compliance and the drift budget. The two loss cases stood as listed misses.
+  Fix: lockdet reads vwin's comparators (vhi, vlo) and, once locked, takes 64 samples in a row
+  out of the window as a loss, so seq re-bands. Both cases now pass, with cases at 63 samples, two
+  runs of 63 one sample apart, exactly 64, and a phase step near the window's top.
+- **The loss cases lost lock by the count, not by the window.** Once the core model took lf.sp's
+  filter (C1 45 pF, R1 4 kOhm, in place of the first cut's 15 pF and 12 kOhm), the ring's speed
+  set from 1.0 to 0.85 in one step slipped divider edges while the pump slewed vctrl by 0.2 V, and
+  the count rule fired first. The window rule was then never tried. Fix: the ring's speed drifts
+  over 4000 cycles, as temperature would move it, and the cases require a loss by the window.
+- **The trim counted the ring before the preset had settled (design review R26).** pumptrim waits
+  100 cycles (400 ns) after each preset, and the 4 kOhm ladder took 629.7 ns to settle to 1 % at
+  ss_cold, so 4.6 % of the step was left and Kvco read 3.3 to 3.6 % low in the event model. Fix:
+  a 1 kOhm ladder with a 256-fin switch and 64-fin tap gates (332.2 ns), and the logic bench fails
+  when the wait is shorter than five time constants of tests/cases/preset_settle.csv's slowest
+  corner.

@@ -22,6 +22,7 @@ event model of start-up reads it from there.
 | hold, vsel | out | 1, 2 | filter preset (vsel 00 vlo, 01 vmid, 10 vhi) |
 | pfd_en, osc_en, cnt_en, out_en | out | 1 each | PFD, ring and bias, prescaler, output gate |
 | fdiv, c16, q | in | 1, 1, 4 | divider output, prescaler wrap and count |
+| vhi, vlo | in | 1 each | vctrl above 0.6429 vdd (0.45 V) or below 0.2857 vdd (0.20 V), from vwin's comparators, latched at the rising ref_clk edge |
 | error | out | 1 | any error flag set |
 
 ## Register map
@@ -94,7 +95,31 @@ in integers in 1/64 units, with R = 64 NINT + NFRAC (NFRAC taken as 0 in integer
   differs from what the generator writes. Q = 15 is the smallest Q at which every count
   difference up to 4095 at every allowed ratio picks the same code as the real thresholds.
 - Lock needs four windows in a row with exactly 32 fdiv edges. Once locked, a window off by 2 or
-  more, or two windows in a row off by 1, is a loss.
+  more, or two windows in a row off by 1, is a loss, and so are 64 reference cycles in a row
+  with vhi or vlo set (next section).
+
+## vctrl's window
+
+The count rule alone misses a loop that holds its ratio with vctrl outside 0.20-0.45 V, where the
+pump's compliance and the drift budget no longer hold. A ring that drifts 15 % slow at the tt
+table's band 10 does exactly that, near 0.54 V (design review R27). vwin compares vctrl with
+0.6429 and 0.2857 of vdd at every rising reference edge and holds vhi and vlo until the next one.
+lockdet takes them through two flops (the first on the falling edge, half a period after vwin
+latches) and, while locked, counts the samples in a row with either set. The 64th is a loss, and
+seq restarts at the band search with the output gated, as for a loss by the count. Before lock
+nothing is counted, so a start with vctrl outside the window runs into the 64-window timeout as
+before.
+
+The count of 64 comes from the loop's own response in the event model
+(`acquire.window_run`, tests/test_acquire.py), on the three ring tables with lf.sp's filter at
+each corner's R and C factors, pump gain x0.8 to x1.2 and N = 20, 22 + 16/64 and 26. The MASH
+ripple on the sampled vctrl stays within 6 mV, so it never reaches a window edge that the drift
+bench keeps at least 20 mV away. A reference phase step of 3.9 ns, nearly a whole period, throws
+vctrl 0.12 to 0.18 V off and keeps it more than 20 mV from its lock point for at most 22 samples
+(ff_hot, gain x0.8). More than 5 mV away, which covers a comparator 15 mV off at the worst seed,
+it stays at most 47 samples. A step of a whole period or more slips a divider edge, which the count
+rule already judges. 64 samples (256 ns) therefore never trip on the loop's response, while a real
+drift out of the window stays out and is caught 256 ns after it crosses.
 
 ## Clock domain crossings
 
@@ -103,6 +128,7 @@ in integers in 1/64 units, with R = 64 NINT + NFRAC (NFRAC taken as 0 in integer
 | c16 wrap count (8 bits) | c16 | ref | two flops, read only while counting is stopped |
 | q (4 bits) | ring (precnt) | ref | two flops, read only while counting is stopped |
 | fdiv edge count (8-bit Gray) | fdiv | ref | first flop on the falling ref edge, second on the rising edge |
+| vhi, vlo | vwin, latched at the rising ref edge | ref | first flop on the falling ref edge, second on the rising edge |
 | close request | ref | fdiv | two flops, sets running at an fdiv edge |
 | running | fdiv | ref | two flops |
 | load toggle and settings | ref | fdiv | toggle through two flops, settings held still until acknowledged |
@@ -116,8 +142,30 @@ after reset. hold, pfd_en and out_en are gates of the close request (ref) and ru
 Only one of the two moves at a time, so they do not glitch, and out_en is low whenever hold is
 high. mash111 has no reset, so pll_ctrl shows P = 6 until the first fdiv edge.
 
-Yosys 0.69 (`read_slang`, `synth -top pll_ctrl`, run by hand, not a bench) maps pll_ctrl to
-3870 generic cells with 548 flops. Most of the logic is the trim's one 19 x 11-bit multiplier.
+Yosys 0.69 (`read_slang`, `synth -top pll_ctrl`, run by hand on ede8925, not a bench) maps
+pll_ctrl to 4327 generic cells with 571 flops, ten more than before the window rule (4254 and 561
+on ef419d1). Most of the logic is the trim's one 19 x 11-bit multiplier.
+
+## Preset wait
+
+pumptrim waits 100 reference cycles (400 ns, SETTLE) after each preset change before the Kvco
+window opens, 101 cycles from the vsel change to cnt_en. The wait must cover five time constants
+of the preset's settling at the slowest corner, with tau = preset_settle_ns / ln 100 from the pump
+bench (C1 from 0 V to 1 % of vmid). Those figures are kept in tests/cases/preset_settle.csv.
+With the 1 kOhm ladder of spice/lf.sp the slowest corner is ss_cold at 332.2 ns, so five time
+constants are 360.7 ns. The 4 kOhm ladder before took 629.7 ns there, and the same wait left
+6.6 % of the vmid-to-vlo step and 4.2 % of the vlo-to-vhi step at the window's start (transients
+of lf at ss_cold, run by hand on the pump bench's deck on ef419d1). The Kvco count then read 3.3
+to 3.6 % low in the event model (doc/dev/event-notes.md).
+Lengthening the wait to 171 cycles would have cost 0.57 us of lock time, while the faster ladder
+costs nothing in lock and leaves the presets and the leakage as they were.
+
+Note that the preset's first step in the trim, vmid to vlo, settles more slowly than the bench's
+0 V to vmid. Near vlo the 96-fin PMOS gate is nearly off and the 8-fin NMOS gate carries C1
+alone. A transient of lf at ss_cold (run by hand on the pump bench's ss_cold deck on b43e4d5)
+reaches 1 % of the vmid-to-vlo step at 613 ns and leaves 0.94 % on average over the vlo window,
+which reads Kvco about 0.5 % low. At tt it reaches 1 % in 243 ns, and the vlo-to-vhi step at
+ss_cold in 253 ns.
 
 ## Changes to the first cut of the calibration
 
@@ -143,8 +191,11 @@ model/calib.py carries these, and the event model reads them there.
 tb_pll_ctrl closes pll_ctrl around logic/tb/core_model.sv, a behavioural core stepped every
 250 ps with exact event times inside each step. The ring frequency is f(band, vctrl) interpolated
 from tests/cases/ring_<corner>.csv. A tri-state PFD on ref and the divider drives a pump of
-ICP_NOM[code] into R1 12 kOhm, C1 15 pF and C2 0.47 pF. The divider counts 16 + p ring cycles,
-precnt counts while cnt_en is high, and hold forces the presets (0.2994, 0.464 and 0.6273 of vdd).
+ICP_NOM[code] into lf.sp's filter at rfac = cfac = 1 (R1 4 kOhm, C1 45 pF, C2 1.41 pF). The
+divider counts 16 + p ring cycles, precnt counts while cnt_en is high, and hold forces the presets
+(0.2994, 0.464 and 0.6273 of vdd) at once. vhi and vlo compare vctrl with the window at each
+rising reference edge, and the testbench can make them read out of the window for a set number of
+samples (kick_high, kick_low) whatever vctrl is.
 
 The ring tables are written by benches/ring_table.py (see its docstring for the command). It runs
 the vco bench's own deck through benches/vcolib.py at 32 bands and 5 control voltages from 0.20 to
@@ -161,10 +212,13 @@ The cases below run in this order in one simulation, under Verilator and under I
 | refused writes | 0, 19 + 63, 27, 31 + 63, 26 + 63, 26 + 1 in mash3 and the first five in integer mode, while locked: pslverr, old value kept, REFUSED set and cleared by writing 1, lock kept |
 | mode change | mash3 to integer and back: restart with out_en low, lock at the right ratio |
 | order change | 22 + 17/64 from MASH 1-1-1 to MASH 1-1, first order, ORDER 3, integer with ORDER 2, first order and the reset value: each restarts with out_en low and locks at the right ratio, MODE reads back, the modulator runs the order, and P's swing over 1024 cycles stays inside the order's own and reaches past the lower order's; a 4/64 step in each order stays closed-loop; ORDER 0 after 3 and ORDER 1 while integer do not restart |
-| loss of lock | ring 15 % slow: loss, relock on a higher band; ring back at speed: loss, relock on the first band |
+| loss of lock | ring drifting to 0.85 and to 0.75 of its speed over 4000 cycles: loss by vctrl's window (vhi), relock on a higher band; drifting back to full speed: loss by the window (vlo), relock on the first band |
+| window | vhi read out of the window for 63 samples, and 63 then one inside then 63 with vlo: lock kept; vlo for exactly 64: loss by the window, relock on the same band |
+| edge step | lock point drifted to 0.43 V, then the divider 8 ring cycles (1.4 ns) late: vctrl above the window for 1 to 63 samples in a row, lock kept |
 | overrides | band and code from the registers: lock with no window counted |
 | out of reach | ring at half speed and N = 26: three searches, FAIL, CALIBRATION set, error high, then 5000 cycles with no window counted; a RATIO write restarts and locks |
 | throughout | out_en never high while hold is high, P always in 1..14 |
+| preset wait | the cycles from each vsel change in TRIM to cnt_en (PRESETWAIT lines), checked by logic/tb/check_wait.py against five time constants of tests/cases/preset_settle.csv's slowest corner |
 
 logic/tb/check_calib.py then reads the testbench's log. For every calibration it replays the
 band search and the trim from the counts the logic measured and must get the same band, code and
@@ -174,40 +228,48 @@ count from a tie can go either way, and such cases are printed as info lines.
 
 ## Results
 
-`taskset -c 2-4 signoff sim signoff/pll.toml logic` on 2026-12-21 at commit 49f5d01 (the three
-orders): `failures = 0` with the 6 listed misses of the loss cases, in 124 s of wall time and
-167 s of CPU time, on cores shared with other runs.
+`signoff sim signoff/pll.toml logic --out /tmp/logic/logic_final` on c4e77ff, 2026-12-22:
+`failures = 0` with no listed misses, in 72 s of wall time and 99 s of CPU time, on cores shared
+with other runs.
 
 | Part | Verilator | Icarus |
 |---|---|---|
 | tb_mash111 W 6 | 326 checks, 0 failed | 326 checks, 0 failed |
 | tb_mash111 W 18 | 326 checks, 0 failed | 251 checks, 0 failed (no 2^19-edge means) |
-| tb_pll_ctrl | 238 checks, 0 failed, 6 listed misses | 238 checks, 0 failed, 6 listed misses |
-| calibrations against calib.py | 30 compared, 0 failed | 30 compared, 0 failed |
+| tb_pll_ctrl | 252 checks, 0 failed, no listed misses | 252 checks, 0 failed, no listed misses |
+| calibrations against calib.py | 36 compared, 0 failed | 36 compared, 0 failed |
+| preset wait | 101 cycles (404 ns) against 360.7 ns at ss_cold | the same |
 | d_cosim (ngspice) | 49 of 49 cycles match, 5.00 ps from fdiv to P | |
 
 The cold starts lock as follows under both simulators, with the band and code that calib.py
-reaches from the same table.
+reaches from the same table. Since the core model took lf.sp's filter, the loop gain is the trim's
+own target, and lock comes with the first four windows after the close.
 
 | Table | N | Band | Code | Cycles to out_en |
 |---|---|---|---|---|
-| tt | 20 | 6 | 7 | 581 |
-| tt | 22 + 16/64 | 11 | 9 | 550 |
-| tt | 26 | 19 | 11 | 611 |
-| ss_cold | 20 | 12 | 8 | 582 |
-| ss_cold | 22 + 16/64 | 17 | 10 | 578 |
-| ss_cold | 26 | 27 | 11 | 553 |
-| ff_hot | 20 | 0 | 6 | 606 |
-| ff_hot | 22 + 16/64 | 4 | 8 | 550 |
-| ff_hot | 26 | 12 | 10 | 578 |
+| tt | 20 | 5 | 8 | 801 |
+| tt | 22 + 16/64 | 10 | 8 | 807 |
+| tt | 26 | 19 | 8 | 801 |
+| ss_cold | 20 | 11 | 8 | 807 |
+| ss_cold | 22 + 16/64 | 16 | 8 | 807 |
+| ss_cold | 26 | 27 | 8 | 801 |
+| ff_hot | 20 | 0 | 8 | 800 |
+| ff_hot | 22 + 16/64 | 3 | 8 | 801 |
+| ff_hot | 26 | 11 | 9 | 776 |
 
-At ss_cold, 22 + 16/64, bands 17 and 18 measured 4 counts either side of the target and the lower
-was kept, where calib.py at mid phase picks 18. Both are among the results calib.py reaches.
+Every loss in the loss and window cases came by vctrl's window. The ring drifting to
+0.85 of its speed relocked on band 20 and to 0.75 on band 30, and both relocked on band 10 when
+back at speed. The phase step near the window's top put vctrl above it for 9 samples in a row.
 
-The planted fault tests/faults/band_compare_flipped.patch (the band search keeps a bit on the
-wrong compare) was applied to a copy of commit f35bb69 in /tmp and the bench run there with
-`bash benches/logic.sh`: every cold start ended on a wrong band and failed to lock, and the replay
-and the table check failed on every calibration, failures = 296 in 188 s.
+Copies of c4e77ff in /tmp with three slips, each run with `bash benches/logic.sh` on 2026-12-22,
+were all caught: the preset wait at 80 cycles in pumptrim and calib.py alike (failures = 2, the
+wait check under both simulators, 324 ns against 360.7), lockdet's count at 48 (failures = 16:
+the 63-sample window cases lost lock, and the loss cases saw the loss at the wrong count), and
+tests/faults/band_compare_flipped.patch (failures = 496).
+
+The planted fault tests/faults/band_compare_flipped.patch keeps a bit on the wrong compare in
+the band search. Every cold start then ends on a wrong band and fails to lock, and the replay and
+the table check fail on every calibration.
 
 ## Bench (benches/logic.sh, row logic_failures)
 
@@ -215,7 +277,7 @@ The bench runs in a fresh folder (`$SIGNOFF_DIR/mash111` or `build/logic/mash111
 mash111 at W 6 and 18, the d_cosim wrapper and pll_ctrl with `verilator --lint-only -Wall`, and
 checks the trim package against its generator. It then runs tb_mash111 at W 6 and 18 and
 tb_pll_ctrl under Verilator 5.046 (`--binary --timing`) and Icarus (`-g2012`), the calibration
-check on both logs, and the d_cosim test. Icarus runs one process in the background. At W 18 the
+check and the preset wait check on both logs, and the d_cosim test. Icarus runs one process in the background. At W 18 the
 2^19-edge means of the odd seed run under Verilator only, because Icarus takes about 35 us an
 edge. tb_pll_ctrl's C++ is compiled at -O0, which halves its build time for a 3 s run.
 
