@@ -25,8 +25,8 @@ def test_five_time_constants_of_the_slowest_corner():
     assert n == 2 and misses == []
     n, misses, _ = W.check(log(171, 170), settle)
     assert len(misses) == 1 and "ss_cold" in misses[0]
-    # 100 cycles, the first wait: short by far more than a factor of 1.5
-    assert W.check(log(100, 100), settle)[1]
+    # the 100-cycle wait against the 4 kOhm ladder's 629.7 ns
+    assert W.check(log(101, 101), settle)[1]
 
 
 def test_slowest_corner_in_either_order():
