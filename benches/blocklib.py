@@ -18,6 +18,7 @@ c's corner; nothing is cached. A part that cannot be measured raises spicerun.Si
 | bands | "lock" | Hz | {band: f at vmid} for every band the search measured |
 | ring_load | "lock" | | {"band", "ratio"}: the loaded ring's f over the core's at that band and vmid, which scales every f above |
 | pump_codes | "pump_codes" | A | adds "i_up_codes", "i_dn_codes" (16-tuples, codes 0..15) to each lock entry |
+| spread | "spread" | | {"seeds": (high, low), "ratio": {seed: {N: r}}}: bias and cp mismatched as bench icpmm draws them (seeds 1001..1032), UP at each N's trimmed code and lock point from DC runs, r = UP over the nominal UP there; high and low are the seeds of largest and smallest mean r over the N |
 | gain_curve | "gain_curve" | | {"n", "vctrl" V, "code", "offset" s (array), "charge" C (array)} at the lock point and trimmed code of gain_n |
 | wall | always | s | {part: wall time} |
 
@@ -51,12 +52,13 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
+import icpmm  # noqa: E402
 import loopmodel as L  # noqa: E402
 import pumplib  # noqa: E402
 import spicerun as sr  # noqa: E402
 import vcolib  # noqa: E402
 
-ALL = frozenset({"filter", "pfd", "lock", "pump_codes", "gain_curve"})
+ALL = frozenset({"filter", "pfd", "lock", "pump_codes", "gain_curve", "spread"})
 WINDOW = (0.20, 0.45)
 WORKERS = 1
 
@@ -487,6 +489,19 @@ Xlf vdd vss vctrl hold vsel1 vsel0 lf
     return {"vctrl": vctrl, "code": code, "offset": off[i], "charge": q[i]}
 
 
+# ---------------------------------------------------------------- pump under mismatch
+def pump_spread(c, lock, name="bl_mm"):
+    """The spread of UP over the mismatch seeds at each lock entry's code and lock point (see the
+    module text, part spread)."""
+    codes = sorted({e["code"] for e in lock.values()})
+    vctrls = sorted({e["vlock"] for e in lock.values()})
+    res, nom = icpmm.seed_currents(c, codes, vctrls, (), tag=name)
+    ratio = {s: {n: row[(e["code"], e["vlock"])][0] / nom[(e["code"], e["vlock"])][0]
+                 for n, e in lock.items()} for s, row in res.items()}
+    hi, lo = icpmm.extremes({s: float(np.mean(list(r.values()))) for s, r in ratio.items()})
+    return {"seeds": (hi, lo), "ratio": {hi: ratio[hi], lo: ratio[lo]}}
+
+
 # ---------------------------------------------------------------- all of it
 def measure(c, ns, want=ALL, gain_n=None):
     want = set(want)
@@ -494,7 +509,7 @@ def measure(c, ns, want=ALL, gain_n=None):
     if unknown:
         raise sr.SimError(f"measure: unknown parts {sorted(unknown)}")
     ns = [float(n) for n in ns]
-    if {"lock", "pump_codes", "gain_curve"} & want and not ns:
+    if {"lock", "pump_codes", "gain_curve", "spread"} & want and not ns:
         raise sr.SimError("measure: no ratio given")
     wall = {}
     t = time.time()
@@ -515,7 +530,7 @@ def measure(c, ns, want=ALL, gain_n=None):
         out["pfd"] = r["pfd"]
     wall["presets_filter_pfd"] = time.time() - t
 
-    if not {"lock", "pump_codes", "gain_curve"} & want:
+    if not {"lock", "pump_codes", "gain_curve", "spread"} & want:
         return out
 
     # oscillator: bands at vmid, then the picked ones at vlo and vhi
@@ -554,6 +569,10 @@ def measure(c, ns, want=ALL, gain_n=None):
             e["i_up_codes"] = tuple(icp[(k, e["vlock"])][0] for k in range(16))
             e["i_dn_codes"] = tuple(icp[(k, e["vlock"])][1] for k in range(16))
     out["lock"] = lock
+    if "spread" in want:
+        t = time.time()
+        out["spread"] = pump_spread(c, lock)
+        wall["spread"] = time.time() - t
     return out
 
 

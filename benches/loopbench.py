@@ -3,6 +3,7 @@ import importlib.util
 import os
 import sys
 import time
+from dataclasses import replace
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
@@ -15,7 +16,7 @@ import spurs  # noqa: E402
 NS = tuple(float(n) for n in range(L.N_MIN, L.N_MAX + 1))
 N_FRAC = 22.25                            # 5.5625 GHz: fractional-mode lock point, the gain curve
 GAINS = (("g08", 0.8), ("g12", 1.2))      # forced loop-gain errors (design review R1)
-WANT = {"filter", "pfd", "lock", "gain_curve"}
+WANT = {"filter", "pfd", "lock", "gain_curve", "spread"}
 NOISE_CORNERS = ("tt",)                   # rj_integer and rj_fractional are stated at tt only
 
 
@@ -42,6 +43,15 @@ def report_blocks(c, m):
 
 
 def loop_figures(c, m):
+    """bw, peaking and the gain error over N = 20..26 at the nominal pump and at the mismatch seeds
+    of largest and smallest UP (part spread: each seed's Icp is the nominal one times its UP
+    ratio, DN following UP through the dump loop); the forced-gain figures at the nominal pump."""
+    spread = m.get("spread")
+    seeds = list(spread["seeds"]) if spread else []
+    if spread:
+        sr.info(f"loop {c['name']}: pump spread over seeds 1001..1032: seed {seeds[0]} (largest UP) "
+                f"and seed {seeds[1]} (smallest) join the nominal pump in bw, peaking and the gain "
+                "error")
     worst = {"": [], "g08": [], "g12": []}
     errors = []
     for n in NS:
@@ -58,6 +68,14 @@ def loop_figures(c, m):
                 f"code {e['code']} (UP {e['i_up'] * 1e6:.2f} DN {e['i_dn'] * 1e6:.2f} uA), gain error "
                 f"{100 * errors[-1]:+.1f} %; fc {fg['fc'] / 1e6:.3f} MHz, PM {fg['pm']:.1f} deg, "
                 f"bandwidth {fg['bw'] / 1e6:.3f} MHz, peaking {fg['peaking']:.3f} dB")
+        for s in seeds:
+            r = spread["ratio"][s][n]
+            ps = replace(p, icp=p.icp * r)
+            fs = L.figures(ps)
+            worst[""].append(fs)
+            errors.append(L.gain_error(ps))
+            sr.info(f"N {n:g}, seed {s}: UP x {r:.4f}, gain error {100 * errors[-1]:+.1f} %; bandwidth "
+                    f"{fs['bw'] / 1e6:.3f} MHz, peaking {fs['peaking']:.3f} dB")
     for tag, rows in worst.items():
         sfx = f"_{tag}" if tag else ""
         sr.figure(f"bw_min{sfx}_mhz", min(x["bw"] for x in rows) / 1e6)

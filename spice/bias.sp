@@ -1,26 +1,4 @@
-* bias: beta multiplier with start-up, the V/R reference current, and iref.
-*  - Beta multiplier (weak inversion): Ma (5 fins) and Mb (40 fins, Rs in its source) at equal
-*    current give I = n Vt ln(8) / Rs ~ 10 uA; it biases the reference loop's amplifier. Its
-*    zero-current state is left by the start-up: while vbn is low, s is high and Ms pulls vbp down
-*    and vbn up; once vbn carries the bias current, Mk pulls s low and Ms is off.
-*  - V/R reference: a loop forces va = vdd/2 (a ratio of two equal resistors) across Rref {35k*rfac}:
-*    Iref = vdd / (2 x 35k x rfac) = 10 uA x (vdd/0.7) / rfac. The pass device's twin Mo1 copies Iref into
-*    the ibn diode (nmos_lvt nfin=4 at vss); Mo2 copies ibn into the ibp diode (pmos_lvt nfin=4 at vdd).
-*  - Headroom at 0.665 V: va ~0.33 V leaves ~0.33 V for the pass PMOS; the amplifier's NMOS pair sits at
-*    ~0.33 V common mode with ~0.1 V for its tail. Nothing stacks more than one Vgs and one Vds.
-*  - iref: a Vgs/R loop (M1's Vgs held across Rc by the follower M2, started by the beta
-*    multiplier's current) and a second, degenerated follower from M1's drain sink a current set by
-*    an slvt Vgs over R from vtoi's reference diode. It does not follow vdd (within 0.3 % over
-*    0.665-0.735 V into a fixed 0.38 V, 1.3 % at ss and -40 C) and falls ~29 % from -40 to 125 C
-*    (tt), against the rise of vtoi's fine share, whose offset is also an slvt Vgs. A copy of the
-*    beta multiplier's PTAT current (~3 % of iref at tt) joins it, so iref falls ~27 %.
-*  - Noise: iref (~0.36 mA) is six times what vtoi's band plan needs, because vtoi's diode carries
-*    it at six times the units' density; the Vgs/R loop runs at ten times its first current and the
-*    beta multiplier at five, so their noise referred to iref falls by those factors. A low-pass on
-*    the follower's gate was not taken: the lock deck starts every node at 0 V with no calibration
-*    phase, and a filter slow enough to help (~0.3 MHz) would hold iref low for microseconds.
-*  - en=0 turns it off: vbp and g to vdd (no current left in the mirrors: vbn and ibn fall to 0
-*    through their own diodes), start-up injection cut, ibp to vdd, divider open.
+* bias: beta multiplier, V/R pump reference and iref
 .subckt bias vdd vss en ibp ibn iref
 * --- beta multiplier
 Nma vbn vbn vss vss nmos_lvt nfin=5 l=42n asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} $ Ma: diode, 5 fins (weak inversion at ~10 uA)
@@ -34,27 +12,32 @@ Nk s vbn vss vss nmos_slvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4
 Nms vbp s sm vss nmos_lvt nfin=1 asej={jarea(1)/2} adej={jarea(1)} psej={jperim(1)/2} pdej={jperim(1)} $ Ms: start-up injection, off (Vgs < 0) in operation
 Nme sm en vbn vss nmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)/2} psej={jperim(1)} pdej={jperim(1)/2} $ en=0: no injection (s then rests high, no current)
 Npo vbp en vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ en=0: PMOS gates to vdd
-* --- V/R loop: vr = vdd/2, va forced to vr across Rref
-Rd1 vdd vr {200k*rfac}                       $ divider: a ratio, so R's spread cancels; 1.75 uA
-Rd2 vr vsw {200k*rfac}
-Nsw vsw en vss vss nmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ divider switch, ~1 mV at 1.75 uA (0.3 % ratio error)
-Ntl tl vbn vss vss nmos_lvt nfin=2 l=42n asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ amplifier tail: 0.4x the beta-multiplier current (~4 uA, as before its scaling)
-Nd1 d1 va tl vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ input pair, NMOS: common mode ~0.33-0.37 V
-Nd2 g vr tl vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ same size and reason as the device above (the other half of its gate, stack or pair)
-Nl1 d1 d1 vdd vdd pmos_lvt nfin=2 l=42n asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ mirror load; output g drives the pass gate
-Nl2 g d1 vdd vdd pmos_lvt nfin=2 l=42n asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ same size and reason as the device above (the other half of its gate, stack or pair)
-Cm g va {30f*cfac}                           $ Miller compensation across the pass device: GBW ~ gm(pair)/Cm ~0.3 GHz, the pole at va split far out;
-*                                              it needs only g - va (~0.04 V) to change, so from a uic start at 0 V the loop settles in ~3 ns
-*                                              (a 200 fF cap g-vdd slewed at ~20 mV/ns and held the ring 16-72 % fast until 23-39 ns)
-Cg g vdd {20f*cfac}                          $ keeps g on vdd at high frequency (supply steps reach Iref as before)
-Npg g en vdd vdd pmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ en=0: pass devices off
-Nps va g vdd vdd pmos_lvt nfin=8 l=42n asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ pass device: 10 uA at ~0.33 V Vsd
-Rref va vss {35k*rfac}                       $ the reference resistor: vdd/2 / 35 kOhm = 10 uA at tt
-Nmo1 ibn g vdd vdd pmos_lvt nfin=8 l=42n asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ Mo1: twin of the pass device, Iref into the ibn diode
-Nibn ibn ibn vss vss nmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ contract: ibn diode, nmos_lvt nfin=4 at vss
-Nmo2 ibp ibn vss vss nmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ Mo2: ibn copied 1:1 into the ibp diode
-Nibp ibp ibp vdd vdd pmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ contract: ibp diode, pmos_lvt nfin=4 at vdd
-Nof2 ibp en vdd vdd pmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ en=0: ibp to vdd
+* V/R reference: (vdd - va) across Rref, va held at vr = 0.42 vdd
+Rd1 vdd vr {58k*rfac}
+Rd2 vr vsw {42k*rfac}
+Nsw vsw en vss vss nmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ divider switch, ~1 mV
+Rref vdd va {9.76k*rfac}                   $ 0.58 vdd / 9.76 kOhm: 41.6 uA at tt
+Npass va g sp vss nmos_lvt nfin=1024 l=42n asej={jarea(1024)/2} adej={jarea(1024)} psej={jperim(1024)/2} pdej={jperim(1024)} $ 1024 fins, matching
+Npsw sp en rp vss nmos_rvt nfin=64 asej={jarea(64)} adej={jarea(64)/2} psej={jperim(64)} pdej={jperim(64)/2} $ en, and the pump's switch ratio
+Rsp rp vss {3.5k*rfac}                        $ 0.14 V of degeneration
+Ngd g s vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ holds g low until the start-up ends
+* amplifier
+Ntl tp vbp vdd vdd pmos_lvt nfin=80 l=42n asej={jarea(80)} adej={jarea(80)} psej={jperim(80)} pdej={jperim(80)} $ tail, 8 x the beta current
+Nd1 d1 va tp vdd pmos_slvt nfin=1024 l=84n asej={jarea(1024)} adej={jarea(1024)} psej={jperim(1024)} pdej={jperim(1024)} $ 1024 fins, offset
+Nd2 g vr tp vdd pmos_slvt nfin=1024 l=84n asej={jarea(1024)} adej={jarea(1024)} psej={jperim(1024)} pdej={jperim(1024)}
+Nl1 d1 d1 sl1 vss nmos_lvt nfin=512 l=84n asej={jarea(512)} adej={jarea(512)} psej={jperim(512)} pdej={jperim(512)} $ degenerated load
+Rl1 sl1 vss {1.5k*rfac}
+Nl2 g d1 sl2 vss nmos_lvt nfin=512 l=84n asej={jarea(512)} adej={jarea(512)} psej={jperim(512)} pdej={jperim(512)}
+Rl2 sl2 vss {1.5k*rfac}
+Cg g vss {100f*cfac}
+Rf g ibp {2k*rfac}
+* ibn contract: 10 uA into a 4-fin diode
+Nmo1 x1 g s1 vss nmos_lvt nfin=256 l=42n asej={jarea(256)/2} adej={jarea(256)} psej={jperim(256)/2} pdej={jperim(256)} $ a quarter of the pass device
+Nmsw s1 en r1 vss nmos_rvt nfin=16 asej={jarea(16)} adej={jarea(16)/2} psej={jperim(16)} pdej={jperim(16)/2}
+Rs1 r1 vss {14k*rfac}
+Npr x1 x1 vdd vdd pmos_lvt nfin=32 l=168n asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)} $ long, for its noise in ibn
+Nmo2 ibn x1 vdd vdd pmos_lvt nfin=32 l=168n asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)}
+Nibn ibn ibn vss vss nmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ contract: 4 fins, 10 uA
 * --- iref: Vgs/R loop and its output follower
 Nc1 cy cx vss vss nmos_slvt nfin=40 l=42n asej={jarea(40)} adej={jarea(40)} psej={jperim(40)} pdej={jperim(40)} $ M1: its Vgs (~0.24 V at tt, CTAT) sits across Rc
 Rc cx vss {3.7k*rfac}                        $ Ictat = Vgs1 / Rc, ~66 uA at tt: ten times the first cut, for the loop's noise in iref
@@ -73,14 +56,21 @@ Cw_vbp vbp vss {cwire}
 Cw_sb sb vss {cwire}
 Cw_s s vss {cwire}
 Cw_vr vr vss {cwire}
-Cvr vr vss {20f*cfac}                        $ filters the divider (2 ns with 100 kOhm), keeps supply noise off the reference; ngspice needs it too
+Cvr vr vss {20f*cfac}                        $ filters the divider
 Cw_vsw vsw vss {cwire}
-Cw_tl tl vss {cwire}
+Cw_va va vss {cwire}
+Cw_sp sp vss {cwire}
+Cw_rp rp vss {cwire}
+Cw_tp tp vss {cwire}
 Cw_d1 d1 vss {cwire}
 Cw_g g vss {cwire}
-Cw_va va vss {cwire}
-Cw_ibn ibn vss {cwire}
+Cw_sl1 sl1 vss {cwire}
+Cw_sl2 sl2 vss {cwire}
 Cw_ibp ibp vss {cwire}
+Cw_x1 x1 vss {cwire}
+Cw_s1 s1 vss {cwire}
+Cw_r1 r1 vss {cwire}
+Cw_ibn ibn vss {cwire}
 Cw_cx cx vss {cwire}
 Cw_cy cy vss {cwire}
 Cw_cz cz vss {cwire}
