@@ -292,21 +292,13 @@ wrdata {c['dir']}/lock_wave.txt v(out) v(fdiv) v(vctrl) v(p3) v(p2) v(p1) v(p0) 
 
 
 # TMAX as fractions of the output period, tried in turn when ngspice stops with "timestep too
-# small". At ff_cold every grid from 36 to 55 steps a cycle stopped (at 0.08 to 11 ns, with or
-# without the modulator, rshunt or more iterations) and 60 passed, so the ladder goes from 40,
-# which stops there within 1 ns, straight to 60. 40 steps read the same figures as 50 at tt.
+# small". Every corner starts at 40, which reads the same figures as 50 at tt.
 STEPS_PER_CYCLE = {"lock": (40, 60, 75, 100), "power": (40, 60, 75, 100)}
-
-
-# At the ff process no grid below 60 steps has reached the pause, so the ladder starts at 60 there
-# instead of paying for a run that stops (up to 11 ns of deck).
-FF_MIN_STEPS = 60
 
 
 def run_deck(c, st, s, cos, name, edges, start_error, gain=None):
     """Run the whole deck on the first grid of STEPS_PER_CYCLE that reaches its end; returns TMAX."""
-    steps = [n for n in STEPS_PER_CYCLE[st.tag] if c.get("process") != "ff" or n >= FF_MIN_STEPS]
-    grids = [1 / st.f_target / n for n in steps]
+    grids = [1 / st.f_target / n for n in STEPS_PER_CYCLE[st.tag]]
     _, _, tmax = sr.run_ladder(c, name, lambda tm: whole_deck(c, st, s, cos, edges, tm, start_error,
                                                               gain), grids)
     return tmax

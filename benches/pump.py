@@ -48,7 +48,7 @@ import spicerun as sr  # noqa: E402
 
 WINDOW = (0.20, 0.325, 0.45)
 EDGE_CODES = (0, 8, 15)
-START_STOP = 64e-9
+START_STOP = 120e-9
 START_GRIDS = (50e-12, 20e-12, 5e-12)
 
 

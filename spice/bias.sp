@@ -1,42 +1,53 @@
-* bias: beta multiplier, V/R pump reference and iref
+* bias: beta multiplier, V/R references and iref
 .subckt bias vdd vss en ibp ibn iref
-* --- beta multiplier
-Nma vbn vbn vss vss nmos_lvt nfin=5 l=42n asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} $ Ma: diode, 5 fins (weak inversion at ~10 uA)
-Nmb vbp vbn sb vss nmos_lvt nfin=40 l=42n asej={jarea(40)} adej={jarea(40)} psej={jperim(40)} pdej={jperim(40)} $ Mb: 8x Ma, ln(8) sets the Vgs difference across Rs
-Rs sb vss {10k*rfac}                         $ ~75 mV / 10 kOhm: ~7.5-10 uA, five times the first cut for the noise it injects through Nci
-Npa vbn vbp vdd vdd pmos_lvt nfin=10 l=42n asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)} $ PMOS mirror 1:1, twice minimum length for matching
-Npb vbp vbp vdd vdd pmos_lvt nfin=10 l=42n asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)} $ PMOS diode on Mb's branch
-* --- start-up
-Nsu s vss vdd vdd pmos_rvt nfin=1 l=600n asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ weak pull-up of s: one long rvt (~2 uA, drawn only while Mk is on; was three in series)
-Nk s vbn vss vss nmos_slvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ Mk: pulls s low once vbn carries the bias (>> the pull-up)
-Nms vbp s sm vss nmos_lvt nfin=1 asej={jarea(1)/2} adej={jarea(1)} psej={jperim(1)/2} pdej={jperim(1)} $ Ms: start-up injection, off (Vgs < 0) in operation
-Nme sm en vbn vss nmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)/2} psej={jperim(1)} pdej={jperim(1)/2} $ en=0: no injection (s then rests high, no current)
-Npo vbp en vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ en=0: PMOS gates to vdd
-* V/R reference: (vdd - va) across Rref, va held at vr = 0.42 vdd
-Rd1 vdd vr {58k*rfac}
-Rd2 vr vsw {42k*rfac}
-Nsw vsw en vss vss nmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ divider switch, ~1 mV
-Rref vdd va {9.76k*rfac}                   $ 0.58 vdd / 9.76 kOhm: 41.6 uA at tt
+* beta multiplier
+Nma vbn vbn vss vss nmos_lvt nfin=5 l=42n asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)} $ diode, weak inversion
+Nmb vbp vbn sb vss nmos_lvt nfin=40 l=42n asej={jarea(40)} adej={jarea(40)} psej={jperim(40)} pdej={jperim(40)} $ 8 x Ma: ln(8) across Rs
+Rs sb vss {10k*rfac}                         $ ~7.5-10 uA
+Npa vbn vbp vdd vdd pmos_lvt nfin=10 l=42n asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)} $ 1:1 mirror
+Npb vbp vbp vdd vdd pmos_lvt nfin=10 l=42n asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)}
+* start-up
+Nsu s vss vdd vdd pmos_rvt nfin=1 l=600n asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ weak pull-up, ~2 uA
+Nk s vbn vss vss nmos_slvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ pulls s low once biased
+Nms vbp s sm vss nmos_lvt nfin=1 asej={jarea(1)/2} adej={jarea(1)} psej={jperim(1)/2} pdej={jperim(1)} $ injection while s is high
+Nme sm en vbn vss nmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)/2} psej={jperim(1)} pdej={jperim(1)/2}
+Npo vbp en vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+* pump reference: 0.58 vdd across Rref
+Rd1 vdd vq {14.5k*rfac}                      $ vq = 0.42 vdd
+Rd2 vq vsq {10.5k*rfac}
+Nswq vsq en vss vss nmos_lvt nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)} $ ~3 mV at 28 uA
+Rref vdd va {9.6k*rfac}                      $ 42.3 uA at tt
 Npass va g sp vss nmos_lvt nfin=1024 l=42n asej={jarea(1024)/2} adej={jarea(1024)} psej={jperim(1024)/2} pdej={jperim(1024)} $ 1024 fins, matching
-Npsw sp en rp vss nmos_rvt nfin=64 asej={jarea(64)} adej={jarea(64)/2} psej={jperim(64)} pdej={jperim(64)/2} $ en, and the pump's switch ratio
-Rsp rp vss {3.5k*rfac}                        $ 0.14 V of degeneration
-Ngd g s vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ holds g low until the start-up ends
-* amplifier
-Ntl tp vbp vdd vdd pmos_lvt nfin=80 l=42n asej={jarea(80)} adej={jarea(80)} psej={jperim(80)} pdej={jperim(80)} $ tail, 8 x the beta current
+Npsw sp en rp vss nmos_rvt nfin=64 asej={jarea(64)} adej={jarea(64)/2} psej={jperim(64)} pdej={jperim(64)/2} $ the pump's switch ratio
+Rsp rp vss {3.5k*rfac}                       $ 0.14 V of degeneration
+Ngd g s vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ off until the start-up ends
+Ntl tp vbt vdd vdd pmos_lvt nfin=80 l=42n asej={jarea(80)} adej={jarea(80)} psej={jperim(80)} pdej={jperim(80)} $ 8 x the beta current
 Nd1 d1 va tp vdd pmos_slvt nfin=1024 l=84n asej={jarea(1024)} adej={jarea(1024)} psej={jperim(1024)} pdej={jperim(1024)} $ 1024 fins, offset
-Nd2 g vr tp vdd pmos_slvt nfin=1024 l=84n asej={jarea(1024)} adej={jarea(1024)} psej={jperim(1024)} pdej={jperim(1024)}
+Nd2 g vq tp vdd pmos_slvt nfin=1024 l=84n asej={jarea(1024)} adej={jarea(1024)} psej={jperim(1024)} pdej={jperim(1024)}
 Nl1 d1 d1 sl1 vss nmos_lvt nfin=512 l=84n asej={jarea(512)} adej={jarea(512)} psej={jperim(512)} pdej={jperim(512)} $ degenerated load
-Rl1 sl1 vss {1.5k*rfac}
+Rl1 sl1 vss {1.5k*rfac}                     
 Nl2 g d1 sl2 vss nmos_lvt nfin=512 l=84n asej={jarea(512)} adej={jarea(512)} psej={jperim(512)} pdej={jperim(512)}
-Rl2 sl2 vss {1.5k*rfac}
-Cg g vss {100f*cfac}
-Rf g ibp {2k*rfac}
-* ibn contract: 10 uA into a 4-fin diode
-Nmo1 x1 g s1 vss nmos_lvt nfin=256 l=42n asej={jarea(256)/2} adej={jarea(256)} psej={jperim(256)/2} pdej={jperim(256)} $ a quarter of the pass device
-Nmsw s1 en r1 vss nmos_rvt nfin=16 asej={jarea(16)} adej={jarea(16)/2} psej={jperim(16)} pdej={jperim(16)/2}
-Rs1 r1 vss {14k*rfac}
-Npr x1 x1 vdd vdd pmos_lvt nfin=32 l=168n asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)} $ long, for its noise in ibn
-Nmo2 ibn x1 vdd vdd pmos_lvt nfin=32 l=168n asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)}
+Rl2 sl2 vss {1.5k*rfac}                     
+Cg g vss {100f*cfac}                        
+Rt vbp vbt {20k*rfac}                        $ keeps the tail's kicks off vbp
+Ct vbt vdd {20f*cfac}
+Rf g ibp {2k*rfac}                           $ the pump's gates off the loop
+* ibn: vdd/2 across Rn
+Rd3 vdd vh {200k*rfac}                       $ vh = vdd/2
+Rd4 vh vsw {200k*rfac}
+Nsw vsw en vss vss nmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ ~1 mV at 1.75 uA
+Cvr vh vss {20f*cfac}
+Ntn tn vbn vss vss nmos_lvt nfin=2 l=42n asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ 0.4 x the beta current
+Nn1 dn1 vn tn vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nn2 gn vh tn vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nm1 dn1 dn1 vdd vdd pmos_lvt nfin=2 l=42n asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nm2 gn dn1 vdd vdd pmos_lvt nfin=2 l=42n asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Cmn gn vn {30f*cfac}                         $ Miller, ~0.3 GHz
+Cgn gn vdd {20f*cfac}                       
+Npg gn en vdd vdd pmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nps vn gn vdd vdd pmos_lvt nfin=8 l=42n asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ 10 uA at ~0.33 V
+Rn vn vss {35k*rfac}                         $ vdd/2 / 35 kOhm
+Nmo ibn gn vdd vdd pmos_lvt nfin=8 l=42n asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ twin of Nps
 Nibn ibn ibn vss vss nmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ contract: 4 fins, 10 uA
 * --- iref: Vgs/R loop and its output follower
 Nc1 cy cx vss vss nmos_slvt nfin=40 l=42n asej={jarea(40)} adej={jarea(40)} psej={jperim(40)} pdej={jperim(40)} $ M1: its Vgs (~0.24 V at tt, CTAT) sits across Rc
@@ -55,21 +66,24 @@ Cw_vbn vbn vss {cwire}
 Cw_vbp vbp vss {cwire}
 Cw_sb sb vss {cwire}
 Cw_s s vss {cwire}
-Cw_vr vr vss {cwire}
-Cvr vr vss {20f*cfac}                        $ filters the divider
-Cw_vsw vsw vss {cwire}
+Cw_vq vq vss {cwire}
+Cw_vsq vsq vss {cwire}
 Cw_va va vss {cwire}
 Cw_sp sp vss {cwire}
 Cw_rp rp vss {cwire}
-Cw_tp tp vss {cwire}
-Cw_d1 d1 vss {cwire}
 Cw_g g vss {cwire}
+Cw_tp tp vss {cwire}
+Cw_vbt vbt vss {cwire}
+Cw_d1 d1 vss {cwire}
 Cw_sl1 sl1 vss {cwire}
 Cw_sl2 sl2 vss {cwire}
 Cw_ibp ibp vss {cwire}
-Cw_x1 x1 vss {cwire}
-Cw_s1 s1 vss {cwire}
-Cw_r1 r1 vss {cwire}
+Cw_vh vh vss {cwire}
+Cw_vsw vsw vss {cwire}
+Cw_tn tn vss {cwire}
+Cw_dn1 dn1 vss {cwire}
+Cw_gn gn vss {cwire}
+Cw_vn vn vss {cwire}
 Cw_ibn ibn vss {cwire}
 Cw_cx cx vss {cwire}
 Cw_cy cy vss {cwire}
