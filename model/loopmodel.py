@@ -55,11 +55,11 @@ V_HI = 0.4391              # lf preset vsel 10 at tt, V (0.6273 vdd; same source
 N_MIN, N_MAX = 20, 26      # integer part of the ratio (regs)
 
 # Nominal pump current per code, A: UP current at vctrl 0.325 V, tt, spice/cp.sp with spice/bias.sp,
-# bench pump (signoff sim signoff/pll.toml pump --corner tt, 2026-12-21, cascoded code DAC),
-# doc/dev/cp-notes.md.
+# bench pump (signoff sim signoff/pll.toml pump --corner tt on 1ce3a76, 2026-12-22, code DAC on
+# bias's degenerated pass device), doc/dev/cp-notes.md.
 ICP_NOM = tuple(x * 1e-6 for x in (
-    19.6, 22.3, 25.25, 28.7, 33.25, 37.8, 42.81, 48.76,
-    54.71, 62.37, 70.78, 80.68, 93.74, 106.8, 121.1, 137.9))
+    19.71, 22.64, 26.02, 28.95, 33.25, 38.19, 43.87, 48.79,
+    56.16, 64.5, 74.09, 82.38, 94.37, 108.3, 124.2, 138.0))
 
 # Trim constant (A x count) and the code thresholds on (n_hi - n_lo) / N, code k+1 below X[k].
 K_TRIM = 2 * math.pi * FC * T_KVCO * (V_HI - V_LO) / R1_NOM

@@ -3,27 +3,27 @@ package trim_pkg;
 
     // Code k is the number of thresholds XQ with 64 d 2^Q <= XQ R, where d = n_hi - n_lo and
     // R = 64 NINT + NFRAC. XQ[k] = round(X_TRIM[k] 2^Q).
-    localparam int Q = 17;
+    localparam int Q = 14;
     localparam int CODES = 16;
-    localparam int XQ_BITS = 23;
+    localparam int XQ_BITS = 20;
 
     function automatic logic [XQ_BITS-1:0] xq(input logic [3:0] k);
         case (k)
-            4'd0 : xq = 23'd4746258;
-            4'd1 : xq = 23'd4181659;
-            4'd2 : xq = 23'd3686041;
-            4'd3 : xq = 23'd3212144;
-            4'd4 : xq = 23'd2798917;
-            4'd5 : xq = 23'd2466683;
-            4'd6 : xq = 23'd2171837;
-            4'd7 : xq = 23'd1921173;
-            4'd8 : xq = 23'd1698676;
-            4'd9 : xq = 23'd1493443;
-            4'd10: xq = 23'd1313087;
-            4'd11: xq = 23'd1141002;
-            4'd12: xq = 23'd991708;
-            4'd13: xq = 23'd872517;
-            4'd14: xq = 23'd767852;
+            4'd0 : xq = 20'd587165;
+            4'd1 : xq = 20'd511034;
+            4'd2 : xq = 20'd451922;
+            4'd3 : xq = 20'd399781;
+            4'd4 : xq = 20'd348074;
+            4'd5 : xq = 20'd303028;
+            4'd6 : xq = 20'd268097;
+            4'd7 : xq = 20'd236953;
+            4'd8 : xq = 20'd206086;
+            4'd9 : xq = 20'd179425;
+            4'd10: xq = 20'd158764;
+            4'd11: xq = 20'd140674;
+            4'd12: xq = 20'd122690;
+            4'd13: xq = 20'd106947;
+            4'd14: xq = 20'd94742;
             default: xq = '0;
         endcase
     endfunction

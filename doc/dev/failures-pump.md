@@ -263,3 +263,16 @@ Each entry: what failed, why, what fixed it. Found while designing (dev decks an
 - Cause: between and after the pulses the circuit's own truncation error already set the step
   (6.2 ps in the tail, 125 ps between windows), and longer steps took more Newton iterations.
 - Fix: not kept; the steps are as before.
+
+## pfdcp read the dump loop still settling after each vctrl step
+- Seen: with the resized dump loop, pfdcp at ss_cold gave spe_ps = 90 ps with 3 ns between vctrl
+  levels, and seed 1013's charges did not rise with the offset.
+- Cause: the bench steps vctrl by 0.125 V between levels. The dump must follow, and with Cdump
+  0.66 pF it needs about 4 ns at ss_cold. The loop never sees such a step in lock.
+- Fix: 6 ns between levels (GAP): 11.7 ps at ss_cold.
+
+## The pump's start from zero outlasted the start deck
+- Seen: pump bench at ss_cold: the start deck ended before the net charge settled (64 ns).
+- Cause: at code 0 the dump charges from 0 V with about 15 uA into Cdump 0.66 pF, after the beta
+  multiplier's own start of about 15 ns.
+- Fix: the start deck runs 120 ns (start_ns 44 ns at ss_cold).
