@@ -6,7 +6,8 @@ cp, in file order). The copies run in two decks of one transient each. Each copy
 held by its own source at vctrl, and one nominal bias cell feeds them all (a deck with a bias cell
 for each copy gave the same nominal charges). A deck starts from zero with vdd ramped, so no
 operating point is asked for (with 16 copies it took minutes and failed at ff_cold). It holds the
-pfd in reset for 20 ns while the bias starts, and the first edge comes 5 ns after the release.
+pfd in reset for 32 ns while the bias and pumps start, and the first edge comes 5 ns after the
+release.
 Then, at code 8 and each of vctrl 0.20, 0.325 and 0.45 V, it runs three reference cycles at a
 ref-to-fb offset of -20, 0 and +20 ps. The offset at which a cycle's net charge would be zero is
 the static phase error of that seed and vctrl.
@@ -38,8 +39,11 @@ SWEEP = (-100e-12, -50e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 50e-12, 100e-
 CODE = 8
 PERIOD = 4e-9
 RISE = 15e-12
-T_EN = 20e-9
-T_FIRST = 25e-9
+# From every node at 0 V the bias and the pump at code 8 settle after 28 ns at ss_cold (the beta
+# multiplier's own start, then the dump charging to vctrl), so the pfd leaves reset at 32 ns. The
+# dump follows a 0.125 V step of vctrl in about 4 ns there, hence the 6 ns between levels.
+T_EN = 32e-9
+T_FIRST = 37e-9
 GAP = 6e-9
 STEPS = (5e-12, 2.5e-12)        # steps over the edges, tried in turn
 LADDER = (("gear", 0, 0.0), ("gear", 1, 0.0))
