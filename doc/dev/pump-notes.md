@@ -67,77 +67,42 @@ stopped for 1 us (250 reference cycles) while ref keeps running. UP must stay at
 after the first fb edge that ends the gap. The run is a second ngspice process beside the rest of
 the bench.
 
-## cp (30 devices)
-- Output: one UP source (pmos_lvt l=42n, 192 fins, gate pb) and one DN sink (nmos_lvt l=42n, 192
-  fins, gate nb), always on; four single slvt switches (32 fins): PMOS for UP (vctrl at upb, dump
-  at up), NMOS for DN (vctrl at dn, dump at dnb). A single switch is weak only at the window end
-  where its source has the most headroom, so no transmission gates are needed.
-- Code in the reference path: ibn -> NMOS mirror (b0 segment) -> pd1 diode (b1 segment off) ->
-  PMOS mirror (b2 segment) -> nd diode -> NMOS mirror (b3 segment) -> pb diode. Each bit is one
-  segment and one drain switch (no decoder, no inverters), so Icp = Iref x f0^b0 f1^b1 f2^b2 f3^b3,
-  near-geometric by fins: tt factors 1.13 / 1.27 / 1.66 / 2.77. Switches in the drain (a drop in a
-  weak-inversion source cut the segment by ~3 %/mV); the b0, b1, b3 switches rvt (off at Vgs ~ 0).
-- Dump loop (the replica servo of R3): the output devices meet at the dump when idle; a PMOS pair
-  (dump against vctrl, tail Icp/8 from pb) feeds a diode load with a cross-coupled pair (5/8 of
-  the diodes: x2.7 differential gain), whose dump-side diode is mirrored 4:1 into Ntr, which takes
-  current from the nb diode's feed (a 76-fin copy of pb). DN = UP at the dump, the output devices
-  being their own replica. One pole (Cdump 0.33 pF); all loop currents follow the code.
-- Table (uA at 0.325 V, UP; bench pump):
+## cp (34 devices)
 
-| code | tt | ss_cold | ff_hot | ss_hot | ff_cold | | code | tt | ss_cold | ff_hot | ss_hot | ff_cold |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 19.8 | 14.1 | 30.7 | 23.9 | 18.1 | | 8 | 54.4 | 38.6 | 83.3 | 64.8 | 49.8 |
-| 1 | 22.4 | 15.9 | 34.5 | 26.8 | 20.4 | | 9 | 61.5 | 43.7 | 93.9 | 72.9 | 56.3 |
-| 2 | 25.1 | 17.9 | 38.7 | 29.9 | 23.0 | | 10 | 69.2 | 49.2 | 105.3 | 81.5 | 63.6 |
-| 3 | 28.3 | 20.2 | 43.5 | 33.5 | 25.9 | | 11 | 78.2 | 55.7 | 118.6 | 91.4 | 72.0 |
-| 4 | 33.1 | 23.6 | 50.7 | 39.4 | 30.2 | | 12 | 91.6 | 65.3 | 138.7 | 107.3 | 84.3 |
-| 5 | 37.3 | 26.7 | 57.1 | 44.2 | 34.1 | | 13 | 103.5 | 73.9 | 156.0 | 120.1 | 95.4 |
-| 6 | 41.9 | 30.0 | 63.9 | 49.3 | 38.4 | | 14 | 116.4 | 83.2 | 174.8 | 133.5 | 107.5 |
-| 7 | 47.2 | 33.8 | 71.9 | 55.1 | 43.4 | | 15 | 131.2 | 94.0 | 196.3 | 148.7 | 121.4 |
+The pump's design, its code table and its matching are in doc/dev/cp-notes.md. In short: one UP
+source (13824 rvt fins at l=168n under a 432-fin slvt self-cascode) and one DN sink (192 lvt
+fins), always on, steered by four 32-fin slvt switches into vctrl or the dump; a code DAC of
+degenerated NMOS copies of bias's pump reference into the pb diode, b2 taking a segment off that
+diode; the dump loop trims DN so that the dump sits at vctrl.
 
-- Figures (bench pump; tt / ss_cold / ff_hot / ss_hot / ff_cold):
+Bench pump on 1ce3a76 (`signoff sim signoff/pll.toml pump --corner C`, 2026-12-22):
 
-| figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| icp_span | 6.62 | 6.68 | 6.39 | 6.23 | 6.70 |
-| icp_step_max_pct | 17.1 | 17.3 | 17.0 | 17.7 | 17.2 |
-| icp_window_pct | 4.3 | 4.8 | 3.8 | 7.3 | 5.4 |
-| updn_mismatch_max_pct | 0.72 | 0.95 | 0.53 | 0.94 | 1.14 |
-| pfd_overlap_ps | 30 | 35 | 27 | 40 | 24 |
-| pump_ton_ps | 3 | 2 | 4 | 5 | 2 |
-| inphase_spe_ps | +0.89 | +0.89 | +0.06 | +1.77 | -0.44 |
-| start_ns (uic, bias.sp included) * | 12.3 | 16.3 | 8.6 | - | - |
-| start_bias_ns (bias.sp alone) * | 9.1 | 12.6 | 8.6 | - | - |
-| bench wall time (s) | 51 | 58 | 58 | 73 | 60 |
+| icp_span | 7.002 | 7.114 | 6.436 | 7.128 | 6.52 |
+| icp_step_max_pct | 15.11 | 15.36 | 14.98 | 15.18 | 14.78 |
+| icp_window_pct | 0.86 | 0.60 | 3.48 | 0.74 | 1.64 |
+| updn_mismatch_max_pct | 0.65 | 0.61 | 1.27 | 0.87 | 0.71 |
+| pfd_overlap_ps | 26 | 30 | 35 | 21 | 21 |
+| pump_ton_ps | 3 | 3 | 5 | 3 | 4 |
+| inphase_spe_ps | +2.36 | +3.72 | +4.07 | -0.71 | +0.72 |
+| start_ns (from zero, code 0) | 16.3 | 44.3 | 12.3 | 28.3 | 12.3 |
+| missing_edge_errors | 0 | 0 | 0 | 0 | 0 |
+| CPU (s) | 57 | 58 | 61 | 74 | 52 |
 
-  \* rerun at tt, ss_cold, ff_hot with spice/bias.sp as changed by its owner during this work
-  (Miller-compensated V/R loop). With the earlier bias.sp: start_ns 32.3 / 64.3 / 20.3 / 20.3 /
-  36.3, start_bias_ns 29.0 / 63.1 / 18.3 / 18.6 / 32.5; its V/R loop slewed g from vdd.
-
-- Start from uic (lock-deck conditions; pumplib.startup, code 0, the slowest): the pump settles
-  0-4 ns after its bias (the net-charge test is quantised to one 4 ns reference cycle): 12.3 ns
-  tt, 16.3 ns ss_cold, 8.6 ns ff_hot from t = 0 with the current bias.sp. Dev deck with the behavioural bias (spice/behav/bias.sp, instant): settled at 8.3 ns tt,
-  12.3 ns ss_cold (code 0), 3.8 ns ss_cold code 8, 0.8 ns tt code 15. vctrl moves 1-2 mV over
-  the start.
-- Icp x R1 against tt scaled by vdd, code 8: ss_cold -10 %, ff_hot +17 %, ss_hot +0.5 %,
-  ff_cold +5 %. Four weak-inversion mirror stages each add 2-4 %: every mirror output sits at a
-  larger |Vds| than its diode, by vdd - Vgs(n) - Vsg(p), which grows at ff and shrinks at ss.
-  Twice the length did not help (checked). Over the architecture's +-4 % (first cut: -5.6/+8.8 %).
-- Mismatch (dev decks, not a bench; delvtrand = 20 mV/sqrt(nfin) x normal on every device of pfd
-  and cp, numpy seeds 1001-1012): tt, UP/DN mismatch over 0.20-0.45 V within 2.1 %, in-phase net
-  charge / Icp at code 8 from -1.9 to +5.9 ps over the window; ss_cold (seeds 1001, 1003, 1005,
-  1007, 1010, 1011): mismatch within 2.3 %, +1.8 to +7.4 ps. The spread leans positive (nominal:
-  +0.9 ps at tt and ss_cold). The term is the dump offset times the su/sd charge
-  (~11 fF, measured with a 20 mV offset source: 0.23 fC); the offset is the trim the copy's
-  mismatch needs over the loop's proportional gain.
+The start from zero is longer than the first cut's (16.3 ns at ss_cold) because the dump now
+charges from 0 V into 0.66 pF at code 0, after the beta multiplier's own start of about 15 ns; the
+start deck runs 120 ns. At code 8 the pump settles after 28 ns at ss_cold, which sets pfdcp's reset
+time below.
 
 ## Static phase error (bench pfdcp)
 
 Every seed gets its own copy of the pfd and cp with delvtrand on every device, and 16 copies share
 one transient, so two decks serve the 32 seeds. A deck starts from zero with vdd ramped in 1 ns
 and no operating point, which sidesteps the DC solutions that some mismatched seeds lacked at
-ss_cold. The pfd is held in reset for 20 ns while the bias starts, and the first edge comes 5 ns
-later. Each vctrl (0.20, 0.325, 0.45 V, set by the source on each copy's output) gets three cycles with fb
+ss_cold. The pfd is held in reset for 32 ns while the bias and pumps start, and the first edge
+comes 5 ns later. Between vctrl levels the deck waits 6 ns, because the dump must follow each
+0.125 V step (about 4 ns at ss_cold). Each vctrl (0.20, 0.325, 0.45 V, set by the source on each copy's output) gets three cycles with fb
 at -20, 0 and +20 ps from ref. The static phase error is the offset where the cycle's net charge
 crosses zero, taken on the segment on the side of the crossing. The gain curve of a nominal copy
 is linear through zero (no dead zone), with a slope of 66-70 uA at tt against 54 uA of static
