@@ -38,6 +38,12 @@ VCTRL = (0.20, 0.325, 0.45)
 V_MID = 0.325
 WORKERS = 2
 DUMP_RANGE = 60e-3
+# Solver options tried in turn when a deck finds no operating point. Newton never converges
+# directly on the bias cell, and at ss_cold a few mismatched decks defeated gmin and source
+# stepping on the first options and solved on another. rshunt (10 GOhm on every node) moves no
+# current read here by more than 1e-5.
+OPTIONS = ("itl6=500 rshunt=1e10", "itl6=500 rshunt=1e10 noopiter", "itl6=500 rshunt=1e9 gminsteps=20",
+           "itl1=300 itl6=500 rshunt=1e10")
 
 
 # ---------------------------------------------------------------- measurements
@@ -164,7 +170,18 @@ def _run_sweep(c, name, lines, vecs, vctrls, nodeset, want_nodes):
     out = os.path.join(c["dir"], name + ".txt")
     ctl = (["op", "print all"] if want_nodes else []) + [
         f"dc vsweep 0 {len(vctrls) - 0.5} 1", "set wr_singlescale", f"wrdata {out} v(vc) " + " ".join(vecs)]
-    _, log = sr.run(c, name, "\n".join(lines) + "\n", "\n".join(ctl))
+    for k, opts in enumerate(OPTIONS):
+        try:
+            _, log = sr.run(c, name, "\n".join(lines + [f".options {opts}"]) + "\n", "\n".join(ctl))
+            break
+        except sr.SimError as e:
+            if k == len(OPTIONS) - 1:
+                raise sr.SimError(f"{name}: no operating point with any of the solver options "
+                                  f"({e})") from None
+            kept = os.path.join(c["dir"], f"{name}_opt{k}.log")
+            os.replace(os.path.join(c["dir"], name + ".log"), kept)
+            sr.info(f"{name}: no operating point with options {k + 1} (log {os.path.basename(kept)}); "
+                    f"again with options {k + 2}")
     # the bias cell's nodes only: a nodeset of the pumps' nodes too made some seeds' solution fail
     nodes = {m.group(1): float(m.group(2)) for m in re.finditer(
         r"^\s*(xb\.\w+|ibp|ibn|iref)\s*=\s*([-+0-9.e]+)\s*$", log, re.M | re.I)}
@@ -192,7 +209,7 @@ def deck(c, seed, codes, vctrls, dn_codes, name, nodeset=None, want_nodes=False)
             f"Xb vdd vss vdd ibp ibn iref {bias}",
             "Nird iref iref vdd vdd pmos_slvt nfin=576 l=168n",
             "Nibn mref ibn vss vss nmos_lvt nfin=4", "Vm mref 0 0.3",
-            "Vhi hi 0 {vdd}", "Vlo lo 0 0", ".options itl6=500 rshunt=1e10"]
+            "Vhi hi 0 {vdd}", "Vlo lo 0 0"]
 
     def pins(k):
         return " ".join("hi" if (k >> b) & 1 else "lo" for b in (3, 2, 1, 0))
