@@ -1,99 +1,184 @@
-# Charge pump: gain tracking over corners
+# Charge pump: design notes
 
-The loop's gain after the pump trim is Icp R1 Kvco / (2 pi N fc). The trim measures Kvco alone, so
-the pump must give Icp R1 equal to its tt value at every corner. Its reference is the bias cell's
-V/R current (ibn, 10 uA x (vdd/0.7)/rfac), and the code DAC in spice/cp.sp multiplies it through
-four mirror stages (ibn to pd1, pd1 to nd, nd to pb, pb to the UP source). The architecture allots
-+-4 % to the mirrors and the V/R ratio.
+spice/cp.sp is a current-steering pump. One UP source and one DN sink are always on, and single
+slvt switches steer each into vctrl (up = 1, dn = 1) or into the dump. A dump loop holds the dump at
+vctrl by trimming DN, so DN equals UP at the drain voltage vctrl, the output devices being their
+own replica (design review R3). The 4-bit code sets the UP current through a DAC on bias's pump
+reference (doc/dev/bias-notes.md), and the reference chain is sized so that UP stays within 4 % of
+nominal at every mismatch seed (design review R21).
 
-## Code DAC with cascoded mirrors
+## Ports
 
-In the first cut every mirror output sat at a larger Vds than its diode, by vdd - Vgs(n) - Vsg(p).
-That difference is about 0.08 V at tt, 0.18 V at ff_hot and close to zero at ss_cold, and each
-stage's current moves by roughly 4 % per 0.1 V of it. Longer devices do not help here (a pmos_lvt
-at 0.28 uA/fin, ff_hot, moves 8.6 % at l=42n and 6-7 % at 84n and 168n over 0.3 V of Vds).
+| Port | Use |
+|---|---|
+| up, upb, dn, dnb | from the pfd, complementary pairs |
+| icp3..icp0 | the code, MSB first; code 0 is the smallest current |
+| ibp | bias's pump reference, the gate of its degenerated pass device |
+| ibn | not used by the pump |
+| vctrl | the output |
 
-Every mirror device of the DAC now has an slvt cascode on its own gate, with six times its fins.
-A diode and its outputs then work at the same Vds (about 0.13 V), so their currents match at
-every corner. The first stage cannot be matched in this way because ibn is the bias cell's bare
-diode. Its cascode (slvt, twice the fins, gate at ibn) holds Nk0a at about 0.1 V instead, where its
-current moves less than 2 % over the corners. The pb diode went from 40 to 30 fins to bring the
-tt currents back to the first cut's table (code 8 54.7 uA against 54.4 uA). The pump has 39
-devices (30 before). The UP source's own stage (pb to Nup, about +4 % at ff_hot) is left as it
-was, because a cascode there has no headroom at vctrl = 0.45 V and vdd = 0.665 V.
+## Current chain and code
 
-Error of each current against tt scaled by (vdd/0.7)/rfac, code 9, vctrl 0.325 V. These come from
-a dev deck (operating points of bias and cp with an ammeter in each mirror's drain), not a bench.
+Only two mirror stages sit between bias's V/R loop and the output. The first is the code DAC, six
+NMOS segments on ibp, each a copy of bias's pass device at its current density: the same device
+and length, an rvt switch of 1/16 of its fins in its source and a resistor of 3.58 MOhm / fins x
+rfac below the switch, 0.14 V. With that degeneration a mV of threshold offset moves a segment's
+current by about 0.6 % instead of 3 %. The segments sum into the pb diode. The second stage is the
+pb diode (27648 rvt fins at l=168n) into the UP source (13824 fins, the same device).
 
-| Corner | bias Mo1 | after stage 1 | after stage 2 | after stage 3 | UP, first cut | UP, cascoded |
-|---|---|---|---|---|---|---|
-| ff_hot | +1.2 % | +1.9 % | +2.6 % | +3.5 % | +15.9 % | +7.3 % |
-| ss_cold | -0.9 % | -1.2 % | -1.4 % | -1.6 % | -9.9 % | -3.6 % |
-| ss_hot | -0.2 % | -1.0 % | -0.7 % | -0.4 % | -0.4 % | 0.0 % |
-| ff_cold | +0.5 % | +0.6 % | +0.7 % | +0.6 % | +4.8 % | +1.8 % |
+The code multiplies rather than adds, because binary weights cannot give 6:1 in steps of 20 %:
 
-The first cut's errors after stages 1 to 3 were +5.1, +8.7 and +12.1 % at ff_hot.
+    UP ~ Iref x (1 + 0.152 b0 + 0.326 b1) x 2.90^b3 x 1.70^b2 x 1/2
+
+The last factor is the UP source's fins over the diode's, and the cascoded source gives about 0.93 of
+it. Bits b0 and b1 add segments of 155 and 334 fins to the 1024-fin base. Bit b3 adds a segment of
+1945 fins and, through two switches in series, copies of the b0 and b1 segments at 1.90 times
+their fins (295 and 635), so b3 multiplies the whole sum by 2.90. Bit b2 switches 41 % of the pb
+diode out (11412 of 27648 fins, a PMOS rvt switch in its drain), so the UP source runs at 1.70
+times the density. No decoder and no inverter are needed. The ideal table spans 7.3 with steps of
+15.2 % and 11.4 %; the circuit gives 7.0 at tt and 6.4-7.1 over the corners.
+
+| Code | UP at tt (uA) | Code | UP at tt (uA) |
+|---|---|---|---|
+| 0 | 19.71 | 8 | 56.16 |
+| 1 | 22.64 | 9 | 64.50 |
+| 2 | 26.02 | 10 | 74.09 |
+| 3 | 28.95 | 11 | 82.38 |
+| 4 | 33.25 | 12 | 94.37 |
+| 5 | 38.19 | 13 | 108.3 |
+| 6 | 43.87 | 14 | 124.2 |
+| 7 | 48.79 | 15 | 138.0 |
+
+Bench pump at tt, vctrl 0.325 V (`signoff sim signoff/pll.toml pump --corner tt` on 1ce3a76,
+2026-12-22). model/loopmodel.py's ICP_NOM holds this table, and logic/rtl/trim_pkg.sv was
+regenerated from it (Q 14); `signoff sim signoff/pll.toml logic` gave failures = 0.
+
+## Matching
+
+The pb diode and the UP source run in weak inversion at every code, where a fin's offset costs
+about 1/(n kT/q): 33 /V at tt and 45 /V at -40 C. Only fins help there, and leakage at ff_hot caps
+them: the diode's Vsg, which is also its Vsd, falls as the fins grow, and at 1.6 nA a fin an lvt
+diode at l=42n sat at 20 mV and its table collapsed (doc/dev/failures-cp.md). pmos_rvt leaks
+about five times less a fin than pmos_lvt, and l=168n halves the current a fin again. With 13824
+fins the diode sits at about 0.11 V at ff_hot, code 0, and the cascode below holds the UP source
+at a similar Vsd, so their ratio still holds there. In weak inversion the gate capacitance stays
+small (0.033 fF a fin): the pb node carries about 1.4 pF and settles with about 1.2 ns at code 0,
+ss_cold.
+
+Shares of the UP sigma at code 8, 0.325 V, ss_cold, with only one group mismatched (dev runs of
+icpmm's decks, 2026-12-22):
+
+| Group | Sigma (%) |
+|---|---|
+| pb diode and UP source | 0.71 |
+| bias's pass device | 0.37 |
+| pump loop amplifier (pair and loads) | 0.29 |
+| code DAC segments and switches | 0.19 |
+| beta multiplier (the amplifier's tail) | 0.15 |
+| cascode, DN side and dump loop | 0.12 |
+| all, bench icpmm | 0.93 |
+
+## UP source, cascode and compliance
+
+Between the UP source and the switches sits a self-cascode: slvt at l=21n with 432 fins and its
+gate on pb. Its lower threshold places the UP source's drain about 0.12 V under vdd at every
+corner and code, which is close to the pb diode's own Vsd, and it leaves the cascode 0.1 V at
+vctrl = 0.45 V and vdd = 0.665 V. It does two things. The UP current moves by under 1 % over the
+0.20-0.45 V window (3.3 % at ss_hot), and the switches see the cascode's drain (about 25 fF) in
+place of the UP source's (about 0.5 pF). Without it, su carried the dump's offset from vctrl into
+vctrl at every pulse, several fC, and pfdcp read 60 ps (doc/dev/failures-cp.md). A cascode of 216
+fins left the UP source in triode at ss_hot, code 15.
+
+## DN side and the dump loop
+
+DN is a copy of pb (Nnc, rvt at l=42n, 0.40 Icp) into the nb diode, less the loop's trim. The
+dump loop compares the dump with vctrl in a PMOS pair (128 slvt fins, tail Icp/8 from pb) into a
+diode load with a cross-coupled pair at 2/8 of the diodes (gain x1.33), whose dump-side diode is
+mirrored 4:1 into the trim Ntr. It is proportional, so the dump sits a few mV from vctrl (sigma
+4-7 mV over the seeds). The loop devices are eight to sixteen times the first cut's fins, for that
+offset. Cdump is 0.66 pF. With the cascoded UP source the dump node no longer has the UP source's
+output conductance across it, which doubled the loop gain; the smaller cross-coupled ratio and
+the larger Cdump give 67 degrees nominal and 50 at the worst seed checked (ss_cold, dev AC runs,
+2026-12-22).
+
+## Corner tracking
+
+The trim measures Kvco only, so Icp x R1 must hold over the corners by itself. UP at code 8
+against tt's 56.16 uA scaled by (vdd/0.7)/rfac (bench pump on 1ce3a76): ss_cold -0.5 %, ss_hot
+-3.3 %, ff_cold 0.0 %, ff_hot -0.1 %. The first cut's four stages gave -10 % and +17 %, and its
+cascoded DAC -3.6 % and +7.6 %. The degenerated segments hold their ratio to the pass device
+within 1 % over the corners, and the cascode holds the UP source at the diode's Vsd; what is left
+at ss_hot is the loop's static error and the diode at low Vsg.
 
 ## Results
 
-Runs of `signoff sim signoff/pll.toml BENCH --corner C` on 2026-12-21, spice/cp.sp of commit
-aa1ecf0 (parent ab10811), machine shared with the other tracks. The "before" columns are
-the pump bench at ff_hot on ab10811 (same day) and, for the rest, the figures in pump-notes.md and
-the pending list (runs of 2026-12-20).
+Runs of `signoff sim signoff/pll.toml BENCH --corner C`, 2026-12-22, on 1ce3a76 (pump, icpmm,
+refspur) and bd6f484 (pfdcp, loop; the same cells, pfdcp with its later reset). The machine was
+shared with other runs; CPU times are each bench's own line.
 
-| Figure | tt before | tt after | ff_hot before | ff_hot after | limit |
-|---|---|---|---|---|---|
-| pump code 8 (uA) | 54.4 | 54.71 | 83.35 | 77.53 | |
-| pump code 9 (uA) | 61.5 | 62.37 | 93.87 | 88.08 | |
-| icp_span | 6.62 | 7.035 | 6.39 | 6.802 | >= 6 |
-| icp_step_max_pct | 17.1 | 16.18 | 16.99 | 16.07 | <= 20 |
-| icp_window_pct | 4.3 | 4.488 | 3.83 | 4.006 | |
-| updn_mismatch_max_pct | 0.72 | 0.86 | 0.53 | 0.75 | |
-| pfd_overlap_ps | 28 | 28 | 24 | 24 | <= 45 |
-| missing_edge_errors | 0 | 0 | 0 | 0 | 0 |
-| start_ns (code 0, from uic) | 12.3 | 12.3 | 8.6 | 8.9 | |
-| spe_ps (pfdcp) | 13.04 | 8.818 | 5.60 | 10.89 | <= 20 |
-| gain_err_max_pct (loop) | 5.9 | 7.447 | 20.2 | 12.74 | <= 20 |
-| frac_spur_dbc (loop, stretch) | | -35.38 | | -34.55 | <= -40 |
-
-The loop bench at every corner, same commit:
-
-| Corner | gain_err_max_pct before | after | bw (MHz) | peaking (dB) | frac_spur_dbc | CPU (s) |
+| Bench, figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| tt | 5.9 | 7.447 | 10.28-11.69 | 0.944 | -35.38 | 1435 |
-| ss_cold | 12.5 | 9.117 | 9.80-11.24 | 0.756 | -36.84 | 1409 |
-| ss_hot | 8.8 | 5.956 | 10.54-11.26 | 1.286 | -33.49 | 890 |
-| ff_cold | 7.6 | 5.055 | 10.55-11.35 | 0.957 | -35.03 | 975 |
-| ff_hot | 20.2 | 12.74 | 11.71-12.34 | 0.904 | -34.55 | 1283 |
+| icpmm, icp_err_max_pct | 2.069 | 2.439 | 1.981 | 2.502 | 1.765 | 4 |
+| icpmm, icp_step_seed_max_pct | 15.87 | 16.35 | 15.52 | 16.18 | 15.32 | 20 |
+| icpmm, icp_nonmonotonic | 0 | 0 | 0 | 0 | 0 | 0 |
+| icpmm, dn_err_max_pct | 2.211 | 2.605 | 1.979 | 2.626 | 1.869 | |
+| icpmm, icp_sigma_pct (code 8) | 0.783 | 0.928 | 0.765 | 0.919 | 0.678 | |
+| icpmm, icp_span_seed_min | 6.945 | 7.045 | 6.395 | 7.056 | 6.465 | |
+| icpmm, CPU (s) | 91 | 113 | 47 | 115 | 69 | 180 |
+| pump, icp_span | 7.002 | 7.114 | 6.436 | 7.128 | 6.52 | >= 6 |
+| pump, icp_step_max_pct | 15.11 | 15.36 | 14.98 | 15.18 | 14.78 | 20 |
+| pump, pfd_overlap_ps | 26 | 30 | 35 | 21 | 21 | 45 |
+| pump, missing_edge_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| pfdcp, spe_ps | 8.267 | 10.62 | 10.46 | 10.49 | 6.946 | 20 |
+| pfdcp, CPU (s) | 164 | 205 | 169 | 164 | 182 | |
+| refspur, ref_spur_dbc | -70.68 | -63.69 | -74.35 | -76.34 | -69.15 | -35 |
 
-At ff_hot the code 9 current is 88.08 uA against 62.37 x 1.3125 = 81.9 uA, so +7.6 % (before
-+16.3 %). The trim picks code 9 at every N there, and the gain error runs from +7.8 to +12.7 %
-over N = 20..26. The tt figure rose because the new table moves the code thresholds, which
-shifts the quantisation (the trim picks code 8 at N = 20, where the error is -3.6 %, and code 9
-above it, with +7.4 % at N = 21). rj_int_ps at tt is 7.007 (the pending 7.04 before), with the
-pump and PFD at 0.806 ps of it.
+Before this work (main at 6cfcf23) the worst seeds of the review's draw were -72 % and +110 % at
+tt; the first cut's pfdcp read 7.5-11.7 ps and refspur -69 to -81 dBc (CI 57d2ac5).
 
-ICP_NOM in model/loopmodel.py holds the new tt table, logic/rtl/trim_pkg.sv was regenerated with
-logic/gen/trim_pkg.py (Q went from 14 to 17 bits, the smallest that keeps every code decision),
-and `bash benches/logic.sh` gave failures = 0.
+The worst seeds are 1007 (code 15, 0.45 V, +2.1 to +2.5 %) and 1032 at ss_hot; the worst steps
+are those from code 7 to 8 (seeds 1026, 1031), where b3 replaces the low segments and b2 puts the
+diode segment back.
 
-CPU time of the runs (single thread each, from the benches' own lines):
+The loop bench takes the seeds of largest and smallest UP at each corner's trimmed codes into bw,
+peaking and the gain error (part spread of benches/blocklib.py). Its command exits with an error
+at every corner on main 6cfcf23 as well: the lock-time model finds N = 26 out of the bands' reach
+at tt, ss_hot and ff_hot, and the lock point for 6.25 GHz lies above 0.45 V at ss_cold (0.4685 V)
+and ff_cold. The figures below are read from the bench's log before it stopped:
 
-| Bench | tt | ff_hot |
-|---|---|---|
-| pump | 141 s | 136 s |
-| pfdcp | 289 s | 310 s |
-| logic (no corners) | 129 s | |
+| Loop, bd6f484 | tt | ss_hot | ff_hot | tt on 6cfcf23 |
+|---|---|---|---|---|
+| seeds of largest and smallest UP | 1007, 1003 | 1018, 1032 | 1018, 1003 | - |
+| bw_min_mhz | 9.595 | 9.559 | 10.01 | 9.45 |
+| bw_max_mhz | 11.8 | 11.04 | 11.36 | 11.38 |
+| peaking_db | 0.983 | 1.366 | 0.987 | 0.991 |
+| gain_err_max_pct | 9.148 | 8.534 | 5.618 | 10.32 |
+| rj_int_ps | 3.429 | - | - | 3.463 |
+| frac_spur_dbc (stretch) | -35.31 | -32.22 | -34.48 | -39.64 |
 
-The loop bench's CPU time is in the table above.
+The stretch row frac_spur lost 4 dB at tt against 6cfcf23: the dump loop's slower response and the
+larger Cdump change the gain curve near zero. The pump's linearity (design review R23) is the next
+piece of work on this cell.
+
+The pump's own start from zero, the pump bench's start deck and the reset time of pfdcp are in
+doc/dev/pump-notes.md.
 
 ## Attempts on loop_gain_budget
 
+Attempts 1 and 2 were made on the first cut's pump (four mirror stages, then cascoded).
+
+
 1. Filter re-centred with R1 4 kOhm (earlier work, before these notes): 22.6 to 20.2 % at ff_hot.
-2. Cascoded code DAC (above): 20.2 to 12.74 % at ff_hot (`signoff sim signoff/pll.toml loop
-   --corner ff_hot`, 2026-12-21). The worst corner is now 12.74 % (ff_hot), then 9.117 % (ss_cold).
+2. Cascoded code DAC: 20.2 to 12.74 % at ff_hot (`signoff sim signoff/pll.toml loop --corner
+   ff_hot`, 2026-12-21). The worst corner was then 12.74 % (ff_hot), then 9.117 % (ss_cold).
+3. The present pump (two stages, degenerated DAC): 5.618 % at ff_hot and 9.148 % at tt with the
+   seeds of largest and smallest UP included (bd6f484, above).
 
 ## Fractional spur (stretch)
+
+The runs in this section and the next were made on the first cut's pump (spice/cp.sp of
+aa1ecf0), before the matching work.
+
 
 The bend of the gain curve at zero comes from the dump loop. During a DN pulse the UP current runs
 alone into the dump, and the loop's pair, which has an input range of a few nVt, swings the trim
