@@ -25,10 +25,10 @@ Ntl tp vbt vdd vdd pmos_lvt nfin=80 l=42n asej={jarea(80)} adej={jarea(80)} psej
 Nd1 d1 va tp vdd pmos_slvt nfin=1024 l=84n asej={jarea(1024)} adej={jarea(1024)} psej={jperim(1024)} pdej={jperim(1024)} $ 1024 fins, offset
 Nd2 g vq tp vdd pmos_slvt nfin=1024 l=84n asej={jarea(1024)} adej={jarea(1024)} psej={jperim(1024)} pdej={jperim(1024)}
 Nl1 d1 d1 sl1 vss nmos_lvt nfin=512 l=84n asej={jarea(512)} adej={jarea(512)} psej={jperim(512)} pdej={jperim(512)} $ degenerated load
-Rl1 sl1 vss {1.5k*rfac}                     
+Rl1 sl1 vss {1.5k*rfac}
 Nl2 g d1 sl2 vss nmos_lvt nfin=512 l=84n asej={jarea(512)} adej={jarea(512)} psej={jperim(512)} pdej={jperim(512)}
-Rl2 sl2 vss {1.5k*rfac}                     
-Cg g vss {100f*cfac}                        
+Rl2 sl2 vss {1.5k*rfac}
+Cg g vss {100f*cfac}
 Rt vbp vbt {20k*rfac}                        $ keeps the tail's kicks off vbp
 Ct vbt vdd {20f*cfac}
 Rf g ibp {2k*rfac}                           $ the pump's gates off the loop
@@ -43,7 +43,7 @@ Nn2 gn vh tn vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)
 Nm1 dn1 dn1 vdd vdd pmos_lvt nfin=2 l=42n asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Nm2 gn dn1 vdd vdd pmos_lvt nfin=2 l=42n asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Cmn gn vn {30f*cfac}                         $ Miller, ~0.3 GHz
-Cgn gn vdd {20f*cfac}                       
+Cgn gn vdd {20f*cfac}
 Npg gn en vdd vdd pmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Nps vn gn vdd vdd pmos_lvt nfin=8 l=42n asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ 10 uA at ~0.33 V
 Rn vn vss {35k*rfac}                         $ vdd/2 / 35 kOhm
