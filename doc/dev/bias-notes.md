@@ -78,3 +78,17 @@ and a filter slow enough to help (about 0.3 MHz) would hold iref low for microse
 From every node at 0 V and vdd on at t = 0 (pump bench, start deck), ibn is within 1 % after
 9.0 ns at tt and 18.1 ns at ss_cold, most of it the beta multiplier's own start. The cell has 36
 transistors (30 before), and spice/cp.sp went from 39 to 34.
+
+## The lock deck's grid at the fast corners (design review R28)
+
+The review found the fast corners' lock deck stopping on a NaN at xpll.xbias.vbn on grids coarser
+than 60 steps a ring cycle. We did not find that NaN on the present deck. With junction areas on
+every device (6cfcf23), the lock bench on 40 steps ran to its end at ff_cold (3.04 ppm, 1.44 %,
+417 CPU-s) and ff_hot (2.06 ppm, 361 CPU-s) with the first cut's bias (a copy of 6cfcf23 with the
+ladder's 60-step floor removed, 2026-12-21). The first 12 ns of the ff_cold deck on 30 and 36
+steps stopped at 8.99 and 5.28 ns, and with `set ngdebug` the NaN was at node fdiv, not in bias;
+ff_hot ran on both. benches/loop.py's ladder now starts at 40 steps at every corner.
+
+With this cell and spice/cp.sp (c82461e), `signoff sim signoff/pll.toml lock --corner ff_cold`
+ran on 40 steps (TMAX 4.49 ps) to freq_error_ppm 13.7 and model_error_pct 1.39, in 419 CPU-s
+(2026-12-22).
