@@ -2,12 +2,13 @@
 
 Every seed of SEEDS gets its own copy of the bias and cp cells, each device with
 delvtrand = svt1 / sqrt(nfin) x a normal draw (numpy default_rng(seed), the bias cell's devices
-first, then the pump's, in file order). A seed's deck holds its bias and three copies of its pump
-on the bias's ibp and ibn: A idle (up = dn = 0), its dump loop free, which sets nb as in lock; U with
-up = 1 and D with dn = 1, each with its dump held at vctrl and D's nb following A's. Each output is
-held at vctrl by its own source, whose current is UP (U) or DN (D). Operating points only: one a
-(code, vctrl) point, every code at 0.325 V and codes 0, 8 and 15 at 0.20 and 0.45 V. The nominal
-cells run the same deck.
+first, then the pump's, in file order). A seed runs two decks, DC sweeps of operating points over
+vctrl 0.20, 0.325 and 0.45 V. The first holds its bias and a copy U of its pump for every code, up
+on and the dump held at vctrl, whose output current into a source at vctrl is UP. The second holds
+the bias and, for codes 0, 8 and 15, a copy A that idles (up = dn = 0) with its dump loop free,
+which sets nb as in lock, and a copy D with dn on, its dump held and its nb following A's: D's
+output current is DN. The nominal cells run the same decks first, and their bias's node voltages
+start every seed's decks.
 
 Figures:
   icp_err_max_pct        worst |UP / nominal - 1| over the seeds, codes 0, 8, 15, vctrl 0.20, 0.325
