@@ -89,6 +89,10 @@ ladder's 60-step floor removed, 2026-12-21). The first 12 ns of the ff_cold deck
 steps stopped at 8.99 and 5.28 ns, and with `set ngdebug` the NaN was at node fdiv, not in bias;
 ff_hot ran on both. benches/loop.py's ladder now starts at 40 steps at every corner.
 
-With this cell and spice/cp.sp (c82461e), `signoff sim signoff/pll.toml lock --corner ff_cold`
-ran on 40 steps (TMAX 4.49 ps) to freq_error_ppm 13.7 and model_error_pct 1.39, in 419 CPU-s
-(2026-12-22).
+With this cell and spice/cp.sp, `signoff sim signoff/pll.toml lock --corner C` ran on 40 steps
+(TMAX 4.49 ps) on both fast corners (2026-12-22):
+
+| Corner | Commit | freq_error_ppm | model_error_pct | p_pin_mismatches | CPU (s) |
+|---|---|---|---|---|---|
+| ff_cold | c82461e | 13.7 | 1.39 | 0 | 419 |
+| ff_hot | f6166d3 | 7.71 | 1.28 | 0 | 410 |
