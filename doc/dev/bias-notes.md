@@ -32,7 +32,7 @@ and holds over the corners (the pass device at 0.15 V of Vds and the segments at
 by 1-2 % at most).
 
 The degeneration is what makes the copy match. A weak-inversion mirror turns each mV of threshold
-offset into 2.5-4 % of current; with 0.14 V under the source it is about 0.6 % a mV, and 1024 fins
+offset into 2.5-4 % of current. With 0.14 V under the source it is about 0.6 % a mV, and 1024 fins
 put the pass device's own offset at 0.6 mV. The amplifier's input offset reaches the current as
 1/(0.58 vdd), about 0.25 % a mV: its pair has 1024 slvt fins at l=84n and its loads 512 fins with
 30 mV of degeneration, so the load's offset reaches the input divided by about six.
@@ -86,7 +86,7 @@ than 60 steps a ring cycle. We did not find that NaN on the present deck. With j
 every device (6cfcf23), the lock bench on 40 steps ran to its end at ff_cold (3.04 ppm, 1.44 %,
 417 CPU-s) and ff_hot (2.06 ppm, 361 CPU-s) with the first cut's bias (a copy of 6cfcf23 with the
 ladder's 60-step floor removed, 2026-12-21). The first 12 ns of the ff_cold deck on 30 and 36
-steps stopped at 8.99 and 5.28 ns, and with `set ngdebug` the NaN was at node fdiv, not in bias;
+steps stopped at 8.99 and 5.28 ns, and with `set ngdebug` the NaN was at node fdiv, not in bias.
 ff_hot ran on both. benches/loop.py's ladder now starts at 40 steps at every corner.
 
 With this cell and spice/cp.sp, `signoff sim signoff/pll.toml lock --corner C` ran on 40 steps

@@ -36,7 +36,7 @@ it. Bits b0 and b1 add segments of 155 and 334 fins to the 1024-fin base. Bit b3
 their fins (295 and 635), so b3 multiplies the whole sum by 2.90. Bit b2 switches 41 % of the pb
 diode out (11412 of 27648 fins, a PMOS rvt switch in its drain), so the UP source runs at 1.70
 times the density. No decoder and no inverter are needed. The ideal table spans 7.3 with steps of
-15.2 % and 11.4 %; the circuit gives 7.0 at tt and 6.4-7.1 over the corners.
+15.2 % and 11.4 %, and the circuit gives 7.0 at tt and 6.4-7.1 over the corners.
 
 | Code | UP at tt (uA) | Code | UP at tt (uA) |
 |---|---|---|---|
@@ -51,7 +51,7 @@ times the density. No decoder and no inverter are needed. The ideal table spans 
 
 Bench pump at tt, vctrl 0.325 V (`signoff sim signoff/pll.toml pump --corner tt` on 1ce3a76,
 2026-12-22). model/loopmodel.py's ICP_NOM holds this table, and logic/rtl/trim_pkg.sv was
-regenerated from it (Q 14); `signoff sim signoff/pll.toml logic` gave failures = 0.
+regenerated from it (Q 14). `signoff sim signoff/pll.toml logic` then gave failures = 0.
 
 ## Matching
 
@@ -97,7 +97,7 @@ diode load with a cross-coupled pair at 2/8 of the diodes (gain x1.33), whose du
 mirrored 4:1 into the trim Ntr. It is proportional, so the dump sits a few mV from vctrl (sigma
 4-7 mV over the seeds). The loop devices are eight to sixteen times the first cut's fins, for that
 offset. Cdump is 0.66 pF. With the cascoded UP source the dump node no longer has the UP source's
-output conductance across it, which doubled the loop gain; the smaller cross-coupled ratio and
+output conductance across it, which doubled the loop gain. The smaller cross-coupled ratio and
 the larger Cdump give 67 degrees nominal and 50 at the worst seed checked (ss_cold, dev AC runs,
 2026-12-22).
 
@@ -107,14 +107,14 @@ The trim measures Kvco only, so Icp x R1 must hold over the corners by itself. U
 against tt's 56.16 uA scaled by (vdd/0.7)/rfac (bench pump on 1ce3a76): ss_cold -0.5 %, ss_hot
 -3.3 %, ff_cold 0.0 %, ff_hot -0.1 %. The first cut's four stages gave -10 % and +17 %, and its
 cascoded DAC -3.6 % and +7.6 %. The degenerated segments hold their ratio to the pass device
-within 1 % over the corners, and the cascode holds the UP source at the diode's Vsd; what is left
+within 1 % over the corners, and the cascode holds the UP source at the diode's Vsd. What is left
 at ss_hot is the loop's static error and the diode at low Vsg.
 
 ## Results
 
 Runs of `signoff sim signoff/pll.toml BENCH --corner C`, 2026-12-22, on 1ce3a76 (pump, icpmm,
-refspur) and bd6f484 (pfdcp, loop; the same cells, pfdcp with its later reset). The machine was
-shared with other runs; CPU times are each bench's own line.
+refspur) and bd6f484 (pfdcp and loop, the same cells and pfdcp with its later reset). The machine
+was shared with other runs, and CPU times are each bench's own line.
 
 | Bench, figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
@@ -134,9 +134,9 @@ shared with other runs; CPU times are each bench's own line.
 | refspur, ref_spur_dbc | -70.68 | -63.69 | -74.35 | -76.34 | -69.15 | -35 |
 
 Before this work (main at 6cfcf23) the worst seeds of the review's draw were -72 % and +110 % at
-tt; the first cut's pfdcp read 7.5-11.7 ps and refspur -69 to -81 dBc (CI 57d2ac5).
+tt. The first cut's pfdcp read 7.5-11.7 ps and refspur -69 to -81 dBc (CI 57d2ac5).
 
-The worst seeds are 1007 (code 15, 0.45 V, +2.1 to +2.5 %) and 1032 at ss_hot; the worst steps
+The worst seeds are 1007 (code 15, 0.45 V, +2.1 to +2.5 %) and 1032 at ss_hot. The worst steps
 are those from code 7 to 8 (seeds 1026, 1031), where b3 replaces the low segments and b2 puts the
 diode segment back.
 

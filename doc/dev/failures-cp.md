@@ -70,7 +70,7 @@
   cascode's drain. The dump loop's devices were enlarged (offset sigma 8.6 to 4-7 mV).
 
 ## The cascoded UP source made the dump loop ring
-- Seen: seed 1013 at ss_cold kept a 30 mV, 1.9 ns oscillation on the dump after a vctrl step;
+- Seen: seed 1013 at ss_cold kept a 30 mV, 1.9 ns oscillation on the dump after a vctrl step, and
   the dump loop's phase margin was -1 degree for that seed (35 degrees nominal).
 - Cause: with the cascode the UP source no longer loads the dump, so the loop gain doubled and the
   crossover moved to 500-600 MHz, near the pole of the UP source's drain behind the cascode. The
@@ -86,7 +86,7 @@
 
 ## The 32-seed operating points found no solution at ss_cold
 - Seen: the first icpmm decks (bias and 16 pump copies a seed) failed at ss_cold for some seeds,
-  gmin and source stepping both ending at xu.pb or xb.vbn; a .nodeset from the nominal deck made
+  gmin and source stepping both ending at xu.pb or xb.vbn. A .nodeset from the nominal deck made
   it worse.
 - Cause: numerical. Newton never converges directly on the bias cell, and some mismatched decks
   also defeated the stepping.
