@@ -125,6 +125,7 @@ was shared with other runs, and CPU times are each bench's own line.
 | icpmm, icp_sigma_pct (code 8) | 0.783 | 0.928 | 0.765 | 0.919 | 0.678 | |
 | icpmm, icp_span_seed_min | 6.945 | 7.045 | 6.395 | 7.056 | 6.465 | |
 | icpmm, CPU (s) | 91 | 113 | 47 | 115 | 69 | 180 |
+| icpmm on 5990714, CPU (s), same figures | 112 | 131 | 47 | 119 | 67 | 180 |
 | pump, icp_span | 7.002 | 7.114 | 6.436 | 7.128 | 6.52 | >= 6 |
 | pump, icp_step_max_pct | 15.11 | 15.36 | 14.98 | 15.18 | 14.78 | 20 |
 | pump, pfd_overlap_ps | 26 | 30 | 35 | 21 | 21 | 45 |
