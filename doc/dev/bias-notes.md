@@ -90,9 +90,10 @@ steps stopped at 8.99 and 5.28 ns, and with `set ngdebug` the NaN was at node fd
 ff_hot ran on both. benches/loop.py's ladder now starts at 40 steps at every corner.
 
 With this cell and spice/cp.sp, `signoff sim signoff/pll.toml lock --corner C` ran on 40 steps
-(TMAX 4.49 ps) on both fast corners (2026-12-22):
+(TMAX 4.49 ps) on both fast corners and at tt (2026-12-22):
 
 | Corner | Commit | freq_error_ppm | model_error_pct | p_pin_mismatches | CPU (s) |
 |---|---|---|---|---|---|
 | ff_cold | c82461e | 13.7 | 1.39 | 0 | 419 |
 | ff_hot | f6166d3 | 7.71 | 1.28 | 0 | 410 |
+| tt | 5990714 | 12.37 | 1.56 | 0 | 412 |
