@@ -216,13 +216,16 @@ def table_corner(name, gain=1.0):
 def test_phase_step_of_a_period_stays_under_the_window_count():
     # A reference late (or early) by nearly a period drives vctrl down (up) by over 0.1 V, and
     # the loop brings it back within 20 mV of the lock point in far fewer than the loss count.
+    # The steps stay 0.3 ns inside the period: the modulator's pattern moves the divider edge by up
+    # to ~0.27 ns, so an early step of 3.9 ns can land past the previous divider edge and slip a
+    # cycle instead (it did once ICP_NOM came from the matched pump).
     c = table_corner("ff_hot", gain=0.8)
-    down = A.window_run(c, 22, 16, 3.9e-9, 0.02)
-    up = A.window_run(c, 22, 16, -3.9e-9, 0.02)
+    down = A.window_run(c, 22, 16, 3.7e-9, 0.02)
+    up = A.window_run(c, 22, 16, -3.7e-9, 0.02)
     assert down[1] < -0.1 and up[1] > 0.1
     assert 10 < down[0] < calib.OUTSIDE_LOSS / 2 and 10 < up[0] < calib.OUTSIDE_LOSS / 2
     # half the step, about half the peak and a shorter run
-    half = A.window_run(c, 22, 16, 1.95e-9, 0.02)
+    half = A.window_run(c, 22, 16, 1.85e-9, 0.02)
     assert 0.4 < half[1] / down[1] < 0.6 and half[0] < down[0]
     # no step: the modulator's ripple alone stays within 20 mV
     assert A.window_run(c, 22, 16, 0.0, 0.02)[0] == 0
