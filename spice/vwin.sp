@@ -1,0 +1,75 @@
+* vwin: window comparator on vctrl
+.subckt vwin vdd vss vctrl clk hi lo
+
+* threshold ladder
+Ra vdd thi {50k*rfac}                       $ 5 units: thi = 9/14 vdd
+Rb thi tlo {50k*rfac}                       $ 5 units
+Rc tlo vss {40k*rfac}                       $ 4 units: tlo = 4/14 vdd
+Cthi thi vss {1p*cfac}                      $ holds the tap through kickback
+Ctlo tlo vss {1p*cfac}
+
+* clock inverter for the NMOS comparator
+Nckp clkb clk vdd vdd pmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ drives 24 fins of gate
+Nckn clkb clk vss vss nmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+
+* upper comparator: NMOS StrongARM, evaluates while clkb is high
+Nht htail clkb vss vss nmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ tail
+Nhv hxv vctrl htail vss nmos_lvt nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)} $ 64 fins, 3.5 mV pair sigma
+Nhr hxr thi htail vss nmos_lvt nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)}
+Nhnv hov hor hxv vss nmos_lvt nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ latch, behind the pair's gain
+Nhnr hor hov hxr vss nmos_lvt nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nhpv hov hor vdd vdd pmos_lvt nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ latch
+Nhpr hor hov vdd vdd pmos_lvt nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nhsv hov clkb vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ reset
+Nhsr hor clkb vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhxv hxv clkb vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nhxr hxr clkb vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+
+* upper output latch: hov low sets hi
+Nhup hi hov vdd vdd pmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ overpowers the keeper
+Nhdp hib hor vdd vdd pmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nhkp hi hib vdd vdd pmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nhkn hi hib vss vss nmos_lvt nfin=1 l=42n asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ weak keeper
+Nhbp hib hi vdd vdd pmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nhbn hib hi vss vss nmos_lvt nfin=1 l=42n asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+
+* lower comparator: PMOS StrongARM, evaluates while clk is low
+Nlt ltail clk vdd vdd pmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ tail
+Nlv lxv vctrl ltail vdd pmos_lvt nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)} $ 64 fins, 3.5 mV pair sigma
+Nlr lxr tlo ltail vdd pmos_lvt nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)}
+Nlpv lov lor lxv vdd pmos_lvt nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ latch, behind the pair's gain
+Nlpr lor lov lxr vdd pmos_lvt nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nlnv lov lor vss vss nmos_lvt nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ latch
+Nlnr lor lov vss vss nmos_lvt nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nlsv lov clk vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ reset
+Nlsr lor clk vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlxv lxv clk vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlxr lxr clk vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+
+* lower output latch: lov high sets lo
+Nlun lob lov vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ overpowers the keeper
+Nldn lo lor vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nlkp lo lob vdd vdd pmos_lvt nfin=1 l=42n asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ weak keeper
+Nlkn lo lob vss vss nmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nlbp lob lo vdd vdd pmos_lvt nfin=1 l=42n asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nlbn lob lo vss vss nmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+
+* wire loads
+Cw_thi thi vss {cwire}
+Cw_tlo tlo vss {cwire}
+Cw_clkb clkb vss {cwire}
+Cw_htail htail vss {cwire}
+Cw_hxv hxv vss {cwire}
+Cw_hxr hxr vss {cwire}
+Cw_hov hov vss {cwire}
+Cw_hor hor vss {cwire}
+Cw_hi hi vss {cwire}
+Cw_hib hib vss {cwire}
+Cw_ltail ltail vss {cwire}
+Cw_lxv lxv vss {cwire}
+Cw_lxr lxr vss {cwire}
+Cw_lov lov vss {cwire}
+Cw_lor lor vss {cwire}
+Cw_lo lo vss {cwire}
+Cw_lob lob vss {cwire}
+.ends vwin
