@@ -1,7 +1,8 @@
 * behavioural loop: spice/pll.sp on the behavioural views (spice/behav/), integer mode N = 22
 * (P = 6, static: the modulator is not in this deck), 250 MHz reference, band 10, pump code 8,
 * vctrl and C1 started at 0.325 V. Run by `make behav` at the typical corner's values; prints the
-* mean output frequency over 0.6-1.0 us (target 5.5 GHz) and the mean vctrl there.
+* mean output frequency over 0.6-1.0 us (target 5.5 GHz), the mean vctrl there, and the highest
+* level of the window outputs vhi and vlo there (both 0 V while vctrl stays in the window).
 .include ../build/behav/header.spice
 .include ../spice/behav/bias.sp
 .include ../spice/behav/pfd.sp
@@ -14,6 +15,7 @@
 .include ../spice/behav/div23.sp
 .include ../spice/behav/retime.sp
 .include ../spice/behav/precnt.sp
+.include ../spice/behav/vwin.sp
 .include ../spice/pll.sp
 * The four 2/3 cells as spice/mmd.sp chains them, P straight from the pins (no P register: P is
 * static here).
@@ -44,8 +46,11 @@ Vs1 s1 0 0
 Vs0 s0 0 {vdd}
 Ven en 0 {vdd}
 Vcnt cnt 0 0
-xpll vdd 0 ref out b4 b3 b2 b1 b0 i3 i2 i1 i0 p3 p2 p1 p0 hold s1 s0 en en cnt en fdiv c16 q3 q2 q1 q0 vctrl pll
+xpll vdd 0 ref out b4 b3 b2 b1 b0 i3 i2 i1 i0 p3 p2 p1 p0 hold s1 s0 en en cnt en fdiv c16 q3 q2 q1 q0 vctrl vhi vlo pll
 Cload out 0 1f
+* the window outputs: a wire and a one-fin gate each
+Cvhi vhi 0 {cwire+0.11f}
+Cvlo vlo 0 {cwire+0.11f}
 .ic v(vctrl)=0.325 v(xpll.xlf.c1n)=0.325
 .control
 set num_threads=1
@@ -55,5 +60,7 @@ meas tran tf2 when v(fdiv)=0.35 rise=240
 let fout_ghz = 22*90/(tf2-tf1)/1e9
 print fout_ghz
 meas tran vctrl_mean avg v(vctrl) from=0.6u to=1u
+meas tran vhi_max max v(vhi) from=0.6u to=1u
+meas tran vlo_max max v(vlo) from=0.6u to=1u
 .endc
 .end

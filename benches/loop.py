@@ -203,7 +203,7 @@ Vpfd_en pfd_en vss PULSE(0 {vdd} 1 10p 10p 1 2)
 {src}Vstart mstart vss PWL(0 {{vdd}} {st.t_start:.3e} {{vdd}} {st.t_start + 10e-12:.3e} 0)
 {cosim_text}
 xpll vdd vss ref out band4 band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 p0
-+ hold vsel1 vsel0 pfd_en osc_en cnt_en out_en fdiv c16 q3 q2 q1 q0 vctrl pll
++ hold vsel1 vsel0 pfd_en osc_en cnt_en out_en fdiv c16 q3 q2 q1 q0 vctrl vhi vlo pll
 * next stage: a copy of obuf's last stage on its own supply, so i(vdd) is the IP's alone
 Vddl vddl vss {{vdd}}
 Nldp outl out vddl vddl pmos_lvt nfin=36   $ copy of obuf's last stage
@@ -211,6 +211,15 @@ Nldn outl out vss vss nmos_lvt nfin=36     $ copy of obuf's last stage
 Cw_outl outl vss {{cwire}}
 * a 36-fin driver into 0.15 fF alone is too stiff for the trapezoidal steps
 Cl_outl outl vss 4f
+* the window outputs, each into a logic input on the load supply
+Cw_vhi vhi vss {{cwire}}
+Cw_vlo vlo vss {{cwire}}
+Nvhp vhil vhi vddl vddl pmos_lvt nfin=1 asej={{jarea(1)}} adej={{jarea(1)}} psej={{jperim(1)}} pdej={{jperim(1)}}
+Nvhn vhil vhi vss vss nmos_lvt nfin=1 asej={{jarea(1)}} adej={{jarea(1)}} psej={{jperim(1)}} pdej={{jperim(1)}}
+Nvlp vlol vlo vddl vddl pmos_lvt nfin=1 asej={{jarea(1)}} adej={{jarea(1)}} psej={{jperim(1)}} pdej={{jperim(1)}}
+Nvln vlol vlo vss vss nmos_lvt nfin=1 asej={{jarea(1)}} adej={{jarea(1)}} psej={{jperim(1)}} pdej={{jperim(1)}}
+Cw_vhil vhil vss {{cwire}}
+Cw_vlol vlol vss {{cwire}}
 .ic v(vdd)={vdd} v(vctrl)={s['vpre']:.4f} v(xpll.xlf.c1n)={s['vpre']:.4f}
 {st.options}
 """

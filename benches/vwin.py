@@ -135,23 +135,24 @@ def count_errors(readings, vdd):
 
 
 def fundamental(t, v, f0):
-    """Amplitude of the f0 component of v(t) over whole periods from t[0], a straight-line drift
-    removed first; t need not be evenly spaced."""
+    """Amplitude of the f0 component of v(t) over whole periods from t[0]: a least-squares fit of
+    an offset, a straight-line drift and the f0 tone together, each sample weighted by its share
+    of the time (t need not be evenly spaced). A drift removed on its own first would take part
+    of the tone with it."""
     t = np.asarray(t, float)
     v = np.asarray(v, float)
-    if len(t) < 4 or len(t) != len(v) or not np.all(np.isfinite(v)):
+    if len(t) < 8 or len(t) != len(v) or not np.all(np.isfinite(v)) or not np.all(np.isfinite(t)):
         raise sr.SimError("fundamental: no usable waveform")
     n = int(np.floor((t[-1] - t[0]) * f0 + 1e-6))
     if n < 1:
         raise sr.SimError("fundamental: less than one period")
     m = t <= t[0] + n / f0 + 1e-15
-    t, v = t[m], v[m]
-    v = v - np.polyval(np.polyfit(t, v, 1), t)
-    w = 2 * np.pi * f0
-    span = t[-1] - t[0]
-    a = 2 / span * np.trapezoid(v * np.cos(w * t), t)
-    b = 2 / span * np.trapezoid(v * np.sin(w * t), t)
-    return float(np.hypot(a, b))
+    t, v = t[m] - t[0], v[m]
+    w = np.sqrt(np.gradient(t))
+    x = 2 * np.pi * f0 * t
+    basis = np.column_stack([np.ones_like(t), t * f0, np.cos(x), np.sin(x)])
+    coef = np.linalg.lstsq(basis * w[:, None], v * w, rcond=None)[0]
+    return float(np.hypot(coef[2], coef[3]))
 
 
 # ---------------------------------------------------------------- decks

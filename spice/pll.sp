@@ -1,7 +1,7 @@
 * pll: analog core of pontil-synth
 * Include this level in the decks, with the cells from the cell netlist or from spice/behav/.
 .subckt pll vdd vss ref out band4 band3 band2 band1 band0 icp3 icp2 icp1 icp0 p3 p2 p1 p0
-+ hold vsel1 vsel0 pfd_en osc_en cnt_en out_en fdiv c16 q3 q2 q1 q0 vctrl
++ hold vsel1 vsel0 pfd_en osc_en cnt_en out_en fdiv c16 q3 q2 q1 q0 vctrl vhi vlo
 
 * analog blocks
 xbias vdd vss osc_en ibp ibn iref bias
@@ -14,6 +14,9 @@ xobuf vdd vss ck out_en out obuf
 xmmd  vdd vss ck p3 p2 p1 p0 mout mmd
 xret  vdd vss mout ck fdiv retime
 xpre  vdd vss ck cnt_en q3 q2 q1 q0 c16 precnt
+* The window is sampled at ref's falling edge, half a period after the pump's pulses, and
+* vhi/vlo settle within a nanosecond, well before the next rising edge where the logic reads them.
+xvwin vdd vss vctrl ref vhi vlo vwin
 
 * wire loads
 Cw_up up vss {cwire}

@@ -9,17 +9,17 @@ Cthi thi vss {1p*cfac}                      $ holds the tap through kickback
 Ctlo tlo vss {1p*cfac}
 
 * clock inverter for the NMOS comparator
-Nckp clkb clk vdd vdd pmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ drives 24 fins of gate
-Nckn clkb clk vss vss nmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nckp clkb clk vdd vdd pmos_lvt nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)} $ drives the NMOS side
+Nckn clkb clk vss vss nmos_lvt nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)}
 
 * upper comparator: NMOS StrongARM, evaluates while clkb is high
-Nht htail clkb vss vss nmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ tail
-Nhv hxv vctrl htail vss nmos_lvt nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)} $ 64 fins, 3.5 mV pair sigma
-Nhr hxr thi htail vss nmos_lvt nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)}
-Nhnv hov hor hxv vss nmos_lvt nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ latch, behind the pair's gain
-Nhnr hor hov hxr vss nmos_lvt nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
-Nhpv hov hor vdd vdd pmos_lvt nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ latch
-Nhpr hor hov vdd vdd pmos_lvt nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nht htail clkb vss vss nmos_lvt nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ tail
+Nhv hxv vctrl htail vss nmos_lvt nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)} $ 192 fins, 2 mV pair sigma
+Nhr hxr thi htail vss nmos_lvt nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Nhnv hov hor hxv vss nmos_lvt nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)} $ latch, behind the pair's gain
+Nhnr hor hov hxr vss nmos_lvt nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}
+Nhpv hov hor vdd vdd pmos_lvt nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)} $ latch
+Nhpr hor hov vdd vdd pmos_lvt nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}
 Nhsv hov clkb vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ reset
 Nhsr hor clkb vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Nhxv hxv clkb vdd vdd pmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
@@ -34,13 +34,13 @@ Nhbp hib hi vdd vdd pmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim
 Nhbn hib hi vss vss nmos_lvt nfin=1 l=42n asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 
 * lower comparator: PMOS StrongARM, evaluates while clk is low
-Nlt ltail clk vdd vdd pmos_lvt nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ tail
-Nlv lxv vctrl ltail vdd pmos_lvt nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)} $ 64 fins, 3.5 mV pair sigma
-Nlr lxr tlo ltail vdd pmos_lvt nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)}
-Nlpv lov lor lxv vdd pmos_lvt nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ latch, behind the pair's gain
-Nlpr lor lov lxr vdd pmos_lvt nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
-Nlnv lov lor vss vss nmos_lvt nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ latch
-Nlnr lor lov vss vss nmos_lvt nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nlt ltail clk vdd vdd pmos_lvt nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ tail
+Nlv lxv vctrl ltail vdd pmos_lvt nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)} $ 192 fins, 2 mV pair sigma
+Nlr lxr tlo ltail vdd pmos_lvt nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
+Nlpv lov lor lxv vdd pmos_lvt nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)} $ latch, behind the pair's gain
+Nlpr lor lov lxr vdd pmos_lvt nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}
+Nlnv lov lor vss vss nmos_lvt nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)} $ latch
+Nlnr lor lov vss vss nmos_lvt nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}
 Nlsv lov clk vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ reset
 Nlsr lor clk vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Nlxv lxv clk vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
@@ -53,6 +53,10 @@ Nlkp lo lob vdd vdd pmos_lvt nfin=1 l=42n asej={jarea(1)} adej={jarea(1)} psej={
 Nlkn lo lob vss vss nmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Nlbp lob lo vdd vdd pmos_lvt nfin=1 l=42n asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Nlbn lob lo vss vss nmos_lvt nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+
+* kickback cancellation
+Nhc clkb vctrl clkb vss nmos_lvt nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)} $ dummy of Nhv, opposite clock
+Nlc clk vctrl clk vdd pmos_lvt nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)} $ dummy of Nlv, opposite clock
 
 * wire loads
 Cw_thi thi vss {cwire}
