@@ -2,24 +2,24 @@
 
 Every seed (1001..1032) gets its own copy of the vwin cell, each device with delvtrand = svt1 /
 sqrt(nfin) x a normal draw (numpy default_rng(seed), the devices in file order). The copies run in
-two decks of one transient each, clocked together at 250 MHz from a pulse source through two
+four decks of one transient each (each edge, half the seeds a deck), clocked together at 250 MHz from a pulse source through two
 inverters, each output loaded by {cwire} and a 1-fin inverter. Each copy's vctrl sees the loop
 filter as the comparators see it in lock: C2 and R1 in parallel to a source that stands for C1
-(45 pF, which a kickback hardly moves). A step of that source moves vctrl at once through C2, so a
-new level is in place by the next sample.
+(45 pF, which a kickback hardly moves), with R1 cut to 1 kOhm in the search decks (R1_SEARCH). A
+step of that source moves vctrl at once through C2, so a new level is in place by the next sample.
 
-The decks search both thresholds of every copy at once, one decision a reference cycle: the run
-stops after each sample, reads hi and lo, and moves each copy's source by bisection (ngspice's
-stop, alter and resume). Eight decisions an edge over +-48 mV around the target leave a bracket of
-0.375 mV. Then four fixed levels, 10 mV inside and outside each edge, alternating, give the
-decision errors. A third deck runs one matched copy at each of 0.20, 0.325 and 0.45 V for the
+A deck searches its edge's threshold of every copy at once, one decision a reference cycle: the
+run stops after each sample, reads hi and lo, and moves each copy's source by bisection (ngspice's
+stop, alter and resume). Seven decisions over +-32 mV around the target leave a bracket of
+0.5 mV. Then two fixed levels, 10 mV inside and 10 mV outside the edge, give the decision
+errors. A third deck runs one matched copy at each of 0.20, 0.325 and 0.45 V for the
 supply current, the kickback charge per sample and vctrl's ripple at the reference frequency.
 
 Figures: vwin_offset_max_mv (worst |threshold - target| over seeds and both edges, the targets
 4/14 and 9/14 of this corner's vdd, that is 0.2857 and 0.6429 vdd), vwin_errors (wrong outputs at
 the four levels, both outputs, every seed), vwin_current_ua (mean supply current, worst of the
-three levels), vwin_kick_fc (largest charge into vctrl over one sampling edge), vwin_ripple_uv
-(amplitude of vctrl's 250 MHz component).
+three levels), vwin_kick_fc (largest charge into vctrl in a half period, that is one edge's
+kickback), vwin_ripple_uv (amplitude of vctrl's 250 MHz component, worst of the three levels).
 """
 import os
 import re
@@ -36,22 +36,31 @@ import spicerun as sr  # noqa: E402
 SEEDS = list(range(1001, 1033))
 GROUPS = 2
 RATIO = {"lo": 4 / 14, "hi": 9 / 14}
-SPAN = 0.048
-BITS = 8
+SPAN = 0.032
+BITS = 7
+WARM = 3
+# R1 of the search decks. A probe's step reaches vctrl through C2 less the cells' ~40 fF of input,
+# and the rest settles through R1: with the loop's 4 kOhm 1.7 % of each step was still missing at
+# the next sample (thresholds read up to 0.4 mV low when approached from below), with 1 kOhm 0.4 %.
+# The nominal deck keeps 4 kOhm for the kickback and ripple.
+R1_SEARCH = "1k"
 MARGIN = 0.010
 PERIOD = 4e-9
 RISE = 20e-12
 T_FIRST = 2e-9                  # first rising edge of the reference
 T_READ = 1.2e-9                 # after the sampling (falling) edge: outputs read, sources moved
-STEP = 5e-12                    # time step over the edges
+# Rungs of the retry ladder: the time step over the edges and the method. Transients here stop
+# now and then on a collapsing step at one grid and pass at another (ff_cold stopped 0.19 ns
+# after a sampling edge on the first rung).
+LADDER = ((5e-12, "gear"), (3e-12, "gear"), (5e-12, "trap"))
 LEVELS = (0.20, 0.325, 0.45)    # nominal deck
-NOMINAL_CYCLES = 6
-EDGE_WINDOW = 1.0e-9            # kickback charge: from 50 ps before an edge to this after it
+NOMINAL_CYCLES = 8
 
 
-def checks():
-    """The error levels in run order: (edge, sign), sign +1 outside the window, -1 inside."""
-    return [("lo", -1), ("lo", +1), ("hi", -1), ("hi", +1)]
+def checks(edge):
+    """The error levels of an edge in run order: (edge, sign), sign +1 outside the window, -1
+    inside. They alternate, so each decision follows one of the other kind."""
+    return [(edge, -1), (edge, +1)]
 
 
 def level(edge, sign, target):
@@ -192,25 +201,33 @@ def inverter(name, inp, out, fins, vdd="vdd"):
             f"Cw_{name} {out} 0 {{cwire}}\n")
 
 
-def common(cycles, copies):
+def common(cycles, copies, rung):
     """Supply, clock and its driver (a 4-fin and a 2-fin-a-copy inverter), short steps over the
-    edges."""
+    edges at the rung's step and method."""
+    step, method = rung
     edges = [T_FIRST + k * PERIOD for k in range(cycles + 1)]
     windows = [(0.0, 1.2e-9)]
     for e in edges:
         windows += [(e - 20e-12, e + 0.3e-9), (e + PERIOD / 2 - 20e-12, e + PERIOD / 2 + 0.8e-9),
                     (e + PERIOD / 2 + T_READ - 10e-12, e + PERIOD / 2 + T_READ + 0.1e-9)]
-    return ("Vdd vdd 0 pwl(0 0 1n {vdd})\n"
-            f"Vck ck0 0 {pl.clock_pwl(edges, PERIOD, RISE)}\n"
+    # high from the start, so the cells start in their reset state (see initial_ic)
+    pts = [(0.0, 1)]
+    for k, e in enumerate(edges):
+        if k:
+            pts += [(e, 0), (e + RISE, 1)]
+        pts += [(e + PERIOD / 2, 1), (e + PERIOD / 2 + RISE, 0)]
+    clock = "pwl(" + " ".join(f"{a:.6e} {{{b}*vdd}}" for a, b in pts) + ")"
+    return ("Vdd vdd 0 {vdd}\n"
+            f"Vck ck0 0 {clock}\n"
             + inverter("dr1", "ck0", "ckb", 4) + inverter("dr2", "ckb", "clk", 2 * copies)
-            + pl.step_limit(windows, STEP) + ".options method=gear\n")
+            + pl.step_limit(windows, step) + f".options method={method} itl1=500 itl6=500\n")
 
 
-def copy_lines(tag, cell, vdd_node, source):
+def copy_lines(tag, cell, vdd_node, source, r1="4k"):
     """One cell copy: its vctrl network (C2 and R1 to the source), outputs loaded."""
     return (f"Vs{tag} vs{tag} 0 {source}\n"
             f"C2{tag} vc{tag} vs{tag} {{1.41p*cfac}}\n"
-            f"R1{tag} vc{tag} vs{tag} {{4k*rfac}}\n"
+            f"R1{tag} vc{tag} vs{tag} {{{r1}*rfac}}\n"
             f"Vm{tag} vc{tag} vp{tag} 0\n"
             f"Cw_vp{tag} vp{tag} 0 {{cwire}}\n"
             f"X{tag} {vdd_node} 0 vp{tag} clk hi{tag} lo{tag} {cell}\n"
@@ -221,27 +238,31 @@ def copy_lines(tag, cell, vdd_node, source):
 
 
 def initial_ic(tags, vdd, start):
-    """Taps and vctrl at their levels from the start (the taps' RC is ~30 ns). Under uic a capacitor
-    starts at the difference of its nodes' .ic values, so the source node is listed too."""
-    ic = []
+    """Node sets for the operating point at t = 0, clock high: both comparators are then in reset
+    and only the output latches are bistable. A start from 0 V under uic left the taps 5 to 10 mV
+    off (the devices' inner nodes start at 0 V), which took over 50 ns to settle."""
+    ns = []
     for tag in tags:
-        ic += [f"v(x{tag}.thi)={RATIO['hi'] * vdd:.6f}", f"v(x{tag}.tlo)={RATIO['lo'] * vdd:.6f}",
-               f"v(vc{tag})={start:.6f}", f"v(vp{tag})={start:.6f}", f"v(vs{tag})={start:.6f}"]
-    return ".ic " + " ".join(ic) + "\n"
+        ns += [f"v(hi{tag})=0", f"v(lo{tag})=0", f"v(x{tag}.hib)={vdd:.6f}",
+               f"v(x{tag}.lob)={vdd:.6f}", f"v(vc{tag})={start:.6f}"]
+    return ".nodeset " + " ".join(ns) + "\n"
 
 
-def search_control(c, seeds, targets):
-    """Control lines of a search deck: the probes of every copy and both outputs at each."""
+def search_control(c, seeds, targets, edge):
+    """Control lines of a search deck for one edge: the probes of every copy and both outputs at
+    each, then the edge's error levels."""
     vdd = c["vdd"]
     lines = []
-    plan = [("lo", None)] * BITS + [("hi", None)] * BITS + [(e, s) for e, s in checks()]
+    # The first samples are not used: the taps move by up to 2 mV over the first cycles (at
+    # ff_cold, 12 ns time constant) before they sit at their level at the sampling instant.
+    plan = [(edge, 0)] * WARM + [(edge, None)] * BITS + checks(edge)
     for s in seeds:
-        lines += [f"let lb{s} = {targets['lo'] - SPAN:.6f}", f"let ub{s} = {targets['lo'] + SPAN:.6f}",
-                  f"let p{s} = {targets['lo']:.6f}"]
+        lines += [f"let lb{s} = {targets[edge] - SPAN:.6f}", f"let ub{s} = {targets[edge] + SPAN:.6f}",
+                  f"let p{s} = {targets[edge]:.6f}"]
     t_read = T_FIRST + PERIOD / 2 + T_READ
     lines += [f"stop when time > {t_read:.6e}",
-              f"tran 1p {T_FIRST + (len(plan) + 0.5) * PERIOD:.6e} 0 200p uic"]
-    for k, (edge, sign) in enumerate(plan):
+              f"tran 1p {T_FIRST + (len(plan) + 0.5) * PERIOD:.6e} 0 200p"]
+    for k, (_, sign) in enumerate(plan):
         lines.append("let n = length(time)")
         for s in seeds:
             lines += [f"let p_{s}_{k} = p{s}", f"let h_{s}_{k} = v(hi{s})[n-1]",
@@ -263,12 +284,8 @@ def search_control(c, seeds, targets):
                               f"let lb{s} = lb{s} + d * (p{s} - lb{s})",
                               f"let ub{s} = ub{s} + (1 - d) * (p{s} - ub{s})"]
                 lines.append(f"let p{s} = (lb{s} + ub{s}) / 2")
-            if nxt_sign is not None:
+            if nxt_sign in (-1, +1):
                 lines.append(f"let p{s} = {level(nxt_edge, nxt_sign, targets[nxt_edge]):.6f}")
-            elif nxt_edge != edge:
-                lines += [f"let lb{s} = {targets[nxt_edge] - SPAN:.6f}",
-                          f"let ub{s} = {targets[nxt_edge] + SPAN:.6f}",
-                          f"let p{s} = {targets[nxt_edge]:.6f}"]
             lines.append(f"alter vs{s} dc = $&p{s}")
         t_read += PERIOD
         lines += ["delete all", f"stop when time > {t_read:.6e}", "resume"]
@@ -278,13 +295,42 @@ def search_control(c, seeds, targets):
     return "\n".join(lines) + "\n", plan
 
 
-def run_search(c, name, seeds, cell_text, targets):
+def run_rungs(c, name, deck):
+    """Run deck(rung) -> (body, control) on the rungs of LADDER in turn until one reaches its end;
+    a run that stopped keeps its log as NAME_rungK.log. Returns the values."""
+    log = os.path.join(c["dir"], name + ".log")
+    for k, rung in enumerate(LADDER):
+        body, control = deck(rung)
+        try:
+            vals, _ = sr.run(c, name, body, control)
+            if k:
+                sr.info(f"{name}: ran on rung {k + 1} ({rung[0] * 1e12:.3g} ps, {rung[1]})")
+            return vals
+        except sr.SimError:
+            try:
+                with open(log, errors="replace") as f:
+                    stopped = sr.stop_info(f.read()) is not None
+            except OSError:
+                stopped = False
+            if not stopped or k == len(LADDER) - 1:
+                raise
+            os.replace(log, os.path.join(c["dir"], f"{name}_rung{k + 1}.log"))
+            sr.info(f"{name}: rung {k + 1} ({rung[0] * 1e12:.3g} ps, {rung[1]}) did not reach its "
+                    f"end (log kept as {name}_rung{k + 1}.log)")
+    raise sr.SimError(f"{name}: no rung given")
+
+
+def run_search(c, name, seeds, cell_text, targets, edge):
+    """One search deck: every seed's copy, vctrl starting at the edge's target. The two edges run
+    in decks of their own, because a step of 0.25 V from one to the other still left mV on
+    vctrl at the next sample (the cells' 40 fF of input against C2, recovering through R1)."""
     cells = "\n".join(mismatched(cell_text, f"vwin_{s}", s, c["svt1"]) for s in seeds)
-    control, plan = search_control(c, seeds, targets)
-    body = (common(len(plan) + 1, len(seeds)) + cells + "\n"
-            + "".join(copy_lines(str(s), f"vwin_{s}", "vdd", f"{targets['lo']:.6f}") for s in seeds)
-            + initial_ic([str(s) for s in seeds], c["vdd"], targets["lo"]))
-    vals, _ = sr.run(c, name, body, control)
+    control, plan = search_control(c, seeds, targets, edge)
+    rest = (cells + "\n"
+            + "".join(copy_lines(str(s), f"vwin_{s}", "vdd", f"{targets[edge]:.6f}", R1_SEARCH)
+                      for s in seeds)
+            + initial_ic([str(s) for s in seeds], c["vdd"], targets[edge]))
+    vals = run_rungs(c, name, lambda rung: (common(len(plan) + 1, len(seeds), rung) + rest, control))
     out = {}
     for s in seeds:
         rows = []
@@ -295,24 +341,26 @@ def run_search(c, name, seeds, cell_text, targets):
     return out, plan
 
 
-def run_nominal(c, name, cell_text):
-    """Matched copies at LEVELS, each on its own supply source: mean current, kickback charge
-    per edge and vctrl's ripple, over the last four cycles."""
+def run_nominal(c, name):
+    """Matched copies at LEVELS, each on its own supply source, over the last four of
+    NOMINAL_CYCLES: mean supply current, the charge into vctrl in each half period (from 50 ps
+    before an edge to 50 ps before the next, so each holds one edge's kickback and its settling)
+    and the amplitude of vctrl's ripple at the reference frequency."""
     vdd = c["vdd"]
     tags = [f"n{i}" for i in range(len(LEVELS))]
-    body = common(NOMINAL_CYCLES, len(tags))
-    for i, (tag, v) in enumerate(zip(tags, LEVELS)):
-        body += f"Vdd{tag} vdd{tag} 0 pwl(0 0 1n {{vdd}})\n"
-        body += copy_lines(tag, "vwin", f"vdd{tag}", f"{v:.4f}")
-    body += "".join(initial_ic([tag], vdd, v) for tag, v in zip(tags, LEVELS))
-    t0 = T_FIRST + (NOMINAL_CYCLES - 4) * PERIOD
-    t1 = T_FIRST + NOMINAL_CYCLES * PERIOD
+    rest = ""
+    for tag, v in zip(tags, LEVELS):
+        rest += f"Vdd{tag} vdd{tag} 0 {{vdd}}\n"
+        rest += copy_lines(tag, "vwin", f"vdd{tag}", f"{v:.4f}")
+    rest += "".join(initial_ic([tag], vdd, v) for tag, v in zip(tags, LEVELS))
+    t0 = T_FIRST + (NOMINAL_CYCLES - 4) * PERIOD - 50e-12
+    t1 = t0 + 4 * PERIOD
     wr = os.path.join(c["dir"], name + ".txt")
     vecs = " ".join(f"v(vc{t}) v(vs{t}) i(vm{t}) i(vdd{t})" for t in tags)
-    control = (f"tran 1p {t1 + 0.1e-9:.6e} 0 200p uic\n"
+    control = (f"tran 1p {t1 + 0.1e-9:.6e} 0 200p\n"
                "set wr_singlescale\n"
                f"wrdata {wr} {vecs}\n")
-    sr.run(c, name, body, control)
+    run_rungs(c, name, lambda rung: (common(NOMINAL_CYCLES, len(tags), rung) + rest, control))
     try:
         d = np.loadtxt(wr)
     except (OSError, ValueError) as e:
@@ -322,17 +370,17 @@ def run_nominal(c, name, cell_text):
     if t[-1] < t1:
         raise sr.SimError(f"{name}: the run stopped at {t[-1] * 1e9:.3f} ns")
     res = {}
-    for i, (tag, v) in enumerate(zip(tags, LEVELS)):
+    for i, v in enumerate(LEVELS):
         vc, vs, im, idd = d[:, 1 + 4 * i], d[:, 2 + 4 * i], d[:, 3 + 4 * i], d[:, 4 + 4 * i]
         m = (t >= t0) & (t <= t1)
-        current = -np.trapezoid(idd[m], t[m]) / (t1 - t0)
-        kicks = []
-        for k in range(NOMINAL_CYCLES - 4, NOMINAL_CYCLES):
-            for e in (T_FIRST + k * PERIOD, T_FIRST + k * PERIOD + PERIOD / 2):
-                w = (t >= e - 50e-12) & (t <= e + EDGE_WINDOW)
-                kicks.append(np.trapezoid(im[w], t[w]))
-        ripple = fundamental(t[m], (vc - vs)[m], 1 / PERIOD)
-        res[v] = {"current": current, "kick": kicks, "ripple": ripple,
+        halves = []
+        for k in range(8):
+            a = t0 + k * PERIOD / 2
+            w = (t >= a) & (t <= a + PERIOD / 2)
+            halves.append(np.trapezoid(im[w], t[w]))
+        res[v] = {"current": -np.trapezoid(idd[m], t[m]) / (t1 - t0),
+                  "rising": halves[0::2], "falling": halves[1::2],
+                  "ripple": fundamental(t[m], (vc - vs)[m], 1 / PERIOD),
                   "net": np.trapezoid(im[m], t[m]) / 4}
     return res
 
@@ -349,30 +397,30 @@ def main():
     size = -(-len(SEEDS) // GROUPS)
     groups = [SEEDS[i:i + size] for i in range(0, len(SEEDS), size)]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futs = [pool.submit(run_search, c, f"vwin_mc{i}", g, cell_text, targets)
-                for i, g in enumerate(groups)]
-        futs.append(pool.submit(run_nominal, c, "vwin_nominal", cell_text))
+        futs = [pool.submit(run_search, c, f"vwin_{edge}{i}", g, cell_text, targets, edge)
+                for edge in RATIO for i, g in enumerate(groups)]
+        futs.append(pool.submit(run_nominal, c, "vwin_nominal"))
         results = [f.result() for f in futs]
     nominal = results.pop()
 
-    thresholds, readings = {}, []
+    thresholds, readings, wrong = {}, [], {}
     for rows, plan in results:
+        edge = plan[0][0]
+        idx = [k for k, (_, sign) in enumerate(plan) if sign is None]
+        out = 1 if edge == "hi" else 2
         for s, seq in rows.items():
-            thresholds[s] = {}
-            for edge in RATIO:
-                idx = [k for k, (e, sign) in enumerate(plan) if e == edge and sign is None]
-                out = 1 if edge == "hi" else 2
-                thresholds[s][edge] = threshold([seq[k][0] for k in idx],
-                                                [bit(seq[k][out], vdd) for k in idx], edge)
-            for k, (edge, sign) in enumerate(plan):
-                if sign is not None:
-                    readings.append((expected(edge, sign), (seq[k][1], seq[k][2])))
-            errs = count_errors([(expected(e, sg), (seq[k][1], seq[k][2]))
-                                 for k, (e, sg) in enumerate(plan) if sg is not None], vdd)
-            sr.info(f"seed {s}: thresholds {thresholds[s]['lo']:.4f} "
-                    f"({(thresholds[s]['lo'] - targets['lo']) * 1e3:+.2f} mV), "
-                    f"{thresholds[s]['hi']:.4f} ({(thresholds[s]['hi'] - targets['hi']) * 1e3:+.2f} mV)"
-                    f", wrong outputs {errs}")
+            thresholds.setdefault(s, {})[edge] = threshold(
+                [seq[k][0] for k in idx], [bit(seq[k][out], vdd) for k in idx], edge)
+            mine = [(expected(e, sign), (seq[k][1], seq[k][2]))
+                    for k, (e, sign) in enumerate(plan) if sign in (-1, +1)]
+            readings += mine
+            wrong[s] = wrong.get(s, 0) + count_errors(mine, vdd)
+    for s in SEEDS:
+        th = thresholds.get(s, {})
+        if set(th) != set(RATIO):
+            raise sr.SimError(f"seed {s}: thresholds of {sorted(th)} only")
+        sr.info(f"seed {s}: thresholds {th['lo']:.4f} ({(th['lo'] - targets['lo']) * 1e3:+.2f} mV), "
+                f"{th['hi']:.4f} ({(th['hi'] - targets['hi']) * 1e3:+.2f} mV), wrong outputs {wrong[s]}")
     off, s_worst, e_worst = worst_offset(thresholds, targets)
     for edge in RATIO:
         x = np.array([thresholds[s][edge] - targets[edge] for s in SEEDS]) * 1e3
@@ -380,16 +428,17 @@ def main():
                 f"{x.min():+.2f} .. {x.max():+.2f} mV")
     sr.info(f"worst offset at seed {s_worst}, {e_worst} edge")
     for v, r in nominal.items():
-        k = np.array(r["kick"]) * 1e15
-        sr.info(f"matched at {v:.3f} V: supply {r['current'] * 1e6:.2f} uA, charge into vctrl at "
-                f"the rising edges {k[0::2].mean():+.3f} fC, at the falling (sampling) edges "
-                f"{k[1::2].mean():+.3f} fC, net a cycle {r['net'] * 1e15:+.4f} fC, ripple at "
-                f"250 MHz {r['ripple'] * 1e6:.1f} uV, spur {20 * np.log10(1e9 * r['ripple'] / (2 / PERIOD)):.1f}"
-                " dBc at a gain of 1 GHz/V")
+        up, down = np.mean(r["rising"]) * 1e15, np.mean(r["falling"]) * 1e15
+        sr.info(f"matched at {v:.3f} V: supply {r['current'] * 1e6:.2f} uA; charge into vctrl from "
+                f"the rising edge {up:+.3f} fC, from the falling (sampling) edge {down:+.3f} fC, net "
+                f"{r['net'] * 1e15:+.4f} fC a cycle; ripple at 250 MHz {r['ripple'] * 1e6:.1f} uV, "
+                f"{20 * np.log10(1e9 * r['ripple'] * PERIOD / 2):.1f} dBc of spur at a gain of "
+                "1 GHz/V (add 20 log10 of the gain in GHz/V)")
     sr.figure("vwin_offset_max_mv", off * 1e3)
     sr.figure("vwin_errors", count_errors(readings, vdd), "{:d}")
     sr.figure("vwin_current_ua", max(r["current"] for r in nominal.values()) * 1e6)
-    sr.figure("vwin_kick_fc", max(abs(q) for r in nominal.values() for q in r["kick"]) * 1e15)
+    sr.figure("vwin_kick_fc", max(abs(q) for r in nominal.values()
+                                  for q in r["rising"] + r["falling"]) * 1e15)
     sr.figure("vwin_ripple_uv", max(r["ripple"] for r in nominal.values()) * 1e6)
     sr.times(t_start)
 

@@ -103,8 +103,9 @@ def test_error_levels_and_their_answers():
     assert W.expected("lo", +1) == (0, 1)
     assert W.expected("hi", +1) == (1, 0)
     assert W.expected("hi", -1) == W.expected("lo", -1) == (0, 0)
-    # the run alternates inside and outside, so every decision follows a different one
-    assert [s for _, s in W.checks()] == [-1, +1, -1, +1]
+    # inside, then outside: the outside level follows a decision of the other kind
+    assert W.checks("lo") == [("lo", -1), ("lo", +1)]
+    assert W.checks("hi") == [("hi", -1), ("hi", +1)]
 
 
 def test_error_count():
