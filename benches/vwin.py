@@ -38,7 +38,7 @@ GROUPS = 2
 RATIO = {"lo": 4 / 14, "hi": 9 / 14}
 SPAN = 0.032
 BITS = 7
-WARM = 3
+WARM = 2
 # R1 of the search decks. A probe's step reaches vctrl through C2 less the cells' ~40 fF of input,
 # and the rest settles through R1: with the loop's 4 kOhm 1.7 % of each step was still missing at
 # the next sample (thresholds read up to 0.4 mV low when approached from below), with 1 kOhm 0.4 %.
@@ -47,12 +47,13 @@ R1_SEARCH = "1k"
 MARGIN = 0.010
 PERIOD = 4e-9
 RISE = 20e-12
-T_FIRST = 2e-9                  # first rising edge of the reference
+T_FIRST = 150e-9                # first rising edge; the taps settle before it (see initial_ic)
 T_READ = 1.2e-9                 # after the sampling (falling) edge: outputs read, sources moved
 # Rungs of the retry ladder: the time step over the edges and the method. Transients here stop
 # now and then on a collapsing step at one grid and pass at another (ff_cold stopped 0.19 ns
 # after a sampling edge on the first rung).
 LADDER = ((5e-12, "gear"), (3e-12, "gear"), (5e-12, "trap"))
+EDGE_STEPS = (0.15e-9, 0.45e-9)  # short steps after the reset and the sampling edges
 LEVELS = (0.20, 0.325, 0.45)    # nominal deck
 NOMINAL_CYCLES = 8
 
@@ -206,9 +207,9 @@ def common(cycles, copies, rung):
     edges at the rung's step and method."""
     step, method = rung
     edges = [T_FIRST + k * PERIOD for k in range(cycles + 1)]
-    windows = [(0.0, 1.2e-9)]
+    windows = [(0.0, 0.5e-9)]
     for e in edges:
-        windows += [(e - 20e-12, e + 0.3e-9), (e + PERIOD / 2 - 20e-12, e + PERIOD / 2 + 0.8e-9),
+        windows += [(e - 20e-12, e + EDGE_STEPS[0]), (e + PERIOD / 2 - 20e-12, e + PERIOD / 2 + EDGE_STEPS[1]),
                     (e + PERIOD / 2 + T_READ - 10e-12, e + PERIOD / 2 + T_READ + 0.1e-9)]
     # high from the start, so the cells start in their reset state (see initial_ic)
     pts = [(0.0, 1)]
@@ -220,7 +221,7 @@ def common(cycles, copies, rung):
     return ("Vdd vdd 0 {vdd}\n"
             f"Vck ck0 0 {clock}\n"
             + inverter("dr1", "ck0", "ckb", 4) + inverter("dr2", "ckb", "clk", 2 * copies)
-            + pl.step_limit(windows, step) + f".options method={method} itl1=500 itl6=500\n")
+            + pl.step_limit(windows, step) + f".options method={method}\n")
 
 
 def copy_lines(tag, cell, vdd_node, source, r1="4k"):
@@ -237,15 +238,38 @@ def copy_lines(tag, cell, vdd_node, source, r1="4k"):
             + inverter(f"l{tag}", f"lo{tag}", f"lol{tag}", 1))
 
 
+def inner_nodes(cell_text):
+    """The cell's own nets (not its ports, vdd or vss), in order of first use."""
+    lines = [ln.split("$")[0].split() for ln in cell_text.splitlines()]
+    ports = set(lines[0][2:]) if lines and lines[0] else set()
+    nets = []
+    for parts in lines:
+        if not parts or parts[0][0] not in "NnRrCc":
+            continue
+        for n in parts[1:5 if parts[0][0] in "Nn" else 3]:
+            if n not in ports and n not in nets and n != "0":
+                nets.append(n)
+    return nets
+
+
 def initial_ic(tags, vdd, start):
-    """Node sets for the operating point at t = 0, clock high: both comparators are then in reset
-    and only the output latches are bistable. A start from 0 V under uic left the taps 5 to 10 mV
-    off (the devices' inner nodes start at 0 V), which took over 50 ns to settle."""
-    ns = []
+    """The state at t = 0 (uic, vdd on, clock high): taps and vctrl at their levels, both
+    comparators and their latches in reset, the clock nodes at their levels. Under uic a
+    capacitor starts at the difference of its nodes' .ic values, so the source node is listed
+    too. The devices' inner nodes still start at 0 V, and the first step kicks the taps by 5 to
+    10 mV, so the clock stays high for T_FIRST while the taps settle. (The operating point is no
+    way round: with the dummies' drain and source on one node it was singular, and with 16
+    copies gmin and source stepping failed.)"""
+    ic = ["v(ckb)=0", f"v(clk)={vdd:.6f}"]
+    high = ("hxv", "hxr", "hov", "hor", "hib", "lob")
+    low = ("clkb", "lxv", "lxr", "lov", "lor")
     for tag in tags:
-        ns += [f"v(hi{tag})=0", f"v(lo{tag})=0", f"v(x{tag}.hib)={vdd:.6f}",
-               f"v(x{tag}.lob)={vdd:.6f}", f"v(vc{tag})={start:.6f}"]
-    return ".nodeset " + " ".join(ns) + "\n"
+        ic += [f"v(x{tag}.thi)={RATIO['hi'] * vdd:.6f}", f"v(x{tag}.tlo)={RATIO['lo'] * vdd:.6f}",
+               f"v(vc{tag})={start:.6f}", f"v(vp{tag})={start:.6f}", f"v(vs{tag})={start:.6f}",
+               f"v(hi{tag})=0", f"v(lo{tag})=0", f"v(hil{tag})={vdd:.6f}", f"v(lol{tag})={vdd:.6f}",
+               f"v(x{tag}.htail)={0.3 * vdd:.6f}", f"v(x{tag}.ltail)={0.6 * vdd:.6f}"]
+        ic += [f"v(x{tag}.{n})={vdd:.6f}" for n in high] + [f"v(x{tag}.{n})=0" for n in low]
+    return ".ic " + " ".join(ic) + "\n"
 
 
 def search_control(c, seeds, targets, edge):
@@ -254,14 +278,14 @@ def search_control(c, seeds, targets, edge):
     vdd = c["vdd"]
     lines = []
     # The first samples are not used: the taps move by up to 2 mV over the first cycles (at
-    # ff_cold, 12 ns time constant) before they sit at their level at the sampling instant.
+    # ff_cold, with a time constant of three cycles) as the kicks set in.
     plan = [(edge, 0)] * WARM + [(edge, None)] * BITS + checks(edge)
     for s in seeds:
         lines += [f"let lb{s} = {targets[edge] - SPAN:.6f}", f"let ub{s} = {targets[edge] + SPAN:.6f}",
                   f"let p{s} = {targets[edge]:.6f}"]
     t_read = T_FIRST + PERIOD / 2 + T_READ
     lines += [f"stop when time > {t_read:.6e}",
-              f"tran 1p {T_FIRST + (len(plan) + 0.5) * PERIOD:.6e} 0 200p"]
+              f"tran 1p {T_FIRST + (len(plan) + 0.5) * PERIOD:.6e} 0 200p uic"]
     for k, (_, sign) in enumerate(plan):
         lines.append("let n = length(time)")
         for s in seeds:
@@ -357,7 +381,7 @@ def run_nominal(c, name):
     t1 = t0 + 4 * PERIOD
     wr = os.path.join(c["dir"], name + ".txt")
     vecs = " ".join(f"v(vc{t}) v(vs{t}) i(vm{t}) i(vdd{t})" for t in tags)
-    control = (f"tran 1p {t1 + 0.1e-9:.6e} 0 200p\n"
+    control = (f"tran 1p {t1 + 0.1e-9:.6e} 0 200p uic\n"
                "set wr_singlescale\n"
                f"wrdata {wr} {vecs}\n")
     run_rungs(c, name, lambda rung: (common(NOMINAL_CYCLES, len(tags), rung) + rest, control))
