@@ -1,9 +1,9 @@
-"""Bench vwin: the window comparator's thresholds under mismatch, its decisions, kickback and current.
+"""Bench vwin: the window comparator's thresholds under mismatch, decisions, kickback, current.
 
 Every seed (1001..1032) gets its own copy of the vwin cell, each device with delvtrand = svt1 /
 sqrt(nfin) x a normal draw (numpy default_rng(seed), the devices in file order). The copies run in
-four decks of one transient each (each edge, half the seeds a deck), clocked together at 250 MHz from a pulse source through two
-inverters, each output loaded by {cwire} and a 1-fin inverter. Each copy's vctrl sees the loop
+four decks of one transient each (one edge and half the seeds a deck), clocked together at 250 MHz
+from a pulse source through two inverters, each output loaded by {cwire} and a 1-fin inverter. Each copy's vctrl sees the loop
 filter as the comparators see it in lock: C2 and R1 in parallel to a source that stands for C1
 (45 pF, which a kickback hardly moves), with R1 cut to 1 kOhm in the search decks (R1_SEARCH). A
 step of that source moves vctrl at once through C2, so a new level is in place by the next sample.
@@ -209,7 +209,8 @@ def common(cycles, copies, rung):
     edges = [T_FIRST + k * PERIOD for k in range(cycles + 1)]
     windows = [(0.0, 0.5e-9)]
     for e in edges:
-        windows += [(e - 20e-12, e + EDGE_STEPS[0]), (e + PERIOD / 2 - 20e-12, e + PERIOD / 2 + EDGE_STEPS[1]),
+        windows += [(e - 20e-12, e + EDGE_STEPS[0]),
+                    (e + PERIOD / 2 - 20e-12, e + PERIOD / 2 + EDGE_STEPS[1]),
                     (e + PERIOD / 2 + T_READ - 10e-12, e + PERIOD / 2 + T_READ + 0.1e-9)]
     # high from the start, so the cells start in their reset state (see initial_ic)
     pts = [(0.0, 1)]
