@@ -83,8 +83,10 @@ at the first step. The first two samples are not used. The search decks take 1 k
 R1, because with 4 kOhm 1.7 % of each probe's step was still missing at the next sample (the
 cells' 40 fF of input against C2). The kickback figures come from the deck with the real R1.
 
-The search reads within a quarter of a millivolt. Matched cells read the same threshold from a
-slow ramp up and a slow ramp down to 0.5 mV at tt and ff_cold (no hysteresis beyond that).
+The search reads within a quarter of a millivolt. A matched cell stepped by 0.5 mV a cycle over
++-10 mV, up and then down, switched between the same two steps both ways at each edge at tt and
+ff_cold: its thresholds lie within 0.5 mV of their targets, with no hysteresis that 0.5 mV steps
+can see (a development deck built on the bench's functions, a253dc1, 2026-12-22).
 
 ## Figures
 
@@ -120,3 +122,40 @@ average gate current under a pulsed drain moved between -25 and +13 nA with the 
 integration method, so we read the net as the integration's error and not as a load on vctrl.
 
 ## In the whole loop
+
+The lock deck (`signoff sim signoff/pll.toml lock --corner tt`) holds vwin inside pll, with vhi
+and vlo each into a 1-fin inverter on the load supply. On this branch (5e33ad6, out
+/tmp/vwin/lock_tt2) and on main (ef419d1, out /tmp/vwin/main_lock_tt), run side by side on
+2026-12-22 at a load of about 4:
+
+| Run | freq_error_ppm | model_error_pct | whole deck | CPU (s) |
+|---|---|---|---|---|
+| main ef419d1 | 8.33 | 3.11 | 360 s, 2.14 s a simulated ns | 384 |
+| with vwin 5e33ad6 | 0.77 | 2.79 | 394 s, 2.34 s a simulated ns | 417 |
+
+vwin adds 38 transistors to the deck's 481 and its loads 4 more, and the deck costs 9 % more,
+about what the device count says. Both runs take the same 37,600 time points at 4.49 ps.
+The frequency error moved with the start: with the same lock point (0.3231 V) and preset, the ring
+read -763 ppm before the release against -1799 ppm on main. We did not trace which part of vwin
+moves vctrl before the release. Both errors are far inside the 100 ppm of the row.
+
+With `save` and `wrdata` of that deck extended by vhi and vlo (a copy run by hand, not the bench),
+vlo stayed low throughout and vhi was high only until 37 ns: under uic the taps start at 0 V and
+charge with a time constant of 23 ns at tt (33 ns at ss_cold), so thi is below vctrl until then.
+From 40 ns to the end at 168 ns, through the whole lock, both stayed below 3 mV while vctrl moved
+between 0.315 and 0.343 V. After power-up the logic must not read vhi and vlo until the taps have
+settled (about 0.15 us at ss_cold), which the bias wait of 0.2 us covers.
+
+The power deck (`signoff sim signoff/pll.toml power --corner tt`, 2026-12-22) read 3.091 mW with
+vwin (5e33ad6) against 3.062 mW on main (ef419d1), locked at 6.5 GHz with vctrl near 0.41 V.
+
+The behavioural loop (`make behav`, spice/behav/vwin.sp: ideal comparators against the same
+ratios, sampled at clk's falling edge) locked at 5.4999 GHz with vctrl at 0.3645 V, and vhi and vlo
+stayed at 0 V from 0.6 to 1.0 us (5e33ad6, 2026-12-22).
+
+## Open
+
+- The refspur deck (pump, PFD and filter in lock) has no vwin, though vwin's kickback now sets
+  most of the reference spur (about -51 to -57 dBc against -69 to -81 dBc without it).
+- The logic does not read vhi and vlo yet, so the logic bench's two loss-of-lock cases stay missed
+  until the lock detector counts samples out of the window.
