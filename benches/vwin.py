@@ -239,20 +239,6 @@ def copy_lines(tag, cell, vdd_node, source, r1="4k"):
             + inverter(f"l{tag}", f"lo{tag}", f"lol{tag}", 1))
 
 
-def inner_nodes(cell_text):
-    """The cell's own nets (not its ports, vdd or vss), in order of first use."""
-    lines = [ln.split("$")[0].split() for ln in cell_text.splitlines()]
-    ports = set(lines[0][2:]) if lines and lines[0] else set()
-    nets = []
-    for parts in lines:
-        if not parts or parts[0][0] not in "NnRrCc":
-            continue
-        for n in parts[1:5 if parts[0][0] in "Nn" else 3]:
-            if n not in ports and n not in nets and n != "0":
-                nets.append(n)
-    return nets
-
-
 def initial_ic(tags, vdd, start):
     """The state at t = 0 (uic, vdd on, clock high): taps and vctrl at their levels, both
     comparators and their latches in reset, the clock nodes at their levels. Under uic a
