@@ -101,7 +101,7 @@ def bias_lines(c):
     nets = {"vdd": "vdd", "vss": "0", "en": "vdd", "ibp": "ibp", "ibn": "ibn", "iref": "iref"}
     out = [instance(c, "bias", "xb", nets)]
     if "iref" in ports(c, "bias"):
-        out.append("Nird iref iref vdd vdd pmos_slvt nfin=576 l=168n  $ iref's load, as vtoi's reference diode")
+        out.append(vcolib.iref_load(c, "Nird", "vdd"))
     return out
 
 

@@ -265,12 +265,25 @@ def _settled_core(c, band, vctrl, name, cells, extra, t_settle=60e-9):
     return "\n".join(f"{n} = {sr.need(vals, f'node{k}'):.6g}" for k, n in enumerate(ic))
 
 
+def iref_load(c, name, vdd_net):
+    """A copy of vtoi's reference diode (the device on iref with its gate on iref), taken from this
+    call's netlist, as the load of bias's iref in decks without vtoi."""
+    with open(c["netlist"]) as f:
+        text = f.read()
+    m = re.search(r"^\.subckt\s+vtoi\b.*?^\.ends", text, re.M | re.S | re.I)
+    line = m and re.search(r"^N\w+\s+iref\s+iref\s+(\S+)\s+(\S+)\s+(pmos_\w+\s+[^$\n]*)",
+                           m.group(0), re.M)
+    if not line or line.group(1) != "vdd":
+        raise sr.SimError("vtoi has no reference diode on iref in the netlist")
+    return f"{name} iref iref {vdd_net} {vdd_net} {line.group(3).strip()}"
+
+
 def _bias_nodeset(c, name, cells=None, extra=""):
     """.nodeset line with the node voltages of the bias cell alone (en = 1, iref into a diode)."""
     sub = (cells or {}).get("bias", "bias")
     body = "\n".join(([extra.rstrip()] if extra else []) + [
         "Vdda vdda 0 {vdd}", "Ven_bias enb 0 {vdd}", f"xbias vdda 0 enb ibp ibn iref {sub}",
-        "Npd iref iref vdda vdda pmos_slvt nfin=576 l=168n"]) + "\n"
+        iref_load(c, "Npd", "vdda")]) + "\n"
     _, text = sr.run(c, name, body, "op\nprint all")
     vals = re.findall(r"^\s*(xbias\.\w+|ibn|ibp|iref)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
     if not vals:
