@@ -26,7 +26,8 @@ Figures (all from this call's simulations):
                              share of the static phase error before device mismatch
   preset_vlo_v, preset_vmid_v, preset_vhi_v   vctrl with hold = 1, vsel 00 / 01 / 10 (11 = vmid,
                              checked)
-  preset_settle_ns           C1 from 0 V to within 1 % of vmid after hold rises
+  preset_settle_ns           the trim's presets in turn (0 V to vmid, vmid to vlo, vlo to vhi):
+                             the slowest step's time until vctrl and C1 stay within 1 % of its size
   lf_leak_na                 largest current the filter draws from vctrl with hold = 0
   start_ns                   from that start, the time after which the pump stays at its steady
                              UP current (1 %), its net charge per in-phase cycle at its steady
@@ -113,7 +114,9 @@ def main():
     sr.figure("preset_vmid_v", pv[1])
     sr.figure("preset_vhi_v", pv[2])
     info(f"presets over vdd: {pv[0] / c['vdd']:.4f} {pv[1] / c['vdd']:.4f} {pv[2] / c['vdd']:.4f}")
-    sr.figure("preset_settle_ns", pl.preset_settle_ns(c, "lf_settle"))
+    worst, steps = pl.preset_settle_ns(c, "lf_settle")
+    info("preset steps to 1 % of their size: " + ", ".join(f"{k} {v:.1f} ns" for k, v in steps.items()))
+    sr.figure("preset_settle_ns", worst)
     sr.figure("lf_leak_na", pl.lf_leak(c, "lf_leak") * 1e9)
 
     st = pl.startup(c, "pump_start", code=0, t_stop=START_STOP, grids=START_GRIDS)

@@ -23,7 +23,7 @@ presets(c, name) -> {vsel: volts}
     with hold = 1 at this corner's vdd, the filter alone (the idle pump adds no current to vctrl),
     from the operating point; checks that the C1 node sits at the same voltage.
 
-preset_settle_ns(c, name) -> ns
+preset_settle_ns(c, name) -> (ns, {step: ns})
     hold rises at 10 ns with vsel = 01; vctrl and C1 start at 0 V: the time both are within 1 % of
     the final value.
 
@@ -315,27 +315,80 @@ def presets(c, name="presets"):
     return out
 
 
+PRESET_STEPS = ((1, "0 V to vmid"), (0, "vmid to vlo"), (2, "vlo to vhi"))
+PRESET_SEGMENT = 1.2e-6      # each preset's time before the next: over 15 time constants at ss_cold
+
+
 def preset_settle_ns(c, name="preset_settle"):
-    """hold rises at 10 ns with vsel = 01 (vmid); C1 and vctrl start at 0 V."""
-    body = _lf_body("pwl(0 0 10n 0 10.02n {vdd})", 1)
-    # The transient starts from an empty filter (uic); the value at 1.5 us is the target.
-    body2 = body + ".ic v(vctrl)=0 v(xlf.c1n)=0\n"
-    ctl = [
-        "tran 0.1n 1.5u 0 {tmax} uic",
-        "let vfin = v(vctrl)[length(v(vctrl))-1]",
-        "let cfin = v(xlf.c1n)[length(v(vctrl))-1]",
-        "let lo = 0.99*vfin",
-        "meas tran tv when v(vctrl)=lo rise=last",
-        "meas tran tc when v(xlf.c1n)=lo rise=last",
-        "print tv tc vfin cfin",
-    ]
-    vals, _, _ = run_ladder(c, name,
-                            lambda tm, sh: (body2, "\n".join(ctl).format(tmax=f"{tm:.4e}")),
-                            (1e-9, 0.5e-9, 0.25e-9))
-    tv, tcap, vfin, cfin = sr.need(vals, "tv", "tc", "vfin", "cfin")
-    if abs(vfin - cfin) > 2e-3:
-        raise sr.SimError(f"preset_settle: not settled by 1.5 us ({vfin:.4f} vs {cfin:.4f} V)")
-    return (max(tv, tcap) - 10e-9) * 1e9
+    """The presets as pumptrim steps them, from an empty filter: hold rises at 10 ns with vmid,
+    then vlo and vhi follow PRESET_SEGMENT apart. Each step's time until vctrl and C1 both stay
+    within 1 % of the step's size from the level they end at. Returns (worst step in ns,
+    {step: ns}); raises SimError if a segment has not settled to 0.1 % of its step by its end."""
+    t0 = 10e-9
+    times = [t0 + k * PRESET_SEGMENT for k in range(len(PRESET_STEPS))]
+    t_end = times[-1] + PRESET_SEGMENT
+
+    def source(name_, node, bit):
+        pts = ["0", "0"]
+        level = 0
+        for t, (sel, _) in zip(times, PRESET_STEPS):
+            new = (sel >> bit) & 1
+            pts += [f"{t:.4e}", f"{{{level}*vdd}}", f"{t + 20e-12:.4e}", f"{{{new}*vdd}}"]
+            level = new
+        return f"{name_} {node} 0 pwl({' '.join(pts)})"
+
+    body = "\n".join([
+        "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+        f"Vhold hold 0 pwl(0 0 {t0:.4e} 0 {t0 + 20e-12:.4e} {{vdd}})",
+        source("Vs1", "vsel1", 1), source("Vs0", "vsel0", 0),
+        "Xlf vdd vss vctrl hold vsel1 vsel0 lf",
+        ".ic v(vctrl)=0 v(xlf.c1n)=0"]) + "\n"
+    wr = os.path.join(c["dir"], name + ".txt")
+    ctl = ["set wr_singlescale", "set wr_vecnames",
+           "tran 0.1n {end:.4e} 0 {{tmax}} uic".format(end=t_end),
+           f"wrdata {wr} v(vctrl) v(xlf.c1n)"]
+    run_ladder(c, name, lambda tm, sh: (body, "\n".join(ctl).format(tmax=f"{tm:.4e}")),
+               (1e-9, 0.5e-9, 0.25e-9))
+    if not os.path.exists(wr):
+        raise sr.SimError(f"{name}: no waveform written")
+    d = np.loadtxt(wr, skiprows=1)
+    os.remove(wr)
+    if d.ndim != 2 or d.shape[1] != 3 or d[-1, 0] < 0.999 * t_end:
+        raise sr.SimError(f"{name}: the waveform does not reach the run's end")
+    return settle_steps(d[:, 0], d[:, 1:], times, PRESET_SEGMENT, [n for _, n in PRESET_STEPS])
+
+
+def settle_steps(t, v, starts, segment, names, share=0.01, tail=0.1, tail_share=1e-3):
+    """Settling of a stepped waveform: t (s), v (n x k, every column a node that must settle),
+    steps at `starts`, each `segment` long. For each step, the time after its start from which
+    every column stays within `share` of the step's size of the level it ends at. Returns (worst
+    ns, {name: ns}); raises SimError if a step is under 1 mV or still moves by more than
+    `tail_share` of its size over the last `tail` of its segment."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float).reshape(len(t), -1)
+    out = {}
+    for start, name in zip(starts, names):
+        end = start + segment
+        inside = (t >= start) & (t <= end)
+        if np.count_nonzero(inside) < 10:
+            raise sr.SimError(f"settling: too few points in step '{name}'")
+        worst = 0.0
+        for k in range(v.shape[1]):
+            before = float(np.interp(start, t, v[:, k]))
+            ts, vs = t[inside], v[inside, k]
+            final = vs[-1]
+            size = abs(final - before)
+            if size < 1e-3:
+                raise sr.SimError(f"settling: step '{name}' moves by {size * 1e3:.2f} mV only")
+            late = ts >= end - tail * segment
+            if np.ptp(vs[late]) > tail_share * size:
+                raise sr.SimError(f"settling: step '{name}' has not settled by its segment's end")
+            out_band = np.nonzero(np.abs(vs - final) > share * size)[0]
+            if len(out_band):
+                j = out_band[-1]
+                worst = max(worst, float(ts[min(j + 1, len(ts) - 1)] - start))
+        out[name] = worst * 1e9
+    return max(out.values()), out
 
 
 def lf_leak(c, name="lf_leak"):

@@ -32,9 +32,9 @@ Npsn pre s0b m1 vss nmos_lvt nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jpe
 Npsp pre vsel0 m1 vdd pmos_lvt nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)}
 
 * --- preset gates
-Ngvn vctrl hold pre vss nmos_rvt nfin=8 l=84n asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ rvt, long, low leakage
+Ngvn vctrl hold pre vss nmos_rvt nfin=32 l=84n asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)} $ vlo in time; rvt, long, low leakage
 Ngvp vctrl holdb pre vdd pmos_lvt nfin=96 asej={jarea(96)} adej={jarea(96)} psej={jperim(96)} pdej={jperim(96)} $ ~0.4 kOhm at ss_cold
-Ngcn c1n hold pre vss nmos_rvt nfin=8 l=84n asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ charges C1 directly
+Ngcn c1n hold pre vss nmos_rvt nfin=32 l=84n asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)} $ charges C1 directly
 Ngcp c1n holdb pre vdd pmos_lvt nfin=96 asej={jarea(96)} adej={jarea(96)} psej={jperim(96)} pdej={jperim(96)}
 
 * --- wire loads
