@@ -372,13 +372,15 @@ def test_jitter_needs_both_lock_points():
 def test_instance_wires_by_port_name_and_refuses_unknown_ports(tmp_path):
     net = tmp_path / "cells.sp"
     net.write_text(".subckt bias vdd vss en ibp ibn iref\n.ends bias\n"
-                   ".subckt cp vdd vss up vctrl\n.ends cp\n")
+                   ".subckt cp vdd vss up vctrl\n.ends cp\n"
+                   ".subckt vtoi vdd vss vctrl iref vring\n"
+                   "Npd iref iref vdd vdd pmos_slvt nfin=576 l=168n\n.ends vtoi\n")
     c = {"netlist": str(net)}
     assert noiselib.instance(c, "cp", "xcp", {"vdd": "a", "vss": "0", "up": "u", "vctrl": "v"}) \
         == "xcp a 0 u v cp"
     lines = noiselib.bias_lines(c)
     assert lines[0] == "xb vdd 0 vdd ibp ibn iref bias"
-    assert lines[1].startswith("Nird iref iref vdd vdd")
+    assert lines[1] == "Nird iref iref vdd vdd pmos_slvt nfin=576 l=168n"
     with pytest.raises(sr.SimError):
         noiselib.instance(c, "cp", "xcp", {"vdd": "a", "vss": "0", "up": "u"})
     with pytest.raises(sr.SimError):
