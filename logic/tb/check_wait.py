@@ -4,8 +4,9 @@
 
 LOG is a tb_pll_ctrl log, whose PRESETWAIT lines give the reference cycles from each preset
 change to the Kvco window after it. SETTLE_CSV is tests/cases/preset_settle.csv, the pump bench's
-preset_settle_ns (C1 from 0 V to 1 % of vmid) by corner. The shortest wait must cover five time
-constants of the slowest corner, tau = preset_settle_ns / ln 100. Prints one line per miss and,
+preset_settle_ns (the slowest of the trim's preset steps to 1 % of its size) by corner. The
+shortest wait must cover five time constants of the slowest corner, tau = preset_settle_ns /
+ln 100. Prints one line per miss and,
 last, "wait_done waits <n> failures <m>".
 """
 import math
