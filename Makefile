@@ -52,7 +52,7 @@ signoff: deps
 
 # Outside CI: every bench at every corner with each local net's wire load doubled, beside the
 # 1x run that `make test` left in build/signoff/pll; the table goes into doc/wire-loads.md.
-CORNER_BENCHES := vco mmd pump lock power precnt loop vcomm drift pfdcp refspur
+CORNER_BENCHES := vco mmd pump lock power precnt loop vcomm drift pfdcp refspur icpmm vwin
 wireload: deps
 	@test -d build/signoff/pll/spec || { echo "wireload: run make test first (the 1x run)"; exit 1; }
 	signoff sim $(CONFIG) $(CORNER_BENCHES) -j $(JOBS) --at cwire=0.3e-15 --out build/signoff/wire2x
@@ -60,7 +60,7 @@ wireload: deps
 
 # Outside CI: each block's shortest bench at the combinations of the specification's ranges
 # that the five corners do not hold; the table goes into doc/crossings.md.
-CROSS_BENCHES := pump drift precnt mmd
+CROSS_BENCHES := pump icpmm vwin drift precnt mmd
 CROSSINGS := ss_cold:vdd=0.735 ss_hot:vdd=0.735 ss_cold:rfac=0.8,cfac=0.8 \
              ff_hot:vdd=0.665 ff_cold:vdd=0.665 ff_hot:rfac=1.2,cfac=1.2
 crossings: deps
