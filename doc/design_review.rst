@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed twice by reviewers who had no part in it. The first round read the plan
-(R1-R9), the second read the first transistor cut against the revised plan (R10-R20), beside five
-cases found while building it (C1-C5). Each row gives the failing case, its severity, the fix or
+(R1-R9), the second read the first transistor cut against the revised plan (R10-R20), beside six
+cases found while building it (C1-C6). Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. Severity is *high* where the case stops
 lock or misses a row of the specification, *medium* where it eats a budget or hides a fault, and
 *low* where it only costs time or clarity.
@@ -145,3 +145,8 @@ commit, 2026-12-21, timed on two cores (taskset), in which every bench ran at ev
      - medium
      - Carried into R12
      - See R12
+   * - C6
+     - Documents gave an earlier circuit's figures, lacked vhi, vlo and the window rule, and hid that spur and phase-error benches omit vwin
+     - medium
+     - Figures from CI cea4058, pins, window and omissions stated
+     - README and datasheet, from CI cea4058's logs

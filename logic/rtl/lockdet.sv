@@ -4,8 +4,8 @@
 // A Gray-coded counter in the fdiv domain counts divider edges, and the reference domain samples
 // it at each window boundary. Four windows in a row with exactly 32 edges declare lock. Once
 // locked, a window off by two or more, or two windows in a row off by one, is a loss, and so are
-// 64 reference cycles in a row with vctrl outside 0.20-0.45 V (vhi or vlo from the analog core's
-// window comparators). Without lock 64 windows after enable, the attempt times out.
+// 64 reference cycles in a row with vctrl outside 4/14 to 9/14 of vdd (vhi or vlo from the
+// analog core's window comparators). Without lock 64 windows after enable, the attempt times out.
 module lockdet (
     input  logic       clk,
     input  logic       rst_n,

@@ -35,8 +35,8 @@ module pll_ctrl #(
     input  logic        fdiv,
     input  logic        c16,
     input  logic [3:0]  q,
-    input  logic        vhi,             // vctrl above 0.45 V, sampled on ref_clk
-    input  logic        vlo,             // vctrl below 0.20 V, sampled on ref_clk
+    input  logic        vhi,             // vctrl above 9/14 of vdd, sampled on ref_clk
+    input  logic        vlo,             // vctrl below 4/14 of vdd, sampled on ref_clk
 
     // any error flag set
     output logic        error

@@ -45,6 +45,7 @@ has locked, so software only has to write the ratio.
 | Output | 5.0 to 6.5 GHz on out, rail to rail into its next stage |
 | Ratio | N = NINT + NFRAC/64 from 20 to 26 (26 only as an integer) |
 | Loop bandwidth | about 11 MHz closed-loop, under a twentieth of the reference |
+| Control window | vctrl from 4/14 to 9/14 of vdd (0.20 to 0.45 V at 0.7 V), watched by the window comparator vwin. The pump, phase error and spur figures are over 0.20-0.45 V |
 
 The corners that every figure below is judged at are tt (0.70 V, 25 C), ss_cold (0.665 V, -40 C, R
 and C +20 %), ss_hot (0.665 V, 125 C, R and C -20 %), ff_cold (0.735 V, -40 C, R +20 %, C -20 %)
@@ -65,7 +66,7 @@ held (hold = 1) or at a restart.
 | Pin | Dir | Domain | Meaning |
 |---|---|---|---|
 | vdd, vss | supply | - | 0.7 V supply and ground of every block |
-| ref | in | ref | 250 MHz reference into the PFD |
+| ref | in | ref | 250 MHz reference into the PFD and the clock of vwin |
 | out | out | ring | the output clock, low while out_en is low, into a load equal to its next stage (the benches use a copy of obuf's last stage, 36 + 36 fins, and its wire) |
 | band<4:0> | in | ref, static | band DAC code of the ring, from the band search |
 | icp<3:0> | in | ref, static | pump current code, near-geometric (about 1.14 a step), from the pump trim |
@@ -80,10 +81,12 @@ held (hold = 1) or at a restart.
 | c16 | out | ring / 16 | prescaler carry, one rising edge every 16 gated ring cycles |
 | q<3:0> | out | ring | gated ring cycles mod 16, valid only while cnt_en is low |
 | vctrl | out | analog | the control voltage, brought out for observation and the benches' initial condition. Any load on it adds to C2 (1.41 pF), so it should be left open |
+| vhi | out | ref | vctrl above 9/14 of vdd, decided while ref is low |
+| vlo | out | ref | vctrl below 4/14 of vdd, decided while ref is low |
 
 The P window is the mmd bench's worst over its runs at tt, which its 12 GHz stress run (1.25 times
-the ring's planned top) sets. P must settle within 736.7 ps of a rising fdiv edge,
-and it is then held for 596.8 ps before the next one. In ring cycles the window is
+the ring's planned top) sets. P must settle within 740.4 ps of a rising fdiv edge,
+and it is then held for 592.8 ps before the next one. In ring cycles the window is
 about 8.5 cycles to the load and 7 after it, so it is wider in time at the output's own 5.0 to 6.5
 GHz. The logic's flow times p<3:0> against the same load point at the slow corner, where the window
 grows with the ring's period. With the ring at its fastest in lock (7.55 GHz) and 50 ps kept for
@@ -109,6 +112,7 @@ logic's port (flow/constraint.sdc).
 | fdiv | in | 1 | clock | retimed divider output |
 | c16 | in | 1 | clock | prescaler carry |
 | q | in | 4 | ring | prescaler count, read only while counting is stopped |
+| vhi, vlo | in | 1 each | ref | vctrl above or below the control window, from the core's vwin |
 | error | out | 1 | ref | any of the ERROR flags set |
 
 The parameter W (18) is the modulator's accumulator width. The logic has three clocks: ref_clk,
@@ -118,8 +122,8 @@ changes with the ring itself. Every crossing is inside the logic, through its ow
 flow) times ref_clk at 4 ns, fdiv at 2.25 ns (its shortest period while the modulator runs, ratio
 17 at the top of the lock window) and c16 at 1.5 ns (the ring's highest frequency over 16, with 20
 % margin), with a 5 % derate at the slow and fast library corners. flow/constraint.sdc holds the
-budgets of every port and crossing, each with its reason. The routed block holds 5502 cells
-without fill and taps in the flow bench of CI 57d2ac5, 561 of them flops (doc/dev/flow-notes.md), and is shown in
+budgets of every port and crossing, each with its reason. The routed block holds 5481 cells
+without fill and taps in 646.0 um^2 in the flow bench of CI cea4058, and is shown in
 doc/plots/routed_logic.png.
 
 ## Registers
@@ -175,7 +179,7 @@ the order keeps its seed and does not toggle.
 For example, MODE = 0x21 selects MASH 1-1, and MODE = 0x01 or 0x31 selects MASH 1-1-1. Every row of
 the specification is judged in MASH 1-1-1 and in integer mode, so the lower orders hold no row. The
 model compares the orders at 22 + 16/64 with seeds 1 0 0 on the blocks of one loop run at tt
-(`signoff sim signoff/pll.toml loop --corner tt` on ca1085c, 2026-12-21, printed by `make modes`):
+(`signoff sim signoff/pll.toml loop --corner tt` on ca1085c, 2026-12-21, an earlier circuit, printed by `make modes`):
 
 | Order | Largest spur at 22 + 16/64 | Worst spur at 22 + 1/64, 2/64, 63/64 | Pump on-time | Jitter, 10 kHz to 125 MHz |
 |---|---|---|---|---|
@@ -215,8 +219,9 @@ registers and calibrates. The table gives the logic's own counts in reference cy
 | 7 | LOCKED | out_en = 1, the output runs | |
 
 The loop model replays these decisions on each corner's measured blocks over N = 20..26 and 64
-counter phases. Its worst time from reset to within 100 ppm, in microseconds and against the
-specification's 5, is 3.844 (ss_cold).
+counter phases. The frequency is the mean over 128-cycle (512 ns) windows and must stay within
+100 ppm for 128 more cycles. The worst time from reset to within 100 ppm, in microseconds and
+against the specification's 5, is 3.752 (ss_cold).
 
 ### Calibration
 
@@ -234,7 +239,7 @@ logic/rtl/trim_pkg.sv that the difference stays under, which holds Icp Kvco / N 
 (unity gain near 7 MHz). Because the pump's unit current is a V/R current of the filter's own
 resistor type, Icp R1 follows neither R nor vdd, and the trim needs the ring's gain alone. Row
 loop_gain_budget holds the loop gain after the trim within 20 % of its target over N = 20..26, and
-its worst error in % is 14.38 (ff_hot).
+its worst error in % is 9.69 (ss_hot).
 
 ### Ratio and mode changes
 
@@ -251,10 +256,9 @@ write of 22 + 20/64 steps closed-loop, while 22 + 21/64 or 23 restarts.
 ### Loss of lock
 
 Once locked, the lock detector keeps counting fdiv edges in 32-cycle windows. A window off by two
-or more, or two windows in a row off by one, is a loss of lock. out_en then falls and the sequence
-restarts at the band search. A loss clears the count of failed attempts. Note that the lock
-detector counts edges and does not watch vctrl, so the loop can hold lock with vctrl outside its
-0.20-0.45 V window (signoff/pending, vctrl-window).
+or more, or two windows in a row off by one, is a loss of lock, and so are 64 reference cycles in
+a row with vhi or vlo set. out_en then falls and the sequence restarts at the band search. A loss
+clears the count of failed attempts.
 
 ### Errors
 
@@ -273,7 +277,7 @@ trim are skipped and CODE is used. With both, the loop closes 100 cycles after t
 
 ## Specification and results
 
-Every figure in this section is from one CI run, CI 57d2ac5, made by `bash .ci/run` in a clean clone,
+Every figure in this section is from one CI run, CI cea4058, made by `bash .ci/run` in a clean clone,
 which runs `signoff run signoff/pll.toml` over every row and corner (README names the run's commit,
 date and cores). "Figures" lists the corners tt,
 ss_cold, ss_hot, ff_cold and ff_hot, and "Worst" is the worst of them with its corner. Figures
@@ -283,54 +287,60 @@ from transistors are from schematics with wire loads, not from extracted layout.
 
 | Row | Requirement | Limit | Figures | Worst | Source |
 |---|---|---|---|---|---|
-| range_low | lowest band, bottom of the control window (vco.f_low_ghz) | <= 5.0 GHz | tt 3.83, ss_cold 3.416, ss_hot 4.767, ff_cold 3.135, ff_hot 4.555 | 4.767 (ss_hot) | transistors |
-| range_high | highest band, top of the window (vco.f_high_ghz) | >= 6.5 GHz | tt 8.171, ss_cold 7.7, ss_hot 8.682, ff_cold 7.243, ff_hot 8.727 | 7.243 (ff_cold) | transistors |
-| band_overlap | least overlap of adjacent bands, % of a band step (vco.overlap_min_pct) | >= 30 % | tt 535.1, ss_cold 499.2, ss_hot 437, ff_cold 557.1, ff_hot 568.1 | 437 (ss_hot) | transistors |
-| bw_low | closed-loop bandwidth after trim, least over N = 20..26 (loop.bw_min_mhz) | >= 7 MHz | tt 10.63, ss_cold 9.946, ss_hot 10.05, ff_cold 10.73, ff_hot 11.02 | 9.946 (ss_cold) | model on this corner's blocks |
-| bw_high | the same, greatest (loop.bw_max_mhz) | <= 16 MHz | tt 11.32, ss_cold 10.79, ss_hot 11.66, ff_cold 11.44, ff_hot 12.56 | 12.56 (ff_hot) | model on this corner's blocks |
-| peaking | closed-loop peaking after trim, worst over N (loop.peaking_db) | <= 2 dB | tt 0.9265, ss_cold 0.7502, ss_hot 1.323, ff_cold 0.9477, ff_hot 0.9341 | 1.323 (ss_hot) | model on this corner's blocks |
-| rj_integer | random jitter 10 kHz to 125 MHz, integer, 5.5 GHz (loop.rj_int_ps) | <= 4 ps rms, tt | 3.689 | tt | model estimate from .noise and the ring's impulse sensitivity |
-| rj_fractional | the same at 22 + 16/64, MASH 1-1-1, quantisation included (loop.rj_frac_ps) | <= 20 ps rms, tt | 6.846 | tt | model estimate |
-| lock_time | cold start to within 100 ppm, calibration included, worst over N (loop.lock_time_us) | <= 5 us | tt 3.692, ss_cold 3.844, ss_hot 3.604, ff_cold 3.676, ff_hot 3.724 | 3.844 (ss_cold) | event model replaying the logic |
-| frac_spur (stretch) | worst fractional spur at 22 + 1/64, 2/64 and 63/64, seeds preloaded (loop.frac_spur_dbc) | <= -40 dBc | tt -36.32, ss_cold -36.99, ss_hot -33.22, ff_cold -35.07, ff_hot -34.8 | -33.22 (ss_hot) | model |
-| ref_spur | reference spur, integer, ripple in lock times the ring's gain (refspur.ref_spur_dbc) | <= -35 dBc | tt -69.2, ss_cold -80.6, ss_hot -75.44, ff_cold -79.28, ff_hot -71.86 | -69.2 (tt) | transistors |
-| static_phase_error | before trim, integer, over the lock window and 32 mismatch seeds (pfdcp.spe_ps) | <= 20 ps | tt 7.548, ss_cold 11.7, ss_hot 8.489, ff_cold 6.715, ff_hot 7.383 | 11.7 (ss_cold) | transistors |
-| lock_freq | whole transistor loop at 22 + 16/64, MASH in d_cosim, mean frequency error after lock (lock.freq_error_ppm) | <= 100 ppm | tt 14.45, ss_cold 43.9, ss_hot 18.38, ff_cold 16.75, ff_hot 10.98 | 43.9 (ss_cold) | whole transistor loop |
-| model_match | model against transistors on a reference phase step, largest error as a share of its peak (lock.model_error_pct) | <= 20 % | tt 3.23, ss_cold 4.16, ss_hot 4.67, ff_cold 1.63, ff_hot 1.83 | 4.67 (ss_hot) | model and whole transistor loop |
-| power | whole loop locked at 6.5 GHz (N = 26, integer), output into its next stage (power.total_mw) | <= 20 mW, tt | 1.149 | tt | transistors (logic not included) |
+| range_low | lowest band, bottom of the control window (vco.f_low_ghz) | <= 5.0 GHz | tt 3.796, ss_cold 3.314, ss_hot 4.594, ff_cold 3.179, ff_hot 4.571 | 4.594 (ss_hot) | transistors |
+| range_high | highest band, top of the window (vco.f_high_ghz) | >= 6.5 GHz | tt 8.126, ss_cold 7.516, ss_hot 8.079, ff_cold 7.374, ff_hot 8.787 | 7.374 (ff_cold) | transistors |
+| band_overlap | least overlap of adjacent bands, % of a band step (vco.overlap_min_pct) | >= 30 % | tt 528.1, ss_cold 508.9, ss_hot 404.6, ff_cold 554, ff_hot 546.2 | 404.6 (ss_hot) | transistors |
+| bw_low | closed-loop bandwidth after trim, least over N = 20..26 (loop.bw_min_mhz) | >= 7 MHz | tt 10.59, ss_cold 9.984, ss_hot 9.428, ff_cold 9.778, ff_hot 9.703 | 9.428 (ss_hot) | model on this corner's blocks |
+| bw_high | the same, greatest (loop.bw_max_mhz) | <= 16 MHz | tt 11.69, ss_cold 11.72, ss_hot 10.77, ff_cold 11.39, ff_hot 11.78 | 11.78 (ff_hot) | model on this corner's blocks |
+| peaking | closed-loop peaking after trim, worst over N (loop.peaking_db) | <= 2 dB | tt 0.9299, ss_cold 0.7498, ss_hot 1.378, ff_cold 1, ff_hot 1.005 | 1.378 (ss_hot) | model on this corner's blocks |
+| rj_integer | random jitter 10 kHz to 125 MHz, integer, 5.5 GHz (loop.rj_int_ps) | <= 4 ps rms, tt | 2.103 | tt | model estimate from .noise and the ring's impulse sensitivity |
+| rj_fractional | the same at 22 + 16/64, MASH 1-1-1, quantisation included (loop.rj_frac_ps) | <= 20 ps rms, tt | 5.103 | tt | model estimate |
+| lock_time | cold start to within 100 ppm, calibration included, worst over N (loop.lock_time_us). The frequency is the mean over 128-cycle (512 ns) windows and must stay within 100 ppm for 128 more cycles | <= 5 us | tt 3.696, ss_cold 3.752, ss_hot 3.6, ff_cold 3.66, ff_hot 3.74 | 3.752 (ss_cold) | event model replaying the logic |
+| frac_spur (stretch) | worst fractional spur at 22 + 1/64, 2/64 and 63/64, seeds preloaded (loop.frac_spur_dbc) | <= -40 dBc | tt -35.28, ss_cold -34.72, ss_hot -32.11, ff_cold -36.91, ff_hot -34.60 | -32.11 (ss_hot) | model |
+| ref_spur | reference spur, integer, ripple in lock times the ring's gain (refspur.ref_spur_dbc). PFD, pump and filter without vwin, whose kickback on vctrl and load on ref are not included | <= -35 dBc | tt -69.59, ss_cold -72.61, ss_hot -75.48, ff_cold -74.82, ff_hot -68.60 | -68.60 (ff_hot) | transistors |
+| static_phase_error | before trim, integer, over 0.20-0.45 V and 32 mismatch seeds (pfdcp.spe_ps). PFD, pump and filter without vwin, whose kickback on vctrl and load on ref are not included | <= 20 ps | tt 8.267, ss_cold 10.62, ss_hot 10.46, ff_cold 10.49, ff_hot 6.946 | 10.62 (ss_cold) | transistors |
+| lock_freq | whole transistor loop at 22 + 16/64, MASH in d_cosim, mean frequency error after lock (lock.freq_error_ppm) | <= 100 ppm | tt 12.94, ss_cold 46.42, ss_hot 10.87, ff_cold 20.77, ff_hot 8.08 | 46.42 (ss_cold) | whole transistor loop |
+| model_match | model against transistors on a reference phase step, largest error as a share of its peak (lock.model_error_pct) | <= 20 % | tt 1.98, ss_cold 3.74, ss_hot 3.74, ff_cold 3.48, ff_hot 1.90 | 3.74 (ss_cold) | model and whole transistor loop |
+| power | whole loop locked at 6.5 GHz (N = 26, integer), output into its next stage (power.total_mw) | <= 20 mW, tt | 3.225 | tt | transistors (logic not included) |
 | logic_failures | failed checks of the logic's benches (logic.failures) | 0 | 0 | - | Verilator and Icarus |
-| flow_setup | worst setup slack of the routed logic, slow library corner (flow.setup_slack_ns) | >= 0 ns | 0.3432 | - | OpenROAD flow |
-| flow_hold | worst hold slack, fast library corner (flow.hold_slack_ns) | >= 0 ns | 0.0168 | - | OpenROAD flow |
+| flow_setup | worst setup slack of the routed logic, slow library corner (flow.setup_slack_ns) | >= 0 ns | 0.2524 | - | OpenROAD flow |
+| flow_hold | worst hold slack, fast library corner (flow.hold_slack_ns) | >= 0 ns | 0.0166 | - | OpenROAD flow |
 | flow_drc | design-rule violations left after routing (flow.drc_violations) | 0 | 0 | - | OpenROAD flow |
 
 frac_spur is a stretch row, which is printed and gates nothing. The specification also asks the
 whole loop to lock at tt as its first met row. That is row lock_tt, judged on lock_freq's figure at
-tt (14.45 ppm).
+tt (12.94 ppm).
 
 ### The project's own rows
 
-These rows come from the design reviews (R5, R6, R10, R11, R18, R19 and the second review's cases)
+These rows come from the design reviews (R5, R6, R10, R11, R18, R19, R21, R22, R27 and the second review's cases)
 and from the architecture's budgets. They are judged in the same run.
 
 | Row | Requirement | Limit | Figures | Worst | Source |
 |---|---|---|---|---|---|
-| ck_rail | ring clock's high level at bands 0, 16, 31, both window ends, share of vdd (vco.ck_high_min_frac) | >= 0.9 | tt 1.02, ss_cold 1.026, ss_hot 1.022, ff_cold 1.013, ff_hot 1.009 | 1.009 (ff_hot) | transistors |
+| ck_rail | ring clock's high level at bands 0, 16, 31, both window ends, share of vdd (vco.ck_high_min_frac) | >= 0.9 | tt 1.016, ss_cold 1.024, ss_hot 1.018, ff_cold 1.017, ff_hot 1.012 | 1.012 (ff_hot) | transistors |
 | mmd_static_p1 | divider at band 31, window top, P = 1: wrong periods (vco.mmd_err_p1) | 0 | tt 0, ss_cold 0, ss_hot 0, ff_cold 0, ff_hot 0 | 0 (tt) | transistors |
 | mmd_static_p14 | the same at P = 14 (vco.mmd_err_p14) | 0 | tt 0, ss_cold 0, ss_hot 0, ff_cold 0, ff_hot 0 | 0 (tt) | transistors |
 | mmd_mash_5g56 | divider and retime at 5.5625 GHz with a recorded MASH sequence (mmd.mmd_err_5g56) | 0, tt | 0 | tt | transistors |
 | mmd_int_6g5 | the same at 6.5 GHz, N = 26 (mmd.mmd_err_6g5) | 0, tt | 0 | tt | transistors |
-| retime_setup | mmd output edge to the retime's sampling instant (mmd.setup_margin_ps) | >= 0 ps, tt | 40.21 | tt | transistors |
-| retime_hold | sampling instant to the next mmd edge (mmd.hold_margin_ps) | >= 0 ps, tt | 37.35 | tt | transistors |
+| retime_setup | mmd output edge to the retime's sampling instant (mmd.setup_margin_ps) | >= 0 ps, tt | 37.52 | tt | transistors |
+| retime_hold | sampling instant to the next mmd edge (mmd.hold_margin_ps) | >= 0 ps, tt | 36.93 | tt | transistors |
 | lock_p_sequence | cycles in which P at the mmd pins differs from the model's sequence (lock.p_pin_mismatches) | 0, tt | tt 0, ss_cold 0, ss_hot 0, ff_cold 0, ff_hot 0 | 0 (tt) | whole transistor loop |
-| icp_span | pump code span (pump.icp_span) | >= 6 | tt 7.035, ss_cold 7.091, ss_hot 6.77, ff_cold 7.048, ff_hot 6.802 | 6.77 (ss_hot) | transistors |
-| icp_step | largest pump code step (pump.icp_step_max_pct) | <= 20 % | tt 16.18, ss_cold 16.27, ss_hot 16.12, ff_cold 16.17, ff_hot 16.07 | 16.27 (ss_cold) | transistors |
-| pfd_overlap | UP-DN overlap at the pump (pump.pfd_overlap_ps) | <= 45 ps | tt 21, ss_cold 24, ss_hot 26, ff_cold 16, ff_hot 16 | 26 (ss_hot) | transistors |
+| icp_span | pump code span (pump.icp_span) | >= 6 | tt 7.002, ss_cold 7.114, ss_hot 6.436, ff_cold 7.128, ff_hot 6.52 | 6.436 (ss_hot) | transistors |
+| icp_step | largest pump code step (pump.icp_step_max_pct) | <= 20 % | tt 15.11, ss_cold 15.36, ss_hot 14.98, ff_cold 15.18, ff_hot 14.78 | 15.36 (ss_cold) | transistors |
+| pfd_overlap | UP-DN overlap at the pump (pump.pfd_overlap_ps) | <= 45 ps | tt 26, ss_cold 30, ss_hot 35, ff_cold 21, ff_hot 21 | 35 (ss_hot) | transistors |
 | pfd_missing_edge | fb stopped for 1 us: cycles with UP not held on or DN not off (pump.missing_edge_errors) | 0 | tt 0, ss_cold 0, ss_hot 0, ff_cold 0, ff_hot 0 | 0 (tt) | transistors |
-| loop_gain_budget | loop gain after trim against its target, worst over N (loop.gain_err_max_pct) | <= 20 % | tt 4.612, ss_cold 7.919, ss_hot 9.219, ff_cold 5.77, ff_hot 14.38 | 14.38 (ff_hot) | model on this corner's blocks |
+| loop_gain_budget | loop gain after trim against its target, worst over N (loop.gain_err_max_pct) | <= 20 % | tt 7.432, ss_cold 7.662, ss_hot 9.69, ff_cold 7.441, ff_hot 8.365 | 9.69 (ss_hot) | model on this corner's blocks |
 | precnt_two_window | prescaler windows with no reset, 12 and 3 GHz: windows counted wrong (precnt.count_errors) | 0 | tt 0, ss_cold 0, ss_hot 0, ff_cold 0, ff_hot 0 | 0 (tt) | transistors |
 | precnt_gate_offset | the same windows: gated edges that differ from ck's (precnt.gate_offset_errors) | 0 | tt 0, ss_cold 0, ss_hot 0, ff_cold 0, ff_hot 0 | 0 (tt) | transistors |
-| band_overlap_mm | band overlap under mismatch, seeds 1001..1032 (vcomm.overlap_min_pct) | >= 30 % | tt 403.2, ss_cold 358.4, ss_hot 366.5, ff_cold 371.4, ff_hot 450.6 | 358.4 (ss_cold) | transistors |
-| lock_drift | band chosen at this corner, then every other supply and temperature: least distance of vctrl to the window's edges (drift.margin_mv) | >= 20 mV | tt 79.3, ss_cold 83.7, ss_hot 39.2, ff_cold 79.4, ff_hot 41.7 | 39.2 (ss_hot) | transistors |
+| band_overlap_mm | band overlap under mismatch, seeds 1001..1032 (vcomm.overlap_min_pct) | >= 30 % | tt 510.4, ss_cold 491.8, ss_hot 377.8, ff_cold 521.7, ff_hot 521.8 | 377.8 (ss_hot) | transistors |
+| lock_drift | band chosen at this corner, then every other supply and temperature: least distance of vctrl to the window's edges (drift.margin_mv) | >= 20 mV | tt 90.3, ss_cold 64.8, ss_hot 30.5, ff_cold 59.1, ff_hot 54.5 | 30.5 (ss_hot) | transistors |
+| ring_fom | the free-running ring's phase-noise FOM at N = 22, fed by V-to-I and bias, on its own power (loop.ring_fom_dbc), against the thermal limit of -165.2 dBc/Hz | >= -165 dBc/Hz | tt -157.51, ss_cold -157.39, ss_hot -158.94, ff_cold -157.02, ff_hot -158.23 | -158.94 (ss_hot) | model estimate from .noise and the ring's impulse sensitivity |
+| icp_mismatch | UP current against the nominal pump, seeds 1001..1032, codes 0, 8, 15 over 0.20-0.45 V (icpmm.icp_err_max_pct) | <= 4 % | tt 2.069, ss_cold 2.439, ss_hot 1.981, ff_cold 2.502, ff_hot 1.765 | 2.502 (ff_cold) | transistors |
+| icp_step_seed | largest pump code step at any seed (icpmm.icp_step_seed_max_pct) | <= 20 % | tt 15.87, ss_cold 16.35, ss_hot 15.52, ff_cold 16.18, ff_hot 15.32 | 16.35 (ss_cold) | transistors |
+| icp_monotonic | seeds with a code whose UP current is below the code below it (icpmm.icp_nonmonotonic) | 0 | tt 0, ss_cold 0, ss_hot 0, ff_cold 0, ff_hot 0 | 0 (tt) | transistors |
+| vwin_offset | vwin, worst distance of either threshold from 4/14 or 9/14 of vdd, seeds 1001..1032 (vwin.vwin_offset_max_mv) | <= 15 mV | tt 6.75, ss_cold 6.75, ss_hot 7.25, ff_cold 6.75, ff_hot 7.25 | 7.25 (ss_hot) | transistors |
+| vwin_decisions | vwin, wrong vhi or vlo with vctrl 10 mV inside and outside each threshold, every seed (vwin.vwin_errors) | 0 | tt 0, ss_cold 0, ss_hot 0, ff_cold 0, ff_hot 0 | 0 (tt) | transistors |
 
 The mmd rows are judged at tt alone to keep CI within its time. The mmd bench ran at the other four
 corners and at the six crossings outside CI, on 6437602, 2026-12-21, and counted every period right
@@ -340,26 +350,28 @@ row).
 
 ### Other characteristics
 
-These figures are printed by the same benches in CI 57d2ac5 but hold no row. They are what a designer
+These figures are printed by the same benches in CI cea4058 but hold no row. They are what a designer
 needs beside the rows.
 
 | Characteristic | Unit | Condition | Figure | Bench |
 |---|---|---|---|---|
-| Band step, largest | MHz | every band and corner | 153.2 (ss_hot) | vco |
-| Fine range, least share of f | % | every band | tt 21.2, ss_cold 21.85, ss_hot 12.77, ff_cold 24.41, ff_hot 18.81 | vco |
-| Kvco / N, least | MHz/V | every band and corner | 120 (ss_hot) | vco |
-| Kvco / N, greatest | MHz/V | every band and corner | 243.8 (ff_cold) | vco |
-| Supply pushing | MHz/mV | 5.5 GHz, vdd +-10 mV | tt 0.5898, ss_cold 1.093, ss_hot 2.032, ff_cold 0.3522, ff_hot 0.4704 | vco |
-| Phase margin, least | degrees | N = 20..26 | 62.14 (ss_cold) | loop |
-| Pump current at code 0 | uA | tt | 19.6 | pump |
-| Pump current at code 15 | uA | tt | 137.9 | pump |
-| Pump current over the lock window | % | largest change of a code's UP current | 7.732 (ss_hot) | pump |
-| UP-DN mismatch | % | worst over codes and the window | 1.325 (ff_cold) | pump |
-| Presets vlo, vmid, vhi | V | tt | 0.2096, 0.3244, 0.4391 | pump |
-| Preset settling | ns | C1 from 0 V to within 1 % of vmid | 629.6 (ss_cold) | pump |
-| Filter leakage | nA | current drawn from vctrl with hold = 0 | 2.919 (ss_hot) | pump |
-| Start of the pump and bias | ns | from vdd on, to the steady state | 16.3 (ss_cold) | pump |
+| Band step, largest | MHz | every band and corner | 148.8 (tt) | vco |
+| Fine range, least share of f | % | every band | tt 21.01, ss_cold 22.22, ss_hot 9.969, ff_cold 24.59, ff_hot 18.18 | vco |
+| Kvco / N, least | MHz/V | chord over 0.20-0.45 V, every band and corner | 94.96 (ss_hot) | vco |
+| Kvco / N, greatest | MHz/V | chord over 0.20-0.45 V, every band and corner | 245.7 (ff_cold) | vco |
+| Supply pushing | MHz/mV | 5.5 GHz, vdd +-10 mV | tt 1.074, ss_cold 1.58, ss_hot 3.119, ff_cold 0.8289, ff_hot 0.8963 | vco |
+| Phase margin, least | degrees | N = 20..26 | 60.94 (ss_cold) | loop |
+| Pump current at code 0 | uA | tt | 19.71 | pump |
+| Pump current at code 15 | uA | tt | 138 | pump |
+| Pump current over 0.20-0.45 V | % | largest change of a code's UP current | 3.484 (ss_hot) | pump |
+| UP-DN mismatch | % | worst over codes and the window, at DC, DN's bias at its idle value | 1.272 (ss_hot) | pump |
+| Presets vlo, vmid, vhi | V | tt | 0.2097, 0.3243, 0.439 | pump |
+| Preset settling | ns | the slowest of the trim's preset steps (0 V to vmid, vmid to vlo, vlo to vhi) to within 1 % of its size | 323.1 (ss_cold) | pump |
+| Filter leakage | nA | current drawn from vctrl with hold = 0 | 8.892 (ff_hot) | pump |
+| Start of the pump and bias | ns | from vdd on, to the steady state | 44.3 (ss_cold) | pump |
 | Dead zone | ps | PFD and pump, before trim | 0 (tt) | pfdcp |
+
+With pulses DN rises above UP at high codes, which folds the modulator's noise (frac-spur).
 
 ## Power by block
 
@@ -371,10 +383,10 @@ and its loads at their own operating points.
 
 | Part | Condition | Unit | tt | Worst | Bench |
 |---|---|---|---|---|---|
-| Analog core, whole loop | locked at 6.5 GHz | mW | 1.149 | tt only | power |
-| Bias, V-to-I and ring | the loaded point nearest 6.5 GHz (6.746 GHz at tt) | mW | 0.6837 | 0.9285 (ff_hot) | vco |
-| The ring's loads: obuf into its next stage, precnt (off), mmd and retime | the same point | mW | 0.1068 | 0.1306 (ff_hot) | vco |
-| mmd and retime alone | 6.5 GHz, N = 26 | uW | 21.7 | tt only | mmd |
+| Analog core, whole loop | locked at 6.5 GHz | mW | 3.225 | tt only | power |
+| Bias, V-to-I and ring | the loaded point nearest 6.5 GHz (6.719 GHz at tt) | mW | 2.735 | 3.091 (ff_hot) | vco |
+| The ring's loads: obuf into its next stage, precnt (off), mmd and retime | the same point | mW | 0.1281 | 0.1537 (ff_hot) | vco |
+| mmd and retime alone | 6.5 GHz, N = 26 | uW | 28.0 | tt only | mmd |
 | PFD, pump, filter | | | not measured apart | | |
 | Logic (pll_ctrl) | | | not measured (the flow reports no power) | | |
 
@@ -386,22 +398,24 @@ IP at 6.5 GHz is 5.5 mW, with 0.5 mW for the logic.
 
 Jitter is a model estimate. ngspice has no periodic noise analysis and its devices are silent in
 transient, so the loop bench takes each source's noise from .noise at points of the ring's cycle
-and the ring's impulse sensitivity from charge kicks, and the phase-domain model shapes them. In CI 57d2ac5
-(loop bench at tt, 5.5 GHz, N = 22, integer) the 3.689 ps rms split into V-to-I and bias
-3.078 ps, ring 1.811 ps, pump and PFD 0.760 ps, R1 0.525 ps and divider and retime 0.042 ps. In
-MASH mode at 22 + 16/64 the quantisation added 4.384 ps and its folding by the pump's non-linearity
-3.340 ps, for 6.846 ps in all. The free-running ring alone read -82.0 dBc/Hz at 1 MHz with a
-flicker corner of 9 kHz in the same run.
+and the ring's impulse sensitivity from charge kicks, and the phase-domain model shapes them. In
+CI cea4058 (loop bench at tt, 5.5 GHz, N = 22, integer) the 2.103 ps rms split into V-to-I and
+bias 1.861 ps, pump and PFD 0.640 ps, ring 0.532 ps, R1 0.516 ps and divider and retime 0.047 ps.
+In MASH mode at 22 + 16/64 the quantisation gave 4.444 ps, the pump and PFD 1.395 ps (on for 3.32 %
+of the cycle, against 0.70 % in integer mode) and the folding by the pump's non-linearity 0.517
+ps, for 5.103 ps in all. In the same run the free-running ring, fed by V-to-I and bias, read -81.2
+dBc/Hz at 1 MHz (FOM -157.5 dBc/Hz on its own 712.4 uW, against a thermal limit of -165.2), and
+its devices alone -92.6 dBc/Hz with a flicker corner of 15.2 kHz.
 
 | Plot | What it shows |
 |---|---|
-| doc/plots/tuning_tt.png | the 32 tuning curves at tt over the 0.20-0.45 V window (bench vco) |
+| doc/plots/tuning_tt.png | the 32 tuning curves at tt over 0.20-0.45 V (bench vco) |
 | doc/plots/lock_tt.png | the whole transistor loop at tt: vctrl, the output frequency and the phase error after a reference phase step, transistors against the model (bench lock) |
 | doc/plots/phase_noise.png | phase noise by source at 5.5 GHz, integer, tt (bench loop) |
 | doc/plots/routed_logic.png | pll_ctrl as routed by the OpenROAD flow, metals and vias only (bench flow's run, drawn by doc/plots/routed_logic.py) |
 
-The first three are from CI 57d2ac5. The routed logic is drawn from the routed GDS of the flow bench in CI 57d2ac5 by
-doc/plots/routed_logic.py.
+The first three are from CI cea4058. The routed logic is drawn from the routed GDS of the flow
+bench in CI cea4058 by doc/plots/routed_logic.py.
 
 ![tuning curves at tt](plots/tuning_tt.png) ![lock at tt](plots/lock_tt.png)
 ![phase noise by source at tt](plots/phase_noise.png) ![routed logic](plots/routed_logic.png)
@@ -413,7 +427,8 @@ every bench at every corner with each local net's wire load doubled (0.30 fF in 
 `make wireload`) and sets each row's margin beside the 1x run. doc/crossings.md runs the pump,
 drift, precnt and mmd benches at the six combinations of process, supply, temperature and R C that
 the corners do not hold (`make crossings`). The two documents hold the runs of record, both made
-on ca1085c, 2026-12-21, whose circuits are those of this datasheet.
+on ca1085c, 2026-12-21, on an earlier circuit than this datasheet's, and have not been run
+again since.
 
 At 2x every row met at 1x was met again. Most rows moved by a few per cent of their margin and
 the ring slowed by about 0.5 %. The rows set by chains of small gates moved most: pfd_overlap grew
@@ -443,10 +458,10 @@ an SoC at 0.7 V, and the kit is the reason for most of what differs.
 | Modulator | 6-bit accumulators, integer, first, second or third order, seeds (Sections III and IV) | 18-bit accumulators, integer, first order, MASH 1-1 or MASH 1-1-1, seeds |
 | Loop filter | off chip, bandwidth about 150 kHz for least jitter (Section VIII), 100 kHz in the settling tests (Section IX) | on chip, R1 4 kOhm, C1 45 pF, C2 1.41 pF, about 11 MHz |
 | Charge pump | differential, npn input pairs, 125 to 1875 uA in eight binary steps (Section V) | single-ended current steering, FinFET switches, about 20 to 140 uA in 16 near-geometric steps, trimmed by the logic |
-| Jitter | below 0.9 degrees rms from 100 Hz to 10 MHz in the 5 GHz band (Section IX), which is about 0.47 ps at 5.3 GHz | 3.689 ps rms from 10 kHz to 125 MHz, integer, tt (model estimate) |
-| Oscillator noise | -120 dBc/Hz at 1 MHz (Section IX) | -82 dBc/Hz at 1 MHz, free-running ring (CI 57d2ac5) |
-| Spurs | below -50 dBc in every band (Section IX) | worst reference spur (dBc) -69.2 (tt), worst fractional spur (dBc, model) -33.22 (ss_hot) |
-| Settling | 20 to 50 us between channels (Section IX) | from cold start, calibration included, worst (us) 3.844 (ss_cold) |
+| Jitter | below 0.9 degrees rms from 100 Hz to 10 MHz in the 5 GHz band (Section IX), which is about 0.47 ps at 5.3 GHz | 2.103 ps rms from 10 kHz to 125 MHz, integer, tt (model estimate) |
+| Oscillator noise | -120 dBc/Hz at 1 MHz (Section IX) | -81.2 dBc/Hz at 1 MHz, free-running ring (CI cea4058) |
+| Spurs | below -50 dBc in every band (Section IX) | worst reference spur (dBc) -68.60 (ff_hot), worst fractional spur (dBc, model) -32.11 (ss_hot) |
+| Settling | 20 to 50 us between channels (Section IX) | from cold start, calibration included, worst (us) 3.752 (ss_cold) |
 
 **No inductor, hence a ring with no amplitude control.** The paper's VCOs are LC tanks whose swing
 an amplitude loop holds at the level of least phase noise (Section VI). The ASAP7 kit holds FinFETs
@@ -480,7 +495,7 @@ differential pairs because they respond to the PFD's narrow pulses and limit the
 V). The kit has no bipolar devices. Single slvt FinFET switches steer each current between vctrl
 and a dump node held at vctrl by a servo, which also matches UP to DN at the control voltage. The
 switches' worst turn-on time and the PFD's least UP-DN overlap over the corners are
-10 (ff_hot) and 16 (ff_cold) ps. The reset delay keeps UP and DN on
+5 (ss_hot) and 21 (ff_cold) ps. The reset delay keeps UP and DN on
 together for longer than the switches take to turn on, so the pump has no dead zone. The dead zone
 that bench pfdcp measures is tt 0, ss_cold 0, ss_hot 0, ff_cold 0, ff_hot 0 ps. The pump's code is 4 bits
 near-geometric because the trim must hold the loop gain within a few per cent at every step of its
@@ -501,13 +516,12 @@ of the design's own budgets and of the benches, each with its figures:
 | Item | What stands |
 |---|---|
 | frac-spur | stretch row missed, the pump's non-linearity folds the quantisation error |
-| vctrl-window | no comparator watches vctrl's window, so lock can hold outside it |
 | fine-share, drift-budget | the fine range and the drift terms miss their budgets at some corners, while lock_drift is met at every corner and crossing |
 | vtoi-noise-budget | V-to-I and bias carry most of the integer jitter, above their share of the budget |
 | lock-start-phase | the lock bench starts 0.2 to 0.5 ns off the loop's mean phase, where the architecture states 0.3 to 0.5 ns |
 | spe-grid, bench-grids, precnt-en-aperture | the benches' time grids and precnt's asynchronous gate, each within its row |
 | flow-klayout-drc | flow_drc counts detailed route's own violations; the kit's KLayout deck has not been run on the final layout |
-| cpu-budget, lock-runtime | CI takes longer than its budget of 150 core-minutes, and the lock bench longer than 20 minutes a corner at the fast corners |
+| cpu-budget, lock-runtime | on two cores CI and the lock bench are within their budgets, but the flow bench is over its cap, and neither has been timed on 8 cores on the present circuit |
 
 ## Where the full figures are
 

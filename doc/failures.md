@@ -454,8 +454,8 @@ failures-lock.md.
   ss_cold. Both keep the start from zero with vdd ramped.
 - **The logic bench's loss case lost its premise** with the present oscillator's tables: a 15 %
   slow ring is within reach of band 10 with vctrl near 0.58 V, where the pump still gives 89 % of
-  its current. The case stays in as a listed miss, with a second case at 0.75 (pending,
-  vctrl-window).
+  its current. Fix: the window comparator vwin, whose vhi and vlo the lock detector reads; the
+  cases at 0.85 and 0.75 pass.
 
 ## Wire loads, crossings and bench cost (third transistor cut)
 
