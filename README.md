@@ -51,7 +51,7 @@ met but the stretch row frac_spur.
 | peaking (loop.peaking_db) | <= 2 dB | tt 0.9299, ss_cold 0.7498, ss_hot 1.378, ff_cold 1, ff_hot 1.005 | model | met |
 | rj_integer (loop.rj_int_ps) | <= 4 ps | 2.103 (tt) | model estimate from .noise and the ring's impulse sensitivity | met |
 | rj_fractional (loop.rj_frac_ps) | <= 20 ps | 5.103 (tt) | model estimate | met |
-| lock_time (loop.lock_time_us) | <= 5 us | tt 3.696, ss_cold 3.752, ss_hot 3.6, ff_cold 3.66, ff_hot 3.74 (mean frequency over 128-cycle windows, within 100 ppm for 128 more cycles) | event model replaying the logic | met |
+| lock_time (loop.lock_time_us) | <= 5 us | tt 3.696, ss_cold 3.752, ss_hot 3.6, ff_cold 3.66, ff_hot 3.74 | event model replaying the logic | met |
 | frac_spur (stretch) | <= -40 dBc | tt -35.28, ss_cold -34.72, ss_hot -32.11, ff_cold -36.91, ff_hot -34.60 | model | missed (stretch, listed frac-spur) |
 | ref_spur (refspur.ref_spur_dbc) | <= -35 dBc | tt -69.59, ss_cold -72.61, ss_hot -75.48, ff_cold -74.82, ff_hot -68.60 (PFD, pump and filter without vwin, whose kickback on vctrl and load on ref are not included) | transistors | met |
 | static_phase_error (pfdcp.spe_ps) | <= 20 ps | tt 8.267, ss_cold 10.62, ss_hot 10.46, ff_cold 10.49, ff_hot 6.946 (32 seeds, 0.20-0.45 V, PFD, pump and filter without vwin, whose kickback on vctrl and load on ref are not included) | transistors | met |
